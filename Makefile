@@ -18,7 +18,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean
+.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck
 
 all: deps check-args schematics netlist
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/"
@@ -77,6 +77,14 @@ test: deps unit check-sizing netlist
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb; echo "stage sim: $$(( $$(date +%s)-t0 )) s"
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); echo "stage mc: $$(( $$(date +%s)-t0 )) s"
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl"
+
+# Leaf-cell layouts: mag/<cell>.mag (committed) from layout/cells/<cell>.tcl, Magic batch.
+layout:
+	$(TCLSH) layout/leafcheck.tcl -drawonly 1
+
+# Per leaf cell: redraw, Magic + KLayout DRC, netgen LVS, PNG; one line per cell (build/leaf/).
+leafcheck:
+	$(TCLSH) layout/leafcheck.tcl
 
 clean:
 	rm -rf build/sim build/results build/net build/char

@@ -1,0 +1,185 @@
+# Leaf-cell check: for each leaf cell with a layout script (layout/cells/<cell>.tcl):
+#   (a) run the script in Magic batch -> mag/<cell>.mag (committed source) + device subcells
+#   (b) reload mag/<cell>.mag, Magic drc(full): error count must be 0 (rules from listall why)
+#   (c) GDS -> build/leaf/<cell>.gds, kit KLayout deck sky130A_mr.drc (feol beol offgrid): 0 items
+#   (d) Magic ext2spice lvs vs the xschem LVS netlist of xschem/<cell>.sch, netgen with the kit
+#       setup: "Circuits match uniquely", no property errors, equal pin lists (log + json)
+#   (e) device sizes: the schematic is generated from spec/sizing.tcl (tests/check_generated.tcl
+#       checks the committed schematics equal the generated ones), so netgen's property check
+#       (w, l, nf, m of every device) against it IS the drawn-size vs sizing check.
+#   (f) PNG of the cell -> build/leaf/<cell>.png (KLayout, headless)
+#   (g) one line per cell; exit 1 if any cell fails or (without -only) has no script.
+# Usage: tclsh layout/leafcheck.tcl ?-only {cell ...}? ?-noscript 1? ?-drawonly 1?
+#   -noscript 1: check the committed mag/<cell>.mag without re-running the script.
+#   -drawonly 1: only (a), for every cell that has a script (make layout).
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source compiler/lib/sizing.tcl
+source compiler/cells/cells.tcl
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set tech $pdk/sky130A/libs.tech
+set out [file join $root build leaf]
+file mkdir $out
+
+set only {}; set runscript 1; set drawonly 0
+foreach {k v} $argv {
+    switch -- $k {
+        -only { set only $v }
+        -noscript { set runscript [expr {!$v}] }
+        -drawonly { set drawonly $v }
+        default { puts stderr "usage: leafcheck.tcl ?-only {cells}? ?-noscript 1? ?-drawonly 1?"; exit 2 }
+    }
+}
+set cells [expr {[llength $only] ? $only : [::tst::cells::leaf_names]}]
+
+proc now {} { clock milliseconds }
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+# Run a command; return {rc output}. Output also saved to $log.
+proc run {log args} {
+    set rc [catch {exec {*}$args 2>@1} txt]
+    spit $log $txt
+    return [list $rc $txt]
+}
+proc magic {script log} {
+    global tech
+    run $log magic -dnull -noconsole -rcfile $tech/magic/sky130A.magicrc $script </dev/null
+}
+
+# (a) run the cell script; it writes mag/<cell>.mag
+proc draw {cell} {
+    global root out
+    spit $out/$cell.draw.tcl "if {\[catch {source $root/layout/cells/$cell.tcl} e\]} { puts \"DRAWERROR \$e \$::errorInfo\" }\nquit -noprompt\n"
+    lassign [magic $out/$cell.draw.tcl $out/$cell.draw.log] rc txt
+    if {[regexp {DRAWERROR (.*)} $txt -> e]} { error "draw: [string range $e 0 300]" }
+    if {![file exists $root/mag/$cell.mag]} { error "draw: no mag/$cell.mag" }
+}
+
+# (b)+(c)+(d) magic side: DRC, GDS, LVS netlist, size
+proc magic_side {cell} {
+    global root out
+    spit $out/$cell.check.tcl [string map [list @CELL@ $cell @MAG@ $root/mag @OUT@ $out] {
+cd @MAG@
+load @CELL@ -silent
+select top cell
+# extract before DRC: after `drc style drc(full)` the extraction found no devices
+extract path @OUT@/ext
+extract all
+ext2spice lvs
+ext2spice -p @OUT@/ext -o @OUT@/@CELL@.spice
+gds write @OUT@/@CELL@.gds
+drc style drc(full)
+drc check
+drc catchup
+puts "RESULT drc [drc list count total]"
+foreach {rule boxes} [drc listall why] { puts "RESULT why [llength $boxes] $rule"; puts "RESULT at [lrange $boxes 0 3]" }
+set fb [property FIXED_BBOX]
+if {$fb eq ""} { set fb [box values] }
+puts "RESULT fbox $fb"
+quit -noprompt
+}]
+    lassign [magic $out/$cell.check.tcl $out/$cell.check.log] rc txt
+    set drc -1; set why {}; set area 0
+    foreach line [split $txt \n] {
+        if {[regexp {^RESULT drc (\d+)} $line -> drc]} continue
+        if {[regexp {^RESULT why (\d+) (.*)} $line -> n r]} { lappend why "$r x$n" }
+        if {[regexp {^RESULT fbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set area [expr {($c-$a)*($d-$b)/40000.0}]
+        }
+    }
+    if {![file exists $out/$cell.gds] || ![file exists $out/$cell.spice]} { error "magic: no GDS/netlist (see $out/$cell.check.log)" }
+    return [list $drc $why $area]
+}
+
+proc klayout_drc {cell} {
+    global tech out
+    file delete $out/$cell.lyrdb
+    run $out/$cell.klayout.log klayout -b -r $tech/klayout/drc/sky130A_mr.drc \
+        -rd input=$out/$cell.gds -rd report=$out/$cell.lyrdb -rd top_cell=$cell \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=4
+    if {![file exists $out/$cell.lyrdb]} { error "klayout: no report" }
+    set t [slurp $out/$cell.lyrdb]
+    set cats {}
+    # each violation is an <item> with its <category>; the <categories> list is not counted
+    foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} $t] { dict incr cats [string trim $c {'"}] }
+    if {![dict size $cats]} {
+        foreach {- c} [regexp -all -inline {<item>.*?<category>([^<]*)</category>} $t] { dict incr cats [string trim $c {'"}] }
+    }
+    set n 0; dict for {k v} $cats { incr n $v }
+    return [list $n $cats]
+}
+
+proc lvs {cell} {
+    global root out tech
+    file delete $out/${cell}_lvs.spice
+    catch {exec sh -c "cd $root/xschem && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set lvs_netlist 1' -o $out -N ${cell}_lvs.spice $cell.sch" >$out/$cell.xschem.log 2>@1}
+    if {![file exists $out/${cell}_lvs.spice] || [regexp {IS MISSING} [slurp $out/${cell}_lvs.spice]]} { error "xschem: no LVS netlist" }
+    file delete $out/$cell.lvs.log $out/$cell.lvs.json
+    run $out/$cell.netgen.log netgen -batch lvs "$out/$cell.spice $cell" "$out/${cell}_lvs.spice $cell" \
+        $tech/netgen/sky130A_setup.tcl $out/$cell.lvs.log -json
+    # netgen's exit code is always 0: judge from the log's final result and the json
+    set log [slurp $out/$cell.lvs.log]
+    set final [string range $log [string last "Final result:" $log] end]
+    if {![string match "*Circuits match uniquely.*" $final]} { return "FAIL([lindex [split [string trim $final] \n] 0])" }
+    if {[regexp -nocase {property errors|failed pin matching|do not match|mismatch} $final]} { return "FAIL(properties/pins)" }
+    set js [slurp $out/$cell.lvs.json]
+    foreach key {badnets badelements} {
+        if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { return "FAIL($key)" }
+    }
+    if {[regexp {"properties":} $js]} { return "FAIL(properties)" }
+    # top cell pin lists: the last "pins" entry holds the two circuits' lists
+    if {[regexp {"pins":\s*\[\s*\[([^\]]*)\]\s*,\s*\[([^\]]*)\]\s*\]} [lindex [regexp -all -inline {"pins":\s*\[\s*\[[^\]]*\]\s*,\s*\[[^\]]*\]\s*\]} $js] end] -> p1 p2]} {
+        set p1 [lsort [regsub -all {[",\s]+} $p1 " "]]; set p2 [lsort [regsub -all {[",\s]+} $p2 " "]]
+        if {$p1 ne $p2} { return "FAIL(pins $p1 / $p2)" }
+    } else { return "FAIL(no pin list)" }
+    return PASS
+}
+
+proc png {cell} {
+    global root out tech
+    run $out/$cell.png.log klayout -zz -r $root/layout/leafpng.py -rd input=$out/$cell.gds \
+        -rd output=$out/$cell.png -rd lyp=$tech/klayout/tech/sky130A.lyp
+    return [file exists $out/$cell.png]
+}
+
+if {$drawonly} {
+    set rc 0
+    foreach f [lsort [glob -nocomplain layout/cells/*.tcl]] {
+        set cell [file rootname [file tail $f]]
+        if {[catch {draw $cell} e]} { puts "$cell: $e"; set rc 1 } else { puts "$cell: mag/$cell.mag" }
+    }
+    exit $rc
+}
+
+set fails 0
+puts [format "%-16s %10s %6s %9s %-10s %s" cell area_um2 magic klayout LVS times]
+foreach cell $cells {
+    if {![file exists layout/cells/$cell.tcl]} {
+        puts [format "%-16s MISSING (no layout/cells/%s.tcl)" $cell $cell]; incr fails; continue
+    }
+    set t0 [now]; set line ""
+    if {[catch {
+        if {$runscript} { draw $cell }
+        set t1 [now]
+        lassign [magic_side $cell] drc why area
+        set t2 [now]
+        lassign [klayout_drc $cell] kn kcats
+        set t3 [now]
+        set lvsr [lvs $cell]
+        set t4 [now]
+        set pngok [png $cell]
+        set t5 [now]
+        set ok [expr {$drc == 0 && $kn == 0 && $lvsr eq "PASS" && $pngok}]
+        set line [format "%-16s %10.1f %6s %9s %-10s draw %.1fs magic %.1fs klayout %.1fs lvs %.1fs png %.1fs  %s" \
+            $cell $area $drc $kn $lvsr [expr {($t1-$t0)/1e3}] [expr {($t2-$t1)/1e3}] [expr {($t3-$t2)/1e3}] \
+            [expr {($t4-$t3)/1e3}] [expr {($t5-$t4)/1e3}] [expr {$ok ? "OK" : "FAIL"}]]
+        if {$drc != 0} { append line "\n    magic drc: [join $why {; }]" }
+        if {$kn != 0} { append line "\n    klayout drc: $kcats" }
+        if {!$pngok} { append line "\n    png: not written (build/leaf/$cell.png.log)" }
+        if {!$ok} { incr fails }
+    } e]} {
+        set line [format "%-16s ERROR %s" $cell $e]; incr fails
+    }
+    puts $line
+}
+exit [expr {$fails ? 1 : 0}]

@@ -1,0 +1,270 @@
+# Drawing library for the TransmitSliceTiler leaf cells (Magic Tcl, sky130A).
+# A cell script (layout/cells/<cell>.tcl) runs inside
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc <script>
+# and does:   source <repo>/layout/lib/draw.tcl ; L::begin <cell> <width> ... ; L::finish
+# (namespace ::tst::lay; scripts usually `namespace eval ::tst::lay { ... }` or call with the
+# full name). All coordinates are um in the cell (origin lower-left), snapped to 0.005 um.
+#
+# API
+#   begin cell w            new empty cell w x row.h, FIXED_BBOX set, cwd = mag/
+#   finish                  save the cell and its device subcells into mag/
+#   S key                   sizing value from spec/sizing.tcl (::tst::size::get)
+#   C key ?key..?           contract value from layout/contract.tcl
+#   place dev name x y {params}
+#                           kit device via magic::gencell (dev: nfet_01v8 pfet_01v8
+#                           cap_mim_m3_1 res_high_po_0p35 res_high_po_1p41 ...), FIXED_BBOX
+#                           lower-left at (x,y), orientation N. FET w is PER FINGER
+#                           (xschem W / nf). Returns a dict:
+#                             bbox {x1 y1 x2 y2}  drawn extent (wider than FIXED_BBOX)
+#                             fbox {x1 y1 x2 y2}  FIXED_BBOX in the cell
+#                             res: r {{bot top} ...}  metal1 terminal rects, left to right
+#                             cap: top (metal4 over the cap)  bot (metal3 plate)
+#                             fet: sd {rect ...} diffusion contact columns, left to right
+#                                  (generator order: even index source, odd drain)
+#                                  g {rect ...} poly contacts
+#   rect layer x1 y1 x2 y2  paint a rectangle (layer: any Magic type, e.g. metal2)
+#   hwire layer x1 x2 y w   horizontal wire, centre y;   vwire layer y1 y2 x w  vertical
+#   via from to x1 y1 x2 y2 contact stack between conductors (locali metal1..metal4) over
+#                           the rect (grown to each cut's minimum), each metal enclosing it
+#   ptap_ring x1 y1 x2 y2 ?m1?  p+ substrate tap ring on the centre-line box, li
+#                           (+ mcon/metal1 when m1=1); ntap_ring adds n-well and n+ taps
+#   ptap x1 y1 x2 y2 ?m1?   straight p+ tap strip (box = contact area); ntap likewise
+#   pin name layer x1 y1 x2 y2 ?use?  paint + label + port (use: signal power ground)
+#   rails w ?ports?         VSS/VDD rails of the contract over [0,w]; the nets in ports
+#                           (default both) are labelled ports, the other is a feed-through
+#   railstub net x1 x2      connect metal1 [x1,x2] vertically onto the rail of net (helper
+#                           for taps/terminals: caller draws the metal1 stripe itself)
+#   bus name w ?port?       a lane through-bus of the contract over [0,w], port unless 0
+#   rel r dx1 dy1 dx2 dy2   rect r grown by the given amounts (negative shrinks)
+#   mid r                   {cx cy} of rect r
+namespace eval ::tst::lay {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable cell ""
+    variable nport 0
+    # smallest cut of each contact type (Magic drawn size) and metal enclosure we add
+    variable cutmin {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    variable enc 0.065
+    variable stack {locali mcon metal1 via1 metal2 via2 metal3 via3 metal4}
+}
+source [file join $::tst::lay::root compiler lib sizing.tcl]
+source [file join $::tst::lay::root layout contract.tcl]
+
+proc ::tst::lay::S {k} { ::tst::size::get $k }
+proc ::tst::lay::C {args} { dict get $::tst::contract {*}$args }
+# um -> Magic internal units (5 nm, magscale 1 2)
+proc ::tst::lay::i {x} { expr {int(round($x * 200.0))} }
+proc ::tst::lay::u {n} { format %.3f [expr {$n / 200.0}] }
+proc ::tst::lay::snap {x} { u [i $x] }
+# Magic's global `box` wrapper fails in -dnull batch mode; ::magic::box works ("i" = internal units)
+proc ::tst::lay::setbox {x1 y1 x2 y2} {
+    ::magic::box values [i [expr {min($x1,$x2)}]]i [i [expr {min($y1,$y2)}]]i [i [expr {max($x1,$x2)}]]i [i [expr {max($y1,$y2)}]]i
+}
+proc ::tst::lay::rect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; paint $layer }
+proc ::tst::lay::hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc ::tst::lay::vwire {layer y1 y2 x w} { rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc ::tst::lay::rel {r dx1 dy1 dx2 dy2} {
+    lassign $r x1 y1 x2 y2
+    list [expr {$x1-$dx1}] [expr {$y1-$dy1}] [expr {$x2+$dx2}] [expr {$y2+$dy2}]
+}
+proc ::tst::lay::mid {r} { lassign $r x1 y1 x2 y2; list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] }
+
+# --- cell ----------------------------------------------------------------------
+proc ::tst::lay::begin {name w} {
+    variable cell $name
+    variable nport 0
+    variable root
+    file mkdir [file join $root mag]
+    cd [file join $root mag]
+    load $name -silent
+    select top cell; erase *
+    set h [C row h]
+    if {abs($w/[C grid x] - round($w/[C grid x])) > 1e-6} { error "$name: width $w is not a multiple of grid.x" }
+    # the property is taken in lambda (2 internal units) and saved in internal units
+    property FIXED_BBOX "0 0 [expr {[i $w]/2}] [expr {[i $h]/2}]"
+    return $h
+}
+proc ::tst::lay::finish {} {
+    variable cell
+    select top cell
+    # subcells first (writeall), then the cell itself under its own name
+    set kids [cellname list children $cell]
+    foreach c $kids { writeall force $c }
+    save $cell
+    # timestamps -> 0 (Magic: unchecked) so a re-run rewrites identical files
+    foreach c [concat $kids [list $cell]] {
+        set fh [open $c.mag]; set t [read $fh]; close $fh
+        set fh [open $c.mag w]; puts -nonewline $fh [regsub -all -line {^timestamp \d+$} $t {timestamp 0}]; close $fh
+    }
+}
+
+# --- devices -------------------------------------------------------------------
+# Rects per layer of a device subcell, read from its .mag (written to cwd): {layer {r..}}
+proc ::tst::lay::magrects {def} {
+    writeall force $def
+    set fh [open $def.mag]; set txt [read $fh]; close $fh
+    set out [dict create]; set layer ""
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend out $layer [list $a $b $c $d] }
+        if {[regexp {^string FIXED_BBOX (.*)} $line -> fb]} { dict set out FIXED_BBOX [list $fb] }
+    }
+    return $out
+}
+proc ::tst::lay::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+proc ::tst::lay::union {rs} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rs { lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}] }
+    list $x1 $y1 $x2 $y2
+}
+# Touching rects of one layer merged into connected groups (for per-terminal bboxes).
+proc ::tst::lay::groups {rs} {
+    set gs {}
+    foreach r $rs {
+        set hit {}; set rest {}
+        foreach g $gs { if {[overlaps [union $g] $r] && [lsearch -exact $hit $g] < 0 && [touches $g $r]} { lappend hit $g } else { lappend rest $g } }
+        set new [list $r]; foreach g $hit { set new [concat $new $g] }
+        set gs [concat $rest [list $new]]
+    }
+    return $gs
+}
+proc ::tst::lay::touches {g r} { foreach q $g { if {[overlaps $q $r]} { return 1 } }; return 0 }
+# child internal rect -> parent um rect (translation only: orientation N)
+proc ::tst::lay::tr {r ox oy} {
+    lassign $r a b c d
+    list [u [expr {$a+$ox}]] [u [expr {$b+$oy}]] [u [expr {$c+$ox}]] [u [expr {$d+$oy}]]
+}
+proc ::tst::lay::sortx {rs} { lsort -real -index 0 $rs }
+
+proc ::tst::lay::place {dev name x y params} {
+    setbox $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__$dev $name {*}$params
+    select cell $name
+    set bb [::magic::box values]
+    set def [instance list celldef $name]
+    set g [magrects $def]
+    # translation child -> cell from the drawn extent (FIXED_BBOX only exists with a guard ring)
+    set all {}
+    dict for {l rs} $g { if {$l ni {checkpaint FIXED_BBOX}} { lappend all {*}$rs } }
+    lassign [union $all] c1 c2
+    set ox [expr {[lindex $bb 0] - $c1}]; set oy [expr {[lindex $bb 1] - $c2}]
+    set bbu [list [u [lindex $bb 0]] [u [lindex $bb 1]] [u [lindex $bb 2]] [u [lindex $bb 3]]]
+    set fb $bbu
+    if {[dict exists $g FIXED_BBOX]} { set fb [tr [lindex [dict get $g FIXED_BBOX] 0] $ox $oy] }
+    set d [dict create bbox $bbu fbox $fb def $def]
+    switch -glob $dev {
+        res_* {
+            # each poly contact head: the metal1 rects over it form the terminal
+            set heads {}
+            foreach c [dict get $g xpolycontact] {
+                set m {}; foreach r [dict get $g metal1] { if {[overlaps $r $c]} { lappend m $r } }
+                lappend heads [tr [union $m] $ox $oy]
+            }
+            set rs {}
+            foreach h [sortx $heads] { lappend rs $h }
+            set pairs {}
+            foreach {a b} $rs { lappend pairs [lsort -real -index 1 [list $a $b]] }
+            dict set d r $pairs
+        }
+        cap_mim* {
+            dict set d top [tr [union [dict get $g mimcapcontact]] $ox $oy]
+            dict set d bot [tr [union [dict get $g metal3]] $ox $oy]
+        }
+        *fet* {
+            set ct [expr {[dict exists $g ndiffc] ? "ndiffc" : "pdiffc"}]
+            set sd {}; foreach r [dict get $g $ct] { lappend sd [tr $r $ox $oy] }
+            set gs {}; foreach r [dict get $g polycont] { lappend gs [tr $r $ox $oy] }
+            dict set d sd [sortx $sd]; dict set d g [sortx $gs]
+        }
+    }
+    return $d
+}
+
+# --- wiring --------------------------------------------------------------------
+proc ::tst::lay::via {from to x1 y1 x2 y2} {
+    variable stack; variable cutmin; variable enc
+    set a [lsearch $stack $from]; set b [lsearch $stack $to]
+    if {$a < 0 || $b < 0 || $a == $b} { error "via: bad layers $from $to" }
+    if {$a > $b} { lassign [list $a $b] b a }
+    lassign [mid [list $x1 $y1 $x2 $y2]] cx cy
+    for {set k [expr {$a+1}]} {$k < $b} {incr k 2} {
+        set cut [lindex $stack $k]
+        set m [dict get $cutmin $cut]
+        set hw [expr {max(($x2-$x1)/2.0, $m/2.0)}]; set hh [expr {max(($y2-$y1)/2.0, $m/2.0)}]
+        set lo [lindex $stack [expr {$k-1}]]; set hi [lindex $stack [expr {$k+1}]]
+        foreach l [list $lo $hi] { rect $l [expr {$cx-$hw-$enc}] [expr {$cy-$hh-$enc}] [expr {$cx+$hw+$enc}] [expr {$cy+$hh+$enc}] }
+        rect $cut [expr {$cx-$hw}] [expr {$cy-$hh}] [expr {$cx+$hw}] [expr {$cy+$hh}]
+    }
+}
+
+# --- taps ----------------------------------------------------------------------
+# A tap bar on the centre-line box: li and diffusion over the full bar, the contact
+# (and mcon when m1) 0.4 um short of each end so that crossing bars of a ring
+# never stack contacts (li/met1 end enclosure rules).
+proc ::tst::lay::tapbar {ctype dtype x1 y1 x2 y2 m1} {
+    set hz [expr {($x2-$x1) >= ($y2-$y1)}]
+    set e 0.4
+    lassign [expr {$hz ? [list $e 0] : [list 0 $e]}] ex ey
+    rect $dtype [expr {$x1-0.12}] [expr {$y1-0.12}] [expr {$x2+0.12}] [expr {$y2+0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    rect $ctype [expr {$x1+$ex}] [expr {$y1+$ey}] [expr {$x2-$ex}] [expr {$y2-$ey}]
+    if {$m1} {
+        rect metal1 [expr {$x1-0.03}] [expr {$y1-0.03}] [expr {$x2+0.03}] [expr {$y2+0.03}]
+        rect mcon [expr {$x1+$ex}] [expr {$y1+$ey}] [expr {$x2-$ex}] [expr {$y2-$ey}]
+    }
+}
+proc ::tst::lay::ring {ctype dtype x1 y1 x2 y2 m1} {
+    set h 0.085
+    foreach r [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2]] { lassign $r a b c d
+        tapbar $ctype $dtype [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}] $m1 }
+    foreach r [list [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] { lassign $r a b c d
+        tapbar $ctype $dtype [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}] $m1 }
+}
+proc ::tst::lay::ptap_ring {x1 y1 x2 y2 {m1 1}} { ring psc psd $x1 $y1 $x2 $y2 $m1 }
+proc ::tst::lay::ntap_ring {x1 y1 x2 y2 {m1 1}} {
+    # n-well 0.18 beyond the n+ tap diffusion (nwell enclosure of nsd)
+    set g [expr {0.085 + 0.12 + 0.18}]
+    rect nwell [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]
+    ring nsc nsd $x1 $y1 $x2 $y2 $m1
+}
+proc ::tst::lay::ptap {x1 y1 x2 y2 {m1 1}} { tapbar psc psd $x1 $y1 $x2 $y2 $m1 }
+proc ::tst::lay::ntap {x1 y1 x2 y2 {m1 1}} {
+    set g 0.30
+    rect nwell [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]
+    tapbar nsc nsd $x1 $y1 $x2 $y2 $m1
+}
+
+# --- pins, rails, buses --------------------------------------------------------
+proc ::tst::lay::pin {name layer x1 y1 x2 y2 {use signal}} {
+    variable nport
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make [incr nport]
+    port use $use
+    port class inout
+}
+proc ::tst::lay::rails {w {ports {VSS VDD}}} {
+    set rw [C rail w]
+    foreach {net use} {VSS ground VDD power} {
+        set y [C rail $net]
+        foreach l [C rail layers] { rect $l 0 $y $w [expr {$y+$rw}] }
+        # via strip along the centre, 0.3 um from the cell ends (abutment-safe)
+        rect [C rail via] 0.30 [expr {$y+0.3}] [expr {$w-0.30}] [expr {$y+$rw-0.3}]
+        # a rail the cell does not use is a feed-through: drawn, not a port
+        if {$net in $ports} { pin $net [lindex [C rail layers] 0] 0 $y $w [expr {$y+$rw}] $use }
+    }
+}
+proc ::tst::lay::railstub {net x1 x2} {
+    set y [C rail $net]
+    rect metal1 $x1 $y $x2 [expr {$y+[C rail w]}]
+}
+proc ::tst::lay::bus {name w {port 1}} {
+    set b [C bus $name]
+    set y [dict get $b y]; set hw [expr {[dict get $b w]/2.0}]
+    if {$port} { pin $name [dict get $b layer] 0 [expr {$y-$hw}] $w [expr {$y+$hw}]
+    } else { rect [dict get $b layer] 0 [expr {$y-$hw}] $w [expr {$y+$hw}] }
+}
