@@ -117,12 +117,15 @@ proc lvs {cell} {
     file delete $out/$cell.lvs.log $out/$cell.lvs.json
     run $out/$cell.netgen.log netgen -batch lvs "$out/$cell.spice $cell" "$out/${cell}_lvs.spice $cell" \
         $tech/netgen/sky130A_setup.tcl $out/$cell.lvs.log -json
-    # netgen's exit code is always 0: judge from the log's final result and the json
-    set log [slurp $out/$cell.lvs.log]
+    return [lvs_judge $out/$cell.lvs.log $out/$cell.lvs.json]
+}
+# netgen's exit code is always 0: judge from the log's final result and the json
+proc lvs_judge {logf jsonf} {
+    set log [slurp $logf]
     set final [string range $log [string last "Final result:" $log] end]
     if {![string match "*Circuits match uniquely.*" $final]} { return "FAIL([lindex [split [string trim $final] \n] 0])" }
     if {[regexp -nocase {property errors|failed pin matching|do not match|mismatch} $final]} { return "FAIL(properties/pins)" }
-    set js [slurp $out/$cell.lvs.json]
+    set js [slurp $jsonf]
     foreach key {badnets badelements} {
         if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { return "FAIL($key)" }
     }

@@ -3,7 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1260 4204 12140
+rect -1260 8280 4204 12140
+rect -1121 2740 4053 8280
+rect -1260 -1260 4204 2740
 << psubdiff >>
 rect 139 7145 2793 7169
 rect 139 7111 243 7145

@@ -75,6 +75,8 @@ proc ::tst::lay::begin {name w} {
     variable root
     file mkdir [file join $root mag]
     cd [file join $root mag]
+    # start from nothing: an old mag/<cell>.mag would bring back its instances
+    file delete $name.mag
     load $name -silent
     select top cell; erase *
     set h [C row h]
