@@ -25,7 +25,8 @@
 #   rect layer x1 y1 x2 y2  paint a rectangle (layer: any Magic type, e.g. metal2)
 #   hwire layer x1 x2 y w   horizontal wire, centre y;   vwire layer y1 y2 x w  vertical
 #   via from to x1 y1 x2 y2 contact stack between conductors (locali metal1..metal4) over
-#                           the rect (grown to each cut's minimum), each metal enclosing it
+#                           the rect (grown to each cut's minimum); metal1..4 pads enclose
+#                           each cut by 0.065 (li by 0), so keep 0.2 um from other metal
 #   ptap_ring x1 y1 x2 y2 ?m1?  p+ substrate tap ring on the centre-line box, li
 #                           (+ mcon/metal1 when m1=1); ntap_ring adds n-well and n+ taps
 #   ptap x1 y1 x2 y2 ?m1?   straight p+ tap strip (box = contact area); ntap likewise
@@ -198,7 +199,11 @@ proc ::tst::lay::via {from to x1 y1 x2 y2} {
         set m [dict get $cutmin $cut]
         set hw [expr {max(($x2-$x1)/2.0, $m/2.0)}]; set hh [expr {max(($y2-$y1)/2.0, $m/2.0)}]
         set lo [lindex $stack [expr {$k-1}]]; set hi [lindex $stack [expr {$k+1}]]
-        foreach l [list $lo $hi] { rect $l [expr {$cx-$hw-$enc}] [expr {$cy-$hh-$enc}] [expr {$cx+$hw+$enc}] [expr {$cy+$hh+$enc}] }
+        # li needs no enclosure of mcon; metals get enc (covers the one-direction rules)
+        foreach l [list $lo $hi] {
+            set e [expr {$l eq "locali" ? 0 : $enc}]
+            rect $l [expr {$cx-$hw-$e}] [expr {$cy-$hh-$e}] [expr {$cx+$hw+$e}] [expr {$cy+$hh+$e}]
+        }
         rect $cut [expr {$cx-$hw}] [expr {$cy-$hh}] [expr {$cx+$hw}] [expr {$cy+$hh}]
     }
 }
