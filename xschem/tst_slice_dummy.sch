@@ -13,7 +13,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220.0 -30.0 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 220.0 -30.0 0 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 180.0 0.0 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 220.0 30.0 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220.0 0.0 0 0 {name=l4 lab=VSS}
@@ -24,7 +24,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l8 lab=VDD}
@@ -35,7 +35,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620.0 -30.0 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 620.0 -30.0 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 580.0 0.0 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 620.0 30.0 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620.0 0.0 0 0 {name=l12 lab=VSS}
@@ -46,7 +46,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 820.0 30.0 0 0 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 820.0 30.0 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 780.0 0.0 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 820.0 -30.0 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 820.0 0.0 0 0 {name=l16 lab=VDD}
@@ -57,7 +57,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020.0 -30.0 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1020.0 -30.0 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 980.0 0.0 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1020.0 30.0 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1020.0 0.0 0 0 {name=l20 lab=VSS}
@@ -68,7 +68,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220.0 30.0 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 1220.0 30.0 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1180.0 0.0 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 1220.0 -30.0 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1220.0 0.0 0 0 {name=l24 lab=VDD}
@@ -79,7 +79,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1420.0 -30.0 0 0 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 1420.0 -30.0 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1380.0 0.0 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 1420.0 30.0 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1420.0 0.0 0 0 {name=l28 lab=VSS}
@@ -90,7 +90,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620.0 30.0 0 0 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 1620.0 30.0 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1580.0 0.0 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 1620.0 -30.0 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1620.0 0.0 0 0 {name=l32 lab=VDD}
@@ -113,7 +113,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 420.0 120.0 0 0 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 380.0 150.0 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 380.0 150.0 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 420.0 180.0 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420.0 150.0 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=XNPPA
@@ -135,7 +135,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 820.0 180.0 0 0 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 780.0 150.0 0 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 780.0 150.0 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 820.0 120.0 0 0 {name=l47 lab=XNP_m}
 C {devices/lab_pin.sym} 820.0 150.0 0 0 {name=l48 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=XNNNA
@@ -157,7 +157,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220.0 120.0 0 0 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 1180.0 150.0 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 1180.0 150.0 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1220.0 180.0 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1220.0 150.0 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 150 0 0 {name=XNNPA
@@ -179,7 +179,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620.0 180.0 0 0 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 1580.0 150.0 0 0 {name=l62 lab=VDD}
+C {devices/lab_pin.sym} 1580.0 150.0 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1620.0 120.0 0 0 {name=l63 lab=XNN_m}
 C {devices/lab_pin.sym} 1620.0 150.0 0 0 {name=l64 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=CTP

@@ -50,11 +50,19 @@ proc ::tst::cells::slice {{dummy 0}} {
     # DR = NOR(D, D delayed): the turn-on edge is immediate, the turn-off edge waits
     # for the delay, so the two sources overlap at hand-over (limits the CM dip)
     set wn [S drv.wn]; set wp [S drv.wp]; set dn [S drv.dwn]; set dp [S drv.dwp]
-    if {$dummy} { lassign {VDD VDD VDD VDD} dla dlda dlba dlbda } else { lassign {DLA DLD DLBA DLBD} dla dlda dlba dlbda }
+    # delay inverters: in the dummy every input is at VDD and every output at VSS
+    # (an output tied to VDD with its input high would be a crowbar through the NMOS)
+    if {$dummy} {
+        lassign {VSS VSS VSS VSS} dla dlda dlba dlbda
+        lassign {VDD VDD} dlai dlbai
+    } else {
+        lassign {DLA DLD DLBA DLBD} dla dlda dlba dlbda
+        lassign {DLA DLBA} dlai dlbai
+    }
     inv XDA $dl $dla VDD VSS $dn $dp
-    inv XDB $dla $dlda VDD VSS $dn $dp
+    inv XDB $dlai $dlda VDD VSS $dn $dp
     inv XDC $dlb $dlba VDD VSS $dn $dp
-    inv XDD $dlba $dlbda VDD VSS $dn $dp
+    inv XDD $dlbai $dlbda VDD VSS $dn $dp
     nor2 XNP $dl $dlda $drp VDD VSS $wn $wp
     nor2 XNN $dlb $dlbda $drn VDD VSS $wn $wp
     set side [S ctop.side]
