@@ -106,10 +106,12 @@ proc ::tst::lay::magrects {def} {
     writeall force $def
     set fh [open $def.mag]; set txt [read $fh]; close $fh
     set out [dict create]; set layer ""
+    # a .mag without "magscale 1 2" is in lambda (2 internal units): scale it
+    set k [expr {[regexp -line {^magscale 1 2$} $txt] ? 1 : 2}]
     foreach line [split $txt \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend out $layer [list $a $b $c $d] }
-        if {[regexp {^string FIXED_BBOX (.*)} $line -> fb]} { dict set out FIXED_BBOX [list $fb] }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend out $layer [list [expr {$a*$k}] [expr {$b*$k}] [expr {$c*$k}] [expr {$d*$k}]] }
+        if {[regexp {^string FIXED_BBOX (.*)} $line -> fb]} { set fb [lmap v $fb {expr {$v*$k}}]; dict set out FIXED_BBOX [list $fb] }
     }
     return $out
 }
