@@ -38,6 +38,10 @@
 #   bus name w ?port?       a lane through-bus of the contract over [0,w], port unless 0
 #   rel r dx1 dy1 dx2 dy2   rect r grown by the given amounts (negative shrinks)
 #   mid r                   {cx cy} of rect r
+#   logicplan stages opts   plan of a hand-drawn logic cell (flat FETs in an NMOS row over a
+#                           p-tap strip and a PMOS row under an n-tap strip, metal2 routing
+#                           channels, metal3 risers); dict with w (cell width). See its proc.
+#   logicdraw plan          draw a plan into the current cell (after begin/rails/bus)
 namespace eval ::tst::lay {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable cell ""
@@ -276,4 +280,216 @@ proc ::tst::lay::bus {name w {port 1}} {
     set y [dict get $b y]; set hw [expr {[dict get $b w]/2.0}]
     if {$port} { pin $name [dict get $b layer] 0 [expr {$y-$hw}] $w [expr {$y+$hw}]
     } else { rect [dict get $b layer] 0 [expr {$y-$hw}] $w [expr {$y+$hw}] }
+}
+
+# --- hand-drawn logic rows (appended; used by tst_nonov, tst_predrv) -------------
+# logicplan stages opts -> plan dict (pure computation, no drawing; gives the width)
+# logicdraw plan          draw it into the current cell (after begin/rails/bus)
+#   stages: list of stages, each a list of devices {name n|p W L g s d} (W total, um).
+#   A stage's NMOS go left to right in the NMOS row (p-tap strip below, VSS side),
+#   its PMOS in the PMOS row (n-well, n-tap strip above, VDD side); every device is
+#   drawn flat (diffusion + poly fingers, orientation N), nf = ceil(W/wf) fingers of
+#   W/nf, fingers joined by a poly bar on the channel side with one gate contact at
+#   the right. Strips on the row's own rail net go straight to the rail on metal1;
+#   every other terminal (and each gate) goes on metal1 into a routing channel next to
+#   its row: metal2 tracks (0.68 pitch, y on the pin grid), one metal3 riser per net
+#   joins the NMOS and PMOS channels, or goes to a rail / lane bus.
+#   opts: wf (max finger width)  pins {net ..} (metal2 grid squares on the net's track)
+#         buses {net bus ..} (riser onto that lane bus)  x0 (first diffusion x)
+proc ::tst::lay::logicplan {stages opts} {
+    set wf [dict get $opts wf]
+    set x [expr {[dict exists $opts x0] ? [dict get $opts x0] : 1.30}]
+    set devs {}
+    set xn $x; set xp $x
+    foreach st $stages {
+        set xs [expr {max($xn,$xp)}]; set xn $xs; set xp $xs
+        foreach dv $st {
+            lassign $dv name t W L g s d
+            set nf [expr {int(ceil($W/$wf - 1e-9))}]
+            set best ""
+            for {set k $nf} {$k < $nf+6} {incr k} {
+                set v [expr {$W/$k*200.0}]
+                if {abs($v-round($v)) < 1e-6} { set best $k; break }
+            }
+            if {$best ne ""} { set nf $best }
+            set fw [snap [expr {$W/$nf}]]
+            set pitch [expr {$L + 0.33}]
+            set x0 [expr {$t eq "n" ? $xn : $xp}]
+            set bw [expr {$nf*$pitch + 0.33}]
+            set xc [expr {$x0 + $bw + 0.35}]
+            set strips {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend strips [list [expr {$x0 + 0.165 + $k*$pitch}] [expr {$k % 2 ? $d : $s}]]
+            }
+            lappend devs [dict create name $name t $t fw $fw L $L nf $nf x0 $x0 bw $bw xc $xc g $g strips $strips]
+            set nx [expr {$xc + 0.165 + 0.30}]
+            if {$t eq "n"} { set xn $nx } else { set xp $nx }
+        }
+    }
+    set gx [C grid x]
+    set width [expr {$gx * ceil((max($xn,$xp) + 1.0) / $gx)}]
+    dict create devs $devs w $width opts $opts
+}
+
+proc ::tst::lay::logicdraw {plan} {
+    set devs [dict get $plan devs]; set w [dict get $plan w]; set opts [dict get $plan opts]
+    set pins [expr {[dict exists $opts pins] ? [dict get $opts pins] : {}}]
+    set buses [expr {[dict exists $opts buses] ? [dict get $opts buses] : {}}]
+    set gy [C grid y]; set gx [C grid x]; set tp [expr {2*$gy}]
+    set rw [C rail w]
+    # rows: NMOS bottoms at yn (above the lowest lane bus), PMOS tops at yp
+    set ytap1 [expr {[dict get [C bus TXN] y] + 1.0}]
+    set yn [expr {$ytap1 + 0.30 + 0.12 + 0.45}]
+    set ytap2 [expr {[dict get [C bus DL] y] - 1.0}]
+    set yp [expr {$ytap2 - 0.30 - 0.12 - 0.45}]
+    ptap 0.80 $ytap1 [expr {$w-0.80}] [expr {$ytap1+0.30}]
+    ntap 1.10 [expr {$ytap2-0.30}] [expr {$w-1.10}] $ytap2
+    set nb 0; set pb 1e9
+    set term {}
+    set ymin $yp
+    foreach dv $devs {
+        dict with dv {
+            set dt [expr {$t eq "n" ? "ndiff" : "pdiff"}]
+            set yd [expr {$t eq "n" ? $yn : $yp - $fw}]
+            if {$t eq "p"} { set ymin [expr {min($ymin,$yd)}] }
+            rect $dt $x0 $yd [expr {$x0+$bw}] [expr {$yd+$fw}]
+            # poly bar on the channel side, gate contact at its right end
+            if {$t eq "n"} { set b1 [expr {$yd+$fw+0.13}] } else { set b1 [expr {$yd-0.46}] }
+            set b2 [expr {$b1+0.33}]
+            rect poly [expr {$x0+0.33}] $b1 [expr {$xc+0.165}] $b2
+            for {set k 0} {$k < $nf} {incr k} {
+                set xf [expr {$x0+0.33+$k*($L+0.33)}]
+                rect poly $xf [expr {min($yd-0.13,$b1)}] [expr {$xf+$L}] [expr {max($yd+$fw+0.13,$b2)}]
+            }
+            set yc [expr {($b1+$b2)/2.0}]
+            rect polycont [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
+            rect locali [expr {$xc-0.085}] $b1 [expr {$xc+0.085}] $b2
+            via locali metal1 [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
+            lappend term [list $g $t $xc $yc]
+            if {$t eq "n"} { set nb [expr {max($nb,$b2)}] } else { set pb [expr {min($pb,$b1)}] }
+            set ct [expr {$t eq "n" ? "ndiffc" : "pdiffc"}]
+            set own [expr {$t eq "n" ? "VSS" : "VDD"}]
+            foreach sp $strips {
+                lassign $sp xs net
+                rect $ct [expr {$xs-0.085}] [expr {$yd+0.06}] [expr {$xs+0.085}] [expr {$yd+$fw-0.06}]
+                rect locali [expr {$xs-0.085}] [expr {$yd-0.02}] [expr {$xs+0.085}] [expr {$yd+$fw+0.02}]
+                rect mcon [expr {$xs-0.085}] [expr {$yd+0.06}] [expr {$xs+0.085}] [expr {$yd+$fw-0.06}]
+                rect metal1 [expr {$xs-0.115}] $yd [expr {$xs+0.115}] [expr {$yd+$fw}]
+                if {$net eq $own} {
+                    set yr [expr {$own eq "VSS" ? [C rail VSS] + 0.5 : [C rail VDD] + $rw - 0.5}]
+                    vwire metal1 $yr [expr {$yd+$fw/2.0}] $xs 0.23
+                } else {
+                    lappend term [list $net $t $xs [expr {$t eq "n" ? $yd+$fw : $yd}]]
+                }
+            }
+        }
+    }
+    # n-well over the PMOS row and the n-tap strip
+    set hn [C halo nwell]
+    rect nwell $hn [expr {$ymin-0.40}] [expr {$w-$hn}] [expr {$ytap2+0.42}]
+    # nets: terminals per channel, risers, pins
+    set nets [dict create]
+    foreach tm $term { lassign $tm net t x y; dict lappend nets $net [list $t $x $y] }
+    foreach {net -} $buses { if {![dict exists $nets $net]} { error "logic: bus net $net has no terminal" } }
+    set risers {}
+    set plan {}
+    dict for {net tl} $nets {
+        set xs {n {} p {}}
+        foreach tm $tl { lassign $tm t x; dict lappend xs $t $x }
+        set ext ""
+        if {$net in {VDD VSS}} { set ext $net }
+        if {[dict exists $buses $net]} { set ext bus }
+        set need [expr {([llength [dict get $xs n]] && [llength [dict get $xs p]]) || $ext ne ""}]
+        set rx ""
+        if {$need} {
+            set all [concat [dict get $xs n] [dict get $xs p]]
+            set c [expr {([tcl::mathfunc::min {*}$all] + [tcl::mathfunc::max {*}$all])/2.0}]
+            set cands [lsort -real -command [list apply {{c a b} {expr {abs($a-$c) < abs($b-$c) ? -1 : 1}}} $c] $all]
+            for {set k 1} {$k < 200} {incr k} { lappend cands [expr {$c + ($k % 2 ? 1 : -1) * ($k/2) * 0.23}] }
+            foreach cx $cands {
+                if {$cx < 1.0 || $cx > $w-1.0} continue
+                set ok 1
+                foreach r $risers { if {abs($r-$cx) < 0.92} { set ok 0; break } }
+                if {$ok} { set rx $cx; break }
+            }
+            if {$rx eq ""} { error "logic: no riser column for $net" }
+            lappend risers $rx
+        }
+        foreach t {n p} {
+            set l [dict get $xs $t]
+            if {![llength $l]} continue
+            if {$rx ne ""} { lappend l $rx }
+            dict set plan $net $t [list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
+        }
+        dict set plan $net rx $rx
+        dict set plan $net ext $ext
+        # grid pin on the NMOS-channel track when there is one
+        if {$net in $pins} {
+            set t [expr {[dict exists $plan $net n] ? "n" : "p"}]
+            lassign [dict get $plan $net $t] a b
+            set px [expr {$gx * round(($a+$b)/2.0/$gx)}]
+            if {$px < 1.0} { set px [expr {$gx*ceil(1.0/$gx)}] }
+            dict set plan $net pin [list $t $px]
+            dict set plan $net $t [list [expr {min($a,$px)}] [expr {max($b,$px)}]]
+        }
+    }
+    # track packing per channel (interval greedy, 0.8 um end-to-end)
+    set ty {}
+    foreach t {n p} {
+        set iv {}
+        dict for {net d} $plan { if {[dict exists $d $t]} { lappend iv [concat [dict get $d $t] [list $net]] } }
+        set ends {}
+        foreach it [lsort -real -index 0 $iv] {
+            lassign $it a b net
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 0.8 + 0.5 > $a} { incr k }
+            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+            if {$t eq "n"} {
+                set y0 [expr {$tp * ceil(($nb + 0.55) / $tp)}]
+                dict set ty $net $t [expr {$y0 + $k*$tp}]
+            } else {
+                set y0 [expr {$tp * floor(($pb - 0.55) / $tp)}]
+                dict set ty $net $t [expr {$y0 - $k*$tp}]
+            }
+        }
+    }
+    set ntop -1e9; set pbot 1e9
+    dict for {net d} $ty {
+        if {[dict exists $d n]} { set ntop [expr {max($ntop, [dict get $d n])}] }
+        if {[dict exists $d p]} { set pbot [expr {min($pbot, [dict get $d p])}] }
+    }
+    if {$ntop + $tp > $pbot} { error "logic: routing channels overlap ($ntop / $pbot): lower wf" }
+    # terminals -> tracks
+    foreach tm $term {
+        lassign $tm net t x y
+        set yt [dict get $ty $net $t]
+        vwire metal1 $y [expr {$yt + ($t eq "n" ? 0.2 : -0.2)}] $x 0.23
+        via metal1 metal2 [expr {$x-0.13}] [expr {$yt-0.13}] [expr {$x+0.13}] [expr {$yt+0.13}]
+    }
+    dict for {net d} $plan {
+        foreach t {n p} {
+            if {![dict exists $d $t]} continue
+            lassign [dict get $d $t] a b
+            hwire metal2 [expr {$a-0.195}] [expr {$b+0.195}] [dict get $ty $net $t] 0.39
+        }
+        set rx [dict get $d rx]
+        if {$rx ne ""} {
+            set ys {}
+            foreach t {n p} { if {[dict exists $ty $net $t]} { lappend ys [dict get $ty $net $t] } }
+            switch -- [dict get $d ext] {
+                VSS { lappend ys [expr {[C rail VSS] + $rw/2.0}] }
+                VDD { lappend ys [expr {[C rail VDD] + $rw/2.0}] }
+                bus { lappend ys [dict get [C bus [dict get $buses $net]] y] }
+            }
+            set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+            vwire metal3 [expr {$y1-0.205}] [expr {$y2+0.205}] $rx 0.30
+            foreach y $ys { via metal2 metal3 [expr {$rx-0.14}] [expr {$y-0.14}] [expr {$rx+0.14}] [expr {$y+0.14}] }
+        }
+        if {[dict exists $d pin]} {
+            lassign [dict get $d pin] t px
+            set yt [dict get $ty $net $t]
+            pin $net [C pin layer] [expr {$px-0.23}] [expr {$yt-0.23}] [expr {$px+0.23}] [expr {$yt+0.23}]
+        }
+    }
+    return $ty
 }
