@@ -427,8 +427,18 @@ proc ::tst::lay::logicdraw {plan} {
         if {$net in $pins} {
             set t [expr {[dict exists $plan $net n] ? "n" : "p"}]
             lassign [dict get $plan $net $t] a b
-            set px [expr {$gx * round(($a+$b)/2.0/$gx)}]
-            if {$px < 1.0} { set px [expr {$gx*ceil(1.0/$gx)}] }
+            # on the grid, clear of the track's via pads (no metal2 notches)
+            set vx [dict get $xs $t]; if {$rx ne ""} { lappend vx $rx }
+            set c [expr {$gx * round(($a+$b)/2.0/$gx)}]
+            set px ""
+            for {set k 0} {$k < 400 && $px eq ""} {incr k} {
+                set q [expr {$c + ($k % 2 ? 1 : -1) * (($k+1)/2) * $gx}]
+                if {$q < 1.0 || $q > $w-1.0} continue
+                set ok 1
+                foreach v $vx { if {abs($v-$q) < 0.60} { set ok 0 } }
+                if {$ok} { set px $q }
+            }
+            if {$px eq ""} { error "logic: no grid place for pin $net" }
             dict set plan $net pin [list $t $px]
             dict set plan $net $t [list [expr {min($a,$px)}] [expr {max($b,$px)}]]
         }
