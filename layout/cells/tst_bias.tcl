@@ -1,0 +1,296 @@
+# tst_bias: shared bias cell (VDD VSS VPON VBREF).
+# Floorplan, bottom to top (everything generated from the sizing, nothing retyped):
+#   * resistor zone in one p-tap ring (bodies on VSS; the ring's bottom bar lies in the VSS rail):
+#     the res.ref_ser-unit Rref chain (res.model) in one row, serpentine-joined; above it the
+#     VX divider (vx_top + vx_bot res_high_po_0p35 units of bias.rdiv_l) and the OTA bias
+#     resistor RB (bias.rb_l), both turned horizontal so any length fits the row height.
+#   * NMOS row (MB MT | M1 M2 M2 M1 common centroid | MTR), sources onto the ring's top bar.
+#   * PMOS row in one n-well with an n-tap bar strapped to VDD (M3 M4 | MR MR2 MR2 MR
+#     interdigitated, same orientation | MDEC).
+#   * every FET is drawn as nf=1 units of the same orientation (netgen adds parallel units;
+#     nf is not an LVS property): S left column, D right column, gate contact on the side
+#     facing the middle channel. Metal1 stubs drop to metal2 tracks in three channels
+#     (below NMOS, between the rows, above PMOS); metal3 risers in a bank at the right join
+#     the tracks of a net across channels; right of the bank the bias.cbref MIM cap on VBREF.
+source [file join [file dirname [info script]] .. lib draw.tcl]
+namespace eval ::tst::lay {
+    variable gx [C grid x]
+    variable gy [C grid y]
+    proc up {v g} { expr {$g * ceil($v / $g - 1e-9)} }
+    proc gsnap {v g} { expr {$g * round($v / $g)} }
+
+    # place a resistor gencell and turn it horizontal (90 deg about its lower-left);
+    # returns bbox and r: per unit {left right} head rects, units by increasing y
+    proc rplace {dev name x y params} {
+        set d [place $dev $name $x $y $params]
+        lassign [dict get $d bbox] X1 Y1 X2 Y2
+        select cell $name
+        rotate 90
+        set rs {}
+        foreach pr [dict get $d r] {
+            set hs {}
+            foreach r $pr { lassign $r a b c e
+                lappend hs [list [expr {$X1+$b-$Y1}] [expr {$Y1+$X2-$c}] [expr {$X1+$e-$Y1}] [expr {$Y1+$X2-$a}]] }
+            lappend rs [lsort -real -index 0 $hs]
+        }
+        set bb [list $X1 $Y1 [expr {$X1+$Y2-$Y1}] [expr {$Y1+$X2-$X1}]]
+        dict create bbox $bb r [lsort -real -index {0 1} $rs]
+    }
+
+    # FET units: W total split as nf*m*k units of nf=1, finger width <= wmax
+    proc units {W nf m {wmax 5.0}} {
+        set wf [expr {double($W) / $nf}]
+        set k [expr {max(1, int(ceil($wf / $wmax - 1e-9)))}]
+        list [expr {$nf * $m * $k}] [expr {$wf / $k}]
+    }
+    # A/B interleave with common centroid: ABBA ABBA ...
+    proc abba {a na b nb} {
+        set s {}; set ia 0; set ib 0
+        for {set j 0} {$ia < $na || $ib < $nb} {incr j} {
+            set pair [expr {$j % 2 ? [list $b $a] : [list $a $b]}]
+            foreach p $pair {
+                if {$p eq $a && $ia < $na} { lappend s $a; incr ia } elseif {$p eq $b && $ib < $nb} { lappend s $b; incr ib }
+            }
+        }
+        return $s
+    }
+
+    # a row of FET units: spec {dev name {S D G} W nf m l} per device, order = list of device
+    # names (each occurrence one unit). Units bottom-aligned at y. Returns list of terminals
+    # {net rect kind} (kind sd/g) and the row's y extent.
+    proc fetrow {x y order devs gate gap} {
+        set terms {}; set n 0; set ytop $y; set ybot $y
+        set prev ""
+        foreach nm $order {
+            lassign [dict get $devs $nm] dev nets W nf m l
+            lassign [units $W $nf $m] cnt wu
+            if {$prev ne "" && $prev ne $nm && ![dict exists $devs _pair,$prev,$nm]} { set x [expr {$x + 1.0}] }
+            set prev $nm
+            set p [list w $wu l $l nf 1 guard 0 topc [expr {$gate eq "top"}] botc [expr {$gate eq "bot"}]]
+            set d [place $dev x${nm}_[incr n] $x $y $p]
+            lassign [dict get $d bbox] bx1 by1 bx2 by2
+            set ytop [expr {max($ytop, $by2)}]
+            lassign $nets ns nd ng
+            lassign [dict get $d sd] cs cd
+            lappend terms [list $ns $cs sd] [list $nd $cd sd] [list $ng [lindex [dict get $d g] 0] g]
+            set x [expr {$bx2 + $gap}]
+        }
+        list $terms $x $ytop
+    }
+    # metal1 stub from a terminal rect to height yt (0.23 wide at the rect centre); via1 there
+    # unless novia
+    proc stub {r yt {novia 0}} {
+        lassign [mid $r] cx cy
+        set cx [gsnap $cx 0.01]
+        lassign $r x1 y1 x2 y2
+        set ya [expr {$yt < $y1 ? $yt : $y2}]
+        set yb [expr {$yt < $y1 ? $y1 : $yt}]
+        if {$yt >= $y1 && $yt <= $y2} { set ya $y1; set yb $y2 }
+        rect metal1 [expr {$cx-0.115}] [expr {min($ya,$yb)}] [expr {$cx+0.115}] [expr {max($ya,$yb)}]
+        if {!$novia} { via metal1 metal2 [expr {$cx-0.13}] [expr {$yt-0.13}] [expr {$cx+0.13}] [expr {$yt+0.13}] }
+        return $cx
+    }
+
+    # the width follows from the drawing: FIXED_BBOX is set again at the end
+    begin tst_bias [expr {100 * $gx}]
+    set rmod [S res.model]
+    set nref [S res.ref_ser]
+    set ntop [S res.vx_top]; set nbot [S res.vx_bot]; set ndiv [expr {$ntop + $nbot}]
+
+    # ---------------- resistor zone (drawn first at x0; the cell width follows) ----------------
+    set x0 1.90
+    set rw [C rail w]
+    set ry1 [expr {[C rail VSS] + $rw/2.0}]
+    set y 3.0
+    set dr [place $rmod xrr $x0 $y [list l [S res.l] nx $nref guard 0]]
+    set rr [dict get $dr r]
+    lassign [dict get $dr bbox] - - rrx2 rry2
+    set y [expr {$rry2 + 1.2}]
+    set dd [rplace res_high_po_0p35 xrdiv $x0 $y [list l [S bias.rdiv_l] nx $ndiv guard 0]]
+    set dv [dict get $dd r]
+    lassign [dict get $dd bbox] - - dvx2 dvy2
+    set y [expr {$dvy2 + 1.2}]
+    set db [rplace res_high_po_0p35 xrb $x0 $y [list l [S bias.rb_l] nx 1 guard 0]]
+    set rb [lindex [dict get $db r] 0]
+    lassign [dict get $db bbox] - - rbx2 rby2
+    set rx1 0.90
+    set rx2 [expr {max($rrx2, $dvx2, $rbx2) + 1.0}]
+    set ry2 [expr {$rby2 + 1.0}]
+
+    # Rref chain: RR0 is the rightmost unit (top head = X); units k, k+1 joined at the bottom
+    # when k is even, at the top when odd; the last unit's free head goes to the ring (VSS)
+    set rrs [lreverse $rr]
+    for {set k 0} {$k < $nref - 1} {incr k} {
+        set side [expr {$k % 2 ? 1 : 0}]
+        set a [lindex $rrs $k $side]; set b [lindex $rrs [expr {$k+1}] $side]
+        lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+        set yy [expr {$side ? $ay2 - 0.5 : $ay1}]
+        rect metal1 [expr {min($ax1,$bx1)}] $yy [expr {max($ax2,$bx2)}] [expr {$yy + 0.5}]
+    }
+    set lastside [expr {($nref - 2) % 2 ? 0 : 1}]
+    if {$nref == 1} { set lastside 0 }
+    set vh [lindex $rrs end $lastside]
+    lassign $vh hx1 hy1 hx2 hy2
+    rect metal1 $rx1 [expr {($hy1+$hy2)/2.0 - 0.25}] $hx2 [expr {($hy1+$hy2)/2.0 + 0.25}]
+    set xhead [lindex $rrs 0 1]
+
+    # divider: unit 0 (bottom) left head = VDD; units k, k+1 joined at the right when k even
+    for {set k 0} {$k < $ndiv - 1} {incr k} {
+        set side [expr {$k % 2 ? 0 : 1}]
+        set a [lindex $dv $k $side]; set b [lindex $dv [expr {$k+1}] $side]
+        lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+        set xx [expr {$side ? $ax2 - 0.6 : $ax1}]
+        rect metal1 $xx $ay1 [expr {$xx + 0.6}] $by2
+    }
+    set vxside [expr {($ntop - 1) % 2 ? 0 : 1}]
+    set vxhead [lindex $dv [expr {$ntop - 1}] $vxside]
+    set vsside [expr {$ndiv == 1 ? 1 : (($ndiv - 2) % 2 ? 1 : 0)}]
+    lassign [lindex $dv end $vsside] hx1 hy1 hx2 hy2
+    set hc [expr {($hy1+$hy2)/2.0}]
+    if {$vsside} { rect metal1 $hx1 [expr {$hc-0.125}] $rx2 [expr {$hc+0.125}]
+    } else { rect metal1 $rx1 [expr {$hc-0.125}] $hx2 [expr {$hc+0.125}] }
+    set vddheads [list [lindex $dv 0 0] [lindex $rb 0]]
+    set nbhead [lindex $rb 1]
+
+    ptap_ring $rx1 $ry1 $rx2 $ry2
+    foreach x [list $rx1 $rx2] { vwire metal1 [C rail VSS] $ry1 $x 0.40 }
+
+    # ---------------- FET rows ----------------
+    set devs [dict create \
+        MB  [list nfet_01v8 {VSS NB NB}       [S ota.wb]  1 1 [S ota.lb]] \
+        MT  [list nfet_01v8 {VSS TL NB}       [S ota.wt]  1 1 [S ota.lt]] \
+        M1  [list nfet_01v8 {TL M1D X}        [S ota.win] [S ota.nfin] 1 [S ota.lin]] \
+        M2  [list nfet_01v8 {TL VPON VX}      [S ota.win] [S ota.nfin] 1 [S ota.lin]] \
+        MTR [list nfet_01v8 {VSS VBREF VBREF} [S trep.w]  [S trep.nf] 1 [S tail.l]] \
+        M3  [list pfet_01v8 {VDD M1D M1D}     [S ota.wld] 1 1 [S ota.lld]] \
+        M4  [list pfet_01v8 {VDD VPON M1D}    [S ota.wld] 1 1 [S ota.lld]] \
+        MR  [list pfet_01v8 {VDD X VPON}      [S prep.w]  [S prep.nf] 1 [S psrc.l]] \
+        MR2 [list pfet_01v8 {VDD VBREF VPON}  [S prep.w]  [S prep.nf] 1 [S psrc.l]] \
+        MDEC [list pfet_01v8 {VDD VDD VPON}   [S dec.w]   1 [S dec.m] [S dec.l]] \
+        _pair,M1,M2 1 _pair,M2,M1 1 _pair,M3,M4 1 _pair,M4,M3 1 _pair,MR,MR2 1 _pair,MR2,MR 1]
+    proc cnt {devs nm} { lassign [dict get $devs $nm] - - W nf m; lindex [units $W $nf $m] 0 }
+    set norder [concat [lrepeat [cnt $devs MB] MB] [lrepeat [cnt $devs MT] MT] \
+        [abba M1 [cnt $devs M1] M2 [cnt $devs M2]] [lrepeat [cnt $devs MTR] MTR]]
+    set porder [concat [abba M3 [cnt $devs M3] M4 [cnt $devs M4]] \
+        [abba MR [cnt $devs MR] MR2 [cnt $devs MR2]] [lrepeat [cnt $devs MDEC] MDEC]]
+
+    set pitch [expr {2 * $gy}]
+    # channel below NMOS: tracks (bottom up) above the ring's top bar
+    set cbn {VBREF NB TL M1D VPON}
+    set t0 [up [expr {$ry2 + 0.9}] $pitch]
+    set trk [dict create]
+    set i 0; foreach n $cbn { dict set trk bn,$n [expr {$t0 + $i*$pitch}]; incr i }
+    set yn [expr {$t0 + ($i-1)*$pitch + 0.6}]
+    lassign [fetrow $x0 $yn $norder $devs top 0.6] nterms nx2 nytop
+    # middle channel: NMOS gate nets low, PMOS gate nets high
+    set cmid {X VX NB VBREF M1D VPON}
+    set t0 [up [expr {$nytop + 0.6}] $pitch]
+    set i 0; foreach n $cmid { dict set trk mid,$n [expr {$t0 + $i*$pitch}]; incr i }
+    set yp [expr {$t0 + ($i-1)*$pitch + 0.6}]
+    lassign [fetrow $x0 $yp $porder $devs bot 0.6] pterms px2 pytop
+    set ctop {M1D VPON X VBREF}
+    set t0 [up [expr {$pytop + 0.5}] $pitch]
+    set i 0; foreach n $ctop { dict set trk top,$n [expr {$t0 + $i*$pitch}]; incr i }
+    set ybar [expr {$t0 + ($i-1)*$pitch + 0.7}]
+
+    # stubs; track extents per channel,net
+    set ext [dict create]
+    proc grow {chn net x} {
+        variable ext
+        if {[dict exists $ext $chn,$net]} { lassign [dict get $ext $chn,$net] a b
+            dict set ext $chn,$net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+        } else { dict set ext $chn,$net [list $x $x] }
+    }
+    foreach t $nterms { lassign $t net r kind
+        if {$kind eq "sd"} {
+            if {$net eq "VSS"} { stub $r $ry2 1 } else { grow bn $net [stub $r [dict get $trk bn,$net]] }
+        } else { grow mid $net [stub $r [dict get $trk mid,$net]] }
+    }
+    foreach t $pterms { lassign $t net r kind
+        if {$kind eq "sd"} {
+            if {$net eq "VDD"} { stub $r $ybar 1 } else { grow top $net [stub $r [dict get $trk top,$net]] }
+        } else { grow mid $net [stub $r [dict get $trk mid,$net]] }
+    }
+    # n-well over the PMOS row, n-tap bar above the top channel, metal1 plate up to the VDD rail
+    set pxl [expr {$x0 - 0.6}]
+    set pxr [expr {$px2 + 0.2}]
+    ntap [expr {$pxl + 0.3}] [expr {$ybar - 0.085}] [expr {$pxr - 0.3}] [expr {$ybar + 0.085}]
+    rect nwell $pxl [expr {[dict get $trk mid,VPON] + 0.5}] $pxr [expr {$ybar + 0.4}]
+    rect metal1 [expr {$pxl + 0.3}] $ybar [expr {$pxr - 0.3}] [expr {[C rail VDD] + 0.5}]
+
+    # ---------------- riser bank ----------------
+    set bx [up [expr {max($rx2, $nx2, $px2) + 1.2}] $gx]
+    set risers {X VX NB M1D VPON VBREF}
+    set rxs [dict create]
+    set i 0; foreach n $risers { dict set rxs $n [expr {$bx + $i * 3 * $gx}]; incr i }
+    # resistor terminals -> metal2 lines to the bank
+    foreach {net h} [list X $xhead VX $vxhead NB $nbhead] {
+        lassign [mid $h] cx cy
+        set cx [gsnap $cx 0.01]; set cy [gsnap $cy 0.01]
+        via metal1 metal2 [expr {$cx-0.13}] [expr {$cy-0.13}] [expr {$cx+0.13}] [expr {$cy+0.13}]
+        set rxn [dict get $rxs $net]
+        hwire metal2 [expr {$cx-0.2}] [expr {$rxn+0.3}] $cy 0.3
+        dict set ext res,$net [list $cy]
+    }
+    # tracks
+    dict for {k xs} $ext {
+        lassign [split $k ,] chn net
+        if {$chn eq "res"} continue
+        set y [dict get $trk $chn,$net]
+        lassign $xs a b
+        if {[dict exists $rxs $net]} { set b [expr {max($b, [dict get $rxs $net])}] }
+        hwire metal2 [expr {$a-0.2}] [expr {$b+0.3}] $y 0.3
+    }
+    # risers: metal3 from the lowest to the highest point of the net
+    set rtop [dict create]
+    foreach net $risers {
+        set x [dict get $rxs $net]
+        set ys {}
+        dict for {k xs} $ext { lassign [split $k ,] chn n
+            if {$n ne $net} continue
+            lappend ys [expr {$chn eq "res" ? [lindex $xs 0] : [dict get $trk $chn,$n]}] }
+        foreach yv $ys { via metal2 metal3 [expr {$x-0.14}] [expr {$yv-0.14}] [expr {$x+0.14}] [expr {$yv+0.14}] }
+        set ys [lsort -real $ys]
+        vwire metal3 [expr {[lindex $ys 0]-0.3}] [expr {[lindex $ys end]+0.3}] $x 0.6
+        dict set rtop $net [lindex $ys end]
+    }
+    # resistor VDD heads: stacked vias and a metal3 riser up to the VDD rail (metal2)
+    set vx [gsnap [expr {[lindex [mid [lindex $vddheads 0]] 0] - 0.4}] 0.01]
+    set ylo 1e9
+    foreach h $vddheads {
+        set cy [gsnap [lindex [mid $h] 1] 0.01]
+        via metal1 metal3 [expr {$vx-0.14}] [expr {$cy-0.14}] [expr {$vx+0.14}] [expr {$cy+0.14}]
+        set ylo [expr {min($ylo, $cy)}]
+    }
+    set yv [expr {[C rail VDD] + $rw/2.0}]
+    vwire metal3 [expr {$ylo-0.3}] [expr {$yv+0.5}] $vx 0.6
+    via metal2 metal3 [expr {$vx-0.3}] [expr {$yv-0.3}] [expr {$vx+0.3}] [expr {$yv+0.3}]
+
+    # pins: metal2 squares on the grid over the middle-channel tracks at the risers
+    set ps [expr {[C pin size]/2.0}]
+    foreach net {VPON VBREF} {
+        set x [dict get $rxs $net]; set y [dict get $trk mid,$net]
+        pin $net metal2 [expr {$x-$ps}] [expr {$y-$ps}] [expr {$x+$ps}] [expr {$y+$ps}]
+    }
+
+    # ---------------- MIM cap (VBREF / VSS) ----------------
+    set side [S bias.cbref]
+    set mx [expr {[dict get $rxs VBREF] + 3.0}]
+    set dc [place cap_mim_m3_1 xcbr $mx 4.0 [list w $side l $side]]
+    lassign [dict get $dc bot] px1 py1 px2 py2
+    lassign [dict get $dc top] qx1 qy1 qx2 qy2
+    rect metal3 $px1 0.30 [expr {$px1 + 3.0}] $py1
+    via metal2 metal3 [expr {$px1 + 0.3}] 0.6 [expr {$px1 + 2.7}] [expr {$rw - 0.6}]
+    # VBREF riser -> metal4 -> top plate
+    set x [dict get $rxs VBREF]; set y [expr {$qy2 - 1.5}]
+    set yr [dict get $rtop VBREF]
+    if {$y > $yr} { vwire metal3 $yr [expr {$y+0.3}] $x 0.6 } else { set y [expr {min($yr, $qy2 - 1.0)}] }
+    via metal3 metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    rect metal4 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$qx1+1.0}] [expr {$y+0.5}]
+
+    set w [up [expr {[lindex [dict get $dc bbox] 2] + 1.0}] $gx]
+    set h [C row h]
+    property FIXED_BBOX "0 0 [expr {[i $w]/2}] [expr {[i $h]/2}]"
+    rails $w
+    finish
+}
