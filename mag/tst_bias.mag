@@ -71,40 +71,40 @@ rect 314 7875 400 7909
 rect 8960 7875 9046 7909
 rect 314 7869 9046 7875
 rect 423 6856 469 7869
-rect 565 7370 643 7383
-rect 565 7318 578 7370
-rect 630 7318 643 7370
-rect 565 7305 643 7318
+rect 581 7370 659 7383
+rect 581 7318 594 7370
+rect 646 7318 659 7370
+rect 581 7305 659 7318
 rect 581 6856 627 7305
 rect 829 6856 875 7869
-rect 971 7506 1049 7519
-rect 971 7454 984 7506
-rect 1036 7454 1049 7506
-rect 971 7441 1049 7454
+rect 987 7506 1065 7519
+rect 987 7454 1000 7506
+rect 1052 7454 1065 7506
+rect 987 7441 1065 7454
 rect 987 6856 1033 7441
 rect 1439 6794 1485 7869
-rect 1531 7642 1609 7655
-rect 1531 7590 1544 7642
-rect 1596 7590 1609 7642
-rect 1531 7577 1609 7590
+rect 1547 7642 1625 7655
+rect 1547 7590 1560 7642
+rect 1612 7590 1625 7642
+rect 1547 7577 1625 7590
 rect 1547 6794 1593 7577
 rect 1795 6794 1841 7869
-rect 1889 7778 1967 7791
-rect 1889 7726 1902 7778
-rect 1954 7726 1967 7778
-rect 1889 7713 1967 7726
+rect 1905 7778 1983 7791
+rect 1905 7726 1918 7778
+rect 1970 7726 1983 7778
+rect 1905 7713 1983 7726
 rect 1905 6794 1951 7713
 rect 2155 6794 2201 7869
-rect 2247 7778 2325 7791
-rect 2247 7726 2260 7778
-rect 2312 7726 2325 7778
-rect 2247 7713 2325 7726
+rect 2263 7778 2341 7791
+rect 2263 7726 2276 7778
+rect 2328 7726 2341 7778
+rect 2263 7713 2341 7726
 rect 2263 6794 2309 7713
 rect 2513 6794 2559 7869
-rect 2605 7642 2683 7655
-rect 2605 7590 2618 7642
-rect 2670 7590 2683 7642
-rect 2605 7577 2683 7590
+rect 2621 7642 2699 7655
+rect 2621 7590 2634 7642
+rect 2686 7590 2699 7642
+rect 2621 7577 2699 7590
 rect 2621 6794 2667 7577
 rect 3071 7056 3117 7869
 rect 4329 7056 4375 7869
@@ -206,68 +206,68 @@ rect 3257 4562 3303 5537
 rect 3543 4562 3589 5537
 rect 387 3219 433 4102
 rect 645 3575 691 4102
-rect 629 3562 707 3575
-rect 629 3510 642 3562
-rect 694 3510 707 3562
-rect 629 3497 707 3510
+rect 645 3562 723 3575
+rect 645 3510 658 3562
+rect 710 3510 723 3562
+rect 645 3497 723 3510
 rect 1023 3219 1069 4102
 rect 1281 3711 1327 4102
 rect 1659 3711 1705 4102
 rect 1817 3847 1863 4102
-rect 1801 3834 1879 3847
-rect 1801 3782 1814 3834
-rect 1866 3782 1879 3834
-rect 1801 3769 1879 3782
+rect 1817 3834 1895 3847
+rect 1817 3782 1830 3834
+rect 1882 3782 1895 3834
+rect 1817 3769 1895 3782
 rect 1995 3711 2041 4102
 rect 2153 3983 2199 4102
-rect 2137 3970 2215 3983
-rect 2137 3918 2150 3970
-rect 2202 3918 2215 3970
-rect 2137 3905 2215 3918
+rect 2153 3970 2231 3983
+rect 2153 3918 2166 3970
+rect 2218 3918 2231 3970
+rect 2153 3905 2231 3918
 rect 2331 3711 2377 4102
 rect 2489 3983 2535 4102
-rect 2473 3970 2551 3983
-rect 2473 3918 2486 3970
-rect 2538 3918 2551 3970
-rect 2473 3905 2551 3918
+rect 2489 3970 2567 3983
+rect 2489 3918 2502 3970
+rect 2554 3918 2567 3970
+rect 2489 3905 2567 3918
 rect 2667 3711 2713 4102
 rect 2825 3847 2871 4102
-rect 2809 3834 2887 3847
-rect 2809 3782 2822 3834
-rect 2874 3782 2887 3834
-rect 2809 3769 2887 3782
-rect 1265 3698 1343 3711
-rect 1265 3646 1278 3698
-rect 1330 3646 1343 3698
-rect 1265 3633 1343 3646
-rect 1643 3698 1721 3711
-rect 1643 3646 1656 3698
-rect 1708 3646 1721 3698
-rect 1643 3633 1721 3646
-rect 1979 3698 2057 3711
-rect 1979 3646 1992 3698
-rect 2044 3646 2057 3698
-rect 1979 3633 2057 3646
-rect 2315 3698 2393 3711
-rect 2315 3646 2328 3698
-rect 2380 3646 2393 3698
-rect 2315 3633 2393 3646
-rect 2651 3698 2729 3711
-rect 2651 3646 2664 3698
-rect 2716 3646 2729 3698
-rect 2651 3633 2729 3646
+rect 2825 3834 2903 3847
+rect 2825 3782 2838 3834
+rect 2890 3782 2903 3834
+rect 2825 3769 2903 3782
+rect 1281 3698 1359 3711
+rect 1281 3646 1294 3698
+rect 1346 3646 1359 3698
+rect 1281 3633 1359 3646
+rect 1627 3698 1705 3711
+rect 1627 3646 1640 3698
+rect 1692 3646 1705 3698
+rect 1627 3633 1705 3646
+rect 1963 3698 2041 3711
+rect 1963 3646 1976 3698
+rect 2028 3646 2041 3698
+rect 1963 3633 2041 3646
+rect 2299 3698 2377 3711
+rect 2299 3646 2312 3698
+rect 2364 3646 2377 3698
+rect 2299 3633 2377 3646
+rect 2635 3698 2713 3711
+rect 2635 3646 2648 3698
+rect 2700 3646 2713 3698
+rect 2635 3633 2713 3646
 rect 3203 3219 3249 4102
 rect 3309 3439 3355 4102
-rect 3293 3426 3371 3439
-rect 3293 3374 3306 3426
-rect 3358 3374 3371 3426
-rect 3293 3361 3371 3374
+rect 3309 3426 3387 3439
+rect 3309 3374 3322 3426
+rect 3374 3374 3387 3426
+rect 3309 3361 3387 3374
 rect 3489 3219 3535 4102
 rect 3595 3439 3641 4102
-rect 3579 3426 3657 3439
-rect 3579 3374 3592 3426
-rect 3644 3374 3657 3426
-rect 3579 3361 3657 3374
+rect 3595 3426 3673 3439
+rect 3595 3374 3608 3426
+rect 3660 3374 3673 3426
+rect 3595 3361 3673 3374
 rect 157 3213 11435 3219
 rect 157 3179 243 3213
 rect 11349 3179 11435 3213
@@ -331,12 +331,12 @@ rect 18248 60 18308 348
 rect 0 0 18308 60
 << via1 >>
 rect 60 10532 18248 10820
-rect 578 7318 630 7370
-rect 984 7454 1036 7506
-rect 1544 7590 1596 7642
-rect 1902 7726 1954 7778
-rect 2260 7726 2312 7778
-rect 2618 7590 2670 7642
+rect 594 7318 646 7370
+rect 1000 7454 1052 7506
+rect 1560 7590 1612 7642
+rect 1918 7726 1970 7778
+rect 2276 7726 2328 7778
+rect 2634 7590 2686 7642
 rect 1490 5822 1542 5874
 rect 1846 5822 1898 5874
 rect 2206 5822 2258 5874
@@ -355,18 +355,18 @@ rect 2070 5278 2122 5330
 rect 2406 5278 2458 5330
 rect 1734 5142 1786 5194
 rect 2742 5142 2794 5194
-rect 642 3510 694 3562
-rect 1814 3782 1866 3834
-rect 2150 3918 2202 3970
-rect 2486 3918 2538 3970
-rect 2822 3782 2874 3834
-rect 1278 3646 1330 3698
-rect 1656 3646 1708 3698
-rect 1992 3646 2044 3698
-rect 2328 3646 2380 3698
-rect 2664 3646 2716 3698
-rect 3306 3374 3358 3426
-rect 3592 3374 3644 3426
+rect 658 3510 710 3562
+rect 1830 3782 1882 3834
+rect 2166 3918 2218 3970
+rect 2502 3918 2554 3970
+rect 2838 3782 2890 3834
+rect 1294 3646 1346 3698
+rect 1640 3646 1692 3698
+rect 1976 3646 2028 3698
+rect 2312 3646 2364 3698
+rect 2648 3646 2700 3698
+rect 3322 3374 3374 3426
+rect 3608 3374 3660 3426
 rect 488 2934 544 2990
 rect 10970 2936 11022 2988
 rect 570 2128 622 2180
@@ -387,55 +387,55 @@ rect 0 10820 18308 10880
 rect 0 10532 60 10820
 rect 18248 10532 18308 10820
 rect 0 10472 18308 10532
-rect 1889 7782 1967 7791
-rect 2247 7782 2325 7791
+rect 1905 7782 1983 7791
+rect 2263 7782 2341 7791
 rect 13023 7782 13105 7793
 rect 1888 7780 13124 7782
 rect 1888 7778 13036 7780
-rect 1888 7726 1902 7778
-rect 1954 7726 2260 7778
-rect 2312 7726 13036 7778
+rect 1888 7726 1918 7778
+rect 1970 7726 2276 7778
+rect 2328 7726 13036 7778
 rect 1888 7724 13036 7726
 rect 13092 7724 13124 7780
 rect 1888 7722 13124 7724
-rect 1889 7713 1967 7722
-rect 2247 7713 2325 7722
+rect 1905 7713 1983 7722
+rect 2263 7713 2341 7722
 rect 13023 7711 13105 7722
-rect 1531 7646 1609 7655
-rect 2605 7646 2683 7655
+rect 1547 7646 1625 7655
+rect 2621 7646 2699 7655
 rect 11643 7646 11725 7657
 rect 1530 7644 11744 7646
 rect 1530 7642 11656 7644
-rect 1530 7590 1544 7642
-rect 1596 7590 2618 7642
-rect 2670 7590 11656 7642
+rect 1530 7590 1560 7642
+rect 1612 7590 2634 7642
+rect 2686 7590 11656 7642
 rect 1530 7588 11656 7590
 rect 11712 7588 11744 7644
 rect 1530 7586 11744 7588
-rect 1531 7577 1609 7586
-rect 2605 7577 2683 7586
+rect 1547 7577 1625 7586
+rect 2621 7577 2699 7586
 rect 11643 7575 11725 7586
-rect 971 7510 1049 7519
+rect 987 7510 1065 7519
 rect 12747 7510 12829 7521
 rect 970 7508 12848 7510
 rect 970 7506 12760 7508
-rect 970 7454 984 7506
-rect 1036 7454 12760 7506
+rect 970 7454 1000 7506
+rect 1052 7454 12760 7506
 rect 970 7452 12760 7454
 rect 12816 7452 12848 7508
 rect 970 7450 12848 7452
-rect 971 7441 1049 7450
+rect 987 7441 1065 7450
 rect 12747 7439 12829 7450
-rect 565 7374 643 7383
+rect 581 7374 659 7383
 rect 12471 7374 12553 7385
 rect 564 7372 12572 7374
 rect 564 7370 12484 7372
-rect 564 7318 578 7370
-rect 630 7318 12484 7370
+rect 564 7318 594 7370
+rect 646 7318 12484 7370
 rect 564 7316 12484 7318
 rect 12540 7316 12572 7372
 rect 564 7314 12572 7316
-rect 565 7305 643 7314
+rect 581 7305 659 7314
 rect 12471 7303 12553 7314
 rect 1477 5878 1555 5887
 rect 1833 5878 1911 5887
@@ -539,76 +539,76 @@ rect 1720 5138 11744 5140
 rect 1721 5129 1799 5138
 rect 2729 5129 2807 5138
 rect 11643 5127 11725 5138
-rect 2137 3974 2215 3983
-rect 2473 3974 2551 3983
+rect 2153 3974 2231 3983
+rect 2489 3974 2567 3983
 rect 12747 3974 12829 3985
 rect 2136 3972 12848 3974
 rect 2136 3970 12760 3972
-rect 2136 3918 2150 3970
-rect 2202 3918 2486 3970
-rect 2538 3918 12760 3970
+rect 2136 3918 2166 3970
+rect 2218 3918 2502 3970
+rect 2554 3918 12760 3970
 rect 2136 3916 12760 3918
 rect 12816 3916 12848 3972
 rect 2136 3914 12848 3916
-rect 2137 3905 2215 3914
-rect 2473 3905 2551 3914
+rect 2153 3905 2231 3914
+rect 2489 3905 2567 3914
 rect 12747 3903 12829 3914
-rect 1801 3838 1879 3847
-rect 2809 3838 2887 3847
+rect 1817 3838 1895 3847
+rect 2825 3838 2903 3847
 rect 12471 3838 12553 3849
 rect 1800 3836 12572 3838
 rect 1800 3834 12484 3836
-rect 1800 3782 1814 3834
-rect 1866 3782 2822 3834
-rect 2874 3782 12484 3834
+rect 1800 3782 1830 3834
+rect 1882 3782 2838 3834
+rect 2890 3782 12484 3834
 rect 1800 3780 12484 3782
 rect 12540 3780 12572 3836
 rect 1800 3778 12572 3780
-rect 1801 3769 1879 3778
-rect 2809 3769 2887 3778
+rect 1817 3769 1895 3778
+rect 2825 3769 2903 3778
 rect 12471 3767 12553 3778
-rect 1265 3702 1343 3711
-rect 1643 3702 1721 3711
-rect 1979 3702 2057 3711
-rect 2315 3702 2393 3711
-rect 2651 3702 2729 3711
+rect 1281 3702 1359 3711
+rect 1627 3702 1705 3711
+rect 1963 3702 2041 3711
+rect 2299 3702 2377 3711
+rect 2635 3702 2713 3711
 rect 1264 3698 2750 3702
-rect 1264 3646 1278 3698
-rect 1330 3646 1656 3698
-rect 1708 3646 1992 3698
-rect 2044 3646 2328 3698
-rect 2380 3646 2664 3698
-rect 2716 3646 2750 3698
+rect 1264 3646 1294 3698
+rect 1346 3646 1640 3698
+rect 1692 3646 1976 3698
+rect 2028 3646 2312 3698
+rect 2364 3646 2648 3698
+rect 2700 3646 2750 3698
 rect 1264 3642 2750 3646
-rect 1265 3633 1343 3642
-rect 1643 3633 1721 3642
-rect 1979 3633 2057 3642
-rect 2315 3633 2393 3642
-rect 2651 3633 2729 3642
-rect 629 3566 707 3575
+rect 1281 3633 1359 3642
+rect 1627 3633 1705 3642
+rect 1963 3633 2041 3642
+rect 2299 3633 2377 3642
+rect 2635 3633 2713 3642
+rect 645 3566 723 3575
 rect 12195 3566 12277 3577
 rect 628 3564 12296 3566
 rect 628 3562 12208 3564
-rect 628 3510 642 3562
-rect 694 3510 12208 3562
+rect 628 3510 658 3562
+rect 710 3510 12208 3562
 rect 628 3508 12208 3510
 rect 12264 3508 12296 3564
 rect 628 3506 12296 3508
-rect 629 3497 707 3506
+rect 645 3497 723 3506
 rect 12195 3495 12277 3506
-rect 3293 3430 3371 3439
-rect 3579 3430 3657 3439
+rect 3309 3430 3387 3439
+rect 3595 3430 3673 3439
 rect 13023 3430 13105 3441
 rect 3292 3428 13124 3430
 rect 3292 3426 13036 3428
-rect 3292 3374 3306 3426
-rect 3358 3374 3592 3426
-rect 3644 3374 13036 3426
+rect 3292 3374 3322 3426
+rect 3374 3374 3608 3426
+rect 3660 3374 13036 3426
 rect 3292 3372 13036 3374
 rect 13092 3372 13124 3428
 rect 3292 3370 13124 3372
-rect 3293 3361 3371 3370
-rect 3579 3361 3657 3370
+rect 3309 3361 3387 3370
+rect 3595 3361 3673 3370
 rect 13023 3359 13105 3370
 rect 475 2990 557 3003
 rect 10957 2992 11035 3001
@@ -725,11 +725,11 @@ rect 12728 3972 12848 5820
 rect 13004 5604 13124 7724
 rect 13004 5548 13036 5604
 rect 13092 5548 13124 5604
-rect 13004 4673 13124 5548
-rect 12991 4660 13137 4673
-rect 12991 4540 13004 4660
-rect 13124 4540 13137 4660
-rect 12991 4527 13137 4540
+rect 13004 4573 13124 5548
+rect 12991 4560 13137 4573
+rect 12991 4440 13004 4560
+rect 13124 4440 13137 4560
+rect 12991 4427 13137 4440
 rect 12728 3916 12760 3972
 rect 12816 3916 12848 3972
 rect 12728 3884 12848 3916
@@ -739,7 +739,7 @@ rect 12452 3748 12572 3780
 rect 12176 3508 12208 3564
 rect 12264 3508 12296 3564
 rect 12176 2990 12296 3508
-rect 13004 3428 13124 4527
+rect 13004 3428 13124 4427
 rect 13004 3372 13036 3428
 rect 13092 3372 13124 3428
 rect 13004 3340 13124 3372
@@ -757,12 +757,12 @@ rect 13664 120 13724 288
 rect 14204 120 14264 288
 rect 13664 60 14264 120
 << via3 >>
-rect 13004 4540 13124 4660
+rect 13004 4440 13124 4560
 << metal4 >>
-rect 12964 4660 13944 4700
-rect 12964 4540 13004 4660
-rect 13124 4540 13944 4660
-rect 12964 4500 13944 4540
+rect 12964 4560 13944 4600
+rect 12964 4440 13004 4560
+rect 13124 4440 13944 4560
+rect 12964 4400 13944 4440
 use sky130_fd_pr__cap_mim_m3_1_Z4Y3HY  xcbr
 timestamp 0
 transform 1 0 15850 0 1 2840

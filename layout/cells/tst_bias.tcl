@@ -72,14 +72,14 @@ namespace eval ::tst::lay {
             set ytop [expr {max($ytop, $by2)}]
             lassign $nets ns nd ng
             lassign [dict get $d sd] cs cd
-            lappend terms [list $ns $cs sd] [list $nd $cd sd] [list $ng [lindex [dict get $d g] 0] g]
+            lappend terms [list $ns $cs sd -1] [list $nd $cd sd 1] [list $ng [lindex [dict get $d g] 0] g 0]
             set x [expr {$bx2 + $gap}]
         }
         list $terms $x $ytop
     }
     # metal1 stub from a terminal rect to height yt (0.23 wide at the rect centre); via1 there
-    # unless novia
-    proc stub {r yt {novia 0}} {
+    # unless novia, its pad pushed by dir*0.08 away from the unit's other column (short L)
+    proc stub {r yt {novia 0} {dir 0}} {
         lassign [mid $r] cx cy
         set cx [gsnap $cx 0.01]
         lassign $r x1 y1 x2 y2
@@ -87,7 +87,10 @@ namespace eval ::tst::lay {
         set yb [expr {$yt < $y1 ? $y1 : $yt}]
         if {$yt >= $y1 && $yt <= $y2} { set ya $y1; set yb $y2 }
         rect metal1 [expr {$cx-0.115}] [expr {min($ya,$yb)}] [expr {$cx+0.115}] [expr {max($ya,$yb)}]
-        if {!$novia} { via metal1 metal2 [expr {$cx-0.13}] [expr {$yt-0.13}] [expr {$cx+0.13}] [expr {$yt+0.13}] }
+        if {!$novia} {
+            set vx [expr {$cx + $dir*0.08}]
+            via metal1 metal2 [expr {$vx-0.13}] [expr {$yt-0.13}] [expr {$vx+0.13}] [expr {$yt+0.13}]
+        }
         return $cx
     }
 
@@ -201,14 +204,14 @@ namespace eval ::tst::lay {
             dict set ext $chn,$net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
         } else { dict set ext $chn,$net [list $x $x] }
     }
-    foreach t $nterms { lassign $t net r kind
+    foreach t $nterms { lassign $t net r kind dir
         if {$kind eq "sd"} {
-            if {$net eq "VSS"} { stub $r $ry2 1 } else { grow bn $net [stub $r [dict get $trk bn,$net]] }
+            if {$net eq "VSS"} { stub $r $ry2 1 } else { grow bn $net [stub $r [dict get $trk bn,$net] 0 $dir] }
         } else { grow mid $net [stub $r [dict get $trk mid,$net]] }
     }
-    foreach t $pterms { lassign $t net r kind
+    foreach t $pterms { lassign $t net r kind dir
         if {$kind eq "sd"} {
-            if {$net eq "VDD"} { stub $r $ybar 1 } else { grow top $net [stub $r [dict get $trk top,$net]] }
+            if {$net eq "VDD"} { stub $r $ybar 1 } else { grow top $net [stub $r [dict get $trk top,$net] 0 $dir] }
         } else { grow mid $net [stub $r [dict get $trk mid,$net]] }
     }
     # n-well over the PMOS row, n-tap bar above the top channel, metal1 plate up to the VDD rail
@@ -242,7 +245,7 @@ namespace eval ::tst::lay {
         hwire metal2 [expr {$a-0.2}] [expr {$b+0.3}] $y 0.3
     }
     # risers: metal3 from the lowest to the highest point of the net
-    set rtop [dict create]
+    set rspan [dict create]
     foreach net $risers {
         set x [dict get $rxs $net]
         set ys {}
@@ -252,7 +255,7 @@ namespace eval ::tst::lay {
         foreach yv $ys { via metal2 metal3 [expr {$x-0.14}] [expr {$yv-0.14}] [expr {$x+0.14}] [expr {$yv+0.14}] }
         set ys [lsort -real $ys]
         vwire metal3 [expr {[lindex $ys 0]-0.3}] [expr {[lindex $ys end]+0.3}] $x 0.6
-        dict set rtop $net [lindex $ys end]
+        dict set rspan $net [list [lindex $ys 0] [lindex $ys end]]
     }
     # resistor VDD heads: stacked vias and a metal3 riser up to the VDD rail (metal2)
     set vx [gsnap [expr {[lindex [mid [lindex $vddheads 0]] 0] - 0.4}] 0.01]
@@ -283,8 +286,8 @@ namespace eval ::tst::lay {
     via metal2 metal3 [expr {$px1 + 0.3}] 0.6 [expr {$px1 + 2.7}] [expr {$rw - 0.6}]
     # VBREF riser -> metal4 -> top plate
     set x [dict get $rxs VBREF]; set y [expr {$qy2 - 1.5}]
-    set yr [dict get $rtop VBREF]
-    if {$y > $yr} { vwire metal3 $yr [expr {$y+0.3}] $x 0.6 } else { set y [expr {min($yr, $qy2 - 1.0)}] }
+    lassign [dict get $rspan VBREF] ya yb
+    vwire metal3 [expr {min($ya, $y) - 0.3}] [expr {max($yb, $y) + 0.3}] $x 0.6
     via metal3 metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
     rect metal4 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$qx1+1.0}] [expr {$y+0.5}]
 
