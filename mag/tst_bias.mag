@@ -4,14 +4,16 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -880 12140 1710 15018
-rect -1260 9212 19568 12140
+rect -1260 9212 14600 12140
 rect -1000 9042 10360 9212
 rect 11744 9042 14384 9072
-rect -1000 6140 14384 9042
-rect -1000 4688 19296 6140
-rect -880 4497 19296 4688
-rect -1121 1668 19296 4497
-rect -1260 -1260 19568 1668
+rect -1000 6480 14384 9042
+rect -1000 4688 14424 6480
+rect -880 4497 14424 4688
+rect -1121 3760 14424 4497
+rect -1121 2080 14384 3760
+rect -1121 1668 13556 2080
+rect -1260 -1260 14600 1668
 << nwell >>
 rect 260 5948 9100 7972
 << psubdiff >>
@@ -61,10 +63,10 @@ rect 163 267 197 3133
 rect 11395 267 11429 3133
 rect 243 187 11349 221
 << metal1 >>
-rect 0 10820 18308 10880
+rect 0 10820 13340 10880
 rect 0 10532 60 10820
-rect 18248 10532 18308 10820
-rect 0 10472 18308 10532
+rect 13280 10532 13340 10820
+rect 0 10472 13340 10532
 rect 320 7915 9040 10472
 rect 314 7909 9046 7915
 rect 314 7875 400 7909
@@ -325,12 +327,12 @@ rect 6438 606 7078 706
 rect 11389 408 11395 2626
 rect 197 348 11395 408
 rect 11429 408 11435 3133
-rect 11429 348 18308 408
+rect 11429 348 13340 408
 rect 0 60 60 348
-rect 18248 60 18308 348
-rect 0 0 18308 60
+rect 13280 60 13340 348
+rect 0 0 13340 60
 << via1 >>
-rect 60 10532 18248 10820
+rect 60 10532 13280 10820
 rect 594 7318 646 7370
 rect 1000 7454 1052 7506
 rect 1560 7590 1612 7642
@@ -376,17 +378,17 @@ rect 60 267 163 348
 rect 163 267 197 348
 rect 197 267 11395 348
 rect 11395 267 11429 348
-rect 11429 267 18248 348
-rect 60 221 18248 267
+rect 11429 267 13280 348
+rect 60 221 13280 267
 rect 60 187 243 221
 rect 243 187 11349 221
-rect 11349 187 18248 221
-rect 60 60 18248 187
+rect 11349 187 13280 221
+rect 60 60 13280 187
 << metal2 >>
-rect 0 10820 18308 10880
+rect 0 10820 13340 10880
 rect 0 10532 60 10820
-rect 18248 10532 18308 10820
-rect 0 10472 18308 10532
+rect 13280 10532 13340 10820
+rect 0 10472 13340 10532
 rect 1905 7782 1983 7791
 rect 2263 7782 2341 7791
 rect 13023 7782 13105 7793
@@ -651,10 +653,10 @@ rect 11712 1468 11744 1524
 rect 6908 1466 11744 1468
 rect 6909 1457 6987 1466
 rect 11643 1455 11725 1466
-rect 0 348 18308 408
+rect 0 348 13340 408
 rect 0 60 60 348
-rect 18248 60 18308 348
-rect 0 0 18308 60
+rect 13280 60 13340 348
+rect 0 0 13340 60
 << via2 >>
 rect 456 10616 576 10736
 rect 13036 7724 13092 7780
@@ -676,7 +678,7 @@ rect 12208 2934 12264 2990
 rect 11932 2126 11988 2182
 rect 488 1960 544 2016
 rect 11656 1468 11712 1524
-rect 13724 120 14204 288
+rect 1176 120 1656 288
 << metal3 >>
 rect 456 10749 576 10776
 rect 443 10736 589 10749
@@ -725,11 +727,11 @@ rect 12728 3972 12848 5820
 rect 13004 5604 13124 7724
 rect 13004 5548 13036 5604
 rect 13092 5548 13124 5604
-rect 13004 4573 13124 5548
-rect 12991 4560 13137 4573
-rect 12991 4440 13004 4560
-rect 13124 4440 13137 4560
-rect 12991 4427 13137 4440
+rect 13004 5193 13124 5548
+rect 12991 5180 13137 5193
+rect 12991 5060 13004 5180
+rect 13124 5060 13137 5180
+rect 12991 5047 13137 5060
 rect 12728 3916 12760 3972
 rect 12816 3916 12848 3972
 rect 12728 3884 12848 3916
@@ -739,7 +741,7 @@ rect 12452 3748 12572 3780
 rect 12176 3508 12208 3564
 rect 12264 3508 12296 3564
 rect 12176 2990 12296 3508
-rect 13004 3428 13124 4427
+rect 13004 3428 13124 5047
 rect 13004 3372 13036 3428
 rect 13092 3372 13124 3428
 rect 13004 3340 13124 3372
@@ -752,20 +754,21 @@ rect 11900 2094 12020 2126
 rect 11624 1468 11656 1524
 rect 11712 1468 11744 1524
 rect 11624 1436 11744 1468
-rect 13664 288 14264 800
-rect 13664 120 13724 288
-rect 14204 120 14264 288
-rect 13664 60 14264 120
+rect 1116 288 1716 800
+rect 1116 120 1176 288
+rect 1656 120 1716 288
+rect 1116 60 1716 120
 << via3 >>
-rect 13004 4440 13124 4560
+rect 13004 5060 13124 5180
 << metal4 >>
-rect 12964 4560 13944 4600
-rect 12964 4440 13004 4560
-rect 13124 4440 13944 4560
-rect 12964 4400 13944 4440
+rect 4616 5180 13164 5220
+rect 4616 5060 13004 5180
+rect 13124 5060 13164 5180
+rect 4616 5020 13164 5060
+rect 4616 4600 4816 5020
 use sky130_fd_pr__cap_mim_m3_1_Z4Y3HY  xcbr
 timestamp 0
-transform 1 0 15850 0 1 2840
+transform 1 0 3302 0 1 2840
 box -2186 -2040 2186 2040
 use sky130_fd_pr__nfet_01v8_CNYHUK  xM1_3
 timestamp 0
@@ -858,8 +861,8 @@ flabel metal2 13018 5530 13110 5622 0 FreeSans 3 0 0 0 VBREF
 port 2 nsew signal bidirectional
 flabel metal1 0 0 60 408 0 FreeSans 3 0 0 0 VSS
 port 3 nsew ground bidirectional
-flabel metal1 0 10472 18308 10880 0 FreeSans 3 0 0 0 VDD
+flabel metal1 0 10472 13340 10880 0 FreeSans 3 0 0 0 VDD
 port 4 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 18308 10880
+string FIXED_BBOX 0 0 13340 10880
 << end >>

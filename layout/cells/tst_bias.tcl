@@ -11,7 +11,8 @@
 #     nf is not an LVS property): S left column, D right column, gate contact on the side
 #     facing the middle channel. Metal1 stubs drop to metal2 tracks in three channels
 #     (below NMOS, between the rows, above PMOS); metal3 risers in a bank at the right join
-#     the tracks of a net across channels; right of the bank the bias.cbref MIM cap on VBREF.
+#     the tracks of a net across channels. The bias.cbref MIM cap on VBREF lies over the
+#     resistor zone (its VSS bottom plate shields it) or, if too large, right of the bank.
 source [file join [file dirname [info script]] .. lib draw.tcl]
 namespace eval ::tst::lay {
     variable gx [C grid x]
@@ -278,20 +279,26 @@ namespace eval ::tst::lay {
 
     # ---------------- MIM cap (VBREF / VSS) ----------------
     set side [S bias.cbref]
-    set mx [expr {[dict get $rxs VBREF] + 3.0}]
+    # over the resistor zone and the NMOS row (no metal3 there: the bottom plate on VSS shields
+    # them) when it fits left of the riser bank, else right of the bank
+    set mx [expr {$vx + 3.0}]
+    if {$mx + $side + 3.5 > $bx} { set mx [expr {[dict get $rxs VBREF] + 3.0}] }
     set dc [place cap_mim_m3_1 xcbr $mx 4.0 [list w $side l $side]]
     lassign [dict get $dc bot] px1 py1 px2 py2
     lassign [dict get $dc top] qx1 qy1 qx2 qy2
     rect metal3 $px1 0.30 [expr {$px1 + 3.0}] $py1
     via metal2 metal3 [expr {$px1 + 0.3}] 0.6 [expr {$px1 + 2.7}] [expr {$rw - 0.6}]
-    # VBREF riser -> metal4 -> top plate
-    set x [dict get $rxs VBREF]; set y [expr {$qy2 - 1.5}]
+    # VBREF riser -> metal4 above the cap -> down onto the top plate (the bottom plate's own
+    # via3/metal4 strip on the cap's right edge must not be touched)
+    set x [dict get $rxs VBREF]; set y [gsnap [expr {$py2 + 1.2}] 0.01]
     lassign [dict get $rspan VBREF] ya yb
     vwire metal3 [expr {min($ya, $y) - 0.3}] [expr {max($yb, $y) + 0.3}] $x 0.6
     via metal3 metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    rect metal4 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$qx1+1.0}] [expr {$y+0.5}]
+    set xe [expr {$x < $qx1 ? $qx1 + 2.0 : $qx2 - 2.0}]
+    hwire metal4 [expr {min($x, $xe) - 0.5}] [expr {max($x, $xe) + 0.5}] $y 1.0
+    vwire metal4 [expr {$qy2 - 1.0}] [expr {$y + 0.5}] $xe 1.0
 
-    set w [up [expr {[lindex [dict get $dc bbox] 2] + 1.0}] $gx]
+    set w [up [expr {max([lindex [dict get $dc bbox] 2], [dict get $rxs VBREF] + 0.3) + 1.0}] $gx]
     set h [C row h]
     property FIXED_BBOX "0 0 [expr {[i $w]/2}] [expr {[i $h]/2}]"
     rails $w
