@@ -1,0 +1,486 @@
+# Shared drawing of the unit slice (tst_slice) and its edge dummy (tst_slice_dummy).
+# ::tst::lay::slice cell dummy draws the same devices at the same places in both; only
+# the wiring differs (the dummy ties every terminal to VDD or VSS as its schematic does,
+# and its lane buses are feed-throughs). All sizes come from the sizing (S).
+#
+# Floorplan (x: P half left, N half right, mirrored about the centre xm; y upwards):
+#   VSS rail | CT TXP TXN buses (metal2)
+#   p-tap (li, under the tail) | MT tail: two blocks, gate contacts at the centre
+#   analog n-well:  n-tap (li)
+#                   current sources, cross-coupled quad (common centroid):
+#                     row 1: [MPP | MPN]   (gate bar below, contacts at the centre)
+#                     row 2: [MPN | MPP]   (gate bar above, contacts at the centre)
+#                   each block: metal2 VDD band and drain band over its diffusion;
+#                   drain bands -> metal1 columns at the cell sides -> TXP/TXN buses,
+#                   VDD bands -> metal1 n-tap columns at the sides -> VDD rail
+#                   MDEC decap (two blocks, gate contacts at the centre)
+#                   keepers KPP | KPN (contacts at the centre) | n-tap strip
+#   logic: p-tap | NMOS row (XDA XDB NOR-P SWP | SWN NOR-N XDD XDC) | metal2 channels |
+#          PMOS row (XDA XDB NOR-P | NOR-N XDD XDC) | n-tap (under the DL bus)
+#   DL DLB VPON VB buses | VDD rail
+#   MIM caps (hand-drawn capm on metal3, metal4 top plates) in a 2 x 2 block over the
+#   devices: CBP CTP on the left (bottom, top), CBN CTN on the right, identical.
+#   Centre column (between the caps), metal3 verticals: GP DRN VPON VB DRP GN.
+source [file join [file dirname [info script]] .. lib draw.tcl]
+
+namespace eval ::tst::lay {
+    variable D {}
+}
+
+# flat multi-finger FET, fingers vertical, orientation N.
+#   t n|p, x0 left edge of the diffusion, yd bottom, fw finger width, L, nf fingers,
+#   bar t|b (poly bar joining the fingers above/below the diffusion), cs l|r (gate
+#   contact beyond the left/right end of the bar). Returns a dict:
+#   x1 x2 y1 y2 (diffusion), sx {strip centres}, xc yc (gate contact), b1 b2 (bar).
+proc ::tst::lay::sfet {t x0 yd fw L nf bar cs} {
+    set p [expr {$L + 0.33}]
+    set bw [expr {$nf*$p + 0.33}]
+    set x2 [expr {$x0+$bw}]
+    set y2 [expr {$yd+$fw}]
+    set dt [expr {$t eq "n" ? "ndiff" : "pdiff"}]
+    set ct [expr {$t eq "n" ? "ndiffc" : "pdiffc"}]
+    rect $dt $x0 $yd $x2 $y2
+    set b1 [expr {$bar eq "t" ? $y2+0.13 : $yd-0.46}]
+    set b2 [expr {$b1+0.33}]
+    set xc [expr {$cs eq "r" ? $x2+0.35 : $x0-0.35}]
+    rect poly [expr {min($x0+0.33,$xc-0.165)}] $b1 [expr {max($x2-0.33,$xc+0.165)}] $b2
+    for {set k 0} {$k < $nf} {incr k} {
+        set xf [expr {$x0+0.33+$k*$p}]
+        rect poly $xf [expr {min($yd-0.13,$b1)}] [expr {$xf+$L}] [expr {max($y2+0.13,$b2)}]
+    }
+    set yc [expr {($b1+$b2)/2.0}]
+    rect polycont [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
+    rect locali [expr {$xc-0.085}] $b1 [expr {$xc+0.085}] $b2
+    via locali metal1 [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
+    set sx {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x0+0.165+$k*$p}]
+        lappend sx $xs
+        rect $ct [expr {$xs-0.085}] [expr {$yd+0.06}] [expr {$xs+0.085}] [expr {$y2-0.06}]
+        rect locali [expr {$xs-0.085}] [expr {$yd-0.02}] [expr {$xs+0.085}] [expr {$y2+0.02}]
+        rect mcon [expr {$xs-0.085}] [expr {$yd+0.06}] [expr {$xs+0.085}] [expr {$y2-0.06}]
+        rect metal1 [expr {$xs-0.115}] $yd [expr {$xs+0.115}] $y2
+    }
+    dict create x1 $x0 x2 $x2 y1 $yd y2 $y2 sx $sx xc $xc yc $yc b1 $b1 b2 $b2 bw $bw
+}
+# diffusion width of a FET drawn by sfet
+proc ::tst::lay::sfw {L nf} { expr {$nf*($L+0.33) + 0.33} }
+# fingers for a total width W with fingers no wider than wf: {nf fw}, fw on the 5 nm grid
+proc ::tst::lay::fold {W wf} {
+    set nf [expr {max(1, int(ceil($W/$wf - 1e-9)))}]
+    for {set k $nf} {$k < $nf+8} {incr k} {
+        set v [expr {$W/$k*200.0}]
+        if {abs($v-round($v)) < 1e-6} { return [list $k [snap [expr {$W/$k}]]] }
+    }
+    error "fold: no grid finger width for W=$W"
+}
+# via1 pad on a metal1 strip at (x,y)
+proc ::tst::lay::v1 {x y} {
+    set c 0.13
+    rect via1 [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    foreach l {metal1 metal2} { rect $l [expr {$x-$c-0.055}] [expr {$y-$c-0.085}] [expr {$x+$c+0.055}] [expr {$y+$c+0.085}] }
+}
+# via2 pad at (x,y) (metal2/metal3)
+proc ::tst::lay::v2 {x y} { via metal2 metal3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
+proc ::tst::lay::v13 {x y} { v1 $x $y; v2 $x $y }
+# hand-drawn MIM cap (cap_mim_m3_1): capm s x s with its lower-left at (x+0.2,y+0.2),
+# metal3 plate 0.2 around it, metal4 over the contact. Returns {plate top}.
+proc ::tst::lay::mim {x y s} {
+    set x2 [expr {$x+$s+0.4}]; set y2 [expr {$y+$s+0.4}]
+    rect metal3 $x $y $x2 $y2
+    rect mimcap [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x2-0.2}] [expr {$y2-0.2}]
+    rect mimcapcontact [expr {$x+0.4}] [expr {$y+0.4}] [expr {$x2-0.4}] [expr {$y2-0.4}]
+    rect metal4 [expr {$x+0.395}] [expr {$y+0.395}] [expr {$x2-0.395}] [expr {$y2-0.395}]
+    list [list $x $y $x2 $y2] [list [expr {$x+0.4}] [expr {$y+0.4}] [expr {$x2-0.4}] [expr {$y2-0.4}]]
+}
+
+# metal2 channel router for the logic rows. terms: {net ch x y} (ch n: stub up from y,
+# p: stub down from y); ext: net -> {col x ytop} (metal3 column at x reaching ytop) or
+# {up y} (metal3 riser from the tracks up to y, via2 there). Tracks of the n channel go
+# up from y0n, of the p channel down from y0p (pitch 0.68).
+proc ::tst::lay::channel {terms ext y0n y0p xlo xhi} {
+    set nets [dict create]
+    foreach t $terms { lassign $t net ch x y; dict lappend nets $net [list $ch $x $y] }
+    # riser x per net
+    set used {}
+    dict for {net e} $ext { if {[lindex $e 0] eq "col"} { lappend used [lindex $e 1] } }
+    set rx [dict create]
+    dict for {net tl} $nets {
+        set chs [lsort -unique [lmap t $tl {lindex $t 0}]]
+        set e [expr {[dict exists $ext $net] ? [dict get $ext $net] : ""}]
+        if {[lindex $e 0] eq "col"} { dict set rx $net [lindex $e 1]; continue }
+        if {[llength $chs] < 2 && $e eq ""} continue
+        set xs [lmap t $tl {lindex $t 1}]
+        set c [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2.0}]
+        set best ""
+        for {set k 0} {$k < 400 && $best eq ""} {incr k} {
+            set q [expr {$c + ($k % 2 ? 1 : -1) * (($k+1)/2) * 0.23}]
+            if {$q < $xlo || $q > $xhi} continue
+            set ok 1
+            foreach u $used { if {abs($u-$q) < 0.75} { set ok 0; break } }
+            foreach t $tl { if {abs([lindex $t 1]-$q) < 0.05} { set ok 0 } }
+            if {$ok} { set best $q }
+        }
+        if {$best eq ""} { error "channel: no riser for $net" }
+        lappend used $best
+        dict set rx $net $best
+    }
+    # intervals per channel, greedy packing
+    set ty [dict create]
+    foreach ch {n p} {
+        set iv {}
+        dict for {net tl} $nets {
+            set xs {}
+            foreach t $tl { if {[lindex $t 0] eq $ch} { lappend xs [lindex $t 1] } }
+            if {![llength $xs]} continue
+            if {[dict exists $rx $net]} { lappend xs [dict get $rx $net] }
+            lappend iv [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
+        }
+        set ends {}
+        foreach it [lsort -real -index 0 $iv] {
+            lassign $it a b net
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $a} { incr k }
+            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+            set y [expr {$ch eq "n" ? $y0n + $k*0.68 : $y0p - $k*0.68}]
+            dict set ty $net $ch $y
+            hwire metal2 [expr {$a-0.2}] [expr {$b+0.2}] $y 0.39
+        }
+    }
+    set ntop -1e9; set pbot 1e9
+    dict for {net d} $ty {
+        if {[dict exists $d n]} { set ntop [expr {max($ntop,[dict get $d n])}] }
+        if {[dict exists $d p]} { set pbot [expr {min($pbot,[dict get $d p])}] }
+    }
+    if {$ntop + 0.68 > $pbot} { error "channel: tracks overlap ($ntop / $pbot)" }
+    foreach t $terms {
+        lassign $t net ch x y
+        set yt [dict get $ty $net $ch]
+        vwire metal1 $y [expr {$yt + ($ch eq "n" ? 0.2 : -0.2)}] $x 0.23
+        v1 $x $yt
+    }
+    dict for {net x} $rx {
+        set ys {}
+        dict for {ch y} [dict get $ty $net] { lappend ys $y; v2 $x $y }
+        set e [expr {[dict exists $ext $net] ? [dict get $ext $net] : ""}]
+        switch -- [lindex $e 0] {
+            col { lappend ys [lindex $e 2] }
+            up { lappend ys [lindex $e 1]; v2 $x [lindex $e 1] }
+        }
+        vwire metal3 [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}] $x 0.4
+    }
+    return $ty
+}
+
+proc ::tst::lay::slice {cell dummy} {
+    set w [C slice pitch]
+    set xm [expr {$w/2.0}]
+    begin $cell $w
+    set rw [C rail w]
+    set yVDD [C rail VDD]
+    rails $w
+    foreach b {CT TXP TXN DL DLB VPON VB} { bus $b $w [expr {!$dummy}] }
+    set yb [dict create]
+    foreach b {CT TXP TXN DL DLB VPON VB} { dict set yb $b [C bus $b y] }
+    # centre columns (metal3), left to right
+    set cGP [expr {$xm-2.0}]; set cDRN [expr {$xm-1.2}]; set cVPON [expr {$xm-0.4}]
+    set cVB [expr {$xm+0.4}]; set cDRP [expr {$xm+1.2}]; set cGN [expr {$xm+2.0}]
+    # side columns (metal1, left; mirrored right): VSS, VDD (n-tap), TX outer, TX inner
+    set xVSS {0.6 1.5}; set xVDD {2.05 2.95}; set xC1 {3.3 4.1}; set xC2 {4.5 5.3}
+    proc M {w r} { lassign $r a b; list [expr {$w-$b}] [expr {$w-$a}] }
+
+    # ---- tail MT: two blocks, gate contacts in the centre ----------------------------
+    set tl [S tail.l]; set tnf [S tail.nf]
+    set tfw [snap [expr {[S tail.w]/$tnf}]]
+    set nf1 [expr {($tnf+1)/2}]; set nf2 [expr {$tnf-$nf1}]
+    set ymt 8.55
+    set L [sfet n [expr {$xm-0.95-[sfw $tl $nf1]}] $ymt $tfw $tl $nf1 t r]
+    set R [sfet n [expr {$xm+0.95}] $ymt $tfw $tl $nf2 t l]
+    set yVSSr [expr {$rw/2.0}]
+    foreach B [list $L $R] {
+        set k 0
+        foreach x [dict get $B sx] {
+            if {$k % 2 == 0 || $dummy} {
+                vwire metal1 1.0 $ymt $x 0.23
+            } else {
+                vwire metal1 [expr {[dict get $yb CT]-0.2}] $ymt $x 0.23
+                v1 $x [dict get $yb CT]
+            }
+            incr k
+        }
+    }
+    set ymc [dict get $L yc]
+    hwire metal1 [expr {$xm-0.75}] [expr {$xm+0.75}] $ymc 0.3
+    if {[llength [dict get $L sx]] < 1 || [llength [dict get $R sx]] < 1} { error "tail" }
+    if {[expr {[dict get $L x1]}] < 6.8} { error "$cell: tail does not fit ([dict get $L x1])" }
+    via metal1 metal3 [expr {$cVB-0.14}] [expr {$ymc-0.14}] [expr {$cVB+0.14}] [expr {$ymc+0.14}]
+    # p-tap under the tail (li only where the tail strips cross), metal1 at the ends to VSS
+    set ytp 7.85
+    ptap 5.9 $ytp [expr {$w-5.9}] [expr {$ytp+0.3}] 0
+    foreach r [list {5.9 6.7} [M $w {5.9 6.7}]] {
+        lassign $r a b
+        ptap $a $ytp $b [expr {$ytp+0.3}] 1
+        rect metal1 [expr {$a-0.03}] 1.0 [expr {$b+0.03}] [expr {$ytp+0.3}]
+    }
+    set ymtTop [expr {[dict get $L b2] + 0.2}]
+
+    # ---- analog n-well ------------------------------------------------------------------
+    set nwlo [expr {$ymt + $tfw + 0.5}]
+    set yt1 [expr {$nwlo + 0.45}]
+    ntap 2.35 $yt1 [expr {$w-2.35}] [expr {$yt1+0.3}] 0
+    # current sources: cross-coupled quad
+    set pl [S psrc.l]; set pnf [S psrc.nf]
+    set pfw [snap [expr {[S psrc.w]/$pnf}]]
+    set qa [expr {($pnf+1)/2}]; set qb [expr {$pnf-$qa}]
+    set xl [expr {$cGP - 0.35 - [sfw $pl $qa]}]
+    set xr [expr {$cGN + 0.35}]
+    if {$xl < 5.9} { error "$cell: current sources do not fit ($xl)" }
+    set yr1 [expr {$yt1 + 0.3 + 0.7}]
+    set yr2 [expr {$yr1 + $pfw + 0.6}]
+    # rows: {y bar {left-block-net right-block-net}}
+    set q1L [sfet p $xl $yr1 $pfw $pl $qa b r]
+    set q1R [sfet p $xr $yr1 $pfw $pl $qb b l]
+    set q2L [sfet p $xl $yr2 $pfw $pl $qa t r]
+    set q2R [sfet p $xr $yr2 $pfw $pl $qb t l]
+    # bands: VDD band on the bar side, drain band on the other
+    set hb [expr {$pfw/2.0}]
+    set bandV1 [list [expr {$yr1+0.12}] [expr {$yr1+$hb-0.12}]]
+    set bandD1 [list [expr {$yr1+$hb+0.12}] [expr {$yr1+$pfw-0.12}]]
+    set bandD2 [list [expr {$yr2+0.12}] [expr {$yr2+$hb-0.12}]]
+    set bandV2 [list [expr {$yr2+$hb+0.12}] [expr {$yr2+$pfw-0.12}]]
+    # drain columns: row1 left -> C2 (TXP), row1 right -> C2' (TXN), row2 left -> C1 (TXN), row2 right -> C1' (TXP)
+    set jobs [list $q1L $bandV1 $bandD1 [lindex $xC2 0] $q1R $bandV1 $bandD1 [lindex [M $w $xC2] 1] \
+                   $q2L $bandV2 $bandD2 [lindex $xC1 0] $q2R $bandV2 $bandD2 [lindex [M $w $xC1] 1]]
+    foreach {B bv bd xe} $jobs {
+        set k 0
+        foreach x [dict get $B sx] {
+            set band [expr {$k % 2 == 0 || $dummy ? $bv : $bd}]
+            v1 $x [expr {([lindex $band 0]+[lindex $band 1])/2.0}]
+            incr k
+        }
+        if {!$dummy} {
+            lassign $bd a b
+            set x1 [expr {min($xe, [dict get $B x1])}]; set x2 [expr {max($xe, [dict get $B x2])}]
+            rect metal2 $x1 $a $x2 $b
+        }
+    }
+    foreach bv [list $bandV1 $bandV2] { lassign $bv a b; rect metal2 [lindex $xVDD 0] $a [expr {$w-[lindex $xVDD 0]}] $b
+        foreach r [list $xVDD [M $w $xVDD]] { lassign $r c d; via metal1 metal2 [expr {$c+0.2}] [expr {$a+0.1}] [expr {$d-0.2}] [expr {$b-0.1}] } }
+    if {!$dummy} {
+        foreach {r bd yy} [list $xC2 $bandD1 TXP [M $w $xC2] $bandD1 TXN $xC1 $bandD2 TXN [M $w $xC1] $bandD2 TXP] {
+            lassign $r c d; lassign $bd a b
+            set ybus [dict get $yb $yy]
+            rect metal1 $c [expr {$ybus-0.5}] $d $b
+            via metal1 metal2 [expr {$c+0.15}] [expr {$a+0.1}] [expr {$d-0.15}] [expr {$b-0.1}]
+            via metal1 metal2 [expr {$c+0.15}] [expr {$ybus-0.35}] [expr {$d-0.15}] [expr {$ybus+0.35}]
+        }
+        # gates: row 1 straight up to the GP/GN columns, row 2 by jogs (crossed)
+        via metal1 metal3 [expr {$cGP-0.14}] [expr {[dict get $q1L yc]-0.14}] [expr {$cGP+0.14}] [expr {[dict get $q1L yc]+0.14}]
+        via metal1 metal3 [expr {$cGN-0.14}] [expr {[dict get $q1R yc]-0.14}] [expr {$cGN+0.14}] [expr {[dict get $q1R yc]+0.14}]
+        set yc2 [dict get $q2L yc]
+        set ja [expr {$yc2+0.6}]; set jb [expr {$yc2+1.3}]
+        # left block of row 2 is MPN (GN): up to ja, across to GN
+        vwire metal1 $yc2 [expr {$ja+0.1}] $cGP 0.3
+        v1 $cGP $ja; hwire metal2 $cGP $cGN $ja 0.4; v2 $cGN $ja
+        # right block of row 2 is MPP (GP): up to jb, across to GP
+        vwire metal1 $yc2 [expr {$jb+0.1}] $cGN 0.3
+        v1 $cGN $jb; hwire metal2 $cGP $cGN $jb 0.4; v2 $cGP $jb
+    } else {
+        # gates to the VDD band of their row
+        foreach B [list $q1L $q1R $q2L $q2R] bv [list $bandV1 $bandV1 $bandV2 $bandV2] {
+            set x [dict get $B xc]; set y [dict get $B yc]
+            via metal1 metal2 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+            set ym [expr {([lindex $bv 0]+[lindex $bv 1])/2.0}]
+            vwire metal2 [expr {min($y,$ym)}] [expr {max($y,$ym)}] $x 0.4
+        }
+    }
+    set yq2top [expr {[dict get $q2L b2] + 1.6}]
+
+    # ---- MDEC decap: fingers of at most 5 um, half left, half right, contacts at the centre
+    set dl [S dec.l]
+    lassign [fold [S dec.w] 5.0] dk dfw
+    set dF [expr {$dk*[S dec.m]}]
+    set d1 [expr {($dF+1)/2}]; set d2 [expr {$dF-$d1}]
+    set ydc $yq2top
+    set DL [sfet p [expr {$cVPON-0.35-[sfw $dl $d1]}] $ydc $dfw $dl $d1 t r]
+    set blocks [list $DL]
+    if {$d2 > 0} { lappend blocks [sfet p [expr {$cVB+0.35}] $ydc $dfw $dl $d2 t l] }
+    if {[dict get $DL x1] < 3.4} { error "$cell: decap does not fit" }
+    set bdv [list [expr {$ydc+0.15}] [expr {$ydc+$dfw-0.4}]]
+    foreach B $blocks { foreach x [dict get $B sx] { v1 $x [expr {$ydc+$dfw/2.0-0.125}] } }
+    lassign $bdv a b
+    rect metal2 [lindex $xVDD 0] $a [expr {$w-[lindex $xVDD 0]}] $b
+    foreach r [list $xVDD [M $w $xVDD]] { lassign $r c d; via metal1 metal2 [expr {$c+0.2}] [expr {$a+0.1}] [expr {$d-0.2}] [expr {$b-0.1}] }
+    set ydg [dict get $DL yc]
+    hwire metal1 [expr {$cVPON-0.15}] [expr {$cVB+0.15}] $ydg 0.3
+    if {!$dummy} {
+        via metal1 metal3 [expr {$cVPON-0.14}] [expr {$ydg-0.14}] [expr {$cVPON+0.14}] [expr {$ydg+0.14}]
+    } else {
+        via metal1 metal2 [expr {$xm-0.13}] [expr {$ydg-0.13}] [expr {$xm+0.13}] [expr {$ydg+0.13}]
+        vwire metal2 [expr {$ydc+$dfw/2.0}] $ydg $xm 0.4
+    }
+
+    # ---- keepers KPP | KPN ----------------------------------------------------------------
+    set kl [S keep.l]; set kw [S keep.w]
+    set yk [expr {[dict get $DL b2] + 0.75}]
+    set KP [sfet p [expr {$cDRN-0.35-[sfw $kl 1]}] $yk $kw $kl 1 b r]
+    set KN [sfet p [expr {$cDRP+0.35}] $yk $kw $kl 1 b l]
+    if {[dict get $KP x1] < 3.4} { error "$cell: keepers do not fit" }
+    set ytt [expr {$yk + $kw + 1.2}]
+    foreach B [list $KP $KN] s [list 0 1] col [list $cDRN $cDRP] dcol [list $cGP $cGN] {
+        set xs [lindex [dict get $B sx] $s]; set xd [lindex [dict get $B sx] [expr {1-$s}]]
+        vwire metal1 $yk $ytt $xs 0.23
+        set xc [dict get $B xc]; set yc [dict get $B yc]
+        if {!$dummy} {
+            via metal1 metal3 [expr {$col-0.14}] [expr {$yc-0.14}] [expr {$col+0.14}] [expr {$yc+0.14}]
+            set yv [expr {$yk+$kw+0.45}]
+            vwire metal1 $yk [expr {$yv+0.2}] $xd 0.23
+            v1 $xd $yv; hwire metal2 [expr {min($xd,$dcol)}] [expr {max($xd,$dcol)}] $yv 0.4; v2 $dcol $yv
+        } else {
+            vwire metal1 $yc $ytt $xd 0.23
+            hwire metal1 [expr {min($xc,$xd)}] [expr {max($xc,$xd)}] $yc 0.3
+        }
+    }
+    ntap 2.35 $ytt [expr {$w-2.35}] [expr {$ytt+0.3}] 1
+    set nwhi [expr {$ytt + 0.3 + 0.3}]
+    rect nwell 1.9 $nwlo [expr {$w-1.9}] $nwhi
+    # side VDD columns: n-tap strip + metal1 up to the VDD rail
+    foreach r [list $xVDD [M $w $xVDD]] {
+        lassign $r a b
+        ntap [expr {$a+0.3}] [expr {$yt1+0.3}] [expr {$b-0.3}] $ytt 1
+        rect metal1 $a $yt1 $b [expr {$yVDD+1.0}]
+    }
+
+    # ---- logic ----------------------------------------------------------------------------
+    set ylp [expr {$nwhi + 0.55}]
+    ptap 3.4 $ylp [expr {$w-3.4}] [expr {$ylp+0.3}] 1
+    foreach r [list $xVSS [M $w $xVSS]] s {1 -1} {
+        lassign $r a b
+        rect metal1 $a 1.0 $b [expr {$ylp+0.5}]
+        set xa [expr {($a+$b)/2.0}]; set xb [expr {$s > 0 ? 3.75 : $w-3.75}]
+        v1 $xa [expr {$ylp+0.15}]; v1 $xb [expr {$ylp+0.15}]
+        hwire metal2 [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] [expr {$ylp+0.15}] 0.43
+    }
+    set yln [expr {$ylp + 0.3 + 0.55}]
+    set ynt [expr {[dict get $yb DL] - 0.35}]
+    set ylpt [expr {$ynt - 0.55}]
+    set wn [S drv.wn]; set wp [S drv.wp]; set dn [S drv.dwn]; set dp [S drv.dwp]
+    # {name t W L {s d g active} {s d g dummy}}
+    set devs [list \
+        [list XDAN n $dn 0.15 {VSS DLA DL} {VSS VSS VDD}] \
+        [list XDBN n $dn 0.15 {VSS DLD DLA} {VSS VSS VDD}] \
+        [list NPNA n $wn 0.15 {VSS DRP DL} {VSS VSS VDD}] \
+        [list NPNB n $wn 0.15 {VSS DRP DLD} {VSS VSS VSS}] \
+        [list SWP n [S sw.w] [S sw.l] {VPON GP DRN} {VSS VSS VSS}] \
+        [list XDAP p $dp 0.15 {VDD DLA DL} {VDD VSS VDD}] \
+        [list XDBP p $dp 0.15 {VDD DLD DLA} {VDD VSS VDD}] \
+        [list NPPA p $wp 0.15 {VDD XNP_m DL} {VDD XNP_m VDD}] \
+        [list NPPB p $wp 0.15 {XNP_m DRP DLD} {XNP_m VSS VSS}]]
+    set ren {DL DLB DLA DLBA DLD DLBD DRP DRN DRN DRP GP GN XNP_m XNN_m}
+    set terms {}
+    set xn 3.6; set xp 3.6
+    set placed {}
+    foreach dv $devs {
+        lassign $dv name t W L an dn_
+        lassign [fold $W 3.0] nf fw
+        set bw [sfw $L $nf]
+        if {$t eq "n"} { set x0 $xn; set xn [expr {$x0+$bw+0.35+0.55}] } else { set x0 $xp; set xp [expr {$x0+$bw+0.35+0.55}] }
+        lappend placed [list $t $x0 $nf $fw $L [expr {$dummy ? $dn_ : $an}]]
+    }
+    if {max($xn,$xp) > $xm - 2.3} { error "$cell: logic row does not fit ([expr {max($xn,$xp)}])" }
+    set nb2 0; set pb1 1e9
+    foreach pd $placed {
+        lassign $pd t x0 nf fw L nets
+        foreach side {L R} {
+            set ns $nets
+            if {$side eq "R" && !$dummy} { set ns [string map $ren $ns] }
+            lassign $ns s d g
+            set bw [sfw $L $nf]
+            if {$side eq "L"} { set xx $x0; set cs r } else { set xx [expr {$w-$x0-$bw}]; set cs l }
+            if {$t eq "n"} { set B [sfet n $xx $yln $fw $L $nf t $cs] } else { set B [sfet p $xx [expr {$ylpt-$fw}] $fw $L $nf b $cs] }
+            set k 0
+            set sx [dict get $B sx]
+            if {$side eq "R"} { set sx [lreverse $sx] }
+            foreach x $sx {
+                set net [expr {$k % 2 ? $d : $s}]
+                if {$t eq "n"} {
+                    if {$net eq "VSS"} { vwire metal1 $ylp [dict get $B y1] $x 0.23 } else { lappend terms [list $net n $x [dict get $B y2]] }
+                } else {
+                    if {$net eq "VDD"} { vwire metal1 [dict get $B y2] [expr {$ynt+0.3}] $x 0.23 } else { lappend terms [list $net p $x [dict get $B y1]] }
+                }
+                incr k
+            }
+            lappend terms [list $g $t [dict get $B xc] [dict get $B yc]]
+            if {$t eq "n"} { set nb2 [expr {max($nb2,[dict get $B b2])}] } else { set pb1 [expr {min($pb1,[dict get $B b1])}] }
+        }
+    }
+    ntap 3.4 $ynt [expr {$w-3.4}] [expr {$ynt+0.3}] 1
+    rect nwell 3.0 [expr {$ylpt - 3.0 - 0.9}] [expr {$w-3.0}] [expr {$ynt+0.6}]
+    foreach r [list {2.05 3.6} [M $w {2.05 3.6}]] { lassign $r a b; rect metal1 $a [expr {$ynt-0.03}] $b [expr {$ynt+0.33}] }
+    set y0n [expr {$nb2 + 0.75}]
+    set y0p [expr {$pb1 - 0.75}]
+    if {$dummy} {
+        set ext [dict create VSS [list col $cVPON $y0n] VDD [list up [expr {$yVDD+1.0}]]]
+    } else {
+        set ext [dict create GP [list col $cGP $y0n] GN [list col $cGN $y0n] DRP [list col $cDRP $y0n] \
+            DRN [list col $cDRN $y0n] VPON [list col $cVPON $y0n] DL [list up [dict get $yb DL]] DLB [list up [dict get $yb DLB]]]
+    }
+    channel $terms $ext $y0n $y0p 3.6 [expr {$w-3.6}]
+
+    # ---- MIM caps --------------------------------------------------------------------------
+    set ct [S ctop.side]; set cb [S cbot.side]
+    set xcl 0.6
+    set ycb 0.9
+    set CB [mim $xcl $ycb $cb]
+    set yct [expr {$ycb + $cb + 0.4 + 1.2}]
+    set CT [mim $xcl $yct $ct]
+    set CBr [mim [expr {$w-$xcl-$cb-0.4}] $ycb $cb]
+    set CTr [mim [expr {$w-$xcl-$ct-0.4}] $yct $ct]
+    if {[lindex $CB 0 2] > $cGP - 0.9 || [lindex $CT 0 2] > $cGP - 0.9} { error "$cell: caps leave no centre column" }
+    # bottom plates of CB* on the VSS rail
+    foreach P [list [lindex $CB 0] [lindex $CBr 0]] {
+        lassign $P a b c d
+        rect metal3 $a 0.3 $c [expr {$ycb+0.3}]
+        via metal2 metal3 [expr {$a+0.3}] 0.4 [expr {$c-0.3}] 0.75
+    }
+    # columns
+    set ytop [expr {[dict get $yb VB]}]
+    set colspan [dict create \
+        GP [list $cGP [dict get $q1L yc] $y0n] GN [list $cGN [dict get $q1R yc] $y0n] \
+        DRN [list $cDRN [expr {$yct+2.0}] $y0n] DRP [list $cDRP [expr {$yct+2.0}] $y0n] \
+        VPON [list $cVPON $ydg [dict get $yb VPON]] VB [list $cVB $ymc [dict get $yb VB]]]
+    if {$dummy} {
+        # every column is VSS: they end below the buses and join the CBP plate
+        dict set colspan VPON [list $cVPON [expr {$ycb+2.0}] $y0n]
+        dict set colspan VB [list $cVB $ymc $y0n]
+        dict set colspan GP [list $cGP [expr {$ycb+2.0}] $y0n]
+        dict set colspan GN [list $cGN [expr {$ycb+2.0}] $y0n]
+        set yj [expr {$ycb+2.5}]
+        hwire metal3 [lindex $CB 0 2] $cGN $yj 0.6
+    } else {
+        v2 $cVPON [dict get $yb VPON]
+        v2 $cVB [dict get $yb VB]
+    }
+    dict for {n c} $colspan { lassign $c x a b; vwire metal3 [expr {$a-0.2}] [expr {$b+0.2}] $x 0.4 }
+    # cap wiring: CT* plate -> G column (metal3), CB* top -> G column (metal4), CT* top -> DR column (metal4)
+    set yg1 [expr {$yct + 1.0}]
+    set yg2 [expr {$ycb + $cb - 2.0}]
+    set yd1 [expr {$yct + $ct - 2.0}]
+    set yd2 [expr {$yct + $ct - 4.0}]
+    foreach side {L R} {
+        set cTp [expr {$side eq "L" ? $CT : $CTr}]
+        set cBp [expr {$side eq "L" ? $CB : $CBr}]
+        set cg [expr {$side eq "L" ? $cGP : $cGN}]
+        set cd [expr {$side eq "L" ? $cDRP : $cDRN}]
+        set yd [expr {$side eq "L" ? $yd1 : $yd2}]
+        set pe [expr {$side eq "L" ? [lindex $cTp 0 2] : [lindex $cTp 0 0]}]
+        hwire metal3 [expr {min($pe,$cg)}] [expr {max($pe,$cg)}] $yg1 0.6
+        set te [expr {$side eq "L" ? [lindex $cBp 1 2] : [lindex $cBp 1 0]}]
+        hwire metal4 [expr {min($te,$cg)-0.2}] [expr {max($te,$cg)+0.2}] $yg2 0.8
+        via metal3 metal4 [expr {$cg-0.16}] [expr {$yg2-0.16}] [expr {$cg+0.16}] [expr {$yg2+0.16}]
+        set te [expr {$side eq "L" ? [lindex $cTp 1 2] : [lindex $cTp 1 0]}]
+        hwire metal4 [expr {min($te,$cd)-0.2}] [expr {max($te,$cd)+0.2}] $yd 0.8
+        via metal3 metal4 [expr {$cd-0.16}] [expr {$yd-0.16}] [expr {$cd+0.16}] [expr {$yd+0.16}]
+    }
+    finish
+}
