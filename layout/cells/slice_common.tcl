@@ -96,13 +96,14 @@ proc ::tst::lay::mim {x y s} {
 
 # metal2 channel router for the logic rows. terms: {net ch x y} (ch n: stub up from y,
 # p: stub down from y); ext: net -> {col x ytop} (metal3 column at x reaching ytop) or
-# {up y} (metal3 riser from the tracks up to y, via2 there). Tracks of the n channel go
+# {up y} (metal3 riser from the tracks up to y, via2 there); keep: x of other metal3
+# columns the risers must stay clear of. Tracks of the n channel go
 # up from y0n, of the p channel down from y0p (pitch 0.68).
-proc ::tst::lay::channel {terms ext y0n y0p xlo xhi} {
+proc ::tst::lay::channel {terms ext y0n y0p xlo xhi {keep {}}} {
     set nets [dict create]
     foreach t $terms { lassign $t net ch x y; dict lappend nets $net [list $ch $x $y] }
     # riser x per net
-    set used {}
+    set used $keep
     dict for {net e} $ext { if {[lindex $e 0] eq "col"} { lappend used [lindex $e 1] } }
     set rx [dict create]
     dict for {net tl} $nets {
@@ -393,7 +394,7 @@ proc ::tst::lay::slice {cell dummy} {
         lassign $pd t x0 nf fw L nets
         foreach side {L R} {
             set ns $nets
-            if {$side eq "R" && !$dummy} { set ns [string map $ren $ns] }
+            if {$side eq "R"} { set ns [string map [expr {$dummy ? {XNP_m XNN_m} : $ren}] $ns] }
             lassign $ns s d g
             set bw [sfw $L $nf]
             if {$side eq "L"} { set xx $x0; set cs r } else { set xx [expr {$w-$x0-$bw}]; set cs l }
@@ -425,7 +426,7 @@ proc ::tst::lay::slice {cell dummy} {
         set ext [dict create GP [list col $cGP $y0n] GN [list col $cGN $y0n] DRP [list col $cDRP $y0n] \
             DRN [list col $cDRN $y0n] VPON [list col $cVPON $y0n] DL [list up [dict get $yb DL]] DLB [list up [dict get $yb DLB]]]
     }
-    channel $terms $ext $y0n $y0p 3.6 [expr {$w-3.6}]
+    channel $terms $ext $y0n $y0p 3.6 [expr {$w-3.6}] [list $cGP $cDRN $cVPON $cVB $cDRP $cGN]
 
     # ---- MIM caps --------------------------------------------------------------------------
     set ct [S ctop.side]; set cb [S cbot.side]
@@ -452,9 +453,11 @@ proc ::tst::lay::slice {cell dummy} {
     if {$dummy} {
         # every column is VSS: they end below the buses and join the CBP plate
         dict set colspan VPON [list $cVPON [expr {$ycb+2.0}] $y0n]
-        dict set colspan VB [list $cVB $ymc $y0n]
+        dict set colspan VB [list $cVB [expr {$ycb+2.0}] $y0n]
         dict set colspan GP [list $cGP [expr {$ycb+2.0}] $y0n]
         dict set colspan GN [list $cGN [expr {$ycb+2.0}] $y0n]
+        dict set colspan DRN [list $cDRN [expr {$ycb+2.0}] $y0n]
+        dict set colspan DRP [list $cDRP [expr {$ycb+2.0}] $y0n]
         set yj [expr {$ycb+2.5}]
         hwire metal3 [lindex $CB 0 2] $cGN $yj 0.6
     } else {
