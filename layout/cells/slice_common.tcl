@@ -76,6 +76,7 @@ proc ::tst::lay::fold {W wf} {
 }
 # via1 pad on a metal1 strip at (x,y)
 proc ::tst::lay::v1 {x y} {
+    set x [snap $x]; set y [snap $y]
     set c 0.13
     rect via1 [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
     foreach l {metal1 metal2} { rect $l [expr {$x-$c-0.055}] [expr {$y-$c-0.085}] [expr {$x+$c+0.055}] [expr {$y+$c+0.085}] }
@@ -299,9 +300,13 @@ proc ::tst::lay::slice {cell dummy} {
 
     # ---- MDEC decap: fingers of at most 5 um, half left, half right, contacts at the centre
     set dl [S dec.l]
-    lassign [fold [S dec.w] 5.0] dk dfw
-    set dF [expr {$dk*[S dec.m]}]
-    set d1 [expr {($dF+1)/2}]; set d2 [expr {$dF-$d1}]
+    # fingers of at most 5 um, taller ones if the row would not fit
+    foreach dwf {5.0 6.0 7.5 10.0 15.0} {
+        lassign [fold [S dec.w] $dwf] dk dfw
+        set dF [expr {$dk*[S dec.m]}]
+        set d1 [expr {($dF+1)/2}]; set d2 [expr {$dF-$d1}]
+        if {$cVPON-0.35-[sfw $dl $d1] >= 3.4} break
+    }
     set ydc $yq2top
     set DL [sfet p [expr {$cVPON-0.35-[sfw $dl $d1]}] $ydc $dfw $dl $d1 t r]
     set blocks [list $DL]
@@ -418,7 +423,8 @@ proc ::tst::lay::slice {cell dummy} {
     ntap 3.4 $ynt [expr {$w-3.4}] [expr {$ynt+0.3}] 1
     rect nwell 3.0 [expr {$ylpt - 3.0 - 0.9}] [expr {$w-3.0}] [expr {$ynt+0.6}]
     foreach r [list {2.05 3.6} [M $w {2.05 3.6}]] { lassign $r a b; rect metal1 $a [expr {$ynt-0.03}] $b [expr {$ynt+0.33}] }
-    set y0n [expr {$nb2 + 0.75}]
+    # n tracks (and their metal3 risers) clear of the top caps' capm (capm.11)
+    set y0n [expr {max($nb2 + 0.75, 0.9 + [S cbot.side] + 1.6 + 0.2 + [S ctop.side] + 1.6)}]
     set y0p [expr {$pb1 - 0.75}]
     if {$dummy} {
         set ext [dict create VSS [list col $cVPON $y0n] VDD [list up [expr {$yVDD+1.0}]]]
@@ -477,7 +483,7 @@ proc ::tst::lay::slice {cell dummy} {
         set cd [expr {$side eq "L" ? $cDRP : $cDRN}]
         set yd [expr {$side eq "L" ? $yd1 : $yd2}]
         set pe [expr {$side eq "L" ? [lindex $cTp 0 2] : [lindex $cTp 0 0]}]
-        hwire metal3 [expr {min($pe,$cg)}] [expr {max($pe,$cg)}] $yg1 0.6
+        hwire metal3 [expr {min($pe,$cg-0.2)}] [expr {max($pe,$cg+0.2)}] $yg1 0.6
         set te [expr {$side eq "L" ? [lindex $cBp 1 2] : [lindex $cBp 1 0]}]
         hwire metal4 [expr {min($te,$cg)-0.2}] [expr {max($te,$cg)+0.2}] $yg2 0.8
         via metal3 metal4 [expr {$cg-0.16}] [expr {$yg2-0.16}] [expr {$cg+0.16}] [expr {$yg2+0.16}]
