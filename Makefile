@@ -73,7 +73,7 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
-test: deps unit check-sizing netlist
+test: deps unit check-sizing leafcheck netlist
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb; echo "stage sim: $$(( $$(date +%s)-t0 )) s"
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); echo "stage mc: $$(( $$(date +%s)-t0 )) s"
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl"
@@ -85,6 +85,7 @@ layout:
 # Per leaf cell: redraw, Magic + KLayout DRC, netgen LVS, PNG; one line per cell (build/leaf/).
 leafcheck:
 	$(TCLSH) layout/leafcheck.tcl
+	@test -z "$$(git status --porcelain -- mag/ 2>/dev/null)" || { echo "leafcheck: mag/ differs from what layout/cells/*.tcl draw (commit the regenerated cells)"; git status --short -- mag/; exit 1; }
 
 clean:
 	rm -rf build/sim build/results build/net build/char
