@@ -16,6 +16,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source compiler/lib/sizing.tcl
 source compiler/cells/cells.tcl
+source layout/lib/checks.tcl
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set tech $pdk/sky130A/libs.tech
 set out [file join $root build leaf]
@@ -98,13 +99,7 @@ proc klayout_drc {cell} {
         -rd input=$out/$cell.gds -rd report=$out/$cell.lyrdb -rd top_cell=$cell \
         -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=4
     if {![file exists $out/$cell.lyrdb]} { error "klayout: no report" }
-    set t [slurp $out/$cell.lyrdb]
-    set cats {}
-    # each violation is an <item> with its <category>; the <categories> list is not counted
-    foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} $t] { dict incr cats [string trim $c {'"}] }
-    if {![dict size $cats]} {
-        foreach {- c} [regexp -all -inline {<item>.*?<category>([^<]*)</category>} $t] { dict incr cats [string trim $c {'"}] }
-    }
+    set cats [::tst::chk::lyrdb_cats $out/$cell.lyrdb]
     set n 0; dict for {k v} $cats { incr n $v }
     return [list $n $cats]
 }
@@ -119,24 +114,7 @@ proc lvs {cell} {
         $tech/netgen/sky130A_setup.tcl $out/$cell.lvs.log -json
     return [lvs_judge $out/$cell.lvs.log $out/$cell.lvs.json]
 }
-# netgen's exit code is always 0: judge from the log's final result and the json
-proc lvs_judge {logf jsonf} {
-    set log [slurp $logf]
-    set final [string range $log [string last "Final result:" $log] end]
-    if {![string match "*Circuits match uniquely.*" $final]} { return "FAIL([lindex [split [string trim $final] \n] 0])" }
-    if {[regexp -nocase {property errors|failed pin matching|do not match|mismatch} $final]} { return "FAIL(properties/pins)" }
-    set js [slurp $jsonf]
-    foreach key {badnets badelements} {
-        if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { return "FAIL($key)" }
-    }
-    if {[regexp {"properties":} $js]} { return "FAIL(properties)" }
-    # top cell pin lists: the last "pins" entry holds the two circuits' lists
-    if {[regexp {"pins":\s*\[\s*\[([^\]]*)\]\s*,\s*\[([^\]]*)\]\s*\]} [lindex [regexp -all -inline {"pins":\s*\[\s*\[[^\]]*\]\s*,\s*\[[^\]]*\]\s*\]} $js] end] -> p1 p2]} {
-        set p1 [lsort [regsub -all {[",\s]+} $p1 " "]]; set p2 [lsort [regsub -all {[",\s]+} $p2 " "]]
-        if {$p1 ne $p2} { return "FAIL(pins $p1 / $p2)" }
-    } else { return "FAIL(no pin list)" }
-    return PASS
-}
+proc lvs_judge {logf jsonf} { ::tst::chk::lvs_judge $logf $jsonf }
 
 proc png {cell} {
     global root out tech

@@ -1,0 +1,238 @@
+#!/usr/bin/env tclsh
+# Tiler driver: tclsh compiler/tiler/build.tcl N L ?-steps {tile drc lvs}? ?-noslice 1?
+#   tile  Magic batch on compiler/tiler/tiler.tcl -> lane + top cells (build/tile/<cell>/),
+#         then the views into build/views/<cell>/ (written into a temp dir, renamed at the end):
+#           <cell>.gds  <cell>.lvs.spice (ext2spice lvs)  <cell>.rc.spice (flatten + extresist)
+#           <cell>.lef (lef write)  rails.txt (rail report)
+#   drc   Magic drc(full) on the tiled top cell (count 0) + KLayout sky130A_mr.drc with feol,
+#         beol, offgrid on the view GDS (0 items)
+#   lvs   netgen (kit setup) of <cell>.lvs.spice vs build/net/<cell>_lvs.spice (make netlist)
+# Bad input (N not 2..16, L not 1..4, non-integer, no $PDK_ROOT kit, missing tool): one
+# `tst: error:` line, exit 2, nothing written under build/views/.
+# Times: compile (tiler), views, and each check are printed.
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+source layout/lib/checks.tcl
+namespace import ::tst::chk::slurp ::tst::chk::spit
+
+proc die {msg} { puts stderr "tst: error: $msg"; exit 2 }
+lassign $argv n l
+set steps {tile drc lvs}; set noslice 0
+foreach {k v} [lrange $argv 2 end] {
+    switch -- $k { -steps { set steps $v } -noslice { set noslice $v } default { die "unknown option '$k'" } }
+}
+if {![string is integer -strict $n]} { die "SLICES must be an integer 2..16, got '$n'" }
+if {![string is integer -strict $l]} { die "LANES must be an integer 1..4, got '$l'" }
+if {$n < 2 || $n > 16} { die "SLICES=$n out of range 2..16" }
+if {$l < 1 || $l > 4} { die "LANES=$l out of range 1..4" }
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set: the sky130A kit is required" }
+set tech $env(PDK_ROOT)/sky130A/libs.tech
+if {![file readable $tech/magic/sky130A.magicrc]} { die "sky130A kit not found under PDK_ROOT=$env(PDK_ROOT)" }
+foreach t {magic netgen klayout} { if {[auto_execok $t] eq ""} { die "missing tool: $t" } }
+
+set cell tst_tx_s${n}_l$l
+set lane tst_lane_s$n
+set work [file join $root build tile $cell]
+set views [file join $root build views $cell]
+proc now {} { clock milliseconds }
+proc secs {t0} { format %.1f [expr {([now]-$t0)/1e3}] }
+proc magic {script log} {
+    global tech
+    set rc [catch {exec magic -dnull -noconsole -rcfile $tech/magic/sky130A.magicrc $script </dev/null 2>@1} txt]
+    spit $log $txt
+    return $txt
+}
+
+# --- DC current-density limits from the kit's tech LEF (mA/um, mA per via) -------------------
+proc lef_limits {} {
+    set f [lindex [lsort [glob -nocomplain $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]] 0]
+    if {$f eq ""} { die "tech LEF not found under $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef" }
+    set t [slurp $f]; set lim [dict create file $f]
+    set layer ""
+    foreach line [split $t \n] {
+        if {[regexp {^\s*LAYER (\S+)} $line -> layer]} continue
+        if {$layer ne "" && [regexp {DCCURRENTDENSITY AVERAGE ([0-9.]+)\s*;\s*#\s*(.*)$} $line -> v note]} {
+            dict set lim $layer $v; dict set lim note [string trim $note]
+        }
+    }
+    foreach k {met1 met2 met3 via via2} { if {![dict exists $lim $k]} { die "tech LEF $f: no DCCURRENTDENSITY for $k" } }
+    return $lim
+}
+set margin 1.25   ;# design margin: limit / current >= margin on tiler-sized straps
+
+# --- tile -----------------------------------------------------------------------------------
+proc tile {} {
+    global root work views cell lane n l noslice tech margin
+    set lim [lef_limits]
+    file delete -force $work; file mkdir $work
+    spit $work/run.tcl [string map [list @N@ $n @L@ $l @W@ $work @NS@ $noslice @J3@ [dict get $lim met3] @M@ $margin @R@ $root] {
+array set ::tile {n @N@ l @L@ work @W@ noslice @NS@ j_met3 @J3@ margin @M@}
+if {[catch {source @R@/compiler/tiler/tiler.tcl} e]} { puts "TILERERROR $e\n$::errorInfo" }
+quit -noprompt
+}]
+    set t0 [now]
+    set txt [magic $work/run.tcl $work/tile.log]
+    if {[regexp {TILERERROR ([^\n]*)} $txt -> e]} { error "tiler: $e (see $work/tile.log)" }
+    if {![file exists $work/$cell.mag]} { error "tiler: no $cell.mag (see $work/tile.log)" }
+    puts "compile $cell: [secs $t0] s  ([regexp -inline {TILER size [^\n]*} $txt])"
+    # views into a temp dir
+    set tmp [file join [file dirname $views] .tmp.$cell.[pid]]
+    file delete -force $tmp; file mkdir $tmp
+    spit $work/views.tcl [string map [list @C@ $cell @W@ $work @T@ $tmp @R@ $root] {
+addpath @R@/mag
+cd @W@
+load @C@ -silent
+select top cell
+extract path @W@/ext
+extract all
+ext2spice lvs
+ext2spice -p @W@/ext -o @T@/@C@.lvs.spice
+gds write @T@/@C@.gds
+lef write @T@/@C@.lef -hide
+# R-C: flatten, resistance extraction on the flat cell
+flatten @C@_flat
+load @C@_flat
+extract path @W@/ext2
+extract do resistance
+extract all
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0.5
+ext2spice rthresh 1
+ext2spice extresist on
+ext2spice -p @W@/ext2 -o @T@/@C@.rc.spice
+quit -noprompt
+}]
+    set t0 [now]
+    magic $work/views.tcl $work/views.log
+    foreach f [list $cell.lvs.spice $cell.gds $cell.lef $cell.rc.spice] {
+        if {![file exists $tmp/$f]} { file delete -force $tmp; error "views: no $f (see $work/views.log)" }
+    }
+    puts "views $cell: [secs $t0] s"
+    source $work/geom.tcl
+    spit $tmp/rails.txt [rails $geom $lim]
+    puts [slurp $tmp/rails.txt]
+    file delete -force $views
+    file rename $tmp $views
+    foreach f [lsort [glob -directory $views *]] {
+        set kb [expr {[file size $f]/1024.0}]
+        puts [format "  %-28s %8.1f KB%s" [file tail $f] $kb [expr {$kb >= 50 ? "  (>= 50 KB)" : ""}]]
+    }
+}
+
+# --- rail report ------------------------------------------------------------------------------
+# Each row's VDD and VSS rails (metal1 + metal2, contract width each, via1 strip) are fed from
+# both ends (strap columns). Loads: i_slice at each slice centre (DC: the slice current flows
+# VDD -> source -> TXP/TXN -> termination -> CT -> tail -> VSS, so both rails carry it), the
+# shared row's bias 3*irep. With equal end potentials the left end supplies
+# sum I_j (1 - x_j/len); segment current = left supply - loads passed. Straps (metal3) carry
+# the rows above/below them; each rail-strap junction has a via2 array.
+proc rails {geom lim} {
+    global n l margin cell
+    set is [expr {[::tst::size::get i_slice]*1e3}]
+    set ib [expr {3*[::tst::size::get irep]*1e3}]
+    set j1 [dict get $lim met1]; set j2 [dict get $lim met2]; set j3 [dict get $lim met3]; set jv2 [dict get $lim via2]
+    set rw [dict get $::tst::contract rail w]
+    set rlim [expr {$rw*$j1 + $rw*$j2}]
+    set totW [dict get $geom totW]; set xl [dict get $geom xl]
+    array set lx [dict get $geom lx]; set SP [dict get $geom SP]
+    set loads {}
+    if {$SP > 0} { for {set k 0} {$k < $n} {incr k} { lappend loads [list [expr {$xl + $lx(s$k) + $SP/2.0}] $is] } }
+    set out "rail report $cell (DC; limits from [file tail [dict get $lim file]]: [dict get $lim note])\n"
+    append out "  temperature: the kit LEF gives Iavg_max at Tj = 90 C; no extra derating applied here -- at Tj = 125 C\n"
+    append out "  the EM limit is lower (Black's law), so margins below 2 are not enough for a 125 C mission profile.\n"
+    append out [format "  %-34s %-14s %9s %9s %10s %7s\n" segment layer I_mA width_um limit_mA margin]
+    set worst 1e9
+    set len $totW
+    set il 0.0; foreach ld $loads { lassign $ld x i; set il [expr {$il + $i*(1.0 - $x/$len)}] }
+    set tot 0.0; foreach ld $loads { set tot [expr {$tot + [lindex $ld 1]}] }
+    # segments: strap->first slice, then between slices (left of slice k), last slice->strap
+    set cur $il; set segs {}
+    lappend segs [list "lane strapL..slice0" $cur]
+    for {set k 0} {$k < [llength $loads]} {incr k} {
+        set cur [expr {$cur - [lindex $loads $k 1]}]
+        set nm [expr {$k == [llength $loads]-1 ? "lane slice$k..strapR" : "lane slice$k..slice[expr {$k+1}]"}]
+        lappend segs [list $nm $cur]
+    }
+    foreach s $segs {
+        lassign $s nm c
+        foreach net {VDD VSS} {
+            set m [expr {abs($c) > 1e-9 ? $rlim/abs($c) : 1e9}]
+            set worst [expr {min($worst,$m)}]
+            append out [format "  %-34s %-14s %9.2f %9.2f %10.2f %7s\n" "$net $nm" metal1+metal2 [expr {abs($c)}] [expr {2*$rw}] $rlim [expr {$m > 999 ? "-" : [format %.2f $m]}]]
+        }
+    }
+    # straps: each side carries half of everything above the shared row's top, plus bias
+    set ws [dict get $geom wstrap]
+    set ilane [expr {$tot/2.0}]
+    for {set k 0} {$k <= $l} {incr k} {
+        set c [expr {$k == 0 ? ($l*$ilane + $ib/2.0) : ($l-$k+1)*$ilane}]
+        set nm [expr {$k == 0 ? "strap shared row" : "strap at lane [expr {$k-1}]"}]
+        set m [expr {$c > 0 ? $ws*$j3/$c : 1e9}]
+        set worst [expr {min($worst,$m)}]
+        append out [format "  %-34s %-14s %9.2f %9.2f %10.2f %7.2f\n" "VDD/VSS $nm" metal3 $c $ws [expr {$ws*$j3}] $m]
+    }
+    set nv [dict get $geom nvia]
+    set cv [expr {max($il, $tot-$il)}]
+    set m [expr {$cv > 0 ? $nv*$jv2/$cv : 1e9}]
+    set worst [expr {min($worst,$m)}]
+    append out [format "  %-34s %-14s %9.2f %9s %10.2f %7.2f\n" "rail-strap junction ($nv cuts)" via2 $cv - [expr {$nv*$jv2}] $m]
+    append out [format "  lane current %.2f mA (N=%d x %.3f mA), bias %.2f mA; worst margin %.2f (target %.2f)%s\n" \
+        $tot $n $is $ib $worst $margin [expr {$worst < $margin ? "  BELOW TARGET: rail width is fixed by the contract (layout/contract.tcl rail.w)" : ""}]]
+    return $out
+}
+
+# --- checks -----------------------------------------------------------------------------------
+proc drc {} {
+    global work views cell tech root
+    if {![file exists $work/$cell.mag] || ![file exists $views/$cell.gds]} { error "drc: build first (make tile)" }
+    spit $work/drc.tcl [string map [list @C@ $cell @W@ $work @R@ $root] {
+addpath @R@/mag
+cd @W@
+load @C@ -silent
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "RESULT drc [drc list count total]"
+foreach {rule boxes} [drc listall why] { puts "RESULT why [llength $boxes] $rule :: [lrange $boxes 0 2]" }
+quit -noprompt
+}]
+    set t0 [now]
+    set txt [magic $work/drc.tcl $work/drc.log]
+    set nd -1; regexp {RESULT drc (\d+)} $txt -> nd
+    puts "magic drc $cell: $nd  ([secs $t0] s)"
+    foreach {- w} [regexp -all -inline -line {^RESULT why (.*)$} $txt] { puts "    $w" }
+    set t0 [now]
+    file delete $work/$cell.lyrdb
+    catch {exec klayout -b -r $tech/klayout/drc/sky130A_mr.drc -rd input=$views/$cell.gds -rd report=$work/$cell.lyrdb \
+        -rd top_cell=$cell -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=8 >$work/klayout.log 2>@1}
+    if {![file exists $work/$cell.lyrdb]} { error "klayout: no report (see $work/klayout.log)" }
+    set cats [::tst::chk::lyrdb_cats $work/$cell.lyrdb]
+    set nk 0; dict for {k v} $cats { incr nk $v }
+    puts "klayout drc $cell: $nk  ([secs $t0] s) $cats"
+    return [expr {$nd == 0 && $nk == 0}]
+}
+proc lvs {} {
+    global work views cell tech root
+    set ref $root/build/net/${cell}_lvs.spice
+    if {![file exists $ref]} { error "lvs: no $ref (make netlist SLICES=.. LANES=..)" }
+    if {![file exists $views/$cell.lvs.spice]} { error "lvs: build first (make tile)" }
+    set t0 [now]
+    file delete $work/lvs.log $work/lvs.json
+    catch {exec netgen -batch lvs "$views/$cell.lvs.spice $cell" "$ref $cell" $tech/netgen/sky130A_setup.tcl $work/lvs.log -json >$work/netgen.out 2>@1}
+    set r [::tst::chk::lvs_judge $work/lvs.log $work/lvs.json]
+    puts "lvs $cell: $r  ([secs $t0] s; build/tile/$cell/lvs.log)"
+    return [expr {$r eq "PASS"}]
+}
+
+source compiler/lib/sizing.tcl
+source layout/contract.tcl
+set ok 1
+if {[catch {
+    if {"tile" in $steps} { tile }
+    if {"drc" in $steps} { if {![drc]} { set ok 0 } }
+    if {"lvs" in $steps} { if {![lvs]} { set ok 0 } }
+} e]} { die $e }
+exit [expr {$ok ? 0 : 1}]

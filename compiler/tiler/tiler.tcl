@@ -1,0 +1,420 @@
+# TransmitSliceTiler tiler (Magic Tcl). Run inside
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc <wrapper>
+# where the wrapper (written by compiler/tiler/build.tcl) sets ::tile(n) ::tile(l) ::tile(work)
+# ::tile(noslice) and sources this file. Writes <work>/tst_lane_s<N>.mag and
+# <work>/tst_tx_s<N>_l<L>.mag (leaf cells are read from mag/ via addpath, never written).
+#
+# Floorplan (um; all leaf cells are row.h = 54.40 tall, VSS rail at the bottom):
+#   lane cell tst_lane_s<N> (x from 0):
+#     predrv | gap | dummy | N x slice | dummy | gap | term | channel | cmfb
+#     * gaps (tile(gap) wide) carry the guard-ring side bars (p-tap, li, tied to VSS)
+#       under tiler-drawn bridges of the rails (metal1+metal2) and lane buses (metal2);
+#       the ring's bottom bar (below the VSS rail, metal1 strapped to it) and top bar
+#       (above the VDD rail) close it around dummy..dummy.
+#     * channel: bridges, plus metal2 stubs from the cmfb's shared-net lines (PH1 PH1B PH2
+#       PH2B VCMREF VBREF, which start 0.9 inside the cmfb) labelled as lane ports.
+#   top tst_tx_s<N>_l<L>:
+#     left/right strap columns: VSS and VDD metal3 verticals joining every row's rails
+#       (rails extended on metal1+metal2, via1 strip, via2 arrays onto the strap).
+#     shared row at y=0: [VCMREF riser gap] vcmref | bias [VPON, VBREF riser gap] nonov;
+#       bias/vcmref pins leave on metal2 stubs to metal3 risers in the gaps; nonov pins go
+#       up on via2+via3 to metal4 risers (nonov has no metal4) at spots clear of its metal3.
+#     band above the shared row: one metal2 track per shared net.
+#     lanes at y0 + k*pitch, same orientation; in each lane's channel one metal3 vertical per
+#       shared net (and VPON) from its band track up to the last lane, via2 onto the stub/bus.
+#   Top ports (fixed order): VDD VSS CKCM D0..D<L-1> TXP0 TXN0 .. (labels, port numbers).
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root layout lib draw.tcl]
+namespace eval ::tiler {
+    variable geo [dict create]
+}
+namespace eval ::tst::lay { namespace export rect hwire vwire via tapbar ring setbox i u }
+namespace import ::tst::lay::rect ::tst::lay::hwire ::tst::lay::vwire ::tst::lay::via ::tst::lay::i ::tst::lay::u
+
+set N $::tile(n); set L $::tile(l); set work $::tile(work)
+set H [::tst::lay::C row h]
+set RW [::tst::lay::C rail w]
+set RY [dict create VSS [::tst::lay::C rail VSS] VDD [::tst::lay::C rail VDD]]
+set gap 2.76 ;# guard-ring gap (6 grid.x)
+set chw 8.28 ;# channel between term and cmfb (18 grid.x)
+set lsp 2.72 ;# spacing between stacked rows (8 grid.y)
+set snets {VPON VBREF VCMREF PH1 PH1B PH2 PH2B}
+set pitch3 0.92
+
+addpath [file join $root mag]
+cd $work
+
+# FIXED_BBOX width/height of a leaf cell from its .mag (internal units -> um)
+proc cellsize {c} {
+    set fh [open [file join $::root mag $c.mag]]; set t [read $fh]; close $fh
+    if {![regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> a b cc d]} { error "$c: no FIXED_BBOX" }
+    list [expr {($cc-$a)/200.0}] [expr {($d-$b)/200.0}]
+}
+# place cell c with its lower-left (0,0) at (x,y) um, instance name nm
+proc put {c nm x y} {
+    set lx [expr {round($x*100)}]; set ly [expr {round($y*100)}]
+    if {abs($lx - $x*100) > 1e-6 || abs($ly - $y*100) > 1e-6} { error "put $c: ($x,$y) off the 0.01 um grid" }
+    ::tst::lay::setbox $x $y $x $y
+    getcell $c child 0 0 parent $lx $ly
+    identify $nm
+}
+# label + port on a rect; idx port number
+proc lport {name layer r idx {use signal}} {
+    lassign $r x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make $idx
+    port use $use
+    port class inout
+}
+# metal2 rail/bus bridges over x-intervals (gaps between abutted cells)
+proc bridges {x1 x2 {buses 1}} {
+    global RW RY
+    foreach net {VSS VDD} {
+        set y [dict get $RY $net]
+        foreach l {metal1 metal2} { rect $l $x1 $y $x2 [expr {$y+$RW}] }
+        rect via1 [expr {$x1+0.3}] [expr {$y+0.3}] [expr {$x2-0.3}] [expr {$y+$RW-0.3}]
+    }
+    if {$buses} {
+        dict for {b d} [::tst::lay::C bus] {
+            set y [dict get $d y]; set hw [expr {[dict get $d w]/2.0}]
+            rect [dict get $d layer] $x1 [expr {$y-$hw}] $x2 [expr {$y+$hw}]
+        }
+    }
+}
+# via stack metal2 -> metal4 at a point: metal2 0.45 x 0.36 (via2.4a in x), metal3 0.5 x 0.5
+# (met3.6 area), metal4 0.45 x 0.45
+proc stack24 {x y} {
+    rect metal2 [expr {$x-0.225}] [expr {$y-0.18}] [expr {$x+0.225}] [expr {$y+0.18}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal4 [expr {$x-0.225}] [expr {$y-0.225}] [expr {$x+0.225}] [expr {$y+0.225}]
+}
+# a via2 array over a rect (metal2 below, metal3 above, both already there)
+proc via2arr {x1 y1 x2 y2} {
+    rect via2 [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
+}
+# number of via2 cuts Magic generates in a w x h contact area (0.28 cut, 0.2 space, 0.04 border ~)
+proc ncuts {w h {cut 0.28} {sp 0.2}} {
+    set nx [expr {int(($w - 0.2 + $sp) / ($cut + $sp))}]; set ny [expr {int(($h - 0.2 + $sp) / ($cut + $sp))}]
+    expr {max($nx,0) * max($ny,0)}
+}
+
+# ---------------------------------------------------------------- geometry of leaf cells
+foreach c {tst_predrv tst_term tst_cmfb tst_bias tst_vcmref tst_nonov tst_slice tst_slice_dummy} {
+    if {[file exists [file join $root mag $c.mag]]} { set W($c) [lindex [cellsize $c] 0] }
+}
+set withslice [expr {!$::tile(noslice)}]
+if {$withslice && (![info exists W(tst_slice)] || ![info exists W(tst_slice_dummy)])} {
+    error "mag/tst_slice.mag or mag/tst_slice_dummy.mag missing"
+}
+set SP [expr {$withslice ? $W(tst_slice) : 0}]
+
+# shared-net lines of the cmfb (metal2, from x=0.9 in the cell): y centres from its pin labels
+proc pinrects {c} {
+    set fh [open [file join $::root mag $c.mag]]; set t [read $fh]; close $fh
+    set out [dict create]
+    foreach {- l a b cc d nm} [regexp -all -inline -line {^flabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ \d+ \d+ (\S+)$} $t] {
+        dict set out $nm [list $l [expr {$a/200.0}] [expr {$b/200.0}] [expr {$cc/200.0}] [expr {$d/200.0}]]
+    }
+    return $out
+}
+foreach c {tst_cmfb tst_predrv tst_bias tst_vcmref tst_nonov} { set P($c) [pinrects $c] }
+
+# ---------------------------------------------------------------- lane cell
+set lane tst_lane_s$N
+load $lane -silent
+select top cell; erase *
+set x 0
+set lx(predrv) 0; set x [expr {$W(tst_predrv) + $gap}]
+set ringx1 [expr {$W(tst_predrv) + $gap/2.0}]
+set lx(dummyL) $x
+if {$withslice} { set x [expr {$x + $SP}]; for {set k 0} {$k < $N} {incr k} { set lx(s$k) $x; set x [expr {$x + $SP}] } }
+set lx(dummyR) $x; if {$withslice} { set x [expr {$x + $SP}] }
+set ringx2 [expr {$x + $gap/2.0}]
+set x [expr {$x + $gap}]
+set lx(term) $x; set x [expr {$x + $W(tst_term)}]
+set chx $x; set x [expr {$x + $chw}]
+set lx(cmfb) $x; set x [expr {$x + $W(tst_cmfb)}]
+set laneW $x
+
+put tst_predrv XPD $lx(predrv) 0
+if {$withslice} {
+    put tst_slice_dummy XDL $lx(dummyL) 0
+    for {set k 0} {$k < $N} {incr k} { put tst_slice XS$k $lx(s$k) 0 }
+    put tst_slice_dummy XDR $lx(dummyR) 0
+}
+put tst_term XT $lx(term) 0
+put tst_cmfb XCM $lx(cmfb) 0
+# bridges
+bridges $W(tst_predrv) $lx(dummyL)
+bridges [expr {$lx(dummyR)+$SP}] $lx(term)
+bridges $chx $lx(cmfb)
+# guard ring: p-tap ring around dummy..dummy, li only (it passes under the rails), bottom
+# bar also on metal1 strapped onto the VSS rail; contacts on all four bars
+set ry 0.80
+::tst::lay::ring psc psd $ringx1 [expr {-$ry}] $ringx2 [expr {$H+$ry}] 0
+::tst::lay::tapbar psc psd [expr {$ringx1+0.3}] [expr {-$ry-0.085}] [expr {$ringx2-0.3}] [expr {-$ry+0.085}] 1
+rect metal1 [expr {$ringx1+0.3}] [expr {-$ry}] [expr {$ringx2-0.3}] 0.5
+# lane ports
+set pn 0
+lport VDD metal1 [list 0 [dict get $RY VDD] $laneW [expr {[dict get $RY VDD]+$RW}]] [incr pn] power
+lport VSS metal1 [list 0 [dict get $RY VSS] $laneW [expr {[dict get $RY VSS]+$RW}]] [incr pn] ground
+lassign [dict get $P(tst_predrv) D] - a b cc d
+lport D metal2 [list [expr {$lx(predrv)+$a}] $b [expr {$lx(predrv)+$cc}] $d] [incr pn]
+# cmfb shared-net stubs across the channel (metal2, the line's y range)
+set stub [dict create]
+foreach net {PH1 PH1B PH2 PH2B VCMREF VBREF} {
+    lassign [dict get $P(tst_cmfb) $net] - a b cc d
+    set r [list [expr {$chx+0.6}] $b [expr {$lx(cmfb)+$a}] $d]
+    rect metal2 {*}$r
+    lport $net metal2 [list [expr {$chx+0.6}] $b [expr {$chx+1.06}] $d] [incr pn]
+    dict set stub $net [expr {($b+$d)/2.0}]
+}
+foreach net {VPON TXP TXN} {
+    set b [::tst::lay::C bus $net]; set y [dict get $b y]; set hw [expr {[dict get $b w]/2.0}]
+    lport $net metal2 [list [expr {$chx+0.1}] [expr {$y-$hw}] [expr {$chx+0.56}] [expr {$y+$hw}]] [incr pn]
+    if {$net eq "VPON"} { dict set stub VPON $y }
+}
+select top cell
+property FIXED_BBOX "0 [expr {[i -1.2]/2}] [expr {[i $laneW]/2}] [expr {[i [expr {$H+1.2}]]/2}]"
+save $lane
+
+
+# Spots for the nonov pin via stacks: on the pin's metal2 line (rects covering the cut's y
+# range, contiguous in x with the pin), metal3 pad (0.45) 0.3 clear of every metal3 of the
+# flattened cell, risers 0.75 apart. Returns {net {x y} ..} (cell coordinates).
+proc nonov_spots {} {
+    global P work
+    load tst_nonov -silent
+    flatten -nolabels tiler_flat_nonov
+    load tiler_flat_nonov -silent
+    set g [::tst::lay::magrects tiler_flat_nonov]
+    file delete tiler_flat_nonov.mag
+    set m2 {}; foreach l {metal2 via1 via2 m2contact} { if {[dict exists $g $l]} { lappend m2 {*}[dict get $g $l] } }
+    set m3 {}; foreach l {metal3 via2 via3} { if {[dict exists $g $l]} { lappend m3 {*}[dict get $g $l] } }
+    # try net orders until every pin finds a spot
+    foreach order {{PH1 PH1B PH2 PH2B} {PH1 PH1B PH2B PH2} {PH2B PH2 PH1B PH1} {PH2 PH2B PH1 PH1B} {PH1B PH1 PH2B PH2}} {
+        if {![catch {spots_order $order $m2 $m3} out]} { return $out }
+    }
+    error $out
+}
+proc spots_order {order m2 m3} {
+    global P
+    set out [dict create]; set used {}
+    foreach net $order {
+        lassign [dict get $P(tst_nonov) $net] - a b cc d
+        set xc [expr {($a+$cc)/2.0}]; set yc [expr {($b+$d)/2.0}]
+        # rects near the pin's row only
+        set near {}
+        foreach r $m2 { if {[lindex $r 1] <= [i [expr {$yc+0.2}]] && [lindex $r 3] >= [i [expr {$yc-0.2}]]} { lappend near $r } }
+        set best ""
+        for {set k 0} {$k < 120} {incr k} {
+            foreach s {1 -1} {
+                set x [expr {$xc + $s*$k*0.05}]
+                # the cut area and the path from the pin centre must be on metal2
+                set ok 1
+                set pts {}
+                for {set px [expr {min($xc,$x-0.14)}]} {$px <= max($xc,$x+0.14)+1e-9} {set px [expr {$px+0.035}]} { lappend pts [list $px $yc] }
+                foreach px [list [expr {$x-0.14}] $x [expr {$x+0.14}]] { foreach py [list [expr {$yc-0.14}] [expr {$yc+0.14}]] { lappend pts [list $px $py] } }
+                foreach pt $pts {
+                    lassign $pt px py; set ipx [i $px]; set ipy [i $py]; set in 0
+                    foreach r $near { lassign $r x1 y1 x2 y2; if {$ipx >= $x1 && $ipx <= $x2 && $ipy >= $y1 && $ipy <= $y2} { set in 1; break } }
+                    if {!$in} { set ok 0; break }
+                }
+                if {!$ok} continue
+                set pad [list [i [expr {$x-0.55}]] [i [expr {$yc-0.55}]] [i [expr {$x+0.55}]] [i [expr {$yc+0.55}]]]
+                foreach r $m3 { if {[lindex $r 0] < [lindex $pad 2] && [lindex $r 2] > [lindex $pad 0] && [lindex $r 1] < [lindex $pad 3] && [lindex $r 3] > [lindex $pad 1]} { set ok 0; break } }
+                foreach u $used { lassign $u ux uy; if {abs($ux - $x) < 0.76 && abs($uy - $yc) < 0.76} { set ok 0 } }
+                if {$ok} { set best $x; break }
+            }
+            if {$best ne ""} break
+        }
+        if {$best eq ""} { error "nonov $net: no clear via spot on its metal2 line" }
+        lappend used [list $best $yc]
+        dict set out $net [list [::tst::lay::snap $best] $yc]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- top cell
+set fl [nonov_spots]
+set top tst_tx_s${N}_l$L
+load $top -silent
+select top cell; erase *
+
+# currents (A) -> strap widths (um); the rail report is computed by build.tcl from the same
+# rule (straps carry half of the total from each side); metal3 limit passed in by build.tcl
+set itot [expr {$L * $N * [::tst::size::get i_slice] + 3 * [::tst::size::get irep]}]
+set j3 $::tile(j_met3)   ;# mA/um
+set wstrap [expr {max(2.0, ceil(($itot*1e3/2.0) * $::tile(margin) / $j3 / 0.46) * 0.46)}]
+set Ls [expr {2*$wstrap + 3*0.92}]
+set Ls [expr {ceil($Ls/0.46)*0.46}]
+# strap x ranges (left column): VSS then VDD
+set sx(L,VSS) [list 0.46 [expr {0.46+$wstrap}]]
+set sx(L,VDD) [list [expr {0.46+$wstrap+0.92}] [expr {0.46+2*$wstrap+0.92}]]
+
+# shared row
+set gv 2.76
+set xv [expr {$Ls + $gv}]
+set xb [expr {$xv + $W(tst_vcmref)}]
+set gb 3.68
+set xn [expr {$xb + $W(tst_bias) + $gb}]
+put tst_vcmref XR $xv 0
+put tst_bias XB $xb 0
+put tst_nonov XNO $xn 0
+set sharedW [expr {$xn + $W(tst_nonov)}]
+
+# lanes
+set xl [expr {$Ls + 0.92}]
+set ybase [expr {$H + 8.16}]
+set lp [expr {$H + $lsp}]
+for {set k 0} {$k < $L} {incr k} { put $lane XL$k $xl [expr {$ybase + $k*$lp}] }
+set rightx [expr {max($xl + $laneW, $sharedW) + 0.92}]
+set totW [expr {$rightx + $Ls}]
+set sx(R,VDD) [list [expr {$rightx+$Ls-0.46-$wstrap}] [expr {$rightx+$Ls-0.46}]]
+set sx(R,VSS) [list [expr {$rightx+$Ls-0.46-2*$wstrap-0.92}] [expr {$rightx+$Ls-0.46-$wstrap-0.92}]]
+set ytop [expr {$ybase + ($L-1)*$lp + $H}]
+
+# rails: every row's rails drawn across the whole width (left of its first cell, gaps, right)
+proc rowrails {y0 spans} {
+    # spans: {x1 x2} intervals NOT covered by cells of the row (x relative to top)
+    global RW RY
+    foreach s $spans {
+        lassign $s x1 x2
+        if {$x2 - $x1 < 0.01} continue
+        foreach net {VSS VDD} {
+            set y [expr {$y0 + [dict get $RY $net]}]
+            foreach l {metal1 metal2} { rect $l $x1 $y $x2 [expr {$y+$RW}] }
+            if {$x2 - $x1 > 0.8} { rect via1 [expr {$x1+0.3}] [expr {$y+0.3}] [expr {$x2-0.3}] [expr {$y+$RW-0.3}] }
+        }
+    }
+}
+rowrails 0 [list [list 0 $xv] [list [expr {$xb+$W(tst_bias)}] $xn] [list $sharedW $totW]]
+for {set k 0} {$k < $L} {incr k} {
+    rowrails [expr {$ybase + $k*$lp}] [list [list 0 $xl] [list [expr {$xl+$laneW}] $totW]]
+}
+# straps + via2 arrays onto the matching rails
+set nvia 0
+foreach side {L R} {
+    foreach net {VSS VDD} {
+        lassign $sx($side,$net) a b
+        rect metal3 $a 0 $b $ytop
+        set rows [list 0]; for {set k 0} {$k < $L} {incr k} { lappend rows [expr {$ybase + $k*$lp}] }
+        foreach y0 $rows {
+            set y [expr {$y0 + [dict get $RY $net]}]
+            via2arr $a $y $b [expr {$y+$RW}]
+        }
+        set nvia [ncuts [expr {$b-$a-0.2}] [expr {$RW-0.2}]]
+    }
+}
+puts "TILER strap_w $wstrap vias_per_junction $nvia Ls $Ls"
+
+# ---- shared nets: risers from the shared cells to the band
+set band0 [expr {$H + 1.0}]
+set ti 0
+foreach net $snets { set ty($net) [expr {$band0 + 0.4 + $ti*0.8}]; incr ti }
+set tw 0.40
+# taps on each band track: list of x
+foreach net $snets { set tapx($net) {} }
+# vcmref: VCMREF metal2 leaves to the left (line from x=1.95 at the via's y), riser in the gap
+proc m3riser {net x y1} {
+    global ty tapx
+    vwire metal3 [expr {$y1-0.205}] [expr {$ty($net)+0.205}] $x 0.41
+    via metal2 metal3 [expr {$x-0.14}] [expr {$ty($net)-0.14}] [expr {$x+0.14}] [expr {$ty($net)+0.14}]
+    lappend tapx($net) $x
+}
+lassign [dict get $P(tst_vcmref) VCMREF] - a b cc d
+set yc [expr {($b+$d)/2.0}]
+set rx [expr {$xv - $gv/2.0}]
+rect metal2 [expr {$rx-0.205}] [expr {$yc-0.23}] [expr {$xv+$a}] [expr {$yc+0.23}]
+via metal2 metal3 [expr {$rx-0.14}] [expr {$yc-0.14}] [expr {$rx+0.14}] [expr {$yc+0.14}]
+m3riser VCMREF $rx $yc
+# bias: VPON and VBREF leave to the right on metal2 at their pin's y
+set k 0
+foreach net {VPON VBREF} {
+    lassign [dict get $P(tst_bias) $net] - a b cc d
+    set yc [expr {($b+$d)/2.0}]
+    set rx [expr {$xb + $W(tst_bias) + 0.92 + $k*1.38}]
+    rect metal2 [expr {$xb+$a}] $b [expr {$rx+0.205}] $d
+    via metal2 metal3 [expr {$rx-0.14}] [expr {$yc-0.14}] [expr {$rx+0.14}] [expr {$yc+0.14}]
+    m3riser $net $rx $yc
+    incr k
+}
+# nonov: via2+via3 stack on a spot of the pin's metal2 net clear of the cell's metal3,
+# metal4 riser up to the band, via3+via2 down onto the track
+# risers: highest pin first goes straight up; a riser that would come within 0.75 of one
+# already placed jogs right on metal4 (at its pin's y) to a free column near the cell's end
+set vert {}
+set bynet {}
+foreach net {PH1 PH1B PH2 PH2B} { lassign [dict get $fl $net] px py; lappend bynet [list $net $px $py] }
+foreach e [lsort -real -decreasing -index 2 $bynet] {
+    lassign $e net px py
+    set x [expr {$xn + $px}]; set y $py
+    set col $x
+    set clash 0; foreach v $vert { lassign $v vx vy; if {abs($vx-$col) < 0.76} { set clash 1 } }
+    if {$clash} {
+        set col [expr {$xn + $W(tst_nonov) - 0.92}]
+        while {1} {
+            set c 0; foreach v $vert { lassign $v vx vy; if {abs($vx-$col) < 0.76} { set c 1 } }
+            if {!$c} break
+            set col [expr {$col - 0.92}]
+        }
+        hwire metal4 [expr {min($x,$col)-0.225}] [expr {max($x,$col)+0.225}] $y 0.45
+    }
+    lappend vert [list $col $y]
+    stack24 $x $y
+    vwire metal4 [expr {$y-0.225}] [expr {$ty($net)+0.225}] $col 0.45
+    stack24 $col $ty($net)
+    lappend tapx($net) $col
+}
+# channel verticals: in each lane's channel, track k
+set ci 0
+foreach net $snets {
+    set x [expr {$xl + $chx + 1.84 + $ci*$pitch3}]
+    set ylast [expr {$ybase + ($L-1)*$lp + [dict get $stub $net]}]
+    vwire metal3 [expr {$ty($net)-0.205}] [expr {$ylast+0.205}] $x 0.41
+    via metal2 metal3 [expr {$x-0.14}] [expr {$ty($net)-0.14}] [expr {$x+0.14}] [expr {$ty($net)+0.14}]
+    lappend tapx($net) $x
+    for {set k 0} {$k < $L} {incr k} {
+        set y [expr {$ybase + $k*$lp + [dict get $stub $net]}]
+        via metal2 metal3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    }
+    incr ci
+}
+# band tracks
+foreach net $snets {
+    set xs [lsort -real $tapx($net)]
+    hwire metal2 [expr {[lindex $xs 0]-0.3}] [expr {[lindex $xs end]+0.3}] $ty($net) $tw
+}
+
+# ---- top ports, fixed order
+set pn 0
+lassign $sx(L,VDD) a b
+lport VDD metal3 [list $a 0 $b $ytop] [incr pn] power
+lassign $sx(L,VSS) a b
+lport VSS metal3 [list $a 0 $b $ytop] [incr pn] ground
+lassign [dict get $P(tst_nonov) CK] - a b cc d
+lport CKCM metal2 [list [expr {$xn+$a}] $b [expr {$xn+$cc}] $d] [incr pn]
+lassign [dict get $P(tst_predrv) D] - a b cc d
+for {set k 0} {$k < $L} {incr k} {
+    set y0 [expr {$ybase + $k*$lp}]
+    lport D$k metal2 [list [expr {$xl+$a}] [expr {$y0+$b}] [expr {$xl+$cc}] [expr {$y0+$d}]] [incr pn]
+}
+for {set k 0} {$k < $L} {incr k} {
+    set y0 [expr {$ybase + $k*$lp}]
+    foreach net {TXP TXN} {
+        set b [::tst::lay::C bus $net]; set y [dict get $b y]; set hw [expr {[dict get $b w]/2.0}]
+        lport $net$k metal2 [list [expr {$xl+$chx+0.1}] [expr {$y0+$y-$hw}] [expr {$xl+$chx+0.56}] [expr {$y0+$y+$hw}]] [incr pn]
+    }
+}
+select top cell
+property FIXED_BBOX "0 0 [expr {[i $totW]/2}] [expr {[i [expr {$ytop+1.2}]]/2}]"
+save $top
+puts "TILER size $totW x [expr {$ytop+1.2}] laneW $laneW"
+# for the rail report (build.tcl)
+set fh [open [file join $work geom.tcl] w]
+puts $fh [list set geom [dict create laneW $laneW xl $xl Ls $Ls wstrap $wstrap nvia $nvia \
+    lx [array get lx] SP $SP W [array get W] ybase $ybase lp $lp totW $totW ytop $ytop]]
+close $fh
