@@ -18,7 +18,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck
+.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs
 
 all: deps check-args schematics netlist
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/"
@@ -86,6 +86,19 @@ layout:
 leafcheck:
 	$(TCLSH) layout/leafcheck.tcl
 	@test -z "$$(git status --porcelain -- mag/ 2>/dev/null)" || { echo "leafcheck: mag/ differs from what layout/cells/*.tcl draw (commit the regenerated cells)"; git status --short -- mag/; exit 1; }
+
+# Tiler (issue 4): lane + top cell of $(DUT) from the leaf cells (build/tile/$(DUT)/) and its
+# views in build/views/$(DUT)/ (GDS, LVS + R-C netlists, LEF, rails.txt); compile time printed.
+TILER := $(TCLSH) compiler/tiler/build.tcl $(SLICES) $(LANES)
+tile:
+	$(TILER) -steps tile
+views: tile
+# Magic drc(full) + KLayout sky130A_mr.drc (feol beol offgrid) on the tiled cell: both 0.
+drc: tile
+	$(TILER) -steps drc
+# netgen LVS of the extracted tiled cell against the xschem LVS netlist of the same instance.
+lvs: netlist tile
+	$(TILER) -steps lvs
 
 clean:
 	rm -rf build/sim build/results build/net build/char

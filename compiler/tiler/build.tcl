@@ -65,8 +65,8 @@ proc tile {} {
     global root work views cell lane n l noslice tech margin
     set lim [lef_limits]
     file delete -force $work; file mkdir $work
-    spit $work/run.tcl [string map [list @N@ $n @L@ $l @W@ $work @NS@ $noslice @J3@ [dict get $lim met3] @M@ $margin @R@ $root] {
-array set ::tile {n @N@ l @L@ work @W@ noslice @NS@ j_met3 @J3@ margin @M@}
+    spit $work/run.tcl [string map [list @N@ $n @L@ $l @W@ $work @NS@ $noslice @J3@ [dict get $lim met3] @JV2@ [dict get $lim via2] @M@ $margin @R@ $root] {
+array set ::tile {n @N@ l @L@ work @W@ noslice @NS@ j_met3 @J3@ j_via2 @JV2@ margin @M@}
 if {[catch {source @R@/compiler/tiler/tiler.tcl} e]} { puts "TILERERROR $e\n$::errorInfo" }
 quit -noprompt
 }]
@@ -160,7 +160,7 @@ proc rails {geom lim} {
         foreach net {VDD VSS} {
             set m [expr {abs($c) > 1e-9 ? $rlim/abs($c) : 1e9}]
             set worst [expr {min($worst,$m)}]
-            append out [format "  %-34s %-14s %9.2f %9.2f %10.2f %7s\n" "$net $nm" metal1+metal2 [expr {abs($c)}] [expr {2*$rw}] $rlim [expr {$m > 999 ? "-" : [format %.2f $m]}]]
+            append out [format "  %-34s %-14s %9.2f %9s %10.2f %7s\n" "$net $nm" metal1+metal2 [expr {abs($c)}] "2x$rw" $rlim [expr {$m > 999 ? "-" : [format %.2f $m]}]]
         }
     }
     # straps: each side carries half of everything above the shared row's top, plus bias
@@ -179,7 +179,7 @@ proc rails {geom lim} {
     set worst [expr {min($worst,$m)}]
     append out [format "  %-34s %-14s %9.2f %9s %10.2f %7.2f\n" "rail-strap junction ($nv cuts)" via2 $cv - [expr {$nv*$jv2}] $m]
     append out [format "  lane current %.2f mA (N=%d x %.3f mA), bias %.2f mA; worst margin %.2f (target %.2f)%s\n" \
-        $tot $n $is $ib $worst $margin [expr {$worst < $margin ? "  BELOW TARGET: rail width is fixed by the contract (layout/contract.tcl rail.w)" : ""}]]
+        $tot $n $is $ib $worst $margin [expr {$worst < $margin ? "  BELOW TARGET (leaf-cell rails are fixed by layout/contract.tcl rail.w; straps/vias are sized by the tiler)" : ""}]]
     return $out
 }
 

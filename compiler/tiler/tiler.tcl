@@ -95,8 +95,8 @@ proc stack24 {x y} {
 proc via2arr {x1 y1 x2 y2} {
     rect via2 [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
 }
-# number of via2 cuts Magic generates in a w x h contact area (0.28 cut, 0.2 space, 0.04 border ~)
-proc ncuts {w h {cut 0.28} {sp 0.2}} {
+# number of via2 cuts in a w x h contact area (via2.1a 0.28 cut, via2.2 0.28 space, ~0.1 border)
+proc ncuts {w h {cut 0.28} {sp 0.28}} {
     set nx [expr {int(($w - 0.2 + $sp) / ($cut + $sp))}]; set ny [expr {int(($h - 0.2 + $sp) / ($cut + $sp))}]
     expr {max($nx,0) * max($ny,0)}
 }
@@ -249,6 +249,12 @@ select top cell; erase *
 set itot [expr {$L * $N * [::tst::size::get i_slice] + 3 * [::tst::size::get irep]}]
 set j3 $::tile(j_met3)   ;# mA/um
 set wstrap [expr {max(2.0, ceil(($itot*1e3/2.0) * $::tile(margin) / $j3 / 0.46) * 0.46)}]
+# each rail-strap junction (via2 array, rail height x strap width) takes at most ~0.6 of a
+# lane's current (two-end feed, loads off-centre): widen the strap until the cuts carry it
+set ilane [expr {$N * [::tst::size::get i_slice] * 1e3}]
+while {[ncuts [expr {$wstrap-0.2}] [expr {$RW-0.2}]] * $::tile(j_via2) < $::tile(margin) * 0.6 * $ilane} {
+    set wstrap [expr {$wstrap + 0.46}]
+}
 set Ls [expr {2*$wstrap + 3*0.92}]
 set Ls [expr {ceil($Ls/0.46)*0.46}]
 # strap x ranges (left column): VSS then VDD
