@@ -78,6 +78,7 @@ quit -noprompt
     # views into a temp dir
     set tmp [file join [file dirname $views] .tmp.$cell.[pid]]
     file delete -force $tmp; file mkdir $tmp
+    if {[catch {
     spit $work/views.tcl [string map [list @C@ $cell @W@ $work @T@ $tmp @R@ $root] {
 addpath @R@/mag
 cd @W@
@@ -107,12 +108,13 @@ quit -noprompt
     set t0 [now]
     magic $work/views.tcl $work/views.log
     foreach f [list $cell.lvs.spice $cell.gds $cell.lef $cell.rc.spice] {
-        if {![file exists $tmp/$f]} { file delete -force $tmp; error "views: no $f (see $work/views.log)" }
+        if {![file exists $tmp/$f]} { error "views: no $f (see $work/views.log)" }
     }
     puts "views $cell: [secs $t0] s"
     source $work/geom.tcl
     spit $tmp/rails.txt [rails $geom $lim]
     puts [slurp $tmp/rails.txt]
+    } e]} { file delete -force $tmp; error $e }
     file delete -force $views
     file rename $tmp $views
     foreach f [lsort [glob -directory $views *]] {
