@@ -26,4 +26,5 @@ Measured (8-core machine, 2026-12-16):
 Rails: limits are read from sky130_fd_sc_hd__nom.tlef (DCCURRENTDENSITY, Tj = 90 C). The
 tiler sizes the metal3 strap columns and the rail-to-strap via2 arrays (margin 1.25); the
 leaf-cell rails (metal1 + metal2, 2.04 um each, contract) are fixed: fed from both ends they
-hold 11.4 mA, enough up to about N = 12 (s16: 15 mA at the lane ends, margin 0.76).
+hold 11.4 mA; s4 needs 4.1 mA at the lane ends (margin 2.8), s16 15 mA (margin 0.76,
+below the 1.25 target: a contract change, wider rails or more rail layers, is needed for N > ~9).
