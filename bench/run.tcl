@@ -2,6 +2,9 @@
 # Plain-ngspice path of the benches: substitute the CACE placeholders of an xschem
 # testbench template, netlist it with xschem, run ngspice, analyse, write results.
 #   tclsh bench/run.tcl BENCH DUT CORNER TEMP VDD ?-source schematic|rcx? ?-form short|long?
+#       ?-dutnet PATH? ?-rundir DIR?
+#   -dutnet: simulate this DUT netlist instead of the one of -source (e.g. a faulted copy);
+#   -rundir: run folder instead of build/sim/<source>/<dut>/<bench>/<tag> (parallel runs).
 # Prints RESULT lines and writes results.tcl (a dict) in the run folder.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib sizing.tcl]
@@ -117,9 +120,15 @@ proc ::tst::run::main {argv} {
     set tag ${corner}_${temp}_$vdd
     if {[dict exists $opts -seed]} { append tag _seed[dict get $opts -seed] }
     set rundir [file join $::tst::ng::root build sim $src $dut $bench $tag]
+    if {[dict exists $opts -rundir]} { set rundir [file normalize [dict get $opts -rundir]] }
     file delete -force $rundir
     file mkdir $rundir
-    set dutnet [::tst::dut::netlist $dut $src]
+    if {[dict exists $opts -dutnet]} {
+        set dutnet [file normalize [dict get $opts -dutnet]]
+        if {![file exists $dutnet]} { error "no DUT netlist $dutnet" }
+    } else {
+        set dutnet [::tst::dut::netlist $dut $src]
+    }
     if {$bench eq "stb"} { return [run_stb $rundir $dutnet $dut $l $corner $temp $vdd $src] }
     set symfile [file join $::tst::ng::root xschem $dut.sym]
     set tpl [::tst::bench::template $bench $dut $l $nbits $symfile]
