@@ -102,7 +102,9 @@ proc ::tst::flt::lvs_class {log} {
     set first [lindex [split $final \n] 0]
     set props [regexp -all -line -inline {^.*\(delta=.*$} $t]
     set disc [regexp -all -line -inline {^.*disconnected node.*$} $t]
-    set nopin [regexp -all -line -inline {^.*no matching pin.*$} $t]
+    set nopin [regexp -all -line -inline {^.*(no matching pin|\(no pin,).*$} $t]
+    set nonet [regexp -all -line -inline {^.*\(no matching net\).*$} $t]
+    set nnets ""; regexp -line {^Number of nets: (\d+)[^|]*\|Number of nets: (\d+)} $t -> na nb
     set topo [regexp -nocase {do not match|failed pin matching|mismatch} $final]
     set uniq [string match "*Circuits match uniquely.*" $final]
     if {$uniq && !$topo && [regexp -nocase {property errors} $final]} {
@@ -114,6 +116,8 @@ proc ::tst::flt::lvs_class {log} {
     }
     set detail $first
     if {[llength $props]} { append detail "; [string trim [lindex $props 0]]" }
+    if {[info exists na] && $na != $nb} { append detail "; nets layout $na / schematic $nb" }
+    if {[llength $nonet]} { append detail "; [llength $nonet] unmatched net(s): [string trim [regsub -all {\s+} [lindex $nonet 0] { }]]" }
     if {[llength $nopin]} { append detail "; [llength $nopin] unmatched pin(s): [string trim [regsub -all {\s+} [lindex $nopin 0] { }]]" }
     if {[llength $disc]} { append detail "; [string trim [lindex $disc 0]]" }
     return [dict create class $class detail $detail props [llength $props]]
