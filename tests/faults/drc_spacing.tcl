@@ -40,10 +40,7 @@ proc ::tst::flt::drc::find_pair {R} {
 }
 
 proc ::tst::flt::drc::run {fault cell} {
-    set d [::tst::flt::fdir $fault]
-    set ctl [file join $d control]; file mkdir $ctl
-    ::tst::flt::copy_mag $ctl
-    ::tst::flt::copy_mag $d
+    lassign [::tst::flt::layout_setup $fault] d ctl
     set orig $d/mag/$cell.mag
     lassign [find_pair [m1rects $orig]] x1 y1 x2 y2 g
     ::tst::flt::magic $d/mag "load $cell -silent\n::magic::box values ${x1}i ${y1}i ${x2}i ${y2}i\npaint metal1\nsave $cell" $d/plant.log

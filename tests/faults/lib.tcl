@@ -140,3 +140,29 @@ proc ::tst::flt::spec_row {resfile row {dut tst_tx_s4_l1}} {
     }
     return [dict create line "checker printed no row $row: [string range $out 0 200]" status ?]
 }
+
+# Layout faults: build/faults/<fault>/ (planted copy of mag/) and .../control/ (unplanted copy)
+proc ::tst::flt::layout_setup {fault} {
+    set d [fdir $fault]
+    set ctl [file join $d control]; file mkdir $ctl
+    copy_mag $ctl
+    copy_mag $d
+    return [list $d $ctl]
+}
+# schematic LVS reference + Magic extraction (and DRC) of both copies; returns the reference
+proc ::tst::flt::extract_both {d ctl cell} {
+    set ref [xschem_lvs $d $cell]
+    set c0 [magic_check $ctl $cell]
+    set c1 [magic_check $d $cell]
+    return [list $ref $c0 $c1]
+}
+# LVS of both copies against ref: a layout fault is CAUGHT when the control is clean and
+# the planted copy fails in the expected class (property | topology)
+proc ::tst::flt::lvs_verdict {name d ctl cell ref applied want} {
+    set l0 [lvs $ctl $ctl/$cell.spice $cell $ref]
+    set l1 [lvs $d $d/$cell.spice $cell $ref]
+    set exp [dict get {property "property error (w), no topology mismatch" topology "net/pin mismatch (topology), not a property error"} $want]
+    result $name "netgen LVS vs xschem" "$exp; control clean" \
+        "control LVS [dict get $l0 class]; planted ($applied): [dict get $l1 class]: [dict get $l1 detail]" \
+        [expr {[dict get $l0 class] eq "clean" && [dict get $l1 class] eq $want}]
+}

@@ -9,10 +9,7 @@ namespace eval ::tst::flt::open {}
 proc ::tst::flt::open::run {fault cell net} {
     set root $::tst::flt::root
     source $root/layout/contract.tcl
-    set d [::tst::flt::fdir $fault]
-    set ctl [file join $d control]; file mkdir $ctl
-    ::tst::flt::copy_mag $ctl
-    ::tst::flt::copy_mag $d
+    lassign [::tst::flt::layout_setup $fault] d ctl
     set yb [expr {int(round([dict get $::tst::contract bus $net y]*200))}]
     set cuts {}
     foreach r [::tst::flt::magrects $d/mag/$cell.mag metal3] {
@@ -24,16 +21,9 @@ proc ::tst::flt::open::run {fault cell net} {
     foreach c $cuts { lassign $c a b e f; append s "::magic::box values ${a}i ${b}i ${e}i ${f}i\nerase metal3\n" }
     append s "save $cell"
     ::tst::flt::magic $d/mag $s $d/plant.log
-    set ref [::tst::flt::xschem_lvs $d $cell]
-    ::tst::flt::magic_check $ctl $cell
-    ::tst::flt::magic_check $d $cell
+    set ref [lindex [::tst::flt::extract_both $d $ctl $cell] 0]
     set v0 [::tst::flt::devs_on $ctl/$cell.spice $net]; set v1 [::tst::flt::devs_on $d/$cell.spice $net]
     if {$v0 == 0 || $v1 != 0} { error "plant: $net not cut in the extraction (devices on $net $v0 -> $v1)" }
     set applied "[llength $cuts] metal3 riser(s) cut: devices on $net $v0 -> $v1, nets [llength [::tst::flt::nets $ctl/$cell.spice]] -> [llength [::tst::flt::nets $d/$cell.spice]]"
-    set l0 [::tst::flt::lvs $ctl $ctl/$cell.spice $cell $ref]
-    set l1 [::tst::flt::lvs $d $d/$cell.spice $cell $ref]
-    set caught [expr {[dict get $l0 class] eq "clean" && [dict get $l1 class] eq "topology"}]
-    return [list [::tst::flt::result "2-layout $net (CMFB feedback) opened ($cell)" "netgen LVS vs xschem" \
-        "net/pin mismatch (topology), not property; control clean" \
-        "control LVS [dict get $l0 class]; planted ($applied): [dict get $l1 class]: [dict get $l1 detail]" $caught]]
+    return [list [::tst::flt::lvs_verdict "2-layout $net (CMFB feedback) opened ($cell)" $d $ctl $cell $ref $applied topology]]
 }

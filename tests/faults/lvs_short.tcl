@@ -29,10 +29,7 @@ proc ::tst::flt::devs_on {spice net} {
 proc ::tst::flt::short::run {fault cell a b} {
     set root $::tst::flt::root
     source $root/layout/contract.tcl
-    set d [::tst::flt::fdir $fault]
-    set ctl [file join $d control]; file mkdir $ctl
-    ::tst::flt::copy_mag $ctl
-    ::tst::flt::copy_mag $d
+    lassign [::tst::flt::layout_setup $fault] d ctl
     set ya [dict get $::tst::contract bus $a y]; set wa [dict get $::tst::contract bus $a w]
     set yb [dict get $::tst::contract bus $b y]; set wb [dict get $::tst::contract bus $b w]
     set i {{x} { expr {int(round($x*200))} }}
@@ -49,19 +46,12 @@ proc ::tst::flt::short::run {fault cell a b} {
     }
     if {$x eq ""} { error "plant: no free x between the $a and $b buses" }
     ::tst::flt::magic $d/mag "load $cell -silent\n::magic::box values [expr {$x-50}]i ${y1}i [expr {$x+50}]i ${y2}i\npaint metal2\nsave $cell" $d/plant.log
-    set ref [::tst::flt::xschem_lvs $d $cell]
-    ::tst::flt::magic_check $ctl $cell
-    ::tst::flt::magic_check $d $cell
+    set ref [lindex [::tst::flt::extract_both $d $ctl $cell] 0]
     # verify the plant on the extraction: one net fewer, and one of the two names gone from devices
     set n0 [llength [::tst::flt::nets $ctl/$cell.spice]]; set n1 [llength [::tst::flt::nets $d/$cell.spice]]
     set da0 [::tst::flt::devs_on $ctl/$cell.spice $a]; set db0 [::tst::flt::devs_on $ctl/$cell.spice $b]
     set da1 [::tst::flt::devs_on $d/$cell.spice $a];   set db1 [::tst::flt::devs_on $d/$cell.spice $b]
     if {$n1 != $n0 - 1 || !($da1 == 0 || $db1 == 0)} { error "plant: short not seen in extraction (nets $n0 -> $n1, $a $da0->$da1, $b $db0->$db1 devices)" }
     set applied "metal2 0.5 x [expr {($y2-$y1)/200.0}] um at x=[expr {$x/200.0}]: extracted nets $n0 -> $n1, devices on $a/$b $da0/$db0 -> $da1/$db1"
-    set l0 [::tst::flt::lvs $ctl $ctl/$cell.spice $cell $ref]
-    set l1 [::tst::flt::lvs $d $d/$cell.spice $cell $ref]
-    set caught [expr {[dict get $l0 class] eq "clean" && [dict get $l1 class] eq "topology"}]
-    return [list [::tst::flt::result "6 $a-$b short in layout ($cell)" "netgen LVS vs xschem" \
-        "net/pin mismatch (topology); control clean" \
-        "control LVS [dict get $l0 class]; planted ($applied): [dict get $l1 class]: [dict get $l1 detail]" $caught]]
+    return [list [::tst::flt::lvs_verdict "6 $a-$b short in layout ($cell)" $d $ctl $cell $ref $applied topology]]
 }

@@ -14,10 +14,7 @@ proc ::tst::flt::size::widths {spice model} {
 
 proc ::tst::flt::size::run {fault cell key factor} {
     set root $::tst::flt::root
-    set d [::tst::flt::fdir $fault]
-    set ctl [file join $d control]; file mkdir $ctl
-    ::tst::flt::copy_mag $ctl
-    ::tst::flt::copy_mag $d
+    lassign [::tst::flt::layout_setup $fault] d ctl
     set txt [::tst::flt::magic $d/mag [string map [list @R@ $root @D@ $d @K@ $key @F@ $factor @C@ $cell] {
 source @R@/layout/cells/slice_common.tcl
 ::tst::size::load
@@ -29,9 +26,7 @@ puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
 }] $d/plant.log]
     if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "plant: redraw failed: $e" }
     regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg
-    set ref [::tst::flt::xschem_lvs $d $cell]
-    set c0 [::tst::flt::magic_check $ctl $cell]
-    set c1 [::tst::flt::magic_check $d $cell]
+    set ref [lindex [::tst::flt::extract_both $d $ctl $cell] 0]
     # verify the plant: the redrawn copy's nfet widths differ from the control's
     set w0 [widths $ctl/$cell.spice sky130_fd_pr__nfet_01v8]
     set w1 [widths $d/$cell.spice sky130_fd_pr__nfet_01v8]
@@ -43,10 +38,6 @@ puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
         set a [expr {[dict exists $n0 $w] ? [dict get $n0 $w] : 0}]; set b [expr {[dict exists $n1 $w] ? [dict get $n1 $w] : 0}]
         if {$a != $b} { lappend dw "w=$w x$a->x$b" }
     }
-    set l0 [::tst::flt::lvs $ctl $ctl/$cell.spice $cell $ref]
-    set l1 [::tst::flt::lvs $d $d/$cell.spice $cell $ref]
-    set obs "control LVS [dict get $l0 class]; planted ($chg, extracted nfet [join $dw {, }]): [dict get $l1 class]: [dict get $l1 detail]"
-    set caught [expr {[dict get $l0 class] eq "clean" && [dict get $l1 class] eq "property"}]
-    return [list [::tst::flt::result "5 MT mis-sized in layout ($cell $key x$factor)" "netgen LVS vs xschem" \
-        "property error (w), no topology mismatch; control clean" $obs $caught]]
+    set applied "$chg, extracted nfet [join $dw {, }]"
+    return [list [::tst::flt::lvs_verdict "5 MT mis-sized in layout ($cell $key x$factor)" $d $ctl $cell $ref $applied property]]
 }
