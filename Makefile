@@ -102,3 +102,10 @@ lvs: netlist tile
 
 clean:
 	rm -rf build/sim build/results build/net build/char
+
+# Planted faults (issue 6): each fault in a copy under build/faults/, the check that must catch
+# it, one line per fault (CAUGHT/MISSED/PENDING); exit 1 on any MISSED. The three schematic
+# faults run the tran bench (tt 27 C 1.8 V) in parallel; 7d/7g need `make tile` first.
+.PHONY: faults
+faults: netlist
+	$(TCLSH) tests/faults/faults.tcl

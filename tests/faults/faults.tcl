@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# Planted faults (issue 6): each fault is planted into a copy under build/faults/<fault>/
+# (never into the sources), the plant is verified (error = the fault line says ERROR, and
+# counts as MISSED), the check that must catch it runs, and the fault is CAUGHT only if the
+# check fails for the expected reason. One line per fault:
+#   fault | check | expected | observed | CAUGHT / MISSED / PENDING
+# Exit 1 on any MISSED (or ERROR); PENDING faults (need parts of the flow that do not exist
+# yet) are listed and do not fail the run.
+#   tclsh tests/faults/faults.tcl ?-only {ids}? ?-jobs 3?
+# ids: 4 5 6 2l 1s 2s 3s 1l 3l 7d 7g (default: all). The schematic faults run the tran bench
+# at tt 27 C 1.8 V on the faulted netlist, at most -jobs at a time, and are judged by
+# tests/check_spec.tcl (limits of spec/spec.tcl).
+set here [file dirname [file normalize [info script]]]
+source $here/lib.tcl
+foreach f {drc_spacing lvs_size lvs_short lvs_open sch structure pending} { source $here/$f.tcl }
+source $::tst::flt::root/spec/spec.tcl
+cd $::tst::flt::root
+
+set opts [dict create -only {4 5 6 2l 1s 2s 3s 1l 3l 7d 7g} -jobs 3]
+foreach {k v} $argv {
+    if {![dict exists $opts $k]} { puts stderr "unknown option $k ($argv); usage: faults.tcl ?-only {ids}? ?-jobs N?"; exit 2 }
+    dict set opts $k $v
+}
+set only [dict get $opts -only]
+set t00 [clock milliseconds]
+set lines {}
+
+proc guarded {id name check expected body} {
+    set t0 [clock milliseconds]
+    if {[catch {uplevel 1 $body} r]} {
+        set r [list [::tst::flt::result $name $check $expected "ERROR (plant or check did not run): [lindex [split $r \n] 0]" 0]]
+    }
+    foreach x $r { dict set x secs [format %.0f [expr {([clock milliseconds]-$t0)/1e3}]]; lappend ::lines $x; show $x }
+}
+proc show {x} {
+    puts [format "%-8s %-44s | %s | expected: %s | observed: %s (%ss)" [dict get $x verdict] [dict get $x fault] \
+        [dict get $x check] [dict get $x expected] [dict get $x observed] [expr {[dict exists $x secs] ? [dict get $x secs] : "-"}]]
+    flush stdout
+}
+
+# --- layout faults (seconds each) ---------------------------------------------------------
+if {"4" in $only} {
+    guarded 4 "4 metal1 spacing cut" "Magic drc(full) + KLayout" "met1.2 / m1.2" { ::tst::flt::drc::run f4_drc_spacing tst_predrv }
+}
+if {"5" in $only} {
+    guarded 5 "5 MT mis-sized in layout" "netgen LVS" "property error" { ::tst::flt::size::run f5_lvs_size tst_slice tail.w 1.5 }
+}
+if {"6" in $only} {
+    guarded 6 "6 TXP-TXN short in layout" "netgen LVS" "net/pin mismatch" { ::tst::flt::short::run f6_lvs_short tst_slice TXP TXN }
+}
+if {"2l" in $only} {
+    guarded 2l "2-layout VB opened" "netgen LVS" "net/pin mismatch" { ::tst::flt::open::run f2l_lvs_vbopen tst_cmfb VB }
+}
+
+# --- schematic faults: plant all, then the tran benches in parallel ----------------------
+set schf {
+    1s sch1_psrc_half  plant_psrc_half  "1-sch one slice's PMOS sources at half width"
+    2s sch2_vb_open    plant_vb_open    "2-sch CMFB feedback net VB opened"
+    3s sch3_cbot_small plant_cbot_small "3-sch Cbottom shrunk in the sizing (cbot.side x0.25)"
+}
+set jobs {}
+foreach {id f p name} $schf {
+    if {$id ni $only} continue
+    set d [::tst::flt::fdir $f]
+    if {[catch {::tst::flt::sch::$p $d} plan]} {
+        set x [::tst::flt::result $name "tran tt 27 1.8 + check_spec" "-" "ERROR (plant): [lindex [split $plan \n] 0]" 0]
+        lappend lines $x; show $x; continue
+    }
+    lappend jobs [list $id $f $name $d $plan]
+}
+# expected failure per row: swing must fail below its minimum; vocm out of its band;
+# eye_h below its minimum
+proc sch_judge {name d plan} {
+    set res $d/sim/results.tcl
+    set rows [dict get $plan rows]
+    set check "tran tt 27 1.8 + check_spec rows [join $rows /]"
+    set exp [join [lmap r $rows { set s [::tst::spec::row $r]; format "%s FAIL (limit %s)" $r [::tst::flt::limtext $s] }] " or "]
+    if {![file exists $res]} {
+        return [::tst::flt::result $name $check $exp "bench did not finish ([string trim [lindex [split [::tst::flt::tail $d/bench.log] \n] end]])" 0]
+    }
+    source $res
+    set obs {}; set caught 0
+    foreach r $rows {
+        set s [::tst::spec::row $r]
+        set v [dict get $result lane0 [dict get $s key]]
+        set c [::tst::flt::spec_row $res $r]
+        set dir [expr {[dict get $s min] ne "" && $v < [dict get $s min] ? "below min" : ([dict get $s max] ne "" && $v > [dict get $s max] ? "above max" : "inside")}]
+        lappend obs [format "%s %.4g %s (%s) -> check_spec %s" $r [expr {$v*[dict get $s scale]}] [dict get $s unit] $dir [dict get $c status]]
+        set want [expr {$r eq "vocm" ? ($dir ne "inside") : ($dir eq "below min")}]
+        if {[dict get $c status] eq "FAIL" && $want} { set caught 1 }
+    }
+    return [::tst::flt::result $name $check $exp "[dict get $plan applied]; [join $obs {; }]" $caught]
+}
+proc ::tst::flt::limtext {s} {
+    set k [dict get $s scale]; set lo [dict get $s min]; set hi [dict get $s max]
+    set f {{v k} { format %.4g [expr {$v*$k}] }}
+    if {$lo ne "" && $hi ne ""} { return "[apply $f $lo $k]..[apply $f $hi $k] [dict get $s unit]" }
+    if {$lo ne ""} { return ">= [apply $f $lo $k] [dict get $s unit]" }
+    return "<= [apply $f $hi $k] [dict get $s unit]"
+}
+proc ::tst::flt::tail {f} { if {[file exists $f]} { string range [::tst::flt::slurp $f] end-300 end } else { return "" } }
+
+set running 0; set queue $jobs; set done 0
+proc start_next {} {
+    global queue running
+    if {![llength $queue]} return
+    set queue [lassign $queue j]
+    lassign $j id f name d plan
+    set ::t0($id) [clock milliseconds]
+    set fh [open "|tclsh bench/run.tcl tran tst_tx_s4_l1 tt 27 1.8 -dutnet $d/dut.spice -rundir $d/sim >$d/bench.log 2>@1" r]
+    fconfigure $fh -blocking 0
+    fileevent $fh readable [list job_event $fh $j]
+    incr running
+}
+proc job_event {fh j} {
+    read $fh
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    catch {close $fh}
+    lassign $j id f name d plan
+    set x [sch_judge $name $d $plan]
+    dict set x secs [format %.0f [expr {([clock milliseconds]-$::t0($id))/1e3}]]
+    lappend ::lines $x; show $x
+    incr ::running -1; incr ::done
+    start_next
+    if {$::done == [llength $::jobs]} { set ::alldone 1 }
+}
+if {[llength $jobs]} {
+    for {set k 0} {$k < [dict get $opts -jobs]} {incr k} { start_next }
+    vwait ::alldone
+}
+
+# --- layout faults that need the tiler's later parts --------------------------------------
+foreach x [::tst::flt::pending::run $only] { lappend lines $x; show $x }
+
+set n [dict create CAUGHT 0 MISSED 0 PENDING 0]
+foreach x $lines { dict incr n [dict get $x verdict] }
+puts [format "faults: %d caught, %d missed, %d pending; %.0f s" [dict get $n CAUGHT] [dict get $n MISSED] [dict get $n PENDING] [expr {([clock milliseconds]-$t00)/1e3}]]
+exit [expr {[dict get $n MISSED] > 0}]
