@@ -76,7 +76,7 @@ proc sch_judge {name d plan} {
     set check "tran tt 27 1.8 + check_spec rows [join $rows /]"
     set exp [join [lmap r $rows { set s [::tst::spec::row $r]; format "%s FAIL (limit %s)" $r [::tst::flt::limtext $s] }] " or "]
     if {![file exists $res]} {
-        return [::tst::flt::result $name $check $exp "bench did not finish ([string trim [lindex [split [::tst::flt::tail $d/bench.log] \n] end]])" 0]
+        return [::tst::flt::result $name $check $exp "bench did not finish ([lindex [split [string trim [::tst::flt::tail $d/bench.log]] \n] end])" 0]
     }
     source $res
     set obs {}; set caught 0
@@ -100,6 +100,9 @@ proc ::tst::flt::limtext {s} {
 }
 proc ::tst::flt::tail {f} { if {[file exists $f]} { string range [::tst::flt::slurp $f] end-300 end } else { return "" } }
 
+# one OpenMP thread per ngspice: the benches run side by side (ngspice's OpenMP threads only
+# spin against each other when the cores are shared), and a fixed thread count keeps reruns equal
+if {![info exists ::env(OMP_NUM_THREADS)]} { set ::env(OMP_NUM_THREADS) 1 }
 set running 0; set queue $jobs; set done 0
 proc start_next {} {
     global queue running
@@ -107,17 +110,19 @@ proc start_next {} {
     set queue [lassign $queue j]
     lassign $j id f name d plan
     set ::t0($id) [clock milliseconds]
-    set fh [open "|tclsh bench/run.tcl tran tst_tx_s4_l1 tt 27 1.8 -dutnet $d/dut.spice -rundir $d/sim >$d/bench.log 2>@1" r]
+    set fh [open "|tclsh bench/run.tcl tran tst_tx_s4_l1 tt 27 1.8 -dutnet $d/dut.spice -rundir $d/sim 2>@1" r]
+    set ::log($id) [open $d/bench.log w]
     fconfigure $fh -blocking 0
     fileevent $fh readable [list job_event $fh $j]
     incr running
 }
 proc job_event {fh j} {
-    read $fh
+    lassign $j id f name d plan
+    puts -nonewline $::log($id) [read $fh]
     if {![eof $fh]} return
     fconfigure $fh -blocking 1
     catch {close $fh}
-    lassign $j id f name d plan
+    close $::log($id)
     set x [sch_judge $name $d $plan]
     dict set x secs [format %.0f [expr {([clock milliseconds]-$::t0($id))/1e3}]]
     lappend ::lines $x; show $x
