@@ -18,7 +18,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs
+.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep
 
 all: deps check-args schematics netlist
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/"
@@ -99,6 +99,14 @@ drc: tile
 # netgen LVS of the extracted tiled cell against the xschem LVS netlist of the same instance.
 lvs: netlist tile
 	$(TILER) -steps lvs
+# Structure check on the written layout (guard ring closed with contacts on 4 sides around each
+# lane's slice row, both edge dummies, N slices, L lanes): compiler/tiler/structure.tcl FILE CELL
+structure: tile
+	$(TCLSH) compiler/tiler/structure.tcl build/tile/$(DUT)/$(DUT).mag $(DUT)
+	$(TCLSH) compiler/tiler/structure.tcl build/views/$(DUT)/gds/$(DUT).gds $(DUT)
+# The check fails on a copy without an edge dummy / with one ring side cut, passes on the original.
+structure-test:
+	$(TCLSH) tests/test_structure.tcl $(SLICES) $(LANES)
 
 clean:
 	rm -rf build/sim build/results build/net build/char
