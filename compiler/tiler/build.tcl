@@ -79,6 +79,7 @@ quit -noprompt
     set tmp [file join [file dirname $views] .tmp.$cell.[pid]]
     file delete -force $tmp; file mkdir $tmp
     if {[catch {
+    file mkdir $tmp/gds
     spit $work/views.tcl [string map [list @C@ $cell @W@ $work @T@ $tmp @R@ $root] {
 addpath @R@/mag
 cd @W@
@@ -87,40 +88,148 @@ select top cell
 extract path @W@/ext
 extract all
 ext2spice lvs
-ext2spice -p @W@/ext -o @T@/@C@.lvs.spice
-gds write @T@/@C@.gds
+ext2spice -p @W@/ext -o @W@/@C@.lvs_raw.spice
+gds write @T@/gds/@C@.gds
 lef write @T@/@C@.lef -hide
-# R-C: flatten, resistance extraction on the flat cell
-flatten @C@_flat
-load @C@_flat
+quit -noprompt
+}]
+    # R-C in its own Magic process (run after an LVS extraction in the same process,
+    # ext2spice skipped cells it had written before: tst_term went missing)
+    spit $work/rcx.tcl [string map [list @C@ $cell @W@ $work @T@ $tmp @R@ $root] {
+addpath @R@/mag
+cd @W@
+load @C@ -silent
+select top cell
+# R-C, hierarchical: resistance extraction of every cell (leaf cells, lane, top), each cell's
+# subckt holds its own routing's R-C
 extract path @W@/ext2
 extract do resistance
 extract all
 extresist tolerance 10
 extresist all
 ext2spice lvs
+ext2spice hierarchy on
 ext2spice cthresh 0.5
 ext2spice rthresh 1
 ext2spice extresist on
-ext2spice -p @W@/ext2 -o @T@/@C@.rc.spice
+ext2spice -p @W@/ext2 -o @W@/@C@.rcx_raw.spice
 quit -noprompt
 }]
     set t0 [now]
-    magic $work/views.tcl $work/views.log
-    foreach f [list $cell.lvs.spice $cell.gds $cell.lef $cell.rc.spice] {
-        if {![file exists $tmp/$f]} { error "views: no $f (see $work/views.log)" }
+    set mrc [list magic -dnull -noconsole -rcfile $tech/magic/sky130A.magicrc]
+    catch {exec sh -c "[join $mrc] $work/views.tcl </dev/null >$work/views.log 2>&1 & [join $mrc] $work/rcx.tcl </dev/null >$work/rcx.log 2>&1 & wait"}
+    foreach f [list $work/$cell.lvs_raw.spice $tmp/gds/$cell.gds $tmp/$cell.lef $work/$cell.rcx_raw.spice] {
+        if {![file exists $f]} { error "views: no $f (see $work/views.log, rcx.log)" }
     }
-    puts "views $cell: [secs $t0] s"
+    puts "extract/gds/lef $cell: [secs $t0] s"
+    set t0 [now]
+    write_netlists $tmp
     source $work/geom.tcl
     spit $tmp/rails.txt [rails $geom $lim]
     puts [slurp $tmp/rails.txt]
+    spit $tmp/$cell.v [verilog]
+    spit $tmp/$cell.md [datasheet $geom [slurp $tmp/rails.txt]]
+    puts "netlists/verilog/datasheet $cell: [secs $t0] s"
     } e]} { file delete -force $tmp; error $e }
     file delete -force $views
     file rename $tmp $views
-    foreach f [lsort [glob -directory $views *]] {
-        set kb [expr {[file size $f]/1024.0}]
-        puts [format "  %-28s %8.1f KB%s" [file tail $f] $kb [expr {$kb >= 50 ? "  (>= 50 KB)" : ""}]]
+    set big {}
+    foreach f [lsort [exec find $views -type f -not -path */gds/*]] {
+        if {[file size $f] >= 50*1024} { lappend big [string range $f [string length $root]+1 end] }
     }
+    set nf [llength [exec find $views -type f -not -path */gds/*]]
+    puts "views $cell: $nf files in build/views/$cell/ (gds/ excluded), largest [largest $views] [expr {[llength $big] ? "; >= 50 KB: $big" : ""}]"
+}
+proc largest {d} {
+    set m 0; set mf ""
+    foreach f [exec find $d -type f -not -path */gds/*] { if {[file size $f] > $m} { set m [file size $f]; set mf [file tail $f] } }
+    format "%s %.1f KB" $mf [expr {$m/1024.0}]
+}
+
+# --- netlist views ------------------------------------------------------------------------------
+#   <cell>.lvs.spice  hierarchical LVS netlist: top subckt, .include lvs/<subckt>.spice
+#   <cell>.rcx.spice  hierarchical R-C netlist: top subckt (instances + the top cell's own
+#                     routing R-C), .include rcx/<subckt>.spice (one per cell: leaf cells, lane,
+#                     kit device wrappers); bodies above 45 KB continue in rcx/<subckt>.p<k>.spice
+#                     included inside the .subckt. Exact R network reduction (self loops, series,
+#                     parallel; see compiler/tiler/spice.tcl), threshold RMIN = 0 ohm.
+proc write_netlists {tmp} {
+    global work cell
+    set raw [::tst::sp::parse [slurp $work/$cell.lvs_raw.spice]]
+    spit $tmp/$cell.lvs.spice [::tst::sp::write $raw $cell $tmp lvs "LVS netlist, Magic ext2spice lvs; tiler"]
+    set subs {}
+    foreach s [::tst::sp::parse [slurp $work/$cell.rcx_raw.spice]] { lappend subs [::tst::sp::reduce $s 0] }
+    spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, hierarchical; tiler"]
+}
+
+# --- behavioural Verilog -----------------------------------------------------------------------
+# Delay D -> TXP/TXN: measured `tpd` (s) from build/results/schematic/<cell>_short.tcl when the
+# bench writes one, else the hand value: pre-driver (3 stages, ~30 ps each at 1.8 V) + the
+# output's 50 % point, half the 20-80 % rise-time limit (300 ps) -> 250 ps.
+proc delay_ps {} {
+    global root cell
+    set f $root/build/results/schematic/${cell}_short.tcl
+    if {[file exists $f] && ![catch {source $f}] && [info exists results]} {
+        foreach r $results { if {[dict exists $r tpd] && [dict get $r tpd] ne ""} { return [list [expr {round([dict get $r tpd]*1e12)}] "measured, $f"] } }
+    }
+    return {250 "hand value (no measured tpd in build/results yet)"}
+}
+proc verilog {} {
+    global cell l n
+    lassign [delay_ps] d src
+    set ports {VDD VSS CKCM}
+    for {set k 0} {$k < $l} {incr k} { lappend ports D$k }
+    for {set k 0} {$k < $l} {incr k} { lappend ports TXP$k TXN$k }
+    set t "// $cell: behavioural model (TransmitSliceTiler, generated by compiler/tiler/build.tcl)\n"
+    append t "// $l lane(s) x $n slices. TXP<k> = D<k>, TXN<k> = !D<k> after DELAY_PS ($src);\n"
+    append t "// all outputs X unless VDD = 1 and VSS = 0. CKCM (SC-CMFB clock) has no logic effect.\n"
+    append t "`timescale 1ps/1ps\nmodule $cell #(parameter integer DELAY_PS = $d) (\n    [join $ports {, }]\n);\n"
+    append t "    inout VDD, VSS;\n    input CKCM;\n"
+    for {set k 0} {$k < $l} {incr k} { append t "    input D$k;\n    output TXP$k, TXN$k;\n" }
+    append t "    wire pwr = (VDD === 1'b1) && (VSS === 1'b0);\n"
+    for {set k 0} {$k < $l} {incr k} {
+        append t "    reg p$k, n$k;\n"
+        append t "    always @(D$k or pwr) begin\n"
+        append t "        if (!pwr) begin p$k = 1'bx; n$k = 1'bx; end\n"
+        append t "        else begin p$k <= #(DELAY_PS) D$k; n$k <= #(DELAY_PS) ((D$k === 1'b0) ? 1'b1 : (D$k === 1'b1) ? 1'b0 : 1'bx); end\n"
+        append t "    end\n    assign TXP$k = p$k;\n    assign TXN$k = n$k;\n"
+    }
+    append t "endmodule\n"
+}
+
+# --- datasheet skeleton ---------------------------------------------------------------------
+proc datasheet {geom railtxt} {
+    global cell n l root
+    set w [dict get $geom totW]; set h [expr {[dict get $geom ytop]+1.2}]
+    set lw [dict get $geom laneW]
+    set t "# $cell\n\nTransmitSliceTiler instance: $l lane(s) x $n unit slices (SCS LVDS-style driver, sky130A, 1.8 V).\n"
+    append t "Generated by compiler/tiler/build.tcl; numbers below come from spec/sizing.tcl and the layout.\n\n"
+    append t "## Parameters\n\n| parameter | value |\n|---|---|\n| slices per lane N | $n |\n| lanes L | $l |\n"
+    append t "| ports (order) | [join [portlist] { }] |\n| behavioural delay D->TX (Verilog DELAY_PS) | [lindex [delay_ps] 0] ps ([lindex [delay_ps] 1]) |\n\n"
+    append t "## Operating point (spec/sizing.tcl)\n\n| figure | value |\n|---|---|\n"
+    set is [::tst::size::get i_slice]
+    append t "| slice current | [format %.3f [expr {$is*1e3}]] mA |\n"
+    append t "| lane current N x I_slice | [format %.2f [expr {$n*$is*1e3}]] mA |\n"
+    append t "| ideal swing into 2 x 50 ohm (N x I_slice x 50 ohm) | [format %.0f [expr {$n*$is*50*1e3}]] mV |\n"
+    foreach k {est.von_tt est.voff_tt est.vx est.vtp_tt est.n_headroom_max res.r_unit irep} {
+        append t "| $k | [::tst::size::get $k] |\n"
+    }
+    if {$n > [::tst::size::get est.n_headroom_max]} { append t "\nNote: N = $n is above the headroom limit est.n_headroom_max; the swing saturates.\n" }
+    append t "\n## Area (layout bounding box)\n\n| | |\n|---|---|\n"
+    append t "| cell | [format %.2f $w] um x [format %.2f $h] um = [format %.4f [expr {$w*$h*1e-6}]] mm2 |\n"
+    append t "| lane row | [format %.2f $lw] um x [::tst::lay::C row h] um = [format %.4f [expr {$lw*[::tst::lay::C row h]*1e-6}]] mm2 |\n\n"
+    append t "## Rails\n\n```\n$railtxt```\n\n"
+    append t "## Pictures\n\n(PNG written by the layout/bench flows under build/; paths only, not views)\n\n"
+    append t "- layout: build/views/$cell/gds/$cell.png (when rendered)\n- eye: build/plots/${cell}_eye.png (bench, when run)\n\n"
+    append t "## Measured specification\n\n<!-- MEASURED-SPEC-TABLE: filled by the bench/checker from build/results/schematic/${cell}_short.tcl and build/results/rcx/${cell}_short.tcl; nothing here is invented -->\n\n"
+    append t "_Not measured yet: run the benches (`make sim`, source schematic or rcx), then the checker fills this table._\n"
+}
+proc portlist {} {
+    global l
+    set p {VDD VSS CKCM}
+    for {set k 0} {$k < $l} {incr k} { lappend p D$k }
+    for {set k 0} {$k < $l} {incr k} { lappend p TXP$k TXN$k }
+    return $p
 }
 
 # --- rail report ------------------------------------------------------------------------------
@@ -188,7 +297,7 @@ proc rails {geom lim} {
 # --- checks -----------------------------------------------------------------------------------
 proc drc {} {
     global work views cell tech root
-    if {![file exists $work/$cell.mag] || ![file exists $views/$cell.gds]} { error "drc: build first (make tile)" }
+    if {![file exists $work/$cell.mag] || ![file exists $views/gds/$cell.gds]} { error "drc: build first (make tile)" }
     spit $work/drc.tcl [string map [list @C@ $cell @W@ $work @R@ $root] {
 addpath @R@/mag
 cd @W@
@@ -208,7 +317,7 @@ quit -noprompt
     foreach {- w} [regexp -all -inline -line {^RESULT why (.*)$} $txt] { puts "    $w" }
     set t0 [now]
     file delete $work/$cell.lyrdb
-    catch {exec klayout -b -r $tech/klayout/drc/sky130A_mr.drc -rd input=$views/$cell.gds -rd report=$work/$cell.lyrdb \
+    catch {exec klayout -b -r $tech/klayout/drc/sky130A_mr.drc -rd input=$views/gds/$cell.gds -rd report=$work/$cell.lyrdb \
         -rd top_cell=$cell -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=8 >$work/klayout.log 2>@1}
     if {![file exists $work/$cell.lyrdb]} { error "klayout: no report (see $work/klayout.log)" }
     set cats [::tst::chk::lyrdb_cats $work/$cell.lyrdb]
@@ -216,21 +325,37 @@ quit -noprompt
     puts "klayout drc $cell: $nk  ([secs $t0] s) $cats"
     return [expr {$nd == 0 && $nk == 0}]
 }
+proc netgen_lvs {lay ref tag} {
+    global work cell tech
+    file delete $work/$tag.log $work/$tag.json
+    catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" $tech/netgen/sky130A_setup.tcl $work/$tag.log -json >$work/$tag.out 2>@1}
+    ::tst::chk::lvs_judge $work/$tag.log $work/$tag.json
+}
+# LVS of the hierarchical LVS view (includes resolved into build/tile/<cell>/) and of the R-C
+# view with its parasitics stripped (plain R shorted, plain C dropped), both vs the schematic.
 proc lvs {} {
     global work views cell tech root
     set ref $root/build/net/${cell}_lvs.spice
     if {![file exists $ref]} { error "lvs: no $ref (make netlist SLICES=.. LANES=..)" }
     if {![file exists $views/$cell.lvs.spice]} { error "lvs: build first (make tile)" }
     set t0 [now]
-    file delete $work/lvs.log $work/lvs.json
-    catch {exec netgen -batch lvs "$views/$cell.lvs.spice $cell" "$ref $cell" $tech/netgen/sky130A_setup.tcl $work/lvs.log -json >$work/netgen.out 2>@1}
-    set r [::tst::chk::lvs_judge $work/lvs.log $work/lvs.json]
+    spit $work/$cell.lvs_view.spice [::tst::sp::readinc $views/$cell.lvs.spice]
+    set r [netgen_lvs $work/$cell.lvs_view.spice $ref lvs]
     puts "lvs $cell: $r  ([secs $t0] s; build/tile/$cell/lvs.log)"
-    return [expr {$r eq "PASS"}]
+    set t0 [now]
+    set o ""
+    foreach s [::tst::sp::parse [::tst::sp::readinc $views/$cell.rcx.spice]] { append o [::tst::sp::fmt [::tst::sp::strip $s]] }
+    spit $work/$cell.rcx_stripped.spice $o
+    set r2 [netgen_lvs $work/$cell.rcx_stripped.spice $ref lvs_rcx]
+    puts "lvs $cell R-C view (parasitics stripped): $r2  ([secs $t0] s; build/tile/$cell/lvs_rcx.log)"
+    return [expr {$r eq "PASS" && $r2 eq "PASS"}]
 }
 
 source compiler/lib/sizing.tcl
 source layout/contract.tcl
+source compiler/tiler/spice.tcl
+namespace eval ::tst::lay {}
+proc ::tst::lay::C {args} { dict get $::tst::contract {*}$args }
 set ok 1
 if {[catch {
     if {"tile" in $steps} { tile }
