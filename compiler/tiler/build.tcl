@@ -184,7 +184,7 @@ proc verilog {} {
     append t "// $l lane(s) x $n slices. TXP<k> = D<k>, TXN<k> = !D<k> after DELAY_PS ($src);\n"
     append t "// all outputs X unless VDD = 1 and VSS = 0. CKCM (SC-CMFB clock) has no logic effect.\n"
     append t "`timescale 1ps/1ps\nmodule $cell #(parameter integer DELAY_PS = $d) (\n    [join $ports {, }]\n);\n"
-    append t "    inout VDD, VSS;\n    input CKCM;\n"
+    append t "    input VDD, VSS;\n    input CKCM;\n"
     for {set k 0} {$k < $l} {incr k} { append t "    input D$k;\n    output TXP$k, TXN$k;\n" }
     append t "    wire pwr = (VDD === 1'b1) && (VSS === 1'b0);\n"
     for {set k 0} {$k < $l} {incr k} {
@@ -284,13 +284,27 @@ proc rails {geom lim} {
         set worst [expr {min($worst,$m)}]
         append out [format "  %-34s %-14s %9.2f %9.2f %10.2f %7.2f\n" "VDD/VSS $nm" metal3 $c $ws [expr {$ws*$j3}] $m]
     }
+    # lane buses (metal2, contract width): every slice's current runs along them to/from the
+    # termination at the row's right end, so the bus next to the termination carries N x I_slice.
+    # CT: the tail current back to the centre tap, always. TXP/TXN: the slice current leaves on
+    # one of them; with the line idle at a static D it is all on one bus (DC), with random data
+    # half on each on average. The DC limit applies to the average: both rows are printed, the
+    # static-D row counts for the worst margin (an idle line is a DC case).
+    set jb $j2
+    foreach {b f what} {CT 1.0 "always" TXP 1.0 "static D" TXP 0.5 "random data, average" TXN 1.0 "static D" TXN 0.5 "random data, average"} {
+        set bw [dict get $::tst::contract bus $b w]
+        set c [expr {$f*$tot}]
+        set m [expr {$bw*$jb/$c}]
+        if {$f == 1.0} { set worst [expr {min($worst,$m)}] }
+        append out [format "  %-34s %-14s %9.2f %9.2f %10.2f %7.2f\n" "bus $b at term ($what)" metal2 $c $bw [expr {$bw*$jb}] $m]
+    }
     set nv [dict get $geom nvia]
     set cv [expr {max($il, $tot-$il)}]
     set m [expr {$cv > 0 ? $nv*$jv2/$cv : 1e9}]
     set worst [expr {min($worst,$m)}]
     append out [format "  %-34s %-14s %9.2f %9s %10.2f %7.2f\n" "rail-strap junction ($nv cuts)" via2 $cv - [expr {$nv*$jv2}] $m]
     append out [format "  lane current %.2f mA (N=%d x %.3f mA), bias %.2f mA; worst margin %.2f (target %.2f)%s\n" \
-        $tot $n $is $ib $worst $margin [expr {$worst < $margin ? "  BELOW TARGET (leaf-cell rails are fixed by layout/contract.tcl rail.w; straps/vias are sized by the tiler)" : ""}]]
+        $tot $n $is $ib $worst $margin [expr {$worst < $margin ? "  BELOW TARGET (leaf-cell rails and buses are fixed by layout/contract.tcl rail/bus widths; straps/vias are sized by the tiler)" : ""}]]
     return $out
 }
 
