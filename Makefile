@@ -92,7 +92,18 @@ leafcheck:
 TILER := $(TCLSH) compiler/tiler/build.tcl $(SLICES) $(LANES)
 tile:
 	$(TILER) -steps tile
+# views of this instance (make tile), then the library of all built instances in build/views/lib/
 views: tile
+	$(TCLSH) compiler/tiler/viewlib.tcl
+# every view file < 50 KB (gds/ excluded); iverilog test of every built instance's Verilog model
+views-test:
+	$(TCLSH) tests/test_views.tcl
+verilog-test:
+	$(TCLSH) tests/verilog/tb_gen.tcl
+# long form: N {2 3 4 8 16} x L {1 2 4}: tile, views, DRC, LVS, structure (4 jobs), then the
+# view library, views-test, verilog-test; one line of times per instance
+sweep:
+	$(TCLSH) compiler/tiler/sweep.tcl
 # Magic drc(full) + KLayout sky130A_mr.drc (feol beol offgrid) on the tiled cell: both 0.
 drc: tile
 	$(TILER) -steps drc

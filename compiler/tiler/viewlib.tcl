@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# Merge the per-instance views of every instance built (build/views/tst_tx_s<N>_l<L>/) into
+# library files under build/views/lib/:
+#   tst_tx.lef    one LEF: one header, every instance's MACRO
+#   tst_tx.v      one Verilog file: every instance's module
+#   tst_tx.spice  one SPICE include (R-C views): each shared subckt file (leaf cells, lanes, kit
+#                 device wrappers) included once by relative path, then every instance's top
+#                 subckt. A shared subckt that differs between instances (beyond Magic's node
+#                 numbering, see fingerprint) is an error.
+#   tclsh compiler/tiler/viewlib.tcl
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+# Magic numbers the nodes of extresist networks differently from run to run: two extractions
+# of the same cell are the same when their sorted R values, C values (3 digits), device lines (model, w l nf m;
+# nodes and ad/as dropped) and subckt ports are equal
+proc rnd {v} { if {[regexp {^([-+0-9.eE]+)(.*)$} $v -> a u] && [string is double -strict $a]} { return [format %.3g $a]$u }; return $v }
+proc fingerprint {t} {
+    set r {}; set c {}; set x {}; set h {}
+    foreach l [split [regsub -all {\n\+} $t " "] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        switch -glob -- $l {
+            .subckt* { set h $w }
+            R* { lappend r [rnd [lindex $w 3]] }
+            C* { lappend c [rnd [lindex $w 3]] }
+            X* { set k [lsearch -glob $w *=*]; if {$k < 0} { set k [llength $w] }; lappend x [concat [lindex $w $k-1] [lsearch -all -inline -regexp [lrange $w $k end] {^(w|l|nf|m|mult)=}]] }
+        }
+    }
+    list $h [lsort $r] [lsort $c] [lsort $x]
+}
+set cells {}
+foreach d [lsort -dictionary [glob -nocomplain -type d build/views/tst_tx_s*_l*]] {
+    set c [file tail $d]
+    if {[file exists $d/$c.lef] && [file exists $d/$c.v] && [file exists $d/$c.rcx.spice]} { lappend cells $c }
+}
+if {![llength $cells]} { puts stderr "viewlib: no built instance under build/views/ (make tile)"; exit 1 }
+set lib build/views/lib
+file delete -force $lib.tmp; file mkdir $lib.tmp
+if {[catch {
+    # LEF (and the per-subckt comparison below, see fingerprint)
+    set head ""; set macros ""
+    foreach c $cells {
+        set t [slurp build/views/$c/$c.lef]
+        set i [string first "MACRO $c" $t]; set j [string first "END $c" $t]
+        if {$i < 0 || $j < 0} { error "$c.lef: no MACRO $c" }
+        if {$head eq ""} { set head [string range $t 0 $i-1] }
+        append macros [string range $t $i [expr {$j + [string length "END $c"]}]] \n\n
+    }
+    spit $lib.tmp/tst_tx.lef "# TransmitSliceTiler LEF library: [join $cells { }]\n$head$macros\nEND LIBRARY\n"
+    # Verilog
+    set v "// TransmitSliceTiler behavioural models: [join $cells { }]\n"
+    foreach c $cells { append v [slurp build/views/$c/$c.v] \n }
+    spit $lib.tmp/tst_tx.v $v
+    # SPICE
+    set seen [dict create]; set inc ""; set tops ""
+    foreach c $cells {
+        set t [slurp build/views/$c/$c.rcx.spice]
+        set pre [string range $t 0 [string first ".subckt" $t]-1]
+        foreach {- f} [regexp -all -inline -line {^\.include (rcx/\S+)$} $pre] {
+            set nm [file tail $f]
+            # the subckt text with its parts
+            set body [slurp build/views/$c/$f]
+            foreach {- p} [regexp -all -inline -line {^\.include (\S+)$} $body] { append body [slurp build/views/$c/rcx/$p] }
+            set body [fingerprint $body]
+            if {[dict exists $seen $nm]} {
+                if {[dict get $seen $nm] ne $body} { error "subckt file $nm differs between instances ([dict get $seen $nm.from] and $c)" }
+                continue
+            }
+            dict set seen $nm $body; dict set seen $nm.from $c
+            append inc ".include ../$c/$f\n"
+        }
+        set top [string range $t [string first ".subckt" $t] end]
+        append tops [regsub -all -line {^\.include rcx/} $top ".include ../$c/rcx/"] \n
+    }
+    spit $lib.tmp/tst_tx.spice "* TransmitSliceTiler R-C netlists: [join $cells { }]\n* (include this file; subckt names = cell names, ports as in the schematic)\n$inc$tops"
+} e]} { file delete -force $lib.tmp; puts stderr "viewlib: error: $e"; exit 1 }
+file delete -force $lib; file rename $lib.tmp $lib
+foreach f [lsort [glob $lib/*]] { puts [format "  %-32s %6.1f KB" $f [expr {[file size $f]/1024.0}]] }
+puts "viewlib: [llength $cells] instances merged: [join $cells { }]"
