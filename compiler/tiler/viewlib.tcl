@@ -53,7 +53,7 @@ if {[catch {
     foreach c $cells { append v [slurp build/views/$c/$c.v] \n }
     spit $lib.tmp/tst_tx.v $v
     # SPICE
-    set seen [dict create]; set inc ""; set tops ""
+    set seen [dict create]; set inc ""; set tops ""; set rename [dict create]
     foreach c $cells {
         set t [slurp build/views/$c/$c.rcx.spice]
         set pre [string range $t 0 [string first ".subckt" $t]-1]
@@ -64,14 +64,39 @@ if {[catch {
             foreach {- p} [regexp -all -inline -line {^\.include (\S+)$} $body] { append body [slurp build/views/$c/rcx/$p] }
             set body [fingerprint $body]
             if {[dict exists $seen $nm]} {
-                if {[dict get $seen $nm] ne $body} { error "subckt file $nm differs between instances ([dict get $seen $nm.from] and $c)" }
+                if {[dict get $seen $nm] eq $body} continue
+                # differs (e.g. a lane extracted in another context: Magic ordered its ports
+                # differently): a renamed copy for this instance, referenced only from its top
+                set sub [file rootname $nm]; set new ${sub}__$c
+                foreach g [glob -directory build/views/$c/rcx *.spice] {
+                    if {[string match $sub.* [file tail $g]] || [file tail $g] eq "$c.spice" || [string match $c.p*.spice [file tail $g]]} continue
+                    if {[regexp -line "^X.*\\s$sub\\s*\$" [regsub -all {\n\+} [slurp $g] " "]]} { error "$sub differs between instances and is used by [file tail $g] of $c" }
+                }
+                file mkdir $lib.tmp/rcx
+                foreach g [glob -directory build/views/$c/rcx $sub.spice $sub.p*.spice] {
+                    set t2 [regsub -all -line "^(\\.subckt|\\.ends) $sub\\M" [slurp $g] "\\1 $new"]
+                    set t2 [regsub -all -line "^\\.include $sub\\.p" $t2 ".include $new.p"]
+                    spit $lib.tmp/rcx/[string map [list $sub $new] [file tail $g]] $t2
+                }
+                dict set rename $c $sub $new
+                append inc ".include rcx/$new.spice\n"
                 continue
             }
             dict set seen $nm $body; dict set seen $nm.from $c
             append inc ".include ../$c/$f\n"
         }
         set top [string range $t [string first ".subckt" $t] end]
-        append tops [regsub -all -line {^\.include rcx/} $top ".include ../$c/rcx/"] \n
+        if {[dict exists $rename $c]} {
+            # references to renamed subckts: X lines of the top (and its parts, copied here)
+            dict for {a b} [dict get $rename $c] { set top [regsub -all "(\\s)${a}(\\s*\n)" $top "\\1$b\\2"] }
+            foreach {- pf} [regexp -all -inline -line {^\.include rcx/(\S+)$} $top] {
+                set t3 [slurp build/views/$c/rcx/$pf]
+                dict for {a b} [dict get $rename $c] { set t3 [regsub -all "(\\s)${a}(\\s*\n)" $t3 "\\1$b\\2"] }
+                file mkdir $lib.tmp/rcx; spit $lib.tmp/rcx/$pf $t3
+            }
+            set top [regsub -all -line {^\.include rcx/} $top ".include @LIBRCX@"]
+        }
+        append tops [string map {@LIBRCX@ rcx/} [regsub -all -line {^\.include rcx/} $top ".include ../$c/rcx/"]] \n
     }
     spit $lib.tmp/tst_tx.spice "* TransmitSliceTiler R-C netlists: [join $cells { }]\n* (include this file; subckt names = cell names, ports as in the schematic)\n$inc$tops"
 } e]} { file delete -force $lib.tmp; puts stderr "viewlib: error: $e"; exit 1 }
