@@ -51,11 +51,12 @@ proc lef_limits {} {
     set layer ""
     foreach line [split $t \n] {
         if {[regexp {^\s*LAYER (\S+)} $line -> layer]} continue
+        if {$layer ne "" && [regexp {RESISTANCE RPERSQ ([0-9.]+)} $line -> v]} { dict set lim rsq.$layer $v }
         if {$layer ne "" && [regexp {DCCURRENTDENSITY AVERAGE ([0-9.]+)\s*;\s*#\s*(.*)$} $line -> v note]} {
             dict set lim $layer $v; dict set lim note [string trim $note]
         }
     }
-    foreach k {met1 met2 met3 via via2} { if {![dict exists $lim $k]} { die "tech LEF $f: no DCCURRENTDENSITY for $k" } }
+    foreach k {met1 met2 met3 met4 via via2 via3 rsq.met1 rsq.met2 rsq.met4} { if {![dict exists $lim $k]} { die "tech LEF $f: no DCCURRENTDENSITY for $k" } }
     return $lim
 }
 set margin 1.25   ;# design margin: limit / current >= margin on tiler-sized straps
@@ -266,14 +267,29 @@ proc rails {geom lim} {
         set nm [expr {$k == [llength $loads]-1 ? "lane slice$k..strapR" : "lane slice$k..slice[expr {$k+1}]"}]
         lappend segs [list $nm $cur]
     }
+    # the row's rails: leaf metal1 + metal2 (contract width) in parallel with the tiler's metal4
+    # rail (geom m4: y range per net); the current divides by sheet conductance (w / R_sq from
+    # the LEF); margin = min over layers of (w_layer x J_layer) / I_layer
+    array set m4 [dict get $geom m4]
+    set j4 [dict get $lim met4]
+    foreach net {VDD VSS} {
+        lassign $m4($net) b t; set w4($net) [expr {$t-$b}]
+        set g1 [expr {$rw/[dict get $lim rsq.met1]}]; set g2 [expr {$rw/[dict get $lim rsq.met2]}]
+        set g4 [expr {$w4($net)/[dict get $lim rsq.met4]}]; set gt [expr {$g1+$g2+$g4}]
+        set cap($net) [expr {min($rw*$j1*$gt/$g1, $rw*$j2*$gt/$g2, $w4($net)*$j4*$gt/$g4)}]
+        set sh($net) [format "m1/m2/m4 %.0f/%.0f/%.0f%%" [expr {100*$g1/$gt}] [expr {100*$g2/$gt}] [expr {100*$g4/$gt}]]
+    }
+    append out "  row rails: metal1 + metal2 2x$rw um (leaf cells) || metal4 VDD [format %.2f $w4(VDD)] um, VSS [format %.2f $w4(VSS)] um (tiler); current split by conductance: VDD $sh(VDD), VSS $sh(VSS)\n"
     foreach s $segs {
         lassign $s nm c
         foreach net {VDD VSS} {
-            set m [expr {abs($c) > 1e-9 ? $rlim/abs($c) : 1e9}]
+            set m [expr {abs($c) > 1e-9 ? $cap($net)/abs($c) : 1e9}]
             set worst [expr {min($worst,$m)}]
-            append out [format "  %-34s %-14s %9.2f %9s %10.2f %7s\n" "$net $nm" metal1+metal2 [expr {abs($c)}] "2x$rw" $rlim [expr {$m > 999 ? "-" : [format %.2f $m]}]]
+            append out [format "  %-34s %-14s %9.2f %9s %10.2f %7s\n" "$net $nm" m1+m2+m4 [expr {abs($c)}] "[format %.2f $w4($net)]+2x$rw" $cap($net) [expr {$m > 999 ? "-" : [format %.2f $m]}]]
         }
     }
+    # drops: via3 per slice (VSS, onto the MIM bottom plates), via2/via3 pads (VDD): each slice takes I_slice
+    append out [format "  %-34s %-14s %9.2f %9s %10s %7s\n" "per-slice drops (VSS via3, VDD via2+via3)" via2/via3 $is - ">= 30 cuts" [format %.0f [expr {30*[dict get $lim via3]/$is}]]]
     # straps: each side carries half of everything above the shared row's top, plus bias
     set ws [dict get $geom wstrap]
     set ilane [expr {$tot/2.0}]
@@ -297,6 +313,14 @@ proc rails {geom lim} {
         set m [expr {$bw*$jb/$c}]
         if {$f == 1.0} { set worst [expr {min($worst,$m)}] }
         append out [format "  %-34s %-14s %9.2f %9.2f %10.2f %7.2f\n" "bus $b at term ($what)" metal2 $c $bw [expr {$bw*$jb}] $m]
+    }
+    # metal4 rail to strap via3 arrays (strap width x rail height), carrying the metal4 share
+    foreach net {VDD VSS} {
+        set nx [expr {int(([dict get $geom wstrap]-0.4+0.4)/0.4)}]; set ny [expr {int(($w4($net)-0.4+0.4)/0.4)}]
+        set c3 [expr {max($il, $tot-$il)}]
+        set m [expr {$nx*$ny*[dict get $lim via3]/$c3}]
+        set worst [expr {min($worst,$m)}]
+        append out [format "  %-34s %-14s %9.2f %9s %10.2f %7.2f\n" "$net metal4-strap junction ([expr {$nx*$ny}] cuts)" via3 $c3 - [expr {$nx*$ny*[dict get $lim via3]}] $m]
     }
     set nv [dict get $geom nvia]
     set cv [expr {max($il, $tot-$il)}]

@@ -317,6 +317,48 @@ foreach side {L R} {
 }
 puts "TILER strap_w $wstrap vias_per_junction $nvia Ls $Ls"
 
+# ---- metal4 rails along every lane row, in parallel with the leaf cells' metal1+metal2 rails
+# (which alone hold ~11.4 mA, less than the lane-end current for N > ~9), fed from both strap
+# columns (via3 arrays onto the metal3 straps; metal4 crosses the other net's strap freely).
+#   VSS: y -1.40 .. 0.88 (row coordinates): below the row and over the VSS band up to 0.4 below
+#        the slices' (wide) cap top plates (metal4 from y 1.3; met4.5b); drops: via3 onto the slice/dummy MIM
+#        bottom plates (metal3 on VSS, joined to the VSS rail by the cells' own via2 strips).
+#   VDD: y 52.36 .. H+0.90: over the VDD band (no metal3/metal4 in the slice/dummy there);
+#        drops: metal3 pads with via2 (onto the metal2 rail) and via3 in each slice and dummy,
+#        clear of the dummy's metal3 spot at x 23.3.
+# Rows are 2.72 apart: VDD top (H+0.90) to the next row's VSS bottom (-1.40) is 0.42 (met4.2 0.3);
+# below lane 0 the band's metal4 risers end at H+6.43, 0.33 below lane 0's VSS rail.
+set m4(VSS) {-1.40 0.88}
+set m4(VDD) [list [dict get $RY VDD] [expr {$H+0.90}]]
+set drops [list $lx(dummyL) $lx(dummyR)]
+if {$withslice} { for {set k 0} {$k < $N} {incr k} { lappend drops $lx(s$k) } } else { set drops {} }
+for {set k 0} {$k < $L} {incr k} {
+    set y0 [expr {$ybase + $k*$lp}]
+    foreach net {VSS VDD} {
+        lassign $m4($net) b t
+        set rxa [lindex $sx(L,$net) 0]; set rxb [lindex $sx(R,$net) 1]
+        rect metal4 $rxa [expr {$y0+$b}] $rxb [expr {$y0+$t}]
+        foreach side {L R} {
+            lassign $sx($side,$net) a bb
+            rect via3 [expr {$a+0.1}] [expr {$y0+$b+0.1}] [expr {$bb-0.1}] [expr {min($y0+$t-0.1, $ytop-0.1)}]
+        }
+    }
+    foreach dx $drops {
+        set x0 [expr {$xl + $dx}]
+        # VSS: via3 onto the two MIM bottom plates (metal3 x 0.6..17.1 and 24.6..40.5, y >= 0.3)
+        foreach {a bb} {1.00 16.70 25.00 40.10} {
+            rect via3 [expr {$x0+$a}] [expr {$y0+0.40}] [expr {$x0+$bb}] [expr {$y0+0.815}]
+        }
+        # VDD: metal3 pads on the metal2 rail, via2 below, via3 above
+        set ry [dict get $RY VDD]
+        foreach {a bb} {2.00 14.00 28.00 39.00} {
+            rect metal3 [expr {$x0+$a}] [expr {$y0+$ry+0.14}] [expr {$x0+$bb}] [expr {$y0+$ry+$RW-0.14}]
+            rect via2 [expr {$x0+$a+0.1}] [expr {$y0+$ry+0.24}] [expr {$x0+$bb-0.1}] [expr {$y0+$ry+$RW-0.24}]
+            rect via3 [expr {$x0+$a+0.1}] [expr {$y0+$ry+0.24}] [expr {$x0+$bb-0.1}] [expr {$y0+$ry+$RW-0.24}]
+        }
+    }
+}
+
 # ---- shared nets: risers from the shared cells to the band
 set band0 [expr {$H + 1.0}]
 set ti 0
@@ -422,5 +464,6 @@ puts "TILER size $totW x [expr {$ytop+1.2}] laneW $laneW"
 # for the rail report (build.tcl)
 set fh [open [file join $work geom.tcl] w]
 puts $fh [list set geom [dict create laneW $laneW xl $xl Ls $Ls wstrap $wstrap nvia $nvia \
-    lx [array get lx] SP $SP W [array get W] ybase $ybase lp $lp totW $totW ytop $ytop]]
+    lx [array get lx] SP $SP W [array get W] ybase $ybase lp $lp totW $totW ytop $ytop \
+    m4 [array get m4] ndrops [llength $drops]]]
 close $fh
