@@ -27,7 +27,7 @@ rect 140 7534 3080 9472
 rect 326 1734 356 3334
 rect 422 1734 452 3334
 rect 939 1734 969 2734
-rect 1360 1734 1390 1934
+rect 1360 1734 1390 2334
 rect 1685 1734 1715 2134
 rect 2010 1734 2040 2734
 rect 2431 1734 2461 3334
@@ -39,7 +39,7 @@ rect 518 7614 548 9214
 rect 614 7614 644 9214
 rect 939 8214 969 9214
 rect 1035 8214 1065 9214
-rect 1360 8814 1390 9214
+rect 1360 8014 1390 9214
 rect 1685 8414 1715 9214
 rect 2010 8214 2040 9214
 rect 2106 8214 2136 9214
@@ -69,16 +69,16 @@ rect 969 2722 1035 2734
 rect 969 1746 985 2722
 rect 1019 1746 1035 2722
 rect 1944 2722 2010 2734
-rect 1619 2122 1685 2134
 rect 969 1734 1035 1746
-rect 1294 1922 1360 1934
-rect 1294 1746 1310 1922
-rect 1344 1746 1360 1922
+rect 1294 2322 1360 2334
+rect 1294 1746 1310 2322
+rect 1344 1746 1360 2322
 rect 1294 1734 1360 1746
-rect 1390 1922 1456 1934
-rect 1390 1746 1406 1922
-rect 1440 1746 1456 1922
+rect 1390 2322 1456 2334
+rect 1390 1746 1406 2322
+rect 1440 1746 1456 2322
 rect 1390 1734 1456 1746
+rect 1619 2122 1685 2134
 rect 1619 1746 1635 2122
 rect 1669 1746 1685 2122
 rect 1619 1734 1685 1746
@@ -135,14 +135,14 @@ rect 969 8214 1035 8226
 rect 1065 9202 1131 9214
 rect 1065 8226 1081 9202
 rect 1115 8226 1131 9202
+rect 1065 8214 1131 8226
 rect 1294 9202 1360 9214
-rect 1294 8826 1310 9202
-rect 1344 8826 1360 9202
-rect 1294 8814 1360 8826
+rect 1294 8026 1310 9202
+rect 1344 8026 1360 9202
+rect 1294 8014 1360 8026
 rect 1390 9202 1456 9214
-rect 1390 8826 1406 9202
-rect 1440 8826 1456 9202
-rect 1390 8814 1456 8826
+rect 1390 8026 1406 9202
+rect 1440 8026 1456 9202
 rect 1619 9202 1685 9214
 rect 1619 8426 1635 9202
 rect 1669 8426 1685 9202
@@ -152,7 +152,6 @@ rect 1715 8426 1731 9202
 rect 1765 8426 1781 9202
 rect 1715 8414 1781 8426
 rect 1944 9202 2010 9214
-rect 1065 8214 1131 8226
 rect 1944 8226 1960 9202
 rect 1994 8226 2010 9202
 rect 1944 8214 2010 8226
@@ -165,6 +164,7 @@ rect 2136 8226 2152 9202
 rect 2186 8226 2202 9202
 rect 2136 8214 2202 8226
 rect 2365 9202 2431 9214
+rect 1390 8014 1456 8026
 rect 644 7614 710 7626
 rect 2365 7626 2381 9202
 rect 2415 7626 2431 9202
@@ -191,8 +191,8 @@ rect 372 1746 406 3322
 rect 468 1746 502 3322
 rect 889 1746 923 2722
 rect 985 1746 1019 2722
-rect 1310 1746 1344 1922
-rect 1406 1746 1440 1922
+rect 1310 1746 1344 2322
+rect 1406 1746 1440 2322
 rect 1635 1746 1669 2122
 rect 1731 1746 1765 2122
 rect 1960 1746 1994 2722
@@ -209,8 +209,8 @@ rect 660 7626 694 9202
 rect 889 8226 923 9202
 rect 985 8226 1019 9202
 rect 1081 8226 1115 9202
-rect 1310 8826 1344 9202
-rect 1406 8826 1440 9202
+rect 1310 8026 1344 9202
+rect 1406 8026 1440 9202
 rect 1635 8426 1669 9202
 rect 1731 8426 1765 9202
 rect 1960 8226 1994 9202
@@ -250,28 +250,28 @@ rect 2431 9214 2461 9240
 rect 2527 9214 2557 9240
 rect 2623 9214 2653 9240
 rect 2719 9214 2749 9240
-rect 1360 8788 1390 8814
-rect 1360 8772 1559 8788
-rect 1360 8738 1509 8772
-rect 1543 8738 1559 8772
-rect 1360 8722 1559 8738
+rect 939 8188 969 8214
+rect 1035 8188 1065 8214
+rect 939 8172 1234 8188
+rect 939 8138 1184 8172
+rect 1218 8138 1234 8172
+rect 939 8122 1234 8138
 rect 1685 8388 1715 8414
 rect 1685 8372 1884 8388
 rect 1685 8338 1834 8372
 rect 1868 8338 1884 8372
 rect 1685 8322 1884 8338
-rect 939 8188 969 8214
-rect 1035 8188 1065 8214
 rect 2010 8188 2040 8214
 rect 2106 8188 2136 8214
-rect 939 8172 1234 8188
-rect 939 8138 1184 8172
-rect 1218 8138 1234 8172
-rect 939 8122 1234 8138
 rect 2010 8172 2305 8188
 rect 2010 8138 2255 8172
 rect 2289 8138 2305 8172
 rect 2010 8122 2305 8138
+rect 1360 7988 1390 8014
+rect 1360 7972 1559 7988
+rect 1360 7938 1509 7972
+rect 1543 7938 1559 7972
+rect 1360 7922 1559 7938
 rect 326 7588 356 7614
 rect 422 7588 452 7614
 rect 518 7588 548 7614
@@ -310,16 +310,16 @@ rect 2193 2776 2209 2810
 rect 2010 2760 2209 2776
 rect 939 2734 969 2760
 rect 2010 2734 2040 2760
+rect 1360 2410 1559 2426
+rect 1360 2376 1509 2410
+rect 1543 2376 1559 2410
+rect 1360 2360 1559 2376
+rect 1360 2334 1390 2360
 rect 1685 2210 1884 2226
 rect 1685 2176 1834 2210
 rect 1868 2176 1884 2210
 rect 1685 2160 1884 2176
 rect 1685 2134 1715 2160
-rect 1360 2010 1559 2026
-rect 1360 1976 1509 2010
-rect 1543 1976 1559 2010
-rect 1360 1960 1559 1976
-rect 1360 1934 1390 1960
 rect 326 1708 356 1734
 rect 422 1708 452 1734
 rect 939 1708 969 1734
@@ -329,18 +329,18 @@ rect 2010 1708 2040 1734
 rect 2431 1708 2461 1734
 rect 2527 1708 2557 1734
 << polycont >>
-rect 1509 8738 1543 8772
-rect 1834 8338 1868 8372
 rect 1184 8138 1218 8172
+rect 1834 8338 1868 8372
 rect 2255 8138 2289 8172
+rect 1509 7938 1543 7972
 rect 763 7538 797 7572
 rect 2868 7538 2902 7572
 rect 571 3376 605 3410
 rect 2676 3376 2710 3410
 rect 1088 2776 1122 2810
 rect 2159 2776 2193 2810
+rect 1509 2376 1543 2410
 rect 1834 2176 1868 2210
-rect 1509 1976 1543 2010
 << locali >>
 rect 220 9328 300 9388
 rect 2920 9328 3000 9388
@@ -358,30 +358,30 @@ rect 889 8210 923 8226
 rect 985 9202 1019 9218
 rect 985 8210 1019 8226
 rect 1081 9202 1115 9218
+rect 1081 8210 1115 8226
 rect 1310 9202 1344 9218
-rect 1310 8810 1344 8826
+rect 1184 8172 1218 8188
+rect 1184 8122 1218 8138
+rect 1310 8010 1344 8026
 rect 1406 9202 1440 9218
-rect 1406 8810 1440 8826
 rect 1635 9202 1669 9218
-rect 1509 8772 1543 8788
-rect 1509 8722 1543 8738
 rect 1635 8410 1669 8426
 rect 1731 9202 1765 9218
 rect 1731 8410 1765 8426
 rect 1960 9202 1994 9218
 rect 1834 8372 1868 8388
 rect 1834 8322 1868 8338
-rect 1081 8210 1115 8226
 rect 1960 8210 1994 8226
 rect 2056 9202 2090 9218
 rect 2056 8210 2090 8226
 rect 2152 9202 2186 9218
 rect 2152 8210 2186 8226
 rect 2381 9202 2415 9218
-rect 1184 8172 1218 8188
-rect 1184 8122 1218 8138
 rect 2255 8172 2289 8188
 rect 2255 8122 2289 8138
+rect 1406 8010 1440 8026
+rect 1509 7972 1543 7988
+rect 1509 7922 1543 7938
 rect 660 7610 694 7626
 rect 2381 7610 2415 7626
 rect 2477 9202 2511 9218
@@ -415,16 +415,16 @@ rect 889 2722 923 2738
 rect 889 1730 923 1746
 rect 985 2722 1019 2738
 rect 1960 2722 1994 2738
+rect 1509 2410 1543 2426
+rect 1509 2360 1543 2376
+rect 985 1730 1019 1746
+rect 1310 2322 1344 2338
+rect 1310 1730 1344 1746
+rect 1406 2322 1440 2338
 rect 1834 2210 1868 2226
 rect 1834 2160 1868 2176
-rect 1635 2122 1669 2138
-rect 1509 2010 1543 2026
-rect 1509 1960 1543 1976
-rect 985 1730 1019 1746
-rect 1310 1922 1344 1938
-rect 1310 1730 1344 1746
-rect 1406 1922 1440 1938
 rect 1406 1730 1440 1746
+rect 1635 2122 1669 2138
 rect 1635 1730 1669 1746
 rect 1731 2122 1765 2138
 rect 1731 1730 1765 1746
@@ -448,17 +448,17 @@ rect 660 7626 694 9202
 rect 889 8226 923 9202
 rect 985 8226 1019 9202
 rect 1081 8226 1115 9202
-rect 1310 8826 1344 9202
-rect 1406 8826 1440 9202
-rect 1509 8738 1543 8772
+rect 1184 8138 1218 8172
+rect 1310 8026 1344 9202
+rect 1406 8026 1440 9202
 rect 1635 8426 1669 9202
 rect 1731 8426 1765 9202
 rect 1834 8338 1868 8372
 rect 1960 8226 1994 9202
 rect 2056 8226 2090 9202
 rect 2152 8226 2186 9202
-rect 1184 8138 1218 8172
 rect 2255 8138 2289 8172
+rect 1509 7938 1543 7972
 rect 2381 7626 2415 9202
 rect 2477 7626 2511 9202
 rect 2573 7626 2607 9202
@@ -475,10 +475,10 @@ rect 1088 2776 1122 2810
 rect 2159 2776 2193 2810
 rect 889 1746 923 2722
 rect 985 1746 1019 2722
+rect 1509 2376 1543 2410
+rect 1310 1746 1344 2322
+rect 1406 1746 1440 2322
 rect 1834 2176 1868 2210
-rect 1509 1976 1543 2010
-rect 1310 1746 1344 1922
-rect 1406 1746 1440 1922
 rect 1635 1746 1669 2122
 rect 1731 1746 1765 2122
 rect 1960 1746 1994 2722
@@ -553,25 +553,27 @@ rect 979 7247 1025 8226
 rect 1075 9202 1121 9322
 rect 1075 8226 1081 9202
 rect 1115 8226 1121 9202
-rect 1304 9202 1350 9322
-rect 1304 8826 1310 9202
-rect 1344 8826 1350 9202
-rect 1304 8814 1350 8826
-rect 1400 9202 1446 9214
-rect 1400 8826 1406 9202
-rect 1440 8826 1446 9202
 rect 1075 8214 1121 8226
+rect 1304 9202 1350 9322
 rect 1171 8172 1231 8185
 rect 1171 8138 1184 8172
 rect 1218 8138 1231 8172
 rect 1171 8125 1231 8138
 rect 1178 7383 1224 8125
-rect 1400 7383 1446 8826
+rect 1304 8026 1310 9202
+rect 1344 8026 1350 9202
+rect 1304 8014 1350 8026
+rect 1400 9202 1446 9214
+rect 1400 8026 1406 9202
+rect 1440 8026 1446 9202
+rect 1400 7383 1446 8026
 rect 1629 9202 1675 9214
-rect 1496 8772 1556 8785
-rect 1496 8738 1509 8772
-rect 1543 8738 1556 8772
-rect 1496 8725 1556 8738
+rect 1629 8426 1635 9202
+rect 1669 8426 1675 9202
+rect 1496 7972 1556 7985
+rect 1496 7938 1509 7972
+rect 1543 7938 1556 7972
+rect 1496 7925 1556 7938
 rect 1162 7370 1240 7383
 rect 1162 7318 1175 7370
 rect 1227 7318 1240 7370
@@ -582,9 +584,7 @@ rect 1449 7318 1462 7370
 rect 1384 7305 1462 7318
 rect 1178 7304 1224 7305
 rect 1400 7304 1446 7305
-rect 1503 7247 1549 8725
-rect 1629 8426 1635 9202
-rect 1669 8426 1675 9202
+rect 1503 7247 1549 7925
 rect 741 7234 819 7247
 rect 741 7182 754 7234
 rect 806 7182 819 7234
@@ -767,25 +767,25 @@ rect 1075 2763 1135 2776
 rect 979 1746 985 2722
 rect 1019 1746 1025 2722
 rect 979 1734 1025 1746
-rect 1304 1922 1350 1934
-rect 1304 1746 1310 1922
-rect 1344 1746 1350 1922
+rect 1304 2322 1350 2334
+rect 1304 1746 1310 2322
+rect 1344 1746 1350 2322
 rect 1304 1626 1350 1746
-rect 1400 1922 1446 3497
-rect 1503 2023 1549 3633
+rect 1400 2322 1446 3497
+rect 1503 2423 1549 3633
+rect 1496 2410 1556 2423
+rect 1496 2376 1509 2410
+rect 1543 2376 1556 2410
+rect 1496 2363 1556 2376
+rect 1400 1746 1406 2322
+rect 1440 1746 1446 2322
+rect 1400 1734 1446 1746
 rect 1629 2122 1675 3769
 rect 1725 3711 1771 3712
 rect 1709 3698 1787 3711
 rect 1709 3646 1722 3698
 rect 1774 3646 1787 3698
 rect 1709 3633 1787 3646
-rect 1496 2010 1556 2023
-rect 1496 1976 1509 2010
-rect 1543 1976 1556 2010
-rect 1496 1963 1556 1976
-rect 1400 1746 1406 1922
-rect 1440 1746 1446 1922
-rect 1400 1734 1446 1746
 rect 1629 1746 1635 2122
 rect 1669 1746 1675 2122
 rect 1629 1734 1675 1746

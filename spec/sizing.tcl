@@ -51,10 +51,10 @@ set ::tst::sizing [dict create \
     ota.wt 4 \
     pd.tgn 2 \
     pd.tgp 4 \
-    pd.wn1 1 \
+    pd.wn1 3 \
     pd.wn2 5 \
     pd.wn3 16 \
-    pd.wp1 2 \
+    pd.wp1 6 \
     pd.wp2 10 \
     pd.wp3 32 \
     prep.nf 2 \

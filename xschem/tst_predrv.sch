@@ -11,7 +11,7 @@ C {devices/opin.sym} -200 90 0 0 {name=p_DL lab=DL}
 C {devices/opin.sym} -200 120 0 0 {name=p_DLB lab=DLB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=XI1N
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 model=nfet_01v8
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 220.0 30.0 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220.0 0.0 0 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=XI1P
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 model=pfet_01v8
