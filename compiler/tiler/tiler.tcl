@@ -59,13 +59,13 @@ proc put {c nm x y} {
     identify $nm
 }
 # label + port on a rect; idx port number
-proc lport {name layer r idx {use signal}} {
+proc lport {name layer r idx {use signal} {class inout}} {
     lassign $r x1 y1 x2 y2
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.3 0 0 0 c $layer
     port make $idx
     port use $use
-    port class inout
+    port class $class
 }
 # metal2 rail/bus bridges over x-intervals (gaps between abutted cells)
 proc bridges {x1 x2 {buses 1}} {
@@ -444,17 +444,20 @@ lport VDD metal3 [list $a 0 $b $ytop] [incr pn] power
 lassign $sx(L,VSS) a b
 lport VSS metal3 [list $a 0 $b $ytop] [incr pn] ground
 lassign [dict get $P(tst_nonov) CK] - a b cc d
-lport CKCM metal2 [list [expr {$xn+$a}] $b [expr {$xn+$cc}] $d] [incr pn]
+lport CKCM metal2 [list [expr {$xn+$a}] $b [expr {$xn+$cc}] $d] [incr pn] signal input
 lassign [dict get $P(tst_predrv) D] - a b cc d
 for {set k 0} {$k < $L} {incr k} {
     set y0 [expr {$ybase + $k*$lp}]
-    lport D$k metal2 [list [expr {$xl+$a}] [expr {$y0+$b}] [expr {$xl+$cc}] [expr {$y0+$d}]] [incr pn]
+    lport D$k metal2 [list [expr {$xl+$a}] [expr {$y0+$b}] [expr {$xl+$cc}] [expr {$y0+$d}]] [incr pn] signal input
 }
 for {set k 0} {$k < $L} {incr k} {
     set y0 [expr {$ybase + $k*$lp}]
     foreach net {TXP TXN} {
         set b [::tst::lay::C bus $net]; set y [dict get $b y]; set hw [expr {[dict get $b w]/2.0}]
-        lport $net$k metal2 [list [expr {$xl+$chx+0.1}] [expr {$y0+$y-$hw}] [expr {$xl+$chx+0.56}] [expr {$y0+$y+$hw}]] [incr pn]
+        # the lane bus runs on to the lane's right end (through the cmfb): extend it on metal2
+        # to the cell's right edge (under the metal3 straps, clear of the rails) and pin it there
+        rect metal2 [expr {$xl+$laneW-0.5}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]
+        lport $net$k metal2 [list [expr {$totW-0.46}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]] [incr pn] signal output
     }
 }
 select top cell
