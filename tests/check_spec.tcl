@@ -52,8 +52,8 @@ proc ::tst::check::limit_text {row} {
 proc ::tst::check::evaluate {results row dut lvsnet} {
     set id [dict get $row id]
     if {[dict get $row bench] eq "area"} {
-        set v [::tst::area::lane_mm2 $lvsnet tst_lane_s[lindex [regexp -inline {s(\d+)_} $dut] 1]]
-        set S [list [list $v "estimate"]]
+        if {[catch {::tst::area::lane_mm2 $dut} v]} { set v "no layout" }
+        set S [list [list $v "layout"]]
     } else {
         set S [samples $results $row]
     }

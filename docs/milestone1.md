@@ -36,8 +36,8 @@ worked here. Measured figures come only from `build/reports/spec_check.md`.
 | cm_pm | >= 45 deg | usual stability margin of a feedback loop (no overshoot > ~25 %). |
 | cm_settle | <= 1.0 us | hand: the SC refresh moves VB by C3/(C1+C2+C3+C4+Cgs) ~ 0.35 of the error per 100 ns clock, so 1 % in ~10 periods = 1 us. Paper (0.8 us) for comparison only. |
 | idd | <= 12 mA per lane | 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. |
-| dyncm | <= 150 mV p-p | TIA/EIA-644-A dynamic VOS. |
-| area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2; estimate until layout exists. |
+| dyncm | <= 150 mV p-p | TIA/EIA-644-A dynamic VOS. Hand: the output CM is V(CT) + 12.5 ohm * (I_P + I_N); a full overlap of the two sources adds 12.5 ohm * 7 mA = 87 mV, a full gap removes it, so the DL/DLB skew must be a small part of the hand-over time. Measured skew of ~60 ps (DLB late: its first inverter was 1/2 um at fan-out 5) gave +115/-70 mV; with 3/6 um the CM is 85 mV p-p at tt. |
+| area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2. Measured on the tiled layout as the lane row bounding box (predrv, 2 dummies, N slices, term, CMFB): 351.9 um x 54.4 um = 0.0191 mm2 for N = 4. The shared row (bias, VDD/2, clock) is not part of a lane. |
 | mc_cm / mc_dcd / mc_swing | as vocm / <= 50 ps (5 % UI) / as swing | same standards under mismatch; DCD of 5 % UI keeps the eye width limit. |
 | farend | information | with a 100 ohm far-end receiver the two terminations share the current: VOD = I * 25 ohm = 175 mV (hand). |
 | cm_gain / cm_ugf | information | printed beside the paper's 34.11 dB / 110 MHz (0.5 um) for comparison only. |
