@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Tiler driver: tclsh compiler/tiler/build.tcl N L ?-steps {tile drc lvs}? ?-noslice 1?
+# Tiler driver: tclsh compiler/tiler/build.tcl N L ?-steps {tile drc lvs | rails}? ?-noslice 1?
+#   rails  the tiler alone (scratch dir) and the rail report, no views
 #   tile  Magic batch on compiler/tiler/tiler.tcl -> lane + top cells (build/tile/<cell>/),
 #         then the views into build/views/<cell>/ (written into a temp dir, renamed at the end):
 #           <cell>.gds  <cell>.lvs.spice (ext2spice lvs)  <cell>.rc.spice (flatten + extresist)
@@ -62,7 +63,16 @@ proc lef_limits {} {
 set margin 1.25   ;# design margin: limit / current >= margin on tiler-sized straps
 
 # --- tile -----------------------------------------------------------------------------------
-proc tile {} {
+# rails only: the tiler (no views) in a scratch dir, then the rail report (for N/L tables)
+proc railsonly {} {
+    global work
+    set keep $work; set work [file join [file dirname $keep] .rails.[file tail $keep]]
+    set lim [compile]
+    source $work/geom.tcl
+    puts [rails $geom $lim]
+    file delete -force $work; set work $keep
+}
+proc compile {} {
     global root work views cell lane n l noslice tech margin
     set lim [lef_limits]
     file delete -force $work; file mkdir $work
@@ -76,6 +86,11 @@ quit -noprompt
     if {[regexp {TILERERROR ([^\n]*)} $txt -> e]} { error "tiler: $e (see $work/tile.log)" }
     if {![file exists $work/$cell.mag]} { error "tiler: no $cell.mag (see $work/tile.log)" }
     puts "compile $cell: [secs $t0] s  ([regexp -inline {TILER size [^\n]*} $txt])"
+    return $lim
+}
+proc tile {} {
+    global root work views cell lane n l noslice tech margin
+    set lim [compile]
     # views into a temp dir
     set tmp [file join [file dirname $views] .tmp.$cell.[pid]]
     file delete -force $tmp; file mkdir $tmp
@@ -396,6 +411,7 @@ namespace eval ::tst::lay {}
 proc ::tst::lay::C {args} { dict get $::tst::contract {*}$args }
 set ok 1
 if {[catch {
+    if {"rails" in $steps} { railsonly }
     if {"tile" in $steps} { tile }
     if {"drc" in $steps} { if {![drc]} { set ok 0 } }
     if {"lvs" in $steps} { if {![lvs]} { set ok 0 } }
