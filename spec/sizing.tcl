@@ -78,9 +78,10 @@ set ::tst::sizing [dict create \
     tail.nf 35 \
     tail.w 70 \
     tail.wf 2 \
-    tg.l 0.15 \
-    tg.wn 1 \
-    tg.wp 2 \
+    tg.ln 0.15 \
+    tg.lp 0.35 \
+    tg.wn 2 \
+    tg.wp 4 \
     trep.nf 2 \
     trep.w 4 \
     vcm_target 0.9 \

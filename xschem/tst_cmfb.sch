@@ -47,177 +47,177 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 800.0 -30.0 0 0 {name=l7 lab=T4}
 C {devices/lab_pin.sym} 800.0 30.0 0 0 {name=l8 lab=B4}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=XT1N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=XT1N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020.0 -30.0 0 0 {name=l9 lab=T3}
 C {devices/lab_pin.sym} 980.0 0.0 0 0 {name=l10 lab=PH1}
 C {devices/lab_pin.sym} 1020.0 30.0 0 0 {name=l11 lab=VCMREF}
 C {devices/lab_pin.sym} 1020.0 0.0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=XT1P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=XT1P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220.0 30.0 0 0 {name=l13 lab=T3}
 C {devices/lab_pin.sym} 1180.0 0.0 0 0 {name=l14 lab=PH1B}
 C {devices/lab_pin.sym} 1220.0 -30.0 0 0 {name=l15 lab=VCMREF}
 C {devices/lab_pin.sym} 1220.0 0.0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=XT2N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=XT2N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420.0 -30.0 0 0 {name=l17 lab=B3}
 C {devices/lab_pin.sym} 1380.0 0.0 0 0 {name=l18 lab=PH1}
 C {devices/lab_pin.sym} 1420.0 30.0 0 0 {name=l19 lab=VBREF}
 C {devices/lab_pin.sym} 1420.0 0.0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=XT2P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=XT2P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620.0 30.0 0 0 {name=l21 lab=B3}
 C {devices/lab_pin.sym} 1580.0 0.0 0 0 {name=l22 lab=PH1B}
 C {devices/lab_pin.sym} 1620.0 -30.0 0 0 {name=l23 lab=VBREF}
 C {devices/lab_pin.sym} 1620.0 0.0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=XT3N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=XT3N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 220.0 120.0 0 0 {name=l25 lab=T3}
 C {devices/lab_pin.sym} 180.0 150.0 0 0 {name=l26 lab=PH2}
 C {devices/lab_pin.sym} 220.0 180.0 0 0 {name=l27 lab=TXP}
 C {devices/lab_pin.sym} 220.0 150.0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=XT3P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 150 0 0 {name=XT3P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420.0 180.0 0 0 {name=l29 lab=T3}
 C {devices/lab_pin.sym} 380.0 150.0 0 0 {name=l30 lab=PH2B}
 C {devices/lab_pin.sym} 420.0 120.0 0 0 {name=l31 lab=TXP}
 C {devices/lab_pin.sym} 420.0 150.0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=XT4N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=XT4N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620.0 120.0 0 0 {name=l33 lab=B3}
 C {devices/lab_pin.sym} 580.0 150.0 0 0 {name=l34 lab=PH2}
 C {devices/lab_pin.sym} 620.0 180.0 0 0 {name=l35 lab=VB}
 C {devices/lab_pin.sym} 620.0 150.0 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=XT4P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=XT4P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 820.0 180.0 0 0 {name=l37 lab=B3}
 C {devices/lab_pin.sym} 780.0 150.0 0 0 {name=l38 lab=PH2B}
 C {devices/lab_pin.sym} 820.0 120.0 0 0 {name=l39 lab=VB}
 C {devices/lab_pin.sym} 820.0 150.0 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=XT5N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 150 0 0 {name=XT5N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020.0 120.0 0 0 {name=l41 lab=T4}
 C {devices/lab_pin.sym} 980.0 150.0 0 0 {name=l42 lab=PH1}
 C {devices/lab_pin.sym} 1020.0 180.0 0 0 {name=l43 lab=VCMREF}
 C {devices/lab_pin.sym} 1020.0 150.0 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 150 0 0 {name=XT5P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 150 0 0 {name=XT5P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220.0 180.0 0 0 {name=l45 lab=T4}
 C {devices/lab_pin.sym} 1180.0 150.0 0 0 {name=l46 lab=PH1B}
 C {devices/lab_pin.sym} 1220.0 120.0 0 0 {name=l47 lab=VCMREF}
 C {devices/lab_pin.sym} 1220.0 150.0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=XT6N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 150 0 0 {name=XT6N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420.0 120.0 0 0 {name=l49 lab=B4}
 C {devices/lab_pin.sym} 1380.0 150.0 0 0 {name=l50 lab=PH1}
 C {devices/lab_pin.sym} 1420.0 180.0 0 0 {name=l51 lab=VBREF}
 C {devices/lab_pin.sym} 1420.0 150.0 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=XT6P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 150 0 0 {name=XT6P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620.0 180.0 0 0 {name=l53 lab=B4}
 C {devices/lab_pin.sym} 1580.0 150.0 0 0 {name=l54 lab=PH1B}
 C {devices/lab_pin.sym} 1620.0 120.0 0 0 {name=l55 lab=VBREF}
 C {devices/lab_pin.sym} 1620.0 150.0 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=XT7N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=XT7N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 220.0 270.0 0 0 {name=l57 lab=T4}
 C {devices/lab_pin.sym} 180.0 300.0 0 0 {name=l58 lab=PH2}
 C {devices/lab_pin.sym} 220.0 330.0 0 0 {name=l59 lab=TXN}
 C {devices/lab_pin.sym} 220.0 300.0 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=XT7P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=XT7P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420.0 330.0 0 0 {name=l61 lab=T4}
 C {devices/lab_pin.sym} 380.0 300.0 0 0 {name=l62 lab=PH2B}
 C {devices/lab_pin.sym} 420.0 270.0 0 0 {name=l63 lab=TXN}
 C {devices/lab_pin.sym} 420.0 300.0 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=XT8N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=XT8N
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620.0 270.0 0 0 {name=l65 lab=B4}
 C {devices/lab_pin.sym} 580.0 300.0 0 0 {name=l66 lab=PH2}
 C {devices/lab_pin.sym} 620.0 330.0 0 0 {name=l67 lab=VB}
 C {devices/lab_pin.sym} 620.0 300.0 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=XT8P
-L=0.15
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=XT8P
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 820.0 330.0 0 0 {name=l69 lab=B4}
 C {devices/lab_pin.sym} 780.0 300.0 0 0 {name=l70 lab=PH2B}

@@ -10,10 +10,11 @@ proc ::tst::cells::inv {p a y vdd vss wn wp {l 0.15}} {
     ::tst::sch::nfet ${p}N $y $a $vss $vss $wn $l
     ::tst::sch::pfet ${p}P $y $a $vdd $vdd $wp $l
 }
-# Transmission gate between a and b; c=1 closes it.
+# Transmission gate between a and b; c=1 closes it. Low-Vt devices: the CMFB switches
+# pass ~VDD/2, where standard-Vt devices (with body effect) are barely on at 1.71 V.
 proc ::tst::cells::tg {p a b c cb vdd vss} {
-    ::tst::sch::nfet ${p}N $a $c $b $vss [S tg.wn] [S tg.l]
-    ::tst::sch::pfet ${p}P $a $cb $b $vdd [S tg.wp] [S tg.l]
+    ::tst::sch::nfet ${p}N $a $c $b $vss [S tg.wn] [S tg.ln] 1 1 _lvt
+    ::tst::sch::pfet ${p}P $a $cb $b $vdd [S tg.wp] [S tg.lp] 1 1 _lvt
 }
 proc ::tst::cells::nor2 {p a b y vdd vss {wn ""} {wp ""}} {
     if {$wn eq ""} { set wn [S no.nor_wn]; set wp [S no.nor_wp] }
