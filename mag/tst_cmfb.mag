@@ -4,184 +4,183 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -1260 8280 13036 12140
-rect -1150 8068 1470 8280
-rect 3686 8068 8090 8280
-rect 10306 8068 12926 8280
-rect -1150 7556 12926 8068
-rect -1260 3454 12926 7556
+rect -1150 8160 12926 8280
+rect -1260 6034 12926 8160
+rect -1260 5596 12856 6034
+rect -1260 3454 12926 5596
 rect -1150 2740 12926 3454
 rect -1260 -1260 13036 2740
 << nwell >>
-rect 200 5714 11576 6808
+rect 200 5918 11576 7420
 << psubdiff >>
 rect 236 4330 11540 4354
 rect 236 4270 340 4330
 rect 11436 4270 11540 4330
 rect 236 4246 11540 4270
 << nsubdiff >>
-rect 236 6748 11540 6772
-rect 236 6688 340 6748
-rect 11436 6688 11540 6748
-rect 236 6664 11540 6688
+rect 236 7360 11540 7384
+rect 236 7300 340 7360
+rect 11436 7300 11540 7360
+rect 236 7276 11540 7300
 << psubdiffcont >>
 rect 340 4270 11436 4330
 << nsubdiffcont >>
-rect 340 6688 11436 6748
+rect 340 7300 11436 7360
 << locali >>
-rect 260 6688 340 6748
-rect 11436 6688 11516 6748
+rect 260 7300 340 7360
+rect 11436 7300 11516 7360
 rect 260 4270 340 4330
 rect 11436 4270 11516 4330
 << viali >>
-rect 340 6688 11436 6748
+rect 340 7300 11436 7360
 rect 340 4270 11436 4330
 << metal1 >>
 rect 0 10820 11776 10880
 rect 0 10532 60 10820
 rect 11716 10532 11776 10820
 rect 0 10472 11776 10532
-rect 110 6754 210 10472
-rect 11566 6754 11666 10472
-rect 110 6748 11666 6754
-rect 110 6688 340 6748
-rect 11436 6688 11666 6748
-rect 110 6682 11666 6688
-rect 3995 6554 4069 6571
-rect 3995 6502 4006 6554
-rect 4058 6502 4069 6554
-rect 3995 6485 4069 6502
-rect 4907 6554 4981 6571
-rect 4907 6502 4918 6554
-rect 4970 6502 4981 6554
-rect 4907 6485 4981 6502
-rect 6795 6554 6869 6571
-rect 6795 6502 6806 6554
-rect 6858 6502 6869 6554
-rect 6795 6485 6869 6502
-rect 7707 6554 7781 6571
-rect 7707 6502 7718 6554
-rect 7770 6502 7781 6554
-rect 7707 6485 7781 6502
-rect 853 6418 927 6435
-rect 853 6366 864 6418
-rect 916 6366 927 6418
-rect 853 6349 927 6366
-rect 1879 6418 1953 6435
-rect 1879 6366 1890 6418
-rect 1942 6366 1953 6418
-rect 1879 6349 1953 6366
-rect 867 6243 913 6349
-rect 1893 6243 1939 6349
-rect 4009 6243 4055 6485
-rect 4921 6243 4967 6485
-rect 6809 6243 6855 6485
-rect 7721 6243 7767 6485
-rect 9823 6418 9897 6435
-rect 9823 6366 9834 6418
-rect 9886 6366 9897 6418
-rect 9823 6349 9897 6366
-rect 10849 6418 10923 6435
-rect 10849 6366 10860 6418
-rect 10912 6366 10923 6418
-rect 10849 6349 10923 6366
-rect 9837 6243 9883 6349
-rect 10863 6243 10909 6349
-rect 823 5551 869 6184
-rect 791 5534 869 5551
-rect 791 5482 802 5534
-rect 854 5482 869 5534
-rect 791 5465 869 5482
-rect 823 4814 869 5465
-rect 911 5279 957 6184
-rect 1849 5687 1895 6184
-rect 1817 5670 1895 5687
-rect 1817 5618 1828 5670
-rect 1880 5618 1895 5670
-rect 1817 5601 1895 5618
-rect 911 5262 989 5279
-rect 911 5210 926 5262
-rect 978 5210 989 5262
-rect 911 5193 989 5210
-rect 911 4814 957 5193
-rect 1849 4814 1895 5601
-rect 1937 5415 1983 6184
-rect 3965 5551 4011 6184
-rect 3933 5534 4011 5551
-rect 3933 5482 3944 5534
-rect 3996 5482 4011 5534
-rect 3933 5465 4011 5482
-rect 1937 5398 2015 5415
-rect 1937 5346 1952 5398
-rect 2004 5346 2015 5398
-rect 1937 5329 2015 5346
-rect 1937 4814 1983 5329
-rect 3965 4814 4011 5465
-rect 4053 5143 4099 6184
-rect 4877 5687 4923 6184
-rect 4845 5670 4923 5687
-rect 4845 5618 4856 5670
-rect 4908 5618 4923 5670
-rect 4845 5601 4923 5618
-rect 4053 5126 4131 5143
-rect 4053 5074 4068 5126
-rect 4120 5074 4131 5126
-rect 4053 5057 4131 5074
-rect 4053 4814 4099 5057
-rect 4877 4814 4923 5601
-rect 4965 5143 5011 6184
-rect 6765 5143 6811 6184
-rect 4965 5126 5043 5143
-rect 4965 5074 4980 5126
-rect 5032 5074 5043 5126
-rect 4965 5057 5043 5074
-rect 6733 5126 6811 5143
-rect 6733 5074 6744 5126
-rect 6796 5074 6811 5126
-rect 6733 5057 6811 5074
-rect 4965 4814 5011 5057
-rect 6765 4814 6811 5057
-rect 6853 5687 6899 6184
-rect 6853 5670 6931 5687
-rect 6853 5618 6868 5670
-rect 6920 5618 6931 5670
-rect 6853 5601 6931 5618
-rect 6853 4814 6899 5601
-rect 7677 5143 7723 6184
-rect 7645 5126 7723 5143
-rect 7645 5074 7656 5126
-rect 7708 5074 7723 5126
-rect 7645 5057 7723 5074
-rect 7677 4814 7723 5057
-rect 7765 5551 7811 6184
-rect 7765 5534 7843 5551
-rect 7765 5482 7780 5534
-rect 7832 5482 7843 5534
-rect 7765 5465 7843 5482
-rect 7765 4814 7811 5465
-rect 9793 5415 9839 6184
-rect 9761 5398 9839 5415
-rect 9761 5346 9772 5398
-rect 9824 5346 9839 5398
-rect 9761 5329 9839 5346
-rect 9793 4814 9839 5329
-rect 9881 5687 9927 6184
-rect 9881 5670 9959 5687
-rect 9881 5618 9896 5670
-rect 9948 5618 9959 5670
-rect 9881 5601 9959 5618
-rect 9881 4814 9927 5601
-rect 10819 5279 10865 6184
-rect 10787 5262 10865 5279
-rect 10787 5210 10798 5262
-rect 10850 5210 10865 5262
-rect 10787 5193 10865 5210
-rect 10819 4814 10865 5193
-rect 10907 5551 10953 6184
-rect 10907 5534 10985 5551
-rect 10907 5482 10922 5534
-rect 10974 5482 10985 5534
-rect 10907 5465 10985 5482
-rect 10907 4814 10953 5465
+rect 110 7366 210 10472
+rect 11566 7366 11666 10472
+rect 110 7360 11666 7366
+rect 110 7300 340 7360
+rect 11436 7300 11666 7360
+rect 110 7294 11666 7300
+rect 3995 7166 4069 7183
+rect 3995 7114 4006 7166
+rect 4058 7114 4069 7166
+rect 3995 7097 4069 7114
+rect 4907 7166 4981 7183
+rect 4907 7114 4918 7166
+rect 4970 7114 4981 7166
+rect 4907 7097 4981 7114
+rect 6795 7166 6869 7183
+rect 6795 7114 6806 7166
+rect 6858 7114 6869 7166
+rect 6795 7097 6869 7114
+rect 7707 7166 7781 7183
+rect 7707 7114 7718 7166
+rect 7770 7114 7781 7166
+rect 7707 7097 7781 7114
+rect 853 7030 927 7047
+rect 853 6978 864 7030
+rect 916 6978 927 7030
+rect 853 6961 927 6978
+rect 1879 7030 1953 7047
+rect 1879 6978 1890 7030
+rect 1942 6978 1953 7030
+rect 1879 6961 1953 6978
+rect 867 6847 913 6961
+rect 1893 6847 1939 6961
+rect 4009 6847 4055 7097
+rect 4921 6847 4967 7097
+rect 6809 6847 6855 7097
+rect 7721 6847 7767 7097
+rect 9823 7030 9897 7047
+rect 9823 6978 9834 7030
+rect 9886 6978 9897 7030
+rect 9823 6961 9897 6978
+rect 10849 7030 10923 7047
+rect 10849 6978 10860 7030
+rect 10912 6978 10923 7030
+rect 10849 6961 10923 6978
+rect 9837 6847 9883 6961
+rect 10863 6847 10909 6961
+rect 823 5755 869 6788
+rect 791 5738 869 5755
+rect 791 5686 802 5738
+rect 854 5686 869 5738
+rect 791 5669 869 5686
+rect 823 4814 869 5669
+rect 911 5483 957 6788
+rect 1849 5891 1895 6788
+rect 1817 5874 1895 5891
+rect 1817 5822 1828 5874
+rect 1880 5822 1895 5874
+rect 1817 5805 1895 5822
+rect 911 5466 989 5483
+rect 911 5414 926 5466
+rect 978 5414 989 5466
+rect 911 5397 989 5414
+rect 911 4814 957 5397
+rect 1849 4814 1895 5805
+rect 1937 5619 1983 6788
+rect 3965 5755 4011 6788
+rect 3933 5738 4011 5755
+rect 3933 5686 3944 5738
+rect 3996 5686 4011 5738
+rect 3933 5669 4011 5686
+rect 1937 5602 2015 5619
+rect 1937 5550 1952 5602
+rect 2004 5550 2015 5602
+rect 1937 5533 2015 5550
+rect 1937 4814 1983 5533
+rect 3965 4814 4011 5669
+rect 4053 5347 4099 6788
+rect 4877 5891 4923 6788
+rect 4845 5874 4923 5891
+rect 4845 5822 4856 5874
+rect 4908 5822 4923 5874
+rect 4845 5805 4923 5822
+rect 4053 5330 4131 5347
+rect 4053 5278 4068 5330
+rect 4120 5278 4131 5330
+rect 4053 5261 4131 5278
+rect 4053 4814 4099 5261
+rect 4877 4814 4923 5805
+rect 4965 5347 5011 6788
+rect 6765 5347 6811 6788
+rect 4965 5330 5043 5347
+rect 4965 5278 4980 5330
+rect 5032 5278 5043 5330
+rect 4965 5261 5043 5278
+rect 6733 5330 6811 5347
+rect 6733 5278 6744 5330
+rect 6796 5278 6811 5330
+rect 6733 5261 6811 5278
+rect 4965 4814 5011 5261
+rect 6765 4814 6811 5261
+rect 6853 5891 6899 6788
+rect 6853 5874 6931 5891
+rect 6853 5822 6868 5874
+rect 6920 5822 6931 5874
+rect 6853 5805 6931 5822
+rect 6853 4814 6899 5805
+rect 7677 5347 7723 6788
+rect 7645 5330 7723 5347
+rect 7645 5278 7656 5330
+rect 7708 5278 7723 5330
+rect 7645 5261 7723 5278
+rect 7677 4814 7723 5261
+rect 7765 5755 7811 6788
+rect 7765 5738 7843 5755
+rect 7765 5686 7780 5738
+rect 7832 5686 7843 5738
+rect 7765 5669 7843 5686
+rect 7765 4814 7811 5669
+rect 9793 5619 9839 6788
+rect 9761 5602 9839 5619
+rect 9761 5550 9772 5602
+rect 9824 5550 9839 5602
+rect 9761 5533 9839 5550
+rect 9793 4814 9839 5533
+rect 9881 5891 9927 6788
+rect 9881 5874 9959 5891
+rect 9881 5822 9896 5874
+rect 9948 5822 9959 5874
+rect 9881 5805 9959 5822
+rect 9881 4814 9927 5805
+rect 10819 5483 10865 6788
+rect 10787 5466 10865 5483
+rect 10787 5414 10798 5466
+rect 10850 5414 10865 5466
+rect 10787 5397 10865 5414
+rect 10819 4814 10865 5397
+rect 10907 5755 10953 6788
+rect 10907 5738 10985 5755
+rect 10907 5686 10922 5738
+rect 10974 5686 10985 5738
+rect 10907 5669 10985 5686
+rect 10907 4814 10953 5669
 rect 867 4667 913 4764
 rect 1893 4667 1939 4764
 rect 853 4650 927 4667
@@ -234,30 +233,30 @@ rect 11716 60 11776 348
 rect 0 0 11776 60
 << via1 >>
 rect 60 10532 11716 10820
-rect 4006 6502 4058 6554
-rect 4918 6502 4970 6554
-rect 6806 6502 6858 6554
-rect 7718 6502 7770 6554
-rect 864 6366 916 6418
-rect 1890 6366 1942 6418
-rect 9834 6366 9886 6418
-rect 10860 6366 10912 6418
-rect 802 5482 854 5534
-rect 1828 5618 1880 5670
-rect 926 5210 978 5262
-rect 3944 5482 3996 5534
-rect 1952 5346 2004 5398
-rect 4856 5618 4908 5670
-rect 4068 5074 4120 5126
-rect 4980 5074 5032 5126
-rect 6744 5074 6796 5126
-rect 6868 5618 6920 5670
-rect 7656 5074 7708 5126
-rect 7780 5482 7832 5534
-rect 9772 5346 9824 5398
-rect 9896 5618 9948 5670
-rect 10798 5210 10850 5262
-rect 10922 5482 10974 5534
+rect 4006 7114 4058 7166
+rect 4918 7114 4970 7166
+rect 6806 7114 6858 7166
+rect 7718 7114 7770 7166
+rect 864 6978 916 7030
+rect 1890 6978 1942 7030
+rect 9834 6978 9886 7030
+rect 10860 6978 10912 7030
+rect 802 5686 854 5738
+rect 1828 5822 1880 5874
+rect 926 5414 978 5466
+rect 3944 5686 3996 5738
+rect 1952 5550 2004 5602
+rect 4856 5822 4908 5874
+rect 4068 5278 4120 5330
+rect 4980 5278 5032 5330
+rect 6744 5278 6796 5330
+rect 6868 5822 6920 5874
+rect 7656 5278 7708 5330
+rect 7780 5686 7832 5738
+rect 9772 5550 9824 5602
+rect 9896 5822 9948 5874
+rect 10798 5414 10850 5466
+rect 10922 5686 10974 5738
 rect 864 4598 916 4650
 rect 1890 4598 1942 4650
 rect 9834 4598 9886 4650
@@ -280,90 +279,90 @@ rect 0 10152 11776 10172
 rect 0 9948 11776 10044
 rect 0 9744 11776 9840
 rect 0 9540 11776 9636
-rect 180 6554 11596 6574
-rect 180 6502 4006 6554
-rect 4058 6502 4918 6554
-rect 4970 6502 6806 6554
-rect 6858 6502 7718 6554
-rect 7770 6502 11596 6554
-rect 180 6482 11596 6502
-rect 180 6418 11596 6438
-rect 180 6366 864 6418
-rect 916 6366 1890 6418
-rect 1942 6366 9834 6418
-rect 9886 6366 10860 6418
-rect 10912 6366 11596 6418
-rect 180 6346 11596 6366
-rect 1794 5672 4942 5690
-rect 1794 5670 2458 5672
-rect 1794 5618 1828 5670
-rect 1880 5618 2458 5670
-rect 1794 5616 2458 5618
-rect 2514 5670 4942 5672
-rect 2514 5618 4856 5670
-rect 4908 5618 4942 5670
-rect 2514 5616 4942 5618
-rect 1794 5598 4942 5616
-rect 6834 5672 9982 5690
-rect 6834 5670 9262 5672
-rect 6834 5618 6868 5670
-rect 6920 5618 9262 5670
-rect 6834 5616 9262 5618
-rect 9318 5670 9982 5672
-rect 9318 5618 9896 5670
-rect 9948 5618 9982 5670
-rect 9318 5616 9982 5618
-rect 6834 5598 9982 5616
-rect 768 5540 4030 5554
-rect 768 5534 1314 5540
-rect 768 5482 802 5534
-rect 854 5482 1314 5534
-rect 768 5476 1314 5482
-rect 1378 5534 4030 5540
-rect 1378 5482 3944 5534
-rect 3996 5482 4030 5534
-rect 1378 5476 4030 5482
-rect 768 5462 4030 5476
-rect 7746 5540 11008 5554
-rect 7746 5534 10398 5540
-rect 7746 5482 7780 5534
-rect 7832 5482 10398 5534
-rect 7746 5476 10398 5482
-rect 10462 5534 11008 5540
-rect 10462 5482 10922 5534
-rect 10974 5482 11008 5534
-rect 10462 5476 11008 5482
-rect 7746 5462 11008 5476
-rect 180 5398 11596 5418
-rect 180 5346 1952 5398
-rect 2004 5346 9772 5398
-rect 9824 5346 11596 5398
-rect 180 5326 11596 5346
-rect 180 5262 11596 5282
-rect 180 5210 926 5262
-rect 978 5210 10798 5262
-rect 10850 5210 11596 5262
-rect 180 5190 11596 5210
-rect 4049 5132 4139 5145
-rect 4969 5141 5043 5143
-rect 6733 5141 6807 5143
-rect 4049 5068 4062 5132
-rect 4126 5068 4139 5132
-rect 4049 5055 4139 5068
-rect 4965 5128 5047 5141
-rect 4965 5072 4978 5128
-rect 5034 5072 5047 5128
-rect 4965 5059 5047 5072
-rect 6729 5128 6811 5141
-rect 6729 5072 6742 5128
-rect 6798 5072 6811 5128
-rect 6729 5059 6811 5072
-rect 7637 5132 7727 5145
-rect 7637 5068 7650 5132
-rect 7714 5068 7727 5132
-rect 4969 5057 5043 5059
-rect 6733 5057 6807 5059
-rect 7637 5055 7727 5068
+rect 180 7166 11596 7186
+rect 180 7114 4006 7166
+rect 4058 7114 4918 7166
+rect 4970 7114 6806 7166
+rect 6858 7114 7718 7166
+rect 7770 7114 11596 7166
+rect 180 7094 11596 7114
+rect 180 7030 11596 7050
+rect 180 6978 864 7030
+rect 916 6978 1890 7030
+rect 1942 6978 9834 7030
+rect 9886 6978 10860 7030
+rect 10912 6978 11596 7030
+rect 180 6958 11596 6978
+rect 1794 5876 4942 5894
+rect 1794 5874 2458 5876
+rect 1794 5822 1828 5874
+rect 1880 5822 2458 5874
+rect 1794 5820 2458 5822
+rect 2514 5874 4942 5876
+rect 2514 5822 4856 5874
+rect 4908 5822 4942 5874
+rect 2514 5820 4942 5822
+rect 1794 5802 4942 5820
+rect 6834 5876 9982 5894
+rect 6834 5874 9262 5876
+rect 6834 5822 6868 5874
+rect 6920 5822 9262 5874
+rect 6834 5820 9262 5822
+rect 9318 5874 9982 5876
+rect 9318 5822 9896 5874
+rect 9948 5822 9982 5874
+rect 9318 5820 9982 5822
+rect 6834 5802 9982 5820
+rect 768 5744 4030 5758
+rect 768 5738 1314 5744
+rect 768 5686 802 5738
+rect 854 5686 1314 5738
+rect 768 5680 1314 5686
+rect 1378 5738 4030 5744
+rect 1378 5686 3944 5738
+rect 3996 5686 4030 5738
+rect 1378 5680 4030 5686
+rect 768 5666 4030 5680
+rect 7746 5744 11008 5758
+rect 7746 5738 10398 5744
+rect 7746 5686 7780 5738
+rect 7832 5686 10398 5738
+rect 7746 5680 10398 5686
+rect 10462 5738 11008 5744
+rect 10462 5686 10922 5738
+rect 10974 5686 11008 5738
+rect 10462 5680 11008 5686
+rect 7746 5666 11008 5680
+rect 180 5602 11596 5622
+rect 180 5550 1952 5602
+rect 2004 5550 9772 5602
+rect 9824 5550 11596 5602
+rect 180 5530 11596 5550
+rect 180 5466 11596 5486
+rect 180 5414 926 5466
+rect 978 5414 10798 5466
+rect 10850 5414 11596 5466
+rect 180 5394 11596 5414
+rect 4049 5336 4139 5349
+rect 4969 5345 5043 5347
+rect 6733 5345 6807 5347
+rect 4049 5272 4062 5336
+rect 4126 5272 4139 5336
+rect 4049 5259 4139 5272
+rect 4965 5332 5047 5345
+rect 4965 5276 4978 5332
+rect 5034 5276 5047 5332
+rect 4965 5263 5047 5276
+rect 6729 5332 6811 5345
+rect 6729 5276 6742 5332
+rect 6798 5276 6811 5332
+rect 6729 5263 6811 5276
+rect 7637 5336 7727 5349
+rect 7637 5272 7650 5336
+rect 7714 5272 7727 5336
+rect 4969 5261 5043 5263
+rect 6733 5261 6807 5263
+rect 7637 5259 7727 5272
 rect 180 4650 11596 4670
 rect 180 4598 864 4650
 rect 916 4598 1890 4650
@@ -394,30 +393,30 @@ rect 0 0 11776 60
 << via2 >>
 rect 4978 10172 5034 10228
 rect 6742 10172 6798 10228
-rect 2458 5616 2514 5672
-rect 9262 5616 9318 5672
-rect 1314 5476 1378 5540
-rect 10398 5476 10462 5540
-rect 4062 5126 4126 5132
-rect 4062 5074 4068 5126
-rect 4068 5074 4120 5126
-rect 4120 5074 4126 5126
-rect 4062 5068 4126 5074
-rect 4978 5126 5034 5128
-rect 4978 5074 4980 5126
-rect 4980 5074 5032 5126
-rect 5032 5074 5034 5126
-rect 4978 5072 5034 5074
-rect 6742 5126 6798 5128
-rect 6742 5074 6744 5126
-rect 6744 5074 6796 5126
-rect 6796 5074 6798 5126
-rect 6742 5072 6798 5074
-rect 7650 5126 7714 5132
-rect 7650 5074 7656 5126
-rect 7656 5074 7708 5126
-rect 7708 5074 7714 5126
-rect 7650 5068 7714 5074
+rect 2458 5820 2514 5876
+rect 9262 5820 9318 5876
+rect 1314 5680 1378 5744
+rect 10398 5680 10462 5744
+rect 4062 5330 4126 5336
+rect 4062 5278 4068 5330
+rect 4068 5278 4120 5330
+rect 4120 5278 4126 5330
+rect 4062 5272 4126 5278
+rect 4978 5330 5034 5332
+rect 4978 5278 4980 5330
+rect 4980 5278 5032 5330
+rect 5032 5278 5034 5330
+rect 4978 5276 5034 5278
+rect 6742 5330 6798 5332
+rect 6742 5278 6744 5330
+rect 6744 5278 6796 5330
+rect 6796 5278 6798 5330
+rect 6742 5276 6798 5278
+rect 7650 5330 7714 5336
+rect 7650 5278 7656 5330
+rect 7656 5278 7708 5330
+rect 7708 5278 7714 5330
+rect 7650 5272 7714 5278
 rect 7228 1300 7348 1420
 rect 4428 960 4548 1080
 << metal3 >>
@@ -426,43 +425,43 @@ rect 6729 10240 6811 10241
 rect 4946 10228 5066 10240
 rect 4946 10172 4978 10228
 rect 5034 10172 5066 10228
-rect 2445 5684 2527 5685
-rect 2426 5672 2546 5684
-rect 2426 5616 2458 5672
-rect 2514 5616 2546 5672
-rect 1276 5540 1416 5578
-rect 1276 5476 1314 5540
-rect 1378 5476 1416 5540
-rect 1276 5438 1416 5476
-rect 2426 3980 2546 5616
-rect 4024 5132 4164 5170
-rect 4024 5068 4062 5132
-rect 4126 5068 4164 5132
-rect 4024 5030 4164 5068
-rect 4946 5128 5066 10172
-rect 4946 5072 4978 5128
-rect 5034 5072 5066 5128
-rect 4946 3980 5066 5072
+rect 2445 5888 2527 5889
+rect 2426 5876 2546 5888
+rect 2426 5820 2458 5876
+rect 2514 5820 2546 5876
+rect 1276 5744 1416 5782
+rect 1276 5680 1314 5744
+rect 1378 5680 1416 5744
+rect 1276 5642 1416 5680
+rect 2426 3980 2546 5820
+rect 4024 5336 4164 5374
+rect 4024 5272 4062 5336
+rect 4126 5272 4164 5336
+rect 4024 5234 4164 5272
+rect 4946 5332 5066 10172
+rect 4946 5276 4978 5332
+rect 5034 5276 5066 5332
+rect 4946 3980 5066 5276
 rect 6710 10228 6830 10240
 rect 6710 10172 6742 10228
 rect 6798 10172 6830 10228
-rect 6710 5128 6830 10172
-rect 9249 5684 9331 5685
-rect 9230 5672 9350 5684
-rect 9230 5616 9262 5672
-rect 9318 5616 9350 5672
-rect 6710 5072 6742 5128
-rect 6798 5072 6830 5128
-rect 6710 3980 6830 5072
-rect 7612 5132 7752 5170
-rect 7612 5068 7650 5132
-rect 7714 5068 7752 5132
-rect 7612 5030 7752 5068
-rect 9230 3980 9350 5616
-rect 10360 5540 10500 5578
-rect 10360 5476 10398 5540
-rect 10462 5476 10500 5540
-rect 10360 5438 10500 5476
+rect 6710 5332 6830 10172
+rect 9249 5888 9331 5889
+rect 9230 5876 9350 5888
+rect 9230 5820 9262 5876
+rect 9318 5820 9350 5876
+rect 6710 5276 6742 5332
+rect 6798 5276 6830 5332
+rect 6710 3980 6830 5276
+rect 7612 5336 7752 5374
+rect 7612 5272 7650 5336
+rect 7714 5272 7752 5336
+rect 7612 5234 7752 5272
+rect 9230 3980 9350 5820
+rect 10360 5744 10500 5782
+rect 10360 5680 10398 5744
+rect 10462 5680 10500 5744
+rect 10360 5642 10500 5680
 rect 7215 1420 7361 1433
 rect 7215 1300 7228 1420
 rect 7348 1300 7361 1420
@@ -472,33 +471,33 @@ rect 4415 960 4428 1080
 rect 4548 960 4561 1080
 rect 4415 947 4561 960
 << via3 >>
-rect 1314 5476 1378 5540
-rect 4062 5068 4126 5132
-rect 7650 5068 7714 5132
-rect 10398 5476 10462 5540
+rect 1314 5680 1378 5744
+rect 4062 5272 4126 5336
+rect 7650 5272 7714 5336
+rect 10398 5680 10462 5744
 rect 7228 1300 7348 1420
 rect 4428 960 4548 1080
 << metal4 >>
-rect 1301 5548 1391 5553
-rect 10385 5548 10475 5553
-rect 1286 5540 1406 5548
-rect 1286 5476 1314 5540
-rect 1378 5476 1406 5540
-rect 1286 3760 1406 5476
-rect 10370 5540 10490 5548
-rect 10370 5476 10398 5540
-rect 10462 5476 10490 5540
-rect 4049 5140 4139 5145
-rect 7637 5140 7727 5145
-rect 4034 5132 4154 5140
-rect 4034 5068 4062 5132
-rect 4126 5068 4154 5132
-rect 4034 3760 4154 5068
-rect 7622 5132 7742 5140
-rect 7622 5068 7650 5132
-rect 7714 5068 7742 5132
-rect 7622 3760 7742 5068
-rect 10370 3760 10490 5476
+rect 1301 5752 1391 5757
+rect 10385 5752 10475 5757
+rect 1286 5744 1406 5752
+rect 1286 5680 1314 5744
+rect 1378 5680 1406 5744
+rect 1286 3760 1406 5680
+rect 10370 5744 10490 5752
+rect 10370 5680 10398 5744
+rect 10462 5680 10490 5744
+rect 4049 5344 4139 5349
+rect 7637 5344 7727 5349
+rect 4034 5336 4154 5344
+rect 4034 5272 4062 5336
+rect 4126 5272 4154 5336
+rect 4034 3760 4154 5272
+rect 7622 5336 7742 5344
+rect 7622 5272 7650 5336
+rect 7714 5272 7742 5336
+rect 7622 3760 7742 5272
+rect 10370 3760 10490 5680
 rect 4388 1080 4588 2160
 rect 7188 1420 7388 2160
 rect 7188 1300 7228 1420
@@ -523,70 +522,70 @@ use sky130_fd_pr__cap_mim_m3_1_T59JH2  xC4
 timestamp 0
 transform 1 0 10234 0 1 2900
 box -1286 -1140 1286 1140
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt1n
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt1n
 timestamp 0
-transform 1 0 890 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt1p
+transform 1 0 890 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt1p
 timestamp 0
-transform 1 0 890 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt2n
+transform 1 0 890 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt2n
 timestamp 0
-transform 1 0 1916 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt2p
+transform 1 0 1916 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt2p
 timestamp 0
-transform 1 0 1916 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt3n
+transform 1 0 1916 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt3n
 timestamp 0
-transform 1 0 4032 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt3p
+transform 1 0 4032 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt3p
 timestamp 0
-transform 1 0 4032 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt4n
+transform 1 0 4032 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt4n
 timestamp 0
-transform 1 0 4944 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt4p
+transform 1 0 4944 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt4p
 timestamp 0
-transform 1 0 4944 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt5n
+transform 1 0 4944 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt5n
 timestamp 0
-transform 1 0 10886 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt5p
+transform 1 0 10886 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt5p
 timestamp 0
-transform 1 0 10886 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt6n
+transform 1 0 10886 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt6n
 timestamp 0
-transform 1 0 9860 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt6p
+transform 1 0 9860 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt6p
 timestamp 0
-transform 1 0 9860 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt7n
+transform 1 0 9860 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt7n
 timestamp 0
-transform 1 0 7744 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt7p
+transform 1 0 7744 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt7p
 timestamp 0
-transform 1 0 7744 0 1 6032
-box -109 -298 109 264
-use sky130_fd_pr__nfet_01v8_LEPFWA  xt8n
+transform 1 0 7744 0 1 6436
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt8n
 timestamp 0
-transform 1 0 6832 0 1 4871
-box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_RJ75HR  xt8p
+transform 1 0 6832 0 1 4971
+box -73 -257 73 257
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt8p
 timestamp 0
-transform 1 0 6832 0 1 6032
-box -109 -298 109 264
+transform 1 0 6832 0 1 6436
+box -129 -498 129 464
 << labels >>
 flabel metal1 0 0 11776 408 0 FreeSans 3 0 0 0 VSS
 port 1 nsew ground bidirectional
@@ -602,13 +601,13 @@ flabel metal2 322 4442 414 4534 0 FreeSans 3 0 0 0 PH2
 port 6 nsew signal bidirectional
 flabel metal2 322 4578 414 4670 0 FreeSans 3 0 0 0 PH1
 port 7 nsew signal bidirectional
-flabel metal2 322 5190 414 5282 0 FreeSans 3 0 0 0 VCMREF
+flabel metal2 322 5394 414 5486 0 FreeSans 3 0 0 0 VCMREF
 port 8 nsew signal bidirectional
-flabel metal2 322 5326 414 5418 0 FreeSans 3 0 0 0 VBREF
+flabel metal2 322 5530 414 5622 0 FreeSans 3 0 0 0 VBREF
 port 9 nsew signal bidirectional
-flabel metal2 322 6346 414 6438 0 FreeSans 3 0 0 0 PH1B
+flabel metal2 322 6958 414 7050 0 FreeSans 3 0 0 0 PH1B
 port 10 nsew signal bidirectional
-flabel metal2 322 6482 414 6574 0 FreeSans 3 0 0 0 PH2B
+flabel metal2 322 7094 414 7186 0 FreeSans 3 0 0 0 PH2B
 port 11 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 11776 10880

@@ -1,4 +1,5 @@
 # tst_cmfb: switched-capacitor CMFB of one lane (lane cell: carries the lane buses).
+# Switches: low-Vt TGs (nfet_01v8_lvt tg.wn/tg.ln, pfet_01v8_lvt tg.wp/tg.lp).
 # C1 (TXP-VB) and C2 (TXN-VB) sense, C3 (T3-B3) and C4 (T4-B4) are refreshed to
 # VCMREF-VBREF in PH1 and put across TXP/TXN-VB in PH2 by eight transmission gates.
 # Floorplan (mirror-symmetric about the cell's centre line, all devices orientation N):
@@ -13,7 +14,7 @@
 source [file join [file dirname [info script]] .. lib draw.tcl]
 namespace eval ::tst::lay {
     set c1 [S cm.c1]; set c3 [S cm.c3]
-    set wn [S tg.wn]; set wp [S tg.wp]; set tl [S tg.l]
+    set wn [S tg.wn]; set wp [S tg.wp]; set ln [S tg.ln]; set lp [S tg.lp]
     set gx [C grid x]; set gy [C grid y]
     proc gup {v} { set g [C grid y]; expr {$g * ceil($v / $g - 1e-9)} }
 
@@ -84,13 +85,13 @@ namespace eval ::tst::lay {
             foreach side {L R} {
                 set cx [expr {$side eq "L" ? $x : [mx $x]}]
                 set kk [expr {$side eq "L" ? $k : $k + 4}]
-                dict set dev [string toupper $t]$kk [fet ${t}fet_01v8 xt$kk$t $cx $y $params]
+                dict set dev [string toupper $t]$kk [fet ${t}fet_01v8_lvt xt$kk$t $cx $y $params]
             }
         }
     }
     # nfets first (their height fixes the middle tracks)
     set dev {}
-    row n $ny0 [list w $wn l $tl nf 1 guard 0 topc 0 botc 1]
+    row n $ny0 [list w $wn l $ln nf 1 guard 0 topc 0 botc 1]
     set nTop [lindex [dict get $dev N1 sd] 0 3]
     set ySlot [gup [expr {$nTop + 0.55}]]
     set yVC [expr {$ySlot + 2*$gy}]
@@ -98,7 +99,7 @@ namespace eval ::tst::lay {
     set yT  [expr {$yVR + 2*$gy}]
     set yB  [expr {$yT + 2*$gy}]
     set py0 [expr {$yB + 0.45}]
-    row p $py0 [list w $wp l $tl nf 1 guard 0 topc 1 botc 0]
+    row p $py0 [list w $wp l $lp nf 1 guard 0 topc 1 botc 0]
     set pg [lindex [dict get $dev P1 g] 0 1]
     set yPH1B [gup [expr {$pg + 0.17 + 0.45}]]
     set yPH2B [expr {$yPH1B + 2*$gy}]
