@@ -70,7 +70,7 @@ if {[catch {
                 set sub [file rootname $nm]; set new ${sub}__$c
                 foreach g [glob -directory build/views/$c/rcx *.spice] {
                     if {[string match $sub.* [file tail $g]] || [file tail $g] eq "$c.spice" || [string match $c.p*.spice [file tail $g]]} continue
-                    if {[regexp -line "^X.*\\s$sub\\s*\$" [regsub -all {\n\+} [slurp $g] " "]]} { error "$sub differs between instances and is used by [file tail $g] of $c" }
+                    if {[regexp -line "^X.*\\s$sub\\s*\$" [regsub -all {\n\+} [slurp $g] " "]]} { error "$sub differs between instances and is used by [file tail $g] of $c (builds of different leaf-cell versions? rebuild them: make sweep, or make tile for each)" }
                 }
                 file mkdir $lib.tmp/rcx
                 foreach g [glob -directory build/views/$c/rcx $sub.spice $sub.p*.spice] {
