@@ -110,9 +110,9 @@ drc: tile
 # netgen LVS of the extracted tiled cell against the xschem LVS netlist of the same instance.
 lvs: netlist tile
 	$(TILER) -steps lvs
-# Structure check on the written layout (guard ring closed with contacts on 4 sides around each
+# Structure check on the written layout of $(DUT) (make tile first) (guard ring closed with contacts on 4 sides around each
 # lane's slice row, both edge dummies, N slices, L lanes): compiler/tiler/structure.tcl FILE CELL
-structure: tile
+structure:
 	$(TCLSH) compiler/tiler/structure.tcl build/tile/$(DUT)/$(DUT).mag $(DUT)
 	$(TCLSH) compiler/tiler/structure.tcl build/views/$(DUT)/gds/$(DUT).gds $(DUT)
 # The check fails on a copy without an edge dummy / with one ring side cut, passes on the original.
