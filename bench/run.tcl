@@ -137,6 +137,14 @@ proc ::tst::run::main {argv} {
     set sch [file join $rundir tb_$bench.sch]
     set fh [open $sch w]; puts $fh [subst_cace $tpl $vals]; close $fh
     set net [netlist_bench $rundir $sch $dut]
+    if {$src eq "rcx"} {
+        # The extracted view's SC-CMFB cap nodes (T3/B3/T4/B4) connect only to switch
+        # source/drains and MIM plates: with both switches of a node off, ngspice's DC
+        # operating point is singular (gmin and source stepping fail, "Transient op failed,
+        # timestep too small"). 1e12 ohm to ground at each node (1.8 pA) defines them; over a
+        # 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
+        set fh [open $net a]; puts $fh ".option rshunt=1e12"; close $fh
+    }
     if {[dict exists $opts -seed]} {
         # mismatch Monte Carlo: one fixed seed per run makes every run repeatable
         set fh [open $net a]; puts $fh ".option seed=[dict get $opts -seed]"; close $fh

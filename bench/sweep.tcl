@@ -2,6 +2,7 @@
 # Run benches over the conditions of a form in parallel and collect the results.
 #   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -form short|long -benches tran,farend,stb ?-source schematic|rcx?
 #   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -mc RUNS -seed S
+#   -tag T: write build/results/<source>/<dut>_T.tcl instead of <dut>_<form|mc>.tcl
 # Writes build/results/<source>/<dut>_<form>.tcl: a list of result dicts (bench mc for MC runs).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib ngspice.tcl]
@@ -95,6 +96,7 @@ proc ::tst::sweep::main {argv} {
         lappend results $result
     }
     set tag [expr {[dict get $opts -mc] > 0 ? "mc" : [dict get $opts -form]}]
+    if {[dict exists $opts -tag]} { set tag [dict get $opts -tag] }
     set f [file join $::tst::ng::root build results [dict get $opts -source] [dict get $opts -dut]_$tag.tcl]
     file mkdir [file dirname $f]
     set fh [open $f w]; puts $fh [list set results $results]; close $fh

@@ -7,10 +7,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib ngspice.tcl]
 source [file join $here .. spec spec.tcl]
 source [file join $here .. bench area.tcl]
+source [file join $here .. bench lib dut.tcl]
 namespace eval ::tst::check {}
 
 # Collect (value, condition) samples of one row from all result dicts.
-proc ::tst::check::samples {results row} {
+proc ::tst::check::samples {results row {lane ""}} {
     set S {}
     set b [dict get $row bench]; set k [dict get $row key]
     foreach r $results {
@@ -19,6 +20,7 @@ proc ::tst::check::samples {results row} {
         set cond "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V"
         if {[dict exists $r args] && [regexp -- {-seed (\d+)} [dict get $r args] -> s]} { append cond " seed$s" }
         foreach lk [dict keys $r lane*] {
+            if {$lane ne "" && $lk ne $lane} continue
             set ld [dict get $r $lk]
             if {[dict exists $ld $k]} { lappend S [list [dict get $ld $k] "$cond $lk"] } else { lappend S [list MISSING "$cond $lk"] }
         }
@@ -49,20 +51,21 @@ proc ::tst::check::limit_text {row} {
 }
 
 # Evaluate one row; returns a dict for printing.
-proc ::tst::check::evaluate {results row dut lvsnet} {
+proc ::tst::check::evaluate {results row dut lvsnet {lane ""}} {
     set id [dict get $row id]
+    if {$lane ne ""} { append id /$lane }
     if {[dict get $row bench] eq "area"} {
         if {[catch {::tst::area::lane_mm2 $dut} v]} { set v "no layout" }
         set S [list [list $v "layout"]]
     } else {
-        set S [samples $results $row]
+        set S [samples $results $row $lane]
     }
     set vals {}; set bad {}
     foreach s $S {
         lassign $s v c
         if {![string is double -strict $v]} { lappend bad "$v at $c" } else { lappend vals [list $v $c] }
     }
-    set res [dict create id $id name [dict get $row name] brief [dict get $row brief] unit [dict get $row unit] \
+    set res [dict create id $id name "[dict get $row name][expr {$lane ne "" ? " ($lane)" : ""}]" brief [dict get $row brief] unit [dict get $row unit] \
         limit [limit_text $row] n [llength $vals] min "" typ "" max "" margin "" worst "" status FAIL note ""]
     if {[llength $vals] == 0} { dict set res note "no measurement"; return $res }
     set vs [lmap x $vals {lindex $x 0}]
@@ -83,7 +86,7 @@ proc ::tst::check::evaluate {results row dut lvsnet} {
 }
 
 proc ::tst::check::main {argv} {
-    set opts [dict create -dut tst_tx_s4_l1 -source schematic -results {} -md "" -rows {} -xfail {}]
+    set opts [dict create -dut tst_tx_s4_l1 -source schematic -results {} -md "" -rows {} -xfail {} -perlane auto]
     foreach {k v} $argv { dict set opts $k $v }
     set all {}
     foreach f [dict get $opts -results] {
@@ -96,28 +99,40 @@ proc ::tst::check::main {argv} {
     set lvsnet [file join $::tst::ng::root build net ${dut}_lvs.spice]
     set rows [::tst::spec::rows]
     if {[llength [dict get $opts -rows]]} { set rows [lmap r $rows {expr {[dict get $r id] in [dict get $opts -rows] ? $r : [continue]}}] }
-    set out {}; set nfail 0; set npass 0
+    # per-lane rows: every lane of a multi-lane instance is judged on its own (a lane with
+    # no measurement of a row is a missing measurement, not hidden by the other lanes)
+    set nl [lindex [::tst::dut::parse $dut] 1]
+    set perlane [dict get $opts -perlane]
+    if {$perlane eq "auto"} { set perlane [expr {$nl > 1}] }
+    set jobs {}
     foreach row $rows {
-        set e [evaluate $results $row $dut $lvsnet]
+        if {$perlane && [dict get $row bench] ne "area"} {
+            for {set i 0} {$i < $nl} {incr i} { lappend jobs [list $row lane$i] }
+        } else { lappend jobs [list $row ""] }
+    }
+    set out {}; set nfail 0; set npass 0
+    foreach j $jobs {
+        lassign $j row lane
+        set e [evaluate $results $row $dut $lvsnet $lane]
         lappend out [list $row $e]
         # a known, written-down design defect is reported as XFAIL; if it passes, say so
-        if {[dict get $e id] in [dict get $opts -xfail]} {
+        if {[dict get $row id] in [dict get $opts -xfail]} {
             if {[dict get $e status] eq "FAIL" && [dict get $e n] > 0 && [dict get $e note] eq ""} { dict set e status XFAIL } elseif {[dict get $e status] eq "PASS"} { dict set e status XPASS; dict set e note "listed as known defect but passes: remove it from tests/known_failures.tcl" }
         }
         switch [dict get $e status] { PASS { incr npass } INFO - XFAIL {} default { incr nfail } }
         lset out end [list $row $e]
     }
-    set hdr [format "%-8s %-44s %-28s %-16s %9s %9s %9s %9s %-28s %s" id name brief limit min typ max margin "worst case" status]
+    set hdr [format "%-14s %-44s %-28s %-16s %9s %9s %9s %9s %-28s %s" id name brief limit min typ max margin "worst case" status]
     puts "Specification check: $dut ([dict get $opts -source])"
     puts $hdr
     set md [list "| row | brief figure | limit | unit | min | typ | max | margin | worst case | status |" "|---|---|---|---|---|---|---|---|---|---|"]
     foreach x $out {
         lassign $x row e
-        set l [format "%-8s %-44s %-28s %-16s %9s %9s %9s %9s %-28s %s %s" [dict get $e id] [string range [dict get $e name] 0 43] \
+        set l [format "%-14s %-44s %-28s %-16s %9s %9s %9s %9s %-28s %s %s" [dict get $e id] [string range [dict get $e name] 0 43] \
             [string range [dict get $e brief] 0 27] [dict get $e limit] [fmt $row [dict get $e min]] [fmt $row [dict get $e typ]] \
             [fmt $row [dict get $e max]] [fmt $row [dict get $e margin]] [dict get $e worst] [dict get $e status] [dict get $e note]]
         puts $l
-        lappend md "| [dict get $e name] | [dict get $e brief] | [dict get $e limit] | [dict get $e unit] | [fmt $row [dict get $e min]] | [fmt $row [dict get $e typ]] | [fmt $row [dict get $e max]] | [fmt $row [dict get $e margin]] | [dict get $e worst] | [dict get $e status] [dict get $e note] |"
+        lappend md "| [string map {| \\|} [dict get $e name]] | [dict get $e brief] | [dict get $e limit] | [dict get $e unit] | [fmt $row [dict get $e min]] | [fmt $row [dict get $e typ]] | [fmt $row [dict get $e max]] | [fmt $row [dict get $e margin]] | [dict get $e worst] | [dict get $e status] [dict get $e note] |"
     }
     if {[dict get $opts -md] ne ""} {
         set fh [open [dict get $opts -md] w]; puts $fh [join $md \n]; close $fh

@@ -1,0 +1,122 @@
+#!/usr/bin/env tclsh
+# Post-layout sign-off (issue 5): benches on the R-C extracted views of the sign-off
+# instances, fixed-seed mismatch MC on the first one, spec check per instance (every lane
+# judged on its own), MC report, datasheets. Prints the wall time of every stage.
+#   tclsh bench/signoff.tcl -form short|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
+#       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always?
+# Conditions come from spec/spec.tcl (::tst::spec::conditions short|long); parallel ngspice
+# runs are capped by $JOBS (bench/sweep.tcl). Results: build/results/<source>/<dut>_signoff_<form>.tcl,
+# build/results/<source>/<mcdut>_signoff_mc_<form>.tcl; reports: build/reports/signoff/.
+# Exit 1 if any instance's check fails (known defects of tests/known_failures.tcl are XFAIL).
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root spec spec.tcl]
+source [file join $root bench lib dut.tcl]
+source [file join $root tests known_failures.tcl]
+
+namespace eval ::tst::signoff {
+    variable stages {}
+}
+
+proc ::tst::signoff::stage {name script} {
+    variable stages
+    set t0 [::tcl::clock::milliseconds]
+    puts "=== stage $name"
+    set rc [catch {uplevel 1 $script} msg]
+    if {$rc == 2} { set rc 0 }
+    set dt [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]
+    set st [expr {$rc == 0 ? ($msg eq "" ? "ok" : $msg) : "FAIL ($msg)"}]
+    puts [format "stage %-34s %8.1f s  %s" $name $dt $st]
+    lappend stages [list $name $dt $st]
+    return $rc
+}
+
+# Run a child tclsh, stream its output, return its exit status (0 = ok).
+proc ::tst::signoff::child {args} {
+    set rc [catch {exec tclsh {*}$args >@stdout 2>@stderr}]
+    return $rc
+}
+
+proc ::tst::signoff::view_state {dut} {
+    global root
+    set v [file join $root build views $dut $dut.rcx.spice]
+    if {![file exists $v]} { return missing }
+    set m 0
+    foreach f [glob -nocomplain [file join $root mag *.mag]] { set m [expr {max($m, [file mtime $f])}] }
+    return [expr {[file mtime $v] < $m ? "stale" : "current"}]
+}
+
+proc ::tst::signoff::main {argv} {
+    global root here
+    set o [dict create -form short -duts {tst_tx_s4_l1 tst_tx_s4_l4} -mc 4 -seed 1 \
+        -benches tran,farend,stb -source rcx -rebuild auto]
+    foreach {k v} $argv { dict set o $k $v }
+    set form [dict get $o -form]; set src [dict get $o -source]
+    ::tst::spec::conditions $form   ;# validates the form
+    set rep [file join $root build reports signoff]
+    file mkdir $rep
+    set tall [::tcl::clock::milliseconds]
+    set notes {}
+    if {$src eq "rcx"} {
+        foreach dut [dict get $o -duts] {
+            lassign [::tst::dut::parse $dut] n l
+            set st [view_state $dut]
+            set rb [dict get $o -rebuild]
+            if {$rb eq "always" || ($rb eq "auto" && $st ne "current")} {
+                stage "views $dut" { if {[child [file join $root compiler tiler build.tcl] $n $l -steps tile]} { error "tiler failed" } }
+            } elseif {$st ne "current"} {
+                puts "WARNING: extracted view of $dut is $st (older than mag/); signing off the view as built"
+                lappend notes "$dut view $st"
+            }
+        }
+    }
+    set results {}
+    foreach dut [dict get $o -duts] {
+        set tag signoff_$form
+        stage "sim $dut $form" {
+            child [file join $here sweep.tcl] -dut $dut -form $form -benches [dict get $o -benches] -source $src -tag $tag
+            return ""
+        }
+        dict set results $dut [list [file join $root build results $src ${dut}_$tag.tcl]]
+    }
+    set mcdut [lindex [dict get $o -duts] 0]
+    set mcf [file join $root build results $src ${mcdut}_signoff_mc_$form.tcl]
+    if {[dict get $o -mc] > 0} {
+        stage "mc $mcdut [dict get $o -mc] runs seed [dict get $o -seed]" {
+            child [file join $here sweep.tcl] -dut $mcdut -mc [dict get $o -mc] -seed [dict get $o -seed] -source $src -tag signoff_mc_$form
+            return ""
+        }
+        dict lappend results $mcdut $mcf
+        stage "mc report" {
+            if {[child [file join $here signoff_mc.tcl] -results $mcf -dut $mcdut -out [file join $rep ${mcdut}_mc_$form]]} { error "mc report failed" }
+        }
+    }
+    set fails 0
+    foreach dut [dict get $o -duts] {
+        set md [file join $rep ${dut}_$form.md]
+        set rc [stage "check $dut" {
+            set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src \
+                -results [dict get $results $dut] -xfail [dict keys $::known_failures] -md $md]
+            if {$rc} { error "spec check failed (build/reports/signoff/[file tail $md])" }
+        }]
+        incr fails $rc
+    }
+    stage "datasheets" {
+        foreach dut [dict get $o -duts] {
+            child [file join $here datasheet.tcl] -dut $dut -source $src -results [dict get $results $dut] \
+                -mcreport [file join $rep ${mcdut}_mc_$form.md]
+        }
+        return ""
+    }
+    set dt [expr {([::tcl::clock::milliseconds]-$tall)/1000.0}]
+    set fh [open [file join $rep summary_$form.txt] w]
+    puts $fh "sign-off $form on $src, [clock format [clock seconds] -gmt 1]; JOBS=[expr {[info exists ::env(JOBS)] ? $::env(JOBS) : "nproc"}]"
+    foreach s $::tst::signoff::stages { puts $fh [format "%-40s %8.1f s  %s" {*}$s] }
+    puts $fh [format "%-40s %8.1f s" total $dt]
+    foreach n $notes { puts $fh "note: $n" }
+    close $fh
+    puts [format "sign-off %s: total %.1f s, %d instance check(s) failed -> %s" $form $dt $fails [file join $rep summary_$form.txt]]
+    exit [expr {$fails > 0}]
+}
+
+::tst::signoff::main $argv

@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# Mismatch Monte Carlo report: for every MC row of spec/spec.tcl (bench mc) the mean, sigma,
+# min, max over runs and lanes, and the margin in sigma from the mean to each limit of the row.
+#   tclsh bench/signoff_mc.tcl -results FILE -dut DUT -out PREFIX
+# Writes PREFIX.md (table), PREFIX.dat (one line per run: seed lane value per row) and, when
+# build/venv has matplotlib, PREFIX_hist.png (bench/signoff_mc_hist.py). Prints one
+# "MC row n mean sigma min max" line per row (what tests/test_mc_seed.tcl compares).
+# Exit 1 if a run failed or a row has no value.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root spec spec.tcl]
+
+namespace eval ::tst::mcrep {}
+
+# {n mean sigma min max} of a list (sigma: n-1 sample deviation; 0 for one value).
+proc ::tst::mcrep::stats {vs} {
+    set n [llength $vs]
+    set m [expr {[::tcl::mathop::+ 0.0 {*}$vs]/$n}]
+    set s 0.0
+    if {$n > 1} {
+        foreach v $vs { set s [expr {$s + ($v-$m)**2}] }
+        set s [expr {sqrt($s/($n-1))}]
+    }
+    return [list $n $m $s [tcl::mathfunc::min {*}$vs] [tcl::mathfunc::max {*}$vs]]
+}
+
+# Margin in sigma from the mean to a limit (positive = inside); "-" without limit, Inf for sigma 0.
+proc ::tst::mcrep::ksigma {mean sigma lim side} {
+    if {$lim eq ""} { return - }
+    set d [expr {$side eq "lo" ? $mean - $lim : $lim - $mean}]
+    if {$sigma == 0} { return [expr {$d >= 0 ? "Inf" : "-Inf"}] }
+    return [format %.2f [expr {$d/$sigma}]]
+}
+
+proc ::tst::mcrep::main {argv} {
+    global root here
+    set o [dict create -results "" -dut "" -out ""]
+    foreach {k v} $argv { dict set o $k $v }
+    set f [dict get $o -results]
+    if {![file exists $f]} { puts "MC report: no results file $f"; exit 1 }
+    source $f
+    set rows [lmap r [::tst::spec::rows] {expr {[dict get $r bench] eq "mc" ? $r : [continue]}}]
+    set bad 0; set nruns 0; set seeds {}
+    set data {}
+    foreach r $results {
+        if {[dict get $r bench] ne "mc"} continue
+        if {[dict exists $r failed]} { incr bad; puts "MC run failed: [dict get $r args]"; continue }
+        incr nruns
+        regexp -- {-seed (\d+)} [dict get $r args] -> seed
+        if {![info exists seed]} { set seed ? }
+        foreach lk [lsort [dict keys $r lane*]] {
+            set line [list $seed $lk]
+            foreach row $rows {
+                set k [dict get $row key]
+                set v [expr {[dict exists $r $lk $k] ? [dict get $r $lk $k] : "NaN"}]
+                lappend line $v
+                if {[string is double -strict $v] && $v eq $v} { dict lappend data [dict get $row id] $v }
+            }
+            lappend seeds $line
+        }
+    }
+    set out [dict get $o -out]
+    file mkdir [file dirname $out]
+    set fh [open $out.dat w]
+    puts $fh "# seed lane [join [lmap r $rows {dict get $r id}]]  (SI units; [dict get $o -dut], $f)"
+    foreach l [lsort -integer -index 0 $seeds] { puts $fh [join $l] }
+    close $fh
+    set md [list "Mismatch Monte Carlo, [dict get $o -dut]: $nruns run(s), $bad failed (results: [file tail $f])" "" \
+        "| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        set id [dict get $row id]; set sc [dict get $row scale]
+        set lo [dict get $row min]; set hi [dict get $row max]
+        set lim [string trim "[expr {$lo ne "" ? ">= [expr {$lo*$sc}]" : ""}] [expr {$hi ne "" ? "<= [expr {$hi*$sc}]" : ""}]"]
+        if {![dict exists $data $id]} {
+            incr bad
+            lappend md "| $id | $lim | [dict get $row unit] | 0 | not measured | | | | | |"
+            puts "MC $id 0 - - - -"
+            continue
+        }
+        lassign [stats [dict get $data $id]] n m s mn mx
+        set F [lmap x [list $m $s $mn $mx] {format %.4g [expr {$x*$sc}]}]
+        lappend md "| $id | $lim | [dict get $row unit] | $n | [join $F { | }] | [ksigma $m $s $lo lo] | [ksigma $m $s $hi hi] |"
+        puts "MC $id $n [join $F]"
+    }
+    lappend md "" "sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma;\
+        with few runs these are rough. Per-run values: [file tail $out].dat."
+    set py [file join $root build venv bin python]
+    if {[file executable $py] && $nruns > 0} {
+        if {[catch {exec $py [file join $here signoff_mc_hist.py] $out.dat ${out}_hist.png "[dict get $o -dut] mismatch MC ($nruns runs)" 2>@1} e]} {
+            lappend md "" "histogram: not generated ($e)"
+        } else {
+            lappend md "" "histogram: [file tail $out]_hist.png"
+        }
+    } else { lappend md "" "histogram: not generated (no build/venv python or no runs)" }
+    set fh [open $out.md w]; puts $fh [join $md \n]; close $fh
+    puts "MC report -> $out.md"
+    exit [expr {$bad > 0}]
+}
+::tst::mcrep::main $argv
