@@ -18,10 +18,10 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep
+.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci
 
-all: deps check-args schematics netlist
-	@echo "built $(DUT): schematics in xschem/, netlists in build/net/"
+all: deps check-args schematics netlist views
+	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
 
 # Python packages (CACE, matplotlib) in a venv under build/; tools are checked, not installed.
 deps: $(VENV)/.done
@@ -73,7 +73,7 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
-test: deps unit check-sizing leafcheck netlist
+test: deps unit check-sizing leafcheck layout-ci netlist
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb; echo "stage sim: $$(( $$(date +%s)-t0 )) s"
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); echo "stage mc: $$(( $$(date +%s)-t0 )) s"
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl"
@@ -119,6 +119,20 @@ structure:
 structure-test:
 	$(TCLSH) tests/test_structure.tcl $(SLICES) $(LANES)
 
+# CI layout stage: the four instances issue 4 names (tile + views + DRC + LVS + structure), the
+# structure check's negative test, the view library, view sizes and the Verilog models.
+CI_INSTANCES := 4_1 4_4 2_1 16_1
+layout-ci:
+	@t0=$$(date +%s); set -e; for nl in $(CI_INSTANCES); do n=$${nl%_*}; l=$${nl#*_}; \
+	  $(MAKE) -s netlist SLICES=$$n LANES=$$l; \
+	  $(TCLSH) compiler/tiler/build.tcl $$n $$l; \
+	  $(TCLSH) compiler/tiler/structure.tcl build/tile/tst_tx_s$${n}_l$$l/tst_tx_s$${n}_l$$l.mag tst_tx_s$${n}_l$$l; \
+	done; echo "stage layout: $$(( $$(date +%s)-t0 )) s"
+	$(TCLSH) tests/test_structure.tcl 4 1
+	$(TCLSH) compiler/tiler/viewlib.tcl
+	$(TCLSH) tests/test_views.tcl
+	$(TCLSH) tests/verilog/tb_gen.tcl
+
 clean:
 	rm -rf build/sim build/results build/net build/char
 
@@ -128,3 +142,21 @@ clean:
 .PHONY: faults
 faults: netlist
 	$(TCLSH) tests/faults/faults.tcl
+
+# Post-layout sign-off (issue 5; bench/signoff.tcl): benches on the R-C extracted views of the
+# sign-off instances, fixed-seed mismatch MC on the first, per-lane spec check, MC report
+# (mean/sigma/min/max/margin in sigma, histogram), datasheets; wall time of every stage.
+# Parallel ngspice runs: $$JOBS (default nproc). REBUILD=auto rebuilds a missing/stale view.
+SIGNOFF_DUTS ?= tst_tx_s4_l1 tst_tx_s4_l4
+REBUILD      ?= auto
+.PHONY: signoff signoff-short fill-check datasheet
+signoff: deps
+	$(TCLSH) bench/signoff.tcl -form long -duts "$(SIGNOFF_DUTS)" -mc $(RUNS) -seed $(SEED) -rebuild $(REBUILD)
+signoff-short: deps
+	$(TCLSH) bench/signoff.tcl -form short -duts "$(SIGNOFF_DUTS)" -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD)
+# datasheets docs/datasheets/<dut>.md from whatever sign-off results exist (missing = "not measured")
+datasheet: deps
+	@for d in $(SIGNOFF_DUTS); do $(TCLSH) bench/datasheet.tcl -dut $$d -source rcx || exit 1; done
+# KLayout fill of the sign-off instances under build/fill/, kit density deck + window limits + DRC
+fill-check:
+	$(TCLSH) bench/signoff_fill.tcl $(SIGNOFF_DUTS)

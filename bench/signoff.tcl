@@ -95,7 +95,9 @@ proc ::tst::signoff::main {argv} {
     foreach dut [dict get $o -duts] {
         set md [file join $rep ${dut}_$form.md]
         set rc [stage "check $dut" {
-            set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src \
+            # the mismatch MC runs on the first instance only (spec rows mc_*: "30 runs sign-off" on s4_l1)
+            set rows [lmap r [::tst::spec::rows] {expr {$dut ne $mcdut && [dict get $r bench] eq "mc" ? [continue] : [dict get $r id]}}]
+            set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src -rows $rows \
                 -results [dict get $results $dut] -xfail [dict keys $::known_failures] -md $md]
             if {$rc} { error "spec check failed (build/reports/signoff/[file tail $md])" }
         }]

@@ -1,0 +1,236 @@
+#!/usr/bin/env tclsh
+# Per-instance datasheet: docs/datasheets/<dut>.md (< 50 KB) from whatever results exist.
+#   tclsh bench/datasheet.tcl -dut tst_tx_s4_l1 ?-source rcx? ?-results {FILE ...}? ?-mcreport FILE.md?
+#       ?-out docs/datasheets/<dut>.md? ?-plots 1?
+# Default results: build/results/<source>/<dut>_signoff_long.tcl if present, else _signoff_short.tcl.
+# The spec table is tests/check_spec.tcl's -md output (known defects as XFAIL); rows without a
+# measurement read "not measured". Plots (eye, CM start-up, loop gain) are made under
+# build/datasheets/<dut>/ with bench/plot/*.py (build/venv) from the tt 27 C 1.8 V run folders
+# and linked; the paper's 0.5 um CMFB figures are taken from the spec table's brief texts.
+# Nothing here invents a number: a figure without a measurement is printed as "not measured".
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root compiler lib sizing.tcl]
+source [file join $root compiler lib schgen.tcl]
+source [file join $root spec spec.tcl]
+source [file join $root bench lib benches.tcl]
+source [file join $root bench lib wave.tcl]
+source [file join $root bench lib dut.tcl]
+source [file join $root bench area.tcl]
+source [file join $root tests known_failures.tcl]
+
+namespace eval ::tst::ds {}
+
+proc ::tst::ds::read_results {files} {
+    set all {}
+    foreach f $files {
+        if {![file exists $f]} continue
+        set results {}
+        source $f
+        lappend all {*}$results
+    }
+    return $all
+}
+
+# Value of key k on lane lk of the first result of bench b at condition c (or "").
+proc ::tst::ds::at {results b c lk k} {
+    lassign $c corner temp vdd
+    foreach r $results {
+        if {[dict get $r bench] ne $b || [dict exists $r failed]} continue
+        if {[dict get $r corner] eq $corner && [dict get $r temp] eq $temp && [dict get $r vdd] eq $vdd} {
+            if {$lk eq ""} { return [expr {[dict exists $r $k] ? [dict get $r $k] : ""}] }
+            if {[dict exists $r $lk $k]} { return [dict get $r $lk $k] }
+        }
+    }
+    return ""
+}
+
+# {min max worst-condition-of-max} of a top-level key over all results of bench b.
+proc ::tst::ds::span {results b k} {
+    set vs {}
+    foreach r $results {
+        if {[dict get $r bench] ne $b || [dict exists $r failed] || ![dict exists $r $k]} continue
+        lappend vs [list [dict get $r $k] "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V"]
+    }
+    if {![llength $vs]} { return {} }
+    set s [lsort -real -index 0 $vs]
+    return [list [lindex $s 0 0] [lindex $s end 0] [lindex $s end 1]]
+}
+
+proc ::tst::ds::num {v scale fmt} {
+    if {$v eq "" || ![string is double -strict $v]} { return "not measured" }
+    return [format $fmt [expr {$v * $scale}]]
+}
+
+proc ::tst::ds::relpath {from to} {
+    set a [file split [file normalize $from]]; set b [file split [file normalize $to]]
+    set i 0
+    while {$i < [llength $a] && [lindex $a $i] eq [lindex $b $i]} { incr i }
+    return [file join {*}[lrepeat [expr {[llength $a]-$i}] ..] {*}[lrange $b $i end]]
+}
+
+# Plots of the tt 27 C 1.8 V runs; returns a list of markdown lines.
+proc ::tst::ds::plots {dut src l outdir mddir} {
+    global root
+    set py [file join $root build venv bin python]
+    set pd [file join $root build datasheets $dut]
+    file mkdir $pd
+    set tag tt_27_1.8
+    set L {}
+    set have_py [file executable $py]
+    # eye and CM start-up from the tran bench waveform
+    set wf [file join $root build sim $src $dut tran $tag tb_0.wave]
+    for {set i 0} {$i < $l} {incr i} {
+        foreach what {eye cm} {
+            set png [file join $pd ${what}_lane$i.png]
+            set label [expr {$what eq "eye" ? "Eye diagram" : "CM start-up"}]
+            if {![file exists $wf]} { lappend L "* $label, lane $i: not generated (no tt 27 C 1.8 V tran waveform)"; continue }
+            if {!$have_py} { lappend L "* $label, lane $i: not generated (no build/venv; make deps)"; continue }
+            if {[catch {
+                set w [::tst::wave::read $wf -format plain]
+                set vp [lindex [dict get $w cols] [expr {2*$i}]]; set vn [lindex [dict get $w cols] [expr {2*$i+1}]]
+                if {$what eq "eye"} {
+                    set vd [lmap a $vp b $vn {expr {$a - $b}}]
+                    set ui $::tst::bench::ui
+                    set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
+                    set tf [file join $pd eye_lane$i.txt]
+                    ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui $::tst::bench::nbits_short
+                    exec $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)" 2>@1
+                } else {
+                    exec $py [file join $root bench plot cm_plot.py] $wf $png "$dut start-up ($src, tt 27 C 1.8 V)" \
+                        --plain --cols [expr {2*$i}],[expr {2*$i+1}] --labels TXP$i,TXN$i 2>@1
+                }
+            } e]} { lappend L "* $label, lane $i: not generated ([string range $e 0 200])"; continue }
+            lappend L "* $label, lane $i: \[[file tail $png]\]([relpath $mddir $png])"
+        }
+    }
+    set lg [file join $root build sim $src $dut stb $tag loopgain.txt]
+    set png [file join $pd loopgain.png]
+    if {![file exists $lg]} {
+        lappend L "* CMFB loop gain/phase: not generated (no loop-gain run at tt 27 C 1.8 V on $src)"
+    } elseif {!$have_py} {
+        lappend L "* CMFB loop gain/phase: not generated (no build/venv)"
+    } elseif {[catch {exec $py [file join $root bench plot cm_plot.py] $lg $png "$dut CMFB loop gain ($src, tt 27 C 1.8 V)" --mode xy 2>@1} e]} {
+        lappend L "* CMFB loop gain/phase: not generated ([string range $e 0 200])"
+    } else { lappend L "* CMFB loop gain/phase: \[[file tail $png]\]([relpath $mddir $png])" }
+    return $L
+}
+
+proc ::tst::ds::main {argv} {
+    global root here
+    set o [dict create -dut tst_tx_s4_l1 -source rcx -results {} -mcreport "" -out "" -plots 1]
+    foreach {k v} $argv { dict set o $k $v }
+    set dut [dict get $o -dut]; set src [dict get $o -source]
+    lassign [::tst::dut::parse $dut] n l
+    set files [dict get $o -results]
+    if {![llength $files]} {
+        foreach form {long short} {
+            set f [file join $root build results $src ${dut}_signoff_$form.tcl]
+            if {[file exists $f]} { set files [list $f]; break }
+        }
+        set mf [file join $root build results $src ${dut}_signoff_mc_long.tcl]
+        if {![file exists $mf]} { set mf [file join $root build results $src ${dut}_signoff_mc_short.tcl] }
+        if {[file exists $mf]} { lappend files $mf }
+    }
+    set files [lmap f $files {expr {[file exists $f] ? $f : [continue]}}]
+    set results [read_results $files]
+    set out [dict get $o -out]
+    if {$out eq ""} { set out [file join $root docs datasheets $dut.md] }
+    file mkdir [file dirname $out]
+    set mddir [file dirname $out]
+
+    # spec table: the checker's markdown
+    set tmp [file join $root build datasheets $dut spec.md]
+    file mkdir [file dirname $tmp]
+    set empty [file join $root build datasheets $dut empty.tcl]
+    set fh [open $empty w]; puts $fh "set results {}"; close $fh
+    set rf [expr {[llength $files] ? $files : [list $empty]}]
+    catch {exec tclsh [file join $root tests check_spec.tcl] -dut $dut -source $src -results $rf \
+        -xfail [dict keys $::known_failures] -md $tmp} chk
+    set summary [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $chk] end]
+    set tbl "(spec check did not run: [string range $chk 0 300])"
+    if {[file exists $tmp]} {
+        set fh [open $tmp]; set tbl [read $fh]; close $fh
+        set tbl [string map {"| FAIL no measurement |" "| not measured |"} $tbl]
+    }
+
+    set L {}
+    lappend L "# Datasheet: $dut" "" \
+        "SCS LVDS transmitter, $n unit slices per lane, $l lane(s), sky130A 1.8 V. Generated by \`bench/datasheet.tcl\`\
+         from the results listed below; measured figures are on the **$src** netlist. Limits: spec/spec.tcl\
+         (reasons: docs/milestone1.md). A row without a measurement reads \"not measured\"." ""
+    lappend L "Results used: [expr {[llength $files] ? [join [lmap f $files {format `%s` [relpath $root $f]}] {, }] : "none (nothing measured yet)"}]"
+    if {$src eq "rcx"} {
+        set v [file join $root build views $dut $dut.rcx.spice]
+        lappend L "" "Extracted view: `build/views/$dut/$dut.rcx.spice`[expr {[file exists $v] ? ", built [clock format [file mtime $v] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" : " (not built)"}]"
+    }
+    lappend L "" "## Specification table" "" "Check: [expr {$summary ne "" ? $summary : "see table"}] (XFAIL = known defect in tests/known_failures.tcl; each lane of a multi-lane instance is its own row)." "" $tbl
+
+    # CMFB comparison with the paper (figures from the spec rows' brief texts)
+    set tt {tt 27 1.8}
+    lappend L "" "## CMFB loop: ours beside the paper's 0.5 um figures (comparison only)" "" \
+        "| figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V ($src) |" "|---|---|---|"
+    foreach {id b k} {cm_gain stb gain_db cm_ugf stb ugf_hz cm_pm stb pm_deg cm_settle tran settle} {
+        set row [::tst::spec::row $id]
+        regexp {^([-0-9.]+ \S+)} [dict get $row brief] -> paper
+        set v [at $results $b $tt lane0 $k]
+        lappend L "| [dict get $row name] | $paper | [num $v [dict get $row scale] %.4g] [expr {$v ne "" ? [dict get $row unit] : ""}] |"
+    }
+
+    # area
+    lappend L "" "## Area" ""
+    if {[catch {::tst::area::lane_mm2 $dut} a]} {
+        lappend L "* lane area: not measured ($a)"
+    } else {
+        lappend L [format "* lane area (lane row bounding box, build/tile/%s/geom.tcl): %.4f mm2 per lane, %.4f mm2 for %d lane(s)" $dut $a [expr {$a*$l}] $l]
+    }
+    set lef [file join $root build views $dut $dut.lef]
+    if {[file exists $lef]} {
+        set fh [open $lef]; set t [read $fh]; close $fh
+        if {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} {
+            lappend L [format "* cell bounding box (LEF SIZE): %.2f um x %.2f um = %.4f mm2 (lanes + shared bias/VDD/2/clock row)" $w $h [expr {$w*$h*1e-6}]]
+        }
+    }
+
+    # supply current and energy per bit
+    set br [expr {1.0/$::tst::bench::ui}]
+    lappend L "" "## Supply current and energy per bit" "" \
+        [format "Average VDD current over the PRBS7 pattern (tran bench, all %d lane(s), incl. pre-driver, divider, bias); energy per bit = I x VDD / %.3g b/s per lane." $l $br] "" \
+        "| condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |" "|---|---|---|---|"
+    foreach c [::tst::spec::conditions short] {
+        set i [at $results tran $c "" idd]
+        set vdd [lindex $c 2]
+        set e [expr {[string is double -strict $i] ? $i/$l*$vdd/$br : ""}]
+        lappend L "| [lindex $c 0] [lindex $c 1] C $vdd V | [num $i 1e3 %.3f] | [num [expr {$i ne "" ? $i/$l : ""}] 1e3 %.3f] | [num $e 1e12 %.2f] |"
+    }
+    set sp [span $results tran idd]
+    if {[llength $sp]} {
+        lassign $sp mn mx wc
+        lappend L "" [format "Over all measured conditions: %.3f .. %.3f mA (all lanes), highest at %s." [expr {$mn*1e3}] [expr {$mx*1e3}] $wc]
+    }
+
+    # Monte Carlo
+    lappend L "" "## Mismatch Monte Carlo" ""
+    set mr [dict get $o -mcreport]
+    if {$mr eq ""} {
+        foreach form {long short} {
+            set f [file join $root build reports signoff ${dut}_mc_$form.md]
+            if {[file exists $f]} { set mr $f; break }
+        }
+    }
+    if {$mr ne "" && [file exists $mr]} {
+        set fh [open $mr]; set t [read $fh]; close $fh
+        lappend L [string trim $t]
+        set png [file rootname $mr]_hist.png
+        if {[file exists $png]} { lappend L "" "Histogram: \[[file tail $png]\]([relpath $mddir $png])" }
+    } else { lappend L "not measured on this instance (the sign-off MC runs on the first sign-off instance)" }
+
+    lappend L "" "## Plots (generated under build/, not committed)" ""
+    if {[dict get $o -plots]} { lappend L {*}[plots $dut $src $l $out $mddir] } else { lappend L "not generated (-plots 0)" }
+
+    set txt [join $L \n]
+    if {[string length $txt] >= 50000} { error "datasheet $out would be [string length $txt] bytes (limit 50 KB)" }
+    set fh [open $out w]; puts $fh $txt; close $fh
+    puts "datasheet $dut -> $out ([string length $txt] bytes)"
+}
+::tst::ds::main $argv
