@@ -6,12 +6,16 @@ driver of the reference paper (Lee & Li, "Low-Voltage Low-Power SCS LVDS driver
 for 1 Gb/s"), re-sized for 130 nm. Milestone 1 (this state): the operating point
 recomputed in code, the sizing generated from kit characterisation, transistor-level
 xschem schematics of every block, ngspice benches, the specification table and its
-checker. Layout (Magic leaf cells, tiler, LEF/extraction views) comes in later issues.
+checker. Layout: eight hand-drawn Magic leaf cells (drawn by Magic Tcl scripts to one
+abutment contract, each DRC-clean in Magic and the KLayout deck and LVS-clean), and
+the Magic Tcl tiler that builds any N x L instance with its views (R-C and LVS
+netlists, LEF, Verilog, datasheet skeleton).
 
 ## Set-up on a fresh machine
 
-    make          # deps (venv with cace under build/), schematics + netlists of tst_tx_s4_l1
-    make test     # CI: unit tests, generated-file checks, short-form benches + spec checker
+    make          # deps (venv with cace under build/), schematics, netlists, layout and views of tst_tx_s4_l1
+    make test     # CI: unit tests, generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
+                  # (DRC, LVS, structure, views), short-form benches + spec checker
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
@@ -20,6 +24,11 @@ Other targets: `make oppoint` (re-characterise the kit, rewrite `spec/sizing.tcl
 `make sim` (short benches), `make scan` (45-point long form: tt ss ff sf fs x
 -40/27/125 C x 1.71/1.8/1.89 V), `make mc RUNS=N [SEED=S]` (mismatch Monte Carlo),
 `make cace` (CACE run of the generated datasheet).
+Layout: `make layout` (redraw mag/ leaf cells), `make leafcheck` (per leaf cell: Magic
+drc(full), KLayout sky130A_mr.drc feol/beol/offgrid, netgen LVS, PNG in build/leaf/),
+`make tile drc lvs structure` (one instance), `make views` (view library in
+build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted faults),
+`make signoff` / `make signoff-short` (benches on the extracted views).
 
 ## Layout of the repository
 
@@ -30,7 +39,10 @@ Other targets: `make oppoint` (re-characterise the kit, rewrite `spec/sizing.tcl
 | `xschem/` | generated schematics and symbols of every block, the lane and the top; `xschemrc` |
 | `bench/` | bench templates (`lib/benches.tcl`), runner (`run.tcl`), parallel sweeps (`sweep.tcl`), waveform analysis (`lib/wave.tcl`), PRBS7 (`lib/prbs7.tcl`), loop-gain probe (`lib/stb.tcl`), plots (`plot/`) |
 | `tests/` | checker (`check_spec.tcl`), known defects (`known_failures.tcl`), unit tests, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere) |
-| `docs/` | `milestone1.md`: reasons of every limit, hand analysis, scan |
+| `layout/` | `contract.tcl` (abutment contract: row height, rails, lane buses, pin grid), `lib/draw.tcl` (drawing library), `lib/checks.tcl`, `cells/<cell>.tcl` (one script per leaf cell), `leafcheck.tcl` |
+| `mag/` | the leaf cells (committed source, written by `layout/cells/*.tcl`; leafcheck fails if they differ) |
+| `compiler/tiler/` | the tiler (`tiler.tcl`, Magic Tcl), driver `build.tcl`, `structure.tcl`, `viewlib.tcl`, `sweep.tcl`; README with figures |
+| `docs/` | `milestone1.md`: reasons of every limit, hand analysis, scan; `datasheets/` |
 
 ## Interpretation recorded here (issue 2)
 
