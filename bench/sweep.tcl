@@ -93,6 +93,7 @@ proc ::tst::sweep::main {argv} {
         if {[file exists [file join $rf results.tcl]]} { source [file join $rf results.tcl] }
         if {$result eq ""} { incr nfail; lappend results [dict create bench $label args $args failed 1]; continue }
         dict set result bench $label
+        dict set result args $args
         lappend results $result
     }
     set tag [expr {[dict get $opts -mc] > 0 ? "mc" : [dict get $opts -form]}]
