@@ -29,6 +29,7 @@ if {![file executable $cace]} { bad "no $cace (make deps)"; done }
 exec tclsh [file join $root cace gen.tcl] $dut
 set cdir [file join $root build cace $dut]
 set runs [file join $cdir runs]
+file mkdir $cdir
 file delete -force $runs
 if {$src eq "rcx"} {
     # CACE -s rcx reads <netlist>/rcx/<dut>.spice: the tiler's R-C view (with its rcx/ includes)

@@ -29,7 +29,7 @@ foreach tag {seedtestA seedtestB} {
     }
     if {[dict size $R($tag)] != 2} { bad "$tag: [dict size $R($tag)] of 2 runs have results" }
     catch {exec tclsh [file join $root bench signoff_mc.tcl] -results $f -dut $dut -out [file join $root build reports signoff $tag]} rep
-    set M($tag) [lsort [regexp -all -inline -line {^MC .*$} $rep]]
+    set M($tag) [lsort [regexp -all -inline -line {^MC mc_\S+ .*$} $rep]]
 }
 # same seed -> same figures (printed %.6g, the precision of the RESULT lines)
 dict for {s a} $R(seedtestA) {
