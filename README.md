@@ -82,3 +82,47 @@ kit sky130A (open_pdks) at `$PDK_ROOT` (default /opt/pdk). Python only inside
 * `tests/known_failures.tcl` lists spec rows the current schematic is known to
   fail, with the reason; the checker prints them as XFAIL in every report and
   fails if one starts to pass. They are open design work, not waivers.
+
+## Post-layout sign-off (issue 5)
+
+    make signoff-short     # CI form: rcx, s4_l1 + s4_l4 at tt 27/1.8, ss -40/1.71, ff 125/1.89, MC_CI-run MC on s4_l1
+    make signoff           # long form: 45 PVT points on both, RUNS-run (30) fixed-seed MC on s4_l1
+    make datasheet         # docs/datasheets/<dut>.md from whatever sign-off results exist
+    make fill-check        # KLayout fill of s4_l1 and s4_l4 under build/fill/, kit density checks, DRC of the fill
+    tclsh tests/test_mc_seed.tcl          # same seed twice -> same figures (2-run MC)
+    tclsh tests/test_cace_vs_ngspice.tcl  # CACE vs plain ngspice on idd, same netlist
+
+`bench/signoff.tcl` prints one line per stage with its wall time (views, sim per instance,
+MC, MC report, check per instance, datasheets) and writes build/reports/signoff/ (check
+tables, MC report + histogram, summary_<form>.txt). Conditions come from
+`::tst::spec::conditions`; parallel ngspice runs are capped by `$JOBS`. `REBUILD=auto`
+rebuilds a view that is missing or older than mag/; `REBUILD=never` signs off the views as built.
+The checker judges each lane of a multi-lane instance as its own row (`swing/lane2` ...); the
+MC rows are judged on the first sign-off instance only.
+
+Notes:
+* The R-C view needs `.option rshunt=1e12` (bench/run.tcl adds it for `-source rcx`): the
+  SC-CMFB cap nodes touch only switch source/drains and MIM plates, so ngspice's DC operating
+  point was singular (gmin and source stepping failed, "Transient op failed, timestep too small").
+* Simulation cost of the R-C view: tst_tx_s4_l1 holds 7399 resistors per cell definition
+  (~12000 flattened), 86 % of them in the VDD/VSS rail meshes (6333 of 7399). One tran run
+  (1.63 us) took ~35 min on an unloaded core against 2-5 min for the schematic; s4_l4 is ~4x
+  larger. The long form (2 x 45 x tran+farend) is therefore days of CPU, the short form hours.
+  `bench/signoff_idealrails.tcl DUT` writes a diagnostic copy with the rail resistance removed
+  (capacitance and signal-net R kept) to measure what the rails cost.
+* Loop gain (`stb`) does not run on the R-C view: bench/lib/stb.tcl edits the lane subckt in
+  the top file and names the floating SC nodes (xcm.t3 ...), while the view keeps the lane in
+  an included file and names those nodes by position (m1_7765_4814#). The stb rows are
+  reported as failed runs on rcx (no figure is made up).
+* CACE 2.13 (`build/venv`): on the schematic its idd equals the plain ngspice path exactly
+  (9.17688 mA at tt 27 C 1.8 V, `tests/test_cace_vs_ngspice.tcl`). Its log prints xschem's
+  "undriven node"/"open net" lines as ERROR (the bench nets are driven from the code block):
+  harmless; its exit code is not trusted (the test reads the .data file and summary.md).
+  `-source rcx` copies the tiler's R-C view to build/cace/<dut>/netlist/rcx/ for CACE's rcx source.
+* Density: the kit deck `met_min_ca_density.lydrc` checks only a *maximum* density (clear area
+  >= 40 %) over the boundary layer 235/4, so it passes these cells with or without fill; the
+  minimum densities (35 % li/met1-4, 45 % met5, from `libs.tech/magic/check_density.py`, 700 um
+  windows, larger than these cells) are what fill fixes: unfilled met1 is 17-20 %, met5 0 %.
+  `make fill-check` applies both to the whole cell as one window. The DRC deck reads only the
+  drawing datatype of the metals, so the fill is checked as a copy drawn on it (a planted 0.05 um
+  gap is caught as m1.2). FOM/poly fill is not generated (chip-level).
