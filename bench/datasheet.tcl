@@ -97,10 +97,15 @@ proc ::tst::ds::plots {dut src l outdir mddir} {
                     ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui $::tst::bench::nbits_short
                     exec $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)" 2>@1
                 } else {
-                    exec $py [file join $root bench plot cm_plot.py] $wf $png "$dut start-up ($src, tt 27 C 1.8 V)" \
-                        --plain --cols [expr {2*$i}],[expr {2*$i+1}] --labels TXP$i,TXN$i 2>@1
+                    # t TXP TXN CM without the wrdata header line (cm_plot reads plain numbers)
+                    set tf [file join $pd cm_lane$i.txt]
+                    set fh [open $tf w]
+                    foreach t [dict get $w t] a $vp b $vn { puts $fh [format "%.6e %.6f %.6f %.6f" $t $a $b [expr {($a+$b)/2}]] }
+                    close $fh
+                    exec $py [file join $root bench plot cm_plot.py] $tf $png "$dut start-up ($src, tt 27 C 1.8 V)" \
+                        --plain --cols 0,1,2 --labels TXP$i,TXN$i,CM 2>@1
                 }
-            } e]} { lappend L "* $label, lane $i: not generated ([string range $e 0 200])"; continue }
+            } e]} { lappend L "* $label, lane $i: not generated ([lindex [split [string trim $e] \n] end])"; continue }
             lappend L "* $label, lane $i: \[[file tail $png]\]([relpath $mddir $png])"
         }
     }
@@ -111,7 +116,7 @@ proc ::tst::ds::plots {dut src l outdir mddir} {
     } elseif {!$have_py} {
         lappend L "* CMFB loop gain/phase: not generated (no build/venv)"
     } elseif {[catch {exec $py [file join $root bench plot cm_plot.py] $lg $png "$dut CMFB loop gain ($src, tt 27 C 1.8 V)" --mode xy 2>@1} e]} {
-        lappend L "* CMFB loop gain/phase: not generated ([string range $e 0 200])"
+        lappend L "* CMFB loop gain/phase: not generated ([lindex [split [string trim $e] \n] end])"
     } else { lappend L "* CMFB loop gain/phase: \[[file tail $png]\]([relpath $mddir $png])" }
     return $L
 }
@@ -164,6 +169,16 @@ proc ::tst::ds::main {argv} {
         set v [file join $root build views $dut $dut.rcx.spice]
         lappend L "" "Extracted view: `build/views/$dut/$dut.rcx.spice`[expr {[file exists $v] ? ", built [clock format [file mtime $v] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" : " (not built)"}]"
     }
+    # coverage: which conditions each bench has results for, against the short and long forms
+    set cov {}
+    foreach b {tran farend stb mc} {
+        set cs [lsort -unique [lmap r $results {expr {[dict get $r bench] eq $b && ![dict exists $r failed] ? "[dict get $r corner] [dict get $r temp] [dict get $r vdd]" : [continue]}}]]
+        set nf [llength [lmap r $results {expr {[dict get $r bench] eq $b && [dict exists $r failed] ? 1 : [continue]}}]]
+        set runs [llength [lmap r $results {expr {[dict get $r bench] eq $b && ![dict exists $r failed] ? 1 : [continue]}}]]
+        lappend cov "* $b: $runs run(s) at [llength $cs] condition(s)[expr {$nf ? ", $nf failed run(s)" : ""}][expr {[llength $cs] && [llength $cs] <= 5 ? " ([join $cs {; }])" : ""}]"
+    }
+    lappend L "" "## Coverage" "" "Short form: [llength [::tst::spec::conditions short]] conditions, long form: [llength [::tst::spec::conditions long]]\
+        (spec/spec.tcl). Measured here:" {*}$cov
     lappend L "" "## Specification table" "" "Check: [expr {$summary ne "" ? $summary : "see table"}] (XFAIL = known defect in tests/known_failures.tcl; each lane of a multi-lane instance is its own row)." "" $tbl
 
     # CMFB comparison with the paper (figures from the spec rows' brief texts)
