@@ -67,7 +67,10 @@ proc ::tst::check::evaluate {results row dut lvsnet {lane ""}} {
     }
     set res [dict create id $id name "[dict get $row name][expr {$lane ne "" ? " ($lane)" : ""}]" brief [dict get $row brief] unit [dict get $row unit] \
         limit [limit_text $row] n [llength $vals] min "" typ "" max "" margin "" worst "" status FAIL note ""]
-    if {[llength $vals] == 0} { dict set res note "no measurement"; return $res }
+    if {[llength $vals] == 0} {
+        dict set res note [expr {[llength $bad] ? "no measurement: [llength $bad] failed/missing, [lindex $bad 0]" : "no measurement"}]
+        return $res
+    }
     set vs [lmap x $vals {lindex $x 0}]
     dict set res min [tcl::mathfunc::min {*}$vs]
     dict set res max [tcl::mathfunc::max {*}$vs]
