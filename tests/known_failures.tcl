@@ -3,6 +3,5 @@
 # printed as XPASS and fails the check, so the list cannot go stale. These are open design work in
 # issue 2, not waivers: no limit was changed.
 set known_failures {
-    cm_settle "measured 1.39 us at ss -40 C 1.71 V and 1.10 us at ff 125 C 1.89 V (limit 1.0 us; 0.22 us at tt): SC refresh ratio too small for the slow corners"
-    vocm      "measured +63 mV at ss -40 C 1.71 V (limit +-50 mV; +37 mV tt, +14 mV ff 125 C): SC-CMFB charge injection / replica-tail Vds mismatch"
+    cm_settle "measured 1.03 us at ff 125 C 1.89 V (limit 1.0 us; 0.31 us tt 27 C, 0.76 us ss -40 C 1.71 V) after the low-Vt CMFB switches: the start-up error at ff is large and the 10 MHz refresh moves it by a fixed fraction per period"
 }
