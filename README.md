@@ -106,10 +106,12 @@ Notes:
   point was singular (gmin and source stepping failed, "Transient op failed, timestep too small").
 * Simulation cost of the R-C view: tst_tx_s4_l1 holds 7399 resistors per cell definition
   (~12000 flattened), 86 % of them in the VDD/VSS rail meshes (6333 of 7399). One tran run
-  (1.63 us) took ~35 min on an unloaded core against 2-5 min for the schematic; s4_l4 is ~4x
-  larger. The long form (2 x 45 x tran+farend) is therefore days of CPU, the short form hours.
-  `bench/signoff_idealrails.tcl DUT` writes a diagnostic copy with the rail resistance removed
-  (capacitance and signal-net R kept) to measure what the rails cost.
+  (1.63 us, tt 27 C 1.8 V) took 2656 s wall / 68 min CPU on a loaded 8-core machine against
+  221 s for the schematic; s4_l4 is ~4x larger. The long form (2 x 45 x tran+farend) is therefore
+  days of CPU, the short form many hours. `bench/signoff_idealrails.tcl DUT` writes a diagnostic
+  copy with the rail resistance removed (capacitance and signal-net R kept): 1067 s / 32 min CPU
+  for the same run; swing 336 mV against 311 mV with the rails (339 mV schematic), edges 178 vs
+  185 ps (103 ps schematic), CM settling 1.009 us in both (0.31 us schematic).
 * Loop gain (`stb`) does not run on the R-C view: bench/lib/stb.tcl edits the lane subckt in
   the top file and names the floating SC nodes (xcm.t3 ...), while the view keeps the lane in
   an included file and names those nodes by position (m1_7765_4814#). The stb rows are
@@ -118,7 +120,8 @@ Notes:
   (9.17688 mA at tt 27 C 1.8 V, `tests/test_cace_vs_ngspice.tcl`). Its log prints xschem's
   "undriven node"/"open net" lines as ERROR (the bench nets are driven from the code block):
   harmless; its exit code is not trusted (the test reads the .data file and summary.md).
-  `-source rcx` copies the tiler's R-C view to build/cace/<dut>/netlist/rcx/ for CACE's rcx source.
+  `-source rcx` copies the tiler's R-C view to build/cace/<dut>/netlist/rcx/ for CACE's rcx source
+  (not run yet: one rcx tran is ~45 min).
 * Density: the kit deck `met_min_ca_density.lydrc` checks only a *maximum* density (clear area
   >= 40 %) over the boundary layer 235/4, so it passes these cells with or without fill; the
   minimum densities (35 % li/met1-4, 45 % met5, from `libs.tech/magic/check_density.py`, 700 um
