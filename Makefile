@@ -73,7 +73,7 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
-test: deps unit check-sizing leafcheck layout-ci netlist
+test: deps unit check-sizing leafcheck layout-ci fill-check netlist
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb; echo "stage sim: $$(( $$(date +%s)-t0 )) s"
 	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); echo "stage mc: $$(( $$(date +%s)-t0 )) s"
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl"
