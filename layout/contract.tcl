@@ -16,6 +16,18 @@
 #   cell boundary, so any two cells abut DRC-clean.
 # * metal3/metal4 inside a cell belong to the cell (MIM caps); tiler straps use metal4/5
 #   only outside cell MIM areas.
+# * Lane lines (line): at the termination end the CT/TXP/TXN buses carry the whole lane
+#   current (N x I_slice, static D), more than 1.2 um of metal2 can, so each has a parallel
+#   metal5 line (tiler-drawn, width from N between wmin and wmax, centred at y) along the
+#   lane row. Every tst_slice joins its bus to the line by a stack at x (slice coordinates):
+#   via2 + via3 on the bus (riser wide), a metal4 riser from the bus up to y (between the
+#   MIM caps), via4 (v4 contact, 2 cuts) and a metal5 pad. tst_term carries the three lines
+#   as metal5 bands (wmax) over its resistor rows. Line centres are at least
+#   1.6 + (wmax_a + wmax_b)/2 apart.
+# * Termination (term): 4 rows of res.term_par/2 units, row k's units on the net rows(k)
+#   (common centroid in y), row k centred at r0 + k x (unit length + gap); facing heads of
+#   neighbouring rows share one strap: TXN, CT, TXP, CT, TXN from the bottom. strip: riser
+#   widths (TXN: L0..L4 on metal2+3+4; CT: L1..L3 on metal2+3; TXP: bus to L2 on metal4).
 namespace eval ::tst {}
 set ::tst::contract [dict create \
     version 1 \
@@ -26,13 +38,20 @@ set ::tst::contract [dict create \
     halo {all 0.50 nwell 0.70} \
     lane {cells {tst_slice tst_slice_dummy tst_term tst_cmfb tst_predrv}} \
     bus {
-        CT   {layer metal2 y 3.40  w 1.20}
+        CT   {layer metal2 y 3.20  w 1.60}
         TXP  {layer metal2 y 5.10  w 1.20}
-        TXN  {layer metal2 y 6.80  w 1.20}
+        TXN  {layer metal2 y 6.80  w 1.60}
         DL   {layer metal2 y 47.94 w 0.48}
         DLB  {layer metal2 y 48.96 w 0.48}
         VPON {layer metal2 y 49.98 w 0.48}
         VB   {layer metal2 y 51.00 w 0.48}
     } \
+    line {
+        layer metal5 via via4 wmin 1.60 riser 1.20 v4 {1.18 2.80} pad {2.00 3.10}
+        TXN {y 6.30  x 18.90 wmax 4.20}
+        CT  {y 12.28 x 22.10 wmax 4.20}
+        TXP {y 18.84 x 20.50 wmax 4.60}
+    } \
+    term {rows {TXN TXP TXP TXN} r0 9.00 gap 1.00 strip {TXN 1.20 CT 2.20 TXP 0.80}} \
     pin {layer metal2 size 0.46} \
 ]

@@ -8,8 +8,8 @@ rect -1150 8160 12926 8280
 rect -1260 6034 12926 8160
 rect -1260 5596 12856 6034
 rect -1260 3454 12926 5596
-rect -1150 2740 12926 3454
-rect -1260 -1260 13036 2740
+rect -1150 2780 12926 3454
+rect -1260 -1260 13036 2780
 << nwell >>
 rect 200 5918 11576 7420
 << psubdiff >>
@@ -377,15 +377,15 @@ rect 4970 4462 6806 4514
 rect 6858 4462 7718 4514
 rect 7770 4462 11596 4514
 rect 180 4442 11596 4462
-rect 0 1420 11776 1480
+rect 0 1420 11776 1520
 rect 0 1300 7228 1420
 rect 7348 1300 11776 1420
-rect 0 1240 11776 1300
+rect 0 1200 11776 1300
 rect 0 1080 11776 1140
 rect 0 960 4428 1080
 rect 4548 960 11776 1080
 rect 0 900 11776 960
-rect 0 560 11776 800
+rect 0 480 11776 800
 rect 0 348 11776 408
 rect 0 60 60 348
 rect 11716 60 11776 348
@@ -593,7 +593,7 @@ flabel metal1 0 10472 11776 10880 0 FreeSans 3 0 0 0 VDD
 port 2 nsew power bidirectional
 flabel metal2 0 900 11776 1140 0 FreeSans 3 0 0 0 TXP
 port 3 nsew signal bidirectional
-flabel metal2 0 1240 11776 1480 0 FreeSans 3 0 0 0 TXN
+flabel metal2 0 1200 11776 1520 0 FreeSans 3 0 0 0 TXN
 port 4 nsew signal bidirectional
 flabel metal2 0 10152 11776 10248 0 FreeSans 3 0 0 0 VB
 port 5 nsew signal bidirectional

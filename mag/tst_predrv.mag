@@ -19,8 +19,8 @@ rect -910 4686 3994 4835
 rect -934 4598 3994 4686
 rect -984 4594 3994 4598
 rect -1000 2904 3994 4594
-rect -1124 2740 4344 2904
-rect -1260 -1260 4480 2740
+rect -1124 2780 4344 2904
+rect -1260 -1260 4480 2780
 << nwell >>
 rect 140 7534 3080 9472
 << nmos >>
@@ -1057,9 +1057,9 @@ rect 2453 3564 2535 3577
 rect 2453 3508 2466 3564
 rect 2522 3508 2535 3564
 rect 2453 3495 2535 3508
-rect 0 1240 3220 1480
+rect 0 1200 3220 1520
 rect 0 900 3220 1140
-rect 0 560 3220 800
+rect 0 480 3220 800
 rect 0 348 3220 408
 rect 0 60 60 348
 rect 3160 60 3220 348

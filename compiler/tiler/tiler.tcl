@@ -177,34 +177,118 @@ foreach net {VPON TXP TXN} {
     lport $net metal2 [list [expr {$chx+0.1}] [expr {$y-$hw}] [expr {$chx+0.56}] [expr {$y+$hw}]] [incr pn]
     if {$net eq "VPON"} { dict set stub VPON $y }
 }
+# lane lines (metal5, contract line): CT/TXP/TXN from slice 0 (every slice's stack pad joins
+# them) into the termination's bands; TXP/TXN on from the termination to the lane's right end
+# (and in the top cell to the output pins). Width (wmin..wmax), the larger of
+#  (a) metal5 alone carries the lane current I = N x I_slice with the design margin;
+#  (b) the metal2 bus, which takes I x g2/(g2+g5) by sheet conductance plus, inside a slice,
+#      the half slice current entering on the far side of the stack, stays within its limit
+#      with the margin and an allowance `stack` (1.08) for the stacks' resistance, which the
+#      conductance split ignores (the rail report solves the network and shows the real figure).
+set ilane_ma [expr {$N * [::tst::size::get i_slice] * 1e3}]
+set lines [dict create]
+foreach net {CT TXP TXN} {
+    set w2 [::tst::lay::C bus $net w]
+    set cap2 [expr {$w2 * $::tile(j_met2) / $::tile(margin) / 1.08 - [::tst::size::get i_slice] * 1e3 / 2.0}]
+    if {$cap2 <= 0} { error "lane bus $net: $w2 um of metal2 cannot take half a slice current" }
+    set wa [expr {$ilane_ma * $::tile(margin) / $::tile(j_met5)}]
+    set wb [expr {$::tile(rsq_met5) / $::tile(rsq_met2) * $w2 * ($ilane_ma / $cap2 - 1.0)}]
+    set w5 [expr {0.02 * ceil(max($wa, $wb) / 0.02 - 1e-9)}]
+    set w5 [expr {max([::tst::lay::C line wmin], $w5)}]
+    if {$w5 > [::tst::lay::C line $net wmax] + 1e-9} { error "lane line $net: $w5 um needed, contract wmax [::tst::lay::C line $net wmax]" }
+    set y [::tst::lay::C line $net y]
+    set x1 [expr {$withslice ? $lx(s0) : $lx(term)}]
+    set x2 [expr {$lx(term) + 1.0}]
+    rect metal5 $x1 [expr {$y-$w5/2.0}] $x2 [expr {$y+$w5/2.0}]
+    set segs [list [list $x1 $x2]]
+    if {$net ne "CT"} {
+        set x3 [expr {$lx(term) + $W(tst_term) - 1.0}]
+        rect metal5 $x3 [expr {$y-$w5/2.0}] $laneW [expr {$y+$w5/2.0}]
+        lappend segs [list $x3 $laneW]
+    }
+    dict set lines $net [dict create y $y w $w5 segs $segs]
+}
 select top cell
 property FIXED_BBOX "0 [expr {[i -1.2]/2}] [expr {[i $laneW]/2}] [expr {[i [expr {$H+1.2}]]/2}]"
 save $lane
 
 
-# Spots for the nonov pin via stacks: on the pin's metal2 line (rects covering the cut's y
-# range, contiguous in x with the pin), metal3 pad (0.45) 0.3 clear of every metal3 of the
-# flattened cell, risers 0.75 apart. Returns {net {x y} ..} (cell coordinates).
-proc nonov_spots {} {
+# Spots for pin via stacks (metal2 -> metal4) in a leaf cell c: on the pin's metal2 line
+# (rects covering the cut's y range, contiguous in x with the pin), metal3 pad (0.45) 0.3
+# clear of every metal3 of the flattened cell, risers 0.75 apart. orders: net orders tried
+# until every pin finds a spot. Returns {net {x y} ..} (cell coordinates).
+proc pin_spots {c orders} {
     global P work
-    load tst_nonov -silent
-    flatten -nolabels tiler_flat_nonov
-    load tiler_flat_nonov -silent
-    set g [::tst::lay::magrects tiler_flat_nonov]
-    file delete tiler_flat_nonov.mag
+    load $c -silent
+    flatten -nolabels tiler_flat_$c
+    load tiler_flat_$c -silent
+    set g [::tst::lay::magrects tiler_flat_$c]
+    file delete tiler_flat_$c.mag
     set m2 {}; foreach l {metal2 via1 via2 m2contact} { if {[dict exists $g $l]} { lappend m2 {*}[dict get $g $l] } }
     set m3 {}; foreach l {metal3 via2 via3} { if {[dict exists $g $l]} { lappend m3 {*}[dict get $g $l] } }
-    # try net orders until every pin finds a spot
-    foreach order {{PH1 PH1B PH2 PH2B} {PH1 PH1B PH2B PH2} {PH2B PH2 PH1B PH1} {PH2 PH2B PH1 PH1B} {PH1B PH1 PH2B PH2}} {
-        if {![catch {spots_order $order $m2 $m3} out]} { return $out }
+    foreach order $orders {
+        if {![catch {spots_order $c $order $m2 $m3} out]} { return $out }
     }
     error $out
 }
-proc spots_order {order m2 m3} {
+# A via3 spot on a metal3 riser of pin net's own (predrv: the D track's metal2 has no room for
+# a via2 pad between the cell's risers): flood the pin's metal2 (metal2, via1, via2), take the
+# metal3 joined to it by via2, and on its tallest rect the lowest y where a 0.45 pad is 0.3
+# clear of every other metal3. Returns {x y} (cell coordinates).
+proc riser_spot {c net} {
+    global P
+    load $c -silent
+    flatten -nolabels tiler_flat_$c
+    load tiler_flat_$c -silent
+    set g [::tst::lay::magrects tiler_flat_$c]
+    file delete tiler_flat_$c.mag
+    set get {{g ls} { set o {}; foreach l $ls { if {[dict exists $g $l]} { lappend o {*}[dict get $g $l] } }; return $o }}
+    set m2 [apply $get $g {metal2 via1 via2}]
+    set m3 [apply $get $g {metal3 via2 via3}]
+    set v2 [apply $get $g {via2}]
+    lassign [dict get $P($c) $net] - a b cc d
+    set seed [list [i $a] [i $b] [i $cc] [i $d]]
+    set comp [flood $m2 [list $seed]]
+    set seeds {}
+    foreach r $v2 { foreach q $comp { if {[::tst::lay::overlaps $r $q]} { lappend seeds $r; break } } }
+    if {![llength $seeds]} { error "$c $net: no via2 on the pin's metal2" }
+    set riser [flood $m3 $seeds]
+    set best {}
+    foreach r $riser { if {![llength $best] || [lindex $r 3]-[lindex $r 1] > [lindex $best 3]-[lindex $best 1]} { set best $r } }
+    lassign $best x1 y1 x2 y2
+    set xc [expr {($x1+$x2)/400.0}]
+    for {set y [expr {$y1/200.0 + 0.5}]} {$y < $y2/200.0 - 0.5} {set y [expr {$y + 0.05}]} {
+        set pad [list [i [expr {$xc-0.225}]] [i [expr {$y-0.225}]] [i [expr {$xc+0.225}]] [i [expr {$y+0.225}]]]
+        set big [list [expr {[lindex $pad 0]-60}] [expr {[lindex $pad 1]-60}] [expr {[lindex $pad 2]+60}] [expr {[lindex $pad 3]+60}]]
+        set ok 1
+        foreach r $m3 {
+            # the riser itself (overlaps the pad) is fine; anything else, own net too (notches), 0.3 away
+            if {[lsearch -exact $riser $r] >= 0 && [::tst::lay::overlaps $r $pad]} continue
+            if {[lindex $r 0] < [lindex $big 2] && [lindex $r 2] > [lindex $big 0] && [lindex $r 1] < [lindex $big 3] && [lindex $r 3] > [lindex $big 1]} { set ok 0; break }
+        }
+        if {$ok} { return [list [::tst::lay::snap $xc] [::tst::lay::snap $y]] }
+    }
+    error "$c $net: no clear via3 spot on its metal3 riser"
+}
+# rects of rs connected (touching) to the seed rects
+proc flood {rs seeds} {
+    set comp $seeds; set rest $rs; set grew 1
+    while {$grew} {
+        set grew 0; set left {}
+        foreach r $rest {
+            set hit 0
+            foreach q $comp { if {[::tst::lay::overlaps $r $q]} { set hit 1; break } }
+            if {$hit} { lappend comp $r; set grew 1 } else { lappend left $r }
+        }
+        set rest $left
+    }
+    return $comp
+}
+proc spots_order {c order m2 m3} {
     global P
     set out [dict create]; set used {}
     foreach net $order {
-        lassign [dict get $P(tst_nonov) $net] - a b cc d
+        lassign [dict get $P($c) $net] - a b cc d
         set xc [expr {($a+$cc)/2.0}]; set yc [expr {($b+$d)/2.0}]
         # rects near the pin's row only
         set near {}
@@ -231,7 +315,7 @@ proc spots_order {order m2 m3} {
             }
             if {$best ne ""} break
         }
-        if {$best eq ""} { error "nonov $net: no clear via spot on its metal2 line" }
+        if {$best eq ""} { error "$c $net: no clear via spot on its metal2 line" }
         lappend used [list $best $yc]
         dict set out $net [list [::tst::lay::snap $best] $yc]
     }
@@ -239,7 +323,10 @@ proc spots_order {order m2 m3} {
 }
 
 # ---------------------------------------------------------------- top cell
-set fl [nonov_spots]
+# nonov: PH* risers go up to the band, CK goes down to the cell's bottom edge (CKCM pin);
+# predrv: D goes up to metal4 and left to the cell's left edge (D<k> pins)
+set fl [pin_spots tst_nonov {{CK PH1 PH1B PH2 PH2B} {CK PH1 PH1B PH2B PH2} {CK PH2B PH2 PH1B PH1} {CK PH2 PH2B PH1 PH1B} {CK PH1B PH1 PH2B PH2}}]
+set dspot [riser_spot tst_predrv D]
 set top tst_tx_s${N}_l$L
 load $top -silent
 select top cell; erase *
@@ -438,17 +525,29 @@ foreach net $snets {
 }
 
 # ---- top ports, fixed order
+# D<k> and CKCM are pinned at the cell edge on metal4: CKCM rises from its metal2 line on a
+# via2+via3 stack (a spot clear of the cell's metal3) and runs down to y = 0; D<k> rises by via3
+# from the D net's own metal3 riser in the predrv and runs left to x = 0
+# (no metal4 in the lane rows between predrv and the left edge except the rails, none under
+# the nonov). TXP<k>/TXN<k>: the metal2 bus and the metal5 lane line both run to the right
+# edge; the pin has a shape on each.
 set pn 0
 lassign $sx(L,VDD) a b
 lport VDD metal3 [list $a 0 $b $ytop] [incr pn] power
 lassign $sx(L,VSS) a b
 lport VSS metal3 [list $a 0 $b $ytop] [incr pn] ground
-lassign [dict get $P(tst_nonov) CK] - a b cc d
-lport CKCM metal2 [list [expr {$xn+$a}] $b [expr {$xn+$cc}] $d] [incr pn] signal input
-lassign [dict get $P(tst_predrv) D] - a b cc d
+lassign [dict get $fl CK] px py
+set x [expr {$xn + $px}]
+stack24 $x $py
+vwire metal4 0 [expr {$py+0.225}] $x 0.45
+lport CKCM metal4 [list [expr {$x-0.225}] 0 [expr {$x+0.225}] 0.46] [incr pn] signal input
+lassign $dspot px py
 for {set k 0} {$k < $L} {incr k} {
-    set y0 [expr {$ybase + $k*$lp}]
-    lport D$k metal2 [list [expr {$xl+$a}] [expr {$y0+$b}] [expr {$xl+$cc}] [expr {$y0+$d}]] [incr pn] signal input
+    set x [expr {$xl + $px}]; set y [expr {$ybase + $k*$lp + $py}]
+    foreach l {metal3 metal4} { rect $l [expr {$x-0.225}] [expr {$y-0.225}] [expr {$x+0.225}] [expr {$y+0.225}] }
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    hwire metal4 0 [expr {$x+0.225}] $y 0.45
+    lport D$k metal4 [list 0 [expr {$y-0.225}] 0.46 [expr {$y+0.225}]] [incr pn] signal input
 }
 for {set k 0} {$k < $L} {incr k} {
     set y0 [expr {$ybase + $k*$lp}]
@@ -457,7 +556,12 @@ for {set k 0} {$k < $L} {incr k} {
         # the lane bus runs on to the lane's right end (through the cmfb): extend it on metal2
         # to the cell's right edge (under the metal3 straps, clear of the rails) and pin it there
         rect metal2 [expr {$xl+$laneW-0.5}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]
-        lport $net$k metal2 [list [expr {$totW-0.46}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]] [incr pn] signal output
+        incr pn
+        lport $net$k metal2 [list [expr {$totW-0.46}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]] $pn signal output
+        # the metal5 line likewise (second shape of the same port)
+        set y5 [expr {$y0 + [dict get $lines $net y]}]; set h5 [expr {[dict get $lines $net w]/2.0}]
+        rect metal5 [expr {$xl+$laneW-1.0}] [expr {$y5-$h5}] $totW [expr {$y5+$h5}]
+        lport $net$k metal5 [list [expr {$totW-1.6}] [expr {$y5-$h5}] $totW [expr {$y5+$h5}]] $pn signal output
     }
 }
 select top cell
@@ -468,5 +572,5 @@ puts "TILER size $totW x [expr {$ytop+1.2}] laneW $laneW"
 set fh [open [file join $work geom.tcl] w]
 puts $fh [list set geom [dict create laneW $laneW xl $xl Ls $Ls wstrap $wstrap nvia $nvia \
     lx [array get lx] SP $SP W [array get W] ybase $ybase lp $lp totW $totW ytop $ytop \
-    m4 [array get m4] ndrops [llength $drops]]]
+    m4 [array get m4] ndrops [llength $drops] lines $lines sx [array get sx] top $top lane $lane]]
 close $fh

@@ -273,8 +273,10 @@ proc ::tst::lay::slice {cell dummy} {
             lassign $r c d; lassign $bd a b
             set ybus [dict get $yb $yy]
             rect metal1 $c [expr {$ybus-0.5}] $d $b
-            via metal1 metal2 [expr {$c+0.15}] [expr {$a+0.1}] [expr {$d-0.15}] [expr {$b-0.1}]
-            via metal1 metal2 [expr {$c+0.15}] [expr {$ybus-0.35}] [expr {$d-0.15}] [expr {$ybus+0.35}]
+            # via1 arrays: 2 x 4 cuts on the drain band, 2 x 3 on the bus (each column carries
+            # half the slice current; rail report: slice-to-bus contacts)
+            via metal1 metal2 [expr {$c+0.1}] [expr {$a+0.1}] [expr {$d-0.1}] [expr {$b-0.1}]
+            via metal1 metal2 [expr {$c+0.1}] [expr {$ybus-0.5}] [expr {$d-0.1}] [expr {$ybus+0.5}]
         }
         # gates: row 1 straight up to the GP/GN columns, row 2 by jogs (crossed)
         via metal1 metal3 [expr {$cGP-0.14}] [expr {[dict get $q1L yc]-0.14}] [expr {$cGP+0.14}] [expr {[dict get $q1L yc]+0.14}]
@@ -491,5 +493,27 @@ proc ::tst::lay::slice {cell dummy} {
         hwire metal4 [expr {min($te,$cd)-0.2}] [expr {max($te,$cd)+0.2}] $yd 0.8
         via metal3 metal4 [expr {$cd-0.16}] [expr {$yd-0.16}] [expr {$cd+0.16}] [expr {$yd+0.16}]
     }
+    if {!$dummy} { linestacks $xm }
     finish
+}
+
+# Stacks joining the CT/TXP/TXN buses (metal2) to their metal5 lane lines (contract line),
+# in the centre column between the MIM caps: via2 + via3 arrays on the bus (riser wide x bus
+# wide), a metal4 riser up to the line's y, a via4 contact (2 cuts) and a metal5 pad that the
+# tiler's line covers. The edge dummy has none (its centre column is VSS metal3).
+proc ::tst::lay::linestacks {xm} {
+    set hx [expr {[C line riser]/2.0}]
+    lassign [C line v4] v4w v4h; lassign [C line pad] pw ph
+    foreach net {TXN CT TXP} {
+        set x [C line $net x]; set y5 [C line $net y]
+        set yb [C bus $net y]; set bh [expr {[C bus $net w]/2.0}]
+        if {abs($x - $xm) > 3.0} { error "linestacks: $net stack x=$x outside the centre column" }
+        rect metal3 [expr {$x-$hx-0.05}] [expr {$yb-$bh-0.05}] [expr {$x+$hx+0.05}] [expr {$yb+$bh+0.05}]
+        rect via2 [expr {$x-$hx}] [expr {$yb-$bh}] [expr {$x+$hx}] [expr {$yb+$bh}]
+        rect via3 [expr {$x-$hx+0.01}] [expr {$yb-$bh}] [expr {$x+$hx-0.01}] [expr {$yb+$bh}]
+        set y1 [expr {min($yb-$bh, $y5-$v4h/2.0) - 0.01}]; set y2 [expr {max($yb+$bh, $y5+$v4h/2.0) + 0.01}]
+        rect metal4 [expr {$x-$hx}] $y1 [expr {$x+$hx}] $y2
+        rect via4 [expr {$x-$v4w/2.0}] [expr {$y5-$v4h/2.0}] [expr {$x+$v4w/2.0}] [expr {$y5+$v4h/2.0}]
+        rect metal5 [expr {$x-$pw/2.0}] [expr {$y5-$ph/2.0}] [expr {$x+$pw/2.0}] [expr {$y5+$ph/2.0}]
+    }
 }
