@@ -18,12 +18,14 @@
 #   only outside cell MIM areas.
 # * Lane lines (line): at the termination end the CT/TXP/TXN buses carry the whole lane
 #   current (N x I_slice, static D), more than 1.2 um of metal2 can, so each has a parallel
-#   metal5 line (tiler-drawn, width from N between wmin and wmax, centred at y) along the
-#   lane row. Every tst_slice joins its bus to the line by a stack at x (slice coordinates):
+#   metal5 line (tiler-drawn, w wide, centred at y) along the lane row. w is the same for
+#   every N (sized for N = 16; the tiler checks it): a leaf cell's hierarchical R-C extraction
+#   depends on the metal drawn over it, and the view library needs one R-C subckt per leaf
+#   cell. Every tst_slice joins its bus to the line by a stack at x (slice coordinates):
 #   via2 + via3 on the bus (riser wide), a metal4 riser from the bus up to y (between the
 #   MIM caps), via4 (v4 contact, 2 cuts) and a metal5 pad. tst_term carries the three lines
-#   as metal5 bands (wmax) over its resistor rows. Line centres are at least
-#   1.6 + (wmax_a + wmax_b)/2 apart.
+#   as metal5 bands over its resistor rows. Line centres are at least 1.6 + (w_a + w_b)/2
+#   apart.
 # * Termination (term): 4 rows of res.term_par/2 units, row k's units on the net rows(k)
 #   (common centroid in y), row k centred at r0 + k x (unit length + gap); facing heads of
 #   neighbouring rows share one strap: TXN, CT, TXP, CT, TXN from the bottom. strip: riser
@@ -47,10 +49,10 @@ set ::tst::contract [dict create \
         VB   {layer metal2 y 51.00 w 0.48}
     } \
     line {
-        layer metal5 via via4 wmin 1.60 riser 1.20 v4 {1.18 2.80} pad {2.00 3.10}
-        TXN {y 6.30  x 18.90 wmax 4.20}
-        CT  {y 12.28 x 22.10 wmax 4.20}
-        TXP {y 18.84 x 20.50 wmax 4.60}
+        layer metal5 via via4 riser 1.20 v4 {1.18 2.80} pad {2.00 3.10}
+        TXN {y 6.30  x 18.90 w 4.20}
+        CT  {y 12.28 x 22.10 w 4.20}
+        TXP {y 18.84 x 20.50 w 4.60}
     } \
     term {rows {TXN TXP TXP TXN} r0 9.00 gap 1.00 strip {TXN 1.20 CT 2.20 TXP 0.80}} \
     pin {layer metal2 size 0.46} \

@@ -496,7 +496,7 @@ proc rails {geom lim} {
                 set rj [expr {$RC(via2)/[llength $tj2] + ($tj3 ? $RC(via3)/$tj3 : 0)}]
                 set jdesc "[llength $tj2] via2[expr {$tj3 ? " + $tj3 via3" : ""}]"
             }
-            set wm [dict get $C line $net wmax]
+            set wm [dict get $C line $net w]
             set f4 [cutpts $cuts tst_term VIA4 0 [expr {$y5-$wm/2.0}] $tw [expr {$y5+$wm/2.0}]]
             if {![llength $f4]} { error "rails: tst_term has no via4 field under the $net line" }
             set xf $tw; foreach p $f4 { set xf [expr {min($xf, [lindex $p 0])}] }
@@ -541,7 +541,7 @@ proc rails {geom lim} {
             set ij [lindex $icur $jres-1]; set iff [lindex $icur $fres-1]
             set what [expr {$net eq "CT" ? "always" : "static D"}]
             set worst [expr {min($worst, [rrow out "$net bus, worst segment ($what, $at2)" metal2 $mx2 $bw [expr {$bw*$J(met2)}]])}]
-            set worst [expr {min($worst, [rrow out "$net line, worst segment" metal5 $mx5 [format %.2f $w5] [expr {$w5*$J(met5)}]])}]
+            set worst [expr {min($worst, [rrow out "$net line, worst segment (N=$n needs [format %.2f [dict get $lines $net need]])" metal5 $mx5 [format %.2f $w5] [expr {$w5*$J(met5)}]])}]
             foreach {ly nc jj} [list via2 $s2 $J(via2) via3 $s3 $J(via3) via4 $s4 $J(via4)] {
                 set worst [expr {min($worst, [rrow out "$net bus-line stack per slice, worst" $ly $mxs "$nc cuts" [expr {$nc*$jj}]])}]
             }

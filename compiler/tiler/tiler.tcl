@@ -179,7 +179,8 @@ foreach net {VPON TXP TXN} {
 }
 # lane lines (metal5, contract line): CT/TXP/TXN from slice 0 (every slice's stack pad joins
 # them) into the termination's bands; TXP/TXN on from the termination to the lane's right end
-# (and in the top cell to the output pins). Width (wmin..wmax), the larger of
+# (and in the top cell to the output pins). Drawn at the contract width w for every N (see
+# layout/contract.tcl); the tiler checks that w covers the width this N needs, the larger of
 #  (a) metal5 alone carries the lane current I = N x I_slice with the design margin;
 #  (b) the metal2 bus, which takes I x g2/(g2+g5) by sheet conductance plus, inside a slice,
 #      the half slice current entering on the far side of the stack, stays within its limit
@@ -193,9 +194,9 @@ foreach net {CT TXP TXN} {
     if {$cap2 <= 0} { error "lane bus $net: $w2 um of metal2 cannot take half a slice current" }
     set wa [expr {$ilane_ma * $::tile(margin) / $::tile(j_met5)}]
     set wb [expr {$::tile(rsq_met5) / $::tile(rsq_met2) * $w2 * ($ilane_ma / $cap2 - 1.0)}]
-    set w5 [expr {0.02 * ceil(max($wa, $wb) / 0.02 - 1e-9)}]
-    set w5 [expr {max([::tst::lay::C line wmin], $w5)}]
-    if {$w5 > [::tst::lay::C line $net wmax] + 1e-9} { error "lane line $net: $w5 um needed, contract wmax [::tst::lay::C line $net wmax]" }
+    set need [expr {0.01 * ceil(max($wa, $wb, 1.6) / 0.01 - 1e-9)}]
+    set w5 [::tst::lay::C line $net w]
+    if {$need > $w5 + 1e-9} { error "lane line $net: $need um needed at N=$N, contract line width $w5" }
     set y [::tst::lay::C line $net y]
     set x1 [expr {$withslice ? $lx(s0) : $lx(term)}]
     set x2 [expr {$lx(term) + 1.0}]
@@ -206,7 +207,7 @@ foreach net {CT TXP TXN} {
         rect metal5 $x3 [expr {$y-$w5/2.0}] $laneW [expr {$y+$w5/2.0}]
         lappend segs [list $x3 $laneW]
     }
-    dict set lines $net [dict create y $y w $w5 segs $segs]
+    dict set lines $net [dict create y $y w $w5 need $need segs $segs]
 }
 select top cell
 property FIXED_BBOX "0 [expr {[i -1.2]/2}] [expr {[i $laneW]/2}] [expr {[i [expr {$H+1.2}]]/2}]"

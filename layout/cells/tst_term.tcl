@@ -5,8 +5,8 @@
 # so facing heads of neighbouring rows are one net and share one strap ("line"):
 #   L0 TXN | L1 CT | L2 TXP | L3 CT | L4 TXN     (bottom to top)
 # Each line: via1 over every head (full head), metal2 + metal3 + metal4 plates with via2/via3
-# arrays over the whole line. The lane's metal5 lines (contract line) cross the cell as bands
-# at their maximum width; via4 arrays join L0 (TXN band), L1 (CT band) and L2 (TXP band).
+# arrays over the whole line. The lane's metal5 lines (contract line) cross the cell as bands;
+# via4 arrays join L0 (TXN band), L1 (CT band) and L2 (TXP band).
 # The other lines reach them through risers:
 #   left strip:  TXN riser (metal2+3+4) L0..L4;
 #   right strip: CT riser (metal2+3 over L1..L3, metal3 down to the CT bus) and, outside it,
@@ -28,7 +28,7 @@ namespace eval ::tst::lay {
     set sw [C term strip]
     set xs [list 0.60 [expr {0.60 + [dict get $sw [lindex $rows 0]]}]]
     set x0 [expr {[lindex $xs 1] + 0.40}]
-    proc band {net} { set y [C line $net y]; set hw [expr {[C line $net wmax]/2.0}]; list [expr {$y-$hw}] [expr {$y+$hw}] }
+    proc band {net} { set y [C line $net y]; set hw [expr {[C line $net w]/2.0}]; list [expr {$y-$hw}] [expr {$y+$hw}] }
     # rows first (in a provisional-width cell), then the width from the units' extent
     set h [begin tst_term [C grid x]]
     set hd {}; set xa 1e9; set xb -1e9

@@ -16,7 +16,7 @@ Views per instance, build/views/<cell>/ (every file < 50 KB, `make views-test`):
 |---|---|
 | `<cell>.lvs.spice` | LVS netlist (ext2spice lvs, hierarchical); `.include`s `lvs/<subckt>.spice` |
 | `<cell>.rcx.spice` | R-C netlist (what bench/lib/dut.tcl reads for `-source rcx`): hierarchical extresist, each cell's subckt holds its own routing's R-C (leaf cells, lane, top); `.include`s `rcx/<subckt>.spice` by relative path; a body > 45 KB continues in `rcx/<subckt>.p<k>.spice` included inside the `.subckt`. R network reduced exactly (self loops, series, parallel; compiler/tiler/spice.tcl) |
-| `<cell>.lef` | `lef write -hide` (pins, obstruction) |
+| `<cell>.lef` | `lef write -hide` (pins, obstruction); D<k>, CKCM on metal4 at the cell edge, TXP<k>/TXN<k> on metal2 + metal5 at the right edge |
 | `<cell>.v` | behavioural model, ports VDD VSS CKCM D0.. TXP0 TXN0 ..; DELAY_PS parameter (hand value 250 ps until the bench writes a measured `tpd`); outputs X unless VDD=1, VSS=0 |
 | `<cell>.md` | datasheet skeleton: parameters, operating point (spec/sizing.tcl), area (bbox), rail report; measured-spec include point `MEASURED-SPEC-TABLE` left for the bench/checker |
 | `rails.txt` | rail report |
@@ -38,34 +38,87 @@ closed ring around dummy..dummy (flood fill) with tap contacts on all four sides
 
 Sweep: `make sweep` (compiler/tiler/sweep.tcl) builds N {2 3 4 8 16} x L {1 2 4}, DRC + LVS + structure.
 
-Rails: limits and sheet resistances from sky130_fd_sc_hd__nom.tlef (DCCURRENTDENSITY at Tj =
-90 C, RESISTANCE RPERSQ). The tiler sizes the metal3 strap columns, the rail-to-strap via2 arrays
-and draws metal4 rails along every lane row (VSS 2.28 um below the row, dropping by via3 onto
-the slices' MIM bottom plates, which are VSS and tied to the VSS rail by the slice's own via2
-strip; VDD 2.94 um over the VDD band with via2+via3 pads in every slice and dummy), joined to
+Rails: limits and sheet/cut resistances from sky130_fd_sc_hd__nom.tlef (DCCURRENTDENSITY at Tj =
+90 C, RESISTANCE), proc `lef_limits`. The tiler sizes the metal3 strap columns, the rail-to-strap
+via2 arrays and draws metal4 rails along every lane row (VSS 2.28 um below the row, dropping by
+via3 onto the slices' MIM bottom plates, which are VSS and tied to the VSS rail by the slice's own
+via2 strip; VDD 2.94 um over the VDD band with via2+via3 pads in every slice and dummy), joined to
 the straps by via3 arrays. The row current divides between metal1, metal2 (leaf cells, 2.04 um)
-and metal4 by sheet conductance (17/17/66 % VDD, 20/20/60 % VSS); the report's margin is the
-smallest layer margin. Worst rail margin at N = 16: 1.78 (VSS, strap..slice0; was 0.76 with
-the leaf rails alone); target 1.25. The split ignores the drop vias' resistance (idealised).
+and metal4 by sheet conductance. Temperature: no derating beyond the LEF's 90 C figures (stated
+in the report: at Tj = 125 C margins below 2 are not enough).
 
-Still below target, not fixable by the tiler (open, see issue 4): the lane buses CT/TXP/TXN
-(metal2, 1.2 um, 3.36 mA, contract `bus`) carry N x 1.75 mA at the termination end: margin
-0.96 at N = 2, 0.48 at N = 4, 0.12 at N = 16 (static D; x2 with random data). Over the slices
-metal3/metal4 belong to the MIM caps, so the tiler cannot add a parallel layer; needs wider or
-stacked buses in the contract and the leaf cells, or a termination split along the row.
+Lane buses (issue 4, fixed): at the termination end CT and TXP (or TXN) carry the whole lane
+current N x 1.75 mA at a static D (a legal idle state, the design case), 28 mA at N = 16, which
+1.2 um of metal2 (3.36 mA) could not. Now (layout/contract.tcl `line`, `term`):
+* each bus has a parallel metal5 line over the lane row (metal5 is unused by the leaf cells;
+  metal3/metal4 over the slices stay the MIM caps'): TXN 4.20 um at y 6.30, CT 4.20 um at
+  y 12.28, TXP 4.60 um at y 18.84. The width is the same for every N (sized for N = 16, the
+  tiler checks the N in hand): the hierarchical R-C extraction of a leaf cell depends on the
+  metal drawn over it, and `make views` needs one R-C subckt per leaf cell (N-dependent widths
+  made tst_slice/tst_cmfb differ between instances). TXP/TXN lines run on over the CMFB to the
+  cell's right edge; the output pins have a metal2 and a metal5 shape.
+* every tst_slice joins each bus to its line by a stack in the gap between its MIM caps:
+  via2 3x3 / 3x4 (CT, TXN) on the bus, via3 likewise, a 1.2 um metal4 riser, 2 via4 cuts and
+  a metal5 pad. The edge dummies have none (their centre column is VSS metal3).
+* CT and TXN buses are 1.6 um (TXP stays 1.2 um between them).
+* the slice's TX columns reach the buses by 2x3 via1 (was 1x2: 0.58 mA for 0.875 mA) and their
+  drain bands by 2x4.
+* tst_term redrawn for 28 mA: 4 rows x 6 units (TXN TXP TXP TXN, common centroid in y), facing
+  heads of neighbouring rows share a strap (TXN, CT, TXP, CT, TXN), full-head via1 (24 cuts),
+  metal2+3+4 straps, via4 fields under the three lines, a TXN riser (metal2+3+4) joining the
+  outer TXN straps, a CT riser (metal2+3) joining the CT straps, TXP bus junction on a metal4
+  riser; 17.48 um wide (was 14.72).
 
-Rail report for every N (`tclsh compiler/tiler/build.tcl N L -steps rails`: tiler + report, no
-views), worst margin of rails + straps + vias (target 1.25) / lane buses at static D:
+Rail report (build/views/<cell>/rails.txt, proc `rails`): every via count is measured, from
+Magic's CIF of the built cell (kit cifoutput style, the rules that write the GDS; checked equal
+to the GDS cut count), in each junction's region; a row below the margin is flagged `<- BELOW`,
+and tests/test_views.tcl fails on such a report. The bus || line pair of each net is solved as a
+resistor network (sheet and cut resistances from the LEF): slice taps (the via1 contacts found
+on the bus) inject I_slice, every slice stack joins the layers, the termination takes the bus
+through its junction and the line through its via4 field. Rows: row rails, straps, rail-strap
+and metal4-strap junctions, per-slice drops; per bus: worst metal2 and metal5 segment, stack
+via2/via3/via4/riser, bus-to-termination junction, line-to-termination via4 field, slice-to-bus
+via1, drain-band via1; termination: head via1, head mcon (kit), TXN and CT risers; output pins
+with the bench's far-end 100 ohm receiver (25 % of the lane current).
+
+Worst margin per group for every N (`tclsh compiler/tiler/build.tcl N L -steps rails`: tiler +
+report, no views), target 1.25, 2026-12-16:
 
 | N | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| L=1 rails | 2.01 | 1.37 | 1.40 | 1.42 | 1.44 | 1.45 | 1.47 | 1.48 | 1.49 | 1.50 | 1.38 | 1.40 | 1.41 | 1.43 | 1.44 |
-| L=4 rails | 1.90 | 1.37 | 1.33 | 1.42 | 1.33 | 1.27 | 1.33 | 1.28 | 1.33 | 1.29 | 1.26 | 1.30 | 1.27 | 1.31 | 1.28 |
-| buses | 0.96 | 0.64 | 0.48 | 0.38 | 0.32 | 0.27 | 0.24 | 0.21 | 0.19 | 0.17 | 0.16 | 0.15 | 0.14 | 0.13 | 0.12 |
+| L=1 rails, straps, junctions, drops | 7.16 | 4.90 | 4.58 | 5.08 | 4.30 | 3.73 | 3.29 | 2.95 | 2.68 | 2.45 | 2.26 | 2.09 | 1.95 | 1.83 | 1.72 |
+| L=4 rails, straps, junctions, drops | 1.90 | 1.47 | 1.33 | 1.42 | 1.33 | 1.27 | 1.33 | 1.28 | 1.33 | 1.29 | 1.26 | 1.30 | 1.27 | 1.31 | 1.28 |
+| lane buses (any L) | 3.18 | 2.90 | 2.68 | 2.49 | 2.33 | 2.19 | 2.06 | 1.95 | 1.85 | 1.76 | 1.67 | 1.60 | 1.53 | 1.47 | 1.41 |
+| termination, pins (any L) | 11.08 | 7.39 | 5.54 | 4.43 | 3.69 | 3.17 | 2.77 | 2.46 | 2.22 | 2.01 | 1.85 | 1.70 | 1.58 | 1.48 | 1.38 |
 
-(the rails/straps minimum is the tiler-sized rail-strap via2 array, sized to >= 1.25.)
+(was: lane buses 0.96 at N = 2 down to 0.12 at N = 16.) Limiting rows at N = 16: L=4 the metal3
+strap at the shared row (1.28), buses the TXP metal2 bus inside the last slice between its tap
+and its stack (1.41; line 1.73, stacks >= 2.5), termination the TXN riser (1.38). The L=1 rails
+row is higher than before because the rail-strap via2 junction is now counted (20 cuts at N = 4)
+instead of estimated.
 
-Sweep, 8-core machine, 6 jobs in parallel (so the per-step times are under load), 2026-12-16:
+Pins: D<k> and CKCM are at the cell edge (LEF): D<k> rises by via3 from the predrv's D riser and
+runs on metal4 to x = 0, CKCM rises from the nonov's CK line (via2+via3) and runs on metal4 to
+y = 0 (tests/test_views.tcl checks it in every LEF).
+
+Lane area (lane row bbox, spec limit 0.020 mm2): N = 4 354.66 um x 54.4 um = 0.01929 mm2 (was
+0.0191; the termination is 2.76 um wider).
+
+Build times, 2026-12-16, 8-core machine shared with other helpers' ngspice runs (6 busy), one
+build at a time (`make tile drc lvs structure`); views = extraction/GDS/LEF + netlists, Verilog,
+datasheet and rail report (with its CIF write):
+
+| instance | compile s | views s | Magic DRC s | KLayout DRC s | LVS s (view + R-C view) | make total s |
+|---|---|---|---|---|---|---|
+| s4_l1 | 0.7 | 10.1 + 2.2 | 2.7 | 13.9 | 0.1 + 0.3 | 33 |
+| s4_l4 | 0.7 | 22.2 + 4.1 | 6.5 | 28.6 | 0.2 + 0.6 | 67 |
+| s16_l4 | 0.8 | 60.9 + 9.7 | 15.8 | 46.0 | 0.2 + 0.5 | 144 |
+
+s2_l1 and s16_l1 built the same way: Magic DRC 0, KLayout DRC 0, LVS pass (both views),
+structure pass; `make views` merges all five.
+
+Earlier sweep, of the layout before the lane-bus fix (not re-run since), 8-core machine, 6 jobs in
+parallel (so the per-step times are under load), 2026-12-16:
 all 15 instances Magic DRC 0, KLayout DRC 0, LVS clean (LVS view and R-C view stripped),
 structure PASS; wall 443 s, then view library 2.4 s, views-test 0.0 s, verilog-test 0.7 s.
 
