@@ -2,7 +2,7 @@
 # Plain-ngspice path of the benches: substitute the CACE placeholders of an xschem
 # testbench template, netlist it with xschem, run ngspice, analyse, write results.
 #   tclsh bench/run.tcl BENCH DUT CORNER TEMP VDD ?-source schematic|rcx? ?-form short|long?
-#       ?-dutnet PATH? ?-rundir DIR?
+#       ?-dutnet PATH? ?-rundir DIR? ?-tmax T? ?-simopts {k=v ..}?
 #   -dutnet: simulate this DUT netlist instead of the one of -source (e.g. a faulted copy);
 #   -rundir: run folder instead of build/sim/<source>/<dut>/<bench>/<tag> (parallel runs).
 # Prints RESULT lines and writes results.tcl (a dict) in the run folder.
@@ -97,19 +97,35 @@ proc ::tst::run::analyse_farend {t vp vn nbits} {
     return [dict create vod_far [dict get $lv vod] eye_h_far [dict get $e height]]
 }
 
+# Extra .option cards of a netlist source. The R-C view's SC-CMFB cap nodes (T3/B3/T4/B4)
+# connect only to switch source/drains and MIM plates: with both switches of a node off,
+# ngspice's DC operating point is singular (gmin and source stepping fail, "Transient op
+# failed, timestep too small"). 1e12 ohm to ground at each node (1.8 pA) defines them; over a
+# 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
+proc ::tst::run::view_options {src} {
+    expr {$src eq "rcx" ? {rshunt=1e12} : {}}
+}
+
 # Loop-gain bench (ngspice decks made by bench/lib/stb.tcl; needs a probe edit of the DUT copy).
 proc ::tst::run::run_stb {rundir dutnet dut l corner temp vdd src} {
     source [file join $::tst::ng::root bench lib stb.tcl]
     set t0 [::tcl::clock::milliseconds]
-    set a [::tst::stb::run $rundir $dutnet $dut $l $corner $temp $vdd]
+    # every lane is probed (one settling transient, one AC deck per lane)
+    set all [::tst::stb::run $rundir $dutnet $dut $l $corner $temp $vdd all [view_options $src]]
     set wall [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]
-    set res [dict create bench stb dut $dut corner $corner temp $temp vdd $vdd source $src wall $wall lane0 $a]
-    puts "RESULT bench=stb dut=$dut corner=$corner temp=$temp vdd=$vdd lane=0 [join [lmap {k v} $a {format %s=%s $k $v}]]"
+    set res [dict create bench stb dut $dut corner $corner temp $temp vdd $vdd source $src wall $wall]
+    dict for {lk a} $all {
+        dict set res $lk $a
+        puts "RESULT bench=stb dut=$dut corner=$corner temp=$temp vdd=$vdd lane=[string range $lk 4 end] [join [lmap {k v} $a {format %s=%s $k $v}]]"
+    }
     set fh [open [file join $rundir results.tcl] w]; puts $fh [list set result $res]; close $fh
     puts "wall ${wall}s $rundir"
 }
 
 proc ::tst::run::main {argv} {
+    # one thread per ngspice: the benches run JOBS decks in parallel, and the OpenMP device
+    # loading of ngspice-45 gained < 20 % on one deck (measured) but oversubscribes the cores
+    if {![info exists ::env(OMP_NUM_THREADS)]} { set ::env(OMP_NUM_THREADS) 1 }
     lassign $argv bench dut corner temp vdd
     set opts [dict create -source schematic -form short]
     foreach {k v} [lrange $argv 5 end] { dict set opts $k $v }
@@ -117,6 +133,9 @@ proc ::tst::run::main {argv} {
     lassign [::tst::dut::parse $dut] n l
     set src [dict get $opts -source]
     set nbits [expr {[dict get $opts -form] eq "long" ? $::tst::bench::nbits_long : $::tst::bench::nbits_short}]
+    # simulator settings for experiments (bench/lib/benches.tcl holds the defaults)
+    if {[dict exists $opts -tmax]} { set ::tst::bench::tmax [dict get $opts -tmax] }
+    if {[dict exists $opts -simopts]} { lappend ::tst::bench::options {*}[dict get $opts -simopts] }
     set tag ${corner}_${temp}_$vdd
     if {[dict exists $opts -seed]} { append tag _seed[dict get $opts -seed] }
     set rundir [file join $::tst::ng::root build sim $src $dut $bench $tag]
@@ -137,14 +156,7 @@ proc ::tst::run::main {argv} {
     set sch [file join $rundir tb_$bench.sch]
     set fh [open $sch w]; puts $fh [subst_cace $tpl $vals]; close $fh
     set net [netlist_bench $rundir $sch $dut]
-    if {$src eq "rcx"} {
-        # The extracted view's SC-CMFB cap nodes (T3/B3/T4/B4) connect only to switch
-        # source/drains and MIM plates: with both switches of a node off, ngspice's DC
-        # operating point is singular (gmin and source stepping fail, "Transient op failed,
-        # timestep too small"). 1e12 ohm to ground at each node (1.8 pA) defines them; over a
-        # 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
-        set fh [open $net a]; puts $fh ".option rshunt=1e12"; close $fh
-    }
+    foreach o [view_options $src] { set fh [open $net a]; puts $fh ".option $o"; close $fh }
     if {[dict exists $opts -seed]} {
         # mismatch Monte Carlo: one fixed seed per run makes every run repeatable
         set fh [open $net a]; puts $fh ".option seed=[dict get $opts -seed]"; close $fh

@@ -58,7 +58,7 @@ proc ::tst::bench::header {dut} {
         ".lib CACE\\{PDK_ROOT\\}/CACE\\{PDK\\}/libs.tech/combined/sky130.lib.spice CACE\\{corner\\}" \
         ".include CACE\\{DUT_path\\}" \
         ".temp CACE\\{temperature\\}" \
-        ".option klu method=gear" ]
+        ".option [join $::tst::bench::options]" ]
 }
 
 # Pad/ESD capacitance at each output (the load model; the 50 ohm termination is on die).
@@ -71,6 +71,20 @@ proc ::tst::bench::pads {l} {
     return $L
 }
 
+# Simulator settings of the transient benches (not stimulus or load): output step tstep,
+# largest internal step tmax ("" = ngspice default min(tstep, tstop/50) = tstep).
+namespace eval ::tst::bench {
+    variable tstep 20e-12
+    variable tmax ""
+    # .option card of every bench deck
+    variable options {klu method=gear}
+}
+proc ::tst::bench::tran_line {tstop} {
+    variable tstep; variable tmax
+    if {$tmax eq ""} { return [format "tran %g %g" $tstep $tstop] }
+    return [format "tran %g %g 0 %g" $tstep $tstop $tmax]
+}
+
 # Transient bench: start-up from VDD present at t=0, CM settling, then PRBS7 eye.
 proc ::tst::bench::tran_control {l nbits} {
     variable ui; variable tsettle
@@ -78,7 +92,7 @@ proc ::tst::bench::tran_control {l nbits} {
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
     set L [list ".control" "set wr_singlescale" "set wr_vecnames" \
-        [format "tran 20p %g" $tstop] \
+        [tran_line $tstop] \
         [format "meas tran idd avg i(vdd) from=%g to=%g" $tsettle $tstop] \
         "let iddp = -idd" \
         "echo \$&iddp > CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.data" \
@@ -102,7 +116,7 @@ proc ::tst::bench::farend_control {l nbits} {
     set tstop [expr {$tsettle + ($nbits+2)*$ui}]
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
-    return [list ".control" "set wr_singlescale" "set wr_vecnames" [format "tran 20p %g" $tstop] \
+    return [list ".control" "set wr_singlescale" "set wr_vecnames" [tran_line $tstop] \
         "wrdata CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.wave [join $vecs]" ".endc"]
 }
 

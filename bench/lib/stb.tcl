@@ -1,8 +1,9 @@
 # stb.tcl - CMFB loop gain of one lane by Tian's (Middlebrook) probe, since ngspice
-# has no stb analysis on subcircuit nets. The loop is broken at the tail-gate net VB:
-#   Vstb VBT VB   (series voltage injection; VBT = tail gates = loop input side y,
-#                  VB = CMFB output = driving side x)
-#   Istb 0 VB     (current injection into x)
+# has no stb analysis on subcircuit nets. The loop is broken at the CMFB output VB, in a
+# copy of the DUT netlist (includes expanded; schematic or R-C view, found by structure):
+#   Vstb VB VBX   (series voltage injection; VB = tail-gate bus = loop input side y,
+#                  VBX = the CMFB instance's VB port = driving side x)
+#   Istb 0 VBX    (current injection into x)
 # run 1: Vstb ac 1, Istb ac 0; run 2: Vstb ac 0, Istb ac 1. With vx = v(x), iv = i(Vstb):
 #   T = -1/(1 - 1/(2*(iv1*vx2 - vx1*iv2) - vx1 - iv2))
 # (sign chosen so negative feedback gives positive DC T; checked on a known RC loop by
@@ -153,42 +154,138 @@ proc ::tst::stb::Model {ln} {
     return ""
 }
 
-# Copy netlist src to dst with the Tian probe in every lane subckt: the VB port of each
-# tst_slice instance moved to VBT, Vstb/Istb added. Returns the lane subckt name.
-proc ::tst::stb::patch_netlist {src dst} {
-    set fh [open $src r]; set lines [Lines [read $fh]]; close $fh
-    # instance token index of the VB port (token 0 is the instance name)
-    set vbs [expr {[lsearch -exact -nocase [Ports $lines tst_slice] VB] + 1}]
-    set vbc [expr {[lsearch -exact -nocase [Ports $lines tst_cmfb] VB] + 1}]
-    if {$vbs < 1 || $vbc < 1} { error "stb: no VB port on tst_slice / tst_cmfb" }
-    set out {}; set lane ""; set inlane 0; set slices {}; set vbnet ""
-    foreach ln $lines {
-        set t [Tok $ln]
-        set k [string tolower [lindex $t 0]]
-        if {$k eq ".subckt" && [string match -nocase tst_lane_s* [lindex $t 1]]} {
-            if {$lane ne ""} { error "stb: more than one lane subckt ($lane, [lindex $t 1])" }
-            set lane [lindex $t 1]; set inlane 1
-        } elseif {$inlane && $k eq ".ends"} {
-            if {$vbnet eq "" || ![llength $slices]} { error "stb: lane $lane has no tst_cmfb or no tst_slice" }
-            foreach {name net} $slices {
-                if {![string equal -nocase $net $vbnet]} {
-                    error "stb: slice $name tail gate on $net, not on the CMFB output $vbnet"
-                }
-            }
-            lappend out "* Tian probe (bench/lib/stb.tcl): y = VBT tail gates, x = $vbnet CMFB output" \
-                "Vstb VBT $vbnet dc 0 ac 0" "Istb 0 $vbnet dc 0 ac 0"
-            set inlane 0
-        } elseif {$inlane && [string equal -nocase [Model $ln] tst_cmfb]} {
-            set vbnet [lindex $t $vbc]
-        } elseif {$inlane && [string equal -nocase [Model $ln] tst_slice]} {
-            lappend slices [lindex $t 0] [lindex $t $vbs]
-            set ln [join [lreplace $t $vbs $vbs VBT]]
-        }
-        lappend out $ln
+# Text of a netlist file with every .include expanded (paths relative to the including file):
+# the R-C view keeps every subckt in its own file and long bodies in included parts.
+proc ::tst::stb::ReadInc {f} {
+    set fh [open $f r]; set t [read $fh]; close $fh
+    set out {}
+    foreach ln [split $t \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $ln -> p]} {
+            if {[file pathtype $p] ne "absolute"} { set p [file join [file dirname $f] $p] }
+            lappend out [ReadInc $p]
+        } else { lappend out $ln }
     }
-    if {$lane eq ""} { error "stb: no tst_lane_s* subckt in $src" }
-    set fh [open $dst w]; puts $fh [join $out \n]; close $fh
-    return $lane
+    return [join $out \n]
+}
+
+# Line ranges of the subckts of a line list -> dict name {first last ports} (first = .subckt line)
+proc ::tst::stb::Subckts {lines} {
+    set d [dict create]; set cur ""
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set t [Tok [lindex $lines $k]]
+        set w [string tolower [lindex $t 0]]
+        if {$w eq ".subckt"} { set cur [lindex $t 1]; set first $k; set ports [lrange $t 2 end]
+        } elseif {$w eq ".ends" && $cur ne ""} { dict set d [string tolower $cur] [list $first $k $ports]; set cur "" }
+    }
+    return $d
+}
+
+# Node tokens of an instance line: between the name and the subckt name.
+proc ::tst::stb::InstNodes {ln} {
+    set t [Tok $ln]; set m [Model $ln]
+    set e [lsearch -exact $t $m]
+    return [lrange $t 1 [expr {$e-1}]]
+}
+
+# Node of port $p on instance line $ln of subckt with ports $ports ("" if no such port).
+proc ::tst::stb::PortNode {ln ports p} {
+    set i [lsearch -exact -nocase $ports $p]
+    if {$i < 0} { return "" }
+    lindex [InstNodes $ln] $i
+}
+
+# Replace whole tokens equal to $old by $new in a line.
+proc ::tst::stb::RenTok {ln old new} {
+    join [lmap w [regexp -all -inline {\S+} $ln] { expr {$w eq $old ? $new : $w} }]
+}
+
+# Copy of the DUT netlist src (includes expanded) to dst with the Tian probe in the lane
+# subckt, for the schematic and the R-C view alike (found by structure, not by node names):
+#  * each lane instance of the top subckt $dut is renamed XL<i> (lane i = the one whose D port
+#    is on the top port D<i>); the top net on the lanes' PH2 port is renamed PH2;
+#  * in the lane subckt the CMFB instance's VB port goes to a new node VBX (x, the CMFB output
+#    side) and Vstb <bus> VBX / Istb 0 VBX are added; the bus (y) must be the net on every
+#    tst_slice VB port (tail gates).
+# Returns a dict: lane (subckt), x (node name of x inside a lane: vbx), cm (CMFB instance name),
+# named (CMFB-internal cap nodes with schematic names T3 B3 T4 B4 found, for the record).
+proc ::tst::stb::patch_netlist {src dst dut nlanes} {
+    set lines [Lines [ReadInc $src]]
+    set subs [Subckts $lines]
+    foreach need [list $dut tst_slice tst_cmfb] {
+        if {![dict exists $subs [string tolower $need]]} { error "stb: subckt $need not in the netlist $src" }
+    }
+    lassign [dict get $subs [string tolower $dut]] tf tl tports
+    # lane instances of the top, by their D port
+    set lane ""
+    for {set k [expr {$tf+1}]} {$k < $tl} {incr k} {
+        set m [Model [lindex $lines $k]]
+        if {[string match -nocase {[xX]*} [lindex $lines $k]] && [string match -nocase tst_lane_s* $m]} {
+            if {$lane ne "" && ![string equal -nocase $lane $m]} { error "stb: more than one lane subckt ($lane, $m)" }
+            set lane $m; lappend linst $k
+        }
+    }
+    if {$lane eq ""} { error "stb: no tst_lane_s* instance in $dut" }
+    lassign [dict get $subs [string tolower $lane]] lf ll lports
+    if {[llength $linst] != $nlanes} { error "stb: $dut has [llength $linst] lane instances, expected $nlanes" }
+    set ph2 ""
+    foreach k $linst {
+        set ln [lindex $lines $k]
+        set dnet [PortNode $ln $lports D]
+        if {![regexp -nocase {^D(\d+)$} $dnet -> i] || $i >= $nlanes} { error "stb: lane instance [lindex [Tok $ln] 0] has D on $dnet, not on a top port D<i>" }
+        set p [PortNode $ln $lports PH2]
+        if {$ph2 eq ""} { set ph2 $p } elseif {$p ne $ph2} { error "stb: lanes on different PH2 nets ($ph2, $p)" }
+        lset lines $k [join [lreplace [regexp -all -inline {\S+} $ln] 0 0 XL$i]]
+    }
+    if {$ph2 eq ""} { error "stb: lane subckt $lane has no PH2 port" }
+    if {![string equal -nocase $ph2 PH2]} {
+        for {set k [expr {$tf+1}]} {$k < $tl} {incr k} {
+            if {"PH2" in [regexp -all -inline {\S+} [lindex $lines $k]]} { error "stb: top subckt already has a net PH2 besides $ph2" }
+        }
+        for {set k [expr {$tf+1}]} {$k < $tl} {incr k} { lset lines $k [RenTok [lindex $lines $k] $ph2 PH2] }
+    }
+    # the CMFB instance and the tail-gate bus in the lane
+    set sports [lindex [dict get $subs tst_slice] 2]
+    lassign [dict get $subs tst_cmfb] cf cl cports
+    set bus ""; set cm ""; set slices {}
+    for {set k [expr {$lf+1}]} {$k < $ll} {incr k} {
+        set ln [lindex $lines $k]
+        if {![string match -nocase {[xX]*} $ln]} continue
+        set m [Model $ln]
+        if {[string equal -nocase $m tst_cmfb]} {
+            if {$cm ne ""} { error "stb: more than one tst_cmfb in $lane" }
+            set cm [string tolower [lindex [Tok $ln] 0]]; set ck $k
+            set bus [PortNode $ln $cports VB]
+        } elseif {[string equal -nocase $m tst_slice]} {
+            lappend slices [lindex [Tok $ln] 0] [PortNode $ln $sports VB]
+        }
+    }
+    if {$cm eq "" || ![llength $slices]} { error "stb: lane $lane has no tst_cmfb or no tst_slice" }
+    if {$bus eq ""} { error "stb: tst_cmfb has no VB port" }
+    foreach {name net} $slices {
+        if {![string equal $net $bus]} { error "stb: slice $name tail gate on $net, not on the CMFB output $bus" }
+    }
+    for {set k [expr {$lf+1}]} {$k < $ll} {incr k} {
+        if {"VBX" in [regexp -all -inline {\S+} [lindex $lines $k]]} { error "stb: lane $lane already has a net VBX" }
+    }
+    set t [Tok [lindex $lines $ck]]
+    set vi [expr {[lsearch -exact -nocase $cports VB] + 1}]
+    lset lines $ck [join [lreplace [regexp -all -inline {\S+} [lindex $lines $ck]] $vi $vi VBX]]
+    set probe [list "* Tian probe (bench/lib/stb.tcl): y = $bus (tail gates), x = VBX (CMFB output $cm VB)" \
+        "Vstb $bus VBX dc 0 ac 0" "Istb 0 VBX dc 0 ac 0"]
+    set lines [linsert $lines $ll {*}$probe]
+    # CMFB cap nodes with schematic names (recorded only)
+    set named {}
+    set body [join [lrange $lines [expr {$cf+1}] [expr {$cl-1}]] " "]
+    foreach n {T3 B3 T4 B4} { if {$n in [regexp -all -inline {\S+} $body]} { lappend named [string tolower $n] } }
+    set fh [open $dst w]; puts $fh [join $lines \n]; close $fh
+    return [dict create lane $lane x vbx cm $cm named $named]
+}
+
+# Nodes recorded at the end of the settling transient for lane i: x (VB, CMFB output) and the
+# CMFB's floating cap nodes where the netlist names them (schematic); settled.txt keeps them.
+proc ::tst::stb::Floating {i pinfo} {
+    set p xdut.xl$i
+    concat [list $p.[dict get $pinfo x]] [lmap n [dict get $pinfo named] {format %s.%s.%s $p [dict get $pinfo cm] $n}]
 }
 
 # ---- decks ------------------------------------------------------------------
@@ -196,12 +293,12 @@ proc ::tst::stb::patch_netlist {src dst} {
 proc ::tst::stb::Net {p} { expr {[string equal -nocase $p VSS] ? 0 : [string tolower $p]} }
 
 # Deck lines shared by both decks: models, DUT, supply, static data high, loads.
-proc ::tst::stb::Common {net dut nlanes corner temp vdd} {
+proc ::tst::stb::Common {net dut nlanes corner temp vdd {options {}}} {
     variable cload
     set fh [open $net r]; set ports [Ports [Lines [read $fh]] $dut]; close $fh
     set L [list "* stb bench $dut $corner $temp $vdd" \
         ".lib [::tst::ng::modellib] $corner" ".include [file normalize $net]" ".temp $temp" \
-        ".option klu method=gear" "Vdd vdd 0 $vdd" \
+        ".option klu method=gear" {*}[lmap o $options {format ".option %s" $o}] "Vdd vdd 0 $vdd" \
         "xdut [join [lmap p $ports {Net $p}]] $dut"]
     for {set i 0} {$i < $nlanes} {incr i} {
         lappend L "Vd$i d$i 0 $vdd" "Clp$i txp$i 0 $cload" "Cln$i txn$i 0 $cload"
@@ -209,20 +306,14 @@ proc ::tst::stb::Common {net dut nlanes corner temp vdd} {
     return $L
 }
 
-# Floating cap nodes of lane i (clock static); their settled values go to settled.txt.
-proc ::tst::stb::Floating {i} {
-    set p xdut.xl$i
-    list $p.vb $p.xcm.t3 $p.xcm.b3 $p.xcm.t4 $p.xcm.b4
-}
-
-proc ::tst::stb::tran_deck {file common nlanes vdd} {
+proc ::tst::stb::tran_deck {file common nlanes vdd pinfo} {
     variable fclk; variable t_end
     set per [expr {1.0/$fclk}]
     set tp [expr {$t_end - $per}]
     set L $common
     lappend L [format "Vck ckcm 0 PULSE(0 %s 0 200p 200p %g %g)" $vdd [expr {$per/2 - 200e-12}] $per]
     set nodes [list xdut.ph2]
-    for {set i 0} {$i < $nlanes} {incr i} { lappend nodes {*}[Floating $i] txp$i txn$i }
+    for {set i 0} {$i < $nlanes} {incr i} { lappend nodes {*}[Floating $i $pinfo] txp$i txn$i }
     lappend L ".save [join [lmap n $nodes {format v(%s) $n}]]" ".control" [format "tran 100p %g" $t_end]
     set names {}; set k 0
     foreach n $nodes {
@@ -237,8 +328,10 @@ proc ::tst::stb::tran_deck {file common nlanes vdd} {
     return $nodes
 }
 
-proc ::tst::stb::ac_deck {file common nlanes lane held} {
+proc ::tst::stb::ac_deck {file common nlanes lane held pinfo} {
     variable ltie; variable ac_spec
+    # outputs op<sfx>.txt, ac<sfx>.data for deck ac<sfx>.sp
+    set sfx [string range [file rootname [file tail $file]] 2 end]
     set L $common
     # CK low holds PH2 (evaluation: C3/C4 across outputs and VB), PH1 off
     lappend L "Vck ckcm 0 0"
@@ -247,13 +340,13 @@ proc ::tst::stb::ac_deck {file common nlanes lane held} {
         lappend L "Lh$k $n h$k $ltie" "Vh$k h$k 0 $v"
         incr k
     }
-    set v "v.xdut.xl$lane.vstb"; set i "i.xdut.xl$lane.istb"; set x "xdut.xl$lane.vb"
+    set v "v.xdut.xl$lane.vstb"; set i "i.xdut.xl$lane.istb"; set x "xdut.xl$lane.[dict get $pinfo x]"
     set ops [list v(xdut.ph2)]
     for {set j 0} {$j < $nlanes} {incr j} { lappend ops v(txp$j) v(txn$j) }
-    lappend L ".control" "set wr_singlescale" "op" "print [join $ops] > op.txt" \
+    lappend L ".control" "set wr_singlescale" "op" "print [join $ops] > op$sfx.txt" \
         "alter @$v\[acmag\]=1" "ac $ac_spec" \
         "alter @$v\[acmag\]=0" "alter @$i\[acmag\]=1" "ac $ac_spec" \
-        "wrdata ac.data [join [lmap s {ac1.v(X) ac1.i(V) ac2.v(X) ac2.i(V)} {
+        "wrdata ac$sfx.data [join [lmap s {ac1.v(X) ac1.i(V) ac2.v(X) ac2.i(V)} {
             set s [string map [list X $x V $v] $s]; format "real(%s) imag(%s)" $s $s}]]" \
         ".endc" ".end"
     Write $file $L
@@ -295,17 +388,22 @@ proc ::tst::stb::Get {d k file} {
 
 # ---- the bench -----------------------------------------------------------------
 # Loop gain of lane $lane: dict gain_db ugf_hz pm_deg lane; writes loopgain.txt in rundir.
-proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0}} {
+# lane "all": every lane probed after one settling transient -> dict lane<i> {gain_db ..};
+# loopgain.txt (lane 0), loopgain_lane<i>.txt.
+# options: extra .option cards (the R-C view needs rshunt, see bench/run.tcl).
+proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0} {options {}}} {
     variable settle_tol; variable op_tol; variable lf_band
     ::tst::ng::check_corner $corner
-    if {$lane < 0 || $lane >= $nlanes} { error "stb: lane $lane outside 0..[expr {$nlanes-1}]" }
+    set lanes [expr {$lane eq "all" ? [lsearch -all [lrepeat $nlanes x] x] : [list $lane]}]
+    foreach ln $lanes { if {![string is integer -strict $ln] || $ln < 0 || $ln >= $nlanes} { error "stb: lane $ln outside 0..[expr {$nlanes-1}]" } }
     file mkdir $rundir
     set net [file join $rundir $dut.stb.spice]
-    patch_netlist $dutnet $net
-    set common [Common $net $dut $nlanes $corner $temp $vdd]
+    set pinfo [patch_netlist $dutnet $net $dut $nlanes]
+    set common [Common $net $dut $nlanes $corner $temp $vdd $options]
+    set x [dict get $pinfo x]
 
     # 1. settle with the clock running, record the floating nodes
-    set nodes [tran_deck [file join $rundir tran.sp] $common $nlanes $vdd]
+    set nodes [tran_deck [file join $rundir tran.sp] $common $nlanes $vdd $pinfo]
     ngspice $rundir tran.sp tran.log tran_end.txt
     set tf [file join $rundir tran_end.txt]
     set te [read_print $tf]
@@ -317,7 +415,7 @@ proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0}} {
     }
     if {[dict get $fin xdut.ph2] < 0.9*$vdd} { error "stb: transient did not end in PH2" }
     for {set i 0} {$i < $nlanes} {incr i} {
-        set dvb [expr {abs([dict get $fin xdut.xl$i.vb] - [dict get $prv xdut.xl$i.vb])}]
+        set dvb [expr {abs([dict get $fin xdut.xl$i.$x] - [dict get $prv xdut.xl$i.$x])}]
         set cm [expr {([dict get $fin txp$i] + [dict get $fin txn$i])/2}]
         set dcm [expr {abs($cm - ([dict get $prv txp$i] + [dict get $prv txn$i])/2)}]
         if {$dvb > $settle_tol || $dcm > $settle_tol} {
@@ -328,28 +426,33 @@ proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0}} {
     set fh [open [file join $rundir settled.txt] w]
     dict for {n v} $fin { puts $fh "$n $v" }
     close $fh
-    # in PH2 T3/T4 sit on the outputs and B3/B4 on VB, so VB is the one net left floating
+    # in PH2 T3/T4 sit on the outputs and B3/B4 on VB (x), so x is the one net left floating
     set held [dict create]
-    for {set i 0} {$i < $nlanes} {incr i} { dict set held xdut.xl$i.vb [dict get $fin xdut.xl$i.vb] }
+    for {set i 0} {$i < $nlanes} {incr i} { dict set held xdut.xl$i.$x [dict get $fin xdut.xl$i.$x] }
 
-    # 2. AC deck at the frozen point, both probe runs
-    ac_deck [file join $rundir ac.sp] $common $nlanes $lane $held
-    ngspice $rundir ac.sp ac.log {op.txt ac.data}
-    set of [file join $rundir op.txt]
-    set op [read_print $of]
-    if {[Get $op v(xdut.ph2) $of] < 0.9*$vdd} { error "stb: AC deck not held in PH2" }
-    for {set i 0} {$i < $nlanes} {incr i} {
-        set cm [expr {([Get $op v(txp$i) $of] + [Get $op v(txn$i) $of])/2}]
-        if {abs($cm - $cmt($i)) > $op_tol} {
-            error "stb: AC operating point CM $cm differs from the settled $cmt($i) (lane $i)"
+    # 2. AC deck at the frozen point, both probe runs, per probed lane (the transient
+    # above settled every lane at once); 3. loop gain
+    set out [dict create]
+    foreach ln $lanes {
+        set sfx [expr {$ln == 0 ? "" : "_lane$ln"}]
+        ac_deck [file join $rundir ac$sfx.sp] $common $nlanes $ln $held $pinfo
+        ngspice $rundir ac$sfx.sp ac$sfx.log [list op$sfx.txt ac$sfx.data]
+        set of [file join $rundir op$sfx.txt]
+        set op [read_print $of]
+        if {[Get $op v(xdut.ph2) $of] < 0.9*$vdd} { error "stb: AC deck not held in PH2" }
+        for {set i 0} {$i < $nlanes} {incr i} {
+            set cm [expr {([Get $op v(txp$i) $of] + [Get $op v(txn$i) $of])/2}]
+            if {abs($cm - $cmt($i)) > $op_tol} {
+                error "stb: AC operating point CM $cm differs from the settled $cmt($i) (lane $i)"
+            }
         }
+        set a [read_ac [file join $rundir ac$sfx.data]]
+        lassign [bode [dict get $a T]] db ph
+        write_bode [file join $rundir loopgain$sfx.txt] [dict get $a f] $db $ph
+        set m [margins [dict get $a f] $db $ph $lf_band]
+        dict set m lane $ln
+        dict set out lane$ln $m
     }
-
-    # 3. loop gain
-    set a [read_ac [file join $rundir ac.data]]
-    lassign [bode [dict get $a T]] db ph
-    write_bode [file join $rundir loopgain.txt] [dict get $a f] $db $ph
-    set m [margins [dict get $a f] $db $ph $lf_band]
-    dict set m lane $lane
-    return $m
+    if {$lane ne "all"} { return [dict get $out lane$lane] }
+    return $out
 }

@@ -200,3 +200,267 @@ proc ::tst::sp::readinc {f} {
     }
     return $out
 }
+
+# Node elimination of the extracted R-C network of one subckt (after reduce):
+#   ::tst::sp::eliminate SUB TAUMAX MAXDEG -> {SUB STATS}
+# A candidate node is internal (not a port, not a terminal of any device or instance line) and
+# touches at least one plain R. With G = sum of its conductances g_i to its R neighbours and
+# c_k its capacitances to other nodes:
+#  * no C at the node: Gaussian (star-mesh) elimination, g_ij += g_i g_j / G. Exact at every
+#    frequency (the node stores no charge): dangling R dropped, series R merged, Y -> delta, ...
+#  * C at the node and tau = sum|c_k| / G <= TAUMAX: TICER elimination of a fast node (Sheehan,
+#    ICCAD 1999): the same g_ij, and each c_k moved onto the R neighbours in proportion
+#    g_i / G (c_ik += c_k g_i / G; a share landing on k itself vanishes). Exact at DC, total
+#    capacitance from every other node kept; the admittance seen at the neighbours matches to
+#    first order in s, the error is second order in (2 pi f tau) <= (2 pi f TAUMAX).
+# Nodes are taken lowest R-degree first; a node with more than MAXDEG R neighbours is kept
+# (elimination fills in deg(deg-1)/2 resistors). Parallel R and C are merged as they appear.
+# Device lines are never changed, so LVS of the stripped view is unaffected.
+proc ::tst::sp::eliminate {sub taumax maxdeg} {
+    lassign $sub name ports body
+    set fixed [dict create]; foreach p $ports { dict set fixed $p 1 }
+    set other {}
+    array set gR {}; array set gC {}
+    set nr0 0; set nc0 0
+    foreach l $body {
+        if {[plainr $l]} {
+            lassign [regexp -all -inline {\S+} $l] - a b v
+            incr nr0
+            if {$a eq $b} continue
+            set g [expr {1.0/[val $v]}]
+            foreach {x y} [list $a $b $b $a] { if {[info exists gR($x)] && [dict exists $gR($x) $y]} { dict set gR($x) $y [expr {[dict get $gR($x) $y]+$g}] } else { dict set gR($x) $y $g } }
+        } elseif {[plainc $l]} {
+            lassign [regexp -all -inline {\S+} $l] - a b v
+            incr nc0
+            if {$a eq $b} continue
+            set c [val $v]
+            foreach {x y} [list $a $b $b $a] { if {[info exists gC($x)] && [dict exists $gC($x) $y]} { dict set gC($x) $y [expr {[dict get $gC($x) $y]+$c}] } else { dict set gC($x) $y $c } }
+        } else {
+            lappend other $l
+            foreach n [nodes $l] { dict set fixed $n 1 }
+        }
+    }
+    set nodes0 [llength [lsort -unique [concat [array names gR] [array names gC] [dict keys $fixed]]]]
+    set exact 0; set ticer 0
+    for {set deg 1} {$deg <= $maxdeg} {incr deg} {
+        set again 1
+        while {$again} {
+            set again 0
+            foreach n [lsort [array names gR]] {
+                if {[dict exists $fixed $n] || ![info exists gR($n)]} continue
+                set nb $gR($n)
+                if {[dict size $nb] == 0 || [dict size $nb] > $deg} continue
+                set G 0.0; dict for {k g} $nb { set G [expr {$G+$g}] }
+                set cs [expr {[info exists gC($n)] ? $gC($n) : {}}]
+                set ct 0.0; dict for {k c} $cs { set ct [expr {$ct+abs($c)}] }
+                if {$ct > 0 && $ct/$G > $taumax} continue
+                if {$ct > 0} { incr ticer } else { incr exact }
+                # remove n from its neighbours
+                dict for {k g} $nb { dict unset gR($k) $n; if {![dict size $gR($k)]} { unset gR($k) } }
+                dict for {k c} $cs { dict unset gC($k) $n; if {![dict size $gC($k)]} { unset gC($k) } }
+                unset gR($n); if {[info exists gC($n)]} { unset gC($n) }
+                set ks [dict keys $nb]
+                for {set i 0} {$i < [llength $ks]} {incr i} {
+                    set a [lindex $ks $i]; set ga [dict get $nb $a]
+                    for {set j [expr {$i+1}]} {$j < [llength $ks]} {incr j} {
+                        set b [lindex $ks $j]
+                        set g [expr {$ga*[dict get $nb $b]/$G}]
+                        foreach {x y} [list $a $b $b $a] { if {[info exists gR($x)] && [dict exists $gR($x) $y]} { dict set gR($x) $y [expr {[dict get $gR($x) $y]+$g}] } else { dict set gR($x) $y $g } }
+                    }
+                    dict for {k c} $cs {
+                        if {$k eq $a} continue
+                        set cc [expr {$c*$ga/$G}]
+                        foreach {x y} [list $a $k $k $a] { if {[info exists gC($x)] && [dict exists $gC($x) $y]} { dict set gC($x) $y [expr {[dict get $gC($x) $y]+$cc}] } else { dict set gC($x) $y $cc } }
+                    }
+                }
+                set again 1
+            }
+        }
+    }
+    set out $other; set kr 0; set kc 0
+    foreach a [lsort [array names gR]] { dict for {b g} $gR($a) { if {$a < $b} { lappend out [format "R%d %s %s %.6g" [incr kr] $a $b [expr {1.0/$g}]] } } }
+    foreach a [lsort [array names gC]] { dict for {b c} $gC($a) { if {$a < $b && $c != 0} { lappend out [format "C%d %s %s %.6g" [incr kc] $a $b $c] } } }
+    set nodes1 [llength [lsort -unique [concat [array names gR] [array names gC] [dict keys $fixed]]]]
+    return [list [list $name $ports $out] [dict create nodes $nodes0 nodes_out $nodes1 r $nr0 r_out $kr c $nc0 c_out $kc exact $exact ticer $ticer]]
+}
+
+# Parallel-finger merge of one subckt (before reduce/eliminate):
+#   ::tst::sp::mergefingers SUB RSPAN -> {SUB STATS}
+# Magic extracts every finger of a multi-finger transistor as its own kit-model instance, each
+# terminal on its own node of the extresist network. In ngspice every kit instance carries its
+# own copy of the binned model set (~0.7 MB), which makes finger count the dominant cost of the
+# R-C view. Fingers of the same model, W and L whose four terminals are on the same four nets
+# (net = nodes joined by plain R) are merged into one instance with mult = m = count (per-finger
+# ad/as/pd/ps averaged: m scales them back; the mismatch draw is then one with sigma/sqrt(count),
+# as for one device of the summed area):
+#  * inert fingers (all four terminals on one net: dummies tied to a rail) are merged whole and
+#    placed on the first finger's nodes; the rail's R network is left as it is (such a finger
+#    carries only junction leakage and sees at most the rail's own IR drop across its terminals);
+#  * the other fingers are ordered along their gate network (R distance d from the farthest
+#    finger gate) and merged in runs whose gate distances differ by at most RSPAN ohm (RSPAN = 0:
+#    only fingers on identical gate nodes). Per terminal role (drain, gate, source, body):
+#    - stub terminals (each finger's node has one plain R, R_k, to an attachment node a_k, and no
+#      other element than capacitors and the run's own fingers): the run's stubs are replaced by
+#      one resistor 1/sum(1/R_k) from the merged terminal to the attachment node closest to the
+#      mean d of the a_k, its capacitors moved with it. The run's charge (gate) or current (drain,
+#      source) then enters the network at its centroid: the Elmore delay / IR drop seen at nodes
+#      beyond the run is kept to within |d(attachment) - mean d| x C (or x I) of the run, and
+#      each finger keeps its own stub time constant R_k C_k;
+#    - other terminals: the run's nodes are joined (the R between them shorted).
+# STATS: fingers in, instances out, inert merged, largest run, largest gate span (ohm), number
+# of stub runs, largest centroid offset (ohm).
+proc ::tst::sp::mergefingers {sub rspan} {
+    lassign $sub name ports body
+    set isport [dict create]; foreach p $ports { dict set isport $p 1 }
+    # nets, the R graph, R lines per node, device/instance uses per node
+    array set uf {}; array set adj {}; array set rl {}; array set use {}
+    set k -1
+    foreach l $body {
+        incr k
+        if {[plainr $l]} {
+            lassign [regexp -all -inline {\S+} $l] - a b v
+            set ra [fnd uf $a]; set rb [fnd uf $b]
+            if {$ra ne $rb} { set uf($rb) $ra }
+            if {$a eq $b} continue
+            set r [val $v]
+            lappend adj($a) $b $r; lappend adj($b) $a $r
+            lappend rl($a) $k; lappend rl($b) $k
+        } elseif {![plainc $l]} {
+            foreach n [nodes $l] { incr use($n) }
+        }
+    }
+    set groups [dict create]; set nf 0; set isf [dict create]
+    set k -1
+    foreach l $body {
+        incr k
+        set w [regexp -all -inline {\S+} $l]
+        if {![string match -nocase x* $l] || [llength $w] < 6 || ![regexp {^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$} [lindex $w 5]]} continue
+        set pars [dict create]
+        foreach kv [lrange $w 6 end] { if {[regexp {^([^=]+)=(.*)$} $kv -> q v]} { dict set pars [string tolower $q] $v } else { set pars BAD } }
+        if {$pars eq "BAD" || [lsort [dict keys $pars]] ne {ad as l pd ps w}} continue
+        incr nf; dict set isf $k 1
+        lassign $w inst d g s b model
+        set nd [fnd uf $d]; set ns [fnd uf $s]
+        if {$nd > $ns} {
+            lassign [list $s $d $ns $nd] d s nd ns
+            set pars [dict merge $pars [dict create ad [dict get $pars as] as [dict get $pars ad] pd [dict get $pars ps] ps [dict get $pars pd]]]
+        }
+        set key [list $model [dict get $pars w] [dict get $pars l] $nd [fnd uf $g] $ns [fnd uf $b]]
+        dict lappend groups $key [list $inst $d $g $s $b $pars]
+    }
+    # runs
+    set runs {}; set inert 0; set maxrun 1; set maxspan 0.0
+    dict for {key fl} $groups {
+        lassign $key model - - nd ng ns nb
+        if {[llength $fl] == 1} { lappend runs [list $model $fl {} 0.0]; continue }
+        if {$nd eq $ng && $ng eq $ns && $ns eq $nb} {
+            incr inert [llength $fl]; lappend runs [list $model $fl inert 0.0]; set maxrun [expr {max($maxrun,[llength $fl])}]; continue
+        }
+        set gs [lmap f $fl {lindex $f 2}]
+        set d0 [dijkstra adj [lindex $gs 0] $gs]
+        set far [lindex $gs 0]; foreach x $gs { if {[dict get $d0 $x] > [dict get $d0 $far]} { set far $x } }
+        set dd [dijkstra adj $far $gs]
+        set ord [lsort -real -index 0 [lmap f $fl {list [dict get $dd [lindex $f 2]] $f}]]
+        set run {}; set r0 ""
+        foreach e $ord {
+            lassign $e x f
+            if {$r0 ne "" && $x - $r0 > $rspan} { lappend runs [list $model $run {} $far]; set run {}; set r0 "" }
+            if {$r0 eq ""} { set r0 $x }
+            lappend run $f
+            set maxspan [expr {max($maxspan, $x - $r0)}]
+        }
+        lappend runs [list $model $run {} $far]
+    }
+    # merged terminals of each run, per role
+    array set sh {}; set drop [dict create]; set add {}; set nstub 0; set maxoff 0.0; set kn 0
+    foreach rn $runs {
+        lassign $rn model fl tag far
+        if {$tag eq "inert" || [llength $fl] < 2} continue
+        set maxrun [expr {max($maxrun,[llength $fl])}]
+        foreach role {1 2 3 4} {
+            set ts [lsort -unique [lmap f $fl {lindex $f $role}]]
+            if {[llength $ts] < 2} continue
+            # uses of each node by the run's own fingers
+            array unset own; foreach f $fl { incr own([lindex $f $role]) }
+            foreach f $fl { foreach rr {1 2 3 4} { if {$rr != $role} { set x [lindex $f $rr]; if {[info exists own($x)]} { incr own($x) } } } }
+            set stub 1; set att {}
+            foreach x $ts {
+                if {[dict exists $isport $x] || ![info exists rl($x)] || [llength $rl($x)] != 1 || $use($x) != $own($x)} { set stub 0; break }
+                set ri [lindex $rl($x) 0]
+                lassign [regexp -all -inline {\S+} [lindex $body $ri]] - a b v
+                set n [expr {$a eq $x ? $b : $a}]
+                if {$n in $ts} { set stub 0; break }
+                lappend att [list $x $n [val $v] $ri]
+            }
+            if {$stub} {
+                set ns [lsort -unique [lmap e $att {lindex $e 1}]]
+                # distances along this role's net, from its attachment node farthest from the first
+                set d0 [dijkstra adj [lindex $ns 0] $ns]
+                set ref [lindex $ns 0]; foreach n $ns { if {[dict get $d0 $n] > [dict get $d0 $ref]} { set ref $n } }
+                set dd [dijkstra adj $ref $ns]
+                set g 0.0; set m 0.0
+                foreach e $att { set g [expr {$g + 1.0/[lindex $e 2]}]; set m [expr {$m + [dict get $dd [lindex $e 1]]}] }
+                set m [expr {$m/[llength $att]}]
+                set best [lindex $ns 0]; foreach n $ns { if {abs([dict get $dd $n]-$m) < abs([dict get $dd $best]-$m)} { set best $n } }
+                set maxoff [expr {max($maxoff, abs([dict get $dd $best]-$m))}]
+                set rep [lindex $ts 0]
+                foreach e $att { dict set drop [lindex $e 3] 1 }
+                lappend add [format "RM%d %s %s %.6g" [incr kn] $rep $best [expr {1.0/$g}]]
+                foreach x [lrange $ts 1 end] { set sh($x) $rep }
+                incr nstub
+            } else {
+                set rep [fnd sh [lindex $ts 0]]
+                foreach x [lrange $ts 1 end] {
+                    set b [fnd sh $x]
+                    if {$rep eq $b} continue
+                    if {[dict exists $isport $b]} { set sh($rep) $b; set rep $b } else { set sh($b) $rep }
+                }
+            }
+        }
+    }
+    set map [dict create]; foreach q [array names sh] { dict set map $q [fnd sh $q] }
+    set out {}
+    set k -1
+    foreach l [concat $body $add] {
+        incr k
+        if {[dict exists $drop $k] || [dict exists $isf $k]} continue
+        set l2 [renline $l $map]
+        if {[plainr $l2] || [plainc $l2]} { lassign [regexp -all -inline {\S+} $l2] - a b; if {$a eq $b} continue }
+        lappend out $l2
+    }
+    set nout 0
+    foreach rn $runs {
+        lassign $rn model fl
+        set n [llength $fl]
+        lassign [lindex $fl 0] inst d g s b pars
+        set nodes [lmap x [list $d $g $s $b] { expr {[dict exists $map $x] ? [dict get $map $x] : $x} }]
+        set p {}
+        foreach q {ad pd as ps} { set t 0.0; foreach f $fl { set t [expr {$t + [val [dict get [lindex $f 5] $q]]}] }; lappend p "$q=[format %.6g [expr {$t/$n}]]" }
+        lappend p "w=[dict get $pars w]" "l=[dict get $pars l]"
+        if {$n > 1} { lappend p "mult=$n" "m=$n" }
+        lappend out "$inst [join $nodes] $model [join $p]"
+        incr nout
+    }
+    return [list [list $name $ports $out] [dict create fingers $nf instances $nout inert $inert maxrun $maxrun maxspan [format %.1f $maxspan] stubruns $nstub maxoffset [format %.1f $maxoff]]]
+}
+# R distances from node SRC over the R graph (array name ADJ: node -> {nbr r nbr r ...}) until
+# every node of TARGETS is reached -> dict node dist (simple O(n^2) search, small nets)
+proc ::tst::sp::dijkstra {adjname src targets} {
+    upvar 1 $adjname adj
+    set dist [dict create $src 0.0]; set done [dict create]; set front [dict create $src 0.0]
+    set need [dict create]; foreach t $targets { dict set need $t 1 }
+    while {[dict size $front]} {
+        set u ""; set du 0
+        dict for {k v} $front { if {$u eq "" || $v < $du} { set u $k; set du $v } }
+        dict unset front $u; dict set done $u 1; dict unset need $u
+        if {![dict size $need]} break
+        if {![info exists adj($u)]} continue
+        foreach {x r} $adj($u) {
+            if {[dict exists $done $x]} continue
+            set nd [expr {$du + $r}]
+            if {![dict exists $dist $x] || $nd < [dict get $dist $x]} { dict set dist $x $nd; dict set front $x $nd }
+        }
+    }
+    foreach t $targets { if {![dict exists $dist $t]} { dict set dist $t 1e30 } }
+    return $dist
+}
