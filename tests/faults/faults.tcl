@@ -6,19 +6,21 @@
 #   fault | check | expected | observed | CAUGHT / MISSED / PENDING
 # Exit 1 on any MISSED (or ERROR); PENDING faults (need parts of the flow that do not exist
 # yet) are listed and do not fail the run.
-#   tclsh tests/faults/faults.tcl ?-only {ids}? ?-jobs 3?
-# ids: 4 5 6 2l 1s 2s 3s 1l 3l 7d 7g (default: all). The schematic faults run the tran bench
-# at tt 27 C 1.8 V on the faulted netlist, at most -jobs at a time, and are judged by
-# tests/check_spec.tcl (limits of spec/spec.tcl).
+#   tclsh tests/faults/faults.tcl ?-only {ids}? ?-jobs 3? ?-rcxform short|long?
+# ids: 4 5 6 2l 1s 2s 3s 1l 3l 7d 7g (default: all). The schematic faults (1s 2s 3s) and the
+# extracted-layout faults (1l 3l) run the tran bench at tt 27 C 1.8 V on the faulted netlist,
+# at most -jobs at a time (longest first), and are judged by tests/check_spec.tcl (limits of
+# spec/spec.tcl). -rcxform (1l, 3l; see rcx.tcl): long = the whole R-C view of the re-tiled
+# instance (~45 min per run today), short = schematic top with the extracted planted slice.
 set here [file dirname [file normalize [info script]]]
 source $here/lib.tcl
-foreach f {drc_spacing lvs_size lvs_short lvs_open sch structure pending} { source $here/$f.tcl }
+foreach f {drc_spacing lvs_size lvs_short lvs_open sch rcx structure pending} { source $here/$f.tcl }
 source $::tst::flt::root/spec/spec.tcl
 cd $::tst::flt::root
 
-set opts [dict create -only {4 5 6 2l 1s 2s 3s 1l 3l 7d 7g} -jobs 3]
+set opts [dict create -only {4 5 6 2l 1s 2s 3s 1l 3l 7d 7g} -jobs 3 -rcxform long]
 foreach {k v} $argv {
-    if {![dict exists $opts $k]} { puts stderr "unknown option $k ($argv); usage: faults.tcl ?-only {ids}? ?-jobs N?"; exit 2 }
+    if {![dict exists $opts $k]} { puts stderr "unknown option $k ($argv); usage: faults.tcl ?-only {ids}? ?-jobs N? ?-rcxform short|long?"; exit 2 }
     dict set opts $k $v
 }
 set only [dict get $opts -only]
@@ -52,12 +54,14 @@ if {"2l" in $only} {
     guarded 2l "2-layout VB opened" "netgen LVS" "net/pin mismatch" { ::tst::flt::open::run f2l_lvs_vbopen tst_cmfb VB }
 }
 
-# --- schematic faults: plant all, then the tran benches in parallel ----------------------
+# --- simulated faults: plant all (schematic netlist copies; layout copies re-tiled and
+# extracted), then the tran benches in parallel -------------------------------------------
 set schf {
-    1s sch1_psrc_half  plant_psrc_half  "1-sch one slice's PMOS sources at half width"
+    1s sch1_psrc_half  plant_psrc_half  "1-sch slice tile's PMOS sources at half width (all 4 slices)"
     2s sch2_vb_open    plant_vb_open    "2-sch CMFB feedback net VB opened"
-    3s sch3_cbot_small plant_cbot_small "3-sch Cbottom shrunk in the sizing (cbot.side x0.25)"
+    3s sch3_cbot       plant_cbot_slip  "3-sch Cbottom digit transposition in the compiler's sizing"
 }
+set bench0 {tran tst_tx_s4_l1 tt 27 1.8}
 set jobs {}
 foreach {id f p name} $schf {
     if {$id ni $only} continue
@@ -66,14 +70,50 @@ foreach {id f p name} $schf {
         set x [::tst::flt::result $name "tran tt 27 1.8 + check_spec" "-" "ERROR (plant): [lindex [split $plan \n] 0]" 0]
         lappend lines $x; show $x; continue
     }
-    lappend jobs [list $id $f $name $d $plan]
+    lappend jobs [list $id $f $name $d $plan [concat $bench0 -dutnet $d/dut.spice -rundir $d/sim] 0]
 }
+set rform [dict get $opts -rcxform]
+if {$rform ni {short long}} { puts stderr "-rcxform short|long, got $rform"; exit 2 }
+set layf {
+    1l lay1_psrc_half psrc_half "1-layout tst_slice PMOS sources at half width (s4_l1, 4 slice tiles)"
+    3l lay3_cbot      cbot      "3-layout Cbottom mis-sized in the tst_slice layout (s4_l1)"
+}
+foreach {id f p name} $layf {
+    if {$id ni $only} continue
+    set t0 [clock milliseconds]
+    if {[catch {
+        set d [::tst::flt::fdir $f]
+        set plan [::tst::flt::rcx::plan_$p $d]
+        if {$rform eq "long"} {
+            set args [concat $bench0 -source rcx -dutnet [dict get $plan views]/tst_tx_s4_l1.rcx.spice -rundir $d/sim]
+            dict append plan applied "; bench on the whole R-C view (long form)"
+            dict set plan check "re-tile, whole R-C view, tran tt 27 1.8"
+        } else {
+            set cx [::tst::flt::rcx::cextract $d/tree $d/tree]
+            # the C-extracted slice holds the same devices as the planted tile's LVS view
+            if {[lsort [::tst::flt::rcx::devices $cx]] ne [lsort [::tst::flt::rcx::devices [dict get $plan views]/lvs/tst_slice.spice]]} {
+                error "C-extracted tst_slice ($cx) differs in devices from the re-tiled view"
+            }
+            set users [::tst::flt::rcx::mixed $cx $d/dut.spice]
+            set args [concat $bench0 -dutnet $d/dut.spice -rundir $d/sim]
+            dict append plan applied "; bench on the schematic top with the planted slice C-extracted in its $users slice instance(s) (short form)"
+            dict set plan check "re-tile, slice C-extracted in the schematic top, tran tt 27 1.8"
+        }
+    } e]} {
+        set x [::tst::flt::result "$name \[$rform\]" "re-tile + extract + tran + check_spec" "-" "ERROR (plant): [lindex [split $e \n] 0]" 0]
+        lappend lines $x; show $x; continue
+    }
+    puts "planted $id in [format %.0f [expr {([clock milliseconds]-$t0)/1e3}]] s: [dict get $plan applied]"; flush stdout
+    lappend jobs [list $id $f "$name \[$rform\]" $d $plan $args [expr {$rform eq "long"}]]
+}
+# longest first (the whole-view runs), then the rest in order
+set jobs [lsort -integer -decreasing -index 6 $jobs]
 # expected failure per row: swing must fail below its minimum; vocm out of its band;
 # eye_h below its minimum
 proc sch_judge {name d plan} {
     set res $d/sim/results.tcl
     set rows [dict get $plan rows]
-    set check "tran tt 27 1.8 + check_spec rows [join $rows /]"
+    set check "[expr {[dict exists $plan check] ? [dict get $plan check] : "tran tt 27 1.8"}] + check_spec rows [join $rows /]"
     set exp [join [lmap r $rows { set s [::tst::spec::row $r]; format "%s FAIL (limit %s)" $r [::tst::flt::limtext $s] }] " or "]
     if {![file exists $res]} {
         return [::tst::flt::result $name $check $exp "bench did not finish ([lindex [split [string trim [::tst::flt::tail $d/bench.log]] \n] end])" 0]
@@ -108,16 +148,16 @@ proc start_next {} {
     global queue running
     if {![llength $queue]} return
     set queue [lassign $queue j]
-    lassign $j id f name d plan
+    lassign $j id f name d plan args
     set ::t0($id) [clock milliseconds]
-    set fh [open "|tclsh bench/run.tcl tran tst_tx_s4_l1 tt 27 1.8 -dutnet $d/dut.spice -rundir $d/sim 2>@1" r]
+    set fh [open "|tclsh bench/run.tcl $args 2>@1" r]
     set ::log($id) [open $d/bench.log w]
     fconfigure $fh -blocking 0
     fileevent $fh readable [list job_event $fh $j]
     incr running
 }
 proc job_event {fh j} {
-    lassign $j id f name d plan
+    lassign $j id f name d plan args
     puts -nonewline $::log($id) [read $fh]
     if {![eof $fh]} return
     fconfigure $fh -blocking 1

@@ -31,7 +31,8 @@ proc ::tst::flt::pending::run {only} {
         3l "3-layout Cbottom shrunk in one slice (s4_l1)" "extracted tran + check_spec eye_h/swing" "eye_h or swing FAIL" $rcx $rcxmsg \
         7d "7 edge dummy removed from one lane" "tiler structure check" "structure check fails (dummy)" $st $stmsg \
         7g "7 one guard-ring side deleted" "tiler structure check" "structure check fails (ring open)" $st $stmsg] {
-        if {$id ni $only} continue
+        # 1l and 3l are written (rcx.tcl, run by faults.tcl); no longer pending
+        if {$id ni $only || $id in {1l 3l}} continue
         if {$id in {7d 7g} && [::tst::flt::struct::available]} {
             lappend out [::tst::flt::struct::run f$id [expr {$id eq "7d" ? "dummy" : "ring"}]]
             continue

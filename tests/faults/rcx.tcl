@@ -1,0 +1,246 @@
+# Layout faults judged by simulation of the extracted layout (issue 6, faults 1-layout and
+# 3-layout). For each fault, build/faults/<f>/ holds two source trees (compiler/ layout/
+# spec/ mag/ copied from the repository):
+#   tree/     the planted one: the tst_slice leaf cell redrawn by its own drawing code
+#             (layout/cells/slice_common.tcl, Magic) with one sizing key changed in memory in
+#             that Magic run only (spec/ of the copy and of the repository are untouched);
+#   control/  unplanted, drawn by the same code with the sizing as it is.
+# Both are re-tiled by their copy of the tiler (compiler/tiler/build.tcl 4 1 -steps tile),
+# which writes <tree>/build/views/tst_tx_s4_l1/ (LVS view, hierarchical R-C view). The
+# slice leaf cell is shared by the lane's 4 slices, so the fault is in every slice tile of
+# the instance, as a mistake in the leaf cell would be.
+# Plant verification (error, i.e. not CAUGHT, if it fails): the LVS views of the two trees
+# differ in tst_slice by exactly the intended devices (changed widths/sizes, same count),
+# and every other cell's LVS view is identical.
+# Check: the tran bench at tt 27 C 1.8 V, judged by tests/check_spec.tcl. Two forms:
+#   long   the whole R-C view of the planted instance (bench -source rcx -dutnet <view>);
+#          ~45 min per run today (rail R meshes), so `make faults` only.
+#   short  (CI) the schematic netlist of tst_tx_s4_l1 with every tst_slice instance replaced
+#          by the tst_slice leaf cell of the planted tree extracted with its parasitic
+#          capacitance (devices as drawn + C, no R: Magic ext2spice cthresh 0). The R-C slice
+#          (<tree>/build/views/.../rcx/tst_slice.spice) in the same place was measured
+#          too slow for CI (~1.6 us of tran in > 60 min under load: 4 x 1200 resistors).
+namespace eval ::tst::flt::rcx {
+    variable dut tst_tx_s4_l1
+}
+
+# committed sizing value (spec/sizing.tcl read in a child interpreter; nothing retyped)
+proc ::tst::flt::rcx::S {k} {
+    set i [interp create]
+    $i eval [list namespace eval ::tst {}]
+    $i eval [list source $::tst::flt::root/spec/sizing.tcl]
+    set v [$i eval [list dict get [$i eval {set ::tst::sizing}] $k]]
+    interp delete $i
+    return $v
+}
+
+# copy the parts of the repository the leaf-cell drawing and the tiler read
+proc ::tst::flt::rcx::tree {dst} {
+    set r $::tst::flt::root
+    file mkdir $dst
+    foreach sub {compiler layout spec mag bench} { file copy -force $r/$sub $dst/$sub }
+    return $dst
+}
+
+# redraw tst_slice in <tree>/mag with sizing key x factor (factor 1: control)
+proc ::tst::flt::rcx::redraw {t key factor} {
+    set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor] {
+source @T@/layout/cells/slice_common.tcl
+::tst::size::load
+set old [dict get $::tst::sizing @K@]
+dict set ::tst::sizing @K@ [expr {$old * @F@}]
+if {[catch {::tst::lay::slice tst_slice 0} e]} { puts "PLANTERROR $e" }
+puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
+}] $t/redraw.log]
+    if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "redraw tst_slice ($key x$factor) failed: $e" }
+    if {![regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg]} { error "redraw tst_slice: no PLANT line ($t/redraw.log)" }
+    return $chg
+}
+
+proc ::tst::flt::rcx::retile {t} {
+    variable dut
+    lassign [::tst::flt::rcx::nl $dut] n l
+    if {[catch {exec tclsh $t/compiler/tiler/build.tcl $n $l -steps tile >$t/tile.log 2>@1} e]} {
+        error "re-tile of $t failed: [lindex [split $e \n] 0] (see $t/tile.log)"
+    }
+    set v $t/build/views/$dut
+    foreach f [list $v/$dut.rcx.spice $v/lvs/tst_slice.spice $v/rcx/tst_slice.spice] {
+        if {![file exists $f]} { error "re-tile wrote no $f" }
+    }
+    return $v
+}
+proc ::tst::flt::rcx::nl {dut} {
+    if {![regexp {^tst_tx_s(\d+)_l(\d+)$} $dut -> n l]} { error "bad dut $dut" }
+    list $n $l
+}
+
+# devices of one subckt file as "model w=.. l=.." strings (continuations joined)
+proc ::tst::flt::rcx::devices {f} {
+    set t [regsub -all {\n\+} [::tst::flt::slurp $f] { }]
+    set out {}
+    foreach line [split $t \n] {
+        if {![regexp {^X\S+ .*\m(sky130_fd_pr__\w+)\M(.*)$} $line -> m p]} continue
+        set w ?; set l ?
+        regexp -nocase {\mw=([0-9.eE+-]+)} $p -> w
+        regexp -nocase {\ml=([0-9.eE+-]+)} $p -> l
+        lappend out "$m w=$w l=$l"
+    }
+    return $out
+}
+# multiset difference a - b of device strings -> {dev count ...}
+proc ::tst::flt::rcx::diff {a b} {
+    set n {}
+    foreach x $a { dict incr n $x }
+    foreach x $b { dict incr n $x -1 }
+    dict filter $n script {k v} { expr {$v > 0} }
+}
+
+# Plant + control: returns dict {views ctlviews applied}; errors when the plant is not
+# where intended. want: proc name checking the device difference (see below).
+proc ::tst::flt::rcx::plant {d key factor want} {
+    variable dut
+    set t [tree $d/tree]; set c [tree $d/control]
+    set chg [redraw $t $key $factor]
+    redraw $c $key 1
+    # the control redraw must reproduce the committed leaf cell (same drawing code)
+    if {[::tst::flt::slurp $c/mag/tst_slice.mag] ne [::tst::flt::slurp $::tst::flt::root/mag/tst_slice.mag]} {
+        error "control redraw of tst_slice differs from mag/tst_slice.mag (drawing code and mag/ out of step: make layout)"
+    }
+    if {[::tst::flt::slurp $t/mag/tst_slice.mag] eq [::tst::flt::slurp $c/mag/tst_slice.mag]} { error "plant: tst_slice.mag unchanged ($chg)" }
+    set v [retile $t]; set cv [retile $c]
+    # every LVS view file other than tst_slice's identical; tst_slice's differs as wanted
+    foreach f [glob -directory $cv/lvs *.spice] {
+        set g $v/lvs/[file tail $f]
+        if {[file tail $f] eq "tst_slice.spice"} continue
+        if {![file exists $g] || [::tst::flt::slurp $g] ne [::tst::flt::slurp $f]} { error "plant: LVS view [file tail $f] changed too" }
+    }
+    set d1 [devices $v/lvs/tst_slice.spice]; set d0 [devices $cv/lvs/tst_slice.spice]
+    if {[llength $d1] != [llength $d0]} { error "plant: tst_slice device count [llength $d0] -> [llength $d1]" }
+    set gone [diff $d0 $d1]; set new [diff $d1 $d0]
+    set how [$want $gone $new]
+    return [dict create views $v ctlviews $cv applied "$chg; extracted tst_slice: $how"]
+}
+
+# 1l: exactly the 70 MPP/MPN fingers (2 x psrc.nf) change width to half, length kept
+proc ::tst::flt::rcx::want_psrc_half {gone new} {
+    set nf [::tst::flt::rcx::S psrc.nf]
+    if {[dict size $gone] != 1 || [dict size $new] != 1} { error "plant psrc: changed device kinds: -[dict keys $gone] +[dict keys $new]" }
+    lassign [dict keys $gone] a; lassign [dict keys $new] b
+    if {[dict get $gone $a] != 2*$nf || [dict get $new $b] != 2*$nf} { error "plant psrc: [dict get $gone $a] fingers changed, expected [expr {2*$nf}]" }
+    regexp {^(\S+) w=(\S+) l=(\S+)$} $a -> ma wa la
+    regexp {^(\S+) w=(\S+) l=(\S+)$} $b -> mb wb lb
+    if {$ma ne "sky130_fd_pr__pfet_01v8" || $mb ne $ma || $la ne $lb || abs($wb/$wa - 0.5) > 0.01} { error "plant psrc: $a -> $b is not a pfet at half width" }
+    return "[dict get $gone $a] x $ma w=$wa -> w=$wb (l=$la)"
+}
+# 3l: exactly the 2 Cbottom MIMs (CBP, CBN) change size, the 2 Ctop MIMs kept
+proc ::tst::flt::rcx::want_cbot {gone new} {
+    set cb [::tst::flt::rcx::S cbot.side]
+    set key "sky130_fd_pr__cap_mim_m3_1 w=$cb l=$cb"
+    if {[dict keys $gone] ne [list $key] || [dict get $gone $key] != 2} { error "plant cbot: removed devices [dict keys $gone] ([dict values $gone]), expected 2 x $key" }
+    if {[dict size $new] != 1 || [lindex [dict values $new] 0] != 2 || ![string match sky130_fd_pr__cap_mim_m3_1* [lindex [dict keys $new] 0]]} { error "plant cbot: new devices $new" }
+    return "2 x $key -> 2 x [lindex [dict keys $new] 0] (Ctop MIMs unchanged)"
+}
+
+# C-extraction of <tree>/mag/tst_slice.mag (the planted leaf cell the re-tile used) into
+# <dir>/cx/tst_slice.spice; returns that file
+proc ::tst::flt::rcx::cextract {t dir} {
+    set cx $dir/cx; file delete -force $cx; file mkdir $cx
+    ::tst::flt::magic $t/mag [string map [list @X@ $cx] {
+load tst_slice -silent
+select top cell
+extract path @X@
+extract all
+ext2spice cthresh 0
+ext2spice rthresh infinite
+ext2spice extresist off
+ext2spice subcircuit top on
+ext2spice -p @X@ -o @X@/tst_slice.spice
+}] $cx/extract.log
+    if {![file exists $cx/tst_slice.spice]} { error "C-extraction of tst_slice wrote nothing ($cx/extract.log)" }
+    return $cx/tst_slice.spice
+}
+
+# Parallel fingers merged for simulation speed: MOS lines with the same gate, bulk, model,
+# w and l and the same {drain source} pair (either order: a finger's drain and source swap
+# from one finger to the next) become one line with m=<count> and the mean ad/as/pd/ps; other
+# lines unchanged. The device count (and ngspice time) of the C-extracted slice drops from
+# ~180 to the schematic's ~30 per slice.
+proc ::tst::flt::rcx::merge_fingers {txt} {
+    set out {}; set groups {}; set order {}
+    foreach line [split $txt \n] {
+        if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\w*) (.*)$} $line -> n d g s b m p]
+            && ![regexp -nocase {\m(m|mult|nf)=} $p]} {
+            set pd {}
+            foreach {k v} [regsub -all {=} $p { }] { dict set pd [string tolower $k] $v }
+            if {![dict exists $pd w] || ![dict exists $pd l]} { lappend out $line; continue }
+            set key [list [lsort [list $d $s]] $g $b $m [dict get $pd w] [dict get $pd l]]
+            if {![dict exists $groups $key]} { lappend order $key; lappend out "@@[llength $order]" }
+            dict lappend groups $key [list $n $d $s $pd]
+            continue
+        }
+        lappend out $line
+    }
+    set k 0
+    foreach key $order {
+        incr k
+        set fs [dict get $groups $key]
+        lassign [lindex $fs 0] n d s pd
+        lassign $key - g b m w l
+        set line "$n $d $g $s $b $m"
+        foreach q {ad as pd ps} {
+            set sum 0.0; set c 0
+            foreach f $fs { set x [lindex $f 3]; if {[dict exists $x $q]} { set sum [expr {$sum + [dict get $x $q]}]; incr c } }
+            if {$c} { append line " $q=[format %.6g [expr {$sum/$c}]]" }
+        }
+        append line " w=$w l=$l m=[llength $fs]"
+        set i [lsearch -exact $out "@@$k"]
+        set out [lreplace $out $i $i $line]
+    }
+    return [join $out \n]
+}
+
+# short-form DUT netlist: the schematic top with an extracted tst_slice in every slice;
+# sub: a file holding ".subckt tst_slice ..." (the R-C view's or the C-extraction's)
+proc ::tst::flt::rcx::mixed {sub out {merge 1}} {
+    variable dut
+    set t [::tst::flt::slurp [::tst::flt::sch::orig]]
+    set b [::tst::flt::sch::block $t tst_slice]
+    if {![regexp -line {^\.subckt tst_slice (.*)$} $b -> schports]} { error "no tst_slice ports" }
+    # continuations joined; Magic's "**FLOATING" remark after substrate caps dropped (ngspice
+    # reads it as a parameter)
+    set r [regsub -all -line {\s+\*\*\S*$} [regsub -all {\n\+} [::tst::flt::slurp $sub] { }] {}]
+    if {$merge} { set r [merge_fingers $r] }
+    if {![regexp -line {^\.subckt tst_slice (.*)$} $r -> rcxports]} { error "no .subckt tst_slice in $sub" }
+    # every schematic pin must be a pin of the extracted cell; the extracted cell may export
+    # more (internal nodes Magic exports for the lane's coupling caps to them): those stay
+    # local nodes of the wrapper, connected inside the slice only
+    foreach p $schports { if {$p ni $rcxports} { error "tst_slice pin $p not in the extracted cell ({$rcxports})" } }
+    # the schematic subckt name becomes a wrapper around the extracted one (pins by name)
+    set wrap ".subckt tst_slice $schports\nXRCX $rcxports tst_slice_rcx\n.ends\n"
+    set inc "* extracted tst_slice ($sub), renamed tst_slice_rcx\n"
+    append inc [string map [list ".subckt tst_slice " ".subckt tst_slice_rcx " "\n.include " "\n.include [file dirname $sub]/"] \
+        [regsub -all -line {^\.ends.*$} $r ".ends"]]
+    set t [string map [list $b "$inc\n$wrap"] $t]
+    ::tst::flt::spit $out $t
+    set users [regexp -all -line {^X\S+ .* tst_slice$} $t]
+    if {$users < 1 || [regexp -all -line {^\.subckt tst_slice_rcx } $t] != 1} { error "mixed netlist: $users tst_slice users" }
+    return $users
+}
+
+# --- the two faults -------------------------------------------------------------------------
+# 1l: psrc.w x0.5 in the tst_slice drawing (finger width halved, 35 fingers kept): every
+# slice tile of s4_l1 carries half its current at the replica's gate level -> swing ~ half.
+proc ::tst::flt::rcx::plan_psrc_half {d} {
+    set p [plant $d psrc.w 0.5 ::tst::flt::rcx::want_psrc_half]
+    dict set p rows swing
+    return $p
+}
+# 3l: cbot.side x0.5 in the tst_slice drawing (both Cbottom MIMs, CBP and CBN, at half side:
+# C / 3.7), as the issue states the fault. See sch.tcl plant_cbot_slip for the physics and the
+# measured sensitivity: a smaller Cbottom makes the off-step of the PMOS gate larger, which
+# does not degrade the eye or the swing; the run reports what the extracted layout gives.
+proc ::tst::flt::rcx::plan_cbot {d} {
+    set p [plant $d cbot.side 0.5 ::tst::flt::rcx::want_cbot]
+    dict set p rows {eye_h swing}
+    return $p
+}
