@@ -4,11 +4,12 @@ set ::tst::sizing [dict create \
     bias.cbref 20 \
     bias.ccm 30 \
     bias.rb_l 50 \
-    bias.rcm_l 40 \
+    bias.rcm_l 6 \
     bias.rdiv_l 20 \
     cbot.side 16.1 \
-    cm.c1 11 \
-    cm.c3 11 \
+    cm.c1 8 \
+    cm.c3 17.1 \
+    cm.rs_l 16 \
     ctop.side 16.1 \
     dec.l 6 \
     dec.m 2 \
@@ -18,11 +19,17 @@ set ::tst::sizing [dict create \
     drv.wn 12 \
     drv.wp 24 \
     est.cg 2.1133e-13 \
+    est.cm_cp 3.05445e-13 \
+    est.cm_periods 3.99499 \
+    est.cm_r 0.32421 \
+    est.cm_rs 16689.8 \
     est.ct 5.30656e-13 \
     est.dv 0.75055 \
     est.i_div_slice 0.000278449 \
     est.irep_x 9.99464e-05 \
     est.n_headroom_max 10 \
+    est.vcm_idd 0.000143801 \
+    est.vcm_tau 9.44567e-09 \
     est.vgs_tail_tt 0.896604 \
     est.voff_tt 1.35055 \
     est.von_tt 0.600001 \
@@ -78,9 +85,9 @@ set ::tst::sizing [dict create \
     tail.nf 35 \
     tail.w 70 \
     tail.wf 2 \
-    tg.ln 0.15 \
+    tg.ln 0.35 \
     tg.lp 0.35 \
-    tg.wn 2 \
+    tg.wn 4 \
     tg.wp 4 \
     trep.nf 2 \
     trep.w 4 \

@@ -151,6 +151,9 @@ proc ::tst::cells::nonov {} {
 }
 
 # --- switched-capacitor CMFB: C1/C2 sense, C3/C4 refreshed to VCMREF-VBREF ------
+# C3/C4 read the output CM from the midpoint CMS of two equal resistors (RSP, RSN)
+# rather than from TXP/TXN: a switch whose conductance depends on its voltage,
+# driven by the 1 Gb/s swing, rectifies it (measured +37 mV CM offset at ss -40 C).
 proc ::tst::cells::cmfb {} {
     ::tst::sch::begin tst_cmfb {{VDD inout} {VSS inout} {TXP in} {TXN in} {VB out} {VCMREF in} {VBREF in} {PH1 in} {PH1B in} {PH2 in} {PH2B in}}
     set c1 [S cm.c1]; set c3 [S cm.c3]
@@ -158,13 +161,15 @@ proc ::tst::cells::cmfb {} {
     ::tst::sch::mim C2 TXN VB $c1
     ::tst::sch::mim C3 T3 B3 $c3
     ::tst::sch::mim C4 T4 B4 $c3
+    ::tst::sch::rhp RSP TXP CMS VSS res_high_po_0p35 [S cm.rs_l]
+    ::tst::sch::rhp RSN TXN CMS VSS res_high_po_0p35 [S cm.rs_l]
     tg XT1 T3 VCMREF PH1 PH1B VDD VSS
     tg XT2 B3 VBREF PH1 PH1B VDD VSS
-    tg XT3 T3 TXP PH2 PH2B VDD VSS
+    tg XT3 T3 CMS PH2 PH2B VDD VSS
     tg XT4 B3 VB PH2 PH2B VDD VSS
     tg XT5 T4 VCMREF PH1 PH1B VDD VSS
     tg XT6 B4 VBREF PH1 PH1B VDD VSS
-    tg XT7 T4 TXN PH2 PH2B VDD VSS
+    tg XT7 T4 CMS PH2 PH2B VDD VSS
     tg XT8 B4 VB PH2 PH2B VDD VSS
     ::tst::sch::finish $::tst::cells::xdir
 }

@@ -24,6 +24,11 @@ namespace eval ::tst::op {
         vx_units_top 2  vx_units_bot 3
         data_rate 1e9
         transition_density 0.5
+        cm_c1_side 8
+        cm_settle_budget 0.4
+        cm_clk_hz 10e6
+        vcm_cc_side 30
+        vcm_tau_per_phase 0.2
     }
 }
 
@@ -120,6 +125,7 @@ proc ::tst::op::size {tab} {
         est.cg $cg est.ct $ct est.dv $dv est.von_tt $von_tt est.voff_tt $voff est.vgs_tail_tt $vgs_tail \
         est.i_div_slice $i_div_slice est.vx [expr {$vdd*$vx_frac}] est.irep_x [expr {$vdd*$vx_frac/($s_ref*$r_unit_act)}] \
     ]
+    set sz [dict merge $sz [cmfb $tab $sz]]
     set rep [report $rel $sz $von $dv_nocg]
     return [list $sz $rep $von]
 }
@@ -137,7 +143,13 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  reference mirror ratio per lane    %10.1f     %10.1f" [expr {[dict get $sz i_lane]/[dict get $sz irep]}] [dict get $rel mirror_ratio]]
     lappend L [format "  core power (I*VDD)                 %10.2f mW %10.2f mW" [expr {[dict get $sz i_lane]*[dict get $sz vdd]*1e3}] [expr {[dict get $rel p_core]*1e3}]]
     lappend L [format "  divider supply current per slice   %10.3f mA (both sides, PRBS density 0.5)" [expr {[dict get $sz est.i_div_slice]*1e3}]]
-    lappend L "  CMFB (paper, comparison only): loop gain [p cm_loop_gain_db] dB, UGF [expr {[p cm_ugf_hz]/1e6}] MHz, PM [p cm_pm_deg] deg, settling [expr {[p cm_settle_s]*1e6}] us"
+    lappend L [format "  SC-CMFB C1/C3 sides %.2f/%.2f um (paper 75 fF/1.5 pF): tail gate Cp %.3f pF, error left per 100 ns %.3f, %.1f periods to the settling band" \
+        [dict get $sz cm.c1] [dict get $sz cm.c3] [expr {[dict get $sz est.cm_cp]*1e12}] [dict get $sz est.cm_r] [dict get $sz est.cm_periods]]
+    lappend L [format "  VDD/2 reference: 2 x res_high_po_0p35 L=%.1f um, tau %.1f ns after each PH1 kick, %.0f uA" \
+        [dict get $sz bias.rcm_l] [expr {[dict get $sz est.vcm_tau]*1e9}] [expr {[dict get $sz est.vcm_idd]*1e6}]]
+    lappend L [format "  CM sense divider: 2 x res_high_po_0p35 L=%.1f um (%.1f kohm each, %.2f %% of the 100 ohm load)" \
+        [dict get $sz cm.rs_l] [expr {[dict get $sz est.cm_rs]/1e3}] [expr {100.0*100.0/(2.0*[dict get $sz est.cm_rs])}]]
+    lappend L "  CMFB (paper, comparison only): loop gain [p cm_loop_gain_db] dB, UGF [expr {[p cm_ugf_hz]/1e6}] MHz, PM [p cm_pm_deg] deg, settling [format %.2f [expr {[p cm_settle_s]*1e6}]] us"
     lappend L "On-gate level the replica must produce (V, VDD=1.8):"
     foreach cr $::tst::char::corners {
         set row "  $cr"
@@ -163,4 +175,42 @@ proc ::tst::op::headroom {sz von_tt vt} {
         lappend rows [list $n $vod $vhi $vlo $vsd $vov $ok]
     }
     return [list $nmax $rows]
+}
+
+# SC-CMFB capacitors and the VDD/2 reference from the start-up requirement (spec row
+# cm_settle and its tolerance). In PH2 each refresh cap C3 shares charge with its sense cap
+# C1 while the continuous-time loop holds VB; half the tail-gate capacitance Cp loads each
+# side, so one 10 MHz period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error, and a
+# start-up error of VDD/2 falls to tol in n periods when r^n <= tol/(VDD/2). n is the
+# budget fraction of the limit (the first period is spent in PH1 before any refresh).
+# In PH1 C3 and C4 dump their charge into VCMREF: the divider must recover within a
+# phase, tau = (R/2)(Ccc + 2 C3) <= vcm_tau_per_phase * T/2.
+proc ::tst::op::cmfb {tab sz} {
+    if {![namespace exists ::tst::spec]} { source [file join $::tst::ng::root spec spec.tcl] }
+    set vdd [dict get $sz vdd]
+    set tlim [dict get [::tst::spec::row cm_settle] max]
+    set tol [::tst::spec::settle_tol]
+    set tclk [expr {1.0 / [c cm_clk_hz]}]
+    set n [expr {int(floor([c cm_settle_budget] * $tlim / $tclk))}]
+    set r [expr {pow($tol / ($vdd / 2.0), 1.0 / $n)}]
+    # tail-gate capacitance of the reference lane, in saturation (2/3 of W L Cox)
+    set cox [dict get [::tst::char::row $tab tt 27 c] cg_per_um2]
+    set cp [expr {2.0/3.0 * $cox * [dict get $sz tail.w] * [dict get $sz tail.l] * [c slices_ref]}]
+    set s1 [c cm_c1_side]
+    set c1 [mim_c $s1 $s1]
+    set s3 [mim_side [expr {($c1 + $cp/2.0) * (1.0/$r - 1.0)}]]
+    set c3 [mim_c $s3 $s3]
+    set r_act [expr {($c1 + $cp/2.0) / ($c1 + $cp/2.0 + $c3)}]
+    # VDD/2 divider of two res_high_po_0p35 (R per um from the L = 20 um characterisation)
+    set r_per_um [expr {[dict get [::tst::char::row $tab tt 27 r] rx20] / 20.0}]
+    set ccc [mim_c [c vcm_cc_side] [c vcm_cc_side]]
+    set tau_max [expr {[c vcm_tau_per_phase] * $tclk / 2.0}]
+    set l [expr {floor(2.0 * $tau_max / ($ccc + 2.0*$c3) / $r_per_um * 2.0) / 2.0}]
+    set tau [expr {$l * $r_per_um / 2.0 * ($ccc + 2.0*$c3)}]
+    # CM sense divider TXP-CMS-TXN: C3 + C4 charge through R/2 within a phase as well
+    set ls [expr {floor($tau_max / $c3 / $r_per_um * 2.0) / 2.0}]
+    return [dict create cm.c1 $s1 cm.c3 $s3 bias.rcm_l $l bias.ccm [c vcm_cc_side] cm.rs_l $ls \
+        est.cm_rs [expr {$ls * $r_per_um}] \
+        est.cm_cp $cp est.cm_r $r_act est.cm_periods [expr {log($tol/($vdd/2.0))/log($r_act)}] \
+        est.vcm_tau $tau est.vcm_idd [expr {$vdd / (2.0 * $l * $r_per_um)}]]
 }

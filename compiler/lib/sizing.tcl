@@ -10,11 +10,10 @@ namespace eval ::tst::size {
         keep.w 0.42 keep.l 10
         dec.w 10 dec.l 6 dec.m 2
         pd.wn1 3 pd.wp1 6 pd.wn2 5 pd.wp2 10 pd.wn3 16 pd.wp3 32 pd.tgn 2 pd.tgp 4
-        tg.wn 2 tg.wp 4 tg.ln 0.15 tg.lp 0.35
-        cm.c1 11 cm.c3 11
+        tg.wn 4 tg.wp 4 tg.ln 0.35 tg.lp 0.35
         no.wn 1 no.wp 2 no.wnd 0.5 no.wpd 1 no.nor_wn 1 no.nor_wp 4
         ota.win 8 ota.nfin 2 ota.lin 0.5 ota.wld 4 ota.lld 0.5 ota.wt 4 ota.lt 1 ota.wb 2 ota.lb 1
-        bias.rdiv_l 20 bias.rcm_l 40 bias.rb_l 50 bias.ccm 30 bias.cbref 20
+        bias.rdiv_l 20 bias.rb_l 50 bias.cbref 20
     }
 }
 
