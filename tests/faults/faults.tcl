@@ -80,7 +80,7 @@ set layf {
 }
 foreach {id f p name} $layf {
     if {$id ni $only} continue
-    set t0 [clock milliseconds]
+    set tp0 [clock milliseconds]
     if {[catch {
         set d [::tst::flt::fdir $f]
         set plan [::tst::flt::rcx::plan_$p $d]
@@ -103,10 +103,10 @@ foreach {id f p name} $layf {
         set x [::tst::flt::result "$name \[$rform\]" "re-tile + extract + tran + check_spec" "-" "ERROR (plant): [lindex [split $e \n] 0]" 0]
         lappend lines $x; show $x; continue
     }
-    puts "planted $id in [format %.0f [expr {([clock milliseconds]-$t0)/1e3}]] s: [dict get $plan applied]"; flush stdout
-    lappend jobs [list $id $f "$name \[$rform\]" $d $plan $args [expr {$rform eq "long"}]]
+    puts "planted $id in [format %.0f [expr {([clock milliseconds]-$tp0)/1e3}]] s: [dict get $plan applied]"; flush stdout
+    lappend jobs [list $id $f "$name \[$rform\]" $d $plan $args [expr {$rform eq "long" ? 2 : 1}]]
 }
-# longest first (the whole-view runs), then the rest in order
+# longest first (whole R-C view, then the extracted-slice runs), then the rest in order
 set jobs [lsort -integer -decreasing -index 6 $jobs]
 # expected failure per row: swing must fail below its minimum; vocm out of its band;
 # eye_h below its minimum

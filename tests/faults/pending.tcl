@@ -1,11 +1,7 @@
 # Layout faults that need parts of the tiler flow (issue 4) that do not exist yet. Each
 # hook names what it waits for and looks for it; while missing, the fault is PENDING
 # (listed, not a failure). When the prerequisite appears the line says so: write the fault.
-#   1l  one tile's PMOS sources at half width in the layout of s4_l1, extracted, simulated:
-#       swing row fails (needs: a simulatable extracted view of the instance, read by
-#       bench/lib/dut.tcl -source rcx, and a way to tile one slice variant)
-#   3l  Cbottom shrunk in the layout of one slice, extracted, simulated: eye or swing fails
-#       (same needs)
+#   1l, 3l (extracted-layout simulation faults) are written: rcx.tcl, run by faults.tcl.
 #   7d, 7g run from structure.tcl when the tiler's check and a tiled s4_l1 exist:
 #   7d  edge dummy removed from one lane: the layout structure check fails
 #   7g  one side of a guard ring deleted: the layout structure check fails

@@ -11,7 +11,8 @@
 # the instance, as a mistake in the leaf cell would be.
 # Plant verification (error, i.e. not CAUGHT, if it fails): the LVS views of the two trees
 # differ in tst_slice by exactly the intended devices (changed widths/sizes, same count),
-# and every other cell's LVS view is identical.
+# netgen matches the planted tst_slice to the control's uniquely with property errors only
+# (same nets), and every other cell's LVS view is identical.
 # Check: the tran bench at tt 27 C 1.8 V, judged by tests/check_spec.tcl. Two forms:
 #   long   the whole R-C view of the planted instance (bench -source rcx -dutnet <view>);
 #          ~45 min per run today (rail R meshes), so `make faults` only.
@@ -43,7 +44,7 @@ proc ::tst::flt::rcx::tree {dst} {
 }
 
 # redraw tst_slice in <tree>/mag with sizing key x factor (factor 1: control)
-proc ::tst::flt::rcx::redraw {t key factor} {
+proc ::tst::flt::rcx::redraw {key factor t} {
     set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor] {
 source @T@/layout/cells/slice_common.tcl
 ::tst::size::load
@@ -96,12 +97,13 @@ proc ::tst::flt::rcx::diff {a b} {
 }
 
 # Plant + control: returns dict {views ctlviews applied}; errors when the plant is not
-# where intended. want: proc name checking the device difference (see below).
-proc ::tst::flt::rcx::plant {d key factor want} {
+# where intended. how: command prefix planting into a tree (called with the tree appended,
+# returns a text naming the change); want: proc checking the device difference (below).
+proc ::tst::flt::rcx::plant {d how want} {
     variable dut
     set t [tree $d/tree]; set c [tree $d/control]
-    set chg [redraw $t $key $factor]
-    redraw $c $key 1
+    set chg [{*}$how $t]
+    redraw psrc.w 1 $c
     # the control redraw must reproduce the committed leaf cell (same drawing code)
     if {[::tst::flt::slurp $c/mag/tst_slice.mag] ne [::tst::flt::slurp $::tst::flt::root/mag/tst_slice.mag]} {
         error "control redraw of tst_slice differs from mag/tst_slice.mag (drawing code and mag/ out of step: make layout)"
@@ -118,6 +120,14 @@ proc ::tst::flt::rcx::plant {d key factor want} {
     if {[llength $d1] != [llength $d0]} { error "plant: tst_slice device count [llength $d0] -> [llength $d1]" }
     set gone [diff $d0 $d1]; set new [diff $d1 $d0]
     set how [$want $gone $new]
+    # same connectivity: netgen of the planted slice against the control's must match
+    # uniquely with property errors only (a redraw that moved a plate onto another net, as
+    # slice_common.tcl did at cbot.side x0.5, is a different fault and is refused here)
+    file mkdir $d/topo
+    set l [::tst::flt::lvs $d/topo $v/lvs/tst_slice.spice tst_slice $cv/lvs/tst_slice.spice]
+    if {[dict get $l class] ne "property"} {
+        error "plant: planted tst_slice does not match the control's connectivity ([dict get $l class]: [dict get $l detail])"
+    }
     return [dict create views $v ctlviews $cv applied "$chg; extracted tst_slice: $how"]
 }
 
@@ -231,16 +241,50 @@ proc ::tst::flt::rcx::mixed {sub out {merge 1}} {
 # 1l: psrc.w x0.5 in the tst_slice drawing (finger width halved, 35 fingers kept): every
 # slice tile of s4_l1 carries half its current at the replica's gate level -> swing ~ half.
 proc ::tst::flt::rcx::plan_psrc_half {d} {
-    set p [plant $d psrc.w 0.5 ::tst::flt::rcx::want_psrc_half]
+    set p [plant $d {::tst::flt::rcx::redraw psrc.w 0.5} ::tst::flt::rcx::want_psrc_half]
     dict set p rows swing
     return $p
 }
-# 3l: cbot.side x0.5 in the tst_slice drawing (both Cbottom MIMs, CBP and CBN, at half side:
-# C / 3.7), as the issue states the fault. See sch.tcl plant_cbot_slip for the physics and the
-# measured sensitivity: a smaller Cbottom makes the off-step of the PMOS gate larger, which
-# does not degrade the eye or the swing; the run reports what the extracted layout gives.
+
+# 3l: the two Cbottom MIMs (CBP, CBN) of tst_slice shrunk to KEEP of their height by a Magic
+# edit of the copied tst_slice.mag: capm (mimcap) and its contact erased above the kept part,
+# the capm edge repainted around the shortened contact; both plates (metal3, metal4) and all
+# wiring left as drawn, so only the capacitance changes.
+# Why not the drawing code with a smaller cbot.side: slice_common.tcl places the cap wiring
+# for the committed size only; redrawn at cbot.side x0.5 or x0.9 the slice's nets change
+# (netgen against the control: TXN / the gate node split or merged), and at x1.1 it stops
+# ("caps leave no centre column"). That redraw is a different fault; the plant check refuses it.
+# Expected from the physics (sch.tcl, plant_cbot_slip): a smaller Cbottom makes the PMOS gate's
+# off-step larger, so the eye and the swing do not get worse; this fault states what the
+# extracted layout gives (see the fault line).
+set ::tst::flt::rcx::keep 0.25
+proc ::tst::flt::rcx::shrink_capm {keep t} {
+    set mag $t/mag/tst_slice.mag
+    set C [lsort -integer -index 1 [::tst::flt::magrects $mag mimcapcontact]]
+    if {[llength $C] != 4} { error "shrink capm: [llength $C] mimcapcontact rects in tst_slice, expected 4" }
+    # the two lowest contacts are the Cbottom caps (CBP left, CBN right: y 0.9 um, below CT*)
+    set y0 [lindex $C 0 1]
+    set B [lmap r $C { expr {[lindex $r 1] == $y0 ? $r : [continue]} }]
+    if {[llength $B] != 2} { error "shrink capm: no pair of Cbottom contacts at the lowest y" }
+    set s "load tst_slice -silent\n"
+    foreach r $B {
+        lassign $r x1 y1 x2 y2
+        # capm ring 0.2 um (40 units) around the contact; new capm top on the 0.05 um grid
+        set X1 [expr {$x1-40}]; set X2 [expr {$x2+40}]; set Y1 [expr {$y1-40}]; set Y2 [expr {$y2+40}]
+        set yn [expr {$Y1 + 10*round($keep*($Y2-$Y1)/10.0)}]
+        append s "::magic::box values ${X1}i [expr {$yn-40}]i ${X2}i ${Y2}i\nerase mimcapcontact\n"
+        append s "::magic::box values ${X1}i ${yn}i ${X2}i ${Y2}i\nerase mimcap\n"
+        append s "::magic::box values ${X1}i [expr {$yn-40}]i ${X2}i ${yn}i\npaint mimcap\n"
+    }
+    append s "save tst_slice\n"
+    ::tst::flt::magic $t/mag $s $t/plant.log
+    set C1 [::tst::flt::magrects $mag mimcapcontact]
+    if {$C1 eq $C} { error "shrink capm: tst_slice.mag contacts unchanged (see $t/plant.log)" }
+    return "Cbottom capm (CBP, CBN) cut to [expr {$keep*100}] % of its height by a Magic edit"
+}
 proc ::tst::flt::rcx::plan_cbot {d} {
-    set p [plant $d cbot.side 0.5 ::tst::flt::rcx::want_cbot]
+    variable keep
+    set p [plant $d [list ::tst::flt::rcx::shrink_capm $keep] ::tst::flt::rcx::want_cbot]
     dict set p rows {eye_h swing}
     return $p
 }
