@@ -3,612 +3,649 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 8280 13036 12140
-rect -1150 8160 12926 8280
-rect -1260 6034 12926 8160
-rect -1260 5596 12856 6034
-rect -1260 3454 12926 5596
-rect -1150 2780 12926 3454
-rect -1260 -1260 13036 2780
+rect -1260 8280 14324 12140
+rect -1260 7666 14214 8280
+rect -1260 6816 14144 7666
+rect -1260 2780 14214 6816
+rect -1260 -1260 14324 2780
 << nwell >>
-rect 200 5918 11576 7420
+rect 200 7550 12864 9052
 << psubdiff >>
-rect 236 4330 11540 4354
-rect 236 4270 340 4330
-rect 11436 4270 11540 4330
-rect 236 4246 11540 4270
+rect 236 5550 12828 5574
+rect 236 5490 340 5550
+rect 12724 5490 12828 5550
+rect 236 5466 12828 5490
 << nsubdiff >>
-rect 236 7360 11540 7384
-rect 236 7300 340 7360
-rect 11436 7300 11540 7360
-rect 236 7276 11540 7300
+rect 236 8992 12828 9016
+rect 236 8932 340 8992
+rect 12724 8932 12828 8992
+rect 236 8908 12828 8932
 << psubdiffcont >>
-rect 340 4270 11436 4330
+rect 340 5490 12724 5550
 << nsubdiffcont >>
-rect 340 7300 11436 7360
+rect 340 8932 12724 8992
 << locali >>
-rect 260 7300 340 7360
-rect 11436 7300 11516 7360
-rect 260 4270 340 4330
-rect 11436 4270 11516 4330
+rect 260 8932 340 8992
+rect 12724 8932 12804 8992
+rect 260 5490 340 5550
+rect 12724 5490 12804 5550
 << viali >>
-rect 340 7300 11436 7360
-rect 340 4270 11436 4330
+rect 340 8932 12724 8992
+rect 340 5490 12724 5550
 << metal1 >>
-rect 0 10820 11776 10880
+rect 0 10820 13064 10880
 rect 0 10532 60 10820
-rect 11716 10532 11776 10820
-rect 0 10472 11776 10532
-rect 110 7366 210 10472
-rect 11566 7366 11666 10472
-rect 110 7360 11666 7366
-rect 110 7300 340 7360
-rect 11436 7300 11666 7360
-rect 110 7294 11666 7300
-rect 3995 7166 4069 7183
-rect 3995 7114 4006 7166
-rect 4058 7114 4069 7166
-rect 3995 7097 4069 7114
-rect 4907 7166 4981 7183
-rect 4907 7114 4918 7166
-rect 4970 7114 4981 7166
-rect 4907 7097 4981 7114
-rect 6795 7166 6869 7183
-rect 6795 7114 6806 7166
-rect 6858 7114 6869 7166
-rect 6795 7097 6869 7114
-rect 7707 7166 7781 7183
-rect 7707 7114 7718 7166
-rect 7770 7114 7781 7166
-rect 7707 7097 7781 7114
-rect 853 7030 927 7047
-rect 853 6978 864 7030
-rect 916 6978 927 7030
-rect 853 6961 927 6978
-rect 1879 7030 1953 7047
-rect 1879 6978 1890 7030
-rect 1942 6978 1953 7030
-rect 1879 6961 1953 6978
-rect 867 6847 913 6961
-rect 1893 6847 1939 6961
-rect 4009 6847 4055 7097
-rect 4921 6847 4967 7097
-rect 6809 6847 6855 7097
-rect 7721 6847 7767 7097
-rect 9823 7030 9897 7047
-rect 9823 6978 9834 7030
-rect 9886 6978 9897 7030
-rect 9823 6961 9897 6978
-rect 10849 7030 10923 7047
-rect 10849 6978 10860 7030
-rect 10912 6978 10923 7030
-rect 10849 6961 10923 6978
-rect 9837 6847 9883 6961
-rect 10863 6847 10909 6961
-rect 823 5755 869 6788
-rect 791 5738 869 5755
-rect 791 5686 802 5738
-rect 854 5686 869 5738
-rect 791 5669 869 5686
-rect 823 4814 869 5669
-rect 911 5483 957 6788
-rect 1849 5891 1895 6788
-rect 1817 5874 1895 5891
-rect 1817 5822 1828 5874
-rect 1880 5822 1895 5874
-rect 1817 5805 1895 5822
-rect 911 5466 989 5483
-rect 911 5414 926 5466
-rect 978 5414 989 5466
-rect 911 5397 989 5414
-rect 911 4814 957 5397
-rect 1849 4814 1895 5805
-rect 1937 5619 1983 6788
-rect 3965 5755 4011 6788
-rect 3933 5738 4011 5755
-rect 3933 5686 3944 5738
-rect 3996 5686 4011 5738
-rect 3933 5669 4011 5686
-rect 1937 5602 2015 5619
-rect 1937 5550 1952 5602
-rect 2004 5550 2015 5602
-rect 1937 5533 2015 5550
-rect 1937 4814 1983 5533
-rect 3965 4814 4011 5669
-rect 4053 5347 4099 6788
-rect 4877 5891 4923 6788
-rect 4845 5874 4923 5891
-rect 4845 5822 4856 5874
-rect 4908 5822 4923 5874
-rect 4845 5805 4923 5822
-rect 4053 5330 4131 5347
-rect 4053 5278 4068 5330
-rect 4120 5278 4131 5330
-rect 4053 5261 4131 5278
-rect 4053 4814 4099 5261
-rect 4877 4814 4923 5805
-rect 4965 5347 5011 6788
-rect 6765 5347 6811 6788
-rect 4965 5330 5043 5347
-rect 4965 5278 4980 5330
-rect 5032 5278 5043 5330
-rect 4965 5261 5043 5278
-rect 6733 5330 6811 5347
-rect 6733 5278 6744 5330
-rect 6796 5278 6811 5330
-rect 6733 5261 6811 5278
-rect 4965 4814 5011 5261
-rect 6765 4814 6811 5261
-rect 6853 5891 6899 6788
-rect 6853 5874 6931 5891
-rect 6853 5822 6868 5874
-rect 6920 5822 6931 5874
-rect 6853 5805 6931 5822
-rect 6853 4814 6899 5805
-rect 7677 5347 7723 6788
-rect 7645 5330 7723 5347
-rect 7645 5278 7656 5330
-rect 7708 5278 7723 5330
-rect 7645 5261 7723 5278
-rect 7677 4814 7723 5261
-rect 7765 5755 7811 6788
-rect 7765 5738 7843 5755
-rect 7765 5686 7780 5738
-rect 7832 5686 7843 5738
-rect 7765 5669 7843 5686
-rect 7765 4814 7811 5669
-rect 9793 5619 9839 6788
-rect 9761 5602 9839 5619
-rect 9761 5550 9772 5602
-rect 9824 5550 9839 5602
-rect 9761 5533 9839 5550
-rect 9793 4814 9839 5533
-rect 9881 5891 9927 6788
-rect 9881 5874 9959 5891
-rect 9881 5822 9896 5874
-rect 9948 5822 9959 5874
-rect 9881 5805 9959 5822
-rect 9881 4814 9927 5805
-rect 10819 5483 10865 6788
-rect 10787 5466 10865 5483
-rect 10787 5414 10798 5466
-rect 10850 5414 10865 5466
-rect 10787 5397 10865 5414
-rect 10819 4814 10865 5397
-rect 10907 5755 10953 6788
-rect 10907 5738 10985 5755
-rect 10907 5686 10922 5738
-rect 10974 5686 10985 5738
-rect 10907 5669 10985 5686
-rect 10907 4814 10953 5669
-rect 867 4667 913 4764
-rect 1893 4667 1939 4764
-rect 853 4650 927 4667
-rect 853 4598 864 4650
-rect 916 4598 927 4650
-rect 853 4581 927 4598
-rect 1879 4650 1953 4667
-rect 1879 4598 1890 4650
-rect 1942 4598 1953 4650
-rect 1879 4581 1953 4598
-rect 4009 4531 4055 4764
-rect 4921 4531 4967 4764
-rect 6809 4531 6855 4764
-rect 7721 4531 7767 4764
-rect 9837 4667 9883 4764
-rect 10863 4667 10909 4764
-rect 9823 4650 9897 4667
-rect 9823 4598 9834 4650
-rect 9886 4598 9897 4650
-rect 9823 4581 9897 4598
-rect 10849 4650 10923 4667
-rect 10849 4598 10860 4650
-rect 10912 4598 10923 4650
-rect 10849 4581 10923 4598
-rect 3995 4514 4069 4531
-rect 3995 4462 4006 4514
-rect 4058 4462 4069 4514
-rect 3995 4445 4069 4462
-rect 4907 4514 4981 4531
-rect 4907 4462 4918 4514
-rect 4970 4462 4981 4514
-rect 4907 4445 4981 4462
-rect 6795 4514 6869 4531
-rect 6795 4462 6806 4514
-rect 6858 4462 6869 4514
-rect 6795 4445 6869 4462
-rect 7707 4514 7781 4531
-rect 7707 4462 7718 4514
-rect 7770 4462 7781 4514
-rect 7707 4445 7781 4462
-rect 110 4330 11666 4336
-rect 110 4270 340 4330
-rect 11436 4270 11666 4330
-rect 110 4264 11666 4270
-rect 110 408 210 4264
-rect 11566 408 11666 4264
-rect 0 348 11776 408
+rect 13004 10532 13064 10820
+rect 0 10472 13064 10532
+rect 110 8998 210 10472
+rect 12854 8998 12954 10472
+rect 110 8992 12954 8998
+rect 110 8932 340 8992
+rect 12724 8932 12954 8992
+rect 110 8926 12954 8932
+rect 5059 8798 5133 8815
+rect 5059 8746 5070 8798
+rect 5122 8746 5133 8798
+rect 5059 8729 5133 8746
+rect 5731 8798 5805 8815
+rect 5731 8746 5742 8798
+rect 5794 8746 5805 8798
+rect 5731 8729 5805 8746
+rect 7259 8798 7333 8815
+rect 7259 8746 7270 8798
+rect 7322 8746 7333 8798
+rect 7259 8729 7333 8746
+rect 7931 8798 8005 8815
+rect 7931 8746 7942 8798
+rect 7994 8746 8005 8798
+rect 7931 8729 8005 8746
+rect 1060 8662 1134 8679
+rect 1060 8610 1071 8662
+rect 1123 8610 1134 8662
+rect 1060 8593 1134 8610
+rect 2635 8662 2709 8679
+rect 2635 8610 2646 8662
+rect 2698 8610 2709 8662
+rect 2635 8593 2709 8610
+rect 1074 8479 1120 8593
+rect 2649 8479 2695 8593
+rect 5073 8479 5119 8729
+rect 5745 8479 5791 8729
+rect 7273 8479 7319 8729
+rect 7945 8479 7991 8729
+rect 10355 8662 10429 8679
+rect 10355 8610 10366 8662
+rect 10418 8610 10429 8662
+rect 10355 8593 10429 8610
+rect 11930 8662 12004 8679
+rect 11930 8610 11941 8662
+rect 11993 8610 12004 8662
+rect 11930 8593 12004 8610
+rect 10369 8479 10415 8593
+rect 11944 8479 11990 8593
+rect 1010 7387 1056 8420
+rect 978 7370 1056 7387
+rect 978 7318 989 7370
+rect 1041 7318 1056 7370
+rect 978 7301 1056 7318
+rect 1010 6038 1056 7301
+rect 1138 7115 1184 8420
+rect 2585 7523 2631 8420
+rect 2553 7506 2631 7523
+rect 2553 7454 2564 7506
+rect 2616 7454 2631 7506
+rect 2553 7437 2631 7454
+rect 1138 7098 1216 7115
+rect 1138 7046 1153 7098
+rect 1205 7046 1216 7098
+rect 1138 7029 1216 7046
+rect 1138 6038 1184 7029
+rect 2585 6038 2631 7437
+rect 2713 7251 2759 8420
+rect 5009 7387 5055 8420
+rect 4977 7370 5055 7387
+rect 4977 7318 4988 7370
+rect 5040 7318 5055 7370
+rect 4977 7301 5055 7318
+rect 2713 7234 2791 7251
+rect 2713 7182 2728 7234
+rect 2780 7182 2791 7234
+rect 2713 7165 2791 7182
+rect 2713 6038 2759 7165
+rect 5009 6038 5055 7301
+rect 5137 6979 5183 8420
+rect 5681 7523 5727 8420
+rect 5649 7506 5727 7523
+rect 5649 7454 5660 7506
+rect 5712 7454 5727 7506
+rect 5649 7437 5727 7454
+rect 5137 6962 5215 6979
+rect 5137 6910 5152 6962
+rect 5204 6910 5215 6962
+rect 5137 6893 5215 6910
+rect 5137 6038 5183 6893
+rect 5681 6038 5727 7437
+rect 5809 6979 5855 8420
+rect 7209 6979 7255 8420
+rect 5809 6962 5887 6979
+rect 5809 6910 5824 6962
+rect 5876 6910 5887 6962
+rect 5809 6893 5887 6910
+rect 7177 6962 7255 6979
+rect 7177 6910 7188 6962
+rect 7240 6910 7255 6962
+rect 7177 6893 7255 6910
+rect 5809 6038 5855 6893
+rect 7209 6038 7255 6893
+rect 7337 7523 7383 8420
+rect 7337 7506 7415 7523
+rect 7337 7454 7352 7506
+rect 7404 7454 7415 7506
+rect 7337 7437 7415 7454
+rect 7337 6038 7383 7437
+rect 7881 6979 7927 8420
+rect 7849 6962 7927 6979
+rect 7849 6910 7860 6962
+rect 7912 6910 7927 6962
+rect 7849 6893 7927 6910
+rect 7881 6038 7927 6893
+rect 8009 7387 8055 8420
+rect 8009 7370 8087 7387
+rect 8009 7318 8024 7370
+rect 8076 7318 8087 7370
+rect 8009 7301 8087 7318
+rect 8009 6038 8055 7301
+rect 10305 7251 10351 8420
+rect 10273 7234 10351 7251
+rect 10273 7182 10284 7234
+rect 10336 7182 10351 7234
+rect 10273 7165 10351 7182
+rect 10305 6038 10351 7165
+rect 10433 7523 10479 8420
+rect 10433 7506 10511 7523
+rect 10433 7454 10448 7506
+rect 10500 7454 10511 7506
+rect 10433 7437 10511 7454
+rect 10433 6038 10479 7437
+rect 11880 7115 11926 8420
+rect 11848 7098 11926 7115
+rect 11848 7046 11859 7098
+rect 11911 7046 11926 7098
+rect 11848 7029 11926 7046
+rect 11880 6038 11926 7029
+rect 12008 7387 12054 8420
+rect 12008 7370 12086 7387
+rect 12008 7318 12023 7370
+rect 12075 7318 12086 7370
+rect 12008 7301 12086 7318
+rect 12008 6038 12054 7301
+rect 1074 5891 1120 5988
+rect 2649 5891 2695 5988
+rect 1060 5874 1134 5891
+rect 1060 5822 1071 5874
+rect 1123 5822 1134 5874
+rect 1060 5805 1134 5822
+rect 2635 5874 2709 5891
+rect 2635 5822 2646 5874
+rect 2698 5822 2709 5874
+rect 2635 5805 2709 5822
+rect 5073 5755 5119 5988
+rect 5745 5755 5791 5988
+rect 7273 5755 7319 5988
+rect 7945 5755 7991 5988
+rect 10369 5891 10415 5988
+rect 11944 5891 11990 5988
+rect 10355 5874 10429 5891
+rect 10355 5822 10366 5874
+rect 10418 5822 10429 5874
+rect 10355 5805 10429 5822
+rect 11930 5874 12004 5891
+rect 11930 5822 11941 5874
+rect 11993 5822 12004 5874
+rect 11930 5805 12004 5822
+rect 5059 5738 5133 5755
+rect 5059 5686 5070 5738
+rect 5122 5686 5133 5738
+rect 5059 5669 5133 5686
+rect 5731 5738 5805 5755
+rect 5731 5686 5742 5738
+rect 5794 5686 5805 5738
+rect 5731 5669 5805 5686
+rect 7259 5738 7333 5755
+rect 7259 5686 7270 5738
+rect 7322 5686 7333 5738
+rect 7259 5669 7333 5686
+rect 7931 5738 8005 5755
+rect 7931 5686 7942 5738
+rect 7994 5686 8005 5738
+rect 7931 5669 8005 5686
+rect 110 5550 12954 5556
+rect 110 5490 340 5550
+rect 12724 5490 12954 5550
+rect 110 5484 12954 5490
+rect 110 408 210 5484
+rect 6434 4779 6650 4790
+rect 6420 4766 6664 4779
+rect 6420 4714 6433 4766
+rect 6485 4714 6599 4766
+rect 6651 4714 6664 4766
+rect 6420 4701 6664 4714
+rect 6434 4690 6650 4701
+rect 6586 1316 6664 1329
+rect 6586 1264 6599 1316
+rect 6651 1264 6664 1316
+rect 6586 1251 6664 1264
+rect 6420 1046 6498 1059
+rect 6420 994 6433 1046
+rect 6485 994 6498 1046
+rect 6420 981 6498 994
+rect 12854 408 12954 5484
+rect 0 348 13064 408
 rect 0 60 60 348
-rect 11716 60 11776 348
-rect 0 0 11776 60
+rect 13004 60 13064 348
+rect 0 0 13064 60
 << via1 >>
-rect 60 10532 11716 10820
-rect 4006 7114 4058 7166
-rect 4918 7114 4970 7166
-rect 6806 7114 6858 7166
-rect 7718 7114 7770 7166
-rect 864 6978 916 7030
-rect 1890 6978 1942 7030
-rect 9834 6978 9886 7030
-rect 10860 6978 10912 7030
-rect 802 5686 854 5738
-rect 1828 5822 1880 5874
-rect 926 5414 978 5466
-rect 3944 5686 3996 5738
-rect 1952 5550 2004 5602
-rect 4856 5822 4908 5874
-rect 4068 5278 4120 5330
-rect 4980 5278 5032 5330
-rect 6744 5278 6796 5330
-rect 6868 5822 6920 5874
-rect 7656 5278 7708 5330
-rect 7780 5686 7832 5738
-rect 9772 5550 9824 5602
-rect 9896 5822 9948 5874
-rect 10798 5414 10850 5466
-rect 10922 5686 10974 5738
-rect 864 4598 916 4650
-rect 1890 4598 1942 4650
-rect 9834 4598 9886 4650
-rect 10860 4598 10912 4650
-rect 4006 4462 4058 4514
-rect 4918 4462 4970 4514
-rect 6806 4462 6858 4514
-rect 7718 4462 7770 4514
-rect 60 60 11716 348
+rect 60 10532 13004 10820
+rect 5070 8746 5122 8798
+rect 5742 8746 5794 8798
+rect 7270 8746 7322 8798
+rect 7942 8746 7994 8798
+rect 1071 8610 1123 8662
+rect 2646 8610 2698 8662
+rect 10366 8610 10418 8662
+rect 11941 8610 11993 8662
+rect 989 7318 1041 7370
+rect 2564 7454 2616 7506
+rect 1153 7046 1205 7098
+rect 4988 7318 5040 7370
+rect 2728 7182 2780 7234
+rect 5660 7454 5712 7506
+rect 5152 6910 5204 6962
+rect 5824 6910 5876 6962
+rect 7188 6910 7240 6962
+rect 7352 7454 7404 7506
+rect 7860 6910 7912 6962
+rect 8024 7318 8076 7370
+rect 10284 7182 10336 7234
+rect 10448 7454 10500 7506
+rect 11859 7046 11911 7098
+rect 12023 7318 12075 7370
+rect 1071 5822 1123 5874
+rect 2646 5822 2698 5874
+rect 10366 5822 10418 5874
+rect 11941 5822 11993 5874
+rect 5070 5686 5122 5738
+rect 5742 5686 5794 5738
+rect 7270 5686 7322 5738
+rect 7942 5686 7994 5738
+rect 6433 4714 6485 4766
+rect 6599 4714 6651 4766
+rect 6599 1264 6651 1316
+rect 6433 994 6485 1046
+rect 60 60 13004 348
 << metal2 >>
-rect 0 10820 11776 10880
+rect 0 10820 13064 10880
 rect 0 10532 60 10820
-rect 11716 10532 11776 10820
-rect 0 10472 11776 10532
-rect 0 10228 11776 10248
-rect 0 10172 4978 10228
-rect 5034 10172 6742 10228
-rect 6798 10172 11776 10228
-rect 0 10152 11776 10172
-rect 0 9948 11776 10044
-rect 0 9744 11776 9840
-rect 0 9540 11776 9636
-rect 180 7166 11596 7186
-rect 180 7114 4006 7166
-rect 4058 7114 4918 7166
-rect 4970 7114 6806 7166
-rect 6858 7114 7718 7166
-rect 7770 7114 11596 7166
-rect 180 7094 11596 7114
-rect 180 7030 11596 7050
-rect 180 6978 864 7030
-rect 916 6978 1890 7030
-rect 1942 6978 9834 7030
-rect 9886 6978 10860 7030
-rect 10912 6978 11596 7030
-rect 180 6958 11596 6978
-rect 1794 5876 4942 5894
-rect 1794 5874 2458 5876
-rect 1794 5822 1828 5874
-rect 1880 5822 2458 5874
-rect 1794 5820 2458 5822
-rect 2514 5874 4942 5876
-rect 2514 5822 4856 5874
-rect 4908 5822 4942 5874
-rect 2514 5820 4942 5822
-rect 1794 5802 4942 5820
-rect 6834 5876 9982 5894
-rect 6834 5874 9262 5876
-rect 6834 5822 6868 5874
-rect 6920 5822 9262 5874
-rect 6834 5820 9262 5822
-rect 9318 5874 9982 5876
-rect 9318 5822 9896 5874
-rect 9948 5822 9982 5874
-rect 9318 5820 9982 5822
-rect 6834 5802 9982 5820
-rect 768 5744 4030 5758
-rect 768 5738 1314 5744
-rect 768 5686 802 5738
-rect 854 5686 1314 5738
-rect 768 5680 1314 5686
-rect 1378 5738 4030 5744
-rect 1378 5686 3944 5738
-rect 3996 5686 4030 5738
-rect 1378 5680 4030 5686
-rect 768 5666 4030 5680
-rect 7746 5744 11008 5758
-rect 7746 5738 10398 5744
-rect 7746 5686 7780 5738
-rect 7832 5686 10398 5738
-rect 7746 5680 10398 5686
-rect 10462 5738 11008 5744
-rect 10462 5686 10922 5738
-rect 10974 5686 11008 5738
-rect 10462 5680 11008 5686
-rect 7746 5666 11008 5680
-rect 180 5602 11596 5622
-rect 180 5550 1952 5602
-rect 2004 5550 9772 5602
-rect 9824 5550 11596 5602
-rect 180 5530 11596 5550
-rect 180 5466 11596 5486
-rect 180 5414 926 5466
-rect 978 5414 10798 5466
-rect 10850 5414 11596 5466
-rect 180 5394 11596 5414
-rect 4049 5336 4139 5349
-rect 4969 5345 5043 5347
-rect 6733 5345 6807 5347
-rect 4049 5272 4062 5336
-rect 4126 5272 4139 5336
-rect 4049 5259 4139 5272
-rect 4965 5332 5047 5345
-rect 4965 5276 4978 5332
-rect 5034 5276 5047 5332
-rect 4965 5263 5047 5276
-rect 6729 5332 6811 5345
-rect 6729 5276 6742 5332
-rect 6798 5276 6811 5332
-rect 6729 5263 6811 5276
-rect 7637 5336 7727 5349
-rect 7637 5272 7650 5336
-rect 7714 5272 7727 5336
-rect 4969 5261 5043 5263
-rect 6733 5261 6807 5263
-rect 7637 5259 7727 5272
-rect 180 4650 11596 4670
-rect 180 4598 864 4650
-rect 916 4598 1890 4650
-rect 1942 4598 9834 4650
-rect 9886 4598 10860 4650
-rect 10912 4598 11596 4650
-rect 180 4578 11596 4598
-rect 180 4514 11596 4534
-rect 180 4462 4006 4514
-rect 4058 4462 4918 4514
-rect 4970 4462 6806 4514
-rect 6858 4462 7718 4514
-rect 7770 4462 11596 4514
-rect 180 4442 11596 4462
-rect 0 1420 11776 1520
-rect 0 1300 7228 1420
-rect 7348 1300 11776 1420
-rect 0 1200 11776 1300
-rect 0 1080 11776 1140
-rect 0 960 4428 1080
-rect 4548 960 11776 1080
-rect 0 900 11776 960
-rect 0 480 11776 800
-rect 0 348 11776 408
+rect 13004 10532 13064 10820
+rect 0 10472 13064 10532
+rect 0 10228 13064 10248
+rect 0 10172 5822 10228
+rect 5878 10172 7186 10228
+rect 7242 10172 13064 10228
+rect 0 10152 13064 10172
+rect 0 9948 13064 10044
+rect 0 9744 13064 9840
+rect 0 9540 13064 9636
+rect 180 8798 12884 8818
+rect 180 8746 5070 8798
+rect 5122 8746 5742 8798
+rect 5794 8746 7270 8798
+rect 7322 8746 7942 8798
+rect 7994 8746 12884 8798
+rect 180 8726 12884 8746
+rect 180 8662 12884 8682
+rect 180 8610 1071 8662
+rect 1123 8610 2646 8662
+rect 2698 8610 10366 8662
+rect 10418 8610 11941 8662
+rect 11993 8610 12884 8662
+rect 180 8590 12884 8610
+rect 2530 7508 5746 7526
+rect 2530 7506 3519 7508
+rect 2530 7454 2564 7506
+rect 2616 7454 3519 7506
+rect 2530 7452 3519 7454
+rect 3575 7506 5746 7508
+rect 3575 7454 5660 7506
+rect 5712 7454 5746 7506
+rect 3575 7452 5746 7454
+rect 2530 7434 5746 7452
+rect 7318 7508 10534 7526
+rect 7318 7506 9489 7508
+rect 7318 7454 7352 7506
+rect 7404 7454 9489 7506
+rect 7318 7452 9489 7454
+rect 9545 7506 10534 7508
+rect 9545 7454 10448 7506
+rect 10500 7454 10534 7506
+rect 9545 7452 10534 7454
+rect 7318 7434 10534 7452
+rect 955 7376 5074 7390
+rect 955 7370 1765 7376
+rect 955 7318 989 7370
+rect 1041 7318 1765 7370
+rect 955 7312 1765 7318
+rect 1829 7370 5074 7376
+rect 1829 7318 4988 7370
+rect 5040 7318 5074 7370
+rect 1829 7312 5074 7318
+rect 955 7298 5074 7312
+rect 7990 7376 12109 7390
+rect 7990 7370 11235 7376
+rect 7990 7318 8024 7370
+rect 8076 7318 11235 7370
+rect 7990 7312 11235 7318
+rect 11299 7370 12109 7376
+rect 11299 7318 12023 7370
+rect 12075 7318 12109 7370
+rect 11299 7312 12109 7318
+rect 7990 7298 12109 7312
+rect 180 7234 12884 7254
+rect 180 7182 2728 7234
+rect 2780 7182 10284 7234
+rect 10336 7182 12884 7234
+rect 180 7162 12884 7182
+rect 180 7098 12884 7118
+rect 180 7046 1153 7098
+rect 1205 7046 11859 7098
+rect 11911 7046 12884 7098
+rect 180 7026 12884 7046
+rect 5141 6977 5215 6979
+rect 5813 6977 5887 6979
+rect 7177 6977 7251 6979
+rect 7849 6977 7923 6979
+rect 5137 6964 5219 6977
+rect 5137 6908 5150 6964
+rect 5206 6908 5219 6964
+rect 5137 6895 5219 6908
+rect 5809 6964 5891 6977
+rect 5809 6908 5822 6964
+rect 5878 6908 5891 6964
+rect 5809 6895 5891 6908
+rect 7173 6964 7255 6977
+rect 7173 6908 7186 6964
+rect 7242 6908 7255 6964
+rect 7173 6895 7255 6908
+rect 7845 6964 7927 6977
+rect 7845 6908 7858 6964
+rect 7914 6908 7927 6964
+rect 7845 6895 7927 6908
+rect 5141 6893 5215 6895
+rect 5813 6893 5887 6895
+rect 7177 6893 7251 6895
+rect 7849 6893 7923 6895
+rect 180 5874 12884 5894
+rect 180 5822 1071 5874
+rect 1123 5822 2646 5874
+rect 2698 5822 10366 5874
+rect 10418 5822 11941 5874
+rect 11993 5822 12884 5874
+rect 180 5802 12884 5822
+rect 180 5738 12884 5758
+rect 180 5686 5070 5738
+rect 5122 5686 5742 5738
+rect 5794 5686 7270 5738
+rect 7322 5686 7942 5738
+rect 7994 5686 12884 5738
+rect 180 5666 12884 5686
+rect 5118 4768 7946 4790
+rect 5118 4712 5150 4768
+rect 5206 4766 7858 4768
+rect 5206 4714 6433 4766
+rect 6485 4714 6599 4766
+rect 6651 4714 7858 4766
+rect 5206 4712 7858 4714
+rect 7914 4712 7946 4768
+rect 5118 4690 7946 4712
+rect 0 1420 13064 1520
+rect 0 1316 7572 1420
+rect 0 1264 6599 1316
+rect 6651 1300 7572 1316
+rect 7692 1300 13064 1420
+rect 6651 1264 13064 1300
+rect 0 1200 13064 1264
+rect 0 1080 13064 1140
+rect 0 960 5372 1080
+rect 5492 1046 13064 1080
+rect 5492 994 6433 1046
+rect 6485 994 13064 1046
+rect 5492 960 13064 994
+rect 0 900 13064 960
+rect 0 480 13064 800
+rect 0 348 13064 408
 rect 0 60 60 348
-rect 11716 60 11776 348
-rect 0 0 11776 60
+rect 13004 60 13064 348
+rect 0 0 13064 60
 << via2 >>
-rect 4978 10172 5034 10228
-rect 6742 10172 6798 10228
-rect 2458 5820 2514 5876
-rect 9262 5820 9318 5876
-rect 1314 5680 1378 5744
-rect 10398 5680 10462 5744
-rect 4062 5330 4126 5336
-rect 4062 5278 4068 5330
-rect 4068 5278 4120 5330
-rect 4120 5278 4126 5330
-rect 4062 5272 4126 5278
-rect 4978 5330 5034 5332
-rect 4978 5278 4980 5330
-rect 4980 5278 5032 5330
-rect 5032 5278 5034 5330
-rect 4978 5276 5034 5278
-rect 6742 5330 6798 5332
-rect 6742 5278 6744 5330
-rect 6744 5278 6796 5330
-rect 6796 5278 6798 5330
-rect 6742 5276 6798 5278
-rect 7650 5330 7714 5336
-rect 7650 5278 7656 5330
-rect 7656 5278 7708 5330
-rect 7708 5278 7714 5330
-rect 7650 5272 7714 5278
-rect 7228 1300 7348 1420
-rect 4428 960 4548 1080
+rect 5822 10172 5878 10228
+rect 7186 10172 7242 10228
+rect 3519 7452 3575 7508
+rect 9489 7452 9545 7508
+rect 1765 7312 1829 7376
+rect 11235 7312 11299 7376
+rect 5150 6962 5206 6964
+rect 5150 6910 5152 6962
+rect 5152 6910 5204 6962
+rect 5204 6910 5206 6962
+rect 5150 6908 5206 6910
+rect 5822 6962 5878 6964
+rect 5822 6910 5824 6962
+rect 5824 6910 5876 6962
+rect 5876 6910 5878 6962
+rect 5822 6908 5878 6910
+rect 7186 6962 7242 6964
+rect 7186 6910 7188 6962
+rect 7188 6910 7240 6962
+rect 7240 6910 7242 6962
+rect 7186 6908 7242 6910
+rect 7858 6962 7914 6964
+rect 7858 6910 7860 6962
+rect 7860 6910 7912 6962
+rect 7912 6910 7914 6962
+rect 7858 6908 7914 6910
+rect 5150 4712 5206 4768
+rect 7858 4712 7914 4768
+rect 7572 1300 7692 1420
+rect 5372 960 5492 1080
 << metal3 >>
-rect 4965 10240 5047 10241
-rect 6729 10240 6811 10241
-rect 4946 10228 5066 10240
-rect 4946 10172 4978 10228
-rect 5034 10172 5066 10228
-rect 2445 5888 2527 5889
-rect 2426 5876 2546 5888
-rect 2426 5820 2458 5876
-rect 2514 5820 2546 5876
-rect 1276 5744 1416 5782
-rect 1276 5680 1314 5744
-rect 1378 5680 1416 5744
-rect 1276 5642 1416 5680
-rect 2426 3980 2546 5820
-rect 4024 5336 4164 5374
-rect 4024 5272 4062 5336
-rect 4126 5272 4164 5336
-rect 4024 5234 4164 5272
-rect 4946 5332 5066 10172
-rect 4946 5276 4978 5332
-rect 5034 5276 5066 5332
-rect 4946 3980 5066 5276
-rect 6710 10228 6830 10240
-rect 6710 10172 6742 10228
-rect 6798 10172 6830 10228
-rect 6710 5332 6830 10172
-rect 9249 5888 9331 5889
-rect 9230 5876 9350 5888
-rect 9230 5820 9262 5876
-rect 9318 5820 9350 5876
-rect 6710 5276 6742 5332
-rect 6798 5276 6830 5332
-rect 6710 3980 6830 5276
-rect 7612 5336 7752 5374
-rect 7612 5272 7650 5336
-rect 7714 5272 7752 5336
-rect 7612 5234 7752 5272
-rect 9230 3980 9350 5820
-rect 10360 5744 10500 5782
-rect 10360 5680 10398 5744
-rect 10462 5680 10500 5744
-rect 10360 5642 10500 5680
-rect 7215 1420 7361 1433
-rect 7215 1300 7228 1420
-rect 7348 1300 7361 1420
-rect 7215 1287 7361 1300
-rect 4415 1080 4561 1093
-rect 4415 960 4428 1080
-rect 4548 960 4561 1080
-rect 4415 947 4561 960
+rect 5809 10240 5891 10241
+rect 7173 10240 7255 10241
+rect 5790 10228 5910 10240
+rect 5790 10172 5822 10228
+rect 5878 10172 5910 10228
+rect 3506 7520 3588 7521
+rect 3487 7508 3607 7520
+rect 3487 7452 3519 7508
+rect 3575 7452 3607 7508
+rect 1727 7376 1867 7414
+rect 1727 7312 1765 7376
+rect 1829 7312 1867 7376
+rect 1727 7274 1867 7312
+rect 3487 5200 3607 7452
+rect 5118 6964 5238 6996
+rect 5118 6908 5150 6964
+rect 5206 6908 5238 6964
+rect 5118 4768 5238 6908
+rect 5118 4712 5150 4768
+rect 5206 4712 5238 4768
+rect 5118 4680 5238 4712
+rect 5790 6964 5910 10172
+rect 5790 6908 5822 6964
+rect 5878 6908 5910 6964
+rect 5790 3380 5910 6908
+rect 7154 10228 7274 10240
+rect 7154 10172 7186 10228
+rect 7242 10172 7274 10228
+rect 7154 6964 7274 10172
+rect 9476 7520 9558 7521
+rect 9457 7508 9577 7520
+rect 9457 7452 9489 7508
+rect 9545 7452 9577 7508
+rect 7154 6908 7186 6964
+rect 7242 6908 7274 6964
+rect 7154 3380 7274 6908
+rect 7826 6964 7946 6996
+rect 7826 6908 7858 6964
+rect 7914 6908 7946 6964
+rect 7826 4768 7946 6908
+rect 9457 5200 9577 7452
+rect 11197 7376 11337 7414
+rect 11197 7312 11235 7376
+rect 11299 7312 11337 7376
+rect 11197 7274 11337 7312
+rect 7826 4712 7858 4768
+rect 7914 4712 7946 4768
+rect 7826 4680 7946 4712
+rect 7559 1420 7705 1433
+rect 7559 1300 7572 1420
+rect 7692 1300 7705 1420
+rect 7559 1287 7705 1300
+rect 5359 1080 5505 1093
+rect 5359 960 5372 1080
+rect 5492 960 5505 1080
+rect 5359 947 5505 960
 << via3 >>
-rect 1314 5680 1378 5744
-rect 4062 5272 4126 5336
-rect 7650 5272 7714 5336
-rect 10398 5680 10462 5744
-rect 7228 1300 7348 1420
-rect 4428 960 4548 1080
+rect 1765 7312 1829 7376
+rect 11235 7312 11299 7376
+rect 7572 1300 7692 1420
+rect 5372 960 5492 1080
 << metal4 >>
-rect 1301 5752 1391 5757
-rect 10385 5752 10475 5757
-rect 1286 5744 1406 5752
-rect 1286 5680 1314 5744
-rect 1378 5680 1406 5744
-rect 1286 3760 1406 5680
-rect 10370 5744 10490 5752
-rect 10370 5680 10398 5744
-rect 10462 5680 10490 5744
-rect 4049 5344 4139 5349
-rect 7637 5344 7727 5349
-rect 4034 5336 4154 5344
-rect 4034 5272 4062 5336
-rect 4126 5272 4154 5336
-rect 4034 3760 4154 5272
-rect 7622 5336 7742 5344
-rect 7622 5272 7650 5336
-rect 7714 5272 7742 5336
-rect 7622 3760 7742 5272
-rect 10370 3760 10490 5680
-rect 4388 1080 4588 2160
-rect 7188 1420 7388 2160
-rect 7188 1300 7228 1420
-rect 7348 1300 7388 1420
-rect 7188 1270 7388 1300
-rect 4388 960 4428 1080
-rect 4548 960 4588 1080
-rect 4388 930 4588 960
-use sky130_fd_pr__cap_mim_m3_1_T59JH2  xC1
+rect 1752 7384 1842 7389
+rect 11222 7384 11312 7389
+rect 1737 7376 1857 7384
+rect 1737 7312 1765 7376
+rect 1829 7312 1857 7376
+rect 1737 4980 1857 7312
+rect 11207 7376 11327 7384
+rect 11207 7312 11235 7376
+rect 11299 7312 11327 7376
+rect 11207 4980 11327 7312
+rect 5332 1080 5532 2160
+rect 7532 1420 7732 2160
+rect 7532 1300 7572 1420
+rect 7692 1300 7732 1420
+rect 7532 1270 7732 1300
+rect 5332 960 5372 1080
+rect 5492 960 5532 1080
+rect 5332 930 5532 960
+use sky130_fd_pr__cap_mim_m3_1_7D4UXW  xC1
 timestamp 0
-transform 1 0 4634 0 1 2900
-box -1286 -1140 1286 1140
-use sky130_fd_pr__cap_mim_m3_1_T59JH2  xC2
+transform 1 0 5578 0 1 2600
+box -986 -840 986 840
+use sky130_fd_pr__cap_mim_m3_1_7D4UXW  xC2
 timestamp 0
-transform 1 0 7434 0 1 2900
-box -1286 -1140 1286 1140
-use sky130_fd_pr__cap_mim_m3_1_T59JH2  xC3
+transform 1 0 7778 0 1 2600
+box -986 -840 986 840
+use sky130_fd_pr__cap_mim_m3_1_4X4SB9  xC3
 timestamp 0
-transform 1 0 1834 0 1 2900
-box -1286 -1140 1286 1140
-use sky130_fd_pr__cap_mim_m3_1_T59JH2  xC4
+transform 1 0 2468 0 1 3510
+box -1896 -1750 1896 1750
+use sky130_fd_pr__cap_mim_m3_1_4X4SB9  xC4
 timestamp 0
-transform 1 0 10234 0 1 2900
-box -1286 -1140 1286 1140
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt1n
+transform 1 0 10888 0 1 3510
+box -1896 -1750 1896 1750
+use sky130_fd_pr__res_high_po_0p35_NXHR6N  xrs
 timestamp 0
-transform 1 0 890 0 1 4971
-box -73 -257 73 257
+transform 1 0 6542 0 1 2940
+box -118 -2016 118 2016
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt1n
+timestamp 0
+transform 1 0 1097 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt1p
 timestamp 0
-transform 1 0 890 0 1 6436
+transform 1 0 1097 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt2n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt2n
 timestamp 0
-transform 1 0 1916 0 1 4971
-box -73 -257 73 257
+transform 1 0 2672 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt2p
 timestamp 0
-transform 1 0 1916 0 1 6436
+transform 1 0 2672 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt3n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt3n
 timestamp 0
-transform 1 0 4032 0 1 4971
-box -73 -257 73 257
+transform 1 0 5096 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt3p
 timestamp 0
-transform 1 0 4032 0 1 6436
+transform 1 0 5096 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt4n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt4n
 timestamp 0
-transform 1 0 4944 0 1 4971
-box -73 -257 73 257
+transform 1 0 5768 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt4p
 timestamp 0
-transform 1 0 4944 0 1 6436
+transform 1 0 5768 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt5n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt5n
 timestamp 0
-transform 1 0 10886 0 1 4971
-box -73 -257 73 257
+transform 1 0 11967 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt5p
 timestamp 0
-transform 1 0 10886 0 1 6436
+transform 1 0 11967 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt6n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt6n
 timestamp 0
-transform 1 0 9860 0 1 4971
-box -73 -257 73 257
+transform 1 0 10392 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt6p
 timestamp 0
-transform 1 0 9860 0 1 6436
+transform 1 0 10392 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt7n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt7n
 timestamp 0
-transform 1 0 7744 0 1 4971
-box -73 -257 73 257
+transform 1 0 7968 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt7p
 timestamp 0
-transform 1 0 7744 0 1 6436
+transform 1 0 7968 0 1 8068
 box -129 -498 129 464
-use sky130_fd_pr__nfet_01v8_lvt_PRFKE7  xt8n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt8n
 timestamp 0
-transform 1 0 6832 0 1 4971
-box -73 -257 73 257
+transform 1 0 7296 0 1 6395
+box -93 -457 93 457
 use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt8p
 timestamp 0
-transform 1 0 6832 0 1 6436
+transform 1 0 7296 0 1 8068
 box -129 -498 129 464
 << labels >>
-flabel metal1 0 0 11776 408 0 FreeSans 3 0 0 0 VSS
+flabel metal1 0 0 13064 408 0 FreeSans 3 0 0 0 VSS
 port 1 nsew ground bidirectional
-flabel metal1 0 10472 11776 10880 0 FreeSans 3 0 0 0 VDD
+flabel metal1 0 10472 13064 10880 0 FreeSans 3 0 0 0 VDD
 port 2 nsew power bidirectional
-flabel metal2 0 900 11776 1140 0 FreeSans 3 0 0 0 TXP
+flabel metal2 0 900 13064 1140 0 FreeSans 3 0 0 0 TXP
 port 3 nsew signal bidirectional
-flabel metal2 0 1200 11776 1520 0 FreeSans 3 0 0 0 TXN
+flabel metal2 0 1200 13064 1520 0 FreeSans 3 0 0 0 TXN
 port 4 nsew signal bidirectional
-flabel metal2 0 10152 11776 10248 0 FreeSans 3 0 0 0 VB
+flabel metal2 0 10152 13064 10248 0 FreeSans 3 0 0 0 VB
 port 5 nsew signal bidirectional
-flabel metal2 322 4442 414 4534 0 FreeSans 3 0 0 0 PH2
+flabel metal2 322 5666 414 5758 0 FreeSans 3 0 0 0 PH2
 port 6 nsew signal bidirectional
-flabel metal2 322 4578 414 4670 0 FreeSans 3 0 0 0 PH1
+flabel metal2 322 5802 414 5894 0 FreeSans 3 0 0 0 PH1
 port 7 nsew signal bidirectional
-flabel metal2 322 5394 414 5486 0 FreeSans 3 0 0 0 VCMREF
+flabel metal2 322 7026 414 7118 0 FreeSans 3 0 0 0 VCMREF
 port 8 nsew signal bidirectional
-flabel metal2 322 5530 414 5622 0 FreeSans 3 0 0 0 VBREF
+flabel metal2 322 7162 414 7254 0 FreeSans 3 0 0 0 VBREF
 port 9 nsew signal bidirectional
-flabel metal2 322 6958 414 7050 0 FreeSans 3 0 0 0 PH1B
+flabel metal2 322 8590 414 8682 0 FreeSans 3 0 0 0 PH1B
 port 10 nsew signal bidirectional
-flabel metal2 322 7094 414 7186 0 FreeSans 3 0 0 0 PH2B
+flabel metal2 322 8726 414 8818 0 FreeSans 3 0 0 0 PH2B
 port 11 nsew signal bidirectional
+flabel metal1 6532 4740 6532 4740 0 FreeSans 3 0 0 0 CMS
 << properties >>
-string FIXED_BBOX 0 0 11776 10880
+string FIXED_BBOX 0 0 13064 10880
 << end >>

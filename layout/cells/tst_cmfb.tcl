@@ -1,7 +1,8 @@
 # tst_cmfb: switched-capacitor CMFB of one lane (lane cell: carries the lane buses).
 # Switches: low-Vt TGs (nfet_01v8_lvt tg.wn/tg.ln, pfet_01v8_lvt tg.wp/tg.lp).
 # C1 (TXP-VB) and C2 (TXN-VB) sense, C3 (T3-B3) and C4 (T4-B4) are refreshed to
-# VCMREF-VBREF in PH1 and put across TXP/TXN-VB in PH2 by eight transmission gates.
+# VCMREF-VBREF in PH1 and put across CMS-VB in PH2 by eight transmission gates; CMS is
+# the mid-point of RSP (TXP-CMS) and RSN (TXN-CMS), res_high_po_0p35 cm.rs_l.
 # Floorplan (mirror-symmetric about the cell's centre line, all devices orientation N):
 #   caps in one row  C3 C1 | C2 C4  (C1/C2 and C3/C4 at mirrored positions of their capm)
 #   above them, one column per TG (nfet below, pfet above, aligned source/drain columns
@@ -9,6 +10,9 @@
 #   metal2 tracks: PH2 PH1 under the nfets; slot (via stacks), VCMREF, VBREF, T, B between
 #   the rows; PH1B PH2B over the pfets. p-tap strip under the nfets, n-tap strip over the
 #   pfets, both strapped to their rails by metal1 at the cell ends.
+#   RSP|RSN: one vertical pair centred on the mirror axis between C1 and C2 (under C1's
+#   plate tab; poly/metal1 only), bottom heads via1 onto the TXP/TXN buses, top heads = CMS
+#   (metal2 track to the TG3/TG7 slot stacks by metal3 risers).
 #   C1/C2 top plates (metal4) drop onto the TXP/TXN buses; VB (C1/C2 bottom plates,
 #   metal3) rises to the VB bus. CT DL DLB VPON are feed-throughs.
 source [file join [file dirname [info script]] .. lib draw.tcl]
@@ -73,7 +77,7 @@ namespace eval ::tst::lay {
     set cols [list \
         1 [expr {$X3 + 0.15*$f3}] T VCMREF 1 \
         2 [expr {$X3 + 0.60*$f3}] B VBREF 1 \
-        3 [expr {$X1 + 0.30*$f1}] T TXP 2 \
+        3 [expr {$X1 + 0.30*$f1}] T CMS 2 \
         4 [expr {$X1 + 0.70*$f1}] B VB 2]
     set xT3 [expr {$X3 + 0.35*$f3}]
     set xB3 [expr {$X3 + 0.85*$f3}]
@@ -126,7 +130,6 @@ namespace eval ::tst::lay {
             # a column: left in the left half, right in the mirrored half
             set ia [expr {$side eq "L" ? 0 : 1}]; set ib [expr {1 - $ia}]
             foreach {i net} [list $ia $a $ib $b] {
-                if {$side eq "R" && $net eq "TXP"} { set net TXN }
                 set rn [lindex $sdn $i]; set rp [lindex $sdp $i]
                 set cx [lindex [mid $rn] 0]
                 rect metal1 [expr {$cx-0.115}] [lindex $rn 1] [expr {$cx+0.115}] [lindex $rp 3]
@@ -168,13 +171,44 @@ namespace eval ::tst::lay {
         via metal2 metal3 [expr {$xb-0.14}] [expr {$yB-0.14}] [expr {$xb+0.14}] [expr {$yB+0.14}]
         vwire metal3 [expr {[lindex [dict get $cap $cn bot] 3] - 0.3}] [expr {$yB+0.2}] $xb 0.6
     }
-    # TXP/TXN: slot stack to metal4, down into the C1/C2 top plate
-    foreach {side net cn} {L TXP C1 R TXN C2} {
-        set x [dict get $stk $side$net]
-        via metal2 metal4 [expr {$x-0.16}] [expr {$ySlot-0.16}] [expr {$x+0.16}] [expr {$ySlot+0.16}]
-        rect metal3 [expr {$x-0.35}] [expr {$ySlot-0.35}] [expr {$x+0.35}] [expr {$ySlot+0.35}]
-        vwire metal4 [expr {[lindex [dict get $cap $cn top] 3] - 1.0}] [expr {$ySlot+0.2}] $x 0.6
-        # plate down onto the lane bus
+    # RSP (TXP-CMS) and RSN (TXN-CMS): one res_high_po_0p35 pair (nx 2, identical, side by
+    # side, orientation N) centred on the cell's mirror axis, bodies on VSS (substrate).
+    # Bottom heads reach down under the lane buses: RSP (left) via1 onto TXP, RSN (right)
+    # onto TXN; top heads joined on metal1 = CMS, metal2 CMS track to the slot stacks of
+    # TG3/TG7 (metal3 risers over the switch rows).
+    set rl [S cm.rs_l]
+    set d [place res_high_po_0p35 xrs 0 0 [list l $rl nx 2 guard 0]]
+    lassign [dict get $d r] rp rn
+    set hx1 [lindex $rp 0 0]; set hx2 [lindex $rn 0 2]; set hy1 [lindex $rp 0 1]
+    select cell xrs; delete
+    set yvp [C bus TXP y]; set yvn 6.45
+    set d [place res_high_po_0p35 xrs [snap [expr {$xm - ($hx2 - $hx1)/2.0}]] [snap [expr {4.65 - $hy1}]] [list l $rl nx 2 guard 0]]
+    lassign [dict get $d r] rp rn
+    foreach {hd y} [list [lindex $rp 0] $yvp [lindex $rn 0] $yvn] {
+        set x [lindex [mid $hd] 0]
+        if {$y - 0.2 < [lindex $hd 1] || $y + 0.2 > [lindex $hd 3]} { error "tst_cmfb: resistor head misses its bus ($hd, $y)" }
+        via metal1 metal2 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    }
+    set tp [lindex $rp 1]; set tn [lindex $rn 1]
+    set ycm [snap [lindex [mid $tp] 1]]
+    rect metal1 [lindex $tp 0] [expr {$ycm-0.25}] [lindex $tn 2] [expr {$ycm+0.25}]
+    setbox $xm $ycm $xm $ycm
+    label CMS FreeSans 0.2 0 0 0 c metal1
+    set xs {}
+    foreach hd [list $tp $tn] {
+        set x [lindex [mid $hd] 0]
+        via metal1 metal2 [expr {$x-0.13}] [expr {$ycm-0.13}] [expr {$x+0.13}] [expr {$ycm+0.13}]
+    }
+    set xl [dict get $stk LCMS]; set xr [dict get $stk RCMS]
+    hwire metal2 [expr {$xl-0.3}] [expr {$xr+0.3}] $ycm 0.5
+    foreach x [list $xl $xr] {
+        foreach y [list $ySlot $ycm] {
+            via metal2 metal3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+        }
+        vwire metal3 [expr {$ycm-0.3}] [expr {$ySlot+0.3}] $x 0.6
+    }
+    # C1/C2 top plates (TXP/TXN) straight down onto their lane buses
+    foreach {net cn} {TXP C1 TXN C2} {
         set cx [lindex [mid [dict get $cap $cn top]] 0]
         set yb [C bus $net y]
         vwire metal4 [expr {$yb-0.45}] [expr {$yc + 2.0}] $cx 1.0
