@@ -101,8 +101,8 @@ Pins: D<k> and CKCM are at the cell edge (LEF): D<k> rises by via3 from the pred
 runs on metal4 to x = 0, CKCM rises from the nonov's CK line (via2+via3) and runs on metal4 to
 y = 0 (tests/test_views.tcl checks it in every LEF).
 
-Lane area (lane row bbox, spec limit 0.020 mm2): N = 4 354.66 um x 54.4 um = 0.01929 mm2 (was
-0.0191; the termination is 2.76 um wider).
+Lane area (lane row bbox, spec limit 0.020 mm2): N = 4 361.10 um x 54.4 um = 0.01964 mm2 (was
+0.0191; the termination is 2.76 um wider, the CMFB 6.44 um wider for C3/C4 17.1 um).
 
 Build times, 2026-12-16, 8-core machine shared with other helpers' ngspice runs (6 busy), one
 build at a time (`make tile drc lvs structure`); views = extraction/GDS/LEF + netlists, Verilog,
