@@ -3,7 +3,8 @@
 # spec/ mag/ copied from the repository):
 #   tree/     the planted one: the tst_slice leaf cell redrawn by its own drawing code
 #             (layout/cells/slice_common.tcl, Magic) with one sizing key changed in memory in
-#             that Magic run only (spec/ of the copy and of the repository are untouched);
+#             that Magic run only (spec/ of the copy and of the repository are untouched),
+#             or edited by Magic Tcl (3l);
 #   control/  unplanted, drawn by the same code with the sizing as it is.
 # Both are re-tiled by their copy of the tiler (compiler/tiler/build.tcl 4 1 -steps tile),
 # which writes <tree>/build/views/tst_tx_s4_l1/ (LVS view, hierarchical R-C view). The
@@ -21,6 +22,14 @@
 #          capacitance (devices as drawn + C, no R: Magic ext2spice cthresh 0). The R-C slice
 #          (<tree>/build/views/.../rcx/tst_slice.spice) in the same place was measured
 #          too slow for CI (~1.6 us of tran in > 60 min under load: 4 x 1200 resistors).
+#          Parallel fingers are merged (merge_fingers): same figures to 0.02 % (1l: swing
+#          191.81 vs 191.84 mV, eye 370.97 vs 371.05 mV), 715 s instead of 2448 s (loaded).
+# Measured (tt 27 C 1.8 V, this machine under load):
+#   short-form control (unplanted slice): swing 344.9 mV, eye 667 mV (PASS)
+#   1l short: swing 191.8 mV (FAIL < 247); 1l long (whole R-C view): swing 178.6 mV, eye 343 mV
+#   3l short (capm 25 %): swing 348.4 mV, eye 676 mV; 3l long: swing 314.5 mV, eye 601 mV
+#   (5123 s): both PASS, as the physics says (fault MISSED; the unplanted R-C view gave
+#   311 / 595 mV at stop 8)
 namespace eval ::tst::flt::rcx {
     variable dut tst_tx_s4_l1
 }
