@@ -4,6 +4,7 @@
 # judged on its own), MC report, datasheets. Prints the wall time of every stage.
 #   tclsh bench/signoff.tcl -form short|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
 #       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always?
+# -benches default: tran,stb (short; farend feeds an information row only), tran,farend,stb (long).
 # Conditions come from spec/spec.tcl (::tst::spec::conditions short|long); parallel ngspice
 # runs are capped by $JOBS (bench/sweep.tcl). Results: build/results/<source>/<dut>_signoff_<form>.tcl,
 # build/results/<source>/<mcdut>_signoff_mc_<form>.tcl; reports: build/reports/signoff/.
@@ -49,14 +50,19 @@ proc ::tst::signoff::view_state {dut} {
 proc ::tst::signoff::main {argv} {
     global root here
     set o [dict create -form short -duts {tst_tx_s4_l1 tst_tx_s4_l4} -mc 4 -seed 1 \
-        -benches tran,farend,stb -source rcx -rebuild auto]
+        -source rcx -rebuild auto]
     foreach {k v} $argv { dict set o $k $v }
     set form [dict get $o -form]; set src [dict get $o -source]
+    # the far-end bench feeds only an information row (farend): long form only by default
+    if {![dict exists $o -benches]} { dict set o -benches [expr {$form eq "short" ? "tran,stb" : "tran,farend,stb"}] }
+    set benches [split [dict get $o -benches] ,]
     ::tst::spec::conditions $form   ;# validates the form
     set rep [file join $root build reports signoff]
     file mkdir $rep
     set tall [::tcl::clock::milliseconds]
     set notes {}
+    set skipped [lmap r [::tst::spec::rows] {expr {[dict get $r bench] ni [concat $benches area mc] ? [dict get $r id] : [continue]}}]
+    if {[llength $skipped]} { lappend notes "rows not checked in this form (bench not run): [join $skipped {, }]" }
     if {$src eq "rcx"} {
         foreach dut [dict get $o -duts] {
             lassign [::tst::dut::parse $dut] n l
@@ -96,7 +102,8 @@ proc ::tst::signoff::main {argv} {
         set md [file join $rep ${dut}_$form.md]
         set rc [stage "check $dut" {
             # the mismatch MC runs on the first instance only (spec rows mc_*: "30 runs sign-off" on s4_l1)
-            set rows [lmap r [::tst::spec::rows] {expr {$dut ne $mcdut && [dict get $r bench] eq "mc" ? [continue] : [dict get $r id]}}]
+            # rows of benches not run (farend in the short form) are left out and named in the summary
+            set rows [lmap r [::tst::spec::rows] {expr {($dut ne $mcdut && [dict get $r bench] eq "mc") || [dict get $r bench] ni [concat $benches area mc] ? [continue] : [dict get $r id]}}]
             set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src -rows $rows \
                 -results [dict get $results $dut] -xfail [dict keys $::known_failures] -md $md]
             if {$rc} { error "spec check failed (build/reports/signoff/[file tail $md])" }

@@ -72,7 +72,10 @@ proc ::tst::bench::pads {l} {
 }
 
 # Simulator settings of the transient benches (not stimulus or load): output step tstep,
-# largest internal step tmax ("" = ngspice default min(tstep, tstop/50) = tstep).
+# largest internal step tmax ("" = ngspice default min(tstep, tstop/50) = tstep). Measured
+# (README, "Post-layout sign-off"): tmax 100 ps keeps every figure within the tolerances of
+# bench/signoff_validate.tcl on the schematic (1.75x less CPU) but not on the R-C view (edges
+# +6 ps, eye +6.7 mV, 1.4x less CPU), so the default stays at tstep.
 namespace eval ::tst::bench {
     variable tstep 20e-12
     variable tmax ""
@@ -91,7 +94,9 @@ proc ::tst::bench::tran_control {l nbits} {
     set tstop [expr {$tsettle + ($nbits+2)*$ui}]
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
-    set L [list ".control" "set wr_singlescale" "set wr_vecnames" \
+    # only the analysed vectors are kept (ngspice keeps every node by default: the unreduced
+    # R-C view of s4_l1 reached 8.9 GB at 1.29 us and was killed)
+    set L [list [format ".save %s i(vdd)" [join $vecs]] ".control" "set wr_singlescale" "set wr_vecnames" \
         [tran_line $tstop] \
         [format "meas tran idd avg i(vdd) from=%g to=%g" $tsettle $tstop] \
         "let iddp = -idd" \
@@ -116,7 +121,7 @@ proc ::tst::bench::farend_control {l nbits} {
     set tstop [expr {$tsettle + ($nbits+2)*$ui}]
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
-    return [list ".control" "set wr_singlescale" "set wr_vecnames" [tran_line $tstop] \
+    return [list ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" [tran_line $tstop] \
         "wrdata CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.wave [join $vecs]" ".endc"]
 }
 

@@ -169,15 +169,31 @@ proc largest {d} {
 #   <cell>.rcx.spice  hierarchical R-C netlist: top subckt (instances + the top cell's own
 #                     routing R-C), .include rcx/<subckt>.spice (one per cell: leaf cells, lane,
 #                     kit device wrappers); bodies above 45 KB continue in rcx/<subckt>.p<k>.spice
-#                     included inside the .subckt. Exact R network reduction (self loops, series,
-#                     parallel; see compiler/tiler/spice.tcl), threshold RMIN = 0 ohm.
+#                     included inside the .subckt. Reduced (compiler/tiler/spice.tcl): parallel
+#                     fingers merged, R-only nodes eliminated exactly, nodes faster than 1 ps by
+#                     TICER; devices and ports unchanged otherwise (LVS of the stripped view).
 proc write_netlists {tmp} {
     global work cell
     set raw [::tst::sp::parse [slurp $work/$cell.lvs_raw.spice]]
     spit $tmp/$cell.lvs.spice [::tst::sp::write $raw $cell $tmp lvs "LVS netlist, Magic ext2spice lvs; tiler"]
-    set subs {}
-    foreach s [::tst::sp::parse [slurp $work/$cell.rcx_raw.spice]] { lappend subs [::tst::sp::reduce $s 0] }
-    spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, hierarchical; tiler"]
+    # R-C view reduction (compiler/tiler/spice.tcl; measured effect and validation in README,
+    # "Post-layout sign-off"): parallel fingers merged (runs within RSPAN ohm along the gate
+    # network; 1e9 = every finger of a device), exact series/parallel, exact elimination of
+    # R-only nodes, TICER elimination of nodes faster than TAU (max R degree MAXDEG)
+    lassign {1e9 1e-12 8} rspan tau maxdeg
+    set subs {}; set tot [dict create]
+    set rep "R-C view reduction of $cell: finger runs within $rspan ohm of gate R, TICER tau <= $tau s, max degree $maxdeg\n"
+    foreach s [::tst::sp::parse [slurp $work/$cell.rcx_raw.spice]] {
+        lassign [::tst::sp::mergefingers $s $rspan] s mst
+        set s [::tst::sp::reduce $s 0]
+        lassign [::tst::sp::eliminate $s $tau $maxdeg] s est
+        lappend subs $s
+        append rep "  [lindex $s 0]: $mst; $est\n"
+        foreach {k v} [list fingers [dict get $mst fingers] instances [dict get $mst instances] nodes [dict get $est nodes] nodes_out [dict get $est nodes_out] r [dict get $est r] r_out [dict get $est r_out]] { dict incr tot $k $v }
+    }
+    spit $work/rcx_reduction.txt $rep
+    puts "rcx reduction $cell (per subckt definition): [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out] (build/tile/$cell/rcx_reduction.txt)"
+    spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, hierarchical, reduced; tiler"]
 }
 
 # --- behavioural Verilog -----------------------------------------------------------------------

@@ -298,17 +298,22 @@ proc ::tst::sp::eliminate {sub taumax maxdeg} {
 #    carries only junction leakage and sees at most the rail's own IR drop across its terminals);
 #  * the other fingers are ordered along their gate network (R distance d from the farthest
 #    finger gate) and merged in runs whose gate distances differ by at most RSPAN ohm (RSPAN = 0:
-#    only fingers on identical gate nodes). Per terminal role (drain, gate, source, body):
-#    - stub terminals (each finger's node has one plain R, R_k, to an attachment node a_k, and no
-#      other element than capacitors and the run's own fingers): the run's stubs are replaced by
-#      one resistor 1/sum(1/R_k) from the merged terminal to the attachment node closest to the
-#      mean d of the a_k, its capacitors moved with it. The run's charge (gate) or current (drain,
-#      source) then enters the network at its centroid: the Elmore delay / IR drop seen at nodes
-#      beyond the run is kept to within |d(attachment) - mean d| x C (or x I) of the run, and
-#      each finger keeps its own stub time constant R_k C_k;
-#    - other terminals: the run's nodes are joined (the R between them shorted).
-# STATS: fingers in, instances out, inert merged, largest run, largest gate span (ohm), number
-# of stub runs, largest centroid offset (ohm).
+#    only fingers on identical gate nodes; 1e9: every finger of a device in one run).
+#    - drains, sources, bodies: the run's nodes are joined (the R between them shorted). These
+#      are combs (every finger has its own path to the bus), symmetric between fingers, so
+#      little current flows between the joined nodes;
+#    - gates, when each finger's gate node is a stub (one plain R, R_k, to an attachment node
+#      a_k, nothing else but capacitors and the run's own fingers), i.e. a distributed poly
+#      gate: a run holding every finger of the device becomes one node behind R_eq (below) from
+#      the gate net's feed, which matches the distributed gate's input admittance to first
+#      order in s; a partial run is attached at the a_k closest to the run's mean d through
+#      1/sum(1/R_k) (its charge at its centroid: Elmore delay beyond the run kept to within
+#      |d(a) - mean d| x C of the run). Other gates: joined as above.
+#    Measured on tst_tx_s4_l1 (README, "Post-layout sign-off"): joining every gate of a
+#    35-finger driver shunted its 1.4 kOhm poly ladder (edges 29 ps fast), a centroid stub on
+#    the drain comb put the whole current through one 59 ohm path (swing 199 mV).
+# STATS: fingers in, instances out, inert merged, largest run, largest gate span (ohm), partial
+# runs with a centroid stub, whole-device gate lumps, largest centroid offset (ohm).
 proc ::tst::sp::mergefingers {sub rspan} {
     lassign $sub name ports body
     set isport [dict create]; foreach p $ports { dict set isport $p 1 }
@@ -364,17 +369,18 @@ proc ::tst::sp::mergefingers {sub rspan} {
         set run {}; set r0 ""
         foreach e $ord {
             lassign $e x f
-            if {$r0 ne "" && $x - $r0 > $rspan} { lappend runs [list $model $run {} $far]; set run {}; set r0 "" }
+            if {$r0 ne "" && $x - $r0 > $rspan} { lappend runs [list $model $run {} $far [llength $fl]]; set run {}; set r0 "" }
             if {$r0 eq ""} { set r0 $x }
             lappend run $f
             set maxspan [expr {max($maxspan, $x - $r0)}]
         }
-        lappend runs [list $model $run {} $far]
+        lappend runs [list $model $run {} $far [llength $fl]]
     }
     # merged terminals of each run, per role
-    array set sh {}; set drop [dict create]; set add {}; set nstub 0; set maxoff 0.0; set kn 0
+    array set sh {}; set drop [dict create]; set add {}; set nstub 0; set nlump 0; set maxoff 0.0; set kn 0
     foreach rn $runs {
-        lassign $rn model fl tag far
+        lassign $rn model fl tag far gsize
+        set whole [expr {$gsize ne "" && [llength $fl] == $gsize}]
         if {$tag eq "inert" || [llength $fl] < 2} continue
         set maxrun [expr {max($maxrun,[llength $fl])}]
         foreach role {1 2 3 4} {
@@ -383,14 +389,68 @@ proc ::tst::sp::mergefingers {sub rspan} {
             # uses of each node by the run's own fingers
             array unset own; foreach f $fl { incr own([lindex $f $role]) }
             foreach f $fl { foreach rr {1 2 3 4} { if {$rr != $role} { set x [lindex $f $rr]; if {[info exists own($x)]} { incr own($x) } } } }
-            set stub 1; set att {}
+            # centroid stub for gates only: drains, sources and bodies are combs with a path of
+            # their own from every finger to the bus (one attachment would carry all the current)
+            set stub [expr {$role == 2}]; set att {}
             foreach x $ts {
-                if {[dict exists $isport $x] || ![info exists rl($x)] || [llength $rl($x)] != 1 || $use($x) != $own($x)} { set stub 0; break }
+                if {!$stub || [dict exists $isport $x] || ![info exists rl($x)] || [llength $rl($x)] != 1 || $use($x) != $own($x)} { set stub 0; break }
                 set ri [lindex $rl($x) 0]
                 lassign [regexp -all -inline {\S+} [lindex $body $ri]] - a b v
                 set n [expr {$a eq $x ? $b : $a}]
                 if {$n in $ts} { set stub 0; break }
                 lappend att [list $x $n [val $v] $ri]
+            }
+            if {$stub && $role == 2 && $whole} {
+                # the run is every finger of the device: one lump whose input admittance matches the
+                # distributed gate to first order in s. With equal finger gate capacitance C and
+                # Elmore delays T_k from the feed (where the rest of the circuit drives the gate
+                # network), Y(s) = s N C - s^2 C sum_k T_k + ..., so one node of N C behind
+                # R_eq = sum_k T_k / (N^2 C) = (1/N^2) (sum_{k,j} R_shared(k,j) + sum_k R_stub,k),
+                # attached at the feed node nearest to the run. On a tree the shared path of k
+                # and j from the feed is (d_k + d_j - d(k,j)) / 2 (d: R distances; exact on
+                # trees, on meshes the shortest paths make it approximate; other feeds of the
+                # same net are not used). A uniform line of
+                # resistance R gives R/3, the textbook lumped gate resistance.
+                set ns [lsort -unique [lmap e $att {lindex $e 1}]]
+                set net [fnd uf [lindex $ns 0]]
+                set feeds {}
+                foreach n [array names use] {
+                    if {[fnd uf $n] ne $net} continue
+                    set o 0; foreach f $fl { foreach rr {1 2 3 4} { if {[lindex $f $rr] eq $n} { incr o } } }
+                    if {[dict exists $isport $n] || $use($n) > $o} { lappend feeds $n }
+                }
+                foreach p $ports { if {[fnd uf $p] eq $net && $p ni $feeds} { lappend feeds $p } }
+                if {[llength $feeds]} {
+                    # the feed nearest to the run's attachments; distances from it
+                    set first ""; set df 1e30
+                    foreach s $feeds {
+                        set ds [dijkstra adj $s $ns]
+                        foreach n $ns { if {[dict get $ds $n] < $df} { set df [dict get $ds $n]; set first $s; set dd $ds } }
+                    }
+                    if {$df < 1e29} {
+                        set wt [dict create]; foreach f $fl { dict incr wt [lindex $f 2] }
+                        set pd [dict create]; foreach n $ns { dict set pd $n [dijkstra adj $n $ns] }
+                        set N [llength $fl]; set s 0.0
+                        foreach e $att {
+                            lassign $e t a r
+                            set w [dict get $wt $t]
+                            set s [expr {$s + $w*$w*$r}]
+                            foreach e2 $att {
+                                set w2 [dict get $wt [lindex $e2 0]]
+                                set a2 [lindex $e2 1]
+                                set sharedk [expr {([dict get $dd $a] + [dict get $dd $a2] - [dict get $pd $a $a2])/2.0}]
+                                set s [expr {$s + $w*$w2*max(0.0, $sharedk)}]
+                            }
+                        }
+                        set req [expr {$s/($N*$N)}]
+                        set rep [lindex $ts 0]
+                        foreach e $att { dict set drop [lindex $e 3] 1 }
+                        lappend add [format "RM%d %s %s %.6g" [incr kn] $rep $first $req]
+                        foreach x [lrange $ts 1 end] { set sh($x) $rep }
+                        incr nlump
+                        continue
+                    }
+                }
             }
             if {$stub} {
                 set ns [lsort -unique [lmap e $att {lindex $e 1}]]
@@ -441,7 +501,7 @@ proc ::tst::sp::mergefingers {sub rspan} {
         lappend out "$inst [join $nodes] $model [join $p]"
         incr nout
     }
-    return [list [list $name $ports $out] [dict create fingers $nf instances $nout inert $inert maxrun $maxrun maxspan [format %.1f $maxspan] stubruns $nstub maxoffset [format %.1f $maxoff]]]
+    return [list [list $name $ports $out] [dict create fingers $nf instances $nout inert $inert maxrun $maxrun maxspan [format %.1f $maxspan] stubruns $nstub lumps $nlump maxoffset [format %.1f $maxoff]]]
 }
 # R distances from node SRC over the R graph (array name ADJ: node -> {nbr r nbr r ...}) until
 # every node of TARGETS is reached -> dict node dist (simple O(n^2) search, small nets)

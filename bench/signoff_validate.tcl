@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# Agreement of tran-bench figures between a reference run and other runs of the same bench
+# (simulator settings, R-C view reductions): one table row per figure, the difference of each
+# run from the reference and PASS/FAIL against the validation tolerance below.
+#   tclsh bench/signoff_validate.tcl REF_RUNDIR RUNDIR.. ?-md FILE?
+# A run folder is one of bench/run.tcl (results.tcl). Exit 1 if any figure is out of tolerance
+# or missing in a run.
+# Tolerances (absolute; idd relative): well below the resolution the spec table is judged
+# at (limits in spec/spec.tcl are tens of mV, tens of ps, mA).
+set tol {vod 1e-3 vocm_err 1e-3 vcm_pp 5e-3 eye_h 5e-3 eye_w 5e-12 jitter 5e-12 trise 5e-12 tfall 5e-12
+    dcd 2e-12 settle 20e-9 idd_lane 0.005}
+set unit {vod {mV 1e3} vocm_err {mV 1e3} vcm_pp {mV 1e3} eye_h {mV 1e3} eye_w {ps 1e12} jitter {ps 1e12}
+    trise {ps 1e12} tfall {ps 1e12} dcd {ps 1e12} settle {ns 1e9} idd_lane {mA 1e3}}
+set md ""; set dirs {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    if {[lindex $argv $i] eq "-md"} { set md [lindex $argv [incr i]] } else { lappend dirs [lindex $argv $i] }
+}
+if {[llength $dirs] < 2} { puts stderr "usage: signoff_validate.tcl REF_RUNDIR RUNDIR.. ?-md FILE?"; exit 2 }
+proc load {d} {
+    set f [file join $d results.tcl]
+    if {![file exists $f]} { error "no results.tcl in $d" }
+    source $f
+    return $result
+}
+set res [lmap d $dirs {load $d}]
+set ref [lindex $res 0]
+set bad 0
+set hdr "| figure | tolerance | [file tail [lindex $dirs 0]] (ref) |"
+set sep "|---|---|---|"
+foreach d [lrange $dirs 1 end] { append hdr " [file tail $d] | diff |"; append sep "---|---|" }
+set rows [list $hdr $sep]
+set lanes [lsort [dict keys $ref lane*]]
+foreach lk $lanes {
+    dict for {k tl} $tol {
+        lassign [dict get $unit $k] u s
+        set rv [dict get $ref $lk $k]
+        set row "| $k[expr {[llength $lanes] > 1 ? " $lk" : ""}] | [expr {$k eq "idd_lane" ? "[expr {$tl*100}] %" : "[format %g [expr {$tl*$s}]] $u"}] | [format %.4g [expr {$rv*$s}]] $u |"
+        foreach r [lrange $res 1 end] {
+            if {![dict exists $r $lk $k]} { append row " missing | FAIL |"; incr bad; continue }
+            set v [dict get $r $lk $k]
+            set dv [expr {$v - $rv}]
+            set ok [expr {$k eq "idd_lane" ? abs($dv) <= $tl*abs($rv) : abs($dv) <= $tl}]
+            if {!$ok} { incr bad }
+            append row " [format %.4g [expr {$v*$s}]] | [format %+.3g [expr {$dv*$s}]][expr {$ok ? "" : " FAIL"}] |"
+        }
+        lappend rows $row
+    }
+}
+set row "| wall (s) | | [dict get $ref wall] |"
+foreach r [lrange $res 1 end] { append row " [dict get $r wall] | [format %.2fx [expr {[dict get $ref wall]/[dict get $r wall]}]] |" }
+lappend rows $row
+puts [join $rows \n]
+if {$md ne ""} { set fh [open $md w]; puts $fh [join $rows \n]; close $fh }
+puts "[expr {$bad ? "FAIL: $bad figure(s) out of tolerance" : "PASS: every figure within tolerance"}]"
+exit [expr {$bad > 0}]
