@@ -73,12 +73,12 @@ proc ::tst::bench::pads {l} {
 
 # Simulator settings of the transient benches (not stimulus or load): output step tstep,
 # largest internal step tmax ("" = ngspice default min(tstep, tstop/50) = tstep). Measured
-# (README, "Post-layout sign-off"): tmax 100 ps keeps every figure within the tolerances of
-# bench/signoff_validate.tcl on the schematic (1.75x less CPU) but not on the R-C view (edges
-# +6 ps, eye +6.7 mV, 1.4x less CPU), so the default stays at tstep.
+# against tmax = tstep (README, "Post-layout sign-off"; tolerances of bench/signoff_validate.tcl):
+# 50 ps keeps every figure within tolerance on the R-C view (1.44x less CPU); 100 ps does on the
+# schematic (1.75x) but not on the R-C view (edges +6 ps, eye +6.7 mV).
 namespace eval ::tst::bench {
     variable tstep 20e-12
-    variable tmax ""
+    variable tmax 50e-12
     # .option card of every bench deck
     variable options {klu method=gear}
 }
