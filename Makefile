@@ -53,7 +53,7 @@ sim: netlist
 
 scan: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form long -benches tran
-	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -results $(RES)/$(DUT)_long.tcl -rows swing -md build/reports/scan_swing.md
+	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -results $(RES)/$(DUT)_long.tcl -rows "swing vocm eye_h eye_w trise tfall cm_settle idd dyncm" -md build/reports/scan_tran.md
 
 mc: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED)

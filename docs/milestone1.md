@@ -52,8 +52,27 @@ CMFB clock 10 MHz. Transient: VDD present at t = 0, 1.5 us settling, then the pa
 
 ## Corner scan
 
-`make scan` runs tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V (45 points) and
-writes build/reports/scan_swing.md. The short form (CI) uses tt 27 C 1.8 V,
-ss -40 C 1.71 V and ff 125 C 1.89 V: for a near-threshold PMOS source the current
-extremes are ss cold and ff hot. The scan has not yet been run to confirm these
-as the worst corner of every row (open in issue 2).
+`make scan` runs the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
+(45 points) on the schematic and checks every transient row (build/reports/scan_tran.md).
+Measured 2026-12-16 (after the CMFB re-sizing of this milestone), all 45 points pass:
+
+| row | limit | min | typ | max | worst margin at |
+|---|---|---|---|---|---|
+| swing | 247..454 mV | 319.3 (fs -40 C 1.71 V) | 341.2 | 362.8 (sf 125 C 1.89 V) | 72.3 mV, fs -40 C 1.71 V |
+| vocm | +-50 mV | -34.2 (fs 125 C 1.89 V) | -7.3 | +16.1 (sf -40 C 1.89 V) | 15.8 mV, fs 125 C 1.89 V |
+| eye height | >= 400 mV | 620.8 (fs -40 C 1.71 V) | 666.6 | 712.8 | 220.8 mV |
+| eye width | >= 700 ps | 988.5 (sf -40 C 1.71 V) | 993.9 | 997.3 | 288.5 ps |
+| rise / fall 20-80 % | <= 300 ps | 81.9 / 79.6 | 94.5 / 94.1 | 120.8 / 120.6 (ss 125 C 1.71 V) | 179 ps |
+| CM settling | <= 1.0 us | 0.15 | 0.29 | 0.51 (fs 125 C 1.89 V) | 0.49 us |
+| supply per lane | <= 12 mA | 8.59 | 9.33 | 9.99 (ss -40 C 1.89 V) | 2.0 mA |
+| dynamic CM | <= 150 mV | 104.7 | 111.7 | 147.1 (sf -40 C 1.89 V) | 2.9 mV |
+
+The scan contradicts the first guess (ss cold / ff hot as the extremes). The replica loop
+cancels what the PMOS sources and the resistors share, so what is left are n/p skew
+effects (pre-driver edge balance between the DL and DLB paths, tail against its replica):
+the worst corners are the skewed ones (sky130 names the NMOS first: fs = fast NMOS, slow
+PMOS). fs -40 C 1.71 V has the lowest swing and eye, sf -40 C 1.89 V the largest dynamic
+CM (and the highest VOCM), fs 125 C 1.89 V the lowest VOCM and the slowest CM settling.
+The short form (CI) is therefore tt 27 C 1.8 V plus
+these three (spec/spec.tcl `conditions short`). Dynamic CM at sf -40 C has 2.9 mV of
+margin on the schematic: it is the tightest row; the pre-driver skew is where to gain it.
