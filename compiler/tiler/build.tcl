@@ -193,6 +193,7 @@ proc write_netlists {tmp} {
     }
     spit $work/rcx_reduction.txt $rep
     puts "rcx reduction $cell (per subckt definition): [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out] (build/tile/$cell/rcx_reduction.txt)"
+    set subs [::tst::sp::canonports $subs $cell]
     spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, hierarchical, reduced; tiler"]
 }
 

@@ -524,3 +524,44 @@ proc ::tst::sp::dijkstra {adjname src targets} {
     foreach t $targets { if {![dict exists $dist $t]} { dict set dist $t 1e30 } }
     return $dist
 }
+
+# Canonical port order of every subckt but TOP: Magic orders the ports of a cell by the context
+# it was extracted in (a net exported only because a parent touches it lands anywhere), so the
+# same leaf differs between instances. Named ports first, then Magic's generated names, each
+# sorted; every X call of the subckt is permuted to match.
+proc ::tst::sp::canonports {subs top} {
+    set perm [dict create]
+    set out {}
+    foreach s $subs {
+        lassign $s nm ports body
+        if {$nm ne $top} {
+            set p [regexp -all -inline {\S+} $ports]
+            set named [lsort -dictionary [lsearch -all -inline -not -glob $p *#*]]
+            set gen [lsort -dictionary [lsearch -all -inline -glob $p *#*]]
+            set np [concat $named $gen]
+            if {[llength [lsort -unique $p]] != [llength $p]} { error "canonports: $nm has a repeated port" }
+            dict set perm $nm [lmap x $np { lsearch -exact $p $x }]
+            set s [list $nm [join $np " "] $body]
+        }
+        lappend out $s
+    }
+    set res {}
+    foreach s $out {
+        lassign $s nm ports body
+        set nb {}
+        foreach l $body {
+            if {[string match -nocase x* $l]} {
+                set w [regexp -all -inline {\S+} $l]
+                set nd [nodes $l]; set k [llength $nd]
+                set sub [lindex $w $k+1]
+                if {[dict exists $perm $sub]} {
+                    set nn [lmap i [dict get $perm $sub] { lindex $nd $i }]
+                    set l [join [concat [lindex $w 0] $nn [lrange $w $k+1 end]] " "]
+                }
+            }
+            lappend nb $l
+        }
+        lappend res [list $nm $ports $nb]
+    }
+    return $res
+}

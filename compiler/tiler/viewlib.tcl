@@ -5,7 +5,8 @@
 #   tst_tx.v      one Verilog file: every instance's module
 #   tst_tx.spice  one SPICE include (R-C views): each shared subckt file (leaf cells, lanes, kit
 #                 device wrappers) included once by relative path, then every instance's top
-#                 subckt. A shared subckt that differs between instances (beyond Magic's node
+#                 subckt (written to <cell>.top.spice beside it, so no file reaches 50 KB).
+#                 A shared subckt that differs between instances (beyond Magic's node
 #                 numbering, see fingerprint) is an error.
 #   tclsh compiler/tiler/viewlib.tcl
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -96,7 +97,9 @@ if {[catch {
             }
             set top [regsub -all -line {^\.include rcx/} $top ".include @LIBRCX@"]
         }
-        append tops [string map {@LIBRCX@ rcx/} [regsub -all -line {^\.include rcx/} $top ".include ../$c/rcx/"]] \n
+        # each top in its own file beside the library (the merged file would pass 50 KB)
+        spit $lib.tmp/$c.top.spice "* $c top (R-C view), included by tst_tx.spice\n[string map {@LIBRCX@ rcx/} [regsub -all -line {^\.include rcx/} $top ".include ../$c/rcx/"]]\n"
+        append tops ".include $c.top.spice\n"
     }
     spit $lib.tmp/tst_tx.spice "* TransmitSliceTiler R-C netlists: [join $cells { }]\n* (include this file; subckt names = cell names, ports as in the schematic)\n$inc$tops"
 } e]} { file delete -force $lib.tmp; puts stderr "viewlib: error: $e"; exit 1 }
