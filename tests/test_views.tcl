@@ -3,6 +3,8 @@
 #   (1) every view file must be below 50 KB;
 #   (2) every instance's LEF (<cell>/<cell>.lef) has its input pins D<k> and CKCM at the cell
 #       edge (a pin RECT on the SIZE box boundary);
+#       and its supply pins VDD/VSS are metal3 rects at least 1 um wide (a router can drop vias
+#       on them; Magic once wrote them as 0.1 um slivers);
 #   (3) every instance's rail report (<cell>/rails.txt) reaches its target: the "worst margin"
 #       line is >= the target it prints and no row is flagged "<- BELOW".
 #   tclsh tests/test_views.tcl ?DIR?      (default build/views)
@@ -54,6 +56,14 @@ foreach d [lsort [glob -nocomplain -type d -directory $dir tst_tx_s*_l*]] {
             if {abs($x1) < 1e-6 || abs($y1) < 1e-6 || abs($x2-$W) < 1e-6 || abs($y2-$H) < 1e-6} { set edge 1 }
         }
         if {!$edge} { puts "FAIL $cell: pin $nm not at the cell edge (SIZE $W x $H)"; incr fails }
+    }
+    foreach nm {VDD VSS} {
+        if {![regexp "PIN $nm\\s.*?END $nm" $t blk]} { puts "FAIL $cell: LEF has no pin $nm"; incr fails; continue }
+        set wmin 1e9; set nr 0
+        foreach {- x1 y1 x2 y2} [regexp -all -inline {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $blk] {
+            set wmin [expr {min($wmin, $x2-$x1, $y2-$y1)}]; incr nr
+        }
+        if {!$nr || $wmin < 1.0} { puts "FAIL $cell: pin $nm has [expr {$nr ? "a rect [format %.2f $wmin] um wide" : "no rect"}] (want >= 1 um)"; incr fails } else { lappend names $nm }
     }
     regexp {_l(\d+)$} $cell -> l
     if {"CKCM" ni $names || [llength [lsearch -all -regexp $names {^D\d+$}]] != $l} { puts "FAIL $cell: LEF pins D0..D[expr {$l-1}] CKCM not all found ($names)"; incr fails }

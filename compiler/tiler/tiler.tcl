@@ -532,11 +532,30 @@ foreach net $snets {
 # (no metal4 in the lane rows between predrv and the left edge except the rails, none under
 # the nonov). TXP<k>/TXN<k>: the metal2 bus and the metal5 lane line both run to the right
 # edge; the pin has a shape on each.
+# VDD 1, VSS 2 on the left straps: Magic keeps a metal3 label on plain metal3 only (over the
+# via2/via3 arrays it shrank to a 0.1 um strip, the LEF pin with it), so each strap is labelled
+# on every plain stretch between its via rows (one port, several LEF rects)
 set pn 0
-lassign $sx(L,VDD) a b
-lport VDD metal3 [list $a 0 $b $ytop] [incr pn] power
-lassign $sx(L,VSS) a b
-lport VSS metal3 [list $a 0 $b $ytop] [incr pn] ground
+foreach net {VDD VSS} use {power ground} {
+    incr pn
+    lassign $sx(L,$net) a b
+    set busy {}
+    lappend busy [list [dict get $RY $net] [expr {[dict get $RY $net]+$RW}]]
+    for {set k 0} {$k < $L} {incr k} {
+        set y0 [expr {$ybase + $k*$lp}]
+        lappend busy [list [expr {$y0+[dict get $RY $net]}] [expr {$y0+[dict get $RY $net]+$RW}]]
+        lassign $m4($net) mb mt
+        lappend busy [list [expr {$y0+$mb}] [expr {$y0+$mt}]]
+    }
+    set y 0.0; set nseg 0
+    foreach iv [lsort -real -index 0 $busy] {
+        lassign $iv lo hi
+        if {$lo - $y >= 1.0} { lport $net metal3 [list $a $y $b $lo] $pn $use; incr nseg }
+        set y [expr {max($y, $hi)}]
+    }
+    if {$ytop - $y >= 1.0} { lport $net metal3 [list $a $y $b $ytop] $pn $use; incr nseg }
+    if {!$nseg} { error "no plain metal3 stretch on the $net strap for its pin" }
+}
 lassign [dict get $fl CK] px py
 set x [expr {$xn + $px}]
 stack24 $x $py
