@@ -19,8 +19,10 @@ namespace eval ::tst::stb {
     namespace export run tian bode margins read_ac
     variable fclk 10e6
     variable cload 0.5e-12
-    # end of the settling transient: 39.9 clock periods (ss -40 C settles slowest), i.e. late in a PH2 (CK low) half
-    variable t_end 3.99e-6
+    # end of the settling transient: 19.9 clock periods, late in a PH2 (CK low) half; CM settling
+    # measured <= 0.51 us over the 45-point scan and <= 0.46 us on the R-C view, and run() refuses
+    # a point that has not settled (settle_tol), so a slower design fails rather than misleads
+    variable t_end 1.99e-6
     # settled when VB and the output CM move less than this over the last clock period
     variable settle_tol 1e-3
     # the AC deck's operating point must reproduce the transient's output CM to this
