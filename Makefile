@@ -11,7 +11,13 @@ LANES    ?= 1
 DUT      := tst_tx_s$(SLICES)_l$(LANES)
 RUNS     ?= 30
 SEED     ?= 1
-MC_CI    ?= 4
+MC_CI    ?= 2
+# make test's bench sets (CI budget: 60 min on 2 cores; one R-C run of s4_l1 costs about one
+# schematic run, s4_l4 about four): schematic short form with the far-end information row at tt;
+# R-C views at the ci form's conditions (tt and the scan's two current extremes), s4_l4 at tt
+SIM_CI    ?= tran,stb,farend@tt
+RCX_CI_L1 ?= tran,stb@tt
+RCX_CI_L4 ?= tran@tt
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 VENV     := build/venv
@@ -73,11 +79,20 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
+# The R-C run of s4_l4 (the longest single job, ~4 schematic runs) starts first, in the
+# background, so that it overlaps the schematic benches, the MC, the s4_l1 R-C runs and the
+# faults on the 2 CI cores; its log is printed and its status counted when it ends.
 test: deps unit check-sizing leafcheck layout-ci fill-check netlist
-	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb; echo "stage sim: $$(( $$(date +%s)-t0 )) s"
-	@t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); echo "stage mc: $$(( $$(date +%s)-t0 )) s"
-	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl"
-	@t0=$$(date +%s); $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); rc=$$?; echo "stage faults: $$(( $$(date +%s)-t0 )) s"; exit $$rc
+	@mkdir -p build/reports; t00=$$(date +%s); \
+	{ $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never > build/reports/rcx_ci_l4.log 2>&1; echo $$? > build/reports/rcx_ci_l4.rc; } & \
+	rc=0; \
+	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI) || rc=1; echo "stage sim: $$(( $$(date +%s)-t0 )) s"; \
+	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED) || rc=1; echo "stage mc: $$(( $$(date +%s)-t0 )) s"; \
+	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" || rc=1; \
+	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never || rc=1; echo "stage rcx s4_l1: $$(( $$(date +%s)-t0 )) s"; \
+	t0=$$(date +%s); $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI) || rc=1; echo "stage faults: $$(( $$(date +%s)-t0 )) s"; \
+	wait; cat build/reports/rcx_ci_l4.log; test "$$(cat build/reports/rcx_ci_l4.rc)" = 0 || rc=1; \
+	echo "stage rcx s4_l4 (background) done at $$(( $$(date +%s)-t00 )) s of the bench stages; make test exit $$rc"; exit $$rc
 
 # Leaf-cell layouts: mag/<cell>.mag (committed) from layout/cells/<cell>.tcl, Magic batch.
 layout:
@@ -141,12 +156,13 @@ clean:
 # it, one line per fault (CAUGHT/MISSED/PENDING); exit 1 on any MISSED. The schematic faults
 # and the extracted-layout faults 1l/3l run the tran bench (tt 27 C 1.8 V) in parallel
 # (FAULT_JOBS at a time); 7d/7g need `make tile` first. FAULTS_RCX=long (default here) runs
-# 1l/3l on the whole R-C view (~45-75 min each today); make test runs FAULTS_CI (short form:
-# schematic top with the C-extracted planted slice). 3l (a pure Cbottom shrink) is left out of
-# CI: measured, it does not lower the eye or swing (see tests/faults/rcx.tcl), so it is MISSED.
+# 1l/3l on the whole R-C view (~45-75 min each today). make test runs FAULTS_CI: every LVS,
+# DRC and structure fault and one simulated fault (1s, swing); the other simulated faults
+# (1l 2s 3s 3l, one tran each) run in `make faults` only (CI budget). 3l (a pure Cbottom shrink)
+# is MISSED by design: measured, it does not lower the eye or swing (see tests/faults/rcx.tcl).
 FAULTS_RCX ?= long
 FAULT_JOBS ?= 3
-FAULTS_CI  ?= -only "4 5 6 2l 1s 2s 3s 1l 7d 7g" -rcxform short -jobs 2
+FAULTS_CI  ?= -only "4 5 6 2l 1s 7d 7g" -jobs 2
 .PHONY: faults
 faults: netlist
 	$(TCLSH) tests/faults/faults.tcl -rcxform $(FAULTS_RCX) -jobs $(FAULT_JOBS)

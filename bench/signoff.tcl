@@ -2,7 +2,7 @@
 # Post-layout sign-off (issue 5): benches on the R-C extracted views of the sign-off
 # instances, fixed-seed mismatch MC on the first one, spec check per instance (every lane
 # judged on its own), MC report, datasheets. Prints the wall time of every stage.
-#   tclsh bench/signoff.tcl -form short|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
+#   tclsh bench/signoff.tcl -form short|ci|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
 #       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always?
 # -benches default: tran,stb (short; farend feeds an information row only), tran,farend,stb (long).
 # Conditions come from spec/spec.tcl (::tst::spec::conditions short|long); parallel ngspice
@@ -55,7 +55,7 @@ proc ::tst::signoff::main {argv} {
     set form [dict get $o -form]; set src [dict get $o -source]
     # the far-end bench feeds only an information row (farend): long form only by default
     if {![dict exists $o -benches]} { dict set o -benches [expr {$form eq "short" ? "tran,stb" : "tran,farend,stb"}] }
-    set benches [split [dict get $o -benches] ,]
+    set benches [lmap b [split [dict get $o -benches] ,] { regsub {@.*$} $b "" }]   ;# bench@corner: see sweep.tcl
     ::tst::spec::conditions $form   ;# validates the form
     set rep [file join $root build reports signoff]
     file mkdir $rep
@@ -103,20 +103,21 @@ proc ::tst::signoff::main {argv} {
         set rc [stage "check $dut" {
             # the mismatch MC runs on the first instance only (spec rows mc_*: "30 runs sign-off" on s4_l1)
             # rows of benches not run (farend in the short form) are left out and named in the summary
-            set rows [lmap r [::tst::spec::rows] {expr {($dut ne $mcdut && [dict get $r bench] eq "mc") || [dict get $r bench] ni [concat $benches area mc] ? [continue] : [dict get $r id]}}]
+            set rows [lmap r [::tst::spec::rows] {expr {(($dut ne $mcdut || [dict get $o -mc] == 0) && [dict get $r bench] eq "mc") || [dict get $r bench] ni [concat $benches area mc] ? [continue] : [dict get $r id]}}]
             set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src -rows $rows \
                 -results [dict get $results $dut] -xfail [dict keys $::known_failures] -md $md]
             if {$rc} { error "spec check failed (build/reports/signoff/[file tail $md])" }
         }]
         incr fails $rc
     }
-    stage "datasheets" {
+    # the committed datasheets come from the short/long forms, not from make test's ci form
+    if {$form ne "ci"} { stage "datasheets" {
         foreach dut [dict get $o -duts] {
             child [file join $here datasheet.tcl] -dut $dut -source $src -results [dict get $results $dut] \
                 -mcreport [file join $rep ${mcdut}_mc_$form.md]
         }
         return ""
-    }
+    } }
     set dt [expr {([::tcl::clock::milliseconds]-$tall)/1000.0}]
     set fh [open [file join $rep summary_$form.txt] w]
     puts $fh "sign-off $form on $src, [clock format [clock seconds] -gmt 1]; JOBS=[expr {[info exists ::env(JOBS)] ? $::env(JOBS) : "nproc"}]"

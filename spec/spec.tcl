@@ -71,15 +71,18 @@ proc ::tst::spec::settle_tol {} {
 # Corners of the test (short) form and the long scan. The short form is tt plus the
 # worst corner of each binding row found by the 45-point scan (docs/milestone1.md):
 # fs -40 C 1.71 V (swing, eye height), sf -40 C 1.89 V (dynamic CM, VOCM high),
-# fs 125 C 1.89 V (VOCM low, CM settling).
+# fs 125 C 1.89 V (VOCM low, CM settling). The ci form (R-C views in make test, where one
+# run costs as much as the schematic's) keeps tt and the two current extremes of the scan,
+# fs -40 C 1.71 V (least swing) and fs 125 C 1.89 V (VOCM low, slowest settling).
 proc ::tst::spec::conditions {form} {
     switch -- $form {
         short { return {{tt 27 1.8} {fs -40 1.71} {sf -40 1.89} {fs 125 1.89}} }
+        ci    { return {{tt 27 1.8} {fs -40 1.71} {fs 125 1.89}} }
         long {
             set c {}
             foreach k {tt ss ff sf fs} { foreach t {-40 27 125} { foreach v {1.71 1.8 1.89} { lappend c [list $k $t $v] } } }
             return $c
         }
-        default { error "unknown form '$form' (short | long)" }
+        default { error "unknown form '$form' (short | ci | long)" }
     }
 }

@@ -2,13 +2,18 @@
 # transmitter. The same template is run by CACE and, after placeholder
 # substitution by bench/run.tcl, by plain ngspice.
 source [file join [file dirname [info script]] prbs7.tcl]
+if {[info commands ::tst::spec::row] eq ""} { source [file join [file dirname [info script]] .. .. spec spec.tcl] }
 namespace eval ::tst::bench {
     # Bench load and stimulus constants; reasons in docs/milestone1.md.
     variable ui 1e-9
     variable tr_data 50e-12
     variable cpad 0.5e-12
     variable fclk 10e6
-    variable tsettle 1.5e-6
+    # start-up window before the pattern is measured: the CM-settling limit (spec row cm_settle,
+    # 1.0 us) plus two CMFB clock periods = 1.2 us, so a settling time up to 1.2 us is still resolved
+    # (then judged FAIL) and a later one reads -1 (FAIL); measured settling <= 0.51 us over the
+    # 45-point scan (the window was a fixed 1.5 us then)
+    variable tsettle [expr {[dict get [::tst::spec::row cm_settle] max] + 2.0/$fclk}]
     variable nbits_short 127
     variable nbits_long 254
     variable zline 50

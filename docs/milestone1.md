@@ -48,7 +48,7 @@ worked here. Measured figures come only from `build/reports/spec_check.md`.
 The far-end row puts 100 ohm across the pads: a lossless line only delays the
 levels, so the settled bit-centre swing is the same as with the line.
 PRBS7 (x^7+x^6+1, seed 0x7F) at 1 Gb/s, 50 ps data edges, lane i shifted 31*i bits.
-CMFB clock 10 MHz. Transient: VDD present at t = 0, 1.5 us settling, then the pattern.
+CMFB clock 10 MHz. Transient: VDD present at t = 0, 1.2 us settling (the 1.0 us CM-settling limit plus two CMFB periods; 1.5 us before 2026-12-16 and in the 45-point scan below), then the pattern.
 
 ## Corner scan
 
