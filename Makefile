@@ -173,11 +173,14 @@ faults: netlist
 # Parallel ngspice runs: $$JOBS (default nproc). REBUILD=auto rebuilds a missing/stale view.
 SIGNOFF_DUTS ?= tst_tx_s4_l1 tst_tx_s4_l4
 REBUILD      ?= auto
-.PHONY: signoff signoff-short fill-check datasheet
+.PHONY: signoff signoff-short fill-check datasheet cace-rcx-test
 signoff: deps
 	$(TCLSH) bench/signoff.tcl -form long -duts "$(SIGNOFF_DUTS)" -mc $(RUNS) -seed $(SEED) -rebuild $(REBUILD)
 signoff-short: deps
 	$(TCLSH) bench/signoff.tcl -form short -duts "$(SIGNOFF_DUTS)" -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD)
+# CACE and plain ngspice on the same R-C view agree on the idd row (tests/test_cace_vs_ngspice.tcl)
+cace-rcx-test: deps
+	$(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx
 # datasheets docs/datasheets/<dut>.md from whatever sign-off results exist (missing = "not measured")
 datasheet: deps
 	@for d in $(SIGNOFF_DUTS); do $(TCLSH) bench/datasheet.tcl -dut $$d -source rcx || exit 1; done

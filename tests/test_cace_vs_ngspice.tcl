@@ -39,6 +39,12 @@ if {$src eq "rcx"} {
     file delete -force $nd; file mkdir $nd
     file copy [file join $v $dut.rcx.spice] [file join $nd $dut.spice]
     file copy [file join $v rcx] [file join $nd rcx]
+    # CACE's rcx source wants the layout (paths: layout) and re-extracts when it is newer than
+    # the netlist: the tiler's GDS, dated before the copied view
+    set gd [file join $cdir gds]
+    file delete -force $gd; file mkdir $gd
+    file copy [file join $v gds $dut.gds] [file join $gd $dut.gds]
+    file mtime [file join $gd $dut.gds] [expr {[file mtime [file join $nd $dut.spice]] - 60}]
 }
 # both paths in parallel: CACE first (it netlists the schematic), then the plain run on CACE's netlist
 set clog [file join $cdir cace.log]

@@ -104,24 +104,25 @@ Notes:
 * The R-C view needs `.option rshunt=1e12` (bench/run.tcl adds it for `-source rcx`): the
   SC-CMFB cap nodes touch only switch source/drains and MIM plates, so ngspice's DC operating
   point was singular (gmin and source stepping failed, "Transient op failed, timestep too small").
-* Simulation cost of the R-C view: tst_tx_s4_l1 holds 7399 resistors per cell definition
-  (~12000 flattened), 86 % of them in the VDD/VSS rail meshes (6333 of 7399). One tran run
-  (1.63 us, tt 27 C 1.8 V) took 2656 s wall / 68 min CPU on a loaded 8-core machine against
-  221 s for the schematic; s4_l4 is ~4x larger. The long form (2 x 45 x tran+farend) is therefore
-  days of CPU, the short form many hours. `bench/signoff_idealrails.tcl DUT` writes a diagnostic
-  copy with the rail resistance removed (capacitance and signal-net R kept): 1067 s / 32 min CPU
-  for the same run; swing 336 mV against 311 mV with the rails (339 mV schematic), edges 178 vs
-  185 ps (103 ps schematic), CM settling 1.009 us in both (0.31 us schematic).
-* Loop gain (`stb`) does not run on the R-C view: bench/lib/stb.tcl edits the lane subckt in
-  the top file and names the floating SC nodes (xcm.t3 ...), while the view keeps the lane in
-  an included file and names those nodes by position (m1_7765_4814#). The stb rows are
-  reported as failed runs on rcx (no figure is made up).
+* R-C view size and cost: the tiler reduces Magic's extresist netlist (compiler/tiler/spice.tcl:
+  parallel fingers merged, R-only nodes eliminated exactly, TICER below 1 ps): tst_tx_s4_l1
+  flattened 1132 -> 202 MOS, 12241 -> 1841 R; s4_l4 4296 -> 652 MOS, 47556 -> 6542 R; the
+  stripped view passes LVS. One s4_l1 R-C tran costs about one schematic tran (~190 s CPU for
+  the 1.33 us run); s4_l4 about 6-8 times that. Before the reduction one s4_l1 run took 68 min CPU.
+* Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
+  Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
+* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran; stb at tt) with a
+  2-run fixed-seed MC, R-C s4_l4 tran at tt in the background; `make signoff-short` runs both
+  instances at the 4 short-form conditions (tran + stb) and `make signoff` the 45-point long form.
 * CACE 2.13 (`build/venv`): on the schematic its idd equals the plain ngspice path exactly
   (9.17688 mA at tt 27 C 1.8 V, `tests/test_cace_vs_ngspice.tcl`). Its log prints xschem's
   "undriven node"/"open net" lines as ERROR (the bench nets are driven from the code block):
   harmless; its exit code is not trusted (the test reads the .data file and summary.md).
-  `-source rcx` copies the tiler's R-C view to build/cace/<dut>/netlist/rcx/ for CACE's rcx source
-  (not run yet: one rcx tran is ~45 min).
+  `-source rcx` copies the tiler's R-C view to build/cace/<dut>/netlist/rcx/ and the tiler's GDS
+  to build/cace/<dut>/gds/ (CACE's rcx source refuses to run without a layout, and re-extracts
+  when the layout is newer than the netlist, so the GDS is dated before the copied view).
+  Measured 2026-12-16, s4_l1 R-C view, tt 27 C 1.8 V: CACE idd 8.86692 mA, plain ngspice
+  8.86690 mA (0.0002 %), PASS (`make cace-rcx-test`, ~2 R-C runs; not in make test for time).
 * Density: the kit deck `met_min_ca_density.lydrc` checks only a *maximum* density (clear area
   >= 40 %) over the boundary layer 235/4, so it passes these cells with or without fill; the
   minimum densities (35 % li/met1-4, 45 % met5, from `libs.tech/magic/check_density.py`, 700 um
