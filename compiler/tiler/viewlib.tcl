@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Merge the per-instance views of every instance built (build/views/tst_tx_s<N>_l<L>/) into
 # library files under build/views/lib/:
-#   tst_tx.lef    one LEF: one header, every instance's MACRO
+#   tst_tx.lef    one LEF: one header, every instance's MACRO (volumes tst_tx.<k>.lef past 45 KB)
 #   tst_tx.v      one Verilog file: every instance's module
 #   tst_tx.spice  one SPICE include (R-C views): each shared subckt file (leaf cells, lanes, kit
 #                 device wrappers) included once by relative path, then every instance's top
@@ -30,6 +30,31 @@ proc fingerprint {t} {
     }
     list $h [lsort $r] [lsort $c] [lsort $x]
 }
+source [file join $root compiler tiler spice.tcl]
+# TEXT with each ".include FILE" whose FILE is in DIR replaced by that file's text
+proc inlined {dir text} {
+    set out ""
+    foreach l [split $text \n] {
+        if {[regexp {^\.include (\S+)$} $l -> f] && [file exists [file join $dir [file tail $f]]]} { append out [slurp [file join $dir [file tail $f]]] \n } else { append out $l \n }
+    }
+    return $out
+}
+# parsed subckt with every X call of a subckt named in MAP (old -> new) renamed
+proc renrefs {sub map} {
+    if {![dict size $map]} { return $sub }
+    lassign $sub nm ports body
+    set nb {}
+    foreach l $body {
+        if {[string match -nocase x* $l]} {
+            set w [regexp -all -inline {\S+} $l]
+            set k [llength [::tst::sp::nodes $l]]
+            set sn [lindex $w $k+1]
+            if {[dict exists $map $sn]} { set l [join [lreplace $w $k+1 $k+1 [dict get $map $sn]] " "] }
+        }
+        lappend nb $l
+    }
+    list $nm $ports $nb
+}
 set cells {}
 foreach d [lsort -dictionary [glob -nocomplain -type d build/views/tst_tx_s*_l*]] {
     set c [file tail $d]
@@ -40,66 +65,66 @@ set lib build/views/lib
 file delete -force $lib.tmp; file mkdir $lib.tmp
 if {[catch {
     # LEF (and the per-subckt comparison below, see fingerprint)
-    set head ""; set macros ""
+    set head ""; set macros {}
     foreach c $cells {
         set t [slurp build/views/$c/$c.lef]
         set i [string first "MACRO $c" $t]; set j [string first "END $c" $t]
         if {$i < 0 || $j < 0} { error "$c.lef: no MACRO $c" }
         if {$head eq ""} { set head [string range $t 0 $i-1] }
-        append macros [string range $t $i [expr {$j + [string length "END $c"]}]] \n\n
+        lappend macros [list $c "[string range $t $i [expr {$j + [string length "END $c"]}]]\n\n"]
     }
-    spit $lib.tmp/tst_tx.lef "# TransmitSliceTiler LEF library: [join $cells { }]\n$head$macros\nEND LIBRARY\n"
+    # one LEF file while it stays below 45 KB; a larger library (the 15-instance sweep: 68 KB)
+    # goes on in volumes tst_tx.2.lef ... (same header, whole MACROs; every view file < 50 KB)
+    set vol 1; set cur ""; set names {}
+    foreach cm $macros {
+        lassign $cm mc m
+        if {$cur ne "" && [string length $head$cur$m] > 45000} {
+            spit $lib.tmp/[expr {$vol == 1 ? "tst_tx.lef" : "tst_tx.$vol.lef"}] "# TransmitSliceTiler LEF library (volume $vol): [join $names { }]\n$head$cur\nEND LIBRARY\n"
+            incr vol; set cur ""; set names {}
+        }
+        append cur $m; lappend names $mc
+    }
+    spit $lib.tmp/[expr {$vol == 1 ? "tst_tx.lef" : "tst_tx.$vol.lef"}] "# TransmitSliceTiler LEF library[expr {$vol > 1 ? " (volume $vol)" : ""}]: [join $names { }]\n$head$cur\nEND LIBRARY\n"
     # Verilog
     set v "// TransmitSliceTiler behavioural models: [join $cells { }]\n"
     foreach c $cells { append v [slurp build/views/$c/$c.v] \n }
     spit $lib.tmp/tst_tx.v $v
-    # SPICE
-    set seen [dict create]; set inc ""; set tops ""; set rename [dict create]
+    # SPICE. A subckt file of one name can differ between instances (Magic exports an internal
+    # node as a port only where the parent's wiring touches it, so a leaf extracted inside an
+    # 8-slice lane has other ports than inside a 4-slice one): every distinct version is kept,
+    # the first under its own name, later ones as <name>__<instance>, and each instance's
+    # references (lanes, top) are rewritten to the versions it was built with.
+    file mkdir $lib.tmp/rcx
+    set variants [dict create]; set inc ""; set tops ""
     foreach c $cells {
         set t [slurp build/views/$c/$c.rcx.spice]
         set pre [string range $t 0 [string first ".subckt" $t]-1]
+        set ren [dict create]
         foreach {- f} [regexp -all -inline -line {^\.include (rcx/\S+)$} $pre] {
-            set nm [file tail $f]
-            # the subckt text with its parts
-            set body [slurp build/views/$c/$f]
-            foreach {- p} [regexp -all -inline -line {^\.include (\S+)$} $body] { append body [slurp build/views/$c/rcx/$p] }
-            set body [fingerprint $body]
-            if {[dict exists $seen $nm]} {
-                if {[dict get $seen $nm] eq $body} continue
-                # differs (e.g. a lane extracted in another context: Magic ordered its ports
-                # differently): a renamed copy for this instance, referenced only from its top
-                set sub [file rootname $nm]; set new ${sub}__$c
-                foreach g [glob -directory build/views/$c/rcx *.spice] {
-                    if {[string match $sub.* [file tail $g]] || [file tail $g] eq "$c.spice" || [string match $c.p*.spice [file tail $g]]} continue
-                    if {[regexp -line "^X.*\\s$sub\\s*\$" [regsub -all {\n\+} [slurp $g] " "]]} { error "$sub differs between instances and is used by [file tail $g] of $c (builds of different leaf-cell versions? rebuild them: make sweep, or make tile for each)" }
+            set nm [file rootname [file tail $f]]
+            set sub [lindex [::tst::sp::parse [inlined build/views/$c/rcx [slurp build/views/$c/$f]]] 0]
+            if {[lindex $sub 0] ne $nm} { error "$c: $f holds subckt [lindex $sub 0], not $nm" }
+            set sub2 [renrefs $sub $ren]
+            set fp [fingerprint [::tst::sp::fmt $sub2]]
+            set hit ""
+            if {[dict exists $variants $nm]} { foreach v [dict get $variants $nm] { if {[lindex $v 0] eq $fp} { set hit [lindex $v 1]; break } } }
+            if {$hit eq ""} {
+                set hit [expr {[dict exists $variants $nm] ? "${nm}__$c" : $nm}]
+                dict lappend variants $nm [list $fp $hit]
+                if {$hit eq $nm && $sub2 eq $sub} {
+                    append inc ".include ../$c/$f\n"
+                } else {
+                    spit $lib.tmp/rcx/$hit.spice "* $hit (version of $nm in $c)\n[::tst::sp::chunked [lreplace $sub2 0 0 $hit] $lib.tmp/rcx {} {view library} 45000]"
+                    append inc ".include rcx/$hit.spice\n"
                 }
-                file mkdir $lib.tmp/rcx
-                foreach g [glob -directory build/views/$c/rcx $sub.spice $sub.p*.spice] {
-                    set t2 [regsub -all -line "^(\\.subckt|\\.ends) $sub\\M" [slurp $g] "\\1 $new"]
-                    set t2 [regsub -all -line "^\\.include $sub\\.p" $t2 ".include $new.p"]
-                    spit $lib.tmp/rcx/[string map [list $sub $new] [file tail $g]] $t2
-                }
-                dict set rename $c $sub $new
-                append inc ".include rcx/$new.spice\n"
-                continue
             }
-            dict set seen $nm $body; dict set seen $nm.from $c
-            append inc ".include ../$c/$f\n"
-        }
-        set top [string range $t [string first ".subckt" $t] end]
-        if {[dict exists $rename $c]} {
-            # references to renamed subckts: X lines of the top (and its parts, copied here)
-            dict for {a b} [dict get $rename $c] { set top [regsub -all "(\\s)${a}(\\s*\n)" $top "\\1$b\\2"] }
-            foreach {- pf} [regexp -all -inline -line {^\.include rcx/(\S+)$} $top] {
-                set t3 [slurp build/views/$c/rcx/$pf]
-                dict for {a b} [dict get $rename $c] { set t3 [regsub -all "(\\s)${a}(\\s*\n)" $t3 "\\1$b\\2"] }
-                file mkdir $lib.tmp/rcx; spit $lib.tmp/rcx/$pf $t3
-            }
-            set top [regsub -all -line {^\.include rcx/} $top ".include @LIBRCX@"]
+            if {$hit ne $nm} { dict set ren $nm $hit }
         }
         # each top in its own file beside the library (the merged file would pass 50 KB)
-        spit $lib.tmp/$c.top.spice "* $c top (R-C view), included by tst_tx.spice\n[string map {@LIBRCX@ rcx/} [regsub -all -line {^\.include rcx/} $top ".include ../$c/rcx/"]]\n"
+        set top [renrefs [lindex [::tst::sp::parse [inlined build/views/$c/rcx [string range $t [string first ".subckt" $t] end]]] 0] $ren]
+        spit $lib.tmp/$c.top.spice "* $c top (R-C view), included by tst_tx.spice\n[::tst::sp::chunked $top $lib.tmp/rcx rcx/ {view library} 45000]"
         append tops ".include $c.top.spice\n"
+        if {[dict size $ren]} { puts "  $c: [join [lmap {a b} $ren {string cat $a -> $b}] {, }]" }
     }
     spit $lib.tmp/tst_tx.spice "* TransmitSliceTiler R-C netlists: [join $cells { }]\n* (include this file; subckt names = cell names, ports as in the schematic)\n$inc$tops"
 } e]} { file delete -force $lib.tmp; puts stderr "viewlib: error: $e"; exit 1 }
