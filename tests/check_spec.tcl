@@ -101,7 +101,15 @@ proc ::tst::check::main {argv} {
     set dut [dict get $opts -dut]
     set lvsnet [file join $::tst::ng::root build net ${dut}_lvs.spice]
     set rows [::tst::spec::rows]
-    if {[llength [dict get $opts -rows]]} { set rows [lmap r $rows {expr {[dict get $r id] in [dict get $opts -rows] ? $r : [continue]}}] }
+    if {[llength [dict get $opts -rows]]} {
+        # -rows: ids separated by spaces or commas; an id the table does not have is an error
+        # (a misspelt list once checked nothing and passed)
+        set want [split [string map {, " "} [dict get $opts -rows]]]
+        set want [lsearch -all -inline -not -exact $want ""]
+        set ids [lmap r $rows {dict get $r id}]
+        foreach w $want { if {$w ni $ids} { puts stderr "check_spec: unknown row '$w' (rows: [join $ids { }])"; exit 2 } }
+        set rows [lmap r $rows {expr {[dict get $r id] in $want ? $r : [continue]}}]
+    }
     # per-lane rows: every lane of a multi-lane instance is judged on its own (a lane with
     # no measurement of a row is a missing measurement, not hidden by the other lanes)
     set nl [lindex [::tst::dut::parse $dut] 1]
