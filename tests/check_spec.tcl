@@ -89,7 +89,7 @@ proc ::tst::check::evaluate {results row dut lvsnet {lane ""}} {
 }
 
 proc ::tst::check::main {argv} {
-    set opts [dict create -dut tst_tx_s4_l1 -source schematic -results {} -md "" -rows {} -xfail {} -perlane auto]
+    set opts [dict create -dut tst_tx_s4_l1 -source schematic -results {} -md "" -rows {} -exclude {} -xfail {} -perlane auto]
     foreach {k v} $argv { dict set opts $k $v }
     set all {}
     foreach f [dict get $opts -results] {
@@ -109,6 +109,12 @@ proc ::tst::check::main {argv} {
         set ids [lmap r $rows {dict get $r id}]
         foreach w $want { if {$w ni $ids} { puts stderr "check_spec: unknown row '$w' (rows: [join $ids { }])"; exit 2 } }
         set rows [lmap r $rows {expr {[dict get $r id] in $want ? $r : [continue]}}]
+    }
+    # -exclude: rows left out of this check (e.g. the far-end information row in make test)
+    foreach x [split [string map {, " "} [dict get $opts -exclude]]] {
+        if {$x eq ""} continue
+        if {$x ni [lmap r [::tst::spec::rows] {dict get $r id}]} { puts stderr "check_spec: unknown row '$x' in -exclude"; exit 2 }
+        set rows [lmap r $rows {expr {[dict get $r id] eq $x ? [continue] : $r}}]
     }
     # per-lane rows: every lane of a multi-lane instance is judged on its own (a lane with
     # no measurement of a row is a missing measurement, not hidden by the other lanes)
