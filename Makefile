@@ -15,12 +15,8 @@ MC_CI    ?= 2
 # make test's bench sets (CI budget: 60 min on 2 cores). Measured CPU per run (1.33 us tran,
 # 2026-12-16, two busy cores): schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 ~2000 s.
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
-# R-C views at the ci form's conditions (tt and the scan's two current extremes), s4_l4 at tt
+# R-C view of s4_l1 at the ci form's conditions (tt and the scan's two current extremes)
 SIM_CI    ?= tran,stb
-# under `make test`, layout-ci starts the s4_l4 R-C run as soon as its view exists
-ifneq ($(filter test,$(MAKECMDGOALS)),)
-L4_EARLY := 1
-endif
 RCX_CI_L1 ?= tran,stb@tt
 RCX_CI_L4 ?= tran@tt
 export PDK_ROOT ?= /opt/pdk
@@ -29,7 +25,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci rcx-ci-l4-start
+.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci signoff-ci-l4
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -88,24 +84,20 @@ check-sizing: deps
 # background, so that it overlaps the schematic benches, the MC, the s4_l1 R-C runs and the
 # faults on the 2 CI cores; its log is printed and its status counted when it ends.
 test: deps unit check-sizing leafcheck layout-ci fill-check netlist
-	@mkdir -p build/reports; t00=$$(date +%s); \
-	test -f build/reports/rcx_ci_l4.started || $(MAKE) -s rcx-ci-l4-start; \
-	rc=0; \
+	@mkdir -p build/reports; rc=0; \
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI) || rc=1; echo "stage sim: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED) || rc=1; echo "stage mc: $$(( $$(date +%s)-t0 )) s"; \
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -exclude farend -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" || rc=1; \
 	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never || rc=1; echo "stage rcx s4_l1: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI) || rc=1; echo "stage faults: $$(( $$(date +%s)-t0 )) s"; \
-	while [ ! -f build/reports/rcx_ci_l4.rc ]; do sleep 10; done; cat build/reports/rcx_ci_l4.log; test "$$(cat build/reports/rcx_ci_l4.rc)" = 0 || rc=1; \
-	rm -f build/reports/rcx_ci_l4.started; \
-	echo "stage rcx s4_l4 (background) done at $$(( $$(date +%s)-t00 )) s of the bench stages; make test exit $$rc"; exit $$rc
+	echo "make test exit $$rc"; exit $$rc
 
-# make test's R-C run of s4_l4 (the longest single job, ~2000 s CPU), started in the background
-# as soon as layout-ci has built that view, so that it overlaps the rest of the layout stage,
-# the schematic benches, the MC, the s4_l1 R-C runs and the faults; `test` waits for its .rc.
-rcx-ci-l4-start:
-	@rm -f build/reports/rcx_ci_l4.rc; mkdir -p build/reports; touch build/reports/rcx_ci_l4.started; \
-	nohup sh -c '$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never > build/reports/rcx_ci_l4.log 2>&1; echo $$? > build/reports/rcx_ci_l4.rc' > /dev/null 2>&1 &
+# The R-C run of s4_l4 (tran at tt, ~1850 s CPU alone) is not in make test: with it the
+# measured CPU of make test (~5500 s) leaves no margin in 60 min on 2 cores. It runs in
+# `make signoff-ci-l4` and in the short and long sign-off forms; s4_l4's DRC, LVS (both views)
+# and structure check stay in make test (layout-ci).
+signoff-ci-l4: deps
+	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
 
 # Leaf-cell layouts: mag/<cell>.mag (committed) from layout/cells/<cell>.tcl, Magic batch.
 layout:
@@ -152,11 +144,10 @@ structure-test:
 # structure check's negative test, the view library, view sizes and the Verilog models.
 CI_INSTANCES := 4_1 4_4 2_1 16_1
 layout-ci:
-	@$(if $(L4_EARLY),rm -f build/reports/rcx_ci_l4.started build/reports/rcx_ci_l4.rc;) t0=$$(date +%s); set -e; for nl in $(CI_INSTANCES); do n=$${nl%_*}; l=$${nl#*_}; \
+	@t0=$$(date +%s); set -e; for nl in $(CI_INSTANCES); do n=$${nl%_*}; l=$${nl#*_}; \
 	  $(MAKE) -s netlist SLICES=$$n LANES=$$l; \
 	  $(TCLSH) compiler/tiler/build.tcl $$n $$l; \
 	  $(TCLSH) compiler/tiler/structure.tcl build/tile/tst_tx_s$${n}_l$$l/tst_tx_s$${n}_l$$l.mag tst_tx_s$${n}_l$$l; \
-	  if [ "$$nl" = 4_4 ] && [ -n "$(L4_EARLY)" ]; then $(MAKE) -s rcx-ci-l4-start; fi; \
 	done; echo "stage layout: $$(( $$(date +%s)-t0 )) s"
 	$(TCLSH) tests/test_structure.tcl 4 1
 	$(TCLSH) compiler/tiler/viewlib.tcl

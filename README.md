@@ -16,8 +16,8 @@ netlists, LEF, Verilog, datasheet skeleton).
     make          # deps (venv with cace under build/), schematics, netlists, layout and views of tst_tx_s4_l1
     make test     # CI: unit tests, generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
                   # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
-                  # 4 corners, 2-run MC) + checker, R-C views (s4_l1: 3 corners + stb + 2-run MC;
-                  # s4_l4: tt, in the background), planted LVS/DRC/structure faults + one swing fault
+                  # 4 corners, 2-run MC) + checker, R-C view of s4_l1 (3 corners + stb + 2-run MC),
+                  # planted LVS/DRC/structure faults + one swing fault
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
@@ -114,10 +114,10 @@ Notes:
 * Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
   Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
 * make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran; stb at tt) with a
-  2-run fixed-seed MC, R-C s4_l4 tran at tt in the background (started by layout-ci as soon as
-  its view exists); `make signoff-short` runs both instances at the 4 short-form conditions
+  2-run fixed-seed MC; `make signoff-short` runs both instances at the 4 short-form conditions
   (tran + stb) and `make signoff` the 45-point long form. CPU per 1.33 us run, measured:
-  schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 1852 s.
+  schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 1852 s; the s4_l4 R-C run is therefore not in
+  make test (`make signoff-ci-l4`), its DRC, LVS and structure check are.
 * CACE 2.13 (`build/venv`): on the schematic its idd equals the plain ngspice path exactly
   (9.17688 mA at tt 27 C 1.8 V, `tests/test_cace_vs_ngspice.tcl`). Its log prints xschem's
   "undriven node"/"open net" lines as ERROR (the bench nets are driven from the code block):
