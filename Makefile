@@ -13,7 +13,7 @@ RUNS     ?= 30
 SEED     ?= 1
 MC_CI    ?= 2
 # make test's bench sets (CI budget: 60 min on 2 cores). Measured CPU per run (1.33 us tran,
-# 2026-12-16, two busy cores): schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 ~2000 s.
+# 2026-12-16, two busy cores): schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 1852 s.
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
 # R-C view of s4_l1 at the ci form's conditions (tt and the scan's two current extremes)
 SIM_CI    ?= tran,stb
@@ -80,9 +80,6 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
-# The R-C run of s4_l4 (the longest single job, ~4 schematic runs) starts first, in the
-# background, so that it overlaps the schematic benches, the MC, the s4_l1 R-C runs and the
-# faults on the 2 CI cores; its log is printed and its status counted when it ends.
 test: deps unit check-sizing leafcheck layout-ci fill-check netlist
 	@mkdir -p build/reports; rc=0; \
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI) || rc=1; echo "stage sim: $$(( $$(date +%s)-t0 )) s"; \
