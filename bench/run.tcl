@@ -123,9 +123,8 @@ proc ::tst::run::run_stb {rundir dutnet dut l corner temp vdd src} {
 }
 
 proc ::tst::run::main {argv} {
-    # one thread per ngspice: the benches run JOBS decks in parallel, and the OpenMP device
-    # loading of ngspice-45 gained < 20 % on one deck (measured) but oversubscribes the cores
-    if {![info exists ::env(OMP_NUM_THREADS)]} { set ::env(OMP_NUM_THREADS) 1 }
+    # ngspice's OpenMP thread count is written into each deck's .spiceinit (::tst::ng::spiceinit:
+    # 1 unless a sweep with spare cores sets TST_NG_THREADS); OMP_NUM_THREADS does not set it
     lassign $argv bench dut corner temp vdd
     set opts [dict create -source schematic -form short]
     foreach {k v} [lrange $argv 5 end] { dict set opts $k $v }

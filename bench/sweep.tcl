@@ -84,7 +84,10 @@ proc ::tst::sweep::main {argv} {
     foreach {k v} $argv { dict set opts $k $v }
     set ::tst::sweep::report {}
     set t0 [::tcl::clock::milliseconds]
-    run_all [jobs $opts]
+    set J [jobs $opts]
+    # fewer decks than cores: the spare cores go to ngspice's device-load threads
+    if {![info exists ::env(TST_NG_THREADS)]} { set ::env(TST_NG_THREADS) [::tst::ng::threads_for [llength $J]] }
+    run_all $J
     set results {}
     set nfail 0
     foreach r $::tst::sweep::report {

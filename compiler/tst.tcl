@@ -14,11 +14,14 @@ proc ::tst::cli::die {msg} {
 }
 
 # Validate SLICES/LANES; one clear line and non-zero exit on bad input.
+# The ranges are ::tst::op::limits (the shared bias is sized for the largest instance).
 proc ::tst::cli::check_args {n l} {
-    if {![string is integer -strict $n]} { die "SLICES must be an integer 2..16, got '$n'" }
-    if {![string is integer -strict $l]} { die "LANES must be an integer 1..4, got '$l'" }
-    if {$n < 2 || $n > 16} { die "SLICES=$n out of range 2..16" }
-    if {$l < 1 || $l > 4} { die "LANES=$l out of range 1..4" }
+    lassign [::tst::op::limit slices] n0 n1
+    lassign [::tst::op::limit lanes] l0 l1
+    if {![string is integer -strict $n]} { die "SLICES must be an integer $n0..$n1, got '$n'" }
+    if {![string is integer -strict $l]} { die "LANES must be an integer $l0..$l1, got '$l'" }
+    if {$n < $n0 || $n > $n1} { die "SLICES=$n out of range $n0..$n1" }
+    if {$l < $l0 || $l > $l1} { die "LANES=$l out of range $l0..$l1" }
     if {[catch {::tst::ng::modellib} err]} { die $err }
 }
 

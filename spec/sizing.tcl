@@ -4,7 +4,7 @@ set ::tst::sizing [dict create \
     bias.cbref 20 \
     bias.ccm 30 \
     bias.rb_l 50 \
-    bias.rcm_l 6 \
+    bias.rcm_l 2.5 \
     bias.rdiv_l 20 \
     cbot.side 16.1 \
     cm.c1 8 \
@@ -28,11 +28,15 @@ set ::tst::sizing [dict create \
     est.i_div_slice 0.000278449 \
     est.irep_x 9.99464e-05 \
     est.n_headroom_max 10 \
-    est.vcm_idd 0.000143801 \
-    est.vcm_tau 9.44567e-09 \
+    est.ota_iref 1.85296e-05 \
+    est.ota_itail 0.000148237 \
+    est.vcm_idd 0.000345122 \
+    est.vcm_tau 8.6126e-09 \
     est.vgs_tail_tt 0.896604 \
     est.voff_tt 1.35055 \
     est.von_tt 0.600001 \
+    est.vpon_q 3.66072e-11 \
+    est.vpon_trec 2.46951e-07 \
     est.vtp_tt 0.765952 \
     est.vx 1.08 \
     i_lane 0.007 \
@@ -47,15 +51,16 @@ set ::tst::sizing [dict create \
     no.wnd 0.5 \
     no.wp 2 \
     no.wpd 1 \
+    ota.k 4 \
     ota.lb 1 \
     ota.lin 0.5 \
     ota.lld 0.5 \
     ota.lt 1 \
-    ota.nfin 2 \
+    ota.nfin 8 \
     ota.wb 2 \
-    ota.win 8 \
-    ota.wld 4 \
-    ota.wt 4 \
+    ota.win 32 \
+    ota.wld 16 \
+    ota.wt 16 \
     pd.tgn 2 \
     pd.tgp 4 \
     pd.wn1 3 \

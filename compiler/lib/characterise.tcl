@@ -1,6 +1,7 @@
 # Characterisation of the kit models by ngspice sweeps, run by the compiler.
 # Results: Id per um of the source PMOS and tail NMOS at the operating drain
-# voltages, res_high_po_1p41 R(L), and the PMOS gate capacitance per um^2.
+# voltages, res_high_po_1p41 R(L), the PMOS gate capacitance per um^2, and the current
+# of the bias OTA's reference branch (res_high_po_0p35 into an NMOS diode, as drawn).
 source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval ::tst::char {
     variable corners {tt ss ff sf fs}
@@ -8,7 +9,9 @@ namespace eval ::tst::char {
 }
 
 # Deck text for one corner; W=10 per device so currents are well above leakage.
-proc ::tst::char::deck {corner vdd lp ln vd_p vd_n} {
+# ob: the OTA reference branch {rb_l L of the 0p35 resistor, wb lb of the diode}.
+proc ::tst::char::deck {corner vdd lp ln vd_p vd_n ob} {
+    dict with ob {}
     set lib [::tst::ng::modellib]
     set vgp [list]; for {set v 0.00} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgp [format %.2f $v] }
     set vgn [list]; for {set v 0.60} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgn [format %.2f $v] }
@@ -20,6 +23,9 @@ XMC 0 gc vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
 XR1 r1 0 0 sky130_fd_pr__res_high_po_1p41 L=1 mult=1 m=1
 XR2 r2 0 0 sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
 XR3 r3 0 0 sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+Vob vdd vob 0
+XRB vob nb 0 sky130_fd_pr__res_high_po_0p35 L=$rb_l mult=1 m=1
+XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=$wb L=$lb nf=1 m=1
 Vdd vdd 0 $vdd
 Vdp dp 0 $vd_p
 Vdn dn 0 $vd_n
@@ -49,6 +55,8 @@ foreach t -40 27 125
   let rb = -1/i(vr2)
   let rc = -1/i(vr3)
   echo "RESULT dev=r t=\$t r1=\$&ra r3=\$&rb rx20=\$&rc"
+  let iob = i(vob)
+  echo "RESULT dev=ob t=\$t iref=\$&iob"
   ac lin 1 1e6 1e6
   let cg = abs(i(vgc))/(2*3.14159265*1e6)/(10*$lp)
   echo "RESULT dev=c t=\$t cg_per_um2=\$&cg"
@@ -59,14 +67,14 @@ end
 }
 
 # Run all corners in parallel; returns a dict corner -> list of RESULT dicts.
-proc ::tst::char::run {builddir vdd lp ln vd_p vd_n} {
+proc ::tst::char::run {builddir vdd lp ln vd_p vd_n ob} {
     variable corners
     file mkdir $builddir
     ::tst::ng::spiceinit $builddir
     set decks [list]
     foreach c $corners {
         set f [file join $builddir char_$c.sp]
-        set fh [open $f w]; puts $fh [deck $c $vdd $lp $ln $vd_p $vd_n]; close $fh
+        set fh [open $f w]; puts $fh [deck $c $vdd $lp $ln $vd_p $vd_n $ob]; close $fh
         lappend decks $f
     }
     set outs [::tst::ng::run_parallel $decks]

@@ -22,12 +22,33 @@ proc ::tst::ng::check_corner {c} {
     return $c
 }
 
-# Copy the kit's spinit beside a deck (CACE does the same).
+# Copy the kit's spinit beside a deck (CACE does the same), plus the OpenMP thread count.
+# ngspice-45 (built with OpenMP) loads BSIM4 devices on `num_threads` threads, 2 unless set;
+# OMP_NUM_THREADS does not change it. Measured on the s4_l1 schematic tran deck: 1 thread
+# 78 s CPU / 79 s wall, 2 threads 110 s CPU / 57 s wall. A sweep that keeps every core busy
+# therefore runs 1 thread per deck (1.4x the throughput); see threads.
 proc ::tst::ng::spiceinit {dir} {
     set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
     set src [file join $::env(PDK_ROOT) $pdk libs.tech ngspice spinit]
     file mkdir $dir
     file copy -force $src [file join $dir .spiceinit]
+    set fh [open [file join $dir .spiceinit] a]
+    puts $fh "set num_threads=[threads]"
+    close $fh
+}
+
+# ngspice threads per deck: $TST_NG_THREADS (set by a sweep from its job count), else 1.
+proc ::tst::ng::threads {} {
+    if {[info exists ::env(TST_NG_THREADS)] && [string is integer -strict $::env(TST_NG_THREADS)] \
+        && $::env(TST_NG_THREADS) >= 1} { return $::env(TST_NG_THREADS) }
+    return 1
+}
+
+# Threads per deck for njobs decks run JOBS at a time: spare cores go to the decks (at most 2,
+# the measured case) when there are fewer decks than cores.
+proc ::tst::ng::threads_for {njobs} {
+    set c [ncpu]
+    expr {max(1, min(2, $c / max(1, min($njobs, $c))))}
 }
 
 # Run several decks in parallel (one ngspice process each, at most $jobs at once);

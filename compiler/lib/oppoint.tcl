@@ -2,6 +2,9 @@
 # unit-slice sizing for sky130_fd_pr at 1.8 V from the kit characterisation.
 source [file join [file dirname [info script]] characterise.tcl]
 namespace eval ::tst::op {
+    # Instances the compiler builds (tst.tcl check-args); the shared bias and VDD/2 reference
+    # are sized for the largest of them.
+    variable limits {slices {2 16} lanes {1 4}}
     # The reference paper's figures (0.5 um); printed for comparison only.
     variable paper {
         vdd 1.8 vswing 0.35 rload 50 itot 7e-3 iref 1e-4
@@ -29,10 +32,14 @@ namespace eval ::tst::op {
         cm_clk_hz 10e6
         vcm_cc_side 30
         vcm_tau_per_phase 0.2
+        ota_unit {win 8 nfin 2 lin 0.5 wld 4 lld 0.5 wt 4 lt 1 wb 2 lb 1 rb_l 50}
+        vpon_recover_budget 0.25
     }
 }
 
 proc ::tst::op::p {k} { variable paper; dict get $paper $k }
+proc ::tst::op::limit {what} { variable limits; dict get $limits $what }
+proc ::tst::op::max_slices_total {} { expr {[lindex [limit slices] 1] * [lindex [limit lanes] 1]} }
 proc ::tst::op::c {k} { variable choice; dict get $choice $k }
 
 # Paper relations: I = Vswing/R, Vgate = VDD*Ct/(Ct+Cb), mirror ratio, power.
@@ -125,7 +132,7 @@ proc ::tst::op::size {tab} {
         est.cg $cg est.ct $ct est.dv $dv est.von_tt $von_tt est.voff_tt $voff est.vgs_tail_tt $vgs_tail \
         est.i_div_slice $i_div_slice est.vx [expr {$vdd*$vx_frac}] est.irep_x [expr {$vdd*$vx_frac/($s_ref*$r_unit_act)}] \
     ]
-    set sz [dict merge $sz [cmfb $tab $sz]]
+    set sz [dict merge $sz [cmfb $tab $sz] [bias_ota $tab $sz]]
     set rep [report $rel $sz $von $dv_nocg]
     return [list $sz $rep $von]
 }
@@ -145,10 +152,13 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  divider supply current per slice   %10.3f mA (both sides, PRBS density 0.5)" [expr {[dict get $sz est.i_div_slice]*1e3}]]
     lappend L [format "  SC-CMFB C1/C3 sides %.2f/%.2f um (paper 75 fF/1.5 pF): tail gate Cp %.3f pF, error left per 100 ns %.3f, %.1f periods to the settling band" \
         [dict get $sz cm.c1] [dict get $sz cm.c3] [expr {[dict get $sz est.cm_cp]*1e12}] [dict get $sz est.cm_r] [dict get $sz est.cm_periods]]
-    lappend L [format "  VDD/2 reference: 2 x res_high_po_0p35 L=%.1f um, tau %.1f ns after each PH1 kick, %.0f uA" \
-        [dict get $sz bias.rcm_l] [expr {[dict get $sz est.vcm_tau]*1e9}] [expr {[dict get $sz est.vcm_idd]*1e6}]]
+    lappend L [format "  VDD/2 reference: 2 x res_high_po_0p35 L=%.1f um, tau %.1f ns after each PH1 kick of %d lanes, %.0f uA" \
+        [dict get $sz bias.rcm_l] [expr {[dict get $sz est.vcm_tau]*1e9}] [lindex [limit lanes] 1] [expr {[dict get $sz est.vcm_idd]*1e6}]]
     lappend L [format "  CM sense divider: 2 x res_high_po_0p35 L=%.1f um (%.1f kohm each, %.2f %% of the 100 ohm load)" \
         [dict get $sz cm.rs_l] [expr {[dict get $sz est.cm_rs]/1e3}] [expr {100.0*100.0/(2.0*[dict get $sz est.cm_rs])}]]
+    lappend L [format "  bias OTA: %d unit OTAs (tail %.0f uA, ref %.1f uA); start-up kick of %d slices %.1f pC into VPON, absorbed in %.0f ns" \
+        [dict get $sz ota.k] [expr {[dict get $sz est.ota_itail]*1e6}] [expr {[dict get $sz est.ota_iref]*1e6}] [max_slices_total] \
+        [expr {[dict get $sz est.vpon_q]*1e12}] [expr {[dict get $sz est.vpon_trec]*1e9}]]
     lappend L "  CMFB (paper, comparison only): loop gain [p cm_loop_gain_db] dB, UGF [expr {[p cm_ugf_hz]/1e6}] MHz, PM [p cm_pm_deg] deg, settling [format %.2f [expr {[p cm_settle_s]*1e6}]] us"
     lappend L "On-gate level the replica must produce (V, VDD=1.8):"
     foreach cr $::tst::char::corners {
@@ -183,8 +193,10 @@ proc ::tst::op::headroom {sz von_tt vt} {
 # side, so one 10 MHz period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error, and a
 # start-up error of VDD/2 falls to tol in n periods when r^n <= tol/(VDD/2). n is the
 # budget fraction of the limit (the first period is spent in PH1 before any refresh).
-# In PH1 C3 and C4 dump their charge into VCMREF: the divider must recover within a
-# phase, tau = (R/2)(Ccc + 2 C3) <= vcm_tau_per_phase * T/2.
+# In PH1 C3 and C4 of every lane dump their charge into the shared VCMREF: the divider must
+# recover within a phase for the largest array, tau = (R/2)(Ccc + 2 Lmax C3) <= vcm_tau_per_phase * T/2
+# (sized for one lane, the four-lane array's VCMREF kept 15 % of the CM error: 2 x 4 C3 switched
+# at 10 MHz is 21 kohm against the divider's 3.6 kohm).
 proc ::tst::op::cmfb {tab sz} {
     if {![namespace exists ::tst::spec]} { source [file join $::tst::ng::root spec spec.tcl] }
     set vdd [dict get $sz vdd]
@@ -205,12 +217,41 @@ proc ::tst::op::cmfb {tab sz} {
     set r_per_um [expr {[dict get [::tst::char::row $tab tt 27 r] rx20] / 20.0}]
     set ccc [mim_c [c vcm_cc_side] [c vcm_cc_side]]
     set tau_max [expr {[c vcm_tau_per_phase] * $tclk / 2.0}]
-    set l [expr {floor(2.0 * $tau_max / ($ccc + 2.0*$c3) / $r_per_um * 2.0) / 2.0}]
-    set tau [expr {$l * $r_per_um / 2.0 * ($ccc + 2.0*$c3)}]
+    set cload [expr {$ccc + 2.0 * [lindex [limit lanes] 1] * $c3}]
+    set l [expr {floor(2.0 * $tau_max / $cload / $r_per_um * 2.0) / 2.0}]
+    set tau [expr {$l * $r_per_um / 2.0 * $cload}]
     # CM sense divider TXP-CMS-TXN: C3 + C4 charge through R/2 within a phase as well
     set ls [expr {floor($tau_max / $c3 / $r_per_um * 2.0) / 2.0}]
     return [dict create cm.c1 $s1 cm.c3 $s3 bias.rcm_l $l bias.ccm [c vcm_cc_side] cm.rs_l $ls \
         est.cm_rs [expr {$ls * $r_per_um}] \
         est.cm_cp $cp est.cm_r $r_act est.cm_periods [expr {log($tol/($vdd/2.0))/log($r_act)}] \
         est.vcm_tau $tau est.vcm_idd [expr {$vdd / (2.0 * $l * $r_per_um)}]]
+}
+
+# Bias OTA (5T, drives VPON, which every slice of the array shares). After the gates rested
+# (data static: the keeper holds each off gate at VDD instead of Voff) the first turn-on of
+# each slice dumps (VDD - Voff)(Ct + Cb + Cg) into VPON, and the OTA sinks it with at most its
+# tail current. The unit OTA (ota_unit: 39 uA tail) took ~0.45 us to absorb the kick of the
+# 16-slice array and the array's CM settled late with it. The OTA is therefore K unit OTAs in
+# parallel (same current density, so the same operating point), K so that the kick of the
+# largest array is absorbed within vpon_recover_budget of the CM-settling limit:
+#   K = ceil(Nmax (VDD - Voff)(Ct + Cb + Cg) / (t_budget I_tail,unit)).
+# I_tail,unit = (wt/wb)(lb/lt) I_ref with I_ref of the reference branch as characterised (tt 27 C).
+proc ::tst::op::bias_ota {tab sz} {
+    if {![namespace exists ::tst::spec]} { source [file join $::tst::ng::root spec spec.tcl] }
+    set u [c ota_unit]
+    set vdd [dict get $sz vdd]
+    set cnode [expr {[dict get $sz est.ct] * 2.0 + [dict get $sz est.cg]}]
+    set q [expr {($vdd - [dict get $sz est.voff_tt]) * $cnode * [max_slices_total]}]
+    set tb [expr {[c vpon_recover_budget] * [dict get [::tst::spec::row cm_settle] max]}]
+    set iref [dict get [::tst::char::row $tab tt 27 ob] iref]
+    set iunit [expr {[dict get $u wt] / [dict get $u wb] * [dict get $u lb] / [dict get $u lt] * $iref}]
+    set k [expr {int(ceil($q / $tb / $iunit - 1e-9))}]
+    return [dict create ota.k $k \
+        ota.win [expr {$k * [dict get $u win]}] ota.nfin [expr {$k * [dict get $u nfin]}] ota.lin [dict get $u lin] \
+        ota.wld [expr {$k * [dict get $u wld]}] ota.lld [dict get $u lld] \
+        ota.wt [expr {$k * [dict get $u wt]}] ota.lt [dict get $u lt] ota.wb [dict get $u wb] ota.lb [dict get $u lb] \
+        bias.rb_l [dict get $u rb_l] \
+        est.vpon_q $q est.ota_iref $iref est.ota_itail [expr {$k * $iunit}] \
+        est.vpon_trec [expr {$q / ($k * $iunit)}]]
 }

@@ -12,15 +12,16 @@ namespace eval ::tst::size {
         pd.wn1 3 pd.wp1 6 pd.wn2 5 pd.wp2 10 pd.wn3 16 pd.wp3 32 pd.tgn 2 pd.tgp 4
         tg.wn 4 tg.wp 4 tg.ln 0.35 tg.lp 0.35
         no.wn 1 no.wp 2 no.wnd 0.5 no.wpd 1 no.nor_wn 1 no.nor_wp 4
-        ota.win 8 ota.nfin 2 ota.lin 0.5 ota.wld 4 ota.lld 0.5 ota.wt 4 ota.lt 1 ota.wb 2 ota.lb 1
-        bias.rdiv_l 20 bias.rb_l 50 bias.cbref 20
+        bias.rdiv_l 20 bias.cbref 20
     }
 }
 
 # Compute everything: characterise, size, headroom; return {sizing report headroom}.
 proc ::tst::size::compute {builddir} {
     set vdd 1.8
-    set tab [::tst::char::run $builddir $vdd [::tst::op::c lp] [::tst::op::c ln] 1.075 0.725]
+    set u [::tst::op::c ota_unit]
+    set ob [dict create rb_l [dict get $u rb_l] wb [dict get $u wb] lb [dict get $u lb]]
+    set tab [::tst::char::run $builddir $vdd [::tst::op::c lp] [::tst::op::c ln] 1.075 0.725 $ob]
     lassign [::tst::op::size $tab] sz rep von
     variable aux
     set sz [dict merge $sz $aux]

@@ -400,7 +400,9 @@ proc rails {geom lim} {
     set cuts [cifcuts]
     set C $::tst::contract
     set is [expr {[::tst::size::get i_slice]*1e3}]
-    set ib [expr {3*[::tst::size::get irep]*1e3}]
+    # shared row: the two replica branches, the bias OTA (tail + reference) and the VDD/2 divider
+    set ib [expr {(2*[::tst::size::get irep] + [::tst::size::get est.ota_itail] + [::tst::size::get est.ota_iref] \
+        + [::tst::size::get est.vcm_idd])*1e3}]
     foreach k {met1 met2 met3 met4 met5 mcon via via2 via3 via4} { set J($k) [dict get $lim $k] }
     foreach k {met1 met2 met3 met4 met5} { set RS($k) [dict get $lim rsq.$k] }
     foreach k {via via2 via3 via4} { set RC($k) [dict get $lim rcut.$k] }

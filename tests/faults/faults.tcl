@@ -140,9 +140,7 @@ proc ::tst::flt::limtext {s} {
 }
 proc ::tst::flt::tail {f} { if {[file exists $f]} { string range [::tst::flt::slurp $f] end-300 end } else { return "" } }
 
-# one OpenMP thread per ngspice: the benches run side by side (ngspice's OpenMP threads only
-# spin against each other when the cores are shared), and a fixed thread count keeps reruns equal
-if {![info exists ::env(OMP_NUM_THREADS)]} { set ::env(OMP_NUM_THREADS) 1 }
+# one ngspice thread per deck (the default of ::tst::ng::spiceinit): the benches run side by side
 set running 0; set queue $jobs; set done 0
 proc start_next {} {
     global queue running
