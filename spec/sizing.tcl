@@ -26,17 +26,18 @@ set ::tst::sizing [dict create \
     est.ct 5.30656e-13 \
     est.dv 0.75055 \
     est.i_div_slice 0.000278449 \
+    est.ikeep_max 1.11337e-06 \
     est.irep_x 9.99464e-05 \
     est.n_headroom_max 10 \
     est.ota_iref 1.85296e-05 \
-    est.ota_itail 0.000148237 \
+    est.ota_itail 0.000222355 \
     est.vcm_idd 0.000345122 \
     est.vcm_tau 8.6126e-09 \
     est.vgs_tail_tt 0.896604 \
     est.voff_tt 1.35055 \
     est.von_tt 0.600001 \
     est.vpon_q 3.66072e-11 \
-    est.vpon_trec 2.46951e-07 \
+    est.vpon_trec 2.42272e-07 \
     est.vtp_tt 0.765952 \
     est.vx 1.08 \
     i_lane 0.007 \
@@ -51,16 +52,16 @@ set ::tst::sizing [dict create \
     no.wnd 0.5 \
     no.wp 2 \
     no.wpd 1 \
-    ota.k 4 \
+    ota.k 6 \
     ota.lb 1 \
     ota.lin 0.5 \
     ota.lld 0.5 \
     ota.lt 1 \
-    ota.nfin 8 \
+    ota.nfin 12 \
     ota.wb 2 \
-    ota.win 32 \
-    ota.wld 16 \
-    ota.wt 16 \
+    ota.win 48 \
+    ota.wld 24 \
+    ota.wt 24 \
     pd.tgn 2 \
     pd.tgp 4 \
     pd.wn1 3 \

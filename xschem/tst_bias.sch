@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1420.0 30.0 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1420.0 0.0 0 0 {name=l22 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MT
 L=1
-W=16
+W=24
 nf=1
 mult=1
 model=nfet_01v8
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 1620.0 30.0 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1620.0 0.0 0 0 {name=l26 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M1
 L=0.5
-W=32
-nf=8
+W=48
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 220.0 180.0 0 0 {name=l29 lab=TL}
 C {devices/lab_pin.sym} 220.0 150.0 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M2
 L=0.5
-W=32
-nf=8
+W=48
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 420.0 180.0 0 0 {name=l33 lab=TL}
 C {devices/lab_pin.sym} 420.0 150.0 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=M3
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 model=pfet_01v8
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 620.0 120.0 0 0 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 620.0 150.0 0 0 {name=l38 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=M4
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 model=pfet_01v8

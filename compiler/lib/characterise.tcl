@@ -1,7 +1,8 @@
 # Characterisation of the kit models by ngspice sweeps, run by the compiler.
 # Results: Id per um of the source PMOS and tail NMOS at the operating drain
 # voltages, res_high_po_1p41 R(L), the PMOS gate capacitance per um^2, and the current
-# of the bias OTA's reference branch (res_high_po_0p35 into an NMOS diode, as drawn).
+# of the bias OTA's reference branch (res_high_po_0p35 into an NMOS diode, as drawn) and
+# the slice's gate keeper (PMOS, gate low) against its drain voltage.
 source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval ::tst::char {
     variable corners {tt ss ff sf fs}
@@ -9,12 +10,14 @@ namespace eval ::tst::char {
 }
 
 # Deck text for one corner; W=10 per device so currents are well above leakage.
-# ob: the OTA reference branch {rb_l L of the 0p35 resistor, wb lb of the diode}.
+# ob: the OTA reference branch {rb_l L of the 0p35 resistor, wb lb of the diode} and the
+# keeper {kw kl}.
 proc ::tst::char::deck {corner vdd lp ln vd_p vd_n ob} {
     dict with ob {}
     set lib [::tst::ng::modellib]
     set vgp [list]; for {set v 0.00} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgp [format %.2f $v] }
     set vgn [list]; for {set v 0.60} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgn [format %.2f $v] }
+    set vdk [list]; for {set v 1.00} {$v <= 1.701} {set v [expr {$v + 0.05}]} { lappend vdk [format %.2f $v] }
     return [subst -nocommands {* characterisation $corner
 .lib $lib $corner
 XMP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
@@ -26,6 +29,8 @@ XR3 r3 0 0 sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 Vob vdd vob 0
 XRB vob nb 0 sky130_fd_pr__res_high_po_0p35 L=$rb_l mult=1 m=1
 XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=$wb L=$lb nf=1 m=1
+XMK dk 0 vdd vdd sky130_fd_pr__pfet_01v8 W=$kw L=$kl nf=1 m=1
+Vdk dk 0 1.35
 Vdd vdd 0 $vdd
 Vdp dp 0 $vd_p
 Vdn dn 0 $vd_n
@@ -57,6 +62,12 @@ foreach t -40 27 125
   echo "RESULT dev=r t=\$t r1=\$&ra r3=\$&rb rx20=\$&rc"
   let iob = i(vob)
   echo "RESULT dev=ob t=\$t iref=\$&iob"
+  foreach vk $vdk
+    alter vdk = \$vk
+    op
+    let ik = i(vdk)
+    echo "RESULT dev=k t=\$t vd=\$vk ik=\$&ik"
+  end
   ac lin 1 1e6 1e6
   let cg = abs(i(vgc))/(2*3.14159265*1e6)/(10*$lp)
   echo "RESULT dev=c t=\$t cg_per_um2=\$&cg"
@@ -135,6 +146,15 @@ proc ::tst::char::interp {pts x} {
         }
     }
     return $y1
+}
+
+# Keeper current (A) at drain voltage vd (linear interpolation in the table).
+proc ::tst::char::ikeep {tab corner temp vd} {
+    set pts [list]
+    foreach r [dict get $tab $corner] {
+        if {[dict get $r dev] eq "k" && [dict get $r t] == $temp} { lappend pts [list [dict get $r vd] [dict get $r ik]] }
+    }
+    return [interp [lsort -real -index 0 $pts] $vd]
 }
 
 # Constant-current threshold |Vt| (Id = 0.1 uA/um) of device p|n.

@@ -156,9 +156,9 @@ proc ::tst::op::report {rel sz von dv_nocg} {
         [dict get $sz bias.rcm_l] [expr {[dict get $sz est.vcm_tau]*1e9}] [lindex [limit lanes] 1] [expr {[dict get $sz est.vcm_idd]*1e6}]]
     lappend L [format "  CM sense divider: 2 x res_high_po_0p35 L=%.1f um (%.1f kohm each, %.2f %% of the 100 ohm load)" \
         [dict get $sz cm.rs_l] [expr {[dict get $sz est.cm_rs]/1e3}] [expr {100.0*100.0/(2.0*[dict get $sz est.cm_rs])}]]
-    lappend L [format "  bias OTA: %d unit OTAs (tail %.0f uA, ref %.1f uA); start-up kick of %d slices %.1f pC into VPON, absorbed in %.0f ns" \
+    lappend L [format "  bias OTA: %d unit OTAs (tail %.0f uA, ref %.1f uA); %d slices: start-up kick %.1f pC, keepers %.0f uA, kick absorbed in %.0f ns" \
         [dict get $sz ota.k] [expr {[dict get $sz est.ota_itail]*1e6}] [expr {[dict get $sz est.ota_iref]*1e6}] [max_slices_total] \
-        [expr {[dict get $sz est.vpon_q]*1e12}] [expr {[dict get $sz est.vpon_trec]*1e9}]]
+        [expr {[dict get $sz est.vpon_q]*1e12}] [expr {[max_slices_total]*[dict get $sz est.ikeep_max]*1e6}] [expr {[dict get $sz est.vpon_trec]*1e9}]]
     lappend L "  CMFB (paper, comparison only): loop gain [p cm_loop_gain_db] dB, UGF [expr {[p cm_ugf_hz]/1e6}] MHz, PM [p cm_pm_deg] deg, settling [format %.2f [expr {[p cm_settle_s]*1e6}]] us"
     lappend L "On-gate level the replica must produce (V, VDD=1.8):"
     foreach cr $::tst::char::corners {
@@ -228,30 +228,39 @@ proc ::tst::op::cmfb {tab sz} {
         est.vcm_tau $tau est.vcm_idd [expr {$vdd / (2.0 * $l * $r_per_um)}]]
 }
 
-# Bias OTA (5T, drives VPON, which every slice of the array shares). After the gates rested
-# (data static: the keeper holds each off gate at VDD instead of Voff) the first turn-on of
-# each slice dumps (VDD - Voff)(Ct + Cb + Cg) into VPON, and the OTA sinks it with at most its
-# tail current. The unit OTA (ota_unit: 39 uA tail) took ~0.45 us to absorb the kick of the
-# 16-slice array and the array's CM settled late with it. The OTA is therefore K unit OTAs in
-# parallel (same current density, so the same operating point), K so that the kick of the
-# largest array is absorbed within vpon_recover_budget of the CM-settling limit:
-#   K = ceil(Nmax (VDD - Voff)(Ct + Cb + Cg) / (t_budget I_tail,unit)).
-# I_tail,unit = (wt/wb)(lb/lt) I_ref with I_ref of the reference branch as characterised (tt 27 C).
+# Bias OTA (5T, drives VPON, which every slice of the array shares). Two currents reach VPON
+# through the slices' reset switches, and the OTA sinks them with at most its tail current:
+# * the start-up kick: with the data static the keeper holds each off gate at VDD instead of
+#   Voff, so the first turn-on of each slice dumps (VDD - Voff)(Ct + Cb + Cg) into VPON;
+# * while switching, the keeper's current into each off gate (half of the time on each side,
+#   so I_keep per slice at Vsd = VDD - Voff) returns through the switch at the next turn-on.
+# (Schematic s4_l4, tt 27 C, VPON an ideal 0.6 V source: 9.5 pC in the first 100 ns and
+# 15.3 uA steady for 16 slices; hand: 9.1 pC and 16 x 0.92 uA.) The unit OTA (ota_unit, 37 uA
+# tail) took ~0.45 us to absorb the 16-slice kick, and the array's CM settled late with it. The
+# OTA is K unit OTAs in parallel (same current density, same operating point), K so that the
+# largest array's kick is absorbed within vpon_recover_budget of the CM-settling limit on top
+# of its keeper current (worst characterised corner and temperature):
+#   K = ceil(Nmax ((VDD - Voff)(Ct + Cb + Cg) / t_budget + I_keep) / I_tail,unit)
+# with I_tail,unit = (wt/wb)(lb/lt) I_ref, I_ref the characterised reference branch (tt 27 C).
 proc ::tst::op::bias_ota {tab sz} {
     if {![namespace exists ::tst::spec]} { source [file join $::tst::ng::root spec spec.tcl] }
     set u [c ota_unit]
     set vdd [dict get $sz vdd]
+    set voff [dict get $sz est.voff_tt]
     set cnode [expr {[dict get $sz est.ct] * 2.0 + [dict get $sz est.cg]}]
-    set q [expr {($vdd - [dict get $sz est.voff_tt]) * $cnode * [max_slices_total]}]
+    set nmax [max_slices_total]
+    set q [expr {($vdd - $voff) * $cnode * $nmax}]
+    set ik 0
+    foreach cr $::tst::char::corners { foreach t $::tst::char::temps { set ik [expr {max($ik, [::tst::char::ikeep $tab $cr $t $voff])}] } }
     set tb [expr {[c vpon_recover_budget] * [dict get [::tst::spec::row cm_settle] max]}]
     set iref [dict get [::tst::char::row $tab tt 27 ob] iref]
     set iunit [expr {[dict get $u wt] / [dict get $u wb] * [dict get $u lb] / [dict get $u lt] * $iref}]
-    set k [expr {int(ceil($q / $tb / $iunit - 1e-9))}]
+    set k [expr {int(ceil(($q / $tb + $nmax * $ik) / $iunit - 1e-9))}]
     return [dict create ota.k $k \
         ota.win [expr {$k * [dict get $u win]}] ota.nfin [expr {$k * [dict get $u nfin]}] ota.lin [dict get $u lin] \
         ota.wld [expr {$k * [dict get $u wld]}] ota.lld [dict get $u lld] \
         ota.wt [expr {$k * [dict get $u wt]}] ota.lt [dict get $u lt] ota.wb [dict get $u wb] ota.lb [dict get $u lb] \
         bias.rb_l [dict get $u rb_l] \
-        est.vpon_q $q est.ota_iref $iref est.ota_itail [expr {$k * $iunit}] \
-        est.vpon_trec [expr {$q / ($k * $iunit)}]]
+        est.vpon_q $q est.ikeep_max $ik est.ota_iref $iref est.ota_itail [expr {$k * $iunit}] \
+        est.vpon_trec [expr {$q / ($k * $iunit - $nmax * $ik)}]]
 }

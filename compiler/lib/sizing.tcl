@@ -20,10 +20,11 @@ namespace eval ::tst::size {
 proc ::tst::size::compute {builddir} {
     set vdd 1.8
     set u [::tst::op::c ota_unit]
-    set ob [dict create rb_l [dict get $u rb_l] wb [dict get $u wb] lb [dict get $u lb]]
+    variable aux
+    set ob [dict create rb_l [dict get $u rb_l] wb [dict get $u wb] lb [dict get $u lb] \
+        kw [dict get $aux keep.w] kl [dict get $aux keep.l]]
     set tab [::tst::char::run $builddir $vdd [::tst::op::c lp] [::tst::op::c ln] 1.075 0.725 $ob]
     lassign [::tst::op::size $tab] sz rep von
-    variable aux
     set sz [dict merge $sz $aux]
     set vt [::tst::char::vt $tab tt 27 p $vdd]
     lassign [::tst::op::headroom $sz [dict get $sz est.von_tt] $vt] nmax rows

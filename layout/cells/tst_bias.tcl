@@ -151,13 +151,8 @@ namespace eval ::tst::lay {
     set vsside [expr {$ndiv == 1 ? 1 : (($ndiv - 2) % 2 ? 1 : 0)}]
     lassign [lindex $dv end $vsside] hx1 hy1 hx2 hy2
     set hc [expr {($hy1+$hy2)/2.0}]
-    if {$vsside} { rect metal1 $hx1 [expr {$hc-0.125}] $rx2 [expr {$hc+0.125}]
-    } else { rect metal1 $rx1 [expr {$hc-0.125}] $hx2 [expr {$hc+0.125}] }
     set vddheads [list [lindex $dv 0 0] [lindex $rb 0]]
     set nbhead [lindex $rb 1]
-
-    ptap_ring $rx1 $ry1 $rx2 $ry2
-    foreach x [list $rx1 $rx2] { vwire metal1 [C rail VSS] $ry1 $x 0.40 }
 
     # ---------------- FET rows ----------------
     set devs [dict create \
@@ -186,6 +181,13 @@ namespace eval ::tst::lay {
     set i 0; foreach n $cbn { dict set trk bn,$n [expr {$t0 + $i*$pitch}]; incr i }
     set yn [expr {$t0 + ($i-1)*$pitch + 0.6}]
     lassign [fetrow $x0 $yn $norder $devs top 0.6] nterms nx2 nytop
+    # the ring's top bar takes every NMOS VSS source stub: it spans the NMOS row as well
+    # (a wide OTA makes the row longer than the resistor zone)
+    set rx2 [expr {max($rx2, $nx2 + 0.4)}]
+    if {$vsside} { rect metal1 $hx1 [expr {$hc-0.125}] $rx2 [expr {$hc+0.125}]
+    } else { rect metal1 $rx1 [expr {$hc-0.125}] $hx2 [expr {$hc+0.125}] }
+    ptap_ring $rx1 $ry1 $rx2 $ry2
+    foreach x [list $rx1 $rx2] { vwire metal1 [C rail VSS] $ry1 $x 0.40 }
     # middle channel: NMOS gate nets low, PMOS gate nets high
     set cmid {X VX NB VBREF M1D VPON}
     set t0 [up [expr {$nytop + 0.6}] $pitch]

@@ -24,6 +24,45 @@ worked here. Measured figures come only from `build/reports/spec_check.md`.
 * Headroom: table in oppoint.txt; swing grows with N up to N = 8 (VOD 700 mV),
   beyond which the on-side PMOS leaves saturation.
 
+## Shared bias and VDD/2 reference: sized for the largest array (compiler/lib/oppoint.tcl)
+
+One bias cell (replica loop, OTA driving VPON) and one VDD/2 divider serve every lane of an
+array, so they are sized for the largest instance the compiler builds (16 slices x 4 lanes,
+`::tst::op::limits`, which `check-args` also reads).
+
+* VPON start-up kick. With the data static the keeper holds each off gate at VDD instead of
+  the switching off level Voff = 1.35 V. The first turn-on of each slice then brings its gate
+  node down to VDD - dV = 1.05 V and the reset switch dumps (VDD - Voff)(Ct + Cb + Cg) =
+  0.45 V * 1.27 pF = 0.57 pC into VPON: 9.1 pC for 16 slices, 36.6 pC for 64. The 5T OTA sinks
+  it with at most its tail current. The first OTA (37 uA tail) took ~0.45 us to pull VPON back
+  with 16 slices (VPON 0.735 -> 0.600 V at tt), VBREF and the tail gates followed, and the
+  four-lane array's CM settled in 0.81 us on the schematic and 1.30 us on the R-C view at
+  fs -40 C 1.71 V (limit 1.0 us). The same kick reaches the running lanes whenever an idle lane
+  starts, so it is an array problem, not only a start-up one.
+* While the data switches, the keeper (PMOS 0.42/10 um, gate low while its side is off) feeds
+  each off gate about 0.9 uA (tt 27 C, Vsd = VDD - Voff); the gate returns that charge to VPON
+  at its next turn-on, so the OTA also sinks I_keep per slice in steady state. Measured on the
+  s4_l4 schematic with VPON an ideal 0.6 V source (tt 27 C): 9.5 pC in the first 100 ns and
+  15.3 uA steady for 16 slices; hand: 9.1 pC and 16 x 0.92 uA.
+* The OTA is now K unit OTAs in parallel (same current density, same operating point),
+  K = ceil(Nmax ((VDD - Voff)(Ct + Cb + Cg) / t_budget + I_keep) / I_tail,unit), Nmax = 64,
+  t_budget = 0.25 of the CM-settling limit, I_keep the largest characterised keeper current
+  (1.11 uA) and I_tail,unit from the characterised reference branch (res_high_po_0p35
+  L = 50 um into the 2/1 NMOS diode, 18.5 uA at tt 27 C, tail x2): K = 6, tail 222 uA; the
+  64-slice kick is absorbed in 242 ns (hand) beside the 71 uA of keeper current. A first
+  rule without the keeper term gave K = 4: on the 16 x 4 schematic at fs -40 C 1.71 V its VPON
+  still took ~0.6 us (keepers ~60 uA of the 148 uA tail) and the CM settled in 0.93 us.
+  Bias-loop stability over the load range: VPON carries 2.3 pF per slice (decap + the reset
+  gate node), 6 pF (s2_l1) to 150 pF (s16_l4); the dominant pole is VPON itself, so a smaller
+  array only raises the loop's bandwidth.
+* VDD/2 divider: in PH1 the C3/C4 caps of every lane dump their charge into VCMREF. Sized
+  for one lane, four lanes' 8 x 0.59 pF switched at 10 MHz (21 kohm) against the 3.6 kohm
+  divider left 15 % of the CM error on VCMREF and slowed the array's CM settling. The
+  divider is now sized as before but for four lanes, tau = (R/2)(Ccc + 2 Lmax C3) <= 10 ns:
+  2 x res_high_po_0p35 L = 2.5 um, 345 uA.
+* Cost: 0.79 mA for the shared row (was ~0.34 mA), charged to lane 0 of a one-lane instance
+  in the idd row.
+
 ## Limits
 
 | row | limit | reason |
@@ -35,7 +74,7 @@ worked here. Measured figures come only from `build/reports/spec_check.md`.
 | trise/tfall | <= 300 ps (20-80 %) | TIA/EIA-644-A: transition <= 0.3 UI at 1 Gb/s. |
 | cm_pm | >= 45 deg | usual stability margin of a feedback loop (no overshoot > ~25 %). |
 | cm_settle | <= 1.0 us | hand (compiler/lib/oppoint.tcl `cmfb`): in PH2 each refresh cap C3 shares charge with its sense cap C1 while the continuous-time path holds VB, and half the tail-gate capacitance (Cp = 2/3 Cox W L N = 0.31 pF at N = 4) loads each side, so one 100 ns period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error. From a start-up error of VDD/2 to the 10 mV band in 4 periods (0.4 of the limit: the first period is spent in PH1 before any refresh) needs r <= 0.324: C1 = 8 um, C3 = 17.1 um sides (paper: C3 >> C1, 1.5 pF / 75 fF). The VDD/2 divider must absorb C3's PH1 kick within a phase: tau = (R/2)(Ccc + 2 C3) = 9.4 ns with 2 x res_high_po_0p35 L = 6 um (144 uA). The first design (C1 = C3 = 11 um, 2 x 40 um divider) settled in 1.03 us at ff 125 C: r was ~0.6 and each PH1 kicked VCMREF by up to +0.6 V (tau ~85 ns). Paper (0.8 us) for comparison only. |
-| idd | <= 12 mA per lane | 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. |
+| idd | <= 12 mA per lane | 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. The shared row now takes 0.79 mA (bias OTA and VDD/2 divider sized for the largest array, above): 10.4 mA hand for a one-lane instance, inside the unchanged limit. |
 | dyncm | <= 150 mV p-p | TIA/EIA-644-A dynamic VOS. Hand: the output CM is V(CT) + 12.5 ohm * (I_P + I_N); a full overlap of the two sources adds 12.5 ohm * 7 mA = 87 mV, a full gap removes it, so the DL/DLB skew must be a small part of the hand-over time. Measured skew of ~60 ps (DLB late: its first inverter was 1/2 um at fan-out 5) gave +115/-70 mV; with 3/6 um the CM is 85 mV p-p at tt. |
 | area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2. Measured on the tiled layout as the lane row bounding box (predrv, 2 dummies, N slices, term, CMFB): 361.10 um x 54.4 um = 0.01964 mm2 for N = 4 (CMFB 65.3 um, termination 17.5 um wide after the C3/C4 and bus current-density changes). The shared row (bias, VDD/2, clock) is not part of a lane. |
 | mc_cm / mc_dcd / mc_swing | as vocm / <= 50 ps (5 % UI) / as swing | same standards under mismatch; DCD of 5 % UI keeps the eye width limit. |
