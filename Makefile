@@ -4,7 +4,7 @@
 #   make sim        short-form benches (tt + extreme corners) on the schematic
 #   make scan       long form: 5 corners x 3 temps x 3 VDD (45 points)
 #   make mc RUNS=N [SEED=S]   fixed-seed mismatch Monte Carlo
-#   make cace       CACE datasheet run (build/venv)
+#   make cace [FORM=short]   CACE run of the instance's datasheet on the schematic (build/venv)
 SHELL    := /bin/bash
 SLICES   ?= 4
 LANES    ?= 1
@@ -18,7 +18,7 @@ MC_CI    ?= 2
 # R-C view of s4_l1 at the ci form's conditions (tt and the scan's two current extremes)
 SIM_CI    ?= tran,stb
 RCX_CI_L1 ?= tran,stb@tt
-RCX_CI_L4 ?= tran@tt
+RCX_CI_L4 ?= tran
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 VENV     := build/venv
@@ -66,9 +66,10 @@ mc: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED)
 	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -results $(RES)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
 
+# CACE run of the instance's datasheet (cace/gen.tcl) on the schematic, FORM short|ci|typ|long
+FORM ?= short
 cace: deps netlist
-	$(TCLSH) cace/gen.tcl $(DUT)
-	cd cace/$(DUT) && ../../$(VENV)/bin/cace $(DUT).yaml -s schematic --no-plot --no-progress-bar
+	$(TCLSH) bench/cace_run.tcl -dut $(DUT) -form $(FORM) -source schematic
 
 unit:
 	$(TCLSH) tests/unit/test_prbs7.tcl
@@ -85,16 +86,17 @@ test: deps unit check-sizing leafcheck layout-ci fill-check netlist
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI) || rc=1; echo "stage sim: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED) || rc=1; echo "stage mc: $$(( $$(date +%s)-t0 )) s"; \
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -exclude farend -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" || rc=1; \
+	t0=$$(date +%s); $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl || rc=1; echo "stage mc seed: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never || rc=1; echo "stage rcx s4_l1: $$(( $$(date +%s)-t0 )) s"; \
+	t0=$$(date +%s); $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl || rc=1; echo "stage cace vs ngspice: $$(( $$(date +%s)-t0 )) s"; \
+	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never || rc=1; echo "stage rcx s4_l4: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI) || rc=1; echo "stage faults: $$(( $$(date +%s)-t0 )) s"; \
 	echo "make test exit $$rc"; exit $$rc
 
-# The R-C run of s4_l4 (tran at tt, ~1850 s CPU alone) is not in make test: with it the
-# measured CPU of make test (~5500 s) leaves no margin in 60 min on 2 cores. It runs in
-# `make signoff-ci-l4` and in the short and long sign-off forms; s4_l4's DRC, LVS (both views)
-# and structure check stay in make test (layout-ci).
+# The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
+# (the typ form); its corners run in make signoff-short / signoff.
 signoff-ci-l4: deps
-	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
+	$(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
 
 # Leaf-cell layouts: mag/<cell>.mag (committed) from layout/cells/<cell>.tcl, Magic batch.
 layout:
@@ -180,7 +182,7 @@ signoff: deps
 	$(TCLSH) bench/signoff.tcl -form long -duts "$(SIGNOFF_DUTS)" -mc $(RUNS) -seed $(SEED) -rebuild $(REBUILD)
 signoff-short: deps
 	$(TCLSH) bench/signoff.tcl -form short -duts "$(SIGNOFF_DUTS)" -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD)
-# CACE and plain ngspice on the same R-C view agree on the idd row (tests/test_cace_vs_ngspice.tcl)
+# CACE and plain ngspice on the same R-C view agree on every transient row (tests/test_cace_vs_ngspice.tcl)
 cace-rcx-test: deps
 	$(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx
 # datasheets docs/datasheets/<dut>.md from whatever sign-off results exist (missing = "not measured")

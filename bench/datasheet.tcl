@@ -2,7 +2,7 @@
 # Per-instance datasheet: docs/datasheets/<dut>.md (< 50 KB) from whatever results exist.
 #   tclsh bench/datasheet.tcl -dut tst_tx_s4_l1 ?-source rcx? ?-results {FILE ...}? ?-mcreport FILE.md?
 #       ?-out docs/datasheets/<dut>.md? ?-plots 1?
-# Default results: build/results/<source>/<dut>_signoff_long.tcl if present, else _signoff_short.tcl.
+# Default results: build/results/<source>/<dut>_signoff_long{,_cace}.tcl if present, else the _short ones.
 # The spec table is tests/check_spec.tcl's -md output (known defects as XFAIL); rows without a
 # measurement read "not measured". Plots (eye, CM start-up, loop gain) are made under
 # build/datasheets/<dut>/ with bench/plot/*.py (build/venv) from the tt 27 C 1.8 V run folders
@@ -70,7 +70,20 @@ proc ::tst::ds::relpath {from to} {
 }
 
 # Plots of the tt 27 C 1.8 V runs; returns a list of markdown lines.
-proc ::tst::ds::plots {dut src l outdir mddir} {
+# The tt 27 C 1.8 V tran waveform: the run folder a result names (CACE runs), else the
+# plain-ngspice run folder.
+proc ::tst::ds::tt_wave {dut src results} {
+    global root
+    foreach r $results {
+        if {[dict get $r bench] ne "tran" || [dict exists $r failed] || ![dict exists $r rundir]} continue
+        if {"[dict get $r corner] [dict get $r temp] [dict get $r vdd]" ne "tt 27 1.8"} continue
+        set w [glob -nocomplain [file join [dict get $r rundir] *.wave]]
+        if {[llength $w] == 1} { return [lindex $w 0] }
+    }
+    return [file join $root build sim $src $dut tran tt_27_1.8 tb_0.wave]
+}
+
+proc ::tst::ds::plots {dut src l outdir mddir results} {
     global root
     set py [file join $root build venv bin python]
     set pd [file join $root build datasheets $dut]
@@ -79,7 +92,7 @@ proc ::tst::ds::plots {dut src l outdir mddir} {
     set L {}
     set have_py [file executable $py]
     # eye and CM start-up from the tran bench waveform
-    set wf [file join $root build sim $src $dut tran $tag tb_0.wave]
+    set wf [tt_wave $dut $src $results]
     for {set i 0} {$i < $l} {incr i} {
         foreach what {eye cm} {
             set png [file join $pd ${what}_lane$i.png]
@@ -130,8 +143,10 @@ proc ::tst::ds::main {argv} {
     set files [dict get $o -results]
     if {![llength $files]} {
         foreach form {long short} {
-            set f [file join $root build results $src ${dut}_signoff_$form.tcl]
-            if {[file exists $f]} { set files [list $f]; break }
+            # the plain-ngspice benches and the CACE-run transient bench of the form
+            set fs [lmap x [list signoff_$form signoff_${form}_cace] {
+                set f [file join $root build results $src ${dut}_$x.tcl]; expr {[file exists $f] ? $f : [continue]} }]
+            if {[llength $fs]} { set files $fs; break }
         }
         set mf [file join $root build results $src ${dut}_signoff_mc_long.tcl]
         if {![file exists $mf]} { set mf [file join $root build results $src ${dut}_signoff_mc_short.tcl] }
@@ -241,7 +256,7 @@ proc ::tst::ds::main {argv} {
     } else { lappend L "not measured on this instance (the sign-off MC runs on the first sign-off instance)" }
 
     lappend L "" "## Plots (generated under build/, not committed)" ""
-    if {[dict get $o -plots]} { lappend L {*}[plots $dut $src $l $out $mddir] } else { lappend L "not generated (-plots 0)" }
+    if {[dict get $o -plots]} { lappend L {*}[plots $dut $src $l $out $mddir $results] } else { lappend L "not generated (-plots 0)" }
 
     set txt [join $L \n]
     if {[string length $txt] >= 50000} { error "datasheet $out would be [string length $txt] bytes (limit 50 KB)" }

@@ -11,9 +11,11 @@ source [file join $here .. compiler lib sizing.tcl]
 source [file join $here .. compiler lib schgen.tcl]
 source [file join $here lib benches.tcl]
 source [file join $here lib wave.tcl]
+source [file join $here lib analyse.tcl]
 source [file join $here lib dut.tcl]
 
 namespace eval ::tst::run {}
+proc ::tst::run::slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
 
 # Substitute CACE\{k\} placeholders in a template text.
 proc ::tst::run::subst_cace {txt vals} {
@@ -50,60 +52,10 @@ proc ::tst::run::ngspice {rundir deck} {
     return $log
 }
 
-# Analyse the tran bench waveform of one lane: returns a dict of figures.
-# Eye and bit-centre levels of one lane after settling: {t0 vd eye levels}.
-proc ::tst::run::eye_levels {t vp vn nbits} {
-    set ui $::tst::bench::ui
-    set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
-    set vd [lmap a $vp b $vn {expr {$a - $b}}]
-    set e [::tst::wave::eye $t $vd $t0 $ui $nbits]
-    # bit centres sit half a UI after the measured crossing phase
-    set tc [expr {$t0 + [dict get $e crossing_offset]}]
-    set lv [::tst::wave::vod_levels $t $vp $vn $tc $ui [expr {$nbits-1}]]
-    return [list $t0 $vd $e $lv]
-}
-
-proc ::tst::run::analyse_tran {t vp vn nbits} {
-    set ui $::tst::bench::ui
-    lassign [eye_levels $t $vp $vn $nbits] t0 vd e lv
-    set cm [::tst::wave::vcm $t $vp $vn $t0 [expr {$t0 + $nbits*$ui}]]
-    set ed [::tst::wave::edges $t $vd $t0]
-    set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
-    set st [cm_settle $t $vp $vn [dict get $cm mean] $t0]
-    return [dict create vod [dict get $lv vod] vod_min [dict get $lv vod_min] \
-        vcm [dict get $cm mean] vcm_pp [dict get $cm pp] \
-        eye_h [dict get $e height] eye_w [dict get $e width] jitter [dict get $e jitter_pp] \
-        trise [dict get $ed rise_max] tfall [dict get $ed fall_max] dcd $dcd settle $st]
-}
-
-# CM start-up settling: CM averaged over one CMFB clock period, first time after which
-# it stays within tol of its final value (tol from the spec table's CM band resolution).
-proc ::tst::run::cm_settle {t vp vn final tend} {
-    set per [expr {1.0/$::tst::bench::fclk}]
-    set step [expr {$per/4}]
-    set ts {}; set vs {}
-    for {set x $per} {$x <= $tend} {set x [expr {$x + $step}]} {
-        lappend ts $x
-        lappend vs [dict get [::tst::wave::vcm $t $vp $vn [expr {$x-$per}] $x] mean]
-    }
-    set t1 [lindex $ts 0]
-    set s [::tst::wave::settle $ts $vs $final [::tst::spec::settle_tol] $t1]
-    if {$s < 0} { return -1 }
-    return [expr {$s + $t1}]
-}
-
-proc ::tst::run::analyse_farend {t vp vn nbits} {
-    lassign [eye_levels $t $vp $vn $nbits] t0 vd e lv
-    return [dict create vod_far [dict get $lv vod] eye_h_far [dict get $e height]]
-}
-
-# Extra .option cards of a netlist source. The R-C view's SC-CMFB cap nodes (T3/B3/T4/B4)
-# connect only to switch source/drains and MIM plates: with both switches of a node off,
-# ngspice's DC operating point is singular (gmin and source stepping fail, "Transient op
-# failed, timestep too small"). 1e12 ohm to ground at each node (1.8 pA) defines them; over a
-# 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
+# .option cards of the loop-gain decks (bench/lib/stb.tcl builds its own): the transient
+# benches' rshunt (bench/lib/benches.tcl ::tst::bench::options, which says why).
 proc ::tst::run::view_options {src} {
-    expr {$src eq "rcx" ? {rshunt=1e12} : {}}
+    return [lsearch -all -inline $::tst::bench::options rshunt=*]
 }
 
 # Loop-gain bench (ngspice decks made by bench/lib/stb.tcl; needs a probe edit of the DUT copy).
@@ -151,11 +103,10 @@ proc ::tst::run::main {argv} {
     set symfile [file join $::tst::ng::root xschem $dut.sym]
     set tpl [::tst::bench::template $bench $dut $l $nbits $symfile]
     set vals [dict create PDK_ROOT $::env(PDK_ROOT) PDK sky130A corner $corner temperature $temp vdd $vdd \
-        DUT_path $dutnet simpath $rundir filename tb N 0]
+        DUT_path $dutnet simpath $rundir filename tb N 0 root $::tst::ng::root]
     set sch [file join $rundir tb_$bench.sch]
     set fh [open $sch w]; puts $fh [subst_cace $tpl $vals]; close $fh
     set net [netlist_bench $rundir $sch $dut]
-    foreach o [view_options $src] { set fh [open $net a]; puts $fh ".option $o"; close $fh }
     if {[dict exists $opts -seed]} {
         # mismatch Monte Carlo: one fixed seed per run makes every run repeatable
         set fh [open $net a]; puts $fh ".option seed=[dict get $opts -seed]"; close $fh
@@ -163,18 +114,17 @@ proc ::tst::run::main {argv} {
     set t0 [::tcl::clock::milliseconds]
     ngspice $rundir $net
     set wall [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]
-    set w [::tst::wave::read [file join $rundir tb_0.wave] -format plain]
-    set res [dict create bench $bench dut $dut corner $corner temp $temp vdd $vdd source $src wall $wall]
-    if {$bench eq "tran"} {
-        set fh [open [file join $rundir tb_0.data]]; dict set res idd [string trim [read $fh]]; close $fh
+    # the deck's control block ran bench/analyse.tcl (the analysis CACE runs as well)
+    set base [file join $rundir tb_0]
+    if {![file exists $base.res.tcl]} {
+        set why [expr {[file exists $base.err] ? [string trim [slurp $base.err]] : "see [file join $rundir ngspice.log]"}]
+        error "no analysis of the run in $rundir: $why"
     }
+    source $base.res.tcl
+    set res [dict create bench $bench dut $dut corner $corner temp $temp vdd $vdd source $src wall $wall]
+    set res [dict merge $res $analysed]
     for {set i 0} {$i < $l} {incr i} {
-        set vp [lindex [dict get $w cols] [expr {2*$i}]]
-        set vn [lindex [dict get $w cols] [expr {2*$i+1}]]
-        set a [analyse_$bench [dict get $w t] $vp $vn $nbits]
-        if {[dict exists $a vcm]} { dict set a vocm_err [expr {[dict get $a vcm] - $vdd/2.0}] }
-        if {[dict exists $res idd]} { dict set a idd_lane [expr {[dict get $res idd]/$l}] }
-        dict set res lane$i $a
+        set a [dict get $res lane$i]
         puts "RESULT bench=$bench dut=$dut corner=$corner temp=$temp vdd=$vdd lane=$i [join [lmap {k v} $a {format %s=%.6g $k $v}]]"
     }
     set fh [open [file join $rundir results.tcl] w]; puts $fh [list set result $res]; close $fh

@@ -2,12 +2,15 @@
 # Post-layout sign-off (issue 5): benches on the R-C extracted views of the sign-off
 # instances, fixed-seed mismatch MC on the first one, spec check per instance (every lane
 # judged on its own), MC report, datasheets. Prints the wall time of every stage.
-#   tclsh bench/signoff.tcl -form short|ci|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
-#       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always?
-# -benches default: tran,stb (short; farend feeds an information row only), tran,farend,stb (long).
-# Conditions come from spec/spec.tcl (::tst::spec::conditions short|long); parallel ngspice
-# runs are capped by $JOBS (bench/sweep.tcl). Results: build/results/<source>/<dut>_signoff_<form>.tcl,
+#   tclsh bench/signoff.tcl -form short|ci|typ|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
+#       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always? ?-reuse 0|1?
+# -benches default: tran,stb; long form tran,stb,farend@typ (farend feeds an information row only).
+# The transient bench runs through CACE (bench/cace_run.tcl: the instance's datasheet over the
+# form's conditions); stb and farend run on plain ngspice (bench/sweep.tcl, BENCH@CORNER = only
+# that corner's conditions, BENCH@typ = tt 27 C 1.8 V only). Conditions come from spec/spec.tcl
+# (::tst::spec::conditions); parallel ngspice runs are capped by $JOBS. Results: build/results/<source>/<dut>_signoff_<form>{,_cace}.tcl,
 # build/results/<source>/<mcdut>_signoff_mc_<form>.tcl; reports: build/reports/signoff/.
+# -reuse 1 keeps a results file newer than the view (resume an interrupted long form).
 # Exit 1 if any instance's check fails (known defects of tests/known_failures.tcl are XFAIL).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -47,14 +50,23 @@ proc ::tst::signoff::view_state {dut} {
     return [expr {[file mtime $v] < $m ? "stale" : "current"}]
 }
 
+# A results file from an earlier run of this form may be reused (-reuse 1, to resume a long
+# sign-off) when it is newer than the instance's view (rcx) or schematic netlist.
+proc ::tst::signoff::fresh {f dut src} {
+    global root
+    if {![file exists $f]} { return 0 }
+    set v [expr {$src eq "rcx" ? [file join $root build views $dut $dut.rcx.spice] : [file join $root build net $dut.spice]}]
+    expr {[file exists $v] && [file mtime $f] > [file mtime $v]}
+}
+
 proc ::tst::signoff::main {argv} {
     global root here
     set o [dict create -form short -duts {tst_tx_s4_l1 tst_tx_s4_l4} -mc 4 -seed 1 \
-        -source rcx -rebuild auto]
+        -source rcx -rebuild auto -reuse 0]
     foreach {k v} $argv { dict set o $k $v }
     set form [dict get $o -form]; set src [dict get $o -source]
-    # the far-end bench feeds only an information row (farend): long form only by default
-    if {![dict exists $o -benches]} { dict set o -benches [expr {$form eq "short" ? "tran,stb" : "tran,farend,stb"}] }
+    # the far-end bench feeds only an information row (farend): in the long form at tt 27 C 1.8 V
+    if {![dict exists $o -benches]} { dict set o -benches [expr {$form eq "long" ? "tran,stb,farend@typ" : "tran,stb"}] }
     set benches [lmap b [split [dict get $o -benches] ,] { regsub {@.*$} $b "" }]   ;# bench@corner: see sweep.tcl
     ::tst::spec::conditions $form   ;# validates the form
     set rep [file join $root build reports signoff]
@@ -77,20 +89,44 @@ proc ::tst::signoff::main {argv} {
         }
     }
     set results {}
+    set reuse [dict get $o -reuse]
     foreach dut [dict get $o -duts] {
         set tag signoff_$form
-        stage "sim $dut $form" {
-            child [file join $here sweep.tcl] -dut $dut -form $form -benches [dict get $o -benches] -source $src -tag $tag
-            return ""
+        # the transient bench runs through CACE (the instance's datasheet, cace/gen.tcl); the
+        # loop-gain probe and the far-end information bench on plain ngspice (bench/sweep.tcl)
+        set bl [split [dict get $o -benches] ,]
+        set plain [lsearch -all -inline -not -regexp $bl {^tran(@|$)}]
+        set tran [lsearch -all -inline -regexp $bl {^tran(@|$)}]
+        if {[llength $tran]} {
+            if {$tran ne "tran"} { error "the CACE transient bench takes a whole form (use -form typ for tt only): $tran" }
+            set f [file join $root build results $src ${dut}_${tag}_cace.tcl]
+            if {$reuse && [fresh $f $dut $src]} { puts "reusing $f" } else {
+                stage "cace tran $dut $form" {
+                    child [file join $here cace_run.tcl] -dut $dut -form $form -source $src -tag ${tag}_cace
+                    return ""
+                }
+            }
+            dict lappend results $dut $f
         }
-        dict set results $dut [list [file join $root build results $src ${dut}_$tag.tcl]]
+        if {[llength $plain]} {
+            set f [file join $root build results $src ${dut}_$tag.tcl]
+            if {$reuse && [fresh $f $dut $src]} { puts "reusing $f" } else {
+                stage "sim $dut $form [join $plain ,]" {
+                    child [file join $here sweep.tcl] -dut $dut -form $form -benches [join $plain ,] -source $src -tag $tag
+                    return ""
+                }
+            }
+            dict lappend results $dut $f
+        }
     }
     set mcdut [lindex [dict get $o -duts] 0]
     set mcf [file join $root build results $src ${mcdut}_signoff_mc_$form.tcl]
     if {[dict get $o -mc] > 0} {
+        if {$reuse && [fresh $mcf $mcdut $src]} { puts "reusing $mcf" } else {
         stage "mc $mcdut [dict get $o -mc] runs seed [dict get $o -seed]" {
             child [file join $here sweep.tcl] -dut $mcdut -mc [dict get $o -mc] -seed [dict get $o -seed] -source $src -tag signoff_mc_$form
             return ""
+        }
         }
         dict lappend results $mcdut $mcf
         stage "mc report" {

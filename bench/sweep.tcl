@@ -2,7 +2,8 @@
 # Run benches over the conditions of a form in parallel and collect the results.
 #   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -form short|long -benches tran,farend,stb ?-source schematic|rcx?
 #   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -mc RUNS -seed S
-#   -benches items BENCH@CORNER run only at that corner's conditions of the form (tran,stb,farend@tt)
+#   -benches items BENCH@CORNER run only at that corner's conditions of the form (tran,stb,farend@tt),
+#   BENCH@typ only at tt 27 C 1.8 V
 #   -tag T: write build/results/<source>/<dut>_T.tcl instead of <dut>_<form|mc>.tcl
 # Writes build/results/<source>/<dut>_<form>.tcl: a list of result dicts (bench mc for MC runs).
 set here [file dirname [file normalize [info script]]]
@@ -24,8 +25,11 @@ proc ::tst::sweep::jobs {opts} {
     foreach c [::tst::spec::conditions $form] {
         lassign $c k t v
         foreach b [split [dict get $opts -benches] ,] {
-            # BENCH@CORNER runs the bench only at the form's conditions of that corner (farend@tt)
-            if {[regexp {^(\w+)@(\w+)$} $b -> b only] && $k ne $only} continue
+            # BENCH@CORNER runs the bench only at the form's conditions of that corner (farend@tt);
+            # BENCH@typ only at tt 27 C 1.8 V
+            if {[regexp {^(\w+)@(\w+)$} $b -> b only]} {
+                if {$only eq "typ" ? $c ne {tt 27 1.8} : $k ne $only} continue
+            }
             lappend J [list $b [list $b $dut $k $t $v -source $src -form $form]]
         }
     }

@@ -73,16 +73,18 @@ proc ::tst::spec::settle_tol {} {
 # fs -40 C 1.71 V (swing, eye height), sf -40 C 1.89 V (dynamic CM, VOCM high),
 # fs 125 C 1.89 V (VOCM low, CM settling). The ci form (R-C views in make test, where one
 # run costs as much as the schematic's) keeps tt and the two current extremes of the scan,
-# fs -40 C 1.71 V (least swing) and fs 125 C 1.89 V (VOCM low, slowest settling).
+# fs -40 C 1.71 V (least swing) and fs 125 C 1.89 V (VOCM low, slowest settling). The typ
+# form (tt 27 C 1.8 V alone) is the four-lane array's R-C run in make test.
 proc ::tst::spec::conditions {form} {
     switch -- $form {
         short { return {{tt 27 1.8} {fs -40 1.71} {sf -40 1.89} {fs 125 1.89}} }
         ci    { return {{tt 27 1.8} {fs -40 1.71} {fs 125 1.89}} }
+        typ   { return {{tt 27 1.8}} }
         long {
             set c {}
             foreach k {tt ss ff sf fs} { foreach t {-40 27 125} { foreach v {1.71 1.8 1.89} { lappend c [list $k $t $v] } } }
             return $c
         }
-        default { error "unknown form '$form' (short | ci | long)" }
+        default { error "unknown form '$form' (short | ci | typ | long)" }
     }
 }

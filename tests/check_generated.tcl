@@ -25,5 +25,15 @@ foreach f [glob -directory $tmp *.sch *.sym] {
     set c [file join $root xschem [file tail $f]]
     check "xschem/[file tail $f] is current" [expr {[file exists $c] && [slurp $f] eq [slurp $c]}] "regenerate with: make schematics"
 }
+# CACE datasheets of the sign-off instances (long form): regenerate into tmp and compare
+foreach dut {tst_tx_s4_l1 tst_tx_s4_l4} {
+    set d [file join $tmp cace $dut]
+    exec tclsh [file join $root cace gen.tcl] $dut -form long -dir $d
+    set c [file join $root cace $dut $dut.yaml]
+    # paths: root is relative to the datasheet's folder, so it differs in tmp
+    set strip {t { regsub {root: [^,]*,} $t {root: R,} }}
+    check "cace/$dut/$dut.yaml is current" [expr {[file exists $c] && [apply $strip [slurp [file join $d $dut.yaml]]] eq [apply $strip [slurp $c]]}] \
+        "regenerate with: tclsh cace/gen.tcl $dut"
+}
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -1,19 +1,24 @@
 #!/usr/bin/env tclsh
-# The CACE path and the plain-ngspice path agree on one row (idd) on the same DUT netlist.
-#   tclsh tests/test_cace_vs_ngspice.tcl ?-dut tst_tx_s4_l1? ?-source schematic|rcx? ?-tol 0.005?
-# 1. cace/gen.tcl writes the datasheet; CACE (build/venv/bin/cace, -s SOURCE, parameter idd)
-#    runs the tran template at tt 27 C 1.8 V.
-# 2. bench/run.tcl runs the same template on the netlist CACE simulated (-dutnet).
-# 3. PASS when both give a non-zero idd, they differ by <= tol (relative), and CACE's
-#    Pass/Fail verdict equals the spec-table verdict of the plain value (limit from spec/spec.tcl).
-# A missing CACE result, a CACE error, a zero value or a disagreement fails (exit 1); CACE's own
-# exit code is not trusted (it exits 0 on a result of exactly 0, see README).
+# The CACE path and the plain-ngspice path of the transient bench agree on every row, every
+# lane, at tt 27 C 1.8 V, on the same DUT netlist:
+#   tclsh tests/test_cace_vs_ngspice.tcl ?-dut tst_tx_s4_l1? ?-source schematic|rcx?
+#       ?-results FILE? ?-tol 1e-3?
+# 1. CACE's run: the tt 27 C 1.8 V result of FILE (bench/cace_run.tcl results, e.g. make test's
+#    ci form), or, without -results, a CACE run of the typ form (bench/cace_run.tcl -form typ).
+#    cace_run.tcl has already checked that CACE's Pass/Fail and the values it read match the
+#    analysis and the spec table.
+# 2. bench/run.tcl runs the same bench on plain ngspice, on the netlist CACE simulated.
+# 3. PASS when every figure of bench/lib/analyse.tcl (and idd) agrees within tol (relative,
+#    plus 1e-12 absolute for figures near zero), none is missing, and the plain run's figures
+#    are not all zero.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec spec.tcl]
-set o [dict create -dut tst_tx_s4_l1 -source schematic -tol 0.005]
+source [file join $root bench lib analyse.tcl]
+set o [dict create -dut tst_tx_s4_l1 -source schematic -tol 1e-3 -results ""]
 foreach {k v} $argv { dict set o $k $v }
 set dut [dict get $o -dut]; set src [dict get $o -source]
+regexp {_l(\d+)$} $dut -> nl
 set t0 [::tcl::clock::milliseconds]
 set fail 0
 proc bad {msg} { global fail; incr fail; puts "FAIL: $msg" }
@@ -23,65 +28,46 @@ proc done {} {
         [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]]
     exit [expr {$fail > 0}]
 }
-regexp {_l(\d+)$} $dut -> nl
-set cace [file join $root build venv bin cace]
-if {![file executable $cace]} { bad "no $cace (make deps)"; done }
-exec tclsh [file join $root cace gen.tcl] $dut
-set cdir [file join $root build cace $dut]
-set runs [file join $cdir runs]
-file mkdir $cdir
-file delete -force $runs
-if {$src eq "rcx"} {
-    # CACE -s rcx reads <netlist>/rcx/<dut>.spice: the tiler's R-C view (with its rcx/ includes)
-    set v [file join $root build views $dut]
-    if {![file exists [file join $v $dut.rcx.spice]]} { bad "no extracted view of $dut (make tile)"; done }
-    set nd [file join $cdir netlist rcx]
-    file delete -force $nd; file mkdir $nd
-    file copy [file join $v $dut.rcx.spice] [file join $nd $dut.spice]
-    file copy [file join $v rcx] [file join $nd rcx]
-    # CACE's rcx source wants the layout (paths: layout) and re-extracts when it is newer than
-    # the netlist: the tiler's GDS, dated before the copied view
-    set gd [file join $cdir gds]
-    file delete -force $gd; file mkdir $gd
-    file copy [file join $v gds $dut.gds] [file join $gd $dut.gds]
-    file mtime [file join $gd $dut.gds] [expr {[file mtime [file join $nd $dut.spice]] - 60}]
-}
-# both paths in parallel: CACE first (it netlists the schematic), then the plain run on CACE's netlist
-set clog [file join $cdir cace.log]
-set ch [open "|sh -c {cd [list [file join $root cace $dut]] && exec [list $cace] $dut.yaml -s $src -p idd --no-plot --no-progress-bar --nofail >[list $clog] 2>&1}" r]
-set dnet [file join $cdir netlist $src $dut.spice]
-for {set i 0} {$i < 600 && ![file exists $dnet]} {incr i} { after 100 }
-if {![file exists $dnet]} { catch {close $ch}; bad "CACE wrote no DUT netlist $dnet (see $clog)"; done }
-after 500
-set rundir [file join $root build cace_vs_ngspice $dut $src]
-set pl [catch {exec tclsh [file join $root bench run.tcl] tran $dut tt 27 1.8 -source $src -dutnet $dnet -rundir $rundir 2>@1} plog]
-catch {close $ch}
-if {$pl} { puts $plog; bad "plain ngspice run failed" }
-set result {}
-if {[file exists [file join $rundir results.tcl]]} { source [file join $rundir results.tcl] }
-set plain [expr {[dict exists $result idd] ? [dict get $result idd] : ""}]
-# CACE's value: the .data file of its run (one number, the template's echo)
-set dat [lsort [glob -nocomplain [file join $runs * parameters idd * tb_tran_*.data] [file join $runs * parameters idd * * tb_tran_*.data]]]
-set cv ""
-if {[llength $dat]} { set fh [open [lindex $dat 0]]; set cv [string trim [read $fh]]; close $fh }
-set fh [open $clog]; set ltxt [read $fh]; close $fh
-if {$cv eq ""} { bad "no CACE result file under $runs (log $clog)" }
-foreach {n v} [list CACE $cv plain $plain] {
-    if {![string is double -strict $v] || $v == 0} { bad "$n idd is '$v' (zero or not a number)" }
-}
-if {!$fail} {
-    set rel [expr {abs($cv - $plain)/abs($plain)}]
-    puts [format "idd: CACE %.6g A, plain ngspice %.6g A, difference %.3g %% (tolerance %.3g %%)" $cv $plain [expr {100*$rel}] [expr {100*[dict get $o -tol]}]]
-    if {$rel > [dict get $o -tol]} { bad "CACE and plain ngspice disagree on idd" }
-    # verdicts: CACE's summary line for idd against the spec table's limit for all lanes
-    set lim [expr {[dict get [::tst::spec::row idd] max] * $nl}]
-    set ours [expr {$plain <= $lim ? "Pass" : "Fail"}]
-    set sm [lsort [glob -nocomplain [file join $runs * summary.md]]]
-    set theirs ""
-    if {[llength $sm]} {
-        set fh [open [lindex $sm end]]; set s [read $fh]; close $fh
-        foreach ln [split $s \n] { if {[string match -nocase "*idd*" $ln] && [regexp {\m(Pass|Fail)\M} $ln -> theirs]} break }
+set rf [dict get $o -results]
+if {$rf eq ""} {
+    set rf [file join $root build results $src ${dut}_cace_vs_ngspice.tcl]
+    if {[catch {exec tclsh [file join $root bench cace_run.tcl] -dut $dut -form typ -source $src -tag cace_vs_ngspice 2>@1} log]} {
+        puts $log; bad "CACE run failed"
     }
-    if {$theirs eq ""} { bad "no Pass/Fail for idd in CACE's summary.md" } elseif {$theirs ne $ours} { bad "CACE says $theirs, spec table says $ours (limit $lim A)" } else { puts "verdict: both $ours (limit $lim A)" }
 }
+if {![file exists $rf]} { bad "no CACE results $rf"; done }
+set results {}
+source $rf
+set cr ""
+foreach r $results {
+    if {![dict exists $r failed] && [dict exists $r via] && "[dict get $r corner] [dict get $r temp] [dict get $r vdd]" eq "tt 27 1.8"} { set cr $r }
+}
+if {$cr eq ""} { bad "no CACE result at tt 27 C 1.8 V in $rf"; done }
+set form [expr {[regexp -- {-form (\S+)} [dict get $cr args] -> f] ? $f : "short"}]
+set dnet [file join $root build cace $dut netlist $src $dut.spice]
+if {![file exists $dnet]} { bad "no CACE DUT netlist $dnet"; done }
+set rundir [file join $root build cace_vs_ngspice $dut $src]
+if {[catch {exec tclsh [file join $root bench run.tcl] tran $dut tt 27 1.8 -source $src -form $form -dutnet $dnet -rundir $rundir 2>@1} plog]} {
+    puts $plog; bad "plain ngspice run failed"; done
+}
+set result {}
+source [file join $rundir results.tcl]
+set n 0; set nz 0; set worst 0.0
+set keys [list idd]
+for {set i 0} {$i < $nl} {incr i} { foreach f [::tst::an::figures tran] { lappend keys lane$i.$f } }
+foreach k $keys {
+    set path [split $k .]
+    if {![dict exists $cr {*}$path] || ![dict exists $result {*}$path]} { bad "$k missing"; continue }
+    set a [dict get $cr {*}$path]; set b [dict get $result {*}$path]
+    if {$b == 0} { incr nz }
+    set d [expr {abs($a - $b)}]
+    set lim [expr {[dict get $o -tol] * abs($b) + 1e-12}]
+    set worst [expr {max($worst, $d / $lim)}]
+    if {$d > $lim} { bad [format "%s: CACE %.6g, plain ngspice %.6g" $k $a $b] }
+    incr n
+}
+if {$nz == $n} { bad "every plain figure is zero" }
+puts [format "%d figures compared (tt 27 C 1.8 V, %s form, %s): worst difference %.3g of the tolerance" $n $form $src $worst]
+puts [format "  e.g. swing lane 0: CACE %.6g V, plain %.6g V; idd: CACE %.6g A, plain %.6g A" \
+    [dict get $cr lane0 vod] [dict get $result lane0 vod] [dict get $cr idd] [dict get $result idd]]
 done

@@ -3,10 +3,13 @@
 # (else no mismatch is drawn). 2-run MC (bench/sweep.tcl -mc 2), run twice, compared run by
 # run on every measured figure and on the MC report (bench/signoff_mc.tcl).
 #   tclsh tests/test_mc_seed.tcl ?-dut tst_tx_s4_l1? ?-source schematic|rcx? ?-seed 9001?
+#       ?-reference FILE?
+# -reference: a 2-run MC results file made earlier with the same seed (make test's MC stage,
+# bench/sweep.tcl -mc 2 -seed S) stands for the first of the two runs; only one is simulated.
 # Exit 0 pass, 1 fail. Uses $JOBS parallel ngspice runs (default 2).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set o [dict create -dut tst_tx_s4_l1 -source schematic -seed 9001]
+set o [dict create -dut tst_tx_s4_l1 -source schematic -seed 9001 -reference ""]
 foreach {k v} $argv { dict set o $k $v }
 if {![info exists ::env(JOBS)]} { set ::env(JOBS) 2 }
 set dut [dict get $o -dut]; set src [dict get $o -source]
@@ -15,10 +18,13 @@ set fail 0
 proc bad {msg} { global fail; incr fail; puts "FAIL: $msg" }
 
 foreach tag {seedtestA seedtestB} {
-    if {[catch {exec tclsh [file join $root bench sweep.tcl] -dut $dut -mc 2 -seed [dict get $o -seed] -source $src -tag $tag 2>@1} log]} {
+    set f [file join $root build results $src ${dut}_$tag.tcl]
+    if {$tag eq "seedtestA" && [dict get $o -reference] ne ""} {
+        set f [dict get $o -reference]
+        if {![file exists $f]} { bad "no reference MC results $f" }
+    } elseif {[catch {exec tclsh [file join $root bench sweep.tcl] -dut $dut -mc 2 -seed [dict get $o -seed] -source $src -tag $tag 2>@1} log]} {
         puts $log; bad "sweep $tag failed"
     }
-    set f [file join $root build results $src ${dut}_$tag.tcl]
     set results {}
     if {[file exists $f]} { source $f }
     set R($tag) {}

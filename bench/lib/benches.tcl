@@ -84,8 +84,13 @@ proc ::tst::bench::pads {l} {
 namespace eval ::tst::bench {
     variable tstep 20e-12
     variable tmax 50e-12
-    # .option card of every bench deck
-    variable options {klu method=gear}
+    # .option card of every bench deck. rshunt: the SC-CMFB nodes (VB, the C3/C4 plates T3/B3/
+    # T4/B4) connect only to MIM plates, gates and switch source/drains, so at DC they float and
+    # the operating point is singular: on the R-C view gmin and source stepping failed ("Transient
+    # op failed, timestep too small"); on the s4_l4 schematic at tt they failed and the transient op
+    # ran > 20 min where the op with rshunt takes 8 s. 1e12 ohm to ground at every node (1.8 pA at
+    # 1.8 V) defines them; over a 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
+    variable options {klu method=gear rshunt=1e12}
 }
 proc ::tst::bench::tran_line {tstop} {
     variable tstep; variable tmax
@@ -105,10 +110,20 @@ proc ::tst::bench::tran_control {l nbits} {
         [tran_line $tstop] \
         [format "meas tran idd avg i(vdd) from=%g to=%g" $tsettle $tstop] \
         "let iddp = -idd" \
-        "echo \$&iddp > CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.data" \
-        "wrdata CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.wave [join $vecs]" \
+        "echo \$&iddp > [run_base].idd" \
+        "wrdata [run_base].wave [join $vecs]" \
+        [analyse_line tran $l $nbits] \
         ".endc"]
     return $L
+}
+
+# Base name of a run's output files (CACE fills in the run folder and index).
+proc ::tst::bench::run_base {} { return "CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}" }
+
+# Control-block line that analyses the run's waveform when the simulation ends
+# (bench/analyse.tcl writes <base>.data, the columns CACE reads, and <base>.res.tcl).
+proc ::tst::bench::analyse_line {bench l nbits} {
+    return "shell tclsh CACE\\{root\\}/bench/analyse.tcl $bench [run_base] $l $nbits CACE\\{vdd\\}"
 }
 
 # Far-end bench: a 100 ohm receiver across the pads. A lossless line only delays
@@ -127,7 +142,7 @@ proc ::tst::bench::farend_control {l nbits} {
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
     return [list ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" [tran_line $tstop] \
-        "wrdata CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.wave [join $vecs]" ".endc"]
+        "wrdata [run_base].wave [join $vecs]" [analyse_line farend $l $nbits] ".endc"]
 }
 
 # Code block lines of bench $kind for a DUT with l lanes.

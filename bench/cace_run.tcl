@@ -1,0 +1,163 @@
+#!/usr/bin/env tclsh
+# The transient bench of a form run by CACE from the instance's datasheet (cace/gen.tcl), on the
+# schematic or on the tiler's R-C extracted view, collected into the results format of
+# bench/sweep.tcl so that tests/check_spec.tcl and bench/datasheet.tcl read CACE's runs:
+#   tclsh bench/cace_run.tcl -dut DUT -form short|ci|long ?-source schematic|rcx? ?-tag TAG? ?-collect 1?
+# Writes build/results/<source>/<dut>_<tag>.tcl (default tag cace_<form>). CACE runs $JOBS
+# simulations at once (default nproc). Exit 1 if CACE fails to produce a result for any
+# condition, or if CACE's own Pass/Fail of a result disagrees with the limit of spec/spec.tcl
+# applied to the same value (the check that CACE reads the columns the analysis wrote).
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root compiler lib ngspice.tcl]
+source [file join $root spec spec.tcl]
+source [file join $root bench lib dut.tcl]
+namespace eval ::tst::cr {}
+
+proc ::tst::cr::slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
+
+# CACE's rcx source reads <netlist>/rcx/<dut>.spice: the tiler's R-C view with its rcx/
+# includes. CACE re-extracts when the layout is newer than that netlist, so the tiler's GDS
+# goes in dated before the copied view.
+proc ::tst::cr::prepare_rcx {dut} {
+    global root
+    set v [file join $root build views $dut]
+    if {![file exists [file join $v $dut.rcx.spice]]} { error "no extracted view of $dut (make tile SLICES=.. LANES=..)" }
+    set cdir [file join $root build cace $dut]
+    set nd [file join $cdir netlist rcx]
+    file delete -force $nd; file mkdir $nd
+    file copy [file join $v $dut.rcx.spice] [file join $nd $dut.spice]
+    file copy [file join $v rcx] [file join $nd rcx]
+    set gd [file join $cdir gds]
+    file delete -force $gd; file mkdir $gd
+    file copy [file join $v gds $dut.gds] [file join $gd $dut.gds]
+    file mtime [file join $gd $dut.gds] [expr {[file mtime [file join $nd $dut.spice]] - 60}]
+}
+
+# "key: value" lines of CACE's conditions.yaml -> dict.
+proc ::tst::cr::conditions {f} {
+    set d [dict create]
+    foreach ln [split [slurp $f] \n] {
+        if {[regexp {^(\w+):\s*'?([^']*?)'?\s*$} $ln -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
+
+# CACE's verdicts in summary.md: list of {parameter-display result Pass|Fail min typ max}.
+proc ::tst::cr::verdicts {summary} {
+    set v {}
+    foreach ln [split [slurp $summary] \n] {
+        set cells [lmap c [lrange [split $ln |] 1 end-1] { string trim $c }]
+        if {[llength $cells] < 10} continue
+        set st [lindex [lindex $cells end] 0]
+        # value cells: a number, or blank (a zero-width space) where no limit asks for it
+        set vals [lmap k {4 6 8} { set c [lindex $cells $k]; expr {[string is double -strict $c] ? $c : ""} }]
+        if {$st in {Pass Fail}} { lappend v [list [lindex $cells 0] [lindex $cells 2] $st {*}$vals] }
+    }
+    return $v
+}
+
+# The spec table's verdict on one figure of one lane of a run: Pass or Fail.
+proc ::tst::cr::judge {r res} {
+    if {![regexp {^(.*)_(\d+)$} $res -> key i]} { error "result name '$res' has no lane" }
+    foreach row [::tst::spec::rows] {
+        if {[dict get $row bench] ne "tran" || [dict get $row key] ne $key || [dict get $row info]} continue
+        set x [dict get $r lane$i $key]
+        set lo [dict get $row min]; set hi [dict get $row max]
+        if {$key eq "settle" && $x < 0} { return Fail }
+        return [expr {($lo ne "" && $x < $lo) || ($hi ne "" && $x > $hi) ? "Fail" : "Pass"}]
+    }
+    error "no transient spec row for result '$res'"
+}
+
+proc ::tst::cr::main {argv} {
+    global root
+    set o [dict create -dut tst_tx_s4_l1 -form short -source schematic]
+    foreach {k v} $argv { dict set o $k $v }
+    set dut [dict get $o -dut]; set form [dict get $o -form]; set src [dict get $o -source]
+    if {![dict exists $o -tag]} { dict set o -tag cace_$form }
+    lassign [::tst::dut::parse $dut] n l
+    set t0 [::tcl::clock::milliseconds]
+    # fewer runs than cores: the spare cores go to ngspice's threads (cace/gen.tcl writes the
+    # thread count into the .spiceinit CACE copies into every run)
+    if {![info exists ::env(TST_NG_THREADS)]} {
+        set ::env(TST_NG_THREADS) [::tst::ng::threads_for [llength [::tst::spec::conditions $form]]]
+    }
+    exec tclsh [file join $root cace gen.tcl] $dut -form $form
+    set ydir [expr {$form eq "long" ? [file join $root cace $dut] : [file join $root build cace $dut $form]}]
+    set yaml [file join $ydir $dut.yaml]
+    if {$src eq "rcx"} { prepare_rcx $dut }
+    set runs [file join $root build cace $dut runs_$form]
+    set conds [::tst::spec::conditions $form]
+    set jobs [::tst::ng::ncpu]
+    set np [expr {$form eq "long" ? 1 : [llength $conds]}]
+    set log [file join $root build cace $dut cace_$form.log]
+    # -collect 1: read the runs already there (no simulation)
+    if {![dict exists $o -collect] || ![dict get $o -collect]} {
+        file delete -force $runs
+        # CACE exits 2 when a spec fails (judged below from the values) and 0 on errors it logs
+        catch {exec sh -c "cd [list $root] && exec [list [file join $root build venv bin cace]] [list $yaml] -s $src -j $jobs \
+            --parallel-parameters $np --no-plot --no-progress-bar >[list $log] 2>&1"}
+    }
+    set results {}; set bad 0
+    set seen {}
+    foreach cy [glob -nocomplain [file join $runs * parameters * run_* conditions.yaml]] {
+        set rdir [file dirname $cy]
+        set c [conditions $cy]
+        set key [list [dict get $c corner] [dict get $c temperature] [dict get $c vdd]]
+        set rt [glob -nocomplain [file join $rdir *.res.tcl]]
+        if {[llength $rt] != 1} {
+            set err [glob -nocomplain [file join $rdir *.err]]
+            puts "FAILED: $key: no analysis in $rdir[expr {[llength $err] ? ": [string trim [slurp [lindex $err 0]]]" : ""}]"
+            incr bad; lappend results [dict create bench tran args "$dut $key cace" failed 1]; continue
+        }
+        source [lindex $rt 0]
+        lassign $key k t v
+        set r [dict merge [dict create bench tran dut $dut corner $k temp $t vdd $v source $src via cace rundir $rdir \
+            args [list tran $dut $k $t $v -source $src -form $form]] $analysed]
+        lappend results $r
+        lappend seen $key
+        for {set i 0} {$i < $l} {incr i} {
+            puts "RESULT bench=tran via=cace dut=$dut corner=$k temp=$t vdd=$v lane=$i [join [lmap {a b} [dict get $r lane$i] {format %s=%.6g $a $b}]]"
+        }
+    }
+    foreach c $conds {
+        if {$c ni $seen} { puts "FAILED: no CACE run at $c (log $log)"; incr bad; lappend results [dict create bench tran args "$dut $c cace" failed 1] }
+    }
+    # CACE's verdict on every result of every parameter against the spec table's verdict on
+    # the same values (a parameter covers one condition, or all 45 in the long form)
+    set sm [lsort [glob -nocomplain [file join $runs * summary.md]]]
+    set vs [expr {[llength $sm] ? [verdicts [lindex $sm end]] : {}}]
+    if {![llength $vs]} { puts "FAILED: no verdicts in CACE's summary.md (log $log)"; incr bad }
+    set nd 0; set nfail 0
+    foreach vd $vs {
+        lassign $vd disp res theirs cmin - cmax
+        set ours Pass; set xs {}
+        foreach r $results {
+            if {[dict exists $r failed]} continue
+            if {$form ne "long" && $disp ne "Transient rows at [dict get $r corner] [dict get $r temp] C [dict get $r vdd] V"} continue
+            if {[judge $r $res] eq "Fail"} { set ours Fail }
+            regexp {^(.*)_(\d+)$} $res -> key i
+            lappend xs [dict get $r lane$i $key]
+        }
+        if {$theirs eq "Fail"} { incr nfail }
+        if {$theirs ne $ours} { incr nd; puts "FAILED: CACE says $theirs, spec table says $ours: $disp $res" }
+        # the values CACE read are the analysis' values (6 printed digits)
+        set xs [lsort -real $xs]
+        foreach {c x} [list $cmin [lindex $xs 0] $cmax [lindex $xs end]] {
+            if {$c ne "" && $x ne "" && abs($c - $x) > 1e-5 * max(abs($x), 1e-15)} {
+                incr nd; puts "FAILED: CACE read $c, the analysis wrote $x: $disp $res"
+            }
+        }
+    }
+    puts "CACE verdicts: [llength $vs] results, $nfail Fail, $nd disagreeing with the spec table ([lindex $sm end])"
+    if {$nd} { incr bad }
+    set f [file join $root build results $src ${dut}_[dict get $o -tag].tcl]
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts $fh [list set results $results]; close $fh
+    puts [format "cace %s %s %s: %d runs, %d problems, wall %.1f s -> %s" $dut $form $src [llength $results] $bad \
+        [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] $f]
+    exit [expr {$bad > 0}]
+}
+
+::tst::cr::main $argv

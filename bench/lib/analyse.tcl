@@ -1,0 +1,96 @@
+# analyse.tcl - waveform analysis of the transient benches, shared by both paths that run
+# them: the bench's own ngspice control block calls bench/analyse.tcl (`shell`) when the
+# simulation ends, under CACE and under plain ngspice (bench/run.tcl) alike, so the two paths
+# report the same figures from the same code.
+if {[info commands ::tst::wave::read] eq ""} { source [file join [file dirname [info script]] wave.tcl] }
+if {[info commands ::tst::bench::template] eq ""} { source [file join [file dirname [info script]] benches.tcl] }
+namespace eval ::tst::an {}
+
+# Eye and bit-centre levels of one lane after settling: {t0 vd eye levels}.
+proc ::tst::an::eye_levels {t vp vn nbits} {
+    set ui $::tst::bench::ui
+    set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
+    set vd [lmap a $vp b $vn {expr {$a - $b}}]
+    set e [::tst::wave::eye $t $vd $t0 $ui $nbits]
+    # bit centres sit half a UI after the measured crossing phase
+    set tc [expr {$t0 + [dict get $e crossing_offset]}]
+    set lv [::tst::wave::vod_levels $t $vp $vn $tc $ui [expr {$nbits-1}]]
+    return [list $t0 $vd $e $lv]
+}
+
+# CM start-up settling: CM averaged over one CMFB clock period, first time after which
+# it stays within tol of its final value (tol from the spec table's CM band resolution).
+# Returns -1 when it never does.
+proc ::tst::an::cm_settle {t vp vn final tend} {
+    set per [expr {1.0/$::tst::bench::fclk}]
+    set step [expr {$per/4}]
+    set ts {}; set vs {}
+    for {set x $per} {$x <= $tend} {set x [expr {$x + $step}]} {
+        lappend ts $x
+        lappend vs [dict get [::tst::wave::vcm $t $vp $vn [expr {$x-$per}] $x] mean]
+    }
+    set t1 [lindex $ts 0]
+    set s [::tst::wave::settle $ts $vs $final [::tst::spec::settle_tol] $t1]
+    if {$s < 0} { return -1 }
+    return [expr {$s + $t1}]
+}
+
+# Figures of one lane of the tran bench.
+proc ::tst::an::tran {t vp vn nbits} {
+    set ui $::tst::bench::ui
+    lassign [eye_levels $t $vp $vn $nbits] t0 vd e lv
+    set cm [::tst::wave::vcm $t $vp $vn $t0 [expr {$t0 + $nbits*$ui}]]
+    set ed [::tst::wave::edges $t $vd $t0]
+    set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
+    set st [cm_settle $t $vp $vn [dict get $cm mean] $t0]
+    return [dict create vod [dict get $lv vod] vod_min [dict get $lv vod_min] \
+        vcm [dict get $cm mean] vcm_pp [dict get $cm pp] \
+        eye_h [dict get $e height] eye_w [dict get $e width] jitter [dict get $e jitter_pp] \
+        trise [dict get $ed rise_max] tfall [dict get $ed fall_max] dcd $dcd settle $st]
+}
+
+# Figures of one lane of the far-end bench.
+proc ::tst::an::farend {t vp vn nbits} {
+    lassign [eye_levels $t $vp $vn $nbits] t0 vd e lv
+    return [dict create vod_far [dict get $lv vod] eye_h_far [dict get $e height]]
+}
+
+# Figures each bench reports per lane, in the column order of its .data file (CACE reads the
+# columns as <figure>_<lane>; the tran bench's first column is the supply current of all lanes).
+proc ::tst::an::figures {bench} {
+    switch -- $bench {
+        tran   { return {vod vod_min vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle idd_lane} }
+        farend { return {vod_far eye_h_far} }
+        default { error "no waveform analysis for bench '$bench'" }
+    }
+}
+proc ::tst::an::columns {bench l} {
+    set c [expr {$bench eq "tran" ? {idd} : {}}]
+    for {set i 0} {$i < $l} {incr i} { foreach f [figures $bench] { lappend c ${f}_$i } }
+    return $c
+}
+
+# Analyse BASE.wave (and BASE.idd) of a finished run; returns the result dict
+# {idd .. lane0 {..} ..} and writes BASE.data (the CACE columns, one line) and BASE.res.tcl.
+proc ::tst::an::run {bench base l nbits vdd} {
+    set w [::tst::wave::read $base.wave -format plain]
+    set res [dict create]
+    if {$bench eq "tran"} {
+        set fh [open $base.idd]; set idd [string trim [read $fh]]; close $fh
+        if {![string is double -strict $idd]} { error "no supply current in $base.idd" }
+        dict set res idd $idd
+    }
+    set row [expr {$bench eq "tran" ? [list [dict get $res idd]] : {}}]
+    for {set i 0} {$i < $l} {incr i} {
+        set vp [lindex [dict get $w cols] [expr {2*$i}]]
+        set vn [lindex [dict get $w cols] [expr {2*$i+1}]]
+        set a [$bench [dict get $w t] $vp $vn $nbits]
+        if {[dict exists $a vcm]} { dict set a vocm_err [expr {[dict get $a vcm] - $vdd/2.0}] }
+        if {[dict exists $res idd]} { dict set a idd_lane [expr {[dict get $res idd]/$l}] }
+        dict set res lane$i $a
+        foreach f [figures $bench] { lappend row [format %.6g [dict get $a $f]] }
+    }
+    set fh [open $base.data w]; puts $fh [join $row " "]; close $fh
+    set fh [open $base.res.tcl w]; puts $fh [list set analysed $res]; close $fh
+    return $res
+}

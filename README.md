@@ -78,9 +78,23 @@ kit sky130A (open_pdks) at `$PDK_ROOT` (default /opt/pdk). Python only inside
   still 600 ohm), so parallel and series resistor units are separate instances.
 * The transient benches use `.option klu method=gear`; the default trapezoidal
   integration aborts ("timestep too small") on this circuit with a 20 ps step.
-* CACE: `make cace` runs the generated datasheet; the checked path is the plain
-  ngspice one (`bench/run.tcl`), because the loop-gain bench needs a probe edit of
-  the DUT netlist that a CACE template cannot express.
+* CACE: `cace/gen.tcl` writes each instance's datasheet (cace_format 5.2; the long-form
+  ones of the sign-off instances are committed as `cace/<dut>/<dut>.yaml`) with every
+  transient row of the spec table, per lane, as a result of the transient bench. The bench's
+  control block runs `bench/analyse.tcl` through ngspice's `shell` when the simulation ends,
+  so CACE and plain ngspice (`bench/run.tcl`) report the same figures from the same code.
+  `bench/cace_run.tcl` runs a form through CACE and collects the runs; it also checks that
+  CACE's Pass/Fail and the values it read equal the analysis' and the spec table's. The sign-off
+  transient runs go through CACE; the loop-gain bench (a probe edit of the DUT netlist that a
+  CACE template cannot express), the far-end information bench and the mismatch MC run on the
+  plain path. `make cace [FORM=short]` runs the schematic.
+* ngspice-45 runs BSIM4 device loading on `num_threads` OpenMP threads, 2 unless set in
+  `.spiceinit`; `OMP_NUM_THREADS` does not change it. Every deck's `.spiceinit` sets it
+  (`::tst::ng::spiceinit`): 1 when the sweep keeps every core busy (measured on the s4_l1
+  schematic tran: 78 s CPU at 1 thread, 110 s CPU / 57 s wall at 2), 2 when there are fewer decks
+  than cores.
+* Every bench deck carries `.option rshunt=1e12`: the SC-CMFB nodes float at DC, and without it
+  the operating point failed on the R-C views and on the s4_l4 schematic at tt (bench/lib/benches.tcl).
 * `tests/known_failures.tcl` lists spec rows the current schematic is known to
   fail, with the reason; the checker prints them as XFAIL in every report and
   fails if one starts to pass. They are open design work, not waivers.
@@ -103,9 +117,6 @@ The checker judges each lane of a multi-lane instance as its own row (`swing/lan
 MC rows are judged on the first sign-off instance only.
 
 Notes:
-* The R-C view needs `.option rshunt=1e12` (bench/run.tcl adds it for `-source rcx`): the
-  SC-CMFB cap nodes touch only switch source/drains and MIM plates, so ngspice's DC operating
-  point was singular (gmin and source stepping failed, "Transient op failed, timestep too small").
 * R-C view size and cost: the tiler reduces Magic's extresist netlist (compiler/tiler/spice.tcl:
   parallel fingers merged, R-only nodes eliminated exactly, TICER below 1 ps): tst_tx_s4_l1
   flattened 1132 -> 202 MOS, 12241 -> 1841 R; s4_l4 4296 -> 652 MOS, 47556 -> 6542 R; the

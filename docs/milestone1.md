@@ -51,7 +51,10 @@ array, so they are sized for the largest instance the compiler builds (16 slices
   L = 50 um into the 2/1 NMOS diode, 18.5 uA at tt 27 C, tail x2): K = 6, tail 222 uA; the
   64-slice kick is absorbed in 242 ns (hand) beside the 71 uA of keeper current. A first
   rule without the keeper term gave K = 4: on the 16 x 4 schematic at fs -40 C 1.71 V its VPON
-  still took ~0.6 us (keepers ~60 uA of the 148 uA tail) and the CM settled in 0.93 us.
+  still took ~0.6 us (keepers ~60 uA of the 148 uA tail) and the CM settled in 0.91-0.94 us (with
+  the one-lane VDD/2 divider); with K = 6 and the four-lane divider it settles in 0.65-0.67 us.
+  The four-lane sign-off array (s4_l4) at the same corner: 0.73-0.81 us with the unit OTA,
+  0.42-0.45 us now (schematic); 1.30 us (FAIL) and 0.53-0.59 us on the R-C view.
   Bias-loop stability over the load range: VPON carries 2.3 pF per slice (decap + the reset
   gate node), 6 pF (s2_l1) to 150 pF (s16_l4); the dominant pole is VPON itself, so a smaller
   array only raises the loop's bandwidth.
