@@ -175,13 +175,15 @@ faults: netlist
 # sign-off instances, fixed-seed mismatch MC on the first, per-lane spec check, MC report
 # (mean/sigma/min/max/margin in sigma, histogram), datasheets; wall time of every stage.
 # Parallel ngspice runs: $$JOBS (default nproc). REBUILD=auto rebuilds a missing/stale view.
+# REUSE=1 keeps the results of an earlier run of the form that are newer than the views.
 SIGNOFF_DUTS ?= tst_tx_s4_l1 tst_tx_s4_l4
 REBUILD      ?= auto
+REUSE        ?= 0
 .PHONY: signoff signoff-short fill-check datasheet cace-rcx-test
 signoff: deps
-	$(TCLSH) bench/signoff.tcl -form long -duts "$(SIGNOFF_DUTS)" -mc $(RUNS) -seed $(SEED) -rebuild $(REBUILD)
+	$(TCLSH) bench/signoff.tcl -form long -duts "$(SIGNOFF_DUTS)" -mc $(RUNS) -seed $(SEED) -rebuild $(REBUILD) -reuse $(REUSE)
 signoff-short: deps
-	$(TCLSH) bench/signoff.tcl -form short -duts "$(SIGNOFF_DUTS)" -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD)
+	$(TCLSH) bench/signoff.tcl -form short -duts "$(SIGNOFF_DUTS)" -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD) -reuse $(REUSE)
 # CACE and plain ngspice on the same R-C view agree on every transient row (tests/test_cace_vs_ngspice.tcl)
 cace-rcx-test: deps
 	$(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx

@@ -16,8 +16,10 @@ netlists, LEF, Verilog, datasheet skeleton).
     make          # deps (venv with cace under build/), schematics, netlists, layout and views of tst_tx_s4_l1
     make test     # CI: unit tests, generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
                   # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
-                  # 4 corners, 2-run MC) + checker, R-C view of s4_l1 (3 corners + stb + 2-run MC),
-                  # planted LVS/DRC/structure faults + one swing fault
+                  # 4 corners, 2-run MC, same-seed repeat) + checker, R-C view of s4_l1 through CACE
+                  # (tt and the two extreme corners, stb at tt, 2-run MC), CACE vs plain ngspice on
+                  # every transient row (R-C s4_l1 tt), R-C view of s4_l4 through CACE at tt,
+                  # planted LVS/DRC/structure faults + one swing fault; wall time printed per stage
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
@@ -25,7 +27,7 @@ with one error line and a non-zero exit.
 Other targets: `make oppoint` (re-characterise the kit, rewrite `spec/sizing.tcl`),
 `make sim` (short benches), `make scan` (45-point long form: tt ss ff sf fs x
 -40/27/125 C x 1.71/1.8/1.89 V), `make mc RUNS=N [SEED=S]` (mismatch Monte Carlo),
-`make cace` (CACE run of the generated datasheet).
+`make cace [FORM=short]` (CACE run of the instance's datasheet on the schematic).
 Layout: `make layout` (redraw mag/ leaf cells), `make leafcheck` (per leaf cell: Magic
 drc(full), KLayout sky130A_mr.drc feol/beol/offgrid, netgen LVS, PNG in build/leaf/),
 `make tile drc lvs structure` (one instance), `make views` (view library in
@@ -101,12 +103,13 @@ kit sky130A (open_pdks) at `$PDK_ROOT` (default /opt/pdk). Python only inside
 
 ## Post-layout sign-off (issue 5)
 
-    make signoff-short     # CI form: rcx, s4_l1 + s4_l4 at tt 27/1.8, ss -40/1.71, ff 125/1.89, MC_CI-run MC on s4_l1
-    make signoff           # long form: 45 PVT points on both, RUNS-run (30) fixed-seed MC on s4_l1
+    make signoff-short     # rcx, s4_l1 + s4_l4 at the 4 short-form conditions (tran via CACE, stb), MC_CI-run MC on s4_l1
+    make signoff           # long form: 45 PVT points on both (tran via CACE, stb; farend at tt 27/1.8),
+                           # RUNS-run (30) fixed-seed MC on s4_l1; REUSE=1 resumes an interrupted run
     make datasheet         # docs/datasheets/<dut>.md from whatever sign-off results exist
     make fill-check        # KLayout fill of s4_l1 and s4_l4 under build/fill/, kit density checks, DRC of the fill
     tclsh tests/test_mc_seed.tcl          # same seed twice -> same figures (2-run MC)
-    tclsh tests/test_cace_vs_ngspice.tcl  # CACE vs plain ngspice on idd, same netlist
+    tclsh tests/test_cace_vs_ngspice.tcl  # CACE vs plain ngspice on every transient row, same netlist
 
 `bench/signoff.tcl` prints one line per stage with its wall time (views, sim per instance,
 MC, MC report, check per instance, datasheets) and writes build/reports/signoff/ (check
@@ -124,20 +127,20 @@ Notes:
   the 1.33 us run); s4_l4 about 6-8 times that. Before the reduction one s4_l1 run took 68 min CPU.
 * Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
   Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
-* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran; stb at tt) with a
-  2-run fixed-seed MC; `make signoff-short` runs both instances at the 4 short-form conditions
-  (tran + stb) and `make signoff` the 45-point long form. CPU per 1.33 us run, measured:
-  schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 1852 s; the s4_l4 R-C run is therefore not in
-  make test (`make signoff-ci-l4`), its DRC, LVS and structure check are.
-* CACE 2.13 (`build/venv`): on the schematic its idd equals the plain ngspice path exactly
-  (9.17688 mA at tt 27 C 1.8 V, `tests/test_cace_vs_ngspice.tcl`). Its log prints xschem's
-  "undriven node"/"open net" lines as ERROR (the bench nets are driven from the code block):
-  harmless; its exit code is not trusted (the test reads the .data file and summary.md).
-  `-source rcx` copies the tiler's R-C view to build/cace/<dut>/netlist/rcx/ and the tiler's GDS
-  to build/cace/<dut>/gds/ (CACE's rcx source refuses to run without a layout, and re-extracts
-  when the layout is newer than the netlist, so the GDS is dated before the copied view).
-  Measured 2026-12-16, s4_l1 R-C view, tt 27 C 1.8 V: CACE idd 8.86692 mA, plain ngspice
-  8.86690 mA (0.0002 %), PASS (`make cace-rcx-test`, ~2 R-C runs; not in make test for time).
+* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE; stb
+  at tt) with a 2-run fixed-seed MC, the CACE-vs-plain comparison at tt, and R-C s4_l4 at tt
+  through CACE; `make signoff-short` runs both instances at the 4 short-form conditions
+  (tran + stb) and `make signoff` the 45-point long form. CPU per 1.33 us run at 1 ngspice
+  thread, measured on a quiet machine: schematic s4_l1 ~80-100 s, R-C s4_l1 ~175 s, R-C s4_l4
+  ~1300 s; R-C stb: s4_l1 75 s, s4_l4 400 s (all four lanes).
+* CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
+  (the bench nets are driven from the code block): harmless; its exit code is not trusted
+  (bench/cace_run.tcl reads every run's analysis and CACE's summary.md, and fails on a missing
+  run or a verdict or value that differs from the analysis'). `-source rcx` copies the tiler's
+  R-C view to build/cace/<dut>/netlist/rcx/ and the tiler's GDS to build/cace/<dut>/gds/ (CACE's
+  rcx source refuses to run without a layout, and re-extracts when the layout is newer than the
+  netlist, so the GDS is dated before the copied view). CACE is started in the repository root
+  (the datasheet names the project .spiceinit relative to it).
 * Density: the kit deck `met_min_ca_density.lydrc` checks only a *maximum* density (clear area
   >= 40 %) over the boundary layer 235/4, so it passes these cells with or without fill; the
   minimum densities (35 % li/met1-4, 45 % met5, from `libs.tech/magic/check_density.py`, 700 um
