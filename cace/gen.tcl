@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes the CACE datasheet (cace_format 5.2) of one instance from spec/spec.tcl and the
 # bench templates of bench/lib/benches.tcl:
-#   tclsh cace/gen.tcl DUT ?-form long|short|ci? ?-dir DIR?
+#   tclsh cace/gen.tcl DUT ?-form long|short|ci|typ? ?-dir DIR? ?-templates 0|1?
 # The datasheet has one parameter per transient-bench run set. The long form is the product
 # tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V (one parameter, 45 runs); the short and ci
 # forms are lists of conditions (spec/spec.tcl), one parameter each. Every lane's transient
@@ -74,7 +74,7 @@ proc ::tst::cace::parameter {name display l conds ind} {
 proc ::tst::cace::main {argv} {
     global root
     set dut [lindex $argv 0]
-    set o [dict create -form long -dir ""]
+    set o [dict create -form long -dir "" -templates 1]
     foreach {k v} [lrange $argv 1 end] { dict set o $k $v }
     lassign [::tst::dut::parse $dut] n l
     set form [dict get $o -form]
@@ -90,9 +90,13 @@ proc ::tst::cace::main {argv} {
     ::tst::ng::spiceinit [file join $root $b]
     set ::tst::cace::spiceinit [file join $b .spiceinit]
     set nbits [expr {$form eq "long" ? $::tst::bench::nbits_long : $::tst::bench::nbits_short}]
-    set fh [open [file join $tdir tb_tran.sch] w]
-    puts $fh [::tst::bench::template tran $dut $l $nbits [file join $root xschem $dut.sym]]
-    close $fh
+    # -templates 0: the datasheet alone (tests/check_generated.tcl; the template needs the
+    # instance's symbol, which `make schematics SLICES=.. LANES=..` writes)
+    if {[dict get $o -templates]} {
+        set fh [open [file join $tdir tb_tran.sch] w]
+        puts $fh [::tst::bench::template tran $dut $l $nbits [file join $root xschem $dut.sym]]
+        close $fh
+    }
     set pins ""
     foreach p [::tst::bench::dut_ports $l] { append pins "  $p: {description: $p, type: signal, direction: inout}\n" }
     set Y "name: $dut

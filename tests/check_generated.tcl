@@ -28,7 +28,7 @@ foreach f [glob -directory $tmp *.sch *.sym] {
 # CACE datasheets of the sign-off instances (long form): regenerate into tmp and compare
 foreach dut {tst_tx_s4_l1 tst_tx_s4_l4} {
     set d [file join $tmp cace $dut]
-    exec tclsh [file join $root cace gen.tcl] $dut -form long -dir $d
+    exec tclsh [file join $root cace gen.tcl] $dut -form long -dir $d -templates 0
     set c [file join $root cace $dut $dut.yaml]
     # paths: root is relative to the datasheet's folder, so it differs in tmp
     set strip {t { regsub {root: [^,]*,} $t {root: R,} }}
