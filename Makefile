@@ -3,7 +3,7 @@
 #   make test       what CI runs: unit tests, sizing/schematic consistency, short-form benches + checker
 #   make sim        short-form benches (tt + extreme corners) on the schematic
 #   make scan       long form: 5 corners x 3 temps x 3 VDD (45 points)
-#   make mc RUNS=N [SEED=S]   fixed-seed mismatch Monte Carlo
+#   make mc RUNS=N [SEED=S] [SOURCE=rcx]   fixed-seed mismatch Monte Carlo (+ report, histogram)
 #   make cace [FORM=short]   CACE run of the instance's datasheet on the schematic (build/venv)
 SHELL    := /bin/bash
 SLICES   ?= 4
@@ -62,9 +62,13 @@ scan: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form long -benches tran
 	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -results $(RES)/$(DUT)_long.tcl -rows "swing vocm eye_h eye_w trise tfall cm_settle idd dyncm" -md build/reports/scan_tran.md
 
+# mismatch MC on the schematic, or on the tiler's R-C view with SOURCE=rcx (make tile first);
+# report with mean/sigma/min/max/margin in sigma and histogram: build/reports/mc_<source>_<dut>.md
+SOURCE ?= schematic
 mc: netlist
-	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED)
-	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -results $(RES)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
+	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED) -source $(SOURCE)
+	$(TCLSH) bench/signoff_mc.tcl -results build/results/$(SOURCE)/$(DUT)_mc.tcl -dut $(DUT) -out build/reports/mc_$(SOURCE)_$(DUT)
+	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -source $(SOURCE) -results build/results/$(SOURCE)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
 
 # CACE run of the instance's datasheet (cace/gen.tcl) on the schematic, FORM short|ci|typ|long
 FORM ?= short
@@ -81,16 +85,21 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
+# The four-lane array's R-C run (one deck, ~1300 s CPU) starts in the background, one ngspice
+# thread, and overlaps the other stages (which run JOBS decks at a time); the recipe waits for it.
 test: deps unit check-sizing leafcheck layout-ci fill-check netlist
-	@mkdir -p build/reports; rc=0; \
+	@mkdir -p build/reports; rc=0; t4=$$(date +%s); \
+	( TST_NG_THREADS=1 $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
+	  >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI) || rc=1; echo "stage sim: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED) || rc=1; echo "stage mc: $$(( $$(date +%s)-t0 )) s"; \
 	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -exclude farend -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" || rc=1; \
 	t0=$$(date +%s); $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl || rc=1; echo "stage mc seed: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never || rc=1; echo "stage rcx s4_l1: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl || rc=1; echo "stage cace vs ngspice: $$(( $$(date +%s)-t0 )) s"; \
-	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never || rc=1; echo "stage rcx s4_l4: $$(( $$(date +%s)-t0 )) s"; \
 	t0=$$(date +%s); $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI) || rc=1; echo "stage faults: $$(( $$(date +%s)-t0 )) s"; \
+	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || rc=1; \
+	echo "stage rcx s4_l4 (background, from the first simulation stage): $$(( $$(date +%s)-t4 )) s"; \
 	echo "make test exit $$rc"; exit $$rc
 
 # The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE

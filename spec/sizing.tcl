@@ -4,7 +4,8 @@ set ::tst::sizing [dict create \
     bias.cbref 20 \
     bias.ccm 30 \
     bias.rb_l 50 \
-    bias.rcm_l 2.5 \
+    bias.rcm_l 11.9 \
+    bias.rcm_model res_high_po_1p41 \
     bias.rdiv_l 20 \
     cbot.side 16.1 \
     cm.c1 8 \
@@ -31,8 +32,8 @@ set ::tst::sizing [dict create \
     est.n_headroom_max 10 \
     est.ota_iref 1.85296e-05 \
     est.ota_itail 0.000222355 \
-    est.vcm_idd 0.000345122 \
-    est.vcm_tau 8.6126e-09 \
+    est.vcm_idd 0.000298157 \
+    est.vcm_tau 9.96924e-09 \
     est.vgs_tail_tt 0.896604 \
     est.voff_tt 1.35055 \
     est.von_tt 0.600001 \

@@ -7,17 +7,17 @@ E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -200 30 0 0 {name=p_VSS lab=VSS}
 C {devices/opin.sym} -200 60 0 0 {name=p_VCMREF lab=VCMREF}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=RT
-model=res_high_po_0p35
-L=2.5
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 0 0 0 {name=RT
+model=res_high_po_1p41
+L=11.9
 mult=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200.0 -30.0 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 200.0 30.0 0 0 {name=l2 lab=VCMREF}
 C {devices/lab_pin.sym} 180.0 0.0 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=RB
-model=res_high_po_0p35
-L=2.5
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 0 0 0 {name=RB
+model=res_high_po_1p41
+L=11.9
 mult=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 400.0 -30.0 0 0 {name=l4 lab=VCMREF}

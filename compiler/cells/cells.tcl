@@ -111,8 +111,8 @@ proc ::tst::cells::bias {} {
 # --- VDD/2 reference -------------------------------------------------------------
 proc ::tst::cells::vcmref {} {
     ::tst::sch::begin tst_vcmref {{VDD inout} {VSS inout} {VCMREF out}}
-    ::tst::sch::rhp RT VDD VCMREF VSS res_high_po_0p35 [S bias.rcm_l]
-    ::tst::sch::rhp RB VCMREF VSS VSS res_high_po_0p35 [S bias.rcm_l]
+    ::tst::sch::rhp RT VDD VCMREF VSS [S bias.rcm_model] [S bias.rcm_l]
+    ::tst::sch::rhp RB VCMREF VSS VSS [S bias.rcm_model] [S bias.rcm_l]
     ::tst::sch::mim CC VCMREF VSS [S bias.ccm]
     ::tst::sch::finish $::tst::cells::xdir
 }

@@ -152,7 +152,7 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  divider supply current per slice   %10.3f mA (both sides, PRBS density 0.5)" [expr {[dict get $sz est.i_div_slice]*1e3}]]
     lappend L [format "  SC-CMFB C1/C3 sides %.2f/%.2f um (paper 75 fF/1.5 pF): tail gate Cp %.3f pF, error left per 100 ns %.3f, %.1f periods to the settling band" \
         [dict get $sz cm.c1] [dict get $sz cm.c3] [expr {[dict get $sz est.cm_cp]*1e12}] [dict get $sz est.cm_r] [dict get $sz est.cm_periods]]
-    lappend L [format "  VDD/2 reference: 2 x res_high_po_0p35 L=%.1f um, tau %.1f ns after each PH1 kick of %d lanes, %.0f uA" \
+    lappend L [format "  VDD/2 reference: 2 x res_high_po_1p41 L=%.2f um, tau %.1f ns after each PH1 kick of %d lanes, %.0f uA" \
         [dict get $sz bias.rcm_l] [expr {[dict get $sz est.vcm_tau]*1e9}] [lindex [limit lanes] 1] [expr {[dict get $sz est.vcm_idd]*1e6}]]
     lappend L [format "  CM sense divider: 2 x res_high_po_0p35 L=%.1f um (%.1f kohm each, %.2f %% of the 100 ohm load)" \
         [dict get $sz cm.rs_l] [expr {[dict get $sz est.cm_rs]/1e3}] [expr {100.0*100.0/(2.0*[dict get $sz est.cm_rs])}]]
@@ -196,7 +196,11 @@ proc ::tst::op::headroom {sz von_tt vt} {
 # In PH1 C3 and C4 of every lane dump their charge into the shared VCMREF: the divider must
 # recover within a phase for the largest array, tau = (R/2)(Ccc + 2 Lmax C3) <= vcm_tau_per_phase * T/2
 # (sized for one lane, the four-lane array's VCMREF kept 15 % of the CM error: 2 x 4 C3 switched
-# at 10 MHz is 21 kohm against the divider's 3.6 kohm).
+# at 10 MHz is 21 kohm against the divider's 3.6 kohm). VCMREF's mismatch is the output CM's
+# offset one to one, so the divider uses the wide res_high_po_1p41 of the termination
+# (R(L) = a + b L as characterised): at the ~3.1 kohm this needs, a 200-run tt_mm Monte Carlo of
+# the divider alone gave sigma(VCMREF) = 3.7 mV, against 18.2 mV for res_high_po_0p35 of the same
+# resistance (L = 2.5 um) and 10.6 mV for the one-lane 0p35 divider (L = 6 um).
 proc ::tst::op::cmfb {tab sz} {
     if {![namespace exists ::tst::spec]} { source [file join $::tst::ng::root spec spec.tcl] }
     set vdd [dict get $sz vdd]
@@ -213,19 +217,24 @@ proc ::tst::op::cmfb {tab sz} {
     set s3 [mim_side [expr {($c1 + $cp/2.0) * (1.0/$r - 1.0)}]]
     set c3 [mim_c $s3 $s3]
     set r_act [expr {($c1 + $cp/2.0) / ($c1 + $cp/2.0 + $c3)}]
-    # VDD/2 divider of two res_high_po_0p35 (R per um from the L = 20 um characterisation)
+    # res_high_po_0p35 R per um (L = 20 um characterisation), for the CM sense divider
     set r_per_um [expr {[dict get [::tst::char::row $tab tt 27 r] rx20] / 20.0}]
+    # VDD/2 divider: two res_high_po_1p41, R(L) = a + b L from the L = 1 / 3 um characterisation
+    set rr [::tst::char::row $tab tt 27 r]
+    set b [expr {([dict get $rr r3] - [dict get $rr r1]) / 2.0}]
+    set a [expr {[dict get $rr r1] - $b}]
     set ccc [mim_c [c vcm_cc_side] [c vcm_cc_side]]
     set tau_max [expr {[c vcm_tau_per_phase] * $tclk / 2.0}]
     set cload [expr {$ccc + 2.0 * [lindex [limit lanes] 1] * $c3}]
-    set l [expr {floor(2.0 * $tau_max / $cload / $r_per_um * 2.0) / 2.0}]
-    set tau [expr {$l * $r_per_um / 2.0 * $cload}]
+    set l [expr {floor((2.0 * $tau_max / $cload - $a) / $b * 20.0) / 20.0}]
+    set rcm [expr {$a + $b * $l}]
+    set tau [expr {$rcm / 2.0 * $cload}]
     # CM sense divider TXP-CMS-TXN: C3 + C4 charge through R/2 within a phase as well
     set ls [expr {floor($tau_max / $c3 / $r_per_um * 2.0) / 2.0}]
-    return [dict create cm.c1 $s1 cm.c3 $s3 bias.rcm_l $l bias.ccm [c vcm_cc_side] cm.rs_l $ls \
+    return [dict create cm.c1 $s1 cm.c3 $s3 bias.rcm_l $l bias.rcm_model res_high_po_1p41 bias.ccm [c vcm_cc_side] cm.rs_l $ls \
         est.cm_rs [expr {$ls * $r_per_um}] \
         est.cm_cp $cp est.cm_r $r_act est.cm_periods [expr {log($tol/($vdd/2.0))/log($r_act)}] \
-        est.vcm_tau $tau est.vcm_idd [expr {$vdd / (2.0 * $l * $r_per_um)}]]
+        est.vcm_tau $tau est.vcm_idd [expr {$vdd / (2.0 * $rcm)}]]
 }
 
 # Bias OTA (5T, drives VPON, which every slice of the array shares). Two currents reach VPON

@@ -1,4 +1,4 @@
-# tst_vcmref: VDD/2 reference. RT (VDD-VCMREF) and RB (VCMREF-VSS), res_high_po_0p35 of
+# tst_vcmref: VDD/2 reference. RT (VDD-VCMREF) and RB (VCMREF-VSS), bias.rcm_model of
 # length bias.rcm_l side by side in one p-tap ring (bodies on VSS), decoupled by a
 # bias.ccm x bias.ccm MIM cap (top plate VCMREF, bottom plate VSS).
 source [file join [file dirname [info script]] .. lib draw.tcl]
@@ -10,7 +10,7 @@ namespace eval ::tst::lay {
 
     # resistors: bottom heads joined (VCMREF); RT top -> VDD, RB top -> ring (VSS)
     set ry1 [expr {[C rail VSS] + [C rail w]/2.0}]
-    set d [place res_high_po_0p35 xr 1.90 [expr {[C rail w] + 1.0}] [list l [S bias.rcm_l] nx 2 guard 0]]
+    set d [place [S bias.rcm_model] xr 1.90 [expr {[C rail w] + 1.0}] [list l [S bias.rcm_l] nx 2 guard 0]]
     lassign [dict get $d bbox] bx1 by1 bx2 by2
     lassign [dict get $d r] rt rb
     set rx1 0.90; set rx2 [expr {$bx2 + 1.0}]; set ry2 [expr {$by2 + 1.0}]

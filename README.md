@@ -26,7 +26,7 @@ with one error line and a non-zero exit.
 
 Other targets: `make oppoint` (re-characterise the kit, rewrite `spec/sizing.tcl`),
 `make sim` (short benches), `make scan` (45-point long form: tt ss ff sf fs x
--40/27/125 C x 1.71/1.8/1.89 V), `make mc RUNS=N [SEED=S]` (mismatch Monte Carlo),
+-40/27/125 C x 1.71/1.8/1.89 V), `make mc RUNS=N [SEED=S] [SOURCE=rcx]` (mismatch Monte Carlo on the schematic or the R-C view, report with histogram),
 `make cace [FORM=short]` (CACE run of the instance's datasheet on the schematic).
 Layout: `make layout` (redraw mag/ leaf cells), `make leafcheck` (per leaf cell: Magic
 drc(full), KLayout sky130A_mr.drc feol/beol/offgrid, netgen LVS, PNG in build/leaf/),
