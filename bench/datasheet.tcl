@@ -70,6 +70,26 @@ proc ::tst::ds::relpath {from to} {
 }
 
 # Plots of the tt 27 C 1.8 V runs; returns a list of markdown lines.
+# The paper's CMFB loop figures {gain_dB ugf_Hz pm_deg}, read from the spec rows' brief texts.
+proc ::tst::ds::paper_loop {} {
+    set out {}
+    foreach {id scale} {cm_gain 1 cm_ugf 1e6 cm_pm 1} {
+        if {![regexp {^([-0-9.]+)} [dict get [::tst::spec::row $id] brief] -> v]} { error "no paper figure in the brief of $id" }
+        lappend out [expr {$v * $scale}]
+    }
+    return $out
+}
+
+# A small copy of a plot beside the datasheet (img/<dut>_<name>.png, committed with it) when the
+# PNG is below the 50 KB file limit; returns the markdown line that shows it, or "".
+proc ::tst::ds::keep_png {png mddir dut name} {
+    if {![file exists $png] || [file size $png] >= 50000} { return "" }
+    file mkdir [file join $mddir img]
+    set dst [file join $mddir img ${dut}_$name.png]
+    file copy -force $png $dst
+    return "  !\[$name\](img/[file tail $dst])"
+}
+
 # The tt 27 C 1.8 V tran waveform: the run folder a result names (CACE runs), else the
 # plain-ngspice run folder.
 proc ::tst::ds::tt_wave {dut src results} {
@@ -108,7 +128,7 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
                     set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
                     set tf [file join $pd eye_lane$i.txt]
                     ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui $::tst::bench::nbits_short
-                    exec $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)" 2>@1
+                    exec $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)" --dpi 80 2>@1
                 } else {
                     # t TXP TXN CM without the wrdata header line (cm_plot reads plain numbers)
                     set tf [file join $pd cm_lane$i.txt]
@@ -116,10 +136,15 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
                     foreach t [dict get $w t] a $vp b $vn { puts $fh [format "%.6e %.6f %.6f %.6f" $t $a $b [expr {($a+$b)/2}]] }
                     close $fh
                     exec $py [file join $root bench plot cm_plot.py] $tf $png "$dut start-up ($src, tt 27 C 1.8 V)" \
-                        --plain --cols 0,1,2 --labels TXP$i,TXN$i,CM 2>@1
+                        --plain --cols 0,1,2 --labels TXP$i,TXN$i,CM --dpi 80 2>@1
                 }
             } e]} { lappend L "* $label, lane $i: not generated ([lindex [split [string trim $e] \n] end])"; continue }
             lappend L "* $label, lane $i: \[[file tail $png]\]([relpath $mddir $png])"
+            # the edge lanes (first and last) are kept beside the datasheet
+            if {$i == 0 || $i == $l - 1} {
+                set k [keep_png $png $mddir $dut ${what}_lane$i]
+                if {$k ne ""} { lappend L $k }
+            }
         }
     }
     set lg [file join $root build sim $src $dut stb $tag loopgain.txt]
@@ -128,9 +153,14 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
         lappend L "* CMFB loop gain/phase: not generated (no loop-gain run at tt 27 C 1.8 V on $src)"
     } elseif {!$have_py} {
         lappend L "* CMFB loop gain/phase: not generated (no build/venv)"
-    } elseif {[catch {exec $py [file join $root bench plot cm_plot.py] $lg $png "$dut CMFB loop gain ($src, tt 27 C 1.8 V)" --mode xy 2>@1} e]} {
+    } elseif {[catch {exec $py [file join $root bench plot cm_plot.py] $lg $png "$dut CMFB loop gain ($src, tt 27 C 1.8 V)" --mode xy --dpi 80 \
+            --ref=[join [paper_loop] ,] "--ref-label=paper (0.5 um)" 2>@1} e]} {
         lappend L "* CMFB loop gain/phase: not generated ([lindex [split [string trim $e] \n] end])"
-    } else { lappend L "* CMFB loop gain/phase: \[[file tail $png]\]([relpath $mddir $png])" }
+    } else {
+        lappend L "* CMFB loop gain/phase: \[[file tail $png]\]([relpath $mddir $png])"
+        set k [keep_png $png $mddir $dut loopgain]
+        if {$k ne ""} { lappend L $k }
+    }
     return $L
 }
 
@@ -167,7 +197,6 @@ proc ::tst::ds::main {argv} {
     set rf [expr {[llength $files] ? $files : [list $empty]}]
     catch {exec tclsh [file join $root tests check_spec.tcl] -dut $dut -source $src -results $rf \
         -xfail [dict keys $::known_failures] -md $tmp} chk
-    set summary [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $chk] end]
     set tbl "(spec check did not run: [string range $chk 0 300])"
     if {[file exists $tmp]} {
         set fh [open $tmp]; set tbl [read $fh]; close $fh
@@ -190,11 +219,19 @@ proc ::tst::ds::main {argv} {
         set cs [lsort -unique [lmap r $results {expr {[dict get $r bench] eq $b && ![dict exists $r failed] ? "[dict get $r corner] [dict get $r temp] [dict get $r vdd]" : [continue]}}]]
         set nf [llength [lmap r $results {expr {[dict get $r bench] eq $b && [dict exists $r failed] ? 1 : [continue]}}]]
         set runs [llength [lmap r $results {expr {[dict get $r bench] eq $b && ![dict exists $r failed] ? 1 : [continue]}}]]
-        lappend cov "* $b: $runs run(s) at [llength $cs] condition(s)[expr {$nf ? ", $nf failed run(s)" : ""}][expr {[llength $cs] && [llength $cs] <= 5 ? " ([join $cs {; }])" : ""}]"
+        set nc [llength [lmap r $results {expr {[dict get $r bench] eq $b && [dict exists $r via] ? 1 : [continue]}}]]
+        lappend cov "* $b: $runs run(s) at [llength $cs] condition(s)[expr {$nf ? ", $nf failed run(s)" : ""}][expr {[llength $cs] && [llength $cs] <= 5 ? " ([join $cs {; }])" : ""}][expr {$nc ? ", $nc of them through CACE (cace/$dut/$dut.yaml, bench/cace_run.tcl)" : ""}]"
     }
     lappend L "" "## Coverage" "" "Short form: [llength [::tst::spec::conditions short]] conditions, long form: [llength [::tst::spec::conditions long]]\
         (spec/spec.tcl). Measured here:" {*}$cov
-    lappend L "" "## Specification table" "" "Check: [expr {$summary ne "" ? $summary : "see table"}] (XFAIL = known defect in tests/known_failures.tcl; each lane of a multi-lane instance is its own row)." "" $tbl
+    # row counts by status, from the table (the checker counts a row without a value as failed)
+    set cnt [dict create PASS 0 FAIL 0 XFAIL 0 INFO 0 {not measured} 0]
+    foreach ln [split $tbl \n] {
+        set st [string trim [lindex [split $ln |] end-1]]
+        foreach k [dict keys $cnt] { if {[string match "$k*" $st]} { dict incr cnt $k; break } }
+    }
+    set cs [join [lmap {k v} $cnt {expr {$v ? "$v [string tolower $k]" : [continue]}}] ", "]
+    lappend L "" "## Specification table" "" "Rows: [expr {$cs ne "" ? $cs : "see table"}] (XFAIL = known defect in tests/known_failures.tcl; each lane of a multi-lane instance is its own row; information rows are not pass marks)." "" $tbl
 
     # CMFB comparison with the paper (figures from the spec rows' brief texts)
     set tt {tt 27 1.8}
@@ -252,10 +289,15 @@ proc ::tst::ds::main {argv} {
         set fh [open $mr]; set t [read $fh]; close $fh
         lappend L [string trim $t]
         set png [file rootname $mr]_hist.png
-        if {[file exists $png]} { lappend L "" "Histogram: \[[file tail $png]\]([relpath $mddir $png])" }
+        if {[file exists $png]} {
+            lappend L "" "Histogram: \[[file tail $png]\]([relpath $mddir $png])"
+            set k [keep_png $png $mddir $dut mc_hist]
+            if {$k ne ""} { lappend L "" [string trim $k] }
+        }
     } else { lappend L "not measured on this instance (the sign-off MC runs on the first sign-off instance)" }
 
-    lappend L "" "## Plots (generated under build/, not committed)" ""
+    lappend L "" "## Plots" "" "Generated under build/datasheets/$dut/ (tt 27 C 1.8 V); the first and last lane's eye and\
+        CM start-up and the loop gain are kept beside this datasheet (img/)." ""
     if {[dict get $o -plots]} { lappend L {*}[plots $dut $src $l $out $mddir $results] } else { lappend L "not generated (-plots 0)" }
 
     set txt [join $L \n]

@@ -4,7 +4,8 @@
 usage:
   python cm_plot.py wrdata.txt out.png "title" [--cols 0,1] [--labels a,b]
          [--plain] [--hlines=V,V]        # value vs time (us)
-  python cm_plot.py bode.txt out.png "title" --mode xy   # columns f gain_db phase_deg
+  python cm_plot.py bode.txt out.png "title" --mode xy [--ref=DB,HZ,DEG --ref-label=TEXT]
+                                                         # columns f gain_db phase_deg
 Optional: needs matplotlib + numpy (bench venv); the Tcl flow never calls it.
 """
 import argparse
@@ -46,6 +47,15 @@ def plot_xy(a, d):
     p.semilogx(d[:, 0], d[:, 2])
     for y in a.hlines:
         g.axhline(y, color="tab:red", ls="--", lw=1)
+    if a.ref:
+        # a reference design's loop (gain dB, UGF Hz, PM deg): its LF gain, its UGF at 0 dB and
+        # its phase at the UGF (phase = PM - 180), for comparison only
+        rg, rf, rpm = a.ref[:3]
+        lab = f"{a.ref_label}: {rg:g} dB, {rf / 1e6:g} MHz, PM {rpm:g} deg"
+        g.axhline(rg, color="tab:gray", ls=":", lw=1)
+        g.plot([rf], [0.0], "o", color="tab:gray", label=lab)
+        p.plot([rf], [rpm - 180.0], "o", color="tab:gray", label=lab)
+        g.legend(loc="lower left", fontsize=8)
     g.set_ylabel("gain (dB)")
     p.set_ylabel("phase (deg)")
     p.set_xlabel("frequency (Hz)")
@@ -65,12 +75,15 @@ def main():
     ap.add_argument("--labels", type=csv(str), default=[])
     ap.add_argument("--plain", action="store_true", help="file is 't v1 v2 ...'")
     ap.add_argument("--hlines", type=csv(float), default=[], help="limit lines (V or dB)")
+    ap.add_argument("--dpi", type=int, default=120)
+    ap.add_argument("--ref", type=csv(float), default=[], help="xy mode: reference gain_db,ugf_hz,pm_deg")
+    ap.add_argument("--ref-label", default="reference")
     a = ap.parse_args()
 
     d = np.loadtxt(a.data, comments="#", ndmin=2)
     fig = plot_xy(a, d) if a.mode == "xy" else plot_time(a, d)
     fig.tight_layout()
-    fig.savefig(a.out, dpi=120)
+    fig.savefig(a.out, dpi=a.dpi)
 
 
 if __name__ == "__main__":

@@ -25,6 +25,7 @@ def main():
     ap.add_argument("title")
     ap.add_argument("--hlines", type=floats, default=[], help="limit lines in mV")
     ap.add_argument("--vlines", type=floats, default=[], help="marker lines in ps")
+    ap.add_argument("--dpi", type=int, default=120)
     a = ap.parse_args()
 
     d = np.loadtxt(a.traces, comments="#", ndmin=2)
@@ -42,7 +43,7 @@ def main():
     ax.set_title(f"{a.title}  ({d.shape[1] // 2} traces)")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
-    fig.savefig(a.out, dpi=120)
+    fig.savefig(a.out, dpi=a.dpi)
 
 
 if __name__ == "__main__":
