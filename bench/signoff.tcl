@@ -146,8 +146,8 @@ proc ::tst::signoff::main {argv} {
         }]
         incr fails $rc
     }
-    # the committed datasheets come from the short/long forms, not from make test's ci form
-    if {$form ne "ci"} { stage "datasheets" {
+    # the committed datasheets come from the short/long forms, not from make test's ci/typ forms
+    if {$form in {short long}} { stage "datasheets" {
         foreach dut [dict get $o -duts] {
             child [file join $here datasheet.tcl] -dut $dut -source $src -results [dict get $results $dut] \
                 -mcreport [file join $rep ${mcdut}_mc_$form.md]
