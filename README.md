@@ -41,7 +41,8 @@ build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted
 | `compiler/` | Tcl compiler: `tst.tcl` (CLI), `lib/characterise.tcl` (ngspice sweeps of the kit), `lib/oppoint.tcl` (paper relations, sizing, headroom), `lib/sizing.tcl` (writes `spec/sizing.tcl`), `lib/schgen.tcl` (xschem writer), `cells/cells.tcl` (transistor-level description of every block) |
 | `spec/` | `spec.tcl` (THE specification table), `sizing.tcl` (generated sizing; do not edit) |
 | `xschem/` | generated schematics and symbols of every block, the lane and the top; `xschemrc` |
-| `bench/` | bench templates (`lib/benches.tcl`), runner (`run.tcl`), parallel sweeps (`sweep.tcl`), waveform analysis (`lib/wave.tcl`), PRBS7 (`lib/prbs7.tcl`), loop-gain probe (`lib/stb.tcl`), plots (`plot/`) |
+| `bench/` | bench templates (`lib/benches.tcl`), plain-ngspice runner (`run.tcl`), CACE runner (`cace_run.tcl`), parallel sweeps (`sweep.tcl`), waveform analysis called by every transient deck (`analyse.tcl`, `lib/analyse.tcl`, `lib/wave.tcl`), PRBS7 (`lib/prbs7.tcl`), loop-gain probe (`lib/stb.tcl`), sign-off driver (`signoff.tcl`), MC report (`signoff_mc.tcl`), datasheets (`datasheet.tcl`), plots (`plot/`) |
+| `cace/` | `gen.tcl` (CACE datasheet writer) and the committed long-form datasheets of the sign-off instances |
 | `tests/` | checker (`check_spec.tcl`), known defects (`known_failures.tcl`), unit tests, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere) |
 | `layout/` | `contract.tcl` (abutment contract: row height, rails, lane buses, pin grid), `lib/draw.tcl` (drawing library), `lib/checks.tcl`, `cells/<cell>.tcl` (one script per leaf cell), `leafcheck.tcl` |
 | `mag/` | the leaf cells (committed source, written by `layout/cells/*.tcl`; leafcheck fails if they differ) |
