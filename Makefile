@@ -16,7 +16,7 @@ MC_CI    ?= 2
 # 2026-12-16, two busy cores): schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 1852 s.
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
 # R-C view of s4_l1 at the ci form's conditions (tt and the scan's two current extremes)
-SIM_CI    ?= tran,stb
+SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb@tt
 RCX_CI_L4 ?= tran
 export PDK_ROOT ?= /opt/pdk
@@ -25,7 +25,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci signoff-ci-l4
+.PHONY: gates all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci signoff-ci-l4
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -60,7 +60,7 @@ sim: netlist
 
 scan: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form long -benches tran
-	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -results $(RES)/$(DUT)_long.tcl -rows "swing vocm eye_h eye_w trise tfall cm_settle idd dyncm" -md build/reports/scan_tran.md
+	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -form long -results $(RES)/$(DUT)_long.tcl -rows "swing dvod vocm eye_h eye_w trise tfall cm_settle idd dyncm" -md build/reports/scan_tran.md
 
 # mismatch MC on the schematic, or on the tiler's R-C view with SOURCE=rcx (make tile first);
 # report with mean/sigma/min/max/margin in sigma and histogram: build/reports/mc_<source>_<dut>.md
@@ -68,7 +68,7 @@ SOURCE ?= schematic
 mc: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED) -source $(SOURCE)
 	$(TCLSH) bench/signoff_mc.tcl -results build/results/$(SOURCE)/$(DUT)_mc.tcl -dut $(DUT) -out build/reports/mc_$(SOURCE)_$(DUT)
-	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -source $(SOURCE) -results build/results/$(SOURCE)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
+	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -source $(SOURCE) -form mc -results build/results/$(SOURCE)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
 
 # CACE run of the instance's datasheet (cace/gen.tcl) on the schematic, FORM short|ci|typ|long
 FORM ?= short
@@ -85,22 +85,44 @@ unit:
 check-sizing: deps
 	$(TCLSH) tests/check_generated.tcl
 
-# The four-lane array's R-C run (one deck, ~1300 s CPU) starts in the background, one ngspice
-# thread, and overlaps the other stages (which run JOBS decks at a time); the recipe waits for it.
-test: deps unit check-sizing leafcheck layout-ci fill-check netlist
-	@mkdir -p build/reports; rc=0; t4=$$(date +%s); \
-	( TST_NG_THREADS=1 $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
+# make test (CI). Every stage runs even when an earlier one fails (a failure does not hide
+# the later ones); the time of each is printed. The checks judge failures against the one
+# unmet list (spec/unmet.tcl; their verdicts on its entries go to $(UNMET)), and the list is
+# printed at the end with "unmet: N". Exit 1 on any failure not on the list and on any listed
+# entry that passes (or is built, run or caught) now. The four-lane array's R-C run (one deck,
+# ~1300 s CPU) starts in the background, one ngspice thread, as soon as layout-ci has built
+# its view, and overlaps the other stages (which run JOBS decks at a time).
+UNMET := build/reports/unmet
+test: deps
+	@rm -rf $(UNMET); mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
+	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
+	stage unit $(MAKE) -s unit; \
+	stage gates $(MAKE) -s gates; \
+	stage check-sizing $(MAKE) -s check-sizing; \
+	stage leafcheck $(MAKE) -s leafcheck; \
+	stage layout $(MAKE) -s layout-ci; \
+	stage fill $(MAKE) -s fill-check; \
+	stage netlist $(MAKE) -s netlist; \
+	t4=$$(date +%s); ( TST_NG_THREADS=1 $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
 	  >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
-	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI) || rc=1; echo "stage sim: $$(( $$(date +%s)-t0 )) s"; \
-	t0=$$(date +%s); $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED) || rc=1; echo "stage mc: $$(( $$(date +%s)-t0 )) s"; \
-	$(TCLSH) tests/run_checker.tcl -dut $(DUT) -exclude farend -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" || rc=1; \
-	t0=$$(date +%s); $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl || rc=1; echo "stage mc seed: $$(( $$(date +%s)-t0 )) s"; \
-	t0=$$(date +%s); $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never || rc=1; echo "stage rcx s4_l1: $$(( $$(date +%s)-t0 )) s"; \
-	t0=$$(date +%s); $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl || rc=1; echo "stage cace vs ngspice: $$(( $$(date +%s)-t0 )) s"; \
-	t0=$$(date +%s); $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI) || rc=1; echo "stage faults: $$(( $$(date +%s)-t0 )) s"; \
-	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || rc=1; \
+	stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
+	stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
+	stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
+	stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl; \
+	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
+	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
+	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
+	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
 	echo "stage rcx s4_l4 (background, from the first simulation stage): $$(( $$(date +%s)-t4 )) s"; \
-	echo "make test exit $$rc"; exit $$rc
+	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
+	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
+
+# The gates cannot pass what did not happen: the checker on planted results (every limit
+# just past on each side, never-settled/NaN/missing/failed runs, per-lane and per-instance
+# rows, the unmet list's XFAIL/XPASS), the sign-off driver's and CACE runner's exit codes.
+gates:
+	$(TCLSH) tests/test_checker.tcl
+	$(TCLSH) tests/test_signoff_exit.tcl
 
 # The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
 # (the typ form); its corners run in make signoff-short / signoff.
@@ -165,17 +187,19 @@ layout-ci:
 clean:
 	rm -rf build/sim build/results build/net build/char
 
-# Planted faults (issue 6): each fault in a copy under build/faults/, the check that must catch
-# it, one line per fault (CAUGHT/MISSED/PENDING); exit 1 on any MISSED. The schematic faults
-# and the extracted-layout faults 1l/3l run the tran bench (tt 27 C 1.8 V) in parallel
-# (FAULT_JOBS at a time); 7d/7g need `make tile` first. FAULTS_RCX=long (default here) runs
-# 1l/3l on the whole R-C view (~45-75 min each today). make test runs FAULTS_CI: every LVS,
-# DRC and structure fault and one simulated fault (1s, swing); the other simulated faults
-# (1l 2s 3s 3l, one tran each) run in `make faults` only (CI budget). 3l (a pure Cbottom shrink)
-# is MISSED by design: measured, it does not lower the eye or swing (see tests/faults/rcx.tcl).
+# Planted faults (issue 6, issue 12): each fault in a copy under build/faults/, the check that
+# must catch it, one line per fault (CAUGHT/MISSED/XMISS/PENDING); exit 1 on any MISSED and on
+# a fault the unmet list names as missed that is caught. The schematic faults and the
+# extracted-layout faults run the tran bench (tt 27 C 1.8 V) in parallel (FAULT_JOBS at a time);
+# 7d/7g and 1l need `make tile` first. The brief's fault 1 (ONE tile's PMOS at half width) runs
+# as 1s (schematic), 1c (schematic, one of the tile's two sources) and 1l (layout: a variant leaf
+# cell in one tile, re-tiled, whole R-C view); 1a/1la put it in all four tiles (extras).
+# make test runs FAULTS_CI: every LVS, DRC and structure fault, 1s 1c 1l 2s 3s and 3l (fault 3 as
+# the brief writes it, a shrunk Cbottom, is MISSED: on the unmet list as fault3-shrunk).
+# Measured 2026-12-17 (8-core machine, 2 jobs): 337 s wall for FAULTS_CI.
 FAULTS_RCX ?= long
 FAULT_JOBS ?= 3
-FAULTS_CI  ?= -only "4 5 6 2l 1s 7d 7g" -jobs 2
+FAULTS_CI  ?= -only "4 5 6 2l 1s 1c 1l 2s 3s 3l 7d 7g" -jobs 2
 .PHONY: faults
 faults: netlist
 	$(TCLSH) tests/faults/faults.tcl -rcxform $(FAULTS_RCX) -jobs $(FAULT_JOBS)

@@ -5,8 +5,10 @@
 #   tclsh bench/cace_run.tcl -dut DUT -form short|ci|long ?-source schematic|rcx? ?-tag TAG? ?-collect 1?
 # Writes build/results/<source>/<dut>_<tag>.tcl (default tag cace_<form>). CACE runs $JOBS
 # simulations at once (default nproc). Exit 1 if CACE fails to produce a result for any
-# condition, or if CACE's own Pass/Fail of a result disagrees with the limit of spec/spec.tcl
-# applied to the same value (the check that CACE reads the columns the analysis wrote).
+# condition, if CACE's own Pass/Fail of a result disagrees with the limit of spec/spec.tcl
+# applied to the same value (the check that CACE reads the columns the analysis wrote), or if
+# CACE's exit code disagrees with its verdicts; exit 2 if CACE judged any result Fail (and
+# everything else is in order); 0 when every result passes.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root compiler lib ngspice.tcl]
@@ -57,14 +59,27 @@ proc ::tst::cr::verdicts {summary} {
     return $v
 }
 
-# The spec table's verdict on one figure of one lane of a run: Pass or Fail.
+# Value of one CACE result name in a run's analysis: <key>_<lane> (lane figure) or <key>
+# (instance figure, e.g. idd_lane = array total / lanes).
+proc ::tst::cr::value {r res} {
+    if {[regexp {^(.*)_(\d+)$} $res -> key i] && [dict exists $r lane$i $key]} { return [dict get $r lane$i $key] }
+    if {[dict exists $r $res]} { return [dict get $r $res] }
+    error "result name '$res' is neither a lane nor an instance figure of the analysis"
+}
+proc ::tst::cr::key {res} {
+    if {[regexp {^(.*)_(\d+)$} $res -> key i]} { return $key }
+    return $res
+}
+
+# The spec table's verdict on one figure of a run: Pass or Fail (limits of spec/spec.tcl; a
+# non-numeric or non-finite value fails).
 proc ::tst::cr::judge {r res} {
-    if {![regexp {^(.*)_(\d+)$} $res -> key i]} { error "result name '$res' has no lane" }
+    set key [key $res]
     foreach row [::tst::spec::rows] {
         if {[dict get $row bench] ne "tran" || [dict get $row key] ne $key || [dict get $row info]} continue
-        set x [dict get $r lane$i $key]
+        set x [value $r $res]
+        if {![string is double -strict $x] || $x != $x || abs($x) == Inf} { return Fail }
         set lo [dict get $row min]; set hi [dict get $row max]
-        if {$key eq "settle" && $x < 0} { return Fail }
         return [expr {($lo ne "" && $x < $lo) || ($hi ne "" && $x > $hi) ? "Fail" : "Pass"}]
     }
     error "no transient spec row for result '$res'"
@@ -88,6 +103,9 @@ proc ::tst::cr::main {argv} {
     set yaml [file join $ydir $dut.yaml]
     if {$src eq "rcx"} { prepare_rcx $dut }
     set runs [file join $root build cace $dut runs_$form]
+    # -runs DIR: collect CACE runs from DIR (tests/test_signoff_exit.tcl feeds planted runs)
+    if {[dict exists $o -runs]} { set runs [file normalize [dict get $o -runs]] }
+    set results {}; set bad 0; set crc ""
     set conds [::tst::spec::conditions $form]
     set jobs [::tst::ng::ncpu]
     set np [expr {$form eq "long" ? 1 : [llength $conds]}]
@@ -95,11 +113,16 @@ proc ::tst::cr::main {argv} {
     # -collect 1: read the runs already there (no simulation)
     if {![dict exists $o -collect] || ![dict get $o -collect]} {
         file delete -force $runs
-        # CACE exits 2 when a spec fails (judged below from the values) and 0 on errors it logs
-        catch {exec sh -c "cd [list $root] && exec [list [file join $root build venv bin cace]] [list $yaml] -s $src -j $jobs \
-            --parallel-parameters $np --no-plot --no-progress-bar >[list $log] 2>&1"}
+        # CACE exits 2 when a spec fails and 0 otherwise, also on errors it only logs: its
+        # code is kept and held against its verdicts below
+        set crc 0
+        if {[catch {exec sh -c "cd [list $root] && exec [list [file join $root build venv bin cace]] [list $yaml] -s $src -j $jobs \
+            --parallel-parameters $np --no-plot --no-progress-bar >[list $log] 2>&1"} msg eo]} {
+            set ec [dict get $eo -errorcode]
+            set crc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+        }
+        if {$crc ni {0 2}} { puts "FAILED: CACE exited $crc (log $log)"; incr bad }
     }
-    set results {}; set bad 0
     set seen {}
     foreach cy [glob -nocomplain [file join $runs * parameters * run_* conditions.yaml]] {
         set rdir [file dirname $cy]
@@ -137,8 +160,7 @@ proc ::tst::cr::main {argv} {
             if {[dict exists $r failed]} continue
             if {$form ne "long" && $disp ne "Transient rows at [dict get $r corner] [dict get $r temp] C [dict get $r vdd] V"} continue
             if {[judge $r $res] eq "Fail"} { set ours Fail }
-            regexp {^(.*)_(\d+)$} $res -> key i
-            lappend xs [dict get $r lane$i $key]
+            lappend xs [value $r $res]
         }
         if {$theirs eq "Fail"} { incr nfail }
         if {$theirs ne $ours} { incr nd; puts "FAILED: CACE says $theirs, spec table says $ours: $disp $res" }
@@ -152,12 +174,16 @@ proc ::tst::cr::main {argv} {
     }
     puts "CACE verdicts: [llength $vs] results, $nfail Fail, $nd disagreeing with the spec table ([lindex $sm end])"
     if {$nd} { incr bad }
+    # CACE's exit code must say what its verdicts say (2 = a spec failed)
+    if {$crc ne "" && ($crc == 2) != ($nfail > 0)} { puts "FAILED: CACE exited $crc with $nfail Fail verdict(s)"; incr bad }
     set f [file join $root build results $src ${dut}_[dict get $o -tag].tcl]
     file mkdir [file dirname $f]
     set fh [open $f w]; puts $fh [list set results $results]; close $fh
     puts [format "cace %s %s %s: %d runs, %d problems, wall %.1f s -> %s" $dut $form $src [llength $results] $bad \
         [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] $f]
-    exit [expr {$bad > 0}]
+    # exit 1: a problem (missing run, disagreement); 2: CACE judged a result Fail (the spec
+    # check decides whether it is on the unmet list); 0: every result passes
+    exit [expr {$bad > 0 ? 1 : ($nfail > 0 ? 2 : 0)}]
 }
 
 ::tst::cr::main $argv

@@ -3,7 +3,7 @@
 #   tclsh bench/datasheet.tcl -dut tst_tx_s4_l1 ?-source rcx? ?-results {FILE ...}? ?-mcreport FILE.md?
 #       ?-out docs/datasheets/<dut>.md? ?-plots 1?
 # Default results: build/results/<source>/<dut>_signoff_long{,_cace}.tcl if present, else the _short ones.
-# The spec table is tests/check_spec.tcl's -md output (known defects as XFAIL); rows without a
+# The spec table is tests/check_spec.tcl's -md output (entries of spec/unmet.tcl as XFAIL); rows without a
 # measurement read "not measured". Plots (eye, CM start-up, loop gain) are made under
 # build/datasheets/<dut>/ with bench/plot/*.py (build/venv) from the tt 27 C 1.8 V run folders
 # and linked; the paper's 0.5 um CMFB figures are taken from the spec table's brief texts.
@@ -17,7 +17,6 @@ source [file join $root bench lib benches.tcl]
 source [file join $root bench lib wave.tcl]
 source [file join $root bench lib dut.tcl]
 source [file join $root bench area.tcl]
-source [file join $root tests known_failures.tcl]
 
 namespace eval ::tst::ds {}
 
@@ -166,7 +165,7 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
 
 proc ::tst::ds::main {argv} {
     global root here
-    set o [dict create -dut tst_tx_s4_l1 -source rcx -results {} -mcreport "" -out "" -plots 1]
+    set o [dict create -dut tst_tx_s4_l1 -source rcx -results {} -mcreport "" -out "" -plots 1 -form ""]
     foreach {k v} $argv { dict set o $k $v }
     set dut [dict get $o -dut]; set src [dict get $o -source]
     lassign [::tst::dut::parse $dut] n l
@@ -183,6 +182,9 @@ proc ::tst::ds::main {argv} {
         if {[file exists $mf]} { lappend files $mf }
     }
     set files [lmap f $files {expr {[file exists $f] ? $f : [continue]}}]
+    # the form the results are of (the unmet list names conditions per form)
+    set form [dict get $o -form]
+    if {$form eq ""} { set form [expr {[lsearch -glob $files *_long*] >= 0 ? "long" : "short"}] }
     set results [read_results $files]
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join $root docs datasheets $dut.md] }
@@ -195,8 +197,8 @@ proc ::tst::ds::main {argv} {
     set empty [file join $root build datasheets $dut empty.tcl]
     set fh [open $empty w]; puts $fh "set results {}"; close $fh
     set rf [expr {[llength $files] ? $files : [list $empty]}]
-    catch {exec tclsh [file join $root tests check_spec.tcl] -dut $dut -source $src -results $rf \
-        -xfail [dict keys $::known_failures] -md $tmp} chk
+    catch {exec tclsh [file join $root tests check_spec.tcl] -dut $dut -source $src -form $form -results $rf \
+        -md $tmp} chk
     set tbl "(spec check did not run: [string range $chk 0 300])"
     if {[file exists $tmp]} {
         set fh [open $tmp]; set tbl [read $fh]; close $fh
@@ -231,7 +233,7 @@ proc ::tst::ds::main {argv} {
         foreach k [dict keys $cnt] { if {[string match "$k*" $st]} { dict incr cnt $k; break } }
     }
     set cs [join [lmap {k v} $cnt {expr {$v ? "$v [string tolower $k]" : [continue]}}] ", "]
-    lappend L "" "## Specification table" "" "Rows: [expr {$cs ne "" ? $cs : "see table"}] (XFAIL = known defect in tests/known_failures.tcl; each lane of a multi-lane instance is its own row; information rows are not pass marks)." "" $tbl
+    lappend L "" "## Specification table" "" "Rows: [expr {$cs ne "" ? $cs : "see table"}] (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks)." "" $tbl
 
     # CMFB comparison with the paper (figures from the spec rows' brief texts)
     set tt {tt 27 1.8}

@@ -11,12 +11,14 @@
 # (::tst::spec::conditions); parallel ngspice runs are capped by $JOBS. Results: build/results/<source>/<dut>_signoff_<form>{,_cace}.tcl,
 # build/results/<source>/<mcdut>_signoff_mc_<form>.tcl; reports: build/reports/signoff/.
 # -reuse 1 keeps a results file newer than the view (resume an interrupted long form).
-# Exit 1 if any instance's check fails (known defects of tests/known_failures.tcl are XFAIL).
+# Exit 1 if any stage fails: a child (tiler, cace_run, sweep, MC report, checker, datasheet)
+# that exits non-zero, an instance's spec check with a failure that is not on the unmet list
+# (spec/unmet.tcl; listed ones are XFAIL), or CACE judging a result Fail where the spec
+# check of the same results found no failing row.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib dut.tcl]
-source [file join $root tests known_failures.tcl]
 
 namespace eval ::tst::signoff {
     variable stages {}
@@ -35,10 +37,14 @@ proc ::tst::signoff::stage {name script} {
     return $rc
 }
 
-# Run a child tclsh, stream its output, return its exit status (0 = ok).
+# Run a child tclsh, stream its output, return its exit status (0 = ok; cace_run.tcl's 2 =
+# CACE judged a result Fail is kept apart from 1).
 proc ::tst::signoff::child {args} {
-    set rc [catch {exec tclsh {*}$args >@stdout 2>@stderr}]
-    return $rc
+    if {[catch {exec tclsh {*}$args >@stdout 2>@stderr} msg eo]} {
+        set ec [dict get $eo -errorcode]
+        return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    return 0
 }
 
 proc ::tst::signoff::view_state {dut} {
@@ -73,6 +79,8 @@ proc ::tst::signoff::main {argv} {
     file mkdir $rep
     set tall [::tcl::clock::milliseconds]
     set notes {}
+    set fails 0
+    set cacefail [dict create]
     set skipped [lmap r [::tst::spec::rows] {expr {[dict get $r bench] ni [concat $benches area mc] ? [dict get $r id] : [continue]}}]
     if {[llength $skipped]} { lappend notes "rows not checked in this form (bench not run): [join $skipped {, }]" }
     if {$src eq "rcx"} {
@@ -81,7 +89,7 @@ proc ::tst::signoff::main {argv} {
             set st [view_state $dut]
             set rb [dict get $o -rebuild]
             if {$rb eq "always" || ($rb eq "auto" && $st ne "current")} {
-                stage "views $dut" { if {[child [file join $root compiler tiler build.tcl] $n $l -steps tile]} { error "tiler failed" } }
+                incr fails [stage "views $dut" { if {[child [file join $root compiler tiler build.tcl] $n $l -steps tile]} { error "tiler failed" } }]
             } elseif {$st ne "current"} {
                 puts "WARNING: extracted view of $dut is $st (older than mag/); signing off the view as built"
                 lappend notes "$dut view $st"
@@ -101,20 +109,24 @@ proc ::tst::signoff::main {argv} {
             if {$tran ne "tran"} { error "the CACE transient bench takes a whole form (use -form typ for tt only): $tran" }
             set f [file join $root build results $src ${dut}_${tag}_cace.tcl]
             if {$reuse && [fresh $f $dut $src]} { puts "reusing $f" } else {
-                stage "cace tran $dut $form" {
-                    child [file join $here cace_run.tcl] -dut $dut -form $form -source $src -tag ${tag}_cace
+                # cace_run: 0 all pass, 2 CACE judged a result Fail (held against the spec check
+                # below), anything else a failed stage
+                incr fails [stage "cace tran $dut $form" {
+                    set rc [child [file join $here cace_run.tcl] -dut $dut -form $form -source $src -tag ${tag}_cace]
+                    if {$rc == 2} { dict set cacefail $dut 1; return "CACE: Fail verdict(s), judged by the spec check" }
+                    if {$rc} { error "cace_run.tcl exited $rc" }
                     return ""
-                }
+                }]
             }
             dict lappend results $dut $f
         }
         if {[llength $plain]} {
             set f [file join $root build results $src ${dut}_$tag.tcl]
             if {$reuse && [fresh $f $dut $src]} { puts "reusing $f" } else {
-                stage "sim $dut $form [join $plain ,]" {
-                    child [file join $here sweep.tcl] -dut $dut -form $form -benches [join $plain ,] -source $src -tag $tag
-                    return ""
-                }
+                incr fails [stage "sim $dut $form [join $plain ,]" {
+                    set rc [child [file join $here sweep.tcl] -dut $dut -form $form -benches [join $plain ,] -source $src -tag $tag]
+                    if {$rc} { error "sweep.tcl exited $rc (a run failed)" }
+                }]
             }
             dict lappend results $dut $f
         }
@@ -123,37 +135,39 @@ proc ::tst::signoff::main {argv} {
     set mcf [file join $root build results $src ${mcdut}_signoff_mc_$form.tcl]
     if {[dict get $o -mc] > 0} {
         if {$reuse && [fresh $mcf $mcdut $src]} { puts "reusing $mcf" } else {
-        stage "mc $mcdut [dict get $o -mc] runs seed [dict get $o -seed]" {
-            child [file join $here sweep.tcl] -dut $mcdut -mc [dict get $o -mc] -seed [dict get $o -seed] -source $src -tag signoff_mc_$form
-            return ""
-        }
+        incr fails [stage "mc $mcdut [dict get $o -mc] runs seed [dict get $o -seed]" {
+            set rc [child [file join $here sweep.tcl] -dut $mcdut -mc [dict get $o -mc] -seed [dict get $o -seed] -source $src -tag signoff_mc_$form]
+            if {$rc} { error "sweep.tcl exited $rc (an MC run failed)" }
+        }]
         }
         dict lappend results $mcdut $mcf
-        stage "mc report" {
+        incr fails [stage "mc report" {
             if {[child [file join $here signoff_mc.tcl] -results $mcf -dut $mcdut -out [file join $rep ${mcdut}_mc_$form]]} { error "mc report failed" }
-        }
+        }]
     }
-    set fails 0
     foreach dut [dict get $o -duts] {
         set md [file join $rep ${dut}_$form.md]
         set rc [stage "check $dut" {
             # the mismatch MC runs on the first instance only (spec rows mc_*: "30 runs sign-off" on s4_l1)
             # rows of benches not run (farend in the short form) are left out and named in the summary
             set rows [lmap r [::tst::spec::rows] {expr {(($dut ne $mcdut || [dict get $o -mc] == 0) && [dict get $r bench] eq "mc") || [dict get $r bench] ni [concat $benches area mc] ? [continue] : [dict get $r id]}}]
-            set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src -rows $rows \
-                -results [dict get $results $dut] -xfail [dict keys $::known_failures] -md $md]
+            set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src -form $form -rows $rows \
+                -results [dict get $results $dut] -md $md]
             if {$rc} { error "spec check failed (build/reports/signoff/[file tail $md])" }
+            # CACE's Fail verdicts must show as failing (or listed) rows of the same check
+            if {[dict exists $cacefail $dut] && ![regexp {\| X?FAIL} [slurp $md]]} {
+                error "CACE judged a result Fail but the spec check found no failing row"
+            }
         }]
         incr fails $rc
     }
     # the committed datasheets come from the short/long forms, not from make test's ci/typ forms
-    if {$form in {short long}} { stage "datasheets" {
+    if {$form in {short long}} { incr fails [stage "datasheets" {
         foreach dut [dict get $o -duts] {
-            child [file join $here datasheet.tcl] -dut $dut -source $src -results [dict get $results $dut] \
-                -mcreport [file join $rep ${mcdut}_mc_$form.md]
+            if {[child [file join $here datasheet.tcl] -dut $dut -source $src -form $form -results [dict get $results $dut] \
+                -mcreport [file join $rep ${mcdut}_mc_$form.md]]} { error "datasheet.tcl failed for $dut" }
         }
-        return ""
-    } }
+    }] }
     set dt [expr {([::tcl::clock::milliseconds]-$tall)/1000.0}]
     set fh [open [file join $rep summary_$form.txt] w]
     puts $fh "sign-off $form on $src, [clock format [clock seconds] -gmt 1]; JOBS=[expr {[info exists ::env(JOBS)] ? $::env(JOBS) : "nproc"}]"
@@ -161,8 +175,10 @@ proc ::tst::signoff::main {argv} {
     puts $fh [format "%-40s %8.1f s" total $dt]
     foreach n $notes { puts $fh "note: $n" }
     close $fh
-    puts [format "sign-off %s: total %.1f s, %d instance check(s) failed -> %s" $form $dt $fails [file join $rep summary_$form.txt]]
-    exit [expr {$fails > 0}]
+    puts [format "sign-off %s: total %.1f s, %d stage(s) failed -> %s" $form $dt $fails [file join $rep summary_$form.txt]]
+    return [expr {$fails > 0}]
 }
+proc ::tst::signoff::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-::tst::signoff::main $argv
+# tests/test_signoff_exit.tcl sources this file with ::tst::signoff::lib set and calls main
+if {![info exists ::tst::signoff::lib]} { exit [::tst::signoff::main $argv] }

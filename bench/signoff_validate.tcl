@@ -7,9 +7,9 @@
 # or missing in a run.
 # Tolerances (absolute; idd relative): well below the resolution the spec table is judged
 # at (limits in spec/spec.tcl are tens of mV, tens of ps, mA).
-set tol {vod 1e-3 vocm_err 1e-3 vcm_pp 5e-3 eye_h 5e-3 eye_w 5e-12 jitter 5e-12 trise 5e-12 tfall 5e-12
+set tol {vod 1e-3 dvod 1e-3 vocm_err 1e-3 vcm_pp 5e-3 eye_h 5e-3 eye_w 5e-12 jitter 5e-12 trise 5e-12 tfall 5e-12
     dcd 2e-12 settle 20e-9 idd_lane 0.005}
-set unit {vod {mV 1e3} vocm_err {mV 1e3} vcm_pp {mV 1e3} eye_h {mV 1e3} eye_w {ps 1e12} jitter {ps 1e12}
+set unit {vod {mV 1e3} dvod {mV 1e3} vocm_err {mV 1e3} vcm_pp {mV 1e3} eye_h {mV 1e3} eye_w {ps 1e12} jitter {ps 1e12}
     trise {ps 1e12} tfall {ps 1e12} dcd {ps 1e12} settle {ns 1e9} idd_lane {mA 1e3}}
 set md ""; set dirs {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -30,14 +30,17 @@ set sep "|---|---|---|"
 foreach d [lrange $dirs 1 end] { append hdr " [file tail $d] | diff |"; append sep "---|---|" }
 set rows [list $hdr $sep]
 set lanes [lsort [dict keys $ref lane*]]
-foreach lk $lanes {
+# idd_lane is an instance figure (array total / lanes): one row, path {idd_lane}
+foreach lk [concat [list ""] $lanes] {
     dict for {k tl} $tol {
+        if {($lk eq "") != ($k eq "idd_lane")} continue
+        set path [expr {$lk eq "" ? [list $k] : [list $lk $k]}]
         lassign [dict get $unit $k] u s
-        set rv [dict get $ref $lk $k]
+        set rv [dict get $ref {*}$path]
         set row "| $k[expr {[llength $lanes] > 1 ? " $lk" : ""}] | [expr {$k eq "idd_lane" ? "[expr {$tl*100}] %" : "[format %g [expr {$tl*$s}]] $u"}] | [format %.4g [expr {$rv*$s}]] $u |"
         foreach r [lrange $res 1 end] {
-            if {![dict exists $r $lk $k]} { append row " missing | FAIL |"; incr bad; continue }
-            set v [dict get $r $lk $k]
+            if {![dict exists $r {*}$path]} { append row " missing | FAIL |"; incr bad; continue }
+            set v [dict get $r {*}$path]
             set dv [expr {$v - $rv}]
             set ok [expr {$k eq "idd_lane" ? abs($dv) <= $tl*abs($rv) : abs($dv) <= $tl}]
             if {!$ok} { incr bad }

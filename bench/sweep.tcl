@@ -6,6 +6,7 @@
 #   BENCH@typ only at tt 27 C 1.8 V
 #   -tag T: write build/results/<source>/<dut>_T.tcl instead of <dut>_<form|mc>.tcl
 # Writes build/results/<source>/<dut>_<form>.tcl: a list of result dicts (bench mc for MC runs).
+# Exit 1 if any run failed (its result is recorded as failed).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib ngspice.tcl]
 source [file join $here .. spec spec.tcl]
@@ -113,5 +114,7 @@ proc ::tst::sweep::main {argv} {
     set fh [open $f w]; puts $fh [list set results $results]; close $fh
     puts [format "sweep %s: %d jobs, %d failed, wall %.1f s -> %s" $tag [llength $::tst::sweep::report] $nfail \
         [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] $f]
+    # a failed run is a missing measurement: the sweep fails (the checker fails its rows too)
+    exit [expr {$nfail > 0}]
 }
 ::tst::sweep::main $argv

@@ -39,17 +39,19 @@ proc ::tst::cace::pname {c} {
     return [string map {- m . v} "tran_${k}_${t}_$v"]
 }
 
-# The spec block: every transient row that is a pass mark, per lane.
+# The spec block: every transient row that is a pass mark, per lane (<key>_<lane>), or once
+# per instance (<key>) for rows of instance scope (spec/spec.tcl; the .data columns of
+# bench/lib/analyse.tcl ::tst::an::columns).
 proc ::tst::cace::spec_block {l ind} {
     set S ""
     foreach r [::tst::spec::rows] {
         if {[dict get $r bench] ne "tran" || [dict get $r info]} continue
         set key [dict get $r key]
         set lo [dict get $r min]; set hi [dict get $r max]
-        # a settling time of -1 means "never settled" in the analysis: it must fail here too
-        if {$key eq "settle" && $lo eq ""} { set lo 0 }
-        for {set i 0} {$i < $l} {incr i} {
-            append S "$ind${key}_$i:\n"
+        set names [expr {[dict get $r scope] eq "instance" ? [list $key] : [lmap i [lseq0 $l] {string cat ${key}_ $i}]}]
+        foreach nm $names {
+            if {$nm ni [::tst::an::columns tran $l]} { error "spec row [dict get $r id]: no analysis column $nm" }
+            append S "$ind$nm:\n"
             if {$lo ne ""} { append S "$ind  minimum: {value: $lo}\n" }
             append S "$ind  typical: {value: any}\n"
             if {$hi ne ""} { append S "$ind  maximum: {value: $hi}\n" }
@@ -57,6 +59,7 @@ proc ::tst::cace::spec_block {l ind} {
     }
     return $S
 }
+proc ::tst::cace::lseq0 {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
 
 proc ::tst::cace::enum {vals} { return "{enumerate: \[[join $vals {, }]\]}" }
 

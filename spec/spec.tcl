@@ -1,62 +1,83 @@
 # THE specification table. Every checker, datasheet and CACE file reads it;
 # nothing retypes a limit. Reasons for each limit: docs/milestone1.md.
-# Fields: id name brief (the brief's / paper's figure, text) min max unit scale
-#         (display multiplier) bench key (result key per lane) cond (conditions)
-#         revised (empty, or the written reason the limit differs from the first
-#         hand figure) info (1 = reported, not a pass mark)
+# Fields: id name brief (the brief's / paper's figure, text, with the standard beside where
+#         one applies) min max unit scale (display multiplier) bench key (result key)
+#         cond (conditions) scope (lane: judged on every lane of a multi-lane instance;
+#         instance: judged once per instance) revised (empty, or the written reason the limit
+#         differs from the first hand figure) info (1 = reported, not a pass mark)
+# Limits derived from another figure are computed below by their written formula.
 namespace eval ::tst::spec {
-    variable rows {
-        {id swing name "Differential swing |VOD|" brief "350 mV (7 mA into 50 ohm)"
-         min 0.247 max 0.454 unit mV scale 1e3 bench tran key vod
-         cond "50 ohm per side on-die termination, 0.5 pF pad per side, PRBS7 1 Gb/s, bit centres"
-         revised "" info 0}
+    # The brief's swing: 350 mV (7 mA into 50 ohm), held to +-10 %. Reason
+    # (docs/milestone1.md): the brief demands that one tile of four at half PMOS width
+    # (-12.5 % of the lane current) fails the swing row; TIA/EIA-644-A's 247..454 mV band
+    # cannot see that, so the swing is judged against the brief's figure and the standard is
+    # printed beside it.
+    variable vod_brief 0.350
+    variable vod_tol 0.10
+    variable vod_lo [format %.6g [expr {$vod_brief * (1.0 - $vod_tol)}]]
+    variable vod_hi [format %.6g [expr {$vod_brief * (1.0 + $vod_tol)}]]
+    # eye height: both swing levels at their minimum, less 20 % for ISI and CM-to-DM conversion
+    variable eye_h_min [format %.6g [expr {0.8 * 2.0 * $vod_lo}]]
+    # the standard's band, printed beside the brief's (TIA/EIA-644-A |VOD|)
+    variable vod_std "247..454 mV"
+    variable rows [subst -nobackslashes -nocommands {
+        {id swing name "Differential swing |VOD| (worse data state)" brief "350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A $vod_std"
+         min $vod_lo max $vod_hi unit mV scale 1e3 bench tran key vod
+         cond "50 ohm per side on-die termination, 0.5 pF pad per side, PRBS7 1 Gb/s, bit centres; the smaller of |VOD(1)| and |VOD(0)|"
+         scope lane revised "brief's 350 mV +-10 % restored (was TIA/EIA-644-A $vod_std, which one tile at half width cannot fail)" info 0}
+        {id dvod name "Swing imbalance ||VOD(1)| - |VOD(0)||" brief "TIA/EIA-644-A: 50 mV"
+         min {} max 0.050 unit mV scale 1e3 bench tran key dvod
+         cond "bit-centre means of the two data states, PRBS7 1 Gb/s" scope lane revised "" info 0}
         {id vocm name "Output common mode |VOCM - VDD/2|" brief "VDD/2 = 900 mV"
          min -0.050 max 0.050 unit mV scale 1e3 bench tran key vocm_err
-         cond "time average over PRBS7 window after settling" revised "" info 0}
+         cond "time average over PRBS7 window after settling" scope lane revised "" info 0}
         {id eye_h name "Eye height (differential)" brief "1 Gb/s PRBS7 (paper Fig. 3)"
-         min 0.400 max {} unit mV scale 1e3 bench tran key eye_h
-         cond "PRBS7 1 Gb/s, +-5 % UI centre window" revised "" info 0}
+         min $eye_h_min max {} unit mV scale 1e3 bench tran key eye_h
+         cond "PRBS7 1 Gb/s, +-5 % UI centre window; limit 0.8 x 2 x swing minimum"
+         scope lane revised "0.8 x 2 x the restored swing minimum (was 0.8 x 2 x 247 mV = 400 mV)" info 0}
         {id eye_w name "Eye width" brief "1 Gb/s (UI 1000 ps)"
          min 0.700e-9 max {} unit ps scale 1e12 bench tran key eye_w
-         cond "UI minus peak-to-peak zero-crossing jitter" revised "" info 0}
+         cond "UI minus peak-to-peak zero-crossing jitter" scope lane revised "" info 0}
         {id trise name "Rise time 20-80 % (worst edge)" brief "slew 600 ps (paper)"
          min {} max 0.300e-9 unit ps scale 1e12 bench tran key trise
-         cond "differential, every full transition" revised "" info 0}
+         cond "differential, every full transition" scope lane revised "" info 0}
         {id tfall name "Fall time 20-80 % (worst edge)" brief "slew 600 ps (paper)"
          min {} max 0.300e-9 unit ps scale 1e12 bench tran key tfall
-         cond "differential, every full transition" revised "" info 0}
+         cond "differential, every full transition" scope lane revised "" info 0}
         {id cm_pm name "CMFB loop phase margin" brief "52.7 deg (paper, 0.5 um, comparison only)"
          min 45 max {} unit deg scale 1 bench stb key pm_deg
-         cond "Tian probe at the tail gates, data static, clock static in evaluation phase" revised "" info 0}
+         cond "Tian probe at the tail gates, data static, clock static in evaluation phase" scope lane revised "" info 0}
         {id cm_gain name "CMFB loop gain (low frequency)" brief "34.11 dB (paper, comparison only)"
-         min {} max {} unit dB scale 1 bench stb key gain_db cond "as phase margin" revised "" info 1}
+         min {} max {} unit dB scale 1 bench stb key gain_db cond "as phase margin" scope lane revised "" info 1}
         {id cm_ugf name "CMFB loop unity-gain frequency" brief "110 MHz (paper, comparison only)"
-         min {} max {} unit MHz scale 1e-6 bench stb key ugf_hz cond "as phase margin" revised "" info 1}
+         min {} max {} unit MHz scale 1e-6 bench stb key ugf_hz cond "as phase margin" scope lane revised "" info 1}
         {id cm_settle name "CM settling after start-up" brief "0.8 us (paper, comparison only)"
-         min {} max 1.0e-6 unit us scale 1e6 bench tran key settle
-         cond "VDD present at t=0, 10 MHz CMFB clock, CM (1-clock average) within +-10 mV of final" revised "" info 0}
-        {id idd name "Supply current per lane (incl. pre-driver, divider, bias share)" brief "7 mA core (paper)"
+         min 0 max 1.0e-6 unit us scale 1e6 bench tran key settle
+         cond "VDD present at t=0, 10 MHz CMFB clock, CM (1-clock average) within +-10 mV of final; a run that never settles in the window reads -1 and fails the minimum"
+         scope lane revised "" info 0}
+        {id idd name "Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share)" brief "7 mA core (paper)"
          min {} max 12e-3 unit mA scale 1e3 bench tran key idd_lane
-         cond "PRBS7 1 Gb/s, average over the pattern" revised "" info 0}
+         cond "PRBS7 1 Gb/s, average over the pattern; one VDD pin feeds every lane, so the array total divided by the lane count, judged once per instance"
+         scope instance revised "" info 0}
         {id dyncm name "Dynamic common mode (peak-to-peak)" brief "TIA/EIA-644-A: 150 mV"
          min {} max 0.150 unit mV scale 1e3 bench tran key vcm_pp
-         cond "PRBS7 1 Gb/s, (TXP+TXN)/2 peak-to-peak over the pattern" revised "" info 0}
+         cond "PRBS7 1 Gb/s, (TXP+TXN)/2 peak-to-peak over the pattern" scope lane revised "" info 0}
         {id area name "Lane area" brief "(paper Fig. 7 layout)"
          min {} max 0.020 unit mm2 scale 1 bench area key area_mm2
-         cond "lane row bounding box of the tiled layout (build/tile/<dut>/geom.tcl)" revised "" info 0}
+         cond "lane row bounding box of the tiled layout (build/tile/<dut>/geom.tcl)" scope instance revised "" info 0}
         {id mc_cm name "CM offset under mismatch |VOCM - VDD/2| (MC, worst run)" brief "TIA/EIA-644-A delta-VOS 50 mV"
          min -0.050 max 0.050 unit mV scale 1e3 bench mc key vocm_err
-         cond "fixed-seed mismatch Monte Carlo (tt_mm), 30 runs sign-off" revised "" info 0}
+         cond "fixed-seed mismatch Monte Carlo (tt_mm), 30 runs sign-off" scope lane revised "" info 0}
         {id mc_dcd name "Duty-cycle distortion under mismatch (MC, worst run)" brief "(not in paper)"
          min {} max 50e-12 unit ps scale 1e12 bench mc key dcd
-         cond "single-UI pulses of PRBS7, fixed-seed mismatch MC" revised "" info 0}
-        {id mc_swing name "Swing under mismatch (MC, worst run)" brief "350 mV"
-         min 0.247 max 0.454 unit mV scale 1e3 bench mc key vod
-         cond "fixed-seed mismatch MC" revised "" info 0}
+         cond "single-UI pulses of PRBS7, fixed-seed mismatch MC" scope lane revised "" info 0}
+        {id mc_swing name "Swing under mismatch (MC, worst run, worse data state)" brief "350 mV +-10 %; TIA/EIA-644-A $vod_std"
+         min $vod_lo max $vod_hi unit mV scale 1e3 bench mc key vod
+         cond "fixed-seed mismatch MC" scope lane revised "as swing" info 0}
         {id farend name "Swing with far-end 100 ohm receiver (information)" brief "LVDS practice"
          min {} max {} unit mV scale 1e3 bench farend key vod_far
-         cond "100 ohm receiver across the pads (lossless line: same settled levels)" revised "" info 1}
-    }
+         cond "100 ohm receiver across the pads (lossless line: same settled levels)" scope lane revised "" info 1}
+    }]
 }
 
 proc ::tst::spec::rows {} { variable rows; return $rows }

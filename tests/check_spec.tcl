@@ -1,31 +1,63 @@
 #!/usr/bin/env tclsh
-# Holds every measured figure against the specification table (spec/spec.tcl).
-#   tclsh tests/check_spec.tcl -dut tst_tx_s4_l1 -source schematic -results {file ...} ?-md out.md?
-# One row per spec line: name, brief figure, limit, measured min/typ/max, margin,
-# worst corner, PASS/FAIL. Exit 1 on any FAIL or missing measurement.
+# Holds every measured figure against the specification table (spec/spec.tcl) and the one
+# unmet list (spec/unmet.tcl).
+#   tclsh tests/check_spec.tcl -dut tst_tx_s4_l1 -source schematic -form short|ci|typ|long|mc
+#       -results {file ...} ?-md out.md? ?-rows ids? ?-exclude ids? ?-unmet FILE?
+# One row per spec line (per lane for rows of lane scope on a multi-lane instance): name,
+# brief figure, limit, measured min/typ/max, margin, worst condition, status:
+#   PASS   every sample inside the limits
+#   FAIL   a sample outside, at a condition the unmet list does not name; or no sample; or a
+#          sample that is not a finite number (a run that FAILED, a figure MISSING, NaN/Inf);
+#          a CM-settling time of -1 (never settled in the window) is below the row's minimum 0
+#   XFAIL  every failing sample is at a condition the unmet list names for this row,
+#          instance, source and form
+#   XPASS  a condition the unmet list names was measured here and passes: the list is stale
+#   INFO   information row
+# Exit 1 on any FAIL or XPASS. With TST_UNMET_STATUS set (make test), the verdict on every
+# unmet-list entry judged here is recorded there for the list printed at the end.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib ngspice.tcl]
 source [file join $here .. spec spec.tcl]
+source [file join $here .. spec unmet.tcl]
 source [file join $here .. bench area.tcl]
 source [file join $here .. bench lib dut.tcl]
 namespace eval ::tst::check {}
 
-# Collect (value, condition) samples of one row from all result dicts.
+# Condition key of a result: "corner temp vdd" (+ " seedN" for a Monte Carlo run), the form
+# the unmet list names conditions in.
+proc ::tst::check::condkey {r} {
+    set c "[dict get $r corner] [dict get $r temp] [dict get $r vdd]"
+    if {[dict exists $r args] && [regexp -- {-seed (\d+)} [dict get $r args] -> s]} { append c " seed$s" }
+    return $c
+}
+
+# Samples {value condkey} of one row: lane figures from lane <lane> (every lane when lane is
+# ""), instance figures (scope instance) from the result itself. A failed run or a missing
+# figure is a sample whose value says so.
 proc ::tst::check::samples {results row {lane ""}} {
     set S {}
     set b [dict get $row bench]; set k [dict get $row key]
     foreach r $results {
         if {[dict get $r bench] ne $b} continue
-        if {[dict exists $r failed]} { lappend S [list FAILED [dict get $r args]]; continue }
-        set cond "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V"
-        if {[dict exists $r args] && [regexp -- {-seed (\d+)} [dict get $r args] -> s]} { append cond " seed$s" }
-        foreach lk [dict keys $r lane*] {
+        if {[dict exists $r failed]} { lappend S [list FAILED "run [dict get $r args]"]; continue }
+        set c [condkey $r]
+        if {[dict get $row scope] eq "instance"} {
+            lappend S [list [if {[dict exists $r $k]} { dict get $r $k } else { string cat MISSING }] $c]
+            continue
+        }
+        set lks [lsort -dictionary [dict keys $r lane*]]
+        if {![llength $lks]} { lappend S [list MISSING "$c (no lane figures)"] }
+        foreach lk $lks {
             if {$lane ne "" && $lk ne $lane} continue
-            set ld [dict get $r $lk]
-            if {[dict exists $ld $k]} { lappend S [list [dict get $ld $k] "$cond $lk"] } else { lappend S [list MISSING "$cond $lk"] }
+            lappend S [list [if {[dict exists $r $lk $k]} { dict get $r $lk $k } else { string cat MISSING }] $c]
         }
     }
     return $S
+}
+
+# A measurement: a finite number (NaN, Inf and text are not).
+proc ::tst::check::finite {v} {
+    expr {[string is double -strict $v] && $v == $v && abs($v) != Inf}
 }
 
 # Margin of value v to the row's limits (positive = inside), in the row's unit.
@@ -43,15 +75,12 @@ proc ::tst::check::fmt {row v} {
 }
 
 proc ::tst::check::limit_text {row} {
-    set lo [dict get $row min]; set hi [dict get $row max]
     if {[dict get $row info]} { return "(info)" }
-    if {$lo ne "" && $hi ne ""} { return "[fmt $row $lo] .. [fmt $row $hi]" }
-    if {$lo ne ""} { return ">= [fmt $row $lo]" }
-    return "<= [fmt $row $hi]"
+    return [::tst::unmet::limit_text $row]
 }
 
-# Evaluate one row; returns a dict for printing.
-proc ::tst::check::evaluate {results row dut lvsnet {lane ""}} {
+# Evaluate one row (one lane of it); returns a dict for printing.
+proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     set id [dict get $row id]
     if {$lane ne ""} { append id /$lane }
     if {[dict get $row bench] eq "area"} {
@@ -63,7 +92,7 @@ proc ::tst::check::evaluate {results row dut lvsnet {lane ""}} {
     set vals {}; set bad {}
     foreach s $S {
         lassign $s v c
-        if {![string is double -strict $v]} { lappend bad "$v at $c" } else { lappend vals [list $v $c] }
+        if {![finite $v]} { lappend bad "$v at $c" } else { lappend vals [list $v $c] }
     }
     set res [dict create id $id name "[dict get $row name][expr {$lane ne "" ? " ($lane)" : ""}]" brief [dict get $row brief] unit [dict get $row unit] \
         limit [limit_text $row] n [llength $vals] min "" typ "" max "" margin "" worst "" status FAIL note ""]
@@ -74,23 +103,65 @@ proc ::tst::check::evaluate {results row dut lvsnet {lane ""}} {
     set vs [lmap x $vals {lindex $x 0}]
     dict set res min [tcl::mathfunc::min {*}$vs]
     dict set res max [tcl::mathfunc::max {*}$vs]
-    set tt [lsearch -inline -index 1 $vals "tt 27C 1.8V*"]
+    set tt [lsearch -inline -index 1 $vals "tt 27 1.8*"]
     dict set res typ [expr {$tt ne "" ? [lindex $tt 0] : [expr {[::tcl::mathop::+ 0 {*}$vs]/[llength $vs]}]}]
-    set worst ""; set wm Inf
+    set worst ""; set wm Inf; set wv ""
     foreach x $vals {
         set m [margin $row [lindex $x 0]]
-        if {$worst eq "" || $m < $wm} { set wm $m; set worst [lindex $x 1] }
+        if {$worst eq "" || $m < $wm} { set wm $m; set worst [lindex $x 1]; set wv [lindex $x 0] }
     }
-    dict set res margin $wm; dict set res worst $worst
-    if {[llength $bad]} { dict set res note "[llength $bad] missing/failed: [lindex $bad 0]"; return $res }
+    dict set res margin $wm; dict set res worst "$worst[expr {$lane ne "" ? " $lane" : ""}]"
+    if {[llength $bad]} { dict set res note "[llength $bad] failed/missing/not a number: [lindex $bad 0]"; return $res }
     if {[dict get $row info]} { dict set res status INFO; return $res }
-    dict set res status [expr {$wm >= 0 ? "PASS" : "FAIL"}]
+    # pass/fail per condition, against the unmet list's entries for this row
+    set fails {}; set passes {}
+    foreach x $vals {
+        lassign $x v c
+        if {[margin $row $v] < 0} { dict lappend fails $c $v } else { dict lappend passes $c $v }
+    }
+    set ents [::tst::unmet::row_entries [dict get $row id] $dut $src $form $lane]
+    set open {}; set stale {}
+    foreach e $ents {
+        set hit {}; set ok {}
+        foreach c [dict keys $fails] { if {[::tst::unmet::covers $e $c]} { lappend hit $c } }
+        foreach c [dict keys $passes] { if {[::tst::unmet::covers $e $c] && ![dict exists $fails $c]} { lappend ok $c } }
+        # an entry naming "*" (any condition) is stale only when no condition fails any more
+        if {[dict get $e at] eq "*"} { set ok [expr {[llength $hit] ? {} : [dict keys $passes]}] }
+        if {[llength $ok]} {
+            lappend stale [dict get $e id]
+            ::tst::unmet::record [dict get $e id] XPASS "passes at [join $ok {, }] ($id, $dut $src $form)"
+        } elseif {[llength $hit]} {
+            lappend open [dict get $e id]
+            ::tst::unmet::record [dict get $e id] XFAIL [format "%s %s at %s (%s, %s %s %s)" [fmt $row $wv] [dict get $row unit] $worst $id $dut $src $form]
+        }
+    }
+    set unlisted [lmap c [dict keys $fails] {
+        set cov 0
+        foreach e $ents { if {[::tst::unmet::covers $e $c]} { set cov 1 } }
+        expr {$cov ? [continue] : $c}
+    }]
+    if {[llength $stale]} {
+        dict set res status XPASS; dict set res note "on the unmet list ([join $stale {, }]) but passes there: update spec/unmet.tcl"
+    } elseif {[llength $unlisted]} {
+        dict set res status FAIL; dict set res note "fails at [join $unlisted {, }] (not on the unmet list)"
+    } elseif {[dict size $fails]} {
+        dict set res status XFAIL; dict set res note "unmet list: [join $open {, }]"
+    } else {
+        dict set res status PASS
+    }
     return $res
 }
 
 proc ::tst::check::main {argv} {
-    set opts [dict create -dut tst_tx_s4_l1 -source schematic -results {} -md "" -rows {} -exclude {} -xfail {} -perlane auto]
-    foreach {k v} $argv { dict set opts $k $v }
+    set opts [dict create -dut tst_tx_s4_l1 -source schematic -form short -results {} -md "" -rows {} -exclude {} -perlane auto -unmet ""]
+    foreach {k v} $argv {
+        if {![dict exists $opts $k]} { puts stderr "check_spec: unknown option $k"; exit 2 }
+        dict set opts $k $v
+    }
+    # -unmet FILE: judge against another list (tests/test_checker.tcl feeds planted entries)
+    if {[dict get $opts -unmet] ne ""} { source [dict get $opts -unmet] }
+    set form [dict get $opts -form]
+    if {$form ni {short ci typ long mc}} { puts stderr "check_spec: unknown form '$form' (short ci typ long mc)"; exit 2 }
     set all {}
     foreach f [dict get $opts -results] {
         if {![file exists $f]} { puts "MISSING results file $f"; puts "0 passed, 1 failed"; exit 1 }
@@ -99,48 +170,44 @@ proc ::tst::check::main {argv} {
     }
     set results $all
     set dut [dict get $opts -dut]
-    set lvsnet [file join $::tst::ng::root build net ${dut}_lvs.spice]
+    set src [dict get $opts -source]
     set rows [::tst::spec::rows]
+    set ids [lmap r $rows {dict get $r id}]
     if {[llength [dict get $opts -rows]]} {
         # -rows: ids separated by spaces or commas; an id the table does not have is an error
         # (a misspelt list once checked nothing and passed)
         set want [split [string map {, " "} [dict get $opts -rows]]]
         set want [lsearch -all -inline -not -exact $want ""]
-        set ids [lmap r $rows {dict get $r id}]
         foreach w $want { if {$w ni $ids} { puts stderr "check_spec: unknown row '$w' (rows: [join $ids { }])"; exit 2 } }
         set rows [lmap r $rows {expr {[dict get $r id] in $want ? $r : [continue]}}]
     }
-    # -exclude: rows left out of this check (e.g. the far-end information row in make test)
+    # -exclude: rows left out of this check (each such gap of make test stands on the unmet list)
     foreach x [split [string map {, " "} [dict get $opts -exclude]]] {
         if {$x eq ""} continue
-        if {$x ni [lmap r [::tst::spec::rows] {dict get $r id}]} { puts stderr "check_spec: unknown row '$x' in -exclude"; exit 2 }
+        if {$x ni $ids} { puts stderr "check_spec: unknown row '$x' in -exclude"; exit 2 }
         set rows [lmap r $rows {expr {[dict get $r id] eq $x ? [continue] : $r}}]
     }
-    # per-lane rows: every lane of a multi-lane instance is judged on its own (a lane with
-    # no measurement of a row is a missing measurement, not hidden by the other lanes)
+    # rows of lane scope: every lane of a multi-lane instance is judged on its own (a lane with
+    # no measurement of a row is a missing measurement, not hidden by the other lanes); rows of
+    # instance scope once
     set nl [lindex [::tst::dut::parse $dut] 1]
     set perlane [dict get $opts -perlane]
     if {$perlane eq "auto"} { set perlane [expr {$nl > 1}] }
     set jobs {}
     foreach row $rows {
-        if {$perlane && [dict get $row bench] ne "area"} {
+        if {$perlane && [dict get $row scope] eq "lane"} {
             for {set i 0} {$i < $nl} {incr i} { lappend jobs [list $row lane$i] }
         } else { lappend jobs [list $row ""] }
     }
-    set out {}; set nfail 0; set npass 0
+    set out {}; set nfail 0; set npass 0; set nx 0
     foreach j $jobs {
         lassign $j row lane
-        set e [evaluate $results $row $dut $lvsnet $lane]
+        set e [evaluate $results $row $dut $src $form $lane]
         lappend out [list $row $e]
-        # a known, written-down design defect is reported as XFAIL; if it passes, say so
-        if {[dict get $row id] in [dict get $opts -xfail]} {
-            if {[dict get $e status] eq "FAIL" && [dict get $e n] > 0 && [dict get $e note] eq ""} { dict set e status XFAIL } elseif {[dict get $e status] eq "PASS"} { dict set e status XPASS; dict set e note "listed as known defect but passes: remove it from tests/known_failures.tcl" }
-        }
-        switch [dict get $e status] { PASS { incr npass } INFO - XFAIL {} default { incr nfail } }
-        lset out end [list $row $e]
+        switch [dict get $e status] { PASS { incr npass } INFO {} XFAIL { incr nx } default { incr nfail } }
     }
     set hdr [format "%-14s %-44s %-28s %-16s %9s %9s %9s %9s %-28s %s" id name brief limit min typ max margin "worst case" status]
-    puts "Specification check: $dut ([dict get $opts -source])"
+    puts "Specification check: $dut ($src, $form form)"
     puts $hdr
     set md [list "| row | brief figure | limit | unit | min | typ | max | margin | worst case | status |" "|---|---|---|---|---|---|---|---|---|---|"]
     foreach x $out {
@@ -152,9 +219,10 @@ proc ::tst::check::main {argv} {
         lappend md "| [string map {| \\|} [dict get $e name]] | [dict get $e brief] | [dict get $e limit] | [dict get $e unit] | [fmt $row [dict get $e min]] | [fmt $row [dict get $e typ]] | [fmt $row [dict get $e max]] | [fmt $row [dict get $e margin]] | [dict get $e worst] | [dict get $e status] [dict get $e note] |"
     }
     if {[dict get $opts -md] ne ""} {
+        file mkdir [file dirname [dict get $opts -md]]
         set fh [open [dict get $opts -md] w]; puts $fh [join $md \n]; close $fh
     }
-    puts "$npass passed, $nfail failed"
+    puts "$npass passed, $nfail failed, $nx on the unmet list (XFAIL)"
     exit [expr {$nfail > 0}]
 }
 

@@ -8,7 +8,7 @@
 #    cace_run.tcl has already checked that CACE's Pass/Fail and the values it read match the
 #    analysis and the spec table.
 # 2. bench/run.tcl runs the same bench on plain ngspice, on the netlist CACE simulated.
-# 3. PASS when every figure of bench/lib/analyse.tcl (and idd) agrees within tol (relative,
+# 3. PASS when every figure of bench/lib/analyse.tcl (lane and instance figures) agrees within tol (relative,
 #    plus 1e-12 absolute for figures near zero), none is missing, and the plain run's figures
 #    are not all zero.
 set here [file dirname [file normalize [info script]]]
@@ -53,7 +53,7 @@ if {[catch {exec tclsh [file join $root bench run.tcl] tran $dut tt 27 1.8 -sour
 set result {}
 source [file join $rundir results.tcl]
 set n 0; set nz 0; set worst 0.0
-set keys [list idd]
+set keys [::tst::an::instance_figures tran]
 for {set i 0} {$i < $nl} {incr i} { foreach f [::tst::an::figures tran] { lappend keys lane$i.$f } }
 foreach k $keys {
     set path [split $k .]

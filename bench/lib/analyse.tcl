@@ -43,7 +43,8 @@ proc ::tst::an::tran {t vp vn nbits} {
     set ed [::tst::wave::edges $t $vd $t0]
     set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
     set st [cm_settle $t $vp $vn [dict get $cm mean] $t0]
-    return [dict create vod [dict get $lv vod] vod_min [dict get $lv vod_min] \
+    return [dict create vod [dict get $lv vod] vod1 [dict get $lv vod1] vod0 [dict get $lv vod0] \
+        dvod [dict get $lv dvod] vod_min [dict get $lv vod_min] \
         vcm [dict get $cm mean] vcm_pp [dict get $cm pp] \
         eye_h [dict get $e height] eye_w [dict get $e width] jitter [dict get $e jitter_pp] \
         trise [dict get $ed rise_max] tfall [dict get $ed fall_max] dcd $dcd settle $st]
@@ -56,16 +57,21 @@ proc ::tst::an::farend {t vp vn nbits} {
 }
 
 # Figures each bench reports per lane, in the column order of its .data file (CACE reads the
-# columns as <figure>_<lane>; the tran bench's first column is the supply current of all lanes).
+# columns as <figure>_<lane>). The tran bench's first two columns are instance figures: the
+# supply current of all lanes (one VDD pin feeds them) and that total divided by the lane
+# count (idd_lane, the idd row, judged once per instance).
 proc ::tst::an::figures {bench} {
     switch -- $bench {
-        tran   { return {vod vod_min vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle idd_lane} }
+        tran   { return {vod vod1 vod0 dvod vod_min vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle} }
         farend { return {vod_far eye_h_far} }
         default { error "no waveform analysis for bench '$bench'" }
     }
 }
+proc ::tst::an::instance_figures {bench} {
+    expr {$bench eq "tran" ? {idd idd_lane} : {}}
+}
 proc ::tst::an::columns {bench l} {
-    set c [expr {$bench eq "tran" ? {idd} : {}}]
+    set c [instance_figures $bench]
     for {set i 0} {$i < $l} {incr i} { foreach f [figures $bench] { lappend c ${f}_$i } }
     return $c
 }
@@ -79,14 +85,14 @@ proc ::tst::an::run {bench base l nbits vdd} {
         set fh [open $base.idd]; set idd [string trim [read $fh]]; close $fh
         if {![string is double -strict $idd]} { error "no supply current in $base.idd" }
         dict set res idd $idd
+        dict set res idd_lane [expr {$idd/$l}]
     }
-    set row [expr {$bench eq "tran" ? [list [dict get $res idd]] : {}}]
+    set row [lmap f [instance_figures $bench] { format %.6g [dict get $res $f] }]
     for {set i 0} {$i < $l} {incr i} {
         set vp [lindex [dict get $w cols] [expr {2*$i}]]
         set vn [lindex [dict get $w cols] [expr {2*$i+1}]]
         set a [$bench [dict get $w t] $vp $vn $nbits]
         if {[dict exists $a vcm]} { dict set a vocm_err [expr {[dict get $a vcm] - $vdd/2.0}] }
-        if {[dict exists $res idd]} { dict set a idd_lane [expr {[dict get $res idd]/$l}] }
         dict set res lane$i $a
         foreach f [figures $bench] { lappend row [format %.6g [dict get $a $f]] }
     }

@@ -91,7 +91,10 @@ proc ::tst::wave::Crossings {t v thr t_from {t_to Inf}} {
     return $out
 }
 
-# Differential levels sampled at bit centres t_from+(k+0.5)*ui.
+# Differential levels sampled at bit centres t_from+(k+0.5)*ui: the mean of the high bits
+# |VOD(1)| and of the low bits |VOD(0)|; vod = the smaller of the two (the swing row judges
+# the worse data state), dvod = ||VOD(1)| - |VOD(0)|| (TIA/EIA-644-A delta VOD), vod_min =
+# the smallest single bit-centre level.
 proc ::tst::wave::vod_levels {t vp vn t_from ui nbits} {
     set vd [Diff $vp $vn]
     set hi {}; set lo {}; set mn Inf
@@ -102,7 +105,8 @@ proc ::tst::wave::vod_levels {t vp vn t_from ui nbits} {
     }
     if {![llength $hi] || ![llength $lo]} { error "vod_levels: no high or no low bits" }
     set h [Mean $hi]; set l [Mean $lo]
-    dict create high_mean $h low_mean $l vod [expr {($h - $l) / 2.0}] vod_min $mn
+    dict create high_mean $h low_mean $l vod1 $h vod0 [expr {-$l}] vod [expr {min($h, -$l)}] \
+        dvod [expr {abs($h + $l)}] vod_min $mn
 }
 
 # Common mode (vp+vn)/2 over [t_from,t_to]: trapezoidal mean and peak-to-peak.

@@ -16,9 +16,10 @@ set here [file dirname [file normalize [info script]]]
 source $here/lib.tcl
 foreach f {drc_spacing lvs_size lvs_short lvs_open sch rcx structure pending} { source $here/$f.tcl }
 source $::tst::flt::root/spec/spec.tcl
+source $::tst::flt::root/spec/unmet.tcl
 cd $::tst::flt::root
 
-set opts [dict create -only {4 5 6 2l 1s 2s 3s 1l 3l 7d 7g} -jobs 3 -rcxform long]
+set opts [dict create -only {4 5 6 2l 1s 1c 1a 2s 3s 1l 1la 3l 7d 7g} -jobs 3 -rcxform long]
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "unknown option $k ($argv); usage: faults.tcl ?-only {ids}? ?-jobs N? ?-rcxform short|long?"; exit 2 }
     dict set opts $k $v
@@ -27,12 +28,29 @@ set only [dict get $opts -only]
 set t00 [clock milliseconds]
 set lines {}
 
+# A fault the unmet list names as missed: MISSED -> XMISS (listed), CAUGHT -> stays CAUGHT but
+# the list is stale (recorded; the run fails).
+proc listed {id x} {
+    set e [lmap e [::tst::unmet::entries] {expr {[dict get $e kind] eq "fault" && [dict get $e fault] eq $id ? $e : [continue]}}]
+    # a plant or bench that did not run is never excused by the list
+    if {![llength $e] || [regexp {^(ERROR|bench did not finish)} [dict get $x observed]]} { return $x }
+    set eid [dict get [lindex $e 0] id]
+    if {[dict get $x verdict] eq "MISSED"} {
+        dict set x verdict XMISS
+        ::tst::unmet::record $eid XMISS "[dict get $x observed]"
+    } elseif {[dict get $x verdict] eq "CAUGHT"} {
+        dict set x stale $eid
+        dict set x observed "[dict get $x observed] -- on the unmet list as missed ($eid): update spec/unmet.tcl"
+        ::tst::unmet::record $eid CAUGHT "[dict get $x observed]"
+    }
+    return $x
+}
 proc guarded {id name check expected body} {
     set t0 [clock milliseconds]
     if {[catch {uplevel 1 $body} r]} {
         set r [list [::tst::flt::result $name $check $expected "ERROR (plant or check did not run): [lindex [split $r \n] 0]" 0]]
     }
-    foreach x $r { dict set x secs [format %.0f [expr {([clock milliseconds]-$t0)/1e3}]]; lappend ::lines $x; show $x }
+    foreach x $r { set x [listed $id $x]; dict set x secs [format %.0f [expr {([clock milliseconds]-$t0)/1e3}]]; lappend ::lines $x; show $x }
 }
 proc show {x} {
     puts [format "%-8s %-44s | %s | expected: %s | observed: %s (%ss)" [dict get $x verdict] [dict get $x fault] \
@@ -57,7 +75,9 @@ if {"2l" in $only} {
 # --- simulated faults: plant all (schematic netlist copies; layout copies re-tiled and
 # extracted), then the tran benches in parallel -------------------------------------------
 set schf {
-    1s sch1_psrc_half  plant_psrc_half  "1-sch slice tile's PMOS sources at half width (all 4 slices)"
+    1s sch1_psrc_tile  {plant_psrc_half {XMPP XMPN} XS1} "1-sch ONE slice tile (XS1 of 4) with both PMOS sources at half width"
+    1c sch1c_psrc_one  {plant_psrc_half XMPP XS1}        "1-sch ONE slice tile (XS1 of 4), only its TXP-side PMOS source at half width"
+    1a sch1a_psrc_all  {plant_psrc_half {XMPP XMPN} *}   "1-sch all 4 slice tiles' PMOS sources at half width (extra)"
     2s sch2_vb_open    plant_vb_open    "2-sch CMFB feedback net VB opened"
     3s sch3_cbot       plant_cbot_slip  "3-sch Cbottom digit transposition in the compiler's sizing"
 }
@@ -66,7 +86,7 @@ set jobs {}
 foreach {id f p name} $schf {
     if {$id ni $only} continue
     set d [::tst::flt::fdir $f]
-    if {[catch {::tst::flt::sch::$p $d} plan]} {
+    if {[catch {::tst::flt::sch::[lindex $p 0] $d {*}[lrange $p 1 end]} plan]} {
         set x [::tst::flt::result $name "tran tt 27 1.8 + check_spec" "-" "ERROR (plant): [lindex [split $plan \n] 0]" 0]
         lappend lines $x; show $x; continue
     }
@@ -75,12 +95,15 @@ foreach {id f p name} $schf {
 set rform [dict get $opts -rcxform]
 if {$rform ni {short long}} { puts stderr "-rcxform short|long, got $rform"; exit 2 }
 set layf {
-    1l lay1_psrc_half psrc_half "1-layout tst_slice PMOS sources at half width (s4_l1, 4 slice tiles)"
-    3l lay3_cbot      cbot      "3-layout Cbottom mis-sized in the tst_slice layout (s4_l1)"
+    1l  lay1_psrc_tile psrc_tile "1-layout ONE slice tile (XS1 of 4) a half-width PMOS variant leaf cell (s4_l1)"
+    1la lay1_psrc_half psrc_half "1-layout tst_slice PMOS sources at half width (s4_l1, all 4 slice tiles, extra)"
+    3l  lay3_cbot      cbot      "3-layout Cbottom mis-sized in the tst_slice layout (s4_l1)"
 }
 foreach {id f p name} $layf {
     if {$id ni $only} continue
     set tp0 [clock milliseconds]
+    # the one-tile fault is in the lane, not in the shared slice cell: whole R-C view only
+    set rform [expr {$id eq "1l" ? "long" : [dict get $opts -rcxform]}]
     if {[catch {
         set d [::tst::flt::fdir $f]
         set plan [::tst::flt::rcx::plan_$p $d]
@@ -161,7 +184,7 @@ proc job_event {fh j} {
     fconfigure $fh -blocking 1
     catch {close $fh}
     close $::log($id)
-    set x [sch_judge $name $d $plan]
+    set x [listed $id [sch_judge $name $d $plan]]
     dict set x secs [format %.0f [expr {([clock milliseconds]-$::t0($id))/1e3}]]
     lappend ::lines $x; show $x
     incr ::running -1; incr ::done
@@ -176,7 +199,9 @@ if {[llength $jobs]} {
 # --- layout faults that need the tiler's later parts --------------------------------------
 foreach x [::tst::flt::pending::run $only] { lappend lines $x; show $x }
 
-set n [dict create CAUGHT 0 MISSED 0 PENDING 0]
-foreach x $lines { dict incr n [dict get $x verdict] }
-puts [format "faults: %d caught, %d missed, %d pending; %.0f s" [dict get $n CAUGHT] [dict get $n MISSED] [dict get $n PENDING] [expr {([clock milliseconds]-$t00)/1e3}]]
-exit [expr {[dict get $n MISSED] > 0}]
+set n [dict create CAUGHT 0 MISSED 0 XMISS 0 PENDING 0 ERROR 0]
+set nstale 0
+foreach x $lines { dict incr n [dict get $x verdict]; if {[dict exists $x stale]} { incr nstale } }
+puts [format "faults: %d caught, %d missed, %d missed and on the unmet list (XMISS), %d pending, %d caught but listed as missed; %.0f s" \
+    [dict get $n CAUGHT] [dict get $n MISSED] [dict get $n XMISS] [dict get $n PENDING] $nstale [expr {([clock milliseconds]-$t00)/1e3}]]
+exit [expr {[dict get $n MISSED] + [dict get $n ERROR] + $nstale > 0}]

@@ -130,7 +130,8 @@ proc ::tst::flt::spec_row {resfile row {dut tst_tx_s4_l1}} {
     set res [file rootname $resfile].list.tcl
     source $resfile
     spit $res [list set results [list $result]]
-    catch {exec tclsh $root/tests/check_spec.tcl -dut $dut -results $res -rows $row} out
+    # source "fault": a planted copy is judged by the table alone, never by the unmet list
+    catch {exec tclsh $root/tests/check_spec.tcl -dut $dut -source fault -results $res -rows $row} out
     foreach line [split $out \n] {
         if {[lindex $line 0] eq $row} {
             # columns: id name... limit min typ max margin worst status

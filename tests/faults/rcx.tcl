@@ -7,9 +7,10 @@
 #             or edited by Magic Tcl (3l);
 #   control/  unplanted, drawn by the same code with the sizing as it is.
 # Both are re-tiled by their copy of the tiler (compiler/tiler/build.tcl 4 1 -steps tile),
-# which writes <tree>/build/views/tst_tx_s4_l1/ (LVS view, hierarchical R-C view). The
-# slice leaf cell is shared by the lane's 4 slices, so the fault is in every slice tile of
-# the instance, as a mistake in the leaf cell would be.
+# which writes <tree>/build/views/tst_tx_s4_l1/ (LVS view, hierarchical R-C view). In 1la and
+# 3l the slice leaf cell is shared by the lane's 4 slices, so the fault is in every slice tile
+# of the instance, as a mistake in the leaf cell would be; 1l (the brief's fault 1) puts a
+# variant leaf cell in ONE tile (plan_psrc_tile, below).
 # Plant verification (error, i.e. not CAUGHT, if it fails): the LVS views of the two trees
 # differ in tst_slice by exactly the intended devices (changed widths/sizes, same count),
 # netgen matches the planted tst_slice to the control's uniquely with property errors only
@@ -24,7 +25,11 @@
 #          too slow for CI (~1.6 us of tran in > 60 min under load: 4 x 1200 resistors).
 #          Parallel fingers are merged (merge_fingers): same figures to 0.02 % (1l: swing
 #          191.81 vs 191.84 mV, eye 370.97 vs 371.05 mV), 715 s instead of 2448 s (loaded).
-# Measured (tt 27 C 1.8 V, this machine under load):
+# Measured 2026-12-17 (whole R-C view, tt 27 C 1.8 V, swing = the worse data state, band
+# 315..385 mV): unplanted 317.8 mV / eye 616.5 mV; 1l (one tile of four a half-width variant)
+# 283.4 mV: FAIL (CAUGHT, 107 s tran); 3l (Cbottom capm 25 %) 320.1 mV / eye 629.6 mV: PASS
+# (MISSED, on the unmet list as fault3-shrunk).
+# Measured before (tt 27 C 1.8 V, this machine under load, band 247..454 mV, mean of both states):
 #   short-form control (unplanted slice): swing 344.9 mV, eye 667 mV (PASS)
 #   1l short: swing 191.8 mV (FAIL < 247); 1l long (whole R-C view): swing 178.6 mV, eye 343 mV
 #   (manual run), 175.4 mV through faults.tcl -only 1l -rcxform long (4113 s)
@@ -254,6 +259,73 @@ proc ::tst::flt::rcx::plan_psrc_half {d} {
     set p [plant $d {::tst::flt::rcx::redraw psrc.w 0.5} ::tst::flt::rcx::want_psrc_half]
     dict set p rows swing
     return $p
+}
+
+# 1l: the brief's fault 1 in the layout: ONE tile of the tiled lane at half PMOS width. A
+# variant leaf cell tst_slice_f1 is drawn by the slice's own drawing code (slice_common.tcl)
+# with psrc.w x0.5 (finger width halved, 35 fingers kept) into the tree's mag/; the tree's copy
+# of the tiler places it as slice tile XS<tile> (the one `put tst_slice XS$k` line rewritten),
+# the other tiles keep tst_slice; the instance is re-tiled and re-extracted (LVS and R-C views).
+# Plant verification: tst_slice.mag of the tree is the committed one; the variant's LVS view
+# differs from tst_slice's by exactly the 2 x psrc.nf source fingers at half width and matches
+# its connectivity (netgen: property errors only); the lane's LVS view binds exactly one slice
+# instance to the variant; every other LVS view file equals the repository's own view
+# (build/views/tst_tx_s4_l1, made by the same tiler before: make tile / layout-ci).
+proc ::tst::flt::rcx::plan_psrc_tile {d {tile 1}} {
+    variable dut
+    set r $::tst::flt::root
+    set ref $r/build/views/$dut
+    if {![file exists $ref/lvs/tst_slice.spice]} { error "no $ref/lvs (make tile first)" }
+    set t [tree $d/tree]
+    set chg [redraw_as psrc.w 0.5 $t tst_slice_f1]
+    if {[::tst::flt::slurp $t/mag/tst_slice.mag] ne [::tst::flt::slurp $r/mag/tst_slice.mag]} { error "plant: the tree's tst_slice.mag changed" }
+    set tf $t/compiler/tiler/tiler.tcl
+    set tx [::tst::flt::slurp $tf]
+    set old {put tst_slice XS$k $lx(s$k) 0}
+    set i [string first $old $tx]
+    if {$i < 0 || [string first $old $tx [expr {$i + 1}]] >= 0} { error "plant: tiler.tcl has not exactly one '$old'" }
+    ::tst::flt::spit $tf [string map [list $old "put \[expr {\$k == $tile ? \"tst_slice_f1\" : \"tst_slice\"}\] XS\$k \$lx(s\$k) 0"] $tx]
+    set v [retile $t]
+    set lf $v/lvs/tst_slice_f1.spice
+    if {![file exists $lf]} { error "plant: re-tile wrote no $lf" }
+    # every LVS view file but the lane's and the variant's equals the repository's
+    foreach f [glob -directory $ref/lvs *.spice] {
+        set g $v/lvs/[file tail $f]
+        if {[file tail $f] eq "tst_lane_s4.spice"} continue
+        if {![file exists $g] || [::tst::flt::slurp $g] ne [::tst::flt::slurp $f]} { error "plant: LVS view [file tail $f] changed too" }
+    }
+    set lane [regsub -all {\n\+} [::tst::flt::slurp $v/lvs/tst_lane_s4.spice] { }]
+    set users [regexp -all -inline -line {^X\S+ .*\mtst_slice_f1$} $lane]
+    if {[llength $users] != 1} { error "plant: [llength $users] lane instance(s) of tst_slice_f1 (want 1)" }
+    set rl [regsub -all {\n\+} [::tst::flt::slurp $ref/lvs/tst_lane_s4.spice] { }]
+    set dl [lmap a [split $lane \n] b [split $rl \n] { expr {$a ne $b ? $a : [continue]} }]
+    if {[llength $dl] != 1} { error "plant: the lane's LVS view differs in [llength $dl] lines (want the one rebound tile)" }
+    set d1 [devices $lf]; set d0 [devices $ref/lvs/tst_slice.spice]
+    if {[llength $d1] != [llength $d0]} { error "plant: tst_slice_f1 has [llength $d1] devices, tst_slice [llength $d0]" }
+    set how [want_psrc_half [diff $d0 $d1] [diff $d1 $d0]]
+    # same connectivity as tst_slice: netgen with property errors only (cell names differ)
+    file mkdir $d/topo
+    ::tst::flt::spit $d/topo/f1.spice [string map {tst_slice_f1 tst_slice} [::tst::flt::slurp $lf]]
+    set l [::tst::flt::lvs $d/topo $d/topo/f1.spice tst_slice $ref/lvs/tst_slice.spice]
+    if {[dict get $l class] ne "property"} {
+        error "plant: tst_slice_f1 does not match tst_slice's connectivity ([dict get $l class]: [dict get $l detail])"
+    }
+    return [dict create views $v rows swing applied "$chg; variant leaf cell tst_slice_f1 placed as tile [string range [lindex $users 0 0] 1 end] of 4 (re-tiled, re-extracted); extracted tst_slice_f1: $how"]
+}
+# redraw the slice in <tree>/mag under another cell name with sizing key x factor
+proc ::tst::flt::rcx::redraw_as {key factor t cell} {
+    set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor @C@ $cell] {
+source @T@/layout/cells/slice_common.tcl
+::tst::size::load
+set old [dict get $::tst::sizing @K@]
+dict set ::tst::sizing @K@ [expr {$old * @F@}]
+if {[catch {::tst::lay::slice @C@ 0} e]} { puts "PLANTERROR $e" }
+puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
+}] $t/redraw.log]
+    if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "redraw $cell ($key x$factor) failed: $e" }
+    if {![regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg]} { error "redraw $cell: no PLANT line ($t/redraw.log)" }
+    if {![file exists $t/mag/$cell.mag]} { error "redraw wrote no $t/mag/$cell.mag" }
+    return "$cell: $chg"
 }
 
 # 3l: the two Cbottom MIMs (CBP, CBN) of tst_slice shrunk to KEEP of their height by a Magic

@@ -23,37 +23,52 @@ proc ::tst::flt::sch::block {txt name} {
     return [string range $txt $a [expr {$e + 5}]]
 }
 
-# (1-sch) the slice tile's PMOS current sources (XMPP, XMPN) at half of their netlist width,
-# in the tst_slice subcircuit, so in every slice instance of the lane: the schematic twin of
-# 1-layout, where the fault is in the one tst_slice leaf cell that all slice tiles share.
-# (Measured before, stop 8: the same fault in one of the four slices only, through a copy
-# of the subckt used by XS0, gave swing 301.6 mV: -11 %, inside the 247..454 mV band of the
-# standard, so the swing row cannot see a single weak slice; the band is not narrowed here.)
+# (1-sch) the brief's fault 1: ONE slice tile's PMOS current sources at half width. A copy
+# of the tst_slice subcircuit (tst_slice_f1) with the sources of `which` (XMPP: the TXP side,
+# XMPN: the TXN side) at half of their netlist width; slice instance `inst` of the lane is
+# bound to it, the other slices keep tst_slice. which = {XMPP XMPN} halves both alternating
+# sources of the tile (1s), {XMPP} only one of them (1c, one data state weaker). With
+# inst = * every slice instance takes the copy (1a: the fault in the shared slice cell).
 # Physics: the on-gate level VPON comes from the bias replica (a separate device), so a
-# half-width source at the same Vsg carries about half the current: swing ~ N*I/2*R.
-proc ::tst::flt::sch::plant_psrc_half {d} {
+# half-width source at the same Vsg carries about half its current: one tile of four at
+# half width takes 1/8 of the lane current away, -12.5 % of the swing. Measured 2026-12-17
+# (tt 27 C 1.8 V, unplanted 345.7 mV): 1s 307.8 mV, 1c 308.4 mV (the worse data state), both
+# below the restored 315 mV (CAUGHT); under the old 247..454 mV band 1s read 301.6 mV (stop 8)
+# and passed, which is why the band was restored (docs/milestone1.md).
+proc ::tst::flt::sch::plant_psrc_half {d {which {XMPP XMPN}} {inst XS1}} {
     variable dut
-    set t [::tst::flt::slurp [orig]]
-    set b [block $t tst_slice]
-    set nb $b
-    foreach m {XMPP XMPN} {
+    set o [::tst::flt::slurp [orig]]
+    set b [block $o tst_slice]
+    set nb [string map {".subckt tst_slice " ".subckt tst_slice_f1 "} $b]
+    set hws {}
+    foreach m $which {
         if {![regexp -line "^$m .* W=(\[0-9.eE+-\]+) " $nb -> w]} { error "no $m W in tst_slice" }
         set hw [format %.6g [expr {$w/2.0}]]
         set nb [regsub -line "^($m .* W=)$w " $nb "\\1$hw "]
+        lappend hws "$m W $w -> $hw"
     }
-    set t [string map [list $b $nb] $t]
+    # the lane: the chosen slice instance(s) bound to the copy
+    set lane [block $o tst_lane_s4]
+    set pat [expr {$inst eq "*" ? {^(XS\d+ .*) tst_slice$} : "^($inst .*) tst_slice\$"}]
+    set nlane [regsub -all -line $pat $lane {\1 tst_slice_f1}]
+    set t [string map [list $lane $nlane] $o]
+    append t "\n$nb\n"
     ::tst::flt::spit $d/dut.spice $t
-    # verify: the two sources of tst_slice at half width, the slice instances unchanged,
-    # and nothing outside the tst_slice block changed
+    # verify: the copy differs from tst_slice in exactly the halved sources, the lane in exactly
+    # the rebound instance(s), nothing else changed
     set ft [::tst::flt::slurp $d/dut.spice]
-    set fb [block $ft tst_slice]
-    set got [regexp -all -line "^XMP\[PN\] .* W=$hw " $fb]
-    set users [regexp -all -line {^X\S+ .* tst_slice$} $ft]
-    set rest [string map [list $fb ""] $ft]
-    if {$got != 2 || $users < 1 || $rest ne [string map [list $b ""] [::tst::flt::slurp [orig]]]} {
-        error "plant psrc_half: half-width PMOS in tst_slice $got (want 2), slice instances $users"
+    set fb [block $ft tst_slice_f1]
+    set got [llength [lmap m $which { expr {[regexp -line "^$m .* W=$hw " $fb] ? 1 : [continue]} }]]
+    set kept [regexp -all -line "^XMP\[PN\] .* W=$w " $fb]
+    set dl [lmap a [split [block $ft tst_lane_s4] \n] b [split $lane \n] { expr {$a ne $b ? $a : [continue]} }]
+    set users [llength [lsearch -all -regexp [split [block $ft tst_lane_s4] \n] {tst_slice_f1$}]]
+    set nslices [regexp -all -line {^XS\d+ } $lane]
+    set want [expr {$inst eq "*" ? $nslices : 1}]
+    if {$got != [llength $which] || $kept != 2 - [llength $which] || $users != $want || [llength $dl] != $want
+        || [string map [list $nlane $lane "\n$nb\n" ""] $ft] ne $o} {
+        error "plant psrc_half: halved $got of [llength $which], kept $kept, slice instances on the copy $users (want $want)"
     }
-    return [dict create rows swing applied "tst_slice XMPP/XMPN W $w -> $hw (2 lines; used by $users slice instance(s))"]
+    return [dict create rows swing applied "[join $hws {, }] in tst_slice_f1, bound to [join [lmap l $dl {lindex $l 0}] {, }] of $nslices slice instances"]
 }
 
 # (2-sch) CMFB feedback net opened: XCM's VB output renamed VB_CMFB_OPEN, so the slices'

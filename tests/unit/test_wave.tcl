@@ -98,6 +98,14 @@ near vod_high [dict get $L high_mean] $amp 1e-6
 near vod_low [dict get $L low_mean] [expr {-$amp}] 1e-6
 near vod [dict get $L vod] $amp 1e-6
 near vod_min [dict get $L vod_min] $amp 1e-6
+near dvod [dict get $L dvod] 0 1e-6
+# the two data states at different levels: vod is the worse one, dvod their difference
+set rp2 [lmap a $rp b $rn {expr {$a - $b > 0 ? $a + 0.02 : $a}}]
+set L2 [::tst::wave::vod_levels $t $rp2 $rn $t0 $ui 127]
+near vod_unequal_high [dict get $L2 vod1] [expr {$amp + 0.02}] 1e-6
+near vod_unequal_low [dict get $L2 vod0] $amp 1e-6
+near vod_unequal [dict get $L2 vod] $amp 1e-6
+near dvod_unequal [dict get $L2 dvod] 0.02 1e-6
 
 set C [::tst::wave::vcm $t $rp $rn $t0 [expr {$t0 + 60e-9}]]
 near vcm_mean [dict get $C mean] $cm0 1e-6

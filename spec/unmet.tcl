@@ -1,0 +1,320 @@
+# THE unmet list: every figure of spec/spec.tcl not yet met, and every part of the brief not
+# yet built or not yet run (cell, bench, fault, sign-off run, check that make test leaves out),
+# each with its best measured figure, the reason, and the attempts made so far. One list:
+# tests/check_spec.tcl judges the row entries, tests/faults/faults.tcl the fault entries,
+# and `make test` prints the whole list at its end (tclsh spec/unmet.tcl -report DIR), then
+# "unmet: N". It is empty only when everything is built and met.
+#
+# An entry is a dict:
+#   id kind what reason attempts {{tried figure} ..}, and by kind:
+#   row    row (spec/spec.tcl id) dut source (schematic|rcx) form (short = the 127-bit bench of
+#          the short/ci/typ forms, long = the 254-bit bench; mc for the Monte Carlo rows)
+#          lanes (all | {lane0 ..}) at ({"corner temp vdd" ..}, "corner temp vdd seedN" for MC
+#          runs, or * for every condition) figure (worst measured value with its condition)
+#          measured (where and when). A failing sample is XFAIL only at a condition an entry
+#          names; a named condition that is measured and passes makes the check fail (XPASS).
+#   fault  fault (tests/faults/faults.tcl id) figure measured cpu: the fault is MISSED (or not
+#          run in make test); faults.tcl fails when a listed fault is CAUGHT.
+#   build | run | ci | stale   probe: a Tcl script (in ::tst::unmet, $root = the repository)
+#          that returns 1 while the entry holds; the report fails when it returns 0 (the gap
+#          is closed: take the entry off). ci entries name a check make test leaves out for
+#          time, with its measured cpu.
+# The limit printed beside a row entry is the spec table's (never retyped here).
+namespace eval ::tst::unmet {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable entries {
+        {id swing-rcx-s4l1 kind row
+         what "swing of the extracted one-lane driver below the restored band at the low-VDD cold skewed corner"
+         row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"}
+         figure "299.7 mV at fs -40 C 1.71 V (tt 27 C 1.8 V: 317.8 mV)"
+         measured "make test, R-C view through CACE (ci form), 2026-12-17"
+         reason "the R-C view's swing sits ~9 % below the brief's 350 mV (the schematic: 345.7 mV at tt) and scales with VDD (the replica sets I x R_term = k x VDD): 1.71 V takes 5 % more; issue 'The swing centred on 350 mV' re-centres it"
+         attempts {}}
+        {id mc-swing-rcx-s4l1 kind row
+         what "swing under mismatch on the extracted one-lane driver below the restored band"
+         row mc_swing dut tst_tx_s4_l1 source rcx form mc lanes all at {"tt_mm 27 1.8 seed2"}
+         figure "301.5 mV (seed 2; seed 1: 317.6 mV)"
+         measured "make test, 2-run fixed-seed MC (tt_mm 27 C 1.8 V) on the R-C view, 2026-12-17"
+         reason "the centre is 317.8 mV at tt on the R-C view, 2.8 mV inside the band: one sigma of replica/termination mismatch takes it out; same cause as swing-rcx-s4l1"
+         attempts {}}
+        {id fault3-shrunk kind fault fault 3l
+         what "fault 3 as the brief writes it (Cbottom shrunk) is not caught: the eye and the swing do not get worse"
+         figure "swing 320.1 mV, eye 629.6 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 317.8 / 616.5 mV): PASS"
+         measured "make test, faults.tcl 3l on the whole re-tiled R-C view, tt 27 C 1.8 V, 2026-12-17"
+         cpu "106 s tran + 2 re-tiles (40 s), in make test"
+         reason "a smaller Cbottom makes the gate step VDD*Ct/(Ct+Cb+Cg) larger, so the off source is turned off harder (tests/faults/sch.tcl, plant_cbot_slip); the schematic form of the shrink (x0.25) reads 348 / 683 mV, also a PASS. 3s plants a grown Cbottom (digit transposition, caught) instead. Issue 'Fault 3, Cbottom shrunk' decides the bench or row that sees it"
+         attempts {{"3l short form: schematic top with the C-extracted shrunk slice (capm 25 %), 2026-12-16" "swing 348.4 mV, eye 676 mV: PASS"} {"3l on the whole R-C view, 2026-12-16 (before the bias and divider changes)" "swing 314.5 mV, eye 601 mV: PASS"}}}
+        {id next-deemph kind build
+         what "de-emphasis slices (next phase of the brief)"
+         reason "next phase: no schematic, leaf cell or bench exists"
+         attempts {} probe {unbuilt {deemph|de-emph}}}
+        {id next-pnp-bias kind build
+         what "pnp_05v5 bias reference (next phase of the brief)"
+         reason "next phase: the bias is the res_high_po replica loop; no pnp_05v5 device is drawn or simulated"
+         attempts {} probe {unbuilt {pnp_05v5}}}
+        {id next-rx-ctle kind build
+         what "receiver termination + CTLE tile (next phase of the brief)"
+         reason "next phase: no receiver cell exists (the far-end bench uses an ideal 100 ohm)"
+         attempts {} probe {unbuilt {ctle}}}
+        {id run-long-rcx-s4l1 kind run
+         what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V, 254 bits) on the R-C view of tst_tx_s4_l1"
+         cpu "45 x ~120 s tran + 45 x ~80 s stb, ~9000 s CPU (make signoff)"
+         reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
+         attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
+        {id run-long-rcx-s4l4 kind run
+         what "the 45-point long form on the R-C view of tst_tx_s4_l4 (every lane)"
+         cpu "45 x ~900 s tran + 45 x ~400 s stb, ~60000 s CPU (make signoff)"
+         reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
+         attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
+        {id run-mc30-rcx-s4l1 kind run
+         what "the fixed-seed 30-run mismatch Monte Carlo on the R-C view of tst_tx_s4_l1"
+         cpu "30 x ~110 s, ~3300 s CPU (make signoff, or make mc RUNS=30 SOURCE=rcx); make test runs MC_CI runs"
+         reason "never completed; make test runs 2 (MC_CI) of the 30 runs"
+         attempts {} probe {expr {[makevar MC_CI] < 30 && ![regexp {mc: 30 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
+        {id bench-swing-vs-n kind run
+         what "swing against the slice count: N = 2, 3, 8, 16 never simulated; the headroom limit (hand: N = 8 at tt, build/reports/oppoint.txt) never measured"
+         cpu "4 schematic trans x ~70 s plus the R-C views (make sweep builds them)"
+         reason "no bench sweeps N; docs/swing_vs_slices.md will hold the measured table"
+         attempts {} probe {expr {![file exists [file join $root docs swing_vs_slices.md]]}}}
+        {id ci-scan-schematic kind ci
+         what "the 45-point long form on the schematic (make scan) is not in make test"
+         cpu "45 x ~70 s = ~3200 s CPU"
+         reason "CI budget (60 min on 2 cores); make test runs the 4-condition short form (127 bits)"
+         attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
+        {id ci-rcx-s4l1-rest kind ci
+         what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.89 V and the loop gain at fs -40/1.71 and fs 125/1.89 are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89; stb at tt)"
+         cpu "~110 s tran + 2 x ~80 s stb"
+         reason "CI budget; make signoff-short runs them"
+         attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb@tt"}}}
+        {id ci-rcx-s4l4-rest kind ci
+         what "R-C tst_tx_s4_l4: only tt 27 C 1.8 V (tran) in make test; fs -40/1.71, sf -40/1.89, fs 125/1.89 and the loop gain of its four lanes are not"
+         cpu "3 x ~800 s tran + 4 x ~400 s stb, ~4000 s CPU"
+         reason "CI budget; make signoff-short runs them"
+         attempts {} probe {expr {[regexp {signoff.tcl -form typ -duts tst_tx_s4_l4} [recipe test]] && [makevar RCX_CI_L4] eq "tran"}}}
+        {id ci-faults-extra kind ci
+         what "faults 1a (schematic) and 1la (layout): fault 1 in all four slice tiles, beside the brief's one-tile forms 1s 1c 1l, are not in make test"
+         cpu "~70 s + 2 re-tiles and ~110 s (make faults)"
+         reason "CI budget; extras beside the brief's one-tile fault"
+         attempts {} probe {expr {![regexp {\m1a\M|\m1la\M} [makevar FAULTS_CI]]}}}
+        {id ci-sweep kind ci
+         what "make sweep (N 2 3 4 8 16 x L 1 2 4: tile, DRC, LVS, structure) is not in make test; layout-ci builds s4_l1, s4_l4, s2_l1, s16_l1"
+         cpu "11 more instances, ~2000 s CPU (443 s wall on 6 jobs, 2026-12-16)"
+         reason "CI budget"
+         attempts {} probe {expr {![regexp {sweep.tcl\s*$|compiler/tiler/sweep.tcl} [recipe test]]}}}
+        {id signoff-datasheets-stale kind stale
+         what "docs/datasheets/tst_tx_s4_l1.md and tst_tx_s4_l4.md predate the last three design changes (bias OTA K = 6, VDD/2 divider res_high_po_1p41, the restored swing band) and link plots under build/"
+         reason "regenerated in issue 'The swing centred on 350 mV'; until then each says STALE in its first line"
+         attempts {} probe {expr {[string match "*STALE*" [lindex [split [slurp docs/datasheets/tst_tx_s4_l1.md] \n] 0]] && [string match "*STALE*" [lindex [split [slurp docs/datasheets/tst_tx_s4_l4.md] \n] 0]]}}}
+    }
+}
+
+proc ::tst::unmet::entries {} { variable entries; return $entries }
+proc ::tst::unmet::entry {id} {
+    foreach e [entries] { if {[dict get $e id] eq $id} { return $e } }
+    error "no unmet entry '$id'"
+}
+
+# Limit text of a spec row in its display unit ("315 .. 385", ">= 504", "<= 150").
+proc ::tst::unmet::limit_text {row} {
+    set k [dict get $row scale]
+    set f {{v k} { format %.4g [expr {$v * $k}] }}
+    set lo [dict get $row min]; set hi [dict get $row max]
+    if {$lo ne "" && $hi ne ""} { return "[apply $f $lo $k] .. [apply $f $hi $k]" }
+    if {$lo ne ""} { return ">= [apply $f $lo $k]" }
+    if {$hi ne ""} { return "<= [apply $f $hi $k]" }
+    return "(info)"
+}
+
+# The measurement class of a check: the Monte Carlo rows are "mc"; the loop-gain and area
+# rows do not depend on the pattern length ("any"); the transient rows "long" (254 bits) or
+# "short" (127 bits: short, ci and typ forms).
+proc ::tst::unmet::formclass {form bench} {
+    if {$bench eq "mc"} { return mc }
+    if {$bench in {stb area}} { return any }
+    expr {$form eq "long" ? "long" : "short"}
+}
+
+# Row entries of spec row id for this instance, source, form and lane ("" = one-lane or
+# instance scope: matches an entry of any lanes).
+proc ::tst::unmet::row_entries {id dut src form lane} {
+    set fc [formclass $form [dict get [::tst::spec::row $id] bench]]
+    set out {}
+    foreach e [entries] {
+        if {[dict get $e kind] ne "row" || [dict get $e row] ne $id} continue
+        if {[dict get $e dut] ne $dut || [dict get $e source] ne $src} continue
+        if {$fc ne "any" && [dict get $e form] ne $fc} continue
+        set ls [dict get $e lanes]
+        if {$lane ne "" && $ls ne "all" && $lane ni $ls} continue
+        lappend out $e
+    }
+    return $out
+}
+proc ::tst::unmet::covers {e cond} {
+    set at [dict get $e at]
+    expr {$at eq "*" || $cond in $at}
+}
+
+# Record the verdict on an entry for the list printed at the end of make test (when
+# TST_UNMET_STATUS names a folder): one file per process, lines {id status detail}.
+proc ::tst::unmet::record {id status detail} {
+    if {![info exists ::env(TST_UNMET_STATUS)] || $::env(TST_UNMET_STATUS) eq ""} return
+    set d $::env(TST_UNMET_STATUS)
+    file mkdir $d
+    set fh [open [file join $d [pid].tcl] a]
+    puts $fh [list $id $status $detail]
+    close $fh
+}
+proc ::tst::unmet::recorded {dir} {
+    set st [dict create]
+    foreach f [lsort [glob -nocomplain -directory $dir *.tcl]] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        foreach ln [split $t \n] {
+            if {[string trim $ln] eq ""} continue
+            lassign $ln id s d
+            dict lappend st $id [list $s $d]
+        }
+    }
+    return $st
+}
+
+# --- probe helpers (a probe returns 1 while its entry holds) ---------------------------------
+proc ::tst::unmet::slurp {f} {
+    variable root
+    set p [file join $root $f]
+    if {![file exists $p]} { return "" }
+    set fh [open $p]; set t [read $fh]; close $fh; return $t
+}
+# value of `NAME ?= value` in the Makefile
+proc ::tst::unmet::makevar {name} {
+    if {![regexp -line "^$name\\s*\\?=\\s*(.*)\$" [slurp Makefile] -> v]} { error "Makefile has no $name ?=" }
+    return [string trim $v]
+}
+# the recipe of a Makefile target (its tab-indented lines)
+proc ::tst::unmet::recipe {target} {
+    set out {}; set in 0
+    foreach ln [split [slurp Makefile] \n] {
+        if {[regexp "^$target:" $ln]} { set in 1; continue }
+        if {$in} { if {[string match "\t*" $ln]} { lappend out $ln } else { break } }
+    }
+    if {!$in} { error "Makefile has no target $target" }
+    return [join $out \n]
+}
+# 1 while no drawing script, schematic or cell description of the project names re
+proc ::tst::unmet::unbuilt {re} {
+    variable root
+    foreach f [concat [glob -nocomplain $root/layout/cells/*.tcl $root/xschem/*.sch] [list $root/compiler/cells/cells.tcl]] {
+        if {[regexp -nocase -- $re [file tail $f]]} { return 0 }
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {[regexp -nocase -- $re $t]} { return 0 }
+    }
+    return 1
+}
+
+# Does a probe entry still hold? (1 = open)
+proc ::tst::unmet::probe {e} {
+    variable root
+    namespace eval ::tst::unmet [list set root $root]
+    set r [namespace eval ::tst::unmet [dict get $e probe]]
+    if {$r ni {0 1}} { error "probe of [dict get $e id] returned '$r' (want 0 or 1)" }
+    return $r
+}
+
+# Validate the list: fields by kind, rows and ids that exist, no duplicates.
+proc ::tst::unmet::validate {} {
+    set ids {}; set errs {}
+    set need {row {row dut source form lanes at figure measured} fault {fault figure measured cpu}
+        build probe run probe ci {probe cpu} stale probe}
+    foreach e [entries] {
+        foreach k {id kind what reason attempts} { if {![dict exists $e $k]} { lappend errs "entry [expr {[dict exists $e id] ? [dict get $e id] : "?"}]: no $k" } }
+        if {![dict exists $e id] || ![dict exists $e kind]} continue
+        set id [dict get $e id]
+        if {$id in $ids} { lappend errs "duplicate id $id" }
+        lappend ids $id
+        if {![dict exists $need [dict get $e kind]]} { lappend errs "$id: unknown kind [dict get $e kind]"; continue }
+        foreach k [dict get $need [dict get $e kind]] { if {![dict exists $e $k]} { lappend errs "$id: no $k" } }
+        if {[dict get $e kind] eq "row" && [dict exists $e row]} {
+            if {[catch {::tst::spec::row [dict get $e row]}]} { lappend errs "$id: no spec row [dict get $e row]" }
+            if {[dict exists $e form] && [dict get $e form] ni {short long mc}} { lappend errs "$id: form [dict get $e form]" }
+            if {[dict exists $e source] && [dict get $e source] ni {schematic rcx}} { lappend errs "$id: source [dict get $e source]" }
+        }
+        foreach a [expr {[dict exists $e attempts] ? [dict get $e attempts] : {}}] {
+            if {[llength $a] != 2} { lappend errs "$id: attempt '$a' is not {tried figure}" }
+        }
+    }
+    return $errs
+}
+
+# The list as printed at the end of make test: a table (one line per entry: id, kind, instance
+# source form, condition, limit, best measured figure, this run's verdict), then each entry's
+# text, reason and attempts. Returns the number of stale entries (a probe that no longer
+# holds, a listed row that passes, a listed fault that is caught) and invalid ones.
+proc ::tst::unmet::report {dir} {
+    set st [expr {$dir ne "" && [file isdirectory $dir] ? [recorded $dir] : [dict create]}]
+    set errs [validate]
+    if {[llength $errs]} {
+        foreach x $errs { puts "unmet list invalid: $x" }
+        puts "unmet: [llength [entries]] (the list is invalid)"
+        return [llength $errs]
+    }
+    set stale 0
+    set tbl {}; set det {}
+    foreach e [entries] {
+        set id [dict get $e id]; set kind [dict get $e kind]
+        set lim "-"; set inst "-"; set cond "-"
+        set best [expr {[dict exists $e figure] ? [dict get $e figure] : ([dict exists $e cpu] ? "cpu [dict get $e cpu]" : "-")}]
+        if {$kind eq "row"} {
+            set row [::tst::spec::row [dict get $e row]]
+            set lim "[dict get $row id] [limit_text $row] [dict get $row unit]"
+            set inst "[dict get $e dut] [dict get $e source] [dict get $e form][expr {[dict get $e lanes] ne "all" ? " [join [dict get $e lanes] ,]" : ""}]"
+            set cond [expr {[dict get $e at] eq "*" ? "every condition" : [join [dict get $e at] {; }]}]
+        }
+        set now "not re-measured here"
+        if {[dict exists $st $id]} {
+            set ss [dict get $st $id]
+            set bad [lsearch -all -inline -index 0 -regexp $ss {^(XPASS|CAUGHT)$}]
+            if {[llength $bad]} {
+                incr stale; set now "STALE: [lindex $bad 0 0] [lindex $bad 0 1]"
+            } else { set now "[lindex $ss 0 0]: [lindex $ss 0 1]" }
+        } elseif {[dict exists $e probe]} {
+            if {[catch {probe $e} open]} {
+                incr stale; set now "STALE: probe error: $open"
+            } elseif {!$open} {
+                incr stale; set now "STALE: done (probe), take the entry off"
+            } else { set now "open (probe)" }
+        } elseif {$kind eq "fault"} {
+            set now "not run here"
+        }
+        lappend tbl [list $id $kind $inst $cond $lim $best $now]
+        lappend det "$id: [dict get $e what]" "    why: [dict get $e reason]"
+        if {[dict exists $e measured]} { lappend det "    measured: [dict get $e measured]" }
+        if {[dict exists $e cpu] && [dict exists $e figure]} { lappend det "    cpu: [dict get $e cpu]" }
+        foreach a [dict get $e attempts] { lappend det "    tried: [lindex $a 0] -> [lindex $a 1]" }
+    }
+    puts "Unmet list (spec/unmet.tcl): not built, not run or not met"
+    set f "%-26s %-6s %-30s %-22s %-20s %-44s %s"
+    puts [format $f id kind "instance source form" condition limit "best measured" "this run"]
+    foreach r $tbl { puts [format $f {*}$r] }
+    puts ""
+    foreach l $det { puts $l }
+    # a recorded verdict on an id the list does not have
+    dict for {id ss} $st {
+        if {[catch {entry $id}]} { incr stale; puts "STALE: verdict recorded for '$id', which is not on the list" }
+    }
+    puts "unmet: [llength [entries]]"
+    return $stale
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[info commands ::tst::spec::row] eq ""} { source [file join [file dirname [info script]] spec.tcl] }
+    set dir ""
+    foreach {k v} $argv {
+        switch -- $k {
+            -report { set dir $v }
+            -unmet { source $v }
+            default { puts stderr "usage: tclsh spec/unmet.tcl -report STATUSDIR ?-unmet FILE?"; exit 2 }
+        }
+    }
+    set n [::tst::unmet::report $dir]
+    if {$n} { puts "unmet list: $n stale or invalid entr[expr {$n == 1 ? "y" : "ies"}] (fails make test)" }
+    exit [expr {$n > 0}]
+}

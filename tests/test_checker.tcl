@@ -1,0 +1,175 @@
+#!/usr/bin/env tclsh
+# The checker (tests/check_spec.tcl) cannot pass what did not happen, and every limit of the
+# table can fail. Results are written from the spec table itself (a value inside every
+# limit), then one thing is planted per case and the verdict and exit code required:
+#   * every row's min and max: a value just past it fails (1e-3 of the band, or of the limit)
+#   * CM settling -1 (never settled in the window), NaN, Inf, a missing figure, a FAILED run,
+#     a missing results file: FAIL
+#   * a four-lane instance: one bad lane fails only its own row; the supply-current row
+#     (array total / lanes) is judged once per instance, not once per lane
+#   * the unmet list (a planted list, -unmet): a listed failing condition is XFAIL (exit 0),
+#     a listed condition that passes is XPASS (exit 1), a failure at an unlisted condition of
+#     a listed row is FAIL (exit 1)
+#   tclsh tests/test_checker.tcl
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root spec spec.tcl]
+set tmp [file join $root build test_checker]
+file delete -force $tmp; file mkdir $tmp
+set nfail 0; set nok 0
+proc check {name ok {why ""}} {
+    global nfail nok
+    if {$ok} { incr nok; puts "ok    $name" } else { incr nfail; puts "FAIL  $name $why" }
+}
+
+# a result dict of bench b (tran, stb, mc, farend) with every figure inside its limits
+proc inside {row} {
+    set lo [dict get $row min]; set hi [dict get $row max]
+    if {$lo ne "" && $hi ne ""} { return [expr {($lo + $hi) / 2.0}] }
+    if {$lo ne ""} { return [expr {$lo == 0 ? 1e-7 : $lo * 1.5}] }
+    if {$hi ne ""} { return [expr {$hi / 2.0}] }
+    return 1.0
+}
+proc result {bench l {cond {tt 27 1.8}} {seed ""}} {
+    lassign $cond k t v
+    set r [dict create bench $bench corner $k temp $t vdd $v args [list $bench x $k $t $v]]
+    if {$seed ne ""} { dict set r args [list tran x $k $t $v -seed $seed] }
+    foreach row [::tst::spec::rows] {
+        if {[dict get $row bench] ne $bench} continue
+        set x [inside $row]
+        if {[dict get $row scope] eq "instance"} { dict set r [dict get $row key] $x; continue }
+        for {set i 0} {$i < $l} {incr i} { dict set r lane$i [dict get $row key] $x }
+    }
+    return $r
+}
+# run the checker on a results list; returns {rc stdout}
+set ncase 0
+proc run {results dut args} {
+    global tmp root ncase
+    set f [file join $tmp case[incr ncase].tcl]
+    set fh [open $f w]; puts $fh [list set results $results]; close $fh
+    # judged against an empty unmet list unless the case plants one (-unmet in args wins)
+    set empty [file join $tmp unmet_empty.tcl]
+    if {![file exists $empty]} { set fh [open $empty w]; puts $fh {set ::tst::unmet::entries {}}; close $fh }
+    set rc [catch {exec tclsh [file join $root tests check_spec.tcl] -dut $dut -source schematic -unmet $empty -results $f {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+# status of row id in the checker's output
+proc status {out id} {
+    foreach ln [split $out \n] {
+        if {[regexp {^(\S+)\s} $ln -> first] && $first eq $id && [regexp {\s(PASS|FAIL|XFAIL|XPASS|INFO)(\s|$)} $ln -> s]} { return $s }
+    }
+    return ""
+}
+set rowsrun [lmap r [::tst::spec::rows] {expr {[dict get $r bench] in {tran stb mc} ? [dict get $r id] : [continue]}}]
+proc base {l} { list [result tran $l] [result stb $l] [result mc $l {tt_mm 27 1.8} 1] }
+
+# 0. the unplanted results pass every row
+lassign [run [base 1] tst_tx_s4_l1 -rows $rowsrun] rc out
+check "inside every limit: exit 0" [expr {$rc == 0}] [lindex [split $out \n] end]
+foreach id $rowsrun { check "inside: $id PASS/INFO" [expr {[status $out $id] in {PASS INFO}}] "got [status $out $id]" }
+
+# 1. just past each limit, each side, each row with a limit
+foreach row [::tst::spec::rows] {
+    if {[dict get $row bench] ni {tran stb mc} || [dict get $row info]} continue
+    set lo [dict get $row min]; set hi [dict get $row max]
+    set band [expr {$lo ne "" && $hi ne "" ? $hi - $lo : max(abs($lo ne "" ? $lo : 0), abs($hi ne "" ? $hi : 0), 1e-9)}]
+    foreach {side lim sgn} [list min $lo -1 max $hi 1] {
+        if {$lim eq ""} continue
+        foreach {what d} [list "just past" [expr {$sgn * 1e-3 * $band}] "just inside" [expr {-$sgn * 1e-3 * $band}]] {
+            set res [base 1]
+            set i [lsearch -exact {tran stb mc} [dict get $row bench]]
+            set r [lindex $res $i]
+            set v [expr {$lim + $d}]
+            if {[dict get $row scope] eq "instance"} { dict set r [dict get $row key] $v } else { dict set r lane0 [dict get $row key] $v }
+            lset res $i $r
+            lassign [run $res tst_tx_s4_l1 -rows [dict get $row id]] rc out
+            set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
+            check "[dict get $row id] $what its $side ([format %.6g $v]): $want" \
+                [expr {[status $out [dict get $row id]] eq $want && $rc == ($want eq "FAIL")}] "got [status $out [dict get $row id]] rc $rc"
+        }
+    }
+}
+
+# 2. what did not happen
+foreach {name val} {"settle -1 (never settled)" -1 "settle NaN" NaN "settle nan (printf)" nan "settle Inf" Inf "settle text" never} {
+    set res [base 1]; set r [lindex $res 0]; dict set r lane0 settle $val; lset res 0 $r
+    lassign [run $res tst_tx_s4_l1 -rows cm_settle] rc out
+    check "$name: FAIL" [expr {$rc == 1 && [status $out cm_settle] eq "FAIL"}] "got [status $out cm_settle] rc $rc"
+}
+set res [base 1]; set r [lindex $res 0]; dict unset r lane0 vod; lset res 0 $r
+lassign [run $res tst_tx_s4_l1 -rows swing] rc out
+check "missing figure: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
+set res [list [result tran 1] [dict create bench tran args "tran x fs -40 1.71" failed 1]]
+lassign [run $res tst_tx_s4_l1 -rows swing] rc out
+check "one FAILED run beside a good one: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
+lassign [run {} tst_tx_s4_l1 -rows swing] rc out
+check "no results at all: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
+set rc [catch {exec tclsh [file join $root tests check_spec.tcl] -dut tst_tx_s4_l1 -results [file join $tmp nosuchfile.tcl] -rows swing 2>@1} out]
+check "missing results file: exit 1" [expr {$rc == 1}] $out
+
+# 3. four lanes: a bad lane fails its own row only; idd judged once (array total / lanes)
+set res [base 4]; set r [lindex $res 0]; dict set r lane2 vod 0.2; lset res 0 $r
+lassign [run $res tst_tx_s4_l4 -rows {swing idd}] rc out
+check "4 lanes, lane2 swing low: swing/lane2 FAIL" [expr {[status $out swing/lane2] eq "FAIL" && $rc == 1}] "got [status $out swing/lane2]"
+check "4 lanes, lane2 swing low: lanes 0 1 3 PASS" [expr {[lsort -unique [lmap i {0 1 3} {status $out swing/lane$i}]] eq "PASS"}]
+set nidd [llength [lsearch -all -regexp [split $out \n] {^idd(/lane\d)?\s}]]
+check "4 lanes: the supply row once per instance" [expr {$nidd == 1 && [status $out idd] eq "PASS"}] "$nidd idd rows"
+
+# 4. the unmet list: a planted list of one row entry
+set ul [file join $tmp unmet_case.tcl]
+set fh [open $ul w]
+puts $fh {set ::tst::unmet::entries {
+    {id case-swing kind row what "planted" row swing dut tst_tx_s4_l1 source schematic form short lanes all
+     at {"fs -40 1.71"} figure "200 mV" measured "test" reason "test" attempts {}}
+}}
+close $fh
+set lowc {fs -40 1.71}
+proc twocond {v1 v2} {
+    set a [result tran 1]; dict set a lane0 vod $v1
+    set b [result tran 1 {fs -40 1.71}]; dict set b lane0 vod $v2
+    list $a $b
+}
+set lo [dict get [::tst::spec::row swing] min]
+lassign [run [twocond [expr {$lo + 0.01}] [expr {$lo - 0.01}]] tst_tx_s4_l1 -rows swing -unmet $ul] rc out
+check "listed condition fails: XFAIL, exit 0" [expr {$rc == 0 && [status $out swing] eq "XFAIL"}] "got [status $out swing] rc $rc"
+lassign [run [twocond [expr {$lo + 0.01}] [expr {$lo + 0.01}]] tst_tx_s4_l1 -rows swing -unmet $ul] rc out
+check "listed condition passes: XPASS, exit 1" [expr {$rc == 1 && [status $out swing] eq "XPASS"}] "got [status $out swing] rc $rc"
+lassign [run [twocond [expr {$lo - 0.01}] [expr {$lo - 0.01}]] tst_tx_s4_l1 -rows swing -unmet $ul] rc out
+check "unlisted condition fails beside a listed one: FAIL, exit 1" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
+lassign [run [twocond [expr {$lo + 0.01}] [expr {$lo - 0.01}]] tst_tx_s4_l1 -rows swing -source rcx -unmet $ul] rc out
+check "entry of another source does not excuse: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
+lassign [run [twocond [expr {$lo + 0.01}] [expr {$lo - 0.01}]] tst_tx_s4_l1 -rows swing -form long -unmet $ul] rc out
+check "entry of the short form does not excuse the long form: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
+
+# 5. the printed list (spec/unmet.tcl -report) fails on a stale or invalid entry
+proc report {entries records} {
+    global tmp root ncase
+    set d [file join $tmp report[incr ncase]]
+    file mkdir [file join $d status]
+    set fh [open [file join $d list.tcl] w]; puts $fh [list set ::tst::unmet::entries $entries]; close $fh
+    set fh [open [file join $d status 1.tcl] w]
+    foreach r $records { puts $fh $r }
+    close $fh
+    set rc [catch {exec tclsh [file join $root spec unmet.tcl] -unmet [file join $d list.tcl] -report [file join $d status] 2>@1} out]
+    return [list $rc $out]
+}
+set E {
+    {id r1 kind row what "planted" row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"} figure "300 mV" measured "test" reason "test" attempts {}}
+    {id f1 kind fault fault 3l what "planted" figure "x" measured "test" cpu "1 s" reason "test" attempts {}}
+    {id b1 kind build what "planted" reason "test" attempts {} probe {expr 1}}
+}
+foreach {name ents recs want} [list \
+    "open entries, listed row still failing" $E {{r1 XFAIL {299 mV}}} 0 \
+    "a listed row passes (XPASS)" $E {{r1 XPASS {passes at fs -40 1.71}}} 1 \
+    "a listed missed fault is caught" $E {{f1 CAUGHT {swing 200 mV}}} 1 \
+    "a verdict on an id not on the list" $E {{zz XFAIL {x}}} 1 \
+    "a probe that no longer holds (built)" [concat $E [list {id b2 kind build what "planted" reason "test" attempts {} probe {expr 0}}]] {} 1 \
+    "an entry without its reason" [concat $E [list {id b3 kind build what "planted" attempts {} probe {expr 1}}]] {} 1 \
+    "a row entry naming a row the table does not have" [concat $E [list {id r2 kind row what "p" row nosuchrow dut tst_tx_s4_l1 source rcx form short lanes all at * figure x measured x reason x attempts {}}]] {} 1] {
+    lassign [report $ents $recs] rc out
+    check "unmet report: $name: exit $want" [expr {$rc == $want && [string match "*unmet: *" $out]}] "rc $rc: [lindex [split $out \n] end]"
+}
+
+puts "test_checker: $nok passed, $nfail failed"
+exit [expr {$nfail > 0}]

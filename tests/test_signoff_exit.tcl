@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# The sign-off driver and the CACE runner cannot pass a run that failed:
+# A. bench/cace_run.tcl -collect 1 on planted CACE run folders (the layout and summary.md
+#    table of a real CACE 2.13 run, tests/fixtures/cace/): exit 0 when every result passes,
+#    2 when CACE judged a result Fail and the spec table agrees (a CM settling of -1), 1 when
+#    CACE's verdict and the spec table's differ, when a run left no analysis, when
+#    summary.md is missing.
+# B. bench/signoff.tcl's main with its child processes replaced by stubs: a cace_run exit 1,
+#    a sweep (plain benches) exit 1, a checker exit 1 and a datasheet failure each fail the
+#    sign-off; a CACE Fail verdict (cace_run exit 2) fails it unless the spec check of the
+#    same results shows a failing (or listed) row.
+#   tclsh tests/test_signoff_exit.tcl
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root spec spec.tcl]
+source [file join $root bench lib analyse.tcl]
+set tmp [file join $root build test_signoff_exit]
+file delete -force $tmp; file mkdir $tmp
+set nfail 0; set nok 0
+proc check {name ok {why ""}} {
+    global nfail nok
+    if {$ok} { incr nok; puts "ok    $name" } else { incr nfail; puts "FAIL  $name $why" }
+}
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+
+# ---- A. cace_run on planted runs (one condition: tt 27 C 1.8 V, one lane) --------------------
+set dut tst_tx_s4_l1
+# an analysis inside every limit: the middle of each transient row's band
+set lane {}; set inst {}
+foreach row [::tst::spec::rows] {
+    if {[dict get $row bench] ne "tran"} continue
+    set lo [dict get $row min]; set hi [dict get $row max]
+    set v [expr {$lo ne "" && $hi ne "" ? ($lo+$hi)/2.0 : ($lo ne "" ? $lo*1.5 + 1e-9 : ($hi ne "" ? $hi/2.0 : 1.0))}]
+    if {[dict get $row scope] eq "instance"} { dict set inst [dict get $row key] $v } else { dict set lane [dict get $row key] $v }
+}
+foreach f [::tst::an::figures tran] { if {![dict exists $lane $f]} { dict set lane $f 1e-3 } }
+dict set inst idd [expr {[dict get $inst idd_lane]}]
+# summary.md rows in CACE's layout (header lines of the fixture, one row per result)
+set fx [slurp [file join $root tests fixtures cace summary_ci.md]]
+set hdr [join [lrange [split $fx \n] 0 6] \n]
+proc summary {analysed verdicts} {
+    global hdr
+    set L [list $hdr]
+    foreach res [dict keys $verdicts] {
+        if {[regexp {^(.*)_(\d+)$} $res -> k i]} { set v [dict get $analysed lane$i $k] } else { set v [dict get $analysed $res] }
+        lappend L [format "| Transient rows at tt 27 C 1.8 V | ngspice              | %-20s |               x | %10s |          any | %10s |            x | %10s |   %s    |" \
+            $res $v $v $v [dict get $verdicts $res]]
+    }
+    return [join $L \n]\n
+}
+proc plant {name analysed verdicts {what ""}} {
+    global tmp root
+    set r [file join $tmp runs_$name RUN_planted]
+    set rd [file join $r parameters tran_tt_27_1v8 run_0]
+    file mkdir $rd
+    file copy -force [file join $root tests fixtures cace conditions_tt.yaml] [file join $rd conditions.yaml]
+    if {$what ne "nores"} { spit [file join $rd tb_tran_0.res.tcl] [list set analysed $analysed]\n }
+    if {$what ne "nosummary"} { spit [file join $r summary.md] [summary $analysed $verdicts] }
+    return [file dirname $r]
+}
+proc cace_run {runs} {
+    global root dut
+    set rc [catch {exec tclsh [file join $root bench cace_run.tcl] -dut $dut -form typ -source schematic -collect 1 \
+        -runs $runs -tag test_signoff_exit 2>@1} out]
+    if {$rc} { set rc [lindex $::errorCode 2] }
+    return [list $rc $out]
+}
+set good [dict merge $inst [dict create lane0 $lane]]
+set cols [lrange [::tst::an::columns tran 1] 1 end]
+set judged {}
+foreach c $cols {
+    set k [expr {[regexp {^(.*)_\d+$} $c -> kk] ? $kk : $c}]
+    foreach row [::tst::spec::rows] { if {[dict get $row bench] eq "tran" && ![dict get $row info] && [dict get $row key] eq $k} { lappend judged $c } }
+}
+set allpass [dict create]; foreach c $judged { dict set allpass $c Pass }
+set bad $good; dict set bad lane0 settle -1
+set failv $allpass; dict set failv settle_0 Fail
+
+lassign [cace_run [plant pass $good $allpass]] rc out
+check "cace_run: every result passes: exit 0" [expr {$rc == 0}] "rc $rc: [lindex [split $out \n] end]"
+lassign [cace_run [plant failagree $bad $failv]] rc out
+check "cace_run: settle -1, CACE says Fail, the table agrees: exit 2" [expr {$rc == 2}] "rc $rc: [lindex [split $out \n] end]"
+lassign [cace_run [plant faildisagree $bad $allpass]] rc out
+check "cace_run: settle -1, CACE says Pass: exit 1" [expr {$rc == 1 && [string match "*CACE says Pass*" $out]}] "rc $rc"
+lassign [cace_run [plant nores $good $allpass nores]] rc out
+check "cace_run: a run without its analysis: exit 1" [expr {$rc == 1}] "rc $rc"
+lassign [cace_run [plant nosum $good $allpass nosummary]] rc out
+check "cace_run: no summary.md: exit 1" [expr {$rc == 1}] "rc $rc"
+set wrongv $good; dict set wrongv lane0 vod [expr {[dict get $lane vod] * 1.01}]
+set rf [plant wrongval $good $allpass]
+# CACE's table reads another value than the analysis wrote
+spit [file join $rf RUN_planted summary.md] [summary $wrongv $allpass]
+lassign [cace_run $rf] rc out
+check "cace_run: CACE read another value than the analysis: exit 1" [expr {$rc == 1 && [string match "*CACE read*" $out]}] "rc $rc"
+
+# ---- B. signoff.tcl main with stub children ----------------------------------------------
+# stub codes per child script; check_spec writes its -md with the given table status
+proc signoff {codes {mdstatus PASS}} {
+    global root tmp
+    set i [interp create]
+    $i eval [list set ::argv0 signoff_test]
+    $i eval [list namespace eval ::tst::signoff [list variable lib 1]]
+    $i eval [list source [file join $root bench signoff.tcl]]
+    $i eval [list set ::stubcodes $codes]
+    $i eval [list set ::mdstatus $mdstatus]
+    $i eval {
+        proc ::tst::signoff::child {script args} {
+            set name [file rootname [file tail $script]]
+            if {$name eq "check_spec"} {
+                set md [lindex $args [expr {[lsearch -exact $args -md] + 1}]]
+                file mkdir [file dirname $md]
+                set fh [open $md w]; puts $fh "| Differential swing | x | x | mV | 1 | 1 | 1 | 1 | tt | $::mdstatus |"; close $fh
+            }
+            return [expr {[dict exists $::stubcodes $name] ? [dict get $::stubcodes $name] : 0}]
+        }
+        # the driver's stage lines to stdout are dropped (files are still written)
+        if {![info exists ::env(TST_DEBUG)]} {
+            rename puts _puts
+            proc puts {args} { if {[llength [lsearch -all -inline -not $args -nonewline]] > 1} { _puts {*}$args } }
+        }
+    }
+    set rc [$i eval [list ::tst::signoff::main [list -form short -duts tst_tx_s4_l1 -source schematic -mc 0 -benches tran,stb]]]
+    interp delete $i
+    return $rc
+}
+# the real child runner keeps a child's exit code (2 is not 1)
+set i [interp create]
+$i eval [list set ::argv0 signoff_test]
+$i eval [list namespace eval ::tst::signoff [list variable lib 1]]
+$i eval [list source [file join $root bench signoff.tcl]]
+foreach code {0 1 2} {
+    spit [file join $tmp exit$code.tcl] "exit $code\n"
+    check "signoff child runner: a child's exit $code is $code" [expr {[$i eval [list ::tst::signoff::child [file join $tmp exit$code.tcl]]] == $code}]
+}
+interp delete $i
+check "signoff: every child exits 0: exit 0" [expr {[signoff {}] == 0}]
+check "signoff: cace_run exits 1: fails" [expr {[signoff {cace_run 1}] == 1}]
+check "signoff: sweep (plain benches) exits 1: fails" [expr {[signoff {sweep 1}] == 1}]
+check "signoff: the spec check exits 1: fails" [expr {[signoff {check_spec 1}] == 1}]
+check "signoff: a datasheet fails: fails" [expr {[signoff {datasheet 1}] == 1}]
+check "signoff: CACE Fail verdict, the check shows no failing row: fails" [expr {[signoff {cace_run 2} PASS] == 1}]
+check "signoff: CACE Fail verdict, the check lists it (XFAIL): exit 0" [expr {[signoff {cace_run 2} XFAIL] == 0}]
+
+puts "test_signoff_exit: $nok passed, $nfail failed"
+exit [expr {$nfail > 0}]

@@ -14,12 +14,14 @@ netlists, LEF, Verilog, datasheet skeleton).
 ## Set-up on a fresh machine
 
     make          # deps (venv with cace under build/), schematics, netlists, layout and views of tst_tx_s4_l1
-    make test     # CI: unit tests, generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
+    make test     # CI: unit tests, the gates' negative tests (checker, sign-off exit codes),
+                  # generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
                   # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
                   # 4 corners, 2-run MC, same-seed repeat) + checker, R-C view of s4_l1 through CACE
                   # (tt and the two extreme corners, stb at tt, 2-run MC), CACE vs plain ngspice on
                   # every transient row (R-C s4_l1 tt), R-C view of s4_l4 through CACE at tt,
-                  # planted LVS/DRC/structure faults + one swing fault; wall time printed per stage
+                  # planted faults (FAULTS_CI); wall time printed per stage; at the end the unmet
+                  # list (spec/unmet.tcl) and "unmet: N"
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
@@ -39,11 +41,11 @@ build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted
 | folder | what |
 |---|---|
 | `compiler/` | Tcl compiler: `tst.tcl` (CLI), `lib/characterise.tcl` (ngspice sweeps of the kit), `lib/oppoint.tcl` (paper relations, sizing, headroom), `lib/sizing.tcl` (writes `spec/sizing.tcl`), `lib/schgen.tcl` (xschem writer), `cells/cells.tcl` (transistor-level description of every block) |
-| `spec/` | `spec.tcl` (THE specification table), `sizing.tcl` (generated sizing; do not edit) |
+| `spec/` | `spec.tcl` (THE specification table), `unmet.tcl` (THE unmet list: every figure not met, every part of the brief not built or not run, with best figure, reason and attempts), `sizing.tcl` (generated sizing; do not edit) |
 | `xschem/` | generated schematics and symbols of every block, the lane and the top; `xschemrc` |
 | `bench/` | bench templates (`lib/benches.tcl`), plain-ngspice runner (`run.tcl`), CACE runner (`cace_run.tcl`), parallel sweeps (`sweep.tcl`), waveform analysis called by every transient deck (`analyse.tcl`, `lib/analyse.tcl`, `lib/wave.tcl`), PRBS7 (`lib/prbs7.tcl`), loop-gain probe (`lib/stb.tcl`), sign-off driver (`signoff.tcl`), MC report (`signoff_mc.tcl`), datasheets (`datasheet.tcl`), plots (`plot/`) |
 | `cace/` | `gen.tcl` (CACE datasheet writer) and the committed long-form datasheets of the sign-off instances |
-| `tests/` | checker (`check_spec.tcl`), known defects (`known_failures.tcl`), unit tests, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere) |
+| `tests/` | checker (`check_spec.tcl`) and its negative tests (`test_checker.tcl`, `test_signoff_exit.tcl`), unit tests, planted faults (`faults/`), `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere: CACE output format) |
 | `layout/` | `contract.tcl` (abutment contract: row height, rails, lane buses, pin grid), `lib/draw.tcl` (drawing library), `lib/checks.tcl`, `cells/<cell>.tcl` (one script per leaf cell), `leafcheck.tcl` |
 | `mag/` | the leaf cells (committed source, written by `layout/cells/*.tcl`; leafcheck fails if they differ) |
 | `compiler/tiler/` | the tiler (`tiler.tcl`, Magic Tcl), driver `build.tcl`, `structure.tcl`, `viewlib.tcl`, `sweep.tcl`; README with figures |
@@ -98,9 +100,15 @@ kit sky130A (open_pdks) at `$PDK_ROOT` (default /opt/pdk). Python only inside
   than cores.
 * Every bench deck carries `.option rshunt=1e12`: the SC-CMFB nodes float at DC, and without it
   the operating point failed on the R-C views and on the s4_l4 schematic at tt (bench/lib/benches.tcl).
-* `tests/known_failures.tcl` lists spec rows the current schematic is known to
-  fail, with the reason; the checker prints them as XFAIL in every report and
-  fails if one starts to pass. They are open design work, not waivers.
+* `spec/unmet.tcl` is the one unmet list: every spec figure not yet met (row, instance, source,
+  form, lanes, the conditions it fails at, best measured figure, reason, attempts) and every
+  part of the brief not built or not run (cells, benches, faults, sign-off runs, checks make
+  test leaves out for time, with their measured CPU). The checker prints a listed failure as
+  XFAIL and fails on a failure the list does not name and on a listed condition that passes
+  (XPASS); faults.tcl prints a listed missed fault as XMISS and fails when it is caught; the
+  other entries carry a probe that fails make test once the gap is closed. `make test` prints
+  the list at its end, then `unmet: N`. Entries are open design work, not waivers: no limit
+  was changed for them.
 
 ## Post-layout sign-off (issue 5)
 

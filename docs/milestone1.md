@@ -75,17 +75,18 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 
 | row | limit | reason |
 |---|---|---|
-| swing | 247..454 mV | TIA/EIA-644-A |VOD|. Hand: 332..368 mV over VDD, plus replica mismatch (sigma of 18-unit/12-unit resistor ratio and 2-finger replica ~2 %) -> inside with > 100 mV margin. |
+| swing | 315..385 mV (350 mV +- 10 %, `vod_brief`, `vod_tol` in spec/spec.tcl) | The brief's figure, 350 mV (7 mA into 50 ohm), restored (issue 12). The brief demands that halving the PMOS width of ONE tile of a four-slice lane fails the swing row: that tile then carries half its current, -1/8 = -12.5 % of the lane current and of the swing. TIA/EIA-644-A's 247..454 mV (the band used until 2026-12-17) is -29 %/+30 % around 350 mV and cannot see it: one tile of four at half width read 301.6 mV (-11 %) and passed. +-10 % is the widest symmetric band that still fails the -12.5 % fault with ~2.5 % left for process, temperature and VDD, which the replica loop cancels to ~1 % (README); TIA/EIA-644-A stays printed beside as the standard. Judged on the worse data state: min(|VOD(1)|, |VOD(0)|), the bit-centre means of the high and the low bits, so a fault that weakens one side only (one of the tile's two alternating sources) is seen. Hand: 332..368 mV over VDD 1.71..1.89 V, which is itself at the edge of the band at 1.71 V: the swing tracks VDD. |
+| dvod | <= 50 mV | TIA/EIA-644-A delta VOD: ||VOD(1)| - |VOD(0)||, the imbalance of the two data states (mismatch of the two alternating sources of a slice, pre-driver asymmetry). |
 | vocm | VDD/2 +- 50 mV | TIA/EIA-644-A delta-VOS is 50 mV; the SC-CMFB equilibrium Vocm = Vcmref + (Vb_req - Vbref): replica-tail mismatch and switch charge injection, hand ~10-30 mV. |
-| eye_h | >= 400 mV (differential p-p) | 2 * 247 mV minimum swing less 20 % ISI/CM-to-DM conversion; a receiver needs +-100 mV, so 400 mV keeps 2x margin. |
+| eye_h | >= 504 mV (differential p-p) | 0.8 x 2 x the swing minimum (`eye_h_min` in spec/spec.tcl, computed, not typed): both levels at the minimum swing less 20 % for ISI and CM-to-DM conversion. It was 0.8 x 2 x 247 = 400 mV while the swing band was TIA/EIA-644-A's; a receiver needs +-100 mV. |
 | eye_w | >= 700 ps (0.7 UI) | leaves 0.3 UI for the channel and the receiver (LVDS practice). |
 | trise/tfall | <= 300 ps (20-80 %) | TIA/EIA-644-A: transition <= 0.3 UI at 1 Gb/s. |
 | cm_pm | >= 45 deg | usual stability margin of a feedback loop (no overshoot > ~25 %). |
-| cm_settle | <= 1.0 us | hand (compiler/lib/oppoint.tcl `cmfb`): in PH2 each refresh cap C3 shares charge with its sense cap C1 while the continuous-time path holds VB, and half the tail-gate capacitance (Cp = 2/3 Cox W L N = 0.31 pF at N = 4) loads each side, so one 100 ns period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error. From a start-up error of VDD/2 to the 10 mV band in 4 periods (0.4 of the limit: the first period is spent in PH1 before any refresh) needs r <= 0.324: C1 = 8 um, C3 = 17.1 um sides (paper: C3 >> C1, 1.5 pF / 75 fF). The VDD/2 divider must absorb C3's PH1 kick within a phase: tau = (R/2)(Ccc + 2 C3) = 9.4 ns with 2 x res_high_po_0p35 L = 6 um (144 uA). The first design (C1 = C3 = 11 um, 2 x 40 um divider) settled in 1.03 us at ff 125 C: r was ~0.6 and each PH1 kicked VCMREF by up to +0.6 V (tau ~85 ns). Paper (0.8 us) for comparison only. |
-| idd | <= 12 mA per lane | 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. The shared row now takes 0.74 mA (bias OTA and VDD/2 divider sized for the largest array, above): 10.3 mA hand for a one-lane instance, inside the unchanged limit. |
+| cm_settle | 0 .. 1.0 us | the minimum 0 is not a design limit: a lane whose CM never settles inside the analysis window reads -1 (bench/lib/analyse.tcl) and must fail (it passed the checker as margin 1e-6 - (-1) until issue 12). The maximum: hand (compiler/lib/oppoint.tcl `cmfb`): in PH2 each refresh cap C3 shares charge with its sense cap C1 while the continuous-time path holds VB, and half the tail-gate capacitance (Cp = 2/3 Cox W L N = 0.31 pF at N = 4) loads each side, so one 100 ns period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error. From a start-up error of VDD/2 to the 10 mV band in 4 periods (0.4 of the limit: the first period is spent in PH1 before any refresh) needs r <= 0.324: C1 = 8 um, C3 = 17.1 um sides (paper: C3 >> C1, 1.5 pF / 75 fF). The VDD/2 divider must absorb C3's PH1 kick within a phase: tau = (R/2)(Ccc + 2 C3) = 9.4 ns with 2 x res_high_po_0p35 L = 6 um (144 uA). The first design (C1 = C3 = 11 um, 2 x 40 um divider) settled in 1.03 us at ff 125 C: r was ~0.6 and each PH1 kicked VCMREF by up to +0.6 V (tau ~85 ns). Paper (0.8 us) for comparison only. |
+| idd | <= 12 mA per lane | One VDD pin feeds every lane and the shared bias, so the row is the array total divided by the lane count, judged once per instance (not once per lane from the same number). 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. The shared row now takes 0.74 mA (bias OTA and VDD/2 divider sized for the largest array, above): 10.3 mA hand for a one-lane instance, inside the unchanged limit. |
 | dyncm | <= 150 mV p-p | TIA/EIA-644-A dynamic VOS. Hand: the output CM is V(CT) + 12.5 ohm * (I_P + I_N); a full overlap of the two sources adds 12.5 ohm * 7 mA = 87 mV, a full gap removes it, so the DL/DLB skew must be a small part of the hand-over time. Measured skew of ~60 ps (DLB late: its first inverter was 1/2 um at fan-out 5) gave +115/-70 mV; with 3/6 um the CM is 85 mV p-p at tt. |
 | area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2. Measured on the tiled layout as the lane row bounding box (predrv, 2 dummies, N slices, term, CMFB): 361.10 um x 54.4 um = 0.01964 mm2 for N = 4 (CMFB 65.3 um, termination 17.5 um wide after the C3/C4 and bus current-density changes). The shared row (bias, VDD/2, clock) is not part of a lane. |
-| mc_cm / mc_dcd / mc_swing | as vocm / <= 50 ps (5 % UI) / as swing | same standards under mismatch; DCD of 5 % UI keeps the eye width limit. |
+| mc_cm / mc_dcd / mc_swing | as vocm / <= 50 ps (5 % UI) / as swing (315..385 mV, worse data state) | same standards under mismatch; DCD of 5 % UI keeps the eye width limit. |
 | farend | information | with a 100 ohm far-end receiver the two terminations share the current: VOD = I * 25 ohm = 175 mV (hand). |
 | cm_gain / cm_ugf | information | printed beside the paper's 34.11 dB / 110 MHz (0.5 um) for comparison only. |
 
