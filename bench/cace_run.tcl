@@ -72,13 +72,13 @@ proc ::tst::cr::key {res} {
 }
 
 # The spec table's verdict on one figure of a run: Pass or Fail (limits of spec/spec.tcl; a
-# non-numeric or non-finite value fails).
+# value that is not a measurement, ::tst::spec::measured, fails).
 proc ::tst::cr::judge {r res} {
     set key [key $res]
     foreach row [::tst::spec::rows] {
         if {[dict get $row bench] ne "tran" || [dict get $row key] ne $key || [dict get $row info]} continue
         set x [value $r $res]
-        if {![string is double -strict $x] || $x != $x || abs($x) == Inf} { return Fail }
+        if {![::tst::spec::measured $row $x]} { return Fail }
         set lo [dict get $row min]; set hi [dict get $row max]
         return [expr {($lo ne "" && $x < $lo) || ($hi ne "" && $x > $hi) ? "Fail" : "Pass"}]
     }

@@ -48,6 +48,13 @@ proc ::tst::cace::spec_block {l ind} {
         if {[dict get $r bench] ne "tran" || [dict get $r info]} continue
         set key [dict get $r key]
         set lo [dict get $r min]; set hi [dict get $r max]
+        # a row's "did not happen" mark must fail in CACE too: its validity bound (spec/spec.tcl
+        # valid, ">= X": a CM settling of -1 = never settled) is CACE's minimum where the row has none
+        if {[dict exists $r valid] && $lo eq ""} {
+            lassign [dict get $r valid] op x
+            if {$op ne ">="} { error "row [dict get $r id]: valid [dict get $r valid] has no CACE form" }
+            set lo $x
+        }
         set names [expr {[dict get $r scope] eq "instance" ? [list $key] : [lmap i [lseq0 $l] {string cat ${key}_ $i}]}]
         foreach nm $names {
             if {$nm ni [::tst::an::columns tran $l]} { error "spec row [dict get $r id]: no analysis column $nm" }

@@ -5,6 +5,8 @@
 #         cond (conditions) scope (lane: judged on every lane of a multi-lane instance;
 #         instance: judged once per instance) revised (empty, or the written reason the limit
 #         differs from the first hand figure) info (1 = reported, not a pass mark)
+#         valid (optional: a comparison ">= X" that every measured value satisfies; a value that
+#         does not is the analysis' "did not happen" mark, e.g. -1 = never settled, and fails)
 # Limits derived from another figure are computed below by their written formula.
 namespace eval ::tst::spec {
     # The brief's swing: 350 mV (7 mA into 50 ohm), held to +-10 %. Reason
@@ -52,8 +54,8 @@ namespace eval ::tst::spec {
         {id cm_ugf name "CMFB loop unity-gain frequency" brief "110 MHz (paper, comparison only)"
          min {} max {} unit MHz scale 1e-6 bench stb key ugf_hz cond "as phase margin" scope lane revised "" info 1}
         {id cm_settle name "CM settling after start-up" brief "0.8 us (paper, comparison only)"
-         min 0 max 1.0e-6 unit us scale 1e6 bench tran key settle
-         cond "VDD present at t=0, 10 MHz CMFB clock, CM (1-clock average) within +-10 mV of final; a run that never settles in the window reads -1 and fails the minimum"
+         min {} max 1.0e-6 unit us scale 1e6 bench tran key settle valid {>= 0}
+         cond "VDD present at t=0, 10 MHz CMFB clock, CM (1-clock average) within +-10 mV of final; a lane that never settles in the analysis window reads -1, which is not a measurement (valid) and fails"
          scope lane revised "" info 0}
         {id idd name "Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share)" brief "7 mA core (paper)"
          min {} max 12e-3 unit mA scale 1e3 bench tran key idd_lane
@@ -81,6 +83,15 @@ namespace eval ::tst::spec {
 }
 
 proc ::tst::spec::rows {} { variable rows; return $rows }
+# Is v a measurement of the row (1), or the analysis' "did not happen" mark (0)? A finite
+# number that satisfies the row's `valid` comparison (if it has one).
+proc ::tst::spec::measured {row v} {
+    if {![string is double -strict $v] || $v != $v || abs($v) == Inf} { return 0 }
+    if {![dict exists $row valid]} { return 1 }
+    lassign [dict get $row valid] op x
+    if {$op ne ">="} { error "row [dict get $row id]: valid '[dict get $row valid]' (only >= X)" }
+    expr {$v >= $x}
+}
 proc ::tst::spec::row {id} {
     foreach r [rows] { if {[dict get $r id] eq $id} { return $r } }
     error "no spec row '$id'"

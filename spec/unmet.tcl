@@ -37,6 +37,13 @@ namespace eval ::tst::unmet {
          measured "make test, 2-run fixed-seed MC (tt_mm 27 C 1.8 V) on the R-C view, 2026-12-17"
          reason "the centre is 317.8 mV at tt on the R-C view, 2.8 mV inside the band: one sigma of replica/termination mismatch takes it out; same cause as swing-rcx-s4l1"
          attempts {}}
+        {id dyncm-scan-schematic kind row
+         what "dynamic common mode of the schematic over the 45-point long form (254 bits) above 150 mV at sf -40 C"
+         row dyncm dut tst_tx_s4_l1 source schematic form long lanes all at {"sf -40 1.89" "sf -40 1.8"}
+         figure "153.0 mV at sf -40 C 1.89 V, 152.1 mV at 1.8 V (149.98 mV at 1.71 V passes)"
+         measured "make scan, 2026-12-17 (45 points, 254 bits)"
+         reason "the DL/DLB pre-driver hand-over at the skewed cold corner; the 127-bit short form of make test reads 143.1 mV at sf -40 C 1.89 V (its pattern has fewer long runs), so CI sees this row 10 mV better than the long form; issue 'Dynamic common mode under 150 mV'"
+         attempts {{"scan before the bias OTA (K unit OTAs) and VDD/2 divider (1p41) changes, 2026-12-16" "147.1 mV at sf -40 C 1.89 V: PASS"}}}
         {id fault3-shrunk kind fault fault 3l
          what "fault 3 as the brief writes it (Cbottom shrunk) is not caught: the eye and the swing do not get worse"
          figure "swing 320.1 mV, eye 629.6 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 317.8 / 616.5 mV): PASS"
@@ -78,7 +85,7 @@ namespace eval ::tst::unmet {
          attempts {} probe {expr {![file exists [file join $root docs swing_vs_slices.md]]}}}
         {id ci-scan-schematic kind ci
          what "the 45-point long form on the schematic (make scan) is not in make test"
-         cpu "45 x ~70 s = ~3200 s CPU"
+         cpu "45 x ~83 s = 3720 s CPU (make scan, 2026-12-17: 983 s wall on 4 jobs)"
          reason "CI budget (60 min on 2 cores); make test runs the 4-condition short form (127 bits)"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci

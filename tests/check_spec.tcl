@@ -7,8 +7,8 @@
 # brief figure, limit, measured min/typ/max, margin, worst condition, status:
 #   PASS   every sample inside the limits
 #   FAIL   a sample outside, at a condition the unmet list does not name; or no sample; or a
-#          sample that is not a finite number (a run that FAILED, a figure MISSING, NaN/Inf);
-#          a CM-settling time of -1 (never settled in the window) is below the row's minimum 0
+#          sample that is not a measurement (a run that FAILED, a figure MISSING, NaN/Inf, or
+#          the row's "did not happen" mark: a CM settling of -1 = never settled in the window)
 #   XFAIL  every failing sample is at a condition the unmet list names for this row,
 #          instance, source and form
 #   XPASS  a condition the unmet list names was measured here and passes: the list is stale
@@ -55,11 +55,6 @@ proc ::tst::check::samples {results row {lane ""}} {
     return $S
 }
 
-# A measurement: a finite number (NaN, Inf and text are not).
-proc ::tst::check::finite {v} {
-    expr {[string is double -strict $v] && $v == $v && abs($v) != Inf}
-}
-
 # Margin of value v to the row's limits (positive = inside), in the row's unit.
 proc ::tst::check::margin {row v} {
     set m Inf
@@ -92,7 +87,11 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     set vals {}; set bad {}
     foreach s $S {
         lassign $s v c
-        if {![finite $v]} { lappend bad "$v at $c" } else { lappend vals [list $v $c] }
+        # not a measurement: text (FAILED, MISSING), NaN, Inf, or the row's "did not happen"
+        # mark (spec/spec.tcl valid: a CM settling of -1 = never settled)
+        if {[dict get $row bench] eq "area" ? ![string is double -strict $v] : ![::tst::spec::measured $row $v]} {
+            lappend bad "$v at $c"
+        } else { lappend vals [list $v $c] }
     }
     set res [dict create id $id name "[dict get $row name][expr {$lane ne "" ? " ($lane)" : ""}]" brief [dict get $row brief] unit [dict get $row unit] \
         limit [limit_text $row] n [llength $vals] min "" typ "" max "" margin "" worst "" status FAIL note ""]

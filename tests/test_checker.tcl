@@ -92,7 +92,7 @@ foreach row [::tst::spec::rows] {
 }
 
 # 2. what did not happen
-foreach {name val} {"settle -1 (never settled)" -1 "settle NaN" NaN "settle nan (printf)" nan "settle Inf" Inf "settle text" never} {
+foreach {name val} {"settle -1 (never settled)" -1 "settle just below its validity bound 0" -1e-12 "settle NaN" NaN "settle nan (printf)" nan "settle Inf" Inf "settle text" never} {
     set res [base 1]; set r [lindex $res 0]; dict set r lane0 settle $val; lset res 0 $r
     lassign [run $res tst_tx_s4_l1 -rows cm_settle] rc out
     check "$name: FAIL" [expr {$rc == 1 && [status $out cm_settle] eq "FAIL"}] "got [status $out cm_settle] rc $rc"

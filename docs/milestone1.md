@@ -82,7 +82,7 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 | eye_w | >= 700 ps (0.7 UI) | leaves 0.3 UI for the channel and the receiver (LVDS practice). |
 | trise/tfall | <= 300 ps (20-80 %) | TIA/EIA-644-A: transition <= 0.3 UI at 1 Gb/s. |
 | cm_pm | >= 45 deg | usual stability margin of a feedback loop (no overshoot > ~25 %). |
-| cm_settle | 0 .. 1.0 us | the minimum 0 is not a design limit: a lane whose CM never settles inside the analysis window reads -1 (bench/lib/analyse.tcl) and must fail (it passed the checker as margin 1e-6 - (-1) until issue 12). The maximum: hand (compiler/lib/oppoint.tcl `cmfb`): in PH2 each refresh cap C3 shares charge with its sense cap C1 while the continuous-time path holds VB, and half the tail-gate capacitance (Cp = 2/3 Cox W L N = 0.31 pF at N = 4) loads each side, so one 100 ns period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error. From a start-up error of VDD/2 to the 10 mV band in 4 periods (0.4 of the limit: the first period is spent in PH1 before any refresh) needs r <= 0.324: C1 = 8 um, C3 = 17.1 um sides (paper: C3 >> C1, 1.5 pF / 75 fF). The VDD/2 divider must absorb C3's PH1 kick within a phase: tau = (R/2)(Ccc + 2 C3) = 9.4 ns with 2 x res_high_po_0p35 L = 6 um (144 uA). The first design (C1 = C3 = 11 um, 2 x 40 um divider) settled in 1.03 us at ff 125 C: r was ~0.6 and each PH1 kicked VCMREF by up to +0.6 V (tau ~85 ns). Paper (0.8 us) for comparison only. |
+| cm_settle | <= 1.0 us | A lane whose CM never settles inside the analysis window reads -1 (bench/lib/analyse.tcl): the row's `valid {>= 0}` marks that as no measurement, which fails (it passed the checker as margin 1e-6 - (-1) until issue 12; CACE gets the bound as its minimum). The limit: hand (compiler/lib/oppoint.tcl `cmfb`): in PH2 each refresh cap C3 shares charge with its sense cap C1 while the continuous-time path holds VB, and half the tail-gate capacitance (Cp = 2/3 Cox W L N = 0.31 pF at N = 4) loads each side, so one 100 ns period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error. From a start-up error of VDD/2 to the 10 mV band in 4 periods (0.4 of the limit: the first period is spent in PH1 before any refresh) needs r <= 0.324: C1 = 8 um, C3 = 17.1 um sides (paper: C3 >> C1, 1.5 pF / 75 fF). The VDD/2 divider must absorb C3's PH1 kick within a phase: tau = (R/2)(Ccc + 2 C3) = 9.4 ns with 2 x res_high_po_0p35 L = 6 um (144 uA). The first design (C1 = C3 = 11 um, 2 x 40 um divider) settled in 1.03 us at ff 125 C: r was ~0.6 and each PH1 kicked VCMREF by up to +0.6 V (tau ~85 ns). Paper (0.8 us) for comparison only. |
 | idd | <= 12 mA per lane | One VDD pin feeds every lane and the shared bias, so the row is the array total divided by the lane count, judged once per instance (not once per lane from the same number). 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. The shared row now takes 0.74 mA (bias OTA and VDD/2 divider sized for the largest array, above): 10.3 mA hand for a one-lane instance, inside the unchanged limit. |
 | dyncm | <= 150 mV p-p | TIA/EIA-644-A dynamic VOS. Hand: the output CM is V(CT) + 12.5 ohm * (I_P + I_N); a full overlap of the two sources adds 12.5 ohm * 7 mA = 87 mV, a full gap removes it, so the DL/DLB skew must be a small part of the hand-over time. Measured skew of ~60 ps (DLB late: its first inverter was 1/2 um at fan-out 5) gave +115/-70 mV; with 3/6 um the CM is 85 mV p-p at tt. |
 | area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2. Measured on the tiled layout as the lane row bounding box (predrv, 2 dummies, N slices, term, CMFB): 361.10 um x 54.4 um = 0.01964 mm2 for N = 4 (CMFB 65.3 um, termination 17.5 um wide after the C3/C4 and bus current-density changes). The shared row (bias, VDD/2, clock) is not part of a lane. |
@@ -102,18 +102,25 @@ CMFB clock 10 MHz. Transient: VDD present at t = 0, 1.2 us settling (the 1.0 us 
 
 `make scan` runs the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
 (45 points) on the schematic and checks every transient row (build/reports/scan_tran.md).
-Measured 2026-12-16 (after the CMFB re-sizing of this milestone), all 45 points pass:
+Measured 2026-12-17 (after the bias OTA and VDD/2 divider changes, against the restored table;
+swing = the worse data state): every row passes at every point but the dynamic CM at sf -40 C
+(on the unmet list, spec/unmet.tcl: dyncm-scan-schematic).
 
 | row | limit | min | typ | max | worst margin at |
 |---|---|---|---|---|---|
-| swing | 247..454 mV | 319.3 (fs -40 C 1.71 V) | 341.2 | 362.8 (sf 125 C 1.89 V) | 72.3 mV, fs -40 C 1.71 V |
-| vocm | +-50 mV | -34.2 (fs 125 C 1.89 V) | -7.3 | +16.1 (sf -40 C 1.89 V) | 15.8 mV, fs 125 C 1.89 V |
-| eye height | >= 400 mV | 620.8 (fs -40 C 1.71 V) | 666.6 | 712.8 | 220.8 mV |
-| eye width | >= 700 ps | 988.5 (sf -40 C 1.71 V) | 993.9 | 997.3 | 288.5 ps |
-| rise / fall 20-80 % | <= 300 ps | 81.9 / 79.6 | 94.5 / 94.1 | 120.8 / 120.6 (ss 125 C 1.71 V) | 179 ps |
-| CM settling | <= 1.0 us | 0.15 | 0.29 | 0.51 (fs 125 C 1.89 V) | 0.49 us |
-| supply per lane | <= 12 mA | 8.59 | 9.33 | 9.99 (ss -40 C 1.89 V) | 2.0 mA |
-| dynamic CM | <= 150 mV | 104.7 | 111.7 | 147.1 (sf -40 C 1.89 V) | 2.9 mV |
+| swing | 315..385 mV | 323.8 (fs -40 C 1.71 V) | 345.7 | 366.9 | 8.8 mV, fs -40 C 1.71 V |
+| delta VOD | <= 50 mV | 0.005 | 0.11 | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
+| vocm | +-50 mV | -32.6 (fs 125 C 1.89 V) | -5.9 | +17.5 | 17.4 mV, fs 125 C 1.89 V |
+| eye height | >= 504 mV | 628.6 (fs -40 C 1.71 V) | 674.8 | 720.4 | 124.6 mV |
+| eye width | >= 700 ps | 986.3 (sf -40 C 1.71 V) | 991.0 | 994.0 | 286.3 ps |
+| rise / fall 20-80 % | <= 300 ps | 82.8 / 80.6 | 96.1 / 97.0 | 121.4 / 121.5 (ss 125 C 1.71 V) | 178.5 ps |
+| CM settling | <= 1.0 us | 0.40 | 0.42 | 0.46 (fs 125 C 1.89 V) | 0.54 us |
+| supply per lane | <= 12 mA | 9.01 | 9.81 | 10.52 (ss -40 C 1.89 V) | 1.5 mA |
+| dynamic CM | <= 150 mV | 105.6 | 113.4 | **153.0 (sf -40 C 1.89 V), 152.1 (sf -40 C 1.8 V): FAIL** | -3.0 mV |
+
+The 2026-12-16 scan (before those changes, old band) read swing 319.3..362.8 mV and dynamic CM
+147.1 mV at sf -40 C 1.89 V (2.9 mV margin). The short form's 127 bits read the dynamic CM at
+sf -40 C 1.89 V as 143.1 mV: fewer long runs of equal bits than the long form's 254.
 
 The scan contradicts the first guess (ss cold / ff hot as the extremes). The replica loop
 cancels what the PMOS sources and the resistors share, so what is left are n/p skew
@@ -122,5 +129,5 @@ the worst corners are the skewed ones (sky130 names the NMOS first: fs = fast NM
 PMOS). fs -40 C 1.71 V has the lowest swing and eye, sf -40 C 1.89 V the largest dynamic
 CM (and the highest VOCM), fs 125 C 1.89 V the lowest VOCM and the slowest CM settling.
 The short form (CI) is therefore tt 27 C 1.8 V plus
-these three (spec/spec.tcl `conditions short`). Dynamic CM at sf -40 C has 2.9 mV of
-margin on the schematic: it is the tightest row; the pre-driver skew is where to gain it.
+these three (spec/spec.tcl `conditions short`). Dynamic CM at sf -40 C is the tightest row
+(3 mV over the limit in the long form now); the pre-driver skew is where to gain it.
