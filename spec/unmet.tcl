@@ -30,6 +30,20 @@ namespace eval ::tst::unmet {
          measured "make test, R-C view through CACE (ci form), 2026-12-17"
          reason "the R-C view's swing sits ~9 % below the brief's 350 mV (the schematic: 345.7 mV at tt) and scales with VDD (the replica sets I x R_term = k x VDD): 1.71 V takes 5 % more; issue 'The swing centred on 350 mV' re-centres it"
          attempts {}}
+        {id swing-rcx-s4l4 kind row
+         what "swing of the extracted four-lane array below the restored band at the low-VDD cold skewed corner, every lane"
+         row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71"}
+         figure "299.0..299.2 mV (lanes 0-3) at fs -40 C 1.71 V (tt 27 C 1.8 V: 315.7..315.9 mV)"
+         measured "make signoff-short, R-C view through CACE, 2026-12-17"
+         reason "as swing-rcx-s4l1: the extracted swing sits ~10 % below 350 mV and tracks VDD; issue 'The swing centred on 350 mV'"
+         attempts {}}
+        {id settle-rcx-s4l4-lane0 kind row
+         what "CM settling of lane 0 of the extracted four-lane array over 1.0 us at sf -40 C 1.89 V"
+         row cm_settle dut tst_tx_s4_l4 source rcx form short lanes {lane0} at {"sf -40 1.89"}
+         figure "1.110 us (lanes 1-3: 0.52..0.53 us at the same condition)"
+         measured "make signoff-short, R-C view through CACE, 2026-12-17"
+         reason "lane 0's 1-clock CM average enters the +-10 mV band of its pattern-window value at 0.55 us, then drifts down by 9..10.5 mV between 0.85 and 1.15 us, and leaves the band at 1.05-1.10 us: a slow tail of about 10 mV, not a failed start-up (lane 1 drifts by 7.7 mV in the same window). Not analysed yet: the shared VPON/VBREF/VCMREF nets of four lanes at the fastest-PMOS cold corner are the suspects (issue 5, post-layout sign-off)"
+         attempts {}}
         {id mc-swing-rcx-s4l1 kind row
          what "swing under mismatch on the extracted one-lane driver below the restored band"
          row mc_swing dut tst_tx_s4_l1 source rcx form mc lanes all at {"tt_mm 27 1.8 seed2"}
