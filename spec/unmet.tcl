@@ -121,7 +121,7 @@ namespace eval ::tst::unmet {
          what "make sweep (N 2 3 4 8 16 x L 1 2 4: tile, DRC, LVS, structure) is not in make test; layout-ci builds s4_l1, s4_l4, s2_l1, s16_l1"
          cpu "11 more instances, ~2000 s CPU (443 s wall on 6 jobs, 2026-12-16)"
          reason "CI budget"
-         attempts {} probe {expr {![regexp {sweep.tcl\s*$|compiler/tiler/sweep.tcl} [recipe test]]}}}
+         attempts {} probe {expr {![regexp {compiler/tiler/sweep.tcl|-s sweep\M} [recipe test]]}}}
         {id signoff-datasheets-stale kind stale
          what "docs/datasheets/tst_tx_s4_l1.md and tst_tx_s4_l4.md predate the last three design changes (bias OTA K = 6, VDD/2 divider res_high_po_1p41, the restored swing band) and link plots under build/"
          reason "regenerated in issue 'The swing centred on 350 mV'; until then each says STALE in its first line"

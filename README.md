@@ -143,9 +143,11 @@ Notes:
   thread, measured on a quiet machine: schematic s4_l1 ~80-100 s, R-C s4_l1 ~175 s, R-C s4_l4
   ~1300 s; R-C stb: s4_l1 75 s, s4_l4 400 s (all four lanes).
 * CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
-  (the bench nets are driven from the code block): harmless; its exit code is not trusted
-  (bench/cace_run.tcl reads every run's analysis and CACE's summary.md, and fails on a missing
-  run or a verdict or value that differs from the analysis'). `-source rcx` copies the tiler's
+  (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every
+  run's analysis and CACE's summary.md, and exits 1 on a missing run, a verdict or value that
+  differs from the analysis', or a CACE exit code that disagrees with CACE's verdicts (CACE exits
+  2 when a result fails); it exits 2 when CACE judged a result Fail, and bench/signoff.tcl then
+  requires the spec check of the same results to show that row failing (or on the unmet list). `-source rcx` copies the tiler's
   R-C view to build/cace/<dut>/netlist/rcx/ and the tiler's GDS to build/cace/<dut>/gds/ (CACE's
   rcx source refuses to run without a layout, and re-extracts when the layout is newer than the
   netlist, so the GDS is dated before the copied view). CACE is started in the repository root
