@@ -90,8 +90,10 @@ check-sizing: deps
 # unmet list (spec/unmet.tcl; their verdicts on its entries go to $(UNMET)), and the list is
 # printed at the end with "unmet: N". Exit 1 on any failure not on the list and on any listed
 # entry that passes (or is built, run or caught) now. The four-lane array's R-C run (one deck,
-# ~1300 s CPU) starts in the background, one ngspice thread, as soon as layout-ci has built
-# its view, and overlaps the other stages (which run JOBS decks at a time).
+# ~800-1300 s CPU) starts in the background, one ngspice thread, as soon as layout-ci has built
+# its view, and overlaps the other stages (which run JOBS decks at a time). Measured 2026-12-17
+# on a clean clone restricted to 2 cores (taskset), empty HOME: .ci/run 31.5 min wall (make test
+# 1872 s), 3280 s CPU.
 UNMET := build/reports/unmet
 test: deps
 	@rm -rf $(UNMET); mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \

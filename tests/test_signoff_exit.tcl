@@ -14,6 +14,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib analyse.tcl]
+# planted cases must not leave verdicts in make test's record of the real unmet list
+unset -nocomplain ::env(TST_UNMET_STATUS)
 set tmp [file join $root build test_signoff_exit]
 file delete -force $tmp; file mkdir $tmp
 set nfail 0; set nok 0
