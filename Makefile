@@ -198,7 +198,7 @@ clean:
 # cell in one tile, re-tiled, whole R-C view); 1a/1la put it in all four tiles (extras).
 # make test runs FAULTS_CI: every LVS, DRC and structure fault, 1s 1c 1l 2s 3s and 3l (fault 3 as
 # the brief writes it, a shrunk Cbottom, is MISSED: on the unmet list as fault3-shrunk).
-# Measured 2026-12-17 (8-core machine, 2 jobs): 337 s wall for FAULTS_CI.
+# Measured 2026-12-17, 2 jobs: FAULTS_CI 337 s wall on the 8-core machine, 291-298 s in CI on 2 cores.
 FAULTS_RCX ?= long
 FAULT_JOBS ?= 3
 FAULTS_CI  ?= -only "4 5 6 2l 1s 1c 1l 2s 3s 3l 7d 7g" -jobs 2

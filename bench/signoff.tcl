@@ -4,6 +4,7 @@
 # judged on its own), MC report, datasheets. Prints the wall time of every stage.
 #   tclsh bench/signoff.tcl -form short|ci|typ|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
 #       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always? ?-reuse 0|1?
+#       ?-reports DIR? (default build/reports/signoff)
 # -benches default: tran,stb; long form tran,stb,farend@typ (farend feeds an information row only).
 # The transient bench runs through CACE (bench/cace_run.tcl: the instance's datasheet over the
 # form's conditions); stb and farend run on plain ngspice (bench/sweep.tcl, BENCH@CORNER = only
@@ -68,14 +69,14 @@ proc ::tst::signoff::fresh {f dut src} {
 proc ::tst::signoff::main {argv} {
     global root here
     set o [dict create -form short -duts {tst_tx_s4_l1 tst_tx_s4_l4} -mc 4 -seed 1 \
-        -source rcx -rebuild auto -reuse 0]
+        -source rcx -rebuild auto -reuse 0 -reports [file join $root build reports signoff]]
     foreach {k v} $argv { dict set o $k $v }
     set form [dict get $o -form]; set src [dict get $o -source]
     # the far-end bench feeds only an information row (farend): in the long form at tt 27 C 1.8 V
     if {![dict exists $o -benches]} { dict set o -benches [expr {$form eq "long" ? "tran,stb,farend@typ" : "tran,stb"}] }
     set benches [lmap b [split [dict get $o -benches] ,] { regsub {@.*$} $b "" }]   ;# bench@corner: see sweep.tcl
     ::tst::spec::conditions $form   ;# validates the form
-    set rep [file join $root build reports signoff]
+    set rep [file normalize [dict get $o -reports]]
     file mkdir $rep
     set tall [::tcl::clock::milliseconds]
     set notes {}
@@ -153,7 +154,7 @@ proc ::tst::signoff::main {argv} {
             set rows [lmap r [::tst::spec::rows] {expr {(($dut ne $mcdut || [dict get $o -mc] == 0) && [dict get $r bench] eq "mc") || [dict get $r bench] ni [concat $benches area mc] ? [continue] : [dict get $r id]}}]
             set rc [child [file join $root tests check_spec.tcl] -dut $dut -source $src -form $form -rows $rows \
                 -results [dict get $results $dut] -md $md]
-            if {$rc} { error "spec check failed (build/reports/signoff/[file tail $md])" }
+            if {$rc} { error "spec check failed ($md)" }
             # CACE's Fail verdicts must show as failing (or listed) rows of the same check
             if {[dict exists $cacefail $dut] && ![regexp {\| X?FAIL} [slurp $md]]} {
                 error "CACE judged a result Fail but the spec check found no failing row"

@@ -49,7 +49,7 @@ namespace eval ::tst::unmet {
          row mc_swing dut tst_tx_s4_l1 source rcx form mc lanes all at {"tt_mm 27 1.8 seed2"}
          figure "301.5 mV (seed 2; seed 1: 317.6 mV)"
          measured "make test, 2-run fixed-seed MC (tt_mm 27 C 1.8 V) on the R-C view, 2026-12-17"
-         reason "the centre is 317.8 mV at tt on the R-C view, 2.8 mV inside the band: one sigma of replica/termination mismatch takes it out; same cause as swing-rcx-s4l1"
+         reason "the unmismatched centre is 317.8 mV at tt on the R-C view, 2.8 mV inside the band, and the two seeds differ by 16 mV: mismatch of that size takes it out; same cause as swing-rcx-s4l1 (the 30-run sigma is not measured yet: run-mc30-rcx-s4l1)"
          attempts {}}
         {id dyncm-scan-schematic kind row
          what "dynamic common mode of the schematic over the 45-point long form (254 bits) above 150 mV at sf -40 C"
@@ -62,8 +62,8 @@ namespace eval ::tst::unmet {
          what "fault 3 as the brief writes it (Cbottom shrunk) is not caught: the eye and the swing do not get worse"
          figure "swing 320.1 mV, eye 629.6 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 317.8 / 616.5 mV): PASS"
          measured "make test, faults.tcl 3l on the whole re-tiled R-C view, tt 27 C 1.8 V, 2026-12-17"
-         cpu "106 s tran + 2 re-tiles (40 s), in make test"
-         reason "a smaller Cbottom makes the gate step VDD*Ct/(Ct+Cb+Cg) larger, so the off source is turned off harder (tests/faults/sch.tcl, plant_cbot_slip); the schematic form of the shrink (x0.25) reads 348 / 683 mV, also a PASS. 3s plants a grown Cbottom (digit transposition, caught) instead. Issue 'Fault 3, Cbottom shrunk' decides the bench or row that sees it"
+         cpu "in make test: 99-106 s tran (1 thread) + 2 re-tiles 40 s, measured 2026-12-17"
+         reason "a smaller Cbottom makes the gate step VDD*Ct/(Ct+Cb+Cg) larger, so the off source is turned off harder (tests/faults/sch.tcl, plant_cbot_slip); the schematic form of the shrink (x0.25) read 348 / 683 mV (2026-12-16, tests/faults/sch.tcl), also a PASS. 3s plants a grown Cbottom (digit transposition, caught) instead. Issue 'Fault 3, Cbottom shrunk' decides the bench or row that sees it"
          attempts {{"3l short form: schematic top with the C-extracted shrunk slice (capm 25 %), 2026-12-16" "swing 348.4 mV, eye 676 mV: PASS"} {"3l on the whole R-C view, 2026-12-16 (before the bias and divider changes)" "swing 314.5 mV, eye 601 mV: PASS"}}}
         {id next-deemph kind build
          what "de-emphasis slices (next phase of the brief)"
@@ -79,47 +79,47 @@ namespace eval ::tst::unmet {
          attempts {} probe {unbuilt {ctle}}}
         {id run-long-rcx-s4l1 kind run
          what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V, 254 bits) on the R-C view of tst_tx_s4_l1"
-         cpu "45 x ~120 s tran + 45 x ~80 s stb, ~9000 s CPU (make signoff)"
+         cpu "measured per run (2026-12-17, 1 thread, 127 bits): R-C s4_l1 tran 100-113 s, stb 37 s; 45 conditions x (tran + stb), 254 bits, estimated ~7000 s (make signoff)"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id run-long-rcx-s4l4 kind run
          what "the 45-point long form on the R-C view of tst_tx_s4_l4 (every lane)"
-         cpu "45 x ~900 s tran + 45 x ~400 s stb, ~60000 s CPU (make signoff)"
+         cpu "measured per run (2026-12-17, 1 thread, 127 bits): R-C s4_l4 tran 786 s (8-core machine) / 913 s (2-core CI), stb ~274 s; 45 conditions x (tran + stb) estimated ~53000 s (make signoff)"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
         {id run-mc30-rcx-s4l1 kind run
          what "the fixed-seed 30-run mismatch Monte Carlo on the R-C view of tst_tx_s4_l1"
-         cpu "30 x ~110 s, ~3300 s CPU (make signoff, or make mc RUNS=30 SOURCE=rcx); make test runs MC_CI runs"
+         cpu "measured per run: 112-114 s (R-C s4_l1 MC, 2-core CI, 2026-12-17); 30 runs estimated ~3400 s (make signoff, or make mc RUNS=30 SOURCE=rcx)"
          reason "never completed; make test runs 2 (MC_CI) of the 30 runs"
          attempts {} probe {expr {[makevar MC_CI] < 30 && ![regexp {mc: 30 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id bench-swing-vs-n kind run
          what "swing against the slice count: N = 2, 3, 8, 16 never simulated; the headroom limit (hand: N = 8 at tt, build/reports/oppoint.txt) never measured"
-         cpu "4 schematic trans x ~70 s plus the R-C views (make sweep builds them)"
+         cpu "not built; a schematic s4_l1 tran measured 65-157 s per run (2-core CI), per N one such run"
          reason "no bench sweeps N; docs/swing_vs_slices.md will hold the measured table"
          attempts {} probe {expr {![file exists [file join $root docs swing_vs_slices.md]]}}}
         {id ci-scan-schematic kind ci
          what "the 45-point long form on the schematic (make scan) is not in make test"
-         cpu "45 x ~83 s = 3720 s CPU (make scan, 2026-12-17: 983 s wall on 4 jobs)"
+         cpu "measured: 45 runs, 3720 s summed per-run wall at 1 thread (make scan, 2026-12-17: 983 s wall on 4 jobs, 8-core machine)"
          reason "CI budget (60 min on 2 cores); make test runs the 4-condition short form (127 bits)"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci
          what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.89 V and the loop gain at fs -40/1.71 and fs 125/1.89 are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89; stb at tt)"
-         cpu "~110 s tran + 2 x ~80 s stb"
+         cpu "measured per run (2-core CI, 2026-12-17): R-C s4_l1 tran 100-113 s, stb 37 s; 1 tran + 2 stb"
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb@tt"}}}
         {id ci-rcx-s4l4-rest kind ci
          what "R-C tst_tx_s4_l4: only tt 27 C 1.8 V (tran) in make test; fs -40/1.71, sf -40/1.89, fs 125/1.89 and the loop gain of its four lanes are not"
-         cpu "3 x ~800 s tran + 4 x ~400 s stb, ~4000 s CPU"
+         cpu "measured per run (2026-12-17): R-C s4_l4 tran 786-913 s, stb ~274 s; 3 tran + 4 stb estimated ~3800 s"
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form typ -duts tst_tx_s4_l4} [recipe test]] && [makevar RCX_CI_L4] eq "tran"}}}
         {id ci-faults-extra kind ci
          what "faults 1a (schematic) and 1la (layout): fault 1 in all four slice tiles, beside the brief's one-tile forms 1s 1c 1l, are not in make test"
-         cpu "~70 s + 2 re-tiles and ~110 s (make faults)"
+         cpu "measured for the one-tile forms (2-core CI, 2026-12-17): schematic tran 65 s (1s), re-tile ~20 s, R-C tran 105 s (1l); 1a and 1la cost the same (make faults)"
          reason "CI budget; extras beside the brief's one-tile fault"
          attempts {} probe {expr {![regexp {\m1a\M|\m1la\M} [makevar FAULTS_CI]]}}}
         {id ci-sweep kind ci
          what "make sweep (N 2 3 4 8 16 x L 1 2 4: tile, DRC, LVS, structure) is not in make test; layout-ci builds s4_l1, s4_l4, s2_l1, s16_l1"
-         cpu "11 more instances, ~2000 s CPU (443 s wall on 6 jobs, 2026-12-16)"
+         cpu "measured 2026-12-16: make sweep 443 s wall on 6 jobs for all 15 instances (72-194 s per instance under load); the 11 outside layout-ci were not timed alone"
          reason "CI budget"
          attempts {} probe {expr {![regexp {compiler/tiler/sweep.tcl|-s sweep\M} [recipe test]]}}}
         {id signoff-datasheets-stale kind stale

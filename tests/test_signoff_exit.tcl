@@ -122,7 +122,8 @@ proc signoff {codes {mdstatus PASS}} {
             proc puts {args} { if {[llength [lsearch -all -inline -not $args -nonewline]] > 1} { _puts {*}$args } }
         }
     }
-    set rc [$i eval [list ::tst::signoff::main [list -form short -duts tst_tx_s4_l1 -source schematic -mc 0 -benches tran,stb]]]
+    set rc [$i eval [list ::tst::signoff::main [list -form short -duts tst_tx_s4_l1 -source schematic -mc 0 -benches tran,stb \
+        -reports [file join $tmp signoff]]]]
     interp delete $i
     return $rc
 }

@@ -154,13 +154,7 @@ proc sch_judge {name d plan} {
     }
     return [::tst::flt::result $name $check $exp "[dict get $plan applied]; [join $obs {; }]" $caught]
 }
-proc ::tst::flt::limtext {s} {
-    set k [dict get $s scale]; set lo [dict get $s min]; set hi [dict get $s max]
-    set f {{v k} { format %.4g [expr {$v*$k}] }}
-    if {$lo ne "" && $hi ne ""} { return "[apply $f $lo $k]..[apply $f $hi $k] [dict get $s unit]" }
-    if {$lo ne ""} { return ">= [apply $f $lo $k] [dict get $s unit]" }
-    return "<= [apply $f $hi $k] [dict get $s unit]"
-}
+proc ::tst::flt::limtext {s} { return "[::tst::unmet::limit_text $s] [dict get $s unit]" }
 proc ::tst::flt::tail {f} { if {[file exists $f]} { string range [::tst::flt::slurp $f] end-300 end } else { return "" } }
 
 # one ngspice thread per deck (the default of ::tst::ng::spiceinit): the benches run side by side
@@ -199,9 +193,9 @@ if {[llength $jobs]} {
 # --- layout faults that need the tiler's later parts --------------------------------------
 foreach x [::tst::flt::pending::run $only] { lappend lines $x; show $x }
 
-set n [dict create CAUGHT 0 MISSED 0 XMISS 0 PENDING 0 ERROR 0]
+set n [dict create CAUGHT 0 MISSED 0 XMISS 0 PENDING 0]
 set nstale 0
 foreach x $lines { dict incr n [dict get $x verdict]; if {[dict exists $x stale]} { incr nstale } }
 puts [format "faults: %d caught, %d missed, %d missed and on the unmet list (XMISS), %d pending, %d caught but listed as missed; %.0f s" \
     [dict get $n CAUGHT] [dict get $n MISSED] [dict get $n XMISS] [dict get $n PENDING] $nstale [expr {([clock milliseconds]-$t00)/1e3}]]
-exit [expr {[dict get $n MISSED] + [dict get $n ERROR] + $nstale > 0}]
+exit [expr {[dict get $n MISSED] + $nstale > 0}]

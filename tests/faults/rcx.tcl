@@ -58,19 +58,21 @@ proc ::tst::flt::rcx::tree {dst} {
     return $dst
 }
 
-# redraw tst_slice in <tree>/mag with sizing key x factor (factor 1: control)
-proc ::tst::flt::rcx::redraw {key factor t} {
-    set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor] {
+# redraw the slice drawing (layout/cells/slice_common.tcl) in <tree>/mag as cell `cell`
+# (tst_slice, or a variant leaf cell for one tile) with sizing key x factor (factor 1: control)
+proc ::tst::flt::rcx::redraw {key factor t {cell tst_slice}} {
+    set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor @C@ $cell] {
 source @T@/layout/cells/slice_common.tcl
 ::tst::size::load
 set old [dict get $::tst::sizing @K@]
 dict set ::tst::sizing @K@ [expr {$old * @F@}]
-if {[catch {::tst::lay::slice tst_slice 0} e]} { puts "PLANTERROR $e" }
+if {[catch {::tst::lay::slice @C@ 0} e]} { puts "PLANTERROR $e" }
 puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
 }] $t/redraw.log]
-    if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "redraw tst_slice ($key x$factor) failed: $e" }
-    if {![regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg]} { error "redraw tst_slice: no PLANT line ($t/redraw.log)" }
-    return $chg
+    if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "redraw $cell ($key x$factor) failed: $e" }
+    if {![regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg]} { error "redraw $cell: no PLANT line ($t/redraw.log)" }
+    if {![file exists $t/mag/$cell.mag]} { error "redraw wrote no $t/mag/$cell.mag" }
+    return [expr {$cell eq "tst_slice" ? $chg : "$cell: $chg"}]
 }
 
 proc ::tst::flt::rcx::retile {t} {
@@ -277,7 +279,7 @@ proc ::tst::flt::rcx::plan_psrc_tile {d {tile 1}} {
     set ref $r/build/views/$dut
     if {![file exists $ref/lvs/tst_slice.spice]} { error "no $ref/lvs (make tile first)" }
     set t [tree $d/tree]
-    set chg [redraw_as psrc.w 0.5 $t tst_slice_f1]
+    set chg [redraw psrc.w 0.5 $t tst_slice_f1]
     if {[::tst::flt::slurp $t/mag/tst_slice.mag] ne [::tst::flt::slurp $r/mag/tst_slice.mag]} { error "plant: the tree's tst_slice.mag changed" }
     set tf $t/compiler/tiler/tiler.tcl
     set tx [::tst::flt::slurp $tf]
@@ -312,22 +314,6 @@ proc ::tst::flt::rcx::plan_psrc_tile {d {tile 1}} {
     }
     return [dict create views $v rows swing applied "$chg; variant leaf cell tst_slice_f1 placed as tile [string range [lindex $users 0 0] 1 end] of 4 (re-tiled, re-extracted); extracted tst_slice_f1: $how"]
 }
-# redraw the slice in <tree>/mag under another cell name with sizing key x factor
-proc ::tst::flt::rcx::redraw_as {key factor t cell} {
-    set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor @C@ $cell] {
-source @T@/layout/cells/slice_common.tcl
-::tst::size::load
-set old [dict get $::tst::sizing @K@]
-dict set ::tst::sizing @K@ [expr {$old * @F@}]
-if {[catch {::tst::lay::slice @C@ 0} e]} { puts "PLANTERROR $e" }
-puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
-}] $t/redraw.log]
-    if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "redraw $cell ($key x$factor) failed: $e" }
-    if {![regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg]} { error "redraw $cell: no PLANT line ($t/redraw.log)" }
-    if {![file exists $t/mag/$cell.mag]} { error "redraw wrote no $t/mag/$cell.mag" }
-    return "$cell: $chg"
-}
-
 # 3l: the two Cbottom MIMs (CBP, CBN) of tst_slice shrunk to KEEP of their height by a Magic
 # edit of the copied tst_slice.mag: capm (mimcap) and its contact erased above the kept part,
 # the capm edge repainted around the shortened contact; both plates (metal3, metal4) and all
