@@ -7,6 +7,7 @@ set ::tst::sizing [dict create \
     bias.rcm_l 11.9 \
     bias.rcm_model res_high_po_1p41 \
     bias.rdiv_l 20 \
+    bias.rdiv_lt 20 \
     cbot.side 16.1 \
     cm.c1 8 \
     cm.c3 17.1 \

@@ -82,12 +82,12 @@ proc ::tst::cells::slice {{dummy 0}} {
     ::tst::sch::finish $::tst::cells::xdir
 }
 
-# --- bias: replica loop forcing Vx = 3/5 VDD across Rref, tail replica for VBREF
+# --- bias: replica loop forcing VX (vx_bot units of rdiv_l under vx_top units of rdiv_lt) across Rref,
+# tail replica for VBREF
 proc ::tst::cells::bias {} {
     ::tst::sch::begin tst_bias {{VDD inout} {VSS inout} {VPON out} {VBREF out}}
-    set rl [S bias.rdiv_l]
-    rchain RXT VDD VX VSS [S res.vx_top] res_high_po_0p35 $rl
-    rchain RXB VX VSS VSS [S res.vx_bot] res_high_po_0p35 $rl
+    rchain RXT VDD VX VSS [S res.vx_top] res_high_po_0p35 [S bias.rdiv_lt]
+    rchain RXB VX VSS VSS [S res.vx_bot] res_high_po_0p35 [S bias.rdiv_l]
     # OTA bias current
     ::tst::sch::rhp RB VDD NB VSS res_high_po_0p35 [S bias.rb_l]
     ::tst::sch::nfet MB NB NB VSS VSS [S ota.wb] [S ota.lb]

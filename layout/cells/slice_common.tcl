@@ -27,44 +27,6 @@ namespace eval ::tst::lay {
     variable D {}
 }
 
-# flat multi-finger FET, fingers vertical, orientation N.
-#   t n|p, x0 left edge of the diffusion, yd bottom, fw finger width, L, nf fingers,
-#   bar t|b (poly bar joining the fingers above/below the diffusion), cs l|r (gate
-#   contact beyond the left/right end of the bar). Returns a dict:
-#   x1 x2 y1 y2 (diffusion), sx {strip centres}, xc yc (gate contact), b1 b2 (bar).
-proc ::tst::lay::sfet {t x0 yd fw L nf bar cs} {
-    set p [expr {$L + 0.33}]
-    set bw [expr {$nf*$p + 0.33}]
-    set x2 [expr {$x0+$bw}]
-    set y2 [expr {$yd+$fw}]
-    set dt [expr {$t eq "n" ? "ndiff" : "pdiff"}]
-    set ct [expr {$t eq "n" ? "ndiffc" : "pdiffc"}]
-    rect $dt $x0 $yd $x2 $y2
-    set b1 [expr {$bar eq "t" ? $y2+0.13 : $yd-0.46}]
-    set b2 [expr {$b1+0.33}]
-    set xc [expr {$cs eq "r" ? $x2+0.35 : $x0-0.35}]
-    rect poly [expr {min($x0+0.33,$xc-0.165)}] $b1 [expr {max($x2-0.33,$xc+0.165)}] $b2
-    for {set k 0} {$k < $nf} {incr k} {
-        set xf [expr {$x0+0.33+$k*$p}]
-        rect poly $xf [expr {min($yd-0.13,$b1)}] [expr {$xf+$L}] [expr {max($y2+0.13,$b2)}]
-    }
-    set yc [expr {($b1+$b2)/2.0}]
-    rect polycont [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
-    rect locali [expr {$xc-0.085}] $b1 [expr {$xc+0.085}] $b2
-    via locali metal1 [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
-    set sx {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [expr {$x0+0.165+$k*$p}]
-        lappend sx $xs
-        rect $ct [expr {$xs-0.085}] [expr {$yd+0.06}] [expr {$xs+0.085}] [expr {$y2-0.06}]
-        rect locali [expr {$xs-0.085}] [expr {$yd-0.02}] [expr {$xs+0.085}] [expr {$y2+0.02}]
-        rect mcon [expr {$xs-0.085}] [expr {$yd+0.06}] [expr {$xs+0.085}] [expr {$y2-0.06}]
-        rect metal1 [expr {$xs-0.115}] $yd [expr {$xs+0.115}] $y2
-    }
-    dict create x1 $x0 x2 $x2 y1 $yd y2 $y2 sx $sx xc $xc yc $yc b1 $b1 b2 $b2 bw $bw
-}
-# diffusion width of a FET drawn by sfet
-proc ::tst::lay::sfw {L nf} { expr {$nf*($L+0.33) + 0.33} }
 # fingers for a total width W with fingers no wider than wf: {nf fw}, fw on the 5 nm grid
 proc ::tst::lay::fold {W wf} {
     set nf [expr {max(1, int(ceil($W/$wf - 1e-9)))}]
