@@ -1,6 +1,7 @@
 # Characterisation of the kit models by ngspice sweeps, run by the compiler.
 # Results: Id per um of the source PMOS and tail NMOS at the operating drain
-# voltages, res_high_po_1p41 R(L), the PMOS gate capacitance per um^2, and the current
+# voltages (the PMOS also at a drain 50 mV higher: its output conductance),
+# res_high_po_1p41 and res_high_po_0p35 R(L), the PMOS gate capacitance per um^2, and the current
 # of the bias OTA's reference branch (res_high_po_0p35 into an NMOS diode, as drawn) and
 # the slice's gate keeper (PMOS, gate low) against its drain voltage.
 source [file join [file dirname [info script]] ngspice.tcl]
@@ -14,6 +15,7 @@ namespace eval ::tst::char {
 # keeper {kw kl}.
 proc ::tst::char::deck {corner vdd lp ln vd_p vd_n ob} {
     dict with ob {}
+    set vd_p2 [expr {$vd_p + 0.05}]
     set lib [::tst::ng::modellib]
     set vgp [list]; for {set v 0.00} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgp [format %.2f $v] }
     set vgn [list]; for {set v 0.60} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgn [format %.2f $v] }
@@ -21,11 +23,13 @@ proc ::tst::char::deck {corner vdd lp ln vd_p vd_n ob} {
     return [subst -nocommands {* characterisation $corner
 .lib $lib $corner
 XMP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
+XMP2 dp2 gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
 XMN dn gn 0 0 sky130_fd_pr__nfet_01v8 W=10 L=$ln nf=4 m=1
 XMC 0 gc vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
 XR1 r1 0 0 sky130_fd_pr__res_high_po_1p41 L=1 mult=1 m=1
 XR2 r2 0 0 sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
 XR3 r3 0 0 sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+XR4 r4 0 0 sky130_fd_pr__res_high_po_0p35 L=10 mult=1 m=1
 Vob vdd vob 0
 XRB vob nb 0 sky130_fd_pr__res_high_po_0p35 L=$rb_l mult=1 m=1
 XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=$wb L=$lb nf=1 m=1
@@ -33,6 +37,7 @@ XMK dk 0 vdd vdd sky130_fd_pr__pfet_01v8 W=$kw L=$kl nf=1 m=1
 Vdk dk 0 1.35
 Vdd vdd 0 $vdd
 Vdp dp 0 $vd_p
+Vdp2 dp2 0 $vd_p2
 Vdn dn 0 $vd_n
 Vgp gp 0 0.5
 Vgn gn 0 0.9
@@ -40,6 +45,7 @@ Vgc gc 0 dc 0.5 ac 1
 Vr1 r1 0 1
 Vr2 r2 0 1
 Vr3 r3 0 1
+Vr4 r4 0 1
 .control
 foreach t -40 27 125
   option temp=\$t
@@ -47,7 +53,8 @@ foreach t -40 27 125
     alter vgp = \$vg
     op
     let idp = i(vdp)/10
-    echo "RESULT dev=p t=\$t vg=\$vg id=\$&idp"
+    let idp2 = i(vdp2)/10
+    echo "RESULT dev=p t=\$t vg=\$vg id=\$&idp id2=\$&idp2"
   end
   foreach vg $vgn
     alter vgn = \$vg
@@ -59,7 +66,8 @@ foreach t -40 27 125
   let ra = -1/i(vr1)
   let rb = -1/i(vr2)
   let rc = -1/i(vr3)
-  echo "RESULT dev=r t=\$t r1=\$&ra r3=\$&rb rx20=\$&rc"
+  let rd = -1/i(vr4)
+  echo "RESULT dev=r t=\$t r1=\$&ra r3=\$&rb rx20=\$&rc rx10=\$&rd"
   let iob = i(vob)
   echo "RESULT dev=ob t=\$t iref=\$&iob"
   foreach vk $vdk
@@ -98,12 +106,13 @@ proc ::tst::char::run {builddir vdd lp ln vd_p vd_n ob} {
     return $res
 }
 
-# Id per um (A/um) of device p|n at gate voltage vg (linear interpolation in the table).
-proc ::tst::char::id_at {tab corner temp dev vg} {
+# Id per um (A/um) of device p|n at gate voltage vg (linear interpolation in the table);
+# field id2: the PMOS at its second drain voltage (vd_p + 50 mV).
+proc ::tst::char::id_at {tab corner temp dev vg {field id}} {
     set pts [list]
     foreach r [dict get $tab $corner] {
         if {[dict get $r dev] eq $dev && [dict get $r t] == $temp} {
-            lappend pts [list [dict get $r vg] [dict get $r id]]
+            lappend pts [list [dict get $r vg] [dict get $r $field]]
         }
     }
     set pts [lsort -real -index 0 $pts]

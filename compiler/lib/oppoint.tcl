@@ -34,6 +34,9 @@ namespace eval ::tst::op {
         vcm_tau_per_phase 0.2
         ota_unit {win 8 nfin 2 lin 0.5 wld 4 lld 0.5 wt 4 lt 1 wb 2 lb 1 rb_l 50}
         vpon_recover_budget 0.25
+        rdiv_l 20
+        r_src 0.0
+        vod_dyn_allow 0.0
     }
 }
 
@@ -83,7 +86,6 @@ proc ::tst::op::size {tab} {
     # reference: Irep through S series units must equal Vx ~ Vhigh (replica drain = on-side drain)
     set irep [p iref]
     set s_ref [expr {int(round($vhigh / ($irep * $r_unit_act)))}]
-    set vx_frac [expr {double([c vx_units_bot]) / ([c vx_units_bot] + [c vx_units_top])}]
     # current ratio slice/replica as finger ratio
     set k [expr {$islice / $irep}]
     set nf_src [c nf_src]
@@ -130,9 +132,10 @@ proc ::tst::op::size {tab} {
         tail.l [c ln] tail.wf $wn_f tail.nf $nf_src tail.w $w_tail trep.nf $nf_rep trep.w [expr {$wn_f*$nf_rep}] \
         ctop.side $side cbot.side $side \
         est.cg $cg est.ct $ct est.dv $dv est.von_tt $von_tt est.voff_tt $voff est.vgs_tail_tt $vgs_tail \
-        est.i_div_slice $i_div_slice est.vx [expr {$vdd*$vx_frac}] est.irep_x [expr {$vdd*$vx_frac/($s_ref*$r_unit_act)}] \
+        est.i_div_slice $i_div_slice \
     ]
     set sz [dict merge $sz [cmfb $tab $sz] [bias_ota $tab $sz]]
+    set sz [dict merge $sz [swing_trim $tab $sz]]
     set rep [report $rel $sz $von $dv_nocg]
     return [list $sz $rep $von]
 }
@@ -159,6 +162,12 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  bias OTA: %d unit OTAs (tail %.0f uA, ref %.1f uA); %d slices: start-up kick %.1f pC, keepers %.0f uA, kick absorbed in %.0f ns" \
         [dict get $sz ota.k] [expr {[dict get $sz est.ota_itail]*1e6}] [expr {[dict get $sz est.ota_iref]*1e6}] [max_slices_total] \
         [expr {[dict get $sz est.vpon_q]*1e12}] [expr {[max_slices_total]*[dict get $sz est.ikeep_max]*1e6}] [expr {[dict get $sz est.vpon_trec]*1e9}]]
+    lappend L [format "  swing by hand (tt 27C): VX = %.4f V (divider %d x %.2f um over %d x %.2f um), gm/Id %.2f /V, gds/Id %.3f /V" \
+        [dict get $sz est.vx] [dict get $sz res.vx_top] [dict get $sz bias.rdiv_lt] [dict get $sz res.vx_bot] [dict get $sz bias.rdiv_l] \
+        [dict get $sz est.gmid_src] [dict get $sz est.gdsid_src]]
+    lappend L [format "    CM sense load x%.4f, slice source path (%.2f ohm) x%.4f: static %.1f mV, bit centres %.1f mV (allowance %.1f %%); %.0f mV/V of VDD" \
+        [dict get $sz est.f_cms] [c r_src] [dict get $sz est.f_src] [expr {[dict get $sz est.vod_static_tt]*1e3}] \
+        [expr {[dict get $sz est.vod_tt]*1e3}] [expr {[c vod_dyn_allow]*100}] [expr {[dict get $sz est.vod_vdd_sens]*1e3}]]
     lappend L "  CMFB (paper, comparison only): loop gain [p cm_loop_gain_db] dB, UGF [expr {[p cm_ugf_hz]/1e6}] MHz, PM [p cm_pm_deg] deg, settling [format %.2f [expr {[p cm_settle_s]*1e6}]] us"
     lappend L "On-gate level the replica must produce (V, VDD=1.8):"
     foreach cr $::tst::char::corners {
@@ -272,4 +281,69 @@ proc ::tst::op::bias_ota {tab sz} {
         bias.rb_l [dict get $u rb_l] \
         est.vpon_q $q est.ikeep_max $ik est.ota_iref $iref est.ota_itail [expr {$k * $iunit}] \
         est.vpon_trec [expr {$q / ($k * $iunit - $nmax * $ik)}]]
+}
+
+# Swing at tt 27 C, VDD nominal, by hand, and the VX trim that centres it on the target.
+# The replica loop sets Irep = VX/Rref (Rref = ref_ser units) and each slice carries k Irep,
+# so into the term_par-unit termination (R_unit cancels):
+#   VOD = N k VDD x / (ref_ser term_par) * f_cms * f_src * f_vds
+#   x      = VX/VDD = nb Rb / (nt Rt + nb Rb), nb = vx_bot units of rdiv_l, nt = vx_top of rdiv_lt
+#   f_cms  = 1 / (1 + Rload / Rs): the CM sense resistors RSP + RSN (Rs each) across the outputs
+#   f_src  = exp(-gm/Id * I_slice * r_src): the slice's source path (metal from the VDD rail to
+#            the source strips; choice r_src, held against the R-C view) that the replica's source
+#            does not have; gm/Id of the source PMOS at its on level (tt 27 C, characterised)
+#   f_vds  = exp(g_ds/Id * (VX - Vhigh)): replica drain at VX, slice drain at Vhigh = VCM + VOD/2
+#            (g_ds/Id from the PMOS characterised at two drain voltages)
+# The p+ source contacts (585 ohm per licon cut) are not in the sum: the replica is drawn as the
+# slice's finger with the same shared source strip, so its source sees the same contact drop.
+# The transient bench reads the swing at the bit centres, vod_dyn_allow below the static level
+# (choice, measured); the trim sets rdiv_lt (0.01 um grid) so that the static swing is
+# vod_target / (1 - vod_dyn_allow). R(L) = a + b L of res_high_po_0p35 from L = 10 / 20 um.
+proc ::tst::op::swing_trim {tab sz} {
+    set vdd [dict get $sz vdd]
+    set nt [dict get $sz res.vx_top]; set nb [dict get $sz res.vx_bot]
+    set n [dict get $sz slices_ref]; set k [dict get $sz k]
+    set sref [dict get $sz res.ref_ser]; set mterm [dict get $sz res.term_par]
+    set islice [dict get $sz i_slice]
+    set von [dict get $sz est.von_tt]
+    set ida [::tst::char::id_at $tab tt 27 p [expr {$von - 0.025}]]
+    set idb [::tst::char::id_at $tab tt 27 p [expr {$von + 0.025}]]
+    set gmid [expr {log($ida / $idb) / 0.05}]
+    set id1 [::tst::char::id_at $tab tt 27 p $von]
+    set id2 [::tst::char::id_at $tab tt 27 p $von id2]
+    set gdsid [expr {log($id1 / $id2) / 0.05}]
+    set rs [dict get $sz est.cm_rs]
+    set f_cms [expr {1.0 / (1.0 + [p rload] / $rs)}]
+    set f_src [expr {exp(-$gmid * $islice * [c r_src])}]
+    set rr [::tst::char::row $tab tt 27 r]
+    set b [expr {([dict get $rr rx20] - [dict get $rr rx10]) / 10.0}]
+    set a [expr {[dict get $rr rx10] - 10.0 * $b}]
+    set lb [c rdiv_l]
+    set rb [expr {$a + $b * $lb}]
+    set target [expr {[dict get $sz vod_target] / (1.0 - [c vod_dyn_allow])}]
+    set pars [dict create n $n k $k vdd $vdd sref $sref mterm $mterm f [expr {$f_cms * $f_src}] gdsid $gdsid]
+    set x [expr {double($nb) / ($nb + $nt)}]
+    for {set i 0} {$i < 20} {incr i} { set x [expr {$x * $target / [vod_hand $pars $x]}] }
+    set rt [expr {$rb * $nb * (1.0 - $x) / ($nt * $x)}]
+    set lt [format %.2f [expr {($rt - $a) / $b}]]
+    set rt [expr {$a + $b * $lt}]
+    set x [expr {$nb * $rb / ($nt * $rt + $nb * $rb)}]
+    set vod [vod_hand $pars $x]
+    set vx [expr {$vdd * $x}]
+    # VDD sensitivity (V/V) over the spec's supply range: the ratio x is fixed, VX = x VDD
+    set p1 $pars; dict set p1 vdd [expr {0.95 * $vdd}]
+    set p2 $pars; dict set p2 vdd [expr {1.05 * $vdd}]
+    set sens [expr {([vod_hand $p2 $x] - [vod_hand $p1 $x]) / (0.1 * $vdd)}]
+    return [dict create bias.rdiv_l $lb bias.rdiv_lt $lt est.vx $vx est.irep_x [expr {$vx / ($sref * [dict get $sz res.r_unit])}] \
+        est.vod_static_tt $vod est.vod_tt [expr {$vod * (1.0 - [c vod_dyn_allow])}] \
+        est.gmid_src $gmid est.gdsid_src $gdsid est.f_cms $f_cms est.f_src $f_src \
+        est.vod_vdd_sens $sens]
+}
+
+# Static swing of the hand model above for VX = x VDD (pars from swing_trim).
+proc ::tst::op::vod_hand {pars x} {
+    dict with pars {}
+    set vod [expr {$n * $k * $vdd * $x / ($sref * $mterm) * $f}]
+    set vhigh [expr {$vdd / 2.0 + $vod / 2.0}]
+    return [expr {$vod * exp($gdsid * ($vdd * $x - $vhigh))}]
 }

@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# The hand analysis of the swing (compiler/lib/oppoint.tcl swing_trim: est.vod_static_tt and
+# est.vod_tt in spec/sizing.tcl) against simulations of a view, tt 27 C 1.8 V:
+#   tclsh tests/test_swing_hand.tcl ?-dut tst_tx_s4_l1? ?-source rcx|schematic? ?-results FILE?
+#       ?-tol 0.02? ?-tolstatic 0.01? ?-rundir DIR?
+# 1. static: a DC operating point of the view with lane 0's data high and the SC CMFB's VB
+#    driven by an ideal loop (bench only) that holds the output CM at VDD/2; the differential
+#    output must be est.vod_static_tt within tolstatic (this holds the slice source-path choice
+#    r_src and the CM-sense and drain-voltage terms to the extraction);
+# 2. bit centres: the transient bench's swing (lane 0 vod of the tt 27 C 1.8 V entry of FILE, a
+#    results file of bench/sweep.tcl, bench/signoff.tcl or bench/cace_run.tcl) must be est.vod_tt
+#    within tol (issue 13: the hand analysis predicts the R-C swing at tt within 2 %).
+# -selftest 1: the judge on planted values just inside / just past each tolerance (must
+# PASS / FAIL), no simulation. Exit 1 on any failure.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root compiler lib sizing.tcl]
+source [file join $root bench lib benches.tcl]
+source [file join $root bench lib dut.tcl]
+set o [dict create -dut tst_tx_s4_l1 -source rcx -results "" -tol 0.02 -tolstatic 0.01 -rundir "" -selftest 0]
+foreach {k v} $argv {
+    if {![dict exists $o $k]} { puts stderr "test_swing_hand: unknown option $k"; exit 2 }
+    dict set o $k $v
+}
+set fail 0
+proc bad {msg} { global fail; incr fail; puts "FAIL: $msg" }
+
+# PASS when |measured/predicted - 1| <= tol; returns {ok text}.
+proc judge {what meas pred tol} {
+    if {![string is double -strict $meas] || ![string is double -strict $pred] || $pred <= 0 || $meas != $meas} {
+        return [list 0 "$what: no measurement ($meas) or no prediction ($pred)"]
+    }
+    set e [expr {$meas / $pred - 1.0}]
+    set ok [expr {abs($e) <= $tol}]
+    list $ok [format "%s: measured %.2f mV, hand %.2f mV, error %+.2f %% (limit %.1f %%)" $what \
+        [expr {$meas*1e3}] [expr {$pred*1e3}] [expr {$e*100}] [expr {$tol*100}]]
+}
+
+if {[dict get $o -selftest]} {
+    set p 0.350
+    foreach {m tol want} [list [expr {$p*1.0199}] 0.02 1 [expr {$p*1.0201}] 0.02 0 [expr {$p*0.9801}] 0.02 1 \
+            [expr {$p*0.9799}] 0.02 0 [expr {$p*1.0099}] 0.01 1 [expr {$p*0.9899}] 0.01 0 NaN 0.02 0 FAILED 0.02 0] {
+        lassign [judge planted $m $p $tol] ok txt
+        if {$ok != $want} { bad "judge gave [expr {$ok ? "PASS" : "FAIL"}] on $txt" } else { puts "ok ([expr {$ok ? "PASS" : "FAIL"}] as planted) $txt" }
+    }
+    puts "test_swing_hand selftest: [expr {$fail ? "FAIL" : "PASS"}]"
+    exit [expr {$fail > 0}]
+}
+
+set dut [dict get $o -dut]; set src [dict get $o -source]
+lassign [::tst::dut::parse $dut] - nl
+set net [::tst::dut::netlist $dut $src]
+set pred_s [::tst::size::get est.vod_static_tt]
+set pred_t [::tst::size::get est.vod_tt]
+set vdd [::tst::size::get vdd]
+
+# Node of lane 0's VB in the flattened netlist: the lane instance of the top subckt, the net on
+# its CMFB instance's VB pin (same hierarchy in the schematic and the extracted views).
+proc subckts {files} {
+    set s [dict create]
+    foreach f $files {
+        set fh [open $f]; set txt [string map {"\n+" " "} [read $fh]]; close $fh
+        set cur ""
+        foreach l [split $txt \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {[string tolower [lindex $w 0]] eq ".subckt"} { set cur [lindex $w 1]; dict set s $cur ports [lrange $w 2 end]; dict set s $cur inst {} ; continue }
+            if {[string tolower [lindex $w 0]] eq ".ends"} { set cur ""; continue }
+            if {$cur ne "" && [string match -nocase x* [lindex $w 0]]} {
+                set nets {}; foreach x [lrange $w 1 end] { if {[string first = $x] >= 0} break; lappend nets $x }
+                set il [dict get $s $cur inst]
+                lappend il [list [lindex $w 0] [lrange $nets 0 end-1] [lindex $nets end]]
+                dict set s $cur inst $il
+            }
+            if {[string match -nocase .include* [lindex $w 0]]} {
+                set inc [lindex $w 1]
+                if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
+                set s [dict merge $s [subckts [list $inc]]]
+            }
+        }
+    }
+    return $s
+}
+proc vbnode {net dut} {
+    set s [subckts [list $net]]
+    foreach i [dict get $s $dut inst] {
+        lassign $i name nets sub
+        if {[string match tst_lane_s* $sub]} {
+            foreach j [dict get $s $sub inst] {
+                lassign $j jn jnets jsub
+                if {$jsub eq "tst_cmfb"} {
+                    set k [lsearch -exact [dict get $s tst_cmfb ports] VB]
+                    return [string tolower "x1.$name.[lindex $jnets $k]"]
+                }
+            }
+        }
+    }
+    error "no lane/CMFB VB net found in $net"
+}
+
+set rd [dict get $o -rundir]
+if {$rd eq ""} { set rd [file join $root build swing_hand $dut $src] }
+file delete -force $rd; file mkdir $rd
+set ports [::tst::bench::dut_ports $nl]
+set inst "X1 [lmap p $ports {::tst::bench::port_net $p}] $dut"
+set L [list "* static swing, $dut $src: D0 high, CMFB VB by an ideal loop (bench only)" \
+    ".lib [::tst::ng::modellib] tt" ".include $net" ".temp 27" ".option klu rshunt=1e12" \
+    "Vdd vdd 0 $vdd" "Vck ckcm 0 0"]
+for {set i 0} {$i < $nl} {incr i} { lappend L "Vd$i d$i 0 [expr {$i == 0 ? $vdd : 0}]" }
+lappend L $inst
+if {[catch {vbnode $net $dut} vb]} { bad $vb } else {
+    lappend L "Bvb $vb 0 V = 0.8 + 20*((v(txp0)+v(txn0))/2 - [expr {$vdd/2.0}])" \
+        ".control" "set num_threads=1" "op" "let vod = v(txp0)-v(txn0)" "echo RESULT vod=\$&vod" ".endc" ".end"
+    set fh [open [file join $rd static.sp] w]; puts $fh [join $L \n]; close $fh
+    ::tst::ng::spiceinit $rd
+    catch {exec sh -c "cd [list $rd] && ngspice -b static.sp >static.log 2>&1"}
+    set fh [open [file join $rd static.log]]; set lg [read $fh]; close $fh
+    set vs [expr {[regexp {RESULT vod=(\S+)} $lg -> v] ? $v : "FAILED"}]
+    lassign [judge "static swing ($src, tt 27 C $vdd V)" $vs $pred_s [dict get $o -tolstatic]] ok txt
+    if {$ok} { puts "PASS $txt" } else { bad $txt }
+}
+
+set rf [dict get $o -results]
+if {$rf ne ""} {
+    set results {}; set result {}
+    if {[catch {source $rf} e]} { bad "cannot read $rf: $e" }
+    # bench/run.tcl writes one run as `result`
+    if {![llength $results] && [llength $result]} { set results [list $result] }
+    set r ""
+    foreach x $results { if {![dict exists $x failed] && "[dict get $x corner] [dict get $x temp] [dict get $x vdd]" eq "tt 27 $vdd"} { set r $x } }
+    if {$r eq ""} { bad "no tt 27 C $vdd V result in $rf" } else {
+        for {set i 0} {$i < $nl} {incr i} {
+            set m [expr {[dict exists $r lane$i vod] ? [dict get $r lane$i vod] : "MISSING"}]
+            lassign [judge "bit-centre swing lane $i ($src, tt 27 C $vdd V, transient)" $m $pred_t [dict get $o -tol]] ok txt
+            if {$ok} { puts "PASS $txt" } else { bad $txt }
+        }
+    }
+}
+puts "test_swing_hand ($dut $src): [expr {$fail ? "FAIL" : "PASS"}]"
+exit [expr {$fail > 0}]
