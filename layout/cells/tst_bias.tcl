@@ -2,14 +2,19 @@
 # Floorplan, bottom to top (everything generated from the sizing, nothing retyped):
 #   * resistor zone in one p-tap ring (bodies on VSS; the ring's bottom bar lies in the VSS rail):
 #     the res.ref_ser-unit Rref chain (res.model) in one row, serpentine-joined; above it the
-#     VX divider (vx_top + vx_bot res_high_po_0p35 units of bias.rdiv_l) and the OTA bias
-#     resistor RB (bias.rb_l), both turned horizontal so any length fits the row height.
+#     VX divider (two res_high_po_0p35 gencells: vx_top units of bias.rdiv_lt from VDD to VX,
+#     vx_bot units of bias.rdiv_l from VX to VSS) and the OTA bias resistor RB (bias.rb_l),
+#     all turned horizontal so any length fits the row height.
 #   * NMOS row (MB MT | M1 M2 M2 M1 common centroid | MTR), sources onto the ring's top bar.
-#   * PMOS row in one n-well with an n-tap bar strapped to VDD (M3 M4 | MR MR2 MR2 MR
-#     interdigitated, same orientation | MDEC).
-#   * every FET is drawn as nf=1 units of the same orientation (netgen adds parallel units;
-#     nf is not an LVS property): S left column, D right column, gate contact on the side
-#     facing the middle channel. Metal1 stubs drop to metal2 tracks in three channels
+#   * PMOS row in one n-well with an n-tap bar strapped to VDD (M3 M4 | replica block | MDEC).
+#   * the replicas MR and MR2 are one flat block (sfet) of the slice's current-source finger
+#     (finger snap(psrc.w/psrc.nf), L psrc.l), 2 x prep.nf fingers, every VDD strip shared by
+#     one MR and one MR2 finger as the slice's source strips are shared, MR on the end fingers
+#     (X VDD VBREF VDD X for prep.nf = 2): the same source-strip contact R as a slice finger,
+#     and the R-C extraction sees it (a gencell's contacts it does not).
+#   * every other FET is drawn as nf=1 units of the same orientation (netgen adds parallel
+#     units; nf is not an LVS property): S left column, D right column, gate contact on the
+#     side facing the middle channel. Metal1 stubs drop to metal2 tracks in three channels
 #     (below NMOS, between the rows, above PMOS); metal3 risers in a bank at the right join
 #     the tracks of a net across channels. The bias.cbref MIM cap on VBREF lies over the
 #     resistor zone (its VSS bottom plate shields it) or, if too large, right of the bank.
@@ -110,9 +115,16 @@ namespace eval ::tst::lay {
     set rr [dict get $dr r]
     lassign [dict get $dr bbox] - - rrx2 rry2
     set y [expr {$rry2 + 1.2}]
-    set dd [rplace res_high_po_0p35 xrdiv $x0 $y [list l [S bias.rdiv_l] nx $ndiv guard 0]]
+    # two gencells: the vx_top units of bias.rdiv_lt (bottom, VDD end) and above them the
+    # vx_bot units of bias.rdiv_l (VSS end); units listed bottom up across both
+    set dd [rplace res_high_po_0p35 xrdivt $x0 $y [list l [S bias.rdiv_lt] nx $ntop guard 0]]
     set dv [dict get $dd r]
     lassign [dict get $dd bbox] - - dvx2 dvy2
+    set y [expr {$dvy2 + 1.2}]
+    set dd [rplace res_high_po_0p35 xrdivb $x0 $y [list l [S bias.rdiv_l] nx $nbot guard 0]]
+    set dv [concat $dv [dict get $dd r]]
+    lassign [dict get $dd bbox] - - dvx2b dvy2
+    set dvx2 [expr {max($dvx2, $dvx2b)}]
     set y [expr {$dvy2 + 1.2}]
     set db [rplace res_high_po_0p35 xrb $x0 $y [list l [S bias.rb_l] nx 1 guard 0]]
     set rb [lindex [dict get $db r] 0]
@@ -138,13 +150,25 @@ namespace eval ::tst::lay {
     rect metal1 $rx1 [expr {($hy1+$hy2)/2.0 - 0.25}] $hx2 [expr {($hy1+$hy2)/2.0 + 0.25}]
     set xhead [lindex $rrs 0 1]
 
-    # divider: unit 0 (bottom) left head = VDD; units k, k+1 joined at the right when k even
+    # divider: unit 0 (bottom) left head = VDD; units k, k+1 joined at the right when k even.
+    # Across the two gencells (k = vx_top-1: the VX node) the heads may end at different x
+    # (two unit lengths): each head is carried on metal1 out to the outer one, the joining
+    # strip lies there (beyond the shorter unit's end, over no resistor body)
     for {set k 0} {$k < $ndiv - 1} {incr k} {
         set side [expr {$k % 2 ? 0 : 1}]
         set a [lindex $dv $k $side]; set b [lindex $dv [expr {$k+1}] $side]
         lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
-        set xx [expr {$side ? $ax2 - 0.6 : $ax1}]
-        rect metal1 $xx $ay1 [expr {$xx + 0.6}] $by2
+        if {$side} {
+            set xe [expr {max($ax2, $bx2)}]
+            rect metal1 [expr {$xe - 0.6}] $ay1 $xe $by2
+            rect metal1 $ax1 $ay1 $xe $ay2
+            rect metal1 $bx1 $by1 $xe $by2
+        } else {
+            set xe [expr {min($ax1, $bx1)}]
+            rect metal1 $xe $ay1 [expr {$xe + 0.6}] $by2
+            rect metal1 $xe $ay1 $ax2 $ay2
+            rect metal1 $xe $by1 $bx2 $by2
+        }
     }
     set vxside [expr {($ntop - 1) % 2 ? 0 : 1}]
     set vxhead [lindex $dv [expr {$ntop - 1}] $vxside]
@@ -163,15 +187,12 @@ namespace eval ::tst::lay {
         MTR [list nfet_01v8 {VSS VBREF VBREF} [S trep.w]  [S trep.nf] 1 [S tail.l]] \
         M3  [list pfet_01v8 {VDD M1D M1D}     [S ota.wld] 1 1 [S ota.lld]] \
         M4  [list pfet_01v8 {VDD VPON M1D}    [S ota.wld] 1 1 [S ota.lld]] \
-        MR  [list pfet_01v8 {VDD X VPON}      [S prep.w]  [S prep.nf] 1 [S psrc.l]] \
-        MR2 [list pfet_01v8 {VDD VBREF VPON}  [S prep.w]  [S prep.nf] 1 [S psrc.l]] \
         MDEC [list pfet_01v8 {VDD VDD VPON}   [S dec.w]   1 [S dec.m] [S dec.l]] \
-        _pair,M1,M2 1 _pair,M2,M1 1 _pair,M3,M4 1 _pair,M4,M3 1 _pair,MR,MR2 1 _pair,MR2,MR 1]
+        _pair,M1,M2 1 _pair,M2,M1 1 _pair,M3,M4 1 _pair,M4,M3 1]
     proc cnt {devs nm} { lassign [dict get $devs $nm] - - W nf m; lindex [units $W $nf $m] 0 }
     set norder [concat [lrepeat [cnt $devs MB] MB] [lrepeat [cnt $devs MT] MT] \
         [abba M1 [cnt $devs M1] M2 [cnt $devs M2]] [lrepeat [cnt $devs MTR] MTR]]
-    set porder [concat [abba M3 [cnt $devs M3] M4 [cnt $devs M4]] \
-        [abba MR [cnt $devs MR] MR2 [cnt $devs MR2]] [lrepeat [cnt $devs MDEC] MDEC]]
+    set porder [abba M3 [cnt $devs M3] M4 [cnt $devs M4]]
 
     set pitch [expr {2 * $gy}]
     # channel below NMOS: tracks (bottom up) above the ring's top bar
@@ -194,6 +215,37 @@ namespace eval ::tst::lay {
     set i 0; foreach n $cmid { dict set trk mid,$n [expr {$t0 + $i*$pitch}]; incr i }
     set yp [expr {$t0 + ($i-1)*$pitch + 0.6}]
     lassign [fetrow $x0 $yp $porder $devs bot 0.6] pterms px2 pytop
+    # replicas MR, MR2: one flat block of the slice's current-source finger (sfet, as in
+    # slice_common.tcl: finger snap(psrc.w/psrc.nf), L psrc.l), 2 x prep.nf fingers, gate bar
+    # below (middle channel side) with one contact on its left end. Strips alternate drain /
+    # VDD; every VDD strip is shared by one MR and one MR2 finger (as the slice's source
+    # strips are shared by two fingers) and MR has the two end fingers (common centroid):
+    # X VDD VBREF VDD X for prep.nf = 2, X VDD VBREF VDD X VDD VBREF VDD X for 4, ...
+    set nrep [S prep.nf]
+    if {$nrep < 2 || $nrep % 2} {
+        error "tst_bias: prep.nf = $nrep: the flat replica needs prep.nf even (MR on both end fingers and every VDD strip shared by one MR and one MR2 finger is only possible then)"
+    }
+    set rfw [snap [expr {[S psrc.w] / [S psrc.nf]}]]
+    if {abs([S prep.w] / $nrep - $rfw) > 1e-6} {
+        error "tst_bias: replica finger prep.w/prep.nf = [expr {[S prep.w] / $nrep}] is not the slice's finger $rfw"
+    }
+    set rl [S psrc.l]
+    set rxa [expr {$px2 + 1.0 + 0.52}]
+    set ryd [expr {$yp + 0.5}]
+    set RP [sfet p $rxa $ryd $rfw $rl [expr {2 * $nrep}] b l]
+    set k 0
+    foreach xs [dict get $RP sx] {
+        if {$k % 2} { set net VDD
+        } else { set net [expr {($k / 2) % 2 == 0 ? "X" : "VBREF"}] }
+        lappend pterms [list $net [list [expr {$xs-0.115}] $ryd [expr {$xs+0.115}] [expr {$ryd+$rfw}]] sd 0]
+        incr k
+    }
+    set xc [dict get $RP xc]; set yc [dict get $RP yc]
+    lappend pterms [list VPON [list [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]] g 0]
+    set pytop [expr {max($pytop, $ryd + $rfw + 0.31)}]
+    lassign [fetrow [expr {[dict get $RP x2] + 1.6}] $yp [lrepeat [cnt $devs MDEC] MDEC] $devs bot 0.6] dterms px2 dytop
+    set pterms [concat $pterms $dterms]
+    set pytop [expr {max($pytop, $dytop)}]
     set ctop {M1D VPON X VBREF}
     set t0 [up [expr {$pytop + 0.5}] $pitch]
     set i 0; foreach n $ctop { dict set trk top,$n [expr {$t0 + $i*$pitch}]; incr i }
@@ -238,6 +290,14 @@ namespace eval ::tst::lay {
         hwire metal2 [expr {$cx-0.2}] [expr {$rxn+0.3}] $cy 0.3
         dict set ext res,$net [list $cy]
     }
+    # X, the one internal net that flat devices (the replica block) share with subcells, is
+    # named by a label on the Rref head: Magic's extresist gives an unnamed net's R network
+    # no node under the name the subcell instances use (the replica drains were cut off the
+    # net in the R-C view); a named net's subcell terminals sit on the named node, here Rref
+    # itself, so the network runs from the replica drain strips to Rref
+    lassign [mid $xhead] cx cy
+    setbox [expr {$cx-0.05}] [expr {$cy-0.05}] [expr {$cx+0.05}] [expr {$cy+0.05}]
+    label X FreeSans 0.2 0 0 0 c metal1
     # tracks
     dict for {k xs} $ext {
         lassign [split $k ,] chn net
