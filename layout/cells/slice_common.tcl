@@ -12,7 +12,8 @@
 #                     row 2: [MPN | MPP]   (gate bar above, contacts at the centre)
 #                   each block: metal2 VDD band and drain band over its diffusion;
 #                   drain bands -> metal1 columns at the cell sides -> TXP/TXN buses,
-#                   VDD bands -> metal1 n-tap columns at the sides -> VDD rail
+#                   VDD bands -> metal1 n-tap columns at the sides (widened, metal2 in
+#                   parallel, see "VDD side columns") -> VDD rail
 #                   MDEC decap (two blocks, gate contacts at the centre)
 #                   keepers KPP | KPN (contacts at the centre) | n-tap strip
 #   logic: p-tap | NMOS row (XDA XDB NOR-P SWP | SWN NOR-N XDD XDC) | metal2 channels |
@@ -218,8 +219,13 @@ proc ::tst::lay::slice {cell dummy} {
     foreach {B bv bd xe} $jobs {
         set k 0
         foreach x [dict get $B sx] {
-            set band [expr {$k % 2 == 0 || $dummy ? $bv : $bd}]
-            v1 $x [expr {([lindex $band 0]+[lindex $band 1])/2.0}]
+            if {$k % 2 == 0 || $dummy} {
+                # VDD band: a column of via1 cuts over the band height (the source current)
+                lassign $bv a b
+                via metal1 metal2 [expr {$x-0.13}] [expr {$a+0.13}] [expr {$x+0.13}] [expr {$b-0.13}]
+            } else {
+                v1 $x [expr {([lindex $bd 0]+[lindex $bd 1])/2.0}]
+            }
             incr k
         }
         if {!$dummy} {
@@ -330,6 +336,48 @@ proc ::tst::lay::slice {cell dummy} {
         set xa [expr {($a+$b)/2.0}]; set xb [expr {$s > 0 ? 3.75 : $w-3.75}]
         v1 $xa [expr {$ylp+0.15}]; v1 $xb [expr {$ylp+0.15}]
         hwire metal2 [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] [expr {$ylp+0.15}] 0.43
+    }
+    # VDD side columns, low resistance: the PMOS source current (I_slice, all of it in the
+    # conducting half) goes from the VDD bands to the VDD rail through both side columns.
+    #   metal1: xA from the n-tap up to the rail; xW (to the decap's left edge) between the
+    #           drain columns and the n-tap strip at ytt; xB above the VSS column.
+    #   metal2 in parallel, xB wide: from the first VDD band up to the VSS crossing (the logic
+    #           p-tap hwire at ylp), also xW wide above the second VDD band (0.3 clear of it, so
+    #           the band is no part of a >3 um wide shape: met2.3b to the drain band below it);
+    #           then from the crossing up to the DL bus.
+    #   xA keeps 0.3 from the VSS column (met1.3b: the metal1 is >3 um wide at xW).
+    #   via1 stitches metal2 -> metal1 where the metal2 ends (below the crossing, above it,
+    #   below the DL bus): rows of cuts, not one long via, so that the metal between them
+    #   stays unbroken (Magic's extresist does not conduct along a contact area).
+    set xA {1.8 3.1}; set xB {0.5 3.1}; set xW {0.5 6.6}
+    set yX1 [expr {$ylp + 0.15 - 0.215 - 0.3}]
+    set yX2 [expr {$ylp + 0.15 + 0.215 + 0.3}]
+    set yC1 [expr {$ylp + 0.5 + 0.3}]
+    set yBus [expr {[dict get $yb DL] - [C bus DL w]/2.0 - 0.3}]
+    set yV1 [lindex $bandV1 0]
+    set yW [expr {[lindex $bandD2 1] + 0.42}]
+    foreach B $blocks {
+        if {[dict get $B x1] < [lindex $xW 1] + 0.3 || [dict get $B x2] > $w - [lindex $xW 1] - 0.3} { error "$cell: VDD column too close to the decap" }
+    }
+    foreach rA [list $xA [M $w $xA]] rB [list $xB [M $w $xB]] rW [list $xW [M $w $xW]] {
+        lassign $rA a b; lassign $rB c d; lassign $rW e f
+        # metal1 of the wide part: from the column's inner edge to xW's inner edge
+        lassign [expr {$a < $xm ? [list $a $f] : [list $e $b]}] g h
+        rect metal1 $a $yt1 $b [expr {$yVDD+1.0}]
+        rect metal1 $g $yW $h $ytt
+        rect metal1 $c $yC1 $d [expr {$yVDD+1.0}]
+        rect metal2 $c $yV1 $d $yX1
+        rect metal2 $e [expr {[lindex $bandV2 1] + 0.3}] $f $yX1
+        rect metal2 $c $yX2 $d $yBus
+        for {set i 0} {$i < 5} {incr i} {
+            set y [expr {$ytt - 0.45 - $i*0.6}]
+            via metal1 metal2 [expr {$g+0.1}] $y [expr {$h-0.1}] [expr {$y+0.26}]
+        }
+        set y [expr {$yX1-0.5}]; via metal1 metal2 [expr {$a+0.1}] $y [expr {$b-0.1}] [expr {$y+0.26}]
+        for {set i 0} {$i < 3} {incr i} {
+            set y [expr {$yX2+0.2+$i*0.6}]; via metal1 metal2 [expr {$c+0.1}] $y [expr {$d-0.1}] [expr {$y+0.26}]
+            set y [expr {$yBus-0.5-$i*0.6}]; via metal1 metal2 [expr {$c+0.1}] $y [expr {$d-0.1}] [expr {$y+0.26}]
+        }
     }
     set yln [expr {$ylp + 0.3 + 0.55}]
     set ynt [expr {[dict get $yb DL] - 0.35}]
