@@ -800,13 +800,13 @@ rect 557 2178 570 2180
 rect 386 2128 570 2178
 rect 622 2178 635 2180
 rect 622 2128 807 2178
-rect 4785 2128 5206 2178
+rect 4627 2128 5048 2178
 rect 557 2115 635 2128
 rect 475 2016 557 2029
 rect 475 1960 488 2016
 rect 544 1960 557 2016
-rect 5086 2012 5206 2128
-rect 4785 1962 5206 2012
+rect 4928 2012 5048 2128
+rect 4627 1962 5048 2012
 rect 475 1947 557 1960
 rect 768 1606 1408 1706
 rect 1524 1606 2164 1706
@@ -1789,10 +1789,10 @@ use sky130_fd_pr__res_high_po_0p35_XXHXWE  xrdivb
 timestamp 0
 transform 0 1 2796 -1 0 2629
 box -201 -2416 201 2416
-use sky130_fd_pr__res_high_po_0p35_7TSYJ7  xrdivt
+use sky130_fd_pr__res_high_po_0p35_XWGB92  xrdivt
 timestamp 0
-transform 0 1 2796 -1 0 2070
-box -118 -2416 118 2416
+transform 0 1 2717 -1 0 2070
+box -118 -2337 118 2337
 use sky130_fd_pr__res_high_po_1p41_ECU9YR  xrr
 timestamp 0
 transform 1 0 3734 0 1 1156

@@ -7,7 +7,7 @@ set ::tst::sizing [dict create \
     bias.rcm_l 11.9 \
     bias.rcm_model res_high_po_1p41 \
     bias.rdiv_l 20 \
-    bias.rdiv_lt 19.92 \
+    bias.rdiv_lt 19.21 \
     cbot.side 16.1 \
     cm.c1 8 \
     cm.c3 17.1 \
@@ -28,27 +28,27 @@ set ::tst::sizing [dict create \
     est.ct 5.30656e-13 \
     est.dv 0.75055 \
     est.f_cms 0.997013 \
-    est.f_src 1 \
+    est.f_src 0.994231 \
     est.gdsid_src 0.205775 \
     est.gmid_src 5.51032 \
     est.i_div_slice 0.000278449 \
     est.ikeep_max 1.11337e-06 \
-    est.irep_x 0.000100099 \
+    est.irep_x 0.000101476 \
     est.n_headroom_max 10 \
     est.ota_iref 1.85296e-05 \
     est.ota_itail 0.000222355 \
     est.vcm_idd 0.000298157 \
     est.vcm_tau 9.96924e-09 \
     est.vgs_tail_tt 0.896604 \
-    est.vod_static_tt 0.349985 \
-    est.vod_tt 0.349985 \
-    est.vod_vdd_sens 0.194712 \
+    est.vod_static_tt 0.353732 \
+    est.vod_tt 0.350018 \
+    est.vod_vdd_sens 0.197343 \
     est.voff_tt 1.35055 \
     est.von_tt 0.600001 \
     est.vpon_q 3.66072e-11 \
     est.vpon_trec 2.42272e-07 \
     est.vtp_tt 0.765952 \
-    est.vx 1.08165 \
+    est.vx 1.09653 \
     i_lane 0.007 \
     i_slice 0.00175 \
     irep 0.0001 \

@@ -50,8 +50,13 @@ if {[dict get $o -selftest]} {
 set dut [dict get $o -dut]; set src [dict get $o -source]
 lassign [::tst::dut::parse $dut] - nl
 set net [::tst::dut::netlist $dut $src]
+# the hand figures are for the extracted view; the schematic has no slice source path (f_src)
 set pred_s [::tst::size::get est.vod_static_tt]
 set pred_t [::tst::size::get est.vod_tt]
+if {$src eq "schematic"} {
+    set pred_s [expr {$pred_s / [::tst::size::get est.f_src]}]
+    set pred_t [expr {$pred_t / [::tst::size::get est.f_src]}]
+}
 set vdd [::tst::size::get vdd]
 
 # Node of lane 0's VB in the flattened netlist: the lane instance of the top subckt, the net on

@@ -10,7 +10,7 @@ C {devices/opin.sym} -200 60 0 0 {name=p_VPON lab=VPON}
 C {devices/opin.sym} -200 90 0 0 {name=p_VBREF lab=VBREF}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=RXT0
 model=res_high_po_0p35
-L=19.92
+L=19.21
 mult=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200.0 -30.0 0 0 {name=l1 lab=VDD}
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 200.0 30.0 0 0 {name=l2 lab=RXT_1}
 C {devices/lab_pin.sym} 180.0 0.0 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=RXT1
 model=res_high_po_0p35
-L=19.92
+L=19.21
 mult=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 400.0 -30.0 0 0 {name=l4 lab=RXT_1}

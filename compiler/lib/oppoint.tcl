@@ -35,9 +35,20 @@ namespace eval ::tst::op {
         ota_unit {win 8 nfin 2 lin 0.5 wld 4 lld 0.5 wt 4 lt 1 wb 2 lb 1 rb_l 50}
         vpon_recover_budget 0.25
         rdiv_l 20
-        r_src 0.0
-        vod_dyn_allow 0.0
+        r_src 0.60
+        vod_dyn_allow 0.0105
     }
+    # r_src: the slice's metal from the VDD rail to the current-source PMOS source strips (the
+    #   replica's source sits on the bias cell's rail), measured on the R-C view of tst_tx_s4_l1
+    #   (tt 27 C, static, 1.75 mA): the metal side of the 35 source contacts 1.04 mV below VDD
+    #   (docs/swing_loss.md); tests/test_swing_hand.tcl holds the static swing it predicts to the
+    #   extraction.
+    # vod_dyn_allow: the bit-centre swing of the transient bench below the static level: the
+    #   on-gate lands above VPON after a turn-on and relaxes over about two bits. Measured at tt
+    #   27 C 1.8 V (docs/swing_loss.md): schematic 346.4 / 349.9 mV (-1.0 %), R-C view 343.0 /
+    #   348.8 mV (-1.66 %). The R-C view also carries r_src (x0.9943), the schematic does not; the
+    #   allowance puts the two views' bit-centre swings symmetric about the target:
+    #   1 - ((1 - 0.0166) + (1 - 0.010) / 0.9943) / 2 = 0.0105.
 }
 
 proc ::tst::op::p {k} { variable paper; dict get $paper $k }
