@@ -112,6 +112,8 @@ test: deps
 	stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
 	stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl; \
 	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
+	stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
+	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
 	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
@@ -121,10 +123,12 @@ test: deps
 
 # The gates cannot pass what did not happen: the checker on planted results (every limit
 # just past on each side, never-settled/NaN/missing/failed runs, per-lane and per-instance
-# rows, the unmet list's XFAIL/XPASS), the sign-off driver's and CACE runner's exit codes.
+# rows, the unmet list's XFAIL/XPASS), the sign-off driver's and CACE runner's exit codes, and
+# the swing-by-hand judge (tests/test_swing_hand.tcl) on planted values each side of its limits.
 gates:
 	$(TCLSH) tests/test_checker.tcl
 	$(TCLSH) tests/test_signoff_exit.tcl
+	$(TCLSH) tests/test_swing_hand.tcl -selftest 1
 
 # The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
 # (the typ form); its corners run in make signoff-short / signoff.

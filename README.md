@@ -61,11 +61,16 @@ build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted
   units; the NMOS tail sinks the lane current from CT; the SC-CMFB drives the tail
   gate. The bench adds only 0.5 pF pad/ESD capacitance per output; the far-end
   row adds a 100 ohm receiver.
-* The PMOS on-level comes from a replica loop: an OTA forces Vx = 3/5 VDD across
-  Rref (18 units of the same res_high_po unit as the termination) through a
-  replica PMOS (2 of the slice's 35 fingers), so I_slice * R_term = (35/2) * Vx *
-  R_unit/12 / (18 R_unit) -- resistor and transistor spreads cancel and the swing
-  tracks VDD only. Each divider gate node is tied to that level (VPON) by an NMOS
+* The PMOS on-level comes from a replica loop: an OTA forces VX (about 0.61 VDD, a
+  divider of res_high_po_0p35 units, the top unit's length the compiler's trim) across
+  Rref (18 units of the same res_high_po unit as the termination) through a replica
+  PMOS (2 of the slice's 35 fingers, drawn flat as the slice's own finger with the
+  same shared source strip, so its p+ source contacts drop what the slices' do), so
+  I_slice * R_term = (35/2) * VX * R_unit/12 / (18 R_unit) -- resistor and transistor
+  spreads cancel and the swing tracks VDD, about 197 mV/V (compiler/lib/oppoint.tcl
+  `swing_trim`, the hand analysis that sets the trim; docs/swing_loss.md, where the
+  extracted view's swing went and what was changed). Each divider gate node is tied to
+  that level (VPON) by an NMOS
   switch while its source is on; a weak keeper PMOS defines the off level when
   data is idle. The paper's 2 pF/4 pF (0.6 V step) is printed beside our
   Ct = Cb = 0.33 pF (0.75 V step with Cg): sky130's |Vtp| of ~0.77 V needs a larger

@@ -75,7 +75,7 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 
 | row | limit | reason |
 |---|---|---|
-| swing | 315..385 mV (350 mV +- 10 %, `vod_brief`, `vod_tol` in spec/spec.tcl) | The brief's figure, 350 mV (7 mA into 50 ohm), restored (issue 12). The brief demands that halving the PMOS width of ONE tile of a four-slice lane fails the swing row: that tile then carries half its current, -1/8 = -12.5 % of the lane current and of the swing. TIA/EIA-644-A's 247..454 mV (the band used until 2026-12-17) is -29 %/+30 % around 350 mV and cannot see it: one tile of four at half width read 301.6 mV (-11 %) and passed. +-10 % is the widest symmetric band that still fails the -12.5 % fault with ~2.5 % left for process, temperature and VDD, which the replica loop holds to about 1 % (issue 13: 318.9..325.7 mV over tt/ss/ff and -40..125 C at 1.8 V on the R-C view); TIA/EIA-644-A stays printed beside as the standard. Judged on the worse data state: min(|VOD(1)|, |VOD(0)|), the bit-centre means of the high and the low bits, so a fault that weakens one side only (one of the tile's two alternating sources) is seen. Hand: 332..368 mV over VDD 1.71..1.89 V, which is itself at the edge of the band at 1.71 V: the swing tracks VDD. |
+| swing | 315..385 mV (350 mV +- 10 %, `vod_brief`, `vod_tol` in spec/spec.tcl) | The brief's figure, 350 mV (7 mA into 50 ohm), restored (issue 12). The brief demands that halving the PMOS width of ONE tile of a four-slice lane fails the swing row: that tile then carries half its current, -1/8 = -12.5 % of the lane current and of the swing. TIA/EIA-644-A's 247..454 mV (the band used until 2026-12-17) is -29 %/+30 % around 350 mV and cannot see it: one tile of four at half width read 301.6 mV (-11 %) and passed. +-10 % is the widest symmetric band that still fails the -12.5 % fault with ~2.5 % left for process, temperature and VDD, which the replica loop holds to about 1 % (issue 13: 318.9..325.7 mV over tt/ss/ff and -40..125 C at 1.8 V on the R-C view); TIA/EIA-644-A stays printed beside as the standard. Judged on the worse data state: min(|VOD(1)|, |VOD(0)|), the bit-centre means of the high and the low bits, so a fault that weakens one side only (one of the tile's two alternating sources) is seen. The swing tracks VDD (197 mV/V by hand, compiler/lib/oppoint.tcl `swing_trim`): 332..368 mV over VDD 1.71..1.89 V for a 350 mV centre, so the centre must sit within a few mV of 350 mV for 10 mV of margin at both supply extremes; the compiler trims VX for it (docs/swing_loss.md). |
 | dvod | <= 50 mV | TIA/EIA-644-A delta VOD: ||VOD(1)| - |VOD(0)||, the imbalance of the two data states (mismatch of the two alternating sources of a slice, pre-driver asymmetry). |
 | vocm | VDD/2 +- 50 mV | TIA/EIA-644-A delta-VOS is 50 mV; the SC-CMFB equilibrium Vocm = Vcmref + (Vb_req - Vbref): replica-tail mismatch and switch charge injection, hand ~10-30 mV. |
 | eye_h | >= 504 mV (differential p-p) | 0.8 x 2 x the swing minimum (`eye_h_min` in spec/spec.tcl, computed, not typed): both levels at the minimum swing less 20 % for ISI and CM-to-DM conversion. It was 0.8 x 2 x 247 = 400 mV while the swing band was TIA/EIA-644-A's; a receiver needs +-100 mV. |
@@ -102,22 +102,26 @@ CMFB clock 10 MHz. Transient: VDD present at t = 0, 1.2 us settling (the 1.0 us 
 
 `make scan` runs the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
 (45 points) on the schematic and checks every transient row (build/reports/scan_tran.md).
-Measured 2026-12-17 (after the bias OTA and VDD/2 divider changes, against the restored table;
-swing = the worse data state): every row passes at every point but the dynamic CM at sf -40 C
-(on the unmet list, spec/unmet.tcl: dyncm-scan-schematic).
+Measured 2026-12-17 after the swing was centred (issue 13: matched replica, slice VDD path,
+VX trim; docs/swing_loss.md), against the restored table, swing = the worse data state: every
+row passes at every point but the dynamic CM at sf -40 C (on the unmet list, spec/unmet.tcl:
+dyncm-scan-schematic). 45 runs, 1779 s wall at 4 jobs.
 
 | row | limit | min | typ | max | worst margin at |
 |---|---|---|---|---|---|
-| swing | 315..385 mV | 323.8 (fs -40 C 1.71 V) | 345.7 | 366.9 | 8.8 mV, fs -40 C 1.71 V |
-| delta VOD | <= 50 mV | 0.005 | 0.11 | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
-| vocm | +-50 mV | -32.6 (fs 125 C 1.89 V) | -5.9 | +17.5 | 17.4 mV, fs 125 C 1.89 V |
-| eye height | >= 504 mV | 628.6 (fs -40 C 1.71 V) | 674.8 | 720.4 | 124.6 mV |
-| eye width | >= 700 ps | 986.3 (sf -40 C 1.71 V) | 991.0 | 994.0 | 286.3 ps |
-| rise / fall 20-80 % | <= 300 ps | 82.8 / 80.6 | 96.1 / 97.0 | 121.4 / 121.5 (ss 125 C 1.71 V) | 178.5 ps |
-| CM settling | <= 1.0 us | 0.40 | 0.42 | 0.46 (fs 125 C 1.89 V) | 0.54 us |
-| supply per lane | <= 12 mA | 9.01 | 9.81 | 10.52 (ss -40 C 1.89 V) | 1.5 mA |
-| dynamic CM | <= 150 mV | 105.6 | 113.4 | **153.0 (sf -40 C 1.89 V), 152.1 (sf -40 C 1.8 V): FAIL** | -3.0 mV |
+| swing | 315..385 mV | 329.8 (fs -40 C 1.71 V) | 352.0 | 373.5 (sf 125 C 1.89 V) | 11.5 mV, sf 125 C 1.89 V (14.8 mV at fs -40 C 1.71 V) |
+| delta VOD | <= 50 mV | 0.002 | 0.11 | 0.25 (ss 125 C 1.71 V) | 49.8 mV |
+| vocm | +-50 mV | -32.6 (fs 125 C 1.89 V) | -5.8 | +17.3 | 17.4 mV, fs 125 C 1.89 V |
+| eye height | >= 504 mV | 640.5 (fs -40 C 1.71 V) | 687.2 | 733.5 | 136.5 mV |
+| eye width | >= 700 ps | 986.9 (sf -40 C 1.71 V) | 991.0 | 994.5 | 286.9 ps |
+| rise / fall 20-80 % | <= 300 ps | 83.0 / 80.2 | 96.6 / 97.5 | 122.3 / 122.1 (ss 125 C 1.71 V) | 177.7 ps |
+| CM settling | <= 1.0 us | 0.40 | 0.42 | 0.47 (fs 125 C 1.89 V) | 0.53 us |
+| supply per lane | <= 12 mA | 9.13 | 9.95 | 10.67 (ss -40 C 1.89 V) | 1.3 mA |
+| dynamic CM | <= 150 mV | 107.8 | 117.3 | **154.3 (sf -40 C 1.8 V), 154.25 (1.89 V), 151.8 (1.71 V): FAIL** | -4.3 mV |
 
+Before the centring (same day) the scan read swing 323.8..366.9 mV (typ 345.7) and dynamic CM
+153.0 mV at sf -40 C 1.89 V, 152.1 mV at 1.8 V (149.98 mV at 1.71 V): the 1.8 % larger swing
+carries a larger dynamic CM with it (typ 113.4 -> 117.3 mV).
 The 2026-12-16 scan (before those changes, old band) read swing 319.3..362.8 mV and dynamic CM
 147.1 mV at sf -40 C 1.89 V (2.9 mV margin). The short form's 127 bits read the dynamic CM at
 sf -40 C 1.89 V as 143.1 mV: fewer long runs of equal bits than the long form's 254.
@@ -130,4 +134,4 @@ PMOS). fs -40 C 1.71 V has the lowest swing and eye, sf -40 C 1.89 V the largest
 CM (and the highest VOCM), fs 125 C 1.89 V the lowest VOCM and the slowest CM settling.
 The short form (CI) is therefore tt 27 C 1.8 V plus
 these three (spec/spec.tcl `conditions short`). Dynamic CM at sf -40 C is the tightest row
-(3 mV over the limit in the long form now); the pre-driver skew is where to gain it.
+(4.3 mV over the limit in the long form now); the pre-driver skew is where to gain it.

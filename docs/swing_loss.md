@@ -66,4 +66,37 @@ Static loss by cause (substitution on the R-C view, static deck):
 
 ## Changes at each cause
 
-(filled in below with the measured figures after the change)
+Static swing of the R-C view after each step (tt 27 C 1.8 V; schematic alongside):
+
+| step | R-C view | schematic | loss |
+|---|---|---|---|
+| before | 323.6 mV | 349.3 mV | -25.7 mV |
+| 1. replica drawn as the slice's finger (tst_bias) | 337.9 mV | 349.3 mV | -11.4 mV |
+| 2. + slice VDD path (tst_slice) | 348.8 mV | 349.9 mV (VX trim for the CM-sense load) | -1.1 mV |
+| 3. + VX trim centring the bit-centre swing | 354.4 mV | 355.5 mV | -1.1 mV |
+
+1. **Contacts: the replica is a copy of the slice's finger** (layout/cells/tst_bias.tcl). MR
+   and MR2 are one flat block drawn by the slice's own `sfet` (same 3.69 um finger, L, contact
+   column), four fingers on strips X VDD VBREF VDD X: every VDD strip is shared by one finger
+   of MR and one of MR2, as the slice's inner source strips are shared by two fingers, so each
+   carries 2 x 50 uA through the same ~58 ohm licon column. The extraction now sees the
+   replica's contacts (11 R in its R-C subckt, 58 ohm per strip) and VPON drops 8.3 mV
+   (0.5917 -> 0.5834 V) to give the slices back the current their contacts take. +14.3 mV.
+2. **Metal: the slice's VDD path** (layout/cells/slice_common.tcl). The metal1 columns are
+   1.3 um wide and widen to 2.6..4.8 um where the cell leaves room, metal2 runs in parallel
+   over them wherever no metal2 crosses, with via1 rows at the ends of each metal2 run (a long
+   via strip conducts poorly in Magic's extraction), and each source strip has 4 via1 cuts to
+   its band instead of 1. The metal side of the source contacts now sits 1.04 mV below VDD
+   (was 5.61 mV): 0.40..0.50 mV in the metal2 bands (their height is the finger's), 0.4 mV in
+   the columns, 0.2 mV at the rail. +9.7 mV on its own.
+3. **What is left is counted, not hidden**: the hand analysis (compiler/lib/oppoint.tcl
+   `swing_trim`) carries the remaining source path as `r_src` = 0.60 ohm (1.04 mV / 1.75 mA,
+   x0.9942), the CM-sense resistors across the outputs (x0.9970), the replica's drain at VX
+   against the slices' at VCM + VOD/2 (gds/Id 0.206 /V from the kit characterisation) and the
+   bit-centre allowance (1.05 %, below), and sets the VX divider's top unit (bias.rdiv_lt,
+   19.21 um over 20 um) so that the bit-centre swing is 350 mV. Static by hand 353.7 mV; the
+   R-C view 354.4 mV (+0.19 %), the schematic 355.5 mV against 355.8 mV by hand without the
+   source path (-0.09 %): tests/test_swing_hand.tcl holds both within 1 % in make test, and the
+   transient's swing within 2 %.
+
+The lane and top wiring and the device model's nf offset needed nothing (above).
