@@ -289,11 +289,15 @@ proc ::tst::ds::main {argv} {
     }
     if {$mr ne "" && [file exists $mr]} {
         set fh [open $mr]; set t [read $fh]; close $fh
+        # the sign-off MC runs on the first sign-off instance: another instance's datasheet shows
+        # that run under its own name and says so
+        set mcd [expr {[regexp {^(tst_tx_s\d+_l\d+)_mc} [file tail $mr] -> x] ? $x : $dut}]
+        if {$mcd ne $dut} { lappend L "Not measured on $dut: the sign-off Monte Carlo runs on $mcd, shown here." "" }
         lappend L [string trim $t]
         set png [file rootname $mr]_hist.png
         if {[file exists $png]} {
             lappend L "" "Histogram: \[[file tail $png]\]([relpath $mddir $png])"
-            set k [keep_png $png $mddir $dut mc_hist]
+            set k [keep_png $png $mddir $mcd mc_hist]
             if {$k ne ""} { lappend L "" [string trim $k] }
         }
     } else { lappend L "not measured on this instance (the sign-off MC runs on the first sign-off instance)" }

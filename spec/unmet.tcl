@@ -23,41 +23,20 @@
 namespace eval ::tst::unmet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable entries {
-        {id swing-rcx-s4l1 kind row
-         what "swing of the extracted one-lane driver below the restored band at the low-VDD cold skewed corner"
-         row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"}
-         figure "299.7 mV at fs -40 C 1.71 V (tt 27 C 1.8 V: 317.8 mV)"
-         measured "make test, R-C view through CACE (ci form), 2026-12-17"
-         reason "the R-C view's swing sits ~9 % below the brief's 350 mV (the schematic: 345.7 mV at tt) and scales with VDD (the replica sets I x R_term = k x VDD): 1.71 V takes 5 % more; issue 'The swing centred on 350 mV' re-centres it"
-         attempts {}}
-        {id swing-rcx-s4l4 kind row
-         what "swing of the extracted four-lane array below the restored band at the low-VDD cold skewed corner, every lane"
-         row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71"}
-         figure "299.0..299.2 mV (lanes 0-3) at fs -40 C 1.71 V (tt 27 C 1.8 V: 315.7..315.9 mV)"
-         measured "make signoff-short, R-C view through CACE, 2026-12-17"
-         reason "as swing-rcx-s4l1: the extracted swing sits ~10 % below 350 mV and tracks VDD; issue 'The swing centred on 350 mV'"
-         attempts {}}
-        {id settle-rcx-s4l4-lane0 kind row
-         what "CM settling of lane 0 of the extracted four-lane array over 1.0 us at sf -40 C 1.89 V"
-         row cm_settle dut tst_tx_s4_l4 source rcx form short lanes {lane0} at {"sf -40 1.89"}
-         figure "1.110 us (lanes 1-3: 0.52..0.53 us at the same condition)"
-         measured "make signoff-short, R-C view through CACE, 2026-12-17"
+        {id settle-rcx-s4l4 kind row
+         what "CM settling of lanes 0 and 3 (the outer lanes) of the extracted four-lane array over 1.0 us at sf -40 C 1.89 V"
+         row cm_settle dut tst_tx_s4_l4 source rcx form short lanes {lane0 lane3} at {"sf -40 1.89"}
+         figure "1.131 us (lane 0), 1.177 us (lane 3); lanes 1-2: 0.52..0.53 us at the same condition"
+         measured "make signoff-short, R-C view through CACE, 2026-12-17 (after the swing was centred)"
          reason "lane 0's 1-clock CM average enters the +-10 mV band of its pattern-window value at 0.55 us, then drifts down by 9..10.5 mV between 0.85 and 1.15 us, and leaves the band at 1.05-1.10 us: a slow tail of about 10 mV, not a failed start-up (lane 1 drifts by 7.7 mV in the same window). Not analysed yet: the shared VPON/VBREF/VCMREF nets of four lanes at the fastest-PMOS cold corner are the suspects (issue 5, post-layout sign-off)"
-         attempts {}}
-        {id mc-swing-rcx-s4l1 kind row
-         what "swing under mismatch on the extracted one-lane driver below the restored band"
-         row mc_swing dut tst_tx_s4_l1 source rcx form mc lanes all at {"tt_mm 27 1.8 seed2"}
-         figure "301.5 mV (seed 2; seed 1: 317.6 mV)"
-         measured "make test, 2-run fixed-seed MC (tt_mm 27 C 1.8 V) on the R-C view, 2026-12-17"
-         reason "the unmismatched centre is 317.8 mV at tt on the R-C view, 2.8 mV inside the band, and the two seeds differ by 16 mV: mismatch of that size takes it out; same cause as swing-rcx-s4l1 (the 30-run sigma is not measured yet: run-mc30-rcx-s4l1)"
-         attempts {}}
+         attempts {{"before the swing was centred (issue 13), 2026-12-17" "lane 0 1.110 us, lanes 1-3 0.52..0.53 us"} {"swing centred: matched flat replica (MR2 feeds VBREF), slice VDD path, VX +1.4 %, 2026-12-17" "lane 0 1.131 us, lane 3 1.177 us: the outer lanes"}}}
         {id dyncm-scan-schematic kind row
          what "dynamic common mode of the schematic over the 45-point long form (254 bits) above 150 mV at sf -40 C"
-         row dyncm dut tst_tx_s4_l1 source schematic form long lanes all at {"sf -40 1.89" "sf -40 1.8"}
-         figure "153.0 mV at sf -40 C 1.89 V, 152.1 mV at 1.8 V (149.98 mV at 1.71 V passes)"
-         measured "make scan, 2026-12-17 (45 points, 254 bits)"
-         reason "the DL/DLB pre-driver hand-over at the skewed cold corner; the 127-bit short form of make test reads 143.1 mV at sf -40 C 1.89 V (its pattern has fewer long runs), so CI sees this row 10 mV better than the long form; issue 'Dynamic common mode under 150 mV'"
-         attempts {{"scan before the bias OTA (K unit OTAs) and VDD/2 divider (1p41) changes, 2026-12-16" "147.1 mV at sf -40 C 1.89 V: PASS"}}}
+         row dyncm dut tst_tx_s4_l1 source schematic form long lanes all at {"sf -40 1.89" "sf -40 1.8" "sf -40 1.71"}
+         figure "154.3 mV at sf -40 C 1.8 V, 154.25 mV at 1.89 V, 151.8 mV at 1.71 V"
+         measured "make scan, 2026-12-17 after the swing was centred (45 points, 254 bits)"
+         reason "the DL/DLB pre-driver hand-over at the skewed cold corner; the 127-bit short form of make test reads this row about 10 mV better (its pattern has fewer long runs), so CI sees it inside the limit; issue 'Dynamic common mode under 150 mV'"
+         attempts {{"scan before the bias OTA (K unit OTAs) and VDD/2 divider (1p41) changes, 2026-12-16" "147.1 mV at sf -40 C 1.89 V: PASS"} {"scan after those changes, before the swing was centred (swing typ 345.7 mV), 2026-12-17" "153.0 mV at sf -40 C 1.89 V, 152.1 mV at 1.8 V, 149.98 mV at 1.71 V"} {"swing centred (issue 13, typ 352.0 mV on the schematic: +1.8 %), 2026-12-17" "154.3 / 154.25 / 151.8 mV at sf -40 C 1.8 / 1.89 / 1.71 V: the dynamic CM grows with the swing"}}}
         {id fault3-shrunk kind fault fault 3l
          what "fault 3 as the brief writes it (Cbottom shrunk) is not caught: the eye and the swing do not get worse"
          figure "swing 320.1 mV, eye 629.6 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 317.8 / 616.5 mV): PASS"
@@ -122,10 +101,6 @@ namespace eval ::tst::unmet {
          cpu "measured 2026-12-16: make sweep 443 s wall on 6 jobs for all 15 instances (72-194 s per instance under load); the 11 outside layout-ci were not timed alone"
          reason "CI budget"
          attempts {} probe {expr {![regexp {compiler/tiler/sweep.tcl|-s sweep\M} [recipe test]]}}}
-        {id signoff-datasheets-stale kind stale
-         what "docs/datasheets/tst_tx_s4_l1.md and tst_tx_s4_l4.md predate the last three design changes (bias OTA K = 6, VDD/2 divider res_high_po_1p41, the restored swing band) and link plots under build/"
-         reason "regenerated in issue 'The swing centred on 350 mV'; until then each says STALE in its first line"
-         attempts {} probe {expr {[string match "*STALE*" [lindex [split [slurp docs/datasheets/tst_tx_s4_l1.md] \n] 0]] && [string match "*STALE*" [lindex [split [slurp docs/datasheets/tst_tx_s4_l4.md] \n] 0]]}}}
     }
 }
 

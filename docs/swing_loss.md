@@ -100,3 +100,41 @@ Static swing of the R-C view after each step (tt 27 C 1.8 V; schematic alongside
    transient's swing within 2 %.
 
 The lane and top wiring and the device model's nf offset needed nothing (above).
+
+## After (2026-12-17)
+
+| view | static | bit centres, tt 27 C 1.8 V | hand (oppoint) |
+|---|---|---|---|
+| schematic | 355.5 mV | 352.0 mV (scan, 254 bits) | 355.8 / 352.0 mV without the source path |
+| R-C view, s4_l1 | 354.4 mV | 348.6 mV (short form, CACE) | 353.7 / 350.0 mV |
+| R-C view, s4_l4, every lane | | 345.5..345.7 mV | |
+| loss schematic -> R-C | **-1.1 mV** (was -25.7) | -3.4 mV (was -28.0) | |
+
+The hand analysis predicts the R-C view's swing at tt within 0.4 % (s4_l1) and 1.3 % (every
+lane of s4_l4, whose shared rails and longer VPON/VBREF routing take 3 mV more).
+
+**VDD sensitivity**: 197 mV/V by hand (the swing is k x VX x R_term/R_ref with VX a fixed
+fraction of VDD: 350 mV / 1.8 V, plus the drain-voltage term); the schematic's bit-centre swing
+at tt 27 C moves 196 mV/V (334.3 mV at 1.71 V, 369.7 mV at 1.89 V), the R-C view's static swing
+198 mV/V (336.6 / 372.2 mV). Over the spec's +-5 % supply this is +-17.7 mV of the band's
++-35 mV; process, temperature and mismatch take what is left (below), so the band holds with
+more than 10 mV each side without a VDD-independent reference; the next phase's pnp_05v5
+reference is where the sensitivity would go.
+
+**Proof** (restored band 315..385 mV on the worse data state, delta VOD <= 50 mV):
+
+| where | swing min (corner) | max (corner) | margin | delta VOD max |
+|---|---|---|---|---|
+| schematic, 45 points (make scan) | 329.8 mV (fs -40 C 1.71 V) | 373.5 mV (sf 125 C 1.89 V) | 14.8 / 11.5 mV | 0.25 mV |
+| R-C s4_l1, short form | 330.5 mV (fs -40 C 1.71 V) | 363.2 mV (sf -40 C 1.89 V) | 15.5 / 21.8 mV | 4.2 mV |
+| R-C s4_l4, short form, every lane | 328.8 mV (fs -40 C 1.71 V) | 362.1 mV (sf -40 C 1.89 V) | 13.8 / 22.9 mV | |
+| schematic, 30-run mismatch MC (tt_mm 27 C 1.8 V, seeds 1..30, make mc RUNS=30) | 333.2 mV (seed 4) | 364.4 mV | 18.2 / 20.6 mV | 0.56 mV |
+
+The MC's swing: mean 350.5 mV, sigma 8.46 mV (4.2 / 4.1 sigma to the band's edges); CM offset
+-6.8 +- 6.1 mV (worst -20.6 mV), DCD 3.5 +- 1.0 ps.
+
+Fault 1 (one tile of four at half width) is still caught at tt: schematic 313.4 mV (both
+sources of the tile), 314.0 mV (only its TXP-side source), R-C view with the variant leaf cell
+in tile XS1 310.4 mV; the limit is 315 mV. The fault takes 11 % (not 12.5 %: the half-width
+device carries a little more than half), so its margin below the band is 1.6..4.6 mV: the band
+is the widest that still sees it, and the centring leaves no room above 352 mV on the schematic.
