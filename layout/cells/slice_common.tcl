@@ -383,29 +383,53 @@ proc ::tst::lay::slice {cell dummy} {
     set ynt [expr {[dict get $yb DL] - 0.35}]
     set ylpt [expr {$ynt - 0.55}]
     set wn [S drv.wn]; set wp [S drv.wp]; set dn [S drv.dwn]; set dp [S drv.dwp]
-    # {name t W L {s d g active} {s d g dummy}}
+    # {name t class W L {s d g active} {s d g dummy}}; class: lg (inverters, switch) or
+    # nor (the series pair of a driver NOR, the widest devices of the row)
     set devs [list \
-        [list XDAN n $dn 0.15 {VSS DLA DL} {VSS VSS VDD}] \
-        [list XDBN n $dn 0.15 {VSS DLD DLA} {VSS VSS VDD}] \
-        [list NPNA n $wn 0.15 {VSS DRP DL} {VSS VSS VDD}] \
-        [list NPNB n $wn 0.15 {VSS DRP DLD} {VSS VSS VSS}] \
-        [list SWP n [S sw.w] [S sw.l] {VPON GP DRN} {VSS VSS VSS}] \
-        [list XDAP p $dp 0.15 {VDD DLA DL} {VDD VSS VDD}] \
-        [list XDBP p $dp 0.15 {VDD DLD DLA} {VDD VSS VDD}] \
-        [list NPPA p $wp 0.15 {VDD XNP_m DL} {VDD XNP_m VDD}] \
-        [list NPPB p $wp 0.15 {XNP_m DRP DLD} {XNP_m VSS VSS}]]
+        [list XDAN n lg $dn 0.15 {VSS DLA DL} {VSS VSS VDD}] \
+        [list XDBN n lg $dn 0.15 {VSS DLD DLA} {VSS VSS VDD}] \
+        [list NPNA n nor $wn 0.15 {VSS DRP DL} {VSS VSS VDD}] \
+        [list NPNB n nor $wn 0.15 {VSS DRP DLD} {VSS VSS VSS}] \
+        [list SWP n lg [S sw.w] [S sw.l] {VPON GP DRN} {VSS VSS VSS}] \
+        [list XDAP p lg $dp 0.15 {VDD DLA DL} {VDD VSS VDD}] \
+        [list XDBP p lg $dp 0.15 {VDD DLD DLA} {VDD VSS VDD}] \
+        [list NPPA p nor $wp 0.15 {VDD XNP_m DL} {VDD XNP_m VDD}] \
+        [list NPPB p nor $wp 0.15 {XNP_m DRP DLD} {XNP_m VSS VSS}]]
     set ren {DL DLB DLA DLBA DLD DLBD DRP DRN DRN DRP GP GN XNP_m XNN_m}
+    # finger-height limit per row and class: fingers of at most 3 um; a row that would not
+    # fit across the half slice folds its NOR pair with taller fingers (the next limit of
+    # the list), the other devices keep 3 um. The PMOS row hangs from the n-tap, so taller
+    # fingers move its bottom (gate bars, p channel) down; channel checks the tracks still fit.
+    set wflist {3.0 3.5 4.0 4.5 5.0 5.5 6.0 7.0 8.0 10.0}
+    set wfmax [dict create]
+    foreach t {n p} {
+        foreach wf $wflist {
+            set x 3.6
+            foreach dv $devs {
+                lassign $dv name tt cl W L
+                if {$tt ne $t} continue
+                # a limit with no grid finger width for W counts as not fitting
+                if {[catch {fold $W [expr {$cl eq "nor" ? $wf : 3.0}]} r]} { set x 1e9; break }
+                lassign $r nf fw
+                set x [expr {$x+[sfw $L $nf]+0.35+0.55}]
+            }
+            if {$x <= $xm - 2.3} break
+        }
+        dict set wfmax $t lg 3.0
+        dict set wfmax $t nor $wf
+    }
     set terms {}
     set xn 3.6; set xp 3.6
     set placed {}
+    set pfw 0
     foreach dv $devs {
-        lassign $dv name t W L an dn_
-        lassign [fold $W 3.0] nf fw
+        lassign $dv name t cl W L an dn_
+        lassign [fold $W [dict get $wfmax $t $cl]] nf fw
         set bw [sfw $L $nf]
-        if {$t eq "n"} { set x0 $xn; set xn [expr {$x0+$bw+0.35+0.55}] } else { set x0 $xp; set xp [expr {$x0+$bw+0.35+0.55}] }
+        if {$t eq "n"} { set x0 $xn; set xn [expr {$x0+$bw+0.35+0.55}] } else { set x0 $xp; set xp [expr {$x0+$bw+0.35+0.55}]; set pfw [expr {max($pfw,$fw)}] }
         lappend placed [list $t $x0 $nf $fw $L [expr {$dummy ? $dn_ : $an}]]
     }
-    if {max($xn,$xp) > $xm - 2.3} { error "$cell: logic row does not fit ([expr {max($xn,$xp)}])" }
+    if {max($xn,$xp) > $xm - 2.3} { error "$cell: logic row does not fit ([expr {max($xn,$xp)}], finger limits $wfmax)" }
     set nb2 0; set pb1 1e9
     foreach pd $placed {
         lassign $pd t x0 nf fw L nets
@@ -433,7 +457,7 @@ proc ::tst::lay::slice {cell dummy} {
         }
     }
     ntap 3.4 $ynt [expr {$w-3.4}] [expr {$ynt+0.3}] 1
-    rect nwell 3.0 [expr {$ylpt - 3.0 - 0.9}] [expr {$w-3.0}] [expr {$ynt+0.6}]
+    rect nwell 3.0 [expr {$ylpt - $pfw - 0.9}] [expr {$w-3.0}] [expr {$ynt+0.6}]
     foreach r [list {2.05 3.6} [M $w {2.05 3.6}]] { lassign $r a b; rect metal1 $a [expr {$ynt-0.03}] $b [expr {$ynt+0.33}] }
     # n tracks (and their metal3 risers) clear of the top caps' capm (capm.11)
     set y0n [expr {max($nb2 + 0.75, 0.9 + [S cbot.side] + 1.6 + 0.2 + [S ctop.side] + 1.6)}]
