@@ -19,7 +19,7 @@ set ::tst::sizing [dict create \
     drv.dwn 2 \
     drv.dwp 4 \
     drv.wn 12 \
-    drv.wp 40 \
+    drv.wp 24 \
     est.cg 2.1133e-13 \
     est.cm_cp 3.05445e-13 \
     est.cm_periods 3.99499 \

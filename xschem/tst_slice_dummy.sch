@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 420.0 180.0 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420.0 150.0 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=XNPPA
 L=0.15
-W=40
+W=24
 nf=1
 mult=1
 model=pfet_01v8
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 620.0 120.0 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 620.0 150.0 0 0 {name=l44 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=XNPPB
 L=0.15
-W=40
+W=24
 nf=1
 mult=1
 model=pfet_01v8
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1220.0 180.0 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1220.0 150.0 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 150 0 0 {name=XNNPA
 L=0.15
-W=40
+W=24
 nf=1
 mult=1
 model=pfet_01v8
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1420.0 120.0 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1420.0 150.0 0 0 {name=l60 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=XNNPB
 L=0.15
-W=40
+W=24
 nf=1
 mult=1
 model=pfet_01v8

@@ -4,15 +4,9 @@ source [file join [file dirname [info script]] oppoint.tcl]
 namespace eval ::tst::size {
     variable file [file join $::tst::ng::root spec sizing.tcl]
     # Supporting devices (not set by the operating point); reasons in docs/milestone1.md.
-    # drv.wp: the driver NOR's pull-up is two PMOS in series and sets the turn-off edge of a
-    # source (the gate step up through Ctop): at 24 um it was several times weaker than the 12 um
-    # NMOS that makes the turn-on edge, the off-going source lagged, both were on at each hand-over
-    # and the output CM rose ~100 mV (issue 14, docs/dyncm.md). Measured at sf -40 C 1.8 V (short
-    # form): dynamic CM 143.6 / 102.0 / 91.5 / 79.3 / 72.2 mV at wp 24 / 36 / 40 / 48 / 60 um; 40 um
-    # is the widest that keeps the slice's logic row (5 um fingers).
     variable aux {
         sw.w 2 sw.l 0.15
-        drv.wn 12 drv.wp 40 drv.dwn 2 drv.dwp 4
+        drv.wn 12 drv.wp 24 drv.dwn 2 drv.dwp 4
         keep.w 0.42 keep.l 10
         dec.w 10 dec.l 6 dec.m 2
         pd.wn1 3 pd.wp1 6 pd.wn2 5 pd.wp2 10 pd.wn3 16 pd.wp3 32 pd.tgn 2 pd.tgp 4
