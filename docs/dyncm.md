@@ -1,0 +1,82 @@
+# Dynamic common mode: what sets the peak (issue 14)
+
+The dynamic CM row is the peak-to-peak of (TXP + TXN)/2 over the PRBS7 window (TIA/EIA-644-A
+dynamic VOS, <= 150 mV). Measured at the worst corner of the 45-point scan, sf -40 C 1.8 V, on
+the schematic of tst_tx_s4_l1 (short form, 127 bits, unless said otherwise).
+
+## Where the peak comes from
+
+The CM waveform splits into a slow part (the CM at the bit centres) and a glitch at each data
+transition (the CM within +-0.3 UI of the crossing, against the mean of the two neighbouring
+bit-centre values). Before the fix (drv.wp = 24 um):
+
+| part | measured |
+|---|---|
+| dynamic CM (p-p) | 143.6 mV (long form, 254 bits: 154.3 mV) |
+| bit-centre CM wander | 33.2 mV p-p |
+| glitch up at a transition | +98.0 mV mean, +106.2 mV largest (62 transitions) |
+| glitch down at a transition | -13.7 mV mean, -17.0 mV largest |
+
+One transition (P side turning on, N side turning off), schematic, sf -40 C 1.8 V:
+
+| t - crossing | TXP | TXN | CM |
+|---|---|---|---|
+| -90 ps | 0.700 V (pulled down 36 mV before it rises) | 1.102 V | 901 mV |
+| -30 ps | 0.901 | 1.055 | 978 |
+| 0 | 1.017 | 1.004 | 1011 |
+| +30 ps | 1.080 | 0.948 | 1014 |
+| +90 ps | 1.119 | 0.851 | 985 |
+| +150 ps | 1.114 | 0.793 | 954 |
+| +300 ps | 1.093 | 0.744 | 919 |
+
+The rising output is up in about 100 ps; the falling one takes about 300 ps. The turn-off of a
+source is the gate step up through Ctop, driven by the driver NOR's pull-up, two PMOS in series
+(W = 24 um each): several times weaker than the single 12 um NMOS that drives the turn-on step.
+While the off-going source lags, both sources are on and the output CM rises (hand: a full
+overlap adds 12.5 ohm x 7 mA = 87 mV).
+
+Contributions at the worst corner (schematic, sf -40 C 1.8 V, short form), each by changing
+one thing in a copy of the netlist or the bench:
+
+| experiment | dynamic CM | bit-centre wander | glitch up / down (mean) | reads as |
+|---|---|---|---|---|
+| as designed | 143.6 mV | 33.2 mV | +98.0 / -13.7 mV | |
+| CMFB clock stopped after start-up (CKCM held after 1.2 us) | 122.4 mV | 13.4 mV | +96.7 / -11.8 mV | the 10 MHz refresh kick: ~20 mV of the wander, 21 mV of the peak |
+| ideal complementary DL/DLB (pre-driver replaced by two ideal sources, 50 ps edges) | 177.2 mV | 35.5 mV | +134.0 / -15.6 mV | the pre-driver's own DL/DLB skew shortens the overlap: -34 mV |
+| driver NOR pull-up 24 -> 40 um (turn-off edge as fast as turn-on) | 91.5 mV | | | the source overlap: 52 mV of the peak |
+| 40 um and the clock stopped | 67.0 mV | 10.9 mV | +42.8 / -11.9 mV | |
+| delay inverters of the NOR 2x / 4x stronger (less overlap) | 133.9 / 139.7 mV | 32.9 / 33.0 mV | +73.3 / -26.0, +61.9 / -42.1 mV | a shorter delay turns the bump into a dip before it removes it |
+| NOR pull-up 36 / 48 / 60 um | 102.0 / 79.3 / 72.2 mV | | | |
+| NOR pull-down 12 -> 8 / 6 um (turn-on slowed to match) | 112.7 / 127.8 mV | | | |
+
+* The divider step through the PMOS Cgd: the gate of the on-going source falls 0.75 V and pulls
+  its drain down 36 mV before the channel turns on (TXP at -90 ps above): the -13.7 mV CM dip that
+  precedes every bump.
+* The supply-current step: the schematic's supply is ideal (0 mV by construction).
+
+## The R-C view disagrees
+
+On the R-C view of tst_tx_s4_l1 (tt 27 C 1.8 V) the dynamic CM is 71.2 mV, made of a dip
+(-33.0 mV mean, -51.6 mV largest) and almost no bump (+3.6 mV): the rising output there takes
+~300 ps (rise time 177 ps against 96 ps on the schematic). The extracted gate of each 35-finger
+source is a poly ladder (the bar is contacted at one point; ~1.4 kOhm to the far finger), so its
+step is an RC ramp; a source's current stops early in the rising ramp (Vsg falls below |Vt|
+after ~60 % of the step) but reaches full current only at the end of the falling one. There the
+turn-on lags, the two sources leave a gap, and the CM dips.
+
+## Attempt 1 (2026-12-17): driver NOR pull-up 24 -> 40 um, reverted
+
+drv.wp = 40 um with 5 um fingers (the widest that fits the slice's logic row; DRC/LVS/structure
+clean on s4_l1, s4_l4, s2_l1, s16_l1):
+* schematic, short form: sf -40 C 1.8 V 143.6 -> 91.5 mV, sf -40 C 1.89 V 144.7 -> 96.4 mV,
+  tt 113.9 -> 65.3 mV, fs -40 C 1.71 V 109.4 -> 62.8 mV, fs 125 C 1.89 V 128.0 -> 83.1 mV; eye
+  +5 mV everywhere, rise/fall 94 -> 85 ps; VOCM 2..3 mV lower at every corner (the bump had
+  raised the mean CM), fs 125 C 1.89 V -33.1 -> -36.3 mV (margin 16.9 -> 13.7 mV);
+* R-C view, tt 27 C 1.8 V: 71.2 -> **120.2 mV** (the dip grows to -76.4 mV mean, -98.4 mV
+  largest): the faster turn-off widens the R-C view's gap. The sign-off view gets worse, so the
+  change was reverted (the slice's logic-row drawing keeps the per-device finger limit it
+  needed; at 24 um it draws the committed cells bit for bit).
+
+What a fix has to do: make the two views agree first (the gate's RC: strap the PMOS gate bar so
+the extracted step is as fast as the schematic's), then balance the turn-off against the
+turn-on (the NOR pull-up) on both.
