@@ -32,8 +32,9 @@ namespace eval ::tst::lay {
 proc ::tst::lay::fold {W wf} {
     set nf [expr {max(1, int(ceil($W/$wf - 1e-9)))}]
     for {set k $nf} {$k < $nf+8} {incr k} {
-        set v [expr {$W/$k*200.0}]
-        if {abs($v-round($v)) < 1e-6} { return [list $k [snap [expr {$W/$k}]]] }
+        # double: an integer W would divide as integers (30/8 = 3: 8 x 3.0 um drawn for 30 um)
+        set v [expr {double($W)/$k*200.0}]
+        if {abs($v-round($v)) < 1e-6} { return [list $k [snap [expr {double($W)/$k}]]] }
     }
     error "fold: no grid finger width for W=$W"
 }
