@@ -80,3 +80,20 @@ clean on s4_l1, s4_l4, s2_l1, s16_l1):
 What a fix has to do: make the two views agree first (the gate's RC: strap the PMOS gate bar so
 the extracted step is as fast as the schematic's), then balance the turn-off against the
 turn-on (the NOR pull-up) on both.
+
+## Attempt 2 (2026-12-17): driver NOR pull-up 24 -> 30 um, not landed
+
+drv.wp = 30 um (8 fingers of 3.75 um; the slice's logic row folds the NOR pair taller only when
+the row would not fit; DRC/LVS clean on s4_l1). It splits the difference between the two views:
+* schematic, long form (254 bits), sf -40 C 1.8 V: 154.3 -> **129.1 mV** (21 mV margin);
+  VOCM +15.2 mV there;
+* R-C view of s4_l1: tt 27 C 1.8 V 71.2 -> 94.1 mV, sf -40 C 1.89 V 98.1 -> 119.2 mV (31 mV
+  margin), swing 349.4 / 364.3 mV;
+* but the R-C view's **CM settling at sf -40 C 1.89 V goes 0.918 -> 1.029 us**, past the 1.0 us
+  limit: the settling row of s4_l1 had 82 ns of margin and the one-clock CM average has the slow
+  ~10 mV tail that already fails lanes 0 and 3 of s4_l4 (unmet list: settle-rcx-s4l4). A fix of
+  the dynamic CM that makes another row fail is not a fix, so the change was not landed.
+
+Next: the CM start-up tail (issue 5's settle-rcx-s4l4) has to be understood first; with it
+gone, drv.wp = 30 um meets this issue on the schematic and on the R-C view of s4_l1 at the
+two conditions measured. The 45-point scan and s4_l4 at the short form are not measured at 30 um.
