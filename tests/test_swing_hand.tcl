@@ -131,7 +131,11 @@ if {$rf ne ""} {
     # bench/run.tcl writes one run as `result`
     if {![llength $results] && [llength $result]} { set results [list $result] }
     set r ""
-    foreach x $results { if {![dict exists $x failed] && "[dict get $x corner] [dict get $x temp] [dict get $x vdd]" eq "tt 27 $vdd"} { set r $x } }
+    # the transient bench's entry (a results file also holds the stb and far-end benches)
+    foreach x $results {
+        if {[dict exists $x failed] || ([dict exists $x bench] && [dict get $x bench] ne "tran")} continue
+        if {"[dict get $x corner] [dict get $x temp] [dict get $x vdd]" eq "tt 27 $vdd"} { set r $x }
+    }
     if {$r eq ""} { bad "no tt 27 C $vdd V result in $rf" } else {
         for {set i 0} {$i < $nl} {incr i} {
             set m [expr {[dict exists $r lane$i vod] ? [dict get $r lane$i vod] : "MISSING"}]
