@@ -93,7 +93,10 @@ check-sizing: deps
 # ~800-1300 s CPU) starts in the background, one ngspice thread, as soon as layout-ci has built
 # its view, and overlaps the other stages (which run JOBS decks at a time). Measured 2026-12-17
 # on a clean clone restricted to 2 cores (taskset), empty HOME: .ci/run 31.5 min wall (make test
-# 1872 s), 3280 s CPU.
+# 1872 s), 3280 s CPU. The host's speed varies: later the same day one R-C s4_l1 transient took
+# 316 s CPU (centred design) and 378 s (the design of that measurement, a29a4da) on one idle core,
+# against 100-113 s when the 31.5 min were measured; at that speed make test took 2592 s wall on
+# 8 cores (db15b30), and .ci/run on 2 cores (980d54e) was still running after 60 min.
 UNMET := build/reports/unmet
 test: deps
 	@rm -rf $(UNMET); mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
