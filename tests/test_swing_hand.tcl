@@ -17,6 +17,7 @@ set root [file dirname $here]
 source [file join $root compiler lib sizing.tcl]
 source [file join $root bench lib benches.tcl]
 source [file join $root bench lib dut.tcl]
+source [file join $root compiler tiler spice.tcl]
 set o [dict create -dut tst_tx_s4_l1 -source rcx -results "" -tol 0.02 -tolstatic 0.01 -rundir "" -selftest 0]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "test_swing_hand: unknown option $k"; exit 2 }
@@ -61,42 +62,29 @@ set vdd [::tst::size::get vdd]
 
 # Node of lane 0's VB in the flattened netlist: the lane instance of the top subckt, the net on
 # its CMFB instance's VB pin (same hierarchy in the schematic and the extracted views).
-proc subckts {files} {
+# every subckt of a netlist and the files it .includes (::tst::sp::parse, the tiler's reader)
+proc subckts {f} {
+    set fh [open $f]; set txt [read $fh]; close $fh
     set s [dict create]
-    foreach f $files {
-        set fh [open $f]; set txt [string map {"\n+" " "} [read $fh]]; close $fh
-        set cur ""
-        foreach l [split $txt \n] {
-            set w [regexp -all -inline {\S+} $l]
-            if {[string tolower [lindex $w 0]] eq ".subckt"} { set cur [lindex $w 1]; dict set s $cur ports [lrange $w 2 end]; dict set s $cur inst {} ; continue }
-            if {[string tolower [lindex $w 0]] eq ".ends"} { set cur ""; continue }
-            if {$cur ne "" && [string match -nocase x* [lindex $w 0]]} {
-                set nets {}; foreach x [lrange $w 1 end] { if {[string first = $x] >= 0} break; lappend nets $x }
-                set il [dict get $s $cur inst]
-                lappend il [list [lindex $w 0] [lrange $nets 0 end-1] [lindex $nets end]]
-                dict set s $cur inst $il
-            }
-            if {[string match -nocase .include* [lindex $w 0]]} {
-                set inc [lindex $w 1]
-                if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
-                set s [dict merge $s [subckts [list $inc]]]
-            }
+    foreach sub [::tst::sp::parse $txt] { lassign $sub nm ports body; dict set s $nm [list [regexp -all -inline {\S+} $ports] $body] }
+    foreach l [split $txt \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} [string trim $l] -> inc]} {
+            if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
+            set s [dict merge $s [subckts $inc]]
         }
     }
     return $s
 }
 proc vbnode {net dut} {
-    set s [subckts [list $net]]
-    foreach i [dict get $s $dut inst] {
-        lassign $i name nets sub
-        if {[string match tst_lane_s* $sub]} {
-            foreach j [dict get $s $sub inst] {
-                lassign $j jn jnets jsub
-                if {$jsub eq "tst_cmfb"} {
-                    set k [lsearch -exact [dict get $s tst_cmfb ports] VB]
-                    return [string tolower "x1.$name.[lindex $jnets $k]"]
-                }
-            }
+    set s [subckts $net]
+    foreach l [lindex [dict get $s $dut] 1] {
+        if {![string match -nocase x* $l]} continue
+        set sub [lindex [regexp -all -inline {\S+} [lindex [split $l =] 0]] end]
+        if {![string match tst_lane_s* $sub]} continue
+        foreach j [lindex [dict get $s $sub] 1] {
+            if {![string match -nocase x* $j] || [lindex [regexp -all -inline {\S+} [lindex [split $j =] 0]] end] ne "tst_cmfb"} continue
+            set k [lsearch -exact [lindex [dict get $s tst_cmfb] 0] VB]
+            return [string tolower "x1.[lindex $l 0].[lindex [::tst::sp::nodes $j] $k]"]
         }
     }
     error "no lane/CMFB VB net found in $net"
