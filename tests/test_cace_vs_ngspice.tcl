@@ -2,7 +2,7 @@
 # The CACE path and the plain-ngspice path of the transient bench agree on every row, every
 # lane, at tt 27 C 1.8 V, on the same DUT netlist:
 #   tclsh tests/test_cace_vs_ngspice.tcl ?-dut tst_tx_s4_l1? ?-source schematic|rcx?
-#       ?-results FILE? ?-tol 1e-3?
+#       ?-results FILE? ?-tol 1e-3?   |   tclsh tests/test_cace_vs_ngspice.tcl -selftest 1
 # 1. CACE's run: the tt 27 C 1.8 V result of FILE (bench/cace_run.tcl results, e.g. make test's
 #    ci form), or, without -results, a CACE run of the typ form (bench/cace_run.tcl -form typ).
 #    cace_run.tcl has already checked that CACE's Pass/Fail and the values it read match the
@@ -15,8 +15,30 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib analyse.tcl]
-set o [dict create -dut tst_tx_s4_l1 -source schematic -tol 1e-3 -results ""]
+set o [dict create -dut tst_tx_s4_l1 -source schematic -tol 1e-3 -results "" -selftest 0]
 foreach {k v} $argv { dict set o $k $v }
+# the gate: CACE figure a against plain-ngspice figure b; returns |a-b| / allowed (> 1 fails)
+proc disagreement {a b tol} { expr {abs($a - $b) / ($tol * abs($b) + 1e-12)} }
+# -selftest 1: the tolerance each side of its limit, on planted figures (no simulation)
+if {[dict get $o -selftest]} {
+    set tol [dict get $o -tol]; set ok 1
+    foreach {name a b want} [list \
+        "equal" 0.3501 0.3501 1 \
+        "just inside (+0.999 tol)" [expr {0.3501 * (1 + 0.999 * $tol)}] 0.3501 1 \
+        "just outside (+1.001 tol)" [expr {0.3501 * (1 + 1.001 * $tol)}] 0.3501 0 \
+        "just outside, low side (-1.001 tol)" [expr {0.3501 * (1 - 1.001 * $tol)}] 0.3501 0 \
+        "negative figure just outside" [expr {-0.0123 * (1 + 1.001 * $tol)}] -0.0123 0 \
+        "factor of 2" 0.7002 0.3501 0 \
+        "swapped sign" -0.3501 0.3501 0 \
+        "near zero, inside the 1e-12 floor" 5e-13 0.0 1 \
+        "near zero, past the 1e-12 floor" 2e-12 0.0 0] {
+        set pass [expr {([disagreement $a $b $tol] <= 1) == $want}]
+        puts [format "%s  %-38s CACE %.9g plain %.9g -> %s" [expr {$pass ? "ok  " : "FAIL"}] $name $a $b [expr {[disagreement $a $b $tol] <= 1 ? "agree" : "differ"}]]
+        if {!$pass} { set ok 0 }
+    }
+    puts "test_cace_vs_ngspice selftest (tol $tol): [expr {$ok ? "PASS" : "FAIL"}]"
+    exit [expr {!$ok}]
+}
 set dut [dict get $o -dut]; set src [dict get $o -source]
 regexp {_l(\d+)$} $dut -> nl
 set t0 [::tcl::clock::milliseconds]
@@ -60,10 +82,9 @@ foreach k $keys {
     if {![dict exists $cr {*}$path] || ![dict exists $result {*}$path]} { bad "$k missing"; continue }
     set a [dict get $cr {*}$path]; set b [dict get $result {*}$path]
     if {$b == 0} { incr nz }
-    set d [expr {abs($a - $b)}]
-    set lim [expr {[dict get $o -tol] * abs($b) + 1e-12}]
-    set worst [expr {max($worst, $d / $lim)}]
-    if {$d > $lim} { bad [format "%s: CACE %.6g, plain ngspice %.6g" $k $a $b] }
+    set x [disagreement $a $b [dict get $o -tol]]
+    set worst [expr {max($worst, $x)}]
+    if {$x > 1} { bad [format "%s: CACE %.6g, plain ngspice %.6g" $k $a $b] }
     incr n
 }
 if {$nz == $n} { bad "every plain figure is zero" }

@@ -3,19 +3,70 @@
 # (else no mismatch is drawn). 2-run MC (bench/sweep.tcl -mc 2), run twice, compared run by
 # run on every measured figure and on the MC report (bench/signoff_mc.tcl).
 #   tclsh tests/test_mc_seed.tcl ?-dut tst_tx_s4_l1? ?-source schematic|rcx? ?-seed 9001?
-#       ?-reference FILE?
+#       ?-reference FILE?   |   tclsh tests/test_mc_seed.tcl -selftest 1
 # -reference: a 2-run MC results file made earlier with the same seed (make test's MC stage,
 # bench/sweep.tcl -mc 2 -seed S) stands for the first of the two runs; only one is simulated.
 # Exit 0 pass, 1 fail. Uses $JOBS parallel ngspice runs (default 2).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set o [dict create -dut tst_tx_s4_l1 -source schematic -seed 9001 -reference ""]
+set o [dict create -dut tst_tx_s4_l1 -source schematic -seed 9001 -reference "" -selftest 0]
 foreach {k v} $argv { dict set o $k $v }
 if {![info exists ::env(JOBS)]} { set ::env(JOBS) 2 }
 set dut [dict get $o -dut]; set src [dict get $o -source]
 set t0 [::tcl::clock::milliseconds]
 set fail 0
 proc bad {msg} { global fail; incr fail; puts "FAIL: $msg" }
+
+# The gate's two judgements, on run dicts {seed {laneK {figure value ...}} ...}:
+# same seed -> same figures (printed %.6g, the precision of the RESULT lines); returns the
+# differences, one message each (none = repeat holds)
+proc repeat_diffs {A B} {
+    set out {}
+    dict for {s a} $A {
+        if {![dict exists $B $s]} { lappend out "seed $s missing in the second run"; continue }
+        set b [dict get $B $s]
+        dict for {lk d} $a {
+            dict for {k v} $d {
+                set w [expr {[dict exists $b $lk $k] ? [dict get $b $lk $k] : "missing"}]
+                if {![string is double -strict $w] || [format %.6g $v] ne [format %.6g $w]} { lappend out "seed $s $lk $k: $v vs $w" }
+            }
+        }
+    }
+    return $out
+}
+# different seeds -> different draws: {} when lane 0's swing or CM differ, else the message
+proc draws_differ {A} {
+    set seeds [dict keys $A]
+    if {[llength $seeds] != 2} { return {} }
+    lassign $seeds s1 s2
+    set d1 [dict get $A $s1 lane0]; set d2 [dict get $A $s2 lane0]
+    if {[format %.6g [dict get $d1 vod]] eq [format %.6g [dict get $d2 vod]] && \
+        [format %.6g [dict get $d1 vcm]] eq [format %.6g [dict get $d2 vcm]]} { return [list "seeds $s1 and $s2 gave identical vod and vcm: no mismatch drawn"] }
+    return {}
+}
+# -selftest 1: the judgements on planted run dicts, each side of their limit (no simulation)
+if {[dict get $o -selftest]} {
+    set A {101 {lane0 {vod 0.350123 vcm 1.20011}} 102 {lane0 {vod 0.351456 vcm 1.19876}}}
+    set ok 1
+    # copies of A with one value planted / one key removed (A itself stays as it is)
+    proc with {d args} { dict set d {*}$args; return $d }
+    proc without {d args} { dict unset d {*}$args; return $d }
+    proc expect {name got want} {
+        global ok
+        set pass [expr {$want ? [llength $got] == 0 : [llength $got] > 0}]
+        puts "[expr {$pass ? "ok  " : "FAIL"}]  $name: [expr {[llength $got] ? [join $got {; }] : "holds"}]"
+        if {!$pass} { set ok 0 }
+    }
+    expect "same seed, same figures" [repeat_diffs $A $A] 1
+    expect "same seed, one figure 1 in the 6th digit off" [repeat_diffs $A [with $A 102 lane0 vod 0.351457]] 0
+    expect "same seed, a figure missing in the second run" [repeat_diffs $A [without $A 101 lane0 vcm]] 0
+    expect "same seed, a run missing in the second run" [repeat_diffs $A [dict remove $A 102]] 0
+    expect "different seeds, different draws" [draws_differ $A] 1
+    expect "different seeds, identical draws" [draws_differ [with $A 102 lane0 [dict get $A 101 lane0]]] 0
+    expect "different seeds, only the CM differs" [draws_differ [with $A 102 lane0 vod 0.350123]] 1
+    puts "test_mc_seed selftest: [expr {$ok ? "PASS" : "FAIL"}]"
+    exit [expr {!$ok}]
+}
 
 foreach tag {seedtestA seedtestB} {
     set f [file join $root build results $src ${dut}_$tag.tcl]
@@ -37,26 +88,10 @@ foreach tag {seedtestA seedtestB} {
     catch {exec tclsh [file join $root bench signoff_mc.tcl] -results $f -dut $dut -out [file join $root build reports signoff $tag]} rep
     set M($tag) [lsort [regexp -all -inline -line {^MC mc_\S+ .*$} $rep]]
 }
-# same seed -> same figures (printed %.6g, the precision of the RESULT lines)
-dict for {s a} $R(seedtestA) {
-    if {![dict exists $R(seedtestB) $s]} { bad "seed $s missing in the second run"; continue }
-    set b [dict get $R(seedtestB) $s]
-    dict for {lk d} $a {
-        dict for {k v} $d {
-            set w [expr {[dict exists $b $lk $k] ? [dict get $b $lk $k] : "missing"}]
-            if {![string is double -strict $w] || [format %.6g $v] ne [format %.6g $w]} { bad "seed $s $lk $k: $v vs $w" }
-        }
-    }
-}
+foreach m [repeat_diffs $R(seedtestA) $R(seedtestB)] { bad $m }
 if {$M(seedtestA) ne $M(seedtestB) || ![llength $M(seedtestA)]} { bad "MC report differs or empty:\n  $M(seedtestA)\n  $M(seedtestB)" }
-# different seeds -> different draws (swing and CM of the two runs not all equal)
 set seeds [dict keys $R(seedtestA)]
-if {[llength $seeds] == 2} {
-    lassign $seeds s1 s2
-    set d1 [dict get $R(seedtestA) $s1 lane0]; set d2 [dict get $R(seedtestA) $s2 lane0]
-    if {[format %.6g [dict get $d1 vod]] eq [format %.6g [dict get $d2 vod]] && \
-        [format %.6g [dict get $d1 vcm]] eq [format %.6g [dict get $d2 vcm]]} { bad "seeds $s1 and $s2 gave identical vod and vcm: no mismatch drawn" }
-}
+foreach m [draws_differ $R(seedtestA)] { bad $m }
 puts [format "test_mc_seed (%s %s, seeds %s): %s, wall %.1f s" $dut $src [join $seeds ,] [expr {$fail ? "FAIL" : "PASS"}] [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]]
 foreach l $M(seedtestA) { puts "  $l" }
 exit [expr {$fail > 0}]
