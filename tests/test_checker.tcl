@@ -2,7 +2,8 @@
 # The checker (tests/check_spec.tcl) cannot pass what did not happen, and every limit of the
 # table can fail. Results are written from the spec table itself (a value inside every
 # limit), then one thing is planted per case and the verdict and exit code required:
-#   * every row's min and max: a value just past it fails (1e-3 of the band, or of the limit)
+#   * every row's min and max: a value just past it fails (1e-3 of the band, or of the limit);
+#     on the four-lane instance the same in lane 3 alone fails lane 3's row only
 #   * CM settling -1 (never settled in the window), NaN, Inf, a missing figure, a FAILED run,
 #     a missing results file: FAIL
 #   * a four-lane instance: one bad lane fails only its own row; the supply-current row
@@ -89,6 +90,32 @@ foreach row [::tst::spec::rows] {
             set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
             check "[dict get $row id] $what its $side ([format %.6g $v]): $want" \
                 [expr {[status $out [dict get $row id]] eq $want && $rc == ($want eq "FAIL")}] "got [status $out [dict get $row id]] rc $rc"
+        }
+    }
+}
+
+# 1b. the same on the four-lane instance, planted in its last lane (lane 3): the lane's own row
+#     fails, the other lanes pass (an analysis or checker that reads lane 0 only cannot pass)
+foreach row [::tst::spec::rows] {
+    if {[dict get $row bench] ni {tran stb} || [dict get $row info] || [dict get $row scope] eq "instance"} continue
+    set lo [dict get $row min]; set hi [dict get $row max]
+    set band [expr {$lo ne "" && $hi ne "" ? $hi - $lo : max(abs($lo ne "" ? $lo : 0), abs($hi ne "" ? $hi : 0), 1e-9)}]
+    set id [dict get $row id]
+    foreach {side lim sgn} [list min $lo -1 max $hi 1] {
+        if {$lim eq ""} continue
+        foreach {what d} [list "just past" [expr {$sgn * 1e-3 * $band}] "just inside" [expr {-$sgn * 1e-3 * $band}]] {
+            set res [base 4]
+            set i [lsearch -exact {tran stb} [dict get $row bench]]
+            set r [lindex $res $i]
+            set v [expr {$lim + $d}]
+            dict set r lane3 [dict get $row key] $v
+            lset res $i $r
+            lassign [run $res tst_tx_s4_l4 -rows $id] rc out
+            set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
+            set others [lsort -unique [lmap k {0 1 2} {status $out $id/lane$k}]]
+            check "4 lanes: $id lane 3 $what its $side ([format %.6g $v]): $want, lanes 0-2 PASS" \
+                [expr {[status $out $id/lane3] eq $want && $others eq "PASS" && $rc == ($want eq "FAIL")}] \
+                "got lane3 [status $out $id/lane3], lanes 0-2 $others, rc $rc"
         }
     }
 }
