@@ -80,10 +80,9 @@ puts "RESULT fbox $fb"
 quit -noprompt
 }]
     lassign [magic $out/$cell.check.tcl $out/$cell.check.log] rc txt
-    set drc -1; set why {}; set area 0
+    set m [::tst::chk::magic_drc $txt]
+    set drc [dict get $m count]; set why [lmap {r n} [dict get $m why] {format "%s x%s" $r $n}]; set area 0
     foreach line [split $txt \n] {
-        if {[regexp {^RESULT drc (\d+)} $line -> drc]} continue
-        if {[regexp {^RESULT why (\d+) (.*)} $line -> n r]} { lappend why "$r x$n" }
         if {[regexp {^RESULT fbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
             set area [expr {($c-$a)*($d-$b)/40000.0}]
         }
@@ -105,16 +104,12 @@ proc klayout_drc {cell} {
 }
 
 proc lvs {cell} {
-    global root out tech
+    global root out
     file delete $out/${cell}_lvs.spice
     catch {exec sh -c "cd $root/xschem && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set lvs_netlist 1' -o $out -N ${cell}_lvs.spice $cell.sch" >$out/$cell.xschem.log 2>@1}
     if {![file exists $out/${cell}_lvs.spice] || [regexp {IS MISSING} [slurp $out/${cell}_lvs.spice]]} { error "xschem: no LVS netlist" }
-    file delete $out/$cell.lvs.log $out/$cell.lvs.json
-    run $out/$cell.netgen.log netgen -batch lvs "$out/$cell.spice $cell" "$out/${cell}_lvs.spice $cell" \
-        $tech/netgen/sky130A_setup.tcl $out/$cell.lvs.log -json
-    return [lvs_judge $out/$cell.lvs.log $out/$cell.lvs.json]
+    return [::tst::chk::netgen_lvs $out/$cell.spice $out/${cell}_lvs.spice $cell $out/$cell.lvs.log $out/$cell.netgen.log]
 }
-proc lvs_judge {logf jsonf} { ::tst::chk::lvs_judge $logf $jsonf }
 
 proc png {cell} {
     global root out tech

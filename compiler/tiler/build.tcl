@@ -651,7 +651,7 @@ quit -noprompt
 }]
     set t0 [now]
     set txt [magic $work/drc.tcl $work/drc.log]
-    set nd -1; regexp {RESULT drc (\d+)} $txt -> nd
+    set nd [dict get [::tst::chk::magic_drc $txt] count]
     puts "magic drc $cell: $nd  ([secs $t0] s)"
     foreach {- w} [regexp -all -inline -line {^RESULT why (.*)$} $txt] { puts "    $w" }
     set t0 [now]
@@ -665,10 +665,8 @@ quit -noprompt
     return [expr {$nd == 0 && $nk == 0}]
 }
 proc netgen_lvs {lay ref tag} {
-    global work cell tech
-    file delete $work/$tag.log $work/$tag.json
-    catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" $tech/netgen/sky130A_setup.tcl $work/$tag.log -json >$work/$tag.out 2>@1}
-    ::tst::chk::lvs_judge $work/$tag.log $work/$tag.json
+    global work cell
+    ::tst::chk::netgen_lvs $lay $ref $cell $work/$tag.log $work/$tag.out
 }
 # LVS of the hierarchical LVS view (includes resolved into build/tile/<cell>/) and of the R-C
 # view with its parasitics stripped (plain R shorted, plain C dropped), both vs the schematic.

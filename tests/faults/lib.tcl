@@ -5,7 +5,7 @@
 #   ::tst::flt::copy_mag dir             copy every mag/*.mag into dir/mag/ (the planted copy)
 #   ::tst::flt::magic_check dir cell     extract (ext2spice lvs) + GDS + drc(full) of dir/mag/cell
 #   ::tst::flt::klayout dir cell         kit sky130A_mr.drc (feol beol offgrid) -> {category count}
-#   ::tst::flt::lvs dir cell ref         netgen with the kit setup -> dict (see lvs_class)
+#   ::tst::flt::lvs dir lay cell ref     the LVS gate (netgen, kit setup, lvs_judge) -> dict (see lvs_class)
 #   ::tst::flt::xschem_lvs dir cell      xschem LVS netlist of xschem/<cell>.sch into dir
 #   ::tst::flt::spec_row file row        check_spec.tcl on one results file, one row -> dict
 #   ::tst::flt::result fault check expected observed caught
@@ -59,12 +59,9 @@ drc style drc(full)
 drc check
 drc catchup
 puts "RESULT drc [drc list count total]"
-foreach {rule boxes} [drc listall why] { puts "RESULT why [llength $boxes] :: $rule" }
+foreach {rule boxes} [drc listall why] { puts "RESULT why [llength $boxes] $rule :: [lrange $boxes 0 2]" }
 }] $dir/$cell.magic.log]
-    set n -1; regexp {RESULT drc (\d+)} $txt -> n
-    set why {}
-    foreach {- c r} [regexp -all -line -inline {^RESULT why (\d+) :: (.*)$} $txt] { dict set why $r $c }
-    return [dict create count $n why $why]
+    return [::tst::chk::magic_drc $txt]
 }
 
 proc ::tst::flt::klayout {dir cell} {
@@ -85,42 +82,19 @@ proc ::tst::flt::xschem_lvs {dir cell} {
     return $f
 }
 
-# netgen LVS, then the kind of failure:
-#   class clean | property (matched uniquely, property errors only) | topology (nets/devices
-#   or pins differ) ; summary: the final result line plus the first property / pin / net lines
+# netgen LVS through the gate's own invocation and judge (layout/lib/checks.tcl
+# ::tst::chk::netgen_lvs / lvs_judge) -> dict judge (PASS or FAIL(kind: reason)) class
+#   clean (judge PASS) | property (matched uniquely, property errors only) | topology (nets,
+#   devices or pins differ) | run (netgen did not finish) ; detail: the judge's reason
 proc ::tst::flt::lvs {dir lay cell ref} {
-    variable tech
     set log $dir/$cell.lvs.log
-    file delete $log $dir/$cell.lvs.json
-    catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" $tech/netgen/sky130A_setup.tcl $log -json >$dir/$cell.netgen.out 2>@1}
-    if {![file exists $log]} { error "netgen wrote no log ($dir/$cell.netgen.out)" }
-    return [lvs_class $log]
+    return [lvs_class [::tst::chk::netgen_lvs $lay $ref $cell $log $dir/$cell.netgen.out]]
 }
-proc ::tst::flt::lvs_class {log} {
-    set t [slurp $log]
-    set final [string trim [string range $t [string last "Final result:" $t] end]]
-    set first [lindex [split $final \n] 0]
-    set props [regexp -all -line -inline {^.*\(delta=.*$} $t]
-    set disc [regexp -all -line -inline {^.*disconnected node.*$} $t]
-    set nopin [regexp -all -line -inline {^.*(no matching pin|\(no pin,).*$} $t]
-    set nonet [regexp -all -line -inline {^.*\(no matching net\).*$} $t]
-    set nnets ""; regexp -line {^Number of nets: (\d+)[^|]*\|Number of nets: (\d+)} $t -> na nb
-    set topo [regexp -nocase {do not match|failed pin matching|mismatch} $final]
-    set uniq [string match "*Circuits match uniquely.*" $final]
-    if {$uniq && !$topo && [regexp -nocase {property errors} $final]} {
-        set class property
-    } elseif {$uniq && !$topo} {
-        set class clean
-    } else {
-        set class topology
+proc ::tst::flt::lvs_class {judge} {
+    if {$judge eq "PASS"} { set class clean } elseif {![regexp {^FAIL\((\w+):} $judge -> k]} { set class run } else {
+        set class [dict get {property property topology topology pins topology run run} $k]
     }
-    set detail $first
-    if {[llength $props]} { append detail "; [string trim [lindex $props 0]]" }
-    if {[info exists na] && $na != $nb} { append detail "; nets layout $na / schematic $nb" }
-    if {[llength $nonet]} { append detail "; [llength $nonet] unmatched net(s): [string trim [regsub -all {\s+} [lindex $nonet 0] { }]]" }
-    if {[llength $nopin]} { append detail "; [llength $nopin] unmatched pin(s): [string trim [regsub -all {\s+} [lindex $nopin 0] { }]]" }
-    if {[llength $disc]} { append detail "; [string trim [lindex $disc 0]]" }
-    return [dict create class $class detail $detail props [llength $props]]
+    return [dict create judge $judge class $class detail $judge]
 }
 
 # One spec row of tests/check_spec.tcl on one bench result: the row's limit text, measured
@@ -157,13 +131,14 @@ proc ::tst::flt::extract_both {d ctl cell} {
     set c1 [magic_check $d $cell]
     return [list $ref $c0 $c1]
 }
-# LVS of both copies against ref: a layout fault is CAUGHT when the control is clean and
-# the planted copy fails in the expected class (property | topology)
+# LVS of both copies against ref, judged by the LVS gate (lvs_judge): a layout fault is
+# CAUGHT when the control PASSes and the planted copy FAILs with the expected kind
+# (property | topology, where topology takes the judge's topology and pins kinds)
 proc ::tst::flt::lvs_verdict {name d ctl cell ref applied want} {
     set l0 [lvs $ctl $ctl/$cell.spice $cell $ref]
     set l1 [lvs $d $d/$cell.spice $cell $ref]
     set exp [dict get {property "property error (w), no topology mismatch" topology "net/pin mismatch (topology), not a property error"} $want]
-    result $name "netgen LVS vs xschem" "$exp; control clean" \
-        "control LVS [dict get $l0 class]; planted ($applied): [dict get $l1 class]: [dict get $l1 detail]" \
-        [expr {[dict get $l0 class] eq "clean" && [dict get $l1 class] eq $want}]
+    result $name "netgen LVS vs xschem (lvs_judge)" "FAIL: $exp; control PASS" \
+        "control [dict get $l0 judge]; planted ($applied): [dict get $l1 judge]" \
+        [expr {[dict get $l0 judge] eq "PASS" && [string match FAIL* [dict get $l1 judge]] && [dict get $l1 class] eq $want}]
 }
