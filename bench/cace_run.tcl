@@ -45,7 +45,9 @@ proc ::tst::cr::conditions {f} {
     return $d
 }
 
-# CACE's verdicts in summary.md: list of {parameter-display result Pass|Fail min typ max}.
+# CACE's verdicts in summary.md: list of {parameter-display result status min typ max}, status
+# Pass or Fail, or CACE's other statuses (Error Unknown Skip Cancel: kept, so that the run is
+# not judged on the other rows alone; main counts them as disagreeing with the spec table).
 proc ::tst::cr::verdicts {summary} {
     set v {}
     foreach ln [split [slurp $summary] \n] {
@@ -54,7 +56,7 @@ proc ::tst::cr::verdicts {summary} {
         set st [lindex [lindex $cells end] 0]
         # value cells: a number, or blank (a zero-width space) where no limit asks for it
         set vals [lmap k {4 6 8} { set c [lindex $cells $k]; expr {[string is double -strict $c] ? $c : ""} }]
-        if {$st in {Pass Fail}} { lappend v [list [lindex $cells 0] [lindex $cells 2] $st {*}$vals] }
+        if {$st in {Pass Fail Error Unknown Skip Cancel}} { lappend v [list [lindex $cells 0] [lindex $cells 2] $st {*}$vals] }
     }
     return $v
 }
@@ -186,4 +188,5 @@ proc ::tst::cr::main {argv} {
     exit [expr {$bad > 0 ? 1 : ($nfail > 0 ? 2 : 0)}]
 }
 
-::tst::cr::main $argv
+# tests/test_parsers.tcl sources this file with ::tst::cr::lib set (the summary.md parser)
+if {![info exists ::tst::cr::lib]} { ::tst::cr::main $argv }
