@@ -127,11 +127,15 @@ test: deps
 # The gates cannot pass what did not happen: the checker on planted results (every limit
 # just past on each side, never-settled/NaN/missing/failed runs, per-lane and per-instance
 # rows, the unmet list's XFAIL/XPASS), the sign-off driver's and CACE runner's exit codes, and
-# the swing-by-hand judge (tests/test_swing_hand.tcl) on planted values each side of its limits.
+# the swing-by-hand judge (tests/test_swing_hand.tcl) on planted values each side of its limits,
+# the tool-output parsers on the real outputs of tests/fixtures/ (test_parsers) and the LVS gate
+# on real netgen runs of a leaf cell (test_lvs_gate: open, short, pins, w +2 %, ~2 s).
 gates:
 	$(TCLSH) tests/test_checker.tcl
 	$(TCLSH) tests/test_signoff_exit.tcl
 	$(TCLSH) tests/test_swing_hand.tcl -selftest 1
+	$(TCLSH) tests/test_parsers.tcl
+	$(TCLSH) tests/test_lvs_gate.tcl
 
 # The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
 # (the typ form); its corners run in make signoff-short / signoff.

@@ -113,11 +113,12 @@ foreach {name text want what} $cases {
 # the committed fixtures (tests/fixtures/README.md): logs renamed .txt (*.log is ignored)
 if {[set fx [dict get $opts -fixtures]] ne ""} {
     file mkdir $fx
-    foreach {name f} {control match pinextra pin_extra pinswap pin_swap open net_open w2pct property_w2pct} {
+    foreach {name f} {control match pinextra pin_extra pinswap pin_swap open net_open short net_short w2pct property_w2pct} {
         file copy -force $d/$name/$cell.lvs.log $fx/$f.lvs.txt
         file copy -force $d/$name/$cell.lvs.json $fx/$f.lvs.json
     }
     puts "fixtures written to $fx"
 }
-puts [format "test_lvs_gate: %d passed, %d failed (%.1f s)" $nok $nfail [expr {([clock milliseconds]-$t00)/1e3}]]
+puts [format "test_lvs_gate: %.1f s" [expr {([clock milliseconds]-$t00)/1e3}]]
+puts "test_lvs_gate: $nok passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# The project's parsers of tool output on fixed, real outputs (tests/fixtures/, see its
+# README.md): each fixture read through the project's own proc, the gate's verdict asserted,
+# and planted variants of the fixtures (written under build/test_parsers/) that must turn the
+# verdict:
+#   netgen LVS log + json   layout/lib/checks.tcl ::tst::chk::lvs_judge   (tiler, leafcheck, faults)
+#   KLayout lyrdb           ::tst::chk::lyrdb_cats, gate: no item         (tiler, leafcheck, faults)
+#   Magic DRC output        ::tst::chk::magic_drc, gate: count == 0       (tiler, leafcheck, faults)
+#   CACE summary.md         bench/cace_run.tcl ::tst::cr::verdicts        (cace_run, sign-off)
+#   tclsh tests/test_parsers.tcl
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout lib checks.tcl]
+namespace import ::tst::chk::slurp ::tst::chk::spit
+set fx [file join $root tests fixtures]
+set tmp [file join $root build test_parsers]
+file delete -force $tmp; file mkdir $tmp
+set t00 [clock milliseconds]
+set nok 0; set nfail 0
+proc check {name ok got} {
+    global nok nfail
+    if {$ok} { incr nok; puts "ok    $name\n      $got" } else { incr nfail; puts "FAIL  $name\n      got: $got" }
+}
+# a planted copy of a fixture under build/test_parsers/
+proc plant {name text} { set f [file join $::tmp $name]; spit $f $text; return $f }
+
+# ---- netgen LVS: lvs_judge -----------------------------------------------------------------
+set N [file join $fx netgen]
+proc judge {f} { ::tst::chk::lvs_judge $::N/$f.lvs.txt $::N/$f.lvs.json }
+foreach {f want pat why} {
+    match             PASS     {}                        "leaf cell matches"
+    tile_s4_l1_match  PASS     {}                        "tiled cell matches (its subcells' Magic-named ports unmatched)"
+    net_open          topology {nets layout 10 / schematic 9} "a gate cut off its net"
+    net_short         topology {nets layout 8 / schematic 9}  "two internal nets merged"
+    pin_swap          pins     {failed pin matching}     "port labels DL/DLB exchanged"
+    pin_extra         pins     {EXTRA}                   "extra floating port (netgen: Circuits match uniquely)"
+    property_w2pct    property {delta=1.98%}             "one device's w 2 % off"
+} {
+    set v [judge $f]
+    set ok [expr {$want eq "PASS" ? $v eq "PASS" : [string match "FAIL($want:*" $v] && [string first $pat $v] >= 0}]
+    check "lvs $f ($why): want [expr {$want eq "PASS" ? "PASS" : "FAIL($want: ...$pat...)"}]" $ok $v
+}
+# the fixtures hold what the verdicts rest on
+set ex [slurp $N/pin_extra.lvs.txt]
+check "lvs pin_extra: netgen's own final result is a match (only the judge fails it)" \
+    [expr {[string match "*Final result: Circuits match uniquely.*" $ex] && [string match "*with port errors*" $ex]}] \
+    [lindex [regexp -inline -line {^Final result:.*$} $ex] 0]
+set tl [slurp $N/tile_s4_l1_match.lvs.txt]
+set auto [regexp -all -line {^\S+#\s+\|\(no matching pin\)} $tl]
+check "lvs tile_s4_l1_match: holds unmatched Magic-named subcell ports" [expr {$auto > 0}] "$auto rows"
+# planted: one of those ports given a design name must fail; a truncated log, no json, no log
+regexp -line {^(\S+#)(\s+\|\(no matching pin\))} $tl -> pn rest
+set f [plant tile_stray.lvs.txt [regsub -line "^[string map {# \\#} $pn]\\s+\\|\\(no matching pin\\)" $tl "STRAY[string repeat " " [expr {[string length $pn] - 5}]]$rest"]]
+set v [::tst::chk::lvs_judge $f $N/tile_s4_l1_match.lvs.json]
+check "lvs planted: tiled log with a named subcell pin unmatched: FAIL(pins: ...STRAY...)" [string match "FAIL(pins:*STRAY*" $v] $v
+set m [slurp $N/match.lvs.txt]
+set f [plant cut.lvs.txt [string range $m 0 [expr {[string first "Final result:" $m] - 1}]]]
+set v [::tst::chk::lvs_judge $f $N/match.lvs.json]
+check "lvs planted: log cut before its final result: FAIL(run: ...)" [string match "FAIL(run:*" $v] $v
+set v [::tst::chk::lvs_judge $N/match.lvs.txt $tmp/none.json]
+check "lvs planted: matching log without its json: FAIL(run: ...)" [string match "FAIL(run:*" $v] $v
+set v [::tst::chk::lvs_judge $tmp/none.log $N/match.lvs.json]
+check "lvs planted: no log: FAIL(run: ...)" [string match "FAIL(run:*" $v] $v
+set f [plant badnet.lvs.json [regsub {"badnets": \[} [slurp $N/match.lvs.json] {"badnets": [ ["x"],}]]
+set v [::tst::chk::lvs_judge $N/match.lvs.txt $f]
+check "lvs planted: matching log, json with a bad net: FAIL(topology: ...)" [string match "FAIL(topology:*" $v] $v
+
+# ---- KLayout lyrdb: lyrdb_cats, the gate counts every item --------------------------------
+proc items {cats} { set n 0; dict for {k c} $cats { incr n $c }; return $n }
+set c [::tst::chk::lyrdb_cats $fx/klayout/clean.lyrdb]
+check "klayout clean.lyrdb: no item (its rule categories are not counted)" [expr {[items $c] == 0 && [regexp -all {<category>} [slurp $fx/klayout/clean.lyrdb]] > 0}] "{$c}"
+set c [::tst::chk::lyrdb_cats $fx/klayout/m1_2.lyrdb]
+check "klayout m1_2.lyrdb: NOT clean, one m1.2 item" [expr {[items $c] == 1 && [dict exists $c m1.2]}] "{$c}"
+set t [slurp $fx/klayout/m1_2.lyrdb]
+regexp {\n  <item>.*?</item>} $t it
+set f [plant two.lyrdb [string map [list $it "$it$it"] $t]]
+set c [::tst::chk::lyrdb_cats $f]
+check "klayout planted: the m1.2 item twice: 2 items" [expr {[items $c] == 2}] "{$c}"
+
+# ---- Magic DRC output: magic_drc, the gate is count == 0 -----------------------------------
+foreach f {drc_clean leafcheck_clean tile_s4_l1_clean} {
+    set r [::tst::chk::magic_drc [slurp $fx/magic/$f.txt]]
+    check "magic $f: count 0, no rule" [expr {[dict get $r count] == 0 && [dict size [dict get $r why]] == 0}] $r
+}
+set r [::tst::chk::magic_drc [slurp $fx/magic/drc_met1_2.txt]]
+set rule [lsearch -inline [dict keys [dict get $r why]] *(met1.2)]
+check "magic drc_met1_2: NOT clean, rule met1.2 with its boxes (not the boxes in the rule name)" \
+    [expr {[dict get $r count] > 0 && $rule eq "Metal1 spacing < 0.14um (met1.2)" && [dict get $r why $rule] == 7}] $r
+set r [::tst::chk::magic_drc [regsub -line {^RESULT drc .*$} [slurp $fx/magic/drc_clean.txt] {}]]
+check "magic planted: output without its count line (Magic stopped): count -1, not clean" [expr {[dict get $r count] == -1}] $r
+
+# ---- CACE summary.md: bench/cace_run.tcl ::tst::cr::verdicts -------------------------------
+namespace eval ::tst::cr { variable lib 1 }
+source [file join $root bench cace_run.tcl]
+set S $fx/cace/summary_ci.md
+set v [::tst::cr::verdicts $S]
+set st {}; foreach x $v { dict incr st [lindex $x 2] }
+set conds [lsort -unique [lmap x $v {lindex $x 0}]]
+check "cace summary_ci.md: 27 results at 3 conditions, all Pass" [expr {[llength $v] == 27 && [llength $conds] == 3 && $st eq {Pass 27}}] "[llength $v] results, {$st}, [llength $conds] conditions"
+set tt [lsearch -inline -index 1 [lsearch -all -inline -index 0 $v {Transient rows at tt 27 C 1.8 V}] vod_0]
+check "cace summary_ci.md: tt vod_0 values (min typ max) 0.318443 each" [expr {[lrange $tt 3 5] eq {0.318443 0.318443 0.318443}}] $tt
+set eh [lsearch -inline -index 1 $v eye_h_0]
+check "cace summary_ci.md: eye_h_0 has no max value (zero-width-space cell -> blank)" [expr {[lindex $eh 5] eq "" && [lindex $eh 3] ne ""}] $eh
+# planted: one result Fail, one result Error (CACE's status when it could not compute it)
+set t [slurp $S]
+set lines [split $t \n]
+set i [lsearch -regexp $lines {\| settle_0 .*Pass}]
+set j [lsearch -regexp $lines {\| eye_w_0 .*Pass}]
+foreach {k to} [list $i "Fail ❌" $j "Error ❗"] { lset lines $k [regsub {Pass ✅} [lindex $lines $k] $to] }
+set v [::tst::cr::verdicts [plant summary.md [join $lines \n]]]
+set st {}; foreach x $v { dict incr st [lindex $x 2] }
+check "cace planted: one row Fail, one row Error: both kept (27 results: 25 Pass, 1 Fail, 1 Error)" \
+    [expr {[llength $v] == 27 && [dict get $st Pass] == 25 && [dict exists $st Fail] && [dict exists $st Error]}] "{$st}"
+
+puts [format "test_parsers: %.1f s" [expr {([clock milliseconds]-$t00)/1e3}]]
+puts "test_parsers: $nok passed, $nfail failed"
+exit [expr {$nfail > 0}]
