@@ -92,7 +92,9 @@ proc ::tst::chk::lvs_unmatched_pins {log} {
 # net and pin, the first disconnected node ("; "-separated, empty when none)
 proc ::tst::chk::lvs_detail {log} {
     set d ""
-    if {[regexp -line {^Number of nets: (\d+)[^|]*\|Number of nets: (\d+)} $log -> na nb] && $na != $nb} { append d "; nets layout $na / schematic $nb" }
+    # the last cell compared whose net counts differ (the top cell is compared last)
+    foreach {- a b} [regexp -all -line -inline {^Number of nets: (\d+)[^|]*\|Number of nets: (\d+)} $log] { if {$a != $b} { lassign [list $a $b] na nb } }
+    if {[info exists na]} { append d "; nets layout $na / schematic $nb" }
     foreach {re what} {{\(no matching net\)} "unmatched net(s)" {no matching pin|\(no pin,} "unmatched pin(s)"} {
         set L [regexp -all -line -inline "^.*($re).*\$" $log]
         if {[llength $L]} { append d "; [expr {[llength $L]/2}] $what: [string trim [regsub -all {\s+} [lindex $L 0] { }]]" }
