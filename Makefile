@@ -78,6 +78,7 @@ cace: deps netlist
 unit:
 	$(TCLSH) tests/unit/test_prbs7.tcl
 	$(TCLSH) tests/unit/test_wave.tcl
+	$(TCLSH) tests/unit/test_wave_map.tcl
 	$(TCLSH) tests/unit/test_tian.tcl
 	$(TCLSH) tests/unit/test_compiler.tcl
 

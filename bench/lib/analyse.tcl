@@ -6,16 +6,43 @@ if {[info commands ::tst::wave::read] eq ""} { source [file join [file dirname [
 if {[info commands ::tst::bench::template] eq ""} { source [file join [file dirname [info script]] benches.tcl] }
 namespace eval ::tst::an {}
 
-# Eye and bit-centre levels of one lane after settling: {t0 vd eye levels}.
-proc ::tst::an::eye_levels {t vp vn nbits} {
+# Eye and bit-centre levels of lane `lane` after settling: {t0 vd eye levels}. The lane must
+# carry its own data (follows_d), so the high level is the D=1 state.
+proc ::tst::an::eye_levels {t vp vn nbits lane} {
     set ui $::tst::bench::ui
     set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
     set vd [lmap a $vp b $vn {expr {$a - $b}}]
     set e [::tst::wave::eye $t $vd $t0 $ui $nbits]
     # bit centres sit half a UI after the measured crossing phase
     set tc [expr {$t0 + [dict get $e crossing_offset]}]
+    follows_d $t $vd $tc [expr {$nbits-1}] $lane
     set lv [::tst::wave::vod_levels $t $vp $vn $tc $ui [expr {$nbits-1}]]
     return [list $t0 $vd $e $lv]
+}
+
+# TXP follows D (TXP high when D=1): the signs of TXP-TXN at the nb bit centres from tc against
+# the bits lane's D pin carried (::tst::bench::lane_bits) a whole number of UI earlier, latency
+# 0..maxlag UI. At the latency that matches best (largest |agree - disagree|) the lane must
+# agree on at least 3 bits of 4: a lane whose TXP carries NOT D (TXP/TXN swapped, an inverting
+# data path) or another lane's data is an error, so the run has no figures and its rows fail.
+namespace eval ::tst::an { variable maxlag 3 }
+proc ::tst::an::follows_d {t vd tc nb lane} {
+    variable maxlag
+    set ui $::tst::bench::ui
+    set c0 [::tst::bench::data_bit [expr {$tc + 0.5*$ui}]]
+    set d [::tst::bench::lane_bits $lane [expr {$c0 + $nb}]]
+    set s [lmap x [::tst::wave::centres $t $vd $tc $ui $nb] {expr {$x > 0}}]
+    set best 0; set lag 0
+    for {set m 0} {$m <= $maxlag} {incr m} {
+        set c 0
+        for {set j 0} {$j < $nb} {incr j} { incr c [expr {[lindex $s $j] == [lindex $d [expr {$c0 + $j - $m}]] ? 1 : -1}] }
+        if {abs($c) > abs($best)} { set best $c; set lag $m }
+    }
+    if {$best < $nb/2.0} {
+        set why [expr {$best <= -$nb/2.0 ? "TXP$lane-TXN$lane carries NOT D$lane" : "TXP$lane-TXN$lane does not carry D$lane"}]
+        error "lane $lane: $why ([expr {($nb + $best)/2}] of $nb bit centres agree with D$lane at latency $lag UI, the best of 0..$maxlag UI)"
+    }
+    return $lag
 }
 
 # CM start-up settling: CM averaged over one CMFB clock period, first time after which
@@ -36,9 +63,9 @@ proc ::tst::an::cm_settle {t vp vn final tend} {
 }
 
 # Figures of one lane of the tran bench.
-proc ::tst::an::tran {t vp vn nbits} {
+proc ::tst::an::tran {t vp vn nbits lane} {
     set ui $::tst::bench::ui
-    lassign [eye_levels $t $vp $vn $nbits] t0 vd e lv
+    lassign [eye_levels $t $vp $vn $nbits $lane] t0 vd e lv
     set cm [::tst::wave::vcm $t $vp $vn $t0 [expr {$t0 + $nbits*$ui}]]
     set ed [::tst::wave::edges $t $vd $t0]
     set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
@@ -51,8 +78,8 @@ proc ::tst::an::tran {t vp vn nbits} {
 }
 
 # Figures of one lane of the far-end bench.
-proc ::tst::an::farend {t vp vn nbits} {
-    lassign [eye_levels $t $vp $vn $nbits] t0 vd e lv
+proc ::tst::an::farend {t vp vn nbits lane} {
+    lassign [eye_levels $t $vp $vn $nbits $lane] t0 vd e lv
     return [dict create vod_far [dict get $lv vod] eye_h_far [dict get $e height]]
 }
 
@@ -91,7 +118,7 @@ proc ::tst::an::run {bench base l nbits vdd} {
     for {set i 0} {$i < $l} {incr i} {
         set vp [lindex [dict get $w cols] [expr {2*$i}]]
         set vn [lindex [dict get $w cols] [expr {2*$i+1}]]
-        set a [$bench [dict get $w t] $vp $vn $nbits]
+        set a [$bench [dict get $w t] $vp $vn $nbits $i]
         if {[dict exists $a vcm]} { dict set a vocm_err [expr {[dict get $a vcm] - $vdd/2.0}] }
         dict set res lane$i $a
         foreach f [figures $bench] { lappend row [format %.6g [dict get $a $f]] }

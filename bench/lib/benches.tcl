@@ -7,6 +7,8 @@ namespace eval ::tst::bench {
     # Bench load and stimulus constants; reasons in docs/milestone1.md.
     variable ui 1e-9
     variable tr_data 50e-12
+    # the data pattern's edge k (between bits k-1 and k) sits at tdata + k UI
+    variable tdata $ui
     variable cpad 0.5e-12
     variable fclk 10e6
     # start-up window before the pattern is measured: the CM-settling limit (spec row cm_settle,
@@ -34,10 +36,15 @@ proc ::tst::bench::port_net {p} {
     return [string tolower $p]
 }
 
+# Data bits lane i's D pin carries (PRBS7 from bit 31*i of the sequence), and the index of
+# the bit on the pin at time t (bench/lib/analyse.tcl compares TXP-TXN with it).
+proc ::tst::bench::lane_bits {i n} { ::tst::prbs::bits $n 0x7F [expr {31*$i}] }
+proc ::tst::bench::data_bit {t} { variable ui; variable tdata; expr {int(floor(($t - $tdata)/$ui))} }
+
 # Stimulus common to all benches: supply, CMFB clock, PRBS7 per lane (lane i
 # starts 31*i bits into the sequence, so neighbours carry different phases).
 proc ::tst::bench::stimulus {l nbits {static ""}} {
-    variable ui; variable tr_data; variable fclk; variable tsettle
+    variable ui; variable tr_data; variable fclk; variable tsettle; variable tdata
     set L [list]
     lappend L "Vdd vdd 0 CACE\\{vdd\\}"
     set per [expr {1.0/$fclk}]
@@ -49,8 +56,7 @@ proc ::tst::bench::stimulus {l nbits {static ""}} {
             lappend L "Vd$i d$i 0 [expr {$static ? "CACE\\{vdd\\}" : 0}]"
             continue
         }
-        set bits [::tst::prbs::bits $ntot 0x7F [expr {31*$i}]]
-        set pwl [::tst::prbs::pwl $bits $ui $tr_data 0 1.8 $ui]
+        set pwl [::tst::prbs::pwl [lane_bits $i $ntot] $ui $tr_data 0 1.8 $tdata]
         # scale the 1.8 V PWL to the bench supply
         lappend L "Vd$i d${i}x 0 $pwl"
         lappend L "Ed$i d$i 0 d${i}x 0 'CACE\\{vdd\\}/1.8'"

@@ -1,7 +1,7 @@
 # wave.tcl - analysis of ngspice `wrdata` text output (non-uniform time steps).
 # All procs raise a Tcl error when the data cannot support the measurement.
 namespace eval ::tst::wave {
-    namespace export read at window vod_levels vcm eye eye_traces edges dcd settle
+    namespace export read at window centres vod_levels vcm eye eye_traces edges dcd settle
 }
 
 # read file ?-format pairs|plain? -> dict t {..} cols {{..} ..}
@@ -80,10 +80,11 @@ proc ::tst::wave::Crossings {t v thr t_from {t_to Inf}} {
     foreach ti $t vi $v {
         if {$tp ne "" && $ti > $t_from && $ti <= $t_to} {
             set a [expr {$vp - $thr}]; set b [expr {$vi - $thr}]
-            # a sample exactly on thr counts once, on the side it leaves from
+            # a sample exactly on thr counts once (at the step that reaches it), its direction
+            # that of the side it comes from (b = 0 on a falling edge is a falling crossing)
             if {($a < 0 && $b >= 0) || ($a > 0 && $b <= 0)} {
                 set tc [expr {$tp + ($ti - $tp) * $a / ($a - $b)}]
-                if {$tc >= $t_from} { lappend out [list $tc [expr {$b >= 0 ? 1 : -1}]] }
+                if {$tc >= $t_from} { lappend out [list $tc [expr {$a < 0 ? 1 : -1}]] }
             }
         }
         set tp $ti; set vp $vi
@@ -96,10 +97,8 @@ proc ::tst::wave::Crossings {t v thr t_from {t_to Inf}} {
 # the worse data state), dvod = ||VOD(1)| - |VOD(0)|| (TIA/EIA-644-A delta VOD), vod_min =
 # the smallest single bit-centre level.
 proc ::tst::wave::vod_levels {t vp vn t_from ui nbits} {
-    set vd [Diff $vp $vn]
     set hi {}; set lo {}; set mn Inf
-    for {set k 0} {$k < $nbits} {incr k} {
-        set x [at $t $vd [expr {$t_from + ($k + 0.5) * $ui}]]
+    foreach x [centres $t [Diff $vp $vn] $t_from $ui $nbits] {
         if {$x > 0} { lappend hi $x } else { lappend lo $x }
         set mn [expr {min($mn, abs($x))}]
     }
@@ -107,6 +106,13 @@ proc ::tst::wave::vod_levels {t vp vn t_from ui nbits} {
     set h [Mean $hi]; set l [Mean $lo]
     dict create high_mean $h low_mean $l vod1 $h vod0 [expr {-$l}] vod [expr {min($h, -$l)}] \
         dvod [expr {abs($h + $l)}] vod_min $mn
+}
+
+# Values of v at the bit centres t_from+(k+0.5)*ui, k = 0..nbits-1.
+proc ::tst::wave::centres {t v t_from ui nbits} {
+    set out {}
+    for {set k 0} {$k < $nbits} {incr k} { lappend out [at $t $v [expr {$t_from + ($k + 0.5) * $ui}]] }
+    return $out
 }
 
 # Common mode (vp+vn)/2 over [t_from,t_to]: trapezoidal mean and peak-to-peak.

@@ -164,6 +164,12 @@ lassign [nrz $bits $ui $tr $amp $t0 0 0 $tend] bt bv
 lassign [sample $bt $bv $tend] tq vq
 near dcd_prbs_nojitter [::tst::wave::dcd $tq $vq $t0 $ui 0] 0 0.05e-12
 
+# ---- a sample exactly on the threshold: one crossing, direction of the side it comes from
+set xs [::tst::wave::Crossings {0.0 1.0 2.0 3.0 4.0 5.0 6.0} {1.0 0.5 0.0 -0.5 -1.0 0.0 1.0} 0.0 -1.0]
+check crossing_on_sample_count [expr {[llength $xs] == 2}] "got $xs"
+check crossing_on_sample_dir [expr {[lmap x $xs {lindex $x 1}] eq {-1 1}}] "got $xs (falling through 0 at t=2, rising at t=5)"
+near crossing_on_sample_t [lindex $xs 0 0] 2.0 1e-12
+
 # ---- settle: 1 - exp(-t/tau), 1 % band -> tau*ln(100) -----------------------
 set tau 1e-6; set tt {}; set vv {}
 for {set i 0} {$i <= 2000} {incr i} {
