@@ -32,12 +32,17 @@ proc check {name ok {detail ""}} {
     if {$ok} { puts "PASS $name"; incr ::npass } else { puts "FAIL $name: $detail"; incr ::nfail }
 }
 proc near {name got want tol} {
-    check $name [expr {[string is double -strict $got] && abs($got - $want) <= $tol}] "got $got want $want tol $tol"
+    check $name [expr {[string is double -strict $got] && $got == $got && abs($got - $want) <= $tol}] "got $got want $want tol $tol"
 }
 # got inside [lo, hi] (+-tol)
 proc within {name got lo hi tol} {
     check $name [expr {[string is double -strict $got] && $got >= $lo - $tol && $got <= $hi + $tol}] \
         "got $got want $lo .. $hi tol $tol"
+}
+# ::tst::an::run on a wave that must analyse: the result, or "" and a FAIL with the error
+proc analyse {tag args} {
+    if {[catch {::tst::an::run {*}$args} r]} { check "$tag analysis runs" 0 $r; return "" }
+    return $r
 }
 
 set ui $::tst::bench::ui
@@ -240,7 +245,7 @@ proc check_data {tag base res l} {
     foreach c $cols v $vals {
         if {[regexp {^(.*)_(\d+)$} $c -> f i] && [dict exists $res lane$i $f]} { set want [dict get $res lane$i $f] } \
         elseif {[dict exists $res $c]} { set want [dict get $res $c] } else { lappend bad "$c: no figure"; continue }
-        if {![string is double -strict $v] || abs($v - $want) > 1e-5 * abs($want) + 1e-18} { lappend bad "$c=$v (lane figure $want)" }
+        if {[catch {expr {abs($v - $want) > 1e-5 * abs($want) + 1e-18}} off] || $off} { lappend bad "$c=$v (lane figure $want)" }
     }
     check "$tag .data columns carry their lane's figures" [expr {![llength $bad]}] [join [lrange $bad 0 3] "; "]
 }
@@ -253,12 +258,14 @@ file mkdir [file dirname $base]
 write_wave $base $g $cols
 # BASE.idd: the deck writes the negated mean source current (checked by case 3)
 spit $base.idd [expr {$L * $I_lane}]
-set res [::tst::an::run tran $base $L $nbits $vdd]
-for {set i 0} {$i < $L} {incr i} { check_lane tcl $res $i [dict get [lindex $lanes $i] P] }
-near "tcl idd (array total)" [dict get $res idd] [expr {$L * $I_lane}] 1e-9
-near "tcl idd_lane (total / lanes)" [dict get $res idd_lane] $I_lane 1e-9
-check_data tcl $base $res $L
-check "tcl .res.tcl holds the result" [expr {[apply {{f} { source $f; set analysed }} $base.res.tcl] eq $res}]
+set res [analyse tcl tran $base $L $nbits $vdd]
+if {$res ne ""} {
+    for {set i 0} {$i < $L} {incr i} { check_lane tcl $res $i [dict get [lindex $lanes $i] P] }
+    near "tcl idd (array total)" [dict get $res idd] [expr {$L * $I_lane}] 1e-9
+    near "tcl idd_lane (total / lanes)" [dict get $res idd_lane] $I_lane 1e-9
+    check_data tcl $base $res $L
+    check "tcl .res.tcl holds the result" [expr {[apply {{f} { source $f; set analysed }} $base.res.tcl] eq $res}]
+}
 
 # ---- 2. polarity: TXP must follow D ------------------------------------------------------
 # lane 0 with TXP and TXN exchanged (TXP high when D=0)
@@ -275,8 +282,8 @@ check "swapped TXP/TXN: bench/analyse.tcl exits 1 with BASE.err" \
 # the same wave the right way round passes (the check is not always failing)
 file delete $b2.err
 write_wave $b2 $g [pn [lindex $lanes 0] $g]
-set r1 [::tst::an::run tran $b2 1 $nbits $vdd]
-near "unswapped lane 0 alone: vod0" [dict get $r1 lane0 vod0] [dict get [lindex $lanes 0] P a0] 2e-6
+set r1 [analyse "unswapped lane 0 alone:" tran $b2 1 $nbits $vdd]
+if {$r1 ne ""} { near "unswapped lane 0 alone: vod0" [dict get $r1 lane0 vod0] [dict get [lindex $lanes 0] P a0] 2e-6 }
 # lane 1 carrying lane 0's data (31 bits apart): fails as not carrying D1
 set b3 [file join $tmp crossed tb_0]; file mkdir [file dirname $b3]
 write_wave $b3 $g [concat [pn [lindex $lanes 0] $g] [pn [lindex $lanes 0] $g]]
