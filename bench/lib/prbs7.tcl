@@ -37,7 +37,7 @@ proc ::tst::prbs::pwl {bits ui tr vlo vhi {t0 0}} {
         set prev $b
     }
     lappend pts [expr {$t0 + [llength $bits] * $ui}] [lindex $lvl $prev]
-    return "PWL([join [lmap x $pts {format %g $x}] { }])"
+    return "PWL([join [lmap x $pts {format %.12g $x}] { }])"
 }
 
 # One full period (127 bits) as the reference case file.

@@ -42,6 +42,18 @@ check pwl_monotonic [expr {[lsort -real $ts] eq $ts && [llength [lsort -unique -
 set k1 [lsearch [lrange $a 1 end] [expr {1 - [lindex $a 0]}]]
 set mid [expr {([lindex $ts 1] + [lindex $ts 2]) / 2.0}]
 check pwl_edge_centre [expr {abs($mid - (2e-9 + ($k1 + 1) * 1e-9)) < 1e-15}] "mid $mid"
+# every edge on the bit grid and every ramp tr long, also late in a bench (t0 = 1.2 us, two
+# PRBS7 periods): the printed times keep the 1 fs a 1 ns UI needs (6 digits gave 10 ps steps)
+set b2 [concat $a $a]
+set s2 [::tst::prbs::pwl $b2 1e-9 5e-11 0 1.8 1.2e-6]
+regexp {^PWL\((.*)\)$} $s2 -> body2
+set tp [lrange [lmap {t v} $body2 {set t}] 1 end-1]
+set worst 0.0
+foreach {ta tb} $tp {
+    set k [expr {round((($ta + $tb) / 2.0 - 1.2e-6) / 1e-9)}]
+    set worst [expr {max($worst, abs(($ta + $tb) / 2.0 - 1.2e-6 - $k * 1e-9), abs($tb - $ta - 5e-11))}]
+}
+check pwl_late_edges_on_grid [expr {[llength $tp] > 100 && $worst < 1e-15}] "worst edge/ramp error [format %.3g $worst] s over [expr {[llength $tp] / 2}] edges"
 check pwl_bad_tr_errors [catch {::tst::prbs::pwl $a 1e-9 2e-9 0 1}]
 
 # case file equals generated bits
