@@ -25,7 +25,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: gates all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci signoff-ci-l4
+.PHONY: gates all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -175,12 +175,21 @@ lvs: netlist tile
 structure:
 	$(TCLSH) compiler/tiler/structure.tcl build/tile/$(DUT)/$(DUT).mag $(DUT)
 	$(TCLSH) compiler/tiler/structure.tcl build/views/$(DUT)/gds/$(DUT).gds $(DUT)
-# The check fails on a copy without an edge dummy / with one ring side cut, passes on the original.
+# The check fails on a copy (.mag and its GDS) without the left or the right edge dummy, with one
+# slice too many or too few, with one ring side cut, without contacts on one ring side and with a
+# ring gap of the kit's minimum tap spacing, each for its reason; passes on the original.
 structure-test:
 	$(TCLSH) tests/test_structure.tcl $(SLICES) $(LANES)
+# The other layout gates just past their limits (issue 15): 50 KB view limit (51,200 bytes fail,
+# 51,199 pass), EM margin (target x (1 -/+ 1e-3)), DRC of a copy of the tiled tst_tx_s4_l1 with
+# one metal1 spacing a grid step under m1.2 (both decks, by rule name; make tile first) and fill
+# density a grid step under the kit's minimum window (bench/signoff_fill.tcl on planted layouts).
+layout-gates-test:
+	$(TCLSH) tests/test_layout_gates.tcl
 
 # CI layout stage: the four instances issue 4 names (tile + views + DRC + LVS + structure), the
-# structure check's negative test, the view library, view sizes and the Verilog models.
+# structure check's negative tests, the other layout gates' just-past-limit cases
+# (layout-gates-test), the view library, view sizes and the Verilog models.
 CI_INSTANCES := 4_1 4_4 2_1 16_1
 layout-ci:
 	@t0=$$(date +%s); set -e; for nl in $(CI_INSTANCES); do n=$${nl%_*}; l=$${nl#*_}; \
@@ -189,6 +198,7 @@ layout-ci:
 	  $(TCLSH) compiler/tiler/structure.tcl build/tile/tst_tx_s$${n}_l$$l/tst_tx_s$${n}_l$$l.mag tst_tx_s$${n}_l$$l; \
 	done; echo "stage layout: $$(( $$(date +%s)-t0 )) s"
 	$(TCLSH) tests/test_structure.tcl 4 1
+	$(TCLSH) tests/test_layout_gates.tcl
 	$(TCLSH) compiler/tiler/viewlib.tcl
 	$(TCLSH) tests/test_views.tcl
 	$(TCLSH) tests/verilog/tb_gen.tcl

@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 # Fill and density check of tiled instances (issue 5), everything under build/fill/<dut>/.
-#   tclsh bench/signoff_fill.tcl ?-drc 1? DUT ...
+#   tclsh bench/signoff_fill.tcl ?-drc 1? ?-gds FILE? ?-out DIR? DUT ...
+#   -gds FILE  the GDS of the (one) DUT instead of build/views/<dut>/gds/<dut>.gds; -out DIR: results
+#   in DIR/<dut>/ instead of build/fill/<dut>/ (tests/test_layout_gates.tcl runs planted layouts so).
+#   Library mode: `set ::signoff_fill_lib 1; source bench/signoff_fill.tcl` defines the procs only.
 # Per instance: copy of build/views/<dut>/gds/<dut>.gds; KLayout fill (bench/signoff_fill.rb:
 # li1, met1..met5 fill squares on the kit's fill datatypes, boundary 235/4); then
 #  1. the kit density deck (libs.tech/klayout/drc/met_min_ca_density.lydrc) on the filled GDS: 0 items;
@@ -43,20 +46,27 @@ proc readdens {f} {
     return $d
 }
 
-set drc 1
+if {[info exists ::signoff_fill_lib]} return
+set drc 1; set gdsin ""; set outdir [file join $root build fill]
 set duts {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
-    if {[lindex $argv $i] eq "-drc"} { set drc [lindex $argv [incr i]] } else { lappend duts [lindex $argv $i] }
+    switch -- [lindex $argv $i] {
+        -drc { set drc [lindex $argv [incr i]] }
+        -gds { set gdsin [file normalize [lindex $argv [incr i]]] }
+        -out { set outdir [file normalize [lindex $argv [incr i]]] }
+        default { lappend duts [lindex $argv $i] }
+    }
 }
 if {![llength $duts]} { set duts {tst_tx_s4_l1 tst_tx_s4_l4} }
+if {$gdsin ne "" && [llength $duts] != 1} { puts "signoff_fill: -gds takes one DUT"; exit 2 }
 set lim [kit_limits $pdk]
 set map {li1 LI met1 MET1 met2 MET2 met3 MET3 met4 MET4 met5 MET5}
 set nfail 0
 foreach dut $duts {
     set t0 [::tcl::clock::milliseconds]
-    set d [file join $root build fill $dut]
+    set d [file join $outdir $dut]
     file delete -force $d; file mkdir $d
-    set gds [file join $root build views $dut gds $dut.gds]
+    set gds [expr {$gdsin ne "" ? $gdsin : [file join $root build views $dut gds $dut.gds]}]
     if {![file exists $gds]} { puts "FAIL $dut: no $gds (make tile SLICES=.. LANES=..)"; incr nfail; continue }
     file copy $gds [file join $d in.gds]
     set rb [file join $here signoff_fill.rb]
@@ -81,7 +91,7 @@ foreach dut $duts {
         set mn [dict get $lim $k min]; set mx [dict get $lim $k max]
         set ok [expr {$fd >= $mn && $fd <= $mx}]
         if {!$ok} { incr nfail }
-        puts [format "%-14s %-5s density %5.1f %% unfilled, %5.1f %% filled (kit window %g..%g %%) -> %s" $dut $l \
+        puts [format "%-14s %-5s density %6.2f %% unfilled, %6.2f %% filled (kit window %g..%g %%) -> %s" $dut $l \
             [expr {100*$dr}] [expr {100*$fd}] [expr {100*$mn}] [expr {100*$mx}] [expr {$ok ? "PASS" : "FAIL"}]]
     }
     puts [format "%-14s FOM/poly: no fill generated (kit window FOM %g..%g %%; chip-level fill, not judged here)" $dut \
@@ -97,7 +107,7 @@ foreach dut $duts {
         if {!$ok} { incr nfail }
         puts [format "%-14s KLayout sky130A_mr.drc (feol beol offgrid) on filled GDS (fill as drawn metal): %s items -> %s" $dut $n [expr {$ok ? "PASS" : "FAIL"}]]
     }
-    puts [format "%-14s fill-check wall %.1f s (build/fill/%s/)" $dut [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] $dut]
+    puts [format "%-14s fill-check wall %.1f s (%s/)" $dut [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] [string range $d [string length $root]+1 end]]
 }
 puts "fill-check: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
 exit [expr {$nfail > 0}]

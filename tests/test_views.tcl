@@ -13,11 +13,13 @@
 # build/views/<cell>/gds/ (GDS stream), hidden temp dirs (.tmp.*). Intermediates of the build
 # (raw extractions, .ext, logs) live in build/tile/<cell>/, never here.
 set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build views]}]
-set limit [expr {50*1024}]
+set dir [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : [file join $root build views]}]
+# the size limit's one home: view_oversize of the tiler (compiler/tiler/build.tcl, library mode)
+set ::tst_build_lib 1
+source [file join $root compiler tiler build.tcl]
 set n 0; set big {}; set max 0; set maxf ""
 proc walk {d} {
-    global n big max maxf limit
+    global n big max maxf
     foreach f [lsort [glob -nocomplain -directory $d *]] {
         set t [file tail $f]
         if {[file isdirectory $f]} {
@@ -27,10 +29,9 @@ proc walk {d} {
         incr n
         set s [file size $f]
         if {$s > $max} { set max $s; set maxf $f }
-        if {$s >= $limit} { lappend big "$f ([format %.1f [expr {$s/1024.0}]] KB)" }
+        if {[view_oversize $f]} { lappend big "$f ([format %.1f [expr {$s/1024.0}]] KB, $s bytes)" }
     }
 }
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 if {![file isdirectory $dir]} { puts "test_views: no $dir (make tile / make views)"; exit 1 }
 walk $dir
 if {!$n} { puts "test_views: no view files under $dir"; exit 1 }

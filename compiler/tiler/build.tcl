@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
-# Tiler driver: tclsh compiler/tiler/build.tcl N L ?-steps {tile drc lvs | rails}? ?-noslice 1?
+# Tiler driver: tclsh compiler/tiler/build.tcl N L ?-steps {tile drc lvs | rails}? ?-noslice 1? ?-work DIR?
 #   rails  the tiler alone (scratch dir) and the rail report, no views
+#   (rails and tile fail, exit 1, when a segment of the rail report is below its EM margin;
+#   each such segment printed as `FAIL rails <cell>: ...`)
 #   tile  Magic batch on compiler/tiler/tiler.tcl -> lane + top cells (build/tile/<cell>/),
 #         then the views into build/views/<cell>/ (written into a temp dir, renamed at the end):
 #           <cell>.gds  <cell>.lvs.spice (ext2spice lvs)  <cell>.rc.spice (flatten + extresist)
 #           <cell>.lef (lef write)  rails.txt (rail report)
 #   drc   Magic drc(full) on the tiled top cell (count 0) + KLayout sky130A_mr.drc with feol,
-#         beol, offgrid on the view GDS (0 items)
+#         beol, offgrid on the view GDS (0 items); -work DIR: on a copy in DIR (see below)
 #   lvs   netgen (kit setup) of <cell>.lvs.spice vs build/net/<cell>_lvs.spice (make netlist)
 # Bad input (N not 2..16, L not 1..4, non-integer, no $PDK_ROOT kit, missing tool): one
 # `tst: error:` line, exit 2, nothing written under build/views/.
@@ -17,24 +19,37 @@ source layout/lib/checks.tcl
 namespace import ::tst::chk::slurp ::tst::chk::spit
 
 proc die {msg} { puts stderr "tst: error: $msg"; exit 2 }
-lassign $argv n l
-set steps {tile drc lvs}; set noslice 0
-foreach {k v} [lrange $argv 2 end] {
-    switch -- $k { -steps { set steps $v } -noslice { set noslice $v } default { die "unknown option '$k'" } }
-}
-if {![string is integer -strict $n]} { die "SLICES must be an integer 2..16, got '$n'" }
-if {![string is integer -strict $l]} { die "LANES must be an integer 1..4, got '$l'" }
-if {$n < 2 || $n > 16} { die "SLICES=$n out of range 2..16" }
-if {$l < 1 || $l > 4} { die "LANES=$l out of range 1..4" }
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set: the sky130A kit is required" }
-set tech $env(PDK_ROOT)/sky130A/libs.tech
-if {![file readable $tech/magic/sky130A.magicrc]} { die "sky130A kit not found under PDK_ROOT=$env(PDK_ROOT)" }
-foreach t {magic netgen klayout} { if {[auto_execok $t] eq ""} { die "missing tool: $t" } }
+# Library mode: `set ::tst_build_lib 1; source compiler/tiler/build.tcl` defines the procs (the
+# judges view_oversize, rrow/em_ok/em_failures included) and runs nothing (tests/test_views.tcl,
+# tests/test_layout_gates.tcl).
+set lib [info exists ::tst_build_lib]
+if {!$lib} {
+    lassign $argv n l
+    set steps {tile drc lvs}; set noslice 0; set altwork ""
+    foreach {k v} [lrange $argv 2 end] {
+        switch -- $k { -steps { set steps $v } -noslice { set noslice $v } -work { set altwork $v } default { die "unknown option '$k'" } }
+    }
+    if {![string is integer -strict $n]} { die "SLICES must be an integer 2..16, got '$n'" }
+    if {![string is integer -strict $l]} { die "LANES must be an integer 1..4, got '$l'" }
+    if {$n < 2 || $n > 16} { die "SLICES=$n out of range 2..16" }
+    if {$l < 1 || $l > 4} { die "LANES=$l out of range 1..4" }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set: the sky130A kit is required" }
+    set tech $env(PDK_ROOT)/sky130A/libs.tech
+    if {![file readable $tech/magic/sky130A.magicrc]} { die "sky130A kit not found under PDK_ROOT=$env(PDK_ROOT)" }
+    foreach t {magic netgen klayout} { if {[auto_execok $t] eq ""} { die "missing tool: $t" } }
 
-set cell tst_tx_s${n}_l$l
-set lane tst_lane_s$n
-set work [file join $root build tile $cell]
-set views [file join $root build views $cell]
+    set cell tst_tx_s${n}_l$l
+    set lane tst_lane_s$n
+    set work [file join $root build tile $cell]
+    set views [file join $root build views $cell]
+    # -work DIR (drc step only): check a copy of the tiled cell, DIR/<cell>.mag (its lane cell beside
+    # it, leaf cells from mag/) and DIR/gds/<cell>.gds, reports and logs into DIR
+    # (tests/test_layout_gates.tcl plants a violation into one)
+    if {$altwork ne ""} {
+        if {$steps ne "drc"} { die "-work is for -steps drc only" }
+        set work [file normalize $altwork]; set views $work
+    }
+}
 proc now {} { clock milliseconds }
 proc secs {t0} { format %.1f [expr {([now]-$t0)/1e3}] }
 proc magic {script log} {
@@ -153,11 +168,15 @@ quit -noprompt
     file rename $tmp $views
     set big {}
     foreach f [lsort [exec find $views -type f -not -path */gds/*]] {
-        if {[file size $f] >= 50*1024} { lappend big [string range $f [string length $root]+1 end] }
+        if {[view_oversize $f]} { lappend big [string range $f [string length $root]+1 end] }
     }
     set nf [llength [exec find $views -type f -not -path */gds/*]]
     puts "views $cell: $nf files in build/views/$cell/ (gds/ excluded), largest [largest $views] [expr {[llength $big] ? "; >= 50 KB: $big" : ""}]"
 }
+# the view size limit, one home (this summary and tests/test_views.tcl): a view file must be
+# below 50 KB; 1 if file f is not
+set viewmax [expr {50*1024}]
+proc view_oversize {f} { expr {[file size $f] >= $::viewmax} }
 proc largest {d} {
     set m 0; set mf ""
     foreach f [exec find $d -type f -not -path */gds/*] { if {[file size $f] > $m} { set m [file size $f]; set mf [file tail $f] } }
@@ -378,14 +397,27 @@ proc nodal {nn res inj} {
     set o {}; for {set i 0} {$i < $nn} {incr i} { lappend o $v($i) }
     return $o
 }
-# one report row; returns the margin
+# EM judge, one home (every report row; tests/test_layout_gates.tcl): margin = limit / |I|, a
+# row passes when its margin is at least the design margin
+proc em_ok {m} { expr {$m >= $::margin} }
+# one report row; returns the margin. A row below the target is flagged and kept in ::em_below
+# (reset by rails), the gate: em_failures
 proc rrow {outv name layer i what lim} {
     upvar $outv out
     global margin
     set m [expr {abs($i) > 1e-9 ? $lim/abs($i) : 1e9}]
     append out [format "  %-46s %-9s %8.2f %11s %9.2f %7s%s\n" $name $layer [expr {abs($i)}] $what $lim \
-        [expr {$m > 999 ? "-" : [format %.2f $m]}] [expr {$m < $margin ? "  <- BELOW" : ""}]]
+        [expr {$m > 999 ? "-" : [format %.2f $m]}] [expr {[em_ok $m] ? "" : "  <- BELOW"}]]
+    if {![em_ok $m]} { lappend ::em_below [format "%s (%s, %.3f mA, limit %.3f mA): margin %.4f below target %.2f" $name $layer [expr {abs($i)}] $lim $m $margin] }
     return $m
+}
+# the EM gate on the last rail report: one `FAIL rails` line per segment below its target;
+# 1 = pass. A failure fails the rails/tile step (exit 1; the views are still written).
+set em_below {}
+proc em_failures {} { return $::em_below }
+proc em_gate {cell} {
+    foreach f [em_failures] { puts "FAIL rails $cell: $f" }
+    expr {![llength [em_failures]]}
 }
 # parallel layers {width J rsq}: capacity of the stack when the current divides by sheet
 # conductance (the layers are joined by via arrays along their length)
@@ -412,7 +444,7 @@ proc rails {geom lim} {
     array set sx [dict get $geom sx]; array set m4 [dict get $geom m4]
     set ybase [dict get $geom ybase]; set lp [dict get $geom lp]
     set lines [dict get $geom lines]
-    set worst 1e9
+    set worst 1e9; set ::em_below {}
     set out "rail report $cell (DC; limits from [file tail [dict get $lim file]]: [dict get $lim note]; design margin $margin)\n"
     append out "  temperature: the kit LEF gives Iavg_max at Tj = 90 C; no extra derating applied here -- at Tj = 125 C\n"
     append out "  the EM limit is lower (Black's law), so margins below 2 are not enough for a 125 C mission profile.\n"
@@ -629,7 +661,7 @@ proc rails {geom lim} {
         }
     }
     append out [format "  lane current %.2f mA (N=%d x %.3f mA), bias %.2f mA; worst margin %.2f (target %.2f)%s\n" \
-        $ilane $n $is $ib $worst $margin [expr {$worst < $margin ? "  BELOW TARGET" : ""}]]
+        $ilane $n $is $ib $worst $margin [expr {[em_ok $worst] ? "" : "  BELOW TARGET"}]]
     return $out
 }
 
@@ -690,6 +722,7 @@ proc lvs {} {
     return [expr {$r eq "PASS" && $r2 eq "PASS"}]
 }
 
+if {$lib} return
 source compiler/lib/sizing.tcl
 source layout/contract.tcl
 source compiler/tiler/spice.tcl
@@ -697,8 +730,8 @@ namespace eval ::tst::lay {}
 proc ::tst::lay::C {args} { dict get $::tst::contract {*}$args }
 set ok 1
 if {[catch {
-    if {"rails" in $steps} { railsonly }
-    if {"tile" in $steps} { tile }
+    if {"rails" in $steps} { railsonly; if {![em_gate $cell]} { set ok 0 } }
+    if {"tile" in $steps} { tile; if {![em_gate $cell]} { set ok 0 } }
     if {"drc" in $steps} { if {![drc]} { set ok 0 } }
     if {"lvs" in $steps} { if {![lvs]} { set ok 0 } }
 } e]} { die $e }

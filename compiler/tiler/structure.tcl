@@ -66,6 +66,33 @@ proc ::tst::struct::xf {tr r} {
     set p2x [expr {$a*$x2+$b*$y2+$c}]; set p2y [expr {$d*$x2+$e*$y2+$f}]
     list [expr {min($p1x,$p2x)}] [expr {min($p1y,$p2y)}] [expr {max($p1x,$p2x)}] [expr {max($p1y,$p2y)}]
 }
+# the same union in fewer rects: touching rects of one y span joined in x, of one x span in y,
+# until nothing joins (a ring read back from GDS comes as thousands of rects split at each
+# contact cut; the fill below visits every cell of their grid)
+proc ::tst::struct::merge {rects} {
+    set n -1
+    while {[llength $rects] != $n} {
+        set n [llength $rects]
+        foreach {lo hi} {0 2 1 3} {
+            set o {}; set g [dict create]
+            foreach r $rects {
+                set r [expr {$lo == 0 ? $r : [list {*}[lrange $r 1 1] {*}[lrange $r 0 0] {*}[lrange $r 3 3] {*}[lrange $r 2 2]]}]
+                dict lappend g [list [lindex $r 1] [lindex $r 3]] $r
+            }
+            dict for {k rs} $g {
+                set cur ""
+                foreach r [lsort -integer -index 0 $rs] {
+                    if {$cur ne "" && [lindex $r 0] <= [lindex $cur 2]} { lset cur 2 [expr {max([lindex $cur 2], [lindex $r 2])}]; continue }
+                    if {$cur ne ""} { lappend o $cur }
+                    set cur $r
+                }
+                lappend o $cur
+            }
+            set rects [expr {$lo == 0 ? $o : [lmap r $o { list [lindex $r 1] [lindex $r 0] [lindex $r 3] [lindex $r 2] }]}]
+        }
+    }
+    return $rects
+}
 # closed-ring test: rects of the ring layer, region R inside; 1 if R cannot reach the outside
 proc ::tst::struct::encloses {rects R} {
     lassign $R rx1 ry1 rx2 ry2
@@ -139,7 +166,7 @@ proc ::tst::struct::lane {name m n} {
     set diff {}; foreach l {psubdiff psubdiffcont} { if {[dict exists $p $l]} { lappend diff {*}[dict get $p $l] } }
     if {![llength $diff]} {
         lappend out "$name: guard ring missing (no p-tap diffusion in the lane cell)"
-    } elseif {![encloses $diff $row]} {
+    } elseif {![encloses [merge $diff] $row]} {
         lappend out "$name: guard ring not closed around the slice row dummy..dummy"
     }
     set ct [expr {[dict exists $p psubdiffcont] ? [dict get $p psubdiffcont] : {}}]
