@@ -11,7 +11,8 @@
 #          `make drc` runs them) on a copy of the tiled tst_tx_s4_l1 (build/tile/, read only) under
 #          build/test_drc/: two metal1 squares one manufacturing grid step closer than the kit's
 #          m1.2 spacing must fail in both decks by rule name (Magic met1.2, KLayout m1.2) and only
-#          there; the unplanted copy (same copy + GDS write) passes. Needs `make tile` (4 1).
+#          there; the same squares at m1.2 exactly pass, and so does the unplanted copy (same copy
+#          + GDS write). Needs `make tile` (4 1).
 #   fill   bench/signoff_fill.tcl -gds on a small planted layout (build/test_fill/): stripes on
 #          li1 and metal1..5, each layer's density one grid step over the kit's minimum window
 #          density (read by signoff_fill's kit_limits) in the control, metal1 one step under it in
@@ -51,14 +52,18 @@ proc run {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
     list [expr {$rc ? ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : -1) : 0}] $out
 }
-# commands run side by side (the planted case and its control: two processes, two cores); {rc out} each
+# commands run side by side, two at a time (two cores); {rc out} each
 proc runpar {cmds} {
-    set fhs [lmap c $cmds { open "|$c 2>@1" r }]
-    lmap fh $fhs {
-        set out [read $fh]
-        set rc [expr {[catch {close $fh} e opts] ? ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : -1) : 0}]
-        list $rc $out
+    set res {}
+    for {set k 0} {$k < [llength $cmds]} {incr k 2} {
+        set fhs [lmap c [lrange $cmds $k $k+1] { open "|$c 2>@1" r }]
+        foreach fh $fhs {
+            set out [read $fh]
+            set rc [expr {[catch {close $fh} e opts] ? ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : -1) : 0}]
+            lappend res [list $rc $out]
+        }
     }
+    return $res
 }
 proc indent {t} { join [lmap l [split [string trim $t] \n] { string cat "      " $l }] \n }
 set t00 [clock milliseconds]
@@ -100,14 +105,14 @@ if {"drc" in $only} {
     set src [file join $root build tile $cell]
     if {![file exists $src/$cell.mag] || ![file exists $src/$lane.mag]} { puts "test_layout_gates: no $src/$cell.mag (make tile)"; exit 1 }
     set sp [kit_space m1.2]
-    set gap [expr {$sp - $mfg}]
     set top [::tst::struct::parse $src/$cell.mag]
     # internal unit (um): the contract's slice pitch over tst_slice's box in the lane cell
     foreach u [dict get [::tst::struct::parse $src/$lane.mag] uses] {
         if {[dict get $u cell] eq "tst_slice"} { set unit [expr {[dict get $::tst::contract slice pitch]/double([lindex [dict get $u box] 2]-[lindex [dict get $u box] 0])}] }
     }
-    # the plant: two 0.5 um metal1 squares gap apart, at a spot of the top cell 1 um clear of every
-    # instance box and every shape the top cell draws itself
+    # the plant: two 0.5 um metal1 squares a gap apart (one grid step under m1.2; at m1.2 exactly in
+    # the copy that must pass at the limit), at a spot of the top cell 1 um clear of every instance
+    # box and every shape the top cell draws itself
     set a 0.5; set clr 1.0
     set obst {}
     foreach u [dict get $top uses] { lappend obst [::tst::struct::xf [dict get $u tr] [dict get $u box]] }
@@ -116,8 +121,8 @@ if {"drc" in $only} {
     foreach r $obst { lassign $r p q s t; set bx1 [expr {min($bx1,$p)}]; set by1 [expr {min($by1,$q)}]; set bx2 [expr {max($bx2,$s)}]; set by2 [expr {max($by2,$t)}] }
     set spot ""
     for {set y [expr {ceil($by1*$unit)+$clr}]} {$spot eq "" && $y + $a + $clr < $by2*$unit} {set y [expr {$y+1.0}]} {
-        for {set x [expr {ceil($bx1*$unit)+$clr}]} {$x + 2*$a + $gap + $clr < $bx2*$unit} {set x [expr {$x+1.0}]} {
-            set f [list [expr {($x-$clr)/$unit}] [expr {($y-$clr)/$unit}] [expr {($x+2*$a+$gap+$clr)/$unit}] [expr {($y+$a+$clr)/$unit}]]
+        for {set x [expr {ceil($bx1*$unit)+$clr}]} {$x + 2*$a + $sp + $clr < $bx2*$unit} {set x [expr {$x+1.0}]} {
+            set f [list [expr {($x-$clr)/$unit}] [expr {($y-$clr)/$unit}] [expr {($x+2*$a+$sp+$clr)/$unit}] [expr {($y+$a+$clr)/$unit}]]
             set free 1
             foreach r $obst { if {[lindex $r 0] < [lindex $f 2] && [lindex $r 2] > [lindex $f 0] && [lindex $r 1] < [lindex $f 3] && [lindex $r 3] > [lindex $f 1]} { set free 0; break } }
             if {$free} { set spot [list $x $y]; break }
@@ -125,12 +130,15 @@ if {"drc" in $only} {
     }
     if {$spot eq ""} { puts "test_layout_gates: no free spot for the DRC plant in $cell"; exit 1 }
     lassign $spot x y
-    set x2 [expr {$x+$a+$gap}]
-    set plant [format "box %.3fum %.3fum %.3fum %.3fum\npaint metal1\nbox %.3fum %.3fum %.3fum %.3fum\npaint metal1" \
-        $x $y [expr {$x+$a}] [expr {$y+$a}] $x2 $y [expr {$x2+$a}] [expr {$y+$a}]]
-    set what [format "two %.2f um metal1 squares %.3f um apart (m1.2 %.3f um - grid %.3f um) at (%.2f, %.2f) um" $a $gap $sp $mfg $x $y]
+    proc pair {x y a gap} {
+        set x2 [expr {$x+$a+$gap}]
+        format "box %.3fum %.3fum %.3fum %.3fum\npaint metal1\nbox %.3fum %.3fum %.3fum %.3fum\npaint metal1" \
+            $x $y [expr {$x+$a}] [expr {$y+$a}] $x2 $y [expr {$x2+$a}] [expr {$y+$a}]
+    }
+    set what [format "two %.2f um metal1 squares at (%.2f, %.2f) um" $a $x $y]
+    set cases [list planted [pair $x $y $a [expr {$sp-$mfg}]] limit [pair $x $y $a $sp] control ""]
     set cmds {}
-    foreach {case p} [list planted $plant control ""] {
+    foreach {case p} $cases {
         set d [file join $root build test_drc $case]
         file delete -force $d; file mkdir $d/gds
         foreach c [list $cell $lane] { file copy $src/$c.mag $d/ }
@@ -141,8 +149,8 @@ if {"drc" in $only} {
     }
     set t0 [clock milliseconds]
     set res [runpar $cmds]
-    set dt [format %.1f [expr {([clock milliseconds]-$t0)/1e3}]]
-    foreach case {planted control} r $res {
+    puts [format "drc: 3 copies checked in %.1f s (two at a time)" [expr {([clock milliseconds]-$t0)/1e3}]]
+    foreach {case -} $cases r $res {
         lassign $r rc out
         set nm -1; regexp -line "^magic drc $cell: (\\d+)" $out -> nm
         set nk -1; set cats {}; regexp -line "^klayout drc $cell: (\\d+)\\s+\\(\[^)\]*\\) ?(.*)$" $out -> nk cats
@@ -151,10 +159,10 @@ if {"drc" in $only} {
             set magic_ok [expr {$nm > 0 && [llength $rules] && [llength [lsearch -all -inline -not -glob $rules "*(met1.2)*"]] == 0}]
             set kl_ok [expr {$nk > 0 && [dict keys $cats] eq "m1.2"}]
             set ok [expr {$rc == 1 && $magic_ok && $kl_ok}]
-            verdict "drc planted: $what" $ok "exit $rc (want 1), Magic $nm [join $rules {; }], KLayout $nk $cats ($dt s)"
+            verdict [format "drc planted: %s, %.3f um apart (m1.2 %.3f - grid %.3f)" $what [expr {$sp-$mfg}] $sp $mfg] $ok "exit $rc (want 1), Magic $nm [join $rules {; }], KLayout $nk $cats"
         } else {
             set ok [expr {$rc == 0 && $nm == 0 && $nk == 0}]
-            verdict "drc control (copy, same GDS write)" $ok "exit $rc (want 0), Magic $nm, KLayout $nk ($dt s)"
+            verdict [expr {$case eq "limit" ? [format "drc at the limit: %s, %.3f um apart (m1.2)" $what $sp] : "drc control (unplanted copy, same GDS write)"}] $ok "exit $rc (want 0), Magic $nm, KLayout $nk"
         }
         if {!$ok} { puts [indent $out] }
     }

@@ -27,8 +27,11 @@ Build intermediates (raw extractions, .ext, logs, resolved/stripped netlists) st
 dropped) against the schematic. `make views` also merges all built instances into
 build/views/lib/ (tst_tx.lef, tst_tx.v, tst_tx.spice).
 
-Structure check (`make structure`; `make structure-test` proves it fails on a copy without an
-edge dummy and on one with the ring's left side erased):
+Structure check (`make structure`; `make structure-test` proves it fails, .mag and .gds, on a
+copy without the left or the right edge dummy, with one slice too many or too few, with the
+ring's left side erased, with no contacts on its right side, and with a gap of the kit's minimum
+tap spacing in it; `make layout-gates-test` does the same for DRC, EM margin, the 50 KB view
+limit and fill density, tests/test_layout_gates.tcl):
 
     tclsh compiler/tiler/structure.tcl LAYOUT.mag|LAYOUT.gds CELL [-n N -l L]   # exit 0 pass, 1 fail, 2 error
 
@@ -71,8 +74,9 @@ current N x 1.75 mA at a static D (a legal idle state, the design case), 28 mA a
 
 Rail report (build/views/<cell>/rails.txt, proc `rails`): every via count is measured, from
 Magic's CIF of the built cell (kit cifoutput style, the rules that write the GDS; checked equal
-to the GDS cut count), in each junction's region; a row below the margin is flagged `<- BELOW`,
-and tests/test_views.tcl fails on such a report. The bus || line pair of each net is solved as a
+to the GDS cut count), in each junction's region; a row below the margin is flagged `<- BELOW`
+and fails the tile (and rails) step, exit 1, with a `FAIL rails <cell>: <segment> ...` line per
+such row (em_gate); tests/test_views.tcl also fails on such a report. The bus || line pair of each net is solved as a
 resistor network (sheet and cut resistances from the LEF): slice taps (the via1 contacts found
 on the bus) inject I_slice, every slice stack joins the layers, the termination takes the bus
 through its junction and the line through its via4 field. Rows: row rails, straps, rail-strap
