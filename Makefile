@@ -25,15 +25,24 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: gates all deps check-args oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci signoff-ci-l4
+.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test views-test verilog-test sweep layout-ci signoff-ci-l4
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
 
-# Python packages (CACE, matplotlib) in a venv under build/; tools are checked, not installed.
-deps: $(VENV)/.done
-	@for t in ngspice xschem magic netgen klayout tclsh; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
-	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice || { echo "missing kit: $(PDK_ROOT)/$(PDK)"; exit 1; }
+# Tools the project calls; make deps checks each (one line naming a missing one; .ci/run installs
+# iverilog and python3-venv where a clean machine lacks them), KLayout's Ruby and Python (the DRC
+# decks and bench/signoff_fill.rb are Ruby, layout/leafpng.py is Python), the venv module and the
+# kit (compiler/tst.tcl check-kit). Python packages (requirements.txt, pinned) in a venv under build/.
+DEPS_TOOLS := ngspice xschem magic netgen klayout tclsh iverilog vvp git python3
+deps: deps-tools $(VENV)/.done
+deps-tools:
+	@for t in $(DEPS_TOOLS); do command -v $$t >/dev/null || { echo "make deps: missing tool: $$t"; exit 1; }; done
+	@$(TCLSH) compiler/tst.tcl check-kit
+	@python3 -c 'import venv, ensurepip' 2>/dev/null || { echo "make deps: missing tool: python3-venv (python3 -m venv)"; exit 1; }
+	@mkdir -p build/deps; echo 'puts "klayout ruby ok"' >build/deps/ruby.rb; echo 'print("klayout python ok")' >build/deps/python.py
+	@klayout -b -r build/deps/ruby.rb 2>&1 | grep -qx 'klayout ruby ok' || { echo "make deps: missing tool: klayout with Ruby (klayout -b -r build/deps/ruby.rb fails)"; exit 1; }
+	@klayout -b -r build/deps/python.py 2>&1 | grep -qx 'klayout python ok' || { echo "make deps: missing tool: klayout with Python (klayout -b -r build/deps/python.py fails)"; exit 1; }
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
@@ -108,7 +117,7 @@ test: deps
 	stage layout $(MAKE) -s layout-ci; \
 	stage fill $(MAKE) -s fill-check; \
 	stage netlist $(MAKE) -s netlist; \
-	t4=$$(date +%s); ( TST_NG_THREADS=1 $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
+	t4=$$(date +%s); ( $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
 	  >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
 	stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
@@ -127,11 +136,23 @@ test: deps
 # The gates cannot pass what did not happen: the checker on planted results (every limit
 # just past on each side, never-settled/NaN/missing/failed runs, per-lane and per-instance
 # rows, the unmet list's XFAIL/XPASS), the sign-off driver's and CACE runner's exit codes, and
-# the swing-by-hand judge (tests/test_swing_hand.tcl) on planted values each side of its limits.
+# the swing-by-hand judge (tests/test_swing_hand.tcl) on planted values each side of its limits,
+# the environment (tests/test_env.tcl: one ngspice thread per run through ::tst::ng::command, one
+# folder per parallel deck, .gitignore, make deps naming a missing tool) and the rshunt judge on
+# planted results (tests/test_rshunt.tcl -selftest 1).
 gates:
 	$(TCLSH) tests/test_checker.tcl
 	$(TCLSH) tests/test_signoff_exit.tcl
 	$(TCLSH) tests/test_swing_hand.tcl -selftest 1
+	$(TCLSH) tests/test_env.tcl
+	$(TCLSH) tests/test_rshunt.tcl -selftest 1
+
+# rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C
+# 1.8 V, short form, both runs side by side, every figure judged by bench/signoff_validate.tcl
+# (docs/rshunt.md). Not in make test: it fails today (the CM settling time moves, docs/rshunt.md).
+# Measured 2026-12-17: 93 s / 106 s CPU (1e12 / 1e14), 106 s wall on 2 cores.
+rshunt-test: netlist
+	$(TCLSH) tests/test_rshunt.tcl -dut tst_tx_s4_l1 -alt 1e14
 
 # The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
 # (the typ form); its corners run in make signoff-short / signoff.

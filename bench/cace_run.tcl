@@ -93,11 +93,6 @@ proc ::tst::cr::main {argv} {
     if {![dict exists $o -tag]} { dict set o -tag cace_$form }
     lassign [::tst::dut::parse $dut] n l
     set t0 [::tcl::clock::milliseconds]
-    # fewer runs than cores: the spare cores go to ngspice's threads (cace/gen.tcl writes the
-    # thread count into the .spiceinit CACE copies into every run)
-    if {![info exists ::env(TST_NG_THREADS)]} {
-        set ::env(TST_NG_THREADS) [::tst::ng::threads_for [llength [::tst::spec::conditions $form]]]
-    }
     exec tclsh [file join $root cace gen.tcl] $dut -form $form
     set ydir [expr {$form eq "long" ? [file join $root cace $dut] : [file join $root build cace $dut $form]}]
     set yaml [file join $ydir $dut.yaml]

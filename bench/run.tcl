@@ -2,7 +2,8 @@
 # Plain-ngspice path of the benches: substitute the CACE placeholders of an xschem
 # testbench template, netlist it with xschem, run ngspice, analyse, write results.
 #   tclsh bench/run.tcl BENCH DUT CORNER TEMP VDD ?-source schematic|rcx? ?-form short|long?
-#       ?-dutnet PATH? ?-rundir DIR? ?-tmax T? ?-simopts {k=v ..}?
+#       ?-dutnet PATH? ?-rundir DIR? ?-tmax T? ?-simopts {k=v ..}? ?-rshunt R?
+#   -rshunt: the decks' .option rshunt instead of bench/lib/benches.tcl's (tests/test_rshunt.tcl);
 #   -dutnet: simulate this DUT netlist instead of the one of -source (e.g. a faulted copy);
 #   -rundir: run folder instead of build/sim/<source>/<dut>/<bench>/<tag> (parallel runs).
 # Prints RESULT lines and writes results.tcl (a dict) in the run folder.
@@ -44,12 +45,10 @@ proc ::tst::run::netlist_bench {rundir sch dut} {
 }
 
 proc ::tst::run::ngspice {rundir deck} {
-    ::tst::ng::spiceinit $rundir
-    set log [file join $rundir ngspice.log]
-    if {[catch {exec sh -c "cd [list $rundir] && ngspice -b [list [file tail $deck]] >ngspice.log 2>&1"} err]} {
-        error "ngspice failed in $rundir: $err"
+    if {![::tst::ng::batch $rundir [file tail $deck] ngspice.log]} {
+        error "ngspice failed in $rundir (see [file join $rundir ngspice.log])"
     }
-    return $log
+    return [file join $rundir ngspice.log]
 }
 
 # .option cards of the loop-gain decks (bench/lib/stb.tcl builds its own): the transient
@@ -75,8 +74,7 @@ proc ::tst::run::run_stb {rundir dutnet dut l corner temp vdd src} {
 }
 
 proc ::tst::run::main {argv} {
-    # ngspice's OpenMP thread count is written into each deck's .spiceinit (::tst::ng::spiceinit:
-    # 1 unless a sweep with spare cores sets TST_NG_THREADS); OMP_NUM_THREADS does not set it
+    # one ngspice thread per run: each run folder's .spiceinit (::tst::ng::spiceinit)
     lassign $argv bench dut corner temp vdd
     set opts [dict create -source schematic -form short]
     foreach {k v} [lrange $argv 5 end] { dict set opts $k $v }
@@ -87,6 +85,7 @@ proc ::tst::run::main {argv} {
     # simulator settings for experiments (bench/lib/benches.tcl holds the defaults)
     if {[dict exists $opts -tmax]} { set ::tst::bench::tmax [dict get $opts -tmax] }
     if {[dict exists $opts -simopts]} { lappend ::tst::bench::options {*}[dict get $opts -simopts] }
+    if {[dict exists $opts -rshunt]} { ::tst::bench::rshunt [dict get $opts -rshunt] }
     set tag ${corner}_${temp}_$vdd
     if {[dict exists $opts -seed]} { append tag _seed[dict get $opts -seed] }
     set rundir [file join $::tst::ng::root build sim $src $dut $bench $tag]

@@ -90,8 +90,6 @@ proc ::tst::sweep::main {argv} {
     set ::tst::sweep::report {}
     set t0 [::tcl::clock::milliseconds]
     set J [jobs $opts]
-    # fewer decks than cores: the spare cores go to ngspice's device-load threads
-    if {![info exists ::env(TST_NG_THREADS)]} { set ::env(TST_NG_THREADS) [::tst::ng::threads_for [llength $J]] }
     run_all $J
     set results {}
     set nfail 0

@@ -95,7 +95,7 @@ proc ::tst::cace::main {argv} {
     set b [file join build cace $dut]
     set tdir [file join $root $b templates_$form]
     file mkdir $dir $tdir
-    # the kit's spinit plus the ngspice thread count (::tst::ng::spiceinit); CACE copies the
+    # the kit's spinit plus one ngspice thread (::tst::ng::spiceinit); CACE copies the
     # file named here into each run (relative to the folder CACE is started in: the root)
     ::tst::ng::spiceinit [file join $root $b]
     set ::tst::cace::spiceinit [file join $b .spiceinit]

@@ -2,7 +2,10 @@
 # TransmitSliceTiler compiler entry point.
 #   tclsh compiler/tst.tcl oppoint            characterise, size, write spec/sizing.tcl + report
 #   tclsh compiler/tst.tcl schematics         generate xschem leaf/lane/top schematics from the sizing
-#   tclsh compiler/tst.tcl check-args N L     validate an instance request
+#   tclsh compiler/tst.tcl check-args N L     validate an instance request (and the kit)
+#   tclsh compiler/tst.tcl check-kit          the kit: $PDK_ROOT/$PDK (PDK default sky130A)
+# A missing kit (PDK=nokit, PDK_ROOT unset or a missing folder) or a bad request: one
+# `tst: error:` line, exit 2, before anything is written.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib sizing.tcl]
 
@@ -22,6 +25,9 @@ proc ::tst::cli::check_args {n l} {
     if {![string is integer -strict $l]} { die "LANES must be an integer $l0..$l1, got '$l'" }
     if {$n < $n0 || $n > $n1} { die "SLICES=$n out of range $n0..$n1" }
     if {$l < $l0 || $l > $l1} { die "LANES=$l out of range $l0..$l1" }
+    check_kit
+}
+proc ::tst::cli::check_kit {} {
     if {[catch {::tst::ng::modellib} err]} { die $err }
 }
 
@@ -48,13 +54,17 @@ proc ::tst::cli::oppoint {} {
 if {[info script] eq $::argv0} {
     set cmd [lindex $argv 0]
     switch -- $cmd {
-        oppoint { ::tst::cli::oppoint }
+        oppoint { ::tst::cli::check_kit; ::tst::cli::oppoint }
         check-args { ::tst::cli::check_args [lindex $argv 1] [lindex $argv 2] }
+        check-kit { ::tst::cli::check_kit }
         schematics {
+            set req [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : {4 1}}]
+            if {[llength $req] % 2} { ::tst::cli::die "schematics takes SLICES LANES pairs, got '$req'" }
+            foreach {n l} $req { ::tst::cli::check_args $n $l }
             source [file join $here lib schgen.tcl]
             source [file join $here cells cells.tcl]
             ::tst::cells::generate_all {*}[lrange $argv 1 end]
         }
-        default { ::tst::cli::die "unknown command '$cmd' (oppoint | schematics | check-args)" }
+        default { ::tst::cli::die "unknown command '$cmd' (oppoint | schematics | check-args | check-kit)" }
     }
 }

@@ -96,16 +96,15 @@ file delete -force $rd; file mkdir $rd
 set ports [::tst::bench::dut_ports $nl]
 set inst "X1 [lmap p $ports {::tst::bench::port_net $p}] $dut"
 set L [list "* static swing, $dut $src: D0 high, CMFB VB by an ideal loop (bench only)" \
-    ".lib [::tst::ng::modellib] tt" ".include $net" ".temp 27" ".option klu rshunt=1e12" \
+    ".lib [::tst::ng::modellib] tt" ".include $net" ".temp 27" ".option klu rshunt=[::tst::bench::rshunt]" \
     "Vdd vdd 0 $vdd" "Vck ckcm 0 0"]
 for {set i 0} {$i < $nl} {incr i} { lappend L "Vd$i d$i 0 [expr {$i == 0 ? $vdd : 0}]" }
 lappend L $inst
 if {[catch {vbnode $net $dut} vb]} { bad $vb } else {
     lappend L "Bvb $vb 0 V = 0.8 + 20*((v(txp0)+v(txn0))/2 - [expr {$vdd/2.0}])" \
-        ".control" "set num_threads=1" "op" "let vod = v(txp0)-v(txn0)" "echo RESULT vod=\$&vod" ".endc" ".end"
+        ".control" "op" "let vod = v(txp0)-v(txn0)" "echo RESULT vod=\$&vod" ".endc" ".end"
     set fh [open [file join $rd static.sp] w]; puts $fh [join $L \n]; close $fh
-    ::tst::ng::spiceinit $rd
-    catch {exec sh -c "cd [list $rd] && ngspice -b static.sp >static.log 2>&1"}
+    ::tst::ng::batch $rd static.sp static.log
     set fh [open [file join $rd static.log]]; set lg [read $fh]; close $fh
     set vs [expr {[regexp {RESULT vod=(\S+)} $lg -> v] ? $v : "FAILED"}]
     lassign [judge "static swing ($src, tt 27 C $vdd V)" $vs $pred_s [dict get $o -tolstatic]] ok txt

@@ -90,7 +90,21 @@ namespace eval ::tst::bench {
     # op failed, timestep too small"); on the s4_l4 schematic at tt they failed and the transient op
     # ran > 20 min where the op with rshunt takes 8 s. 1e12 ohm to ground at every node (1.8 pA at
     # 1.8 V) defines them; over a 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
+    # The rshunt value lives here only (::tst::bench::rshunt reads and overrides it; bench/run.tcl
+    # -rshunt). At 1e14 (docs/rshunt.md, make rshunt-test) every steady-state figure of s4_l1
+    # holds, but the CM settling time moves (424 -> 315 ns): rshunt sets the t=0 state of the
+    # floating nodes the transient starts from.
     variable options {klu method=gear rshunt=1e12}
+}
+# The rshunt value of the bench decks; with a value, set it (an experiment: bench/run.tcl -rshunt).
+proc ::tst::bench::rshunt {{value ""}} {
+    variable options
+    set i [lsearch -glob $options rshunt=*]
+    if {$value ne ""} {
+        if {![string is double -strict $value] || $value <= 0} { error "rshunt must be a resistance > 0, got '$value'" }
+        lset options $i rshunt=$value
+    }
+    return [string range [lindex $options $i] [string length rshunt=] end]
 }
 proc ::tst::bench::tran_line {tstop} {
     variable tstep; variable tmax

@@ -12,7 +12,7 @@
 # static in PH2 (CKCM = 0), the net left floating in that phase (VB with B3/B4 through
 # the PH2 switches) tied to its recorded value by a DC-only element (see ltie).
 # All procs raise a Tcl error when a step fails; no figure is ever invented.
-if {[info commands ::tst::ng::spiceinit] eq ""} {
+if {[info commands ::tst::ng::batch] eq ""} {
     source [file join [file dirname [info script]] .. .. compiler lib ngspice.tcl]
 }
 namespace eval ::tst::stb {
@@ -360,9 +360,8 @@ proc ::tst::stb::Write {file lines} {
 
 # Run a deck in its folder; the named output files must appear.
 proc ::tst::stb::ngspice {rundir deck log outs} {
-    ::tst::ng::spiceinit $rundir
     foreach o $outs { file delete -force [file join $rundir $o] }
-    catch {exec sh -c "cd [list $rundir] && ngspice -b [list $deck] >[list $log] 2>&1"}
+    ::tst::ng::batch $rundir $deck $log
     foreach o $outs {
         if {![file exists [file join $rundir $o]]} {
             error "stb: ngspice ($deck) wrote no $o; see [file join $rundir $log]"

@@ -85,14 +85,17 @@ end
 }]
 }
 
-# Run all corners in parallel; returns a dict corner -> list of RESULT dicts.
+# Run all corners in parallel, each deck in its own run folder builddir/<corner>/ (its own
+# .spiceinit, cwd and output; ::tst::ng::run_parallel writes the .spiceinit and refuses decks
+# that share a folder); returns a dict corner -> list of RESULT dicts.
 proc ::tst::char::run {builddir vdd lp ln vd_p vd_n ob} {
     variable corners
-    file mkdir $builddir
-    ::tst::ng::spiceinit $builddir
     set decks [list]
     foreach c $corners {
-        set f [file join $builddir char_$c.sp]
+        set d [file join $builddir $c]
+        file delete -force $d
+        file mkdir $d
+        set f [file join $d char_$c.sp]
         set fh [open $f w]; puts $fh [deck $c $vdd $lp $ln $vd_p $vd_n $ob]; close $fh
         lappend decks $f
     }

@@ -4,13 +4,21 @@ namespace eval ::tst::ng {}
 # Root of the repository (two levels above this file).
 set ::tst::ng::root [file normalize [file join [file dirname [info script]] .. ..]]
 
-# Kit model library; fail loudly if the kit is missing.
-proc ::tst::ng::modellib {} {
+# The kit folder $PDK_ROOT/$PDK (PDK defaults to sky130A, the one kit the compiler knows); a
+# one-line error when PDK_ROOT is not set or the folder is missing (PDK=nokit, a wrong PDK_ROOT).
+proc ::tst::ng::kit {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set: the sky130A kit is required"
     }
     set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-    set lib [file join $::env(PDK_ROOT) $pdk libs.tech combined sky130.lib.spice]
+    set k [file join $::env(PDK_ROOT) $pdk]
+    if {![file isdirectory $k]} { error "kit not found: $k (PDK_ROOT=$::env(PDK_ROOT), PDK=$pdk; the sky130A kit is required)" }
+    return $k
+}
+
+# Kit model library; fail loudly if the kit is missing.
+proc ::tst::ng::modellib {} {
+    set lib [file join [kit] libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} { error "kit model library not found: $lib" }
     return $lib
 }
@@ -22,39 +30,47 @@ proc ::tst::ng::check_corner {c} {
     return $c
 }
 
-# Copy the kit's spinit beside a deck (CACE does the same), plus the OpenMP thread count.
+# The .spiceinit of a run folder: the kit's spinit (CACE copies the same) and one ngspice thread.
 # ngspice-45 (built with OpenMP) loads BSIM4 devices on `num_threads` threads, 2 unless set;
-# OMP_NUM_THREADS does not change it. Measured on the s4_l1 schematic tran deck: 1 thread
-# 78 s CPU / 79 s wall, 2 threads 110 s CPU / 57 s wall. A sweep that keeps every core busy
-# therefore runs 1 thread per deck (1.4x the throughput); see threads.
+# OMP_NUM_THREADS does not change it. One thread per run, always: the project's runners put JOBS
+# runs side by side, and a second thread costs CPU (measured on the s4_l1 schematic tran deck:
+# 1 thread 78 s CPU / 79 s wall, 2 threads 110 s CPU / 57 s wall). tests/test_env.tcl reads the
+# thread count of a run's ngspice process.
 proc ::tst::ng::spiceinit {dir} {
-    set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-    set src [file join $::env(PDK_ROOT) $pdk libs.tech ngspice spinit]
+    set src [file join [kit] libs.tech ngspice spinit]
     file mkdir $dir
     file copy -force $src [file join $dir .spiceinit]
     set fh [open [file join $dir .spiceinit] a]
-    puts $fh "set num_threads=[threads]"
+    puts $fh "set num_threads=1"
     close $fh
 }
 
-# ngspice threads per deck: $TST_NG_THREADS (set by a sweep from its job count), else 1.
-proc ::tst::ng::threads {} {
-    if {[info exists ::env(TST_NG_THREADS)] && [string is integer -strict $::env(TST_NG_THREADS)] \
-        && $::env(TST_NG_THREADS) >= 1} { return $::env(TST_NG_THREADS) }
-    return 1
+# The one way the project starts ngspice (tests/test_env.tcl fails on any other): the command
+# (a list for exec or open |) that runs deck (relative to rundir, or absolute) in batch mode with
+# rundir as its working folder, after writing rundir's .spiceinit. Each run needs its own rundir:
+# ngspice reads .spiceinit and writes its output files there. With log, stdout and stderr go to
+# that file (relative to rundir).
+proc ::tst::ng::command {rundir deck {log ""}} {
+    spiceinit $rundir
+    set c "cd [list $rundir] && exec ngspice -b [list $deck]"
+    if {$log ne ""} { append c " >[list $log] 2>&1" }
+    return [list sh -c $c]
 }
 
-# Threads per deck for njobs decks run JOBS at a time: spare cores go to the decks (at most 2,
-# the measured case) when there are fewer decks than cores.
-proc ::tst::ng::threads_for {njobs} {
-    set c [ncpu]
-    expr {max(1, min(2, $c / max(1, min($njobs, $c))))}
+# Run one deck in its run folder (command); output to log in rundir. Returns 1 when ngspice
+# exited 0 (callers that judge by the files the deck writes may ignore it).
+proc ::tst::ng::batch {rundir deck {log ngspice.log}} {
+    expr {![catch {exec {*}[command $rundir $deck $log]}]}
 }
 
-# Run several decks in parallel (one ngspice process each, at most $jobs at once);
-# returns a list of stdout texts in deck order. A deck that exits non-zero is an error.
+# Run several decks in parallel (one ngspice process each, at most $jobs at once), each in its
+# own folder (the deck's; two decks in one folder are an error: they would share .spiceinit and
+# output files); returns a list of stdout texts in deck order. A deck that exits non-zero is an
+# error.
 proc ::tst::ng::run_parallel {decks {jobs 0}} {
     if {$jobs <= 0} { set jobs [::tst::ng::ncpu] }
+    set dirs [lmap d $decks {file normalize [file dirname $d]}]
+    if {[llength [lsort -unique $dirs]] != [llength $dirs]} { error "run_parallel: decks share a run folder: $decks" }
     set out [lrepeat [llength $decks] ""]
     set pending [list]
     set idx 0
@@ -63,8 +79,7 @@ proc ::tst::ng::run_parallel {decks {jobs 0}} {
     while {$idx < $n || [dict size $running] > 0} {
         while {$idx < $n && [dict size $running] < $jobs} {
             set deck [lindex $decks $idx]
-            set dir [file dirname $deck]
-            set fh [open "|sh -c {cd [list $dir] && exec ngspice -b [list [file tail $deck]] 2>&1}" r]
+            set fh [open |[concat [command [file dirname $deck] [file tail $deck]] [list 2>@1]] r]
             fconfigure $fh -blocking 1
             dict set running $fh $idx
             incr idx

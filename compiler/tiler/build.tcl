@@ -22,11 +22,12 @@ set steps {tile drc lvs}; set noslice 0
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k { -steps { set steps $v } -noslice { set noslice $v } default { die "unknown option '$k'" } }
 }
-if {![string is integer -strict $n]} { die "SLICES must be an integer 2..16, got '$n'" }
-if {![string is integer -strict $l]} { die "LANES must be an integer 1..4, got '$l'" }
-if {$n < 2 || $n > 16} { die "SLICES=$n out of range 2..16" }
-if {$l < 1 || $l > 4} { die "LANES=$l out of range 1..4" }
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set: the sky130A kit is required" }
+# the request and the kit (PDK_ROOT, PDK): the compiler's own check, whose limits are
+# ::tst::op::limits and whose kit check is ::tst::ng::kit; its one error line is passed on
+if {[catch {exec [info nameofexecutable] [file join $root compiler tst.tcl] check-args $n $l 2>@1} e]} {
+    regsub {\n?child process exited abnormally$} $e {} e
+    puts stderr [string trim $e]; exit 2
+}
 set tech $env(PDK_ROOT)/sky130A/libs.tech
 if {![file readable $tech/magic/sky130A.magicrc]} { die "sky130A kit not found under PDK_ROOT=$env(PDK_ROOT)" }
 foreach t {magic netgen klayout} { if {[auto_execok $t] eq ""} { die "missing tool: $t" } }

@@ -157,7 +157,7 @@ proc sch_judge {name d plan} {
 proc ::tst::flt::limtext {s} { return "[::tst::unmet::limit_text $s] [dict get $s unit]" }
 proc ::tst::flt::tail {f} { if {[file exists $f]} { string range [::tst::flt::slurp $f] end-300 end } else { return "" } }
 
-# one ngspice thread per deck (the default of ::tst::ng::spiceinit): the benches run side by side
+# one ngspice thread per deck (::tst::ng::spiceinit): the benches run side by side
 set running 0; set queue $jobs; set done 0
 proc start_next {} {
     global queue running

@@ -26,8 +26,11 @@ proc mag_true {f} { expr {$::T0/hypot(1, 2*$::pi*$f*$::tau)} }
 
 set data [file join $tmp tian_rc.data]
 file delete -force $data
-catch {exec sh -c "cd [list $tmp] && ngspice -b [list [file join $root tests cases tian_rc.sp]] >ngspice.log 2>&1"}
+# its own run folder and .spiceinit (one ngspice thread), like every ngspice run of the project
+::tst::ng::batch $tmp [file join $root tests cases tian_rc.sp] ngspice.log
 check ngspice_wrote_data [file exists $data] "no $data (see $tmp/ngspice.log)"
+set fh [open [file join $tmp .spiceinit]]; set si [read $fh]; close $fh
+check spiceinit_one_thread [regexp -line {^set num_threads=1$} $si] "$tmp/.spiceinit:\n$si"
 if {[file exists $data]} {
     set a [::tst::stb::read_ac $data]
     set f [dict get $a f]

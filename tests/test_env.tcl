@@ -1,0 +1,232 @@
+#!/usr/bin/env tclsh
+# Environment and resources (issue 15, item 4):
+#   tclsh tests/test_env.tcl            (make gates)
+# 1. One ngspice thread everywhere: no source file of the project starts ngspice except through
+#    ::tst::ng::command (compiler/lib/ngspice.tcl), which runs the deck in its run folder after
+#    ::tst::ng::spiceinit wrote that folder's .spiceinit; CACE's datasheets name a .spiceinit
+#    written by that proc (CACE copies it into each run folder).
+# 2. A tiny deck (two sky130 nfets, a transient) through the project's runner (::tst::ng::batch)
+#    in build/test_env/threads/: ngspice's own output must show num_threads=1 (the variable as
+#    ngspice read it from the run folder's .spiceinit) and 1 thread in the ngspice process after
+#    the BSIM4 transient (printed from inside the run by ngspice's `shell`: the task count of
+#    the ngspice process in /proc). The folder's .spiceinit must hold `set num_threads=1`.
+# 3. Parallel decks have one folder each: ::tst::ng::run_parallel runs two tiny decks that write
+#    the same file name into their own folders; it refuses decks that share a folder; the
+#    characterisation (::tst::char::run) hands it one folder per corner.
+# 4. .gitignore holds *.spef *.def *.log.
+# 5. make deps names a missing tool in one line (each tool of the Makefile's DEPS_TOOLS left out
+#    of PATH in turn), and passes with all of them.
+# Every check is also run on planted wrong input (a raw ngspice call, a .spiceinit with 2
+# threads, a shared folder, a .gitignore without *.def, a PATH without the tool), which must
+# FAIL. Exit 1 on any failure.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root compiler lib ngspice.tcl]
+set pass 0; set fail 0
+proc check {name ok {detail ""}} {
+    if {$ok} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: $detail"; incr ::fail }
+}
+proc slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+set out [file join $root build test_env]
+file delete -force $out
+file mkdir $out
+
+# --- 1. every ngspice start goes through ::tst::ng::command --------------------------------------
+# Lines of text (file name for the report) that start ngspice: `ngspice -b ..`, `exec ngspice`,
+# `&& ngspice`, `{*}ngspice`, `"|ngspice`, `[list ngspice ..]`, "ngspice" as a list word, or
+# `ngspice deck.sp`. Comment lines are left out. Returns {lineno line} pairs.
+proc ng_calls {text} {
+    set hits {}
+    set n 0
+    set res {
+        {\mngspice\s+-}
+        {(exec|&&|;|\{\*\}|\(|"\|)\s*ngspice\M}
+        {\[list\s+ngspice\M}
+        {["']ngspice["']}
+        {\mngspice\s+\S+\.(sp|spice|cir|net)\M}
+    }
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^\s*#} $line]} continue
+        foreach re $res { if {[regexp $re $line]} { lappend hits [list $n [string trim $line]]; break } }
+    }
+    return $hits
+}
+# Offending calls in a file: any call, except the one inside proc ::tst::ng::command of
+# compiler/lib/ngspice.tcl (which must exist, once).
+proc ng_offences {rel text} {
+    set hits [ng_calls $text]
+    if {$rel ne "compiler/lib/ngspice.tcl"} { return [lmap h $hits { list $rel {*}$h }] }
+    set lines [split $text \n]
+    set a [lsearch -regexp $lines {^proc ::tst::ng::command }]
+    set b [expr {$a < 0 ? -1 : $a + [lsearch -regexp [lrange $lines $a end] {^\}}]}]
+    set bad {}; set inside 0
+    foreach h $hits {
+        set ln [expr {[lindex $h 0] - 1}]
+        if {$ln > $a && $ln < $b && $a >= 0} { incr inside } else { lappend bad [list $rel {*}$h] }
+    }
+    if {$inside != 1} { lappend bad [list $rel 0 "$inside ngspice calls inside proc ::tst::ng::command (must be 1)"] }
+    return $bad
+}
+set files [lsort [split [string trim [exec git -C $root ls-files --cached --others --exclude-standard]] \n]]
+set scanned {}
+set offences {}
+foreach f $files {
+    if {![regexp {\.(tcl|py|rb|sh|mk)$|(^|/)Makefile$|^\.ci/run$} $f]} continue
+    set p [file join $root $f]
+    if {![file isfile $p]} continue
+    lappend scanned $f
+    lappend offences {*}[ng_offences $f [slurp $p]]
+}
+check "ngspice started only by ::tst::ng::command ([llength $scanned] files scanned)" \
+    [expr {[llength $offences] == 0 && "compiler/lib/ngspice.tcl" in $scanned}] [join [lmap o $offences {join $o :}] \n]
+# planted: each form of a raw call is found; prose and the project's own procs are not (@NG@
+# stands for the program's name, so that these lines are no calls of this file)
+set planted [string map {@NG@ ngspice} {
+    {exec sh -c "cd [list $d] && @NG@ -b deck.sp"} 1
+    {set fh [open "|@NG@ -b x.sp" r]} 1
+    {exec @NG@ $deck} 1
+    {exec {*}[list @NG@ --batch $deck]} 1
+    {subprocess.run(["@NG@", "-b", deck])} 1
+    {	@NG@ -b tb.spice >tb.log} 1
+    {puts "plain @NG@ run failed"} 0
+    {    @NG@ $rundir $net} 0
+    {| Transient rows | @NG@   | x |} 0
+    {    # exec @NG@ -b deck.sp (a comment)} 0
+}]
+foreach {line want} $planted {
+    set got [expr {[llength [ng_calls $line]] > 0}]
+    check "scanner on planted line: [expr {$want ? "raw call found" : "no call"}]: $line" [expr {$got == $want}]
+}
+set np [ng_offences compiler/lib/ngspice.tcl [string map {"proc ::tst::ng::command " "proc ::tst::ng::kommand "} [slurp [file join $root compiler lib ngspice.tcl]]]]
+check "scanner on planted ngspice.tcl without proc ::tst::ng::command: offence" [expr {[llength $np] > 0}] $np
+# CACE runs ngspice itself: every datasheet names a .spiceinit, which cace/gen.tcl writes with
+# ::tst::ng::spiceinit
+set gen [slurp [file join $root cace gen.tcl]]
+check "cace/gen.tcl writes the datasheets' spiceinit_path with ::tst::ng::spiceinit" \
+    [expr {[regexp {::tst::ng::spiceinit} $gen] && [regexp {spiceinit_path: \$::tst::cace::spiceinit} $gen]}]
+foreach y [glob -nocomplain [file join $root cace * *.yaml]] {
+    set t [slurp $y]
+    set nt [regexp -all {\mngspice:} $t]; set ns [regexp -all {ngspice: \{[^\n]*spiceinit_path: build/cace/[^/]+/\.spiceinit} $t]
+    check "[file tail $y]: each ngspice tool entry names the project .spiceinit ($ns of $nt)" [expr {$nt > 0 && $ns == $nt}]
+}
+
+# --- 2. one thread, from ngspice's own output ---------------------------------------------------
+# The deck prints num_threads as ngspice read it, runs a BSIM4 transient, then (through `shell`)
+# the task count of its own ngspice process. Returns {num_threads tasks}.
+proc thread_deck {dir} {
+    spit [file join $dir tasks.sh] {p=$PPID
+while [ "$(cat /proc/$p/comm 2>/dev/null)" != ngspice ] && [ "$p" -gt 1 ]; do p=$(awk '{print $4}' /proc/$p/stat); done
+echo "RESULT tasks=$(ls /proc/$p/task | wc -l) comm=$(cat /proc/$p/comm)"
+}
+    spit [file join $dir t.sp] "* one-thread check (tests/test_env.tcl)
+.lib [::tst::ng::modellib] tt
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XM2 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+R1 d vdd 1k
+Vdd vdd 0 1.8
+Vg g 0 PULSE(0 1.8 0 1n 1n 5n 10n)
+.control
+echo RESULT num_threads=\$num_threads
+tran 0.1n 20n
+shell sh tasks.sh
+.endc
+.end
+"
+}
+proc thread_read {log} {
+    set t [slurp $log]
+    set nt [expr {[regexp {RESULT num_threads=(\S*)} $t -> v] ? $v : "none"}]
+    set tk [expr {[regexp {RESULT tasks=(\d+) comm=ngspice} $t -> v] ? $v : "none"}]
+    list $nt $tk
+}
+set td [file join $out threads]
+thread_deck $td
+set rc [::tst::ng::batch $td t.sp ngspice.log]
+lassign [thread_read [file join $td ngspice.log]] nt tk
+check "runner: ngspice exit 0" $rc [file join $td ngspice.log]
+check "runner: ngspice read num_threads=1 from the run folder's .spiceinit" [expr {$nt eq "1"}] "num_threads=$nt"
+check "runner: 1 thread in the ngspice process after a BSIM4 transient" [expr {$tk eq "1"}] "tasks=$tk"
+check "runner: run folder .spiceinit holds set num_threads=1" [regexp -line {^set num_threads=1$} [slurp [file join $td .spiceinit]]]
+# planted: the same deck with a second thread set after the project's line (the later one wins)
+set pd [file join $out threads_planted]
+thread_deck $pd
+set cmd [::tst::ng::command $pd t.sp ngspice.log]
+set fh [open [file join $pd .spiceinit] a]; puts $fh "set num_threads=2"; close $fh
+catch {exec {*}$cmd}
+lassign [thread_read [file join $pd ngspice.log]] nt2 tk2
+check "planted .spiceinit with num_threads=2: the check reads 2 and 2 threads" [expr {$nt2 eq "2" && $tk2 eq "2"}] "num_threads=$nt2 tasks=$tk2"
+
+# --- 3. one folder per parallel deck ----------------------------------------------------------------
+set pdecks {}
+foreach k {a b} {
+    set d [file join $out par $k]
+    spit [file join $d same.sp] "* $k\nR1 x 0 1k\nV1 x 0 1\n.control\nop\necho $k > same.txt\necho RESULT deck=$k\n.endc\n.end\n"
+    lappend pdecks [file join $d same.sp]
+}
+set outs [::tst::ng::run_parallel $pdecks 2]
+set okp 1
+foreach k {a b} txt $outs {
+    set d [file join $out par $k]
+    if {![string match "*RESULT deck=$k*" $txt] || ![file exists [file join $d same.txt]] || [string trim [slurp [file join $d same.txt]]] ne $k \
+        || ![regexp -line {^set num_threads=1$} [slurp [file join $d .spiceinit]]]} { set okp 0 }
+}
+check "run_parallel: each deck in its own folder (own .spiceinit with 1 thread, own output file)" $okp
+set shared [list [file join $out par a same.sp] [file join $out par a other.sp]]
+check "run_parallel refuses planted decks that share a folder" [catch {::tst::ng::run_parallel $shared 2} e] $e
+# characterisation: the decks ::tst::char::run hands to run_parallel (stubbed: no simulation)
+source [file join $root compiler lib characterise.tcl]
+rename ::tst::ng::run_parallel ::tst::ng::run_parallel_real
+proc ::tst::ng::run_parallel {decks {jobs 0}} {
+    set ::char_decks $decks
+    lmap d $decks { string cat "RESULT dev=x t=27" }
+}
+::tst::char::run [file join $out char] 1.8 0.5 0.5 1.0 0.7 {rb_l 10 wb 1 lb 1 kw 1 kl 1}
+rename ::tst::ng::run_parallel {}
+rename ::tst::ng::run_parallel_real ::tst::ng::run_parallel
+set cd [lmap d $::char_decks { file dirname $d }]
+check "characterisation: one run folder per corner deck ([llength $cd] decks)" \
+    [expr {[llength $cd] == [llength $::tst::char::corners] && [llength [lsort -unique $cd]] == [llength $cd]}] $::char_decks
+
+# --- 4. .gitignore -------------------------------------------------------------------------------
+proc ignores_missing {text} {
+    set lines [lmap l [split $text \n] { string trim $l }]
+    lmap p {*.spef *.def *.log} { expr {$p in $lines ? [continue] : $p} }
+}
+set miss [ignores_missing [slurp [file join $root .gitignore]]]
+check ".gitignore holds *.spef *.def *.log" [expr {[llength $miss] == 0}] "missing: $miss"
+check "planted .gitignore without *.def: named" [expr {[ignores_missing "*.spef\n*.log\n"] eq "*.def"}]
+
+# --- 5. make deps names a missing tool ----------------------------------------------------------
+set make [auto_execok make]
+set tools [exec $make -s -C $root --no-print-directory --eval {print-deps-tools: ; @echo $(DEPS_TOOLS)} print-deps-tools]
+check "Makefile DEPS_TOOLS names the tools ([llength $tools])" [expr {[llength $tools] >= 9 && "iverilog" in $tools && "klayout" in $tools}] $tools
+# a PATH of links to every tool but one (and to nothing else the tool loop needs)
+proc pathwithout {skip} {
+    set d [file join $::out path_no_$skip]
+    file mkdir $d
+    foreach t $::tools {
+        if {$t eq $skip} continue
+        set x [auto_execok $t]
+        if {$x ne ""} { file link -symbolic [file join $d $t] [lindex $x 0] }
+    }
+    return $d
+}
+proc deps_tools {path} {
+    set rc [catch {exec env PATH=$path $::make -s -C $::root --no-print-directory deps-tools 2>@1} txt]
+    regsub {\n?child process exited abnormally$} $txt {} txt
+    # make's own report of a failed recipe is make's, not the project's
+    set lines [lsearch -all -inline -not -regexp [split [string trim $txt] \n] {^make(\[\d+\])?: \*\*\*}]
+    list $rc $lines
+}
+foreach t $tools {
+    lassign [deps_tools [pathwithout $t]] rc lines
+    check "make deps-tools without $t: one line naming it, exit != 0" \
+        [expr {$rc != 0 && [llength $lines] == 1 && [string match "*missing tool: $t*" [lindex $lines 0]]}] "rc $rc: [join $lines \n]"
+}
+lassign [deps_tools $::env(PATH)] rc lines
+check "make deps-tools with every tool: exit 0" [expr {$rc == 0}] [join $lines \n]
+
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

@@ -78,9 +78,14 @@ build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted
 
 ## Tools and versions
 
-ngspice-45, xschem 3.4.x, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, tclsh 8.6,
-kit sky130A (open_pdks) at `$PDK_ROOT` (default /opt/pdk). Python only inside
-`build/venv` (cace, matplotlib, numpy from `requirements.txt`).
+ngspice-45, xschem 3.4.x, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (with Ruby and
+Python), tclsh 8.6, Icarus Verilog (iverilog, vvp), git, python3 with venv, kit sky130A
+(open_pdks) at `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A). Python only inside `build/venv`
+(cace, matplotlib, numpy, pinned in `requirements.txt`). `make deps` checks every tool (the
+Makefile's `DEPS_TOOLS`), KLayout's Ruby and Python, the venv module and the kit, and names a
+missing one in one line; `.ci/run` installs python3-venv and, where absent, iverilog (Debian
+packages) before `make test`. A missing kit (`PDK=nokit`, `PDK_ROOT` unset or wrong) stops the
+compiler with one `tst: error:` line before anything is written (tests/unit/test_compiler.tcl).
 
 ## Notes and gotchas
 
@@ -99,12 +104,18 @@ kit sky130A (open_pdks) at `$PDK_ROOT` (default /opt/pdk). Python only inside
   CACE template cannot express), the far-end information bench and the mismatch MC run on the
   plain path. `make cace [FORM=short]` runs the schematic.
 * ngspice-45 runs BSIM4 device loading on `num_threads` OpenMP threads, 2 unless set in
-  `.spiceinit`; `OMP_NUM_THREADS` does not change it. Every deck's `.spiceinit` sets it
-  (`::tst::ng::spiceinit`): 1 when the sweep keeps every core busy (measured on the s4_l1
-  schematic tran: 78 s CPU at 1 thread, 110 s CPU / 57 s wall at 2), 2 when there are fewer decks
-  than cores.
+  `.spiceinit`; `OMP_NUM_THREADS` does not change it. Every ngspice run (benches, CACE,
+  characterisation, tests, faults) runs in its own run folder whose `.spiceinit` sets
+  `num_threads=1`, always: `::tst::ng::command`/`::tst::ng::batch` write it through
+  `::tst::ng::spiceinit` (compiler/lib/ngspice.tcl), and `tests/test_env.tcl` fails on an
+  ngspice call that bypasses them and reads the thread count of a run's ngspice process. The
+  runners put `JOBS` runs side by side instead (a second thread measured 110 s CPU / 57 s wall
+  against 78 s / 79 s on the s4_l1 schematic tran).
 * Every bench deck carries `.option rshunt=1e12`: the SC-CMFB nodes float at DC, and without it
   the operating point failed on the R-C views and on the s4_l4 schematic at tt (bench/lib/benches.tcl).
+  The value also sets the t=0 state of those nodes, and the CM settling time depends on that
+  state: 424 ns at 1e12 and 315 ns at 1e14 (s4_l1 schematic, tt). Every other figure holds
+  (docs/rshunt.md, `make rshunt-test`, which fails on this).
 * `spec/unmet.tcl` is the one unmet list: every spec figure not yet met (row, instance, source,
   form, lanes, the conditions it fails at, best measured figure, reason, attempts) and every
   part of the brief not built or not run (cells, benches, faults, sign-off runs, checks make

@@ -1,0 +1,77 @@
+# rshunt: do the bench figures depend on it? (issue 15, item 5)
+
+Every bench deck carries `.option rshunt=1e12` (bench/lib/benches.tcl, `::tst::bench::options`,
+read and overridden through `::tst::bench::rshunt`; `bench/run.tcl -rshunt R` runs a bench with
+another value). The reason is in benches.tcl: the SC-CMFB nodes (VB, the C3/C4 plates) touch only
+MIM plates, gates and switch source/drains, so at DC they float, and without rshunt the operating
+point failed on the R-C views and on the s4_l4 schematic.
+
+## The comparison
+
+`make rshunt-test` (tests/test_rshunt.tcl): the schematic transient bench of tst_tx_s4_l1 at tt
+27 C 1.8 V in the short form (127 PRBS7 bits, the run `make test`'s sim stage makes at these
+conditions), once with rshunt=1e12 and once with 1e14, side by side (one ngspice thread each).
+bench/signoff_validate.tcl judges every figure of the result dict against its tolerances for a
+change of simulator setting. Before this comparison it had no tolerance for vod1, vod0, vod_min,
+vcm and idd. They now take the tolerance of the figure each one derives from (vod, vocm_err,
+idd_lane).
+
+Measured 2026-12-17 on this machine (`make rshunt-test`, JOBS=2):
+
+| figure | tolerance | rshunt=1e12 | rshunt=1e14 | difference |
+|---|---|---|---|---|
+| idd | 0.5 % | 9.947 mA | 9.947 mA | -0.00002 mA |
+| idd_lane | 0.5 % | 9.947 mA | 9.947 mA | -0.00002 mA |
+| vod | 1 mV | 352.1 mV | 352.1 mV | -0.00004 mV |
+| vod1 | 1 mV | 352.2 mV | 352.2 mV | +0.000004 mV |
+| vod0 | 1 mV | 352.1 mV | 352.1 mV | -0.00004 mV |
+| vod_min | 1 mV | 343.6 mV | 343.6 mV | -0.00008 mV |
+| dvod | 1 mV | 0.1303 mV | 0.1303 mV | +0.00004 mV |
+| vcm | 1 mV | 893.5 mV | 893.5 mV | +0.0009 mV |
+| vocm_err | 1 mV | -6.474 mV | -6.474 mV | +0.0009 mV |
+| vcm_pp | 5 mV | 113.9 mV | 114.1 mV | +0.123 mV |
+| eye_h | 5 mV | 687.2 mV | 687.2 mV | +0.00001 mV |
+| eye_w | 5 ps | 991.0 ps | 991.0 ps | +0.009 ps |
+| jitter | 5 ps | 9.049 ps | 9.040 ps | -0.009 ps |
+| trise | 5 ps | 95.79 ps | 95.79 ps | -0.002 ps |
+| tfall | 5 ps | 96.07 ps | 95.74 ps | -0.332 ps |
+| dcd | 2 ps | 3.413 ps | 3.452 ps | +0.039 ps |
+| **settle** (CM settling) | 20 ns | **424.0 ns** | **314.6 ns** | **-109.4 ns: FAIL** |
+
+Runtimes: 93 s CPU / 93 s wall at 1e12 and 105 s CPU / 106 s wall at 1e14 (one thread each, two
+runs side by side on a machine that other work also loaded). On a later run they took 101 s and
+103 s wall. The whole `make rshunt-test` took 103 s wall and 203 s CPU, so about 3.5 min on one
+core.
+
+**Result: every steady-state figure holds at 1e14, but the CM settling time does not.** The swing,
+eye, edges, CM, ripple and supply current agree to far better than the tolerances. The largest
+steady-state move is tfall, by 0.33 ps against 5 ps. The CM settling time moves by 109 ns against
+a 20 ns tolerance. Both values are well inside the 1.0 us limit (spec row cm_settle). Because of
+this, `make rshunt-test` fails today and is not part of `make test`. `make gates` runs
+`tests/test_rshunt.tcl -selftest 1`: the `-rshunt` plumbing and the judge on planted results,
+where each figure just inside its tolerance passes and just past it fails.
+
+## Why settle moves: rshunt sets the start state
+
+The transient bench starts from the DC operating point (VDD present at t = 0). At that point the
+floating SC-CMFB nodes take whatever value the ratio of rshunt to the device leakages gives them.
+Operating points of the same deck (`op` in place of the transient control block, build/rshunt/op_*):
+
+| rshunt | VB (lane 0) | CT | TXP0 | TXN0 | CM sense (cms) | settle (tran) |
+|---|---|---|---|---|---|---|
+| 1e11 | 0.070 V | 1.800 V | 1.800 V | 1.800 V | 1.800 V | 440.5 ns |
+| 1e12 | 0.399 V | 1.800 V | 1.800 V | 1.800 V | 1.800 V | 424.0 ns |
+| 1e13 | 0.798 V | 1.564 V | 1.564 V | 1.709 V | 1.637 V | 364.2 ns |
+| 1e14 | 0.887 V | 1.078 V | 1.078 V | 1.405 V | 1.242 V | 314.6 ns |
+
+(Each operating point took about 7 s. The 1e11 and 1e13 transients took 112 s and 113 s wall.)
+From 1e12 to 1e14, 40 of the 808 node voltages move by more than 1 mV, by up to 0.72 V. The settled
+figures are the same because the CMFB loop forgets its start. The settling time measures the way
+from a start state that rshunt chose, and that state is not a physical one. A DC comparison of
+node voltages at 1e12 and 1e14 would therefore fail too, so it cannot stand in for the transient
+comparison in `make test`.
+
+Open, for the designer: keep rshunt with an unmet-list entry for the settle figure, or give the
+floating nodes a physical start instead (for example a power-up ramp from 0 V with `uic`, or a
+defined precharge of VB). In either case the CM settling time should be judged from a stated start
+state, ideally the worst one.
