@@ -123,6 +123,7 @@ test: deps
 	stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
 	stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
 	stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
+	stage rshunt $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -alt 1e14 -reference build/sim/schematic/$(DUT)/tran/tt_27_1.8; \
 	stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl; \
 	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
 	stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
@@ -156,9 +157,8 @@ gates:
 	$(TCLSH) tests/test_rshunt.tcl -selftest 1
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C
-# 1.8 V, short form, both runs side by side, every figure judged by bench/signoff_validate.tcl
-# (docs/rshunt.md). Not in make test: it fails today (the CM settling time moves, docs/rshunt.md).
-# Measured 2026-12-17: 93 s / 106 s CPU (1e12 / 1e14), 106 s wall on 2 cores.
+# 1.8 V, short form, every figure judged by bench/signoff_validate.tcl (docs/rshunt.md). make test
+# runs it with its sim stage's run as the 1e12 run (-reference; one extra run, ~105 s).
 rshunt-test: netlist
 	$(TCLSH) tests/test_rshunt.tcl -dut tst_tx_s4_l1 -alt 1e14
 

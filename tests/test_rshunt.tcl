@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Does the bench's .option rshunt (bench/lib/benches.tcl ::tst::bench::rshunt, the one home of
 # the value) move the transient figures? (issue 15, item 5; result in docs/rshunt.md)
-#   tclsh tests/test_rshunt.tcl ?-dut tst_tx_s4_l1? ?-alt 1e14?          (make rshunt-test)
+#   tclsh tests/test_rshunt.tcl ?-dut tst_tx_s4_l1? ?-alt 1e14? ?-reference DIR?   (make rshunt-test)
 #   tclsh tests/test_rshunt.tcl -selftest 1                               (make gates)
 # 1. bench/run.tcl runs the schematic transient bench of DUT at tt 27 C 1.8 V in the short form
 #    (as make test's sim stage does) twice, side by side (at most 2 at once, one ngspice thread
@@ -9,6 +9,9 @@
 # 2. bench/signoff_validate.tcl (the one home of the agreement tolerances of a simulator setting)
 #    judges every figure of the second run against the first (table: build/rshunt/compare.md);
 #    every figure of the result dict must have a tolerance there.
+# -reference DIR: the run folder of that same run with the bench's rshunt made earlier (make test's
+#    sim stage, build/sim/schematic/<dut>/tran/tt_27_1.8): checked to be that run (its deck's
+#    .option card, DUT, condition) and used in place of the first run; only the second runs.
 # -selftest 1: no simulation. The rshunt plumbing (the deck's .option card carries the value set
 # through ::tst::bench::rshunt; a bad value is refused) and the judge on planted result folders:
 # identical -> PASS; each figure moved just inside its tolerance -> PASS, just past -> FAIL.
@@ -18,7 +21,7 @@ set root [file dirname $here]
 source [file join $root compiler lib ngspice.tcl]
 source [file join $root bench lib benches.tcl]
 source [file join $root bench lib analyse.tcl]
-set o [dict create -dut tst_tx_s4_l1 -alt 1e14 -selftest 0]
+set o [dict create -dut tst_tx_s4_l1 -alt 1e14 -selftest 0 -reference ""]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "test_rshunt: unknown option $k"; exit 2 }
     dict set o $k $v
@@ -120,8 +123,21 @@ if {[lindex $vals 0] == [lindex $vals 1]} { bad "the alternative equals the benc
 set jobs [expr {min(2, [::tst::ng::ncpu])}]
 set t0 [::tcl::clock::milliseconds]
 set pending {}
-foreach v $vals {
-    set d [file join $out $v]
+set dirs [lmap v $vals {file join $out $v}]
+set ref [dict get $o -reference]
+if {$ref ne ""} {
+    # the reference must be the first run: same DUT, tt 27 C 1.8 V, short form, the bench's rshunt
+    set result {}; set deck ""
+    catch {source [file join $ref results.tcl]}
+    catch {set fh [open [file join $ref bench.spice]]; set deck [read $fh]; close $fh}
+    set cond [lmap k {dut corner temp vdd source} {expr {[dict exists $result $k] ? [dict get $result $k] : "-"}}]
+    if {$cond ne [list $dut tt 27 1.8 schematic] || ![regexp "rshunt=[lindex $vals 0]\\M" $deck] || [string first [::tst::bench::tran_line [expr {$::tst::bench::tsettle + ($::tst::bench::nbits_short + 2) * $::tst::bench::ui}]] $deck] < 0} {
+        bad "reference $ref is not the short-form tran run of $dut at tt 27 C 1.8 V with rshunt=[lindex $vals 0] ($cond)"; exit 1
+    }
+    lset dirs 0 $ref
+}
+foreach v $vals d $dirs {
+    if {$d eq $ref} continue
     set cmd [list tclsh [file join $root bench run.tcl] tran $dut tt 27 1.8 -source schematic -form short -rshunt $v -rundir $d]
     lappend pending [list $v $d $cmd]
 }
@@ -141,15 +157,29 @@ while {[llength $pending] || [llength $running]} {
 }
 if {$fail} { exit 1 }
 set res {}
-foreach v $vals {
+foreach v $vals d $dirs {
     set result {}
-    source [file join $out $v results.tcl]
+    source [file join $d results.tcl]
     lappend res $result
-    puts [format "rshunt=%s: run wall %s s (%s)" $v [dict get $result wall] [file join $out $v]]
+    puts [format "rshunt=%s: run wall %s s (%s)" $v [dict get $result wall] $d]
+}
+# a reference run must be the same deck as the second run but for the rshunt value and the run
+# folder (an older deck, e.g. another start-up, is not the first run of this comparison)
+if {$ref ne ""} {
+    set dk {}
+    foreach d $dirs v $vals {
+        set fh [open [file join $d bench.spice]]; set t [read $fh]; close $fh
+        lappend dk [string map [list [file normalize $d] RUNDIR rshunt=$v rshunt=R] $t]
+    }
+    if {[lindex $dk 0] ne [lindex $dk 1]} {
+        set la [split [lindex $dk 0] \n]; set lb [split [lindex $dk 1] \n]
+        set i 0; while {$i < min([llength $la], [llength $lb]) && [lindex $la $i] eq [lindex $lb $i]} { incr i }
+        bad "reference deck $ref/bench.spice differs from this run's deck beyond rshunt and the run folder (line [expr {$i + 1}]: '[string range [lindex $la $i] 0 79]' / '[string range [lindex $lb $i] 0 79]')"
+    }
 }
 set miss [untoleranced [lindex $res 0]]
 if {[llength $miss]} { bad "figures without a tolerance in bench/signoff_validate.tcl: $miss" }
-lassign [judge [file join $out [lindex $vals 0]] [file join $out [lindex $vals 1]] [file join $out compare.md]] rc txt
+lassign [judge [lindex $dirs 0] [lindex $dirs 1] [file join $out compare.md]] rc txt
 puts $txt
 if {$rc} { bad "figures move between rshunt=[lindex $vals 0] and rshunt=[lindex $vals 1] (table: build/rshunt/compare.md)" }
 puts [format "test_rshunt (%s, schematic, tt 27 C 1.8 V, short form): %s, wall %.1f s" $dut [expr {$fail ? "FAIL" : "PASS"}] \

@@ -11,6 +11,13 @@ namespace eval ::tst::bench {
     variable tdata $ui
     variable cpad 0.5e-12
     variable fclk 10e6
+    # power-up: the supply ramps 0 -> VDD in tramp from t = 0, so the transient starts from the
+    # unpowered circuit (the operating point at t = 0 has every node at 0 V and every capacitor
+    # uncharged). Starting from an operating point with VDD already on left the floating SC-CMFB
+    # nodes wherever rshunt put them, and the CM settling time moved with it (424 ns at rshunt
+    # 1e12, 315 ns at 1e14, docs/rshunt.md); from power-up it is 355.6 / 355.5 ns. 10 ns is a
+    # tenth of a CMFB clock period and 1 % of the settling limit.
+    variable tramp 10e-9
     # start-up window before the pattern is measured: the CM-settling limit (spec row cm_settle,
     # 1.0 us) plus two CMFB clock periods = 1.2 us, so a settling time up to 1.2 us is still resolved
     # (then judged FAIL) and a later one reads -1 (FAIL); measured settling <= 0.51 us over the
@@ -44,9 +51,9 @@ proc ::tst::bench::data_bit {t} { variable ui; variable tdata; expr {int(floor((
 # Stimulus common to all benches: supply, CMFB clock, PRBS7 per lane (lane i
 # starts 31*i bits into the sequence, so neighbours carry different phases).
 proc ::tst::bench::stimulus {l nbits {static ""}} {
-    variable ui; variable tr_data; variable fclk; variable tsettle; variable tdata
+    variable ui; variable tr_data; variable fclk; variable tsettle; variable tdata; variable tramp
     set L [list]
-    lappend L "Vdd vdd 0 CACE\\{vdd\\}"
+    lappend L [format "Vdd vdd 0 PWL(0 0 %g CACE\\{vdd\\})" $tramp]
     set per [expr {1.0/$fclk}]
     lappend L [format "Vck ckcm 0 PULSE(0 CACE\\{vdd\\} 0 200p 200p %g %g)" [expr {$per/2 - 200e-12}] $per]
     # the data pattern starts after the settling time and repeats from the first bit
@@ -97,9 +104,9 @@ namespace eval ::tst::bench {
     # ran > 20 min where the op with rshunt takes 8 s. 1e12 ohm to ground at every node (1.8 pA at
     # 1.8 V) defines them; over a 50 ns hold phase on 0.2 pF that moves a node by < 1 uV.
     # The rshunt value lives here only (::tst::bench::rshunt reads and overrides it; bench/run.tcl
-    # -rshunt). At 1e14 (docs/rshunt.md, make rshunt-test) every steady-state figure of s4_l1
-    # holds, but the CM settling time moves (424 -> 315 ns): rshunt sets the t=0 state of the
-    # floating nodes the transient starts from.
+    # -rshunt). With the transient starting at full supply, rshunt set the t=0 state of the
+    # floating nodes and the CM settling time moved with it (424 -> 315 ns at 1e14); from power-up
+    # (tramp) every figure holds at 1e14 (docs/rshunt.md, make rshunt-test, make test).
     variable options {klu method=gear rshunt=1e12}
 }
 # The rshunt value of the bench decks; with a value, set it (an experiment: bench/run.tcl -rshunt).
@@ -118,7 +125,7 @@ proc ::tst::bench::tran_line {tstop} {
     return [format "tran %g %g 0 %g" $tstep $tstop $tmax]
 }
 
-# Transient bench: start-up from VDD present at t=0, CM settling, then PRBS7 eye.
+# Transient bench: power-up (VDD ramped from 0 at t=0, ::tst::bench::tramp), CM settling, then PRBS7 eye.
 proc ::tst::bench::tran_control {l nbits} {
     variable ui; variable tsettle
     set tstop [expr {$tsettle + ($nbits+2)*$ui}]

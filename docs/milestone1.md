@@ -96,7 +96,7 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 The far-end row puts 100 ohm across the pads: a lossless line only delays the
 levels, so the settled bit-centre swing is the same as with the line.
 PRBS7 (x^7+x^6+1, seed 0x7F) at 1 Gb/s, 50 ps data edges, lane i shifted 31*i bits.
-CMFB clock 10 MHz. Transient: VDD present at t = 0, 1.2 us settling (the 1.0 us CM-settling limit plus two CMFB periods; 1.5 us before 2026-12-16 and in the 45-point scan below), then the pattern.
+CMFB clock 10 MHz. Transient: power-up, VDD ramped from 0 V at t = 0 in 10 ns with every node uncharged (since 2026-12-17, docs/rshunt.md; VDD present at t = 0 before, and in the scan below), 1.2 us settling (the 1.0 us CM-settling limit plus two CMFB periods; 1.5 us before 2026-12-16 and in the 45-point scan below), then the pattern.
 
 ## Corner scan
 

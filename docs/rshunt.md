@@ -16,7 +16,7 @@ change of simulator setting. Before this comparison it had no tolerance for vod1
 vcm and idd. They now take the tolerance of the figure each one derives from (vod, vocm_err,
 idd_lane).
 
-Measured 2026-12-17 on this machine (`make rshunt-test`, JOBS=2):
+Measured 2026-12-17 on this machine (`make rshunt-test`, JOBS=2), with the start the benches had then (VDD present at t = 0, the operating point at full supply):
 
 | figure | tolerance | rshunt=1e12 | rshunt=1e14 | difference |
 |---|---|---|---|---|
@@ -43,11 +43,12 @@ runs side by side on a machine that other work also loaded). On a later run they
 103 s wall. The whole `make rshunt-test` took 103 s wall and 203 s CPU, so about 3.5 min on one
 core.
 
-**Result: every steady-state figure holds at 1e14, but the CM settling time does not.** The swing,
+**Result with VDD present at t = 0: every steady-state figure holds at 1e14, but the CM settling
+time does not.** The swing,
 eye, edges, CM, ripple and supply current agree to far better than the tolerances. The largest
 steady-state move is tfall, by 0.33 ps against 5 ps. The CM settling time moves by 109 ns against
 a 20 ns tolerance. Both values are well inside the 1.0 us limit (spec row cm_settle). Because of
-this, `make rshunt-test` fails today and is not part of `make test`. `make gates` runs
+this, `make rshunt-test` failed with that start, and the start was changed (below). `make gates` runs
 `tests/test_rshunt.tcl -selftest 1`: the `-rshunt` plumbing and the judge on planted results,
 where each figure just inside its tolerance passes and just past it fails.
 
@@ -71,7 +72,31 @@ from a start state that rshunt chose, and that state is not a physical one. A DC
 node voltages at 1e12 and 1e14 would therefore fail too, so it cannot stand in for the transient
 comparison in `make test`.
 
-Open, for the designer: keep rshunt with an unmet-list entry for the settle figure, or give the
-floating nodes a physical start instead (for example a power-up ramp from 0 V with `uic`, or a
-defined precharge of VB). In either case the CM settling time should be judged from a stated start
-state, ideally the worst one.
+## The fix: the transient starts from power-up (2026-12-17)
+
+The start state is now the physical one: the bench's supply ramps from 0 V at t = 0 to VDD in
+10 ns (`::tst::bench::tramp`, bench/lib/benches.tcl). The operating point at t = 0 is then the
+unpowered circuit: every node at 0 V and every capacitor uncharged, whatever rshunt is (all
+sources are 0, so 0 V everywhere is the solution). rshunt stays for the convergence reason above;
+during the transient it only leaks 1.8 pA per node.
+
+Measured with `make rshunt-test` on the power-up deck (schematic, tst_tx_s4_l1, tt 27 C 1.8 V,
+short form; the first run is make test's sim-stage run, `-reference`):
+
+| figure | rshunt=1e12 | rshunt=1e14 | difference | tolerance |
+|---|---|---|---|---|
+| settle | 355.5 ns | 355.6 ns | +0.04 ns | 20 ns |
+| vcm_pp | 113.9 mV | 113.8 mV | -0.06 mV | 5 mV |
+| tfall | 95.75 ps | 95.87 ps | +0.12 ps | 5 ps |
+| every other figure | | | < 0.06 ps / 0.002 mV / 0.004 % | |
+
+The settling time from power-up at the short form's four conditions (schematic): tt 27 C 1.8 V
+355.5 ns, fs 125 C 1.89 V 390.7 ns, sf -40 C 1.89 V 337.8 ns, fs -40 C 1.71 V 375.0 ns (with
+VDD present at t = 0 and rshunt 1e12 the tt figure was 423.4 ns). The steady-state figures did not
+move with the change of start (swing 352.06 mV, eye 687.2 mV, VOCM -6.40 mV at tt, before and
+after).
+
+The judge catches a wrong reference: given the old deck's tt run (VDD present at t = 0) as the
+first run, `make rshunt-test` fails on settle (423.4 ns against 355.6 ns) and names the deck
+line that differs (the `Vdd` source). `make test` runs the comparison after its sim stage
+(one extra schematic run, about 105 s on one core).
