@@ -26,8 +26,8 @@ namespace eval ::tst::unmet {
         {id settle-rcx-s4l4 kind row
          what "CM settling of lanes 0 and 3 (the outer lanes) of the extracted four-lane array over 1.0 us at sf -40 C 1.89 V"
          row cm_settle dut tst_tx_s4_l4 source rcx form short lanes {lane0 lane3} at {"sf -40 1.89"}
-         figure "1.131 us (lane 0), 1.177 us (lane 3); lanes 1-2: 0.52..0.53 us at the same condition"
-         measured "make signoff-short, R-C view through CACE, 2026-12-17 (after the swing was centred)"
+         figure "1.133 us (lane 0), 1.178 us (lane 3); lanes 1-2: 0.346 / 0.360 us at the same condition"
+         measured "bench/run.tcl tran short form, R-C view, plain ngspice, 2026-12-17, from power-up (VDD ramped from 0 V); make signoff-short through CACE with VDD present at t=0 gave 1.131 / 1.177 us (lanes 1-2 0.52..0.53 us): the outer lanes' tail does not depend on the start"
          reason "lane 0's 1-clock CM average enters the +-10 mV band of its pattern-window value at 0.55 us, then drifts down by 9..10.5 mV between 0.85 and 1.15 us, and leaves the band at 1.05-1.10 us: a slow tail of about 10 mV, not a failed start-up (lane 1 drifts by 7.7 mV in the same window). Not analysed yet: the shared VPON/VBREF/VCMREF nets of four lanes at the fastest-PMOS cold corner are the suspects (issue 5, post-layout sign-off)"
          attempts {{"before the swing was centred (issue 13), 2026-12-17" "lane 0 1.110 us, lanes 1-3 0.52..0.53 us"} {"swing centred: matched flat replica (MR2 feeds VBREF), slice VDD path, VX +1.4 %, 2026-12-17" "lane 0 1.131 us, lane 3 1.177 us: the outer lanes"}}}
         {id dyncm-scan-schematic kind row
