@@ -129,14 +129,20 @@ proc ::cmp::warmup {cont rest tr nbits ws} {
     foreach w $ws {
         set t0 [expr {$tr + $w*1e-9}]
         if {[catch {figs $c $t0 $nbits} fc] || [catch {figs $r $t0 $nbits} fr]} { puts "$w: $fc $fr"; continue }
-        set ok 1; set out {}
-        foreach k $keys {
-            set dx [delta [dict get $fc $k] [dict get $fr $k] $k]
-            if {abs($dx) > [dict get $::cmp::tol $k]} { set ok 0; set s "[unit $k $dx]*" } else { set s [unit $k $dx] }
-            lappend out [format %-11s $s]
-        }
-        puts [format "%-7s %s %s" $w [join $out] [expr {$ok ? "within" : "OUT"}]]
+        row $w $fc $fr
     }
+}
+
+# One table row: b - a of every figure (marked * outside tolerance) and the verdict; returns 1 within.
+proc ::cmp::row {label a b} {
+    set ok 1; set out {}
+    foreach k [dict keys $::cmp::tol] {
+        set dx [delta [dict get $a $k] [dict get $b $k] $k]
+        if {abs($dx) > [dict get $::cmp::tol $k]} { set ok 0; set s "[unit $k $dx]*" } else { set s [unit $k $dx] }
+        lappend out [format %-11s $s]
+    }
+    puts [format "%-7s %s %s" $label [join $out] [expr {$ok ? "within" : "OUT"}]]
+    return $ok
 }
 
 # Today's bench (bench/run.tcl run folder STD: its results.tcl) against a restored run REST (t=0
@@ -148,20 +154,12 @@ proc ::cmp::agree {std rest tr nbits} {
     set keys [dict keys $::cmp::tol]
     set lanes [llength [lsearch -all [dict keys $result] lane*]]
     puts "today's bench $std against the restored run $rest (restore at $tr, window $t0 + $nbits UI)"
-    puts [format "%-5s %s %s" lane [join [lmap k $keys {format %-11s $k}]] verdict]
+    puts [format "%-7s %s %s" lane [join [lmap k $keys {format %-11s $k}]] verdict]
     set all 1
     for {set i 0} {$i < $lanes} {incr i} {
         set a [dict get $result lane$i]
         dict set a idd [dict get $result idd]
-        set b [figs $r $t0 $nbits $i]
-        set ok 1; set out {}
-        foreach k $keys {
-            set dx [delta [dict get $a $k] [dict get $b $k] $k]
-            if {abs($dx) > [dict get $::cmp::tol $k]} { set ok 0; set s "[unit $k $dx]*" } else { set s [unit $k $dx] }
-            lappend out [format %-11s $s]
-        }
-        puts [format "%-5s %s %s" $i [join $out] [expr {$ok ? "within" : "OUT"}]]
-        set all [expr {$all && $ok}]
+        set all [expr {[row $i $a [figs $r $t0 $nbits $i]] && $all}]
     }
     return $all
 }
