@@ -21,6 +21,8 @@ proc ::cmp::load {dir {tshift 0}} {
     set fh [open $f r]; gets $fh hdr; close $fh
     set names [lrange $hdr 1 end]
     set w [::tst::wave::read $f -format plain]
+    # a snapshot continuation (snload + resume) keeps the absolute time: no shift
+    if {[lindex [dict get $w t] 0] > 0.5*$tshift} { set tshift 0 }
     set d [dict create t [lmap x [dict get $w t] {expr {$x + $tshift}}]]
     foreach n $names c [dict get $w cols] { dict set d [string tolower $n] $c }
     return $d
@@ -124,12 +126,15 @@ proc ::cmp::warmup {cont rest tr nbits ws} {
     set c [load $cont]
     set r [load $rest $tr]
     set keys [dict keys $::cmp::tol]
+    set lanes [llength [lsearch -all [dict keys $r] v(txp*)]]
     puts "warm-up W (ns) after restore at $tr: window \[tr+W, tr+W+$nbits UI\], restored - continuous"
-    puts [format "%-7s %s %s" W [join [lmap k $keys {format %-11s $k}]] verdict]
+    puts [format "%-7s %s %s" W/lane [join [lmap k $keys {format %-11s $k}]] verdict]
     foreach w $ws {
         set t0 [expr {$tr + $w*1e-9}]
-        if {[catch {figs $c $t0 $nbits} fc] || [catch {figs $r $t0 $nbits} fr]} { puts "$w: $fc $fr"; continue }
-        row $w $fc $fr
+        for {set i 0} {$i < $lanes} {incr i} {
+            if {[catch {figs $c $t0 $nbits $i} fc] || [catch {figs $r $t0 $nbits $i} fr]} { puts "$w: $fc $fr"; continue }
+            row [expr {$lanes > 1 ? "$w/$i" : $w}] $fc $fr
+        }
     }
 }
 

@@ -4,6 +4,7 @@
 # options and step) and runs one in its own folder under build/proto/.
 #   tclsh bench/proto/split.tcl KIND DUT CORNER TEMP VDD -rundir DIR ?-source schematic|rcx?
 #        ?-tr T? ?-tstop T? ?-tmax T? ?-ic FILE? ?-nbits N? ?-probes {node ..}? ?-icmode uic|op?
+#        ?-dump T? ?-supattern P? ?-options OPTS? ?-snap DIR?
 #   KIND cont     today's tran bench (power-up, start-up, PRBS7 to tsettle+(nbits+2) UI), more
 #                 vectors saved; with -tr also the node voltages at t = tr (wrnodev, tr.ic)
 #        startup  power-up + start-up to -tr only (CM vectors saved), node voltages at the end
@@ -173,10 +174,15 @@ proc ::proto::deck {kind dut corner temp vdd opts} {
             # of VDD at t = 0 coupled through the gate capacitances: -4.8 A, VPON +1.5 V, measured)
             set icl [lmap x $icl {if {[regexp {v\(brk\)} $x]} continue; set x}]
             lappend L {*}$icl
+            # -dump T: also the node voltages at the absolute time T (dump.ic), to restore from there
+            set dump [expr {[dict exists $opts -dump] ? [dict get $opts -dump] - $tr : 0}]
+            if {$dump > 0} { lappend L [format "Vbrk brk 0 PWL(0 0 %.15g 0 %.15g 1)" $dump [expr {$dump + 1e-12}]] "Rbrk brk 0 1k" }
             set save [concat $vecs i(vdd) [lmap p $probes {format v(%s) $p}]]
             lappend L ".save [join $save]" ".control" "set wr_singlescale" "set wr_vecnames"
+            if {$dump > 0} { lappend L [format "stop when time > %.15g" [expr {$dump - 1e-15}]] }
             set uic [expr {[dict get $opts -icmode] eq "uic" ? " uic" : ""}]
             lappend L [format "tran %g %.15g 0 %g%s" $tstep [expr {$tend - $tr}] $tmax $uic]
+            if {$dump > 0} { lappend L "wrnodev dump.ic" "delete all" "resume" }
             lappend L "rusage all" "wrdata out.wave [join $save]" ".endc" ".end"
         }
         default { error "unknown kind $kind" }
