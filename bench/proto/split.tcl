@@ -4,7 +4,7 @@
 # options and step) and runs one in its own folder under build/proto/.
 #   tclsh bench/proto/split.tcl KIND DUT CORNER TEMP VDD -rundir DIR ?-source schematic|rcx?
 #        ?-tr T? ?-tstop T? ?-tmax T? ?-ic FILE? ?-nbits N? ?-probes {node ..}? ?-icmode uic|op?
-#        ?-dump T? ?-supattern P? ?-options OPTS? ?-snap DIR?
+#        ?-dump T? ?-supattern P? ?-options OPTS? ?-snap DIR? ?-dutnet FILE?
 #   KIND cont     today's tran bench (power-up, start-up, PRBS7 to tsettle+(nbits+2) UI), more
 #                 vectors saved; with -tr also the node voltages at t = tr (wrnodev, tr.ic)
 #        startup  power-up + start-up to -tr only (CM vectors saved), node voltages at the end
@@ -122,7 +122,8 @@ proc ::proto::deck {kind dut corner temp vdd opts} {
     if {[dict exists $opts -tstop]} { set tend [dict get $opts -tstop] }
     set tr [dict get $opts -tr]
     set rundir [dict get $opts -rundir]
-    set dutnet [::tst::dut::netlist $dut $src]
+    # -dutnet: another netlist of the DUT (e.g. bench/proto/hashfree.tcl's copy of the R-C view)
+    set dutnet [expr {[dict exists $opts -dutnet] ? [file normalize [dict get $opts -dutnet]] : [::tst::dut::netlist $dut $src]}]
     set probes [dict get $opts -probes]
     if {$probes eq "default"} { set probes [probes $src] }
     set L [list "* proto $kind $dut $corner $temp $vdd $src tr=$tr" \

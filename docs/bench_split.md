@@ -1,6 +1,28 @@
 # Splitting the tran bench: start-up bench + PRBS7 bench from a saved state (issue 16 prototype)
 
-Status: measured prototype (second version). Nothing of the project's benches is changed: the decks
+Summary (every number below is measured, tst_tx_s4_l1 unless said):
+
+* **Save and restore works** with `wrnodev` (every node's voltage at the restore time, as `.ic` lines)
+  and a restored deck **without `uic`** (the transient operating point holds every node and solves the
+  BSIM4-internal ones). From a PRBS7 start-up, every figure of the brief is within tolerance from 1 ns
+  after the restore (schematic tt, sf -40 C 1.89 V, fs 125 C 1.89 V; R-C tt). `snsave`/`snload` crash
+  with KLU or rshunt; `uic` leaves the 1080 internal body nodes at 0 V (VOCM -0.61 mV at 5 ns).
+* **Two traps**: `wrnodev` leaves out nodes whose name holds `#`, and the R-C view's Magic names do
+  (the SC-CMFB plates `m1_978_7301#` ...): restored in the CMFB clock's low phase, the R-C view read
+  VOCM +1.05 mV (long) / +1.80 mV (short) off today's bench; with `#` renamed, -0.004 / -0.014 mV.
+  And the PRBS7 bench must measure today's window (restore at 1.2 us - W): 254-bit windows at other
+  start times read VOCM up to 6.7 mV and the dynamic CM up to 8.3 mV apart in the same continuous run.
+* **Warm-up**: 1 ns suffices after a PRBS7 start-up; after a square-wave start-up (16 UI high/low) the
+  figures need 20 ns (schematic) / 50 ns (R-C) to be within tolerance and 150-200 ns for VOCM to be
+  within 0.2 mV on a 127-bit window; with W = 174.5 ns both forms agree with today's bench (VOCM
+  <= 0.122 mV, dynamic CM <= 0.221 mV, edges <= 0.53 ps, idd <= 0.006 %).
+* **Cost**: the split alone saves nothing per condition (PRBS7 start-up to 1.2 us + PRBS7 bench =
+  1.01x today's long-form iterations). A coarser start-up step gives the same restored figures but
+  only 17-20 % fewer iterations (CPU -18 % R-C, none on the schematic). The square-wave start-up is what
+  pays: 4.8x fewer start-up iterations; start-up + both forms from one state = 0.35x the iterations of
+  today's two runs (schematic and R-C), 0.41x / 0.47x their CPU.
+
+Status: measured prototype (third version). Nothing of the project's benches is changed: the decks
 are written by `bench/proto/split.tcl` (same stimulus, load, options and steps as
 bench/lib/benches.tcl), the comparisons made by `bench/proto/compare.tcl`. ngspice-45, one thread per
 run (`::tst::ng::command`, `.spiceinit` with `num_threads=1`), one run folder per run under
@@ -87,6 +109,15 @@ Glitch after the restore, s4_l1 schematic tt 27 C 1.8 V, max |restored - continu
   circuit node held. CM within 0.34 mV at once and within 2 uV after 20 ns (tt schematic; the plates and
   VPON within 1 uV). The only other difference is i(vdd) at t = 0 (7.9 mA: the operating point's
   current with the nodes held), a sample outside every window.
+* **`wrnodev` leaves out every node whose name holds `#`** (ngspice names device-internal nodes that
+  way). The R-C view's unlabelled nets are Magic names ending in `#` (175 of them on s4_l1, among them
+  the SC-CMFB capacitor plates `XCM/m1_978_7301#`, `XCM/m1_7337_6038#` ...): 918 nodes written, the
+  plates not. The op restore then sets them from DC: right while the plates are switched to the
+  references (restore at 1.0255 us, CMFB clock high), wrong in the other phase (restore at 1.1805 us,
+  clock low): CM 3.7-4.4 mV off for 80 ns, VOCM +1.05 mV (long form) and +1.80 mV (short form), dynamic
+  CM -2.15 mV against today's bench. With the same view's `#` replaced by `_h`
+  (`bench/proto/hashfree.tcl`; same iteration count to the last, 126152, so the same circuit) 955
+  nodes are written and the same restore agrees within 0.014 mV (section 3, design runs).
 * Other conditions, op restore, max |CM| difference at bit centres per 100 ns: R-C tt 0.70, 1.00, 0.63,
   0.85, 0.93 mV; schematic sf -40 C 1.89 V 0.54, 0.76, 0.89, 0.66, 0.51 mV; fs 125 C 1.89 V 1.33, 0.73,
   1.25, 0.43, 0.005 mV. These do not decay with time: they come and go with the step sequence (the
@@ -162,13 +193,13 @@ CPU (user s of the ngspice process, /usr/bin/time) and ngspice's counts (`rusage
 | sch tt: today's deck (proto cont, long form) | 0-1.456 us | 111.6 | 4.9 | 106.9 | 164205 | 46131 |
 | sch tt: start-up, PRBS7, tmax 50 ps | 0-1.0255 us | 70.0 | 7.5 | 62.5 | 115551 | 32470 |
 | sch tt: start-up, PRBS7, tmax 200 ps | 0-1.0255 us | 76.8 | 7.9 | 72.5 | 94183 | 22390 |
-| sch tt: start-up, PRBS7, tmax 500 ps | 0-1.0255 us | 72.8 | | 67.2 | 92110 | 21335 |
+| sch tt: start-up, PRBS7, tmax 500 ps | 0-1.0255 us | 72.8 | 7.7 | 67.2 | 92110 | 21335 |
 | sch tt: start-up, square 16 UI, tmax 200 ps | 0-1.0255 us | 25.6 | 7.7 | 17.7 | 23651 | 7716 |
 | sch tt: restored, uic | 1.0255-1.456 us | 38.8 | 6.9 | 31.9 | 48512 | 13639 |
 | sch tt: restored, op | 1.0255-1.456 us | 39.6 | 7.1 | 36.4 | 48617 | 13646 |
-| sch tt: snapshot continuation (SPARSE, no rshunt) | 1.0255-1.456 us | 51.5 | 9.0 | | | |
+| sch tt: snapshot continuation (SPARSE, no rshunt) | 1.0255-1.456 us | 51.5 | 9.0 | (counters include the run before the snapshot) | | |
 | sch sf -40 C 1.89 V: today's deck | 0-1.456 us | 121.1 | 5.9 | 116.7 | 177791 | 48271 |
-| sch sf: start-up, PRBS7 200 ps / square 16 UI 200 ps | 0-1.0255 us | 74.4 / 24.0 | 7.0 / | 69.1 / 16.4 | 105607 / 25307 | 24281 / 7985 |
+| sch sf: start-up, PRBS7 200 ps / square 16 UI 200 ps | 0-1.0255 us | 74.4 / 24.0 | 7.0 / 7.6 | 69.1 / 16.4 | 105607 / 25307 | 24281 / 7985 |
 | sch sf: restored, op | 1.0255-1.456 us | 43.0 | 6.8 | 36.1 | 52631 | 14277 |
 | sch fs 125 C 1.89 V: today's deck | 0-1.456 us | 125.4 | 8.2 | 119.5 | 161703 | 46255 |
 | sch fs: start-up, PRBS7 200 ps | 0-1.0255 us | 73.1 | 7.1 | 66.3 | 96250 | 23117 |
@@ -177,8 +208,11 @@ CPU (user s of the ngspice process, /usr/bin/time) and ngspice's counts (`rusage
 | R-C tt: start-up, PRBS7, tmax 50 ps | 0-1.0255 us | 155.5 | 9.4 | 149.0 | 107880 | 29304 |
 | R-C tt: start-up, PRBS7, tmax 200 ps | 0-1.0255 us | 126.8 | 8.4 | 120.4 | 89569 | 20472 |
 | R-C tt: start-up, PRBS7, tmax 500 ps | 0-1.0255 us | 137.5 | 8.0 | 131.1 | 87585 | 19471 |
-| R-C tt: start-up, square 16 UI, tmax 200 ps | 0-1.0255 us | 49.4 | | 40.4 | 22614 | 7369 |
+| R-C tt: start-up, square 16 UI, tmax 200 ps | 0-1.0255 us | 49.4 | 9.2 | 40.4 | 22614 | 7369 |
 | R-C tt: restored, op | 1.0255-1.456 us | 80.3 | 6.7 | 74.5 | 45367 | 12320 |
+| sch tt: today's deck, short form (127 bits) | 0-1.329 us | 115.7 | 7.8 | 108.2 | 149680 | 42063 |
+| R-C tt: today's deck, short form | 0-1.329 us | 206.8 | 8.8 | 198.8 | 139697 | 37979 |
+| today's bench/run.tcl (xschem + ngspice + analysis; analysis alone 1.3-1.5 s): sch long / short, R-C long / short | | 106.2 / 111.7, 224.5 / 233.0 | | | | |
 
 ### Coarser step in the start-up run
 
@@ -196,3 +230,124 @@ but the restored figures are the same. It buys little: 17-20 % fewer iterations 
 accepted points; CPU -18 % (R-C, 200 ps), +10 % and +4 % (schematic 200 / 500 ps). The step is set by the
 data edges (one every ~2 ns, 50 ps rise), not by tmax. Fewer data edges is what pays: the square wave
 (16 UI) cuts the start-up's iterations 4.9x (schematic) and 4.8x (R-C), its analysis time 3.5x and 3.7x.
+
+### Design runs against today's bench (tt 27 C 1.8 V)
+
+Each: a start-up run to 1.2 us that writes the state at TR (stop, `wrnodev`, resume), then the PRBS7
+bench from TR to today's end (long: 1.456 us, short: 1.329 us), its figures over today's window
+(1.2 us + 254 or 127 UI) against a bench/run.tcl run of today's bench (`compare.tcl agree`):
+
+| design | view | form | vod1 | vod0 | dvod | vod_min | VOCM | dyn. CM | eye h | eye w | trise | tfall | DCD | idd | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A: PRBS7 start-up, W = 19.5 ns | sch | long | +0.000 | +0.001 | -0.000 | +0.000 | -0.005 | -0.001 | +0.000 | -0.01 | +0.00 | +0.00 | -0.01 | -0.001 % | within |
+| A | sch | short | +0.001 | +0.001 | -0.001 | +0.001 | -0.008 | +0.019 | +0.001 | -0.00 | -0.01 | +0.01 | -0.03 | -0.005 % | within |
+| A, R-C view as extracted (`#` names) | R-C | long | -0.074 | -0.074 | +0.000 | -0.019 | **+1.049** | **-2.150** | -0.055 | -0.09 | -0.02 | -0.17 | -0.04 | -0.015 % | OUT |
+| A, R-C view as extracted | R-C | short | -0.125 | -0.131 | -0.007 | -0.033 | **+1.796** | -0.194 | -0.113 | +0.09 | +0.23 | -0.21 | -0.02 | -0.029 % | OUT |
+| A, R-C view with `#` -> `_h` | R-C | long | -0.000 | -0.002 | -0.002 | +0.001 | -0.004 | +0.052 | -0.012 | +0.03 | +0.01 | -0.04 | +0.02 | -0.003 % | within |
+| A, R-C view with `#` -> `_h` | R-C | short | +0.001 | -0.005 | -0.007 | -0.009 | -0.014 | +0.022 | +0.018 | +0.35 | +0.04 | -0.03 | -0.03 | -0.008 % | within |
+| B: square start-up, W = 74.5 ns | sch | long | -0.020 | -0.020 | -0.000 | -0.007 | +0.290 | +0.054 | -0.021 | +0.06 | -0.01 | +1.15 | +0.00 | -0.005 % | within |
+| B, W = 74.5 ns | sch | short | -0.035 | -0.033 | -0.002 | -0.013 | +0.503 | -0.741 | -0.025 | -0.23 | -0.02 | +0.32 | -0.09 | -0.012 % | within |
+| B, W = 74.5 ns | R-C | long | +0.042 | +0.044 | +0.002 | +0.001 | -0.603 | +1.872 | +0.038 | +0.12 | -0.28 | -0.21 | +0.01 | +0.005 % | within |
+| B, W = 74.5 ns | R-C | short | +0.075 | +0.072 | -0.003 | +0.028 | **-1.052** | +0.154 | +0.085 | +0.29 | -0.18 | -0.18 | -0.11 | +0.004 % | OUT |
+| B, W = 174.5 ns | sch | long | -0.004 | -0.003 | -0.001 | +0.001 | +0.054 | +0.014 | -0.005 | +0.44 | -0.00 | -0.00 | -0.00 | -0.002 % | within |
+| B, W = 174.5 ns | sch | short | -0.007 | -0.006 | -0.001 | -0.003 | +0.098 | -0.195 | -0.006 | +0.19 | -0.01 | +0.32 | -0.07 | -0.006 % | within |
+| B, W = 174.5 ns | R-C | long | +0.003 | +0.009 | +0.007 | +0.001 | -0.061 | +0.221 | -0.007 | +0.07 | -0.00 | -0.15 | -0.06 | -0.002 % | within |
+| B, W = 174.5 ns | R-C | short | +0.006 | +0.009 | +0.004 | -0.004 | -0.122 | +0.003 | -0.057 | +0.39 | +0.53 | -0.14 | -0.12 | -0.006 % | within |
+| B, W = 174.5 ns, sf -40 C 1.89 V | sch | long | -0.001 | -0.002 | +0.001 | -0.001 | +0.016 | -0.032 | -0.002 | -0.35 | -0.00 | +0.01 | +0.02 | -0.002 % | within |
+
+(mV, ps; restored minus today's.) Design B's W = 74.5 ns runs restore at 1.1255 us, its W = 174.5 ns runs at
+1.0255 us (both in the CMFB clock's high phase, where the `#`-named plates are driven, so the R-C view
+as extracted restores right there). The W = 174.5 ns state comes from the 1.0255 us start-up run; the
+start-up bench to 1.2 us writes the same state (the state written by a run that goes on and by one that
+ends there differ by <= 6e-11 V, schematic tt).
+
+Cost of the design runs (CPU s / ngspice iterations):
+
+| | schematic tt | R-C tt |
+|---|---|---|
+| today's deck, long form | 111.6 / 164205 | 234.3 / 153231 |
+| today's deck, short form | 115.7 / 149680 | 206.8 / 139697 |
+| A: start-up to 1.2 us, PRBS7, tmax 50 ps | 103.5 / 135152 | 205.9 / 126152 (`_h` view: 215.6 / 126152) |
+| A: PRBS7 bench long / short, W = 19.5 ns | 30.5 / 31288, 21.0 / 16810 | 48.4 / 29135, 32.5 / 15690 (`_h` view) |
+| B: start-up to 1.2 us, square 16 UI, tmax 200 ps | 21.5 / 27504 | 61.4 / 26312 |
+| B: PRBS7 bench long / short, W = 74.5 ns | 33.6 / 37117, 23.4 / 22693 | 76.4 / 34758, 54.2 / 21314 |
+| B: PRBS7 bench long / short, W = 174.5 ns | 40.8 / 48585, 30.2 / 34116 | 82.1 / 45493, 66.0 / 32026 |
+| A: start-up + long, against today's long | 1.20x / 1.01x | 1.13x / 1.01x (`_h` view) |
+| B (W = 174.5 ns): start-up + long, against today's long | 0.56x / 0.46x | 0.61x / 0.47x |
+| B (W = 174.5 ns): start-up + short, against today's short | 0.45x / 0.41x | 0.62x / 0.42x |
+| B (W = 174.5 ns): start-up + long + short, against today's long + short | 0.41x / 0.35x | 0.47x / 0.35x |
+
+Every ngspice run also pays 5-9 s of netlist loading (the kit's model library), a quarter of a schematic
+PRBS7 bench's CPU.
+
+## Recommended design
+
+**Start-up bench** (one per view, corner, temperature and VDD; judges CM settling):
+* Today's deck (power-up from 0 V, CMFB clock, today's options and steps) to tsettle = 1.2 us, saving
+  only TXP/TXN (CM) and i(vdd).
+* Data during start-up: a DC-balanced square wave (16 UI high, 16 UI low) instead of PRBS7: 4.8x fewer
+  iterations, 3.5-3.7x less analysis time (measured); it is also the issue's "DC-balanced pattern
+  during start-up" that keeps the pattern's CM wander out of the settling figure (the settling figure
+  under the square wave was not measured here). Keep tmax at 50 ps or 200 ps: a coarser step gives the
+  same state for the restore but saves at most 18 %.
+* A PWL corner at TR = 1.2 us - W (mid-bit, not on a CMFB clock edge), `stop when time > TR-`,
+  `wrnodev <run>/state.ic`, `delete all`, `resume`: the state file is the bench's output for the
+  PRBS7 benches.
+* The R-C netlists must have no `#` in node names (rename when the view is written, as
+  bench/proto/hashfree.tcl does on a copy), or `wrnodev` leaves out the SC-CMFB plates; a bench should
+  also check that every node of the deck is in the state file (count 955 on the renamed s4_l1 view).
+
+**PRBS7 bench** (short and long forms and any further PRBS7 window read the same state):
+* Same DUT, load and options; VDD a DC source; CMFB clock and each lane's data as PWL sources equal to
+  today's shifted by TR; every `.ic` line of the state file, **no `uic`**; `tran 20p (W + (nbits+2) UI)
+  0 50p`.
+* Analysis over [W, W + nbits UI] of the restored run, which is today's window (1.2 us + nbits UI): the
+  same bits of every lane and the same CMFB clock phase. The figures' procs are today's with the window
+  origin at W.
+* **W = 200 ns (2 CMFB periods, 200 UI) after the square-wave start-up**: measured within every
+  tolerance from 20 ns (schematic) / 50 ns (R-C); VOCM, the slowest figure, within 0.2 mV from 150 ns
+  on a 127-bit window (schematic tt, sf -40 C, R-C tt) and 0.122 mV at 174.5 ns against today's bench.
+  After a PRBS7 start-up 1 ns would do (within tolerance from 1 ns at every condition measured); 20 ns
+  (design A) reads today's figures within 0.014 mV.
+* Cost measured on s4_l1 at tt (W = 174.5 ns): start-up + long form 0.46-0.47x today's long-form
+  iterations (0.56x / 0.61x CPU), start-up + both forms 0.35x the iterations of today's two runs (0.41x /
+  0.47x CPU). A split with today's PRBS7 start-up costs as much as today's bench (1.01x) and only pays
+  when several PRBS7 windows read one start-up.
+* Agreement test: the PRBS7 bench against today's bench at the same window; restore errors measured
+  here (<= 0.122 mV VOCM, <= 0.221 mV dynamic CM, <= 0.53 ps edges, <= 0.006 % idd with W = 174.5 ns)
+  sit at the step-noise floor (a single extra breakpoint moves VOCM 0.095 mV, the dynamic CM 0.094 mV
+  and tfall 0.2 ps at sf -40 C).
+
+## What did not work
+
+* `snsave`/`snload`: segfault on `snload`/`resume` with `.option klu` (any deck) and with
+  `rshunt=1e12` (even one nfet); with SPARSE and no rshunt the s4_l1 schematic continued exactly, but a
+  snapshot can only continue the same transient (no other window, step or pattern).
+* `uic`: the BSIM4 internal body nodes (rbodymod = 1; 1245 equations for 160 written nodes on the
+  schematic) start at 0 V: VOCM -0.61 mV at 5 ns, still -0.05 mV at 170 ns. Leaving the sources'
+  nodes out of the `.ic` lines: VDD stepped 0 -> 1.8 V in one step (-4.8 A, CM 0.7 V off).
+* `wrnodev` on the R-C view as extracted: no `#` nodes (the SC-CMFB plates): VOCM 1.05-1.80 mV off
+  when restored in the CMFB clock's low phase.
+* A coarser start-up step (200/500 ps): the same restored figures, but 17-20 % fewer iterations and no
+  CPU gain on the schematic (the data edges set the step).
+* Square-wave start-up with a short warm-up: W = 74.5 ns read VOCM -1.05 mV on the R-C short form (out).
+* The design runs' CPU comparisons carry +-15 % noise from the shared machine (today's short form read
+  115.7 s against 111.6 s for the long form); the iteration counts do not.
+
+## s4_l4 R-C view
+
+(runs in progress at the time of this version)
+
+## Reproduce
+
+```
+tclsh bench/proto/split.tcl cont    tst_tx_s4_l1 tt 27 1.8 -source rcx -tr 1.0255e-6 -rundir build/proto/rcx_tt_cont
+tclsh bench/proto/split.tcl startup tst_tx_s4_l1 tt 27 1.8 -source rcx -tr 1.0255e-6 [-tmax 200e-12] [-supattern "square 16"] -rundir build/proto/rcx_tt_su
+tclsh bench/proto/split.tcl restore tst_tx_s4_l1 tt 27 1.8 -source rcx -tr 1.0255e-6 -ic build/proto/rcx_tt_su/tr.ic -icmode op [-nbits 127] -rundir build/proto/rcx_tt_rest
+tclsh bench/proto/compare.tcl warmup build/proto/rcx_tt_cont build/proto/rcx_tt_rest 1.0255e-6 254 1 5 20 100
+tclsh bench/proto/compare.tcl glitch build/proto/rcx_tt_cont build/proto/rcx_tt_rest 1.0255e-6 10e-9 centre
+tclsh bench/proto/compare.tcl agree  build/sim/... build/proto/rcx_tt_rest 1.0255e-6 254     ;# a bench/run.tcl folder
+tclsh bench/proto/hashfree.tcl tst_tx_s4_l1 build/proto/rcxh_l1     ;# then -dutnet build/proto/rcxh_l1/tst_tx_s4_l1.rcx.spice
+```
+The design runs: `cont ... -tr 1.1805e-6 -tstop 1.2e-6` (start-up bench, state at 1.1805 us), then
+`restore ... -tr 1.1805e-6 -ic <that run>/tr.ic -icmode op -nbits 254|127`.
