@@ -10,9 +10,11 @@
 #        startup  power-up + start-up to -tr only (CM vectors saved), node voltages at the end
 #                 (wrnodev, tr.ic); -tmax sets the largest internal step
 #        restore  the same stimulus shifted by -tr (the run's t=0 is t=tr of the start-up run),
-#                 VDD on from t=0, node voltages from -ic (.ic lines), `tran .. uic`, to the
-#                 absolute time -tstop (default: the long form's end)
-#                 (-supattern "square N": N UI high, N UI low during the start-up instead of PRBS7)
+#                 VDD on from t=0, node voltages from -ic (.ic lines), to the absolute time -tstop
+#                 (default: the long form's end); -icmode op (default): ngspice's operating point
+#                 holds the .ic nodes and solves the rest; uic: `tran .. uic`; -dump T: the node
+#                 voltages at the absolute time T as well (dump.ic)
+#        (cont, startup: -supattern "square N": N UI high, N UI low instead of PRBS7)
 #        snap     startup with a snapshot (snsave) at -tr instead of wrnodev; snrest: snload + resume
 # Writes DIR/deck.spice, DIR/out.wave (wrdata: time, v(txp*) v(txn*) i(vdd), probes), DIR/cpu.txt.
 set protodir [file dirname [file normalize [info script]]]
@@ -80,7 +82,6 @@ proc ::proto::clock_points {vdd tend} {
     return $pts
 }
 
-# Stimulus lines: today's (bench/lib/benches.tcl) or, with tr > 0, shifted so t=0 is t=tr.
 # Start-up data pattern instead of PRBS7 (startup kind, -supattern): "prbs" (today), "square N"
 # (N UI high, N UI low: a DC-balanced pattern with 1/N of the edges of a 1010 pattern).
 proc ::proto::supattern {L pat vdd} {
@@ -96,6 +97,7 @@ proc ::proto::supattern {L pat vdd} {
         } else { set x }
     }
 }
+# Stimulus lines: today's (bench/lib/benches.tcl) or, with tr > 0, shifted so t=0 is t=tr.
 proc ::proto::stimulus {l nbits vdd tr tend} {
     set L [::tst::bench::stimulus $l $nbits]
     set L [lmap x $L {string map [list "CACE\\{vdd\\}" $vdd] $x}]
@@ -103,7 +105,7 @@ proc ::proto::stimulus {l nbits vdd tr tend} {
     set out [list "Vdd vdd 0 $vdd"]
     lappend out "Vck ckcm 0 [pwl_shift [clock_points $vdd $tend] $tr]"
     foreach x $L {
-        if {[string match "Vd? d*x 0 PWL*" $x] || [regexp {^Vd\d+ d\d+x 0 PWL} $x]} {
+        if {[regexp {^Vd\d+ d\d+x 0 PWL} $x]} {
             lassign $x name np nn
             lappend out "$name $np $nn [pwl_shift [pwl_points $x] $tr]"
         } elseif {[string match "Ed*" $x]} {
@@ -202,7 +204,7 @@ proc ::proto::deck {kind dut corner temp vdd opts} {
 proc ::proto::main {argv} {
     lassign $argv kind dut corner temp vdd
     set opts [dict create -source schematic -nbits $::tst::bench::nbits_long -tr 0 \
-        -tmax $::tst::bench::tmax -probes default -icmode uic -supattern prbs]
+        -tmax $::tst::bench::tmax -probes default -icmode op -supattern prbs]
     foreach {k v} [lrange $argv 5 end] { dict set opts $k $v }
     # -options: the .option card instead of the benches' (snsave/snload: sparse instead of klu)
     if {[dict exists $opts -options]} { set ::tst::bench::options [dict get $opts -options] }
