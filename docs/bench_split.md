@@ -5,7 +5,8 @@ Summary (every number below is measured, tst_tx_s4_l1 unless said):
 * **Save and restore works** with `wrnodev` (every node's voltage at the restore time, as `.ic` lines)
   and a restored deck **without `uic`** (the transient operating point holds every node and solves the
   BSIM4-internal ones). From a PRBS7 start-up, every figure of the brief is within tolerance from 1 ns
-  after the restore (schematic tt, sf -40 C 1.89 V, fs 125 C 1.89 V; R-C tt). `snsave`/`snload` crash
+  after the restore (schematic tt, sf -40 C 1.89 V, fs 125 C 1.89 V; R-C tt; every lane of the s4_l4
+  R-C view at tt). `snsave`/`snload` crash
   with KLU or rshunt; `uic` leaves the 1080 internal body nodes at 0 V (VOCM -0.61 mV at 5 ns).
 * **Two traps**: `wrnodev` leaves out nodes whose name holds `#`, and the R-C view's Magic names do
   (the SC-CMFB plates `m1_978_7301#` ...): restored in the CMFB clock's low phase, the R-C view read
@@ -13,16 +14,19 @@ Summary (every number below is measured, tst_tx_s4_l1 unless said):
   And the PRBS7 bench must measure today's window (restore at 1.2 us - W): 254-bit windows at other
   start times read VOCM up to 6.7 mV and the dynamic CM up to 8.3 mV apart in the same continuous run.
 * **Warm-up**: 1 ns suffices after a PRBS7 start-up; after a square-wave start-up (16 UI high/low) the
-  figures need 20 ns (schematic) / 50 ns (R-C) to be within tolerance and 150-200 ns for VOCM to be
+  figures need 20 ns (schematic) / 50 ns (R-C s4_l1) / 100 ns (R-C s4_l4) to be within tolerance and
+  150-200 ns for VOCM to be
   within 0.2 mV on a 127-bit window; with W = 174.5 ns both forms agree with today's bench (VOCM
   <= 0.122 mV, dynamic CM <= 0.221 mV, edges <= 0.53 ps, idd <= 0.006 %).
 * **Cost**: the split alone saves nothing per condition (PRBS7 start-up to 1.2 us + PRBS7 bench =
   1.01x today's long-form iterations). A coarser start-up step gives the same restored figures but
   only 17-20 % fewer iterations (CPU -18 % R-C, none on the schematic). The square-wave start-up is what
   pays: 4.8x fewer start-up iterations; start-up + both forms from one state = 0.35x the iterations of
-  today's two runs (schematic and R-C), 0.41x / 0.47x their CPU.
+  today's two runs (schematic and R-C), 0.41x / 0.47x their CPU. s4_l4 R-C: square start-up + long form
+  0.37x today's long-form CPU (842.8 s against 2251.7 s), 0.41x its iterations: not yet the issue's 1/4;
+  the PRBS7 bench's 174.5 ns warm-up + 256 ns window is 75 % of it.
 
-Status: measured prototype (third version). Nothing of the project's benches is changed: the decks
+Status: measured prototype (final version of this session). Nothing of the project's benches is changed: the decks
 are written by `bench/proto/split.tcl` (same stimulus, load, options and steps as
 bench/lib/benches.tcl), the comparisons made by `bench/proto/compare.tcl`. ngspice-45, one thread per
 run (`::tst::ng::command`, `.spiceinit` with `num_threads=1`), one run folder per run under
@@ -305,8 +309,9 @@ PRBS7 bench's CPU.
   same bits of every lane and the same CMFB clock phase. The figures' procs are today's with the window
   origin at W.
 * **W = 200 ns (2 CMFB periods, 200 UI) after the square-wave start-up**: measured within every
-  tolerance from 20 ns (schematic) / 50 ns (R-C); VOCM, the slowest figure, within 0.2 mV from 150 ns
-  on a 127-bit window (schematic tt, sf -40 C, R-C tt) and 0.122 mV at 174.5 ns against today's bench.
+  tolerance from 20 ns (schematic) / 50 ns (R-C s4_l1) / 100 ns (every lane of R-C s4_l4); VOCM, the
+  slowest figure, within 0.2 mV from 150 ns on a 127-bit window (schematic tt, sf -40 C, R-C s4_l1 tt),
+  0.122 mV (s4_l1) and 0.398 mV (s4_l4) at 174.5 ns. 200 ns leaves margin over the measured 100 ns.
   After a PRBS7 start-up 1 ns would do (within tolerance from 1 ns at every condition measured); 20 ns
   (design A) reads today's figures within 0.014 mV.
 * Cost measured on s4_l1 at tt (W = 174.5 ns): start-up + long form 0.46-0.47x today's long-form
@@ -334,10 +339,28 @@ PRBS7 bench's CPU.
 * The design runs' CPU comparisons carry +-15 % noise from the shared machine (today's short form read
   115.7 s against 111.6 s for the long form); the iteration counts do not.
 
-## s4_l4 R-C view
+## s4_l4 R-C view (tt 27 C 1.8 V, 4 lanes; 6571 circuit equations, 3089 nodes written by `wrnodev`)
 
-(runs in progress at the time of this version)
+| run | simulated | CPU s | load s | analysis s | iterations | accepted points |
+|---|---|---|---|---|---|---|
+| today's deck (proto cont, long form) | 0-1.456 us | 2251.7 | 7.1 | 2260.3 | 237272 | 53599 |
+| start-up bench, square 16 UI, tmax 200 ps (state at 1.0255 us) | 0-1.2 us | 210.2 | 6.6 | 202.8 | 26429 | 8593 |
+| PRBS7 bench long, W = 174.5 ns, from the square start-up | 1.0255-1.456 us | 632.6 | 5.7 | 627.2 | 70517 | 15898 |
+| PRBS7 bench long, W = 174.5 ns, from today's deck's state | 1.0255-1.456 us | 612.4 | 6.7 | 606.1 | 70392 | 15888 |
+| PRBS7 bench short, W = 174.5 ns, from today's deck's state | 1.0255-1.329 us | 457.0 | 8.6 | 448.6 | 49726 | 11214 |
 
+* From today's deck's (PRBS7) state at 1.0255 us (CMFB clock high phase, so the `#`-named plates are
+  driven and the view as extracted restores right): every figure of every lane within tolerance from
+  W = 1 ns; over W = 1-174.5 ns the largest differences are VOCM 0.027 mV, dynamic CM 0.72 mV, eye height
+  0.059 mV, edges 1.42 ps (tfall, lane 3, short window), eye width 0.91 ps, idd 0.005 %.
+* From the square-wave start-up (all four lanes' squares in phase): lanes 1 and 2 out at W = 20 ns (VOCM
+  -1.33 / -1.82 mV, dynamic CM +2.86 / -6.95 mV), lane 2 at 50 ns (VOCM -1.18 mV); every lane within
+  from W = 100 ns (VOCM <= 0.664 mV); at W = 174.5 ns VOCM <= 0.244 mV (long) / 0.398 mV (short), dynamic
+  CM <= 0.713 mV, edges <= 0.96 ps, eye width <= 0.97 ps, idd <= 0.001 %.
+* Cost, square start-up bench + long PRBS7 bench (W = 174.5 ns) against today's long form: 842.8 s
+  against 2251.7 s CPU = 0.37x; 96946 against 237272 iterations = 0.41x. Today's short form was not run
+  on s4_l4; its PRBS7 bench costs 457.0 s here. The PRBS7 bench is 75 % of the split's cost: its 174.5 ns
+  warm-up plus 256 ns window run at 8.9 ms per iteration (today's deck: 9.5 ms).
 ## Reproduce
 
 ```
