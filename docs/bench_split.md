@@ -284,16 +284,32 @@ Cost of the design runs (CPU s / ngspice iterations):
 Every ngspice run also pays 5-9 s of netlist loading (the kit's model library), a quarter of a schematic
 PRBS7 bench's CPU.
 
+
+### CM settling read from the square-wave start-up bench
+
+Today's `cm_settle` (bench/lib/analyse.tcl: CM averaged over a CMFB period, last entry into the
+10 mV band) on the square-wave start-up bench's TXP/TXN (design B runs, to 1.2 us), lane 0, tt:
+
+| view | today's bench | square start-up, final = today's VOCM | square start-up, final = its own last-period CM |
+|---|---|---|---|
+| schematic s4_l1 | 349.4 ns | 344.7 ns (894.258 mV) | 352.4 ns (892.308 mV) |
+| R-C s4_l1 | 348.5 ns | 347.5 ns (898.608 mV) | 370.1 ns (894.895 mV) |
+| R-C s4_l4 | 374.7 ns (proto cont) | 366.6 ns (908.442 mV) | 400.1 ns (904.182 mV) |
+
+All within one CMFB period (100 ns) of today's figure. The start-up bench has no PRBS7 window of its own,
+so its final value must be its own (last period's mean CM) or the PRBS7 bench's VOCM; the two differ
+by 2-4 mV here (the square wave's CM against PRBS7's).
+
 ## Recommended design
 
 **Start-up bench** (one per view, corner, temperature and VDD; judges CM settling):
 * Today's deck (power-up from 0 V, CMFB clock, today's options and steps) to tsettle = 1.2 us, saving
   only TXP/TXN (CM) and i(vdd).
 * Data during start-up: a DC-balanced square wave (16 UI high, 16 UI low) instead of PRBS7: 4.8x fewer
-  iterations, 3.5-3.7x less analysis time (measured); it is also the issue's "DC-balanced pattern
-  during start-up" that keeps the pattern's CM wander out of the settling figure (the settling figure
-  under the square wave was not measured here). Keep tmax at 50 ps or 200 ps: a coarser step gives the
-  same state for the restore but saves at most 18 %.
+  iterations, 3.5-3.7x less analysis time (measured); it is also the DC-balanced start-up pattern the
+  issue suggests for the settling row (its CM settling time is within 10 ns of today's with today's
+  final value, within 26 ns with its own). Keep tmax at 50 ps or 200 ps: a coarser step gives the same
+  state for the restore but saves at most 18 %.
 * A PWL corner at TR = 1.2 us - W (mid-bit, not on a CMFB clock edge), `stop when time > TR-`,
   `wrnodev <run>/state.ic`, `delete all`, `resume`: the state file is the bench's output for the
   PRBS7 benches.
