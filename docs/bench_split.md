@@ -41,7 +41,8 @@ on 8 cores). CPU seconds carry that noise (the same deck's analysis time per New
   254 bits) plus a breakpoint source with a corner at the restore time TR, so that the transient lands on
   TR exactly; there `stop when time > TR`, `wrnodev tr.ic`, `delete all`, `resume`. Saved: TXP/TXN,
   i(vdd), VB, VPON and (schematic) the SC-CMFB plates T3/B3/T4/B4. Its figures at today's window equal
-  today's bench (bench/run.tcl, no breakpoint source) to 0.001 ps at tt; at sf -40 C 1.89 V the extra
+  today's bench (bench/run.tcl, no breakpoint source) to 0.001 ps and 0.002 % (idd: trapezoid mean
+  against `meas avg`) at tt; at sf -40 C 1.89 V the extra
   breakpoint alone moves VOCM by 0.095 mV, the dynamic CM by 0.094 mV and tfall by 0.20 ps: the
   step-noise floor of any comparison below.
 * **Start-up run** (`split.tcl startup`): the same deck to t = TR only, TXP/TXN saved, `wrnodev` at the
