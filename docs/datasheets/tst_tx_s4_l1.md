@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-17 04:18 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-17 09:49 UTC
 
 ## Coverage
 
@@ -20,23 +20,23 @@ Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 330.5 | 348.6 | 363.2 | 15.46 | fs -40 1.71 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4283 | 0.4283 | 4.23 | 45.77 | sf -40 1.89 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -26.4 | -1.924 | 19.18 | 23.6 | fs 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 640.1 | 676.3 | 708.7 | 136.1 | fs -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 984.9 | 988.5 | 991.9 | 284.9 | sf -40 1.89 | PASS  |
-| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 172.9 | 176.9 | 177.3 | 122.7 | fs 125 1.89 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 171.2 | 176.3 | 179.6 | 120.4 | fs 125 1.89 | PASS  |
+| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 330.5 | 348.6 | 363.1 | 15.46 | fs -40 1.71 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4343 | 0.4343 | 4.232 | 45.77 | sf -40 1.89 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -26.35 | -1.869 | 19.29 | 23.65 | fs 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 640.1 | 676.4 | 708.7 | 136.1 | fs -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 987.4 | 991.3 | 993.8 | 287.4 | sf -40 1.89 | PASS  |
+| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 172.5 | 176.7 | 178 | 122 | fs 125 1.89 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 171.3 | 176.6 | 179.8 | 120.2 | fs 125 1.89 | PASS  |
 | CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 123 | 128.5 | 131.8 | 77.99 | sf -40 1.89 | PASS  |
-| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | tt 27 1.8 | INFO  |
-| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 332 | 390.3 | 518.8 | - | tt 27 1.8 | INFO  |
-| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.415 | 0.415 | 0.9185 | 0.08152 | sf -40 1.89 | PASS  |
+| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | sf -40 1.89 | INFO  |
+| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 332 | 390.3 | 518.8 | - | sf -40 1.89 | INFO  |
+| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3503 | 0.3503 | 0.9294 | 0.07063 | sf -40 1.89 | PASS  |
 | Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 9.505 | 9.945 | 10.5 | 1.505 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.51 | 70.51 | 98.08 | 51.92 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 69.83 | 69.83 | 98.6 | 51.4 | sf -40 1.89 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -8.148 | -3.189 | 1.769 | 41.85 | tt_mm 27 1.8 seed1 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 1.39 | 1.98 | 2.57 | 47.43 | tt_mm 27 1.8 seed2 | PASS  |
-| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.3 | 339.1 | 342 | 21.35 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -8.057 | -3.114 | 1.829 | 41.94 | tt_mm 27 1.8 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.9841 | 1.636 | 2.289 | 47.71 | tt_mm 27 1.8 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.3 | 339.1 | 341.9 | 21.35 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
 
@@ -47,7 +47,7 @@ Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl
 | CMFB loop gain (low frequency) | 34.11 dB | 17.87 dB |
 | CMFB loop unity-gain frequency | 110 MHz | 390.3 MHz |
 | CMFB loop phase margin | 52.7 deg | 128.5 deg |
-| CM settling after start-up | 0.8 us | 0.415 us |
+| CM settling after start-up | 0.8 us | 0.3503 us |
 
 ## Area
 
@@ -73,9 +73,9 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed (results: tst_tx_s4_l1_si
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -3.189 | 7.012 | -8.148 | 1.769 | 6.68 | 7.59 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.98 | 0.8343 | 1.39 | 2.57 | - | 57.55 |
-| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.964 | 336.3 | 342 | 6.09 | 11.57 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -3.114 | 6.991 | -8.057 | 1.829 | 6.71 | 7.60 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.636 | 0.9225 | 0.9841 | 2.289 | - | 52.43 |
+| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.957 | 336.3 | 341.9 | 6.10 | 11.59 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
