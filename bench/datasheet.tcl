@@ -124,7 +124,7 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
                 if {$what eq "eye"} {
                     set vd [lmap a $vp b $vn {expr {$a - $b}}]
                     set ui $::tst::bench::ui
-                    set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
+                    set t0 [::tst::bench::twindow]
                     set tf [file join $pd eye_lane$i.txt]
                     ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui $::tst::bench::nbits_short
                     exec $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)" --dpi 80 2>@1

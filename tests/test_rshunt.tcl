@@ -131,7 +131,7 @@ if {$ref ne ""} {
     catch {source [file join $ref results.tcl]}
     catch {set fh [open [file join $ref bench.spice]]; set deck [read $fh]; close $fh}
     set cond [lmap k {dut corner temp vdd source} {expr {[dict exists $result $k] ? [dict get $result $k] : "-"}}]
-    if {$cond ne [list $dut tt 27 1.8 schematic] || ![regexp "rshunt=[lindex $vals 0]\\M" $deck] || [string first [::tst::bench::tran_line [expr {$::tst::bench::tsettle + ($::tst::bench::nbits_short + 2) * $::tst::bench::ui}]] $deck] < 0} {
+    if {$cond ne [list $dut tt 27 1.8 schematic] || ![regexp "rshunt=[lindex $vals 0]\\M" $deck] || [string first [::tst::bench::tran_line [expr {[::tst::bench::twindow] + ($::tst::bench::nbits_short + 2) * $::tst::bench::ui}]] $deck] < 0} {
         bad "reference $ref is not the short-form tran run of $dut at tt 27 C 1.8 V with rshunt=[lindex $vals 0] ($cond)"; exit 1
     }
     lset dirs 0 $ref

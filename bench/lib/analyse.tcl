@@ -10,7 +10,7 @@ namespace eval ::tst::an {}
 # carry its own data (follows_d), so the high level is the D=1 state.
 proc ::tst::an::eye_levels {t vp vn nbits lane} {
     set ui $::tst::bench::ui
-    set t0 [expr {ceil($::tst::bench::tsettle/$ui)*$ui}]
+    set t0 [::tst::bench::twindow]
     set vd [lmap a $vp b $vn {expr {$a - $b}}]
     set e [::tst::wave::eye $t $vd $t0 $ui $nbits]
     # bit centres sit half a UI after the measured crossing phase
@@ -45,19 +45,26 @@ proc ::tst::an::follows_d {t vd tc nb lane} {
     return $lag
 }
 
-# CM start-up settling: CM averaged over one CMFB clock period, first time after which
-# it stays within tol of its final value (tol from the spec table's CM band resolution).
-# Returns -1 when it never does.
-proc ::tst::an::cm_settle {t vp vn final tend} {
+# CM start-up settling, in the start-up window (the square wave, ::tst::bench::startup_half):
+# the CM averaged over one CMFB clock period, first time after which it stays within tol (the
+# spec table's CM band resolution) of its final value, the average over the window's last clock
+# period. Returns -1 when the lane has not settled by then: the average over the clock period
+# before the last already differs from the final value by more than tol.
+proc ::tst::an::cm_settle {t vp vn} {
     set per [expr {1.0/$::tst::bench::fclk}]
+    set tend $::tst::bench::tsettle
+    set tol [::tst::spec::settle_tol]
+    set final [dict get [::tst::wave::vcm $t $vp $vn [expr {$tend-$per}] $tend] mean]
+    set prev [dict get [::tst::wave::vcm $t $vp $vn [expr {$tend-2*$per}] [expr {$tend-$per}]] mean]
+    if {abs($prev - $final) > $tol} { return -1 }
     set step [expr {$per/4}]
     set ts {}; set vs {}
-    for {set x $per} {$x <= $tend} {set x [expr {$x + $step}]} {
+    for {set x $per} {$x <= $tend + 1e-15} {set x [expr {$x + $step}]} {
         lappend ts $x
         lappend vs [dict get [::tst::wave::vcm $t $vp $vn [expr {$x-$per}] $x] mean]
     }
     set t1 [lindex $ts 0]
-    set s [::tst::wave::settle $ts $vs $final [::tst::spec::settle_tol] $t1]
+    set s [::tst::wave::settle $ts $vs $final $tol $t1]
     if {$s < 0} { return -1 }
     return [expr {$s + $t1}]
 }
@@ -69,7 +76,7 @@ proc ::tst::an::tran {t vp vn nbits lane} {
     set cm [::tst::wave::vcm $t $vp $vn $t0 [expr {$t0 + $nbits*$ui}]]
     set ed [::tst::wave::edges $t $vd $t0]
     set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
-    set st [cm_settle $t $vp $vn [dict get $cm mean] $t0]
+    set st [cm_settle $t $vp $vn]
     return [dict create vod [dict get $lv vod] vod1 [dict get $lv vod1] vod0 [dict get $lv vod0] \
         dvod [dict get $lv dvod] vod_min [dict get $lv vod_min] \
         vcm [dict get $cm mean] vcm_pp [dict get $cm pp] \

@@ -18,11 +18,20 @@ namespace eval ::tst::bench {
     # 1e12, 315 ns at 1e14, docs/rshunt.md); from power-up it is 355.6 / 355.5 ns. 10 ns is a
     # tenth of a CMFB clock period and 1 % of the settling limit.
     variable tramp 10e-9
-    # start-up window before the pattern is measured: the CM-settling limit (spec row cm_settle,
-    # 1.0 us) plus two CMFB clock periods = 1.2 us, so a settling time up to 1.2 us is still resolved
-    # (then judged FAIL) and a later one reads -1 (FAIL); measured settling <= 0.51 us over the
-    # 45-point scan (the window was a fixed 1.5 us then)
+    # start-up window: the CM-settling limit (spec row cm_settle, 1.0 us) plus two CMFB clock
+    # periods = 1.2 us, so a settling time up to 1.2 us is still resolved (then judged FAIL)
     variable tsettle [expr {[dict get [::tst::spec::row cm_settle] max] + 2.0/$fclk}]
+    # data during the start-up window: a square wave of startup_half UI high, startup_half UI low.
+    # DC-balanced, and 5 whole periods in each CMFB clock period (10 transitions per 100 ns), so
+    # the 1-clock CM average the settling row reads holds neither the pattern's wander nor the
+    # clock ripple and the row measures the loop: under PRBS7 that average wanders by +-5 mV
+    # (R-C s4_l4, sf -40 C 1.89 V, 960-973 mV from 0.5 us on), the level of the row's +-10 mV
+    # band. It also costs 4.8x fewer time steps than PRBS7 (docs/bench_split.md).
+    variable startup_half 10
+    # PRBS7 warm-up between the start-up window and the measured window: two CMFB clock periods;
+    # after the square wave every figure was within its agreement tolerance from 20 ns (schematic),
+    # 50 ns (R-C s4_l1) and 100 ns (R-C s4_l4) on (docs/bench_split.md)
+    variable twarm [expr {2.0/$fclk}]
     variable nbits_short 127
     variable nbits_long 254
     variable zline 50
@@ -47,23 +56,37 @@ proc ::tst::bench::port_net {p} {
 # the bit on the pin at time t (bench/lib/analyse.tcl compares TXP-TXN with it).
 proc ::tst::bench::lane_bits {i n} { ::tst::prbs::bits $n 0x7F [expr {31*$i}] }
 proc ::tst::bench::data_bit {t} { variable ui; variable tdata; expr {int(floor(($t - $tdata)/$ui))} }
+# Start of the measured PRBS7 window (a whole UI): the start-up window, then the warm-up.
+proc ::tst::bench::twindow {} { variable tsettle; variable twarm; variable ui; expr {ceil(($tsettle + $twarm)/$ui)*$ui} }
+# Bits on lane i's D pin, n in all: the start-up square wave for the bits that begin before
+# tsettle, then lane_bits (so the bits of the measured window are lane_bits' own).
+proc ::tst::bench::stimulus_bits {i n} {
+    variable ui; variable tdata; variable tsettle; variable startup_half; variable fclk
+    # whole square-wave periods in a CMFB clock period (the reason for startup_half above)
+    set per [expr {round(1.0/$fclk/$ui)}]
+    if {$per % (2*$startup_half)} { error "start-up square wave ($startup_half UI) not a divisor of the CMFB period ($per UI)" }
+    set k0 [expr {int(ceil(($tsettle - $tdata)/$ui))}]
+    set b [lane_bits $i $n]
+    for {set k 0} {$k < min($k0, $n)} {incr k} { lset b $k [expr {($k / $startup_half) % 2}] }
+    return $b
+}
 
 # Stimulus common to all benches: supply, CMFB clock, PRBS7 per lane (lane i
 # starts 31*i bits into the sequence, so neighbours carry different phases).
 proc ::tst::bench::stimulus {l nbits {static ""}} {
-    variable ui; variable tr_data; variable fclk; variable tsettle; variable tdata; variable tramp
+    variable ui; variable tr_data; variable fclk; variable tdata; variable tramp
     set L [list]
     lappend L [format "Vdd vdd 0 PWL(0 0 %g CACE\\{vdd\\})" $tramp]
     set per [expr {1.0/$fclk}]
     lappend L [format "Vck ckcm 0 PULSE(0 CACE\\{vdd\\} 0 200p 200p %g %g)" [expr {$per/2 - 200e-12}] $per]
-    # the data pattern starts after the settling time and repeats from the first bit
-    set ntot [expr {int(ceil($tsettle/$ui)) + $nbits + 4}]
+    # the start-up square wave, then PRBS7 through the warm-up and the measured window
+    set ntot [expr {int(ceil([twindow]/$ui)) + $nbits + 4}]
     for {set i 0} {$i < $l} {incr i} {
         if {$static ne ""} {
             lappend L "Vd$i d$i 0 [expr {$static ? "CACE\\{vdd\\}" : 0}]"
             continue
         }
-        set pwl [::tst::prbs::pwl [lane_bits $i $ntot] $ui $tr_data 0 1.8 $tdata]
+        set pwl [::tst::prbs::pwl [stimulus_bits $i $ntot] $ui $tr_data 0 1.8 $tdata]
         # scale the 1.8 V PWL to the bench supply
         lappend L "Vd$i d${i}x 0 $pwl"
         lappend L "Ed$i d$i 0 d${i}x 0 'CACE\\{vdd\\}/1.8'"
@@ -125,17 +148,19 @@ proc ::tst::bench::tran_line {tstop} {
     return [format "tran %g %g 0 %g" $tstep $tstop $tmax]
 }
 
-# Transient bench: power-up (VDD ramped from 0 at t=0, ::tst::bench::tramp), CM settling, then PRBS7 eye.
+# Transient bench: power-up (VDD ramped from 0 at t=0, ::tst::bench::tramp) with the start-up
+# square wave, CM settling (to tsettle), PRBS7 warm-up (twarm), then the measured PRBS7 window.
 proc ::tst::bench::tran_control {l nbits} {
-    variable ui; variable tsettle
-    set tstop [expr {$tsettle + ($nbits+2)*$ui}]
+    variable ui
+    set tw [twindow]
+    set tstop [expr {$tw + ($nbits+2)*$ui}]
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
     # only the analysed vectors are kept (ngspice keeps every node by default: the unreduced
     # R-C view of s4_l1 reached 8.9 GB at 1.29 us and was killed)
     set L [list [format ".save %s i(vdd)" [join $vecs]] ".control" "set wr_singlescale" "set wr_vecnames" \
         [tran_line $tstop] \
-        [format "meas tran idd avg i(vdd) from=%g to=%g" $tsettle $tstop] \
+        [format "meas tran idd avg i(vdd) from=%g to=%g" $tw $tstop] \
         "let iddp = -idd" \
         "echo \$&iddp > [run_base].idd" \
         "wrdata [run_base].wave [join $vecs]" \
@@ -164,8 +189,8 @@ proc ::tst::bench::farend_loads {l} {
     return $L
 }
 proc ::tst::bench::farend_control {l nbits} {
-    variable ui; variable tsettle
-    set tstop [expr {$tsettle + ($nbits+2)*$ui}]
+    variable ui
+    set tstop [expr {[twindow] + ($nbits+2)*$ui}]
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
     return [list ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" [tran_line $tstop] \

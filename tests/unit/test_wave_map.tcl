@@ -47,7 +47,7 @@ proc analyse {tag args} {
 
 set ui $::tst::bench::ui
 set nbits $::tst::bench::nbits_short
-set ts $::tst::bench::tsettle
+set ts [::tst::bench::twindow]
 set per [expr {1.0 / $::tst::bench::fclk}]
 set tol_cm [::tst::spec::settle_tol]
 set vdd 1.8
@@ -367,6 +367,29 @@ if {[catch {::tst::run::ngspice $rd [file join $rd deck.spice]} err]} {
     near "check_spec idd shows $I_lane A in [dict get $ir unit]" [expr {[dict exists $rows $nm] ? [dict get $rows $nm] : "MISSING"}] \
         [expr {$I_lane * [dict get $ir scale]}] 1e-3
 }
+
+# ---- CM settling judged inside the start-up window (::tst::an::cm_settle) -------------------
+# CM = vcm + A step at time tx (a 1 ns ramp); TXP/TXN = CM +- 0.1 V on a 1 ns grid to tsettle.
+# The 1-clock average reaches the final level (within tol) tol/A of a period before the step's
+# end plus one period: settle = tx + per * (1 - tol/A). A step within the last two clock
+# periods leaves the window unsettled (-1); a step in the first period settles at per.
+proc cmstep {tx A} {
+    set tvs {}; set vps {}; set vns {}
+    for {set x 0.0} {$x <= $::tst::bench::tsettle + 1e-15} {set x [expr {$x + 1e-9}]} {
+        set cm [expr {1.0 + ($x <= $tx ? 0.0 : ($x >= $tx + 1e-9 ? $A : $A * ($x - $tx) / 1e-9))}]
+        lappend tvs $x; lappend vps [expr {$cm + 0.1}]; lappend vns [expr {$cm - 0.1}]
+    }
+    ::tst::an::cm_settle $tvs $vps $vns
+}
+set A [expr {-5 * $tol_cm}]
+foreach tx [list [expr {3.5 * $per}] [expr {8.2 * $per}]] {
+    near "cm_settle: a step at [format %.0f [expr {$tx * 1e9}]] ns settles one period later" [cmstep $tx $A] \
+        [expr {$tx + 0.5e-9 + $per * (1 - $tol_cm / abs($A))}] 0.3e-9
+}
+foreach tx [list [expr {$::tst::bench::tsettle - 1.5 * $per}] [expr {$::tst::bench::tsettle - 0.3 * $per}]] {
+    near "cm_settle: a step at [format %.0f [expr {$tx * 1e9}]] ns, in the window's last two periods: -1 (not settled)" [cmstep $tx $A] -1 0
+}
+near "cm_settle: a step smaller than tol at 1150 ns does not unsettle" [cmstep 1.15e-6 [expr {0.5 * $tol_cm}]] $per 0.3e-9
 
 puts "$::npass passed, $::nfail failed"
 exit [expr {$::nfail > 0}]

@@ -151,6 +151,12 @@ Notes:
   flattened 1132 -> 202 MOS, 12241 -> 1841 R; s4_l4 4296 -> 652 MOS, 47556 -> 6542 R; the
   stripped view passes LVS. One s4_l1 R-C tran costs about one schematic tran (~190 s CPU for
   the 1.33 us run); s4_l4 about 6-8 times that. Before the reduction one s4_l1 run took 68 min CPU.
+* The transient bench runs in three phases (bench/lib/benches.tcl): power-up and a 1.2 us
+  start-up window in which D carries a DC-balanced square wave (10 UI high, 10 UI low), where CM
+  settling is judged against the window's last clock period; two CMFB periods of PRBS7 warm-up;
+  then the measured PRBS7 window (1.4 us on). The square wave takes fewer Newton iterations than
+  PRBS7: schematic s4_l1 at tt, short form, 105,050 transient iterations against 149,680 with
+  PRBS7 from t = 0 and the window at 1.2 us (0.70x, both decks side by side, 2026-12-17).
 * Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
   Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
 * make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE; stb
