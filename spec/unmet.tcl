@@ -23,13 +23,6 @@
 namespace eval ::tst::unmet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable entries {
-        {id settle-rcx-s4l4 kind row
-         what "CM settling of lanes 0 and 3 (the outer lanes) of the extracted four-lane array over 1.0 us at sf -40 C 1.89 V"
-         row cm_settle dut tst_tx_s4_l4 source rcx form short lanes {lane0 lane3} at {"sf -40 1.89"}
-         figure "1.133 us (lane 0), 1.178 us (lane 3); lanes 1-2: 0.346 / 0.360 us at the same condition"
-         measured "bench/run.tcl tran short form, R-C view, plain ngspice, 2026-12-17, from power-up (VDD ramped from 0 V); make signoff-short through CACE with VDD present at t=0 gave 1.131 / 1.177 us (lanes 1-2 0.52..0.53 us): the outer lanes' tail does not depend on the start"
-         reason "not a slow loop: from power-up the 100 ns (one CMFB clock) CM averages of all four lanes sit between 960 and 973 mV from 0.5 us on (lanes 0, 1, 3 alike; a 127 ns or 254 ns average wanders by the same +-5 mV: the PRBS7 transition density and the clock kick). The row's final value is the mean of the 127 ns eye window (lane 0: 973.7 mV, 4 mV above its running averages), so lane 0's 1-clock average (962.9-964.0 mV at 1.05-1.15 us) leaves the +-10 mV band at 1.13 us. The row measures the pattern wander against one window's mean, not the loop: issue 'Post-layout benches at a quarter' item 2 (a start-up bench that separates the two)"
-         attempts {{"before the swing was centred (issue 13), 2026-12-17" "lane 0 1.110 us, lanes 1-3 0.52..0.53 us"} {"swing centred: matched flat replica (MR2 feeds VBREF), slice VDD path, VX +1.4 %, 2026-12-17" "lane 0 1.131 us, lane 3 1.177 us: the outer lanes"}}}
         {id dyncm-scan-schematic kind row
          what "dynamic common mode of the schematic over the 45-point long form (254 bits) above 150 mV at sf -40 C"
          row dyncm dut tst_tx_s4_l1 source schematic form long lanes all at {"sf -40 1.89" "sf -40 1.8" "sf -40 1.71"}

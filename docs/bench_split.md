@@ -391,3 +391,16 @@ tclsh bench/proto/hashfree.tcl tst_tx_s4_l1 build/proto/rcxh_l1     ;# then -dut
 ```
 The design runs: `cont ... -tr 1.1805e-6 -tstop 1.2e-6` (start-up bench, state at 1.1805 us), then
 `restore ... -tr 1.1805e-6 -ic <that run>/tr.ic -icmode op -nbits 254|127`.
+
+## What landed (2026-12-17)
+
+The single transient bench took the square-wave start-up, not the split: a 1.2 us start-up window
+with D a square wave of 10 UI high and 10 UI low (five whole periods per CMFB clock period, so
+the 1-clock CM average is free of pattern and clock ripple), CM settling judged inside it against
+its last clock period, then two CMFB periods of PRBS7 warm-up and the measured window. Measured:
+schematic s4_l1 tt short form 105,050 transient iterations against 149,680 (0.70x; the 50 ps
+largest step caps the start-up's saving in one deck: 39,991 against 47,817 time points); R-C
+s4_l4 tt short form 964 s wall against 1,716 s for the PRBS7 start-up the same day (different
+machine load, not a clean ratio). The split with a coarse-step start-up and a restored state,
+which this report measures at 0.37x for s4_l4, is not built: the R-C views' `#` node names
+(wrnodev) and CACE running two decks per condition are open.

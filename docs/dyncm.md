@@ -97,3 +97,9 @@ the row would not fit; DRC/LVS clean on s4_l1). It splits the difference between
 Next: the CM start-up tail (issue 5's settle-rcx-s4l4) has to be understood first; with it
 gone, drv.wp = 30 um meets this issue on the schematic and on the R-C view of s4_l1 at the
 two conditions measured. The 45-point scan and s4_l4 at the short form are not measured at 30 um.
+
+2026-12-17: the tail is understood and gone. It was the settling row reading the PRBS7 wander
+(+-5 mV of the 1-clock CM average) against one window's mean; the bench's start-up window now
+carries a DC-balanced square wave (docs/milestone1.md) and every lane of the R-C s4_l4 settles
+at 0.39-0.40 us. The 0.918 -> 1.029 us of drv.wp = 30 um above was measured with the old row and
+has to be measured again before that change is weighed; not done yet.

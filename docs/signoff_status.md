@@ -25,7 +25,12 @@ The four-lane array's CM start-up failure of 2026-12-16 (1.30 us at fs -40 C 1.7
 with the bias OTA of K = 6 unit OTAs (0.53-0.58 us there now). Lane 0 at sf -40 C 1.89 V is a
 different effect: its 1-clock CM average is inside the +-10 mV band at 0.55 us and then drifts
 down by ~10 mV until 1.15 us; since the swing was centred lane 3 (the other outer lane) does
-the same, 1.177 us (unmet list: settle-rcx-s4l4).
+the same, 1.177 us (then on the unmet list as settle-rcx-s4l4). Measured 2026-12-17: not a slow
+loop but the row. Under PRBS7 the 100 ns CM average of every lane wanders by +-5 mV (960-973 mV
+from 0.5 us on) and the row compared it with the mean of one 127 ns window. With the start-up
+window's DC-balanced square wave (bench/lib/benches.tcl, docs/milestone1.md) every lane of the
+R-C s4_l4 settles at 0.389 us at sf -40 C 1.89 V and 0.403 us at tt (plain ngspice, short form);
+the entry is closed.
 
 CPU of this run (8-core machine, JOBS=4, a 45-point schematic scan and a 30-run MC beside it):
 3210 s wall; CACE s4_l1 4 conditions 303 s wall, s4_l1 stb 108 s, CACE s4_l4 4 conditions
