@@ -82,9 +82,10 @@ proc ::tst::ds::paper_loop {} {
 # A small copy of a plot beside the datasheet (img/<dut>_<name>.png, committed with it) when the
 # PNG is below the 50 KB file limit; returns the markdown line that shows it, or "".
 proc ::tst::ds::keep_png {png mddir dut name} {
-    if {![file exists $png] || [file size $png] >= 50000} { return "" }
-    file mkdir [file join $mddir img]
     set dst [file join $mddir img ${dut}_$name.png]
+    # a plot that is not kept leaves no older copy behind
+    if {![file exists $png] || [file size $png] >= 50000} { file delete -force $dst; return "" }
+    file mkdir [file join $mddir img]
     file copy -force $png $dst
     return "  !\[$name\](img/[file tail $dst])"
 }
@@ -100,6 +101,15 @@ proc ::tst::ds::tt_wave {dut src results} {
         if {[llength $w] == 1} { return [lindex $w 0] }
     }
     return [file join $root build sim $src $dut tran tt_27_1.8 tb_0.wave]
+}
+
+# Run a plot command (its last arguments "--dpi D") at 80 dpi, and at lower resolutions while the
+# PNG reaches the 50 KB file limit (a busier wave, e.g. the start-up square wave, draws more ink).
+proc ::tst::ds::plot_fit {cmd png} {
+    foreach dpi {80 72 64 56} {
+        exec {*}$cmd --dpi $dpi 2>@1
+        if {[file exists $png] && [file size $png] < 50000} break
+    }
 }
 
 proc ::tst::ds::plots {dut src l outdir mddir results} {
@@ -127,15 +137,15 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
                     set t0 [::tst::bench::twindow]
                     set tf [file join $pd eye_lane$i.txt]
                     ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui $::tst::bench::nbits_short
-                    exec $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)" --dpi 80 2>@1
+                    plot_fit [list $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)"] $png
                 } else {
                     # t TXP TXN CM without the wrdata header line (cm_plot reads plain numbers)
                     set tf [file join $pd cm_lane$i.txt]
                     set fh [open $tf w]
                     foreach t [dict get $w t] a $vp b $vn { puts $fh [format "%.6e %.6f %.6f %.6f" $t $a $b [expr {($a+$b)/2}]] }
                     close $fh
-                    exec $py [file join $root bench plot cm_plot.py] $tf $png "$dut start-up ($src, tt 27 C 1.8 V)" \
-                        --plain --cols 0,1,2 --labels TXP$i,TXN$i,CM --dpi 80 2>@1
+                    plot_fit [list $py [file join $root bench plot cm_plot.py] $tf $png "$dut start-up ($src, tt 27 C 1.8 V)" \
+                        --plain --cols 0,1,2 --labels TXP$i,TXN$i,CM] $png
                 }
             } e]} { lappend L "* $label, lane $i: not generated ([lindex [split [string trim $e] \n] end])"; continue }
             lappend L "* $label, lane $i: \[[file tail $png]\]([relpath $mddir $png])"

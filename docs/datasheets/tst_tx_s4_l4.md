@@ -16,59 +16,59 @@ Short form: 4 conditions, long form: 45 (spec/spec.tcl). Measured here:
 
 ## Specification table
 
-Rows: 40 pass, 2 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
+Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.4 | 362 | 13.77 | fs -40 1.71 lane0 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.9 | 345.6 | 362.1 | 13.94 | fs -40 1.71 lane1 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 329 | 345.7 | 362.1 | 14.03 | fs -40 1.71 lane2 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.9 | 345.5 | 361.9 | 13.89 | fs -40 1.71 lane3 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.07617 | 0.6739 | 2.052 | 47.95 | fs 125 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.2283 | 0.6706 | 2.049 | 47.95 | fs 125 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.2685 | 0.7165 | 1.962 | 48.04 | fs 125 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3855 | 0.9271 | 2.074 | 47.93 | fs 125 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -14.92 | 8.173 | 28.66 | 21.34 | sf -40 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.98 | 4.786 | 24.92 | 25.08 | sf -40 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -19.49 | 2.329 | 23.25 | 26.75 | sf -40 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.59 | 4.49 | 24.47 | 25.53 | sf -40 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.4 | 672.8 | 705.7 | 133.4 | fs -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.9 | 671.7 | 707.5 | 133.9 | fs -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.3 | 670.8 | 707.7 | 133.3 | fs -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.5 | 671 | 707.1 | 133.5 | fs -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.1 | 989.1 | 994.9 | 285.1 | sf -40 1.89 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 986.4 | 990.2 | 993.8 | 286.4 | sf -40 1.89 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.5 | 989.1 | 993.9 | 285.5 | sf -40 1.89 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 989.6 | 994.2 | 285.4 | sf -40 1.89 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 171.4 | 174.9 | 176.2 | 123.8 | fs 125 1.89 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 172.6 | 177.1 | 177.7 | 122.3 | fs 125 1.89 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 173.5 | 177 | 177 | 123 | tt 27 1.8 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 176.8 | 176.9 | 123.1 | fs 125 1.89 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 171.6 | 175.6 | 178.5 | 121.5 | fs 125 1.89 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 172 | 175.3 | 177.2 | 122.8 | fs 125 1.89 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.1 | 176.2 | 177.5 | 122.5 | fs 125 1.89 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.9 | 177.2 | 177.9 | 122.1 | fs 125 1.89 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.5 | 362 | 13.84 | fs -40 1.71 lane0 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 329.2 | 345.8 | 362.3 | 14.17 | fs -40 1.71 lane1 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.6 | 362.2 | 13.81 | fs -40 1.71 lane2 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.4 | 361.8 | 13.81 | fs -40 1.71 lane3 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4119 | 0.8344 | 2.079 | 47.92 | fs 125 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1958 | 0.607 | 1.9 | 48.1 | fs 125 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.05897 | 0.5897 | 2.094 | 47.91 | fs 125 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4482 | 0.8094 | 2.107 | 47.89 | fs 125 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -16.68 | 6.526 | 26.91 | 23.09 | sf -40 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -21.38 | 2.384 | 22.05 | 27.95 | sf -40 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.18 | 5.027 | 24.97 | 25.03 | sf -40 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.27 | 7.089 | 27.62 | 22.38 | sf -40 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.7 | 671.7 | 708.4 | 133.7 | fs -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 638.9 | 673.3 | 707.6 | 134.9 | fs -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.7 | 671.1 | 705 | 130.7 | fs -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 636.7 | 670 | 706 | 132.7 | fs -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.5 | 989 | 994.3 | 285.5 | sf -40 1.89 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 986.7 | 990.3 | 994.3 | 286.7 | sf -40 1.89 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 989.8 | 993.8 | 285.4 | sf -40 1.89 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 984.9 | 990 | 993.7 | 284.9 | sf -40 1.89 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 173.4 | 176.9 | 176.9 | 123.1 | tt 27 1.8 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 173 | 176.1 | 176.4 | 123.6 | fs 125 1.89 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.6 | 175.9 | 177.5 | 122.5 | fs 125 1.89 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.7 | 176.9 | 178.1 | 121.9 | fs 125 1.89 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 171.4 | 175.7 | 177.5 | 122.5 | fs 125 1.89 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 170.5 | 175.3 | 178.5 | 121.5 | fs 125 1.89 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.6 | 175.3 | 178.6 | 121.4 | fs 125 1.89 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.8 | 176.6 | 178 | 122 | fs 125 1.89 lane3 | PASS  |
 | CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane0 | PASS  |
 | CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane1 | PASS  |
 | CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane2 | PASS  |
 | CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane3 | PASS  |
-| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | tt 27 1.8 lane0 | INFO  |
-| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | tt 27 1.8 lane1 | INFO  |
-| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | tt 27 1.8 lane2 | INFO  |
-| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | tt 27 1.8 lane3 | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.6 | 516 | - | tt 27 1.8 lane0 | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | tt 27 1.8 lane1 | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | tt 27 1.8 lane2 | INFO  |
-| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | tt 27 1.8 lane3 | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3228 | 0.3805 | 1.133 | -0.1327 | sf -40 1.89 lane0 | XFAIL unmet list: settle-rcx-s4l4 |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.346 | 0.371 | 0.4027 | 0.5973 | fs -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3601 | 0.3927 | 0.4171 | 0.5829 | fs -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3627 | 0.391 | 1.178 | -0.1779 | sf -40 1.89 lane3 | XFAIL unmet list: settle-rcx-s4l4 |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.92 | 9.323 | 9.819 | 2.181 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.39 | 70.51 | 101.8 | 48.24 | sf -40 1.89 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 74.03 | 75.23 | 105.4 | 44.59 | sf -40 1.89 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 67.33 | 67.33 | 98.3 | 51.7 | sf -40 1.89 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.48 | 70.48 | 95.2 | 54.8 | sf -40 1.89 lane3 | PASS  |
+| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane0 | INFO  |
+| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane1 | INFO  |
+| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane2 | INFO  |
+| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane3 | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.6 | 516 | - | fs 125 1.89 lane0 | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | fs 125 1.89 lane1 | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | fs 125 1.89 lane2 | INFO  |
+| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | fs 125 1.89 lane3 | INFO  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.904 | 9.306 | 9.802 | 2.198 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 65.7 | 65.7 | 99.39 | 50.61 | sf -40 1.89 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 74.14 | 74.14 | 95.44 | 54.56 | fs 125 1.89 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.06 | 70.06 | 101.1 | 48.86 | sf -40 1.89 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 66.53 | 74.23 | 106.2 | 43.83 | sf -40 1.89 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -95,7 +95,7 @@ Rows: 40 pass, 2 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 | CMFB loop gain (low frequency) | 34.11 dB | 17.87 dB |
 | CMFB loop unity-gain frequency | 110 MHz | 389.6 MHz |
 | CMFB loop phase margin | 52.7 deg | 128.2 deg |
-| CM settling after start-up | 0.8 us | 0.3805 us |
+| CM settling after start-up | 0.8 us | 0.4031 us |
 
 ## Area
 
@@ -108,12 +108,12 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 37.293 | 9.323 | 16.78 |
-| fs -40 C 1.71 V | 35.681 | 8.920 | 15.25 |
-| sf -40 C 1.89 V | 39.277 | 9.819 | 18.56 |
-| fs 125 C 1.89 V | 38.430 | 9.607 | 18.16 |
+| tt 27 C 1.8 V | 37.222 | 9.306 | 16.75 |
+| fs -40 C 1.71 V | 35.618 | 8.904 | 15.23 |
+| sf -40 C 1.89 V | 39.209 | 9.802 | 18.53 |
+| fs 125 C 1.89 V | 38.360 | 9.590 | 18.13 |
 
-Over all measured conditions: 35.681 .. 39.277 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 35.618 .. 39.209 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -123,9 +123,9 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed (results: tst_tx_s4_l1_si
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -3.114 | 6.991 | -8.057 | 1.829 | 6.71 | 7.60 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.636 | 0.9225 | 0.9841 | 2.289 | - | 52.43 |
-| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.957 | 336.3 | 341.9 | 6.10 | 11.59 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -4.079 | 6.922 | -8.973 | 0.8161 | 6.63 | 7.81 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.469 | 1.103 | 0.6894 | 2.249 | - | 43.99 |
+| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.3 | 3.956 | 336.5 | 342.1 | 6.13 | 11.56 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
