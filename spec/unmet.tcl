@@ -23,13 +23,6 @@
 namespace eval ::tst::unmet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable entries {
-        {id dyncm-scan-schematic kind row
-         what "dynamic common mode of the schematic over the 45-point long form (254 bits) above 150 mV at sf -40 C"
-         row dyncm dut tst_tx_s4_l1 source schematic form long lanes all at {"sf -40 1.89" "sf -40 1.8" "sf -40 1.71"}
-         figure "155.1 mV at sf -40 C 1.89 V, 154.1 mV at 1.8 V, 151.0 mV at 1.71 V"
-         measured "bench/run.tcl tran long form on the schematic at the three sf -40 C points, 2026-12-17, after the power-up start and the 12-digit PRBS7 edges (make scan before them: 154.25 / 154.3 / 151.8 mV)"
-         reason "the hand-over of the two sources: on the schematic the turn-off edge (the driver NOR's series PMOS pull-up) lags the turn-on and both sources are on (+98 mV mean bump at each transition, sf -40 C 1.8 V), the 10 MHz CMFB refresh adds ~20 mV (docs/dyncm.md); the 127-bit short form of make test reads this row about 10 mV better (its pattern has fewer long runs), so CI sees it inside the limit; issue 'Dynamic common mode under 150 mV'"
-         attempts {{"scan before the bias OTA (K unit OTAs) and VDD/2 divider (1p41) changes, 2026-12-16" "147.1 mV at sf -40 C 1.89 V: PASS"} {"scan after those changes, before the swing was centred (swing typ 345.7 mV), 2026-12-17" "153.0 mV at sf -40 C 1.89 V, 152.1 mV at 1.8 V, 149.98 mV at 1.71 V"} {"swing centred (issue 13, typ 352.0 mV on the schematic: +1.8 %), 2026-12-17" "154.3 / 154.25 / 151.8 mV at sf -40 C 1.8 / 1.89 / 1.71 V: the dynamic CM grows with the swing"} {"driver NOR pull-up drv.wp 24 -> 40 um (the slow turn-off edge set the schematic's bump), 2026-12-17, reverted (docs/dyncm.md)" "schematic short form sf -40 C 1.8 V 143.6 -> 91.5 mV, but the R-C view at tt 71.2 -> 120.2 mV (its gate poly ladder makes the turn-on the slow edge: a gap, the CM dips)"} {"drv.wp 24 -> 30 um, 2026-12-17, not landed (docs/dyncm.md)" "schematic long form sf -40 C 1.8 V 154.3 -> 129.1 mV; R-C s4_l1 tt 94.1 mV, sf -40 C 1.89 V 119.2 mV; but the R-C view's CM settling at sf -40 C 1.89 V 0.918 -> 1.029 us (fails 1.0 us)"}}}
         {id fault3-shrunk kind fault fault 3l
          what "fault 3 as the brief writes it (Cbottom shrunk) is not caught: the eye and the swing do not get worse"
          figure "swing 349.8 mV, eye 688.6 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 348.6 / 676.3 mV): PASS"

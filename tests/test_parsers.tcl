@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # The project's parsers of tool output on fixed, real outputs (tests/fixtures/, see its
-# README.md): each fixture read through the project's own proc, the gate's verdict asserted,
+# README.md; the KLayout reports are made here by the kit deck, not committed): each fixture read through the project's own proc, the gate's verdict asserted,
 # and planted variants of the fixtures (written under build/test_parsers/) that must turn the
 # verdict:
 #   netgen LVS log + json   layout/lib/checks.tcl ::tst::chk::lvs_judge   (tiler, leafcheck, faults)
@@ -65,12 +65,19 @@ set v [::tst::chk::lvs_judge $N/match.lvs.txt $f]
 check "lvs planted: matching log, json with a bad net: FAIL(topology: ...)" [string match "FAIL(topology:*" $v] $v
 
 # ---- KLayout lyrdb: lyrdb_cats, the gate counts every item --------------------------------
+# KLayout's report databases are tool output and are not committed: the kit deck is run here on
+# tst_predrv through fault 4's own plant (tests/faults/drc_spacing.tcl, ~12 s): the unplanted
+# copy's report and the report of the copy with metal1 planted 0.07 um from its neighbour.
+source [file join $root tests faults lib.tcl]
+source [file join $root tests faults drc_spacing.tcl]
+::tst::flt::drc::run test_parsers_klayout tst_predrv
+set K [file join $root build faults test_parsers_klayout]
 proc items {cats} { set n 0; dict for {k c} $cats { incr n $c }; return $n }
-set c [::tst::chk::lyrdb_cats $fx/klayout/clean.lyrdb]
-check "klayout clean.lyrdb: no item (its rule categories are not counted)" [expr {[items $c] == 0 && [regexp -all {<category>} [slurp $fx/klayout/clean.lyrdb]] > 0}] "{$c}"
-set c [::tst::chk::lyrdb_cats $fx/klayout/m1_2.lyrdb]
-check "klayout m1_2.lyrdb: NOT clean, one m1.2 item" [expr {[items $c] == 1 && [dict exists $c m1.2]}] "{$c}"
-set t [slurp $fx/klayout/m1_2.lyrdb]
+set c [::tst::chk::lyrdb_cats $K/control/tst_predrv.lyrdb]
+check "klayout unplanted tst_predrv: no item (its rule categories are not counted)" [expr {[items $c] == 0 && [regexp -all {<category>} [slurp $K/control/tst_predrv.lyrdb]] > 0}] "{$c}"
+set c [::tst::chk::lyrdb_cats $K/tst_predrv.lyrdb]
+check "klayout planted tst_predrv: NOT clean, one m1.2 item" [expr {[items $c] == 1 && [dict exists $c m1.2]}] "{$c}"
+set t [slurp $K/tst_predrv.lyrdb]
 regexp {\n  <item>.*?</item>} $t it
 set f [plant two.lyrdb [string map [list $it "$it$it"] $t]]
 set c [::tst::chk::lyrdb_cats $f]

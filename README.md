@@ -115,7 +115,7 @@ compiler with one `tst: error:` line before anything is written (tests/unit/test
   the operating point failed on the R-C views and on the s4_l4 schematic at tt (bench/lib/benches.tcl).
   The transient benches start from power-up (VDD ramped from 0 V at t = 0, every node uncharged),
   so rshunt does not set their start: every figure, the CM settling time included, holds at 1e14
-  (355.5 / 355.6 ns, s4_l1 schematic, tt; docs/rshunt.md; `make rshunt-test`, run in make test).
+  (352.9 / 352.0 ns, s4_l1 schematic, tt; docs/rshunt.md; `make rshunt-test`, run in make test).
   Started at full supply, the settling time had depended on it (424 ns at 1e12, 315 ns at 1e14).
 * `spec/unmet.tcl` is the one unmet list: every spec figure not yet met (row, instance, source,
   form, lanes, the conditions it fails at, best measured figure, reason, attempts) and every

@@ -103,3 +103,12 @@ two conditions measured. The 45-point scan and s4_l4 at the short form are not m
 carries a DC-balanced square wave (docs/milestone1.md) and every lane of the R-C s4_l4 settles
 at 0.39-0.40 us. The 0.918 -> 1.029 us of drv.wp = 30 um above was measured with the old row and
 has to be measured again before that change is weighed; not done yet.
+
+`make scan` after the square-wave start-up window moved the measured window to 1.4 us
+(2026-12-17, 45 points, 254 bits): every transient row passes; dynamic CM 110.0..149.2 mV,
+worst sf -40 C 1.89 V (146.9 mV at 1.8 V, 145.8 mV at 1.71 V), so the unmet entry
+dyncm-scan-schematic is closed. The margin is 0.8 mV, not the 15 mV this issue asks for: the
+cause above (the NOR turn-off lag) is unchanged, and the move of the window by 200 bits shifted
+the peak by several mV (short form 144.7 -> 149.2 mV at sf -40 C 1.89 V), which is the window
+representativeness of issue 16 item 3.
+

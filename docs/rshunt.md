@@ -96,6 +96,10 @@ VDD present at t = 0 and rshunt 1e12 the tt figure was 423.4 ns). The steady-sta
 move with the change of start (swing 352.06 mV, eye 687.2 mV, VOCM -6.40 mV at tt, before and
 after).
 
+With the later start-up window of the bench (a square wave on D until 1.2 us, docs/milestone1.md),
+make test's comparison on a clean clone (2026-12-17, commit 0f6b00b) gave: settle 352.9 ns at 1e12,
+352.0 ns at 1e14 (-0.9 ns against 20 ns); the largest other move dcd -0.022 ps; vcm_pp +0.0003 mV.
+
 The judge catches a wrong reference: given the old deck's tt run (VDD present at t = 0) as the
 first run, `make rshunt-test` fails on settle (423.4 ns against 355.6 ns) and names the deck
 line that differs (the `Vdd` source). `make test` runs the comparison after its sim stage
