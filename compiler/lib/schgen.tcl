@@ -1,6 +1,6 @@
 # xschem schematic/symbol writer. A cell is described as a list of devices whose
 # pins are tied to nets; each device pin gets a lab_pin at its exact pin location,
-# so the drawing is an ordinary xschem schematic that netlists like a hand-drawn one.
+# so the drawing is an ordinary xschem schematic that netlists like one drawn in xschem's editor.
 namespace eval ::tst::sch {
     variable pdksym sky130_fd_pr
     variable pincache [dict create]

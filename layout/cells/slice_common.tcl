@@ -19,7 +19,7 @@
 #   logic: p-tap | NMOS row (XDA XDB NOR-P SWP | SWN NOR-N XDD XDC) | metal2 channels |
 #          PMOS row (XDA XDB NOR-P | NOR-N XDD XDC) | n-tap (under the DL bus)
 #   DL DLB VPON VB buses | VDD rail
-#   MIM caps (hand-drawn capm on metal3, metal4 top plates) in a 2 x 2 block over the
+#   MIM caps (capm drawn by this script on metal3, metal4 top plates) in a 2 x 2 block over the
 #   devices: CBP CTP on the left (bottom, top), CBN CTN on the right, identical.
 #   Centre column (between the caps), metal3 verticals: GP DRN VPON VB DRP GN.
 source [file join [file dirname [info script]] .. lib draw.tcl]
@@ -48,7 +48,7 @@ proc ::tst::lay::v1 {x y} {
 # via2 pad at (x,y) (metal2/metal3)
 proc ::tst::lay::v2 {x y} { via metal2 metal3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
 proc ::tst::lay::v13 {x y} { v1 $x $y; v2 $x $y }
-# hand-drawn MIM cap (cap_mim_m3_1): capm s x s with its lower-left at (x+0.2,y+0.2),
+# MIM cap (cap_mim_m3_1) drawn shape by shape, not the kit's macro: capm s x s with its lower-left at (x+0.2,y+0.2),
 # metal3 plate 0.2 around it, metal4 over the contact. Returns {plate top}.
 proc ::tst::lay::mim {x y s} {
     set x2 [expr {$x+$s+0.4}]; set y2 [expr {$y+$s+0.4}]

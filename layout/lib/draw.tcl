@@ -38,7 +38,7 @@
 #   bus name w ?port?       a lane through-bus of the contract over [0,w], port unless 0
 #   rel r dx1 dy1 dx2 dy2   rect r grown by the given amounts (negative shrinks)
 #   mid r                   {cx cy} of rect r
-#   logicplan stages opts   plan of a hand-drawn logic cell (flat FETs in an NMOS row over a
+#   logicplan stages opts   plan of a logic cell drawn FET by FET (flat FETs in an NMOS row over a
 #                           p-tap strip and a PMOS row under an n-tap strip, metal2 routing
 #                           channels, metal3 risers); dict with w (cell width). See its proc.
 #   logicdraw plan          draw a plan into the current cell (after begin/rails/bus)
@@ -321,7 +321,7 @@ proc ::tst::lay::bus {name w {port 1}} {
     } else { rect [dict get $b layer] 0 [expr {$y-$hw}] $w [expr {$y+$hw}] }
 }
 
-# --- hand-drawn logic rows (appended; used by tst_nonov, tst_predrv) -------------
+# --- logic rows drawn FET by FET (appended; used by tst_nonov, tst_predrv) -------------
 # logicplan stages opts -> plan dict (pure computation, no drawing; gives the width)
 # logicdraw plan          draw it into the current cell (after begin/rails/bus)
 #   stages: list of stages, each a list of devices {name n|p W L g s d} (W total, um).

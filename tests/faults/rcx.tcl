@@ -32,7 +32,7 @@
 # Measured before (tt 27 C 1.8 V, this machine under load, band 247..454 mV, mean of both states):
 #   short-form control (unplanted slice): swing 344.9 mV, eye 667 mV (PASS)
 #   1l short: swing 191.8 mV (FAIL < 247); 1l long (whole R-C view): swing 178.6 mV, eye 343 mV
-#   (manual run), 175.4 mV through faults.tcl -only 1l -rcxform long (4113 s)
+#   (run outside faults.tcl), 175.4 mV through faults.tcl -only 1l -rcxform long (4113 s)
 #   3l short (capm 25 %): swing 348.4 mV, eye 676 mV; 3l long: swing 314.5 mV, eye 601 mV
 #   (5123 s): both PASS, as the physics says (fault MISSED; the unplanted R-C view gave
 #   311 / 595 mV at stop 8)
