@@ -112,3 +112,57 @@ cause above (the NOR turn-off lag) is unchanged, and the move of the window by 2
 the peak by several mV (short form 144.7 -> 149.2 mV at sf -40 C 1.89 V), which is the window
 representativeness of issue 16 item 3.
 
+
+## Cause found (2026-12-17, branch i14, not landed yet)
+
+Each contribution below comes from changing one thing, measured at the worst corner with the current bench (square-wave start-up, window from 1.4 us). The schematic runs used the long form (254 bits, sf -40 C 1.89 V) and the netlist of main aa5f9ac. The R-C runs used the short form (127 bits) on the R-C view of tst_tx_s4_l1 at sf -40 C 1.89 V.
+
+Each run's CM is split three ways:
+- **wander**: the bit-centre wander;
+- **glitch up**: the largest CM within +-0.3 UI of each crossing, against the mean of the two neighbouring bit centres;
+- **glitch down**: the smallest CM in the same window, against the same reference.
+
+The split was made by an experiment script that is not in the repository.
+
+| view | change | dynamic CM | wander | glitch up / down (mean) | VOCM - VDD/2 |
+|---|---|---|---|---|---|
+| schematic | as designed | 149.2 mV | 47.9 mV | +91.4 / -14.4 mV | +17.4 mV |
+| schematic | CMFB clock held low after 1.35 us (14 pulses) | 123.1 | 15.9 | +93.2 / -13.8 | +4.5 |
+| schematic | CMFB switches (TGs) 4 -> 1 um | 123.9 | 21.8 | +91.2 / -14.3 | +6.6 |
+| schematic | CMFB switches 4 -> 0.5 um | 122.5 | 17.9 | +90.9 / -14.3 | +6.2 |
+| schematic | C3/C4 17.1 -> 12 um | 146.4 | 46.3 | +91.3 / -14.5 | |
+| schematic | driver NOR pull-up 24 -> 30 um | 123.7 | 46.8 | +65.8 / -14.7 | +16.4 |
+| schematic | driver NOR pull-up 24 -> 40 um | 97.2 | 44.5 | +36.2 / -17.2 | +15.3 |
+| schematic | NOR 30 um and the clock held | 96.4 | 14.5 | +67.0 / -14.2 | |
+| schematic | tail and its replica at L 0.5 (W x2) | 180.1 | 57.7 | +111.7 / -18.3 | +13.8 |
+| R-C s4_l1 | as designed | 95.3 | 52.6 | +6.0 / -38.8 | +17.4 |
+| R-C s4_l1 | current-source gate bars strapped (metal1 over a poly contact in every finger gap) | 111.0 | 53.6 | +32.2 / -26.3 | +20.9 |
+| R-C s4_l1 | strap + NOR 30 um | 99.1 | 51.8 | +13.8 / -35.9 | +19.3 |
+| R-C s4_l1 | CMFB switches 4 -> 1 um | 75.4 | 32.1 | +5.8 / -38.8 | +5.9 |
+
+**The CMFB switches.** The 10 MHz kick comes from charge injection by the SC-CMFB's transmission gates, not from the size of C3/C4:
+- With 1 um switches the wander falls by 26 mV and the peak by 25 mV. That is nearly as much as stopping the clock (26 mV).
+- VOCM moves towards VDD/2 at every corner: the injected charge had been raising VB. At fs 125 C 1.89 V VOCM goes from -33.0 to -10.5 mV, at sf -40 C 1.89 V from +17.4 to +6.6 mV, and at tt from -6.1 to 0.0 mV.
+- The C3 charge-sharing time stays far below the 50 ns phase. At 1 um an LVT TG is a few kOhm, against 0.6 pF.
+
+**Effect on the rows.** The 45-point scan with 1 um switches (sizing aux tg.wn/tg.wp 1, tst_cmfb redrawn, DRC/LVS clean) passes every row. The change against the scan of aa5f9ac:
+
+| row | after | before |
+|---|---|---|
+| dynamic CM | 89.1..131.7 mV (worst sf -40 C 1.71 V), 18.3 mV margin | 110.0..149.2 mV |
+| VOCM | -10.5..+10.2 mV, 39.5 mV margin | -33.0..+17.4 mV, 17.0 mV margin |
+| swing | 328.7..374.2 mV, 10.8 mV margin | 329.8..373.6 mV, 11.4 mV margin |
+| eye height | 136.3 mV margin | 137.2 mV margin |
+| CM settling | 0.350..0.412 us (ss -40 C 1.71 V: slower switches) | 0.345..0.368 us |
+
+The swing's spread grows because the VOCM error had partly cancelled the swing's VDD term:
+- at fs -40 C 1.71 V, VOCM had been 8.5 mV low, which gave the on-source more Vsd;
+- at sf -40 C 1.89 V, VOCM had been 17.4 mV high.
+
+**Still to do before this lands:**
+- Keep the swing margin above 11.4 mV, for example with the VX trim aimed at the band's centre (351.5 mV now) rather than at tt.
+- Weigh 2 um switches for the CM settling at ss -40 C 1.71 V.
+- Run the R-C short forms of both sign-off instances and regenerate the datasheets.
+- Run `.ci/run`.
+
+The gate strap was tried and not kept: on its own it makes the R-C view's peak larger.
