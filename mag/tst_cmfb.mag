@@ -4,179 +4,181 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -1260 8280 14324 12140
-rect -1260 2780 14214 8280
+rect -1260 7666 14214 8280
+rect -1260 6816 14144 7666
+rect -1260 2780 14214 6816
 rect -1260 -1260 14324 2780
 << nwell >>
-rect 200 6938 12864 7828
+rect 200 7550 12864 9052
 << psubdiff >>
 rect 236 5550 12828 5574
 rect 236 5490 340 5550
 rect 12724 5490 12828 5550
 rect 236 5466 12828 5490
 << nsubdiff >>
-rect 236 7768 12828 7792
-rect 236 7708 340 7768
-rect 12724 7708 12828 7768
-rect 236 7684 12828 7708
+rect 236 8992 12828 9016
+rect 236 8932 340 8992
+rect 12724 8932 12828 8992
+rect 236 8908 12828 8932
 << psubdiffcont >>
 rect 340 5490 12724 5550
 << nsubdiffcont >>
-rect 340 7708 12724 7768
+rect 340 8932 12724 8992
 << locali >>
-rect 260 7708 340 7768
-rect 12724 7708 12804 7768
+rect 260 8932 340 8992
+rect 12724 8932 12804 8992
 rect 260 5490 340 5550
 rect 12724 5490 12804 5550
 << viali >>
-rect 340 7708 12724 7768
+rect 340 8932 12724 8992
 rect 340 5490 12724 5550
 << metal1 >>
 rect 0 10820 13064 10880
 rect 0 10532 60 10820
 rect 13004 10532 13064 10820
 rect 0 10472 13064 10532
-rect 110 7774 210 10472
-rect 12854 7774 12954 10472
-rect 110 7768 12954 7774
-rect 110 7708 340 7768
-rect 12724 7708 12954 7768
-rect 110 7702 12954 7708
-rect 5059 7574 5133 7591
-rect 5059 7522 5070 7574
-rect 5122 7522 5133 7574
-rect 5059 7505 5133 7522
-rect 5731 7574 5805 7591
-rect 5731 7522 5742 7574
-rect 5794 7522 5805 7574
-rect 5731 7505 5805 7522
-rect 7259 7574 7333 7591
-rect 7259 7522 7270 7574
-rect 7322 7522 7333 7574
-rect 7259 7505 7333 7522
-rect 7931 7574 8005 7591
-rect 7931 7522 7942 7574
-rect 7994 7522 8005 7574
-rect 7931 7505 8005 7522
-rect 1060 7438 1134 7455
-rect 1060 7386 1071 7438
-rect 1123 7386 1134 7438
-rect 1060 7369 1134 7386
-rect 2635 7438 2709 7455
-rect 2635 7386 2646 7438
-rect 2698 7386 2709 7438
-rect 2635 7369 2709 7386
-rect 1074 7267 1120 7369
-rect 2649 7267 2695 7369
-rect 5073 7267 5119 7505
-rect 5745 7267 5791 7505
-rect 7273 7267 7319 7505
-rect 7945 7267 7991 7505
-rect 10355 7438 10429 7455
-rect 10355 7386 10366 7438
-rect 10418 7386 10429 7438
-rect 10355 7369 10429 7386
-rect 11930 7438 12004 7455
-rect 11930 7386 11941 7438
-rect 11993 7386 12004 7438
-rect 11930 7369 12004 7386
-rect 10369 7267 10415 7369
-rect 11944 7267 11990 7369
-rect 1010 6775 1056 7208
-rect 978 6758 1056 6775
-rect 978 6706 989 6758
-rect 1041 6706 1056 6758
-rect 978 6689 1056 6706
-rect 1010 6038 1056 6689
-rect 1138 6503 1184 7208
-rect 2585 6911 2631 7208
-rect 2553 6894 2631 6911
-rect 2553 6842 2564 6894
-rect 2616 6842 2631 6894
-rect 2553 6825 2631 6842
-rect 1138 6486 1216 6503
-rect 1138 6434 1153 6486
-rect 1205 6434 1216 6486
-rect 1138 6417 1216 6434
-rect 1138 6038 1184 6417
-rect 2585 6038 2631 6825
-rect 2713 6639 2759 7208
-rect 5009 6775 5055 7208
-rect 4977 6758 5055 6775
-rect 4977 6706 4988 6758
-rect 5040 6706 5055 6758
-rect 4977 6689 5055 6706
-rect 2713 6622 2791 6639
-rect 2713 6570 2728 6622
-rect 2780 6570 2791 6622
-rect 2713 6553 2791 6570
-rect 2713 6038 2759 6553
-rect 5009 6038 5055 6689
-rect 5137 6367 5183 7208
-rect 5681 6911 5727 7208
-rect 5649 6894 5727 6911
-rect 5649 6842 5660 6894
-rect 5712 6842 5727 6894
-rect 5649 6825 5727 6842
-rect 5137 6350 5215 6367
-rect 5137 6298 5152 6350
-rect 5204 6298 5215 6350
-rect 5137 6281 5215 6298
-rect 5137 6038 5183 6281
-rect 5681 6038 5727 6825
-rect 5809 6367 5855 7208
-rect 7209 6367 7255 7208
-rect 5809 6350 5887 6367
-rect 5809 6298 5824 6350
-rect 5876 6298 5887 6350
-rect 5809 6281 5887 6298
-rect 7177 6350 7255 6367
-rect 7177 6298 7188 6350
-rect 7240 6298 7255 6350
-rect 7177 6281 7255 6298
-rect 5809 6038 5855 6281
-rect 7209 6038 7255 6281
-rect 7337 6911 7383 7208
-rect 7337 6894 7415 6911
-rect 7337 6842 7352 6894
-rect 7404 6842 7415 6894
-rect 7337 6825 7415 6842
-rect 7337 6038 7383 6825
-rect 7881 6367 7927 7208
-rect 7849 6350 7927 6367
-rect 7849 6298 7860 6350
-rect 7912 6298 7927 6350
-rect 7849 6281 7927 6298
-rect 7881 6038 7927 6281
-rect 8009 6775 8055 7208
-rect 8009 6758 8087 6775
-rect 8009 6706 8024 6758
-rect 8076 6706 8087 6758
-rect 8009 6689 8087 6706
-rect 8009 6038 8055 6689
-rect 10305 6639 10351 7208
-rect 10273 6622 10351 6639
-rect 10273 6570 10284 6622
-rect 10336 6570 10351 6622
-rect 10273 6553 10351 6570
-rect 10305 6038 10351 6553
-rect 10433 6911 10479 7208
-rect 10433 6894 10511 6911
-rect 10433 6842 10448 6894
-rect 10500 6842 10511 6894
-rect 10433 6825 10511 6842
-rect 10433 6038 10479 6825
-rect 11880 6503 11926 7208
-rect 11848 6486 11926 6503
-rect 11848 6434 11859 6486
-rect 11911 6434 11926 6486
-rect 11848 6417 11926 6434
-rect 11880 6038 11926 6417
-rect 12008 6775 12054 7208
-rect 12008 6758 12086 6775
-rect 12008 6706 12023 6758
-rect 12075 6706 12086 6758
-rect 12008 6689 12086 6706
-rect 12008 6038 12054 6689
+rect 110 8998 210 10472
+rect 12854 8998 12954 10472
+rect 110 8992 12954 8998
+rect 110 8932 340 8992
+rect 12724 8932 12954 8992
+rect 110 8926 12954 8932
+rect 5059 8798 5133 8815
+rect 5059 8746 5070 8798
+rect 5122 8746 5133 8798
+rect 5059 8729 5133 8746
+rect 5731 8798 5805 8815
+rect 5731 8746 5742 8798
+rect 5794 8746 5805 8798
+rect 5731 8729 5805 8746
+rect 7259 8798 7333 8815
+rect 7259 8746 7270 8798
+rect 7322 8746 7333 8798
+rect 7259 8729 7333 8746
+rect 7931 8798 8005 8815
+rect 7931 8746 7942 8798
+rect 7994 8746 8005 8798
+rect 7931 8729 8005 8746
+rect 1060 8662 1134 8679
+rect 1060 8610 1071 8662
+rect 1123 8610 1134 8662
+rect 1060 8593 1134 8610
+rect 2635 8662 2709 8679
+rect 2635 8610 2646 8662
+rect 2698 8610 2709 8662
+rect 2635 8593 2709 8610
+rect 1074 8479 1120 8593
+rect 2649 8479 2695 8593
+rect 5073 8479 5119 8729
+rect 1010 7387 1056 8420
+rect 978 7370 1056 7387
+rect 978 7318 989 7370
+rect 1041 7318 1056 7370
+rect 978 7301 1056 7318
+rect 1010 6038 1056 7301
+rect 1138 7115 1184 8420
+rect 2585 7523 2631 8420
+rect 2553 7506 2631 7523
+rect 2553 7454 2564 7506
+rect 2616 7454 2631 7506
+rect 2553 7437 2631 7454
+rect 1138 7098 1216 7115
+rect 1138 7046 1153 7098
+rect 1205 7046 1216 7098
+rect 1138 7029 1216 7046
+rect 1138 6038 1184 7029
+rect 2585 6038 2631 7437
+rect 2713 7251 2759 8420
+rect 5009 7387 5055 8420
+rect 4977 7370 5055 7387
+rect 4977 7318 4988 7370
+rect 5040 7318 5055 7370
+rect 4977 7301 5055 7318
+rect 2713 7234 2791 7251
+rect 2713 7182 2728 7234
+rect 2780 7182 2791 7234
+rect 2713 7165 2791 7182
+rect 2713 6038 2759 7165
+rect 5009 6038 5055 7301
+rect 5137 6979 5183 8420
+rect 5745 7879 5791 8729
+rect 7273 7879 7319 8729
+rect 7945 8479 7991 8729
+rect 10355 8662 10429 8679
+rect 10355 8610 10366 8662
+rect 10418 8610 10429 8662
+rect 10355 8593 10429 8610
+rect 11930 8662 12004 8679
+rect 11930 8610 11941 8662
+rect 11993 8610 12004 8662
+rect 11930 8593 12004 8610
+rect 10369 8479 10415 8593
+rect 11944 8479 11990 8593
+rect 5681 7523 5727 7820
+rect 5649 7506 5727 7523
+rect 5649 7454 5660 7506
+rect 5712 7454 5727 7506
+rect 5649 7437 5727 7454
+rect 5137 6962 5215 6979
+rect 5137 6910 5152 6962
+rect 5204 6910 5215 6962
+rect 5137 6893 5215 6910
+rect 5137 6038 5183 6893
+rect 5681 6038 5727 7437
+rect 5809 6979 5855 7820
+rect 7209 6979 7255 7820
+rect 5809 6962 5887 6979
+rect 5809 6910 5824 6962
+rect 5876 6910 5887 6962
+rect 5809 6893 5887 6910
+rect 7177 6962 7255 6979
+rect 7177 6910 7188 6962
+rect 7240 6910 7255 6962
+rect 7177 6893 7255 6910
+rect 5809 6038 5855 6893
+rect 7209 6038 7255 6893
+rect 7337 7523 7383 7820
+rect 7337 7506 7415 7523
+rect 7337 7454 7352 7506
+rect 7404 7454 7415 7506
+rect 7337 7437 7415 7454
+rect 7337 6038 7383 7437
+rect 7881 6979 7927 8420
+rect 7849 6962 7927 6979
+rect 7849 6910 7860 6962
+rect 7912 6910 7927 6962
+rect 7849 6893 7927 6910
+rect 7881 6038 7927 6893
+rect 8009 7387 8055 8420
+rect 8009 7370 8087 7387
+rect 8009 7318 8024 7370
+rect 8076 7318 8087 7370
+rect 8009 7301 8087 7318
+rect 8009 6038 8055 7301
+rect 10305 7251 10351 8420
+rect 10273 7234 10351 7251
+rect 10273 7182 10284 7234
+rect 10336 7182 10351 7234
+rect 10273 7165 10351 7182
+rect 10305 6038 10351 7165
+rect 10433 7523 10479 8420
+rect 10433 7506 10511 7523
+rect 10433 7454 10448 7506
+rect 10500 7454 10511 7506
+rect 10433 7437 10511 7454
+rect 10433 6038 10479 7437
+rect 11880 7115 11926 8420
+rect 11848 7098 11926 7115
+rect 11848 7046 11859 7098
+rect 11911 7046 11926 7098
+rect 11848 7029 11926 7046
+rect 11880 6038 11926 7029
+rect 12008 7387 12054 8420
+rect 12008 7370 12086 7387
+rect 12008 7318 12023 7370
+rect 12075 7318 12086 7370
+rect 12008 7301 12086 7318
+rect 12008 6038 12054 7301
 rect 1074 5891 1120 5988
 rect 2649 5891 2695 5988
 rect 1060 5874 1134 5891
@@ -244,30 +246,30 @@ rect 13004 60 13064 348
 rect 0 0 13064 60
 << via1 >>
 rect 60 10532 13004 10820
-rect 5070 7522 5122 7574
-rect 5742 7522 5794 7574
-rect 7270 7522 7322 7574
-rect 7942 7522 7994 7574
-rect 1071 7386 1123 7438
-rect 2646 7386 2698 7438
-rect 10366 7386 10418 7438
-rect 11941 7386 11993 7438
-rect 989 6706 1041 6758
-rect 2564 6842 2616 6894
-rect 1153 6434 1205 6486
-rect 4988 6706 5040 6758
-rect 2728 6570 2780 6622
-rect 5660 6842 5712 6894
-rect 5152 6298 5204 6350
-rect 5824 6298 5876 6350
-rect 7188 6298 7240 6350
-rect 7352 6842 7404 6894
-rect 7860 6298 7912 6350
-rect 8024 6706 8076 6758
-rect 10284 6570 10336 6622
-rect 10448 6842 10500 6894
-rect 11859 6434 11911 6486
-rect 12023 6706 12075 6758
+rect 5070 8746 5122 8798
+rect 5742 8746 5794 8798
+rect 7270 8746 7322 8798
+rect 7942 8746 7994 8798
+rect 1071 8610 1123 8662
+rect 2646 8610 2698 8662
+rect 989 7318 1041 7370
+rect 2564 7454 2616 7506
+rect 1153 7046 1205 7098
+rect 4988 7318 5040 7370
+rect 2728 7182 2780 7234
+rect 10366 8610 10418 8662
+rect 11941 8610 11993 8662
+rect 5660 7454 5712 7506
+rect 5152 6910 5204 6962
+rect 5824 6910 5876 6962
+rect 7188 6910 7240 6962
+rect 7352 7454 7404 7506
+rect 7860 6910 7912 6962
+rect 8024 7318 8076 7370
+rect 10284 7182 10336 7234
+rect 10448 7454 10500 7506
+rect 11859 7046 11911 7098
+rect 12023 7318 12075 7370
 rect 1071 5822 1123 5874
 rect 2646 5822 2698 5874
 rect 10366 5822 10418 5874
@@ -294,94 +296,94 @@ rect 0 10152 13064 10172
 rect 0 9948 13064 10044
 rect 0 9744 13064 9840
 rect 0 9540 13064 9636
-rect 180 7574 12884 7594
-rect 180 7522 5070 7574
-rect 5122 7522 5742 7574
-rect 5794 7522 7270 7574
-rect 7322 7522 7942 7574
-rect 7994 7522 12884 7574
-rect 180 7502 12884 7522
-rect 180 7438 12884 7458
-rect 180 7386 1071 7438
-rect 1123 7386 2646 7438
-rect 2698 7386 10366 7438
-rect 10418 7386 11941 7438
-rect 11993 7386 12884 7438
-rect 180 7366 12884 7386
-rect 2530 6896 5746 6914
-rect 2530 6894 3519 6896
-rect 2530 6842 2564 6894
-rect 2616 6842 3519 6894
-rect 2530 6840 3519 6842
-rect 3575 6894 5746 6896
-rect 3575 6842 5660 6894
-rect 5712 6842 5746 6894
-rect 3575 6840 5746 6842
-rect 2530 6822 5746 6840
-rect 7318 6896 10534 6914
-rect 7318 6894 9489 6896
-rect 7318 6842 7352 6894
-rect 7404 6842 9489 6894
-rect 7318 6840 9489 6842
-rect 9545 6894 10534 6896
-rect 9545 6842 10448 6894
-rect 10500 6842 10534 6894
-rect 9545 6840 10534 6842
-rect 7318 6822 10534 6840
-rect 955 6764 5074 6778
-rect 955 6758 1765 6764
-rect 955 6706 989 6758
-rect 1041 6706 1765 6758
-rect 955 6700 1765 6706
-rect 1829 6758 5074 6764
-rect 1829 6706 4988 6758
-rect 5040 6706 5074 6758
-rect 1829 6700 5074 6706
-rect 955 6686 5074 6700
-rect 7990 6764 12109 6778
-rect 7990 6758 11235 6764
-rect 7990 6706 8024 6758
-rect 8076 6706 11235 6758
-rect 7990 6700 11235 6706
-rect 11299 6758 12109 6764
-rect 11299 6706 12023 6758
-rect 12075 6706 12109 6758
-rect 11299 6700 12109 6706
-rect 7990 6686 12109 6700
-rect 180 6622 12884 6642
-rect 180 6570 2728 6622
-rect 2780 6570 10284 6622
-rect 10336 6570 12884 6622
-rect 180 6550 12884 6570
-rect 180 6486 12884 6506
-rect 180 6434 1153 6486
-rect 1205 6434 11859 6486
-rect 11911 6434 12884 6486
-rect 180 6414 12884 6434
-rect 5141 6365 5215 6367
-rect 5813 6365 5887 6367
-rect 7177 6365 7251 6367
-rect 7849 6365 7923 6367
-rect 5137 6352 5219 6365
-rect 5137 6296 5150 6352
-rect 5206 6296 5219 6352
-rect 5137 6283 5219 6296
-rect 5809 6352 5891 6365
-rect 5809 6296 5822 6352
-rect 5878 6296 5891 6352
-rect 5809 6283 5891 6296
-rect 7173 6352 7255 6365
-rect 7173 6296 7186 6352
-rect 7242 6296 7255 6352
-rect 7173 6283 7255 6296
-rect 7845 6352 7927 6365
-rect 7845 6296 7858 6352
-rect 7914 6296 7927 6352
-rect 7845 6283 7927 6296
-rect 5141 6281 5215 6283
-rect 5813 6281 5887 6283
-rect 7177 6281 7251 6283
-rect 7849 6281 7923 6283
+rect 180 8798 12884 8818
+rect 180 8746 5070 8798
+rect 5122 8746 5742 8798
+rect 5794 8746 7270 8798
+rect 7322 8746 7942 8798
+rect 7994 8746 12884 8798
+rect 180 8726 12884 8746
+rect 180 8662 12884 8682
+rect 180 8610 1071 8662
+rect 1123 8610 2646 8662
+rect 2698 8610 10366 8662
+rect 10418 8610 11941 8662
+rect 11993 8610 12884 8662
+rect 180 8590 12884 8610
+rect 2530 7508 5746 7526
+rect 2530 7506 3519 7508
+rect 2530 7454 2564 7506
+rect 2616 7454 3519 7506
+rect 2530 7452 3519 7454
+rect 3575 7506 5746 7508
+rect 3575 7454 5660 7506
+rect 5712 7454 5746 7506
+rect 3575 7452 5746 7454
+rect 2530 7434 5746 7452
+rect 7318 7508 10534 7526
+rect 7318 7506 9489 7508
+rect 7318 7454 7352 7506
+rect 7404 7454 9489 7506
+rect 7318 7452 9489 7454
+rect 9545 7506 10534 7508
+rect 9545 7454 10448 7506
+rect 10500 7454 10534 7506
+rect 9545 7452 10534 7454
+rect 7318 7434 10534 7452
+rect 955 7376 5074 7390
+rect 955 7370 1765 7376
+rect 955 7318 989 7370
+rect 1041 7318 1765 7370
+rect 955 7312 1765 7318
+rect 1829 7370 5074 7376
+rect 1829 7318 4988 7370
+rect 5040 7318 5074 7370
+rect 1829 7312 5074 7318
+rect 955 7298 5074 7312
+rect 7990 7376 12109 7390
+rect 7990 7370 11235 7376
+rect 7990 7318 8024 7370
+rect 8076 7318 11235 7370
+rect 7990 7312 11235 7318
+rect 11299 7370 12109 7376
+rect 11299 7318 12023 7370
+rect 12075 7318 12109 7370
+rect 11299 7312 12109 7318
+rect 7990 7298 12109 7312
+rect 180 7234 12884 7254
+rect 180 7182 2728 7234
+rect 2780 7182 10284 7234
+rect 10336 7182 12884 7234
+rect 180 7162 12884 7182
+rect 180 7098 12884 7118
+rect 180 7046 1153 7098
+rect 1205 7046 11859 7098
+rect 11911 7046 12884 7098
+rect 180 7026 12884 7046
+rect 5141 6977 5215 6979
+rect 5813 6977 5887 6979
+rect 7177 6977 7251 6979
+rect 7849 6977 7923 6979
+rect 5137 6964 5219 6977
+rect 5137 6908 5150 6964
+rect 5206 6908 5219 6964
+rect 5137 6895 5219 6908
+rect 5809 6964 5891 6977
+rect 5809 6908 5822 6964
+rect 5878 6908 5891 6964
+rect 5809 6895 5891 6908
+rect 7173 6964 7255 6977
+rect 7173 6908 7186 6964
+rect 7242 6908 7255 6964
+rect 7173 6895 7255 6908
+rect 7845 6964 7927 6977
+rect 7845 6908 7858 6964
+rect 7914 6908 7927 6964
+rect 7845 6895 7927 6908
+rect 5141 6893 5215 6895
+rect 5813 6893 5887 6895
+rect 7177 6893 7251 6895
+rect 7849 6893 7923 6895
 rect 180 5874 12884 5894
 rect 180 5822 1071 5874
 rect 1123 5822 2646 5874
@@ -427,30 +429,30 @@ rect 0 0 13064 60
 << via2 >>
 rect 5822 10172 5878 10228
 rect 7186 10172 7242 10228
-rect 3519 6840 3575 6896
-rect 9489 6840 9545 6896
-rect 1765 6700 1829 6764
-rect 11235 6700 11299 6764
-rect 5150 6350 5206 6352
-rect 5150 6298 5152 6350
-rect 5152 6298 5204 6350
-rect 5204 6298 5206 6350
-rect 5150 6296 5206 6298
-rect 5822 6350 5878 6352
-rect 5822 6298 5824 6350
-rect 5824 6298 5876 6350
-rect 5876 6298 5878 6350
-rect 5822 6296 5878 6298
-rect 7186 6350 7242 6352
-rect 7186 6298 7188 6350
-rect 7188 6298 7240 6350
-rect 7240 6298 7242 6350
-rect 7186 6296 7242 6298
-rect 7858 6350 7914 6352
-rect 7858 6298 7860 6350
-rect 7860 6298 7912 6350
-rect 7912 6298 7914 6350
-rect 7858 6296 7914 6298
+rect 3519 7452 3575 7508
+rect 9489 7452 9545 7508
+rect 1765 7312 1829 7376
+rect 11235 7312 11299 7376
+rect 5150 6962 5206 6964
+rect 5150 6910 5152 6962
+rect 5152 6910 5204 6962
+rect 5204 6910 5206 6962
+rect 5150 6908 5206 6910
+rect 5822 6962 5878 6964
+rect 5822 6910 5824 6962
+rect 5824 6910 5876 6962
+rect 5876 6910 5878 6962
+rect 5822 6908 5878 6910
+rect 7186 6962 7242 6964
+rect 7186 6910 7188 6962
+rect 7188 6910 7240 6962
+rect 7240 6910 7242 6962
+rect 7186 6908 7242 6910
+rect 7858 6962 7914 6964
+rect 7858 6910 7860 6962
+rect 7860 6910 7912 6962
+rect 7912 6910 7914 6962
+rect 7858 6908 7914 6910
 rect 5150 4712 5206 4768
 rect 7858 4712 7914 4768
 rect 7572 1300 7692 1420
@@ -461,46 +463,46 @@ rect 7173 10240 7255 10241
 rect 5790 10228 5910 10240
 rect 5790 10172 5822 10228
 rect 5878 10172 5910 10228
-rect 3506 6908 3588 6909
-rect 3487 6896 3607 6908
-rect 3487 6840 3519 6896
-rect 3575 6840 3607 6896
-rect 1727 6764 1867 6802
-rect 1727 6700 1765 6764
-rect 1829 6700 1867 6764
-rect 1727 6662 1867 6700
-rect 3487 5200 3607 6840
-rect 5118 6352 5238 6384
-rect 5118 6296 5150 6352
-rect 5206 6296 5238 6352
-rect 5118 4768 5238 6296
+rect 3506 7520 3588 7521
+rect 3487 7508 3607 7520
+rect 3487 7452 3519 7508
+rect 3575 7452 3607 7508
+rect 1727 7376 1867 7414
+rect 1727 7312 1765 7376
+rect 1829 7312 1867 7376
+rect 1727 7274 1867 7312
+rect 3487 5200 3607 7452
+rect 5118 6964 5238 6996
+rect 5118 6908 5150 6964
+rect 5206 6908 5238 6964
+rect 5118 4768 5238 6908
 rect 5118 4712 5150 4768
 rect 5206 4712 5238 4768
 rect 5118 4680 5238 4712
-rect 5790 6352 5910 10172
-rect 5790 6296 5822 6352
-rect 5878 6296 5910 6352
-rect 5790 3380 5910 6296
+rect 5790 6964 5910 10172
+rect 5790 6908 5822 6964
+rect 5878 6908 5910 6964
+rect 5790 3380 5910 6908
 rect 7154 10228 7274 10240
 rect 7154 10172 7186 10228
 rect 7242 10172 7274 10228
-rect 7154 6352 7274 10172
-rect 9476 6908 9558 6909
-rect 9457 6896 9577 6908
-rect 9457 6840 9489 6896
-rect 9545 6840 9577 6896
-rect 7154 6296 7186 6352
-rect 7242 6296 7274 6352
-rect 7154 3380 7274 6296
-rect 7826 6352 7946 6384
-rect 7826 6296 7858 6352
-rect 7914 6296 7946 6352
-rect 7826 4768 7946 6296
-rect 9457 5200 9577 6840
-rect 11197 6764 11337 6802
-rect 11197 6700 11235 6764
-rect 11299 6700 11337 6764
-rect 11197 6662 11337 6700
+rect 7154 6964 7274 10172
+rect 9476 7520 9558 7521
+rect 9457 7508 9577 7520
+rect 9457 7452 9489 7508
+rect 9545 7452 9577 7508
+rect 7154 6908 7186 6964
+rect 7242 6908 7274 6964
+rect 7154 3380 7274 6908
+rect 7826 6964 7946 6996
+rect 7826 6908 7858 6964
+rect 7914 6908 7946 6964
+rect 7826 4768 7946 6908
+rect 9457 5200 9577 7452
+rect 11197 7376 11337 7414
+rect 11197 7312 11235 7376
+rect 11299 7312 11337 7376
+rect 11197 7274 11337 7312
 rect 7826 4712 7858 4768
 rect 7914 4712 7946 4768
 rect 7826 4680 7946 4712
@@ -513,21 +515,21 @@ rect 5359 960 5372 1080
 rect 5492 960 5505 1080
 rect 5359 947 5505 960
 << via3 >>
-rect 1765 6700 1829 6764
-rect 11235 6700 11299 6764
+rect 1765 7312 1829 7376
+rect 11235 7312 11299 7376
 rect 7572 1300 7692 1420
 rect 5372 960 5492 1080
 << metal4 >>
-rect 1752 6772 1842 6777
-rect 11222 6772 11312 6777
-rect 1737 6764 1857 6772
-rect 1737 6700 1765 6764
-rect 1829 6700 1857 6764
-rect 1737 4980 1857 6700
-rect 11207 6764 11327 6772
-rect 11207 6700 11235 6764
-rect 11299 6700 11327 6764
-rect 11207 4980 11327 6700
+rect 1752 7384 1842 7389
+rect 11222 7384 11312 7389
+rect 1737 7376 1857 7384
+rect 1737 7312 1765 7376
+rect 1829 7312 1857 7376
+rect 1737 4980 1857 7312
+rect 11207 7376 11327 7384
+rect 11207 7312 11235 7376
+rect 11299 7312 11327 7376
+rect 11207 4980 11327 7312
 rect 5332 1080 5532 2160
 rect 7532 1420 7732 2160
 rect 7532 1300 7572 1420
@@ -556,69 +558,69 @@ use sky130_fd_pr__res_high_po_0p35_NXHR6N  xrs
 timestamp 0
 transform 1 0 6542 0 1 2940
 box -118 -2016 118 2016
-use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt1n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt1n
 timestamp 0
-transform 1 0 1097 0 1 6095
-box -93 -157 93 157
-use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt1p
+transform 1 0 1097 0 1 6395
+box -93 -457 93 457
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt1p
 timestamp 0
-transform 1 0 1097 0 1 7156
-box -129 -198 129 164
-use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt2n
+transform 1 0 1097 0 1 8068
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt2n
 timestamp 0
-transform 1 0 2672 0 1 6095
-box -93 -157 93 157
-use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt2p
+transform 1 0 2672 0 1 6395
+box -93 -457 93 457
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt2p
 timestamp 0
-transform 1 0 2672 0 1 7156
-box -129 -198 129 164
-use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt3n
+transform 1 0 2672 0 1 8068
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt3n
 timestamp 0
-transform 1 0 5096 0 1 6095
-box -93 -157 93 157
-use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt3p
+transform 1 0 5096 0 1 6395
+box -93 -457 93 457
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt3p
 timestamp 0
-transform 1 0 5096 0 1 7156
-box -129 -198 129 164
+transform 1 0 5096 0 1 8068
+box -129 -498 129 464
 use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt4n
 timestamp 0
 transform 1 0 5768 0 1 6095
 box -93 -157 93 157
 use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt4p
 timestamp 0
-transform 1 0 5768 0 1 7156
+transform 1 0 5768 0 1 7768
 box -129 -198 129 164
-use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt5n
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt5n
 timestamp 0
-transform 1 0 11967 0 1 6095
-box -93 -157 93 157
-use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt5p
+transform 1 0 11967 0 1 6395
+box -93 -457 93 457
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt5p
 timestamp 0
-transform 1 0 11967 0 1 7156
-box -129 -198 129 164
-use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt6n
+transform 1 0 11967 0 1 8068
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt6n
 timestamp 0
-transform 1 0 10392 0 1 6095
-box -93 -157 93 157
-use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt6p
+transform 1 0 10392 0 1 6395
+box -93 -457 93 457
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt6p
 timestamp 0
-transform 1 0 10392 0 1 7156
-box -129 -198 129 164
-use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt7n
+transform 1 0 10392 0 1 8068
+box -129 -498 129 464
+use sky130_fd_pr__nfet_01v8_lvt_XD7F27  xt7n
 timestamp 0
-transform 1 0 7968 0 1 6095
-box -93 -157 93 157
-use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt7p
+transform 1 0 7968 0 1 6395
+box -93 -457 93 457
+use sky130_fd_pr__pfet_01v8_lvt_EJ7MDL  xt7p
 timestamp 0
-transform 1 0 7968 0 1 7156
-box -129 -198 129 164
+transform 1 0 7968 0 1 8068
+box -129 -498 129 464
 use sky130_fd_pr__nfet_01v8_lvt_UXPEWA  xt8n
 timestamp 0
 transform 1 0 7296 0 1 6095
 box -93 -157 93 157
 use sky130_fd_pr__pfet_01v8_lvt_X9BMDL  xt8p
 timestamp 0
-transform 1 0 7296 0 1 7156
+transform 1 0 7296 0 1 7768
 box -129 -198 129 164
 << labels >>
 flabel metal1 0 0 13064 408 0 FreeSans 3 0 0 0 VSS
@@ -635,13 +637,13 @@ flabel metal2 322 5666 414 5758 0 FreeSans 3 0 0 0 PH2
 port 6 nsew signal bidirectional
 flabel metal2 322 5802 414 5894 0 FreeSans 3 0 0 0 PH1
 port 7 nsew signal bidirectional
-flabel metal2 322 6414 414 6506 0 FreeSans 3 0 0 0 VCMREF
+flabel metal2 322 7026 414 7118 0 FreeSans 3 0 0 0 VCMREF
 port 8 nsew signal bidirectional
-flabel metal2 322 6550 414 6642 0 FreeSans 3 0 0 0 VBREF
+flabel metal2 322 7162 414 7254 0 FreeSans 3 0 0 0 VBREF
 port 9 nsew signal bidirectional
-flabel metal2 322 7366 414 7458 0 FreeSans 3 0 0 0 PH1B
+flabel metal2 322 8590 414 8682 0 FreeSans 3 0 0 0 PH1B
 port 10 nsew signal bidirectional
-flabel metal2 322 7502 414 7594 0 FreeSans 3 0 0 0 PH2B
+flabel metal2 322 8726 414 8818 0 FreeSans 3 0 0 0 PH2B
 port 11 nsew signal bidirectional
 flabel metal1 6532 4740 6532 4740 0 FreeSans 3 0 0 0 CMS
 << properties >>

@@ -102,8 +102,10 @@ set ::tst::sizing [dict create \
     tail.wf 2 \
     tg.ln 0.35 \
     tg.lp 0.35 \
-    tg.wn 1 \
-    tg.wp 1 \
+    tg.wn 4 \
+    tg.wn_vb 1 \
+    tg.wp 4 \
+    tg.wp_vb 1 \
     trep.nf 2 \
     trep.w 4 \
     vcm_target 0.9 \

@@ -124,9 +124,9 @@ C {devices/lab_pin.sym} 820.0 120.0 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 820.0 150.0 0 0 {name=l42 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 150 0 0 {name=MR
 L=0.25
-W=7.38
-nf=2
-mult=1
+W=3.69
+nf=1
+mult=2
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020.0 180.0 0 0 {name=l43 lab=X}
@@ -279,9 +279,9 @@ C {devices/lab_pin.sym} 1400.0 480.0 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1380.0 450.0 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 450 0 0 {name=MR2
 L=0.25
-W=7.38
-nf=2
-mult=1
+W=3.69
+nf=1
+mult=2
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620.0 480.0 0 0 {name=l101 lab=VBREF}
@@ -290,9 +290,9 @@ C {devices/lab_pin.sym} 1620.0 420.0 0 0 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 1620.0 450.0 0 0 {name=l104 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MTR
 L=0.25
-W=4
-nf=2
-mult=1
+W=2
+nf=1
+mult=2
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 220.0 570.0 0 0 {name=l105 lab=VBREF}

@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1200.0 30.0 0 0 {name=l13 lab=CMS}
 C {devices/lab_pin.sym} 1180.0 0.0 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=XT1N
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1420.0 30.0 0 0 {name=l17 lab=VCMREF}
 C {devices/lab_pin.sym} 1420.0 0.0 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=XT1P
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1620.0 -30.0 0 0 {name=l21 lab=VCMREF}
 C {devices/lab_pin.sym} 1620.0 0.0 0 0 {name=l22 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=XT2N
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 220.0 180.0 0 0 {name=l25 lab=VBREF}
 C {devices/lab_pin.sym} 220.0 150.0 0 0 {name=l26 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 150 0 0 {name=XT2P
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 420.0 120.0 0 0 {name=l29 lab=VBREF}
 C {devices/lab_pin.sym} 420.0 150.0 0 0 {name=l30 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=XT3N
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 620.0 180.0 0 0 {name=l33 lab=CMS}
 C {devices/lab_pin.sym} 620.0 150.0 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=XT3P
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1220.0 120.0 0 0 {name=l45 lab=VB}
 C {devices/lab_pin.sym} 1220.0 150.0 0 0 {name=l46 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 150 0 0 {name=XT5N
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1420.0 180.0 0 0 {name=l49 lab=VCMREF}
 C {devices/lab_pin.sym} 1420.0 150.0 0 0 {name=l50 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 150 0 0 {name=XT5P
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1620.0 120.0 0 0 {name=l53 lab=VCMREF}
 C {devices/lab_pin.sym} 1620.0 150.0 0 0 {name=l54 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=XT6N
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 220.0 330.0 0 0 {name=l57 lab=VBREF}
 C {devices/lab_pin.sym} 220.0 300.0 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=XT6P
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 420.0 270.0 0 0 {name=l61 lab=VBREF}
 C {devices/lab_pin.sym} 420.0 300.0 0 0 {name=l62 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=XT7N
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 620.0 330.0 0 0 {name=l65 lab=CMS}
 C {devices/lab_pin.sym} 620.0 300.0 0 0 {name=l66 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=XT7P
 L=0.35
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8_lvt

@@ -222,9 +222,9 @@ C {devices/lab_pin.sym} 820.0 270.0 0 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 820.0 300.0 0 0 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPP
 L=0.25
-W=129.15
-nf=35
-mult=1
+W=3.69
+nf=1
+mult=35
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020.0 330.0 0 0 {name=l77 lab=VDD}
@@ -271,9 +271,9 @@ C {devices/lab_pin.sym} 220.0 420.0 0 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 220.0 450.0 0 0 {name=l92 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MPN
 L=0.25
-W=129.15
-nf=35
-mult=1
+W=3.69
+nf=1
+mult=35
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 420.0 480.0 0 0 {name=l93 lab=VDD}
@@ -282,9 +282,9 @@ C {devices/lab_pin.sym} 420.0 420.0 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 420.0 450.0 0 0 {name=l96 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MT
 L=0.25
-W=70
-nf=35
-mult=1
+W=2
+nf=1
+mult=35
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 620.0 420.0 0 0 {name=l97 lab=VSS}

@@ -12,10 +12,16 @@ proc ::tst::cells::inv {p a y vdd vss wn wp {l 0.15}} {
 }
 # Transmission gate between a and b; c=1 closes it. Low-Vt devices: the CMFB switches
 # pass ~VDD/2, where standard-Vt devices (with body effect) are barely on at 1.71 V.
-proc ::tst::cells::tg {p a b c cb vdd vss} {
-    ::tst::sch::nfet ${p}N $a $c $b $vss [S tg.wn] [S tg.ln] 1 1 _lvt
-    ::tst::sch::pfet ${p}P $a $cb $b $vdd [S tg.wp] [S tg.lp] 1 1 _lvt
+# sfx "" (tg.wn/tg.wp) or "_vb" (tg.wn_vb/tg.wp_vb: the switches onto VB, docs/dyncm.md).
+proc ::tst::cells::tg {p a b c cb vdd vss {sfx ""}} {
+    ::tst::sch::nfet ${p}N $a $c $b $vss [S tg.wn$sfx] [S tg.ln] 1 1 _lvt
+    ::tst::sch::pfet ${p}P $a $cb $b $vdd [S tg.wp$sfx] [S tg.lp] 1 1 _lvt
 }
+# A device of nf fingers as the layout draws and extracts it: nf separate fingers of w/nf
+# (nf=1, mult=nf). The kit's model of one nf>1 instance gives a finger a corner-dependent
+# current offset against nf=1 fingers (docs/dyncm.md), which the drawn mirror does not have.
+# Returns the {W L nf mult} arguments of ::tst::sch::nfet / pfet.
+proc ::tst::cells::fingers {w l nf} { list [format %.6g [expr {double($w) / $nf}]] $l 1 $nf }
 proc ::tst::cells::nor2 {p a b y vdd vss {wn ""} {wp ""}} {
     if {$wn eq ""} { set wn [S no.nor_wn]; set wp [S no.nor_wp] }
     ::tst::sch::nfet ${p}NA $y $a $vss $vss $wn 0.15
@@ -71,13 +77,13 @@ proc ::tst::cells::slice {{dummy 0}} {
     ::tst::sch::mim CBP $gps VSS [S cbot.side]
     ::tst::sch::nfet SWP $gps $drn $vps VSS [S sw.w] [S sw.l]
     ::tst::sch::pfet KPP $kdp $kgp VDD VDD [S keep.w] [S keep.l]
-    ::tst::sch::pfet MPP $txp $gp VDD VDD [S psrc.w] [S psrc.l] [S psrc.nf]
+    ::tst::sch::pfet MPP $txp $gp VDD VDD {*}[fingers [S psrc.w] [S psrc.l] [S psrc.nf]]
     ::tst::sch::mim CTN $drn $gns $side
     ::tst::sch::mim CBN $gns VSS [S cbot.side]
     ::tst::sch::nfet SWN $gns $drp $vps VSS [S sw.w] [S sw.l]
     ::tst::sch::pfet KPN $kdn $kgn VDD VDD [S keep.w] [S keep.l]
-    ::tst::sch::pfet MPN $txn $gn VDD VDD [S psrc.w] [S psrc.l] [S psrc.nf]
-    ::tst::sch::nfet MT $ct $vb VSS VSS [S tail.w] [S tail.l] [S tail.nf]
+    ::tst::sch::pfet MPN $txn $gn VDD VDD {*}[fingers [S psrc.w] [S psrc.l] [S psrc.nf]]
+    ::tst::sch::nfet MT $ct $vb VSS VSS {*}[fingers [S tail.w] [S tail.l] [S tail.nf]]
     ::tst::sch::pfet MDEC VDD $vpon VDD VDD [S dec.w] [S dec.l] 1 [S dec.m]
     ::tst::sch::finish $::tst::cells::xdir
 }
@@ -98,11 +104,11 @@ proc ::tst::cells::bias {} {
     ::tst::sch::pfet M3 M1D M1D VDD VDD [S ota.wld] [S ota.lld]
     ::tst::sch::pfet M4 VPON M1D VDD VDD [S ota.wld] [S ota.lld]
     # replica of the slice PMOS (nf_rep fingers of the same finger) into Rref
-    ::tst::sch::pfet MR X VPON VDD VDD [S prep.w] [S psrc.l] [S prep.nf]
+    ::tst::sch::pfet MR X VPON VDD VDD {*}[fingers [S prep.w] [S psrc.l] [S prep.nf]]
     rchain RR X VSS VSS [S res.ref_ser] [S res.model] [S res.l]
     # second replica into the tail replica diode -> VBREF
-    ::tst::sch::pfet MR2 VBREF VPON VDD VDD [S prep.w] [S psrc.l] [S prep.nf]
-    ::tst::sch::nfet MTR VBREF VBREF VSS VSS [S trep.w] [S tail.l] [S trep.nf]
+    ::tst::sch::pfet MR2 VBREF VPON VDD VDD {*}[fingers [S prep.w] [S psrc.l] [S prep.nf]]
+    ::tst::sch::nfet MTR VBREF VBREF VSS VSS {*}[fingers [S trep.w] [S tail.l] [S trep.nf]]
     ::tst::sch::mim CBR VBREF VSS [S bias.cbref]
     ::tst::sch::pfet MDEC VDD VPON VDD VDD [S dec.w] [S dec.l] 1 [S dec.m]
     ::tst::sch::finish $::tst::cells::xdir
@@ -166,11 +172,11 @@ proc ::tst::cells::cmfb {} {
     tg XT1 T3 VCMREF PH1 PH1B VDD VSS
     tg XT2 B3 VBREF PH1 PH1B VDD VSS
     tg XT3 T3 CMS PH2 PH2B VDD VSS
-    tg XT4 B3 VB PH2 PH2B VDD VSS
+    tg XT4 B3 VB PH2 PH2B VDD VSS _vb
     tg XT5 T4 VCMREF PH1 PH1B VDD VSS
     tg XT6 B4 VBREF PH1 PH1B VDD VSS
     tg XT7 T4 CMS PH2 PH2B VDD VSS
-    tg XT8 B4 VB PH2 PH2B VDD VSS
+    tg XT8 B4 VB PH2 PH2B VDD VSS _vb
     ::tst::sch::finish $::tst::cells::xdir
 }
 

@@ -10,7 +10,7 @@ namespace eval ::tst::size {
         keep.w 0.42 keep.l 10
         dec.w 10 dec.l 6 dec.m 2
         pd.wn1 3 pd.wp1 6 pd.wn2 5 pd.wp2 10 pd.wn3 16 pd.wp3 32 pd.tgn 2 pd.tgp 4
-        tg.wn 1 tg.wp 1 tg.ln 0.35 tg.lp 0.35
+        tg.wn 4 tg.wp 4 tg.wn_vb 1 tg.wp_vb 1 tg.ln 0.35 tg.lp 0.35
         no.wn 1 no.wp 2 no.wnd 0.5 no.wpd 1 no.nor_wn 1 no.nor_wp 4
         bias.cbref 20
     }

@@ -1,5 +1,6 @@
 # tst_cmfb: switched-capacitor CMFB of one lane (lane cell: carries the lane buses).
-# Switches: low-Vt TGs (nfet_01v8_lvt tg.wn/tg.ln, pfet_01v8_lvt tg.wp/tg.lp).
+# Switches: low-Vt TGs (nfet_01v8_lvt tg.wn/tg.ln, pfet_01v8_lvt tg.wp/tg.lp; the two onto
+# VB, TG4 and TG8, tg.wn_vb/tg.wp_vb: their charge injection lands on VB, docs/dyncm.md).
 # C1 (TXP-VB) and C2 (TXN-VB) sense, C3 (T3-B3) and C4 (T4-B4) are refreshed to
 # VCMREF-VBREF in PH1 and put across CMS-VB in PH2 by eight transmission gates; CMS is
 # the mid-point of RSP (TXP-CMS) and RSN (TXN-CMS), res_high_po_0p35 cm.rs_l.
@@ -18,7 +19,9 @@
 source [file join [file dirname [info script]] .. lib draw.tcl]
 namespace eval ::tst::lay {
     set c1 [S cm.c1]; set c3 [S cm.c3]
-    set wn [S tg.wn]; set wp [S tg.wp]; set ln [S tg.ln]; set lp [S tg.lp]
+    set ln [S tg.ln]; set lp [S tg.lp]
+    # device widths per column net b: the VB switches have their own
+    proc tgw {t b} { S tg.w$t[expr {$b eq "VB" ? "_vb" : ""}] }
     set gx [C grid x]; set gy [C grid y]
     proc gup {v} { set g [C grid y]; expr {$g * ceil($v / $g - 1e-9)} }
 
@@ -89,22 +92,22 @@ namespace eval ::tst::lay {
             foreach side {L R} {
                 set cx [expr {$side eq "L" ? $x : [mx $x]}]
                 set kk [expr {$side eq "L" ? $k : $k + 4}]
-                dict set dev [string toupper $t]$kk [fet ${t}fet_01v8_lvt xt$kk$t $cx $y $params]
+                dict set dev [string toupper $t]$kk [fet ${t}fet_01v8_lvt xt$kk$t $cx $y [dict merge $params [list w [tgw $t $b]]]]
             }
         }
     }
     # nfets first (their height fixes the middle tracks)
     set dev {}
-    row n $ny0 [list w $wn l $ln nf 1 guard 0 topc 0 botc 1]
-    set nTop [lindex [dict get $dev N1 sd] 0 3]
+    row n $ny0 [list l $ln nf 1 guard 0 topc 0 botc 1]
+    set nTop [tcl::mathfunc::max {*}[lmap k {1 2 3 4 5 6 7 8} { lindex [dict get $dev N$k sd] 0 3 }]]
     set ySlot [gup [expr {$nTop + 0.55}]]
     set yVC [expr {$ySlot + 2*$gy}]
     set yVR [expr {$yVC + 2*$gy}]
     set yT  [expr {$yVR + 2*$gy}]
     set yB  [expr {$yT + 2*$gy}]
     set py0 [expr {$yB + 0.45}]
-    row p $py0 [list w $wp l $lp nf 1 guard 0 topc 1 botc 0]
-    set pg [lindex [dict get $dev P1 g] 0 1]
+    row p $py0 [list l $lp nf 1 guard 0 topc 1 botc 0]
+    set pg [tcl::mathfunc::max {*}[lmap k {1 2 3 4 5 6 7 8} { lindex [dict get $dev P$k g] 0 1 }]]
     set yPH1B [gup [expr {$pg + 0.17 + 0.45}]]
     set yPH2B [expr {$yPH1B + 2*$gy}]
     set yn [expr {$yPH2B + 0.95}]
