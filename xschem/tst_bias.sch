@@ -128,7 +128,11 @@ W=3.69
 nf=1
 mult=2
 model=pfet_01v8
-spiceprefix=X}
+spiceprefix=X
+ad=0.53505
+as=1.0701
+pd=3.98
+ps=7.96}
 C {devices/lab_pin.sym} 1020.0 180.0 0 0 {name=l43 lab=X}
 C {devices/lab_pin.sym} 980.0 150.0 0 0 {name=l44 lab=VPON}
 C {devices/lab_pin.sym} 1020.0 120.0 0 0 {name=l45 lab=VDD}
@@ -283,7 +287,11 @@ W=3.69
 nf=1
 mult=2
 model=pfet_01v8
-spiceprefix=X}
+spiceprefix=X
+ad=0.53505
+as=1.0701
+pd=3.98
+ps=7.96}
 C {devices/lab_pin.sym} 1620.0 480.0 0 0 {name=l101 lab=VBREF}
 C {devices/lab_pin.sym} 1580.0 450.0 0 0 {name=l102 lab=VPON}
 C {devices/lab_pin.sym} 1620.0 420.0 0 0 {name=l103 lab=VDD}
@@ -294,7 +302,11 @@ W=2
 nf=1
 mult=2
 model=nfet_01v8
-spiceprefix=X}
+spiceprefix=X
+ad=0.29
+as=0.58
+pd=2.29
+ps=4.58}
 C {devices/lab_pin.sym} 220.0 570.0 0 0 {name=l105 lab=VBREF}
 C {devices/lab_pin.sym} 180.0 600.0 0 0 {name=l106 lab=VBREF}
 C {devices/lab_pin.sym} 220.0 630.0 0 0 {name=l107 lab=VSS}

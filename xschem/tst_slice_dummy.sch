@@ -226,7 +226,11 @@ W=3.69
 nf=1
 mult=35
 model=pfet_01v8
-spiceprefix=X}
+spiceprefix=X
+ad=0.550337
+as=0.550337
+pd=4.09371
+ps=4.09371}
 C {devices/lab_pin.sym} 1020.0 330.0 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 980.0 300.0 0 0 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 1020.0 270.0 0 0 {name=l79 lab=VDD}
@@ -275,7 +279,11 @@ W=3.69
 nf=1
 mult=35
 model=pfet_01v8
-spiceprefix=X}
+spiceprefix=X
+ad=0.550337
+as=0.550337
+pd=4.09371
+ps=4.09371}
 C {devices/lab_pin.sym} 420.0 480.0 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 380.0 450.0 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 420.0 420.0 0 0 {name=l95 lab=VDD}
@@ -286,7 +294,11 @@ W=2
 nf=1
 mult=35
 model=nfet_01v8
-spiceprefix=X}
+spiceprefix=X
+ad=0.298286
+as=0.298286
+pd=2.35543
+ps=2.35543}
 C {devices/lab_pin.sym} 620.0 420.0 0 0 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 580.0 450.0 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 620.0 480.0 0 0 {name=l99 lab=VSS}

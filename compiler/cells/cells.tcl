@@ -18,10 +18,17 @@ proc ::tst::cells::tg {p a b c cb vdd vss {sfx ""}} {
     ::tst::sch::pfet ${p}P $a $cb $b $vdd [S tg.wp$sfx] [S tg.lp] 1 1 _lvt
 }
 # A device of nf fingers as the layout draws and extracts it: nf separate fingers of w/nf
-# (nf=1, mult=nf). The kit's model of one nf>1 instance gives a finger a corner-dependent
-# current offset against nf=1 fingers (docs/dyncm.md), which the drawn mirror does not have.
-# Returns the {W L nf mult} arguments of ::tst::sch::nfet / pfet.
-proc ::tst::cells::fingers {w l nf} { list [format %.6g [expr {double($w) / $nf}]] $l 1 $nf }
+# (nf=1, mult=nf), each with its share of the row's shared source/drain strips (the kit
+# symbol's nf-instance formula divided by nf). The kit's model of one nf>1 instance gives a
+# finger a corner-dependent current offset against nf=1 fingers (docs/dyncm.md), which the
+# drawn mirror does not have. Returns the {W L nf mult vt geom} arguments of ::tst::sch::nfet / pfet.
+proc ::tst::cells::fingers {w l nf} {
+    set f [expr {double($w) / $nf}]
+    set nd [expr {($nf + 1) / 2}]; set ns [expr {($nf + 2) / 2}]
+    set g [dict create ad [expr {$nd * $f * 0.29 / $nf}] as [expr {$ns * $f * 0.29 / $nf}] \
+        pd [expr {2.0 * $nd * ($f + 0.29) / $nf}] ps [expr {2.0 * $ns * ($f + 0.29) / $nf}]]
+    list [format %.6g $f] $l 1 $nf "" [dict map {k v} $g { format %.6g $v }]
+}
 proc ::tst::cells::nor2 {p a b y vdd vss {wn ""} {wp ""}} {
     if {$wn eq ""} { set wn [S no.nor_wn]; set wp [S no.nor_wp] }
     ::tst::sch::nfet ${p}NA $y $a $vss $vss $wn 0.15

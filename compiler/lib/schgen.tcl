@@ -41,13 +41,14 @@ proc ::tst::sch::dev {kind inst pins attrs} {
 }
 
 # vt: "" (standard) or "_lvt" (low-Vt flavour of the same kit device)
-proc ::tst::sch::nfet {inst d g s b w l {nf 1} {mult 1} {vt ""}} {
+# geom: optional dict of ad as pd ps (the symbol's defaults assume one nf-finger instance)
+proc ::tst::sch::nfet {inst d g s b w l {nf 1} {mult 1} {vt ""} {geom {}}} {
     dev nfet_01v8$vt $inst [dict create D $d G $g S $s B $b] \
-        [dict create L $l W $w nf $nf mult $mult model nfet_01v8$vt spiceprefix X]
+        [dict merge [dict create L $l W $w nf $nf mult $mult model nfet_01v8$vt spiceprefix X] $geom]
 }
-proc ::tst::sch::pfet {inst d g s b w l {nf 1} {mult 1} {vt ""}} {
+proc ::tst::sch::pfet {inst d g s b w l {nf 1} {mult 1} {vt ""} {geom {}}} {
     dev pfet_01v8$vt $inst [dict create D $d G $g S $s B $b] \
-        [dict create L $l W $w nf $nf mult $mult model pfet_01v8$vt spiceprefix X]
+        [dict merge [dict create L $l W $w nf $nf mult $mult model pfet_01v8$vt spiceprefix X] $geom]
 }
 proc ::tst::sch::mim {inst top bot side {mf 1}} {
     dev cap_mim_m3_1 $inst [dict create c0 $top c1 $bot] \

@@ -113,9 +113,11 @@ the peak by several mV (short form 144.7 -> 149.2 mV at sf -40 C 1.89 V), which 
 representativeness of issue 16 item 3.
 
 
-## Cause found (2026-12-17, branch i14, not landed yet)
+## Cause and fix (issue 14, 2026-12-17)
 
-Each contribution below comes from changing one thing, measured at the worst corner with the current bench (square-wave start-up, window from 1.4 us). The schematic runs used the long form (254 bits, sf -40 C 1.89 V) and the netlist of main aa5f9ac. The R-C runs used the short form (127 bits) on the R-C view of tst_tx_s4_l1 at sf -40 C 1.89 V.
+### Contributions at the worst corner
+
+Each contribution below comes from changing one thing, measured at the worst corner with the current bench (square-wave start-up, window from 1.4 us). The schematic runs used the long form (254 bits, sf -40 C 1.89 V) and the netlist of main aa5f9ac. The R-C runs used the short form (127 bits) on the R-C view of tst_tx_s4_l1 at sf -40 C 1.89 V (`tclsh bench/run.tcl tran tst_tx_s4_l1 sf -40 1.89 -source rcx -form short`, with `-dutnet` for a changed copy of the view).
 
 Each run's CM is split three ways:
 - **wander**: the bit-centre wander;
@@ -139,30 +141,105 @@ The split was made by an experiment script that is not in the repository.
 | R-C s4_l1 | current-source gate bars strapped (metal1 over a poly contact in every finger gap) | 111.0 | 53.6 | +32.2 / -26.3 | +20.9 |
 | R-C s4_l1 | strap + NOR 30 um | 99.1 | 51.8 | +13.8 / -35.9 | +19.3 |
 | R-C s4_l1 | CMFB switches 4 -> 1 um | 75.4 | 32.1 | +5.8 / -38.8 | +5.9 |
+| R-C s4_l1, after the fix | as built (VB switches 1 um, the other six 4 um) | 71.4 | 28.7 | +5.4 / -38.7 | +6.2 |
+| R-C s4_l1, after the fix | CMFB clock held low after 1.35 us | 72.8 | 32.1 | +6.9 / -38.9 | +3.5 |
+| R-C s4_l1, after the fix | rails ideal (bench/signoff_idealrails.tcl: the VDD/VSS rail resistance of the view removed, every C kept) | 63.7 | 29.6 | +6.3 / -30.0 | +1.4 |
+| R-C s4_l1, after the fix | the two VB switches' devices put back to 4 um in a copy of the extracted view | 95.5 | | | +17.3 |
+
+What each candidate of the issue contributes, in mV of the peak at the worst corner:
+
+| cause | schematic (sf -40 C 1.89 V, long form) | R-C s4_l1 (sf -40 C 1.89 V, short form) |
+|---|---|---|
+| CMFB clock kick: charge injection of the switches onto VB | 26 (clock held: 149.2 -> 123.1; switches 1 um: -> 123.9) | 24 before the fix (95.3 -> 75.4 with 1 um switches); after it, holding the clock changes nothing (71.4 -> 72.8) |
+| turn-off lag of the source gate (the NOR pull-up) against the turn-on: the two sources overlap | 26 at 30 um, 52 at 40 um (bump +91 -> +36 mV) | the R-C view has a gap instead (dip -38.8 mV): a faster turn-off makes it larger (attempt 1) |
+| pre-driver DL/DLB skew | -34 (ideal complementary DL/DLB makes the peak larger, earlier bench above) | not measured |
+| divider step through the PMOS Cgd | the -14 mV dip before every bump | part of the -38.8 mV dip (not separated) |
+| supply-current step through the rails | 0 (ideal supply by construction) | 7.7 (ideal rails: 71.4 -> 63.7 mV, the dip -38.7 -> -30.0 mV) |
 
 **The CMFB switches.** The 10 MHz kick comes from charge injection by the SC-CMFB's transmission gates, not from the size of C3/C4:
 - With 1 um switches the wander falls by 26 mV and the peak by 25 mV. That is nearly as much as stopping the clock (26 mV).
-- VOCM moves towards VDD/2 at every corner: the injected charge had been raising VB. At fs 125 C 1.89 V VOCM goes from -33.0 to -10.5 mV, at sf -40 C 1.89 V from +17.4 to +6.6 mV, and at tt from -6.1 to 0.0 mV.
-- The C3 charge-sharing time stays far below the 50 ns phase. At 1 um an LVT TG is a few kOhm, against 0.6 pF.
+- The injected charge also moved VOCM, in both directions depending on the corner: at fs 125 C 1.89 V from -10.5 to -33.0 mV, at sf -40 C 1.89 V from +6.6 to +17.4 mV (schematic, 1 um against 4 um).
+- Only the two switches onto VB matter. VB is the high-impedance node (the tail gates and C1/C2); the other six switches end on VCMREF, VBREF (low-impedance dividers) and CMS. With the VB pair at 1 um and the other six at 4 um the peak is that of all eight at 1 um.
 
-**Effect on the rows.** The 45-point scan with 1 um switches (sizing aux tg.wn/tg.wp 1, tst_cmfb redrawn, DRC/LVS clean) passes every row. The change against the scan of aa5f9ac:
+### The fix: the two switches onto VB at 1 um
 
-| row | after | before |
+compiler/lib/sizing.tcl `tg.wn_vb` / `tg.wp_vb` = 1 um (TG4 and TG8 of tst_cmfb, PH2, C3/C4 bottom plate to VB); `tg.wn` / `tg.wp` stay 4 um for the other six. xschem/tst_cmfb.sch and mag/tst_cmfb.mag are regenerated (layout/cells/tst_cmfb.tcl gives each switch column its own width).
+
+The alternatives, each by changing the switch widths in a copy of the schematic netlist, long form (254 bits). The netlist was that of the switches alone, before the mirror change below:
+
+| switches (VB pair / other six) | dynamic CM sf -40 C 1.71 V | sf -40 C 1.89 V | fs 125 C 1.89 V | CM settling ss -40 C 1.71 V | fs -40 C 1.71 V | swing fs -40 C 1.71 V |
+|---|---|---|---|---|---|---|
+| 4 / 4 um (before) | 145.8 mV | 149.2 mV | not run | 0.363 us | 0.366 us | 329.8 mV |
+| 1 / 1 um | 131.7 | 123.9 | 101.3 | **0.412** | 0.389 | 329.3 |
+| 1.5 / 1.5 um | 133.6 | 125.9 | 105.1 | 0.380 | 0.373 | 329.4 |
+| 2 / 2 um | 135.9 | 130.5 | 109.5 | 0.371 | 0.370 | 329.5 |
+| 1 / 2 um | 131.5 | 123.4 | 102.8 | 0.372 | 0.371 | 329.3 |
+| **1 / 4 um (chosen)** | 131.9 | 124.9 | 110.1 | 0.367 | 0.369 | 329.3 |
+| 1 / 8 um | 133.0 | 129.2 | 121.6 | 0.366 | 0.367 | 329.1 |
+
+(The 4 / 4 um figures at sf -40 C are the scan of main aa5f9ac; the others are single runs.)
+
+All eight at 1 um slowed the CM settling at ss -40 C 1.71 V by 49 ns: at 1.71 V and -40 C a 1 um LVT transmission gate near mid-rail is weak, and the refresh of C3/C4 in PH1 and their transfer to CMS no longer finished within a phase. The VB pair does not set that time, so it can be small while the other six stay at 4 um. 8 um for the six moves the peak up again (the PH1 kick on VCMREF and VBREF).
+
+### The schematic's mirrors drawn as the layout draws them
+
+The schematic scan's swing spread was wider than the R-C view's: 329.8..373.6 mV on the schematic, 330.4..363.4 mV on the R-C view of s4_l1. The kit's model of one instance with nf fingers is the cause. It gives a finger of an nf=35 instance (the slice's sources) and a finger of an nf=2 instance (the replica MR/MR2) different currents, and the difference depends on the corner. The layout draws every finger as its own device, and the extraction gives nf=1 fingers for both.
+
+Static swing (schematic, lane 0 high, CM held at VDD/2 by an ideal loop: the deck of tests/test_swing_hand.tcl at other corners):
+
+| corner | nf=35 / nf=2 instances (before) | nf=1 fingers with mult (after) |
 |---|---|---|
-| dynamic CM | 89.1..131.7 mV (worst sf -40 C 1.71 V), 18.3 mV margin | 110.0..149.2 mV |
-| VOCM | -10.5..+10.2 mV, 39.5 mV margin | -33.0..+17.4 mV, 17.0 mV margin |
-| swing | 328.7..374.2 mV, 10.8 mV margin | 329.8..373.6 mV, 11.4 mV margin |
-| eye height | 136.3 mV margin | 137.2 mV margin |
-| CM settling | 0.350..0.412 us (ss -40 C 1.71 V: slower switches) | 0.345..0.368 us |
+| tt 27 C 1.8 V | 355.6 mV | 355.6 mV |
+| tt -40 C 1.71 / 1.89 V | 337.7 / 373.3 | 337.7 / 373.3 |
+| sf -40 C 1.71 / 1.89 V | 341.9 / 378.6 | 336.5 / 373.2 |
+| fs -40 C 1.71 / 1.89 V | 332.9 / 368.2 | 337.6 / 373.2 |
+| sf 125 C 1.89 V | 377.9 | 373.5 |
+| fs 125 C 1.71 V | 334.1 | 337.8 |
 
-The swing's spread grows because the VOCM error had partly cancelled the swing's VDD term:
-- at fs -40 C 1.71 V, VOCM had been 8.5 mV low, which gave the on-source more Vsd;
-- at sf -40 C 1.89 V, VOCM had been 17.4 mV high.
+At sf -40 C 1.89 V one source finger carried 17.81 times the replica's finger current, at fs 17.31 times; the design ratio k is 17.5. With nf=1 fingers both corners give 17.55.
 
-**Still to do before this lands:**
-- Keep the swing margin above 11.4 mV, for example with the VX trim aimed at the band's centre (351.5 mV now) rather than at tt.
-- Weigh 2 um switches for the CM settling at ss -40 C 1.71 V.
-- Run the R-C short forms of both sign-off instances and regenerate the datasheets.
-- Run `.ci/run`.
+compiler/cells/cells.tcl `fingers` now writes the slice's sources MPP/MPN and tail MT, and the bias's replicas MR/MR2 and MTR, as nf=1 devices with mult = fingers. Each finger carries its share of the row's shared source/drain strips (ad/as/pd/ps of the kit's nf formula divided by nf). Without that share the first scan with the change read rise/fall times 5 ps slower (101.9 against 96.6 ps typ): every finger had its own full drain. LVS (netgen merges parallel devices) is unchanged in outcome, and so is the R-C view: its devices were nf=1 fingers before.
 
-The gate strap was tried and not kept: on its own it makes the R-C view's peak larger.
+### Result
+
+Every figure below comes from the design of this issue (branch i14, 2026-12-17): `make scan` on the schematic, and `make signoff-short` on the R-C views. The short form covers tt 27 C 1.8 V, fs -40 C 1.71 V, sf -40 C 1.89 V and fs 125 C 1.89 V through CACE, with 127 bits, stb, and a 2-run MC on s4_l1. "Before" is main aa5f9ac: its `make scan`, and the committed datasheets of the same design. A margin is the distance of the worst value to its limit.
+
+**Dynamic CM** (limit 150 mV; this issue asks for at most 135 mV):
+
+| view | before: min..max (worst) | after: min..max (worst) |
+|---|---|---|
+| schematic, 45 points, 254 bits | 110.0..149.2 mV (sf -40 C 1.89 V) | 97.1..131.9 mV (sf -40 C 1.71 V); 121.8 mV at sf -40 C 1.89 V |
+| R-C s4_l1, short form | 63.4..94.5 mV (sf -40 C 1.89 V) | 58.7..74.7 mV (fs 125 C 1.89 V) |
+| R-C s4_l4, short form, every lane | 65.7..106.2 mV (sf -40 C 1.89 V, lane 3) | 54.6..81.9 mV (fs 125 C 1.89 V, lane 1) |
+
+**Every other row, margin before -> after:**
+
+| row (limit) | schematic, 45 points | R-C s4_l1 | R-C s4_l4, worst lane |
+|---|---|---|---|
+| swing (315..385 mV) | 11.4 -> **14.7** (332.1..370.3 mV) | 15.4 -> 14.4 (329.4..364.2 mV) | 13.8 -> 13.2 (328.2..363.3 mV) |
+| delta VOD (<= 50 mV) | 49.8 -> 49.8 | 45.9 -> 45.9 | 47.9 -> 47.9 |
+| VOCM (+-50 mV) | 17.0 -> **39.7** (-10.3..+9.1 mV) | 22.5 -> **38.1** (-11.9..+6.2 mV) | 22.4 -> **32.0** (-18.0..+15.4 mV) |
+| eye height (>= 504 mV) | 137.2 -> **144.5** | 138.5 -> 136.0 | 130.7 -> 130.2 |
+| eye width (>= 700 ps) | 288.6 -> 288.5 | 287.2 -> 287.2 | 284.9 -> 285.4 |
+| rise time (<= 300 ps) | 178.1 -> 178.3 | 122.7 -> 122.7 | 121.9 -> 121.9 |
+| fall time (<= 300 ps) | 178.3 -> 177.0 | 121.4 -> 122.3 | 121.4 -> 122.2 |
+| CM settling (<= 1.0 us) | 0.632 -> 0.630 us | 0.614 -> 0.609 us | 0.580 -> 0.576 us |
+| supply per lane (<= 12 mA) | 1.35 -> 1.38 mA | 1.54 -> 1.52 mA | 2.20 -> 2.18 mA |
+| CMFB phase margin (>= 45 deg) | (stb not in the scan) | 78.0 -> 80.1 deg | 77.8 -> 80.2 deg |
+| MC swing, 2 runs (315..385 mV) | | 21.5 -> 21.3 | (MC on s4_l1 only) |
+| MC CM offset, 2 runs (+-50 mV) | | 41.0 -> 43.6 | |
+
+Rows that lose margin, and why:
+- **R-C swing and eye height at fs -40 C 1.71 V.** Swing -1.0 mV on s4_l1 and -0.6 mV on s4_l4; eye height -2.5 mV on s4_l1 and -0.5 mV on s4_l4. One change, measured on the same extracted view of s4_l1: the two VB switches put back to 4 um in a copy of the view give 330.4 mV swing, 642.4 mV eye, VOCM -8.4 mV and CM settling 0.386 us at fs -40 C 1.71 V. That is the figure before the fix. With 1 um switches the view gives 329.4 mV, 640.0 mV, VOCM +5.3 mV and 0.391 us. So the charge the 4 um switches injected had held VOCM 14 mV low at that corner, and the on-sources had more Vsd from it (-0.07 mV of swing per mV of VOCM). The injection was an error that happened to help at this corner; the fix removes it. The schematic's swing and eye margins grow, from the mirror change above.
+- **CM settling**: -5 ns (s4_l1), -3.5 ns (s4_l4), -2 ns (schematic), all at fs -40 C 1.71 V, of margins near 600 ns. The settled VOCM there moved up by 14 mV, and the start-up trajectory reaches its +-10 mV band that much later.
+- **Fall time** (schematic, -1.3 ps at ss 125 C 1.71 V), **eye width** (schematic, -0.1 ps), **supply current** (R-C, -0.02 mA) and **MC swing** (2 runs, -0.2 mV) move by amounts of the order of the run-to-run differences between lanes of s4_l4. They are listed here so that nothing is hidden.
+
+Compared with the design this issue was written against (a29a4da, before the swing was centred), every row has more margin. The R-C swing there was 317.8 mV at tt, and lanes 0 and 3 of s4_l4 did not settle.
+
+The peak that is left differs by view:
+- On the schematic it is still the source overlap at turn-off. At sf -40 C 1.71 V the glitch up is +103 mV mean and the bit-centre wander 16 mV; at 1.89 V they are +89 and 23 mV.
+- On the R-C view it is the gap at turn-on (dip -38.7 mV mean): the extracted gate bar of each 35-finger source is a poly ladder, so its step is an RC ramp.
+
+Balancing the two needs the views to agree first (attempts 1 and 2 above); this issue does not need that margin.
+
+One finding while reading the R-C results, not changed here: the swing row takes `vod` = the smaller of the two data states (bench/lib/wave.tcl) for both of its limits. For the 385 mV limit the worse state is the larger one. At sf -40 C 1.89 V on R-C s4_l1 the states are 364.2 / 368.3 mV: the row prints 364.2 mV against 385 mV, where 368.3 mV is the figure it should judge. Both pass. The static states agree within 0.08 mV (static deck, four corners), so the 4 mV difference arises in the transient. Issue 15 (the waveform-analysis mapping tests, "VOD of each data state") is where the row's upper side gets its own key.

@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-17 09:49 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-17 21:27 UTC
 
 ## Coverage
 
@@ -20,23 +20,23 @@ Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 330.4 | 348.7 | 363.4 | 15.4 | fs -40 1.71 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3683 | 0.3683 | 4.124 | 45.88 | fs 125 1.89 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -27.53 | -2.957 | 17.36 | 22.47 | fs 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 642.5 | 677.2 | 711.9 | 138.5 | fs -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 987.2 | 991.5 | 992.4 | 287.2 | sf -40 1.89 | PASS  |
+| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 329.4 | 348.5 | 364.2 | 14.38 | fs -40 1.71 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4414 | 0.4414 | 4.057 | 45.94 | sf -40 1.89 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -11.89 | -0.3216 | 6.165 | 38.11 | fs 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 640 | 677 | 709.3 | 136 | fs -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 987.2 | 991.3 | 993.5 | 287.2 | sf -40 1.89 | PASS  |
 | Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 173.5 | 177.3 | 177.3 | 122.7 | tt 27 1.8 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 172.5 | 175.9 | 178.6 | 121.4 | fs 125 1.89 | PASS  |
-| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 123 | 128.5 | 131.8 | 77.99 | sf -40 1.89 | PASS  |
-| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | tt 27 1.8 | INFO  |
-| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 332 | 390.3 | 518.8 | - | tt 27 1.8 | INFO  |
-| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3594 | 0.3698 | 0.3864 | 0.6136 | fs -40 1.71 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 9.473 | 9.913 | 10.46 | 1.536 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 63.4 | 63.4 | 94.48 | 55.52 | sf -40 1.89 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 171.9 | 175.8 | 177.7 | 122.3 | fs 125 1.89 | PASS  |
+| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.1 | 131.2 | 134.2 | 80.13 | sf -40 1.89 | PASS  |
+| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | sf -40 1.89 | INFO  |
+| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 336.9 | 398.2 | 519.3 | - | sf -40 1.89 | INFO  |
+| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3636 | 0.3728 | 0.3908 | 0.6092 | fs -40 1.71 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 9.453 | 9.909 | 10.48 | 1.52 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 58.65 | 58.65 | 74.7 | 75.3 | fs 125 1.89 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -8.973 | -4.079 | 0.8161 | 41.03 | tt_mm 27 1.8 seed1 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.6894 | 1.469 | 2.249 | 47.75 | tt_mm 27 1.8 seed2 | PASS  |
-| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.5 | 339.3 | 342.1 | 21.47 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -6.428 | -1.624 | 3.18 | 43.57 | tt_mm 27 1.8 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.8857 | 1.568 | 2.251 | 47.75 | tt_mm 27 1.8 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.3 | 339.1 | 341.9 | 21.28 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
 
@@ -44,10 +44,10 @@ Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl
 
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
-| CMFB loop gain (low frequency) | 34.11 dB | 17.87 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 390.3 MHz |
-| CMFB loop phase margin | 52.7 deg | 128.5 deg |
-| CM settling after start-up | 0.8 us | 0.3698 us |
+| CMFB loop gain (low frequency) | 34.11 dB | 17.96 dB |
+| CMFB loop unity-gain frequency | 110 MHz | 398.2 MHz |
+| CMFB loop phase margin | 52.7 deg | 131.2 deg |
+| CM settling after start-up | 0.8 us | 0.3728 us |
 
 ## Area
 
@@ -60,12 +60,12 @@ Average VDD current over the PRBS7 pattern (tran bench, all 1 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 9.913 | 9.913 | 17.84 |
-| fs -40 C 1.71 V | 9.473 | 9.473 | 16.20 |
-| sf -40 C 1.89 V | 10.464 | 10.464 | 19.78 |
-| fs 125 C 1.89 V | 10.190 | 10.190 | 19.26 |
+| tt 27 C 1.8 V | 9.909 | 9.909 | 17.84 |
+| fs -40 C 1.71 V | 9.453 | 9.453 | 16.16 |
+| sf -40 C 1.89 V | 10.480 | 10.480 | 19.81 |
+| fs 125 C 1.89 V | 10.169 | 10.169 | 19.22 |
 
-Over all measured conditions: 9.473 .. 10.464 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 9.453 .. 10.480 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -73,9 +73,9 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed (results: tst_tx_s4_l1_si
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -4.079 | 6.922 | -8.973 | 0.8161 | 6.63 | 7.81 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.469 | 1.103 | 0.6894 | 2.249 | - | 43.99 |
-| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.3 | 3.956 | 336.5 | 342.1 | 6.13 | 11.56 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.624 | 6.794 | -6.428 | 3.18 | 7.12 | 7.60 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.568 | 0.9653 | 0.8857 | 2.251 | - | 50.17 |
+| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.946 | 336.3 | 341.9 | 6.10 | 11.64 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 

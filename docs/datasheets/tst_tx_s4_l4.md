@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-17 09:50 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-17 21:27 UTC
 
 ## Coverage
 
@@ -20,55 +20,55 @@ Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tc
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.5 | 362 | 13.84 | fs -40 1.71 lane0 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 329.2 | 345.8 | 362.3 | 14.17 | fs -40 1.71 lane1 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.6 | 362.2 | 13.81 | fs -40 1.71 lane2 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.8 | 345.4 | 361.8 | 13.81 | fs -40 1.71 lane3 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4119 | 0.8344 | 2.079 | 47.92 | fs 125 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1958 | 0.607 | 1.9 | 48.1 | fs 125 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.05897 | 0.5897 | 2.094 | 47.91 | fs 125 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4482 | 0.8094 | 2.107 | 47.89 | fs 125 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -16.68 | 6.526 | 26.91 | 23.09 | sf -40 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -21.38 | 2.384 | 22.05 | 27.95 | sf -40 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.18 | 5.027 | 24.97 | 25.03 | sf -40 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.27 | 7.089 | 27.62 | 22.38 | sf -40 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.7 | 671.7 | 708.4 | 133.7 | fs -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 638.9 | 673.3 | 707.6 | 134.9 | fs -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.7 | 671.1 | 705 | 130.7 | fs -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 636.7 | 670 | 706 | 132.7 | fs -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.5 | 989 | 994.3 | 285.5 | sf -40 1.89 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 986.7 | 990.3 | 994.3 | 286.7 | sf -40 1.89 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 989.8 | 993.8 | 285.4 | sf -40 1.89 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 984.9 | 990 | 993.7 | 284.9 | sf -40 1.89 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 173.4 | 176.9 | 176.9 | 123.1 | tt 27 1.8 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 173 | 176.1 | 176.4 | 123.6 | fs 125 1.89 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.6 | 175.9 | 177.5 | 122.5 | fs 125 1.89 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.7 | 176.9 | 178.1 | 121.9 | fs 125 1.89 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 171.4 | 175.7 | 177.5 | 122.5 | fs 125 1.89 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 170.5 | 175.3 | 178.5 | 121.5 | fs 125 1.89 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.6 | 175.3 | 178.6 | 121.4 | fs 125 1.89 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.8 | 176.6 | 178 | 122 | fs 125 1.89 lane3 | PASS  |
-| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane0 | PASS  |
-| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane1 | PASS  |
-| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane2 | PASS  |
-| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.8 | 128.2 | 131.6 | 77.77 | sf -40 1.89 lane3 | PASS  |
-| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane0 | INFO  |
-| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane1 | INFO  |
-| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane2 | INFO  |
-| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.55 | 17.87 | 18.37 | - | fs 125 1.89 lane3 | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.6 | 516 | - | fs 125 1.89 lane0 | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | fs 125 1.89 lane1 | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | fs 125 1.89 lane2 | INFO  |
-| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 333.2 | 389.7 | 516.1 | - | fs 125 1.89 lane3 | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane0 | PASS  |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3575 | 0.4031 | 0.4201 | 0.5799 | fs -40 1.71 lane3 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.904 | 9.306 | 9.802 | 2.198 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 65.7 | 65.7 | 99.39 | 50.61 | sf -40 1.89 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 74.14 | 74.14 | 95.44 | 54.56 | fs 125 1.89 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.06 | 70.06 | 101.1 | 48.86 | sf -40 1.89 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 66.53 | 74.23 | 106.2 | 43.83 | sf -40 1.89 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.2 | 345.8 | 362.9 | 13.22 | fs -40 1.71 lane0 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.4 | 346.1 | 363.3 | 13.37 | fs -40 1.71 lane1 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.3 | 345.9 | 363.1 | 13.28 | fs -40 1.71 lane2 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.4 | 345.8 | 362.7 | 13.42 | fs -40 1.71 lane3 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3545 | 0.766 | 1.997 | 48 | fs 125 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1648 | 0.5336 | 1.834 | 48.17 | fs 125 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1113 | 0.6141 | 2.055 | 47.94 | fs 125 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3533 | 0.7558 | 2.068 | 47.93 | fs 125 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -14.73 | 2.186 | 14.47 | 35.27 | fs 125 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.01 | -1.196 | 9.893 | 31.99 | fs 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.17 | 0.1834 | 12.07 | 32.83 | fs 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -15.74 | 1.814 | 15.36 | 34.26 | fs 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.1 | 673.6 | 708.2 | 133.1 | fs -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.4 | 673.9 | 707.5 | 133.4 | fs -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.2 | 670.8 | 704.7 | 130.2 | fs -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 635.7 | 671.4 | 705.6 | 131.7 | fs -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.8 | 989.6 | 994.3 | 285.8 | sf -40 1.89 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 986.3 | 990.3 | 994.9 | 286.3 | sf -40 1.89 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 990.6 | 992.3 | 285.4 | sf -40 1.89 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 990.6 | 994 | 285.4 | sf -40 1.89 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 172.1 | 176.3 | 176.4 | 123.6 | fs 125 1.89 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.5 | 174.9 | 176.6 | 123.4 | fs 125 1.89 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.9 | 175.5 | 178.1 | 121.9 | fs 125 1.89 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.8 | 176.7 | 177.8 | 122.2 | fs 125 1.89 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 170.5 | 175.4 | 177.4 | 122.6 | fs 125 1.89 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 170.2 | 176.1 | 177.6 | 122.4 | fs 125 1.89 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.5 | 176.1 | 177.3 | 122.7 | fs 125 1.89 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 171.4 | 176.8 | 177.8 | 122.2 | fs 125 1.89 lane3 | PASS  |
+| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane0 | PASS  |
+| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane1 | PASS  |
+| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane2 | PASS  |
+| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane3 | PASS  |
+| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane0 | INFO  |
+| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane1 | INFO  |
+| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane2 | INFO  |
+| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane3 | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 335.7 | 395.2 | 515.3 | - | tt 27 1.8 lane0 | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | tt 27 1.8 lane1 | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | tt 27 1.8 lane2 | INFO  |
+| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | tt 27 1.8 lane3 | INFO  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.891 | 9.311 | 9.82 | 2.18 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 55.73 | 55.73 | 77.21 | 72.79 | fs 125 1.89 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 59.31 | 62.02 | 81.87 | 68.13 | fs 125 1.89 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 56.83 | 56.83 | 79.17 | 70.83 | fs 125 1.89 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 54.59 | 54.59 | 79.86 | 70.14 | sf -40 1.89 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -92,10 +92,10 @@ Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tc
 
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
-| CMFB loop gain (low frequency) | 34.11 dB | 17.87 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 389.6 MHz |
-| CMFB loop phase margin | 52.7 deg | 128.2 deg |
-| CM settling after start-up | 0.8 us | 0.4031 us |
+| CMFB loop gain (low frequency) | 34.11 dB | 17.96 dB |
+| CMFB loop unity-gain frequency | 110 MHz | 395.2 MHz |
+| CMFB loop phase margin | 52.7 deg | 131.2 deg |
+| CM settling after start-up | 0.8 us | 0.4042 us |
 
 ## Area
 
@@ -108,12 +108,12 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 37.222 | 9.306 | 16.75 |
-| fs -40 C 1.71 V | 35.618 | 8.904 | 15.23 |
-| sf -40 C 1.89 V | 39.209 | 9.802 | 18.53 |
-| fs 125 C 1.89 V | 38.360 | 9.590 | 18.13 |
+| tt 27 C 1.8 V | 37.245 | 9.311 | 16.76 |
+| fs -40 C 1.71 V | 35.563 | 8.891 | 15.20 |
+| sf -40 C 1.89 V | 39.280 | 9.820 | 18.56 |
+| fs 125 C 1.89 V | 38.348 | 9.587 | 18.12 |
 
-Over all measured conditions: 35.618 .. 39.209 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 35.563 .. 39.280 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -123,9 +123,9 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed (results: tst_tx_s4_l1_si
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -4.079 | 6.922 | -8.973 | 0.8161 | 6.63 | 7.81 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.469 | 1.103 | 0.6894 | 2.249 | - | 43.99 |
-| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.3 | 3.956 | 336.5 | 342.1 | 6.13 | 11.56 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.624 | 6.794 | -6.428 | 3.18 | 7.12 | 7.60 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.568 | 0.9653 | 0.8857 | 2.251 | - | 50.17 |
+| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.946 | 336.3 | 341.9 | 6.10 | 11.64 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
