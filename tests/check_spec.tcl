@@ -102,7 +102,8 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     set vs [lmap x $vals {lindex $x 0}]
     dict set res min [tcl::mathfunc::min {*}$vs]
     dict set res max [tcl::mathfunc::max {*}$vs]
-    set tt [lsearch -inline -index 1 $vals "tt 27 1.8*"]
+    # typ: the value at tt 27 C 1.8 V exactly (a glob "tt 27 1.8*" also took tt 27 C 1.89 V)
+    set tt [lsearch -inline -regexp -index 1 $vals {^tt 27 1\.8( |$)}]
     dict set res typ [expr {$tt ne "" ? [lindex $tt 0] : [expr {[::tcl::mathop::+ 0 {*}$vs]/[llength $vs]}]}]
     set worst ""; set wm Inf; set wv ""
     foreach x $vals {

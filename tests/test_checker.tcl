@@ -172,6 +172,31 @@ lassign [run [twocond [expr {$lo + 0.01}] [expr {$lo - 0.01}]] tst_tx_s4_l1 -row
 check "entry of the short form does not excuse the long form: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
 
 # 5. the printed list (spec/unmet.tcl -report) fails on a stale or invalid entry
+# typ is the value at tt 27 C 1.8 V, not at tt 27 C 1.89 V (a glob once took whichever came first):
+# swing 352 mV at 1.8 V, 370 mV at 1.89 V, in both orders
+# typ column of the checker's markdown report for the row named name
+proc typ_of {md name} {
+    set fh [open $md]; set t [read $fh]; close $fh
+    foreach ln [split $t \n] {
+        set c [lmap x [split [string map {\\| ""} $ln] |] {string trim $x}]
+        if {[string match "[string map {| ""} $name]*" [lindex $c 1]]} { return [lindex $c 6] }
+    }
+    return ""
+}
+set swrow [lsearch -inline -index 0 [lmap r [::tst::spec::rows] {list [dict get $r key] [dict get $r id]}] vod]
+foreach order {{1.89 1.8} {1.8 1.89}} {
+    set rs {}
+    foreach v $order {
+        set r [result tran 1 [list tt 27 $v]]
+        dict set r lane0 vod [expr {$v == 1.8 ? 0.352 : 0.370}]
+        lappend rs $r
+    }
+    set md [file join $tmp typ[incr ncase].md]
+    lassign [run $rs tst_tx_s4_l1 -form long -rows [lindex $swrow 1] -md $md] rc out
+    set ty [expr {[file exists $md] ? [typ_of $md [dict get [::tst::spec::row [lindex $swrow 1]] name]] : ""}]
+    check "typ of the swing = tt 27 C 1.8 V (results $order)" [expr {$ty ne "" && abs($ty - 352.0) < 0.05}] "typ '$ty'"
+}
+
 proc report {entries records} {
     global tmp root ncase
     set d [file join $tmp report[incr ncase]]

@@ -104,22 +104,27 @@ CM settling is judged in the start-up window only, against the CM averaged over 
 
 `make scan` runs the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
 (45 points) on the schematic and checks every transient row (build/reports/scan_tran.md).
-Measured 2026-12-17 after the swing was centred (issue 13: matched replica, slice VDD path,
-VX trim; docs/swing_loss.md), against the restored table, swing = the worse data state: every
-row passes at every point but the dynamic CM at sf -40 C (on the unmet list, spec/unmet.tcl:
-dyncm-scan-schematic). 45 runs, 1779 s wall at 4 jobs.
+Measured on main aa5f9ac (2026-12-17, the square-wave start-up bench, window from 1.4 us,
+254 bits) after the swing was centred (issue 13: matched replica, slice VDD path, VX trim;
+docs/swing_loss.md), against the restored table, swing = the worse data state: every row
+passes at every point. 45 runs, 772 s wall at 4 jobs (8-core machine).
 
-| row | limit | min | typ | max | worst margin at |
+| row | limit | min | typ (tt 27 C 1.8 V) | max | worst margin at |
 |---|---|---|---|---|---|
-| swing | 315..385 mV | 329.8 (fs -40 C 1.71 V) | 352.0 | 373.5 (sf 125 C 1.89 V) | 11.5 mV, sf 125 C 1.89 V (14.8 mV at fs -40 C 1.71 V) |
-| delta VOD | <= 50 mV | 0.002 | 0.11 | 0.25 (ss 125 C 1.71 V) | 49.8 mV |
-| vocm | +-50 mV | -32.6 (fs 125 C 1.89 V) | -5.8 | +17.3 | 17.4 mV, fs 125 C 1.89 V |
-| eye height | >= 504 mV | 640.5 (fs -40 C 1.71 V) | 687.2 | 733.5 | 136.5 mV |
-| eye width | >= 700 ps | 986.9 (sf -40 C 1.71 V) | 991.0 | 994.5 | 286.9 ps |
-| rise / fall 20-80 % | <= 300 ps | 83.0 / 80.2 | 96.6 / 97.5 | 122.3 / 122.1 (ss 125 C 1.71 V) | 177.7 ps |
-| CM settling | <= 1.0 us | 0.40 | 0.42 | 0.47 (fs 125 C 1.89 V) | 0.53 us |
-| supply per lane | <= 12 mA | 9.13 | 9.95 | 10.67 (ss -40 C 1.89 V) | 1.3 mA |
-| dynamic CM | <= 150 mV | 107.8 | 117.3 | **154.3 (sf -40 C 1.8 V), 154.25 (1.89 V), 151.8 (1.71 V): FAIL** | -4.3 mV |
+| swing | 315..385 mV | 329.8 (fs -40 C 1.71 V) | 352.1 | 373.6 (sf 125 C 1.89 V) | 11.4 mV, sf 125 C 1.89 V (14.8 mV at fs -40 C 1.71 V) |
+| delta VOD | <= 50 mV | 0.0001 | | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
+| vocm | +-50 mV | -33.0 (fs 125 C 1.89 V) | -6.1 | +17.4 (sf -40 C 1.89 V) | 17.0 mV, fs 125 C 1.89 V |
+| eye height | >= 504 mV | 641.2 (fs -40 C 1.71 V) | | 733.3 (sf 125 C 1.89 V) | 137.2 mV |
+| eye width | >= 700 ps | 988.6 (sf -40 C 1.71 V) | | 996.8 | 288.6 ps |
+| rise / fall 20-80 % | <= 300 ps | 82.8 / 81.0 (ff -40 C 1.89 V) | | 121.9 / 121.7 (ss 125 C 1.71 V) | 178.1 ps |
+| CM settling | <= 1.0 us | 0.345 (sf 125 C 1.89 V) | | 0.368 (fs 27 C 1.71 V) | 0.63 us |
+| supply per lane | <= 12 mA | 9.12 (ff 125 C 1.71 V) | | 10.65 (ss -40 C 1.89 V) | 1.35 mA |
+| dynamic CM | <= 150 mV | 110.0 (tt 27 C 1.89 V) | 115.2 | 149.2 (sf -40 C 1.89 V) | 0.8 mV |
+
+The same scan before the bench's start-up window changed (2026-12-17, 13e73b7, 1779 s wall at 4
+jobs) read the same swing (329.8..373.5 mV) and failed the dynamic CM at sf -40 C (154.3 mV at
+1.8 V, 154.25 mV at 1.89 V, 151.8 mV at 1.71 V); the peak depends on which 254 bits the window
+holds (docs/dyncm.md).
 
 Before the centring (same day) the scan read swing 323.8..366.9 mV (typ 345.7) and dynamic CM
 153.0 mV at sf -40 C 1.89 V, 152.1 mV at 1.8 V (149.98 mV at 1.71 V): the 1.8 % larger swing

@@ -121,20 +121,26 @@ at tt 27 C moves 196 mV/V (334.3 mV at 1.71 V, 369.7 mV at 1.89 V), the R-C view
 more than 10 mV each side without a VDD-independent reference; the next phase's pnp_05v5
 reference is where the sensitivity would go.
 
-**Proof** (restored band 315..385 mV on the worse data state, delta VOD <= 50 mV):
+**Proof** (restored band 315..385 mV on the worse data state, delta VOD <= 50 mV), measured
+again on main aa5f9ac (2026-12-17, the square-wave start-up bench with the window from 1.4 us;
+the first measurement, on 13e73b7 with the earlier bench, differed by 0.1..0.2 mV):
 
-| where | swing min (corner) | max (corner) | margin | delta VOD max |
+| where (run) | swing min (corner) | max (corner) | margin | delta VOD max |
 |---|---|---|---|---|
-| schematic, 45 points (make scan) | 329.8 mV (fs -40 C 1.71 V) | 373.5 mV (sf 125 C 1.89 V) | 14.8 / 11.5 mV | 0.25 mV |
-| R-C s4_l1, short form | 330.5 mV (fs -40 C 1.71 V) | 363.2 mV (sf -40 C 1.89 V) | 15.5 / 21.8 mV | 4.2 mV |
-| R-C s4_l4, short form, every lane | 328.8 mV (fs -40 C 1.71 V) | 362.1 mV (sf -40 C 1.89 V) | 13.8 / 22.9 mV | |
-| schematic, 30-run mismatch MC (tt_mm 27 C 1.8 V, seeds 1..30, make mc RUNS=30) | 333.2 mV (seed 4) | 364.4 mV | 18.2 / 20.6 mV | 0.56 mV |
+| schematic, 45 points (`make scan`, 254 bits) | 329.8 mV (fs -40 C 1.71 V) | 373.6 mV (sf 125 C 1.89 V) | 14.8 / 11.4 mV | 0.24 mV (ss 125 C 1.71 V) |
+| R-C s4_l1, short form (`bench/signoff.tcl -form short -benches tran`, through CACE) | 330.4 mV (fs -40 C 1.71 V) | 363.4 mV (sf -40 C 1.89 V) | 15.4 / 21.6 mV | 4.1 mV (fs 125 C 1.89 V) |
+| R-C s4_l4, short form, every lane (same run) | 328.8 mV (fs -40 C 1.71 V, lanes 0, 2, 3) | 362.3 mV (sf -40 C 1.89 V, lane 1) | 13.8 / 22.7 mV | 2.1 mV (fs 125 C 1.89 V, lanes 2, 3) |
+| schematic, 30-run mismatch MC (`make mc RUNS=30`: tt_mm 27 C 1.8 V, seeds 1..30) | 333.1 mV (seed 4) | 364.3 mV | 18.1 / 20.7 mV | |
 
-The MC's swing: mean 350.5 mV, sigma 8.46 mV (4.2 / 4.1 sigma to the band's edges); CM offset
--6.8 +- 6.1 mV (worst -20.6 mV), DCD 3.5 +- 1.0 ps.
+The MC's swing: mean 350.5 mV, sigma 8.45 mV (4.20 / 4.09 sigma to the band's edges); CM offset
+-5.4 +- 6.1 mV (worst -18.9 mV, seed 5), DCD 3.2 +- 1.0 ps (same run).
 
-Fault 1 (one tile of four at half width) is still caught at tt: schematic 313.4 mV (both
-sources of the tile), 314.0 mV (only its TXP-side source), R-C view with the variant leaf cell
-in tile XS1 310.4 mV; the limit is 315 mV. The fault takes 11 % (not 12.5 %: the half-width
+VDD sensitivity of the same scan, (swing at 1.89 V - swing at 1.71 V) / 0.18 V at each of the 15
+corner-temperature pairs: 193..200 mV/V (tt 27 C 196 mV/V).
+
+Fault 1 (one tile of four at half width) is still caught at tt (make test, faults.tcl, clean
+clone of aa5f9ac on 2 cores, 2026-12-17): schematic 313.4 mV (both sources of the tile), 314.0
+mV (only its TXP-side source), R-C view with the variant leaf cell in tile XS1 310.5 mV; the
+limit is 315 mV. The fault takes 11 % (not 12.5 %: the half-width
 device carries a little more than half), so its margin below the band is 1.6..4.6 mV: the band
 is the widest that still sees it, and the centring leaves no room above 352 mV on the schematic.
