@@ -171,10 +171,8 @@ check "entry of another source does not excuse: FAIL" [expr {$rc == 1 && [status
 lassign [run [twocond [expr {$lo + 0.01}] [expr {$lo - 0.01}]] tst_tx_s4_l1 -rows swing -form long -unmet $ul] rc out
 check "entry of the short form does not excuse the long form: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
 
-# 5. the printed list (spec/unmet.tcl -report) fails on a stale or invalid entry
 # typ is the value at tt 27 C 1.8 V, not at tt 27 C 1.89 V (a glob once took whichever came first):
-# swing 352 mV at 1.8 V, 370 mV at 1.89 V, in both orders
-# typ column of the checker's markdown report for the row named name
+# swing 352 mV at 1.8 V, 370 mV at 1.89 V, in both orders; typ read from the markdown report
 proc typ_of {md name} {
     set fh [open $md]; set t [read $fh]; close $fh
     foreach ln [split $t \n] {
@@ -183,7 +181,6 @@ proc typ_of {md name} {
     }
     return ""
 }
-set swrow [lsearch -inline -index 0 [lmap r [::tst::spec::rows] {list [dict get $r key] [dict get $r id]}] vod]
 foreach order {{1.89 1.8} {1.8 1.89}} {
     set rs {}
     foreach v $order {
@@ -192,11 +189,12 @@ foreach order {{1.89 1.8} {1.8 1.89}} {
         lappend rs $r
     }
     set md [file join $tmp typ[incr ncase].md]
-    lassign [run $rs tst_tx_s4_l1 -form long -rows [lindex $swrow 1] -md $md] rc out
-    set ty [expr {[file exists $md] ? [typ_of $md [dict get [::tst::spec::row [lindex $swrow 1]] name]] : ""}]
+    lassign [run $rs tst_tx_s4_l1 -form long -rows swing -md $md] rc out
+    set ty [expr {[file exists $md] ? [typ_of $md [dict get [::tst::spec::row swing] name]] : ""}]
     check "typ of the swing = tt 27 C 1.8 V (results $order)" [expr {$ty ne "" && abs($ty - 352.0) < 0.05}] "typ '$ty'"
 }
 
+# 5. the printed list (spec/unmet.tcl -report) fails on a stale or invalid entry
 proc report {entries records} {
     global tmp root ncase
     set d [file join $tmp report[incr ncase]]

@@ -112,13 +112,13 @@ passes at every point. 45 runs, 772 s wall at 4 jobs (8-core machine).
 | row | limit | min | typ (tt 27 C 1.8 V) | max | worst margin at |
 |---|---|---|---|---|---|
 | swing | 315..385 mV | 329.8 (fs -40 C 1.71 V) | 352.1 | 373.6 (sf 125 C 1.89 V) | 11.4 mV, sf 125 C 1.89 V (14.8 mV at fs -40 C 1.71 V) |
-| delta VOD | <= 50 mV | 0.0001 | | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
+| delta VOD | <= 50 mV | 0.0001 | 0.09 | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
 | vocm | +-50 mV | -33.0 (fs 125 C 1.89 V) | -6.1 | +17.4 (sf -40 C 1.89 V) | 17.0 mV, fs 125 C 1.89 V |
-| eye height | >= 504 mV | 641.2 (fs -40 C 1.71 V) | | 733.3 (sf 125 C 1.89 V) | 137.2 mV |
-| eye width | >= 700 ps | 988.6 (sf -40 C 1.71 V) | | 996.8 | 288.6 ps |
-| rise / fall 20-80 % | <= 300 ps | 82.8 / 81.0 (ff -40 C 1.89 V) | | 121.9 / 121.7 (ss 125 C 1.71 V) | 178.1 ps |
-| CM settling | <= 1.0 us | 0.345 (sf 125 C 1.89 V) | | 0.368 (fs 27 C 1.71 V) | 0.63 us |
-| supply per lane | <= 12 mA | 9.12 (ff 125 C 1.71 V) | | 10.65 (ss -40 C 1.89 V) | 1.35 mA |
+| eye height | >= 504 mV | 641.2 (fs -40 C 1.71 V) | 688.2 | 733.3 (sf 125 C 1.89 V) | 137.2 mV |
+| eye width | >= 700 ps | 988.6 (sf -40 C 1.71 V) | 993.6 | 996.8 | 288.6 ps |
+| rise / fall 20-80 % | <= 300 ps | 82.8 / 81.0 (ff -40 C 1.89 V) | 96.6 / 96.9 | 121.9 / 121.7 (ss 125 C 1.71 V) | 178.1 ps |
+| CM settling | <= 1.0 us | 0.345 (sf 125 C 1.89 V) | 0.353 | 0.368 (fs 27 C 1.71 V) | 0.63 us |
+| supply per lane | <= 12 mA | 9.12 (ff 125 C 1.71 V) | 9.93 | 10.65 (ss -40 C 1.89 V) | 1.35 mA |
 | dynamic CM | <= 150 mV | 110.0 (tt 27 C 1.89 V) | 115.2 | 149.2 (sf -40 C 1.89 V) | 0.8 mV |
 
 The same scan before the bench's start-up window changed (2026-12-17, 13e73b7, 1779 s wall at 4
