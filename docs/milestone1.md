@@ -104,22 +104,38 @@ CM settling is judged in the start-up window only, against the CM averaged over 
 
 `make scan` runs the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
 (45 points) on the schematic and checks every transient row (build/reports/scan_tran.md).
-Measured on main aa5f9ac (2026-12-17, the square-wave start-up bench, window from 1.4 us,
-254 bits) after the swing was centred (issue 13: matched replica, slice VDD path, VX trim;
-docs/swing_loss.md), against the restored table, swing = the worse data state: every row
-passes at every point. 45 runs, 772 s wall at 4 jobs (8-core machine).
+Measured on the design of issue 14 (2026-12-17, the square-wave start-up bench, window from
+1.4 us, 254 bits). That design puts the CMFB switches onto VB at 1 um, and the schematic writes
+the mirror devices as the layout draws them (nf=1 fingers with mult; docs/dyncm.md). The scan is
+judged against the restored table, with the swing taken on the worse data state, and every row
+passes at every point. 45 runs, 1029 s wall at 4 jobs on the 8-core machine, with a sign-off
+run alongside.
 
 | row | limit | min | typ (tt 27 C 1.8 V) | max | worst margin at |
 |---|---|---|---|---|---|
-| swing | 315..385 mV | 329.8 (fs -40 C 1.71 V) | 352.1 | 373.6 (sf 125 C 1.89 V) | 11.4 mV, sf 125 C 1.89 V (14.8 mV at fs -40 C 1.71 V) |
-| delta VOD | <= 50 mV | 0.0001 | 0.09 | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
-| vocm | +-50 mV | -33.0 (fs 125 C 1.89 V) | -6.1 | +17.4 (sf -40 C 1.89 V) | 17.0 mV, fs 125 C 1.89 V |
-| eye height | >= 504 mV | 641.2 (fs -40 C 1.71 V) | 688.2 | 733.3 (sf 125 C 1.89 V) | 137.2 mV |
-| eye width | >= 700 ps | 988.6 (sf -40 C 1.71 V) | 993.6 | 996.8 | 288.6 ps |
-| rise / fall 20-80 % | <= 300 ps | 82.8 / 81.0 (ff -40 C 1.89 V) | 96.6 / 96.9 | 121.9 / 121.7 (ss 125 C 1.71 V) | 178.1 ps |
-| CM settling | <= 1.0 us | 0.345 (sf 125 C 1.89 V) | 0.353 | 0.368 (fs 27 C 1.71 V) | 0.63 us |
-| supply per lane | <= 12 mA | 9.12 (ff 125 C 1.71 V) | 9.93 | 10.65 (ss -40 C 1.89 V) | 1.35 mA |
-| dynamic CM | <= 150 mV | 110.0 (tt 27 C 1.89 V) | 115.2 | 149.2 (sf -40 C 1.89 V) | 0.8 mV |
+| swing | 315..385 mV | 332.1 (fs 125 C 1.71 V) | 351.6 | 370.3 (ff 125 C 1.89 V) | 14.7 mV, ff 125 C 1.89 V (17.1 mV at fs 125 C 1.71 V) |
+| delta VOD | <= 50 mV | 0.002 | 0.09 | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
+| vocm | +-50 mV | -10.3 (ff 125 C 1.89 V) | +1.5 | +9.1 (ss -40 C 1.71 V) | 39.7 mV, ff 125 C 1.89 V |
+| eye height | >= 504 mV | 648.5 (fs -40 C 1.71 V) | 686.6 | 727.9 (ff 125 C 1.89 V) | 144.5 mV |
+| eye width | >= 700 ps | 988.5 (sf -40 C 1.71 V) | 993.7 | 997.0 | 288.5 ps |
+| rise / fall 20-80 % | <= 300 ps | 82.5 / 80.3 (ff -40 C 1.89 V) | 97.1 / 96.9 | 121.7 / 123.0 (ss 125 C 1.71 V) | 177.0 ps |
+| CM settling | <= 1.0 us | 0.347 (sf 125 C 1.89 V) | 0.357 | 0.370 (fs -40 C 1.71 V) | 0.63 us |
+| supply per lane | <= 12 mA | 9.12 (ff 125 C 1.71 V) | 9.92 | 10.62 (ss -40 C 1.89 V) | 1.38 mA |
+| dynamic CM | <= 150 mV | 97.1 (ff 125 C 1.71 V) | 110.5 | 131.9 (sf -40 C 1.71 V) | 18.1 mV |
+
+The same scan on main aa5f9ac, before issue 14 (772 s wall at 4 jobs):
+
+| row | min | typ | max | worst margin |
+|---|---|---|---|---|
+| swing | 329.8 (fs -40 C 1.71 V) | 352.1 | 373.6 (sf 125 C 1.89 V) | 11.4 mV |
+| delta VOD | 0.0001 | 0.09 | 0.24 (ss 125 C 1.71 V) | 49.8 mV |
+| vocm | -33.0 (fs 125 C 1.89 V) | -6.1 | +17.4 (sf -40 C 1.89 V) | 17.0 mV |
+| eye height | 641.2 (fs -40 C 1.71 V) | 688.2 | 733.3 | 137.2 mV |
+| eye width | 988.6 (sf -40 C 1.71 V) | 993.6 | 996.8 | 288.6 ps |
+| rise / fall | 82.8 / 81.0 | 96.6 / 96.9 | 121.9 / 121.7 (ss 125 C 1.71 V) | 178.1 ps |
+| CM settling | 0.345 | 0.353 | 0.368 (fs 27 C 1.71 V) | 0.63 us |
+| supply per lane | 9.12 | 9.93 | 10.65 (ss -40 C 1.89 V) | 1.35 mA |
+| dynamic CM | 110.0 | 115.2 | 149.2 (sf -40 C 1.89 V) | 0.8 mV |
 
 The same scan before the bench's start-up window changed (2026-12-17, 13e73b7, 1779 s wall at 4
 jobs) read the same swing (329.8..373.5 mV) and failed the dynamic CM at sf -40 C (154.3 mV at
@@ -140,5 +156,17 @@ the worst corners are the skewed ones (sky130 names the NMOS first: fs = fast NM
 PMOS). fs -40 C 1.71 V has the lowest swing and eye, sf -40 C 1.89 V the largest dynamic
 CM (and the highest VOCM), fs 125 C 1.89 V the lowest VOCM and the slowest CM settling.
 The short form (CI) is therefore tt 27 C 1.8 V plus
-these three (spec/spec.tcl `conditions short`). Dynamic CM at sf -40 C is the tightest row
-(4.3 mV over the limit in the long form now); the pre-driver skew is where to gain it.
+these three (spec/spec.tcl `conditions short`). Dynamic CM at sf -40 C was the tightest row
+(4.3 mV over the limit in the long form, 0.8 mV under it after the window moved).
+
+After issue 14 (docs/dyncm.md) two of these readings changed. Part of the schematic's n/p skew in
+the swing was the kit model's nf-instance offset: a finger of the nf=35 sources carried 17.81 (sf)
+or 17.31 (fs) times the nf=2 replica's finger current, against the design ratio 17.5. The layout
+has no such offset, because every finger is extracted as its own device. With the mirrors written
+as nf=1 fingers, the schematic's swing extremes are fs 125 C 1.71 V and ff 125 C 1.89 V, 38 mV
+apart (44 mV before). Its dynamic CM now peaks at sf -40 C 1.71 V (131.9 mV; 121.8 mV at
+1.89 V).
+
+On the R-C views the binding corners are still those of the short form: fs -40 C 1.71 V (swing,
+eye, settling) and fs 125 C 1.89 V / sf -40 C 1.89 V (VOCM, dynamic CM). The short form stays as
+it is.

@@ -57,7 +57,12 @@ Static loss by cause (substitution on the R-C view, static deck):
   Vsg 1.208 V, Vsd 0.72 V: 99.98 vs 98.10 uA for two fingers, 1749.6 vs 1716.8 uA for 35).
   The schematic draws MR with nf=2 and the slice with nf=35, the extraction yields nf=1
   fingers for both, so the replica's VPON rises 3.4 mV and the slices' devices gain as much:
-  the two cancel (-5.9 + 5.7 mV). This is a property of the model, not of the layout.
+  the two cancel (-5.9 + 5.7 mV). This is a property of the model, not of the layout. At tt
+  the two offsets cancel; at the skewed corners they do not (a source finger carried 17.81 x
+  the replica's finger current at sf -40 C 1.89 V and 17.31 x at fs, design 17.5), which
+  widened the schematic's swing spread. Since issue 14 the schematic writes these devices as
+  the layout has them, nf=1 fingers with mult (compiler/cells/cells.tcl `fingers`;
+  docs/dyncm.md). The static swing at tt stays 355.6 mV.
 * **Dynamic (bit centres below the static level).** Schematic -3.5 mV, R-C view -5.8 mV. The
   gate of a source that has just turned on lands 3..5 mV (first bit) above VPON and relaxes
   over about two bits (on-gate minus VPON at the bit centre: 3.4 mV first bit, 1.0 mV second,
