@@ -103,15 +103,16 @@ proc ::tst::spec::settle_tol {} {
 # Corners of the test (short) form and the long scan. The short form is tt plus the
 # worst corner of each binding row found by the 45-point scan (docs/milestone1.md):
 # fs -40 C 1.71 V (swing, eye height), sf -40 C 1.89 V (dynamic CM, VOCM high),
-# fs 125 C 1.89 V (VOCM low, CM settling). Since issue 14 the schematic's extremes sit at
-# other corners (sf -40 C 1.71 V dynamic CM, ff/fs 125 C swing and VOCM; docs/dyncm.md);
-# on the R-C views these three are still where the rows bind (docs/signoff_status.md). The ci form (R-C views in make test, where one
+# fs 125 C 1.89 V (VOCM low, CM settling), and since issue 14 sf -40 C 1.71 V: the largest
+# dynamic CM of the schematic once its mirrors are written as the layout draws them, and the
+# least swing and eye height of the R-C view of s4_l1 found so far (326.4 / 639.6 mV against
+# 329.4 / 640.0 mV at fs -40 C 1.71 V; docs/dyncm.md). The ci form (R-C views in make test, where one
 # run costs as much as the schematic's) keeps tt and the two current extremes of the scan,
 # fs -40 C 1.71 V (least swing) and fs 125 C 1.89 V (VOCM low, slowest settling). The typ
 # form (tt 27 C 1.8 V alone) is the four-lane array's R-C run in make test.
 proc ::tst::spec::conditions {form} {
     switch -- $form {
-        short { return {{tt 27 1.8} {fs -40 1.71} {sf -40 1.89} {fs 125 1.89}} }
+        short { return {{tt 27 1.8} {fs -40 1.71} {sf -40 1.71} {sf -40 1.89} {fs 125 1.89}} }
         ci    { return {{tt 27 1.8} {fs -40 1.71} {fs 125 1.89}} }
         typ   { return {{tt 27 1.8}} }
         long {

@@ -65,11 +65,11 @@ namespace eval ::tst::unmet {
         {id ci-scan-schematic kind ci
          what "the 45-point long form on the schematic (make scan) is not in make test"
          cpu "measured: 45 runs, 3720 s summed per-run wall at 1 thread (make scan, 2026-12-17: 983 s wall on 4 jobs, 8-core machine)"
-         reason "CI budget (60 min on 2 cores); make test runs the 4-condition short form (127 bits)"
+         reason "CI budget (60 min on 2 cores); make test runs the 5-condition short form (127 bits)"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci
-         what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.89 V and the loop gain at fs -40/1.71 and fs 125/1.89 are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89; stb at tt)"
-         cpu "measured per run (2-core CI, 2026-12-17): R-C s4_l1 tran 100-113 s, stb 37 s; 1 tran + 2 stb"
+         what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V and the loop gain at fs -40/1.71 and fs 125/1.89 are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89; stb at tt)"
+         cpu "measured per run (2-core CI, 2026-12-17): R-C s4_l1 tran 100-113 s, stb 37 s; 2 tran + 2 stb"
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb@tt"}}}
         {id ci-rcx-s4l4-rest kind ci

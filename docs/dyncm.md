@@ -202,37 +202,59 @@ compiler/cells/cells.tcl `fingers` now writes the slice's sources MPP/MPN and ta
 
 ### Result
 
-Every figure below comes from the design of this issue (branch i14, 2026-12-17): `make scan` on the schematic, and `make signoff-short` on the R-C views. The short form covers tt 27 C 1.8 V, fs -40 C 1.71 V, sf -40 C 1.89 V and fs 125 C 1.89 V through CACE, with 127 bits, stb, and a 2-run MC on s4_l1. "Before" is main aa5f9ac: its `make scan`, and the committed datasheets of the same design. A margin is the distance of the worst value to its limit.
+Every figure below comes from the design of this issue (branch i14, 2026-12-17). The schematic figures come from `make scan`. The R-C figures come from `make signoff-short`, whose short form is tt 27 C 1.8 V, fs -40 C 1.71 V, sf -40 C 1.71 V, sf -40 C 1.89 V and fs 125 C 1.89 V, run through CACE with 127 bits, plus stb and a 2-run MC on s4_l1. sf -40 C 1.71 V joined the short form in this issue (below).
+
+"Before" is main aa5f9ac:
+- on the schematic, its `make scan`;
+- on the R-C views at the four older conditions, the committed datasheets of that design;
+- on the R-C views at sf -40 C 1.71 V, single runs of the new extracted views with the two VB switches put back to 4 um. At fs -40 C 1.71 V and sf -40 C 1.89 V that swap reproduces the old datasheets within 0.2 mV.
+
+A margin is the distance of the worst value to its limit.
 
 **Dynamic CM** (limit 150 mV; this issue asks for at most 135 mV):
 
 | view | before: min..max (worst) | after: min..max (worst) |
 |---|---|---|
 | schematic, 45 points, 254 bits | 110.0..149.2 mV (sf -40 C 1.89 V) | 97.1..131.9 mV (sf -40 C 1.71 V); 121.8 mV at sf -40 C 1.89 V |
-| R-C s4_l1, short form | 63.4..94.5 mV (sf -40 C 1.89 V) | 58.7..74.7 mV (fs 125 C 1.89 V) |
-| R-C s4_l4, short form, every lane | 65.7..106.2 mV (sf -40 C 1.89 V, lane 3) | 54.6..81.9 mV (fs 125 C 1.89 V, lane 1) |
+| R-C s4_l1, short form | 63.4..94.5 mV (sf -40 C 1.89 V) | 59.4..75.5 mV (fs 125 C 1.89 V) |
+| R-C s4_l4, short form, every lane | 65.7..106.2 mV (sf -40 C 1.89 V, lane 3) | 54.5..80.5 mV (sf -40 C 1.89 V, lane 3) |
 
 **Every other row, margin before -> after:**
 
-| row (limit) | schematic, 45 points | R-C s4_l1 | R-C s4_l4, worst lane |
+| row (limit) | schematic, 45 points | R-C s4_l1, 5 conditions | R-C s4_l4, 5 conditions, worst lane |
 |---|---|---|---|
-| swing (315..385 mV) | 11.4 -> **14.7** (332.1..370.3 mV) | 15.4 -> 14.4 (329.4..364.2 mV) | 13.8 -> 13.2 (328.2..363.3 mV) |
-| delta VOD (<= 50 mV) | 49.8 -> 49.8 | 45.9 -> 45.9 | 47.9 -> 47.9 |
-| VOCM (+-50 mV) | 17.0 -> **39.7** (-10.3..+9.1 mV) | 22.5 -> **38.1** (-11.9..+6.2 mV) | 22.4 -> **32.0** (-18.0..+15.4 mV) |
-| eye height (>= 504 mV) | 137.2 -> **144.5** | 138.5 -> 136.0 | 130.7 -> 130.2 |
-| eye width (>= 700 ps) | 288.6 -> 288.5 | 287.2 -> 287.2 | 284.9 -> 285.4 |
-| rise time (<= 300 ps) | 178.1 -> 178.3 | 122.7 -> 122.7 | 121.9 -> 121.9 |
-| fall time (<= 300 ps) | 178.3 -> 177.0 | 121.4 -> 122.3 | 121.4 -> 122.2 |
-| CM settling (<= 1.0 us) | 0.632 -> 0.630 us | 0.614 -> 0.609 us | 0.580 -> 0.576 us |
+| swing (315..385 mV) | 11.4 -> **14.7** (332.1..370.3 mV) | 11.1 -> **11.4** (326.4..364.2 mV; least at sf -40 C 1.71 V) | 10.7 -> **11.4** (326.4..363.3 mV; sf -40 C 1.71 V) |
+| delta VOD (<= 50 mV) | 49.8 -> 49.8 | 45.18 -> 45.09 | 47.89 -> 47.93 |
+| VOCM (+-50 mV) | 17.0 -> **39.7** (-10.3..+9.1 mV) | 22.5 -> **38.1** (-11.9..+9.7 mV) | 22.4 -> **32.0** (-18.0..+15.4 mV) |
+| eye height (>= 504 mV) | 137.2 -> **144.5** | 134.2 -> **135.6** (sf -40 C 1.71 V) | 126.8 -> **128.8** (sf -40 C 1.71 V, lane 3) |
+| eye width (>= 700 ps) | 288.6 -> 288.5 | 285.8 -> 285.7 | 280.9 -> 279.6 |
+| rise time (<= 300 ps) | 178.1 -> 178.3 | 113.4 -> 113.6 (sf -40 C 1.71 V) | 115.0 -> 114.9 |
+| fall time (<= 300 ps) | 178.3 -> 177.0 | 118.1 -> 118.0 | 114.4 -> 114.9 |
+| CM settling (<= 1.0 us) | 0.632 -> 0.630 us | 0.614 -> 0.609 us (fs -40 C 1.71 V) | 0.580 -> 0.576 us (fs -40 C 1.71 V) |
 | supply per lane (<= 12 mA) | 1.35 -> 1.38 mA | 1.54 -> 1.52 mA | 2.20 -> 2.18 mA |
 | CMFB phase margin (>= 45 deg) | (stb not in the scan) | 78.0 -> 80.1 deg | 77.8 -> 80.2 deg |
 | MC swing, 2 runs (315..385 mV) | | 21.5 -> 21.3 | (MC on s4_l1 only) |
 | MC CM offset, 2 runs (+-50 mV) | | 41.0 -> 43.6 | |
 
 Rows that lose margin, and why:
-- **R-C swing and eye height at fs -40 C 1.71 V.** Swing -1.0 mV on s4_l1 and -0.6 mV on s4_l4; eye height -2.5 mV on s4_l1 and -0.5 mV on s4_l4. One change, measured on the same extracted view of s4_l1: the two VB switches put back to 4 um in a copy of the view give 330.4 mV swing, 642.4 mV eye, VOCM -8.4 mV and CM settling 0.386 us at fs -40 C 1.71 V. That is the figure before the fix. With 1 um switches the view gives 329.4 mV, 640.0 mV, VOCM +5.3 mV and 0.391 us. So the charge the 4 um switches injected had held VOCM 14 mV low at that corner, and the on-sources had more Vsd from it (-0.07 mV of swing per mV of VOCM). The injection was an error that happened to help at this corner; the fix removes it. The schematic's swing and eye margins grow, from the mirror change above.
-- **CM settling**: -5 ns (s4_l1), -3.5 ns (s4_l4), -2 ns (schematic), all at fs -40 C 1.71 V, of margins near 600 ns. The settled VOCM there moved up by 14 mV, and the start-up trajectory reaches its +-10 mV band that much later.
-- **Fall time** (schematic, -1.3 ps at ss 125 C 1.71 V), **eye width** (schematic, -0.1 ps), **supply current** (R-C, -0.02 mA) and **MC swing** (2 runs, -0.2 mV) move by amounts of the order of the run-to-run differences between lanes of s4_l4. They are listed here so that nothing is hidden.
+- **CM settling**: -2 ns (schematic), -4.4 ns (R-C s4_l1) and -3.5 ns (R-C s4_l4), all at fs -40 C 1.71 V, out of margins near 600 ns. This is measured by one change on the same extracted view of s4_l1 at fs -40 C 1.71 V:
+  - VB switches put back to 4 um: settling 0.386 us, VOCM -8.4 mV, swing 330.4 mV, eye 642.4 mV (the figures before the fix);
+  - VB switches at 1 um: 0.391 us, VOCM +5.3 mV, 329.4 mV, 640.0 mV.
+
+  The charge the 4 um switches injected held VOCM 14 mV low at that corner. With it gone, the start-up trajectory reaches the +-10 mV band around the higher settled CM a few ns later. The injection also gave the on-sources more Vsd there (-0.07 mV of swing per mV of VOCM), so fs -40 C 1.71 V loses 1.0 mV of swing and 2.4 mV of eye. That corner no longer sets either row. At sf -40 C 1.71 V, which does, the fix gains (s4_l1 swing 326.1 -> 326.4 mV, eye 638.2 -> 639.6 mV; s4_l4 325.7 -> 326.4 mV, 630.8 -> 632.8 mV).
+- **Differences of a few tenths**, each of the order of the differences between the four lanes of s4_l4 within one run: eye width (-0.1 ps schematic and R-C s4_l1, -1.3 ps R-C s4_l4 lane 2), fall time (-1.3 ps schematic, -0.1 ps R-C s4_l1), rise time (-0.1 ps R-C s4_l4), delta VOD (-0.09 mV, R-C s4_l1), supply current (-0.02 mA, R-C) and the MC swing (2 runs, -0.2 mV). They are listed so that nothing is hidden.
+
+**The short form gains sf -40 C 1.71 V.** Single R-C runs of s4_l1 at the cold 1.71 V corners found the view's least swing outside the old short form:
+
+| corner | swing |
+|---|---|
+| sf -40 C 1.71 V | 326.4 mV |
+| ss -40 C 1.71 V | 327.9 mV |
+| fs -40 C 1.71 V | 329.4 mV |
+| sf 27 C 1.71 V | 329.8 mV |
+| sf 125 C 1.71 V | 330.2 mV |
+
+sf -40 C 1.71 V is also the schematic's dynamic-CM corner now, so it joins the short form (spec/spec.tcl `conditions short`). The old short form had been chosen from the schematic scan, whose nf-instance offset made the sf corners look 5 mV higher than the layout is. The 45-point long form on the R-C views is still not run (unmet list: run-long-rcx-s4l1, run-long-rcx-s4l4).
 
 Compared with the design this issue was written against (a29a4da, before the swing was centred), every row has more margin. The R-C swing there was 317.8 mV at tt, and lanes 0 and 3 of s4_l4 did not settle.
 

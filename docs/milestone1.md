@@ -167,6 +167,9 @@ as nf=1 fingers, the schematic's swing extremes are fs 125 C 1.71 V and ff 125 C
 apart (44 mV before). Its dynamic CM now peaks at sf -40 C 1.71 V (131.9 mV; 121.8 mV at
 1.89 V).
 
-On the R-C views the binding corners are still those of the short form: fs -40 C 1.71 V (swing,
-eye, settling) and fs 125 C 1.89 V / sf -40 C 1.89 V (VOCM, dynamic CM). The short form stays as
-it is.
+Single R-C runs of s4_l1 at the cold 1.71 V corners found the view's least swing outside the
+short form: sf -40 C 1.71 V gives 326.4 mV (eye 639.6 mV), ss -40 C 1.71 V 327.9 mV, against
+329.4 mV at fs -40 C 1.71 V (2026-12-17, branch i14, short form, one run each). The schematic's
+largest dynamic CM is at sf -40 C 1.71 V too. The short form therefore gains sf -40 C 1.71 V
+(spec/spec.tcl `conditions short`, five conditions); the others stay. The R-C views' long form
+is on the unmet list (not run).

@@ -3,30 +3,32 @@
 Measured by `make signoff-short` on the R-C extracted views (the tiler's reduced extresist
 netlists) of the design of issue 14: the CMFB switches onto VB at 1 um (docs/dyncm.md). The
 table is that of issue 12: swing 315..385 mV on the worse data state, eye height >= 504 mV,
-delta VOD <= 50 mV. Conditions: tt 27 C 1.8 V, fs -40 C 1.71 V, sf -40 C 1.89 V and fs 125 C
-1.89 V; tran through CACE with 127 bits, stb, and a 2-run MC on s4_l1. The same run wrote
+delta VOD <= 50 mV. The short form now has five conditions, sf -40 C 1.71 V having been added in
+issue 14: tt 27 C 1.8 V, fs -40 C 1.71 V, sf -40 C 1.71 V, sf -40 C 1.89 V and fs 125 C 1.89 V.
+It runs tran through CACE with 127 bits, stb, and a 2-run MC on s4_l1. The same run wrote
 docs/datasheets/. Full tables are in build/reports/signoff/<dut>_short.md (not committed).
 Anything that fails goes on the unmet list (spec/unmet.tcl), which `make test` prints; this page
 only records the run.
 
 | row | limit | s4_l1 worst (corner) | s4_l4 worst over 4 lanes (corner) |
 |---|---|---|---|
-| swing | 315..385 mV | 329.4 mV (fs -40/1.71) .. 364.2 mV (sf -40/1.89); tt 348.5 | 328.2 mV (fs -40/1.71, lane 0) .. 363.3 mV (sf -40/1.89, lane 1); tt 345.8..346.1 |
-| delta VOD | <= 50 mV | 4.1 mV (sf -40/1.89) | 2.1 mV (fs 125/1.89, lane 3) |
-| VOCM - VDD/2 | +-50 mV | -11.9 mV (fs 125/1.89) .. +6.2 mV (sf -40/1.89) | -18.0 mV (fs 125/1.89, lane 1) .. +15.4 mV (sf -40/1.89, lane 3) |
-| eye height | >= 504 mV | 640.0 mV (fs -40/1.71) | 634.2 mV (fs -40/1.71, lane 2) |
-| eye width | >= 700 ps | 987.2 ps | 985.4 ps |
-| rise / fall | <= 300 ps | 177.3 / 177.7 ps | 178.1 / 177.8 ps |
+| swing | 315..385 mV | 326.4 mV (sf -40/1.71) .. 364.2 mV (sf -40/1.89); tt 348.5 | 326.4 mV (sf -40/1.71, lane 2) .. 363.3 mV (sf -40/1.89, lane 1); tt 345.8..346.1 |
+| delta VOD | <= 50 mV | 4.9 mV (sf -40/1.71) | 2.1 mV (fs 125/1.89, lane 3) |
+| VOCM - VDD/2 | +-50 mV | -11.9 mV (fs 125/1.89) .. +9.7 mV (sf -40/1.71) | -18.0 mV (fs 125/1.89, lane 1) .. +15.4 mV (sf -40/1.89, lane 3) |
+| eye height | >= 504 mV | 639.6 mV (sf -40/1.71) | 632.8 mV (sf -40/1.71, lane 3) |
+| eye width | >= 700 ps | 985.7 ps (sf -40/1.71) | 979.6 ps (sf -40/1.71, lane 2) |
+| rise / fall | <= 300 ps | 186.4 / 182.0 ps (sf -40/1.71) | 185.1 / 185.1 ps (sf -40/1.71) |
 | CM settling | <= 1.0 us | 0.391 us (fs -40/1.71) | 0.424 us (fs -40/1.71, every lane) |
 | supply current per lane (total / lanes) | <= 12 mA | 10.48 mA (sf -40/1.89) | 9.82 mA (sf -40/1.89) |
-| dynamic CM | <= 150 mV | 74.7 mV (fs 125/1.89) | 81.9 mV (fs 125/1.89, lane 1) |
+| dynamic CM | <= 150 mV | 75.5 mV (fs 125/1.89) | 80.5 mV (sf -40/1.89, lane 3) |
 | CMFB PM (stb) | >= 45 deg | 125.1 deg (gain 17.7-18.4 dB, UGF 0.34-0.52 GHz) | 125.2 deg, every lane |
 | MC swing (2 runs) | 315..385 mV | 336.3 mV (seed 2; seed 1 341.9) | (MC on s4_l1 only) |
 
-The same run before issue 14 (main aa5f9ac, same bench): dynamic CM 94.5 mV (s4_l1) and
-106.2 mV (s4_l4, lane 3, sf -40/1.89); VOCM -27.5..+17.4 mV and -21.4..+27.6 mV; swing
-330.4..363.4 mV and 328.8..362.3 mV; eye height 642.5 and 634.7 mV; CM settling 0.386 and
-0.420 us. docs/dyncm.md gives every row's margin before and after.
+The same run before issue 14 (main aa5f9ac, same bench, four conditions without sf -40/1.71):
+dynamic CM 94.5 mV (s4_l1) and 106.2 mV (s4_l4, lane 3, sf -40/1.89); VOCM -27.5..+17.4 mV
+and -21.4..+27.6 mV; swing 330.4..363.4 mV and 328.8..362.3 mV; eye height 642.5 and 634.7
+mV; CM settling 0.386 and 0.420 us. At sf -40/1.71 that design gives 326.1 / 325.7 mV swing
+(single runs). docs/dyncm.md gives every row's margin before and after.
 
 History:
 
@@ -41,6 +43,6 @@ window's DC-balanced square wave (bench/lib/benches.tcl, docs/milestone1.md) eve
 R-C s4_l4 settles at 0.389 us at sf -40 C 1.89 V and 0.403 us at tt (plain ngspice, short form);
 the entry is closed.
 
-CPU of this run (8-core machine, JOBS=4, a 45-point schematic scan beside it): 2169 s wall;
-CACE s4_l1 4 conditions 200 s wall, s4_l1 stb 110 s, CACE s4_l4 4 conditions 1094 s wall,
-s4_l4 stb 570 s, MC 2 runs 115 s.
+CPU of this run (8-core machine, JOBS=5, one other R-C run beside it): 1080 s wall; CACE
+s4_l1 5 conditions 94 s wall, s4_l1 stb 45 s, CACE s4_l4 5 conditions 585 s wall, s4_l4 stb
+250 s, MC 2 runs 85 s.

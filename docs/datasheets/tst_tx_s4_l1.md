@@ -4,14 +4,14 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-17 21:27 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-17 22:06 UTC
 
 ## Coverage
 
-Short form: 4 conditions, long form: 45 (spec/spec.tcl). Measured here:
-* tran: 4 run(s) at 4 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.89; tt 27 1.8), 4 of them through CACE (cace/tst_tx_s4_l1/tst_tx_s4_l1.yaml, bench/cace_run.tcl)
+Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
+* tran: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8), 5 of them through CACE (cace/tst_tx_s4_l1/tst_tx_s4_l1.yaml, bench/cace_run.tcl)
 * farend: 0 run(s) at 0 condition(s)
-* stb: 4 run(s) at 4 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.89; tt 27 1.8)
+* stb: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8)
 * mc: 2 run(s) at 1 condition(s) (tt_mm 27 1.8)
 
 ## Specification table
@@ -20,22 +20,22 @@ Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 329.4 | 348.5 | 364.2 | 14.38 | fs -40 1.71 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4414 | 0.4414 | 4.057 | 45.94 | sf -40 1.89 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -11.89 | -0.3216 | 6.165 | 38.11 | fs 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 640 | 677 | 709.3 | 136 | fs -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 987.2 | 991.3 | 993.5 | 287.2 | sf -40 1.89 | PASS  |
-| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 173.5 | 177.3 | 177.3 | 122.7 | tt 27 1.8 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 171.9 | 175.8 | 177.7 | 122.3 | fs 125 1.89 | PASS  |
+| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.4 | 348.5 | 364.2 | 11.43 | sf -40 1.71 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4471 | 0.4471 | 4.905 | 45.09 | sf -40 1.71 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -11.88 | -0.3284 | 9.708 | 38.12 | fs 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 639.6 | 677 | 709.4 | 135.6 | sf -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.7 | 991.3 | 994 | 285.7 | sf -40 1.71 | PASS  |
+| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 174.3 | 177.1 | 186.4 | 113.6 | sf -40 1.71 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 170.9 | 176 | 182 | 118 | sf -40 1.71 | PASS  |
 | CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.1 | 131.2 | 134.2 | 80.13 | sf -40 1.89 | PASS  |
-| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | sf -40 1.89 | INFO  |
-| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 336.9 | 398.2 | 519.3 | - | sf -40 1.89 | INFO  |
+| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | fs 125 1.89 | INFO  |
+| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 336.9 | 398.2 | 519.3 | - | fs 125 1.89 | INFO  |
 | CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3636 | 0.3728 | 0.3908 | 0.6092 | fs -40 1.71 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 9.453 | 9.909 | 10.48 | 1.52 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 58.65 | 58.65 | 74.7 | 75.3 | fs 125 1.89 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 9.453 | 9.909 | 10.48 | 1.521 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 59.42 | 59.42 | 75.49 | 74.51 | fs 125 1.89 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -6.428 | -1.624 | 3.18 | 43.57 | tt_mm 27 1.8 seed1 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.8857 | 1.568 | 2.251 | 47.75 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -6.424 | -1.622 | 3.18 | 43.58 | tt_mm 27 1.8 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.8781 | 1.551 | 2.223 | 47.78 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.3 | 339.1 | 341.9 | 21.28 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
@@ -62,10 +62,11 @@ Average VDD current over the PRBS7 pattern (tran bench, all 1 lane(s), incl. pre
 |---|---|---|---|
 | tt 27 C 1.8 V | 9.909 | 9.909 | 17.84 |
 | fs -40 C 1.71 V | 9.453 | 9.453 | 16.16 |
-| sf -40 C 1.89 V | 10.480 | 10.480 | 19.81 |
-| fs 125 C 1.89 V | 10.169 | 10.169 | 19.22 |
+| sf -40 C 1.71 V | 9.472 | 9.472 | 16.20 |
+| sf -40 C 1.89 V | 10.479 | 10.479 | 19.81 |
+| fs 125 C 1.89 V | 10.168 | 10.168 | 19.22 |
 
-Over all measured conditions: 9.453 .. 10.480 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 9.453 .. 10.479 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -73,9 +74,9 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed (results: tst_tx_s4_l1_si
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.624 | 6.794 | -6.428 | 3.18 | 7.12 | 7.60 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.568 | 0.9653 | 0.8857 | 2.251 | - | 50.17 |
-| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.946 | 336.3 | 341.9 | 6.10 | 11.64 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.622 | 6.791 | -6.424 | 3.18 | 7.12 | 7.60 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.551 | 0.9512 | 0.8781 | 2.223 | - | 50.93 |
+| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.95 | 336.3 | 341.9 | 6.09 | 11.63 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 

@@ -4,14 +4,14 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-17 21:27 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-17 22:07 UTC
 
 ## Coverage
 
-Short form: 4 conditions, long form: 45 (spec/spec.tcl). Measured here:
-* tran: 4 run(s) at 4 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.89; tt 27 1.8), 4 of them through CACE (cace/tst_tx_s4_l4/tst_tx_s4_l4.yaml, bench/cace_run.tcl)
+Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
+* tran: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8), 5 of them through CACE (cace/tst_tx_s4_l4/tst_tx_s4_l4.yaml, bench/cace_run.tcl)
 * farend: 0 run(s) at 0 condition(s)
-* stb: 4 run(s) at 4 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.89; tt 27 1.8)
+* stb: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8)
 * mc: 0 run(s) at 0 condition(s)
 
 ## Specification table
@@ -20,55 +20,55 @@ Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tc
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.2 | 345.8 | 362.9 | 13.22 | fs -40 1.71 lane0 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.4 | 346.1 | 363.3 | 13.37 | fs -40 1.71 lane1 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.3 | 345.9 | 363.1 | 13.28 | fs -40 1.71 lane2 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 328.4 | 345.8 | 362.7 | 13.42 | fs -40 1.71 lane3 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3545 | 0.766 | 1.997 | 48 | fs 125 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1648 | 0.5336 | 1.834 | 48.17 | fs 125 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1113 | 0.6141 | 2.055 | 47.94 | fs 125 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3533 | 0.7558 | 2.068 | 47.93 | fs 125 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -14.73 | 2.186 | 14.47 | 35.27 | fs 125 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.01 | -1.196 | 9.893 | 31.99 | fs 125 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.17 | 0.1834 | 12.07 | 32.83 | fs 125 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -15.74 | 1.814 | 15.36 | 34.26 | fs 125 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.1 | 673.6 | 708.2 | 133.1 | fs -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 637.4 | 673.9 | 707.5 | 133.4 | fs -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.2 | 670.8 | 704.7 | 130.2 | fs -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 635.7 | 671.4 | 705.6 | 131.7 | fs -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.8 | 989.6 | 994.3 | 285.8 | sf -40 1.89 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 986.3 | 990.3 | 994.9 | 286.3 | sf -40 1.89 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 990.6 | 992.3 | 285.4 | sf -40 1.89 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.4 | 990.6 | 994 | 285.4 | sf -40 1.89 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 172.1 | 176.3 | 176.4 | 123.6 | fs 125 1.89 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.5 | 174.9 | 176.6 | 123.4 | fs 125 1.89 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.9 | 175.5 | 178.1 | 121.9 | fs 125 1.89 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.8 | 176.7 | 177.8 | 122.2 | fs 125 1.89 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 170.5 | 175.4 | 177.4 | 122.6 | fs 125 1.89 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 170.2 | 176.1 | 177.6 | 122.4 | fs 125 1.89 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.5 | 176.1 | 177.3 | 122.7 | fs 125 1.89 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 171.4 | 176.8 | 177.8 | 122.2 | fs 125 1.89 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.5 | 345.8 | 362.9 | 11.45 | sf -40 1.71 lane0 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 346.1 | 363.3 | 11.59 | sf -40 1.71 lane1 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.4 | 345.9 | 363.1 | 11.38 | sf -40 1.71 lane2 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.4 | 345.8 | 362.7 | 11.39 | sf -40 1.71 lane3 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.01347 | 0.7668 | 2.007 | 47.99 | fs 125 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1689 | 0.534 | 1.837 | 48.16 | fs 125 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1054 | 0.6175 | 2.054 | 47.95 | fs 125 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.04787 | 0.7569 | 2.069 | 47.93 | fs 125 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -14.76 | 2.169 | 14.89 | 35.11 | sf -40 1.71 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.04 | -1.194 | 11.37 | 31.96 | fs 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.19 | 0.1977 | 12.9 | 32.81 | fs 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -15.74 | 1.804 | 15.39 | 34.26 | fs 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.7 | 673.5 | 708.2 | 130.7 | sf -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 636.5 | 673.9 | 707.5 | 132.5 | sf -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 633.7 | 670.8 | 704.7 | 129.7 | sf -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 632.8 | 671.4 | 705.6 | 128.8 | sf -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 981.2 | 989.9 | 994.3 | 281.2 | sf -40 1.71 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 981.5 | 990.7 | 994.4 | 281.5 | sf -40 1.71 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 979.6 | 990.7 | 993.8 | 279.6 | sf -40 1.71 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.8 | 990.4 | 994 | 280.8 | sf -40 1.71 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 177 | 184.7 | 115.3 | sf -40 1.71 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.9 | 175.8 | 184.2 | 115.8 | sf -40 1.71 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.9 | 175.8 | 185.1 | 114.9 | sf -40 1.71 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172 | 176.7 | 184.6 | 115.4 | sf -40 1.71 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 170.3 | 175.3 | 183.6 | 116.4 | sf -40 1.71 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.4 | 175.5 | 182.8 | 117.2 | sf -40 1.71 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 171.1 | 176.5 | 183 | 117 | sf -40 1.71 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.1 | 176.5 | 185.1 | 114.9 | sf -40 1.71 lane3 | PASS  |
 | CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane0 | PASS  |
 | CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane1 | PASS  |
 | CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane2 | PASS  |
 | CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane3 | PASS  |
-| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane0 | INFO  |
-| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane1 | INFO  |
-| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane2 | INFO  |
-| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | tt 27 1.8 lane3 | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 335.7 | 395.2 | 515.3 | - | tt 27 1.8 lane0 | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | tt 27 1.8 lane1 | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | tt 27 1.8 lane2 | INFO  |
-| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | tt 27 1.8 lane3 | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane0 | PASS  |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3548 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane3 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.891 | 9.311 | 9.82 | 2.18 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 55.73 | 55.73 | 77.21 | 72.79 | fs 125 1.89 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 59.31 | 62.02 | 81.87 | 68.13 | fs 125 1.89 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 56.83 | 56.83 | 79.17 | 70.83 | fs 125 1.89 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 54.59 | 54.59 | 79.86 | 70.14 | sf -40 1.89 lane3 | PASS  |
+| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | fs -40 1.71 lane0 | INFO  |
+| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | fs -40 1.71 lane1 | INFO  |
+| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | fs -40 1.71 lane2 | INFO  |
+| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - | fs -40 1.71 lane3 | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 335.7 | 395.2 | 515.3 | - | fs -40 1.71 lane0 | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | fs -40 1.71 lane1 | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | fs -40 1.71 lane2 | INFO  |
+| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - | fs -40 1.71 lane3 | INFO  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3547 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3547 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3547 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3547 | 0.4042 | 0.4236 | 0.5764 | fs -40 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.891 | 9.312 | 9.82 | 2.18 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 55.46 | 55.46 | 79.33 | 70.67 | fs 125 1.89 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.86 | 61.18 | 80.37 | 69.63 | fs 125 1.89 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.45 | 57.45 | 79.64 | 70.36 | fs 125 1.89 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 54.52 | 54.52 | 80.49 | 69.51 | sf -40 1.89 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -108,12 +108,13 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 37.245 | 9.311 | 16.76 |
+| tt 27 C 1.8 V | 37.246 | 9.312 | 16.76 |
 | fs -40 C 1.71 V | 35.563 | 8.891 | 15.20 |
-| sf -40 C 1.89 V | 39.280 | 9.820 | 18.56 |
-| fs 125 C 1.89 V | 38.348 | 9.587 | 18.12 |
+| sf -40 C 1.71 V | 35.594 | 8.899 | 15.22 |
+| sf -40 C 1.89 V | 39.281 | 9.820 | 18.56 |
+| fs 125 C 1.89 V | 38.347 | 9.587 | 18.12 |
 
-Over all measured conditions: 35.563 .. 39.280 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 35.563 .. 39.281 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -123,9 +124,9 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed (results: tst_tx_s4_l1_si
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.624 | 6.794 | -6.428 | 3.18 | 7.12 | 7.60 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.568 | 0.9653 | 0.8857 | 2.251 | - | 50.17 |
-| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.946 | 336.3 | 341.9 | 6.10 | 11.64 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.622 | 6.791 | -6.424 | 3.18 | 7.12 | 7.60 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.551 | 0.9512 | 0.8781 | 2.223 | - | 50.93 |
+| mc_swing | >= 315.0 <= 385.0 | mV | 2 | 339.1 | 3.95 | 336.3 | 341.9 | 6.09 | 11.63 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
