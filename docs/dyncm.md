@@ -207,7 +207,7 @@ Every figure below comes from the design of this issue (branch i14, 2026-12-17).
 "Before" is main aa5f9ac:
 - on the schematic, its `make scan`;
 - on the R-C views at the four older conditions, the committed datasheets of that design;
-- on the R-C views at sf -40 C 1.71 V, single runs of the new extracted views with the two VB switches put back to 4 um. At fs -40 C 1.71 V and sf -40 C 1.89 V that swap reproduces the old datasheets within 0.2 mV.
+- on the R-C views at sf -40 C 1.71 V, single runs of the new extracted views with the two VB switches put back to 4 um. That swap, run at fs -40 C 1.71 V and sf -40 C 1.89 V on s4_l1, reproduces the old datasheet's swing and VOCM within 0.1 mV (330.4 / 363.4 mV, -8.4 / +17.3 mV) and its dynamic CM within 1.0 mV (95.5 against 94.5 mV).
 
 A margin is the distance of the worst value to its limit.
 
@@ -264,4 +264,4 @@ The peak that is left differs by view:
 
 Balancing the two needs the views to agree first (attempts 1 and 2 above); this issue does not need that margin.
 
-One finding while reading the R-C results, not changed here: the swing row takes `vod` = the smaller of the two data states (bench/lib/wave.tcl) for both of its limits. For the 385 mV limit the worse state is the larger one. At sf -40 C 1.89 V on R-C s4_l1 the states are 364.2 / 368.3 mV: the row prints 364.2 mV against 385 mV, where 368.3 mV is the figure it should judge. Both pass. The static states agree within 0.08 mV (static deck, four corners), so the 4 mV difference arises in the transient. Issue 15 (the waveform-analysis mapping tests, "VOD of each data state") is where the row's upper side gets its own key.
+One finding while reading the R-C results, not changed here: the swing row takes `vod` = the smaller of the two data states (bench/lib/wave.tcl) for both of its limits. For the 385 mV limit the worse state is the larger one. At sf -40 C 1.89 V on R-C s4_l1 the states are 364.2 / 368.3 mV: the row prints 364.2 mV against 385 mV, where 368.3 mV is the figure it should judge. Both pass. The static states agree within 0.08 mV (static deck, four corners), so the 4 mV difference arises in the transient. Issue 15 (the waveform-analysis mapping tests, "VOD of each data state") is where the row's upper side gets its own key; until then it stands on the unmet list (swing-upper-state).
