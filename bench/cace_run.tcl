@@ -48,17 +48,39 @@ proc ::tst::cr::conditions {f} {
 # CACE's verdicts in summary.md: list of {parameter-display result status min typ max}, status
 # Pass or Fail, or CACE's other statuses (Error Unknown Skip Cancel: kept, so that the run is
 # not judged on the other rows alone; main counts them as disagreeing with the spec table).
+# Every table line after the header must be such a row: a row cut short, or with a status CACE
+# does not print, is an error (it was once skipped, and the run judged on the other rows).
 proc ::tst::cr::verdicts {summary} {
-    set v {}
+    set v {}; set intable 0
     foreach ln [split [slurp $summary] \n] {
+        if {![string match |* [string trim $ln]]} { set intable 0; continue }
         set cells [lmap c [lrange [split $ln |] 1 end-1] { string trim $c }]
-        if {[llength $cells] < 10} continue
+        if {[lindex $cells 0] eq "Parameter"} { set intable 1; continue }
+        if {[regexp {^[|\s:-]+$} $ln] || !$intable} continue
         set st [lindex [lindex $cells end] 0]
+        if {[llength $cells] != 10 || $st ni {Pass Fail Error Unknown Skip Cancel}} {
+            error "summary.md: unparsed result row ([llength $cells] cells, status '$st'): [string trim $ln]"
+        }
         # value cells: a number, or blank (a zero-width space) where no limit asks for it
         set vals [lmap k {4 6 8} { set c [lindex $cells $k]; expr {[string is double -strict $c] ? $c : ""} }]
-        if {$st in {Pass Fail Error Unknown Skip Cancel}} { lappend v [list [lindex $cells 0] [lindex $cells 2] $st {*}$vals] }
+        lappend v [list [lindex $cells 0] [lindex $cells 2] $st {*}$vals]
     }
     return $v
+}
+
+# The CACE result names the datasheet judges (cace/gen.tcl spec_block): every figure of every
+# transient pass-mark row (::tst::spec::judged), <key>_<lane> per lane or <key> per instance.
+proc ::tst::cr::expected_results {l} {
+    set out {}
+    foreach row [::tst::spec::rows] {
+        if {[dict get $row bench] ne "tran" || [dict get $row info]} continue
+        foreach p [::tst::spec::judged $row] {
+            set k [lindex $p 0]
+            if {[dict get $row scope] eq "instance"} { lappend out $k; continue }
+            for {set i 0} {$i < $l} {incr i} { lappend out ${k}_$i }
+        }
+    }
+    return $out
 }
 
 # Value of one CACE result name in a run's analysis: <key>_<lane> (lane figure) or <key>
@@ -78,10 +100,13 @@ proc ::tst::cr::key {res} {
 proc ::tst::cr::judge {r res} {
     set key [key $res]
     foreach row [::tst::spec::rows] {
-        if {[dict get $row bench] ne "tran" || [dict get $row key] ne $key || [dict get $row info]} continue
+        if {[dict get $row bench] ne "tran" || [dict get $row info]} continue
+        # the limits of this figure (::tst::spec::judged: the swing's max on vod_max, min on vod)
+        set p [lsearch -inline -exact -index 0 [::tst::spec::judged $row] $key]
+        if {$p eq ""} continue
+        lassign $p - lo hi
         set x [value $r $res]
         if {![::tst::spec::measured $row $x]} { return Fail }
-        set lo [dict get $row min]; set hi [dict get $row max]
         return [expr {($lo ne "" && $x < $lo) || ($hi ne "" && $x > $hi) ? "Fail" : "Pass"}]
     }
     error "no transient spec row for result '$res'"
@@ -147,8 +172,21 @@ proc ::tst::cr::main {argv} {
     # CACE's verdict on every result of every parameter against the spec table's verdict on
     # the same values (a parameter covers one condition, or all 45 in the long form)
     set sm [lsort [glob -nocomplain [file join $runs * summary.md]]]
-    set vs [expr {[llength $sm] ? [verdicts [lindex $sm end]] : {}}]
+    if {[catch {expr {[llength $sm] ? [verdicts [lindex $sm end]] : {}}} vs]} { puts "FAILED: $vs"; incr bad; set vs {} }
     if {![llength $vs]} { puts "FAILED: no verdicts in CACE's summary.md (log $log)"; incr bad }
+    # every judged figure of the spec table has exactly one verdict in every parameter (one per
+    # condition; the long form's one parameter covers all 45): none dropped, none twice
+    set want [lsort [expected_results $l]]
+    set disps [lsort -unique [lmap x $vs {lindex $x 0}]]
+    if {[llength $vs] && [llength $disps] != $np} { puts "FAILED: CACE's summary.md has [llength $disps] parameter(s), $np expected"; incr bad }
+    foreach d $disps {
+        set got [lsort [lmap x $vs {expr {[lindex $x 0] eq $d ? [lindex $x 1] : [continue]}}]]
+        if {$got ne $want} {
+            set miss [lmap w $want {expr {$w in $got ? [continue] : $w}}]
+            puts "FAILED: $d: [llength $got] verdicts, [llength $want] expected (missing: [join $miss {, }][expr {[llength $got] > [llength [lsort -unique $got]] ? "; some twice" : ""}])"
+            incr bad
+        }
+    }
     set nd 0; set nfail 0
     foreach vd $vs {
         lassign $vd disp res theirs cmin - cmax

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Mismatch Monte Carlo report: for every MC row of spec/spec.tcl (bench mc) the mean, sigma,
-# min, max over runs and lanes, and the margin in sigma from the mean to each limit of the row.
+# min, max over runs and lanes, and the margin in sigma from the mean to each limit of the row;
+# a row judged on two figures (mc_swing: the lower limit on the smaller data state, the upper on
+# the larger, ::tst::spec::judged) has one line per figure, the second named <id>.<key_max>.
 #   tclsh bench/signoff_mc.tcl -results FILE -dut DUT -out PREFIX
 # Writes PREFIX.md (table), PREFIX.dat (one line per run: seed lane value per row) and, when
 # build/venv has matplotlib, PREFIX_hist.png (bench/signoff_mc_hist.py). Prints one
@@ -40,6 +42,18 @@ proc ::tst::mcrep::main {argv} {
     if {![file exists $f]} { puts "MC report: no results file $f"; exit 1 }
     source $f
     set rows [lmap r [::tst::spec::rows] {expr {[dict get $r bench] eq "mc" ? $r : [continue]}}]
+    # one column per judged figure {label row key lo hi} (::tst::spec::judged): the row id, and
+    # for a row judged on a second figure for its upper limit (mc_swing: the larger data state)
+    # a second column <id>.<key_max> with that limit
+    set cols {}
+    foreach row $rows {
+        set J [::tst::spec::judged $row]
+        foreach p $J {
+            lassign $p k lo hi
+            set lab [expr {$k eq [dict get $row key] ? [dict get $row id] : "[dict get $row id].$k"}]
+            lappend cols [list $lab $row $k $lo $hi]
+        }
+    }
     set bad 0; set nruns 0; set seeds {}
     set data {}
     foreach r $results {
@@ -50,11 +64,11 @@ proc ::tst::mcrep::main {argv} {
         if {![info exists seed]} { set seed ? }
         foreach lk [lsort [dict keys $r lane*]] {
             set line [list $seed $lk]
-            foreach row $rows {
-                set k [dict get $row key]
+            foreach c $cols {
+                lassign $c lab row k
                 set v [expr {[dict exists $r $lk $k] ? [dict get $r $lk $k] : "NaN"}]
                 lappend line $v
-                if {[string is double -strict $v] && $v eq $v} { dict lappend data [dict get $row id] $v }
+                if {[string is double -strict $v] && $v eq $v} { dict lappend data $lab $v }
             }
             lappend seeds $line
         }
@@ -62,15 +76,15 @@ proc ::tst::mcrep::main {argv} {
     set out [dict get $o -out]
     file mkdir [file dirname $out]
     set fh [open $out.dat w]
-    puts $fh "# seed lane [join [lmap r $rows {dict get $r id}]]  (SI units; [dict get $o -dut], $f)"
+    puts $fh "# seed lane [join [lmap c $cols {lindex $c 0}]]  (SI units; [dict get $o -dut], $f)"
     foreach l [lsort -integer -index 0 $seeds] { puts $fh [join $l] }
     close $fh
     set md [list "Mismatch Monte Carlo, [dict get $o -dut]: $nruns run(s), $bad failed (results: [file tail $f])" "" \
         "| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
-    foreach row $rows {
-        set id [dict get $row id]; set sc [dict get $row scale]
-        set lo [dict get $row min]; set hi [dict get $row max]
+    foreach c $cols {
+        lassign $c id row k lo hi
+        set sc [dict get $row scale]
         set lim [string trim "[expr {$lo ne "" ? ">= [expr {$lo*$sc}]" : ""}] [expr {$hi ne "" ? "<= [expr {$hi*$sc}]" : ""}]"]
         if {![dict exists $data $id]} {
             incr bad

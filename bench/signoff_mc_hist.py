@@ -26,7 +26,8 @@ def main():
     fig, axes = plt.subplots(1, len(ids), figsize=(4 * len(ids), 3.5))
     axes = np.atleast_1d(axes)
     for k, rid in enumerate(ids):
-        sc, unit = UNITS.get(rid, (1.0, ""))
+        # a second figure of a row (mc_swing.vod_max) has the row's unit
+        sc, unit = UNITS.get(rid.split(".")[0], (1.0, ""))
         v = np.array([float(r[2 + k]) for r in rows]) * sc
         v = v[np.isfinite(v)]
         ax = axes[k]

@@ -8,12 +8,12 @@
 # or missing in a run.
 # Tolerances (absolute; the instance figures idd, idd_lane relative): well below the resolution
 # the spec table is judged at (limits in spec/spec.tcl are tens of mV, tens of ps, mA). Every
-# figure of a tran result (bench/lib/analyse.tcl) has one: vod1, vod0, vod_min, vcm and idd take
+# figure of a tran result (bench/lib/analyse.tcl) has one: vod_max, vod1, vod0, vod_min, vcm and idd take
 # those of vod, vocm_err and idd_lane.
-set tol {vod 1e-3 vod1 1e-3 vod0 1e-3 vod_min 1e-3 dvod 1e-3 vcm 1e-3 vocm_err 1e-3 vcm_pp 5e-3 eye_h 5e-3
+set tol {vod 1e-3 vod_max 1e-3 vod1 1e-3 vod0 1e-3 vod_min 1e-3 dvod 1e-3 vcm 1e-3 vocm_err 1e-3 vcm_pp 5e-3 eye_h 5e-3
     eye_w 5e-12 jitter 5e-12 trise 5e-12 tfall 5e-12 dcd 2e-12 settle 20e-9 idd 0.005 idd_lane 0.005}
 set inst {idd idd_lane}
-set unit {vod {mV 1e3} vod1 {mV 1e3} vod0 {mV 1e3} vod_min {mV 1e3} dvod {mV 1e3} vcm {mV 1e3} vocm_err {mV 1e3}
+set unit {vod {mV 1e3} vod_max {mV 1e3} vod1 {mV 1e3} vod0 {mV 1e3} vod_min {mV 1e3} dvod {mV 1e3} vcm {mV 1e3} vocm_err {mV 1e3}
     vcm_pp {mV 1e3} eye_h {mV 1e3} eye_w {ps 1e12} jitter {ps 1e12} trise {ps 1e12} tfall {ps 1e12} dcd {ps 1e12}
     settle {ns 1e9} idd {mA 1e3} idd_lane {mA 1e3}}
 if {$argv eq "-tol"} { puts [list tol $tol instance $inst]; exit 0 }

@@ -7,6 +7,9 @@
 #         differs from the first hand figure) info (1 = reported, not a pass mark)
 #         valid (optional: a comparison ">= X" that every measured value satisfies; a value that
 #         does not is the analysis' "did not happen" mark, e.g. -1 = never settled, and fails)
+#         key_max (optional: the result key the max limit is judged on, where the worse case of
+#         the upper side is another figure than that of the lower: the swing's 385 mV is judged
+#         on the larger data state vod_max, its 315 mV on the smaller, vod; ::tst::spec::judged)
 # Limits derived from another figure are computed below by their written formula.
 namespace eval ::tst::spec {
     # The brief's swing: 350 mV (7 mA into 50 ohm), held to +-10 %. Reason
@@ -24,8 +27,8 @@ namespace eval ::tst::spec {
     variable vod_std "247..454 mV"
     variable rows [subst -nobackslashes -nocommands {
         {id swing name "Differential swing |VOD| (worse data state)" brief "350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A $vod_std"
-         min $vod_lo max $vod_hi unit mV scale 1e3 bench tran key vod
-         cond "50 ohm per side on-die termination, 0.5 pF pad per side, PRBS7 1 Gb/s, bit centres; the smaller of |VOD(1)| and |VOD(0)|"
+         min $vod_lo max $vod_hi unit mV scale 1e3 bench tran key vod key_max vod_max
+         cond "50 ohm per side on-die termination, 0.5 pF pad per side, PRBS7 1 Gb/s, bit centres; the lower limit on the smaller of |VOD(1)| and |VOD(0)|, the upper on the larger"
          scope lane revised "brief's 350 mV +-10 % restored (was TIA/EIA-644-A $vod_std, which one tile at half width cannot fail)" info 0}
         {id dvod name "Swing imbalance ||VOD(1)| - |VOD(0)||" brief "TIA/EIA-644-A: 50 mV"
          min {} max 0.050 unit mV scale 1e3 bench tran key dvod
@@ -74,8 +77,8 @@ namespace eval ::tst::spec {
          min {} max 50e-12 unit ps scale 1e12 bench mc key dcd
          cond "single-UI pulses of PRBS7, fixed-seed mismatch MC" scope lane revised "" info 0}
         {id mc_swing name "Swing under mismatch (MC, worst run, worse data state)" brief "350 mV +-10 %; TIA/EIA-644-A $vod_std"
-         min $vod_lo max $vod_hi unit mV scale 1e3 bench mc key vod
-         cond "fixed-seed mismatch MC" scope lane revised "as swing" info 0}
+         min $vod_lo max $vod_hi unit mV scale 1e3 bench mc key vod key_max vod_max
+         cond "fixed-seed mismatch MC; the lower limit on the smaller data state, the upper on the larger" scope lane revised "as swing" info 0}
         {id farend name "Swing with far-end 100 ohm receiver (information)" brief "LVDS practice"
          min {} max {} unit mV scale 1e3 bench farend key vod_far
          cond "100 ohm receiver across the pads (lossless line: same settled levels)" scope lane revised "" info 1}
@@ -91,6 +94,15 @@ proc ::tst::spec::measured {row v} {
     lassign [dict get $row valid] op x
     if {$op ne ">="} { error "row [dict get $row id]: valid '[dict get $row valid]' (only >= X)" }
     expr {$v >= $x}
+}
+# The figures a row is judged on: {key min max} for each, the min limit on `key`, the max limit
+# on `key_max` where the row has one (else on `key` too). Limits left empty are not judged there.
+proc ::tst::spec::judged {row} {
+    set k [dict get $row key]
+    if {[dict exists $row key_max] && [dict get $row key_max] ne $k} {
+        return [list [list $k [dict get $row min] {}] [list [dict get $row key_max] {} [dict get $row max]]]
+    }
+    return [list [list $k [dict get $row min] [dict get $row max]]]
 }
 proc ::tst::spec::row {id} {
     foreach r [rows] { if {[dict get $r id] eq $id} { return $r } }

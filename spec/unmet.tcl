@@ -62,10 +62,6 @@ namespace eval ::tst::unmet {
          cpu "not built; a schematic s4_l1 tran measured 65-157 s per run (2-core CI), per N one such run"
          reason "no bench sweeps N; docs/swing_vs_slices.md will hold the measured table"
          attempts {} probe {expr {![file exists [file join $root docs swing_vs_slices.md]]}}}
-        {id swing-upper-state kind build
-         what "the swing row's 385 mV limit is judged on the smaller of the two data states (bench/lib/wave.tcl vod = min of |VOD(1)|, |VOD(0)|), so its upper side never sees the larger state: min for max"
-         reason "found in issue 14, left to issue 15 (VOD of each data state): R-C tst_tx_s4_l1 at sf -40 C 1.89 V reads states 364.2 / 368.3 mV and the row judges 364.2 mV (make signoff-short, 2026-12-17); both pass. No check for the upper side on the larger state is built"
-         attempts {} probe {expr {[regexp {vod \[expr \{min\(\$h, -\$l\)\}\]} [slurp bench/lib/wave.tcl]] && [regexp {id swing name [^\n]*\n[^\n]*key vod\M} [slurp spec/spec.tcl]]}}}
         {id ci-scan-schematic kind ci
          what "the 45-point long form on the schematic (make scan) is not in make test"
          cpu "measured: 45 runs, 3720 s summed per-run wall at 1 thread (make scan, 2026-12-17: 983 s wall on 4 jobs, 8-core machine)"

@@ -4,7 +4,10 @@
 #   tclsh tests/check_spec.tcl -dut tst_tx_s4_l1 -source schematic -form short|ci|typ|long|mc
 #       -results {file ...} ?-md out.md? ?-rows ids? ?-exclude ids? ?-unmet FILE?
 # One row per spec line (per lane for rows of lane scope on a multi-lane instance): name,
-# brief figure, limit, measured min/typ/max, margin, worst condition, status:
+# brief figure, limit, measured min/typ/max, margin, worst condition, status. A row with a
+# key_max (the swing) is judged on two figures (::tst::spec::judged): min and typ are of its
+# key (the smaller data state, judged against the lower limit), max of key_max (the larger,
+# judged against the upper); margin and worst case over both. Status:
 #   PASS   every sample inside the limits
 #   FAIL   a sample outside, at a condition the unmet list does not name; or no sample; or a
 #          sample that is not a measurement (a run that FAILED, a figure MISSING, NaN/Inf, or
@@ -31,12 +34,13 @@ proc ::tst::check::condkey {r} {
     return $c
 }
 
-# Samples {value condkey} of one row: lane figures from lane <lane> (every lane when lane is
-# ""), instance figures (scope instance) from the result itself. A failed run or a missing
-# figure is a sample whose value says so.
-proc ::tst::check::samples {results row {lane ""}} {
+# Samples {value condkey} of one row's figure k (default: the row's key): lane figures from
+# lane <lane> (every lane when lane is ""), instance figures (scope instance) from the result
+# itself. A failed run or a missing figure is a sample whose value says so.
+proc ::tst::check::samples {results row {lane ""} {k ""}} {
     set S {}
-    set b [dict get $row bench]; set k [dict get $row key]
+    set b [dict get $row bench]
+    if {$k eq ""} { set k [dict get $row key] }
     foreach r $results {
         if {[dict get $r bench] ne $b} continue
         if {[dict exists $r failed]} { lappend S [list FAILED "run [dict get $r args]"]; continue }
@@ -55,10 +59,9 @@ proc ::tst::check::samples {results row {lane ""}} {
     return $S
 }
 
-# Margin of value v to the row's limits (positive = inside), in the row's unit.
-proc ::tst::check::margin {row v} {
+# Margin of value v to the limits lo and hi ("" = none; positive = inside), in the row's unit.
+proc ::tst::check::margin {lo hi v} {
     set m Inf
-    set lo [dict get $row min]; set hi [dict get $row max]
     if {$lo ne ""} { set m [expr {min($m, $v - $lo)}] }
     if {$hi ne ""} { set m [expr {min($m, $hi - $v)}] }
     return $m
@@ -78,20 +81,26 @@ proc ::tst::check::limit_text {row} {
 proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     set id [dict get $row id]
     if {$lane ne ""} { append id /$lane }
+    # every figure the row is judged on (::tst::spec::judged: the swing's lower limit on the
+    # smaller data state, its upper on the larger), each sample with the limits of its figure
+    set J [::tst::spec::judged $row]
+    set S {}
     if {[dict get $row bench] eq "area"} {
         if {[catch {::tst::area::lane_mm2 $dut} v]} { set v "no layout" }
-        set S [list [list $v "layout"]]
+        set S [list [list $v "layout" 0]]
     } else {
-        set S [samples $results $row $lane]
+        for {set j 0} {$j < [llength $J]} {incr j} {
+            foreach s [samples $results $row $lane [lindex $J $j 0]] { lappend S [linsert $s end $j] }
+        }
     }
     set vals {}; set bad {}
     foreach s $S {
-        lassign $s v c
+        lassign $s v c j
         # not a measurement: text (FAILED, MISSING), NaN, Inf, or the row's "did not happen"
         # mark (spec/spec.tcl valid: a CM settling of -1 = never settled)
         if {[dict get $row bench] eq "area" ? ![string is double -strict $v] : ![::tst::spec::measured $row $v]} {
             lappend bad "$v at $c"
-        } else { lappend vals [list $v $c] }
+        } else { lappend vals [list $v $c {*}[lrange [lindex $J $j] 1 2] $j] }
     }
     set res [dict create id $id name "[dict get $row name][expr {$lane ne "" ? " ($lane)" : ""}]" brief [dict get $row brief] unit [dict get $row unit] \
         limit [limit_text $row] n [llength $vals] min "" typ "" max "" margin "" worst "" status FAIL note ""]
@@ -99,16 +108,24 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
         dict set res note [expr {[llength $bad] ? "no measurement: [llength $bad] failed/missing, [lindex $bad 0]" : "no measurement"}]
         return $res
     }
-    set vs [lmap x $vals {lindex $x 0}]
-    dict set res min [tcl::mathfunc::min {*}$vs]
-    dict set res max [tcl::mathfunc::max {*}$vs]
+    # min and typ of the row's key (the figure of the lower limit), max of the figure of the upper
+    # limit (the last judged figure: key_max where the row has one)
+    set v0 [lmap x $vals {expr {[lindex $x 4] == 0 ? [lindex $x 0] : [continue]}}]
+    set vn [lmap x $vals {expr {[lindex $x 4] == [llength $J] - 1 ? [lindex $x 0] : [continue]}}]
+    if {![llength $v0] || ![llength $vn]} {
+        dict set res note "no measurement of [join [lmap p $J {lindex $p 0}] { and }]: [llength $bad] failed/missing[expr {[llength $bad] ? ", [lindex $bad 0]" : ""}]"
+        return $res
+    }
+    dict set res min [tcl::mathfunc::min {*}$v0]
+    dict set res max [tcl::mathfunc::max {*}$vn]
     # typ: the value at tt 27 C 1.8 V exactly (a glob "tt 27 1.8*" also took tt 27 C 1.89 V)
-    set tt [lsearch -inline -regexp -index 1 $vals {^tt 27 1\.8( |$)}]
-    dict set res typ [expr {$tt ne "" ? [lindex $tt 0] : [expr {[::tcl::mathop::+ 0 {*}$vs]/[llength $vs]}]}]
+    set tt [lsearch -inline -regexp -index 1 [lmap x $vals {expr {[lindex $x 4] == 0 ? $x : [continue]}}] {^tt 27 1\.8( |$)}]
+    dict set res typ [expr {$tt ne "" ? [lindex $tt 0] : [expr {[::tcl::mathop::+ 0 {*}$v0]/[llength $v0]}]}]
     set worst ""; set wm Inf; set wv ""
     foreach x $vals {
-        set m [margin $row [lindex $x 0]]
-        if {$worst eq "" || $m < $wm} { set wm $m; set worst [lindex $x 1]; set wv [lindex $x 0] }
+        lassign $x v c lo hi
+        set m [margin $lo $hi $v]
+        if {$worst eq "" || $m < $wm} { set wm $m; set worst $c; set wv $v }
     }
     dict set res margin $wm; dict set res worst "$worst[expr {$lane ne "" ? " $lane" : ""}]"
     if {[llength $bad]} { dict set res note "[llength $bad] failed/missing/not a number: [lindex $bad 0]"; return $res }
@@ -116,8 +133,8 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     # pass/fail per condition, against the unmet list's entries for this row
     set fails {}; set passes {}
     foreach x $vals {
-        lassign $x v c
-        if {[margin $row $v] < 0} { dict lappend fails $c $v } else { dict lappend passes $c $v }
+        lassign $x v c lo hi
+        if {[margin $lo $hi $v] < 0} { dict lappend fails $c $v } else { dict lappend passes $c $v }
     }
     set ents [::tst::unmet::row_entries [dict get $row id] $dut $src $form $lane]
     set open {}; set stale {}

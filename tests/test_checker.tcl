@@ -40,10 +40,21 @@ proc result {bench l {cond {tt 27 1.8}} {seed ""}} {
     foreach row [::tst::spec::rows] {
         if {[dict get $row bench] ne $bench} continue
         set x [inside $row]
-        if {[dict get $row scope] eq "instance"} { dict set r [dict get $row key] $x; continue }
-        for {set i 0} {$i < $l} {incr i} { dict set r lane$i [dict get $row key] $x }
+        # every figure the row is judged on (the swing: vod and vod_max)
+        foreach k [lmap p [::tst::spec::judged $row] {lindex $p 0}] {
+            if {[dict get $row scope] eq "instance"} { dict set r $k $x; continue }
+            for {set i 0} {$i < $l} {incr i} { dict set r lane$i $k $x }
+        }
     }
     return $r
+}
+# the figure a row's limit on side (min|max) is judged on (::tst::spec::judged)
+proc sidekey {row side} {
+    foreach p [::tst::spec::judged $row] {
+        lassign $p k lo hi
+        if {[expr {$side eq "min" ? $lo : $hi}] ne ""} { return $k }
+    }
+    error "row [dict get $row id] has no $side limit"
 }
 # run the checker on a results list; returns {rc stdout}
 set ncase 0
@@ -84,7 +95,10 @@ foreach row [::tst::spec::rows] {
             set i [lsearch -exact {tran stb mc} [dict get $row bench]]
             set r [lindex $res $i]
             set v [expr {$lim + $d}]
-            if {[dict get $row scope] eq "instance"} { dict set r [dict get $row key] $v } else { dict set r lane0 [dict get $row key] $v }
+            # planted on the figure this side is judged on (the swing's max: the larger data state,
+            # its min: the smaller), the row's other figure left inside
+            set k [sidekey $row $side]
+            if {[dict get $row scope] eq "instance"} { dict set r $k $v } else { dict set r lane0 $k $v }
             lset res $i $r
             lassign [run $res tst_tx_s4_l1 -rows [dict get $row id]] rc out
             set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
@@ -97,7 +111,7 @@ foreach row [::tst::spec::rows] {
 # 1b. the same on the four-lane instance, planted in its last lane (lane 3): the lane's own row
 #     fails, the other lanes pass (an analysis or checker that reads lane 0 only cannot pass)
 foreach row [::tst::spec::rows] {
-    if {[dict get $row bench] ni {tran stb} || [dict get $row info] || [dict get $row scope] eq "instance"} continue
+    if {[dict get $row bench] ni {tran stb mc} || [dict get $row info] || [dict get $row scope] eq "instance"} continue
     set lo [dict get $row min]; set hi [dict get $row max]
     set band [expr {$lo ne "" && $hi ne "" ? $hi - $lo : max(abs($lo ne "" ? $lo : 0), abs($hi ne "" ? $hi : 0), 1e-9)}]
     set id [dict get $row id]
@@ -105,10 +119,10 @@ foreach row [::tst::spec::rows] {
         if {$lim eq ""} continue
         foreach {what d} [list "just past" [expr {$sgn * 1e-3 * $band}] "just inside" [expr {-$sgn * 1e-3 * $band}]] {
             set res [base 4]
-            set i [lsearch -exact {tran stb} [dict get $row bench]]
+            set i [lsearch -exact {tran stb mc} [dict get $row bench]]
             set r [lindex $res $i]
             set v [expr {$lim + $d}]
-            dict set r lane3 [dict get $row key] $v
+            dict set r lane3 [sidekey $row $side] $v
             lset res $i $r
             lassign [run $res tst_tx_s4_l4 -rows $id] rc out
             set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
@@ -118,6 +132,72 @@ foreach row [::tst::spec::rows] {
                 "got lane3 [status $out $id/lane3], lanes 0-2 $others, rc $rc"
         }
     }
+}
+
+# 1c. over several conditions (the short form's; three seeds for the MC rows): just past in ONE
+#     condition, the others inside, fails the row naming that condition alone; just inside passes
+set sconds [::tst::spec::conditions short]
+foreach row [::tst::spec::rows] {
+    if {[dict get $row bench] ni {tran stb mc} || [dict get $row info]} continue
+    set lo [dict get $row min]; set hi [dict get $row max]
+    set band [expr {$lo ne "" && $hi ne "" ? $hi - $lo : max(abs($lo ne "" ? $lo : 0), abs($hi ne "" ? $hi : 0), 1e-9)}]
+    set id [dict get $row id]; set b [dict get $row bench]
+    foreach {side lim sgn} [list min $lo -1 max $hi 1] {
+        if {$lim eq ""} continue
+        foreach {what d} [list "just past" [expr {$sgn * 1e-3 * $band}] "just inside" [expr {-$sgn * 1e-3 * $band}]] {
+            set res {}; set at ""
+            if {$b eq "mc"} {
+                foreach sd {1 2 3} { lappend res [result mc 1 {tt_mm 27 1.8} $sd] }
+                set pi 1; set at "tt_mm 27 1.8 seed2"
+            } else {
+                foreach c $sconds { lappend res [result $b 1 $c] }
+                set pi 2; set at [lindex $sconds 2]
+            }
+            set r [lindex $res $pi]
+            set v [expr {$lim + $d}]
+            set k [sidekey $row $side]
+            if {[dict get $row scope] eq "instance"} { dict set r $k $v } else { dict set r lane0 $k $v }
+            lset res $pi $r
+            lassign [run $res tst_tx_s4_l1 -form [expr {$b eq "mc" ? "mc" : "short"}] -rows $id] rc out
+            set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
+            set line [lsearch -inline -regexp [split $out \n] "^$id\\s"]
+            set named [expr {$want eq "PASS" || [string match "*fails at $at (not*" $line]}]
+            check "[llength $res] conditions: $id $what its $side at $at only: $want[expr {$want eq "FAIL" ? " naming $at alone" : ""}]" \
+                [expr {[status $out $id] eq $want && $rc == ($want eq "FAIL") && $named}] "got [status $out $id] rc $rc: $line"
+        }
+    }
+}
+
+# 1d. the swing row is judged on two figures: its lower limit on the smaller data state (vod),
+#     its upper on the larger (vod_max). The min column is the least vod, the max column the
+#     greatest vod_max, typ the vod at tt 27 C 1.8 V, whichever order the conditions come in.
+proc col_of {md name idx} {
+    set fh [open $md]; set t [read $fh]; close $fh
+    foreach ln [split $t \n] {
+        set c [lmap x [split [string map {\\| ""} $ln] |] {string trim $x}]
+        if {[string match "[string map {| ""} $name]*" [lindex $c 1]]} { return [lindex $c $idx] }
+    }
+    return ""
+}
+set sw [::tst::spec::row swing]
+foreach order {{0 1} {1 0}} {
+    set two [list [result tran 1 {tt 27 1.8}] [result tran 1 {fs -40 1.71}]]
+    foreach i {0 1} {vv vm} {0.330 0.372 0.325 0.360} {
+        set r [lindex $two $i]; dict set r lane0 vod $vv; dict set r lane0 vod_max $vm; lset two $i $r
+    }
+    set rs [lmap i $order {lindex $two $i}]
+    set md [file join $tmp swing[incr ncase].md]
+    lassign [run $rs tst_tx_s4_l1 -rows swing -md $md] rc out
+    set got [lmap i {5 6 7} {col_of $md [dict get $sw name] $i}]
+    check "swing over two conditions (order $order): min 325 (least vod), typ 330, max 372 (greatest vod_max), PASS" \
+        [expr {$rc == 0 && [llength [lsearch -all -inline -not $got ""]] == 3 && abs([lindex $got 0]-325) < 0.05 && abs([lindex $got 1]-330) < 0.05 && abs([lindex $got 2]-372) < 0.05}] "got min/typ/max $got rc $rc"
+}
+# the larger state past the upper limit with the smaller inside, and the smaller past the lower
+# with the larger inside: each fails (a checker that takes one figure for both sides passes one)
+foreach {name vv vm} [list "larger state 385.4 mV, smaller 350 mV" 0.350 0.3854 "smaller state 314.6 mV, larger 350 mV" 0.3146 0.350] {
+    set res [base 1]; set r [lindex $res 0]; dict set r lane0 vod $vv; dict set r lane0 vod_max $vm; lset res 0 $r
+    lassign [run $res tst_tx_s4_l1 -rows swing] rc out
+    check "swing: $name: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
 }
 
 # 2. what did not happen

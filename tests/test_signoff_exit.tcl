@@ -18,7 +18,7 @@ source [file join $root bench lib analyse.tcl]
 unset -nocomplain ::env(TST_UNMET_STATUS)
 set tmp [file join $root build test_signoff_exit]
 file delete -force $tmp; file mkdir $tmp
-set nfail 0; set nok 0
+set nfail 0; set nok 0; set ngarble 0
 proc check {name ok {why ""}} {
     global nfail nok
     if {$ok} { incr nok; puts "ok    $name" } else { incr nfail; puts "FAIL  $name $why" }
@@ -34,7 +34,9 @@ foreach row [::tst::spec::rows] {
     if {[dict get $row bench] ne "tran"} continue
     set lo [dict get $row min]; set hi [dict get $row max]
     set v [expr {$lo ne "" && $hi ne "" ? ($lo+$hi)/2.0 : ($lo ne "" ? $lo*1.5 + 1e-9 : ($hi ne "" ? $hi/2.0 : 1.0))}]
-    if {[dict get $row scope] eq "instance"} { dict set inst [dict get $row key] $v } else { dict set lane [dict get $row key] $v }
+    foreach p [::tst::spec::judged $row] {
+        if {[dict get $row scope] eq "instance"} { dict set inst [lindex $p 0] $v } else { dict set lane [lindex $p 0] $v }
+    }
 }
 foreach f [::tst::an::figures tran] { if {![dict exists $lane $f]} { dict set lane $f 1e-3 } }
 dict set inst idd [expr {[dict get $inst idd_lane]}]
@@ -73,7 +75,7 @@ set cols [lrange [::tst::an::columns tran 1] 1 end]
 set judged {}
 foreach c $cols {
     set k [expr {[regexp {^(.*)_\d+$} $c -> kk] ? $kk : $c}]
-    foreach row [::tst::spec::rows] { if {[dict get $row bench] eq "tran" && ![dict get $row info] && [dict get $row key] eq $k} { lappend judged $c } }
+    foreach row [::tst::spec::rows] { if {[dict get $row bench] eq "tran" && ![dict get $row info] && $k in [lmap p [::tst::spec::judged $row] {lindex $p 0}]} { lappend judged $c } }
 }
 set allpass [dict create]; foreach c $judged { dict set allpass $c Pass }
 set bad $good; dict set bad lane0 settle -1
@@ -95,6 +97,28 @@ set rf [plant wrongval $good $allpass]
 spit [file join $rf RUN_planted summary.md] [summary $wrongv $allpass]
 lassign [cace_run $rf] rc out
 check "cace_run: CACE read another value than the analysis: exit 1" [expr {$rc == 1 && [string match "*CACE read*" $out]}] "rc $rc"
+
+# CACE's summary.md garbled: a result row cut short, a status CACE does not print, a row deleted,
+# a row twice -- each fails (a parser that skipped such a row judged the run on the others)
+set sumtxt [summary $good $allpass]
+set lines [split $sumtxt \n]
+set ri [lsearch -regexp $lines {\| vod_0 }]
+set garbles [list \
+    "a result row cut short" [lreplace $lines $ri $ri [join [lrange [split [lindex $lines $ri] |] 0 6] |]] "*unparsed result row (5 cells*" \
+    "a status CACE does not print" [lreplace $lines $ri $ri [string map {Pass Pas} [lindex $lines $ri]]] "*unparsed result row (10 cells, status 'Pas')*" \
+    "a result row deleted" [lreplace $lines $ri $ri] "*missing: vod_0)*" \
+    "a result row twice (another deleted)" [lreplace $lines $ri [expr {$ri+1}] [lindex $lines $ri] [lindex $lines $ri]] "*some twice)*"]
+foreach {name ls why} $garbles {
+    set rf [plant garble[incr ngarble] $good $allpass]
+    spit [file join $rf RUN_planted summary.md] [join $ls \n]
+    lassign [cace_run $rf] rc out
+    check "cace_run: summary.md with $name: exit 1 ([string trim $why *])" [expr {$rc == 1 && [string match $why $out]}] "rc $rc: [lindex [split $out \n] end]"
+}
+# the summary as planted passes (the cases above differ from it by the one row)
+set rf [plant garble0 $good $allpass]
+spit [file join $rf RUN_planted summary.md] [join $lines \n]
+lassign [cace_run $rf] rc out
+check "cace_run: the same summary.md ungarbled: exit 0" [expr {$rc == 0}] "rc $rc: [lindex [split $out \n] end]"
 
 # ---- B. signoff.tcl main with stub children ----------------------------------------------
 # stub codes per child script; check_spec writes its -md with the given table status

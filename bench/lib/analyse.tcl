@@ -77,7 +77,7 @@ proc ::tst::an::tran {t vp vn nbits lane} {
     set ed [::tst::wave::edges $t $vd $t0]
     set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
     set st [cm_settle $t $vp $vn]
-    return [dict create vod [dict get $lv vod] vod1 [dict get $lv vod1] vod0 [dict get $lv vod0] \
+    return [dict create vod [dict get $lv vod] vod_max [dict get $lv vod_max] vod1 [dict get $lv vod1] vod0 [dict get $lv vod0] \
         dvod [dict get $lv dvod] vod_min [dict get $lv vod_min] \
         vcm [dict get $cm mean] vcm_pp [dict get $cm pp] \
         eye_h [dict get $e height] eye_w [dict get $e width] jitter [dict get $e jitter_pp] \
@@ -96,7 +96,7 @@ proc ::tst::an::farend {t vp vn nbits lane} {
 # count (idd_lane, the idd row, judged once per instance).
 proc ::tst::an::figures {bench} {
     switch -- $bench {
-        tran   { return {vod vod1 vod0 dvod vod_min vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle} }
+        tran   { return {vod vod_max vod1 vod0 dvod vod_min vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle} }
         farend { return {vod_far eye_h_far} }
         default { error "no waveform analysis for bench '$bench'" }
     }

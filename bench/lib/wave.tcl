@@ -93,9 +93,10 @@ proc ::tst::wave::Crossings {t v thr t_from {t_to Inf}} {
 }
 
 # Differential levels sampled at bit centres t_from+(k+0.5)*ui: the mean of the high bits
-# |VOD(1)| and of the low bits |VOD(0)|; vod = the smaller of the two (the swing row judges
-# the worse data state), dvod = ||VOD(1)| - |VOD(0)|| (TIA/EIA-644-A delta VOD), vod_min =
-# the smallest single bit-centre level.
+# |VOD(1)| and of the low bits |VOD(0)|; vod = the smaller of the two and vod_max = the larger
+# (the swing row judges the worse data state on each side: its lower limit on vod, its upper on
+# vod_max), dvod = ||VOD(1)| - |VOD(0)|| (TIA/EIA-644-A delta VOD), vod_min = the smallest
+# single bit-centre level.
 proc ::tst::wave::vod_levels {t vp vn t_from ui nbits} {
     set hi {}; set lo {}; set mn Inf
     foreach x [centres $t [Diff $vp $vn] $t_from $ui $nbits] {
@@ -105,7 +106,7 @@ proc ::tst::wave::vod_levels {t vp vn t_from ui nbits} {
     if {![llength $hi] || ![llength $lo]} { error "vod_levels: no high or no low bits" }
     set h [Mean $hi]; set l [Mean $lo]
     dict create high_mean $h low_mean $l vod1 $h vod0 [expr {-$l}] vod [expr {min($h, -$l)}] \
-        dvod [expr {abs($h + $l)}] vod_min $mn
+        vod_max [expr {max($h, -$l)}] dvod [expr {abs($h + $l)}] vod_min $mn
 }
 
 # Values of v at the bit centres t_from+(k+0.5)*ui, k = 0..nbits-1.

@@ -105,7 +105,14 @@ set L2 [::tst::wave::vod_levels $t $rp2 $rn $t0 $ui 127]
 near vod_unequal_high [dict get $L2 vod1] [expr {$amp + 0.02}] 1e-6
 near vod_unequal_low [dict get $L2 vod0] $amp 1e-6
 near vod_unequal [dict get $L2 vod] $amp 1e-6
+near vod_max_unequal [dict get $L2 vod_max] [expr {$amp + 0.02}] 1e-6
 near dvod_unequal [dict get $L2 dvod] 0.02 1e-6
+# the other order (D=0 the larger state): vod stays the smaller, vod_max the larger
+set rn3 [lmap a $rp b $rn {expr {$a - $b < 0 ? $b + 0.02 : $b}}]
+set L3 [::tst::wave::vod_levels $t $rp $rn3 $t0 $ui 127]
+near vod_unequal_low_larger [dict get $L3 vod0] [expr {$amp + 0.02}] 1e-6
+near vod_unequal_low_larger_vod [dict get $L3 vod] $amp 1e-6
+near vod_unequal_low_larger_vod_max [dict get $L3 vod_max] [expr {$amp + 0.02}] 1e-6
 
 set C [::tst::wave::vcm $t $rp $rn $t0 [expr {$t0 + 60e-9}]]
 near vcm_mean [dict get $C mean] $cm0 1e-6

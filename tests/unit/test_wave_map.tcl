@@ -5,7 +5,8 @@
 # tests/check_spec.tcl judges must carry its own figure:
 #   * rise != fall, each the worst (max) of edges that alternate between two 20-80 % times;
 #   * |VOD| of each data state under its own key (vod1 = D=1, vod0 = D=0), the swing row's vod
-#     the worse one, dvod = ||VOD(1)| - |VOD(0)|| (spec/spec.tcl), vod_min / eye height the
+#     the smaller (its lower limit) and vod_max the larger (its upper limit), the larger state
+#     D=0 on even lanes and D=1 on odd ones (both orders), dvod = ||VOD(1)| - |VOD(0)|| (spec/spec.tcl), vod_min / eye height the
 #     lowest single high bit (one high bit sits lower than the others);
 #   * VOCM sign and value (vcm 1.1 V -> vocm_err = vcm - VDD/2 = +0.2 V), dynamic CM = max - min
 #     of a CM with a high and a low bump of equal area (the mean stays put), CM settling = the
@@ -205,8 +206,9 @@ proc expect {P} {
     dict with P {}
     set v1 [list [expr {$a1 - $dip / 63.0}] [expr {$a1 - $dip / 64.0}]]
     set vod [lmap x $v1 {expr {min($x, $a0)}}]
+    set vod_max [lmap x $v1 {expr {max($x, $a0)}}]
     set dvod [lmap x $v1 {expr {abs($x - $a0)}}]
-    dict create vod1 $v1 vod0 $a0 vod $vod dvod [lsort -real $dvod] vod_min [expr {min($a1 - $dip, $a0)}] \
+    dict create vod1 $v1 vod0 $a0 vod $vod vod_max $vod_max dvod [lsort -real $dvod] vod_min [expr {min($a1 - $dip, $a0)}] \
         eye_h [expr {$a1 - $dip + $a0}] vcm $vcm vocm_err [expr {$vcm - $vdd / 2.0}] vcm_pp [expr {$bhi + $blo}] \
         trise $tr tfall $tf dcd $dcd jitter [expr {$dcd + $jx}] eye_w [expr {$ui - $dcd - $jx}] \
         settle [expr {$cmTs + $cmr / 2 + $per * (1 - $tol_cm / $cmA)}]
@@ -225,7 +227,9 @@ proc tolof {k} {
 set E0 [expect [lane_par 0]]
 foreach r [::tst::spec::rows] {
     if {[dict get $r bench] ne "tran" || [dict get $r scope] ne "lane"} continue
-    check "spec row [dict get $r id]: key [dict get $r key] has an expected figure" [dict exists $E0 [dict get $r key]]
+    foreach p [::tst::spec::judged $r] {
+        check "spec row [dict get $r id]: figure [lindex $p 0] has an expected figure" [dict exists $E0 [lindex $p 0]]
+    }
 }
 proc check_lane {tag res i P} {
     set E [expect $P]
@@ -352,7 +356,16 @@ if {[catch {::tst::run::ngspice $rd [file join $rd deck.spice]} err]} {
     set rows {}
     foreach ln [split [string map {\\| \x01} [slurp $md]] \n] {
         set c [lmap x [split $ln |] {string map {\x01 |} [string trim $x]}]
-        if {[llength $c] > 6} { dict set rows [lindex $c 1] [lindex $c 6] }
+        if {[llength $c] > 7} { dict set rows [lindex $c 1] [lindex $c 6]; dict set maxcol [lindex $c 1] [lindex $c 7] }
+    }
+    # the swing's max column is the larger data state (vod_max, its upper limit's figure); the
+    # larger state is D=0 on even lanes, D=1 on odd ones
+    set r [::tst::spec::row swing]
+    for {set i 0} {$i < $L} {incr i} {
+        set nm "[dict get $r name] (lane$i)"
+        set want [expr {[lindex [dict get [expect [dict get [lindex $lanes $i] P]] vod_max] 0] * [dict get $r scale]}]
+        set got [expr {[info exists maxcol] && [dict exists $maxcol $nm] ? [dict get $maxcol $nm] : "MISSING"}]
+        near "check_spec swing/lane$i max column: lane $i's larger data state" $got $want [expr {1e-3 * abs($want)}]
     }
     foreach id {swing dvod vocm eye_h trise tfall dyncm} {
         set r [::tst::spec::row $id]; set k [dict get $r key]

@@ -264,4 +264,4 @@ The peak that is left differs by view:
 
 Balancing the two needs the views to agree first (attempts 1 and 2 above); this issue does not need that margin.
 
-One finding while reading the R-C results, not changed here: the swing row takes `vod` = the smaller of the two data states (bench/lib/wave.tcl) for both of its limits. For the 385 mV limit the worse state is the larger one. At sf -40 C 1.89 V on R-C s4_l1 the states are 364.2 / 368.3 mV: the row prints 364.2 mV against 385 mV, where 368.3 mV is the figure it should judge. Both pass. The static states agree within 0.08 mV (static deck, four corners), so the 4 mV difference arises in the transient. Issue 15 (the waveform-analysis mapping tests, "VOD of each data state") is where the row's upper side gets its own key; until then it stands on the unmet list (swing-upper-state).
+One finding while reading the R-C results, not changed in issue 14 (since issue 15 the row judges its 385 mV limit on the larger state, `vod_max`, and its 315 mV limit on the smaller, `vod`; spec/spec.tcl `key_max`): the swing row took `vod` = the smaller of the two data states (bench/lib/wave.tcl) for both of its limits. For the 385 mV limit the worse state is the larger one. At sf -40 C 1.89 V on R-C s4_l1 the states are 364.2 / 368.3 mV: the row prints 364.2 mV against 385 mV, where 368.3 mV is the figure it should judge. Both pass. The static states agree within 0.08 mV (static deck, four corners), so the 4 mV difference arises in the transient. Issue 15 (the waveform-analysis mapping tests, "VOD of each data state") is where the row's upper side gets its own key; until then it stands on the unmet list (swing-upper-state).

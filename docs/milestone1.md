@@ -75,7 +75,7 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 
 | row | limit | reason |
 |---|---|---|
-| swing | 315..385 mV (350 mV +- 10 %, `vod_brief`, `vod_tol` in spec/spec.tcl) | The brief's figure, 350 mV (7 mA into 50 ohm), restored (issue 12). The brief demands that halving the PMOS width of ONE tile of a four-slice lane fails the swing row: that tile then carries half its current, -1/8 = -12.5 % of the lane current and of the swing. TIA/EIA-644-A's 247..454 mV (the band used until 2026-12-17) is -29 %/+30 % around 350 mV and cannot see it: one tile of four at half width read 301.6 mV (-11 %) and passed. +-10 % is the widest symmetric band that still fails the -12.5 % fault with ~2.5 % left for process, temperature and VDD, which the replica loop holds to about 1 % (issue 13: 318.9..325.7 mV over tt/ss/ff and -40..125 C at 1.8 V on the R-C view); TIA/EIA-644-A stays printed beside as the standard. Judged on the worse data state: min(|VOD(1)|, |VOD(0)|), the bit-centre means of the high and the low bits, so a fault that weakens one side only (one of the tile's two alternating sources) is seen. The swing tracks VDD (197 mV/V by hand, compiler/lib/oppoint.tcl `swing_trim`): 332..368 mV over VDD 1.71..1.89 V for a 350 mV centre, so the centre must sit within a few mV of 350 mV for 10 mV of margin at both supply extremes; the compiler trims VX for it (docs/swing_loss.md). |
+| swing | 315..385 mV (350 mV +- 10 %, `vod_brief`, `vod_tol` in spec/spec.tcl), each limit on the worse data state for it: 315 mV on the smaller data state (`vod`), 385 mV on the larger (`vod_max`, since issue 15) | The brief's figure, 350 mV (7 mA into 50 ohm), restored (issue 12). The brief demands that halving the PMOS width of ONE tile of a four-slice lane fails the swing row: that tile then carries half its current, -1/8 = -12.5 % of the lane current and of the swing. TIA/EIA-644-A's 247..454 mV (the band used until 2026-12-17) is -29 %/+30 % around 350 mV and cannot see it: one tile of four at half width read 301.6 mV (-11 %) and passed. +-10 % is the widest symmetric band that still fails the -12.5 % fault with ~2.5 % left for process, temperature and VDD, which the replica loop holds to about 1 % (issue 13: 318.9..325.7 mV over tt/ss/ff and -40..125 C at 1.8 V on the R-C view); TIA/EIA-644-A stays printed beside as the standard. Judged on the worse data state: min(|VOD(1)|, |VOD(0)|), the bit-centre means of the high and the low bits, so a fault that weakens one side only (one of the tile's two alternating sources) is seen. The swing tracks VDD (197 mV/V by hand, compiler/lib/oppoint.tcl `swing_trim`): 332..368 mV over VDD 1.71..1.89 V for a 350 mV centre, so the centre must sit within a few mV of 350 mV for 10 mV of margin at both supply extremes; the compiler trims VX for it (docs/swing_loss.md). |
 | dvod | <= 50 mV | TIA/EIA-644-A delta VOD: ||VOD(1)| - |VOD(0)||, the imbalance of the two data states (mismatch of the two alternating sources of a slice, pre-driver asymmetry). |
 | vocm | VDD/2 +- 50 mV | TIA/EIA-644-A delta-VOS is 50 mV; the SC-CMFB equilibrium Vocm = Vcmref + (Vb_req - Vbref): replica-tail mismatch and switch charge injection, hand ~10-30 mV. |
 | eye_h | >= 504 mV (differential p-p) | 0.8 x 2 x the swing minimum (`eye_h_min` in spec/spec.tcl, computed, not typed): both levels at the minimum swing less 20 % for ISI and CM-to-DM conversion. It was 0.8 x 2 x 247 = 400 mV while the swing band was TIA/EIA-644-A's; a receiver needs +-100 mV. |

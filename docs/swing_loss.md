@@ -15,7 +15,8 @@ measured at tt 27 C 1.8 V, and what was changed at each cause.
 * **Probing**: node voltages of the unreduced R-C netlist of one slice
   (build/tile/<dut>/<dut>.rcx_raw.spice) in the same operating point.
 * **Bit centres**: the transient bench (PRBS7, 127 bits after the CM start-up), the figure
-  make test and the datasheets report (`vod`, the worse data state).
+  make test and the datasheets report (`vod`, the smaller data state, which the swing row's
+  lower limit judges; its upper limit judges the larger, `vod_max`).
 
 ## Before (design of 2026-12-17, commit a29a4da)
 
