@@ -84,12 +84,17 @@ FORM ?= short
 cace: deps netlist
 	$(TCLSH) bench/cace_run.tcl -dut $(DUT) -form $(FORM) -source schematic
 
+# unit and gates: every test runs even when an earlier one fails; the failed ones are named and
+# the target exits 1
+STEP := rc=0; step() { "$$@" || { echo "FAILED: $$*"; rc=1; }; }
 unit:
-	$(TCLSH) tests/unit/test_prbs7.tcl
-	$(TCLSH) tests/unit/test_wave.tcl
-	$(TCLSH) tests/unit/test_wave_map.tcl
-	$(TCLSH) tests/unit/test_tian.tcl
-	$(TCLSH) tests/unit/test_compiler.tcl
+	@$(STEP); \
+	step $(TCLSH) tests/unit/test_prbs7.tcl; \
+	step $(TCLSH) tests/unit/test_wave.tcl; \
+	step $(TCLSH) tests/unit/test_wave_map.tcl; \
+	step $(TCLSH) tests/unit/test_tian.tcl; \
+	step $(TCLSH) tests/unit/test_compiler.tcl; \
+	exit $$rc
 
 # The committed sizing and schematics must be what the compiler generates now.
 check-sizing: deps
@@ -146,15 +151,17 @@ test: deps
 # folder per parallel deck, .gitignore, make deps naming a missing tool) and the rshunt judge on
 # planted results (tests/test_rshunt.tcl -selftest 1).
 gates:
-	$(TCLSH) tests/test_checker.tcl
-	$(TCLSH) tests/test_signoff_exit.tcl
-	$(TCLSH) tests/test_swing_hand.tcl -selftest 1
-	$(TCLSH) tests/test_mc_seed.tcl -selftest 1
-	$(TCLSH) tests/test_cace_vs_ngspice.tcl -selftest 1
-	$(TCLSH) tests/test_parsers.tcl
-	$(TCLSH) tests/test_lvs_gate.tcl
-	$(TCLSH) tests/test_env.tcl
-	$(TCLSH) tests/test_rshunt.tcl -selftest 1
+	@$(STEP); \
+	step $(TCLSH) tests/test_checker.tcl; \
+	step $(TCLSH) tests/test_signoff_exit.tcl; \
+	step $(TCLSH) tests/test_swing_hand.tcl -selftest 1; \
+	step $(TCLSH) tests/test_mc_seed.tcl -selftest 1; \
+	step $(TCLSH) tests/test_cace_vs_ngspice.tcl -selftest 1; \
+	step $(TCLSH) tests/test_parsers.tcl; \
+	step $(TCLSH) tests/test_lvs_gate.tcl; \
+	step $(TCLSH) tests/test_env.tcl; \
+	step $(TCLSH) tests/test_rshunt.tcl -selftest 1; \
+	exit $$rc
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C
 # 1.8 V, short form, every figure judged by bench/signoff_validate.tcl (docs/rshunt.md). make test
@@ -220,17 +227,21 @@ layout-gates-test:
 # structure check's negative tests, the other layout gates' just-past-limit cases
 # (layout-gates-test), the view library, view sizes and the Verilog models.
 CI_INSTANCES := 4_1 4_4 2_1 16_1
+# Every step runs even when an earlier one fails (a failure does not hide the later ones); the
+# failed steps are named and the target exits 1.
 layout-ci:
-	@t0=$$(date +%s); set -e; for nl in $(CI_INSTANCES); do n=$${nl%_*}; l=$${nl#*_}; \
-	  $(MAKE) -s netlist SLICES=$$n LANES=$$l; \
-	  $(TCLSH) compiler/tiler/build.tcl $$n $$l; \
-	  $(TCLSH) compiler/tiler/structure.tcl build/tile/tst_tx_s$${n}_l$$l/tst_tx_s$${n}_l$$l.mag tst_tx_s$${n}_l$$l; \
-	done; echo "stage layout: $$(( $$(date +%s)-t0 )) s"
-	$(TCLSH) tests/test_structure.tcl 4 1
-	$(TCLSH) tests/test_layout_gates.tcl
-	$(TCLSH) compiler/tiler/viewlib.tcl
-	$(TCLSH) tests/test_views.tcl
-	$(TCLSH) tests/verilog/tb_gen.tcl
+	@t0=$$(date +%s); $(STEP); \
+	for nl in $(CI_INSTANCES); do n=$${nl%_*}; l=$${nl#*_}; \
+	  step $(MAKE) -s netlist SLICES=$$n LANES=$$l; \
+	  step $(TCLSH) compiler/tiler/build.tcl $$n $$l; \
+	  step $(TCLSH) compiler/tiler/structure.tcl build/tile/tst_tx_s$${n}_l$$l/tst_tx_s$${n}_l$$l.mag tst_tx_s$${n}_l$$l; \
+	done; echo "stage layout: $$(( $$(date +%s)-t0 )) s"; \
+	step $(TCLSH) tests/test_structure.tcl 4 1; \
+	step $(TCLSH) tests/test_layout_gates.tcl; \
+	step $(TCLSH) compiler/tiler/viewlib.tcl; \
+	step $(TCLSH) tests/test_views.tcl; \
+	step $(TCLSH) tests/verilog/tb_gen.tcl; \
+	exit $$rc
 
 clean:
 	rm -rf build/sim build/results build/net build/char

@@ -144,12 +144,22 @@ proc ::tst::cr::main {argv} {
             set crc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
         }
         if {$crc ni {0 2}} { puts "FAILED: CACE exited $crc (log $log)"; incr bad }
+        if {[file exists $log] && [string match {*No "spiceinit" file found*} [slurp $log]]} {
+            puts "FAILED: CACE found no spiceinit to copy into its run folders (ngspice ran with its default threads; log $log)"; incr bad
+        }
     }
     set seen {}
     foreach cy [glob -nocomplain [file join $runs * parameters * run_* conditions.yaml]] {
         set rdir [file dirname $cy]
         set c [conditions $cy]
         set key [list [dict get $c corner] [dict get $c temperature] [dict get $c vdd]]
+        # one ngspice thread per run: CACE copies the datasheet's spiceinit_path into each run
+        # folder as .spiceinit, and runs ngspice with its default (2 threads) when it cannot
+        set si [file join $rdir .spiceinit]
+        set nt [expr {[file exists $si] ? [lsearch -all -inline -regexp [split [slurp $si] \n] {num_threads}] : {}}]
+        if {![llength $nt] || [llength [lsearch -all -not -regexp $nt {^\s*set\s+num_threads\s*=\s*1\s*$}]]} {
+            puts "FAILED: $key: the run folder's .spiceinit does not set one ngspice thread ($si)"; incr bad
+        }
         set rt [glob -nocomplain [file join $rdir *.res.tcl]]
         if {[llength $rt] != 1} {
             set err [glob -nocomplain [file join $rdir *.err]]

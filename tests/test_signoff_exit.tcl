@@ -59,6 +59,8 @@ proc plant {name analysed verdicts {what ""}} {
     set rd [file join $r parameters tran_tt_27_1v8 run_0]
     file mkdir $rd
     file copy -force [file join $root tests fixtures cace conditions_tt.yaml] [file join $rd conditions.yaml]
+    # the run folder's .spiceinit as CACE copies it (the kit's spinit, then one thread)
+    if {$what ne "nospiceinit"} { spit [file join $rd .spiceinit] "* kit spinit\nset num_threads=[expr {$what eq "twothreads" ? 2 : 1}]\n" }
     if {$what ne "nores"} { spit [file join $rd tb_tran_0.res.tcl] [list set analysed $analysed]\n }
     if {$what ne "nosummary"} { spit [file join $r summary.md] [summary $analysed $verdicts] }
     return [file dirname $r]
@@ -89,6 +91,10 @@ lassign [cace_run [plant faildisagree $bad $allpass]] rc out
 check "cace_run: settle -1, CACE says Pass: exit 1" [expr {$rc == 1 && [string match "*CACE says Pass*" $out]}] "rc $rc"
 lassign [cace_run [plant nores $good $allpass nores]] rc out
 check "cace_run: a run without its analysis: exit 1" [expr {$rc == 1}] "rc $rc"
+foreach {w name} {nospiceinit "a run folder without .spiceinit" twothreads "a run folder whose .spiceinit sets 2 threads"} {
+    lassign [cace_run [plant $w $good $allpass $w]] rc out
+    check "cace_run: $name: exit 1" [expr {$rc == 1 && [string match "*does not set one ngspice thread*" $out]}] "rc $rc: [lindex [split $out \n] end]"
+}
 lassign [cace_run [plant nosum $good $allpass nosummary]] rc out
 check "cace_run: no summary.md: exit 1" [expr {$rc == 1}] "rc $rc"
 set wrongv $good; dict set wrongv lane0 vod [expr {[dict get $lane vod] * 1.01}]
