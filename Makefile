@@ -25,7 +25,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4
+.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 rshunt-rcx
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -129,7 +129,8 @@ test: deps
 	stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
 	stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
 	stage rshunt $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -alt 1e14 -reference build/sim/schematic/$(DUT)/tran/tt_27_1.8; \
-	stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -reference $(RES)/$(DUT)_mc.tcl; \
+	stage "rshunt stb" $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -alt 1e14 -reference build/sim/schematic/$(DUT)/stb/tt_27_1.8; \
+	stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -runs $(MC_CI) -reference $(RES)/$(DUT)_mc.tcl; \
 	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
 	stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
 	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
@@ -146,10 +147,12 @@ test: deps
 # the swing-by-hand judge (tests/test_swing_hand.tcl) on planted values each side of its limits,
 # the MC seed-repeat judge and the CACE-vs-ngspice tolerance on planted figures,
 # the tool-output parsers on the real outputs of tests/fixtures/ (test_parsers) and the LVS gate
-# on real netgen runs of a leaf cell (test_lvs_gate: open, short, pins, w +2 %, ~2 s),
+# on real netgen runs of a leaf cell (test_lvs_gate: open, short, pins, w +-2 %, w and l a grid
+# step each side of the kit's tolerance, garbled or missing netlists and json, ~2 s),
 # the environment (tests/test_env.tcl: one ngspice thread per run through ::tst::ng::command, one
-# folder per parallel deck, .gitignore, make deps naming a missing tool) and the rshunt judge on
-# planted results (tests/test_rshunt.tcl -selftest 1).
+# folder per parallel deck, .gitignore, make deps naming a missing tool or a klayout without
+# Ruby/Python, the exact tool set, requirements.txt pinned), the CI entry .ci/run on stubs
+# (tests/test_ci_run.tcl) and the rshunt judge on planted results (tests/test_rshunt.tcl -selftest 1).
 gates:
 	@$(STEP); \
 	step $(TCLSH) tests/test_checker.tcl; \
@@ -160,6 +163,7 @@ gates:
 	step $(TCLSH) tests/test_parsers.tcl; \
 	step $(TCLSH) tests/test_lvs_gate.tcl; \
 	step $(TCLSH) tests/test_env.tcl; \
+	step $(TCLSH) tests/test_ci_run.tcl; \
 	step $(TCLSH) tests/test_rshunt.tcl -selftest 1; \
 	exit $$rc
 
@@ -168,6 +172,12 @@ gates:
 # runs it with its sim stage's run as the 1e12 run (-reference; one extra run, ~105 s).
 rshunt-test: netlist
 	$(TCLSH) tests/test_rshunt.tcl -dut tst_tx_s4_l1 -alt 1e14
+
+# rshunt 1e12 against 1e14 on the R-C view of tst_tx_s4_l1 at tt 27 C 1.8 V, tran and stb
+# (docs/rshunt.md; ~180 s + ~110 s CPU, not in make test: unmet ci-rshunt-rcx)
+rshunt-rcx: views
+	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench tran -source rcx -alt 1e14
+	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -source rcx -alt 1e14
 
 # The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
 # (the typ form); its corners run in make signoff-short / signoff.
@@ -224,8 +234,11 @@ layout-gates-test:
 	$(TCLSH) tests/test_layout_gates.tcl
 
 # CI layout stage: the four instances issue 4 names (tile + views + DRC + LVS + structure), the
-# structure check's negative tests, the other layout gates' just-past-limit cases
-# (layout-gates-test), the view library, view sizes and the Verilog models.
+# structure check's negative tests (s4_l1; on s4_l4 one lane planted while the others pass, lane
+# rows +-1, garbled .mag/.gds), the other layout gates' just-past-limit cases
+# (layout-gates-test), the tiler's LVS step failing on the R-C view alone (test_lvs_gate -tiler),
+# the view library, view sizes with every CI instance present, the view and rail-report gates on
+# planted copies (test_view_gates) and the Verilog models.
 CI_INSTANCES := 4_1 4_4 2_1 16_1
 # Every step runs even when an earlier one fails (a failure does not hide the later ones); the
 # failed steps are named and the target exits 1.
@@ -237,9 +250,12 @@ layout-ci:
 	  step $(TCLSH) compiler/tiler/structure.tcl build/tile/tst_tx_s$${n}_l$$l/tst_tx_s$${n}_l$$l.mag tst_tx_s$${n}_l$$l; \
 	done; echo "stage layout: $$(( $$(date +%s)-t0 )) s"; \
 	step $(TCLSH) tests/test_structure.tcl 4 1; \
+	step $(TCLSH) tests/test_structure.tcl 4 4 -cases lane; \
 	step $(TCLSH) tests/test_layout_gates.tcl; \
+	step $(TCLSH) tests/test_lvs_gate.tcl -tiler tst_tx_s4_l1; \
 	step $(TCLSH) compiler/tiler/viewlib.tcl; \
-	step $(TCLSH) tests/test_views.tcl; \
+	step $(TCLSH) tests/test_views.tcl -expect "$(CI_INSTANCES)"; \
+	step $(TCLSH) tests/test_view_gates.tcl; \
 	step $(TCLSH) tests/verilog/tb_gen.tcl; \
 	exit $$rc
 

@@ -120,6 +120,9 @@ proc ::tst::cr::main {argv} {
     if {![dict exists $o -tag]} { dict set o -tag cace_$form }
     lassign [::tst::dut::parse $dut] n l
     set t0 [::tcl::clock::milliseconds]
+    # a missing kit stops here with one line, before any folder is written (exit 1: exit 2 means
+    # that CACE judged a result Fail)
+    if {[catch {::tst::ng::modellib} err]} { puts stderr "cace_run: error: $err"; exit 1 }
     exec tclsh [file join $root cace gen.tcl] $dut -form $form
     set ydir [expr {$form eq "long" ? [file join $root cace $dut] : [file join $root build cace $dut $form]}]
     set yaml [file join $ydir $dut.yaml]
@@ -145,7 +148,7 @@ proc ::tst::cr::main {argv} {
         }
         if {$crc ni {0 2}} { puts "FAILED: CACE exited $crc (log $log)"; incr bad }
         if {[file exists $log] && [string match {*No "spiceinit" file found*} [slurp $log]]} {
-            puts "FAILED: CACE found no spiceinit to copy into its run folders (ngspice ran with its default threads; log $log)"; incr bad
+            puts "FAILED: CACE found no spiceinit to copy into its run folders (its simulator ran with its default thread count; log $log)"; incr bad
         }
     }
     set seen {}

@@ -6,7 +6,8 @@
 #   -rshunt: the decks' .option rshunt instead of bench/lib/benches.tcl's (tests/test_rshunt.tcl);
 #   -dutnet: simulate this DUT netlist instead of the one of -source (e.g. a faulted copy);
 #   -rundir: run folder instead of build/sim/<source>/<dut>/<bench>/<tag> (parallel runs).
-# Prints RESULT lines and writes results.tcl (a dict) in the run folder.
+# Prints RESULT lines and writes results.tcl (a dict) in the run folder. A missing kit ($PDK_ROOT/$PDK,
+# ::tst::ng::kit): one `bench error:` line, exit 1, before the run folder is touched.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib sizing.tcl]
 source [file join $here .. compiler lib schgen.tcl]
@@ -76,6 +77,9 @@ proc ::tst::run::run_stb {rundir dutnet dut l corner temp vdd src} {
 proc ::tst::run::main {argv} {
     # one ngspice thread per run: each run folder's .spiceinit (::tst::ng::spiceinit)
     lassign $argv bench dut corner temp vdd
+    # the kit first: a missing one stops the run before its folder or any xschem file is written
+    ::tst::ng::modellib
+    set kit [::tst::ng::kit]
     set opts [dict create -source schematic -form short]
     foreach {k v} [lrange $argv 5 end] { dict set opts $k $v }
     ::tst::ng::check_corner $corner
@@ -101,7 +105,7 @@ proc ::tst::run::main {argv} {
     if {$bench eq "stb"} { return [run_stb $rundir $dutnet $dut $l $corner $temp $vdd $src] }
     set symfile [file join $::tst::ng::root xschem $dut.sym]
     set tpl [::tst::bench::template $bench $dut $l $nbits $symfile]
-    set vals [dict create PDK_ROOT $::env(PDK_ROOT) PDK sky130A corner $corner temperature $temp vdd $vdd \
+    set vals [dict create PDK_ROOT [file dirname $kit] PDK [file tail $kit] corner $corner temperature $temp vdd $vdd \
         DUT_path $dutnet simpath $rundir filename tb N 0 root $::tst::ng::root]
     set sch [file join $rundir tb_$bench.sch]
     set fh [open $sch w]; puts $fh [subst_cace $tpl $vals]; close $fh

@@ -15,9 +15,11 @@
 # Exit 1 if any stage fails: a child (tiler, cace_run, sweep, MC report, checker, datasheet)
 # that exits non-zero, an instance's spec check with a failure that is not on the unmet list
 # (spec/unmet.tcl; listed ones are XFAIL), or CACE judging a result Fail where the spec
-# check of the same results found no failing row.
+# check of the same results found no failing row. A missing kit ($PDK_ROOT/$PDK): one
+# `signoff: error:` line, exit 1, before any stage runs or any file is written.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root compiler lib ngspice.tcl]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib dut.tcl]
 
@@ -68,6 +70,7 @@ proc ::tst::signoff::fresh {f dut src} {
 
 proc ::tst::signoff::main {argv} {
     global root here
+    if {[catch {::tst::ng::modellib} err]} { puts stderr "signoff: error: $err"; return 1 }
     set o [dict create -form short -duts {tst_tx_s4_l1 tst_tx_s4_l4} -mc 4 -seed 1 \
         -source rcx -rebuild auto -reuse 0 -reports [file join $root build reports signoff]]
     foreach {k v} $argv { dict set o $k $v }

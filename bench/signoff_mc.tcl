@@ -57,18 +57,22 @@ proc ::tst::mcrep::main {argv} {
     set bad 0; set nruns 0; set seeds {}
     set data {}
     foreach r $results {
-        if {[dict get $r bench] ne "mc"} continue
+        if {[catch {dict get $r bench} b]} { incr bad; puts "MC results: an entry that is not a run (no bench): [string range $r 0 80]"; continue }
+        if {$b ne "mc"} continue
         if {[dict exists $r failed]} { incr bad; puts "MC run failed: [dict get $r args]"; continue }
         incr nruns
         regexp -- {-seed (\d+)} [dict get $r args] -> seed
         if {![info exists seed]} { set seed ? }
+        if {![llength [dict keys $r lane*]]} { incr bad; puts "MC run seed $seed: no lane figures" }
         foreach lk [lsort [dict keys $r lane*]] {
             set line [list $seed $lk]
             foreach c $cols {
                 lassign $c lab row k
-                set v [expr {[dict exists $r $lk $k] ? [dict get $r $lk $k] : "NaN"}]
+                if {[dict exists $r $lk $k]} { set v [dict get $r $lk $k] } else { set v MISSING }
                 lappend line $v
-                if {[string is double -strict $v] && $v eq $v} { dict lappend data $lab $v }
+                # a figure that is missing, NaN, Inf or text is not a sample: the report fails
+                if {[string is double -strict $v] && ![catch {expr {abs($v) < Inf}} fin] && $fin} { dict lappend data $lab $v } \
+                else { incr bad; puts "MC run seed $seed $lk: $lab = '$v' is not a number" }
             }
             lappend seeds $line
         }
@@ -79,7 +83,7 @@ proc ::tst::mcrep::main {argv} {
     puts $fh "# seed lane [join [lmap c $cols {lindex $c 0}]]  (SI units; [dict get $o -dut], $f)"
     foreach l [lsort -integer -index 0 $seeds] { puts $fh [join $l] }
     close $fh
-    set md [list "Mismatch Monte Carlo, [dict get $o -dut]: $nruns run(s), $bad failed (results: [file tail $f])" "" \
+    set md [list "Mismatch Monte Carlo, [dict get $o -dut]: $nruns run(s), $bad failed run(s) or figure(s) (results: [file tail $f])" "" \
         "| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
     foreach c $cols {

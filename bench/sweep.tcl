@@ -6,7 +6,8 @@
 #   BENCH@typ only at tt 27 C 1.8 V
 #   -tag T: write build/results/<source>/<dut>_T.tcl instead of <dut>_<form|mc>.tcl
 # Writes build/results/<source>/<dut>_<form>.tcl: a list of result dicts (bench mc for MC runs).
-# Exit 1 if any run failed (its result is recorded as failed).
+# Exit 1 if any run failed (its result is recorded as failed). A missing kit ($PDK_ROOT/$PDK): one
+# `sweep: error:` line, exit 1, before any run starts or any file is written.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. compiler lib ngspice.tcl]
 source [file join $here .. spec spec.tcl]
@@ -85,6 +86,7 @@ proc ::tst::sweep::prune {running} {
 }
 
 proc ::tst::sweep::main {argv} {
+    if {[catch {::tst::ng::modellib} err]} { puts stderr "sweep: error: $err"; exit 1 }
     set opts [dict create -dut tst_tx_s4_l1 -form short -benches tran,farend,stb -source schematic -mc 0 -seed 1]
     foreach {k v} $argv { dict set opts $k $v }
     set ::tst::sweep::report {}

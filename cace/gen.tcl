@@ -97,6 +97,8 @@ proc ::tst::cace::main {argv} {
     set dir [file normalize $dir]
     set b [file join build cace $dut]
     set tdir [file join $root $b templates_$form]
+    # a missing kit stops here with one line, before any folder is written
+    if {[catch {::tst::ng::modellib} err]} { puts stderr "cace/gen.tcl: error: $err"; exit 1 }
     file mkdir $dir $tdir
     # the kit's spinit plus one ngspice thread (::tst::ng::spiceinit); CACE copies the
     # file named here into each run (relative to the folder CACE is started in: the root)

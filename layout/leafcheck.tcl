@@ -11,16 +11,17 @@
 #   (g) one line per cell; exit 1 if any cell fails or (without -only) has no script.
 # Usage: tclsh layout/leafcheck.tcl ?-only {cell ...}? ?-noscript 1? ?-drawonly 1?
 #   -noscript 1: check the committed mag/<cell>.mag without re-running the script.
-#   -drawonly 1: only (a), for every cell that has a script (make layout).
+#   -drawonly 1: only (a), for every leaf cell (::tst::cells::leaf_names, or -only) (make layout);
+#       layout/cells/ also holds drawing code shared by several cells (slice_common.tcl), no cell.
+# The kit is $PDK_ROOT/$PDK (::tst::ng::kit); a missing kit, or one without the Magic, KLayout or
+# netgen files used here: one `leafcheck: error:` line, exit 2, before anything is drawn or written
+# (Magic without the kit's device generators deleted committed mag/ files).
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source compiler/lib/sizing.tcl
 source compiler/cells/cells.tcl
 source layout/lib/checks.tcl
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set tech $pdk/sky130A/libs.tech
-set out [file join $root build leaf]
-file mkdir $out
+proc die {msg} { puts stderr "leafcheck: error: $msg"; exit 2 }
 
 set only {}; set runscript 1; set drawonly 0
 foreach {k v} $argv {
@@ -33,6 +34,15 @@ foreach {k v} $argv {
 }
 set cells [expr {[llength $only] ? $only : [::tst::cells::leaf_names]}]
 
+if {[catch {::tst::ng::kit} kit]} { die $kit }
+set pdk [file tail $kit]
+set tech [file join $kit libs.tech]
+foreach f [list magic/$pdk.magicrc klayout/drc/${pdk}_mr.drc klayout/tech/$pdk.lyp netgen/${pdk}_setup.tcl] {
+    if {![file readable [file join $tech $f]]} { die "kit file not found: [file join $tech $f] (PDK_ROOT=$env(PDK_ROOT), PDK=$pdk)" }
+}
+set out [file join $root build leaf]
+file mkdir $out
+
 proc now {} { clock milliseconds }
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
@@ -43,8 +53,8 @@ proc run {log args} {
     return [list $rc $txt]
 }
 proc magic {script log} {
-    global tech
-    run $log magic -dnull -noconsole -rcfile $tech/magic/sky130A.magicrc $script </dev/null
+    global tech pdk
+    run $log magic -dnull -noconsole -rcfile $tech/magic/$pdk.magicrc $script </dev/null
 }
 
 # (a) run the cell script; it writes mag/<cell>.mag
@@ -92,9 +102,9 @@ quit -noprompt
 }
 
 proc klayout_drc {cell} {
-    global tech out
+    global tech pdk out
     file delete $out/$cell.lyrdb
-    run $out/$cell.klayout.log klayout -b -r $tech/klayout/drc/sky130A_mr.drc \
+    run $out/$cell.klayout.log klayout -b -r $tech/klayout/drc/${pdk}_mr.drc \
         -rd input=$out/$cell.gds -rd report=$out/$cell.lyrdb -rd top_cell=$cell \
         -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=4
     if {![file exists $out/$cell.lyrdb]} { error "klayout: no report" }
@@ -112,16 +122,16 @@ proc lvs {cell} {
 }
 
 proc png {cell} {
-    global root out tech
+    global root out tech pdk
     run $out/$cell.png.log klayout -zz -r $root/layout/leafpng.py -rd input=$out/$cell.gds \
-        -rd output=$out/$cell.png -rd lyp=$tech/klayout/tech/sky130A.lyp
+        -rd output=$out/$cell.png -rd lyp=$tech/klayout/tech/$pdk.lyp
     return [file exists $out/$cell.png]
 }
 
 if {$drawonly} {
     set rc 0
-    foreach f [lsort [glob -nocomplain layout/cells/*.tcl]] {
-        set cell [file rootname [file tail $f]]
+    foreach cell $cells {
+        if {![file exists layout/cells/$cell.tcl]} { puts "$cell: no layout/cells/$cell.tcl"; set rc 1; continue }
         if {[catch {draw $cell} e]} { puts "$cell: $e"; set rc 1 } else { puts "$cell: mag/$cell.mag" }
     }
     exit $rc

@@ -82,6 +82,11 @@ namespace eval ::tst::unmet {
          cpu "measured for the one-tile forms (2-core CI, 2026-12-17): schematic tran 65 s (1s), re-tile ~20 s, R-C tran 105 s (1l); 1a and 1la cost the same (make faults)"
          reason "CI budget; extras beside the brief's one-tile fault"
          attempts {} probe {expr {![regexp {\m1a\M|\m1la\M} [makevar FAULTS_CI]]}}}
+        {id ci-rshunt-rcx kind ci
+         what "the rshunt comparison (1e12 against 1e14) on the R-C view of tst_tx_s4_l1 (tran and stb, tt 27 C 1.8 V, short form) is not in make test"
+         cpu "measured 2026-12-18: tran 95 s wall per run, 182 s CPU for both; stb 112 s CPU for both; make test's R-C tran runs through CACE, so no run folder can stand in for the 1e12 run"
+         reason "CI budget; make rshunt-rcx runs it (PASS 2026-12-18, largest move trise -0.26 ps against 5 ps; docs/rshunt.md)"
+         attempts {} probe {expr {![regexp {test_rshunt.tcl [^\n]*-source rcx} [recipe test]]}}}
         {id ci-sweep kind ci
          what "make sweep (N 2 3 4 8 16 x L 1 2 4: tile, DRC, LVS, structure) is not in make test; layout-ci builds s4_l1, s4_l4, s2_l1, s16_l1"
          cpu "measured 2026-12-16: make sweep 443 s wall on 6 jobs for all 15 instances (72-194 s per instance under load); the 11 outside layout-ci were not timed alone"

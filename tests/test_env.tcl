@@ -15,7 +15,9 @@
 #    characterisation (::tst::char::run) hands it one folder per corner.
 # 4. .gitignore holds *.spef *.def *.log.
 # 5. make deps names a missing tool in one line (each tool of the Makefile's DEPS_TOOLS left out
-#    of PATH in turn), and passes with all of them.
+#    of PATH in turn), and passes with all of them; DEPS_TOOLS is exactly the project's tool set;
+#    a klayout without Ruby or without Python and a python3 without venv or ensurepip (stubs on
+#    PATH) each fail make deps with one line naming the missing piece.
 # Every check is also run on planted wrong input (a raw ngspice call, a .spiceinit with 2
 # threads, a shared folder, a .gitignore without *.def, a PATH without the tool), which must
 # FAIL. Exit 1 on any failure.
@@ -201,7 +203,14 @@ check "planted .gitignore without *.def: named" [expr {[ignores_missing "*.spef\
 # --- 5. make deps names a missing tool ----------------------------------------------------------
 set make [auto_execok make]
 set tools [exec $make -s -C $root --no-print-directory --eval {print-deps-tools: ; @echo $(DEPS_TOOLS)} print-deps-tools]
-check "Makefile DEPS_TOOLS names the tools ([llength $tools])" [expr {[llength $tools] >= 9 && "iverilog" in $tools && "klayout" in $tools}] $tools
+# exactly the tools the project calls: the EDA tools, tclsh, iverilog + vvp (tests/verilog), git,
+# python3 (build/venv, layout/leafpng.py's KLayout aside); the same list as the Makefile's text
+set want {ngspice xschem magic netgen klayout tclsh iverilog vvp git python3}
+set parsed [expr {[regexp -line {^DEPS_TOOLS\s*:?=\s*(.*)$} [slurp [file join $root Makefile]] -> v] ? $v : ""}]
+proc same_set {a b} { expr {[lsort $a] eq [lsort $b] && [llength [lsort -unique $a]] == [llength $a]} }
+check "Makefile DEPS_TOOLS is exactly {$want}" [expr {[same_set $tools $want] && [same_set $parsed $want]}] "make: $tools; text: $parsed"
+check "planted DEPS_TOOLS without vvp / with a tool twice: not the set" \
+    [expr {![same_set [lsearch -all -inline -not $want vvp] $want] && ![same_set [concat $want git] $want]}]
 # a PATH of links to every tool but one (and to nothing else the tool loop needs)
 proc pathwithout {skip} {
     set d [file join $::out path_no_$skip]
@@ -227,6 +236,104 @@ foreach t $tools {
 }
 lassign [deps_tools $::env(PATH)] rc lines
 check "make deps-tools with every tool: exit 0" [expr {$rc == 0}] [join $lines \n]
+# A tool that is there but lacks a piece: stubs in front of the full PATH, make deps-tools (deps'
+# first prerequisite: a check that failed to fail would go on to build build/venv). KLayout without Ruby (a
+# klayout that prints nothing, one that fails), with Ruby but without Python (answers only the .rb
+# probe); python3 without venv or ensurepip (the real python3 with a module of that name that fails
+# to import in front of the standard library, as on Debian without python3-venv). make deps must
+# fail with one line naming the missing piece.
+set py [exec python3 -c {import sys; print(sys.executable)}]
+set stubs [list \
+    "klayout printing nothing" klayout "#!/bin/sh\nexit 0\n" "*missing tool: klayout with Ruby*" \
+    "klayout failing" klayout "#!/bin/sh\necho 'klayout: no such file' >&2\nexit 1\n" "*missing tool: klayout with Ruby*" \
+    "klayout without Python" klayout "#!/bin/sh\ncase \"\$3\" in *.rb) echo 'klayout ruby ok';; *) echo 'ERROR: no Python support' >&2; exit 1;; esac\n" \
+        "*missing tool: klayout with Python*" \
+    "python3 without venv" python3 "#!/bin/sh\nPYTHONPATH=@NOMOD@ exec @PY@ \"\$@\"\n" "*missing tool: python3-venv*" \
+    "python3 without ensurepip" python3 "#!/bin/sh\nPYTHONPATH=@NOMOD@ exec @PY@ \"\$@\"\n" "*missing tool: python3-venv*"]
+foreach {what tool text want} $stubs {
+    set d [file join $out stub_[string map {" " _} $what]]
+    set mod [expr {[string match "*ensurepip" $what] ? "ensurepip" : "venv"}]
+    spit [file join $d nomod $mod __init__.py] "raise ModuleNotFoundError('No module named $mod (planted)')\n"
+    spit [file join $d bin $tool] [string map [list @NOMOD@ [file join $d nomod] @PY@ $py] $text]
+    file attributes [file join $d bin $tool] -permissions 0755
+    set rc [catch {exec env PATH=[file join $d bin]:$::env(PATH) $make -s -C $root --no-print-directory deps-tools 2>@1} txt]
+    regsub {\n?child process exited abnormally$} $txt {} txt
+    set lines [lsearch -all -inline -not -regexp [split [string trim $txt] \n] {^make(\[\d+\])?: \*\*\*}]
+    check "make deps(-tools) with $what: one line naming it, exit != 0" \
+        [expr {$rc != 0 && [llength $lines] == 1 && [string match $want [lindex $lines 0]]}] "rc $rc: $txt"
+}
+check "make deps runs deps-tools first" [regexp -line {^deps:\s+deps-tools\M} [slurp [file join $root Makefile]]]
+# control: the python3 stub without a planted module imports venv and ensurepip
+set d [file join $out stub_python3_control]
+spit [file join $d bin python3] "#!/bin/sh\nPYTHONPATH=[file join $d nomod] exec $py \"\$@\"\n"
+file attributes [file join $d bin python3] -permissions 0755
+check "control: the python3 stub without a planted module imports venv, ensurepip" \
+    [expr {![catch {exec [file join $d bin python3] -c {import venv, ensurepip}} e]}] $e
+
+# --- 6. requirements.txt: pinned, and it covers what the project takes from Python ---------------
+# Every requirement line is `name==version`. The project's Python packages: the top-level modules
+# every tracked .py file imports, less the standard library (python3's sys.stdlib_module_names) and
+# pya (KLayout's own module: layout/leafpng.py runs inside klayout), and the programs the Tcl flow
+# runs from build/venv/bin (cace). Names compared as pip does (case, - _ . alike).
+proc pipname {n} { string tolower [regsub -all {[-_.]+} $n -] }
+# requirement text -> {pinned {name ..} unpinned {line ..}}
+proc reqs {text} {
+    set pinned {}; set bad {}
+    foreach l [split $text \n] {
+        set l [string trim [regsub {#.*$} $l ""]]
+        if {$l eq ""} continue
+        if {[regexp {^([A-Za-z0-9][A-Za-z0-9._-]*)(\[[^]]*\])?==[0-9][0-9A-Za-z.+!-]*$} $l -> n]} { lappend pinned [pipname $n] } else { lappend bad $l }
+    }
+    list pinned $pinned unpinned $bad
+}
+# top-level modules a Python text imports
+proc py_imports {text} {
+    set m {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*from\s+([A-Za-z_]\w*)[\w.]*\s+import\M} $l -> n]} { lappend m $n; continue }
+        if {[regexp {^\s*import\s+([^#]+)} $l -> list]} {
+            foreach x [split $list ,] { lappend m [lindex [split [lindex [string trim $x] 0] .] 0] }
+        }
+    }
+    lsort -unique $m
+}
+# programs run from the venv: `build venv bin X` (file join) or build/venv/bin/X; comment lines aside
+proc venv_programs {text} {
+    set p {}
+    set code [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    foreach {- x} [regexp -all -inline {venv(?:\s+bin\s+|/bin/)([A-Za-z][\w-]*)} $code] {
+        if {$x ni {python python3 pip pip3}} { lappend p $x }
+    }
+    lsort -unique $p
+}
+set stdlib [concat [exec python3 -c {import sys; print(" ".join(sorted(sys.stdlib_module_names)))}] pya]
+set needed {}
+foreach f $files {
+    set p [file join $root $f]
+    if {![file isfile $p]} continue
+    if {[string match *.py $f]} {
+        foreach n [py_imports [slurp $p]] { if {$n ni $stdlib} { lappend needed [pipname $n] } }
+    } elseif {[regexp {\.tcl$|(^|/)Makefile$} $f] && $f ne "tests/test_env.tcl"} {
+        # (this file's planted lines name programs that are no part of the flow)
+        lappend needed {*}[venv_programs [slurp $p]]
+    }
+}
+set needed [lsort -unique $needed]
+set r [reqs [slurp [file join $root requirements.txt]]]
+check "requirements.txt: every line pinned with ==" [expr {[llength [dict get $r unpinned]] == 0 && [llength [dict get $r pinned]]}] \
+    "not pinned: [dict get $r unpinned]"
+set miss [lmap n $needed { expr {$n in [dict get $r pinned] ? [continue] : $n} }]
+check "requirements.txt covers the project's Python packages ($needed)" \
+    [expr {[llength $miss] == 0 && [llength $needed] >= 3}] "missing: $miss"
+foreach n {cace matplotlib numpy} { check "the scan finds $n" [expr {$n in $needed}] $needed }
+# planted: an unpinned or loose line, a package imported but not listed, a venv program not listed
+foreach l {numpy matplotlib>=3.11 cace~=2.13 {numpy == 2.4.6}} {
+    check "planted requirement '$l': not pinned" [expr {[dict get [reqs "cace==2.13.0\n$l\n"] unpinned] eq [list $l]}]
+}
+check "planted imports: scipy (from), yaml (import a, b), not os" \
+    [expr {[py_imports "import os, yaml.x as y\nfrom scipy.signal import welch\n# import nope\n"] eq {os scipy yaml}}]
+check "planted venv program: build/venv/bin/volare, not pip, not in a comment" \
+    [expr {[venv_programs "exec build/venv/bin/volare; \[file join \$root build venv bin pip\]\n  # build/venv/bin/nope\n"] eq {volare}}]
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

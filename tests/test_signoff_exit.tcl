@@ -126,6 +126,32 @@ spit [file join $rf RUN_planted summary.md] [join $lines \n]
 lassign [cace_run $rf] rc out
 check "cace_run: the same summary.md ungarbled: exit 0" [expr {$rc == 0}] "rc $rc: [lindex [split $out \n] end]"
 
+# ---- A2. the MC report (bench/signoff_mc.tcl) on planted results -----------------------------
+# two seeds with unequal figures in both orders: min/max of each column, the swing's upper limit
+# on the larger data state (mc_swing.vod_max); a NaN figure, a missing figure and an entry that is
+# not a run each exit 1 naming it
+proc mcrun {seed vod vmax} { dict create bench mc corner tt_mm temp 27 vdd 1.8 args [list tran x -seed $seed] \
+    lane0 [dict create vod $vod vod_max $vmax vocm_err 0.01 dcd 1e-12] }
+proc mcrep {name rs} {
+    global tmp root
+    set f [file join $tmp mc_$name.tcl]; spit $f [list set results $rs]\n
+    set rc [catch {exec tclsh [file join $root bench signoff_mc.tcl] -results $f -dut tst_tx_s4_l1 -out [file join $tmp mc_$name] 2>@1} out]
+    return [list $rc $out]
+}
+foreach {order rs} [list "1 2" [list [mcrun 1 0.330 0.360] [mcrun 2 0.340 0.372]] "2 1" [list [mcrun 2 0.340 0.372] [mcrun 1 0.330 0.360]]] {
+    lassign [mcrep ord[string map {" " ""} $order] $rs] rc out
+    check "MC report (seeds $order): mc_swing min 330 max 340, mc_swing.vod_max min 360 max 372, exit 0" \
+        [expr {$rc == 0 && [string match "*MC mc_swing 2 335 * 330 340*" $out] && [string match "*MC mc_swing.vod_max 2 366 * 360 372*" $out]}] "rc $rc: $out"
+}
+foreach {name rs why} [list \
+    "a NaN figure" [list [mcrun 1 0.330 0.360] [mcrun 2 NaN 0.372]] "*seed 2 lane0: mc_swing = 'NaN' is not a number*" \
+    "a missing figure" [list [mcrun 1 0.330 0.360] [apply {{d} {dict unset d lane0 vod_max; set d}} [mcrun 2 0.34 0.37]]] "*seed 2 lane0: mc_swing.vod_max = 'MISSING' is not a number*" \
+    "a run without lane figures" [list [mcrun 1 0.330 0.360] [dict remove [mcrun 2 0.34 0.37] lane0]] "*seed 2: no lane figures*" \
+    "an entry that is not a run" [list [mcrun 1 0.330 0.360] {foo bar}] "*not a run (no bench)*"] {
+    lassign [mcrep [string map {" " _} $name] $rs] rc out
+    check "MC report: $name: exit 1 ([string trim $why *])" [expr {$rc == 1 && [string match $why $out]}] "rc $rc: $out"
+}
+
 # ---- B. signoff.tcl main with stub children ----------------------------------------------
 # stub codes per child script; check_spec writes its -md with the given table status
 proc signoff {codes {mdstatus PASS}} {

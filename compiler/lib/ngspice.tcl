@@ -58,9 +58,11 @@ proc ::tst::ng::command {rundir deck {log ""}} {
 }
 
 # Run one deck in its run folder (command); output to log in rundir. Returns 1 when ngspice
-# exited 0 (callers that judge by the files the deck writes may ignore it).
+# exited 0 (callers that judge by the files the deck writes may ignore it). A missing kit is an
+# error (from spiceinit, outside the catch): it is not an ngspice failure with no log to see.
 proc ::tst::ng::batch {rundir deck {log ngspice.log}} {
-    expr {![catch {exec {*}[command $rundir $deck $log]}]}
+    set c [command $rundir $deck $log]
+    expr {![catch {exec {*}$c}]}
 }
 
 # Run several decks in parallel (one ngspice process each, at most $jobs at once), each in its

@@ -12,7 +12,9 @@ point failed on the R-C views and on the s4_l4 schematic.
 27 C 1.8 V in the short form (127 PRBS7 bits, the run `make test`'s sim stage makes at these
 conditions), once with rshunt=1e12 and once with 1e14, side by side (one ngspice thread each).
 bench/signoff_validate.tcl judges every figure of the result dict against its tolerances for a
-change of simulator setting. Before this comparison it had no tolerance for vod1, vod0, vod_min,
+change of simulator setting. `-bench stb` compares the loop-gain bench instead (below) and
+`-source rcx` runs either bench on the R-C view; the table goes to
+build/rshunt/<source>/<bench>/compare.md. Before this comparison it had no tolerance for vod1, vod0, vod_min,
 vcm and idd. They now take the tolerance of the figure each one derives from (vod, vocm_err,
 idd_lane).
 
@@ -49,8 +51,12 @@ eye, edges, CM, ripple and supply current agree to far better than the tolerance
 steady-state move is tfall, by 0.33 ps against 5 ps. The CM settling time moves by 109 ns against
 a 20 ns tolerance. Both values are well inside the 1.0 us limit (spec row cm_settle). Because of
 this, `make rshunt-test` failed with that start, and the start was changed (below). `make gates` runs
-`tests/test_rshunt.tcl -selftest 1`: the `-rshunt` plumbing and the judge on planted results,
-where each figure just inside its tolerance passes and just past it fails.
+`tests/test_rshunt.tcl -selftest 1`: the `-rshunt` plumbing (transient and loop-gain decks) and
+the judge on planted results of both benches, where each figure moved up or down just inside its
+tolerance passes and just past it fails with a FAIL line that names that figure and no other; a
+garbled reference, a reference or run without a figure, lane or bench, and a NaN or text figure
+each fail with a line naming the file or the figure (bench/signoff_validate.tcl exits 1 with
+`FAIL: <figure>: <reason>`, no traceback).
 
 ## Why settle moves: rshunt sets the start state
 
@@ -104,3 +110,55 @@ The judge catches a wrong reference: given the old deck's tt run (VDD present at
 first run, `make rshunt-test` fails on settle (423.4 ns against 355.6 ns) and names the deck
 line that differs (the `Vdd` source). `make test` runs the comparison after its sim stage
 (one extra schematic run, about 105 s on one core).
+
+## The loop-gain bench (stb)
+
+The loop-gain decks (bench/lib/stb.tcl: the settling transient and the AC deck of each lane) take
+the same `.option rshunt` card (bench/run.tcl `::tst::run::view_options`, `-rshunt` overrides it).
+Its settling transient starts at full supply, so rshunt sets its start state too; the loop gain is
+taken at the settled point. bench/signoff_validate.tcl judges the three figures with 0.5 deg
+(phase margin), 0.2 dB (low-frequency gain) and 2 % (unity-gain frequency, relative): the phase
+margin limit is 45 deg (spec row cm_pm), gain and UGF are information rows.
+
+Measured 2026-12-18, clone of commit 87e0922 with this comparison's test files, tt 27 C 1.8 V,
+lane 0, one ngspice thread per run, two runs side by side
+(`tclsh tests/test_rshunt.tcl -bench stb [-source rcx] -alt 1e14`):
+
+| view | figure | tolerance | rshunt=1e12 | rshunt=1e14 | difference |
+|---|---|---|---|---|---|
+| schematic | pm_deg | 0.5 deg | 113.983 deg | 113.982 deg | -0.0006 deg |
+| schematic | gain_db | 0.2 dB | 18.8017 dB | 18.8017 dB | -0.000002 dB |
+| schematic | ugf_hz | 2 % | 1329.72 MHz | 1329.74 MHz | +0.011 MHz (+0.0008 %) |
+| R-C | pm_deg | 0.5 deg | 131.2 deg | 131.2 deg | -0.0002 deg |
+| R-C | gain_db | 0.2 dB | 17.96 dB | 17.96 dB | -0.00001 dB |
+| R-C | ugf_hz | 2 % | 398.2 MHz | 398.2 MHz | +0.003 MHz |
+
+Every loop-gain figure holds at 1e14. Runtimes: schematic 33 s and 34 s wall per run, 65 s CPU for
+both; with `-reference build/sim/schematic/tst_tx_s4_l1/stb/tt_27_1.8` (the run make test's sim
+stage makes) only the second run: 35 s wall, 34 s CPU; make test runs it that way (stage
+`rshunt stb`). R-C view: 59 s and 57 s wall, 112 s CPU for
+both. A reference's decks must equal the second run's but for rshunt, the run folder and the AC
+deck's held value of the floating node (`Vh<k>`, measured by the settling transient: 0.9045673 V
+at 1e12, 0.9045674 V at 1e14).
+
+## The R-C view (tran)
+
+Measured 2026-12-18, same clone, `tclsh tests/test_rshunt.tcl -bench tran -source rcx -alt 1e14`
+(R-C view of tst_tx_s4_l1 from `make netlist views`, tt 27 C 1.8 V, short form, power-up deck):
+PASS, every figure within tolerance.
+
+| figure | tolerance | rshunt=1e12 | rshunt=1e14 | difference |
+|---|---|---|---|---|
+| settle | 20 ns | 372.80 ns | 372.83 ns | +0.03 ns |
+| trise | 5 ps | 177.37 ps | 177.11 ps | -0.26 ps |
+| vcm_pp | 5 mV | 58.69 mV | 58.89 mV | +0.20 mV |
+| eye_w | 5 ps | 991.12 ps | 991.31 ps | +0.19 ps |
+| jitter | 5 ps | 8.879 ps | 8.687 ps | -0.19 ps |
+| vod | 1 mV | 348.5 mV | 348.5 mV | +0.001 mV |
+| idd | 0.5 % | 9.910 mA | 9.909 mA | -0.0011 % |
+| every other figure | | | | <= 0.036 mV, 0.05 ps |
+
+The largest move is trise, 0.26 ps against 5 ps (5 % of the tolerance). Runtimes: 95 s wall
+each, 182 s CPU for both (one thread each, side by side). This comparison is not in `make test`
+(CI budget): `make rshunt-rcx` runs it, and the unmet list (spec/unmet.tcl) carries it as
+ci-rshunt-rcx.
