@@ -228,8 +228,10 @@ structure-test:
 	$(TCLSH) tests/test_structure.tcl $(SLICES) $(LANES)
 # The other layout gates just past their limits (issue 15): 50 KB view limit (51,200 bytes fail,
 # 51,199 pass), EM margin (target x (1 -/+ 1e-3)), DRC of a copy of the tiled tst_tx_s4_l1 with
-# one metal1 spacing a grid step under m1.2 (both decks, by rule name; make tile first) and fill
-# density a grid step under the kit's minimum window (bench/signoff_fill.tcl on planted layouts).
+# one metal1 spacing a grid step under m1.2 (both decks, by rule name; make tile first), each deck
+# failing alone and its report missing, cut short or garbled (replayed tool outputs), and fill
+# density a grid step past the kit window on each side, the density deck, the DRC of the filled
+# layout and missing or garbled reports (bench/signoff_fill.tcl on planted layouts).
 layout-gates-test:
 	$(TCLSH) tests/test_layout_gates.tcl
 

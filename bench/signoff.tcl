@@ -87,6 +87,14 @@ proc ::tst::signoff::main {argv} {
     set cacefail [dict create]
     set skipped [lmap r [::tst::spec::rows] {expr {[dict get $r bench] ni [concat $benches area mc] ? [dict get $r id] : [continue]}}]
     if {[llength $skipped]} { lappend notes "rows not checked in this form (bench not run): [join $skipped {, }]" }
+    # the benches' templates read the instance's xschem symbol, which only the committed
+    # instances have in a clean clone (make netlist SLICES=.. LANES=.. writes the others)
+    foreach dut [dict get $o -duts] {
+        lassign [::tst::dut::parse $dut] n l
+        if {![file exists [file join $root xschem $dut.sym]]} {
+            incr fails [stage "schematics $dut" { exec make -s -C $root netlist SLICES=$n LANES=$l >@stdout 2>@stderr }]
+        }
+    }
     if {$src eq "rcx"} {
         foreach dut [dict get $o -duts] {
             lassign [::tst::dut::parse $dut] n l

@@ -73,6 +73,7 @@ proc magic_side {cell} {
 cd @MAG@
 load @CELL@ -silent
 select top cell
+puts "RESULT cellbox [box values]"
 # extract before DRC: after `drc style drc(full)` the extraction found no devices
 extract path @OUT@/ext
 extract all

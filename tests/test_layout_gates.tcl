@@ -12,11 +12,21 @@
 #          build/test_drc/: two metal1 squares one manufacturing grid step closer than the kit's
 #          m1.2 spacing must fail in both decks by rule name (Magic met1.2, KLayout m1.2) and only
 #          there; the same squares at m1.2 exactly pass, and so does the unplanted copy (same copy
-#          + GDS write). Needs `make tile` (4 1).
-#   fill   bench/signoff_fill.tcl -gds on a small planted layout (build/test_fill/): stripes on
-#          li1 and metal1..5, each layer's density one grid step over the kit's minimum window
-#          density (read by signoff_fill's kit_limits) in the control, metal1 one step under it in
-#          the planted case; the stripes leave no room for a fill square, so fill adds nothing.
+#          + GDS write). Then the same step on those runs' outputs, replayed by stand-in magic and
+#          klayout commands first on PATH: one deck failing while the other is clean (each way),
+#          Magic printing no count, Magic's count 0 beside its rule lines, KLayout's report cut
+#          inside <items>, no KLayout report: each must exit non-zero with one FAIL line naming
+#          that deck; the clean replay passes. Needs `make tile` (4 1).
+#   fill   bench/signoff_fill.tcl -gds on small planted layouts (build/test_fill/): stripes on li1
+#          and metal1..5, each layer one grid step inside its kit window (read by signoff_fill's
+#          kit_limits; li1, met1, met3 at the minimum side, met2, met4, met5 at the maximum side)
+#          in the control; metal1 one step under its minimum (window check fails on met1 alone),
+#          metal2 one step over its maximum (window check on met2 and the kit density deck's
+#          m2.pd.1d alone), a 0.10 um poly square (the filled layout's DRC alone, poly.1a); the
+#          stripes leave no room for a fill square, so fill adds nothing. Missing or garbled
+#          input: no GDS, and signoff_fill's judge on copies of the control's results with a
+#          layer's line removed, a density file garbled or missing, the density deck's report cut
+#          or missing, the DRC report garbage: that check alone must fail.
 # Library mode (`set ::layout_gates_lib 1; source tests/test_layout_gates.tcl`): kit_space only.
 # Exit 1 when any case does not come out as it must.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -76,7 +86,7 @@ if {"views" in $only} {
         file mkdir $d/$case
         set fh [open $d/$case/view.txt w]; fconfigure $fh -translation binary; puts -nonewline $fh [string repeat x $size]; close $fh
         set big [view_oversize $d/$case/view.txt]
-        lassign [run tclsh [file join $root tests test_views.tcl] $d/$case] rc out
+        lassign [run tclsh [file join $root tests test_views.tcl] $d/$case -sizes-only] rc out
         set reason [expr {[regexp -line {^FAIL >= 50 KB: .*$} $out m] ? $m : ""}]
         set ok [expr {$big == $want && $rc == $want && ($want ? $reason ne "" : $reason eq "")}]
         verdict "views $case: [file size $d/$case/view.txt] bytes" $ok "view_oversize $big, test_views exit $rc (want $want)[expr {$reason ne "" ? "; $reason" : ""}]"
@@ -166,9 +176,51 @@ if {"drc" in $only} {
         }
         if {!$ok} { puts [indent $out] }
     }
+    # the same step on the tools' outputs of the runs above, replayed by stand-ins for magic and
+    # klayout (build/test_drc/<case>/bin/, first on PATH): one deck fails while the other is
+    # clean, Magic printed no count or a count of 0 beside its rule lines, the KLayout report is
+    # cut inside <items> or not written. Each must fail naming that deck alone; the replay of the
+    # two clean outputs must pass.
+    set D [file join $root build test_drc]
+    set mclean [slurp $D/control/drc.log]; set mbad [slurp $D/planted/drc.log]
+    set kclean [slurp $D/control/$cell.lyrdb]; set kbad [slurp $D/planted/$cell.lyrdb]
+    set replays [list \
+        replay_clean   $mclean $kclean    0 {}       {} "both decks' clean outputs replayed" \
+        klayout_only   $mclean $kbad      1 KLayout {KLayout sky130A_mr.drc: * item(s) (m1.2 *)} "Magic clean, KLayout's report with the m1.2 item" \
+        magic_only     $mbad   $kclean    1 Magic   {Magic drc(full): * error tile(s), 1 rule(s)} "Magic's output with met1.2, KLayout clean" \
+        magic_nocount  [regsub -line {^RESULT drc .*$} $mclean {}] $kclean 1 Magic {Magic drc(full): printed no count*} "Magic's clean output without its RESULT drc line" \
+        magic_count0   [regsub -line {^RESULT drc .*$} $mbad {RESULT drc 0}] $kclean 1 Magic {Magic drc(full): count 0 but * box(es) under 1 rule(s)*} "Magic's met1.2 output with its count set to 0" \
+        klayout_cut    $mclean [string range $kclean 0 [expr {[string first <items> $kclean]+7}]] 1 KLayout {KLayout sky130A_mr.drc: KLayout report $cell.lyrdb: cut short*} "KLayout's clean report cut inside <items>" \
+        klayout_none   $mclean ""         1 KLayout {KLayout sky130A_mr.drc: KLayout report $cell.lyrdb: missing} "KLayout wrote no report" \
+    ]
+    set cmds {}
+    foreach {case mo ko want deck pat why} $replays {
+        set d $D/$case
+        file delete -force $d; file mkdir $d/gds $d/bin
+        file copy $D/control/$cell.mag $d/; file copy $D/control/gds/$cell.gds $d/gds/
+        spit $d/magic.out $mo
+        spit $d/bin/magic "#!/bin/sh\ncat '$d/magic.out'\n"
+        if {$ko ne ""} {
+            spit $d/klayout.out $ko
+            spit $d/bin/klayout "#!/bin/sh\nfor a in \"\$@\"; do case \"\$a\" in report=*) cp '$d/klayout.out' \"\${a#report=}\";; esac; done\n"
+        } else { spit $d/bin/klayout "#!/bin/sh\nexit 0\n" }
+        file attributes $d/bin/magic -permissions 0755; file attributes $d/bin/klayout -permissions 0755
+        lappend cmds [list env PATH=$d/bin:$::env(PATH) tclsh [file join $root compiler tiler build.tcl] 4 1 -steps drc -work $d]
+    }
+    set t0 [clock milliseconds]
+    set res [runpar $cmds]
+    puts [format "drc: %d replays in %.1f s" [llength $cmds] [expr {([clock milliseconds]-$t0)/1e3}]]
+    foreach {case mo ko want deck pat why} $replays r $res {
+        lassign $r rc out
+        set fl [lmap {- f} [regexp -all -inline -line "^FAIL drc $cell: (.*)\$" $out] {set f}]
+        set pat [subst -nocommands $pat]
+        set ok [expr {$want ? ($rc != 0 && [llength $fl] == 1 && [string match $pat [lindex $fl 0]]) : ($rc == 0 && ![llength $fl])}]
+        verdict "drc $case ($why)" $ok "exit $rc (want [expr {$want ? "non-zero, $deck named alone" : 0}])[expr {[llength $fl] ? "; [join $fl { | }]" : ""}]"
+        if {!$ok} { puts [indent $out] }
+    }
 }
 
-# --- fill density just under the kit's minimum window density --------------------------------
+# --- fill: density one grid step past the kit's window, each side; the other sub-checks ------------
 if {"fill" in $only} {
     set lim [kit_limits $pdk]
     set d [file join $root build test_fill]
@@ -191,17 +243,35 @@ if {"fill" in $only} {
         }
         return $o
     }
+    # a layer's stripe width (grid steps of W) one step past or inside a side of its window:
+    # min- under the minimum, min+ over it, max- under the maximum, max+ over it
+    proc level {k lv} {
+        global lim nw
+        set at [expr {[dict get $lim $k [string range $lv 0 2]]*$nw}]
+        expr {[string index $lv 3] eq "+" ? int(floor($at+1e-9))+1 : int(ceil($at-1e-9))-1}
+    }
+    # the control: every layer one step inside its window, li1, met1, met3 at the minimum side,
+    # met2, met4, met5 at the maximum side; each planted case moves one layer one step out, or adds
+    # a 0.10 um poly square (poly.1a, width 0.15 um) for the DRC of the filled layout. Per case the
+    # lines that must fail (signoff_fill's "-> FAIL" lines; every other judged line must pass).
+    set base {LI min+ MET1 min+ MET2 max- MET3 min+ MET4 max- MET5 max-}
+    set fcases [list \
+        under   [dict replace $base MET1 min-] "" {{* met1  density *}} \
+        over    [dict replace $base MET2 max+] "" {{* met2  density *} {* kit density deck *: 1 items (m2.pd.1d 1) -> FAIL}} \
+        control $base "" {} \
+        drc     $base "box 1um 1um 1.1um 1.1um\npaint poly\n" {{* KLayout sky130A_mr.drc *: * items (poly.1a *) -> FAIL}} \
+    ]
     set cmds {}; set plans {}
-    foreach {case under} {planted MET1 control ""} {
+    foreach {case lv extra -} $fcases {
         set dut tst_fill_$case
         set sc "cd [list $d]\nload $dut -silent\n"
         set plan {}
         foreach {k ly} $layers {
-            set at [expr {[dict get $lim $k min]*$nw}]   ;# the minimum, in grid steps of the width
-            set s [expr {$k eq $under ? int(ceil($at-1e-9))-1 : int(floor($at+1e-9))+1}]
+            set s [level $k [dict get $lv $k]]
             lappend plan [format "%s %.4f%%" [string tolower $k] [expr {100.0*$s/$nw}]]
             foreach b [stripes $s] { append sc "$b\npaint $ly\n" }
         }
+        if {$extra ne ""} { append sc $extra; lappend plan "poly 0.10 um square" }
         append sc "gds write [list $d/$dut.gds]\nquit -noprompt\n"
         spit $d/$dut.tcl $sc
         magic $d/$dut.tcl $d/$dut.log
@@ -211,12 +281,21 @@ if {"fill" in $only} {
     }
     set t0 [clock milliseconds]
     set res [runpar $cmds]
-    set dt [format %.1f [expr {([clock milliseconds]-$t0)/1e3}]]
-    foreach case {planted control} want {1 0} plan $plans r $res {
+    puts [format "fill: %d layouts checked in %.1f s (two at a time)" [llength $cmds] [expr {([clock milliseconds]-$t0)/1e3}]]
+    # exactly the expected lines fail (each matching its pattern), all the other judged lines pass:
+    # 8 judged lines (density deck, 6 layers, DRC), 3 when a density file cannot be read (one
+    # window line instead of the 6 layers)
+    proc fails_as {lines want} {
+        set failed [lsearch -all -inline $lines "*-> FAIL"]
+        set npass [llength [lsearch -all -inline $lines "*-> PASS"]]
+        if {[llength $failed] != [llength $want]} { return 0 }
+        foreach p $want { if {[llength [lsearch -all -inline $failed $p]] != 1} { return 0 } }
+        return [expr {[llength $failed] + $npass == ([llength [lsearch -all -inline $want "* window density: *"]] ? 3 : 8)}]
+    }
+    foreach {case lv extra want} $fcases plan $plans r $res {
         set dut tst_fill_$case
         lassign $r rc out
-        set failed [regexp -all -inline -line {^.*-> FAIL$} $out]
-        set m1 [regexp -inline -line {^\S+\s+met1\s+density.*$} $out]
+        set lines [split $out \n]
         # signoff_fill's own density files: drawn = filled on every layer
         set nofill 0
         if {![catch {list [readdens $d/$dut/density_nofill.txt] [readdens $d/$dut/density.txt]} dd]} {
@@ -224,13 +303,40 @@ if {"fill" in $only} {
             set nofill [expr {[dict size $d1] == 6}]
             dict for {k v} $d1 { if {[lindex $v 1] != [lindex [dict get $d0 $k] 0]} { set nofill 0 } }
         }
-        if {$want} {
-            set ok [expr {$rc == 1 && $nofill && [llength $failed] == 1 && [string match "* met1 *" [lindex $failed 0]]}]
-        } else {
-            set ok [expr {$rc == 0 && $nofill && ![llength $failed]}]
-        }
-        verdict "fill $case ([join $plan {, }])" $ok "signoff_fill exit $rc (want $want), fill added nothing: $nofill; [expr {$want ? [join $failed {; }] : [string trim [lindex $m1 0]]}] ($dt s)"
+        set ok [expr {$rc == ([llength $want] ? 1 : 0) && $nofill && [fails_as $lines $want]}]
+        set failed [lsearch -all -inline $lines "*-> FAIL"]
+        verdict "fill $case ([join $plan {, }])" $ok "signoff_fill exit $rc (want [expr {[llength $want] ? 1 : 0}]), fill added nothing: $nofill; [expr {[llength $failed] ? [join $failed {; }] : "all 8 checks PASS"}]"
         if {!$ok} { puts [indent $out] }
+    }
+    # missing or garbled input: signoff_fill without its GDS (exit 1, named), and signoff_fill's
+    # judge (the proc that reads the reports) on copies of the control's results with one file
+    # removed, cut or garbled: that check alone fails. The unchanged copy must pass.
+    lassign [run tclsh [file join $root bench signoff_fill.tcl] -gds $d/none.gds -out $d tst_fill_nogds] rc out
+    set ok [expr {$rc == 1 && [regexp -line {^FAIL tst_fill_nogds: no \S+none.gds} $out]}]
+    verdict "fill no GDS (-gds of a missing file)" $ok "signoff_fill exit $rc (want 1); [string trim [lindex [regexp -inline -line {^FAIL.*$} $out] 0]]"
+    set C $d/tst_fill_control
+    set kcut [slurp $C/density.lyrdb]
+    set jcases [list \
+        copy         {}                                                   {} "the control's results unchanged" \
+        dens_noline  {density.txt {regsub -line {^met3 .*\n} $t {}}}      {{* met3  density not in density.txt *}} "density.txt without its met3 line" \
+        dens_garbled {density_nofill.txt {regsub -line {^(met1 \S+)3} $t {\1O}}} {{* window density: density report density_nofill.txt: garbled line 3: met1 *}} "density_nofill.txt with a letter O in met1's value" \
+        dens_none    {density.txt {}}                                     {{* window density: no density report density.txt -> FAIL}} "no density.txt" \
+        deck_cut     {density.lyrdb {string range $t 0 [expr {[string first <items> $t]+7}]}} {{* kit density deck *: report not readable: KLayout report density.lyrdb: cut short*}} "the density deck's report cut inside <items>" \
+        deck_none    {density.lyrdb {}}                                   {{* kit density deck *: report not readable: KLayout report density.lyrdb: missing -> FAIL}} "no density deck report" \
+        drc_garbage  {drc_fill.lyrdb {string cat "garbage\n"}}            {{* KLayout sky130A_mr.drc *: report not readable: KLayout report drc_fill.lyrdb: not a report database*}} "the filled layout's DRC report replaced by garbage" \
+    ]
+    foreach {case edit want why} $jcases {
+        set jd $d/judge_$case
+        file delete -force $jd; file copy $C $jd
+        if {[llength $edit]} {
+            lassign $edit f body
+            if {$body eq ""} { file delete $jd/$f } else { set t [slurp $jd/$f]; spit $jd/$f [eval $body] }
+        }
+        set lines [judge tst_fill_$case $jd $lim 1]
+        set failed [lsearch -all -inline $lines "*-> FAIL"]
+        set ok [fails_as $lines $want]
+        verdict "fill judge $case ($why)" $ok "[llength $failed] check(s) FAIL (want [llength $want])[expr {[llength $failed] ? ": [join $failed {; }]" : ""}]"
+        if {!$ok} { puts [indent [join $lines \n]] }
     }
 }
 

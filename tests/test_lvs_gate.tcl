@@ -234,12 +234,17 @@ foreach {name log json what} [list \
     emptyjson $clog "" "json empty" \
     nojson $clog - "json missing" \
     logcut [string range $clog 0 [expr {$at-1}]] [slurp $d/control/$cell.lvs.json] "log cut before its final result" \
+    jsoncut10 $clog [string range [set cjs [slurp $d/control/$cell.lvs.json]] 0 end-10] "json cut 10 characters before its end" \
+    jsoncut100 $clog [string range $cjs 0 end-100] "json cut 100 characters before its end" \
 ] {
     spit $gd/$name.lvs.log $log
     if {$json ne "-"} { spit $gd/$name.lvs.json $json }
-    verdict $name $what [::tst::chk::lvs_judge $gd/$name.lvs.log $gd/$name.lvs.json] [expr {$name eq "logcut" ? "run" : "run|pins|topology|property"}] \
+    verdict $name $what [::tst::chk::lvs_judge $gd/$name.lvs.log $gd/$name.lvs.json] [expr {$name in {logcut nojson} || [string match *json* $name] ? "run" : "run|pins|topology|property"}] \
         [expr {$name eq "logcut" ? "no final result" : "json"}]
 }
+# the control's json whole, trailing white space dropped (just inside): PASS
+spit $gd/jsonwhole.lvs.log $clog; spit $gd/jsonwhole.lvs.json [string trimright $cjs]
+verdict jsonwhole "json whole, trailing white space dropped" [::tst::chk::lvs_judge $gd/jsonwhole.lvs.log $gd/jsonwhole.lvs.json] PASS
 # the committed fixtures (tests/fixtures/README.md): logs renamed .txt (*.log is ignored)
 if {[set fx [dict get $opts -fixtures]] ne ""} {
     file mkdir $fx

@@ -4,7 +4,8 @@
 # and planted variants of the fixtures (written under build/test_parsers/) that must turn the
 # verdict:
 #   netgen LVS log + json   layout/lib/checks.tcl ::tst::chk::lvs_judge   (tiler, leafcheck, faults)
-#   KLayout lyrdb           ::tst::chk::lyrdb_cats, gate: no item         (tiler, leafcheck, faults)
+#   KLayout lyrdb           ::tst::chk::lyrdb_cats, gate: no item; an error on a report that is
+#                           not whole and well formed                 (tiler, leafcheck, faults, fill)
 #   Magic DRC output        ::tst::chk::magic_drc, gate: count == 0       (tiler, leafcheck, faults)
 #   CACE summary.md         bench/cace_run.tcl ::tst::cr::verdicts        (cace_run, sign-off)
 #   tclsh tests/test_parsers.tcl
@@ -60,7 +61,7 @@ set v [::tst::chk::lvs_judge $N/match.lvs.txt $tmp/none.json]
 check "lvs planted: matching log without its json: FAIL(run: ...)" [string match "FAIL(run:*" $v] $v
 set v [::tst::chk::lvs_judge $tmp/none.log $N/match.lvs.json]
 check "lvs planted: no log: FAIL(run: ...)" [string match "FAIL(run:*" $v] $v
-set f [plant badnet.lvs.json [regsub {"badnets": \[} [slurp $N/match.lvs.json] {"badnets": [ ["x"],}]]
+set f [plant badnet.lvs.json [regsub {"badnets": \[\s*\]} [slurp $N/match.lvs.json] {"badnets": [ ["x"] ]}]]
 set v [::tst::chk::lvs_judge $N/match.lvs.txt $f]
 check "lvs planted: matching log, json with a bad net: FAIL(topology: ...)" [string match "FAIL(topology:*" $v] $v
 
@@ -82,6 +83,31 @@ regexp {\n  <item>.*?</item>} $t it
 set f [plant two.lyrdb [string map [list $it "$it$it"] $t]]
 set c [::tst::chk::lyrdb_cats $f]
 check "klayout planted: the m1.2 item twice: 2 items" [expr {[items $c] == 2}] "{$c}"
+# planted: reports that are not whole and well formed must raise an error naming what is wrong
+# (the callers fail on it), never count as 0 items; the whole report cut right after
+# </report-database> (just inside) still reads
+set t0 [slurp $K/control/tst_predrv.lyrdb]
+set t1 [slurp $K/tst_predrv.lyrdb]
+set end [expr {[string last "</report-database>" $t1] + [string length "</report-database>"]}]
+foreach {name text pat why} [list \
+    empty.lyrdb    ""                                                         {not a report database*the file is empty*} "an empty file" \
+    cut.lyrdb      [string range $t0 0 [expr {[string first "<items>" $t0] + 7}]]   {cut short (*<items> not closed*} "the clean report cut inside <items>" \
+    cutitem.lyrdb  [string range $t1 0 [expr {[string first "<category>'m1.2'" $t1] + 9}]] {cut short (*<item>*} "the m1.2 report cut inside its <item>" \
+    cutend.lyrdb   [string range $t1 0 $end-2]                                {cut short (<report-database> not closed*} "the m1.2 report one character short of </report-database>" \
+    garbage.lyrdb  "\x00\x13garbage \x7f<<\n[string repeat {#@!} 40]\n"     {not a report database*} "garbage" \
+    nocat.lyrdb    [regsub {<category>'m1.2'</category>} $t1 {}]              {an <item> with no <category>*} "an <item> without its <category>" \
+    undecl.lyrdb   [regsub {<category>'m1.2'</category>} $t1 {<category>'m9.9'</category>}] {*category 'm9.9' that <categories> does not declare*} "an <item> of a category not declared" \
+    noitems.lyrdb  [regsub {<items>.*</items>} $t0 {}]                        {no <items> section}    "the clean report without <items>" \
+    nocats.lyrdb   [regsub {<categories>.*</categories>} $t0 {}]              {no <categories> section} "the clean report without <categories>" \
+    stray.lyrdb    [regsub {<cell>tst_predrv</cell>} $t1 {<cell>tst_pre<drv</cell>}] {garbled near line*} "a stray '<' inside the report" \
+] {
+    set rc [catch {::tst::chk::lyrdb_cats [plant $name $text]} e]
+    check "klayout planted: $why: error \"...$pat...\"" [expr {$rc == 1 && [string match "KLayout report $name: $pat" $e]}] [expr {$rc ? $e : "no error, {$e}"}]
+}
+set rc [catch {::tst::chk::lyrdb_cats $tmp/none.lyrdb} e]
+check "klayout planted: no report file: error \"...missing\"" [expr {$rc == 1 && $e eq "KLayout report none.lyrdb: missing"}] [expr {$rc ? $e : "no error, {$e}"}]
+set rc [catch {::tst::chk::lyrdb_cats [plant whole.lyrdb [string range $t1 0 $end-1]]} c]
+check "klayout planted: the m1.2 report cut right after </report-database> (just inside): one m1.2 item" [expr {$rc == 0 && [items $c] == 1 && [dict exists $c m1.2]}] "{$c}"
 
 # ---- Magic DRC output: magic_drc, the gate is count == 0 -----------------------------------
 foreach f {drc_clean leafcheck_clean tile_s4_l1_clean} {
@@ -93,7 +119,22 @@ set rule [lsearch -inline [dict keys [dict get $r why]] *(met1.2)]
 check "magic drc_met1_2: NOT clean, rule met1.2 with its boxes (not the boxes in the rule name)" \
     [expr {[dict get $r count] > 0 && $rule eq "Metal1 spacing < 0.14um (met1.2)" && [dict get $r why $rule] == 7}] $r
 set r [::tst::chk::magic_drc [regsub -line {^RESULT drc .*$} [slurp $fx/magic/drc_clean.txt] {}]]
-check "magic planted: output without its count line (Magic stopped): count -1, not clean" [expr {[dict get $r count] == -1}] $r
+check "magic planted: output without its count line (Magic stopped): count -1, not clean" [expr {[dict get $r count] == -1 && [dict get $r problem] eq "printed no count"}] $r
+# count 0 beside rule lines that list boxes: no verdict (the tiler's DRC step, leafcheck, faults)
+set met [slurp $fx/magic/drc_met1_2.txt]
+set r [::tst::chk::magic_drc [regsub -line {^RESULT drc .*$} $met {RESULT drc 0}]]
+check "magic planted: count 0 beside the met1.2 rule lines: count -1 (\"count 0 but 7 box(es)\")" \
+    [expr {[dict get $r count] == -1 && [string match "count 0 but 7 box(es)*" [dict get $r problem]]}] $r
+# the loaded cell's box: empty (Magic could not read the cell and loaded an empty one) is no
+# verdict; a cell with area, clean, passes
+set clean [slurp $fx/magic/drc_clean.txt]
+foreach bx {{0 0 0 0} {0 0 1 1}} {
+    set r [::tst::chk::magic_drc "RESULT cellbox $bx\n$clean"]
+    check "magic planted: clean count on an empty cell (cellbox $bx, Magic's box of a new cell): count -1, not clean" \
+        [expr {[dict get $r count] == -1 && [string match "the checked cell is empty*" [dict get $r problem]]}] $r
+}
+set r [::tst::chk::magic_drc "RESULT cellbox 0 0 1 2\n$clean"]
+check "magic planted: clean count on a cell of 1 x 2 units (just inside): count 0" [expr {[dict get $r count] == 0 && [dict get $r problem] eq ""}] $r
 
 # ---- CACE summary.md: bench/cace_run.tcl ::tst::cr::verdicts -------------------------------
 namespace eval ::tst::cr { variable lib 1 }

@@ -7,8 +7,10 @@
 #         then the views into build/views/<cell>/ (written into a temp dir, renamed at the end):
 #           <cell>.gds  <cell>.lvs.spice (ext2spice lvs)  <cell>.rc.spice (flatten + extresist)
 #           <cell>.lef (lef write)  rails.txt (rail report)
-#   drc   Magic drc(full) on the tiled top cell (count 0) + KLayout sky130A_mr.drc with feol,
-#         beol, offgrid on the view GDS (0 items); -work DIR: on a copy in DIR (see below)
+#   drc   Magic drc(full) on the tiled top cell (count 0, no rule listed) + KLayout sky130A_mr.drc
+#         with feol, beol, offgrid on the view GDS (a whole, well-formed report with 0 items); a
+#         `FAIL drc <cell>: <deck>: <why>` line per deck that fails or whose output cannot be read
+#         (no count, no report, a garbled or cut report), exit 1; -work DIR: on a copy in DIR (see below)
 #   lvs   netgen (kit setup) of <cell>.lvs.spice vs build/net/<cell>_lvs.spice (make netlist)
 # Bad input (N not 2..16, L not 1..4, non-integer, no $PDK_ROOT kit, missing tool): one
 # `tst: error:` line, exit 2, nothing written under build/views/.
@@ -675,6 +677,7 @@ addpath @R@/mag
 cd @W@
 load @C@ -silent
 select top cell
+puts "RESULT cellbox [box values]"
 drc style drc(full)
 drc check
 drc catchup
@@ -684,18 +687,31 @@ quit -noprompt
 }]
     set t0 [now]
     set txt [magic $work/drc.tcl $work/drc.log]
-    set nd [dict get [::tst::chk::magic_drc $txt] count]
+    set m [::tst::chk::magic_drc $txt]
+    set nd [dict get $m count]
     puts "magic drc $cell: $nd  ([secs $t0] s)"
     foreach {- w} [regexp -all -inline -line {^RESULT why (.*)$} $txt] { puts "    $w" }
+    # the verdict: one FAIL line per deck that fails or could not be read, naming the deck
+    set bad {}
+    if {$nd < 0} {
+        lappend bad "Magic drc(full): [dict get $m problem] (see $work/drc.log)"
+    } elseif {$nd > 0} {
+        lappend bad "Magic drc(full): $nd error tile(s), [dict size [dict get $m why]] rule(s)"
+    }
     set t0 [now]
     file delete $work/$cell.lyrdb
     catch {exec klayout -b -r $tech/klayout/drc/sky130A_mr.drc -rd input=$views/gds/$cell.gds -rd report=$work/$cell.lyrdb \
         -rd top_cell=$cell -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=8 >$work/klayout.log 2>@1}
-    if {![file exists $work/$cell.lyrdb]} { error "klayout: no report (see $work/klayout.log)" }
-    set cats [::tst::chk::lyrdb_cats $work/$cell.lyrdb]
-    set nk 0; dict for {k v} $cats { incr nk $v }
-    puts "klayout drc $cell: $nk  ([secs $t0] s) $cats"
-    return [expr {$nd == 0 && $nk == 0}]
+    if {[catch {::tst::chk::lyrdb_cats $work/$cell.lyrdb} cats]} {
+        puts "klayout drc $cell: no count  ([secs $t0] s) $cats (see $work/klayout.log)"
+        lappend bad "KLayout sky130A_mr.drc: $cats"
+    } else {
+        set nk 0; dict for {k v} $cats { incr nk $v }
+        puts "klayout drc $cell: $nk  ([secs $t0] s) $cats"
+        if {$nk > 0} { lappend bad "KLayout sky130A_mr.drc: $nk item(s) ($cats)" }
+    }
+    foreach b $bad { puts "FAIL drc $cell: $b" }
+    return [expr {![llength $bad]}]
 }
 proc netgen_lvs {lay ref tag} {
     global work cell

@@ -1,23 +1,88 @@
 # Check helpers shared by layout/leafcheck.tcl (leaf cells) and compiler/tiler/build.tcl
 # (tiled cells). Plain tclsh, no Magic.
 #   ::tst::chk::slurp f / spit f t      read / write a file
-#   ::tst::chk::lyrdb_cats f            KLayout report -> dict {category count}
+#   ::tst::chk::lyrdb_cats f            KLayout report -> dict {category count}; error if not whole
 #   ::tst::chk::netgen_lvs lay ref cell log out   netgen LVS with the kit setup -> lvs_judge
 #   ::tst::chk::lvs_judge log json      netgen result -> PASS or FAIL(kind: reason)
-#   ::tst::chk::magic_drc txt           Magic DRC lines (RESULT drc / why) -> dict {count N why {rule n}}
+#   ::tst::chk::magic_drc txt           Magic DRC lines (RESULT drc / why / cellbox) -> dict {count N why {rule n} problem TEXT}
 namespace eval ::tst::chk { namespace export slurp spit lyrdb_cats netgen_lvs lvs_judge magic_drc }
+# tcllib json: the netgen json must parse before it is read (lvs_judge)
+package require json
 proc ::tst::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc ::tst::chk::spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 
-# each violation is an <item> with its <category>; the <categories> list is not counted
+# each violation is an <item> with its <category>; the <categories> list is not counted.
+# The report must be whole and well formed, else an error naming the report and what is wrong
+# (every caller fails on it): the file exists; it opens with <report-database> (after the xml
+# declaration) and closes with </report-database>; every tag is closed in order; no stray '<';
+# one <categories> and one <items> section in <report-database>; each <item> of <items> has
+# one non-empty <category> that <categories> declares (nested ones as parent.child).
 proc ::tst::chk::lyrdb_cats {f} {
+    set w "KLayout report [file tail $f]"
+    if {![file isfile $f]} { error "$w: missing" }
     set t [slurp $f]
-    set cats {}
-    foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} $t] { dict incr cats [string trim $c {'"}] }
-    if {![dict size $cats]} {
-        foreach {- c} [regexp -all -inline {<item>.*?<category>([^<]*)</category>} $t] { dict incr cats [string trim $c {'"}] }
+    set body [regsub {^\s*<\?xml[^<>]*\?>} $t {}]
+    set off [expr {[string length $t] - [string length $body]}]
+    if {![regexp {^\s*<report-database>} $body]} {
+        error "$w: not a report database (no <report-database> at its start[expr {[string trim $t] eq "" ? ", the file is empty" : ""}])"
     }
+    set stack {}; set at $off; set done 0
+    set sec {}; set decl {}; set cats {}; set icat {}; set catpath {}
+    foreach m [regexp -all -inline -indices -start $off {<[^<>]*>} $t] {
+        lassign $m a b
+        set gap [string range $t $at [expr {$a-1}]]
+        if {[string first < $gap] >= 0} { error "$w: garbled near line [line_of $t $at] (stray '<')" }
+        set at [expr {$b+1}]
+        set tag [string range $t [expr {$a+1}] [expr {$b-1}]]
+        if {$done} { error "$w: content after </report-database> (line [line_of $t $a])" }
+        set path [join $stack /]
+        if {[regexp {^/([A-Za-z][\w.:-]*)\s*$} $tag -> name]} {
+            if {[lindex $stack end] ne $name} {
+                error "$w: </$name> at line [line_of $t $a] closes [expr {[llength $stack] ? "<[lindex $stack end]>" : "nothing"}]"
+            }
+            set stack [lrange $stack 0 end-1]
+            set txt [string trim $gap]
+            if {[regexp {^report-database/categories(/category/categories)*/category/name$} $path]} {
+                if {$txt eq ""} { error "$w: a category without a name (line [line_of $t $a])" }
+                lset catpath end $txt
+                dict set decl [join $catpath .] 1
+            } elseif {$path eq "report-database/items/item/category"} {
+                lappend icat $txt
+            } elseif {$path eq "report-database/items/item"} { close_item $w $t $a $icat $decl cats }
+            if {[regexp {^report-database/categories(/category/categories)*/category$} $path]} { set catpath [lrange $catpath 0 end-1] }
+            if {![llength $stack]} { set done 1 }
+        } elseif {[regexp {^([A-Za-z][\w.:-]*)(?:\s+[A-Za-z][\w.:-]*\s*=\s*(?:"[^"<]*"|'[^'<]*'))*\s*(/?)$} $tag -> name self]} {
+            if {![llength $stack] && $name ne "report-database"} { error "$w: <$name> outside <report-database>" }
+            if {$path eq "report-database" && $name in {categories items}} {
+                if {[dict exists $sec $name]} { error "$w: two <$name> sections" }
+                dict set sec $name 1
+            }
+            if {$path eq "report-database/items" && $name ne "item"} { error "$w: <$name> in <items> (line [line_of $t $a])" }
+            set inner [expr {$path eq "" ? $name : "$path/$name"}]
+            if {$inner eq "report-database/items/item"} {
+                set icat {}
+                if {$self ne ""} { close_item $w $t $a $icat $decl cats }
+            }
+            if {[regexp {^report-database/categories(/category/categories)*/category$} $inner] && $self eq ""} { lappend catpath "" }
+            if {$self eq ""} { lappend stack $name } elseif {![llength $stack]} { set done 1 }
+        } else {
+            error "$w: garbled tag <[string range $tag 0 40]> at line [line_of $t $a]"
+        }
+    }
+    if {[llength $stack]} { error "$w: cut short (<[join $stack {> <}]> not closed, no </report-database>)" }
+    if {[string trim [string range $t $at end]] ne ""} { error "$w: content after </report-database>" }
+    foreach s {categories items} { if {![dict exists $sec $s]} { error "$w: no <$s> section" } }
     return $cats
+}
+proc ::tst::chk::line_of {t i} { expr {[regexp -all \n [string range $t 0 $i]] + 1} }
+# one <item> closed at index a of t: exactly one non-empty category, declared
+proc ::tst::chk::close_item {w t a icat decl catsvar} {
+    upvar 1 $catsvar cats
+    if {[llength $icat] != 1} { error "$w: an <item> with [expr {[llength $icat] ? [llength $icat] : "no"}] <category> (line [line_of $t $a])" }
+    set c [string map {' "" \" ""} [lindex $icat 0]]
+    if {$c eq ""} { error "$w: an <item> with an empty <category> (line [line_of $t $a])" }
+    if {![dict exists $decl $c]} { error "$w: an <item> of category '$c' that <categories> does not declare (line [line_of $t $a])" }
+    dict incr cats $c
 }
 
 # netgen (kit setup file) of "lay cell" against "ref cell": log <log>, json beside it
@@ -61,6 +126,10 @@ proc ::tst::chk::lvs_judge {logf jsonf} {
     }
     if {![file exists $jsonf]} { return "FAIL(run: no netgen json [file tail $jsonf])" }
     set js [slurp $jsonf]
+    # a json cut short or garbled (netgen stopped while writing it) is no verdict: it must parse
+    if {[string trim $js] eq "" || [catch {::json::json2dict $js} jerr]} {
+        return "FAIL(run: netgen json [file tail $jsonf] does not parse[expr {[string trim $js] eq "" ? " (empty)" : ": [lindex [split $jerr \n] 0]"}])"
+    }
     foreach key {badnets badelements} {
         if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { return "FAIL(topology: $key in the json)" }
     }
@@ -108,9 +177,23 @@ proc ::tst::chk::lvs_detail {log} {
 #   RESULT why <boxes> <rule>[ :: <first boxes>]      one line per rule of `drc listall why`
 # -> dict count N (-1 when Magic printed no count) why {rule boxes ...}. Counts are Magic's
 # error tiles; the gate is count == 0, the rules say why.
+# The count is -1 (no verdict: every gate's count == 0 fails) when Magic printed none, when it
+# printed 0 beside rule lines that list error boxes, or when the script printed the loaded cell's
+# box (RESULT cellbox llx lly urx ury) and it is empty: a cell Magic could not read loads as a
+# new empty cell, whose box is the 1 x 1 unit default (measured: `load nosuchcell -silent; select
+# top cell; box values` gives 0 0 1 1), and an empty cell has no DRC errors; `problem` says which.
 proc ::tst::chk::magic_drc {txt} {
     set n -1; regexp -line {^RESULT drc (\d+)} $txt -> n
-    set why {}
-    foreach {- c r} [regexp -all -line -inline {^RESULT why (\d+) (.*?)(?: :: .*)?$} $txt] { dict incr why [string trim $r] $c }
-    return [dict create count $n why $why]
+    set why {}; set nw 0
+    foreach {- c r} [regexp -all -line -inline {^RESULT why (\d+) (.*?)(?: :: .*)?$} $txt] { dict incr why [string trim $r] $c; incr nw $c }
+    set problem ""
+    if {$n < 0} {
+        set problem "printed no count"
+    } elseif {$n == 0 && $nw > 0} {
+        set problem "count 0 but $nw box(es) under [dict size $why] rule(s)"
+    } elseif {[regexp -line {^RESULT cellbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $txt -> a b c d] && ($c - $a) * ($d - $b) <= 1} {
+        set problem "the checked cell is empty (box $a $b $c $d: not loaded?)"
+    }
+    if {$problem ne ""} { set n -1 }
+    return [dict create count $n why $why problem $problem]
 }

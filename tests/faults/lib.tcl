@@ -50,6 +50,7 @@ proc ::tst::flt::magic_check {dir cell} {
     set txt [magic $dir/mag [string map [list @C@ $cell @D@ $dir] {
 load @C@ -silent
 select top cell
+puts "RESULT cellbox [box values]"
 extract path @D@
 extract all
 ext2spice lvs

@@ -117,6 +117,13 @@ compiler with one `tst: error:` line before anything is written (tests/unit/test
   so rshunt does not set their start: every figure, the CM settling time included, holds at 1e14
   (352.9 / 352.0 ns, s4_l1 schematic, tt; docs/rshunt.md; `make rshunt-test`, run in make test).
   Started at full supply, the settling time had depended on it (424 ns at 1e12, 315 ns at 1e14).
+  The loop-gain bench is compared the same way in make test (schematic, tt), and `make
+  rshunt-rcx` compares both benches on the R-C view of s4_l1 (not in make test for time: unmet
+  ci-rshunt-rcx; docs/rshunt.md has its figures).
+* The swing row is judged on the worse data state for each of its limits: 315 mV on the smaller
+  of |VOD(1)|, |VOD(0)| (`vod`), 385 mV on the larger (`vod_max`; spec/spec.tcl `key_max`,
+  `::tst::spec::judged`). The checker's min and typ columns are of `vod`, its max column of
+  `vod_max`; CACE judges the two as separate results (`vod_<lane>`, `vod_max_<lane>`).
 * `spec/unmet.tcl` is the one unmet list: every spec figure not yet met (row, instance, source,
   form, lanes, the conditions it fails at, best measured figure, reason, attempts) and every
   part of the brief not built or not run (cells, benches, faults, sign-off runs, checks make
@@ -142,6 +149,8 @@ MC, MC report, check per instance, datasheets) and writes build/reports/signoff/
 tables, MC report + histogram, summary_<form>.txt). Conditions come from
 `::tst::spec::conditions`; parallel ngspice runs are capped by `$JOBS`. `REBUILD=auto`
 rebuilds a view that is missing or older than mag/; `REBUILD=never` signs off the views as built.
+An instance without its xschem symbol (every one but s4_l1 in a clean clone) gets its schematics
+and netlists first (`make netlist SLICES=.. LANES=..`).
 The checker judges each lane of a multi-lane instance as its own row (`swing/lane2` ...); the
 MC rows are judged on the first sign-off instance only.
 
@@ -169,7 +178,9 @@ Notes:
   (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every
   run's analysis and CACE's summary.md, and exits 1 on a missing run, a verdict or value that
   differs from the analysis', or a CACE exit code that disagrees with CACE's verdicts (CACE exits
-  2 when a result fails); it exits 2 when CACE judged a result Fail, and bench/signoff.tcl then
+  2 when a result fails), a summary.md row it cannot read or a judged result without exactly one
+  verdict per condition, or a run folder whose .spiceinit does not set one ngspice thread; it
+  exits 2 when CACE judged a result Fail, and bench/signoff.tcl then
   requires the spec check of the same results to show that row failing (or on the unmet list). `-source rcx` copies the tiler's
   R-C view to build/cace/<dut>/netlist/rcx/ and the tiler's GDS to build/cace/<dut>/gds/ (CACE's
   rcx source refuses to run without a layout, and re-extracts when the layout is newer than the
