@@ -2,8 +2,14 @@
 # The checker (tests/check_spec.tcl) cannot pass what did not happen, and every limit of the
 # table can fail. Results are written from the spec table itself (a value inside every
 # limit), then one thing is planted per case and the verdict and exit code required:
-#   * every row's min and max: a value just past it fails (1e-3 of the band, or of the limit);
-#     on the four-lane instance the same in lane 3 alone fails lane 3's row only
+#   * every row's min and max: a value just past it fails (1e-3 of the band, or of the limit),
+#     just inside passes, planted on the figure that side is judged on (the swing: its max on
+#     the larger data state, vod_max); on the four-lane instance the same in lane 3 alone fails
+#     lane 3's row only; over the short form's five conditions (three seeds for the MC rows) the
+#     same in one condition fails the row naming that condition alone; the area row on a copy
+#     of the checker with a planted geometry record (and none)
+#   * the swing's min/typ/max columns over two conditions in both orders: min of vod, max of
+#     vod_max
 #   * CM settling -1 (never settled in the window), NaN, Inf, a missing figure, a FAILED run,
 #     a missing results file: FAIL
 #   * a four-lane instance: one bad lane fails only its own row; the supply-current row
@@ -199,6 +205,30 @@ foreach {name vv vm} [list "larger state 385.4 mV, smaller 350 mV" 0.350 0.3854 
     lassign [run $res tst_tx_s4_l1 -rows swing] rc out
     check "swing: $name: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
 }
+
+# 1e. the area row (a figure of the layout, bench/area.tcl: the tiler's geometry record): on a
+#     copy of the checker's files, a planted geometry record of tst_tx_s4_l1 whose lane width
+#     puts the area just past / just inside the limit; no record at all fails
+set tree [file join $tmp tree]
+foreach f {tests/check_spec.tcl spec/spec.tcl spec/unmet.tcl bench/area.tcl bench/lib/dut.tcl compiler/lib/ngspice.tcl layout/contract.tcl} {
+    file mkdir [file dirname [file join $tree $f]]; file copy -force [file join $root $f] [file join $tree $f]
+}
+source [file join $root layout contract.tcl]
+set arow [::tst::spec::row area]
+set rowh [dict get $::tst::contract row h]
+proc area_case {name laneW want} {
+    global tree tmp arow
+    set g [file join $tree build tile tst_tx_s4_l1 geom.tcl]
+    file delete -force [file dirname $g]
+    if {$laneW ne ""} { file mkdir [file dirname $g]; set fh [open $g w]; puts $fh [list set geom [dict create laneW $laneW]]; close $fh }
+    set rc [catch {exec tclsh [file join $tree tests check_spec.tcl] -dut tst_tx_s4_l1 -source schematic -unmet [file join $tmp unmet_empty.tcl] -results [file join $tmp case1.tcl] -rows area 2>@1} out]
+    check "area: $name: $want" [expr {[status $out area] eq $want && $rc == ($want eq "FAIL")}] "got [status $out area] rc $rc: [lsearch -inline -regexp [split $out \n] {^area\s}]"
+}
+set amax [dict get $arow max]
+foreach {what d want} {"just past its max" 1e-3 FAIL "just inside its max" -1e-3 PASS} {
+    area_case "$what ([format %.6g [expr {$amax * (1 + $d)}]] mm2)" [expr {$amax * (1 + $d) / ($rowh * 1e-6)}] $want
+}
+area_case "no geometry record (not tiled)" "" FAIL
 
 # 2. what did not happen
 foreach {name val} {"settle -1 (never settled)" -1 "settle just below its validity bound 0" -1e-12 "settle NaN" NaN "settle nan (printf)" nan "settle Inf" Inf "settle text" never} {
