@@ -49,7 +49,7 @@ build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted
 | `layout/` | `contract.tcl` (abutment contract: row height, rails, lane buses, pin grid), `lib/draw.tcl` (drawing library), `lib/checks.tcl`, `cells/<cell>.tcl` (one script per leaf cell), `leafcheck.tcl` |
 | `mag/` | the leaf cells (committed source, written by `layout/cells/*.tcl`; leafcheck fails if they differ) |
 | `compiler/tiler/` | the tiler (`tiler.tcl`, Magic Tcl), driver `build.tcl`, `structure.tcl`, `viewlib.tcl`, `sweep.tcl`; README with figures |
-| `docs/` | `milestone1.md`: reasons of every limit, hand analysis, scan; `datasheets/` |
+| `docs/` | `milestone1.md`: reasons of every limit, hand analysis, scan; `gates.md`: every gate of make test and the planted cases that must fail it; `datasheets/` |
 
 ## Interpretation recorded here (issue 2)
 

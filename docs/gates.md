@@ -1,0 +1,38 @@
+# Every gate and the planted cases that must fail it (issue 15)
+
+Each gate of `make test` with the test that feeds it planted inputs: a case just past each limit
+(must fail, for the reason named), one just inside (must pass), a case that fails one item of a
+many-item check while the others pass, and missing or garbled input (must fail: a check that
+cannot run fails). Planted inputs are written by the tests into their own folders under build/
+(copies of the real views, replayed tool outputs, planted results files); nothing in the product
+has a switch for them. The make test stage that runs each test is named; the run that made the
+record at the end is named there.
+
+| gate (what judges) | test (make test stage) | just past / just inside | one item of many | missing or garbled input |
+|---|---|---|---|---|
+| spec table (tests/check_spec.tcl) | tests/test_checker.tcl (gates) | every row's min and max at 1e-3 of the band, each side, on the figure that side is judged on (the swing's max on the larger data state `vod_max`, its min on the smaller `vod`); the MC rows; the area row on a copy of the checker with a planted geometry record | lane 3 of four (every lane row, MC rows too); one of the short form's five conditions (three seeds for MC), the failure naming that condition alone; the supply row judged once per instance | settle -1, NaN, Inf, text, a missing figure, a FAILED run, no results, no results file, no layout for the area row |
+| min / typ / max columns | tests/test_checker.tcl (gates) | swing over two conditions in both orders: min = least `vod`, max = greatest `vod_max`, typ at tt 27 C 1.8 V (also with tt 27 C 1.89 V beside it) | | |
+| unmet list (spec/unmet.tcl) | tests/test_checker.tcl (gates) | a listed failing condition XFAIL, a listed passing one XPASS (fails), an unlisted failure beside a listed one, another source or form not excused | | an entry without its reason, naming no spec row, a stale probe, a verdict on an id not listed |
+| waveform analysis (bench/lib/wave.tcl, analyse.tcl) | tests/unit/test_wave.tcl, test_wave_map.tcl (unit) | rise != fall, VOD of each data state (the larger state D=0 on even lanes, D=1 on odd ones), VOCM sign, DCD, jitter, CM settling the last entry into the band, supply current sign and per-lane scaling through the bench's own control block in ngspice | four lanes with every figure different: each lane's keys, .data columns and check_spec rows carry that lane's figure | TXP/TXN swapped (carries NOT D), a lane carrying another lane's data: the analysis fails, no .data |
+| CACE runner (bench/cace_run.tcl) | tests/test_signoff_exit.tcl (gates) | CACE Fail agreeing / disagreeing with the table; CACE reading another value | | a run without its analysis, no summary.md, a summary row cut short, an unknown status, a row deleted, a row twice, a run folder without .spiceinit or with 2 threads |
+| MC report (bench/signoff_mc.tcl) | tests/test_signoff_exit.tcl (gates) | two seeds in both orders: min/max per column, the swing's upper limit on `vod_max` | | a NaN figure, a missing figure, a run without lanes, an entry that is not a run |
+| sign-off driver (bench/signoff.tcl) | tests/test_signoff_exit.tcl (gates) | stub children's exit codes and CACE Fail against the check | | |
+| CACE vs plain ngspice | tests/test_cace_vs_ngspice.tcl -selftest 1 (gates) | tolerance x 1.001 fails, x 0.999 passes, each side | | missing results, no tt result, missing netlist, garbled file, NaN or text figure |
+| MC seed repeat | tests/test_mc_seed.tcl -selftest 1 (gates) | a 6th-digit difference fails; two seeds drawing alike fail | extra or missing seeds or figures in either run | missing or garbled reference, NaN, failed run, empty MC report |
+| rshunt 1e12 vs 1e14 (bench/signoff_validate.tcl) | tests/test_rshunt.tcl -selftest 1 (gates); the real comparison on tran and stb (stages rshunt, rshunt stb) | each figure moved up and down just past / inside its tolerance, the moved figure the one named | | garbled reference, a figure missing in the reference, NaN, no lanes, an extra lane |
+| netgen LVS (layout/lib/checks.tcl lvs_judge) | tests/test_lvs_gate.tcl (gates; real netgen runs on tst_predrv), tests/test_parsers.tcl (committed fixtures) | w +-2 %; w a 5 nm grid step each side of the kit's 1 % tolerance (5.050 passes, 5.055 fails, 4.955 / 4.950); l 0.15 -> 0.155 fails (no passing l step exists: 1 % of 0.15 um is under the grid) | open, short, pin swap, pin missing, extra pin, pin case | a non-JSON, empty, missing json or one cut 10 / 100 characters short; empty or missing netlists; a log cut before its final result |
+| tiler LVS step (both views) | tests/test_lvs_gate.tcl -tiler tst_tx_s4_l1 (layout) | one device of the R-C view 10 % wider: the LVS view passes, the R-C view fails, the step fails | | |
+| DRC, Magic and KLayout (compiler/tiler/build.tcl drc) | tests/test_layout_gates.tcl drc (layout) | a copy of the tiled tst_tx_s4_l1 with one metal1 spacing a grid step under m1.2 fails in both decks by rule name (met1.2 / m1.2); at the rule passes | one deck failing while the other is clean, each way (replayed outputs) | Magic with no count, count 0 beside rule lines, an empty (not loaded) cell; KLayout report missing, cut short, garbled, an undeclared category (tests/test_parsers.tcl) |
+| fill density (bench/signoff_fill.tcl) | tests/test_layout_gates.tcl fill (layout) | a layer a grid step under the kit minimum and one over the maximum fail, the control a step inside on every layer passes | the failing layer named alone; the density deck and the filled layout's DRC each failing alone | no GDS, a density report without a layer or garbled, the deck's or DRC's report cut, missing or garbage |
+| EM margin and the rail report | tests/test_layout_gates.tcl em, tests/test_view_gates.tcl (layout) | target x (1 -/+ 1e-3); a rail row one step under its target | one row BELOW among the others | rails.txt missing, empty, without the worst-margin line |
+| view size (50 KB) | tests/test_layout_gates.tcl views, tests/test_view_gates.tcl, tests/test_views.tcl -expect (layout) | 51,200 bytes fail, 51,199 pass, also in rcx/, lib/, a dot-file, a dot-folder and on a real view file | every CI instance present and in the library | no instance folder, a missing or empty folder |
+| structure (compiler/tiler/structure.tcl) | tests/test_structure.tcl 4 1 and 4 4 -cases lane (layout) | left or right dummy missing, a slice too many or too few, a ring side cut, no contacts on one side, a ring gap of difftap.3 (.mag and .gds) | on tst_tx_s4_l4 one lane pointed at a variant lane cell: that lane named alone; a lane row too many or too few | missing .mag/.gds, a GDS cut or without its end record, random bytes, a cell the GDS lacks, a lane .mag missing, cut, empty or garbled |
+| environment | tests/test_env.tcl (gates), tests/test_ci_run.tcl (gates), tests/unit/test_compiler.tcl (unit) | one ngspice thread per run (read from the process; a planted 2-thread run fails), one folder per parallel deck | make deps: each of the ten tools missing, a klayout without Ruby or Python, python3 without venv/ensurepip; the exact tool set | missing kit (PDK=nokit, PDK_ROOT unset, empty, wrong) for tst.tcl, build.tcl, leafcheck, make layout, run.tcl, sweep, signoff, cace_run, cace/gen: one error line, nothing written; requirements.txt not pinned; .ci/run on stubs (install order, only what is absent, no root, HOME) |
+
+## Not covered, with the reason
+
+* The netgen setup, the KLayout decks and CACE are the kit's and PyPI's: their own behaviour is
+  read through their outputs (committed fixtures and replayed outputs), not tested.
+* The R-C rshunt comparison is not in make test (CPU: unmet ci-rshunt-rcx; `make rshunt-rcx`).
+* The brief's fault 3 as written (Cbottom shrunk) is not caught (unmet fault3-shrunk; issue
+  "Fault 3, Cbottom shrunk").
