@@ -129,7 +129,9 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     }
     dict set res margin $wm; dict set res worst "$worst[expr {$lane ne "" ? " $lane" : ""}]"
     if {[llength $bad]} { dict set res note "[llength $bad] failed/missing/not a number: [lindex $bad 0]"; return $res }
-    if {[dict get $row info]} { dict set res status INFO; return $res }
+    # an information row has no limit: no margin and no worst case (the first sample's condition
+    # was printed there, whichever order the results came in)
+    if {[dict get $row info]} { dict set res status INFO; dict set res margin ""; dict set res worst ""; return $res }
     # pass/fail per condition, against the unmet list's entries for this row
     set fails {}; set passes {}
     foreach x $vals {

@@ -198,6 +198,15 @@ foreach order {{0 1} {1 0}} {
     check "swing over two conditions (order $order): min 325 (least vod), typ 330, max 372 (greatest vod_max), PASS" \
         [expr {$rc == 0 && [llength [lsearch -all -inline -not $got ""]] == 3 && abs([lindex $got 0]-325) < 0.05 && abs([lindex $got 1]-330) < 0.05 && abs([lindex $got 2]-372) < 0.05}] "got min/typ/max $got rc $rc"
 }
+# an information row (no limit) names no worst case, whichever order the conditions come in
+set gr [::tst::spec::row cm_gain]
+foreach order {{0 1} {1 0}} {
+    set two [list [result stb 1 {tt 27 1.8}] [result stb 1 {fs 125 1.89}]]
+    set rs [lmap i $order {lindex $two $i}]
+    set md [file join $tmp info[incr ncase].md]
+    lassign [run $rs tst_tx_s4_l1 -rows cm_gain -md $md] rc out
+    check "information row cm_gain (order $order): INFO, no worst case" [expr {[status $out cm_gain] eq "INFO" && [col_of $md [dict get $gr name] 9] eq ""}] "worst '[col_of $md [dict get $gr name] 9]'"
+}
 # the larger state past the upper limit with the smaller inside, and the smaller past the lower
 # with the larger inside: each fails (a checker that takes one figure for both sides passes one)
 foreach {name vv vm} [list "larger state 385.4 mV, smaller 350 mV" 0.350 0.3854 "smaller state 314.6 mV, larger 350 mV" 0.3146 0.350] {

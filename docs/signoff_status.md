@@ -1,5 +1,24 @@
 # Post-layout sign-off status (issue 5), 2026-12-17, after the dynamic-CM fix (issue 14)
 
+## Re-run 2026-12-18 (issue 15: the swing's upper limit on the larger data state)
+
+`make signoff-short` (JOBS=3, 2028 s wall; clean clone of main 87deed7 with the schematics step
+of bench/signoff.tcl, same design and bench as below, views re-extracted) regenerated
+docs/datasheets/. Every row passes on both instances (s4_l1 15 rows, s4_l4 42 rows, 0 XFAIL).
+What changed is the swing row's max column: it is now the larger data state (`vod_max`) against
+385 mV, where it was the smaller:
+
+| instance | swing min (smaller state) | swing max (larger state) | max before (smaller state) |
+|---|---|---|---|
+| s4_l1 | 326.4 mV (sf -40/1.71) | 368.3 mV (sf -40/1.89), 16.7 mV to 385 | 364.2 mV |
+| s4_l4, every lane | 326.4..326.6 mV (sf -40/1.71) | 363.5..363.6 mV (sf -40/1.89) | 362.7..363.3 mV |
+
+The other rows of the table below moved by run-to-run amounts between the two extractions:
+at most 0.05 mV of VOCM, 0.1 mV of eye height, 1.9 mV of dynamic CM (s4_l4 lane 0, max
+79.3 -> 77.4 mV), 1.8 ps of rise/fall and 1 ps of eye width; CM settling within 0.1 ns; MC
+swing 341.9 -> 342.4 mV (its max column now the larger state too).
+
+
 Measured by `make signoff-short` on the R-C extracted views (the tiler's reduced extresist
 netlists) of the design of issue 14: the CMFB switches onto VB at 1 um (docs/dyncm.md). The
 table is that of issue 12: swing 315..385 mV on the worse data state, eye height >= 504 mV,
