@@ -20,9 +20,13 @@
 # garbled line in it or a layer not in it.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set pdk [file join $::env(PDK_ROOT) [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]]
-
 source [file join $root layout lib checks.tcl]
+source [file join $root compiler lib ngspice.tcl]
+# the kit ($PDK_ROOT/$PDK, ::tst::ng::kit): a missing one is one error line, exit 2
+if {[catch {::tst::ng::kit} pdk]} { puts stderr "signoff_fill: error: $pdk"; exit 2 }
+foreach f [list magic/check_density.py klayout/drc/met_min_ca_density.lydrc klayout/drc/[file tail $pdk]_mr.drc] {
+    if {![file readable [file join $pdk libs.tech $f]]} { puts stderr "signoff_fill: error: kit file not found: [file join $pdk libs.tech $f]"; exit 2 }
+}
 # a KLayout report -> {items {category count ...}}; an error when it is missing, cut short or
 # garbled (::tst::chk::lyrdb_cats)
 proc items {lyrdb} {
@@ -127,7 +131,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {![llength $duts]} { set duts {tst_tx_s4_l1 tst_tx_s4_l4} }
 if {$gdsin ne "" && [llength $duts] != 1} { puts "signoff_fill: -gds takes one DUT"; exit 2 }
-if {[catch {kit_limits $pdk} lim]} { puts "signoff_fill: $lim"; exit 2 }
+if {[catch {kit_limits $pdk} lim]} { puts stderr "signoff_fill: error: $lim"; exit 2 }
 set nfail 0
 foreach dut $duts {
     set t0 [::tcl::clock::milliseconds]
@@ -151,7 +155,7 @@ foreach dut $duts {
         -rd input=[file join $d ${dut}_fill.gds] -rd top_cell=$dut -rd report=[file join $d density.lyrdb] >& [file join $d density.log]}
     # 3. DRC of the filled layout, on the copy with the fill also on the drawing datatype: the deck reads only X/20 metal
     if {$drc} {
-        catch {exec klayout -b -r [file join $pdk libs.tech klayout drc sky130A_mr.drc] -rd input=[file join $d ${dut}_fill_drc.gds] \
+        catch {exec klayout -b -r [file join $pdk libs.tech klayout drc [file tail $pdk]_mr.drc] -rd input=[file join $d ${dut}_fill_drc.gds] \
             -rd top_cell=$dut -rd report=[file join $d drc_fill.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 >& [file join $d drc_fill.log]}
     }
     foreach ln [judge $dut $d $lim $drc] { puts $ln; if {[string match "*-> FAIL" $ln]} { incr nfail } }

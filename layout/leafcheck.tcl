@@ -57,13 +57,27 @@ proc magic {script log} {
     run $log magic -dnull -noconsole -rcfile $tech/magic/$pdk.magicrc $script </dev/null
 }
 
-# (a) run the cell script; it writes mag/<cell>.mag
+# (a) run the cell script; it writes mag/<cell>.mag and its device subcells. A draw that fails
+# leaves mag/ as it was: its .mag files are copied aside first and put back (files the failed
+# draw added are removed), so a failing script never leaves a committed cell deleted or half-written.
 proc draw {cell} {
     global root out
+    set keep [file join $out mag_before_$cell]
+    file delete -force $keep; file mkdir $keep
+    set before [glob -nocomplain -directory $root/mag -tails *.mag]
+    foreach f $before { file copy -force $root/mag/$f $keep/$f }
     spit $out/$cell.draw.tcl "if {\[catch {source $root/layout/cells/$cell.tcl} e\]} { puts \"DRAWERROR \$e \$::errorInfo\" }\nquit -noprompt\n"
     lassign [magic $out/$cell.draw.tcl $out/$cell.draw.log] rc txt
-    if {[regexp {DRAWERROR (.*)} $txt -> e]} { error "draw: [string range $e 0 300]" }
-    if {![file exists $root/mag/$cell.mag]} { error "draw: no mag/$cell.mag" }
+    set err ""
+    if {[regexp {DRAWERROR (.*)} $txt -> e]} { set err "draw: [string range $e 0 300]" } \
+    elseif {![file exists $root/mag/$cell.mag]} { set err "draw: no mag/$cell.mag" }
+    if {$err ne ""} {
+        foreach f [glob -nocomplain -directory $root/mag -tails *.mag] { if {$f ni $before} { file delete $root/mag/$f } }
+        foreach f $before { file copy -force $keep/$f $root/mag/$f }
+        file delete -force $keep
+        error "$err (mag/ left as it was)"
+    }
+    file delete -force $keep
 }
 
 # (b)+(c)+(d) magic side: DRC, GDS, LVS netlist, size

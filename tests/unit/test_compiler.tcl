@@ -85,6 +85,7 @@ set cmds [list "tst.tcl check-args" [concat $tst check-args 4 1] "tst.tcl check-
     "sweep.tcl" [list tclsh [file join $bench sweep.tcl] -dut tst_tx_s4_l1 -form short -benches tran@typ] \
     "signoff.tcl" [list tclsh [file join $bench signoff.tcl] -form typ -duts tst_tx_s4_l1 -benches tran -mc 0 -rebuild never] \
     "cace_run.tcl" [list tclsh [file join $bench cace_run.tcl] -dut tst_tx_s4_l1 -form typ] \
+    "signoff_fill.tcl" [list tclsh [file join $bench signoff_fill.tcl] tst_tx_s4_l1] \
     "cace/gen.tcl" [list tclsh [file join [file dirname $bench] cace gen.tcl] tst_tx_s4_l1 -form long]]
 foreach {e want} $kits {
     foreach {name cmd} $cmds {
@@ -118,6 +119,18 @@ check "with the kit: make layout draws every leaf cell (one line each, exit 0)" 
     [expr {$rc == 0 && [lsort $drawn] eq [lsort $leafnames]}] "rc $rc: $out"
 check "with the kit: make layout leaves the tree's git status clean (drawn mag/ = committed)" \
     [expr {[exec git -C $tree status --porcelain --untracked-files=all] eq ""}] [exec git -C $tree status --porcelain]
+# a cell script that fails after `begin` (which deletes mag/<cell>.mag): the draw fails, names the
+# cell, and leaves mag/ as it was (planted in the tree's copy of the script, then restored)
+set ts [file join $tree layout cells tst_term.tcl]
+set orig [exec cat $ts]
+set fh [open $ts w]
+puts $fh [string map [list {    set h [begin tst_term [C grid x]]} "    set h \[begin tst_term \[C grid x\]\]\n    # deliberate test bug (tests/unit/test_compiler.tcl): the draw stops after begin\n    error \"planted draw failure\""] $orig]
+close $fh
+lassign [run {} {*}$make layout] rc out
+set gs [exec git -C $tree status --porcelain --untracked-files=all]
+check "planted: a cell script failing after begin: make layout fails naming tst_term, mag/ as it was" \
+    [expr {$rc != 0 && [string match "*tst_term: draw: planted draw failure*" $out] && $gs eq " M layout/cells/tst_term.tcl"}] "rc $rc: $out\ngit status: $gs"
+exec git -C $tree checkout -q -- layout/cells/tst_term.tcl
 lassign [run {} tclsh [file join $bench run.tcl] tran tst_tx_s4_l1 xx 27 1.8] rc out
 check "with the kit: run.tcl gets past the kit check (unknown corner)" [expr {$rc != 0 && [string match "*unknown corner*" $out]}] $out
 lassign [run {} tclsh [file join $bench sweep.tcl] -dut tst_tx_s4_l1 -form short -benches none@none -tag kitcontrol] rc out
