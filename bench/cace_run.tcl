@@ -70,18 +70,7 @@ proc ::tst::cr::verdicts {summary} {
 
 # The CACE result names the datasheet judges (cace/gen.tcl spec_block): every figure of every
 # transient pass-mark row (::tst::spec::judged), <key>_<lane> per lane or <key> per instance.
-proc ::tst::cr::expected_results {l} {
-    set out {}
-    foreach row [::tst::spec::rows] {
-        if {[dict get $row bench] ne "tran" || [dict get $row info]} continue
-        foreach p [::tst::spec::judged $row] {
-            set k [lindex $p 0]
-            if {[dict get $row scope] eq "instance"} { lappend out $k; continue }
-            for {set i 0} {$i < $l} {incr i} { lappend out ${k}_$i }
-        }
-    }
-    return $out
-}
+proc ::tst::cr::expected_results {l} { lmap x [::tst::spec::results tran $l] {lindex $x 0} }
 
 # Value of one CACE result name in a run's analysis: <key>_<lane> (lane figure) or <key>
 # (instance figure, e.g. idd_lane = array total / lanes).

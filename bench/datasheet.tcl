@@ -61,6 +61,13 @@ proc ::tst::ds::num {v scale fmt} {
     return [format $fmt [expr {$v * $scale}]]
 }
 
+# A plot under build/ named as text, not linked: build/ is not in a clone (the committed copy
+# beside the datasheet, img/, is what the datasheet shows).
+proc ::tst::ds::buildref {png} {
+    global root
+    return "`[relpath $root $png]` (build output, not committed)"
+}
+
 proc ::tst::ds::relpath {from to} {
     set a [file split [file normalize $from]]; set b [file split [file normalize $to]]
     set i 0
@@ -148,7 +155,7 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
                         --plain --cols 0,1,2 --labels TXP$i,TXN$i,CM] $png
                 }
             } e]} { lappend L "* $label, lane $i: not generated ([lindex [split [string trim $e] \n] end])"; continue }
-            lappend L "* $label, lane $i: \[[file tail $png]\]([relpath $mddir $png])"
+            lappend L "* $label, lane $i: [buildref $png]"
             # the edge lanes (first and last) are kept beside the datasheet
             if {$i == 0 || $i == $l - 1} {
                 set k [keep_png $png $mddir $dut ${what}_lane$i]
@@ -166,7 +173,7 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
             --ref=[join [paper_loop] ,] "--ref-label=paper (0.5 um)" 2>@1} e]} {
         lappend L "* CMFB loop gain/phase: not generated ([lindex [split [string trim $e] \n] end])"
     } else {
-        lappend L "* CMFB loop gain/phase: \[[file tail $png]\]([relpath $mddir $png])"
+        lappend L "* CMFB loop gain/phase: [buildref $png]"
         set k [keep_png $png $mddir $dut loopgain]
         if {$k ne ""} { lappend L $k }
     }
@@ -306,7 +313,7 @@ proc ::tst::ds::main {argv} {
         lappend L [string trim $t]
         set png [file rootname $mr]_hist.png
         if {[file exists $png]} {
-            lappend L "" "Histogram: \[[file tail $png]\]([relpath $mddir $png])"
+            lappend L "" "Histogram: [buildref $png]"
             set k [keep_png $png $mddir $mcd mc_hist]
             if {$k ne ""} { lappend L "" [string trim $k] }
         }

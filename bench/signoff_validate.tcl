@@ -20,9 +20,12 @@ set tol {vod 1e-3 vod_max 1e-3 vod1 1e-3 vod0 1e-3 vod_min 1e-3 dvod 1e-3 vcm 1e
     pm_deg 0.5 gain_db 0.2 ugf_hz 0.02}
 # figures judged per bench (the reference's `bench`); instance figures (one per run, path {k}) and
 # relative tolerances
-set benches {tran {idd idd_lane vod vod_max vod1 vod0 vod_min dvod vcm vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle}
-    stb {gain_db ugf_hz pm_deg}}
-set inst {idd idd_lane}
+# the tran figures are the analysis' own list (bench/lib/analyse.tcl: instance figures, the lane
+# figures of the .data columns, and the mean CM vcm that vocm_err is taken from)
+source [file join [file dirname [file normalize [info script]]] lib analyse.tcl]
+set benches [list tran [concat [::tst::an::instance_figures tran] [::tst::an::figures tran] vcm] \
+    stb {gain_db ugf_hz pm_deg}]
+set inst [::tst::an::instance_figures tran]
 set rel {idd idd_lane ugf_hz}
 set unit {vod {mV 1e3} vod_max {mV 1e3} vod1 {mV 1e3} vod0 {mV 1e3} vod_min {mV 1e3} dvod {mV 1e3} vcm {mV 1e3} vocm_err {mV 1e3}
     vcm_pp {mV 1e3} eye_h {mV 1e3} eye_w {ps 1e12} jitter {ps 1e12} trise {ps 1e12} tfall {ps 1e12} dcd {ps 1e12}

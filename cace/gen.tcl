@@ -44,32 +44,25 @@ proc ::tst::cace::pname {c} {
 # bench/lib/analyse.tcl ::tst::an::columns).
 proc ::tst::cace::spec_block {l ind} {
     set S ""
-    foreach r [::tst::spec::rows] {
-        if {[dict get $r bench] ne "tran" || [dict get $r info]} continue
-        # each figure the row is judged on with its own limits (::tst::spec::judged: the swing's
-        # minimum on the smaller data state vod, its maximum on the larger, vod_max)
-        foreach p [::tst::spec::judged $r] {
-            lassign $p key lo hi
-            # a row's "did not happen" mark must fail in CACE too: its validity bound (spec/spec.tcl
-            # valid, ">= X": a CM settling of -1 = never settled) is CACE's minimum where the row has none
-            if {[dict exists $r valid] && $lo eq ""} {
-                lassign [dict get $r valid] op x
-                if {$op ne ">="} { error "row [dict get $r id]: valid [dict get $r valid] has no CACE form" }
-                set lo $x
-            }
-            set names [expr {[dict get $r scope] eq "instance" ? [list $key] : [lmap i [lseq0 $l] {string cat ${key}_ $i}]}]
-            foreach nm $names {
-                if {$nm ni [::tst::an::columns tran $l]} { error "spec row [dict get $r id]: no analysis column $nm" }
-                append S "$ind$nm:\n"
-                if {$lo ne ""} { append S "$ind  minimum: {value: $lo}\n" }
-                append S "$ind  typical: {value: any}\n"
-                if {$hi ne ""} { append S "$ind  maximum: {value: $hi}\n" }
-            }
+    # each figure a row is judged on, with its own limits (::tst::spec::results, ::tst::spec::judged:
+    # the swing's minimum on the smaller data state vod, its maximum on the larger, vod_max)
+    foreach x [::tst::spec::results tran $l] {
+        lassign $x nm r key lo hi
+        # a row's "did not happen" mark must fail in CACE too: its validity bound (spec/spec.tcl
+        # valid, ">= X": a CM settling of -1 = never settled) is CACE's minimum where the row has none
+        if {[dict exists $r valid] && $lo eq ""} {
+            lassign [dict get $r valid] op v
+            if {$op ne ">="} { error "row [dict get $r id]: valid [dict get $r valid] has no CACE form" }
+            set lo $v
         }
+        if {$nm ni [::tst::an::columns tran $l]} { error "spec row [dict get $r id]: no analysis column $nm" }
+        append S "$ind$nm:\n"
+        if {$lo ne ""} { append S "$ind  minimum: {value: $lo}\n" }
+        append S "$ind  typical: {value: any}\n"
+        if {$hi ne ""} { append S "$ind  maximum: {value: $hi}\n" }
     }
     return $S
 }
-proc ::tst::cace::lseq0 {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
 
 proc ::tst::cace::enum {vals} { return "{enumerate: \[[join $vals {, }]\]}" }
 

@@ -104,6 +104,22 @@ proc ::tst::spec::judged {row} {
     }
     return [list [list $k [dict get $row min] [dict get $row max]]]
 }
+# The results a bench's pass-mark rows are judged on for an instance of l lanes, as CACE names them
+# (cace/gen.tcl writes them, bench/cace_run.tcl expects each once): {name row key lo hi}, name
+# <key>_<lane> for rows of lane scope and <key> for rows of instance scope, one per figure of
+# ::tst::spec::judged.
+proc ::tst::spec::results {bench l} {
+    set out {}
+    foreach row [rows] {
+        if {[dict get $row bench] ne $bench || [dict get $row info]} continue
+        foreach p [judged $row] {
+            lassign $p k lo hi
+            if {[dict get $row scope] eq "instance"} { lappend out [list $k $row $k $lo $hi]; continue }
+            for {set i 0} {$i < $l} {incr i} { lappend out [list ${k}_$i $row $k $lo $hi] }
+        }
+    }
+    return $out
+}
 proc ::tst::spec::row {id} {
     foreach r [rows] { if {[dict get $r id] eq $id} { return $r } }
     error "no spec row '$id'"

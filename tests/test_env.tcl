@@ -335,5 +335,23 @@ check "planted imports: scipy (from), yaml (import a, b), not os" \
 check "planted venv program: build/venv/bin/volare, not pip, not in a comment" \
     [expr {[venv_programs "exec build/venv/bin/volare; \[file join \$root build venv bin pip\]\n  # build/venv/bin/nope\n"] eq {volare}}]
 
+# --- 7. committed docs link no build output (build/ is not in a clone) ------------------------
+# markdown links and images whose target lies under build/: "file:line" of each
+proc buildlinks {name text} {
+    set out {}; set n 0
+    foreach ln [split $text \n] {
+        incr n
+        if {[regexp {\]\((?:\.\./)*build/[^)]*\)} $ln]} { lappend out $name:$n }
+    }
+    return $out
+}
+set bl {}
+foreach f [split [exec git -C $root ls-files -- *.md] \n] {
+    if {$f ne ""} { lappend bl {*}[buildlinks $f [slurp [file join $root $f]]] }
+}
+check "committed .md files link nothing under build/" [expr {![llength $bl]}] [join $bl ", "]
+check "planted: a link ../../build/x.png is found, a text mention `build/x.png` is not" \
+    [expr {[buildlinks p.md "a\n\[x\](../../build/x.png)\nsee `build/x.png`\n!\[y\](img/y.png)"] eq {p.md:2}}]
+
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -152,7 +152,7 @@ if {"drc" in $only} {
         set d [file join $root build test_drc $case]
         file delete -force $d; file mkdir $d/gds
         foreach c [list $cell $lane] { file copy $src/$c.mag $d/ }
-        spit $d/plant.tcl "addpath $root/mag\ncd [list $d]\nload $cell -silent\n$p\nsave $cell\ngds write [list $d/gds/$cell.gds]\nquit -noprompt\n"
+        spit $d/plant.tcl "[expr {$case eq "planted" ? "# deliberate test bug (tests/test_layout_gates.tcl): a metal1 gap a grid step under m1.2, planted into a copy under build/, never into the product\n" : ""}]addpath $root/mag\ncd [list $d]\nload $cell -silent\n$p\nsave $cell\ngds write [list $d/gds/$cell.gds]\nquit -noprompt\n"
         magic $d/plant.tcl $d/plant.log
         if {![file exists $d/gds/$cell.gds]} { puts "test_layout_gates: no GDS written (see $d/plant.log)"; exit 1 }
         lappend cmds [list tclsh [file join $root compiler tiler build.tcl] 4 1 -steps drc -work $d]

@@ -80,7 +80,7 @@ if {[set tcell [dict get $opts -tiler]] ne ""} {
             set t [slurp $f]
             if {![regexp -line -indices {^X\S+ } $t xi] || ![regexp -start [lindex $xi 0] -indices {\mw=([0-9.]+)} $t - wi]} { puts "FAIL  no device w in $f"; exit 1 }
             set w [string range $t {*}$wi]
-            spit $f [string replace $t {*}$wi [format %.3f [expr {$w*1.10}]]]
+            spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): one device 10 % wider in a copy of the R-C view\n[string replace $t {*}$wi [format %.3f [expr {$w*1.10}]]]"
             append what " ([string range $t [lindex $xi 0] [lindex $xi 1]]w $w -> [format %.3f [expr {$w*1.10}]])"
         }
         set views $cd/views; set work $cd/work; set root $cd/root
@@ -209,7 +209,7 @@ foreach {a b} [list $wup_in $wup_out $wdn_out $wdn_in] {
 foreach {name text want what re} $cases {
     set cd [file join $d $name]; file mkdir $cd
     if {$name ne "control" && $text eq $sp} { incr nfail; puts "FAIL  $name: plant left the netlist unchanged ($what)"; continue }
-    spit $cd/$cell.spice [expr {$name eq "control" ? $sp : $text}]
+    spit $cd/$cell.spice [expr {$name eq "control" ? $sp : "* deliberate test bug (tests/test_lvs_gate.tcl, case $name): $what\n$text"}]
     verdict $name $what [::tst::chk::netgen_lvs $cd/$cell.spice $ref $cell $cd/$cell.lvs.log $cd/$cell.netgen.out] $want $re
 }
 

@@ -84,7 +84,9 @@ proc check {what file want pattern {only ""} {pass {}} {as ""}} {
     if {!$ok} { incr fails }
 }
 proc magic {dir script} {
-    set fh [open $dir/edit.tcl w]; puts $fh "cd [list $dir]\n$script\nquit -noprompt"; close $fh
+    set fh [open $dir/edit.tcl w]
+    puts $fh "# deliberate test bug (tests/test_structure.tcl): an edit planted into a copy under build/, never into the product\ncd [list $dir]\n$script\nquit -noprompt"
+    close $fh
     catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $dir/edit.tcl </dev/null 2>@1} txt
     set fh [open $dir/edit.log w]; puts $fh $txt; close $fh
 }

@@ -43,7 +43,7 @@ proc ::tst::flt::drc::run {fault cell} {
     lassign [::tst::flt::layout_setup $fault] d ctl
     set orig $d/mag/$cell.mag
     lassign [find_pair [m1rects $orig]] x1 y1 x2 y2 g
-    ::tst::flt::magic $d/mag "load $cell -silent\n::magic::box values ${x1}i ${y1}i ${x2}i ${y2}i\npaint metal1\nsave $cell" $d/plant.log
+    ::tst::flt::plant $d/mag "load $cell -silent\n::magic::box values ${x1}i ${y1}i ${x2}i ${y2}i\npaint metal1\nsave $cell" $d/plant.log "fault 4, metal1 spacing cut in $cell"
     # verify the plant: the copy differs from the source and now holds the narrow gap
     if {[::tst::flt::slurp $orig] eq [::tst::flt::slurp $::tst::flt::root/mag/$cell.mag]} { error "plant: $cell.mag unchanged" }
     set um [format %.3f [expr {($x2-$x1)/200.0}]]

@@ -2,6 +2,8 @@
 #   ::tst::flt::root                     repository root
 #   ::tst::flt::fdir name                fresh build/faults/<name>/ (deleted and re-made)
 #   ::tst::flt::magic dir script log     run Magic batch (kit magicrc) on a script text, cwd dir
+#   ::tst::flt::mark c what text         text with a first line saying it is a deliberate test bug
+#   ::tst::flt::plant dir script log what  ::tst::flt::magic on a plant script, marked (mark #)
 #   ::tst::flt::copy_mag dir             copy every mag/*.mag into dir/mag/ (the planted copy)
 #   ::tst::flt::magic_check dir cell     extract (ext2spice lvs) + GDS + drc(full) of dir/mag/cell
 #   ::tst::flt::klayout dir cell         kit sky130A_mr.drc (feol beol offgrid) -> {category count}
@@ -30,9 +32,23 @@ proc ::tst::flt::result {fault check expected observed caught} {
         verdict [expr {$caught eq "PENDING" ? "PENDING" : ($caught ? "CAUGHT" : "MISSED")}]
 }
 
+# Every plant (a patch applied to a copy) says in its first line that it is a deliberate test bug:
+# c is the comment leader of the text's format (# Tcl, * SPICE).
+proc ::tst::flt::mark {c what text} {
+    return "$c deliberate test bug (tests/faults): $what -- planted into a copy under build/faults/, never into the product\n$text"
+}
+# the text without its mark line (to compare a plant with what it was made from)
+proc ::tst::flt::unmark {text} {
+    if {![string match "? deliberate test bug (tests/faults)*" $text]} { error "unmark: the plant has no mark line" }
+    return [string range $text [expr {[string first \n $text] + 1}] end]
+}
+proc ::tst::flt::plant {dir script log what} { magic $dir [mark # $what $script] $log }
 proc ::tst::flt::magic {dir script log} {
     variable tech
-    spit $log.tcl "cd [list $dir]\n$script\nquit -noprompt\n"
+    # a marked plant script keeps its mark as the first line
+    set head ""
+    if {[string match "# deliberate test bug*" $script]} { set i [string first \n $script]; set head [string range $script 0 $i]; set script [string range $script $i+1 end] }
+    spit $log.tcl "${head}cd [list $dir]\n$script\nquit -noprompt\n"
     catch {exec magic -dnull -noconsole -rcfile $tech/magic/sky130A.magicrc $log.tcl </dev/null 2>@1} txt
     spit $log $txt
     return $txt

@@ -20,7 +20,7 @@ proc ::tst::flt::open::run {fault cell net} {
     set s "load $cell -silent\n"
     foreach c $cuts { lassign $c a b e f; append s "::magic::box values ${a}i ${b}i ${e}i ${f}i\nerase metal3\n" }
     append s "save $cell"
-    ::tst::flt::magic $d/mag $s $d/plant.log
+    ::tst::flt::plant $d/mag $s $d/plant.log "fault $fault, net $net opened in $cell"
     set ref [lindex [::tst::flt::extract_both $d $ctl $cell] 0]
     set v0 [::tst::flt::devs_on $ctl/$cell.spice $net]; set v1 [::tst::flt::devs_on $d/$cell.spice $net]
     if {$v0 == 0 || $v1 != 0} { error "plant: $net not cut in the extraction (devices on $net $v0 -> $v1)" }

@@ -45,7 +45,7 @@ proc ::tst::flt::short::run {fault cell a b} {
         if {$ok} { set x $xc; break }
     }
     if {$x eq ""} { error "plant: no free x between the $a and $b buses" }
-    ::tst::flt::magic $d/mag "load $cell -silent\n::magic::box values [expr {$x-50}]i ${y1}i [expr {$x+50}]i ${y2}i\npaint metal2\nsave $cell" $d/plant.log
+    ::tst::flt::plant $d/mag "load $cell -silent\n::magic::box values [expr {$x-50}]i ${y1}i [expr {$x+50}]i ${y2}i\npaint metal2\nsave $cell" $d/plant.log "fault $fault, TXP-TXN short in $cell"
     set ref [lindex [::tst::flt::extract_both $d $ctl $cell] 0]
     # verify the plant on the extraction: one net fewer, and one of the two names gone from devices
     set n0 [llength [::tst::flt::nets $ctl/$cell.spice]]; set n1 [llength [::tst::flt::nets $d/$cell.spice]]

@@ -15,7 +15,7 @@ proc ::tst::flt::size::widths {spice model} {
 proc ::tst::flt::size::run {fault cell key factor} {
     set root $::tst::flt::root
     lassign [::tst::flt::layout_setup $fault] d ctl
-    set txt [::tst::flt::magic $d/mag [string map [list @R@ $root @D@ $d @K@ $key @F@ $factor @C@ $cell] {
+    set txt [::tst::flt::plant $d/mag [string map [list @R@ $root @D@ $d @K@ $key @F@ $factor @C@ $cell] {
 source @R@/layout/cells/slice_common.tcl
 ::tst::size::load
 set old [dict get $::tst::sizing @K@]
@@ -23,7 +23,7 @@ dict set ::tst::sizing @K@ [expr {$old * @F@}]
 set ::tst::lay::root @D@
 if {[catch {::tst::lay::slice @C@ 0} e]} { puts "PLANTERROR $e" }
 puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
-}] $d/plant.log]
+}] $d/plant.log "fault $fault, $cell redrawn with $key x$factor"]
     if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "plant: redraw failed: $e" }
     regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg
     set ref [lindex [::tst::flt::extract_both $d $ctl $cell] 0]

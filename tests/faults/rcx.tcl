@@ -61,14 +61,16 @@ proc ::tst::flt::rcx::tree {dst} {
 # redraw the slice drawing (layout/cells/slice_common.tcl) in <tree>/mag as cell `cell`
 # (tst_slice, or a variant leaf cell for one tile) with sizing key x factor (factor 1: control)
 proc ::tst::flt::rcx::redraw {key factor t {cell tst_slice}} {
-    set txt [::tst::flt::magic $t/mag [string map [list @T@ $t @K@ $key @F@ $factor @C@ $cell] {
+    # factor 1 redraws the control; any other factor is a plant and is marked as one
+    set run [expr {$factor == 1 ? [list ::tst::flt::magic] : [list ::tst::flt::plant]}]
+    set txt [{*}$run $t/mag [string map [list @T@ $t @K@ $key @F@ $factor @C@ $cell] {
 source @T@/layout/cells/slice_common.tcl
 ::tst::size::load
 set old [dict get $::tst::sizing @K@]
 dict set ::tst::sizing @K@ [expr {$old * @F@}]
 if {[catch {::tst::lay::slice @C@ 0} e]} { puts "PLANTERROR $e" }
 puts "PLANT @K@ $old -> [dict get $::tst::sizing @K@]"
-}] $t/redraw.log]
+}] $t/redraw.log {*}[expr {$factor == 1 ? {} : [list "$cell redrawn with $key x$factor"]}]]
     if {[regexp {PLANTERROR ([^\n]*)} $txt -> e]} { error "redraw $cell ($key x$factor) failed: $e" }
     if {![regexp {PLANT (\S+ \S+ -> \S+)} $txt -> chg]} { error "redraw $cell: no PLANT line ($t/redraw.log)" }
     if {![file exists $t/mag/$cell.mag]} { error "redraw wrote no $t/mag/$cell.mag" }
@@ -286,7 +288,7 @@ proc ::tst::flt::rcx::plan_psrc_tile {d {tile 1}} {
     set old {put tst_slice XS$k $lx(s$k) 0}
     set i [string first $old $tx]
     if {$i < 0 || [string first $old $tx [expr {$i + 1}]] >= 0} { error "plant: tiler.tcl has not exactly one '$old'" }
-    ::tst::flt::spit $tf [string map [list $old "put \[expr {\$k == $tile ? \"tst_slice_f1\" : \"tst_slice\"}\] XS\$k \$lx(s\$k) 0"] $tx]
+    ::tst::flt::spit $tf [::tst::flt::mark # "fault 1l, tile XS$tile placed as the variant leaf cell tst_slice_f1" [string map [list $old "put \[expr {\$k == $tile ? \"tst_slice_f1\" : \"tst_slice\"}\] XS\$k \$lx(s\$k) 0"] $tx]]
     set v [retile $t]
     set lf $v/lvs/tst_slice_f1.spice
     if {![file exists $lf]} { error "plant: re-tile wrote no $lf" }
@@ -345,7 +347,7 @@ proc ::tst::flt::rcx::shrink_capm {keep t} {
         append s "::magic::box values ${X1}i [expr {$yn-40}]i ${X2}i ${yn}i\npaint mimcap\n"
     }
     append s "save tst_slice\n"
-    ::tst::flt::magic $t/mag $s $t/plant.log
+    ::tst::flt::plant $t/mag $s $t/plant.log "fault 3l, Cbottom MIMs of tst_slice shrunk"
     set C1 [::tst::flt::magrects $mag mimcapcontact]
     if {$C1 eq $C} { error "shrink capm: tst_slice.mag contacts unchanged (see $t/plant.log)" }
     return "Cbottom capm (CBP, CBN) cut to [expr {$keep*100}] % of its height by a Magic edit"

@@ -53,10 +53,10 @@ proc ::tst::flt::sch::plant_psrc_half {d {which {XMPP XMPN}} {inst XS1}} {
     set nlane [regsub -all -line $pat $lane {\1 tst_slice_f1}]
     set t [string map [list $lane $nlane] $o]
     append t "\n$nb\n"
-    ::tst::flt::spit $d/dut.spice $t
+    ::tst::flt::spit $d/dut.spice [::tst::flt::mark * "fault 1, slice instance(s) $inst bound to tst_slice_f1 with halved PMOS sources" $t]
     # verify: the copy differs from tst_slice in exactly the halved sources, the lane in exactly
-    # the rebound instance(s), nothing else changed
-    set ft [::tst::flt::slurp $d/dut.spice]
+    # the rebound instance(s), nothing else changed (beside its mark line)
+    set ft [::tst::flt::unmark [::tst::flt::slurp $d/dut.spice]]
     set fb [block $ft tst_slice_f1]
     set got [llength [lmap m $which { expr {[regexp -line "^$m .* W=$hw " $fb] ? 1 : [continue]} }]]
     set kept [regexp -all -line "^XMP\[PN\] .* W=$w " $fb]
@@ -81,8 +81,8 @@ proc ::tst::flt::sch::plant_vb_open {d} {
     set nl [regsub -line {^XCM (\S+ \S+ \S+ \S+) VB (.*tst_cmfb)$} $lane {XCM \1 VB_CMFB_OPEN \2}]
     set nl [string map [list "\n.ends" "\nRFAULT_VBLEAK VB VSS 1e12\n.ends"] $nl]
     set t [string map [list $lane $nl] $t]
-    ::tst::flt::spit $d/dut.spice $t
-    set ft [::tst::flt::slurp $d/dut.spice]
+    ::tst::flt::spit $d/dut.spice [::tst::flt::mark * "fault 2, the CMFB feedback net VB opened at XCM" $t]
+    set ft [::tst::flt::unmark [::tst::flt::slurp $d/dut.spice]]
     set nlane [block $ft tst_lane_s4]
     set vbusers [regexp -all -line {^X\S+ .*\mVB\M.*$} $nlane]
     if {![regexp -line {^XCM .*VB_CMFB_OPEN} $nlane] || [regexp -line {^XCM .*\mVB\M} $nlane]} { error "plant vb_open: XCM still on VB" }
@@ -109,7 +109,7 @@ set ::tst::cells::xdir @X@
 ::tst::cells::generate_all 4 1
 puts "CBOT $old [dict get $::tst::sizing cbot.side]"
 }]
-    ::tst::flt::spit $d/gen.tcl $gen
+    ::tst::flt::spit $d/gen.tcl [::tst::flt::mark # "fault 3s, cbot.side scaled by the compiler's sizing" $gen]
     set out [exec tclsh $d/gen.tcl]
     if {![regexp {CBOT (\S+) (\S+)} $out -> old new]} { error "plant cbot: generator said: $out" }
     catch {exec sh -c "cd [list $x] && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set top_is_subckt 1' -o [list $d] -N dut.spice $dut.sch" >$d/xschem.log 2>@1}

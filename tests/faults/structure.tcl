@@ -37,7 +37,7 @@ proc ::tst::flt::struct::run {fault what} {
         set s "addpath $::tst::flt::root/mag\nload $lane -silent\n::magic::box values ${x1}i ${y1}i ${x2}i ${y2}i\nerase psubdiff\nerase psubdiffcont\nsave $lane"
         set applied "guard-ring left bar erased ([expr {$x1/200.0}]..[expr {$x2/200.0}] x [expr {$y1/200.0}]..[expr {$y2/200.0}] um)"
     }
-    ::tst::flt::magic $d $s $d/plant.log
+    ::tst::flt::plant $d $s $d/plant.log "fault $fault, $what of $lane"
     set after [::tst::flt::slurp $d/$lane.mag]
     if {$what eq "dummy" && [regexp -line {^use tst_slice_dummy\s+XDR} $after]} { error "plant: XDR still in $lane" }
     if {$what ne "dummy" && [llength [::tst::flt::magrects $d/$lane.mag psubdiff]] >= [llength [::tst::flt::magrects $ctl/$lane.mag psubdiff]]} { error "plant: psubdiff not reduced" }

@@ -5,7 +5,13 @@ Each gate of `make test` with the test that feeds it planted inputs: a case just
 many-item check while the others pass, and missing or garbled input (must fail: a check that
 cannot run fails). Planted inputs are written by the tests into their own folders under build/
 (copies of the real views, replayed tool outputs, planted results files); nothing in the product
-has a switch for them. The make test stage that runs each test is named.
+has a switch for them. A plant in a format that takes a comment carries as its first line that it
+is a deliberate test bug: the planted SPICE netlists (tests/faults/sch.tcl, tests/test_lvs_gate.tcl),
+the tiler copy of fault 1l, the compiler script of fault 3s and every Magic script that edits a
+layout copy (tests/faults/*, tests/test_structure.tcl, tests/test_layout_gates.tcl). The copies
+those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports, cut GDS, rail
+reports) have no comment syntax or would no longer be the input under test; the test that writes
+each names it. The make test stage that runs each test is named.
 
 Run record: `.ci/run` on a clean clone of main f3d1516, empty HOME, 2 cores (taskset -c 0,1),
 2026-12-18: every test below passed in make test (1771 s, exit 0, `unmet: 14`), among them

@@ -83,7 +83,7 @@ sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sig
 
 histogram: tst_tx_s4_l1_mc_short_hist.png
 
-Histogram: [tst_tx_s4_l1_mc_short_hist.png](../../build/reports/signoff/tst_tx_s4_l1_mc_short_hist.png)
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_hist.png` (build output, not committed)
 
 ![mc_hist](img/tst_tx_s4_l1_mc_hist.png)
 
@@ -91,9 +91,9 @@ Histogram: [tst_tx_s4_l1_mc_short_hist.png](../../build/reports/signoff/tst_tx_s
 
 Generated under build/datasheets/tst_tx_s4_l1/ (tt 27 C 1.8 V); the first and last lane's eye and CM start-up and the loop gain are kept beside this datasheet (img/).
 
-* Eye diagram, lane 0: [eye_lane0.png](../../build/datasheets/tst_tx_s4_l1/eye_lane0.png)
+* Eye diagram, lane 0: `build/datasheets/tst_tx_s4_l1/eye_lane0.png` (build output, not committed)
   ![eye_lane0](img/tst_tx_s4_l1_eye_lane0.png)
-* CM start-up, lane 0: [cm_lane0.png](../../build/datasheets/tst_tx_s4_l1/cm_lane0.png)
+* CM start-up, lane 0: `build/datasheets/tst_tx_s4_l1/cm_lane0.png` (build output, not committed)
   ![cm_lane0](img/tst_tx_s4_l1_cm_lane0.png)
-* CMFB loop gain/phase: [loopgain.png](../../build/datasheets/tst_tx_s4_l1/loopgain.png)
+* CMFB loop gain/phase: `build/datasheets/tst_tx_s4_l1/loopgain.png` (build output, not committed)
   ![loopgain](img/tst_tx_s4_l1_loopgain.png)
