@@ -12,13 +12,18 @@ DUT      := tst_tx_s$(SLICES)_l$(LANES)
 RUNS     ?= 30
 SEED     ?= 1
 MC_CI    ?= 2
-# make test's bench sets (CI budget: 60 min on 2 cores). Measured CPU per run (1.33 us tran,
-# 2026-12-16, two busy cores): schematic s4_l1 132 s, R-C s4_l1 328 s, R-C s4_l4 1852 s.
+# make test's bench sets (CI budget: 45 min on 2 cores, issue 'Post-layout benches at a quarter
+# of today's cost'). The transient bench is two decks (bench/lib/benches.tcl): the start-up bench
+# (power-up, square wave, CM settling, state written) and the PRBS7 bench from that state (warm-up
+# and a 381-bit window). Measured CPU per run, one idle core of the 8-core machine, 2026-12-18
+# (tests/test_bench_split.tcl): R-C s4_l1 tran 70-74 s (single deck 96-107 s), stb 42 s;
+# R-C s4_l4 tran 309 s (start-up 50 s + PRBS7 259 s).
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
-# R-C view of s4_l1 at the ci form's conditions (tt and the scan's two current extremes)
+# R-C views of s4_l1 and s4_l4 at the ci form's conditions (tt and the scan's two extremes),
+# transient and loop-gain benches, every lane
 SIM_CI    ?= tran,stb,farend@typ
-RCX_CI_L1 ?= tran,stb@tt
-RCX_CI_L4 ?= tran
+RCX_CI_L1 ?= tran,stb
+RCX_CI_L4 ?= tran,stb
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 VENV     := build/venv
@@ -121,10 +126,12 @@ test: deps
 	stage check-sizing $(MAKE) -s check-sizing; \
 	stage leafcheck $(MAKE) -s leafcheck; \
 	stage layout $(MAKE) -s layout-ci; \
+	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
+	  >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc; \
+	  $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form typ -jobs 1 >build/reports/split_l4_test.log 2>&1; \
+	  echo $$? >build/reports/split_l4_test.rc ) & l4=$$!; \
 	stage fill $(MAKE) -s fill-check; \
 	stage netlist $(MAKE) -s netlist; \
-	t4=$$(date +%s); ( $(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
-	  >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
 	stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
 	stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
@@ -134,10 +141,13 @@ test: deps
 	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
 	stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
 	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
-	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
+	stage "bench split s4_l1" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form ci -dutnet build/cace/tst_tx_s4_l1/netlist/rcx/tst_tx_s4_l1.spice; \
+	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
+	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
 	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
-	echo "stage rcx s4_l4 (background, from the first simulation stage): $$(( $$(date +%s)-t4 )) s"; \
+	cat build/reports/split_l4_test.log; test "$$(cat build/reports/split_l4_test.rc 2>/dev/null)" = 0 || { echo "stage bench split s4_l4: FAILED"; rc=1; }; \
+	echo "stage rcx s4_l4 + bench split s4_l4 (background, from the layout stage): $$(( $$(date +%s)-t4 )) s"; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
@@ -165,6 +175,7 @@ gates:
 	step $(TCLSH) tests/test_env.tcl; \
 	step $(TCLSH) tests/test_ci_run.tcl; \
 	step $(TCLSH) tests/test_rshunt.tcl -selftest 1; \
+	step $(TCLSH) tests/test_bench_split.tcl -selftest 1; \
 	exit $$rc
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C
@@ -179,10 +190,20 @@ rshunt-rcx: views
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench tran -source rcx -alt 1e14
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -source rcx -alt 1e14
 
-# The four-lane array's R-C run in make test: the transient bench at tt 27 C 1.8 V through CACE
-# (the typ form); its corners run in make signoff-short / signoff.
+# The four-lane array's R-C run in make test: the transient bench through CACE and the loop-gain
+# bench, ci form (tt and the scan's two extremes); the short form's other corners run in make
+# signoff-short / signoff.
 signoff-ci-l4: deps
-	$(TCLSH) bench/signoff.tcl -form typ -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
+	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
+
+# The split transient bench (start-up bench + PRBS7 bench from its state) against the single bench
+# on the R-C views of both sign-off instances at the ci form's conditions, every figure, every lane,
+# with the CPU of each (tests/test_bench_split.tcl; make test runs s4_l1 at all three and s4_l4 at
+# tt: unmet ci-split-s4l4-corners). Needs the views (make tile SLICES=4 LANES=1 / LANES=4).
+.PHONY: bench-split
+bench-split: deps
+	$(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form ci
+	$(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form ci
 
 # Leaf-cell layouts: mag/<cell>.mag (committed) from layout/cells/<cell>.tcl, Magic batch.
 layout:

@@ -1,14 +1,18 @@
 #!/usr/bin/env tclsh
 # Waveform analysis of one finished transient bench run, called by the bench's own control
 # block (ngspice `shell`), so CACE and plain ngspice run the same analysis:
-#   tclsh bench/analyse.tcl tran|farend BASE LANES NBITS VDD
+#   tclsh bench/analyse.tcl startup|single BASE LANES NBITS VDD
+#   tclsh bench/analyse.tcl tran|farend BASE LANES NBITS VDD STATE   (PRBS7 decks: the state file they read)
 # reads BASE.wave (+ BASE.idd for tran), writes BASE.data (CACE columns) and BASE.res.tcl.
 # On an error it writes BASE.err and exits 1 (no .data, so CACE reports a missing result).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec spec.tcl]
 source [file join $here lib analyse.tcl]
-lassign $argv bench base l nbits vdd
-if {[catch {::tst::an::run $bench $base $l $nbits $vdd} err]} {
+lassign $argv bench base l nbits vdd state
+if {[catch {
+    if {$bench in {tran farend}} { ::tst::an::check_state $state }
+    ::tst::an::run $bench $base $l $nbits $vdd
+} err]} {
     set fh [open $base.err w]; puts $fh $err; close $fh
     puts stderr "analyse: $err"
     exit 1

@@ -14,6 +14,7 @@ set root [file dirname $here]
 source [file join $root compiler lib ngspice.tcl]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib dut.tcl]
+source [file join $root bench lib analyse.tcl]
 namespace eval ::tst::cr {}
 
 proc ::tst::cr::slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
@@ -70,7 +71,17 @@ proc ::tst::cr::verdicts {summary} {
 
 # The CACE result names the datasheet judges (cace/gen.tcl spec_block): every figure of every
 # transient pass-mark row (::tst::spec::judged), <key>_<lane> per lane or <key> per instance.
-proc ::tst::cr::expected_results {l} { lmap x [::tst::spec::results tran $l] {lindex $x 0} }
+# kind: the deck whose parameter judges them (startup: CM settling; tran: the PRBS7 bench's rows).
+proc ::tst::cr::expected_results {kind l} {
+    set cols [::tst::an::columns $kind $l]
+    lmap x [::tst::spec::results tran $l] { expr {[lindex $x 0] in $cols ? [lindex $x 0] : [continue]} }
+}
+# The deck kind of a parameter (its folder name or its display: startup_* / "Start-up rows ...")
+proc ::tst::cr::kind_of {name} {
+    if {[regexp {^(startup|Start-up)} $name]} { return startup }
+    if {[regexp {^(tran|Transient)} $name]} { return tran }
+    error "parameter '$name' is neither a start-up nor a transient parameter"
+}
 
 # Value of one CACE result name in a run's analysis: <key>_<lane> (lane figure) or <key>
 # (instance figure, e.g. idd_lane = array total / lanes).
@@ -127,22 +138,34 @@ proc ::tst::cr::main {argv} {
     # -collect 1: read the runs already there (no simulation)
     if {![dict exists $o -collect] || ![dict get $o -collect]} {
         file delete -force $runs
+        # the start-up benches write the states the PRBS7 benches read (cace/gen.tcl statefile):
+        # none may be left from another run
+        set sdir [file join $root build cace $dut state_$form]
+        file delete -force $sdir; file mkdir $sdir
         # CACE exits 2 when a spec fails and 0 otherwise, also on errors it only logs: its
-        # code is kept and held against its verdicts below
+        # code is kept and held against its verdicts below. The start-up parameters run first
+        # (their states are the PRBS7 parameters' input), then the PRBS7 parameters.
         set crc 0
-        if {[catch {exec sh -c "cd [list $root] && exec [list [file join $root build venv bin cace]] [list $yaml] -s $src -j $jobs \
-            --parallel-parameters $np --no-plot --no-progress-bar >[list $log] 2>&1"} msg eo]} {
-            set ec [dict get $eo -errorcode]
-            set crc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        }
-        if {$crc ni {0 2}} { puts "FAILED: CACE exited $crc (log $log)"; incr bad }
-        if {[file exists $log] && [string match {*No "spiceinit" file found*} [slurp $log]]} {
-            puts "FAILED: CACE found no spiceinit to copy into its run folders (its simulator ran with its default thread count; log $log)"; incr bad
+        foreach kind {startup tran} {
+            set klog [expr {$kind eq "tran" ? $log : [file join $root build cace $dut cace_${form}_$kind.log]}]
+            set c 0
+            if {[catch {exec sh -c "cd [list $root] && exec [list [file join $root build venv bin cace]] [list $yaml] -s $src -j $jobs \
+                -p [list $kind*] --parallel-parameters $np --no-plot --no-progress-bar >[list $klog] 2>&1"} msg eo]} {
+                set ec [dict get $eo -errorcode]
+                set c [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+            }
+            if {$c ni {0 2}} { puts "FAILED: CACE ($kind parameters) exited $c (log $klog)"; incr bad }
+            if {$c != 0 && $crc != 2} { set crc $c }
+            if {[file exists $klog] && [string match {*No "spiceinit" file found*} [slurp $klog]]} {
+                puts "FAILED: CACE found no spiceinit to copy into its run folders (its simulator ran with its default thread count; log $klog)"; incr bad
+            }
         }
     }
-    set seen {}
+    # each condition's two runs: the start-up run (CM settling) and the PRBS7 run (the rest)
+    set got [dict create startup {} tran {}]
     foreach cy [glob -nocomplain [file join $runs * parameters * run_* conditions.yaml]] {
         set rdir [file dirname $cy]
+        set kind [kind_of [file tail [file dirname $rdir]]]
         set c [conditions $cy]
         set key [list [dict get $c corner] [dict get $c temperature] [dict get $c vdd]]
         # one ngspice thread per run: CACE copies the datasheet's spiceinit_path into each run
@@ -155,12 +178,26 @@ proc ::tst::cr::main {argv} {
         set rt [glob -nocomplain [file join $rdir *.res.tcl]]
         if {[llength $rt] != 1} {
             set err [glob -nocomplain [file join $rdir *.err]]
-            puts "FAILED: $key: no analysis in $rdir[expr {[llength $err] ? ": [string trim [slurp [lindex $err 0]]]" : ""}]"
-            incr bad; lappend results [dict create bench tran args "$dut $key cace" failed 1]; continue
+            puts "FAILED: $key: no analysis of the $kind bench in $rdir[expr {[llength $err] ? ": [string trim [slurp [lindex $err 0]]]" : ""}]"
+            incr bad; continue
         }
+        if {[dict exists $got $kind $key]} { puts "FAILED: $key: two $kind runs ($rdir)"; incr bad; continue }
+        set analysed {}
         source [lindex $rt 0]
+        dict set got $kind $key [list $rdir $analysed]
+    }
+    set seen {}
+    foreach key [lsort -unique [concat [dict keys [dict get $got startup]] [dict keys [dict get $got tran]]]] {
         lassign $key k t v
-        set r [dict merge [dict create bench tran dut $dut corner $k temp $t vdd $v source $src via cace rundir $rdir \
+        if {![dict exists $got tran $key] || ![dict exists $got startup $key]} {
+            puts "FAILED: $key: no [expr {[dict exists $got tran $key] ? "start-up" : "PRBS7"}] run (log $log)"
+            incr bad; lappend results [dict create bench tran args "$dut $key cace" failed 1]; lappend seen $key; continue
+        }
+        lassign [dict get $got tran $key] rdir analysed
+        lassign [dict get $got startup $key] sdir sres
+        # CM settling from the start-up run, every other figure from the PRBS7 run
+        for {set i 0} {$i < $l} {incr i} { dict set analysed lane$i settle [dict get $sres lane$i settle] }
+        set r [dict merge [dict create bench tran dut $dut corner $k temp $t vdd $v source $src via cace rundir $rdir startup_rundir $sdir \
             args [list tran $dut $k $t $v -source $src -form $form]] $analysed]
         lappend results $r
         lappend seen $key
@@ -172,20 +209,31 @@ proc ::tst::cr::main {argv} {
         if {$c ni $seen} { puts "FAILED: no CACE run at $c (log $log)"; incr bad; lappend results [dict create bench tran args "$dut $c cace" failed 1] }
     }
     # CACE's verdict on every result of every parameter against the spec table's verdict on
-    # the same values (a parameter covers one condition, or all 45 in the long form)
+    # the same values (a parameter covers one condition, or all 45 in the long form); one
+    # summary.md per CACE invocation (start-up parameters, PRBS7 parameters)
     set sm [lsort [glob -nocomplain [file join $runs * summary.md]]]
-    if {[catch {expr {[llength $sm] ? [verdicts [lindex $sm end]] : {}}} vs]} { puts "FAILED: $vs"; incr bad; set vs {} }
+    set vs {}
+    foreach f $sm {
+        if {[catch {verdicts $f} v1]} { puts "FAILED: $v1"; incr bad; continue }
+        lappend vs {*}$v1
+    }
+    # each invocation's summary lists the other bench's parameters as Skip (cace -p): a Skip of a
+    # result that has its verdict in the other summary is that, and dropped; any other Skip stays
+    set done [lmap x $vs {expr {[lindex $x 2] ne "Skip" ? [lrange $x 0 1] : [continue]}}]
+    set vs [lmap x $vs {expr {[lindex $x 2] eq "Skip" && [lrange $x 0 1] in $done ? [continue] : $x}}]
     if {![llength $vs]} { puts "FAILED: no verdicts in CACE's summary.md (log $log)"; incr bad }
-    # every judged figure of the spec table has exactly one verdict in every parameter (one per
-    # condition; the long form's one parameter covers all 45): none dropped, none twice
-    set want [lsort [expected_results $l]]
+    # every judged figure of the spec table has exactly one verdict in the parameter of the bench
+    # that measures it (one of each bench per condition; the long form's two parameters cover
+    # all 45): none dropped, none twice
     set disps [lsort -unique [lmap x $vs {lindex $x 0}]]
-    if {[llength $vs] && [llength $disps] != $np} { puts "FAILED: CACE's summary.md has [llength $disps] parameter(s), $np expected"; incr bad }
+    if {[llength $vs] && [llength $disps] != 2*$np} { puts "FAILED: CACE's summary.md files have [llength $disps] parameter(s), [expr {2*$np}] expected"; incr bad }
     foreach d $disps {
-        set got [lsort [lmap x $vs {expr {[lindex $x 0] eq $d ? [lindex $x 1] : [continue]}}]]
-        if {$got ne $want} {
-            set miss [lmap w $want {expr {$w in $got ? [continue] : $w}}]
-            puts "FAILED: $d: [llength $got] verdicts, [llength $want] expected (missing: [join $miss {, }][expr {[llength $got] > [llength [lsort -unique $got]] ? "; some twice" : ""}])"
+        if {[catch {kind_of $d} kind]} { puts "FAILED: $kind"; incr bad; continue }
+        set want [lsort [expected_results $kind $l]]
+        set gotv [lsort [lmap x $vs {expr {[lindex $x 0] eq $d ? [lindex $x 1] : [continue]}}]]
+        if {$gotv ne $want} {
+            set miss [lmap w $want {expr {$w in $gotv ? [continue] : $w}}]
+            puts "FAILED: $d: [llength $gotv] verdicts, [llength $want] expected (missing: [join $miss {, }][expr {[llength $gotv] > [llength [lsort -unique $gotv]] ? "; some twice" : ""}])"
             incr bad
         }
     }
@@ -195,7 +243,7 @@ proc ::tst::cr::main {argv} {
         set ours Pass; set xs {}
         foreach r $results {
             if {[dict exists $r failed]} continue
-            if {$form ne "long" && $disp ne "Transient rows at [dict get $r corner] [dict get $r temp] C [dict get $r vdd] V"} continue
+            if {$form ne "long" && ![string match "* at [dict get $r corner] [dict get $r temp] C [dict get $r vdd] V" $disp]} continue
             if {[judge $r $res] eq "Fail"} { set ours Fail }
             lappend xs [value $r $res]
         }
@@ -209,7 +257,7 @@ proc ::tst::cr::main {argv} {
             }
         }
     }
-    puts "CACE verdicts: [llength $vs] results, $nfail Fail, $nd disagreeing with the spec table ([lindex $sm end])"
+    puts "CACE verdicts: [llength $vs] results, $nfail Fail, $nd disagreeing with the spec table ([join $sm {, }])"
     if {$nd} { incr bad }
     # CACE's exit code must say what its verdicts say (2 = a spec failed)
     if {$crc ne "" && ($crc == 2) != ($nfail > 0)} { puts "FAILED: CACE exited $crc with $nfail Fail verdict(s)"; incr bad }

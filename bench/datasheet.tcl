@@ -15,6 +15,7 @@ source [file join $root compiler lib schgen.tcl]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib benches.tcl]
 source [file join $root bench lib wave.tcl]
+source [file join $root bench lib analyse.tcl]
 source [file join $root bench lib dut.tcl]
 source [file join $root bench area.tcl]
 
@@ -97,17 +98,20 @@ proc ::tst::ds::keep_png {png mddir dut name} {
     return "  !\[$name\](img/[file tail $dst])"
 }
 
-# The tt 27 C 1.8 V tran waveform: the run folder a result names (CACE runs), else the
-# plain-ngspice run folder.
-proc ::tst::ds::tt_wave {dut src results} {
+# The tt 27 C 1.8 V waveform of the transient bench's deck `which` (prbs: the PRBS7 bench, for the
+# eye; startup: the start-up bench, for the CM start-up): the run folders a result names (CACE
+# runs: rundir, startup_rundir), else the plain-ngspice run folder (its startup/ folder).
+proc ::tst::ds::tt_wave {dut src results which} {
     global root
     foreach r $results {
         if {[dict get $r bench] ne "tran" || [dict exists $r failed] || ![dict exists $r rundir]} continue
         if {"[dict get $r corner] [dict get $r temp] [dict get $r vdd]" ne "tt 27 1.8"} continue
-        set w [glob -nocomplain [file join [dict get $r rundir] *.wave]]
+        set d [expr {$which eq "prbs" ? [dict get $r rundir] : ([dict exists $r startup_rundir] ? [dict get $r startup_rundir] : [file join [dict get $r rundir] startup])}]
+        set w [glob -nocomplain [file join $d *.wave]]
         if {[llength $w] == 1} { return [lindex $w 0] }
     }
-    return [file join $root build sim $src $dut tran tt_27_1.8 tb_0.wave]
+    set d [file join $root build sim $src $dut tran tt_27_1.8]
+    return [expr {$which eq "prbs" ? [file join $d tb_0.wave] : [file join $d startup su_0.wave]}]
 }
 
 # Run a plot command (its last arguments "--dpi D") at 80 dpi, and at lower resolutions while the
@@ -127,23 +131,24 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
     set tag tt_27_1.8
     set L {}
     set have_py [file executable $py]
-    # eye and CM start-up from the tran bench waveform
-    set wf [tt_wave $dut $src $results]
+    # eye from the PRBS7 bench's waveform, CM start-up from the start-up bench's
+    set wfs [dict create eye [tt_wave $dut $src $results prbs] cm [tt_wave $dut $src $results startup]]
     for {set i 0} {$i < $l} {incr i} {
         foreach what {eye cm} {
+            set wf [dict get $wfs $what]
             set png [file join $pd ${what}_lane$i.png]
             set label [expr {$what eq "eye" ? "Eye diagram" : "CM start-up"}]
             if {![file exists $wf]} { lappend L "* $label, lane $i: not generated (no tt 27 C 1.8 V tran waveform)"; continue }
             if {!$have_py} { lappend L "* $label, lane $i: not generated (no build/venv; make deps)"; continue }
             if {[catch {
-                set w [::tst::wave::read $wf -format plain]
+                set w [::tst::an::wave $wf [expr {$what eq "eye" ? "tran" : "startup"}]]
                 set vp [lindex [dict get $w cols] [expr {2*$i}]]; set vn [lindex [dict get $w cols] [expr {2*$i+1}]]
                 if {$what eq "eye"} {
                     set vd [lmap a $vp b $vn {expr {$a - $b}}]
                     set ui $::tst::bench::ui
                     set t0 [::tst::bench::twindow]
                     set tf [file join $pd eye_lane$i.txt]
-                    ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui $::tst::bench::nbits_short
+                    ::tst::wave::eye_traces $tf [dict get $w t] $vd $t0 $ui [::tst::bench::nbits short]
                     plot_fit [list $py [file join $root bench plot eye_plot.py] $tf $png "$dut lane $i eye ($src, tt 27 C 1.8 V)"] $png
                 } else {
                     # t TXP TXN CM without the wrdata header line (cm_plot reads plain numbers)

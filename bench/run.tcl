@@ -85,9 +85,10 @@ proc ::tst::run::main {argv} {
     ::tst::ng::check_corner $corner
     lassign [::tst::dut::parse $dut] n l
     set src [dict get $opts -source]
-    set nbits [expr {[dict get $opts -form] eq "long" ? $::tst::bench::nbits_long : $::tst::bench::nbits_short}]
+    set nbits [::tst::bench::nbits [dict get $opts -form]]
     # simulator settings for experiments (bench/lib/benches.tcl holds the defaults)
     if {[dict exists $opts -tmax]} { set ::tst::bench::tmax [dict get $opts -tmax] }
+    if {[dict exists $opts -tmax_startup]} { set ::tst::bench::tmax_startup [dict get $opts -tmax_startup] }
     if {[dict exists $opts -simopts]} { lappend ::tst::bench::options {*}[dict get $opts -simopts] }
     if {[dict exists $opts -rshunt]} { ::tst::bench::rshunt [dict get $opts -rshunt] }
     set tag ${corner}_${temp}_$vdd
@@ -103,35 +104,74 @@ proc ::tst::run::main {argv} {
         set dutnet [::tst::dut::netlist $dut $src]
     }
     if {$bench eq "stb"} { return [run_stb $rundir $dutnet $dut $l $corner $temp $vdd $src] }
-    set symfile [file join $::tst::ng::root xschem $dut.sym]
-    set tpl [::tst::bench::template $bench $dut $l $nbits $symfile]
+    if {$bench ni {tran farend single}} { error "unknown bench '$bench' (tran | farend | single | stb)" }
     set vals [dict create PDK_ROOT [file dirname $kit] PDK [file tail $kit] corner $corner temperature $temp vdd $vdd \
-        DUT_path $dutnet simpath $rundir filename tb N 0 root $::tst::ng::root]
-    set sch [file join $rundir tb_$bench.sch]
-    set fh [open $sch w]; puts $fh [subst_cace $tpl $vals]; close $fh
-    set net [netlist_bench $rundir $sch $dut]
-    if {[dict exists $opts -seed]} {
-        # mismatch Monte Carlo: one fixed seed per run makes every run repeatable
-        set fh [open $net a]; puts $fh ".option seed=[dict get $opts -seed]"; close $fh
+        DUT_path $dutnet N 0 root $::tst::ng::root]
+    set seed [expr {[dict exists $opts -seed] ? [dict get $opts -seed] : ""}]
+    set res [dict create bench $bench dut $dut corner $corner temp $temp vdd $vdd source $src]
+    set wall 0.0
+    # the split benches: the start-up bench in <rundir>/startup writes the state the PRBS7 deck
+    # starts from (bench/lib/benches.tcl); the single bench is one deck
+    set su [::tst::bench::startup_of $bench]
+    set decks [expr {$su eq "" ? [list [list $bench $rundir tb]] : [list [list $su [file join $rundir startup] su] [list $bench $rundir tb]]}]
+    set state [file join $rundir startup state.ic]
+    foreach d $decks {
+        lassign $d kind dir fname
+        file mkdir $dir
+        set a [deck $kind $dir $fname $dut $l $nbits [dict merge $vals [dict create simpath $dir filename $fname state $state]] $seed]
+        set wall [expr {$wall + [dict get $a wall]}]
+        set part [expr {$kind in {startup startup_farend} ? "startup" : ($kind eq "single" ? "single" : "prbs")}]
+        dict set res cpu $part [dict get $a cpu]
+        dict set res iterations $part [dict get $a iterations]
+        set analysed [dict get $a analysed]
+        if {$kind in {startup startup_farend}} {
+            # CM settling: a figure of the transient bench (the far-end bench judges none)
+            if {$bench eq "tran"} { for {set i 0} {$i < $l} {incr i} { dict set res lane$i settle [dict get $analysed lane$i settle] } }
+            continue
+        }
+        dict for {k v} $analysed {
+            if {[string match lane* $k]} { dict set res $k [dict merge [expr {[dict exists $res $k] ? [dict get $res $k] : {}}] $v] } else { dict set res $k $v }
+        }
     }
-    set t0 [::tcl::clock::milliseconds]
-    ngspice $rundir $net
-    set wall [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]
-    # the deck's control block ran bench/analyse.tcl (the analysis CACE runs as well)
-    set base [file join $rundir tb_0]
-    if {![file exists $base.res.tcl]} {
-        set why [expr {[file exists $base.err] ? [string trim [slurp $base.err]] : "see [file join $rundir ngspice.log]"}]
-        error "no analysis of the run in $rundir: $why"
-    }
-    source $base.res.tcl
-    set res [dict create bench $bench dut $dut corner $corner temp $temp vdd $vdd source $src wall $wall]
-    set res [dict merge $res $analysed]
+    dict set res wall $wall
     for {set i 0} {$i < $l} {incr i} {
         set a [dict get $res lane$i]
         puts "RESULT bench=$bench dut=$dut corner=$corner temp=$temp vdd=$vdd lane=$i [join [lmap {k v} $a {format %s=%.6g $k $v}]]"
     }
+    puts "CPU bench=$bench dut=$dut corner=$corner temp=$temp vdd=$vdd [join [lmap {k v} [dict get $res cpu] {format %s=%.1fs $k $v}]] iterations [join [lmap {k v} [dict get $res iterations] {format %s=%s $k $v}]]"
     set fh [open [file join $rundir results.tcl] w]; puts $fh [list set result $res]; close $fh
     puts "wall ${wall}s $rundir"
+}
+
+# One deck of a transient bench in folder dir: the xschem testbench of kind (bench/lib/benches.tcl)
+# with the CACE placeholders filled (vals), netlisted, the seed appended (MC), run; returns dict
+# analysed (the in-deck analysis, bench/analyse.tcl) wall cpu iterations.
+proc ::tst::run::deck {kind dir fname dut l nbits vals seed} {
+    set symfile [file join $::tst::ng::root xschem $dut.sym]
+    set tpl [::tst::bench::template $kind $dut $l $nbits $symfile]
+    set sch [file join $dir ${fname}_$kind.sch]
+    set fh [open $sch w]; puts $fh [subst_cace $tpl $vals]; close $fh
+    set net [netlist_bench $dir $sch $dut]
+    if {$seed ne ""} {
+        # mismatch Monte Carlo: one fixed seed per run makes every run repeatable (both decks of a
+        # split bench: the same seed gives the same devices)
+        set fh [open $net a]; puts $fh ".option seed=$seed"; close $fh
+    }
+    set t0 [::tcl::clock::milliseconds]
+    set c0 [::tst::ng::child_cpu]
+    ngspice $dir $net
+    set cpu [expr {[::tst::ng::child_cpu] - $c0}]
+    set wall [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]
+    # the deck's control block ran bench/analyse.tcl (the analysis CACE runs as well)
+    set base [file join $dir ${fname}_0]
+    if {![file exists $base.res.tcl]} {
+        set why [expr {[file exists $base.err] ? [string trim [slurp $base.err]] : "see [file join $dir ngspice.log]"}]
+        error "no analysis of the $kind run in $dir: $why"
+    }
+    source $base.res.tcl
+    set it ""
+    regexp -line {Transient iterations\s*=\s*(\d+)} [slurp [file join $dir ngspice.log]] -> it
+    return [dict create analysed $analysed wall $wall cpu $cpu iterations $it]
 }
 
 if {[info script] eq $::argv0} {

@@ -2,9 +2,11 @@
 # Writes the CACE datasheet (cace_format 5.2) of one instance from spec/spec.tcl and the
 # bench templates of bench/lib/benches.tcl:
 #   tclsh cace/gen.tcl DUT ?-form long|short|ci|typ? ?-dir DIR? ?-templates 0|1?
-# The datasheet has one parameter per transient-bench run set. The long form is the product
-# tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V (one parameter, 45 runs); the short and ci
-# forms are lists of conditions (spec/spec.tcl), one parameter each. Every lane's transient
+# The datasheet has two parameters per transient-bench run set, the start-up bench (startup: CM
+# settling, writes the state) and the PRBS7 bench (tran: every other transient row, from that
+# state). The long form is the product tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V (one
+# parameter of each, 45 runs); the short and ci forms are lists of conditions (spec/spec.tcl),
+# one parameter of each per condition. Every lane's transient
 # rows of the spec table are results of that parameter: the bench's control block runs
 # bench/analyse.tcl, whose .data columns CACE reads (bench/lib/analyse.tcl ::tst::an::columns),
 # so CACE checks the same figures the plain-ngspice path reports. Rows that need a probe edit
@@ -34,20 +36,23 @@ proc ::tst::cace::relpath {a b} {
 }
 
 # Parameter name of one condition point (tran_fs_m40_1v71).
-proc ::tst::cace::pname {c} {
+proc ::tst::cace::pname {kind c} {
     lassign $c k t v
-    return [string map {- m . v} "tran_${k}_${t}_$v"]
+    return [string map {- m . v} "${kind}_${k}_${t}_$v"]
 }
 
-# The spec block: every transient row that is a pass mark, per lane (<key>_<lane>), or once
-# per instance (<key>) for rows of instance scope (spec/spec.tcl; the .data columns of
-# bench/lib/analyse.tcl ::tst::an::columns).
-proc ::tst::cace::spec_block {l ind} {
+# The spec block of one deck kind (startup: CM settling; tran: the PRBS7 bench's rows): every
+# transient row that is a pass mark, per lane (<key>_<lane>), or once per instance (<key>) for
+# rows of instance scope (spec/spec.tcl), each in the parameter whose deck writes its column
+# (bench/lib/analyse.tcl ::tst::an::columns).
+proc ::tst::cace::spec_block {kind l ind} {
     set S ""
     # each figure a row is judged on, with its own limits (::tst::spec::results, ::tst::spec::judged:
     # the swing's minimum on the smaller data state vod, its maximum on the larger, vod_max)
     foreach x [::tst::spec::results tran $l] {
         lassign $x nm r key lo hi
+        if {$nm ni [::tst::an::columns startup $l] && $nm ni [::tst::an::columns tran $l]} { error "spec row [dict get $r id]: no analysis column $nm" }
+        if {$nm ni [::tst::an::columns $kind $l]} continue
         # a row's "did not happen" mark must fail in CACE too: its validity bound (spec/spec.tcl
         # valid, ">= X": a CM settling of -1 = never settled) is CACE's minimum where the row has none
         if {[dict exists $r valid] && $lo eq ""} {
@@ -55,7 +60,6 @@ proc ::tst::cace::spec_block {l ind} {
             if {$op ne ">="} { error "row [dict get $r id]: valid [dict get $r valid] has no CACE form" }
             set lo $v
         }
-        if {$nm ni [::tst::an::columns tran $l]} { error "spec row [dict get $r id]: no analysis column $nm" }
         append S "$ind$nm:\n"
         if {$lo ne ""} { append S "$ind  minimum: {value: $lo}\n" }
         append S "$ind  typical: {value: any}\n"
@@ -66,15 +70,29 @@ proc ::tst::cace::spec_block {l ind} {
 
 proc ::tst::cace::enum {vals} { return "{enumerate: \[[join $vals {, }]\]}" }
 
-proc ::tst::cace::parameter {name display l conds ind} {
+# The two benches of a condition: the start-up bench (startup, template tb_startup.sch) and the
+# PRBS7 bench (tran, tb_tran.sch), which reads the state the first wrote (bench/cace_run.tcl runs
+# CACE on the startup parameters first, then on the tran parameters).
+proc ::tst::cace::parameter {kind name display l conds ind} {
     set P "$ind$name:\n"
     append P "$ind  display: '$display'\n"
-    append P "$ind  description: 'transient bench (PRBS7 1 Gb/s, start-up from VDD at t = 0): rows of spec/spec.tcl, each lane'\n"
-    append P "$ind  spec:\n[spec_block $l "$ind    "]"
-    append P "$ind  tool:\n$ind    ngspice: {template: tb_tran.sch, format: ascii, suffix: .data, spiceinit_path: $::tst::cace::spiceinit, variables: \[[join [::tst::an::columns tran $l] {, }]\]}\n"
+    set what [expr {$kind eq "startup" ? "start-up bench (power-up from VDD at t = 0, square-wave data, CM settling; writes the state the PRBS7 bench starts from)" : "PRBS7 bench (1 Gb/s, from the state the start-up bench wrote)"}]
+    append P "$ind  description: '$what: rows of spec/spec.tcl, each lane'\n"
+    append P "$ind  spec:\n[spec_block $kind $l "$ind    "]"
+    append P "$ind  tool:\n$ind    ngspice: {template: tb_$kind.sch, format: ascii, suffix: .data, spiceinit_path: $::tst::cace::spiceinit, variables: \[[join [::tst::an::columns $kind $l] {, }]\]}\n"
     append P "$ind  conditions:\n"
     foreach {k vals} $conds { append P "$ind    $k: [enum $vals]\n" }
     return $P
+}
+# Display name of a parameter of one condition (bench/cace_run.tcl reads the condition back)
+proc ::tst::cace::display {kind c} {
+    lassign $c k t v
+    return "[expr {$kind eq "startup" ? "Start-up rows" : "Transient rows"}] at $k $t C $v V"
+}
+# The state file of a condition, as the templates name it (CACE fills in the condition)
+proc ::tst::cace::statefile {dut form} {
+    global root
+    return [file join $root build cace $dut state_$form "CACE\\{corner\\}_CACE\\{temperature\\}_CACE\\{vdd\\}.ic"]
 }
 
 proc ::tst::cace::main {argv} {
@@ -97,13 +115,16 @@ proc ::tst::cace::main {argv} {
     # file named here into each run (relative to the folder CACE is started in: the root)
     ::tst::ng::spiceinit [file join $root $b]
     set ::tst::cace::spiceinit [file join $b .spiceinit]
-    set nbits [expr {$form eq "long" ? $::tst::bench::nbits_long : $::tst::bench::nbits_short}]
+    set nbits [::tst::bench::nbits $form]
     # -templates 0: the datasheet alone (tests/check_generated.tcl; the template needs the
     # instance's symbol, which `make schematics SLICES=.. LANES=..` writes)
     if {[dict get $o -templates]} {
-        set fh [open [file join $tdir tb_tran.sch] w]
-        puts $fh [::tst::bench::template tran $dut $l $nbits [file join $root xschem $dut.sym]]
-        close $fh
+        foreach kind {startup tran} {
+            set fh [open [file join $tdir tb_$kind.sch] w]
+            puts $fh [string map [list "CACE\\{state\\}" [statefile $dut $form]] \
+                [::tst::bench::template $kind $dut $l $nbits [file join $root xschem $dut.sym]]]
+            close $fh
+        }
     }
     set pins ""
     foreach p [::tst::bench::dut_ports $l] { append pins "  $p: {description: $p, type: signal, direction: inout}\n" }
@@ -127,13 +148,17 @@ parameters:
         foreach c $conds { lassign $c k t v
             if {$k ni $ks} { lappend ks $k }; if {$t ni $ts} { lappend ts $t }; if {$v ni $vs} { lappend vs $v } }
         if {[llength $ks]*[llength $ts]*[llength $vs] != [llength $conds]} { error "long form is not a full product" }
-        append Y [parameter tran "Transient rows, [llength $conds] conditions" $l \
-            [list corner $ks temperature $ts vdd $vs] "  "]
+        foreach kind {startup tran} {
+            append Y [parameter $kind $kind "[expr {$kind eq "startup" ? "Start-up rows" : "Transient rows"}], [llength $conds] conditions" $l \
+                [list corner $ks temperature $ts vdd $vs] "  "]
+        }
     } else {
-        foreach c $conds {
-            lassign $c k t v
-            append Y [parameter [pname $c] "Transient rows at $k $t C $v V" $l \
-                [list corner [list $k] temperature [list $t] vdd [list $v]] "  "]
+        foreach kind {startup tran} {
+            foreach c $conds {
+                lassign $c k t v
+                append Y [parameter $kind [pname $kind $c] [display $kind $c] $l \
+                    [list corner [list $k] temperature [list $t] vdd [list $v]] "  "]
+            }
         }
     }
     set fh [open [file join $dir $dut.yaml] w]; puts -nonewline $fh $Y; close $fh

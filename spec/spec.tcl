@@ -124,6 +124,29 @@ proc ::tst::spec::row {id} {
     foreach r [rows] { if {[dict get $r id] eq $id} { return $r } }
     error "no spec row '$id'"
 }
+# Agreement of the split transient bench (the start-up bench, then the PRBS7 bench from its state;
+# bench/lib/benches.tcl) with the single bench that runs start-up, warm-up and window in one
+# transient, figure by figure, every lane (tests/test_bench_split.tcl): the largest |split -
+# single|, absolute in the figure's unit (V, s) or relative (rel). Swing levels, imbalance and CM
+# 1 mV; eye height and dynamic CM 5 mV (both the extreme of the simulator's time points: the CM
+# dip that sets the dynamic CM is ~200 ps wide and sampled every 30-35 ps, and two runs whose
+# steps fall differently read its bottom 2.2 mV apart, 1.87 mV in all on the R-C view of s4_l1
+# at fs -40 C 1.71 V, docs/bench_split.md); edges, eye width, jitter and DCD 3 ps; supply current
+# 0.5 %; CM settling one CMFB clock period (100 ns at ::tst::bench::fclk 10 MHz; the settling row
+# reads the CM averaged over a clock period). Issue 'Post-layout benches at a quarter of today's cost'.
+namespace eval ::tst::spec {
+    variable split_tol {
+        vod {abs 1e-3} vod_max {abs 1e-3} vod1 {abs 1e-3} vod0 {abs 1e-3} vod_min {abs 1e-3} dvod {abs 1e-3}
+        vcm {abs 1e-3} vocm_err {abs 1e-3} vcm_pp {abs 5e-3} eye_h {abs 5e-3}
+        eye_w {abs 3e-12} jitter {abs 3e-12} trise {abs 3e-12} tfall {abs 3e-12} dcd {abs 3e-12}
+        idd {rel 5e-3} idd_lane {rel 5e-3} settle {abs 100e-9}
+    }
+    # the issue's target for the CPU of the split bench (start-up + PRBS7) against the single bench
+    # of tst_tx_s4_l4 (tests/test_bench_split.tcl prints the measured ratio beside it)
+    variable split_speedup_target 0.25
+}
+proc ::tst::spec::split_tol {} { variable split_tol; return $split_tol }
+
 # CM settling tolerance: a fifth of the CM band (one-fifth keeps settling meaningful).
 proc ::tst::spec::settle_tol {} {
     return [expr {[dict get [row vocm] max] / 5.0}]

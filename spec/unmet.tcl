@@ -15,6 +15,9 @@
 #          names; a named condition that is measured and passes makes the check fail (XPASS).
 #   fault  fault (tests/faults/faults.tcl id) figure measured cpu: the fault is MISSED (or not
 #          run in make test); faults.tcl fails when a listed fault is CAUGHT.
+#   target figure measured: a target of an issue that is not a row of the specification table
+#          (the split bench's CPU against the single bench's); the check that measures it records
+#          XFAIL while it is not met and XPASS (the report fails) once it is.
 #   build | run | ci | stale   probe: a Tcl script (in ::tst::unmet, $root = the repository)
 #          that returns 1 while the entry holds; the report fails when it returns 0 (the gap
 #          is closed: take the entry off). ci entries name a check make test leaves out for
@@ -44,17 +47,17 @@ namespace eval ::tst::unmet {
          attempts {} probe {unbuilt {ctle}}}
         {id run-long-rcx-s4l1 kind run
          what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V, 254 bits) on the R-C view of tst_tx_s4_l1"
-         cpu "measured per run (2026-12-17, 1 thread, 127 bits): R-C s4_l1 tran 100-113 s, stb 37 s; 45 conditions x (tran + stb), 254 bits, estimated ~7000 s (make signoff)"
+         cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l1 tran 70-74 s, stb 42 s; 45 conditions x (tran + stb) estimated ~5100 s (make signoff)"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id run-long-rcx-s4l4 kind run
          what "the 45-point long form on the R-C view of tst_tx_s4_l4 (every lane)"
-         cpu "measured per run (2026-12-17, 1 thread, 127 bits): R-C s4_l4 tran 786 s (8-core machine) / 913 s (2-core CI), stb ~274 s; 45 conditions x (tran + stb) estimated ~53000 s (make signoff)"
+         cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l4 tran 309 s, stb 236 s; 45 conditions x (tran + stb) estimated ~24500 s (make signoff)"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
         {id run-mc30-rcx-s4l1 kind run
          what "the fixed-seed 30-run mismatch Monte Carlo on the R-C view of tst_tx_s4_l1"
-         cpu "measured per run: 112-114 s (R-C s4_l1 MC, 2-core CI, 2026-12-17); 30 runs estimated ~3400 s (make signoff, or make mc RUNS=30 SOURCE=rcx)"
+         cpu "measured per run (2026-12-18, one idle core, split bench): R-C s4_l1 tran 70-74 s; 30 runs estimated ~2200 s (make signoff, or make mc RUNS=30 SOURCE=rcx)"
          reason "never completed; make test runs 2 (MC_CI) of the 30 runs"
          attempts {} probe {expr {[makevar MC_CI] < 30 && ![regexp {mc: 30 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id bench-swing-vs-n kind run
@@ -68,15 +71,26 @@ namespace eval ::tst::unmet {
          reason "CI budget (60 min on 2 cores); make test runs the 5-condition short form (127 bits)"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci
-         what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V and the loop gain at fs -40/1.71 and fs 125/1.89 are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89; stb at tt)"
-         cpu "measured per run (2-core CI, 2026-12-17): R-C s4_l1 tran 100-113 s, stb 37 s; 2 tran + 2 stb"
+         what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb) are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89, tran and stb)"
+         cpu "measured per run (one idle core, 2026-12-18): R-C s4_l1 tran (start-up + PRBS7 bench) 70-74 s, stb 42 s; 2 tran + 2 stb ~230 s"
          reason "CI budget; make signoff-short runs them"
-         attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb@tt"}}}
+         attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb"}}}
         {id ci-rcx-s4l4-rest kind ci
-         what "R-C tst_tx_s4_l4: only tt 27 C 1.8 V (tran) in make test; fs -40/1.71, sf -40/1.89, fs 125/1.89 and the loop gain of its four lanes are not"
-         cpu "measured per run (2026-12-17): R-C s4_l4 tran 786-913 s, stb ~274 s; 3 tran + 4 stb estimated ~3800 s"
+         what "R-C tst_tx_s4_l4: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb, every lane) are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89, tran and stb)"
+         cpu "measured per run (one idle core, 2026-12-18): R-C s4_l4 tran (start-up 50 s + PRBS7 259 s) 309 s, stb 236 s; 2 tran + 2 stb ~1090 s"
          reason "CI budget; make signoff-short runs them"
-         attempts {} probe {expr {[regexp {signoff.tcl -form typ -duts tst_tx_s4_l4} [recipe test]] && [makevar RCX_CI_L4] eq "tran"}}}
+         attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l4} [recipe test]] && [makevar RCX_CI_L4] eq "tran,stb"}}}
+        {id ci-split-s4l4-corners kind ci
+         what "the split-against-single agreement test on the R-C view of tst_tx_s4_l4 at fs -40 C 1.71 V and fs 125 C 1.89 V is not in make test (it runs s4_l1 at tt and both extremes, s4_l4 at tt)"
+         cpu "measured at tt (one idle core, 2026-12-18): single bench 477 s + split bench 309 s per condition; two conditions ~1570 s (make bench-split)"
+         reason "CI budget: the single bench, the agreement's reference, costs 1.5x the split bench it checks"
+         attempts {} probe {expr {[regexp {test_bench_split.tcl -dut tst_tx_s4_l4 -form typ} [recipe test]]}}}
+        {id split-speedup-s4l4 kind target
+         what "the split transient bench (start-up bench + PRBS7 bench) at a quarter of the single bench's CPU or less on the R-C view of tst_tx_s4_l4 (issue 'Post-layout benches at a quarter of today's cost', target 0.25): measured 0.647x"
+         figure "0.647x CPU (309.0 s against 477.3 s), 0.713x iterations (108,195 against 151,691), R-C s4_l4 tt 27 C 1.8 V, 381-bit window"
+         measured "tests/test_bench_split.tcl on one idle core of the 8-core machine, 2026-12-18 (make test records its own run)"
+         reason "the PRBS7 bench is 84 % of the split bench's CPU: its 200 ns warm-up and 381-bit window at the 50 ps step the accuracy needs (163 iterations per ns on four lanes); device evaluation is 61 % of its analysis time and the R-C nodes add ~55 % per iteration against the schematic of the same instance. Against the bench of the day the issue was filed (PRBS7 from power-up, 127-bit window) the split is measured in docs/bench_split.md; no form can drop below the window and warm-up it needs (docs/bench_split.md, 'Where the time goes')"
+         attempts {{"split alone, PRBS7 start-up restored at 1.0255 us, tmax 50 ps (prototype, 2026-12-17)" "1.01x iterations of the single bench"} {"square-wave start-up (10 UI halves) in the single bench (landed 2026-12-17)" "0.70x iterations of the PRBS7-start-up bench, schematic s4_l1"} {"split: square start-up with 25 UI halves at tmax 1 ns + PRBS7 bench (this issue)" "0.647x CPU, 0.713x iterations of the single bench, R-C s4_l4 tt"} {"ngspice options on the split, R-C s4_l1 tt: gear maxord 3 / 4; trap" "1.7-4.8 % more iterations; trap 9.6 % fewer but eye height -3.2 mV and edges -2.4 ps off gear (not taken)"} {"TICER threshold 10 ps instead of 1 ps on the R-C view of s4_l1" "nodes 726 -> 709, CPU 70.3 s against 72.3 s (within the run-to-run spread), every figure within 0.02 mV"}}}
         {id ci-faults-extra kind ci
          what "faults 1a (schematic) and 1la (layout): fault 1 in all four slice tiles, beside the brief's one-tile forms 1s 1c 1l, are not in make test"
          cpu "measured for the one-tile forms (2-core CI, 2026-12-17): schematic tran 65 s (1s), re-tile ~20 s, R-C tran 105 s (1l); 1a and 1la cost the same (make faults)"
@@ -209,7 +223,7 @@ proc ::tst::unmet::probe {e} {
 # Validate the list: fields by kind, rows and ids that exist, no duplicates.
 proc ::tst::unmet::validate {} {
     set ids {}; set errs {}
-    set need {row {row dut source form lanes at figure measured} fault {fault figure measured cpu}
+    set need {row {row dut source form lanes at figure measured} fault {fault figure measured cpu} target {figure measured}
         build probe run probe ci {probe cpu} stale probe}
     foreach e [entries] {
         foreach k {id kind what reason attempts} { if {![dict exists $e $k]} { lappend errs "entry [expr {[dict exists $e id] ? [dict get $e id] : "?"}]: no $k" } }

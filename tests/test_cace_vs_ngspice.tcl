@@ -10,7 +10,7 @@
 #    analysis and the spec table. Every figure of that result must be there and be a number.
 # 2. bench/run.tcl runs the same bench on plain ngspice, on the netlist CACE simulated
 #    (-dutnet, default build/cace/<dut>/netlist/<source>/<dut>.spice). -plain DIR: a plain run
-#    made earlier (its results.tcl) stands for it; its deck (bench.spice) must include that
+#    made earlier (its results.tcl) stands for it; its decks (startup/bench.spice, bench.spice) must include that
 #    netlist and its result be of DUT at tt 27 C 1.8 V (the selftest's planted runs).
 # 3. PASS when every figure of bench/lib/analyse.tcl (lane and instance figures) agrees within tol (relative,
 #    plus 1e-12 absolute for figures near zero), none is missing or not a number, and the plain
@@ -65,10 +65,12 @@ if {[dict get $o -selftest]} {
             args [list tran tst_tx_s4_l1 $k $t $v -source schematic -form ci]] $f
     }
     proc results {rs} { list set results $rs }
-    proc plain {name f {dnet ""}} {
+    proc plain {name f {dnet ""} {sunet ""}} {
         if {$dnet eq ""} { set dnet $::net }
+        if {$sunet eq ""} { set sunet $dnet }
         plant $name/results.tcl [list set result [dict merge [dict create bench tran dut tst_tx_s4_l1 corner tt temp 27 vdd 1.8 source schematic wall 1] $f]]
         plant $name/bench.spice "* planted plain deck\n.include $dnet\n"
+        plant $name/startup/bench.spice "* planted plain start-up deck\n.include $sunet\n"
         return [file join $::sd $name]
     }
     proc with {d args} { dict set d {*}$args; return $d }
@@ -87,7 +89,8 @@ if {[dict get $o -selftest]} {
         "figure missing (CACE)" [list -results [plant miss.tcl [results [list [cace {tt 27 1.8} [without $fig lane0 settle]]]]] -plain $pl] {lane0\.settle: missing in the CACE result} \
         "NaN figure (plain)" [list -results $good -plain [plain pnan [with $fig lane0 eye_w NaN]]] {lane0\.eye_w: plain figure 'NaN' is not a number} \
         "figure missing (plain)" [list -results $good -plain [plain pmiss [without $fig idd_lane]]] {idd_lane: missing in the plain result} \
-        "plain run of another netlist" [list -results $good -plain [plain pother $fig /elsewhere/dut.spice]] {does not include the CACE DUT netlist} \
+        "plain run of another netlist" [list -results $good -plain [plain pother $fig /elsewhere/dut.spice]] {deck bench.spice does not include the CACE DUT netlist} \
+        "plain run whose start-up deck simulated another netlist" [list -results $good -plain [plain psu $fig "" /elsewhere/dut.spice]] {deck startup/bench.spice does not include the CACE DUT netlist} \
         "plain figure just outside the tolerance" [list -results $good -plain [plain pout [with $fig lane0 vod [expr {0.35206 / (1 + 1.001 * $tol)}]]]] {lane0\.vod: CACE 0\.35206, plain } \
         "every plain figure zero" [list -results [plant zero.tcl [results [list [cace {tt 27 1.8} [dict map {k v} $fig {expr {$k eq "lane0" ? [dict map {kk vv} $v {expr 0.0}] : 0.0}}]]]]] -plain [plain pzero [dict map {k v} $fig {expr {$k eq "lane0" ? [dict map {kk vv} $v {expr 0.0}] : 0.0}}]]] {every plain figure is zero} ]
     foreach {name args want} $cases {
@@ -162,12 +165,15 @@ if {$rundir eq ""} {
 }
 set result {}
 if {[catch {source [file join $rundir results.tcl]} err] || [catch {dict size $result}]} { bad "plain run $rundir/results.tcl does not read: [lindex [split $err \n] 0]"; done }
-# the plain run simulated the CACE netlist, at the same condition
-set deck ""
-catch {set fh [open [file join $rundir bench.spice]]; set deck [read $fh]; close $fh}
-set inc [lmap l [split $deck \n] {expr {[regexp -nocase {^\s*\.include\s+"?([^"]*?)"?\s*$} $l -> p] ? $p : [continue]}}]
-if {[file normalize $dnet] ni $inc} {
-    bad "plain run $rundir: its deck bench.spice does not include the CACE DUT netlist $dnet"; done
+# the plain run simulated the CACE netlist, at the same condition: both decks of the transient
+# bench (the start-up deck in startup/, the PRBS7 deck)
+foreach f {bench.spice startup/bench.spice} {
+    set deck ""
+    catch {set fh [open [file join $rundir $f]]; set deck [read $fh]; close $fh}
+    set inc [lmap l [split $deck \n] {expr {[regexp -nocase {^\s*\.include\s+"?([^"]*?)"?\s*$} $l -> p] ? $p : [continue]}}]
+    if {[file normalize $dnet] ni $inc} {
+        bad "plain run $rundir: its deck $f does not include the CACE DUT netlist $dnet"; done
+    }
 }
 set cond [lmap k {dut corner temp vdd} {expr {[dict exists $result $k] ? [dict get $result $k] : "-"}}]
 if {$cond ne [list $dut tt 27 1.8]} { bad "plain run $rundir is of $cond, not of $dut at tt 27 C 1.8 V"; done }

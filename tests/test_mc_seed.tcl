@@ -14,6 +14,9 @@
 # (default 2).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+# the keys of a result dict that are not figures (::tst::an::metadata)
+source [file join $root spec spec.tcl]
+source [file join $root bench lib analyse.tcl]
 set o [dict create -dut tst_tx_s4_l1 -source schematic -seed 9001 -runs 2 -reference "" -second "" \
     -out [file join $root build mc_seed] -mcreport [file join $root bench signoff_mc.tcl] -selftest 0]
 foreach {k v} $argv {
@@ -93,7 +96,7 @@ proc load {tag f} {
         if {[dict exists $R $s]} { bad "$tag: seed $s twice in $f"; continue }
         set d {}
         dict for {k v} $r {
-            if {[string match lane* $k]} { dict set d $k $v } elseif {$k ni {bench dut corner temp vdd source wall args via rundir}} { dict set d instance $k $v }
+            if {[string match lane* $k]} { dict set d $k $v } elseif {$k ni [::tst::an::metadata]} { dict set d instance $k $v }
         }
         if {![llength [dict keys $d lane*]]} { bad "$tag: seed $s has no lane figures"; continue }
         dict for {lk fd} $d { dict for {k v} $fd { if {![num $v]} { bad "$tag: seed $s $lk $k: '$v' is not a number" } } }

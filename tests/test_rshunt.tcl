@@ -54,7 +54,7 @@ proc figures {r} {
     set f {}
     dict for {k v} $r {
         if {[string match lane* $k]} { dict for {kk -} $v { if {$kk ne "lane"} { lappend f [list $k $kk] } } } \
-        elseif {$k ni {bench dut corner temp vdd source wall args via rundir}} { lappend f [list $k] }
+        elseif {$k ni [::tst::an::metadata]} { lappend f [list $k] }
     }
     return $f
 }
@@ -207,8 +207,9 @@ set t0 [::tcl::clock::milliseconds]
 set pending {}
 set out [file join $out $src $bench]
 set dirs [lmap v $vals {file join $out $v}]
-# the decks of a run folder: tran, the bench deck; stb, the settling transient and the AC deck
-set decks [expr {$bench eq "tran" ? {bench.spice} : {tran.sp ac.sp}}]
+# the decks of a run folder: tran, the start-up deck and the PRBS7 deck (bench/lib/benches.tcl);
+# stb, the settling transient and the AC deck
+set decks [expr {$bench eq "tran" ? {startup/bench.spice bench.spice} : {tran.sp ac.sp}}]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 set ref [dict get $o -reference]
 if {$ref ne ""} {
@@ -220,7 +221,7 @@ if {$ref ne ""} {
     set cond [lmap k {bench dut corner temp vdd source} {expr {[dict exists $result $k] ? [dict get $result $k] : "-"}}]
     set okref [expr {$cond eq [list $bench $dut tt 27 1.8 $src]}]
     foreach t $dk { if {![regexp "rshunt=[lindex $vals 0]\\M" $t]} { set okref 0 } }
-    if {$bench eq "tran" && [string first [::tst::bench::tran_line [expr {[::tst::bench::twindow] + ($::tst::bench::nbits_short + 2) * $::tst::bench::ui}]] [lindex $dk 0]] < 0} { set okref 0 }
+    if {$bench eq "tran" && [string first [::tst::bench::tran_line [expr {[::tst::bench::twindow] + ([::tst::bench::nbits short] + 2) * $::tst::bench::ui - [::tst::bench::trestore]}]] [lindex $dk 1]] < 0} { set okref 0 }
     if {!$okref} {
         bad "reference $ref is not the [expr {$bench eq "tran" ? "short-form tran" : "stb"}] run of $dut ($src) at tt 27 C 1.8 V with rshunt=[lindex $vals 0] in [join $decks {, }] ($cond)"; exit 1
     }

@@ -43,27 +43,48 @@ dict set inst idd [expr {[dict get $inst idd_lane]}]
 # summary.md rows in CACE's layout (header lines of the fixture, one row per result)
 set fx [slurp [file join $root tests fixtures cace summary_ci.md]]
 set hdr [join [lrange [split $fx \n] 0 6] \n]
-proc summary {analysed verdicts} {
+# the parameter a result belongs to: the start-up bench's (CM settling) or the PRBS7 bench's
+proc display_of {res} {
+    expr {$res in [::tst::an::columns startup 1] ? "Start-up rows at tt 27 C 1.8 V" : "Transient rows at tt 27 C 1.8 V"}
+}
+# the summary.md of one CACE invocation: kind's results with their verdicts, the other bench's as
+# CACE lists a parameter that `cace -p` left out (Skip)
+proc summary {analysed verdicts {kind all}} {
     global hdr
     set L [list $hdr]
     foreach res [dict keys $verdicts] {
         if {[regexp {^(.*)_(\d+)$} $res -> k i]} { set v [dict get $analysed lane$i $k] } else { set v [dict get $analysed $res] }
-        lappend L [format "| Transient rows at tt 27 C 1.8 V | ngspice              | %-20s |               x | %10s |          any | %10s |            x | %10s |   %s    |" \
-            $res $v $v $v [dict get $verdicts $res]]
+        set d [display_of $res]
+        set st [dict get $verdicts $res]
+        if {$kind ne "all" && ($kind eq "startup") != [string match Start-up* $d]} { set st Skip; set v ​ }
+        lappend L [format "| %s | ngspice              | %-20s |               x | %10s |          any | %10s |            x | %10s |   %s    |" \
+            $d $res $v $v $v $st]
     }
     return [join $L \n]\n
 }
+# planted CACE runs of one condition: the start-up invocation (RUN_planted_startup: parameter
+# startup_tt_27_1v8, its analysis the settling figure) and the PRBS7 invocation (RUN_planted:
+# tran_tt_27_1v8, every other figure), each with its summary.md
 proc plant {name analysed verdicts {what ""}} {
     global tmp root
-    set r [file join $tmp runs_$name RUN_planted]
-    set rd [file join $r parameters tran_tt_27_1v8 run_0]
-    file mkdir $rd
-    file copy -force [file join $root tests fixtures cace conditions_tt.yaml] [file join $rd conditions.yaml]
-    # the run folder's .spiceinit as CACE copies it (the kit's spinit, then one thread)
-    if {$what ne "nospiceinit"} { spit [file join $rd .spiceinit] "* kit spinit\nset num_threads=[expr {$what eq "twothreads" ? 2 : 1}]\n" }
-    if {$what ne "nores"} { spit [file join $rd tb_tran_0.res.tcl] [list set analysed $analysed]\n }
-    if {$what ne "nosummary"} { spit [file join $r summary.md] [summary $analysed $verdicts] }
-    return [file dirname $r]
+    set base [file join $tmp runs_$name]
+    foreach {run par kind} {RUN_planted_startup startup_tt_27_1v8 startup RUN_planted tran_tt_27_1v8 tran} {
+        set r [file join $base $run]
+        if {$what eq "nostartup" && $kind eq "startup"} continue
+        set rd [file join $r parameters $par run_0]
+        file mkdir $rd
+        file copy -force [file join $root tests fixtures cace conditions_tt.yaml] [file join $rd conditions.yaml]
+        # the run folder's .spiceinit as CACE copies it (the kit's spinit, then one thread)
+        if {$what ne "nospiceinit"} { spit [file join $rd .spiceinit] "* kit spinit\nset num_threads=[expr {$what eq "twothreads" ? 2 : 1}]\n" }
+        # each bench's analysis holds its own figures (bench/lib/analyse.tcl ::tst::an::deck_figures)
+        set a {}
+        foreach k [::tst::an::instance_figures $kind] { dict set a $k [dict get $analysed $k] }
+        foreach k [::tst::an::deck_figures $kind] { dict set a lane0 $k [dict get $analysed lane0 $k] }
+        if {$kind eq "tran"} { dict set a lane0 vcm [dict get $analysed lane0 vcm] }
+        if {$what ne "nores"} { spit [file join $rd tb_${kind}_0.res.tcl] [list set analysed $a]\n }
+        if {$what ne "nosummary"} { spit [file join $r summary.md] [summary $analysed $verdicts $kind] }
+    }
+    return $base
 }
 proc cace_run {runs} {
     global root dut
@@ -72,8 +93,9 @@ proc cace_run {runs} {
     if {$rc} { set rc [lindex $::errorCode 2] }
     return [list $rc $out]
 }
+dict set lane vcm 0.9
 set good [dict merge $inst [dict create lane0 $lane]]
-set cols [lrange [::tst::an::columns tran 1] 1 end]
+set cols [concat [lrange [::tst::an::columns tran 1] 1 end] [::tst::an::columns startup 1]]
 set judged {}
 foreach c $cols {
     set k [expr {[regexp {^(.*)_\d+$} $c -> kk] ? $kk : $c}]
@@ -97,22 +119,30 @@ foreach {w name} {nospiceinit "a run folder without .spiceinit" twothreads "a ru
 }
 lassign [cace_run [plant nosum $good $allpass nosummary]] rc out
 check "cace_run: no summary.md: exit 1" [expr {$rc == 1}] "rc $rc"
+lassign [cace_run [plant nostartup $good $allpass nostartup]] rc out
+check "cace_run: the PRBS7 run without its start-up run: exit 1" [expr {$rc == 1 && [string match "*no start-up run*" $out]}] "rc $rc: [lindex [split $out \n] end]"
+# a result CACE skipped that no other invocation judged (settle_0 Skip in both summaries)
+set rf [plant skipped $good $allpass]
+set t [slurp [file join $rf RUN_planted_startup summary.md]]
+spit [file join $rf RUN_planted_startup summary.md] [regsub -line {(\| settle_0 .*\|\s+)Pass} $t {\1Skip}]
+lassign [cace_run $rf] rc out
+check "cace_run: a result skipped in every summary: exit 1" [expr {$rc == 1 && [string match "*CACE says Skip*settle_0*" $out]}] "rc $rc: [lindex [split $out \n] end]"
 set wrongv $good; dict set wrongv lane0 vod [expr {[dict get $lane vod] * 1.01}]
 set rf [plant wrongval $good $allpass]
 # CACE's table reads another value than the analysis wrote
-spit [file join $rf RUN_planted summary.md] [summary $wrongv $allpass]
+spit [file join $rf RUN_planted summary.md] [summary $wrongv $allpass tran]
 lassign [cace_run $rf] rc out
 check "cace_run: CACE read another value than the analysis: exit 1" [expr {$rc == 1 && [string match "*CACE read*" $out]}] "rc $rc"
 
 # CACE's summary.md garbled: a result row cut short, a status CACE does not print, a row deleted,
 # a row twice -- each fails (a parser that skipped such a row judged the run on the others)
-set sumtxt [summary $good $allpass]
+set sumtxt [summary $good $allpass tran]
 set lines [split $sumtxt \n]
 set ri [lsearch -regexp $lines {\| vod_0 }]
 set garbles [list \
     "a result row cut short" [lreplace $lines $ri $ri [join [lrange [split [lindex $lines $ri] |] 0 6] |]] "*unparsed result row (5 cells*" \
     "a status CACE does not print" [lreplace $lines $ri $ri [string map {Pass Pas} [lindex $lines $ri]]] "*unparsed result row (10 cells, status 'Pas')*" \
-    "a result row deleted" [lreplace $lines $ri $ri] "*missing: vod_0)*" \
+    "a result row deleted (the start-up invocation's Skip of it is left)" [lreplace $lines $ri $ri] "*CACE says Skip*vod_0*" \
     "a result row twice (another deleted)" [lreplace $lines $ri [expr {$ri+1}] [lindex $lines $ri] [lindex $lines $ri]] "*some twice)*"]
 foreach {name ls why} $garbles {
     set rf [plant garble[incr ngarble] $good $allpass]

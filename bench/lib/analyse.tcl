@@ -69,19 +69,27 @@ proc ::tst::an::cm_settle {t vp vn} {
     return [expr {$s + $t1}]
 }
 
-# Figures of one lane of the tran bench.
+# Figures of one lane of the PRBS7 bench (tran; its time axis already shifted to the single
+# bench's, ::tst::an::run).
 proc ::tst::an::tran {t vp vn nbits lane} {
     set ui $::tst::bench::ui
     lassign [eye_levels $t $vp $vn $nbits $lane] t0 vd e lv
     set cm [::tst::wave::vcm $t $vp $vn $t0 [expr {$t0 + $nbits*$ui}]]
     set ed [::tst::wave::edges $t $vd $t0]
     set dcd [::tst::wave::dcd $t $vd $t0 $ui 0]
-    set st [cm_settle $t $vp $vn]
     return [dict create vod [dict get $lv vod] vod_max [dict get $lv vod_max] vod1 [dict get $lv vod1] vod0 [dict get $lv vod0] \
         dvod [dict get $lv dvod] vod_min [dict get $lv vod_min] \
         vcm [dict get $cm mean] vcm_pp [dict get $cm pp] \
         eye_h [dict get $e height] eye_w [dict get $e width] jitter [dict get $e jitter_pp] \
-        trise [dict get $ed rise_max] tfall [dict get $ed fall_max] dcd $dcd settle $st]
+        trise [dict get $ed rise_max] tfall [dict get $ed fall_max] dcd $dcd]
+}
+# Figures of one lane of the start-up bench: CM settling.
+proc ::tst::an::startup {t vp vn nbits lane} {
+    return [dict create settle [cm_settle $t $vp $vn]]
+}
+# Figures of one lane of the single bench (start-up, warm-up and window in one run).
+proc ::tst::an::single {t vp vn nbits lane} {
+    dict merge [tran $t $vp $vn $nbits $lane] [startup $t $vp $vn $nbits $lane]
 }
 
 # Figures of one lane of the far-end bench.
@@ -90,10 +98,10 @@ proc ::tst::an::farend {t vp vn nbits lane} {
     return [dict create vod_far [dict get $lv vod] eye_h_far [dict get $e height]]
 }
 
-# Figures each bench reports per lane, in the column order of its .data file (CACE reads the
-# columns as <figure>_<lane>). The tran bench's first two columns are instance figures: the
-# supply current of all lanes (one VDD pin feeds them) and that total divided by the lane
-# count (idd_lane, the idd row, judged once per instance).
+# Figures each bench reports per lane: the transient bench (tran: its start-up and PRBS7 decks
+# together, or the single deck) and the far-end bench. A bench's instance figures: the supply
+# current of all lanes (one VDD pin feeds them) and that total divided by the lane count
+# (idd_lane, the idd row, judged once per instance).
 proc ::tst::an::figures {bench} {
     switch -- $bench {
         tran   { return {vod vod_max vod1 vod0 dvod vod_min vocm_err vcm_pp eye_h eye_w jitter trise tfall dcd settle} }
@@ -102,20 +110,66 @@ proc ::tst::an::figures {bench} {
     }
 }
 proc ::tst::an::instance_figures {bench} {
-    expr {$bench eq "tran" ? {idd idd_lane} : {}}
+    expr {$bench in {tran single} ? {idd idd_lane} : {}}
 }
-proc ::tst::an::columns {bench l} {
-    set c [instance_figures $bench]
-    for {set i 0} {$i < $l} {incr i} { foreach f [figures $bench] { lappend c ${f}_$i } }
+# Figures of one deck per lane, in the column order of its .data file (CACE reads the columns as
+# <figure>_<lane>): startup (CM settling), tran (the PRBS7 deck: every other figure of the
+# transient bench), farend, single (all of the transient bench's).
+proc ::tst::an::deck_figures {kind} {
+    switch -- $kind {
+        startup { return {settle} }
+        tran    { return [lsearch -all -inline -not -exact [figures tran] settle] }
+        farend  { return [figures farend] }
+        single  { return [figures tran] }
+        default { error "no waveform analysis for deck '$kind'" }
+    }
+}
+proc ::tst::an::columns {kind l} {
+    set c [instance_figures $kind]
+    for {set i 0} {$i < $l} {incr i} { foreach f [deck_figures $kind] { lappend c ${f}_$i } }
     return $c
+}
+# Keys of a bench run's result dict that are not figures: the condition and run record
+# (bench/run.tcl, bench/cace_run.tcl), with the CPU seconds and ngspice iterations of each deck
+# (cpu, iterations: {startup .. prbs ..} or {single ..}), which differ from run to run.
+proc ::tst::an::metadata {} {
+    return {bench dut corner temp vdd source wall args via rundir startup_rundir cpu iterations}
+}
+# Time offset of a deck's record against the single bench's time axis: the PRBS7 decks start at
+# the start-up bench's state instant (::tst::bench::trestore).
+proc ::tst::an::toffset {kind} {
+    expr {$kind in {tran farend} ? [::tst::bench::trestore] : 0.0}
+}
+# A deck's waveform file on the single bench's time axis: dict t cols.
+proc ::tst::an::wave {file kind} {
+    set w [::tst::wave::read $file -format plain]
+    set d [toffset $kind]
+    if {$d != 0} { dict set w t [lmap x [dict get $w t] {expr {$x + $d}}] }
+    return $w
+}
+
+# The state file a PRBS7 deck started from: written by the start-up bench (wrnodev) at the state
+# instant (::tst::bench::trestore), with node lines. Anything else (missing, another instant, a
+# file left from another run that stopped elsewhere, no nodes) is an error: no figures.
+proc ::tst::an::check_state {f} {
+    if {$f eq "" || ![file exists $f]} { error "no start-up state file '$f'" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    if {![regexp {Recorded at simulation time:\s*(\S+)} $t -> at] || ![string is double -strict $at]} {
+        error "start-up state $f: no 'Recorded at simulation time' line"
+    }
+    set tr [::tst::bench::trestore]
+    if {abs($at - $tr) > 1e-12} { error "start-up state $f recorded at $at s, not at the state instant $tr s" }
+    set n [regexp -all -line {^\.ic v\(} $t]
+    if {$n < 1} { error "start-up state $f holds no node" }
+    return $n
 }
 
 # Analyse BASE.wave (and BASE.idd) of a finished run; returns the result dict
 # {idd .. lane0 {..} ..} and writes BASE.data (the CACE columns, one line) and BASE.res.tcl.
 proc ::tst::an::run {bench base l nbits vdd} {
-    set w [::tst::wave::read $base.wave -format plain]
+    set w [wave $base.wave $bench]
     set res [dict create]
-    if {$bench eq "tran"} {
+    if {$bench in {tran single}} {
         set fh [open $base.idd]; set idd [string trim [read $fh]]; close $fh
         if {![string is double -strict $idd]} { error "no supply current in $base.idd" }
         dict set res idd $idd
@@ -128,7 +182,7 @@ proc ::tst::an::run {bench base l nbits vdd} {
         set a [$bench [dict get $w t] $vp $vn $nbits $i]
         if {[dict exists $a vcm]} { dict set a vocm_err [expr {[dict get $a vcm] - $vdd/2.0}] }
         dict set res lane$i $a
-        foreach f [figures $bench] { lappend row [format %.6g [dict get $a $f]] }
+        foreach f [deck_figures $bench] { lappend row [format %.6g [dict get $a $f]] }
     }
     set fh [open $base.data w]; puts $fh [join $row " "]; close $fh
     set fh [open $base.res.tcl w]; puts $fh [list set analysed $res]; close $fh

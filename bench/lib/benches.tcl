@@ -22,21 +22,39 @@ namespace eval ::tst::bench {
     # periods = 1.2 us, so a settling time up to 1.2 us is still resolved (then judged FAIL)
     variable tsettle [expr {[dict get [::tst::spec::row cm_settle] max] + 2.0/$fclk}]
     # data during the start-up window: a square wave of startup_half UI high, startup_half UI low.
-    # DC-balanced, and 5 whole periods in each CMFB clock period (10 transitions per 100 ns), so
-    # the 1-clock CM average the settling row reads holds neither the pattern's wander nor the
+    # DC-balanced, and 2 whole periods in each CMFB clock period (one in each of its 50 ns phases),
+    # so the 1-clock CM average the settling row reads holds neither the pattern's wander nor the
     # clock ripple and the row measures the loop: under PRBS7 that average wanders by +-5 mV
     # (R-C s4_l4, sf -40 C 1.89 V, 960-973 mV from 0.5 us on), the level of the row's +-10 mV
-    # band. It also costs 4.8x fewer time steps than PRBS7 (docs/bench_split.md).
-    variable startup_half 10
+    # band. Its time steps are set by its edges: 25 UI halves (4 edges per clock period) cost the
+    # start-up bench 14,452 transient iterations against 34,231 with 10 UI halves (schematic
+    # s4_l1, tt 27 C 1.8 V, tmax_startup 1 ns / 200 ps; the same CM settling within 1 ns and the
+    # same PRBS7 figures; docs/bench_split.md), and 4.8x fewer than PRBS7 did.
+    variable startup_half 25
     # PRBS7 warm-up between the start-up window and the measured window: two CMFB clock periods;
     # after the square wave every figure was within its agreement tolerance from 20 ns (schematic),
     # 50 ns (R-C s4_l1) and 100 ns (R-C s4_l4) on (docs/bench_split.md)
     variable twarm [expr {2.0/$fclk}]
-    variable nbits_short 127
-    variable nbits_long 254
+    # the measured PRBS7 window, every form alike (the forms differ in their conditions only,
+    # ::tst::bench::nbits): three whole PRBS7 periods, 381 UI. They hold three whole CMFB clock
+    # periods, and every bit of the pattern falls once in each half of the CMFB clock (a period
+    # later the pattern sits 27 ns later in the 100 ns clock: 0, 27, 54 ns). A 127-bit window read
+    # the dynamic CM 10 mV lower than 254 bits (R-C, sf -40 C 1.89 V, 143.1 against 153.0 mV). On
+    # the schematic of s4_l1 (sf -40 C 1.89 V, one continuous run from the square start-up, windows
+    # every 10 ns over 1.4-2.4 us) the window mean CM spread over 2.49 mV (254 UI), 2.21 mV (300 UI,
+    # three clock periods alone), 1.69 mV (381 UI), 0.89 mV (508 UI) and its peak-to-peak over 7.73,
+    # 7.98, 5.62 and 2.83 mV (docs/bench_split.md, 'The window')
+    variable nbits_window 381
     variable zline 50
     variable tdline 0.25e-9
     variable rrx 100
+}
+
+# PRBS7 bits of the measured window of a form (every form: nbits_window)
+proc ::tst::bench::nbits {form} {
+    variable nbits_window
+    if {$form ni {short ci typ long}} { error "unknown form '$form' (short | ci | typ | long)" }
+    return $nbits_window
 }
 
 proc ::tst::bench::dut_ports {l} {
@@ -120,6 +138,11 @@ proc ::tst::bench::pads {l} {
 namespace eval ::tst::bench {
     variable tstep 20e-12
     variable tmax 50e-12
+    # largest internal step of the start-up bench (the square wave, ::tst::bench::startup_half):
+    # between the square wave's edges tmax sets the step; 1 ns gave the same CM settling (within
+    # 0.2 ns) and the same PRBS7 figures after the warm-up as 200 ps and 50 ps on the schematic and
+    # the R-C view of s4_l1 (docs/bench_split.md)
+    variable tmax_startup 1e-9
     # .option card of every bench deck. rshunt: the SC-CMFB nodes (VB, the C3/C4 plates T3/B3/
     # T4/B4) connect only to MIM plates, gates and switch source/drains, so at DC they float and
     # the operating point is singular: on the R-C view gmin and source stepping failed ("Transient
@@ -142,10 +165,11 @@ proc ::tst::bench::rshunt {{value ""}} {
     }
     return [string range [lindex $options $i] [string length rshunt=] end]
 }
-proc ::tst::bench::tran_line {tstop} {
+proc ::tst::bench::tran_line {tstop {tmax_ ""}} {
     variable tstep; variable tmax
-    if {$tmax eq ""} { return [format "tran %g %g" $tstep $tstop] }
-    return [format "tran %g %g 0 %g" $tstep $tstop $tmax]
+    if {$tmax_ eq ""} { set tmax_ $tmax }
+    if {$tmax_ eq ""} { return [format "tran %g %.12g" $tstep $tstop] }
+    return [format "tran %g %.12g 0 %g" $tstep $tstop $tmax_]
 }
 
 # Transient bench: power-up (VDD ramped from 0 at t=0, ::tst::bench::tramp) with the start-up
@@ -163,8 +187,8 @@ proc ::tst::bench::tran_control {l nbits} {
         [format "meas tran idd avg i(vdd) from=%g to=%g" $tw $tstop] \
         "let iddp = -idd" \
         "echo \$&iddp > [run_base].idd" \
-        "wrdata [run_base].wave [join $vecs]" \
-        [analyse_line tran $l $nbits] \
+        "rusage all" "wrdata [run_base].wave [join $vecs]" \
+        [analyse_line single $l $nbits] \
         ".endc"]
     return $L
 }
@@ -174,8 +198,111 @@ proc ::tst::bench::run_base {} { return "CACE\\{simpath\\}/CACE\\{filename\\}_CA
 
 # Control-block line that analyses the run's waveform when the simulation ends
 # (bench/analyse.tcl writes <base>.data, the columns CACE reads, and <base>.res.tcl).
+# The PRBS7 decks name the state file they started from (the analysis checks its instant).
 proc ::tst::bench::analyse_line {bench l nbits} {
-    return "shell tclsh CACE\\{root\\}/bench/analyse.tcl $bench [run_base] $l $nbits CACE\\{vdd\\}"
+    set st [expr {$bench in {tran farend} ? " CACE\\{state\\}" : ""}]
+    return "shell tclsh CACE\\{root\\}/bench/analyse.tcl $bench [run_base] $l $nbits CACE\\{vdd\\}$st"
+}
+
+# --- the split transient benches (issue 'Post-layout benches at a quarter of today's cost') --------
+# Start-up bench (startup): the single bench's power-up and start-up window (VDD ramped from 0,
+# CMFB clock, the square wave on every lane) to tsettle, at the coarser step tmax_startup; judges
+# CM settling and nothing else, and writes the circuit's state (`wrnodev`: every node's voltage as
+# .ic lines) at trestore. PRBS7 benches (tran, farend): from that state (.ic lines, no `uic`:
+# ngspice's transient operating point holds every written node and solves the device-internal
+# ones), VDD a DC source, the CMFB clock and each lane's data the single bench's sources from
+# trestore on; the warm-up (twarm) and the measured window are the single bench's, on the same
+# bits and CMFB phase. Measured on restore: docs/bench_split.md.
+
+# The state instant: the middle of the last run of equal data bits before tsettle (the square
+# wave's last half period; no data edge within 4 UI on either side), in the CMFB clock's low
+# phase, away from its edges. Restoring on an edge loses the capacitor currents of that edge.
+proc ::tst::bench::trestore {} {
+    variable ui; variable tdata; variable tsettle; variable fclk; variable tr_data
+    set k0 [expr {int(ceil(($tsettle - $tdata)/$ui))}]
+    set b [stimulus_bits 0 $k0]
+    set k [expr {$k0 - 1}]
+    while {$k > 0 && [lindex $b $k] == [lindex $b [expr {$k - 1}]]} { incr k -1 }
+    set tr [expr {$tdata + (floor(($k + $k0) / 2.0) + 0.5) * $ui}]
+    if {($k0 - $k) * $ui < 4 * $ui} { error "trestore: the last constant run before tsettle is [expr {$k0 - $k}] UI (< 4 UI)" }
+    if {abs(($tr - $tdata)/$ui - floor(($tr - $tdata)/$ui) - 0.5) > 1e-6} { error "trestore $tr is not mid-bit" }
+    set per [expr {1.0/$fclk}]
+    set ph [expr {$tr - $per * floor($tr/$per)}]
+    if {$ph < $per/2 + 1e-9 || $ph > $per - 1e-9} { error "trestore $tr: CMFB clock phase [expr {$ph*1e9}] ns is not inside its low phase" }
+    return $tr
+}
+
+# Value of a PWL point list {t v ..} at time t (linear; the last value after the end).
+proc ::tst::bench::pwl_at {pts t} {
+    set tp ""; set vp ""
+    foreach {a v} $pts {
+        if {$a >= $t} {
+            if {$tp eq "" || $a == $tp} { return $v }
+            return [expr {$vp + ($v - $vp) * ($t - $tp) / ($a - $tp)}]
+        }
+        set tp $a; set vp $v
+    }
+    return $vp
+}
+
+# Stimulus of the PRBS7 benches: the single bench's sources seen from trestore (t' = t - trestore).
+proc ::tst::bench::stimulus_restored {l nbits} {
+    variable ui; variable tr_data; variable fclk; variable tdata
+    set t0 [trestore]
+    set per [expr {1.0/$fclk}]
+    set L [list "Vdd vdd 0 CACE\\{vdd\\}"]
+    # the clock is low at trestore (::tst::bench::trestore); its next rising edge per - phase later
+    set ph [expr {$t0 - $per * floor($t0/$per)}]
+    lappend L [format "Vck ckcm 0 PULSE(0 CACE\\{vdd\\} %.12g 200p 200p %g %g)" [expr {$per - $ph}] [expr {$per/2 - 200e-12}] $per]
+    set ntot [expr {int(ceil([twindow]/$ui)) + $nbits + 4}]
+    for {set i 0} {$i < $l} {incr i} {
+        set pwl [::tst::prbs::pwl [stimulus_bits $i $ntot] $ui $tr_data 0 1.8 $tdata]
+        regexp {PWL\(([^)]*)\)} $pwl -> pts
+        set out [list 0 [pwl_at $pts $t0]]
+        foreach {a v} $pts { if {$a > $t0} { lappend out [expr {$a - $t0}] $v } }
+        lappend L "Vd$i d${i}x 0 PWL([join [lmap x $out {format %.12g $x}] { }])"
+        lappend L "Ed$i d$i 0 d${i}x 0 'CACE\\{vdd\\}/1.8'"
+    }
+    # the start-up bench's breakpoint node (its state holds v(vtr))
+    lappend L "Vtr vtr 0 0"
+    return $L
+}
+
+# Control block of the start-up bench: to tsettle at tmax_startup; the state written at trestore
+# (a PWL corner there puts a time point on it; the run stops on it, writes, resumes).
+proc ::tst::bench::startup_control {kind l} {
+    variable tsettle; variable tmax_startup
+    set t0 [trestore]
+    set vecs [list]
+    for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
+    return [list [format "Vtr vtr 0 PWL(0 0 %.12g 0 %.12g 1)" $t0 $tsettle] \
+        ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" \
+        [format "stop when time > %.12g" [expr {$t0 - 1e-15}]] \
+        [tran_line $tsettle $tmax_startup] \
+        "wrnodev CACE\\{state\\}" "delete all" "resume" \
+        "rusage all" "wrdata [run_base].wave [join $vecs]" \
+        [analyse_line $kind $l 0] ".endc"]
+}
+
+# Control block of a PRBS7 bench from the start-up state: warm-up and window as the single bench.
+proc ::tst::bench::prbs_control {kind l nbits} {
+    variable ui
+    set t0 [trestore]
+    set tw [twindow]
+    set tstop [expr {$tw + ($nbits+2)*$ui}]
+    set vecs [list]
+    for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
+    set L [list ".include CACE\\{state\\}"]
+    if {$kind eq "tran"} {
+        lappend L [format ".save %s i(vdd)" [join $vecs]] ".control" "set wr_singlescale" "set wr_vecnames" \
+            [tran_line [expr {$tstop - $t0}]] \
+            [format "meas tran idd avg i(vdd) from=%.12g to=%.12g" [expr {$tw - $t0}] [expr {$tstop - $t0}]] \
+            "let iddp = -idd" "echo \$&iddp > [run_base].idd"
+    } else {
+        lappend L ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" [tran_line [expr {$tstop - $t0}]]
+    }
+    lappend L "rusage all" "wrdata [run_base].wave [join $vecs]" [analyse_line $kind $l $nbits] ".endc"
+    return $L
 }
 
 # Far-end bench: a 100 ohm receiver across the pads. A lossless line only delays
@@ -188,24 +315,26 @@ proc ::tst::bench::farend_loads {l} {
     }
     return $L
 }
-proc ::tst::bench::farend_control {l nbits} {
-    variable ui
-    set tstop [expr {[twindow] + ($nbits+2)*$ui}]
-    set vecs [list]
-    for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
-    return [list ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" [tran_line $tstop] \
-        "wrdata [run_base].wave [join $vecs]" [analyse_line farend $l $nbits] ".endc"]
-}
 
-# Code block lines of bench $kind for a DUT with l lanes.
+# Code block lines of bench $kind for a DUT with l lanes: the start-up benches (startup with the
+# transient bench's load, startup_farend with the far-end bench's), the PRBS7 benches that start
+# from their state (tran, farend; CACE\{state\} names the state file), and the single bench
+# (single: start-up, warm-up and window in one run; the reference of tests/test_bench_split.tcl).
 proc ::tst::bench::code {kind dut l nbits} {
     set L [header $dut]
     switch -- $kind {
-        tran   { lappend L {*}[stimulus $l $nbits] {*}[pads $l] {*}[tran_control $l $nbits] }
-        farend { lappend L {*}[stimulus $l $nbits] {*}[farend_loads $l] {*}[farend_control $l $nbits] }
+        startup        { lappend L {*}[stimulus $l $nbits] {*}[pads $l] {*}[startup_control startup $l] }
+        startup_farend { lappend L {*}[stimulus $l $nbits] {*}[farend_loads $l] {*}[startup_control startup $l] }
+        tran   { lappend L {*}[stimulus_restored $l $nbits] {*}[pads $l] {*}[prbs_control tran $l $nbits] }
+        farend { lappend L {*}[stimulus_restored $l $nbits] {*}[farend_loads $l] {*}[prbs_control farend $l $nbits] }
+        single { lappend L {*}[stimulus $l $nbits] {*}[pads $l] {*}[tran_control $l $nbits] }
         default { error "unknown bench kind $kind" }
     }
     return [join $L \n]
+}
+# The start-up bench a bench kind reads its state from ("" = none)
+proc ::tst::bench::startup_of {kind} {
+    switch -- $kind { tran { return startup } farend { return startup_farend } default { return "" } }
 }
 
 # xschem testbench: DUT symbol with a lab_pin on each pin, plus the code block.

@@ -25,6 +25,7 @@ proc ::tst::dut::netlist {dut src} {
         rcx {
             set out [file join $root build views $dut $dut.rcx.spice]
             if {![file exists $out]} { error "no extracted netlist $out (run: make views)" }
+            hashfree $out
             return $out
         }
         default { error "unknown netlist source '$src' (schematic | rcx)" }
@@ -35,4 +36,22 @@ proc ::tst::dut::newest_sch {} {
     set m 0
     foreach f [glob -nocomplain [file join $::tst::ng::root xschem *.sch]] { set m [expr {max($m, [file mtime $f])}] }
     return $m
+}
+
+# An R-C view whose node names hold '#' (Magic's unlabelled nets) cannot be restored: ngspice's
+# wrnodev leaves those nodes out of the start-up bench's state (compiler/tiler/spice.tcl
+# ::tst::sp::hashfree). Checks the view file and the files it includes (element lines).
+proc ::tst::dut::hashfree {net} {
+    set todo [list $net]; set seen {}
+    while {[llength $todo]} {
+        set f [lindex $todo 0]; set todo [lrange $todo 1 end]
+        if {$f in $seen} continue
+        lappend seen $f
+        set fh [open $f]; set t [read $fh]; close $fh
+        foreach ln [split $t \n] {
+            if {[string match {\**} $ln]} continue
+            if {[regexp -nocase {^\.include\s+(\S+)} $ln -> inc]} { lappend todo [file join [file dirname $f] [string trim $inc {"'}]]; continue }
+            if {[string first # $ln] >= 0} { error "R-C view $net: a node name holds '#' ([file tail $f]: [string range $ln 0 80]); rebuild the view (make tile): the benches' start-up state would leave it out" }
+        }
+    }
 }

@@ -19,10 +19,13 @@ namespace eval ::tst::stb {
     namespace export run tian bode margins read_ac
     variable fclk 10e6
     variable cload 0.5e-12
-    # end of the settling transient: 19.9 clock periods, late in a PH2 (CK low) half; CM settling
+    # end of the settling transient: 9.9 clock periods, late in a PH2 (CK low) half; CM settling
     # measured <= 0.51 us over the 45-point scan and <= 0.46 us on the R-C view, and run() refuses
-    # a point that has not settled (settle_tol), so a slower design fails rather than misleads
-    variable t_end 1.99e-6
+    # a point that has not settled (settle_tol), so a slower design fails rather than misleads.
+    # 0.99 us read the same loop gain, UGF and phase margin as 1.99 us (R-C s4_l1 at tt 27 C 1.8 V,
+    # fs -40 C 1.71 V, fs 125 C 1.89 V: within 2e-7 of each figure, 0.0004 deg) at 0.6x the wall
+    # time (28-29 s against 47 s; issue 'Post-layout benches at a quarter of today's cost')
+    variable t_end 0.99e-6
     # settled when VB and the output CM move less than this over the last clock period
     variable settle_tol 1e-3
     # the AC deck's operating point must reproduce the transient's output CM to this

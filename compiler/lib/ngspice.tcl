@@ -57,6 +57,18 @@ proc ::tst::ng::command {rundir deck {log ""}} {
     return [list sh -c $c]
 }
 
+# CPU seconds (user + system) of this process's waited-for children so far (/proc/self/stat
+# cutime + cstime): the difference around an `exec` of ::tst::ng::command is the ngspice run's
+# CPU, with what its control block started (the analysis). Linux only; elsewhere an error.
+proc ::tst::ng::child_cpu {} {
+    variable clk_tck
+    if {![info exists clk_tck]} { set clk_tck [exec getconf CLK_TCK] }
+    set fh [open /proc/self/stat]; set s [read $fh]; close $fh
+    # fields after the command name (which may hold spaces) in parentheses
+    set f [split [string trim [string range $s [expr {[string last ")" $s] + 2}] end]]]
+    return [expr {([lindex $f 13] + [lindex $f 14]) / double($clk_tck)}]
+}
+
 # Run one deck in its run folder (command); output to log in rundir. Returns 1 when ngspice
 # exited 0 (callers that judge by the files the deck writes may ignore it). A missing kit is an
 # error (from spiceinit, outside the catch): it is not an ngspice failure with no log to see.

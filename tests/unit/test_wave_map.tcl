@@ -47,7 +47,8 @@ proc analyse {tag args} {
 }
 
 set ui $::tst::bench::ui
-set nbits $::tst::bench::nbits_short
+set nbits [::tst::bench::nbits short]
+set t0r [::tst::bench::trestore]
 set ts [::tst::bench::twindow]
 set per [expr {1.0 / $::tst::bench::fclk}]
 set tol_cm [::tst::spec::settle_tol]
@@ -199,12 +200,19 @@ proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts $h $t; close $h }
 
 # ---- expected figures of lane i, from its construction --------------------------------
-# The 126 bit centres vod_levels averages are 126 consecutive PRBS7 bits: 63 or 64 of them
-# high, one the dip bit, so |VOD(1)| lies between a1 - dip/63 and a1 - dip/64.
+# The nbits-1 bit centres vod_levels averages are nbits-1 consecutive PRBS7 bits: n1lo to n1hi
+# of them high (the least and the most ones in any nbits-1 consecutive bits of the sequence),
+# one the dip bit, so |VOD(1)| lies between a1 - dip/n1lo and a1 - dip/n1hi.
+set pb [::tst::prbs::bits [expr {127 + $nbits}]]
+set n1lo Inf; set n1hi 0
+for {set k 0} {$k < 127} {incr k} {
+    set c [tcl::mathop::+ {*}[lrange $pb $k [expr {$k + $nbits - 2}]]]
+    set n1lo [expr {min($n1lo, $c)}]; set n1hi [expr {max($n1hi, $c)}]
+}
 proc expect {P} {
-    global ui per tol_cm vdd
+    global ui per tol_cm vdd n1lo n1hi
     dict with P {}
-    set v1 [list [expr {$a1 - $dip / 63.0}] [expr {$a1 - $dip / 64.0}]]
+    set v1 [list [expr {$a1 - $dip / double($n1lo)}] [expr {$a1 - $dip / double($n1hi)}]]
     set vod [lmap x $v1 {expr {min($x, $a0)}}]
     set vod_max [lmap x $v1 {expr {max($x, $a0)}}]
     set dvod [lmap x $v1 {expr {abs($x - $a0)}}]
@@ -241,8 +249,8 @@ proc check_lane {tag res i P} {
     }
 }
 # .data (the CACE columns): the column named <figure>_<i> holds lane i's figure
-proc check_data {tag base res l} {
-    set cols [::tst::an::columns tran $l]
+proc check_data {tag base res l {kind single}} {
+    set cols [::tst::an::columns $kind $l]
     set vals [slurp $base.data]
     check "$tag .data has [llength $cols] columns" [expr {[llength $vals] == [llength $cols]}] "got [llength $vals]"
     set bad {}
@@ -262,7 +270,7 @@ file mkdir [file dirname $base]
 write_wave $base $g $cols
 # BASE.idd: the deck writes the negated mean source current (checked by case 3)
 spit $base.idd [expr {$L * $I_lane}]
-set res [analyse tcl tran $base $L $nbits $vdd]
+set res [analyse tcl single $base $L $nbits $vdd]
 if {$res ne ""} {
     for {set i 0} {$i < $L} {incr i} { check_lane tcl $res $i [dict get [lindex $lanes $i] P] }
     near "tcl idd (array total)" [dict get $res idd] [expr {$L * $I_lane}] 1e-9
@@ -271,28 +279,98 @@ if {$res ne ""} {
     check "tcl .res.tcl holds the result" [expr {[apply {{f} { source $f; set analysed }} $base.res.tcl] eq $res}]
 }
 
+# ---- 1b. the same array through the split decks (bench/lib/benches.tcl) ---------------------
+# The PRBS7 deck records from the state instant trestore on (its time 0): the same wave from
+# trestore, shifted, must give every figure but CM settling (its lanes, its .data columns); the
+# start-up deck records to tsettle and gives CM settling alone.
+proc cut_shift {g cols t0 t1} {
+    set gi {}; set ci [lrepeat [llength $cols] {}]
+    foreach x $g {
+        if {$x < $t0 - 1e-15 || $x > $t1 + 1e-15} continue
+        lappend gi [expr {$x - $t0}]
+    }
+    set k 0
+    foreach c $cols {
+        set v {}
+        foreach x $g y $c { if {$x >= $t0 - 1e-15 && $x <= $t1 + 1e-15} { lappend v $y } }
+        lset ci $k $v; incr k
+    }
+    list $gi $ci
+}
+set gs [lsort -real -unique [concat [list $t0r $::tst::bench::tsettle] $g]]
+set cs {}
+foreach ln $lanes { lappend cs {*}[pn $ln $gs] }
+lassign [cut_shift $gs $cs $t0r [lindex $gs end]] gp cp
+set bp [file join $tmp split tb_0]
+file mkdir [file dirname $bp]
+write_wave $bp $gp $cp
+spit $bp.idd [expr {$L * $I_lane}]
+set rp [analyse "split PRBS7 deck:" tran $bp $L $nbits $vdd]
+if {$rp ne ""} {
+    for {set i 0} {$i < $L} {incr i} {
+        set E [expect [dict get [lindex $lanes $i] P]]
+        foreach k [::tst::an::deck_figures tran] {
+            set want [dict get $E $k]
+            set got [expr {[dict exists $rp lane$i $k] ? [dict get $rp lane$i $k] : "MISSING"}]
+            if {[llength $want] == 2} { within "split PRBS7 deck lane$i $k" $got {*}$want [tolof $k] } else { near "split PRBS7 deck lane$i $k" $got $want [tolof $k] }
+        }
+        check "split PRBS7 deck lane$i has no CM settling (the start-up deck's)" [expr {![dict exists $rp lane$i settle]}]
+    }
+    near "split PRBS7 deck idd_lane" [dict get $rp idd_lane] $I_lane 1e-9
+    check_data "split PRBS7 deck" $bp $rp $L tran
+}
+lassign [cut_shift $gs $cs 0.0 $::tst::bench::tsettle] gu cu
+set bu [file join $tmp split su_0]
+write_wave $bu $gu $cu
+set ru [analyse "split start-up deck:" startup $bu $L 0 $vdd]
+if {$ru ne ""} {
+    for {set i 0} {$i < $L} {incr i} {
+        near "split start-up deck lane$i settle" [dict get $ru lane$i settle] [dict get [expect [dict get [lindex $lanes $i] P]] settle] [tolof settle]
+        check "split start-up deck lane$i has settling alone" [expr {[dict keys [dict get $ru lane$i]] eq "settle"}] [dict keys [dict get $ru lane$i]]
+    }
+    check_data "split start-up deck" $bu $ru $L startup
+}
+# the PRBS7 deck's analysis (bench/analyse.tcl) refuses a state file of another instant, a missing
+# one, or one without nodes, and takes one of its own instant
+set sf [file join $tmp split state.ic]
+foreach {name txt ok} [list \
+    "the state instant" "* Recorded at simulation time: $t0r\n.ic v(vtr) = 0\n" 1 \
+    "another instant (1 ns later)" "* Recorded at simulation time: [expr {$t0r + 1e-9}]\n.ic v(vtr) = 0\n" 0 \
+    "no instant line" ".ic v(vtr) = 0\n" 0 \
+    "no node" "* Recorded at simulation time: $t0r\n" 0 \
+    "missing" "" 0] {
+    file delete -force $sf $bp.err $bp.data
+    if {$name ne "missing"} { spit $sf $txt }
+    set rc [catch {exec tclsh [file join $root bench analyse.tcl] tran $bp $L $nbits $vdd $sf 2>@1} out]
+    if {$ok} {
+        check "PRBS7 deck analysis with a state file of $name: runs" [expr {!$rc && [file exists $bp.data]}] "rc $rc: $out"
+    } else {
+        check "PRBS7 deck analysis with a state file of $name: fails, no .data" [expr {$rc && ![file exists $bp.data] && [file exists $bp.err]}] "rc $rc: $out"
+    }
+}
+
 # ---- 2. polarity: TXP must follow D ------------------------------------------------------
 # lane 0 with TXP and TXN exchanged (TXP high when D=0)
 set b2 [file join $tmp swapped tb_0]; file mkdir [file dirname $b2]
 write_wave $b2 $g [pn [lindex $lanes 0] $g 1]
 spit $b2.idd $I_lane
-set rc [catch {::tst::an::run tran $b2 1 $nbits $vdd} msg]
+set rc [catch {::tst::an::run single $b2 1 $nbits $vdd} msg]
 check "swapped TXP/TXN: the analysis fails" [expr {$rc && [string match "*carries NOT D0*" $msg]}] "rc $rc: $msg"
 check "swapped TXP/TXN: no .data for CACE" [expr {![file exists $b2.data]}]
 # the same through bench/analyse.tcl, the deck's entry: BASE.err, exit 1
-set rc [catch {exec tclsh [file join $root bench analyse.tcl] tran $b2 1 $nbits $vdd 2>@1} out]
+set rc [catch {exec tclsh [file join $root bench analyse.tcl] single $b2 1 $nbits $vdd 2>@1} out]
 check "swapped TXP/TXN: bench/analyse.tcl exits 1 with BASE.err" \
     [expr {$rc && [file exists $b2.err] && [string match "*NOT D0*" [slurp $b2.err]]}] "rc $rc: $out"
 # the same wave the right way round passes (the check is not always failing)
 file delete $b2.err
 write_wave $b2 $g [pn [lindex $lanes 0] $g]
-set r1 [analyse "unswapped lane 0 alone:" tran $b2 1 $nbits $vdd]
+set r1 [analyse "unswapped lane 0 alone:" single $b2 1 $nbits $vdd]
 if {$r1 ne ""} { near "unswapped lane 0 alone: vod0" [dict get $r1 lane0 vod0] [dict get [lindex $lanes 0] P a0] 2e-6 }
 # lane 1 carrying lane 0's data (31 bits apart): fails as not carrying D1
 set b3 [file join $tmp crossed tb_0]; file mkdir [file dirname $b3]
 write_wave $b3 $g [concat [pn [lindex $lanes 0] $g] [pn [lindex $lanes 0] $g]]
 spit $b3.idd [expr {2 * $I_lane}]
-set rc [catch {::tst::an::run tran $b3 2 $nbits $vdd} msg]
+set rc [catch {::tst::an::run single $b3 2 $nbits $vdd} msg]
 check "lane 1 carrying D0: the analysis fails" [expr {$rc && [string match "lane 1: *does not carry D1*" $msg]}] "rc $rc: $msg"
 
 # ---- 3. the same array in ngspice, through the bench's own control block -----------------
@@ -379,6 +457,54 @@ if {[catch {::tst::run::ngspice $rd [file join $rd deck.spice]} err]} {
     set nm [dict get $ir name]
     near "check_spec idd shows $I_lane A in [dict get $ir unit]" [expr {[dict exists $rows $nm] ? [dict get $rows $nm] : "MISSING"}] \
         [expr {$I_lane * [dict get $ir scale]}] 1e-3
+}
+
+# ---- 3b. the PRBS7 deck's own control block (::tst::bench::prbs_control) in ngspice ----------
+# The same sources and load from the state instant on (t' = t - trestore), the deck's VDD and
+# breakpoint-node sources (::tst::bench::stimulus_restored) and a state file of that instant: the
+# supply current over the measured window of the PRBS7 deck, +I_lane per lane.
+set rd2 [file join $tmp ngspice_prbs]
+file mkdir $rd2
+# a PWL point list seen from t0 on (the product's ::tst::bench::pwl_at gives its value at t0)
+proc shifted {pw t0} {
+    set out [list 0 [::tst::bench::pwl_at $pw $t0]]
+    foreach {t v} $pw { if {$t > $t0} { lappend out [expr {$t - $t0}] $v } }
+    return $out
+}
+set deck [list "* test_wave_map: synthetic $L-lane transmitter, PRBS7 deck"]
+foreach ln [::tst::bench::header x] { if {![string match .lib* $ln] && ![string match .include* $ln]} { lappend deck $ln } }
+lappend deck {*}[lsearch -all -inline -regexp [::tst::bench::stimulus_restored $L $nbits] {^(Vdd|Vtr) }]
+for {set i 0} {$i < $L} {incr i} {
+    set ln [lindex $lanes $i]
+    set tp [lsort -real -unique [concat [pwl_times [dict get $ln vd]] [pwl_times [dict get $ln cm]] [list $t0r]]]
+    lassign [pn $ln $tp] p n
+    lappend deck {*}[pwl_src Vtxp$i txp$i 0 [shifted [concat {*}[lmap t $tp v $p {list $t $v}]] $t0r]]
+    lappend deck {*}[pwl_src Vtxn$i txn$i 0 [shifted [concat {*}[lmap t $tp v $n {list $t $v}]] $t0r]]
+}
+lappend deck {*}[pwl_src Iload vdd 0 [shifted [list 0 [expr {2 * $It}] [expr {$ts - 5e-9}] [expr {2 * $It}] [expr {$ts - 4e-9}] $It \
+    $s1 $It [expr {$s1 + 0.5e-9}] [expr {$It + 10e-3}] [expr {$s1 + 1e-9}] $It \
+    $s2 $It [expr {$s2 + 0.5e-9}] [expr {$It - 10e-3}] [expr {$s2 + 1e-9}] $It $tend $It] $t0r]]
+lappend deck {*}[::tst::bench::prbs_control tran $L $nbits] .end
+set sf2 [file join $rd2 state.ic]
+spit $sf2 "* Recorded at simulation time: $t0r\n.ic v(vtr) = 0"
+spit [file join $rd2 deck.spice] [::tst::run::subst_cace [join $deck \n] [dict merge $vals [dict create simpath $rd2 state $sf2]]]
+set nb2 [file join $rd2 tb_0]
+if {[catch {::tst::run::ngspice $rd2 [file join $rd2 deck.spice]} err]} {
+    check "ngspice PRBS7 deck ran" 0 $err
+} elseif {![file exists $nb2.res.tcl]} {
+    check "ngspice PRBS7 deck ran the analysis" 0 [expr {[file exists $nb2.err] ? [slurp $nb2.err] : "see $rd2/ngspice.log"}]
+} else {
+    set pres [apply {{f} { source $f; set analysed }} $nb2.res.tcl]
+    near "ngspice PRBS7 deck idd: +$L x $I_lane A (array total over its window)" [dict get $pres idd] $It 1e-7
+    near "ngspice PRBS7 deck idd_lane: +$I_lane A" [dict get $pres idd_lane] $I_lane 1e-7
+    for {set i 0} {$i < $L} {incr i} {
+        set E [expect [dict get [lindex $lanes $i] P]]
+        foreach k {vod vod_max eye_h trise tfall vcm_pp} {
+            set want [dict get $E $k]
+            set got [dict get $pres lane$i $k]
+            if {[llength $want] == 2} { within "ngspice PRBS7 deck lane$i $k" $got {*}$want [tolof $k] } else { near "ngspice PRBS7 deck lane$i $k" $got $want [tolof $k] }
+        }
+    }
 }
 
 # ---- CM settling judged inside the start-up window (::tst::an::cm_settle) -------------------
