@@ -24,6 +24,13 @@ MC_CI    ?= 2
 SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb
 RCX_CI_L4 ?= tran,stb
+# s4_l4's transient bench (CACE) runs in the background from the layout stage, one ngspice run at a
+# time; its other benches at the end, in the foreground, two at a time
+comma := ,
+L4_BENCHES = $(subst $(comma), ,$(RCX_CI_L4))
+# the split-against-single agreement test in make test: tt on both R-C views (the two extremes:
+# make bench-split; unmet ci-split-corners)
+SPLIT_CI  ?= typ
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 VENV     := build/venv
@@ -123,13 +130,11 @@ test: deps
 	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
 	stage unit $(MAKE) -s unit; \
 	stage gates $(MAKE) -s gates; \
+	stage layout $(MAKE) -s layout-ci; \
+	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(filter tran,$(L4_BENCHES)) -mc 0 -rebuild never \
+	  -reports build/reports/signoff_l4_tran >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	stage check-sizing $(MAKE) -s check-sizing; \
 	stage leafcheck $(MAKE) -s leafcheck; \
-	stage layout $(MAKE) -s layout-ci; \
-	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
-	  >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc; \
-	  $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form typ -jobs 1 >build/reports/split_l4_test.log 2>&1; \
-	  echo $$? >build/reports/split_l4_test.rc ) & l4=$$!; \
 	stage fill $(MAKE) -s fill-check; \
 	stage netlist $(MAKE) -s netlist; \
 	stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
@@ -141,13 +146,15 @@ test: deps
 	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
 	stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
 	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
-	stage "bench split s4_l1" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form ci -dutnet build/cace/tst_tx_s4_l1/netlist/rcx/tst_tx_s4_l1.spice; \
+	stage "bench split s4_l1" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form $(SPLIT_CI) -dutnet build/cace/tst_tx_s4_l1/netlist/rcx/tst_tx_s4_l1.spice; \
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
-	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
-	cat build/reports/split_l4_test.log; test "$$(cat build/reports/split_l4_test.rc 2>/dev/null)" = 0 || { echo "stage bench split s4_l4: FAILED"; rc=1; }; \
-	echo "stage rcx s4_l4 + bench split s4_l4 (background, from the layout stage): $$(( $$(date +%s)-t4 )) s"; \
+	stage "rcx s4_l4 $(filter-out tran,$(L4_BENCHES))" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(filter-out tran,$(L4_BENCHES)) -mc 0 -rebuild never \
+	  -reports build/reports/signoff_l4_stb; \
+	stage "bench split s4_l4" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form $(SPLIT_CI); \
+	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4 tran: FAILED"; rc=1; }; \
+	echo "stage rcx s4_l4 tran (background, from the layout stage): $$(( $$(date +%s)-t4 )) s"; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
@@ -198,8 +205,8 @@ signoff-ci-l4: deps
 
 # The split transient bench (start-up bench + PRBS7 bench from its state) against the single bench
 # on the R-C views of both sign-off instances at the ci form's conditions, every figure, every lane,
-# with the CPU of each (tests/test_bench_split.tcl; make test runs s4_l1 at all three and s4_l4 at
-# tt: unmet ci-split-s4l4-corners). Needs the views (make tile SLICES=4 LANES=1 / LANES=4).
+# with the CPU of each (tests/test_bench_split.tcl; make test runs both at tt: unmet
+# ci-split-corners). Needs the views (make tile SLICES=4 LANES=1 / LANES=4).
 .PHONY: bench-split
 bench-split: deps
 	$(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form ci

@@ -38,7 +38,7 @@ namespace eval ::tst::spec {
          cond "time average over PRBS7 window after settling" scope lane revised "" info 0}
         {id eye_h name "Eye height (differential)" brief "1 Gb/s PRBS7 (paper Fig. 3)"
          min $eye_h_min max {} unit mV scale 1e3 bench tran key eye_h
-         cond "PRBS7 1 Gb/s, +-5 % UI centre window; limit 0.8 x 2 x swing minimum"
+         cond "PRBS7 1 Gb/s, 381-bit window (three PRBS7 periods, ::tst::bench::nbits_window), +-5 % UI centre window; limit 0.8 x 2 x swing minimum"
          scope lane revised "0.8 x 2 x the restored swing minimum (was 0.8 x 2 x 247 mV = 400 mV)" info 0}
         {id eye_w name "Eye width" brief "1 Gb/s (UI 1000 ps)"
          min 0.700e-9 max {} unit ps scale 1e12 bench tran key eye_w
@@ -58,7 +58,7 @@ namespace eval ::tst::spec {
          min {} max {} unit MHz scale 1e-6 bench stb key ugf_hz cond "as phase margin" scope lane revised "" info 1}
         {id cm_settle name "CM settling after start-up" brief "0.8 us (paper, comparison only)"
          min {} max 1.0e-6 unit us scale 1e6 bench tran key settle valid {>= 0}
-         cond "power-up: VDD ramped from 0 at t=0 (every node at 0 V, ::tst::bench::tramp), 10 MHz CMFB clock, data a DC-balanced square wave in the start-up window (::tst::bench::startup_half UI high and low, whole periods per clock period: the 1-clock CM average then holds no pattern wander, which under PRBS7 was +-5 mV, half the band); CM (1-clock average) within +-10 mV of its final value, the average over the window's last clock period; a lane whose last two clock averages differ by more than that has not settled and reads -1, which is not a measurement (valid) and fails"
+         cond "the start-up bench (bench/lib/benches.tcl), power-up: VDD ramped from 0 at t=0 (every node at 0 V, ::tst::bench::tramp), 10 MHz CMFB clock, data a DC-balanced square wave in the start-up window (::tst::bench::startup_half UI high and low, whole periods per clock period: the 1-clock CM average then holds no pattern wander, which under PRBS7 was +-5 mV, half the band); CM (1-clock average) within +-10 mV of its final value, the average over the window's last clock period; a lane whose last two clock averages differ by more than that has not settled and reads -1, which is not a measurement (valid) and fails"
          scope lane revised "" info 0}
         {id idd name "Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share)" brief "7 mA core (paper)"
          min {} max 12e-3 unit mA scale 1e3 bench tran key idd_lane

@@ -7,8 +7,9 @@
 #
 # An entry is a dict:
 #   id kind what reason attempts {{tried figure} ..}, and by kind:
-#   row    row (spec/spec.tcl id) dut source (schematic|rcx) form (short = the 127-bit bench of
-#          the short/ci/typ forms, long = the 254-bit bench; mc for the Monte Carlo rows)
+#   row    row (spec/spec.tcl id) dut source (schematic|rcx) form (short = the short/ci/typ
+#          forms, long = the long form; the same 381-bit window in both since 2026-12-18, 127 and
+#          254 bits before; mc for the Monte Carlo rows)
 #          lanes (all | {lane0 ..}) at ({"corner temp vdd" ..}, "corner temp vdd seedN" for MC
 #          runs, or * for every condition) figure (worst measured value with its condition)
 #          measured (where and when). A failing sample is XFAIL only at a condition an entry
@@ -46,7 +47,7 @@ namespace eval ::tst::unmet {
          reason "next phase: no receiver cell exists (the far-end bench uses an ideal 100 ohm)"
          attempts {} probe {unbuilt {ctle}}}
         {id run-long-rcx-s4l1 kind run
-         what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V, 254 bits) on the R-C view of tst_tx_s4_l1"
+         what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V) on the R-C view of tst_tx_s4_l1"
          cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l1 tran 70-74 s, stb 42 s; 45 conditions x (tran + stb) estimated ~5100 s (make signoff)"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
@@ -68,7 +69,7 @@ namespace eval ::tst::unmet {
         {id ci-scan-schematic kind ci
          what "the 45-point long form on the schematic (make scan) is not in make test"
          cpu "measured: 45 runs, 3720 s summed per-run wall at 1 thread (make scan, 2026-12-17: 983 s wall on 4 jobs, 8-core machine)"
-         reason "CI budget (60 min on 2 cores); make test runs the 5-condition short form (127 bits)"
+         reason "CI budget (60 min on 2 cores); make test runs the 5-condition short form"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci
          what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb) are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89, tran and stb)"
@@ -80,16 +81,16 @@ namespace eval ::tst::unmet {
          cpu "measured per run (one idle core, 2026-12-18): R-C s4_l4 tran (start-up 50 s + PRBS7 259 s) 309 s, stb 236 s; 2 tran + 2 stb ~1090 s"
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l4} [recipe test]] && [makevar RCX_CI_L4] eq "tran,stb"}}}
-        {id ci-split-s4l4-corners kind ci
-         what "the split-against-single agreement test on the R-C view of tst_tx_s4_l4 at fs -40 C 1.71 V and fs 125 C 1.89 V is not in make test (it runs s4_l1 at tt and both extremes, s4_l4 at tt)"
-         cpu "measured at tt (one idle core, 2026-12-18): single bench 477 s + split bench 309 s per condition; two conditions ~1570 s (make bench-split)"
-         reason "CI budget: the single bench, the agreement's reference, costs 1.5x the split bench it checks"
-         attempts {} probe {expr {[regexp {test_bench_split.tcl -dut tst_tx_s4_l4 -form typ} [recipe test]]}}}
+        {id ci-split-corners kind ci
+         what "the split-against-single agreement test on the R-C views of tst_tx_s4_l1 and tst_tx_s4_l4 at fs -40 C 1.71 V and fs 125 C 1.89 V is not in make test (it runs both at tt: SPLIT_CI)"
+         cpu "measured (one idle core, 2026-12-18): per condition single bench 96-107 s + split 70-74 s on s4_l1, 477-532 s + 268-415 s on s4_l4; the four runs ~2300 s (make bench-split). Run 2026-12-18 outside make test: every figure of every lane within tolerance at all three conditions on both views (docs/bench_split.md)"
+         reason "CI budget: the single bench, the agreement's reference, costs 1.4-1.5x the split bench it checks"
+         attempts {} probe {expr {[makevar SPLIT_CI] eq "typ"}}}
         {id split-speedup-s4l4 kind target
          what "the split transient bench (start-up bench + PRBS7 bench) at a quarter of the single bench's CPU or less on the R-C view of tst_tx_s4_l4 (issue 'Post-layout benches at a quarter of today's cost', target 0.25): measured 0.647x"
          figure "0.647x CPU (309.0 s against 477.3 s), 0.713x iterations (108,195 against 151,691), R-C s4_l4 tt 27 C 1.8 V, 381-bit window"
          measured "tests/test_bench_split.tcl on one idle core of the 8-core machine, 2026-12-18 (make test records its own run)"
-         reason "the PRBS7 bench is 84 % of the split bench's CPU: its 200 ns warm-up and 381-bit window at the 50 ps step the accuracy needs (163 iterations per ns on four lanes); device evaluation is 61 % of its analysis time and the R-C nodes add ~55 % per iteration against the schematic of the same instance. Against the bench of the day the issue was filed (PRBS7 from power-up, 127-bit window) the split is measured in docs/bench_split.md; no form can drop below the window and warm-up it needs (docs/bench_split.md, 'Where the time goes')"
+         reason "the PRBS7 bench is 84 % of the split bench's CPU: its 200 ns warm-up and 381-bit window at the 50 ps step the accuracy needs (163 iterations per ns on four lanes); device evaluation is 61 % of its analysis time and the R-C nodes add ~55 % per iteration against the schematic of the same instance. Against the bench of the day the issue was filed (PRBS7 from power-up, 127-bit window: 699.7 s, 216,062 iterations on the same machine) the split is 0.44x CPU, 0.50x iterations (docs/bench_split.md, 'Cost' and 'Where the time goes')"
          attempts {{"split alone, PRBS7 start-up restored at 1.0255 us, tmax 50 ps (prototype, 2026-12-17)" "1.01x iterations of the single bench"} {"square-wave start-up (10 UI halves) in the single bench (landed 2026-12-17)" "0.70x iterations of the PRBS7-start-up bench, schematic s4_l1"} {"split: square start-up with 25 UI halves at tmax 1 ns + PRBS7 bench (this issue)" "0.647x CPU, 0.713x iterations of the single bench, R-C s4_l4 tt"} {"ngspice options on the split, R-C s4_l1 tt: gear maxord 3 / 4; trap" "1.7-4.8 % more iterations; trap 9.6 % fewer but eye height -3.2 mV and edges -2.4 ps off gear (not taken)"} {"TICER threshold 10 ps instead of 1 ps on the R-C view of s4_l1" "nodes 726 -> 709, CPU 70.3 s against 72.3 s (within the run-to-run spread), every figure within 0.02 mV"}}}
         {id ci-faults-extra kind ci
          what "faults 1a (schematic) and 1la (layout): fault 1 in all four slice tiles, beside the brief's one-tile forms 1s 1c 1l, are not in make test"
@@ -127,8 +128,8 @@ proc ::tst::unmet::limit_text {row} {
 }
 
 # The measurement class of a check: the Monte Carlo rows are "mc"; the loop-gain and area
-# rows do not depend on the pattern length ("any"); the transient rows "long" (254 bits) or
-# "short" (127 bits: short, ci and typ forms).
+# rows do not depend on the pattern length ("any"); the transient rows "long" (the long form) or
+# "short" (short, ci and typ forms).
 proc ::tst::unmet::formclass {form bench} {
     if {$bench eq "mc"} { return mc }
     if {$bench in {stb area}} { return any }

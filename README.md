@@ -17,11 +17,12 @@ netlists, LEF, Verilog, datasheet skeleton).
     make test     # CI: unit tests, the gates' negative tests (checker, sign-off exit codes),
                   # generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
                   # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
-                  # 4 corners, 2-run MC, same-seed repeat) + checker, R-C view of s4_l1 through CACE
-                  # (tt and the two extreme corners, stb at tt, 2-run MC), CACE vs plain ngspice on
-                  # every transient row (R-C s4_l1 tt), R-C view of s4_l4 through CACE at tt,
-                  # planted faults (FAULTS_CI); wall time printed per stage; at the end the unmet
-                  # list (spec/unmet.tcl) and "unmet: N"
+                  # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views of s4_l1 and
+                  # s4_l4 through CACE (tt and the two extreme corners, tran + stb, every lane;
+                  # 2-run MC on s4_l1), the split bench against the single bench (both R-C views at
+                  # tt; CPU and iterations side by side), CACE vs plain ngspice on every
+                  # transient row (R-C s4_l1 tt), planted faults (FAULTS_CI); wall time printed per
+                  # stage; at the end the unmet list (spec/unmet.tcl) and "unmet: N"
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
@@ -34,7 +35,8 @@ Layout: `make layout` (redraw mag/ leaf cells), `make leafcheck` (per leaf cell:
 drc(full), KLayout sky130A_mr.drc feol/beol/offgrid, netgen LVS, PNG in build/leaf/),
 `make tile drc lvs structure` (one instance), `make views` (view library in
 build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted faults),
-`make signoff` / `make signoff-short` (benches on the extracted views).
+`make signoff` / `make signoff-short` (benches on the extracted views), `make bench-split` (the
+split transient bench against the single bench on both sign-off instances at the ci conditions).
 
 ## Layout of the repository
 
@@ -136,7 +138,7 @@ compiler with one `tst: error:` line before anything is written (tests/unit/test
 
 ## Post-layout sign-off (issue 5)
 
-    make signoff-short     # rcx, s4_l1 + s4_l4 at the 4 short-form conditions (tran via CACE, stb), MC_CI-run MC on s4_l1
+    make signoff-short     # rcx, s4_l1 + s4_l4 at the 5 short-form conditions (tran via CACE, stb), MC_CI-run MC on s4_l1
     make signoff           # long form: 45 PVT points on both (tran via CACE, stb; farend at tt 27/1.8),
                            # RUNS-run (30) fixed-seed MC on s4_l1; REUSE=1 resumes an interrupted run
     make datasheet         # docs/datasheets/<dut>.md from whatever sign-off results exist
@@ -160,20 +162,25 @@ Notes:
   flattened 1132 -> 202 MOS, 12241 -> 1841 R; s4_l4 4296 -> 652 MOS, 47556 -> 6542 R; the
   stripped view passes LVS. One s4_l1 R-C tran costs about one schematic tran (~190 s CPU for
   the 1.33 us run); s4_l4 about 6-8 times that. Before the reduction one s4_l1 run took 68 min CPU.
-* The transient bench runs in three phases (bench/lib/benches.tcl): power-up and a 1.2 us
-  start-up window in which D carries a DC-balanced square wave (10 UI high, 10 UI low), where CM
-  settling is judged against the window's last clock period; two CMFB periods of PRBS7 warm-up;
-  then the measured PRBS7 window (1.4 us on). The square wave takes fewer Newton iterations than
-  PRBS7: schematic s4_l1 at tt, short form, 105,050 transient iterations against 149,680 with
-  PRBS7 from t = 0 and the window at 1.2 us (0.70x, both decks side by side, 2026-12-17).
+* The transient bench is two decks (bench/lib/benches.tcl; docs/bench_split.md). The start-up
+  bench: power-up and a 1.2 us start-up window in which D carries a DC-balanced square wave (25 UI
+  high, 25 UI low) at a 1 ns largest step; CM settling is judged against the window's last clock
+  period, and every node's voltage is written (`wrnodev`) at 1.1885 us. The PRBS7 bench starts
+  from that state (.ic lines, no `uic`): two CMFB periods of PRBS7 warm-up, then the measured
+  window of 381 bits (three PRBS7 periods, every form) from 1.4 us. Measured on one idle core,
+  2026-12-18 (tests/test_bench_split.tcl): R-C s4_l1 72 s CPU against 101 s for the same window in
+  one deck (0.72x), R-C s4_l4 309 s against 477 s (0.65x); every figure within the tolerances of
+  `::tst::spec::split_tol`. The R-C views have no '#' in node names (`wrnodev` leaves such nodes
+  out). CACE runs the start-up parameters first, then the PRBS7 parameters (bench/cace_run.tcl).
 * Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
   Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
-* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE; stb
-  at tt) with a 2-run fixed-seed MC, the CACE-vs-plain comparison at tt, and R-C s4_l4 at tt
-  through CACE; `make signoff-short` runs both instances at the 4 short-form conditions
-  (tran + stb) and `make signoff` the 45-point long form. CPU per 1.33 us run at 1 ngspice
-  thread, measured on a quiet machine: schematic s4_l1 ~80-100 s, R-C s4_l1 ~175 s, R-C s4_l4
-  ~1300 s; R-C stb: s4_l1 75 s, s4_l4 400 s (all four lanes).
+* make test (CI, 2 cores): R-C s4_l1 and s4_l4 at tt, fs -40/1.71, fs 125/1.89 (tran through
+  CACE, stb, every lane) with a 2-run fixed-seed MC on s4_l1, the split-against-single agreement
+  (both at tt; the extremes in `make bench-split`) and the CACE-vs-plain comparison at tt; `make signoff-short`
+  runs both instances at the 5 short-form conditions (tran + stb) and `make signoff` the
+  45-point long form. CPU per run at 1 ngspice thread, one idle core, 2026-12-18: R-C s4_l1 tran
+  70-74 s, stb 28-29 s; R-C s4_l4 tran 309 s, stb 236 s with the 1.99 us settling transient the
+  stb bench had until this date (0.99 us since).
 * CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
   (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every
   run's analysis and CACE's summary.md, and exits 1 on a missing run, a verdict or value that

@@ -96,9 +96,9 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 The far-end row puts 100 ohm across the pads: a lossless line only delays the
 levels, so the settled bit-centre swing is the same as with the line.
 PRBS7 (x^7+x^6+1, seed 0x7F) at 1 Gb/s, 50 ps data edges, lane i shifted 31*i bits.
-CMFB clock 10 MHz. Transient: power-up, VDD ramped from 0 V at t = 0 in 10 ns with every node uncharged (since 2026-12-17, docs/rshunt.md; VDD present at t = 0 before, and in the scan below); a start-up window of 1.2 us (the 1.0 us CM-settling limit plus two CMFB periods) in which D carries a square wave of 10 UI high and 10 UI low; then PRBS7: a warm-up of two CMFB periods (200 ns) and the measured window (127 bits short form, 254 long).
+CMFB clock 10 MHz. Transient, two benches since 2026-12-18 (bench/lib/benches.tcl; docs/bench_split.md): the start-up bench, power-up with VDD ramped from 0 V at t = 0 in 10 ns and every node uncharged (since 2026-12-17, docs/rshunt.md; VDD present at t = 0 before, and in the scan below), a start-up window of 1.2 us (the 1.0 us CM-settling limit plus two CMFB periods) in which D carries a square wave of 25 UI high and 25 UI low (10 UI until 2026-12-18), at a 1 ns largest step, writing every node's voltage at 1.1885 us (mid-bit, in the clock's low phase); then the PRBS7 bench from that state: a warm-up of two CMFB periods (to 1.4 us) and the measured window, 381 bits (three PRBS7 periods) in every form (127 bits short form and 254 long until 2026-12-18). The single bench that runs all of it in one transient is kept as the reference of the agreement test (tests/test_bench_split.tcl).
 
-CM settling is judged in the start-up window only, against the CM averaged over its last clock period (1.1-1.2 us). The square wave is DC-balanced and holds five whole periods in each clock period, so the 1-clock CM average has neither the pattern's wander nor the clock ripple: under PRBS7 that average wandered by +-5 mV (R-C s4_l4, sf -40 C 1.89 V: 960-973 mV on every lane from 0.5 us on), half the row's +-10 mV band, and the row read the pattern against one window's mean (1.13 / 1.18 us on lanes 0 / 3) rather than the loop. The square wave also costs 4.8x fewer time steps than PRBS7 (docs/bench_split.md). Before 2026-12-17 the data was PRBS7 from t = 0, the settling reference the mean of the measured window and the window began at 1.2 us.
+CM settling is judged by the start-up bench alone, against the CM averaged over its last clock period (1.1-1.2 us). The square wave is DC-balanced and holds two whole periods in each clock period (one in each 50 ns phase), so the 1-clock CM average has neither the pattern's wander nor the clock ripple: under PRBS7 that average wandered by +-5 mV (R-C s4_l4, sf -40 C 1.89 V: 960-973 mV on every lane from 0.5 us on), half the row's +-10 mV band, and the row read the pattern against one window's mean (1.13 / 1.18 us on lanes 0 / 3) rather than the loop. This is the choice the issue 'Post-layout benches at a quarter of today's cost' asks for (a DC-balanced start-up pattern; the 1.0 us limit and the 10 mV band are unchanged). The square wave also costs far fewer time steps than PRBS7 (docs/bench_split.md). Before 2026-12-17 the data was PRBS7 from t = 0, the settling reference the mean of the measured window and the window began at 1.2 us.
 
 ## Corner scan
 

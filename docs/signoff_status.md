@@ -1,5 +1,28 @@
 # Post-layout sign-off status (issue 5), 2026-12-17, after the dynamic-CM fix (issue 14)
 
+## Re-run 2026-12-18 with the split transient bench (issue 'Post-layout benches at a quarter of today's cost')
+
+`make signoff-short JOBS=5` (1053 s wall on 6 cores of the 8-core machine, shared with other
+runs; clean clone of main 20cbcfa, views re-extracted without '#' node names) regenerated
+docs/datasheets/ with the two-deck transient bench (start-up bench + PRBS7 bench from its state,
+docs/bench_split.md) and its 381-bit window (every form; 127 bits before). Every row passes on
+both instances (s4_l1 15 rows, s4_l4 42 rows, 0 XFAIL). Stage times: CACE tran s4_l1 84.7 s,
+s4_l4 613.8 s (5 conditions, start-up then PRBS7 parameters); stb s4_l1 31.1 s, s4_l4 199.0 s;
+2-run MC 75.3 s.
+
+| row | limit | s4_l1 (min .. max, worst) | s4_l4 (every lane, min .. max) | before (127 bits) |
+|---|---|---|---|---|
+| swing | 315 .. 385 mV | 326.5 .. 368.2 mV (sf -40/1.71 .. sf -40/1.89) | 326.6 .. 363.7 mV | s4_l1 326.4 .. 368.3 mV |
+| VOCM - VDD/2 | +-50 mV | -10.98 .. +8.69 mV (fs 125/1.89) | -17.97 .. +12.07 mV | -11.9 .. +9.7 mV |
+| eye height | >= 504 mV | 638.9 mV (fs -40/1.71) | 632.8 mV (lane 3, sf -40/1.71) | 639.6 mV |
+| CM settling | <= 1.0 us | 0.391 us (fs -40/1.71) | 0.419 us (fs -40/1.71, every lane) | 0.391 / 0.424 us |
+| dynamic CM | <= 150 mV | 78.98 mV (sf -40/1.89) | 85.74 mV (lane 3, sf -40/1.89) | 75.6 / 80.5 mV |
+| supply per lane | <= 12 mA | 10.50 mA (sf -40/1.89) | 9.83 mA (sf -40/1.89) | 10.48 mA |
+| CMFB PM | >= 45 deg | 125.1 deg | 125.2 deg, every lane | 125.1 / 125.2 deg |
+
+The longer window reads the dynamic CM 3-5 mV higher (more of the pattern's extremes in it); the
+other rows moved by run-to-run amounts.
+
 ## Re-run 2026-12-18 (issue 15: the swing's upper limit on the larger data state)
 
 `make signoff-short` (JOBS=3, 2028 s wall; clean clone of main 87deed7 with the schematics step
