@@ -19,8 +19,8 @@ namespace eval ::tst::cr {}
 
 proc ::tst::cr::slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
 
-# CACE's rcx source reads <netlist>/rcx/<dut>.spice: the tiler's R-C view with its rcx/
-# includes. CACE re-extracts when the layout is newer than that netlist, so the tiler's GDS
+# CACE's rcx source reads <netlist>/rcx/<dut>.spice: the tiler's R-C view (its includes
+# inlined, node names without '#'). CACE re-extracts when the layout is newer than that netlist, so the tiler's GDS
 # goes in dated before the copied view.
 proc ::tst::cr::prepare_rcx {dut} {
     global root
@@ -29,8 +29,14 @@ proc ::tst::cr::prepare_rcx {dut} {
     set cdir [file join $root build cace $dut]
     set nd [file join $cdir netlist rcx]
     file delete -force $nd; file mkdir $nd
-    file copy [file join $v $dut.rcx.spice] [file join $nd $dut.spice]
-    file copy [file join $v rcx] [file join $nd rcx]
+    # the view with its includes inlined and Magic's '#' node names written '_h' (the start-up
+    # bench's state holds no '#' node: bench/lib/dut.tcl simnet)
+    set view [file join $v $dut.rcx.spice]
+    set sim [::tst::dut::simnet $view $nd]
+    if {$sim eq $view} {
+        file copy $view [file join $nd $dut.spice]
+        file copy [file join $v rcx] [file join $nd rcx]
+    } else { file rename $sim [file join $nd $dut.spice] }
     set gd [file join $cdir gds]
     file delete -force $gd; file mkdir $gd
     file copy [file join $v gds $dut.gds] [file join $gd $dut.gds]

@@ -105,6 +105,9 @@ proc ::tst::run::main {argv} {
     }
     if {$bench eq "stb"} { return [run_stb $rundir $dutnet $dut $l $corner $temp $vdd $src] }
     if {$bench ni {tran farend single}} { error "unknown bench '$bench' (tran | farend | single | stb)" }
+    # node names the start-up bench's state can hold (a copy in the run folder where the netlist
+    # has Magic's '#' names; bench/lib/dut.tcl simnet)
+    set dutnet [::tst::dut::simnet $dutnet $rundir]
     set vals [dict create PDK_ROOT [file dirname $kit] PDK [file tail $kit] corner $corner temperature $temp vdd $vdd \
         DUT_path $dutnet N 0 root $::tst::ng::root]
     set seed [expr {[dict exists $opts -seed] ? [dict get $opts -seed] : ""}]

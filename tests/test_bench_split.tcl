@@ -181,6 +181,22 @@ if {[dict get $o -selftest]} {
         if {[llength [lsort -unique $halves]] < 2} { lappend miss $p }
     }
     if {[llength $miss]} { bad "selftest: [llength $miss] bit(s) of the pattern fall in one half of the CMFB clock only (first: bit [lindex $miss 0])" } else { incr nok }
+    # the simulation copy of a netlist with Magic's '#' names (bench/lib/dut.tcl simnet): includes
+    # inlined, every '#' written '_h'; a netlist without '#' is simulated as it is; a renamed node
+    # that meets a name already there is an error
+    source [file join $root bench lib dut.tcl]
+    set d [file join $root build bench_split selftest_simnet]
+    file delete -force $d; file mkdir [file join $d rcx]
+    set fh [open $d/top.spice w]; puts $fh "* planted view (a deliberate test input)\n.include rcx/sub.spice\n.subckt top A B\nXs A m1_1_2# sub\nR1 m1_1_2# B 10\n.ends"; close $fh
+    set fh [open $d/rcx/sub.spice w]; puts $fh "* sub\n.subckt sub P Q\nC1 P m2_3_4# 1f\nR2 m2_3_4# Q 5\n.ends"; close $fh
+    set sim [::tst::dut::simnet $d/top.spice $d/out]
+    set t [::tst::dut::inlined $sim]
+    if {$sim ne "$d/top.spice" && [string first # [regsub -all -line {^\*.*$} $t ""]] < 0 && [string match "*m1_1_2_h*" $t] \
+        && [string match "*R2 m2_3_4_h Q 5*" $t] && ![string match "*.include*" $t]} { incr nok } else { bad "selftest: simnet copy of a netlist with '#' names: $sim\n$t" }
+    set fh [open $d/plain.spice w]; puts $fh "* no such names\n.subckt top A B\nR1 A B 1\n.ends"; close $fh
+    if {[::tst::dut::simnet $d/plain.spice $d/out] eq "$d/plain.spice"} { incr nok } else { bad "selftest: simnet copied a netlist without '#'" }
+    set fh [open $d/clash.spice w]; puts $fh "* clash\n.subckt top A B\nR1 A n1# 1\nR2 n1_h B 1\n.ends"; close $fh
+    if {[catch {::tst::dut::simnet $d/clash.spice $d/out} err] && [string match "*meets the name n1_h*" $err]} { incr nok } else { bad "selftest: simnet renamed n1# onto an existing n1_h" }
     # results files: garbled, missing, a failed run
     set d [file join $root build bench_split selftest]
     file delete -force $d; file mkdir $d

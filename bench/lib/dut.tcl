@@ -25,7 +25,6 @@ proc ::tst::dut::netlist {dut src} {
         rcx {
             set out [file join $root build views $dut $dut.rcx.spice]
             if {![file exists $out]} { error "no extracted netlist $out (run: make views)" }
-            hashfree $out
             return $out
         }
         default { error "unknown netlist source '$src' (schematic | rcx)" }
@@ -38,20 +37,46 @@ proc ::tst::dut::newest_sch {} {
     return $m
 }
 
-# An R-C view whose node names hold '#' (Magic's unlabelled nets) cannot be restored: ngspice's
-# wrnodev leaves those nodes out of the start-up bench's state (compiler/tiler/spice.tcl
-# ::tst::sp::hashfree). Checks the view file and the files it includes (element lines).
-proc ::tst::dut::hashfree {net} {
-    set todo [list $net]; set seen {}
-    while {[llength $todo]} {
-        set f [lindex $todo 0]; set todo [lrange $todo 1 end]
-        if {$f in $seen} continue
-        lappend seen $f
-        set fh [open $f]; set t [read $fh]; close $fh
-        foreach ln [split $t \n] {
-            if {[string match {\**} $ln]} continue
-            if {[regexp -nocase {^\.include\s+(\S+)} $ln -> inc]} { lappend todo [file join [file dirname $f] [string trim $inc {"'}]]; continue }
-            if {[string first # $ln] >= 0} { error "R-C view $net: a node name holds '#' ([file tail $f]: [string range $ln 0 80]); rebuild the view (make tile): the benches' start-up state would leave it out" }
+# The netlist a bench simulates: net itself, or, where net (with the files it includes) names a
+# node with '#', a copy in dir with every include inlined and each '#' written '_h' (returned).
+# Magic names an unlabelled net after its position and a '#' (m1_978_7301#: among them the SC-CMFB
+# capacitor plates of the R-C view), and ngspice's `wrnodev` leaves out every node whose name holds
+# '#' (its mark of a device-internal node), so the start-up bench's state would lack those plates
+# and the PRBS7 bench would start them from DC (VOCM 1.05-1.80 mV off, docs/bench_split.md). The
+# views keep Magic's names (LVS reads them); a renamed node that meets a name already there is an
+# error.
+proc ::tst::dut::simnet {net dir} {
+    set txt [inlined $net]
+    if {[string first # [regsub -all -line {^\*.*$} $txt ""]] < 0} { return $net }
+    set out {}
+    set toks [dict create]
+    foreach ln [split $txt \n] { foreach w [regexp -all -inline {[^\s=()]+} $ln] { dict set toks $w 1 } }
+    foreach ln [split $txt \n] {
+        if {[string match {\**} $ln]} { lappend out $ln; continue }
+        foreach w [regexp -all -inline {[^\s=()]*#[^\s=()]*} $ln] {
+            set m [string map {# _h} $w]
+            if {[dict exists $toks $m]} { error "simnet: renaming node $w of $net meets the name $m already there" }
         }
+        lappend out [string map {# _h} $ln]
     }
+    file mkdir $dir
+    set f [file join $dir [file rootname [file tail $net]].sim.spice]
+    set fh [open $f w]
+    puts $fh "* [file tail $net] for simulation: includes inlined, '#' in node names written '_h' (bench/lib/dut.tcl simnet)"
+    puts -nonewline $fh [join $out \n]
+    close $fh
+    return $f
+}
+# Text of a netlist with its .include files (relative to the including file) inlined.
+proc ::tst::dut::inlined {f {depth 0}} {
+    if {$depth > 8} { error "inlined: includes nested deeper than 8 at $f" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    set out {}
+    foreach ln [split $t \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $ln -> inc]} {
+            if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
+            lappend out [inlined $inc [expr {$depth + 1}]]
+        } else { lappend out $ln }
+    }
+    return [join $out \n]
 }

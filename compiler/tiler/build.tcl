@@ -193,8 +193,7 @@ proc largest {d} {
 #                     kit device wrappers); bodies above 45 KB continue in rcx/<subckt>.p<k>.spice
 #                     included inside the .subckt. Reduced (compiler/tiler/spice.tcl): parallel
 #                     fingers merged, R-only nodes eliminated exactly, nodes faster than 1 ps by
-#                     TICER; devices and ports unchanged otherwise (LVS of the stripped view);
-#                     no '#' in node names (::tst::sp::hashfree: the benches' wrnodev state).
+#                     TICER; devices and ports unchanged otherwise (LVS of the stripped view).
 proc write_netlists {tmp} {
     global work cell
     set raw [::tst::sp::parse [slurp $work/$cell.lvs_raw.spice]]
@@ -216,7 +215,7 @@ proc write_netlists {tmp} {
     }
     spit $work/rcx_reduction.txt $rep
     puts "rcx reduction $cell (per subckt definition): [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out] (build/tile/$cell/rcx_reduction.txt)"
-    set subs [::tst::sp::hashfree [::tst::sp::canonports $subs $cell]]
+    set subs [::tst::sp::canonports $subs $cell]
     spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, hierarchical, reduced; tiler"]
 }
 

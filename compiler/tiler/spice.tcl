@@ -565,26 +565,3 @@ proc ::tst::sp::canonports {subs top} {
     }
     return $res
 }
-
-# Node names without '#': Magic names an unlabelled net after its position and a '#'
-# (m1_978_7301#, among them the SC-CMFB capacitor plates), and ngspice's `wrnodev` leaves out every
-# node whose name holds '#' (it takes them for device-internal nodes), so the start-up bench's
-# state (bench/lib/benches.tcl) lost those plates and the restored CMFB started wrong (VOCM 1.05-1.80
-# mV off, docs/bench_split.md). Each '#' becomes '_h' in ports and element lines; a renamed node
-# that meets a name the subckt already has is an error.
-proc ::tst::sp::hashfree {subs} {
-    set out {}
-    foreach s $subs {
-        lassign $s nm ports body
-        set names [dict create]
-        foreach p $ports { dict set names $p 1 }
-        foreach l $body { foreach n [nodes $l] { dict set names $n 1 } }
-        foreach n [dict keys $names] {
-            if {[string first # $n] < 0} continue
-            set m [string map {# _h} $n]
-            if {[dict exists $names $m]} { error "hashfree: $nm: renaming node $n meets the node $m" }
-        }
-        lappend out [list $nm [string map {# _h} $ports] [lmap l $body {string map {# _h} $l}]]
-    }
-    return $out
-}

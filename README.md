@@ -170,8 +170,9 @@ Notes:
   window of 381 bits (three PRBS7 periods, every form) from 1.4 us. Measured on one idle core,
   2026-12-18 (tests/test_bench_split.tcl): R-C s4_l1 72 s CPU against 101 s for the same window in
   one deck (0.72x), R-C s4_l4 309 s against 477 s (0.65x); every figure within the tolerances of
-  `::tst::spec::split_tol`. The R-C views have no '#' in node names (`wrnodev` leaves such nodes
-  out). CACE runs the start-up parameters first, then the PRBS7 parameters (bench/cace_run.tcl).
+  `::tst::spec::split_tol`. The benches simulate a copy of an R-C view whose Magic '#' node
+  names are written '_h' (`wrnodev` leaves '#' nodes out; bench/lib/dut.tcl `simnet`). CACE
+  runs the start-up parameters first, then the PRBS7 parameters (bench/cace_run.tcl).
 * Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
   Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
 * make test (CI, 2 cores): R-C s4_l1 and s4_l4 at tt, fs -40/1.71, fs 125/1.89 (tran through

@@ -38,9 +38,12 @@ counts are given beside the CPU seconds: they are exact and do not depend on the
   start-up parameters, then on the PRBS7 parameters, whose template includes the state file of its
   condition (build/cace/<dut>/state_<form>/, emptied before each run), and merges the two runs of
   each condition.
-* The R-C views have no '#' in node names (compiler/tiler/spice.tcl `::tst::sp::hashfree`: '#'
-  becomes '_h'); bench/lib/dut.tcl refuses a view that still has one (see "How the state is
-  carried").
+* The transient benches simulate a copy of an R-C view with its includes inlined and every '#'
+  of Magic's node names written '_h' (bench/lib/dut.tcl `simnet`: in the run folder for
+  bench/run.tcl, as CACE's rcx netlist for bench/cace_run.tcl; see "How the state is carried").
+  The views keep Magic's names: the tiler's LVS of the R-C view excuses unmatched Magic-named
+  subcell ports by their '#' (layout/lib/checks.tcl), and renaming them in the view failed that
+  step (first clean-clone run of this issue).
 
 ## 1. How the state is carried (prototype, 2026-12-17)
 
@@ -56,7 +59,7 @@ counts are given beside the CPU seconds: they are exact and do not depend on the
   Magic names unlabelled nets that way, among them the SC-CMFB capacitor plates of the R-C view
   (`m1_978_7301#` ...): restored in the clock's low phase they were set from DC, and VOCM read
   1.05 mV (254 bits) / 1.80 mV (127 bits) off; with the names changed, 0.004 / 0.014 mV. Hence
-  `::tst::sp::hashfree` in the tiler.
+  the simulation copy (`simnet`).
 
 ## 2. The window (every form: 381 bits)
 

@@ -3,7 +3,8 @@
 ## Re-run 2026-12-18 with the split transient bench (issue 'Post-layout benches at a quarter of today's cost')
 
 `make signoff-short JOBS=5` (1053 s wall on 6 cores of the 8-core machine, shared with other
-runs; clean clone of main 20cbcfa, views re-extracted without '#' node names) regenerated
+runs; clean clone of main 20cbcfa, views re-extracted; that commit wrote '#' node names as '_h' in
+the views themselves, which the benches now do in a simulation copy instead) regenerated
 docs/datasheets/ with the two-deck transient bench (start-up bench + PRBS7 bench from its state,
 docs/bench_split.md) and its 381-bit window (every form; 127 bits before). Every row passes on
 both instances (s4_l1 15 rows, s4_l4 42 rows, 0 XFAIL). Stage times: CACE tran s4_l1 84.7 s,
