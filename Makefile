@@ -17,19 +17,18 @@ MC_CI    ?= 2
 # (power-up, square wave, CM settling, state written) and the PRBS7 bench from that state (warm-up
 # and a 381-bit window). Measured CPU per run, one idle core of the 8-core machine, 2026-12-18
 # (tests/test_bench_split.tcl): R-C s4_l1 tran 70-74 s (single deck 96-107 s), stb 42 s;
-# R-C s4_l4 tran 309 s (start-up 50 s + PRBS7 259 s).
+# R-C s4_l4 tran 309 s (start-up 50 s + PRBS7 259 s), single deck 477 s, stb 145 s.
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
-# R-C views of s4_l1 and s4_l4 at the ci form's conditions (tt and the scan's two extremes),
-# transient and loop-gain benches, every lane
+# R-C view of s4_l1 at the ci form's conditions (tt and the scan's two extremes), transient and
+# loop-gain benches; R-C view of s4_l4 at L4_FORM (typ: tt 27 C 1.8 V), both benches, every lane
+# (its extremes: unmet ci-rcx-s4l4-rest, make signoff-ci-l4)
 SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb
 RCX_CI_L4 ?= tran,stb
-# s4_l4's transient bench (CACE) runs in the background from the layout stage, one ngspice run at a
-# time; its other benches at the end, in the foreground, two at a time
-comma := ,
-L4_BENCHES = $(subst $(comma), ,$(RCX_CI_L4))
-# the split-against-single agreement test in make test: tt on both R-C views (the two extremes:
-# make bench-split; unmet ci-split-corners)
+L4_FORM   ?= typ
+# the split-against-single agreement test in make test: tt on both R-C views (s4_l1 with its own
+# split run, s4_l4 against make test's CACE run of its transient bench); the two extremes: make
+# bench-split, unmet ci-split-corners
 SPLIT_CI  ?= typ
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
@@ -116,23 +115,27 @@ check-sizing: deps
 # the later ones); the time of each is printed. The checks judge failures against the one
 # unmet list (spec/unmet.tcl; their verdicts on its entries go to $(UNMET)), and the list is
 # printed at the end with "unmet: N". Exit 1 on any failure not on the list and on any listed
-# entry that passes (or is built, run or caught) now. The four-lane array's R-C run (one deck,
-# ~800-1300 s CPU) starts in the background, one ngspice thread, as soon as layout-ci has built
-# its view, and overlaps the other stages (which run JOBS decks at a time). Measured 2026-12-17
-# on a clean clone restricted to 2 cores (taskset), empty HOME: .ci/run 31.5 min wall (make test
-# 1872 s), 3280 s CPU. The host's speed varies: later the same day one R-C s4_l1 transient took
-# 316 s CPU (centred design) and 378 s (the design of that measurement, a29a4da) on one idle core,
-# against 100-113 s when the 31.5 min were measured; at that speed make test took 2592 s wall on
-# 8 cores (db15b30), and .ci/run on 2 cores (980d54e) was still running after 60 min.
+# entry that passes (or is built, run or caught) now. The four-lane array's R-C runs start in the
+# background, one ngspice thread each, as soon as layout-ci has built its view, and overlap the
+# other stages (which run JOBS decks at a time; the unit tests and gates run after layout-ci for
+# that reason): its sign-off at L4_FORM (CACE transient bench,
+# then the loop-gain bench) and the single bench of the agreement test, whose judge runs last.
+# The host's speed varies from day to day and within a day (the PRBS7 deck of R-C s4_l1 at tt:
+# 50-81 s CPU within ten minutes, 2026-12-18; 316 s against 100-113 s on 2026-12-17): the stage
+# times printed are that run's. Clean-clone runs on 2 cores: docs/bench_split.md, 'Run record'.
 UNMET := build/reports/unmet
+# make test's CACE results of s4_l4's transient bench (the agreement test's split side)
+L4_CACE := build/results/rcx/tst_tx_s4_l4_signoff_$(L4_FORM)_cace.tcl
 test: deps
 	@rm -rf $(UNMET); mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
 	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
+	stage layout $(MAKE) -s layout-ci; \
+	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form $(L4_FORM) -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
+	  -reports build/reports/signoff_l4 >build/reports/rcx_l4_test.log 2>&1; echo $$? $$(( $$(date +%s)-t4 )) >build/reports/rcx_l4_test.rc ) & \
+	( $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form $(SPLIT_CI) -split $(L4_CACE) -judge 0 >build/reports/split_l4_test.log 2>&1; \
+	  echo $$? $$(( $$(date +%s)-t4 )) >build/reports/split_l4_test.rc ) & \
 	stage unit $(MAKE) -s unit; \
 	stage gates $(MAKE) -s gates; \
-	stage layout $(MAKE) -s layout-ci; \
-	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(filter tran,$(L4_BENCHES)) -mc 0 -rebuild never \
-	  -reports build/reports/signoff_l4_tran >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	stage check-sizing $(MAKE) -s check-sizing; \
 	stage leafcheck $(MAKE) -s leafcheck; \
 	stage fill $(MAKE) -s fill-check; \
@@ -150,11 +153,10 @@ test: deps
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
-	stage "rcx s4_l4 $(filter-out tran,$(L4_BENCHES))" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(filter-out tran,$(L4_BENCHES)) -mc 0 -rebuild never \
-	  -reports build/reports/signoff_l4_stb; \
-	stage "bench split s4_l4" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form $(SPLIT_CI); \
-	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4 tran: FAILED"; rc=1; }; \
-	echo "stage rcx s4_l4 tran (background, from the layout stage): $$(( $$(date +%s)-t4 )) s"; \
+	wait; for j in "rcx s4_l4:rcx_l4_test" "bench split s4_l4, single bench:split_l4_test"; do IFS=: read n f <<<"$$j"; \
+	  cat build/reports/$$f.log; read c t <build/reports/$$f.rc || c=none; test "$$c" = 0 || { echo "stage $$n: FAILED"; rc=1; }; \
+	  echo "stage $$n (background, from the layout stage): $$t s"; done; \
+	stage "bench split s4_l4" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form $(SPLIT_CI) -collect 1 -split $(L4_CACE); \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
@@ -197,9 +199,9 @@ rshunt-rcx: views
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench tran -source rcx -alt 1e14
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -source rcx -alt 1e14
 
-# The four-lane array's R-C run in make test: the transient bench through CACE and the loop-gain
-# bench, ci form (tt and the scan's two extremes); the short form's other corners run in make
-# signoff-short / signoff.
+# The four-lane array's R-C run at the ci form (tt and the scan's two extremes): the transient bench
+# through CACE and the loop-gain bench (make test runs tt alone: L4_FORM; unmet ci-rcx-s4l4-rest);
+# the short form's other corners run in make signoff-short / signoff.
 signoff-ci-l4: deps
 	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
 

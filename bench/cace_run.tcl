@@ -190,7 +190,10 @@ proc ::tst::cr::main {argv} {
         if {[dict exists $got $kind $key]} { puts "FAILED: $key: two $kind runs ($rdir)"; incr bad; continue }
         set analysed {}
         source [lindex $rt 0]
-        dict set got $kind $key [list $rdir $analysed]
+        # the deck's CPU seconds and transient iterations (bench/analyse.tcl wrote BASE.cpu; CACE
+        # keeps ngspice's output as ngspice_stdout.out)
+        set cost [::tst::an::deck_cost [string range [lindex $rt 0] 0 end-8] [file join $rdir ngspice_stdout.out]]
+        dict set got $kind $key [list $rdir $analysed $cost]
     }
     set seen {}
     foreach key [lsort -unique [concat [dict keys [dict get $got startup]] [dict keys [dict get $got tran]]]] {
@@ -199,12 +202,13 @@ proc ::tst::cr::main {argv} {
             puts "FAILED: $key: no [expr {[dict exists $got tran $key] ? "start-up" : "PRBS7"}] run (log $log)"
             incr bad; lappend results [dict create bench tran args "$dut $key cace" failed 1]; lappend seen $key; continue
         }
-        lassign [dict get $got tran $key] rdir analysed
-        lassign [dict get $got startup $key] sdir sres
+        lassign [dict get $got tran $key] rdir analysed pcost
+        lassign [dict get $got startup $key] sdir sres scost
         # CM settling from the start-up run, every other figure from the PRBS7 run
         for {set i 0} {$i < $l} {incr i} { dict set analysed lane$i settle [dict get $sres lane$i settle] }
         set r [dict merge [dict create bench tran dut $dut corner $k temp $t vdd $v source $src via cace rundir $rdir startup_rundir $sdir \
-            args [list tran $dut $k $t $v -source $src -form $form]] $analysed]
+            args [list tran $dut $k $t $v -source $src -form $form] \
+            cpu [list startup [lindex $scost 0] prbs [lindex $pcost 0]] iterations [list startup [lindex $scost 1] prbs [lindex $pcost 1]]] $analysed]
         lappend results $r
         lappend seen $key
         for {set i 0} {$i < $l} {incr i} {

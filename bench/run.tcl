@@ -161,9 +161,7 @@ proc ::tst::run::deck {kind dir fname dut l nbits vals seed} {
         set fh [open $net a]; puts $fh ".option seed=$seed"; close $fh
     }
     set t0 [::tcl::clock::milliseconds]
-    set c0 [::tst::ng::child_cpu]
     ngspice $dir $net
-    set cpu [expr {[::tst::ng::child_cpu] - $c0}]
     set wall [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]
     # the deck's control block ran bench/analyse.tcl (the analysis CACE runs as well)
     set base [file join $dir ${fname}_0]
@@ -172,8 +170,7 @@ proc ::tst::run::deck {kind dir fname dut l nbits vals seed} {
         error "no analysis of the $kind run in $dir: $why"
     }
     source $base.res.tcl
-    set it ""
-    regexp -line {Transient iterations\s*=\s*(\d+)} [slurp [file join $dir ngspice.log]] -> it
+    lassign [::tst::an::deck_cost $base [file join $dir ngspice.log]] cpu it
     return [dict create analysed $analysed wall $wall cpu $cpu iterations $it]
 }
 

@@ -53,7 +53,7 @@ namespace eval ::tst::unmet {
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id run-long-rcx-s4l4 kind run
          what "the 45-point long form on the R-C view of tst_tx_s4_l4 (every lane)"
-         cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l4 tran 309 s, stb 236 s; 45 conditions x (tran + stb) estimated ~24500 s (make signoff)"
+         cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l4 tran 309 s, stb 145 s (0.99 us settling transient); 45 conditions x (tran + stb) estimated ~20400 s (make signoff)"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
         {id run-mc30-rcx-s4l1 kind run
@@ -77,15 +77,15 @@ namespace eval ::tst::unmet {
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb"}}}
         {id ci-rcx-s4l4-rest kind ci
-         what "R-C tst_tx_s4_l4: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb, every lane) are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89, tran and stb)"
-         cpu "measured per run (one idle core, 2026-12-18): R-C s4_l4 tran (start-up 50 s + PRBS7 259 s) 309 s, stb 236 s; 2 tran + 2 stb ~1090 s"
-         reason "CI budget; make signoff-short runs them"
-         attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l4} [recipe test]] && [makevar RCX_CI_L4] eq "tran,stb"}}}
+         what "R-C tst_tx_s4_l4: fs -40 C 1.71 V and fs 125 C 1.89 V (the ci form's extremes) and the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb, every lane) are not in make test (L4_FORM typ: tt 27 C 1.8 V, tran and stb)"
+         cpu "measured per run (one idle core, 2026-12-18): R-C s4_l4 tran (start-up 50 s + PRBS7 259 s) 309 s, stb 145 s; the ci form's two extremes ~910 s, the four ~1820 s. In a clean-clone CI run on 2 cores with them (2026-12-18, main b76d368) the background CACE tran of s4_l4 at the ci form took 1995 s wall and its stb 398 s, and make test ran past 60 min"
+         reason "CI budget (45 min on 2 cores); make signoff-ci-l4 runs the ci form, make signoff-short the short form"
+         attempts {} probe {expr {[regexp {signoff.tcl -form \$\(L4_FORM\) -duts tst_tx_s4_l4} [recipe test]] && [makevar L4_FORM] eq "typ" && [makevar RCX_CI_L4] eq "tran,stb"}}}
         {id ci-split-corners kind ci
-         what "the split-against-single agreement test on the R-C views of tst_tx_s4_l1 and tst_tx_s4_l4 at fs -40 C 1.71 V and fs 125 C 1.89 V is not in make test (it runs both at tt: SPLIT_CI)"
+         what "the split-against-single agreement test on the R-C views of tst_tx_s4_l1 and tst_tx_s4_l4 at fs -40 C 1.71 V and fs 125 C 1.89 V is not in make test (it runs both at tt: SPLIT_CI; s4_l4's split side is make test's CACE run)"
          cpu "measured (one idle core, 2026-12-18): per condition single bench 96-107 s + split 70-74 s on s4_l1, 477-532 s + 268-415 s on s4_l4; the four runs ~2300 s (make bench-split). Run 2026-12-18 outside make test: every figure of every lane within tolerance at all three conditions on both views (docs/bench_split.md)"
          reason "CI budget: the single bench, the agreement's reference, costs 1.4-1.5x the split bench it checks"
-         attempts {} probe {expr {[makevar SPLIT_CI] eq "typ"}}}
+         attempts {} probe {expr {[makevar SPLIT_CI] eq "typ" && [makevar L4_FORM] eq "typ"}}}
         {id split-speedup-s4l4 kind target
          what "the split transient bench (start-up bench + PRBS7 bench) at a quarter of the single bench's CPU or less on the R-C view of tst_tx_s4_l4 (issue 'Post-layout benches at a quarter of today's cost', target 0.25): measured 0.647x"
          figure "0.647x CPU (309.0 s against 477.3 s), 0.713x iterations (108,195 against 151,691), R-C s4_l4 tt 27 C 1.8 V, 381-bit window"

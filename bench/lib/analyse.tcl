@@ -135,6 +135,21 @@ proc ::tst::an::columns {kind l} {
 proc ::tst::an::metadata {} {
     return {bench dut corner temp vdd source wall args via rundir startup_rundir cpu iterations}
 }
+# Cost of one finished deck: {cpu iterations}, the CPU seconds its ngspice recorded in BASE.cpu
+# (bench/analyse.tcl, ::tst::ng::deck_cpu) and the transient iterations ngspice printed in its
+# log (`rusage all`); either one "" when it is not there (a reader that needs it fails on that).
+proc ::tst::an::deck_cost {base log} {
+    set cpu ""; set it ""
+    if {[file readable $base.cpu]} {
+        set fh [open $base.cpu]; set c [string trim [read $fh]]; close $fh
+        if {[string is double -strict $c]} { set cpu $c }
+    }
+    if {[file readable $log]} {
+        set fh [open $log]; set t [read $fh]; close $fh
+        regexp -line {^Transient iterations\s*=\s*(\d+)\s*$} $t -> it
+    }
+    return [list $cpu $it]
+}
 # Time offset of a deck's record against the single bench's time axis: the PRBS7 decks start at
 # the start-up bench's state instant (::tst::bench::trestore).
 proc ::tst::an::toffset {kind} {

@@ -57,16 +57,24 @@ proc ::tst::ng::command {rundir deck {log ""}} {
     return [list sh -c $c]
 }
 
-# CPU seconds (user + system) of this process's waited-for children so far (/proc/self/stat
-# cutime + cstime): the difference around an `exec` of ::tst::ng::command is the ngspice run's
-# CPU, with what its control block started (the analysis). Linux only; elsewhere an error.
-proc ::tst::ng::child_cpu {} {
+# CPU seconds (user + system) that the ngspice process running this one has used so far: the
+# nearest ancestor named ngspice (/proc/<pid>/stat; ngspice `shell` starts sh, sh this tclsh).
+# The in-deck analysis (bench/analyse.tcl) calls it when the deck's transient is done, so every
+# run records its own CPU, plain ngspice and CACE alike, free of what runs beside it. An error
+# when no ngspice runs this process (Linux /proc only).
+proc ::tst::ng::deck_cpu {} {
     variable clk_tck
     if {![info exists clk_tck]} { set clk_tck [exec getconf CLK_TCK] }
-    set fh [open /proc/self/stat]; set s [read $fh]; close $fh
-    # fields after the command name (which may hold spaces) in parentheses
-    set f [split [string trim [string range $s [expr {[string last ")" $s] + 2}] end]]]
-    return [expr {([lindex $f 13] + [lindex $f 14]) / double($clk_tck)}]
+    set pid [pid]
+    for {set n 0} {$n < 8 && $pid > 1} {incr n} {
+        set fh [open /proc/$pid/stat]; set s [read $fh]; close $fh
+        # the command name, in parentheses, may hold spaces; the fields after it: state ppid ..
+        set comm [string range $s [expr {[string first "(" $s] + 1}] [expr {[string last ")" $s] - 1}]]
+        set f [split [string trim [string range $s [expr {[string last ")" $s] + 2}] end]]]
+        if {[string equal $comm ngspice]} { return [expr {([lindex $f 11] + [lindex $f 12]) / double($clk_tck)}] }
+        set pid [lindex $f 1]
+    }
+    error "no ngspice process above [pid]"
 }
 
 # Run one deck in its run folder (command); output to log in rundir. Returns 1 when ngspice

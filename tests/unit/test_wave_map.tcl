@@ -409,13 +409,20 @@ set vals [dict create PDK_ROOT $::env(PDK_ROOT) PDK sky130A corner tt temperatur
     DUT_path none simpath $rd filename tb N 0 root $root]
 spit [file join $rd deck.spice] [::tst::run::subst_cace [join $deck \n] $vals]
 set nbase [file join $rd tb_0]
+set tw0 [::tcl::clock::milliseconds]
 if {[catch {::tst::run::ngspice $rd [file join $rd deck.spice]} err]} {
     check "ngspice deck ran" 0 $err
 } elseif {![file exists $nbase.res.tcl]} {
     check "ngspice deck ran the analysis" 0 [expr {[file exists $nbase.err] ? [slurp $nbase.err] : "see $rd/ngspice.log"}]
 } else {
+    set twall [expr {([::tcl::clock::milliseconds] - $tw0) / 1000.0}]
     set nres [apply {{f} { source $f; set analysed }} $nbase.res.tcl]
     for {set i 0} {$i < $L} {incr i} { check_lane ngspice $nres $i [dict get [lindex $lanes $i] P] }
+    # the deck's cost: its ngspice's CPU seconds (recorded by the analysis it ran: more than none,
+    # no more than the run's wall time at one thread) and the transient iterations of its log
+    lassign [::tst::an::deck_cost $nbase [file join $rd ngspice.log]] ncpu nit
+    check "ngspice deck recorded its CPU ($ncpu s, wall $twall s)" [expr {[string is double -strict $ncpu] && $ncpu > 0 && $ncpu <= $twall}]
+    check "ngspice deck's iterations read from its log ($nit)" [expr {[string is integer -strict $nit] && $nit > 0}]
     # supply current: +9 mA per lane in the spec's unit (A), the array total under idd
     set ir [::tst::spec::row idd]
     near "ngspice idd: +$L x $I_lane A (array total, positive)" [dict get $nres idd] $It 1e-7
