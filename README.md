@@ -17,10 +17,10 @@ netlists, LEF, Verilog, datasheet skeleton).
     make test     # CI: unit tests, the gates' negative tests (checker, sign-off exit codes),
                   # generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
                   # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
-                  # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views of s4_l1 and
-                  # s4_l4 through CACE (tt and the two extreme corners, tran + stb, every lane;
-                  # 2-run MC on s4_l1), the split bench against the single bench (both R-C views at
-                  # tt; CPU and iterations side by side), CACE vs plain ngspice on every
+                  # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
+                  # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4 at tt,
+                  # every lane), the split bench against the single bench (both R-C views at
+                  # tt; CPU and iterations of each), CACE vs plain ngspice on every
                   # transient row (R-C s4_l1 tt), planted faults (FAULTS_CI); wall time printed per
                   # stage; at the end the unmet list (spec/unmet.tcl) and "unmet: N"
 
@@ -175,13 +175,16 @@ Notes:
   runs the start-up parameters first, then the PRBS7 parameters (bench/cace_run.tcl).
 * Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
   Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
-* make test (CI, 2 cores): R-C s4_l1 and s4_l4 at tt, fs -40/1.71, fs 125/1.89 (tran through
-  CACE, stb, every lane) with a 2-run fixed-seed MC on s4_l1, the split-against-single agreement
-  (both at tt; the extremes in `make bench-split`) and the CACE-vs-plain comparison at tt; `make signoff-short`
-  runs both instances at the 5 short-form conditions (tran + stb) and `make signoff` the
-  45-point long form. CPU per run at 1 ngspice thread, one idle core, 2026-12-18: R-C s4_l1 tran
-  70-74 s, stb 28-29 s; R-C s4_l4 tran 309 s, stb 236 s with the 1.99 us settling transient the
-  stb bench had until this date (0.99 us since).
+* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE, stb)
+  with a 2-run fixed-seed MC; R-C s4_l4 at tt (tran through CACE, stb, every lane; its extremes
+  on the unmet list as ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
+  agreement at tt on both views (s4_l4 against make test's own CACE run; the extremes in `make
+  bench-split`) with the CPU and iterations of each bench (the SPEEDUP lines), and the
+  CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form
+  conditions (tran + stb) and `make signoff` the 45-point long form. CPU per run at 1 ngspice
+  thread, one idle core, 2026-12-18: R-C s4_l1 tran 70-74 s, stb 28-29 s; R-C s4_l4 tran 309 s,
+  stb 145 s. The host's speed varies (the same decks took 1.6-2x that CPU in the clean-clone
+  runs of the same day): docs/bench_split.md, 'Run record', gives each run's stage times.
 * CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
   (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every
   run's analysis and CACE's summary.md, and exits 1 on a missing run, a verdict or value that

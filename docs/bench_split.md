@@ -134,6 +134,14 @@ Largest |split - single| as a fraction of its tolerance, every figure of every l
 | s4_l1 tt 27 C 1.8 V, fs -40 C 1.71 V, fs 125 C 1.89 V | dynamic CM 0.37 (1.87 mV, fs -40 C 1.71 V) | eye width and jitter 0.19 (0.58 ps) |
 | s4_l4 tt 27 C 1.8 V, fs -40 C 1.71 V, fs 125 C 1.89 V, four lanes | fall time 0.46 (1.38 ps, fs -40 C 1.71 V, lane 3) | eye width and jitter 0.43 (1.29 ps, same lane); rise time 0.27; dynamic CM 0.26 (1.31 mV, lane 2) |
 
+Each run's CPU is the CPU seconds of the ngspice process that ran the deck, read by the deck's
+own analysis when the transient is done (compiler/lib/ngspice.tcl `deck_cpu`, written to
+BASE.cpu), so a plain run and a CACE run are measured alike; the iterations are ngspice's
+`rusage` count in its log. The host's speed drifts within minutes (the PRBS7 deck of R-C s4_l1 at
+tt took 81 s alone on one core, then 50 s and 72-77 s two at a time, 2026-12-18), so a CPU ratio
+holds only between runs side by side: the test runs the two benches of a condition at once, and
+make test starts s4_l4's single bench together with its CACE run.
+
 The s4_l4 table at its three conditions comes from `tclsh tests/test_bench_split.tcl -dut
 tst_tx_s4_l4 -form ci -jobs 4` (2026-12-18, 1044 s wall) on 6 cores that a sign-off run shared:
 its iteration ratios were 0.713x, 0.717x and 0.702x, but its CPU ratios 0.802x, 0.780x and 0.510x
@@ -179,7 +187,11 @@ against single 54.7 s / 125,330 (0.77x / 0.66x), and the two decks draw the same
 * ngspice options on the split bench, R-C s4_l1 tt (reltol kept at its value): `gear maxord=3`
   1.7 % more iterations, `maxord=4` 4.8 % more, same figures; `method=trap` 9.6 % fewer
   iterations but the eye height 3.2 mV and the edges 2.4 ps away from gear's, the swing 0.5 mV:
-  not taken. KLU is every bench's solver already.
+  not taken. `bypass=1` (device evaluation skipped where the terminal voltages moved less than
+  the tolerances): 12 % less CPU (the two runs side by side, 102.4 s against 117.1 s) at 0.4 %
+  more iterations, but VOCM 1.17 mV, the dynamic CM 3.3 mV and delta-VOD 0.2 mV away from the
+  run without it (2026-12-18): outside the agreement tolerances, not taken. KLU is every bench's
+  solver already.
 * A further reduction of the R-C view: TICER threshold 10 ps instead of 1 ps (compiler/tiler/build.tcl
   `tau`) on s4_l1: nodes 726 -> 709, split 70.3 s against 72.3 s CPU (within the run-to-run
   spread), every figure within 0.02 mV / 0.3 ps of the 1 ps view's. Parallel R and R-only
@@ -191,21 +203,28 @@ against single 54.7 s / 125,330 (0.77x / 0.66x), and the two decks draw the same
 
 ## 7. CI with the savings
 
-make test runs on the R-C views both sign-off instances at the ci form (tt, fs -40 C 1.71 V,
-fs 125 C 1.89 V; tran through CACE and stb, every lane), the brief's faults in their short forms,
-the far-end bench (schematic, tt), the 2-run MC, the agreement test on both views at tt (with the
-CPU and iterations of each bench: the SPEEDUP lines), and the CACE-vs-plain comparison on the
-agreement test's s4_l1 run. s4_l4's transient bench runs in the background from the layout stage
-(one run at a time); its loop-gain bench and agreement test run at the end, two at a time. What
-does not fit stays on the unmet list with its CPU: the agreement at the two extremes
-(ci-split-corners, `make bench-split`; run outside make test, section 5), the short form's sf
-corners on both views (ci-rcx-s4l1-rest, ci-rcx-s4l4-rest).
+make test runs on the R-C views: s4_l1 at the ci form (tt, fs -40 C 1.71 V, fs 125 C 1.89 V;
+tran through CACE and stb) with the 2-run MC; s4_l4 at tt (L4_FORM typ: tran through CACE and
+stb, every lane); the brief's faults in their short forms (1l and 3l on the R-C view of s4_l1);
+the far-end bench (schematic, tt); the schematic short form with its 2-run MC; the agreement test
+at tt on both views with the CPU and iterations of each bench (the SPEEDUP lines); and the
+CACE-vs-plain comparison on the agreement test's s4_l1 run. s4_l4's agreement takes make test's
+own CACE run as its split side (tests/test_bench_split.tcl `-split`): only its single bench runs
+for the test, in the background beside the CACE run, both from the end of the layout stage, so
+that the two CPU figures are taken side by side; its judge runs last.
 
-A first clean-clone run of this issue's benches with the agreement test at all three conditions
-of s4_l1 and s4_l4's whole sign-off plus its agreement in the background (2026-12-18, main 20cbcfa,
-2 cores, other runs on the remaining 6): the foreground ended at 2270 s, the background was still
-running at 3200 s (CACE tran of s4_l4 1623 s and its stb 499 s at one run at a time beside the
-foreground); the run was stopped. Hence the present split of the work and the agreement at tt.
+What does not fit stays on the unmet list with its CPU: s4_l4 at the ci form's two extremes and
+the short form's sf corners (ci-rcx-s4l4-rest; `make signoff-ci-l4`, `make signoff-short`), the
+agreement at the two extremes (ci-split-corners, `make bench-split`; run outside make test,
+section 5), s4_l1's sf corners (ci-rcx-s4l1-rest).
+
+Why s4_l4's extremes went: a clean-clone run with them (2026-12-18, main b76d368, `taskset -c
+0,1`, other runs on the remaining 6 cores) took 3803 s for make test (63.4 min), every stage
+green: the background CACE tran of s4_l4 at three conditions 1995 s, its stb at three conditions
+398 s, the agreement test on s4_l4 957 s (single 946.4 s CPU, split 756.8 s: that day's host ran
+the decks at about twice the CPU of the idle-core figures above). The two extremes cost about
+1.6 times the whole tt run of s4_l4 (tran + stb), the agreement's own split run duplicated the
+CACE run at tt.
 
 ## Run record
 
