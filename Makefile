@@ -26,9 +26,8 @@ SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb
 RCX_CI_L4 ?= tran,stb
 L4_FORM   ?= typ
-# the split-against-single agreement test in make test: tt on both R-C views (s4_l1 with its own
-# split run, s4_l4 against make test's CACE run of its transient bench); the two extremes: make
-# bench-split, unmet ci-split-corners
+# the split-against-single agreement test in make test: the R-C view of s4_l1 at tt (s4_l4 and the
+# two extremes: make bench-split, unmet ci-split-corners)
 SPLIT_CI  ?= typ
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
@@ -115,27 +114,23 @@ check-sizing: deps
 # the later ones); the time of each is printed. The checks judge failures against the one
 # unmet list (spec/unmet.tcl; their verdicts on its entries go to $(UNMET)), and the list is
 # printed at the end with "unmet: N". Exit 1 on any failure not on the list and on any listed
-# entry that passes (or is built, run or caught) now. The four-lane array's R-C runs start in the
-# background, one ngspice thread each, as soon as layout-ci has built its view, and overlap the
-# other stages (which run JOBS decks at a time; the unit tests and gates run after layout-ci for
-# that reason): its sign-off at L4_FORM (CACE transient bench,
-# then the loop-gain bench) and the single bench of the agreement test, whose judge runs last.
+# entry that passes (or is built, run or caught) now. The four-lane array's R-C sign-off at
+# L4_FORM (CACE transient bench, then the loop-gain bench) starts in the background, one ngspice
+# thread, as soon as layout-ci has built its view, and overlaps the other stages (which run JOBS
+# decks at a time). The unit tests and the gates run beside layout-ci (their output follows it).
 # The host's speed varies from day to day and within a day (the PRBS7 deck of R-C s4_l1 at tt:
 # 50-81 s CPU within ten minutes, 2026-12-18; 316 s against 100-113 s on 2026-12-17): the stage
 # times printed are that run's. Clean-clone runs on 2 cores: docs/bench_split.md, 'Run record'.
 UNMET := build/reports/unmet
-# make test's CACE results of s4_l4's transient bench (the agreement test's split side)
-L4_CACE := build/results/rcx/tst_tx_s4_l4_signoff_$(L4_FORM)_cace.tcl
 test: deps
 	@rm -rf $(UNMET); mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
 	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
+	( for s in unit gates; do t=$$(date +%s); $(MAKE) -s $$s >build/reports/$${s}_test.log 2>&1; echo $$? $$(( $$(date +%s)-t )) >build/reports/$${s}_test.rc; done ) & ug=$$!; \
 	stage layout $(MAKE) -s layout-ci; \
 	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form $(L4_FORM) -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
-	  -reports build/reports/signoff_l4 >build/reports/rcx_l4_test.log 2>&1; echo $$? $$(( $$(date +%s)-t4 )) >build/reports/rcx_l4_test.rc ) & \
-	( $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form $(SPLIT_CI) -split $(L4_CACE) -judge 0 >build/reports/split_l4_test.log 2>&1; \
-	  echo $$? $$(( $$(date +%s)-t4 )) >build/reports/split_l4_test.rc ) & \
-	stage unit $(MAKE) -s unit; \
-	stage gates $(MAKE) -s gates; \
+	  -reports build/reports/signoff_l4 >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
+	wait $$ug; for s in unit gates; do cat build/reports/$${s}_test.log; read c t <build/reports/$${s}_test.rc || c=none; \
+	  test "$$c" = 0 || { echo "stage $$s: FAILED"; rc=1; }; echo "stage $$s (beside the layout stage): $$t s"; done; \
 	stage check-sizing $(MAKE) -s check-sizing; \
 	stage leafcheck $(MAKE) -s leafcheck; \
 	stage fill $(MAKE) -s fill-check; \
@@ -153,10 +148,8 @@ test: deps
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
-	wait; for j in "rcx s4_l4:rcx_l4_test" "bench split s4_l4, single bench:split_l4_test"; do IFS=: read n f <<<"$$j"; \
-	  cat build/reports/$$f.log; read c t <build/reports/$$f.rc || c=none; test "$$c" = 0 || { echo "stage $$n: FAILED"; rc=1; }; \
-	  echo "stage $$n (background, from the layout stage): $$t s"; done; \
-	stage "bench split s4_l4" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form $(SPLIT_CI) -collect 1 -split $(L4_CACE); \
+	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
+	echo "stage rcx s4_l4 (background, from the layout stage): $$(( $$(date +%s)-t4 )) s"; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
@@ -207,7 +200,7 @@ signoff-ci-l4: deps
 
 # The split transient bench (start-up bench + PRBS7 bench from its state) against the single bench
 # on the R-C views of both sign-off instances at the ci form's conditions, every figure, every lane,
-# with the CPU of each (tests/test_bench_split.tcl; make test runs both at tt: unmet
+# with the CPU of each (tests/test_bench_split.tcl; make test runs s4_l1 at tt: unmet
 # ci-split-corners). Needs the views (make tile SLICES=4 LANES=1 / LANES=4).
 .PHONY: bench-split
 bench-split: deps

@@ -214,6 +214,8 @@ proc ::tst::cr::main {argv} {
         for {set i 0} {$i < $l} {incr i} {
             puts "RESULT bench=tran via=cace dut=$dut corner=$k temp=$t vdd=$v lane=$i [join [lmap {a b} [dict get $r lane$i] {format %s=%.6g $a $b}]]"
         }
+        # the cost of the two decks (their ngspice's CPU seconds and transient iterations)
+        puts "CPU bench=tran via=cace dut=$dut corner=$k temp=$t vdd=$v startup=[lindex $scost 0]s prbs=[lindex $pcost 0]s iterations startup=[lindex $scost 1] prbs=[lindex $pcost 1]"
     }
     foreach c $conds {
         if {$c ni $seen} { puts "FAILED: no CACE run at $c (log $log)"; incr bad; lappend results [dict create bench tran args "$dut $c cace" failed 1] }

@@ -8,13 +8,8 @@
 # process, recorded by the deck itself: ::tst::ng::deck_cpu) and their ratio, and ngspice's transient
 # iterations (exact, free of the machine's load):
 #   tclsh tests/test_bench_split.tcl -dut DUT ?-source schematic|rcx? ?-form ci|typ|short|long?
-#       ?-dutnet FILE? ?-jobs N? ?-out DIR? ?-collect 1? ?-split RESULTS? ?-judge 0?
+#       ?-dutnet FILE? ?-jobs N? ?-out DIR? ?-collect 1?
 # -collect 1: judge the run folders already in DIR (<corner>_<temp>_<vdd>/{single,tran}), no run.
-# -judge 0: run, judge nothing (exit 1 on a failed run); a later -collect 1 judges the folders.
-# -split RESULTS: the split bench's side is the transient bench as a sign-off run ran it (a results
-# file of bench/cace_run.tcl: the CACE start-up and PRBS7 runs of each condition, their CPU from
-# the deck's own record, ::tst::ng::deck_cpu); only the single bench runs here. Its result must
-# hold every condition of the form, from the same DUT.
 # -form: the conditions (spec/spec.tcl ::tst::spec::conditions; default ci: tt and the scan's two
 # extremes).
 #   tclsh tests/test_bench_split.tcl -selftest 1
@@ -34,7 +29,7 @@ source [file join $root compiler lib ngspice.tcl]
 source [file join $root spec spec.tcl]
 source [file join $root bench lib analyse.tcl]
 source [file join $root spec unmet.tcl]
-set o [dict create -dut tst_tx_s4_l1 -source rcx -form ci -dutnet "" -jobs 2 -out "" -collect 0 -split "" -judge 1 -selftest 0]
+set o [dict create -dut tst_tx_s4_l1 -source rcx -form ci -dutnet "" -jobs 2 -out "" -collect 0 -selftest 0]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "test_bench_split: unknown option $k"; exit 2 }
     dict set o $k $v
@@ -72,19 +67,6 @@ proc judge {single split l} {
     return $out
 }
 proc verdicts_bad {rows} { lmap r $rows { expr {[lindex $r 6] ne "ok" ? $r : [continue]} } }
-# The result of condition c (corner temp vdd) in a results file of several (set results {..}).
-proc read_split {f c dut} {
-    set results {}
-    if {![file exists $f]} { error "no results file $f" }
-    if {[catch {source $f} err]} { error "$f does not read: [lindex [split $err \n] 0]" }
-    lassign $c k t v
-    set m [lmap r $results { expr {[dict exists $r corner] && [dict get $r corner] eq $k && [dict get $r temp] == $t && [dict get $r vdd] == $v ? $r : [continue]} }]
-    if {[llength $m] != 1} { error "$f holds [llength $m] results at $c, one expected" }
-    set r [lindex $m 0]
-    if {![dict exists $r dut] || [dict get $r dut] ne $dut} { error "$f: the result at $c is not of $dut" }
-    if {[dict exists $r failed] && [dict get $r failed]} { error "$f: the run at $c failed" }
-    return $r
-}
 proc read_result {f} {
     set result {}
     if {![file exists $f]} { error "no results file $f" }
@@ -223,21 +205,6 @@ if {[dict get $o -selftest]} {
     if {[catch {read_result $d/none.tcl}]} { incr nok } else { bad "selftest: a missing results file was read" }
     set fh [open $d/empty.tcl w]; puts $fh "set result {}"; close $fh
     if {[catch {read_result $d/empty.tcl}]} { incr nok } else { bad "selftest: an empty result was read" }
-    # a sign-off run's results as the split side (-split): the condition's one result; none, two,
-    # another DUT's, a failed run, a missing or garbled file are errors
-    set r1 [dict merge $b1 [dict create dut tst_tx_s4_l1 corner tt temp 27 vdd 1.8]]
-    set r2 [dict merge $b1 [dict create dut tst_tx_s4_l1 corner fs temp -40 vdd 1.71]]
-    set fh [open $d/split.tcl w]; puts $fh "# planted sign-off results (a deliberate test input)\n[list set results [list $r2 $r1]]"; close $fh
-    if {![catch {read_split $d/split.tcl {tt 27 1.8} tst_tx_s4_l1} r] && [dict get $r corner] eq "tt" \
-        && ![catch {read_split $d/split.tcl {fs -40 1.71} tst_tx_s4_l1} r] && [dict get $r corner] eq "fs"} { incr nok } else { bad "selftest: read_split did not return each condition's result" }
-    foreach {name f c dut} [list "no result at the condition" $d/split.tcl {fs 125 1.89} tst_tx_s4_l1 "another DUT" $d/split.tcl {tt 27 1.8} tst_tx_s4_l4 \
-                             "a missing file" $d/nosplit.tcl {tt 27 1.8} tst_tx_s4_l1 "a garbled file" $d/garbled.tcl {tt 27 1.8} tst_tx_s4_l1] {
-        if {[catch {read_split $f $c $dut}]} { incr nok } else { bad "selftest: read_split read $name" }
-    }
-    set fh [open $d/split2.tcl w]; puts $fh [list set results [list $r1 $r2 $r1]]; close $fh
-    if {[catch {read_split $d/split2.tcl {tt 27 1.8} tst_tx_s4_l1}]} { incr nok } else { bad "selftest: read_split took one of two results at a condition" }
-    set fh [open $d/split3.tcl w]; puts $fh [list set results [list [dict create bench tran dut tst_tx_s4_l1 corner tt temp 27 vdd 1.8 failed 1]]]; close $fh
-    if {[catch {read_split $d/split3.tcl {tt 27 1.8} tst_tx_s4_l1}]} { incr nok } else { bad "selftest: read_split took a failed run" }
     # a deck's cost: the CPU its ngspice recorded and the iterations of its log; absent or garbled -> ""
     set fh [open $d/x_0.cpu w]; puts $fh 51.25; close $fh
     set fh [open $d/x.log w]; puts $fh "Transient iterations = 13332\nTransient iterations for the last time point = 0"; close $fh
@@ -265,7 +232,6 @@ foreach c $conds {
         set d [file join $out ${k}_${t}_$v $b]
         set cmd [list tclsh [file join $root bench run.tcl] $b $dut $k $t $v -source $src -form long -rundir $d]
         if {[dict get $o -dutnet] ne ""} { lappend cmd -dutnet [file normalize [dict get $o -dutnet]] }
-        if {$b eq "tran" && [dict get $o -split] ne ""} continue
         if {![dict get $o -collect]} { lappend pending [list $c $b $d $cmd] }
     }
 }
@@ -284,20 +250,13 @@ while {[llength $pending] || [llength $running]} {
     set log [read $fh]
     if {[catch {close $fh}]} { puts $log; bad "$b run at $c failed ($d)" }
 }
-if {![dict get $o -judge]} {
-    puts [format "test_bench_split (%s, %s): runs done%s, not judged (-judge 0), wall %.1f s" $dut $src \
-        [expr {$fail ? ", $fail failed" : ""}] [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]]
-    exit [expr {$fail > 0}]
-}
 set rows {}; set tot {single 0 split 0 isingle 0 isplit 0}
 set md "# Split bench against the single bench: $dut ($src)\n\n| condition | figure | lane | single | split | split - single | allowed | verdict |\n|---|---|---|---|---|---|---|---|\n"
 set sp {}
 foreach c $conds {
     lassign $c k t v
     if {[catch {read_result [file join $out ${k}_${t}_$v single results.tcl]} rs]} { bad "$c: single bench: $rs"; continue }
-    if {[dict get $o -split] ne ""} {
-        if {[catch {read_split [file normalize [dict get $o -split]] $c $dut} rt]} { bad "$c: split bench: $rt"; continue }
-    } elseif {[catch {read_result [file join $out ${k}_${t}_$v tran results.tcl]} rt]} { bad "$c: split bench: $rt"; continue }
+    if {[catch {read_result [file join $out ${k}_${t}_$v tran results.tcl]} rt]} { bad "$c: split bench: $rt"; continue }
     if {[catch {judge $rs $rt $l} jr]} { bad "$c: $jr"; continue }
     foreach r $jr {
         lassign $r key lk a b d al vd

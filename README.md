@@ -19,7 +19,7 @@ netlists, LEF, Verilog, datasheet skeleton).
                   # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
                   # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
                   # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4 at tt,
-                  # every lane), the split bench against the single bench (both R-C views at
+                  # every lane), the split bench against the single bench (R-C s4_l1 at
                   # tt; CPU and iterations of each), CACE vs plain ngspice on every
                   # transient row (R-C s4_l1 tt), planted faults (FAULTS_CI); wall time printed per
                   # stage; at the end the unmet list (spec/unmet.tcl) and "unmet: N"
@@ -178,8 +178,8 @@ Notes:
 * make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE, stb)
   with a 2-run fixed-seed MC; R-C s4_l4 at tt (tran through CACE, stb, every lane; its extremes
   on the unmet list as ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
-  agreement at tt on both views (s4_l4 against make test's own CACE run; the extremes in `make
-  bench-split`) with the CPU and iterations of each bench (the SPEEDUP lines), and the
+  agreement on s4_l1 at tt (s4_l4 and the extremes in `make bench-split`) with the CPU and
+  iterations of each bench (the SPEEDUP lines; the CPU lines of s4_l4's CACE run), and the
   CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form
   conditions (tran + stb) and `make signoff` the 45-point long form. CPU per run at 1 ngspice
   thread, one idle core, 2026-12-18: R-C s4_l1 tran 70-74 s, stb 28-29 s; R-C s4_l4 tran 309 s,

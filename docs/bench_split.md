@@ -139,8 +139,7 @@ own analysis when the transient is done (compiler/lib/ngspice.tcl `deck_cpu`, wr
 BASE.cpu), so a plain run and a CACE run are measured alike; the iterations are ngspice's
 `rusage` count in its log. The host's speed drifts within minutes (the PRBS7 deck of R-C s4_l1 at
 tt took 81 s alone on one core, then 50 s and 72-77 s two at a time, 2026-12-18), so a CPU ratio
-holds only between runs side by side: the test runs the two benches of a condition at once, and
-make test starts s4_l4's single bench together with its CACE run.
+holds only between runs side by side: the test runs the two benches of a condition at once.
 
 The s4_l4 table at its three conditions comes from `tclsh tests/test_bench_split.tcl -dut
 tst_tx_s4_l4 -form ci -jobs 4` (2026-12-18, 1044 s wall) on 6 cores that a sign-off run shared:
@@ -205,26 +204,34 @@ against single 54.7 s / 125,330 (0.77x / 0.66x), and the two decks draw the same
 
 make test runs on the R-C views: s4_l1 at the ci form (tt, fs -40 C 1.71 V, fs 125 C 1.89 V;
 tran through CACE and stb) with the 2-run MC; s4_l4 at tt (L4_FORM typ: tran through CACE and
-stb, every lane); the brief's faults in their short forms (1l and 3l on the R-C view of s4_l1);
-the far-end bench (schematic, tt); the schematic short form with its 2-run MC; the agreement test
-at tt on both views with the CPU and iterations of each bench (the SPEEDUP lines); and the
-CACE-vs-plain comparison on the agreement test's s4_l1 run. s4_l4's agreement takes make test's
-own CACE run as its split side (tests/test_bench_split.tcl `-split`): only its single bench runs
-for the test, in the background beside the CACE run, both from the end of the layout stage, so
-that the two CPU figures are taken side by side; its judge runs last.
+stb, every lane; in the background from the end of the layout stage); the brief's faults in their
+short forms (1l and 3l on the R-C view of s4_l1); the far-end bench (schematic, tt); the schematic
+short form with its 2-run MC; the agreement test on s4_l1 at tt with the CPU and iterations of
+each bench (the SPEEDUP lines); and the CACE-vs-plain comparison on the agreement test's s4_l1
+run. bench/cace_run.tcl prints each condition's CPU and iterations per deck (the CPU lines), so
+the split bench's cost on s4_l4 is in make test's output too, without a ratio: the single bench
+it would be held against does not run there.
 
 What does not fit stays on the unmet list with its CPU: s4_l4 at the ci form's two extremes and
 the short form's sf corners (ci-rcx-s4l4-rest; `make signoff-ci-l4`, `make signoff-short`), the
-agreement at the two extremes (ci-split-corners, `make bench-split`; run outside make test,
-section 5), s4_l1's sf corners (ci-rcx-s4l1-rest).
+agreement on s4_l4 and at the two extremes (ci-split-corners, `make bench-split`; run outside
+make test, section 5; the s4_l4 speed-up, split-speedup-s4l4, from that run), s4_l1's sf
+corners (ci-rcx-s4l1-rest).
 
-Why s4_l4's extremes went: a clean-clone run with them (2026-12-18, main b76d368, `taskset -c
-0,1`, other runs on the remaining 6 cores) took 3803 s for make test (63.4 min), every stage
-green: the background CACE tran of s4_l4 at three conditions 1995 s, its stb at three conditions
-398 s, the agreement test on s4_l4 957 s (single 946.4 s CPU, split 756.8 s: that day's host ran
-the decks at about twice the CPU of the idle-core figures above). The two extremes cost about
-1.6 times the whole tt run of s4_l4 (tran + stb), the agreement's own split run duplicated the
-CACE run at tt.
+Why these went:
+
+* A clean-clone run with s4_l4 at the ci form and its agreement at tt (2026-12-18, main b76d368,
+  `taskset -c 0,1`, nothing else on the machine's other cores but short runs) took 3803 s for
+  make test (63.4 min), every stage green: the background CACE tran of s4_l4 at three conditions
+  1995 s, its stb at three conditions 398 s, the agreement test on s4_l4 957 s (single 946.4 s CPU,
+  split 756.8 s: that day's host ran the decks at about twice the CPU of the idle-core figures
+  above). The two extremes cost about 1.6 times the whole tt run of s4_l4 (tran + stb).
+* The next run (main 3a601a8: s4_l4 at tt, its agreement's single bench beside the CACE run,
+  judged against it) was stopped at 1680 s after the rshunt stages, 680 s behind the first: with
+  two background decks beside the foreground's two, each stage ran slower (schematic short form
+  608 s against 389 s), and the single bench alone took 1348 s wall (CACE tran of s4_l4 at tt:
+  735 s CPU, start-up 69.8 + PRBS7 665.4). The agreement on s4_l4 costs one single run, as much
+  as the transient and loop-gain benches of a condition together: it went to make bench-split.
 
 ## Run record
 
