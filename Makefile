@@ -128,7 +128,7 @@ test: deps
 	( for s in unit gates; do t=$$(date +%s); $(MAKE) -s $$s >build/reports/$${s}_test.log 2>&1; echo $$? $$(( $$(date +%s)-t )) >build/reports/$${s}_test.rc; done ) & ug=$$!; \
 	stage layout $(MAKE) -s layout-ci; \
 	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form $(L4_FORM) -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
-	  -reports build/reports/signoff_l4 >build/reports/rcx_l4_test.log 2>&1; echo $$? >build/reports/rcx_l4_test.rc ) & l4=$$!; \
+	  -reports build/reports/signoff_l4 >build/reports/rcx_l4_test.log 2>&1; echo $$? $$(( $$(date +%s)-t4 )) >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	wait $$ug; for s in unit gates; do cat build/reports/$${s}_test.log; read c t <build/reports/$${s}_test.rc || c=none; \
 	  test "$$c" = 0 || { echo "stage $$s: FAILED"; rc=1; }; echo "stage $$s (beside the layout stage): $$t s"; done; \
 	stage check-sizing $(MAKE) -s check-sizing; \
@@ -148,8 +148,8 @@ test: deps
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
-	wait $$l4; cat build/reports/rcx_l4_test.log; test "$$(cat build/reports/rcx_l4_test.rc 2>/dev/null)" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
-	echo "stage rcx s4_l4 (background, from the layout stage): $$(( $$(date +%s)-t4 )) s"; \
+	wait $$l4; cat build/reports/rcx_l4_test.log; read c t <build/reports/rcx_l4_test.rc || c=none; test "$$c" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
+	echo "stage rcx s4_l4 (background, from the end of the layout stage): $$t s"; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 

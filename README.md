@@ -183,7 +183,7 @@ Notes:
   CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form
   conditions (tran + stb) and `make signoff` the 45-point long form. CPU per run at 1 ngspice
   thread, one idle core, 2026-12-18: R-C s4_l1 tran 70-74 s, stb 28-29 s; R-C s4_l4 tran 309 s,
-  stb 145 s. The host's speed varies (the same decks took 1.6-2x that CPU in the clean-clone
+  stb 145 s. The host's speed varies (the same decks took 1.3-2x that CPU in the clean-clone
   runs of the same day): docs/bench_split.md, 'Run record', gives each run's stage times.
 * CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
   (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every

@@ -235,7 +235,18 @@ Why these went:
 
 ## Run record
 
-(filled from the clean-clone CI run of this issue: see below)
+`.ci/run` on a clean clone of main f073111, empty HOME, `taskset -c 0,1`, 2026-12-18 11:29-12:04
+UTC (the machine's other six cores idle but for short runs): 2065 s (34.4 min), make test 2034 s,
+exit 0, `unmet: 16`. Stage times (s): layout 301 (unit 30 and gates 56 beside it), check-sizing
+34, leafcheck 62, fill 46, schematic short form 466, MC 103, rshunt 49 + 22, MC seed 77, R-C
+s4_l1 351 (CACE tran at three conditions 134, stb 84, 2-run MC 131), swing by hand 7 + 9, bench
+split s4_l1 130, CACE vs ngspice 0, faults 377; R-C s4_l4 in the background from the end of the
+layout stage: CACE tran 663, stb 195 (done before the foreground's faults stage).
+
+The host's speed in that run, from its own CPU lines against the idle-core figures of section 6:
+R-C s4_l4 tran at tt 599 s CPU (start-up 73.0 + PRBS7 525.9; 1.9x the 309 s of the morning),
+R-C s4_l1 split 91.2 s and single 129.3 s (1.26x and 1.28x), their ratio 0.705x CPU and 0.636x
+iterations (74,722 against 117,574).
 
 ## Reproduce
 

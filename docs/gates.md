@@ -13,10 +13,10 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
-Run record: `.ci/run` on a clean clone of main f3d1516, empty HOME, 2 cores (taskset -c 0,1),
-2026-12-18: every test below passed in make test (1771 s, exit 0, `unmet: 14`), among them
-test_checker 159 cases, test_signoff_exit 29, test_compiler 117, test_wave_map 190, test_lvs_gate
-26; faults 11 caught, 3l on the unmet list (XMISS).
+Run record: `.ci/run` on a clean clone of main f073111, empty HOME, 2 cores (taskset -c 0,1),
+2026-12-18: every test below passed in make test (2034 s, exit 0, `unmet: 16`), among them
+test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 296, test_lvs_gate
+26, test_bench_split's selftest 179; faults 11 caught, 3l on the unmet list (XMISS).
 
 | gate (what judges) | test (make test stage) | just past / just inside | one item of many | missing or garbled input |
 |---|---|---|---|---|
