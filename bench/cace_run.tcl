@@ -20,8 +20,8 @@ namespace eval ::tst::cr {}
 proc ::tst::cr::slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
 
 # CACE's rcx source reads <netlist>/rcx/<dut>.spice: the tiler's R-C view (its includes
-# inlined, node names without '#'). CACE re-extracts when the layout is newer than that netlist, so the tiler's GDS
-# goes in dated before the copied view.
+# inlined, node names without '#'). CACE re-extracts when the layout is newer than that netlist,
+# so the tiler's GDS goes in dated before the copied view.
 proc ::tst::cr::prepare_rcx {dut} {
     global root
     set v [file join $root build views $dut]

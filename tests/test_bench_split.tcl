@@ -18,11 +18,15 @@
 # and prints one "SPEEDUP" line per condition and one for the whole run. Exit 1 on a figure out
 # of tolerance, missing or not a number, on a failed run, and on a figure of the analysis that has
 # no tolerance.
-# -selftest 1: no simulation. The judge on planted result pairs: equal -> PASS; every figure moved
+# -selftest 1: no bench run. The judge on planted result pairs: equal -> PASS; every figure moved
 # up and down just inside its tolerance -> PASS, just past -> FAIL naming that figure and lane and
 # no other; on four lanes one lane moved -> FAIL naming that lane alone; a figure missing on either
 # side, a NaN, text, a failed run and a results file that does not read -> FAIL; every figure of
-# the transient bench's analysis has a tolerance, and settling's is one CMFB clock period.
+# the transient bench's analysis has a tolerance, and settling's is one CMFB clock period. The CPU
+# figure (::tst::ng::deck_cpu) against an independent measurement: one small ngspice deck (an R-C
+# step, ~1.5 s) whose control block records deck_cpu, held against the CPU of this process's children
+# around the run (/proc/self/stat cutime + cstime: ngspice and its short shell), within 15 % and
+# 0.15 s; the same judge fails planted figures at half and twice the measured CPU.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root compiler lib ngspice.tcl]
@@ -188,14 +192,14 @@ if {[dict get $o -selftest]} {
     set d [file join $root build bench_split selftest_simnet]
     file delete -force $d; file mkdir [file join $d rcx]
     set fh [open $d/top.spice w]; puts $fh "* planted view (a deliberate test input)\n.include rcx/sub.spice\n.subckt top A B\nXs A m1_1_2# sub\nR1 m1_1_2# B 10\n.ends"; close $fh
-    set fh [open $d/rcx/sub.spice w]; puts $fh "* sub\n.subckt sub P Q\nC1 P m2_3_4# 1f\nR2 m2_3_4# Q 5\n.ends"; close $fh
+    set fh [open $d/rcx/sub.spice w]; puts $fh "* planted sub-netlist (a deliberate test input)\n.subckt sub P Q\nC1 P m2_3_4# 1f\nR2 m2_3_4# Q 5\n.ends"; close $fh
     set sim [::tst::dut::simnet $d/top.spice $d/out]
-    set t [::tst::dut::inlined $sim]
+    set t [::tst::sp::readinc $sim]
     if {$sim ne "$d/top.spice" && [string first # [regsub -all -line {^\*.*$} $t ""]] < 0 && [string match "*m1_1_2_h*" $t] \
         && [string match "*R2 m2_3_4_h Q 5*" $t] && ![string match "*.include*" $t]} { incr nok } else { bad "selftest: simnet copy of a netlist with '#' names: $sim\n$t" }
-    set fh [open $d/plain.spice w]; puts $fh "* no such names\n.subckt top A B\nR1 A B 1\n.ends"; close $fh
+    set fh [open $d/plain.spice w]; puts $fh "* planted netlist without '#' names (a deliberate test input)\n.subckt top A B\nR1 A B 1\n.ends"; close $fh
     if {[::tst::dut::simnet $d/plain.spice $d/out] eq "$d/plain.spice"} { incr nok } else { bad "selftest: simnet copied a netlist without '#'" }
-    set fh [open $d/clash.spice w]; puts $fh "* clash\n.subckt top A B\nR1 A n1# 1\nR2 n1_h B 1\n.ends"; close $fh
+    set fh [open $d/clash.spice w]; puts $fh "* planted name clash n1# / n1_h (a deliberate test bug)\n.subckt top A B\nR1 A n1# 1\nR2 n1_h B 1\n.ends"; close $fh
     if {[catch {::tst::dut::simnet $d/clash.spice $d/out} err] && [string match "*meets the name n1_h*" $err]} { incr nok } else { bad "selftest: simnet renamed n1# onto an existing n1_h" }
     # results files: garbled, missing, a failed run
     set d [file join $root build bench_split selftest]
@@ -213,6 +217,30 @@ if {[dict get $o -selftest]} {
         && [::tst::an::deck_cost $d/none_0 $d/x.log] eq {{} 13332}} { incr nok } else { bad "selftest: deck_cost [::tst::an::deck_cost $d/x_0 $d/x.log] / [::tst::an::deck_cost $d/y_0 $d/none.log]" }
     # the CPU of the ngspice above the caller: none above this test
     if {[catch {::tst::ng::deck_cpu}]} { incr nok } else { bad "selftest: deck_cpu found an ngspice above a process that no ngspice runs" }
+    # deck_cpu inside a deck against the CPU of this process's children around the run
+    proc children_cpu {} {
+        set fh [open /proc/self/stat]; set s [read $fh]; close $fh
+        set f [split [string trim [string range $s [expr {[string last ")" $s] + 2}] end]]]
+        return [expr {([lindex $f 13] + [lindex $f 14]) / double([exec getconf CLK_TCK])}]
+    }
+    proc cpu_agrees {deck total} { expr {[string is double -strict $deck] && abs($deck - $total) <= 0.15 * $total + 0.15} }
+    set rd [file join $d cpu]; file mkdir $rd
+    set fh [open $rd/rec.tcl w]; puts $fh "source [list [file join $root compiler lib ngspice.tcl]]
+set fh \[open [list $rd/deck.cpu] w\]; puts \$fh \[::tst::ng::deck_cpu\]; close \$fh"; close $fh
+    set fh [open $rd/deck.spice w]
+    puts $fh "* deck_cpu check (tests/test_bench_split.tcl selftest)\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\ntran 1p 500n\nshell tclsh [list $rd/rec.tcl]\n.endc\n.end"
+    close $fh
+    set c0 [children_cpu]
+    ::tst::ng::batch $rd $rd/deck.spice
+    set total [expr {[children_cpu] - $c0}]
+    set dc ""
+    if {[file readable $rd/deck.cpu]} { set fh [open $rd/deck.cpu]; set dc [string trim [read $fh]]; close $fh }
+    if {$total < 0.5} {
+        bad "selftest: the deck_cpu deck took $total s CPU, too little to judge"
+    } elseif {[cpu_agrees $dc $total]} { incr nok } else { bad "selftest: deck_cpu '$dc' s against $total s measured around the run" }
+    foreach {how x} {half 0.5 twice 2.0} {
+        if {![cpu_agrees [expr {$x * $total}] $total]} { incr nok } else { bad "selftest: a CPU figure at $how the measured one was taken" }
+    }
     puts "test_bench_split selftest: $nok checks passed, $fail failed: [expr {$fail ? "FAIL" : "PASS"}]"
     exit [expr {$fail > 0}]
 }

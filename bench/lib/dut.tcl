@@ -1,5 +1,7 @@
 # DUT naming and netlists (schematic from xschem; rcx from the layout flow, later).
 namespace eval ::tst::dut {}
+# the netlist reader with its includes expanded (::tst::sp::readinc)
+if {[info commands ::tst::sp::readinc] eq ""} { source [file join [file dirname [info script]] .. .. compiler tiler spice.tcl] }
 
 # tst_tx_s<N>_l<L> -> {N L}; anything else is an error.
 proc ::tst::dut::parse {dut} {
@@ -46,7 +48,7 @@ proc ::tst::dut::newest_sch {} {
 # views keep Magic's names (LVS reads them); a renamed node that meets a name already there is an
 # error.
 proc ::tst::dut::simnet {net dir} {
-    set txt [inlined $net]
+    set txt [::tst::sp::readinc $net]
     if {[string first # [regsub -all -line {^\*.*$} $txt ""]] < 0} { return $net }
     set out {}
     set toks [dict create]
@@ -66,17 +68,4 @@ proc ::tst::dut::simnet {net dir} {
     puts -nonewline $fh [join $out \n]
     close $fh
     return $f
-}
-# Text of a netlist with its .include files (relative to the including file) inlined.
-proc ::tst::dut::inlined {f {depth 0}} {
-    if {$depth > 8} { error "inlined: includes nested deeper than 8 at $f" }
-    set fh [open $f]; set t [read $fh]; close $fh
-    set out {}
-    foreach ln [split $t \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $ln -> inc]} {
-            if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
-            lappend out [inlined $inc [expr {$depth + 1}]]
-        } else { lappend out $ln }
-    }
-    return [join $out \n]
 }

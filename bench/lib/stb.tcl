@@ -15,6 +15,9 @@
 if {[info commands ::tst::ng::batch] eq ""} {
     source [file join [file dirname [info script]] .. .. compiler lib ngspice.tcl]
 }
+# the netlist reader with its includes expanded (the R-C view keeps every subckt in its own file
+# and long bodies in included parts)
+if {[info commands ::tst::sp::readinc] eq ""} { source [file join [file dirname [info script]] .. .. compiler tiler spice.tcl] }
 namespace eval ::tst::stb {
     namespace export run tian bode margins read_ac
     variable fclk 10e6
@@ -159,20 +162,6 @@ proc ::tst::stb::Model {ln} {
     return ""
 }
 
-# Text of a netlist file with every .include expanded (paths relative to the including file):
-# the R-C view keeps every subckt in its own file and long bodies in included parts.
-proc ::tst::stb::ReadInc {f} {
-    set fh [open $f r]; set t [read $fh]; close $fh
-    set out {}
-    foreach ln [split $t \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $ln -> p]} {
-            if {[file pathtype $p] ne "absolute"} { set p [file join [file dirname $f] $p] }
-            lappend out [ReadInc $p]
-        } else { lappend out $ln }
-    }
-    return [join $out \n]
-}
-
 # Line ranges of the subckts of a line list -> dict name {first last ports} (first = .subckt line)
 proc ::tst::stb::Subckts {lines} {
     set d [dict create]; set cur ""
@@ -214,7 +203,7 @@ proc ::tst::stb::RenTok {ln old new} {
 # Returns a dict: lane (subckt), x (node name of x inside a lane: vbx), cm (CMFB instance name),
 # named (CMFB-internal cap nodes with schematic names T3 B3 T4 B4 found, for the record).
 proc ::tst::stb::patch_netlist {src dst dut nlanes} {
-    set lines [Lines [ReadInc $src]]
+    set lines [Lines [::tst::sp::readinc $src]]
     set subs [Subckts $lines]
     foreach need [list $dut tst_slice tst_cmfb] {
         if {![dict exists $subs [string tolower $need]]} { error "stb: subckt $need not in the netlist $src" }
