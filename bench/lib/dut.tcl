@@ -1,7 +1,5 @@
 # DUT naming and netlists (schematic from xschem; rcx from the layout flow, later).
 namespace eval ::tst::dut {}
-# the netlist reader with its includes expanded (::tst::sp::readinc)
-if {[info commands ::tst::sp::readinc] eq ""} { source [file join [file dirname [info script]] .. .. compiler tiler spice.tcl] }
 
 # tst_tx_s<N>_l<L> -> {N L}; anything else is an error.
 proc ::tst::dut::parse {dut} {
@@ -48,6 +46,8 @@ proc ::tst::dut::newest_sch {} {
 # views keep Magic's names (LVS reads them); a renamed node that meets a name already there is an
 # error.
 proc ::tst::dut::simnet {net dir} {
+    # the netlist reader with its includes expanded (the tiler's)
+    if {[info commands ::tst::sp::readinc] eq ""} { source [file join $::tst::ng::root compiler tiler spice.tcl] }
     set txt [::tst::sp::readinc $net]
     if {[string first # [regsub -all -line {^\*.*$} $txt ""]] < 0} { return $net }
     set out {}
