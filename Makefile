@@ -236,7 +236,9 @@ sweep:
 # Magic drc(full) + KLayout sky130A_mr.drc (feol beol offgrid) on the tiled cell: both 0.
 drc: tile
 	$(TILER) -steps drc
-# netgen LVS of the extracted tiled cell against the xschem LVS netlist of the same instance.
+# netgen LVS of the extracted tiled cell (LVS view and R-C view) against the xschem LVS netlist of
+# the same instance, and the port order of every view (schematic, LVS and R-C netlists, Verilog,
+# LEF pin set) against ::tst::ports::top.
 lvs: netlist tile
 	$(TILER) -steps lvs
 # Structure check on the written layout of $(DUT) (make tile first) (guard ring closed with contacts on 4 sides around each
@@ -261,8 +263,11 @@ layout-gates-test:
 # CI layout stage: the four instances issue 4 names (tile + views + DRC + LVS + structure), the
 # structure check's negative tests (s4_l1; on s4_l4 one lane planted while the others pass, lane
 # rows +-1, garbled .mag/.gds), the other layout gates' just-past-limit cases
-# (layout-gates-test), the tiler's LVS step failing on the R-C view alone (test_lvs_gate -tiler),
-# the view library, view sizes with every CI instance present, the view and rail-report gates on
+# (layout-gates-test), the tiler's LVS step on damaged copies of both sign-off instances
+# (test_lvs_gate -tiler: the lone device's W and L at 1.5x and 0.5x the kit's tolerance, ports
+# exchanged in the top .subckt line of each view, LEF pins, unreadable views; ~15 s), the lane and
+# macro area read by Magic and by KLayout from each CI instance's GDS view and from planted GDS
+# files (test_area, ~50 s), the view library, view sizes with every CI instance present, the view and rail-report gates on
 # planted copies (test_view_gates) and the Verilog models.
 CI_INSTANCES := 4_1 4_4 2_1 16_1
 # Every step runs even when an earlier one fails (a failure does not hide the later ones); the
@@ -277,7 +282,8 @@ layout-ci:
 	step $(TCLSH) tests/test_structure.tcl 4 1; \
 	step $(TCLSH) tests/test_structure.tcl 4 4 -cases lane; \
 	step $(TCLSH) tests/test_layout_gates.tcl; \
-	step $(TCLSH) tests/test_lvs_gate.tcl -tiler tst_tx_s4_l1; \
+	step $(TCLSH) tests/test_lvs_gate.tcl -tiler "tst_tx_s4_l1 tst_tx_s4_l4"; \
+	step $(TCLSH) tests/test_area.tcl $(foreach i,$(CI_INSTANCES),tst_tx_s$(subst _,_l,$(i))); \
 	step $(TCLSH) compiler/tiler/viewlib.tcl; \
 	step $(TCLSH) tests/test_views.tcl -expect "$(CI_INSTANCES)"; \
 	step $(TCLSH) tests/test_view_gates.tcl; \

@@ -268,19 +268,12 @@ proc ::tst::ds::main {argv} {
         lappend L "| [dict get $row name] | $paper | [num $v [dict get $row scale] %.4g] [expr {$v ne "" ? [dict get $row unit] : ""}] |"
     }
 
-    # area
+    # area: the lane and the macro from one reading of the GDS view (bench/area.tcl)
     lappend L "" "## Area" ""
-    if {[catch {::tst::area::lane_mm2 $dut} a]} {
-        lappend L "* lane area: not measured ($a)"
+    if {[catch {::tst::area::read $dut} A]} {
+        lappend L "* lane and macro area: not measured ($A)"
     } else {
-        lappend L [format "* lane area (lane row bounding box, build/tile/%s/geom.tcl): %.4f mm2 per lane, %.4f mm2 for %d lane(s)" $dut $a [expr {$a*$l}] $l]
-    }
-    set lef [file join $root build views $dut $dut.lef]
-    if {[file exists $lef]} {
-        set fh [open $lef]; set t [read $fh]; close $fh
-        if {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} {
-            lappend L [format "* cell bounding box (LEF SIZE): %.2f um x %.2f um = %.4f mm2 (lanes + shared bias/VDD/2/clock row)" $w $h [expr {$w*$h*1e-6}]]
-        }
+        lappend L {*}[::tst::area::lines $A]
     }
 
     # supply current and energy per bit

@@ -69,7 +69,7 @@ namespace eval ::tst::spec {
          cond "PRBS7 1 Gb/s, (TXP+TXN)/2 peak-to-peak over the pattern" scope lane revised "" info 0}
         {id area name "Lane area" brief "(paper Fig. 7 layout)"
          min {} max 0.020 unit mm2 scale 1 bench area key area_mm2
-         cond "lane row bounding box of the tiled layout (build/tile/<dut>/geom.tcl)" scope instance revised "" info 0}
+         cond "read from the instance's GDS view by Magic (bench/area.tcl; KLayout's reading agrees within a grid step, tests/test_area.tcl): lane cell box width x the larger of its height and the lane pitch" scope instance revised "" info 0}
         {id mc_cm name "CM offset under mismatch |VOCM - VDD/2| (MC, worst run)" brief "TIA/EIA-644-A delta-VOS 50 mV"
          min -0.050 max 0.050 unit mV scale 1e3 bench mc key vocm_err
          cond "fixed-seed mismatch Monte Carlo (tt_mm), 30 runs sign-off" scope lane revised "" info 0}

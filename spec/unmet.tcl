@@ -34,6 +34,24 @@ namespace eval ::tst::unmet {
          cpu "in make test: 99-106 s tran (1 thread) + 2 re-tiles 40 s, measured 2026-12-17"
          reason "a smaller Cbottom makes the gate step VDD*Ct/(Ct+Cb+Cg) larger, so the off source is turned off harder (tests/faults/sch.tcl, plant_cbot_slip); the schematic form of the shrink (x0.25) read 348 / 683 mV (2026-12-16, tests/faults/sch.tcl), also a PASS. 3s plants a grown Cbottom (digit transposition, caught) instead. Issue 'Fault 3, Cbottom shrunk' decides the bench or row that sees it"
          attempts {{"3l short form: schematic top with the C-extracted shrunk slice (capm 25 %), 2026-12-16" "swing 348.4 mV, eye 676 mV: PASS"} {"3l on the whole R-C view, 2026-12-16 (before the bias and divider changes)" "swing 314.5 mV, eye 601 mV: PASS"}}}
+        {id area-s4l1-sch kind row row area dut tst_tx_s4_l1 source schematic form short lanes all at *
+         what "the lane area of tst_tx_s4_l1 read from its GDS view is over the limit (the check stage judges it beside the schematic's results)"
+         figure "0.02051 mm2: lane cell tst_lane_s4 361.10 x 56.80 um (one lane; the macro 378.58 x 118.16 um = 0.04473 mm2)"
+         measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l1/gds/tst_tx_s4_l1.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
+         reason "the lane cell's box is the prBoundary the tiler draws, 1.2 um below the VSS rail and 1.2 um above the 54.40 um row (the guard ring's bars and the rails' ends); the row judged the tiler's lane width x the row height (0.01964 mm2) until issue 'What the project reports is what it built (1)'. Issue 'The lane row under its area limit' brings it under 0.020 mm2"
+         attempts {}}
+        {id area-s4l1-rcx kind row row area dut tst_tx_s4_l1 source rcx form short lanes all at *
+         what "the lane area of tst_tx_s4_l1 read from its GDS view is over the limit (the R-C sign-off judges it)"
+         figure "0.02051 mm2: lane cell tst_lane_s4 361.10 x 56.80 um (one lane; the macro 378.58 x 118.16 um = 0.04473 mm2)"
+         measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l1/gds/tst_tx_s4_l1.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
+         reason "as area-s4l1-sch (the same layout, judged by the R-C sign-off's check)"
+         attempts {}}
+        {id area-s4l4-rcx kind row row area dut tst_tx_s4_l4 source rcx form short lanes all at *
+         what "the lane area of tst_tx_s4_l4 read from its GDS view is over the limit: four lanes at a pitch of 57.12 um"
+         figure "0.02063 mm2: lane cell 361.10 x 56.80 um, lane pitch 57.12 um (the macro 379.50 x 289.52 um = 0.1099 mm2)"
+         measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l4/gds/tst_tx_s4_l4.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
+         reason "the lane box (area-s4l1-sch) and the 0.32 um between stacked lane boxes; issue 'The lane row under its area limit' brings it under 0.020 mm2"
+         attempts {}}
         {id next-deemph kind build
          what "de-emphasis slices (next phase of the brief)"
          reason "next phase: no schematic, leaf cell or bench exists"

@@ -86,8 +86,11 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     set J [::tst::spec::judged $row]
     set S {}
     if {[dict get $row bench] eq "area"} {
-        if {[catch {::tst::area::lane_mm2 $dut} v]} { set v "no layout" }
-        set S [list [list $v "layout" 0]]
+        # the lane area read from the instance's GDS view by Magic (bench/area.tcl); no reading
+        # (no GDS, a garbled one, no lane cell, a lane count that differs) is no measurement
+        if {[catch {::tst::area::lane_mm2 $dut} v]} {
+            set S [list [list "unread" "the GDS view ([regsub {^area: } $v {}])" 0]]
+        } else { set S [list [list $v "GDS view, Magic" 0]] }
     } else {
         for {set j 0} {$j < [llength $J]} {incr j} {
             foreach s [samples $results $row $lane [lindex $J $j 0]] { lappend S [linsert $s end $j] }

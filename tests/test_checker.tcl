@@ -7,7 +7,8 @@
 #     the larger data state, vod_max); on the four-lane instance the same in lane 3 alone fails
 #     lane 3's row only; over the short form's five conditions (three seeds for the MC rows) the
 #     same in one condition fails the row naming that condition alone; the area row on a copy
-#     of the checker with a planted geometry record (and none)
+#     of the checker with a planted GDS view (one lane just past / inside the limit; two lanes
+#     whose pitch is past while their box is inside, and the reverse; none; a garbled one)
 #   * the swing's min/typ/max columns over two conditions in both orders: min of vod, max of
 #     vod_max
 #   * CM settling -1 (never settled in the window), NaN, Inf, a missing figure, a FAILED run,
@@ -215,29 +216,46 @@ foreach {name vv vm} [list "larger state 385.4 mV, smaller 350 mV" 0.350 0.3854 
     check "swing: $name: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
 }
 
-# 1e. the area row (a figure of the layout, bench/area.tcl: the tiler's geometry record): on a
-#     copy of the checker's files, a planted geometry record of tst_tx_s4_l1 whose lane width
-#     puts the area just past / just inside the limit; no record at all fails
+# 1e. the area row (a figure of the layout, read from the instance's GDS view by bench/area.tcl):
+#     on a copy of the checker's files, a planted GDS view (tests/cases/area_plant.py) of
+#     tst_tx_s4_l1 whose lane box puts the area just past / just inside the limit (height 50 um,
+#     width 1e-3 of the limit either side, on the kit's 5 nm grid); of tst_tx_s4_l2 whose lane
+#     pitch is past the limit while the box is inside, and the box past while the pitch is closer
+#     (a reader that took the smaller passes one), both inside; no GDS view and a garbled one fail
 set tree [file join $tmp tree]
 foreach f {tests/check_spec.tcl spec/spec.tcl spec/unmet.tcl bench/area.tcl bench/lib/dut.tcl compiler/lib/ngspice.tcl layout/contract.tcl} {
     file mkdir [file dirname [file join $tree $f]]; file copy -force [file join $root $f] [file join $tree $f]
 }
-source [file join $root layout contract.tcl]
 set arow [::tst::spec::row area]
-set rowh [dict get $::tst::contract row h]
-proc area_case {name laneW want} {
-    global tree tmp arow
-    set g [file join $tree build tile tst_tx_s4_l1 geom.tcl]
-    file delete -force [file dirname $g]
-    if {$laneW ne ""} { file mkdir [file dirname $g]; set fh [open $g w]; puts $fh [list set geom [dict create laneW $laneW]]; close $fh }
-    set rc [catch {exec tclsh [file join $tree tests check_spec.tcl] -dut tst_tx_s4_l1 -source schematic -unmet [file join $tmp unmet_empty.tcl] -results [file join $tmp case1.tcl] -rows area 2>@1} out]
+# dut: the instance; gds: "" (none), "garbled", or {lw lh ys} planted
+proc area_case {name dut gds want} {
+    global tree tmp root
+    set g [file join $tree build views $dut gds $dut.gds]
+    file delete -force [file join $tree build views]
+    file mkdir [file dirname $g]
+    if {$gds eq "garbled"} {
+        set fh [open $g w]; puts $fh "deliberate test input (tests/test_checker.tcl): not a GDS file"; close $fh
+    } elseif {$gds ne ""} {
+        lassign $gds lw lh ys
+        regexp {_s(\d+)_} $dut -> n
+        exec klayout -b -r [file join $root tests cases area_plant.py] -rd out=$g -rd top=$dut -rd lane=tst_lane_s$n -rd lw=$lw -rd lh=$lh -rd ys=$ys
+    }
+    set rc [catch {exec tclsh [file join $tree tests check_spec.tcl] -dut $dut -source schematic -unmet [file join $tmp unmet_empty.tcl] -results [file join $tmp case1.tcl] -rows area 2>@1} out]
     check "area: $name: $want" [expr {[status $out area] eq $want && $rc == ($want eq "FAIL")}] "got [status $out area] rc $rc: [lsearch -inline -regexp [split $out \n] {^area\s}]"
 }
 set amax [dict get $arow max]
+# the width (um, 5 nm grid) that makes lane height h x width = amax x (1 + d)
+proc awidth {h d} { global amax; format %.3f [expr {round($amax * (1 + $d) / ($h * 1e-6) / 0.005) * 0.005}] }
 foreach {what d want} {"just past its max" 1e-3 FAIL "just inside its max" -1e-3 PASS} {
-    area_case "$what ([format %.6g [expr {$amax * (1 + $d)}]] mm2)" [expr {$amax * (1 + $d) / ($rowh * 1e-6)}] $want
+    set w [awidth 50.0 $d]
+    area_case "one lane $w x 50 um, $what ([format %.6g [expr {$w * 50e-6}]] mm2)" tst_tx_s4_l1 [list $w 50.0 2.0] $want
 }
-area_case "no geometry record (not tiled)" "" FAIL
+set w [awidth 50.0 0]
+area_case "two lanes $w x 49.9 um at a pitch of 50.05 um: the pitch past its max, the box inside" tst_tx_s4_l2 [list $w 49.9 {2.0 52.05}] FAIL
+area_case "two lanes $w x 50.05 um at a pitch of 49.95 um: the box past its max, the pitch inside" tst_tx_s4_l2 [list $w 50.05 {2.0 51.95}] FAIL
+area_case "two lanes $w x 49.95 um at a pitch of 49.95 um: both inside" tst_tx_s4_l2 [list $w 49.95 {2.0 51.95}] PASS
+area_case "no GDS view (not tiled)" tst_tx_s4_l1 "" FAIL
+area_case "a GDS view that is not GDS" tst_tx_s4_l1 garbled FAIL
 
 # 2. what did not happen
 foreach {name val} {"settle -1 (never settled)" -1 "settle just below its validity bound 0" -1e-12 "settle NaN" NaN "settle nan (printf)" nan "settle Inf" Inf "settle text" never} {

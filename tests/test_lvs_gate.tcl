@@ -3,7 +3,7 @@
 # runs through the gate itself: layout/lib/checks.tcl ::tst::chk::netgen_lvs (the invocation of
 # the tiler, leafcheck and the planted faults: netgen -batch lvs with the kit's
 # sky130A_setup.tcl, -json) and its judge ::tst::chk::lvs_judge.
-#   tclsh tests/test_lvs_gate.tcl ?-fixtures DIR? ?-tiler CELL?
+#   tclsh tests/test_lvs_gate.tcl ?-fixtures DIR? ?-tiler "CELL ..."?
 # The leaf cell tst_predrv (mag/, Magic ext2spice lvs, tests/faults/lib.tcl magic_check) against
 # its xschem LVS netlist (xschem_lvs), in build/test_lvs/. Each case plants one mismatch into a
 # copy of the extracted layout netlist (what Magic would write for that layout fault; every
@@ -30,18 +30,35 @@
 #   layout netlist cut in half (no .ends)                                         FAIL(run, topology or pins
 #   the control's log with a json that is not JSON / empty / missing             FAIL(... json
 #   the control's log cut before its final result                                 FAIL(run: no final result
-# -tiler CELL (instead of the leaf cases; needs build/views/CELL, make tile): the tiler's LVS step
-# (compiler/tiler/build.tcl proc lvs, LVS view and R-C view with parasitics stripped, each vs
-# the xschem LVS netlist of CELL) on copies of the views in build/test_lvs/tiler/:
-#   tiler control      unplanted                                                both PASS, step passes
-#   tiler rcx only     one device of rcx/tst_predrv.spice 10 % wider (the R-C view only)
-#                      LVS view PASS, R-C view FAIL(property: w, step fails
+# -tiler "CELL ..." (instead of the leaf cases; needs build/views/CELL, make tile): the tiler's
+# LVS step, the real gate (compiler/tiler/build.tcl proc lvs: netgen of the LVS view and of the R-C
+# view with parasitics stripped, each vs the xschem LVS netlist of CELL, and the port order of
+# every view, proc pinorder) on damaged copies of the whole instance's views in
+# build/test_lvs_tiler/CELL/. Each case names the step's three verdicts it wants; every verdict it
+# does not name must pass (the damage fails its own term alone). L = the lane count, k = L-1:
+#   control        unplanted                                               step PASS
+#   w/l up/dn out  the lone device's W (L) at (1 +- 1.5 x the kit's tolerance), on the grid:
+#                  LVS view FAIL(property: w (l) circuit1:, step FAIL
+#   w/l up/dn in   the same at (1 +- 0.5 x the tolerance): step PASS
+#                  The device (lone_device): a kit MOS in a Magic wrapper of one device line,
+#                  instantiated once in a cell that stands once in the instance, with no other
+#                  device of its model on the same nets in that cell, since netgen sums the W of
+#                  parallel devices (one finger of a 12-finger device 1.5 % wider passes); the
+#                  tolerances from the kit's netgen setup, the grid from the tech LEF
+#   port swaps     TXPk/TXNk and Dk/CKCM exchanged in the top .subckt line of the LVS view, of the
+#                  R-C view; TXPk/TXNk in the schematic's LVS netlist; Dk/CKCM in the Verilog
+#                  module header: netgen PASS (it matches top-level pins by name), pin order FAIL
+#                  naming the view and the two positions, step FAIL
+#   LEF            PIN TXNk dropped, an extra PIN: pin order FAIL (the pin set), step FAIL
+#   unreadable     the Verilog or LEF view missing, the module header garbled, a PIN without its
+#                  END, the R-C view without its top .subckt line: pin order FAIL, step FAIL
+#   rcx only       one device of rcx/tst_predrv.spice 10 % wider: R-C view FAIL(property: w, step FAIL
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests faults lib.tcl]
 namespace import ::tst::chk::slurp ::tst::chk::spit
 set opts [dict create -fixtures "" -tiler ""]
 foreach {k v} $argv {
-    if {![dict exists $opts $k]} { puts stderr "usage: test_lvs_gate.tcl ?-fixtures DIR? ?-tiler CELL?"; exit 2 }
+    if {![dict exists $opts $k]} { puts stderr "usage: test_lvs_gate.tcl ?-fixtures DIR? ?-tiler \"CELL ...\"?"; exit 2 }
     dict set opts $k $v
 }
 set t00 [clock milliseconds]
@@ -55,54 +72,225 @@ proc verdict {name what v want {re ""}} {
         [expr {$want eq "PASS" ? "PASS" : "FAIL($want: ...[expr {$re ne "" ? " $re" : ""}])"}] $v]
 }
 
-# --- -tiler CELL: the tiler's LVS step on copies of the views -----------------------------------
-if {[set tcell [dict get $opts -tiler]] ne ""} {
-    set d [file join $root build test_lvs_tiler]
-    file delete -force $d; file mkdir $d
-    set src [file join $root build views $tcell]
-    if {![file exists $src/$tcell.rcx.spice] || ![file exists $src/rcx/tst_predrv.spice]} { puts "FAIL  no views of $tcell in $src (make tile)"; exit 1 }
-    set ref [::tst::flt::xschem_lvs $d $tcell]
-    if {![file exists $ref] || ![file size $ref]} { puts "FAIL  xschem wrote no LVS netlist of $tcell ($d/xschem.log)"; exit 1 }
-    # the tiler's procs (library mode); its globals pointed at the copy: views, work, and a root
-    # whose build/net/ holds the reference
+# plants used by the -tiler cases (each file gets a first line saying it is a deliberate test bug)
+proc vswap {f a b} {
+    set t [slurp $f]
+    if {![regexp -indices {\mmodule\s+\S+\s*#\s*\([^()]*\)\s*\(([^()]*)\)} $t - pi]} { error "no module header in $f" }
+    set pl [string range $t {*}$pi]
+    set np [regsub -all "\\m$a\\M" [regsub -all "\\m$b\\M" $pl "@B@"] $b]
+    set np [string map [list @B@ $a] $np]
+    spit $f "// deliberate test bug (tests/test_lvs_gate.tcl): ports $a and $b exchanged in the module header\n[string replace $t {*}$pi $np]"
+}
+proc lefdrop {f pin} {
+    set t [slurp $f]
+    if {![regsub "\\n\\s*PIN $pin\\n.*?\\n\\s*END $pin\\n" $t "\n" n]} { error "no PIN $pin in $f" }
+    spit $f "# deliberate test bug (tests/test_lvs_gate.tcl): PIN $pin dropped\n$n"
+}
+proc lefextra {f} {
+    set t [slurp $f]
+    if {![regsub {\n(\s*)OBS\n} $t "\n  PIN EXTRA\n    DIRECTION INPUT ;\n    PORT\n      LAYER met1 ;\n        RECT 0.000 0.000 0.460 0.460 ;\n    END\n  END EXTRA\n\\1OBS\n" n]} { error "no OBS in $f" }
+    spit $f "# deliberate test bug (tests/test_lvs_gate.tcl): an extra PIN EXTRA\n$n"
+}
+proc vgarble {f} {
+    set t [slurp $f]
+    if {![regsub {\n\);\n} $t "\n;\n" n]} { error "no ');' line in $f" }
+    spit $f "// deliberate test bug (tests/test_lvs_gate.tcl): the module header's closing parenthesis dropped\n$n"
+}
+proc lefnoend {f pin} {
+    set t [slurp $f]
+    if {![regsub "\n\\s*END $pin\n" $t "\n" n]} { error "no END $pin in $f" }
+    spit $f "# deliberate test bug (tests/test_lvs_gate.tcl): END $pin dropped\n$n"
+}
+proc nosubckt {f cell} {
+    set t [slurp $f]
+    if {![regsub -line "^\\.subckt $cell .*\n" $t "" n]} { error "no .subckt $cell line in $f" }
+    spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): the .subckt $cell line dropped\n$n"
+}
+proc rcxwide {f} {
+    set t [slurp $f]
+    if {![regexp -line -indices {^X\S+ } $t xi] || ![regexp -start [lindex $xi 0] -indices {\mw=([0-9.]+)} $t - wi]} { error "no device w in $f" }
+    set w [string range $t {*}$wi]
+    spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): one device 10 % wider in a copy of the R-C view\n[string replace $t {*}$wi [format %.3f [expr {$w*1.10}]]]"
+}
+
+# --- -tiler CELLS: the tiler's LVS step on damaged copies of whole instances ----------------------
+if {[set tcells [dict get $opts -tiler]] ne ""} {
     set keep $root
     set ::tst_build_lib 1
     source [file join $root compiler tiler build.tcl]
     source [file join $keep compiler tiler spice.tcl]
-    set cell $tcell
-    foreach {c what} {control "unplanted" rcxonly "one device of rcx/tst_predrv.spice 10 % wider (R-C view only)"} {
-        set cd $d/$c
-        file mkdir $cd/views $cd/work $cd/root/build/net
-        foreach f [glob -directory $src *] { if {[file tail $f] ne "gds"} { file copy $f $cd/views/ } }
-        file copy $ref $cd/root/build/net/
-        if {$c eq "rcxonly"} {
-            set f $cd/views/rcx/tst_predrv.spice
-            set t [slurp $f]
-            if {![regexp -line -indices {^X\S+ } $t xi] || ![regexp -start [lindex $xi 0] -indices {\mw=([0-9.]+)} $t - wi]} { puts "FAIL  no device w in $f"; exit 1 }
-            set w [string range $t {*}$wi]
-            spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): one device 10 % wider in a copy of the R-C view\n[string replace $t {*}$wi [format %.3f [expr {$w*1.10}]]]"
-            append what " ([string range $t [lindex $xi 0] [lindex $xi 1]]w $w -> [format %.3f [expr {$w*1.10}]])"
+    set root $keep
+    if {[catch {::tst::chk::mfg_grid} grid]} { puts "FAIL  $grid"; exit 1 }
+    # The device whose W and L are damaged: a kit MOS that stands alone, i.e. a Magic device
+    # wrapper of one device line, instantiated once in a cell that stands once in the instance,
+    # with no other single-device wrapper of the same model in that cell on the same drain/source
+    # pair, gate and bulk (netgen merges parallel devices and compares their summed W: one finger
+    # of a 12-finger device 1.5 % wider passes). -> {wrapper parent inst model w l nets} or an error
+    proc lone_device {f top} {
+        set S [dict create]
+        foreach s [::tst::sp::parse [::tst::sp::readinc $f]] { dict set S [lindex $s 0] [lrange $s 1 2] }
+        if {![dict exists $S $top]} { error "no .subckt $top in $f" }
+        # X lines of a body -> {inst subckt nodes}
+        set xs {{body} {
+            set o {}
+            foreach l $body { if {[string match -nocase x* $l]} { set nd [::tst::sp::nodes $l]; lappend o [list [lindex $l 0] [lindex $l [llength $nd]+1] $nd] } }
+            return $o
+        }}
+        # multiplicity of every subckt in the instance
+        set mult [dict create $top 1]; set todo [list $top]
+        while {[llength $todo]} {
+            set c [lindex $todo 0]; set todo [lrange $todo 1 end]
+            foreach x [apply $xs [lindex [dict get $S $c] 1]] {
+                set sc [lindex $x 1]
+                if {![dict exists $S $sc]} continue
+                dict incr mult $sc [dict get $mult $c]
+                if {$sc ni $todo} { lappend todo $sc }
+            }
         }
-        set views $cd/views; set work $cd/work; set root $cd/root
-        set step [lvs]
-        set root $keep
-        set v1 [::tst::chk::lvs_judge $work/lvs.log $work/lvs.json]
-        set v2 [::tst::chk::lvs_judge $work/lvs_rcx.log $work/lvs_rcx.json]
-        if {$c eq "control"} {
-            verdict "tiler" "$what: LVS view" $v1 PASS
-            verdict "tiler" "$what: R-C view" $v2 PASS
-            verdict "tiler" "$what: LVS step" [expr {$step ? "PASS" : "FAIL(step: lvs returned 0)"}] PASS
-        } else {
-            verdict "tiler" "$what: LVS view" $v1 PASS
-            verdict "tiler" "$what: R-C view" $v2 property {\mw circuit1: }
-            verdict "tiler" "$what: LVS step" [expr {$step ? "PASS" : "FAIL(step: lvs returned 0)"}] step
+        # single-device MOS wrappers: {model nets-by-port-index w l}
+        set wr [dict create]
+        dict for {nm pb} $S {
+            lassign $pb ports body
+            if {[llength $body] != 1 || ![string match -nocase x* [lindex $body 0]]} continue
+            set l [lindex $body 0]; set nd [::tst::sp::nodes $l]
+            set model [lindex $l [llength $nd]+1]
+            if {![regexp {^sky130_fd_pr__[np]fet_} $model] || [llength $nd] != 4} continue
+            if {![regexp {\mw=([0-9.]+)} $l -> w] || ![regexp {\ml=([0-9.]+)} $l -> ll]} continue
+            set P [regexp -all -inline {\S+} $ports]
+            dict set wr $nm [list $model [lmap n $nd { lsearch -exact $P $n }] $w $ll]
+        }
+        # a device's nets in its parent: {{d s sorted} g b}
+        set netsof {{wrx x} {
+            lassign $wrx - idx; lassign $idx d g s b
+            set nd [lindex $x 2]
+            list [lsort [list [lindex $nd $d] [lindex $nd $s]]] [lindex $nd $g] [lindex $nd $b]
+        }}
+        foreach parent [lsort [dict keys $S]] {
+            if {![dict exists $mult $parent] || [dict get $mult $parent] != 1} continue
+            set X [apply $xs [lindex [dict get $S $parent] 1]]
+            foreach x $X {
+                set sc [lindex $x 1]
+                if {![dict exists $wr $sc] || [dict get $mult $sc] != 1} continue
+                set me [apply $netsof [dict get $wr $sc] $x]
+                set par 0
+                foreach y $X {
+                    if {$y eq $x || ![dict exists $wr [lindex $y 1]] || [lindex [dict get $wr [lindex $y 1]] 0] ne [lindex [dict get $wr $sc] 0]} continue
+                    if {[apply $netsof [dict get $wr [lindex $y 1]] $y] eq $me} { set par 1; break }
+                }
+                if {$par} continue
+                lassign [dict get $wr $sc] model - w ll
+                return [list $sc $parent [lindex $x 0] $model $w $ll $me]
+            }
+        }
+        error "no kit MOS of $top stands alone (every one is parallel to another or repeated)"
+    }
+    # netgen's delta (netcmp.c, PropertyCheckMismatch): 2|a-b|/(a+b)
+    proc delta {a b} { expr {2.0*abs($a-$b) / ($a+$b)} }
+    # v0 x (1 + k x tol) on the grid; checked to be past (k > 1) or inside (k < 1) the tolerance
+    proc scaled {v0 k tol} {
+        global grid
+        set v [expr {round($v0 * (1 + $k*$tol) / $grid) * $grid}]
+        set dl [delta $v $v0]
+        if {abs($k) > 1 ? $dl <= $tol : ($dl >= $tol || $v == $v0)} { error "$v0 x (1 + $k x $tol) on the $grid um grid is $v: delta $dl does not fall where wanted" }
+        format %.3f $v
+    }
+    proc swapline {f cell a b} {
+        set t [slurp $f]
+        if {![regexp -line -indices "^\\.subckt $cell \[^\\n\]*\$" $t li]} { error "no .subckt $cell line in $f" }
+        set ln [string range $t {*}$li]
+        set nl [join [lmap w [split $ln] { expr {$w eq $a ? $b : $w eq $b ? $a : $w} }]]
+        if {$nl eq $ln} { error "$a / $b not in the .subckt line of $f" }
+        spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): ports $a and $b exchanged in the .subckt line\n[string replace $t {*}$li $nl]"
+    }
+    proc setprop {f p v} {
+        set t [slurp $f]
+        if {![regsub "\\m$p=\[0-9.\]+" $t "$p=$v" n]} { error "no $p= in $f" }
+        spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): the device's $p set to $v\n$n"
+    }
+    foreach tcell $tcells {
+        if {![regexp {_l(\d+)$} $tcell -> nl]} { puts "FAIL  -tiler $tcell: not an instance name"; incr nfail; continue }
+        set k [expr {$nl - 1}]
+        set d [file join $root build test_lvs_tiler $tcell]
+        file delete -force $d; file mkdir $d
+        set src [file join $root build views $tcell]
+        if {![file exists $src/$tcell.rcx.spice] || ![file exists $src/rcx/tst_predrv.spice]} { puts "FAIL  no views of $tcell in $src (make tile)"; incr nfail; continue }
+        set ref [::tst::flt::xschem_lvs $d $tcell]
+        if {![file exists $ref] || ![file size $ref]} { puts "FAIL  xschem wrote no LVS netlist of $tcell ($d/xschem.log)"; incr nfail; continue }
+        if {[catch {lone_device $src/$tcell.lvs.spice $tcell} dev]} { puts "FAIL  $tcell: $dev"; incr nfail; continue }
+        lassign $dev wrap parent inst model w0 l0 nets
+        foreach p {w l} { if {[catch {::tst::chk::netgen_tol $model $p} tol($p)]} { puts "FAIL  $tol($p)"; exit 1 } }
+        puts "note  $tcell: W and L damaged on $inst of $parent ($wrap: one $model w=$w0 l=$l0, nets d/s [lindex $nets 0] g [lindex $nets 1] b [lindex $nets 2]): $parent stands once in $tcell and no other $model of it is on the same nets, so netgen compares this device's W alone (it sums the W of parallel devices); kit tolerance w $tol(w), l $tol(l), grid $grid um"
+        set wf "views/lvs/$wrap.spice"
+        set cases {}
+        foreach p {w l} v0 [list $w0 $l0] {
+            foreach {kk want} {1.5 FAIL -1.5 FAIL 0.5 PASS -0.5 PASS} {
+                set v [scaled $v0 $kk $tol($p)]
+                lappend cases ${p}[expr {$kk > 0 ? "up" : "dn"}][expr {abs($kk) > 1 ? "out" : "in"}] \
+                    "$inst ($wrap) $p $v0 -> $v ([format %+.1f $kk] x the kit's $p tolerance [expr {100*$tol($p)}] %: netgen delta [format %.3f [expr {100*[delta $v $v0]}]] %)" \
+                    [list setprop $wf $p $v] [expr {$want eq "FAIL" ? [list lvs "property" lvsre "\\m$p circuit1: " step FAIL] : {step PASS}}]
+            }
+        }
+        lappend cases \
+            txlvs "TXP$k and TXN$k exchanged in the top .subckt line of the LVS view" [list swapline views/$tcell.lvs.spice $tcell TXP$k TXN$k] \
+                [list po "^LVS view .*position [expr {$nl+4+2*$k}] is TXN$k and position [expr {$nl+5+2*$k}] is TXP$k" step FAIL] \
+            dcklvs "D$k and CKCM exchanged in the top .subckt line of the LVS view" [list swapline views/$tcell.lvs.spice $tcell D$k CKCM] \
+                [list po "^LVS view .*position 3 is D$k and position [expr {4+$k}] is CKCM" step FAIL] \
+            txrcx "TXP$k and TXN$k exchanged in the top .subckt line of the R-C view" [list swapline views/$tcell.rcx.spice $tcell TXP$k TXN$k] \
+                [list po "^R-C view .*position [expr {$nl+4+2*$k}] is TXN$k" step FAIL] \
+            dckrcx "D$k and CKCM exchanged in the top .subckt line of the R-C view" [list swapline views/$tcell.rcx.spice $tcell D$k CKCM] \
+                [list po "^R-C view .*position 3 is D$k and position [expr {4+$k}] is CKCM" step FAIL] \
+            txsch "TXP$k and TXN$k exchanged in the top .subckt line of the schematic's LVS netlist" [list swapline root/build/net/[file tail $ref] $tcell TXP$k TXN$k] \
+                [list po "^schematic .*position [expr {$nl+4+2*$k}] is TXN$k" step FAIL] \
+            dckv "D$k and CKCM exchanged in the Verilog module header" [list vswap views/$tcell.v D$k CKCM] \
+                [list po "^Verilog view .*position 3 is D$k and position [expr {4+$k}] is CKCM" step FAIL] \
+            lefmiss "the LEF without PIN TXN$k" [list lefdrop views/$tcell.lef TXN$k] [list po "^LEF view .*lacks TXN$k" step FAIL] \
+            lefextra "the LEF with an extra PIN EXTRA" [list lefextra views/$tcell.lef] [list po "^LEF view .*has EXTRA" step FAIL] \
+            vnone "the Verilog view missing" [list file delete views/$tcell.v] [list po "^Verilog view: $tcell.v: missing" step FAIL] \
+            lefnone "the LEF view missing" [list file delete views/$tcell.lef] [list po "^LEF view: $tcell.lef: missing" step FAIL] \
+            vgarbled "the Verilog module header without its closing parenthesis" [list vgarble views/$tcell.v] [list po "^Verilog view: .*no port list it can read" step FAIL] \
+            lefgarbled "the LEF's PIN TXP$k without its END" [list lefnoend views/$tcell.lef TXP$k] [list po "^LEF view: .*PIN TXP$k has no END" step FAIL] \
+            rcxnosub "the R-C view without its top .subckt line" [list nosubckt views/$tcell.rcx.spice $tcell] \
+                [list rcx "run|topology|pins" po "^R-C view: .*no .subckt $tcell line" step FAIL] \
+            rcxonly "one device of rcx/tst_predrv.spice 10 % wider (the R-C view only)" [list rcxwide views/rcx/tst_predrv.spice] \
+                [list rcx property rcxre {\mw circuit1: } step FAIL]
+        set cases [linsert $cases 0 control "unplanted" {} {step PASS}]
+        foreach {c what plant want} $cases {
+            set cd $d/$c
+            file mkdir $cd/views $cd/work $cd/root/build/net
+            foreach f [glob -directory $src *] { if {[file tail $f] ne "gds"} { file copy $f $cd/views/ } }
+            file copy $ref $cd/root/build/net/
+            if {[llength $plant]} {
+                set here [pwd]; cd $cd
+                if {[catch {{*}$plant} e]} { cd $here; puts "FAIL  $tcell $c: plant: $e"; incr nfail; continue }
+                cd $here
+            }
+            set views $cd/views; set work $cd/work; set root $cd/root; set cell $tcell
+            unset -nocomplain ::lvs_last
+            if {[catch {lvs} step]} { set step 0; set ::lvs_last [dict create lvs "FAIL(run: $step)" rcx "FAIL(run: $step)" pinorder [list "step: $step"]] }
+            set root $keep
+            set L $::lvs_last
+            set po [dict get $L pinorder]
+            # every term the case does not name must pass: the damage fails its own term alone
+            set exp [dict merge {lvs PASS rcx PASS po "" step PASS} $want]
+            set ok 1; set why {}
+            foreach t {lvs rcx} {
+                set v [dict get $L $t]; set e [dict get $exp $t]
+                set re [expr {[dict exists $exp ${t}re] ? [dict get $exp ${t}re] : ""}]
+                if {$e eq "PASS" ? $v ne "PASS" : !([regexp "^FAIL\\(($e):" $v] && [regexp -- $re $v])} { set ok 0; lappend why "$t: $v (want $e)" }
+            }
+            set pe [dict get $exp po]
+            if {$pe eq "" ? [llength $po] : !([llength $po] == 1 && [regexp -- $pe [lindex $po 0]])} { set ok 0; lappend why "pin order: [expr {[llength $po] ? [join $po { | }] : "PASS"}] (want [expr {$pe eq "" ? "PASS" : $pe}])" }
+            set sv [expr {$step ? "PASS" : "FAIL"}]
+            if {$sv ne [dict get $exp step]} { set ok 0; lappend why "step $sv (want [dict get $exp step])" }
+            if {$ok} { incr nok } else { incr nfail }
+            puts [format "%-5s %-22s %s\n      step %s; LVS view %s; R-C view %s; pin order %s%s" [expr {$ok ? "ok" : "FAIL"}] "$tcell $c" $what $sv \
+                [dict get $L lvs] [dict get $L rcx] [expr {[llength $po] ? [join $po { | }] : "PASS"}] [expr {$ok ? "" : "\n      WRONG: [join $why {; }]"}]]
         }
     }
-    puts [format "test_lvs_gate -tiler %s: %.1f s" $tcell [expr {([clock milliseconds]-$t00)/1e3}]]
+    puts [format "test_lvs_gate -tiler %s: %.1f s" $tcells [expr {([clock milliseconds]-$t00)/1e3}]]
     puts "test_lvs_gate: $nok passed, $nfail failed"
     exit [expr {$nfail > 0}]
 }
-
 set cell tst_predrv
 set d [file join $root build test_lvs]
 file delete -force $d; file mkdir $d
@@ -132,15 +320,11 @@ if {$one eq "" || [llength $internal] < 2 || [llength $ports] < 3} { puts "FAIL 
 set dev [lindex $one 0]; set model [lindex $one 5]
 
 # the kit's w and l tolerances of this model (netgen setup file, the section that lists the model)
-set setup [slurp [file join $::tst::flt::tech netgen sky130A_setup.tcl]]
 foreach p {w l} {
-    set tol($p) ""
-    regexp "lappend devices $model\\n.*?tolerance \[^\\n\]*\\{$p (\[0-9.\]+)\\}" $setup -> tol($p)
-    if {![string is double -strict $tol($p)]} { puts "FAIL  no $p tolerance for $model in the kit's netgen setup"; exit 1 }
+    if {[catch {::tst::chk::netgen_tol $model $p} tol($p)]} { puts "FAIL  $tol($p)"; exit 1 }
 }
 # the kit's manufacturing grid (um): what a layout can draw a w or l on
-set tlef [file join [file dirname $::tst::flt::tech] libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-if {![file exists $tlef] || ![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} [slurp $tlef] -> grid]} { puts "FAIL  no MANUFACTURINGGRID in $tlef"; exit 1 }
+if {[catch {::tst::chk::mfg_grid} grid]} { puts "FAIL  $grid"; exit 1 }
 set gnm [expr {round($grid*1000)}]
 # netgen's delta (netcmp.c PropertyCheckMismatch): 2|a-b|/(a+b); a mismatch when delta > tolerance
 proc delta {a b} { expr {2.0*abs($a-$b) / ($a+$b)} }

@@ -2,6 +2,7 @@
 # transmitter. The same template is run by CACE and, after placeholder
 # substitution by bench/run.tcl, by plain ngspice.
 source [file join [file dirname [info script]] prbs7.tcl]
+source [file join [file dirname [info script]] .. .. compiler lib ports.tcl]
 if {[info commands ::tst::spec::row] eq ""} { source [file join [file dirname [info script]] .. .. spec spec.tcl] }
 namespace eval ::tst::bench {
     # Bench load and stimulus constants; reasons in docs/milestone1.md.
@@ -57,12 +58,8 @@ proc ::tst::bench::nbits {form} {
     return $nbits_window
 }
 
-proc ::tst::bench::dut_ports {l} {
-    set p {VDD VSS CKCM}
-    for {set i 0} {$i < $l} {incr i} { lappend p D$i }
-    for {set i 0} {$i < $l} {incr i} { lappend p TXP$i TXN$i }
-    return $p
-}
+# the DUT line's port order: the top cell's (compiler/lib/ports.tcl)
+proc ::tst::bench::dut_ports {l} { ::tst::ports::top $l }
 
 # Net each DUT port connects to in the bench (VSS is ground).
 proc ::tst::bench::port_net {p} {

@@ -3,6 +3,7 @@
 namespace eval ::tst::cells {
     variable xdir [file join $::tst::ng::root xschem]
 }
+source [file join [file dirname [info script]] .. lib ports.tcl]
 proc ::tst::cells::S {k} { ::tst::size::get $k }
 
 # --- primitive helpers (expanded flat into the calling cell) ---------------
@@ -215,13 +216,10 @@ proc ::tst::cells::lane {n} {
     ::tst::sch::finish $::tst::cells::xdir
 }
 
-# --- top: tst_tx_s<N>_l<L>; ports VDD VSS CKCM D0.. TXP0 TXN0 .. -------------------
+# --- top: tst_tx_s<N>_l<L>; ports in the order of ::tst::ports::top (compiler/lib/ports.tcl) ----
 proc ::tst::cells::top {n l} {
     set name tst_tx_s${n}_l$l
-    set ports {{VDD inout} {VSS inout} {CKCM in}}
-    for {set i 0} {$i < $l} {incr i} { lappend ports [list D$i in] }
-    for {set i 0} {$i < $l} {incr i} { lappend ports [list TXP$i inout] [list TXN$i inout] }
-    ::tst::sch::begin $name $ports
+    ::tst::sch::begin $name [::tst::ports::dirs $l]
     ::tst::sch::sub XB tst_bias {VDD VDD VSS VSS VPON VPON VBREF VBREF}
     ::tst::sch::sub XR tst_vcmref {VDD VDD VSS VSS VCMREF VCMREF}
     ::tst::sch::sub XNO tst_nonov {VDD VDD VSS VSS CK CKCM PH1 PH1 PH1B PH1B PH2 PH2 PH2B PH2B}

@@ -22,9 +22,10 @@
 #     band above the shared row: one metal2 track per shared net.
 #     lanes at y0 + k*pitch, same orientation; in each lane's channel one metal3 vertical per
 #       shared net (and VPON) from its band track up to the last lane, via2 onto the stub/bus.
-#   Top ports (fixed order): VDD VSS CKCM D0..D<L-1> TXP0 TXN0 .. (labels, port numbers).
+#   Top ports: labels with port numbers in the order of ::tst::ports::top (compiler/lib/ports.tcl).
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root layout lib draw.tcl]
+source [file join $root compiler lib ports.tcl]
 namespace eval ::tiler {
     variable geo [dict create]
 }
@@ -525,7 +526,7 @@ foreach net $snets {
     hwire metal2 [expr {[lindex $xs 0]-0.3}] [expr {[lindex $xs end]+0.3}] $ty($net) $tw
 }
 
-# ---- top ports, fixed order
+# ---- top ports, numbered by their position in ::tst::ports::top
 # D<k> and CKCM are pinned at the cell edge on metal4: CKCM rises from its metal2 line on a
 # via2+via3 stack (a spot clear of the cell's metal3) and runs down to y = 0; D<k> rises by via3
 # from the D net's own metal3 riser in the predrv and runs left to x = 0
@@ -535,9 +536,8 @@ foreach net $snets {
 # VDD 1, VSS 2 on the left straps: Magic keeps a metal3 label on plain metal3 only (over the
 # via2/via3 arrays it shrank to a 0.1 um strip, the LEF pin with it), so each strap is labelled
 # on every plain stretch between its via rows (one port, several LEF rects)
-set pn 0
 foreach net {VDD VSS} use {power ground} {
-    incr pn
+    set pn [::tst::ports::index $net $L]
     lassign $sx(L,$net) a b
     set busy {}
     lappend busy [list [dict get $RY $net] [expr {[dict get $RY $net]+$RW}]]
@@ -560,14 +560,14 @@ lassign [dict get $fl CK] px py
 set x [expr {$xn + $px}]
 stack24 $x $py
 vwire metal4 0 [expr {$py+0.225}] $x 0.45
-lport CKCM metal4 [list [expr {$x-0.225}] 0 [expr {$x+0.225}] 0.46] [incr pn] signal input
+lport CKCM metal4 [list [expr {$x-0.225}] 0 [expr {$x+0.225}] 0.46] [::tst::ports::index CKCM $L] signal input
 lassign $dspot px py
 for {set k 0} {$k < $L} {incr k} {
     set x [expr {$xl + $px}]; set y [expr {$ybase + $k*$lp + $py}]
     foreach l {metal3 metal4} { rect $l [expr {$x-0.225}] [expr {$y-0.225}] [expr {$x+0.225}] [expr {$y+0.225}] }
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
     hwire metal4 0 [expr {$x+0.225}] $y 0.45
-    lport D$k metal4 [list 0 [expr {$y-0.225}] 0.46 [expr {$y+0.225}]] [incr pn] signal input
+    lport D$k metal4 [list 0 [expr {$y-0.225}] 0.46 [expr {$y+0.225}]] [::tst::ports::index D$k $L] signal input
 }
 for {set k 0} {$k < $L} {incr k} {
     set y0 [expr {$ybase + $k*$lp}]
@@ -576,7 +576,7 @@ for {set k 0} {$k < $L} {incr k} {
         # the lane bus runs on to the lane's right end (through the cmfb): extend it on metal2
         # to the cell's right edge (under the metal3 straps, clear of the rails) and pin it there
         rect metal2 [expr {$xl+$laneW-0.5}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]
-        incr pn
+        set pn [::tst::ports::index $net$k $L]
         lport $net$k metal2 [list [expr {$totW-0.46}] [expr {$y0+$y-$hw}] $totW [expr {$y0+$y+$hw}]] $pn signal output
         # the metal5 line likewise (second shape of the same port)
         set y5 [expr {$y0 + [dict get $lines $net y]}]; set h5 [expr {[dict get $lines $net w]/2.0}]

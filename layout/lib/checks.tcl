@@ -5,6 +5,14 @@
 #   ::tst::chk::netgen_lvs lay ref cell log out   netgen LVS with the kit setup -> lvs_judge
 #   ::tst::chk::lvs_judge log json      netgen result -> PASS or FAIL(kind: reason)
 #   ::tst::chk::magic_drc txt           Magic DRC lines (RESULT drc / why / cellbox) -> dict {count N why {rule n} problem TEXT}
+#   ::tst::chk::netgen_tol model p      the kit netgen setup's tolerance of property p (w, l) of a device model
+#   ::tst::chk::subckt_ports f cell     ordered ports of the .subckt line of cell in SPICE file f
+#   ::tst::chk::verilog_ports f module  ordered ports of a Verilog module header
+#   ::tst::chk::lef_pins f macro        the PIN names of a LEF macro (in file order)
+#   ::tst::chk::lef_size f macro        the SIZE of a LEF macro {w h} (um)
+#   ::tst::chk::mfg_grid                the kit's manufacturing grid (um, tech LEF MANUFACTURINGGRID)
+#   (the three readers raise an error naming the file and what is wrong: missing, no such
+#   subckt / module / macro, two of them, a garbled header)
 namespace eval ::tst::chk { namespace export slurp spit lyrdb_cats netgen_lvs lvs_judge magic_drc }
 # tcllib json: the netgen json must parse before it is read (lvs_judge)
 package require json
@@ -196,4 +204,96 @@ proc ::tst::chk::magic_drc {txt} {
     }
     if {$problem ne ""} { set n -1 }
     return [dict create count $n why $why problem $problem]
+}
+
+# The kit's netgen setup (the file ::tst::chk::netgen_lvs passes to netgen): the tolerance of
+# property p of device model, from the section that lists the model (`lappend devices MODEL`
+# ... `property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}`); an error when there is none.
+proc ::tst::chk::netgen_setup {} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return $pdk/sky130A/libs.tech/netgen/sky130A_setup.tcl
+}
+proc ::tst::chk::netgen_tol {model p} {
+    set f [netgen_setup]
+    if {![file readable $f]} { error "no netgen setup file $f" }
+    set tol ""
+    regexp "lappend devices $model\\n.*?tolerance \[^\\n\]*\\{$p (\[0-9.\]+)\\}" [slurp $f] -> tol
+    if {![string is double -strict $tol]} { error "no $p tolerance for $model in the kit's netgen setup ($f)" }
+    return $tol
+}
+
+# Ordered port list of the `.subckt <cell>` line (with its `+` continuation lines) of SPICE file f.
+proc ::tst::chk::subckt_ports {f cell} {
+    if {![file isfile $f]} { error "[file tail $f]: missing" }
+    set L [split [slurp $f] \n]
+    set hits [lsearch -all -regexp $L "^\\s*\\.subckt\\s+[string map {. \\.} $cell](\\s|\$)"]
+    if {![llength $hits]} { error "[file tail $f]: no .subckt $cell line" }
+    if {[llength $hits] > 1} { error "[file tail $f]: [llength $hits] .subckt $cell lines" }
+    set i [lindex $hits 0]
+    set w [lrange [regexp -all -inline {\S+} [lindex $L $i]] 2 end]
+    while {[regexp {^\s*\+(.*)$} [lindex $L [incr i]] -> more]} { lappend w {*}[regexp -all -inline {\S+} $more] }
+    # parameters (name=value) are not ports
+    set p [lmap x $w { expr {[string first = $x] >= 0 ? [continue] : $x} }]
+    if {![llength $p]} { error "[file tail $f]: .subckt $cell has no ports" }
+    return $p
+}
+
+# Ordered ports of `module <name> [#( ... )] ( ports );` in Verilog file f (comments dropped;
+# an ANSI header's directions and types are dropped, the last word of each entry is the port).
+proc ::tst::chk::verilog_ports {f name} {
+    if {![file isfile $f]} { error "[file tail $f]: missing" }
+    set t [regsub -all {/\*.*?\*/} [slurp $f] " "]
+    set t [regsub -all -line {//.*$} $t ""]
+    set n [regexp -all "\\mmodule\\s+$name\\M" $t]
+    if {!$n} { error "[file tail $f]: no module $name" }
+    if {$n > 1} { error "[file tail $f]: $n modules $name" }
+    if {![regexp "\\mmodule\\s+$name\\s*(?:#\\s*\\((?:\[^()\]|\\(\[^()\]*\\))*\\)\\s*)?\\((\[^()\]*)\\)\\s*;" $t -> pl]} {
+        error "[file tail $f]: module $name has no port list it can read (module NAME #(...) (ports);)"
+    }
+    set p {}
+    foreach e [split $pl ,] {
+        set w [regexp -all -inline {\S+} $e]
+        if {![llength $w] || ![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} [lindex $w end]]} { error "[file tail $f]: module $name: garbled port entry '[string trim $e]'" }
+        lappend p [lindex $w end]
+    }
+    return $p
+}
+
+# PIN names of `MACRO <macro>` ... `END <macro>` in LEF file f, in file order.
+proc ::tst::chk::lef_pins {f macro} {
+    if {![file isfile $f]} { error "[file tail $f]: missing" }
+    set t [slurp $f]
+    set n [regexp -all -line "^\\s*MACRO\\s+$macro\\s*\$" $t]
+    if {!$n} { error "[file tail $f]: no MACRO $macro" }
+    if {$n > 1} { error "[file tail $f]: $n MACRO $macro" }
+    if {![regexp -line -indices "^\\s*MACRO\\s+$macro\\s*\$" $t mi] || ![regexp -line -indices "^\\s*END\\s+$macro\\s*\$" $t ei] || [lindex $ei 0] < [lindex $mi 1]} {
+        error "[file tail $f]: MACRO $macro has no END $macro"
+    }
+    set body [string range $t [lindex $mi 1] [lindex $ei 0]]
+    set p {}
+    foreach {- pin} [regexp -all -line -inline {^\s*PIN\s+(\S+)\s*$} $body] {
+        if {![regexp -line "^\\s*END\\s+[string map {[ \\[ ] \\]} $pin]\\s*\$" $body]} { error "[file tail $f]: PIN $pin has no END $pin" }
+        lappend p $pin
+    }
+    if {![llength $p]} { error "[file tail $f]: MACRO $macro has no PIN" }
+    return $p
+}
+
+# SIZE w BY h of MACRO macro in LEF file f -> {w h} (um)
+proc ::tst::chk::lef_size {f macro} {
+    lef_pins $f $macro
+    set t [slurp $f]
+    regexp -line -indices "^\\s*MACRO\\s+$macro\\s*\$" $t mi
+    set body [string range $t [lindex $mi 1] end]
+    if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$} $body -> w h]} { error "[file tail $f]: MACRO $macro has no SIZE w BY h" }
+    list $w $h
+}
+
+# The kit's manufacturing grid (um): what a layout can draw a coordinate on (the standard cells'
+# tech LEF, MANUFACTURINGGRID)
+proc ::tst::chk::mfg_grid {} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set tlef $pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    if {![file exists $tlef] || ![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} [slurp $tlef] -> grid]} { error "no MANUFACTURINGGRID in $tlef" }
+    return $grid
 }

@@ -6,6 +6,8 @@
 # VDD drops. Fails on any mismatch or if iverilog/vvp reports an error.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source layout/lib/checks.tcl
+source compiler/lib/ports.tcl
 set cells $argv
 if {![llength $cells]} {
     foreach d [lsort [glob -nocomplain -type d build/views/tst_tx_s*_l*]] { if {[file exists $d/[file tail $d].v]} { lappend cells [file tail $d] } }
@@ -18,11 +20,10 @@ foreach cell $cells {
     set v build/views/$cell/$cell.v
     set fh [open $v]; set src [read $fh]; close $fh
     if {![regexp {DELAY_PS = (\d+)} $src -> d]} { puts "FAIL $cell: no DELAY_PS"; incr bad; continue }
-    # port order must be VDD VSS CKCM D0.. TXP0 TXN0 ..
-    set want {VDD VSS CKCM}; for {set k 0} {$k < $l} {incr k} { lappend want D$k }; for {set k 0} {$k < $l} {incr k} { lappend want TXP$k TXN$k }
-    regexp {\)\s*\(\s*([^)]*)\);} $src -> plist
-    set got [regexp -all -inline {[A-Z0-9]+} $plist]
-    if {$got ne $want} { puts "FAIL $cell: port order $got, want $want"; incr bad; continue }
+    # the port order of the one proc that owns it (the tiler's lvs step checks it too)
+    if {[catch {::tst::chk::verilog_ports $v $cell} got]} { puts "FAIL $cell: $got"; incr bad; continue }
+    set m [::tst::ports::differ [::tst::ports::top $l] $got "$cell.v port order"]
+    if {$m ne ""} { puts "FAIL $m"; incr bad; continue }
     set tb "`timescale 1ps/1ps\nmodule tb;\n  reg VDD, VSS, CKCM;\n  reg \[[expr {$l-1}]:0\] D;\n  wire \[[expr {$l-1}]:0\] P, N;\n  integer err = 0;\n"
     set conn ".VDD(VDD), .VSS(VSS), .CKCM(CKCM)"
     for {set k 0} {$k < $l} {incr k} { append conn ", .D$k\(D\[$k\])" }

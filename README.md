@@ -16,7 +16,9 @@ netlists, LEF, Verilog, datasheet skeleton).
     make          # deps (venv with cace under build/), schematics, netlists, layout and views of tst_tx_s4_l1
     make test     # CI: unit tests, the gates' negative tests (checker, sign-off exit codes),
                   # generated-file checks, leafcheck, layout of s4_l1/s4_l4/s2_l1/s16_l1
-                  # (DRC, LVS, structure, views), fill/density, schematic short form (tran + stb at
+                  # (DRC, LVS with the port order of every view, structure, views; the LVS step
+                  # on damaged copies of s4_l1 and s4_l4; lane and macro area read from each GDS
+                  # view by Magic and by KLayout), fill/density, schematic short form (tran + stb at
                   # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
                   # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4 at tt,
                   # every lane), the split bench against the single bench (R-C s4_l1 at
@@ -33,7 +35,11 @@ Other targets: `make oppoint` (re-characterise the kit, rewrite `spec/sizing.tcl
 `make cace [FORM=short]` (CACE run of the instance's datasheet on the schematic).
 Layout: `make layout` (redraw mag/ leaf cells), `make leafcheck` (per leaf cell: Magic
 drc(full), KLayout sky130A_mr.drc feol/beol/offgrid, netgen LVS, PNG in build/leaf/),
-`make tile drc lvs structure` (one instance), `make views` (view library in
+`make tile drc lvs structure` (one instance; `make lvs` runs netgen on the LVS view and on the
+R-C view with parasitics stripped, and fails when the top `.subckt` line of the schematic's, the
+LVS and the R-C netlist or the Verilog module lists the ports in another order than
+`::tst::ports::top`, or the LEF's pin set differs: netgen matches top-level pins by name, every
+user of the views by position), `make views` (view library in
 build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted faults),
 `make signoff` / `make signoff-short` (benches on the extracted views), `make bench-split` (the
 split transient bench against the single bench on both sign-off instances at the ci conditions).

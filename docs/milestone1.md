@@ -85,7 +85,7 @@ array, so they are sized for the largest instance the compiler builds (16 slices
 | cm_settle | <= 1.0 us | A lane whose CM never settles inside the analysis window reads -1 (bench/lib/analyse.tcl): the row's `valid {>= 0}` marks that as no measurement, which fails (it passed the checker as margin 1e-6 - (-1) until issue 12; CACE gets the bound as its minimum). The limit: hand (compiler/lib/oppoint.tcl `cmfb`): in PH2 each refresh cap C3 shares charge with its sense cap C1 while the continuous-time path holds VB, and half the tail-gate capacitance (Cp = 2/3 Cox W L N = 0.31 pF at N = 4) loads each side, so one 100 ns period leaves r = (C1 + Cp/2)/(C1 + Cp/2 + C3) of the error. From a start-up error of VDD/2 to the 10 mV band in 4 periods (0.4 of the limit: the first period is spent in PH1 before any refresh) needs r <= 0.324: C1 = 8 um, C3 = 17.1 um sides (paper: C3 >> C1, 1.5 pF / 75 fF). The VDD/2 divider must absorb C3's PH1 kick within a phase: tau = (R/2)(Ccc + 2 C3) = 9.4 ns with 2 x res_high_po_0p35 L = 6 um (144 uA). The first design (C1 = C3 = 11 um, 2 x 40 um divider) settled in 1.03 us at ff 125 C: r was ~0.6 and each PH1 kicked VCMREF by up to +0.6 V (tau ~85 ns). Paper (0.8 us) for comparison only. |
 | idd | <= 12 mA per lane | One VDD pin feeds every lane and the shared bias, so the row is the array total divided by the lane count, judged once per instance (not once per lane from the same number). 7 mA core + 1.1 mA divider + pre-driver ~1.5 mA + bias share 0.3 mA = 9.9 mA hand, +20 %. The shared row now takes 0.74 mA (bias OTA and VDD/2 divider sized for the largest array, above): 10.3 mA hand for a one-lane instance, inside the unchanged limit. |
 | dyncm | <= 150 mV p-p | TIA/EIA-644-A dynamic VOS. Hand: the output CM is V(CT) + 12.5 ohm * (I_P + I_N); a full overlap of the two sources adds 12.5 ohm * 7 mA = 87 mV, a full gap removes it, so the DL/DLB skew must be a small part of the hand-over time. Measured skew of ~60 ps (DLB late: its first inverter was 1/2 um at fan-out 5) gave +115/-70 mV; with 3/6 um the CM is 85 mV p-p at tt. |
-| area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2. Measured on the tiled layout as the lane row bounding box (predrv, 2 dummies, N slices, term, CMFB): 361.10 um x 54.4 um = 0.01964 mm2 for N = 4 (CMFB 65.3 um, termination 17.5 um wide after the C3/C4 and bus current-density changes). The shared row (bias, VDD/2, clock) is not part of a lane. |
+| area | <= 0.02 mm2 per lane | hand: 4 slices * 4 MIM plates (15 um)^2 + PMOS 2*80 um * 0.85 um + CMFB/term, x2.5 routing = 0.012 mm2. Read from the instance's GDS view (bench/area.tcl, Magic; KLayout agrees, tests/test_area.tcl, 2026-12-18): the lane cell's box (predrv, 2 dummies, N slices, term, CMFB, with the prBoundary 1.2 um past the row on both sides) is 361.10 um x 56.80 um = 0.02051 mm2 for N = 4, and the four lanes of tst_tx_s4_l4 stand at a 57.12 um pitch (0.02063 mm2 per lane): over the limit, on the unmet list. The shared row (bias, VDD/2, clock) is not part of a lane. |
 | mc_cm / mc_dcd / mc_swing | as vocm / <= 50 ps (5 % UI) / as swing (315..385 mV, worse data state) | same standards under mismatch; DCD of 5 % UI keeps the eye width limit. |
 | farend | information | with a 100 ohm far-end receiver the two terminations share the current: VOD = I * 25 ohm = 175 mV (hand). |
 | cm_gain / cm_ugf | information | printed beside the paper's 34.11 dB / 110 MHz (0.5 um) for comparison only. |

@@ -17,14 +17,32 @@ Views per instance, build/views/<cell>/ (every file < 50 KB, `make views-test`):
 | `<cell>.lvs.spice` | LVS netlist (ext2spice lvs, hierarchical); `.include`s `lvs/<subckt>.spice` |
 | `<cell>.rcx.spice` | R-C netlist (what bench/lib/dut.tcl reads for `-source rcx`): hierarchical extresist, each cell's subckt holds its own routing's R-C (leaf cells, lane, top); `.include`s `rcx/<subckt>.spice` by relative path; a body > 45 KB continues in `rcx/<subckt>.p<k>.spice` included inside the `.subckt`. R network reduced exactly (self loops, series, parallel; compiler/tiler/spice.tcl) |
 | `<cell>.lef` | `lef write -hide` (pins, obstruction); D<k>, CKCM on metal4 at the cell edge, TXP<k>/TXN<k> on metal2 + metal5 at the right edge |
-| `<cell>.v` | behavioural model, ports VDD VSS CKCM D0.. TXP0 TXN0 ..; DELAY_PS parameter (hand value 250 ps until the bench writes a measured `tpd`); outputs X unless VDD=1, VSS=0 |
-| `<cell>.md` | datasheet skeleton: parameters, operating point (spec/sizing.tcl), area (bbox), rail report; measured-spec include point `MEASURED-SPEC-TABLE` left for the bench/checker |
+| `<cell>.v` | behavioural model, ports in the order of `::tst::ports::top` (compiler/lib/ports.tcl: VDD VSS CKCM D0.. TXP0 TXN0 ..); DELAY_PS parameter (hand value 250 ps until the bench writes a measured `tpd`); outputs X unless VDD=1, VSS=0 |
+| `<cell>.md` | datasheet skeleton: parameters, operating point (spec/sizing.tcl), lane and macro area read from the GDS view just written (bench/area.tcl), rail report; measured-spec include point `MEASURED-SPEC-TABLE` left for the bench/checker |
 | `rails.txt` | rail report |
 | `gds/<cell>.gds` | layout stream: not a view, excluded from the size test |
 
 Build intermediates (raw extractions, .ext, logs, resolved/stripped netlists) stay in build/tile/<cell>/.
-`make lvs` checks the LVS view and the R-C view with parasitics stripped (plain R shorted, C
-dropped) against the schematic. `make views` also merges all built instances into
+`make lvs` (proc `lvs`) checks three things, and fails when any does not pass:
+* netgen (the kit's setup, `::tst::chk::netgen_lvs` + `lvs_judge`) of the LVS view against the
+  schematic's LVS netlist (build/net/<cell>_lvs.spice);
+* netgen of the R-C view with parasitics stripped (plain R shorted, C dropped) against it;
+* the port order (proc `pinorder`): the ordered ports of the top `.subckt` line of the schematic's
+  LVS netlist, of the LVS view and of the R-C view, and of the Verilog module, each against
+  `::tst::ports::top` (compiler/lib/ports.tcl, the one home of the order, which the schematic
+  generator, the tiler's port numbers, the Verilog writer and the benches' DUT line also use), and
+  the LEF's pin set. netgen matches top-level pins by name: with TXP0 and TXN0 exchanged in the
+  top `.subckt` line it reports "Cell pin lists are equivalent" and "Circuits match uniquely",
+  while every user of the views connects them by position. A `FAIL lvs <cell>:` line names the
+  view and the two positions that differ (`position 5 is TXN0 and position 6 is TXP0, where the
+  port order has TXP0 and TXN0`), or what the view lacks or cannot be read for.
+
+tests/test_lvs_gate.tcl -tiler (in make test on tst_tx_s4_l1 and tst_tx_s4_l4) runs this step on
+damaged copies of the whole instances: the W and L of a device netgen compares alone (XxMB_1 of
+tst_bias, w = 2 l = 1: its wrapper holds one device, tst_bias stands once, nothing parallel to
+it) at 1.5x the kit's 1 % tolerance above and below (fail, `property`) and at 0.5x (pass); ports
+exchanged in each view's top line (fail, netgen passing); a LEF pin dropped or added; the Verilog
+or LEF view missing or garbled; the R-C view alone damaged; the unchanged copy passes. `make views` also merges all built instances into
 build/views/lib/ (tst_tx.lef, tst_tx.v, tst_tx.spice).
 
 Structure check (`make structure`; `make structure-test` proves it fails, .mag and .gds, on a
@@ -105,8 +123,15 @@ Pins: D<k> and CKCM are at the cell edge (LEF): D<k> rises by via3 from the pred
 runs on metal4 to x = 0, CKCM rises from the nonov's CK line (via2+via3) and runs on metal4 to
 y = 0 (tests/test_views.tcl checks it in every LEF).
 
-Lane area (lane row bbox, spec limit 0.020 mm2): N = 4 361.10 um x 54.4 um = 0.01964 mm2 (was
-0.0191; the termination is 2.76 um wider, the CMFB 6.44 um wider for C3/C4 17.1 um).
+Lane area, read from the GDS view (bench/area.tcl: Magic, the reading the area row judges;
+KLayout's reading agrees, tests/test_area.tcl), 2026-12-18: the lane cell tst_lane_s4 is
+361.10 um x 56.80 um (its prBoundary runs 1.2 um below the VSS rail and above the 54.40 um row) =
+0.02051 mm2 in tst_tx_s4_l1; the four lanes of tst_tx_s4_l4 stand at a pitch of 57.12 um:
+361.10 x 57.12 = 0.02063 mm2 per lane. Both are over the 0.020 mm2 limit (unmet list,
+area-s4l1-sch, area-s4l1-rcx, area-s4l4-rcx; issue 'The lane row under its area limit'). Until
+2026-12-18 the row judged the tiler's lane width x the row height (0.01964 mm2), a figure the
+layout does not have. Macros (top cell box = LEF SIZE): s4_l1 378.58 x 118.16 um = 0.0447 mm2,
+s4_l4 379.50 x 289.52 um = 0.1099 mm2.
 
 Build times, 2026-12-16, 8-core machine shared with other helpers' ngspice runs (6 busy), one
 build at a time (`make tile drc lvs structure`); views = extraction/GDS/LEF + netlists, Verilog,
