@@ -1,5 +1,17 @@
 # Post-layout sign-off status (issue 5), 2026-12-17, after the dynamic-CM fix (issue 14)
 
+## Re-run 2026-12-18 (issue 'What the project reports is what it built (1)': area read from the GDS view)
+
+`make signoff-short JOBS=6` (750 s wall on the 8-core machine; the working tree that was committed as
+main 9e7b0cc, the views built 14:08 UTC from the same leaf cells) regenerated
+docs/datasheets/. The lane area row now reads the GDS view (bench/area.tcl): 0.02051 mm2 for
+tst_tx_s4_l1 (lane cell 361.10 x 56.80 um) and 0.02063 mm2 per lane for tst_tx_s4_l4 (pitch
+57.12 um), over the 0.020 mm2 limit: XFAIL on the unmet list (area-s4l1-rcx, area-s4l4-rcx).
+Every other row passes, within run-to-run amounts of the run below (s4_l1: swing 326.5 .. 368.2
+mV, eye height 638.8 mV, dynamic CM 77.66 mV; s4_l4 every lane: swing 326.6 .. 363.7 mV, eye
+height 632.8 mV at lane 3, dynamic CM 85.82 mV at lane 3, supply 9.83 mA per lane). Stage times:
+CACE tran s4_l1 75.6 s, s4_l4 437.0 s; stb 26.0 s, 134.5 s; 2-run MC 61.7 s.
+
 ## Re-run 2026-12-18 with the split transient bench (issue 'Post-layout benches at a quarter of today's cost')
 
 `make signoff-short JOBS=5` (1053 s wall on 6 cores of the 8-core machine, shared with other

@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-18 08:00 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-18 14:08 UTC
 
 ## Coverage
 
@@ -16,27 +16,27 @@ Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
 
 ## Specification table
 
-Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
+Rows: 14 pass, 1 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
 | Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.5 | 348.5 | 368.2 | 11.47 | sf -40 1.71 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3968 | 0.3968 | 4.895 | 45.1 | sf -40 1.71 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -10.98 | -0.4009 | 8.686 | 39.02 | fs 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 638.9 | 675.8 | 707.2 | 134.9 | fs -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 986 | 991 | 993.9 | 286 | sf -40 1.71 | PASS  |
-| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 177.6 | 187.1 | 112.9 | sf -40 1.71 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 171.7 | 176.4 | 182.3 | 117.7 | sf -40 1.71 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3932 | 0.3932 | 4.897 | 45.1 | sf -40 1.71 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -10.99 | -0.3875 | 8.664 | 39.01 | fs 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 638.8 | 675.9 | 707.2 | 134.8 | fs -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 985.8 | 990.8 | 992.8 | 285.8 | sf -40 1.71 | PASS  |
+| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 173.6 | 177.6 | 186.4 | 113.6 | sf -40 1.71 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 171.7 | 176.6 | 182.3 | 117.7 | sf -40 1.71 | PASS  |
 | CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.1 | 131.2 | 134.2 | 80.13 | sf -40 1.89 | PASS  |
 | CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - |  | INFO  |
 | CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 336.9 | 398.2 | 519.3 | - |  | INFO  |
 | CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.363 | 0.3714 | 0.3907 | 0.6093 | fs -40 1.71 | PASS  |
 | Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 9.472 | 9.93 | 10.5 | 1.499 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 61.17 | 61.17 | 78.98 | 71.02 | sf -40 1.89 | PASS  |
-| Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -6.344 | -1.586 | 3.172 | 43.66 | tt_mm 27 1.8 seed1 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.7315 | 1.495 | 2.259 | 47.74 | tt_mm 27 1.8 seed2 | PASS  |
-| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.3 | 339.1 | 342.3 | 21.26 | tt_mm 27 1.8 seed2 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 60.92 | 60.92 | 77.66 | 72.34 | sf -40 1.89 | PASS  |
+| Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02051 | 0.02051 | 0.02051 | -0.0005105 | GDS view, Magic | XFAIL unmet list: area-s4l1-rcx |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -6.336 | -1.582 | 3.171 | 43.66 | tt_mm 27 1.8 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 0.7693 | 1.479 | 2.19 | 47.81 | tt_mm 27 1.8 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 336.3 | 339 | 342.3 | 21.26 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
 
@@ -51,8 +51,9 @@ Rows: 15 pass, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl
 
 ## Area
 
-* lane area (lane row bounding box, build/tile/tst_tx_s4_l1/geom.tcl): 0.0196 mm2 per lane, 0.0196 mm2 for 1 lane(s)
-* cell bounding box (LEF SIZE): 378.58 um x 118.16 um = 0.0447 mm2 (lanes + shared bias/VDD/2/clock row)
+* lane cell tst_lane_s4: 361.10 um x 56.80 um, read from tst_tx_s4_l1.gds by Magic (bench/area.tcl)
+* lane area (the area row: lane width x the larger of its height and the lane pitch): 0.02051 mm2 per lane; limit <= 0.020 mm2 (spec/spec.tcl, brief (paper Fig. 7 layout)): OVER the limit
+* macro (top cell box, the LEF SIZE): 378.58 um x 118.16 um = 0.0447 mm2 (1 lane(s) + the shared bias, VDD/2 and clock row)
 
 ## Supply current and energy per bit
 
@@ -64,7 +65,7 @@ Average VDD current over the PRBS7 pattern (tran bench, all 1 lane(s), incl. pre
 | fs -40 C 1.71 V | 9.472 | 9.472 | 16.20 |
 | sf -40 C 1.71 V | 9.492 | 9.492 | 16.23 |
 | sf -40 C 1.89 V | 10.501 | 10.501 | 19.85 |
-| fs 125 C 1.89 V | 10.190 | 10.190 | 19.26 |
+| fs 125 C 1.89 V | 10.191 | 10.191 | 19.26 |
 
 Over all measured conditions: 9.472 .. 10.501 mA (all lanes), highest at sf -40C 1.89V.
 
@@ -74,10 +75,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.586 | 6.729 | -6.344 | 3.172 | 7.19 | 7.67 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.495 | 1.08 | 0.7315 | 2.259 | - | 44.92 |
-| mc_swing | >= 315.0 | mV | 2 | 339.1 | 3.945 | 336.3 | 341.8 | 6.10 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 340.9 | 2.036 | 339.4 | 342.3 | - | 21.67 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.582 | 6.722 | -6.336 | 3.171 | 7.20 | 7.67 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.479 | 1.004 | 0.7693 | 2.19 | - | 48.31 |
+| mc_swing | >= 315.0 | mV | 2 | 339 | 3.945 | 336.3 | 341.8 | 6.10 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 340.9 | 2.035 | 339.4 | 342.3 | - | 21.69 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 

@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-18 08:00 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-18 14:08 UTC
 
 ## Coverage
 
@@ -16,38 +16,38 @@ Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
 
 ## Specification table
 
-Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
+Rows: 41 pass, 1 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 345.9 | 363.5 | 11.61 | sf -40 1.71 lane0 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.7 | 346.1 | 363.6 | 11.69 | sf -40 1.71 lane1 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 346 | 363.6 | 11.58 | sf -40 1.71 lane2 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 345.9 | 363.5 | 11.62 | sf -40 1.71 lane0 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.7 | 346.1 | 363.6 | 11.7 | sf -40 1.71 lane1 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 346 | 363.6 | 11.57 | sf -40 1.71 lane2 | PASS  |
 | Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 345.9 | 363.7 | 11.6 | sf -40 1.71 lane3 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.03385 | 0.8172 | 2.071 | 47.93 | fs 125 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1315 | 0.6217 | 1.937 | 48.06 | fs 125 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1219 | 0.6319 | 1.978 | 48.02 | fs 125 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.01315 | 0.7551 | 2.115 | 47.89 | fs 125 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -15.15 | 0.663 | 12.07 | 34.85 | fs 125 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.97 | -1.959 | 10.11 | 32.03 | fs 125 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.47 | -1.253 | 10.91 | 32.53 | fs 125 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.19 | -0.5297 | 11.82 | 32.81 | fs 125 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.8 | 672.6 | 705.5 | 130.8 | sf -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 636.1 | 673.5 | 705.7 | 132.1 | sf -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 633 | 670.8 | 704.6 | 129 | sf -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 632.8 | 671.2 | 704 | 128.8 | sf -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.1 | 989.7 | 994.1 | 280.1 | sf -40 1.71 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 979.9 | 990 | 993.3 | 279.9 | sf -40 1.71 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 979.3 | 989.5 | 992.9 | 279.3 | sf -40 1.71 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.7 | 990 | 992.7 | 280.7 | sf -40 1.71 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 177 | 185.3 | 114.7 | sf -40 1.71 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 172.6 | 176.2 | 184.3 | 115.7 | sf -40 1.71 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 173.4 | 176.9 | 185.3 | 114.7 | sf -40 1.71 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.02942 | 0.8171 | 2.073 | 47.93 | fs 125 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1251 | 0.6214 | 1.939 | 48.06 | fs 125 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1284 | 0.6312 | 1.974 | 48.03 | fs 125 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.01025 | 0.7559 | 2.117 | 47.88 | fs 125 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -15.17 | 0.6684 | 12.1 | 34.83 | fs 125 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.99 | -1.964 | 10.14 | 32.01 | fs 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.48 | -1.261 | 10.92 | 32.52 | fs 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.21 | -0.5249 | 11.84 | 32.79 | fs 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.7 | 672.7 | 705.6 | 130.7 | sf -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 636 | 673.4 | 705.7 | 132 | sf -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 633 | 670.8 | 704.7 | 129 | sf -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 632.8 | 671.1 | 704.2 | 128.8 | sf -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.5 | 989 | 993.8 | 280.5 | sf -40 1.71 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 981.5 | 989.9 | 994.2 | 281.5 | sf -40 1.71 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 981 | 989.6 | 992.9 | 281 | sf -40 1.71 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.2 | 989.7 | 992.4 | 280.2 | sf -40 1.71 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 176.6 | 184.8 | 115.2 | sf -40 1.71 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 172.6 | 176 | 184.4 | 115.6 | sf -40 1.71 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 173.2 | 177 | 185.3 | 114.7 | sf -40 1.71 lane2 | PASS  |
 | Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.8 | 176.8 | 184.8 | 115.2 | sf -40 1.71 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 170.9 | 175.5 | 183.5 | 116.5 | sf -40 1.71 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.6 | 175.4 | 182.7 | 117.3 | sf -40 1.71 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.2 | 176.5 | 183.7 | 116.3 | sf -40 1.71 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.5 | 176.7 | 184 | 116 | sf -40 1.71 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 171 | 174.9 | 183.1 | 116.9 | sf -40 1.71 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.5 | 176 | 182.8 | 117.2 | sf -40 1.71 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.2 | 176.4 | 183.1 | 116.9 | sf -40 1.71 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 176.8 | 184.6 | 115.4 | sf -40 1.71 lane3 | PASS  |
 | CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane0 | PASS  |
 | CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane1 | PASS  |
 | CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane2 | PASS  |
@@ -65,11 +65,11 @@ Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tc
 | CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3392 | 0.3939 | 0.4194 | 0.5806 | fs -40 1.71 lane2 | PASS  |
 | CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3392 | 0.3939 | 0.4194 | 0.5806 | fs -40 1.71 lane3 | PASS  |
 | Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.897 | 9.319 | 9.829 | 2.171 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 58.24 | 58.24 | 81.51 | 68.49 | sf -40 1.89 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 59.94 | 62.6 | 82.75 | 67.25 | sf -40 1.89 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.56 | 57.56 | 80.05 | 69.95 | fs 125 1.89 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 60.48 | 60.48 | 85.74 | 64.26 | sf -40 1.89 lane3 | PASS  |
-| Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.01964 | 0.01964 | 0.01964 | 0.0003562 | layout | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.96 | 57.96 | 81.43 | 68.57 | sf -40 1.89 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 60.46 | 62.73 | 82.61 | 67.39 | fs 125 1.89 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.97 | 57.97 | 80.52 | 69.48 | fs 125 1.89 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 60.45 | 60.45 | 85.82 | 64.18 | sf -40 1.89 lane3 | PASS  |
+| Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02063 | 0.02063 | 0.02063 | -0.000626 | GDS view, Magic | XFAIL unmet list: area-s4l4-rcx |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane2) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -99,8 +99,9 @@ Rows: 42 pass, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tc
 
 ## Area
 
-* lane area (lane row bounding box, build/tile/tst_tx_s4_l4/geom.tcl): 0.0196 mm2 per lane, 0.0786 mm2 for 4 lane(s)
-* cell bounding box (LEF SIZE): 379.50 um x 289.52 um = 0.1099 mm2 (lanes + shared bias/VDD/2/clock row)
+* lane cell tst_lane_s4: 361.10 um x 56.80 um, 4 lanes at a pitch of 57.12 um, read from tst_tx_s4_l4.gds by Magic (bench/area.tcl)
+* lane area (the area row: lane width x the larger of its height and the lane pitch): 0.02063 mm2 per lane; limit <= 0.020 mm2 (spec/spec.tcl, brief (paper Fig. 7 layout)): OVER the limit
+* macro (top cell box, the LEF SIZE): 379.50 um x 289.52 um = 0.1099 mm2 (4 lane(s) + the shared bias, VDD/2 and clock row)
 
 ## Supply current and energy per bit
 
@@ -108,11 +109,11 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 37.274 | 9.319 | 16.77 |
+| tt 27 C 1.8 V | 37.275 | 9.319 | 16.77 |
 | fs -40 C 1.71 V | 35.586 | 8.897 | 15.21 |
-| sf -40 C 1.71 V | 35.628 | 8.907 | 15.23 |
+| sf -40 C 1.71 V | 35.629 | 8.907 | 15.23 |
 | sf -40 C 1.89 V | 39.318 | 9.829 | 18.58 |
-| fs 125 C 1.89 V | 38.370 | 9.593 | 18.13 |
+| fs 125 C 1.89 V | 38.370 | 9.592 | 18.13 |
 
 Over all measured conditions: 35.586 .. 39.318 mA (all lanes), highest at sf -40C 1.89V.
 
@@ -124,10 +125,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.586 | 6.729 | -6.344 | 3.172 | 7.19 | 7.67 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.495 | 1.08 | 0.7315 | 2.259 | - | 44.92 |
-| mc_swing | >= 315.0 | mV | 2 | 339.1 | 3.945 | 336.3 | 341.8 | 6.10 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 340.9 | 2.036 | 339.4 | 342.3 | - | 21.67 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.582 | 6.722 | -6.336 | 3.171 | 7.20 | 7.67 |
+| mc_dcd | <= 50.0 | ps | 2 | 1.479 | 1.004 | 0.7693 | 2.19 | - | 48.31 |
+| mc_swing | >= 315.0 | mV | 2 | 339 | 3.945 | 336.3 | 341.8 | 6.10 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 340.9 | 2.035 | 339.4 | 342.3 | - | 21.69 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
