@@ -121,7 +121,7 @@ proc ::tst::run::main {argv} {
     foreach d $decks {
         lassign $d kind dir fname
         file mkdir $dir
-        set a [deck $kind $dir $fname $dut $l $nbits [dict merge $vals [dict create simpath $dir filename $fname state $state]] $seed]
+        set a [deck $kind $dir $fname $dut $l $nbits [dict merge $vals [dict create simpath $dir filename $fname state $state {*}[::tst::bench::statename $state]]] $seed]
         set wall [expr {$wall + [dict get $a wall]}]
         set part [expr {$kind in {startup startup_farend} ? "startup" : ($kind eq "single" ? "single" : "prbs")}]
         dict set res cpu $part [dict get $a cpu]

@@ -121,7 +121,9 @@ proc ::tst::cace::main {argv} {
     if {[dict get $o -templates]} {
         foreach kind {startup tran} {
             set fh [open [file join $tdir tb_$kind.sch] w]
-            puts $fh [string map [list "CACE\\{state\\}" [statefile $dut $form]] \
+            set sf [statefile $dut $form]
+            puts $fh [string map [list "CACE\\{state\\}" $sf "CACE\\{statedir\\}" [dict get [::tst::bench::statename $sf] statedir] \
+                "CACE\\{statename\\}" [dict get [::tst::bench::statename $sf] statename]] \
                 [::tst::bench::template $kind $dut $l $nbits [file join $root xschem $dut.sym]]]
             close $fh
         }

@@ -241,6 +241,28 @@ set fh \[open [list $rd/deck.cpu] w\]; puts \$fh \[::tst::ng::deck_cpu\]; close 
     foreach {how x} {half 0.5 twice 2.0} {
         if {![cpu_agrees [expr {$x * $total}] $total]} { incr nok } else { bad "selftest: a CPU figure at $how the measured one was taken" }
     }
+    # the start-up bench's own state-writing lines (from its `stop` line to its `resume`), with the
+    # state file in a folder whose path holds capital letters, on a small RC deck: the state file
+    # must land there (ngspice lower-cases a `wrnodev` path: a clone under a folder with a capital
+    # letter lost the state, 2026-12-18), and the PRBS7 deck's `.include` of it must read it
+    set sd [file join $d Mixed_Case State]; file delete -force [file join $d Mixed_Case]; file mkdir $sd
+    set ctl [::tst::bench::startup_control tran 1]
+    set i0 [lsearch -glob $ctl "stop when*"]; set i1 [lsearch -exact $ctl resume]
+    set lines [lrange $ctl [expr {$i0 + 1}] $i1]
+    set sub [dict merge [dict create state [file join $sd state.ic]] [::tst::bench::statename [file join $sd state.ic]]]
+    set map {}; dict for {k v} $sub { lappend map "CACE\\{$k\\}" $v }
+    set lines [lmap l $lines { expr {[string match tran* $l] ? "tran 1n 200n" : [string map $map $l]} }]
+    set fh [open $sd/deck.spice w]
+    puts $fh "* state write check (tests/test_bench_split.tcl selftest)\nv1 a 0 pulse(0 1 0 1n 1n 50n 100n)\nr1 a b 1k\nc1 b 0 1p\n.control\nstop when time > 99n\n[join $lines \n]\n.endc\n.end"
+    close $fh
+    catch {::tst::ng::batch $sd $sd/deck.spice}
+    set fh [open $sd/read.spice w]
+    puts $fh "* state read check\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.include [file join $sd state.ic]\n.control\nop\n.endc\n.end"
+    close $fh
+    set rc [catch {::tst::ng::batch $sd $sd/read.spice} err]
+    if {[file exists $sd/state.ic] && [regexp -line {^\.ic .*v\(b\)} [apply {f { set fh [open $f]; set t [read $fh]; close $fh; return $t }} $sd/state.ic]] && !$rc} { incr nok } else {
+        bad "selftest: the start-up bench's state lines did not write a readable [file join $sd state.ic] ([join [glob -nocomplain -directory $sd *] { }]; $err)"
+    }
     puts "test_bench_split selftest: $nok checks passed, $fail failed: [expr {$fail ? "FAIL" : "PASS"}]"
     exit [expr {$fail > 0}]
 }

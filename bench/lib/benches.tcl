@@ -265,8 +265,21 @@ proc ::tst::bench::stimulus_restored {l nbits} {
     return $L
 }
 
+# The placeholders of a state file's path: {statedir DIR statename NAME}; NAME must be lower case
+# (startup_control; CACE's condition placeholders in it stand for lower-case corners and numbers)
+proc ::tst::bench::statename {state} {
+    set n [file tail $state]
+    set bare [regsub -all {CACE\\\{[a-z_]+\\\}} $n ""]
+    if {[string tolower $bare] ne $bare} { error "state file name '$n' is not lower case (ngspice's wrnodev lower-cases it)" }
+    list statedir [file dirname $state] statename $n
+}
+
 # Control block of the start-up bench: to tsettle at tmax_startup; the state written at trestore
-# (a PWL corner there puts a time point on it; the run stops on it, writes, resumes).
+# (a PWL corner there puts a time point on it; the run stops on it, writes, resumes). The state
+# file is CACE{statedir}/CACE{statename}, written after a `cd` into its folder: ngspice lower-cases
+# every control line but a few (`cd`, `wrdata`, `shell`, `echo`, `.include` among them; not
+# `wrnodev`), so an absolute path with a capital letter in it (a clone under /home/Name/) named a
+# folder that does not exist; the file's own name (::tst::bench::statename) is lower case.
 proc ::tst::bench::startup_control {kind l} {
     variable tsettle; variable tmax_startup
     set t0 [trestore]
@@ -276,7 +289,7 @@ proc ::tst::bench::startup_control {kind l} {
         ".save [join $vecs]" ".control" "set wr_singlescale" "set wr_vecnames" \
         [format "stop when time > %.12g" [expr {$t0 - 1e-15}]] \
         [tran_line $tsettle $tmax_startup] \
-        "wrnodev CACE\\{state\\}" "delete all" "resume" \
+        "cd CACE\\{statedir\\}" "wrnodev CACE\\{statename\\}" "delete all" "resume" \
         "rusage all" "wrdata [run_base].wave [join $vecs]" \
         [analyse_line $kind $l 0] ".endc"]
 }

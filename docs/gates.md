@@ -24,7 +24,7 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 | min / typ / max columns | tests/test_checker.tcl (gates) | swing over two conditions in both orders: min = least `vod`, max = greatest `vod_max`, typ at tt 27 C 1.8 V (also with tt 27 C 1.89 V beside it) | | |
 | unmet list (spec/unmet.tcl) | tests/test_checker.tcl (gates) | a listed failing condition XFAIL, a listed passing one XPASS (fails), an unlisted failure beside a listed one, another source or form not excused | | an entry without its reason, naming no spec row, a stale probe, a verdict on an id not listed |
 | waveform analysis (bench/lib/wave.tcl, analyse.tcl) | tests/unit/test_wave.tcl, test_wave_map.tcl (unit) | rise != fall, VOD of each data state (the larger state D=0 on even lanes, D=1 on odd ones), VOCM sign, DCD, jitter, CM settling the last entry into the band, supply current sign and per-lane scaling through the bench's own control block in ngspice (the single deck and the PRBS7 deck); the same wave through the split decks (the PRBS7 deck's record from the state instant, the start-up deck's to tsettle) gives the same figures | four lanes with every figure different: each lane's keys, .data columns (single, start-up and PRBS7 decks) and check_spec rows carry that lane's figure | TXP/TXN swapped (carries NOT D), a lane carrying another lane's data: the analysis fails, no .data; the PRBS7 deck's state file of another instant (1 ns later), without its instant line, without nodes, or missing: no .data |
-| split bench against the single bench (spec/spec.tcl split_tol) | tests/test_bench_split.tcl -selftest 1 (gates); the real comparison on the R-C view of s4_l1 at tt (stage bench split s4_l1; s4_l4 and both extremes in make bench-split) | every figure moved up and down by 0.999 and 1.001 of its tolerance, on the split side and on the single side; a figure without a tolerance is an error; the settling tolerance one CMFB period; the forms' decks the long form's text for text; the window whole PRBS7 periods, two clock periods or more, every pattern bit in both clock halves (254 bits fail it); the simulation copy of a netlist with '#' names (includes inlined, no '#' left), a netlist without '#' used as it is, a rename onto an existing name an error; a deck's CPU record and iterations read, a garbled or absent one empty, no CPU found above a process no ngspice runs; the CPU a deck records (::tst::ng::deck_cpu) against the CPU of its run measured from outside (children's cutime), within 15 % + 0.15 s, and planted figures at half and twice it fail | four lanes, lane 2's eye height or lane 3's settling past, named alone | a figure missing on either side, NaN, text, settle -1, a results file garbled, missing or empty |
+| split bench against the single bench (spec/spec.tcl split_tol) | tests/test_bench_split.tcl -selftest 1 (gates); the real comparison on the R-C view of s4_l1 at tt (stage bench split s4_l1; s4_l4 and both extremes in make bench-split) | every figure moved up and down by 0.999 and 1.001 of its tolerance, on the split side and on the single side; a figure without a tolerance is an error; the settling tolerance one CMFB period; the forms' decks the long form's text for text; the window whole PRBS7 periods, two clock periods or more, every pattern bit in both clock halves (254 bits fail it); the simulation copy of a netlist with '#' names (includes inlined, no '#' left), a netlist without '#' used as it is, a rename onto an existing name an error; a deck's CPU record and iterations read, a garbled or absent one empty, no CPU found above a process no ngspice runs; the CPU a deck records (::tst::ng::deck_cpu) against the CPU of its run measured from outside (children's cutime), within 15 % + 0.15 s, and planted figures at half and twice it fail; the start-up bench's own state-writing lines on a small deck write a state file that a deck reads back into a folder whose path holds capital letters (ngspice lower-cases a `wrnodev` path; a clone under such a folder lost its state before 2026-12-18) | four lanes, lane 2's eye height or lane 3's settling past, named alone | a figure missing on either side, NaN, text, settle -1, a results file garbled, missing or empty |
 | CACE runner (bench/cace_run.tcl) | tests/test_signoff_exit.tcl (gates) | CACE Fail agreeing / disagreeing with the table; CACE reading another value | | a run without its analysis, no summary.md, a summary row cut short, an unknown status, a row deleted, a row twice, a run folder without .spiceinit or with 2 threads, a PRBS7 run without its start-up run, a result CACE skipped in every summary |
 | MC report (bench/signoff_mc.tcl) | tests/test_signoff_exit.tcl (gates) | two seeds in both orders: min/max per column, the swing's upper limit on `vod_max` | | a NaN figure, a missing figure, a run without lanes, an entry that is not a run |
 | sign-off driver (bench/signoff.tcl) | tests/test_signoff_exit.tcl (gates) | stub children's exit codes and CACE Fail against the check | | |
