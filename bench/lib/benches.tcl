@@ -270,7 +270,7 @@ proc ::tst::bench::stimulus_restored {l nbits} {
 proc ::tst::bench::statename {state} {
     set n [file tail $state]
     set bare [regsub -all {CACE\\\{[a-z_]+\\\}} $n ""]
-    if {[string tolower $bare] ne $bare} { error "state file name '$n' is not lower case (ngspice's wrnodev lower-cases it)" }
+    if {[string tolower $bare] ne $bare} { error "state file name '$n' is not lower case (the simulator's wrnodev command lower-cases it)" }
     list statedir [file dirname $state] statename $n
 }
 
