@@ -13,7 +13,10 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
-Run record: `.ci/run` on a clean clone of main f073111, empty HOME, 2 cores (taskset -c 0,1),
+Run record: `.ci/run` on a clean clone of main 17e5050 in a folder whose path holds capital letters, empty HOME,
+2 cores (taskset -c 2,3), 2026-12-18: make test 1598 s, exit 0, `unmet: 19` (the three area rows XFAIL); test_lvs_gate -tiler 46
+cases on s4_l1 and s4_l4, test_area 95, test_checker 163, test_bench_split's selftest 183. Earlier:
+`.ci/run` on a clean clone of main f073111, empty HOME, 2 cores (taskset -c 0,1),
 2026-12-18: every test below passed in make test (2034 s, exit 0, `unmet: 16`), among them
 test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 296, test_lvs_gate
 26, test_bench_split's selftest 179; faults 11 caught, 3l on the unmet list (XMISS).
