@@ -16,6 +16,7 @@ namespace eval ::tst::area {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 if {[info commands ::tst::spec::row] eq ""} { source [file join $::tst::area::root spec spec.tcl] }
+if {[info commands ::tst::ng::kit] eq ""} { source [file join $::tst::area::root compiler lib ngspice.tcl] }
 
 proc ::tst::area::gds {dut} {
     variable root
@@ -82,8 +83,8 @@ proc ::tst::area::lines {A} {
     set a [dict get $A lane_mm2]
     set row [::tst::spec::row area]
     set lim [dict get $row max]
-    lappend L [format "* lane area (the area row: lane width x the larger of its height and the lane pitch): %.5f mm2 per lane; limit <= %s mm2 (spec/spec.tcl, brief %s): %s" \
-        $a $lim [dict get $row brief] [expr {$a <= $lim ? "within" : "OVER the limit"}]]
+    lappend L [format "* lane area (the area row: lane width x the larger of its height and the lane pitch): %.5f mm2 per lane; limit <= %s mm2 (spec/spec.tcl; brief: %s; the verdict is the spec check's)" \
+        $a $lim [dict get $row brief]]
     lassign [dict get $A macro] mw mh
     lappend L [format "* macro (top cell box, the LEF SIZE): %.2f um x %.2f um = %.4f mm2 (%d lane(s) + the shared bias, VDD/2 and clock row)" $mw $mh [dict get $A macro_mm2] $l]
     return $L
@@ -123,8 +124,8 @@ proc ::tst::area::r4 {x} { expr {round($x * 1e4) / 1e4} }
 # (internal units x `cif scale out`). A cell the GDS lacks is reported as such (Magic would load
 # it as a new empty cell).
 proc ::tst::area::magic_read {f dut lane} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set rc $pdk/sky130A/libs.tech/magic/sky130A.magicrc
+    set k [::tst::ng::kit]
+    set rc [file join $k libs.tech magic [file tail $k].magicrc]
     if {![file readable $rc]} { error "area: no kit magicrc ($rc)" }
     if {[auto_execok magic] eq ""} { error "area: missing tool: magic" }
     set fh [file tempfile script area_read.tcl]

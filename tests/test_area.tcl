@@ -13,7 +13,9 @@
 #    the lane box and macro box as planted; two lanes further apart than their height (the
 #    judged area is width x pitch) and closer (width x height), so that taking the smaller of the
 #    two fails one of them; three lanes at unequal pitches in both orders (the largest is taken);
-#    metal1 past the lane's boundary (the box is the union); lane instances listed out of order.
+#    metal1 past the lane's boundary on the right, and left of and below it (the box is the union:
+#    its edges the larger and the smaller of paint and boundary, each way); lane instances listed
+#    out of order.
 # 4. Input the readers cannot judge, each an error naming why, both tools: GDS missing, empty,
 #    cut in half, cut 30 bytes before its end; no lane cell; no top cell; a lane instance too few and too many; and the
 #    reader's output stopping before its end, a garbled box, a box printed twice, a garbled
@@ -125,12 +127,14 @@ set plants {
     uneven21 tst_tx_s4_l3 300.0 50.0 {2.0 54.0 103.0} {mw 310 mh 160}  {300.0 50.0 52.0 0.0156000 310 160}
     unsorted tst_tx_s4_l2 300.0 50.0 {53.0 2.0}       {mw 310 mh 110}  {300.0 50.0 51.0 0.0153000 310 110}
     overhang tst_tx_s4_l1 300.0 50.0 {2.0}            {over 0.5 mw 310 mh 60} {300.5 50.0 {} 0.0150250 310 60}
+    underhang tst_tx_s4_l1 300.0 50.0 {2.0}           {under 0.5 mw 310 mh 60} {300.5 50.5 {} 0.01517525 310 60}
 }
 set what {
     one "one lane, box 400.4 x 50 um" farther "two lanes 51.5 um apart, farther than their 50 um height (judged: width x pitch)"
     closer "two lanes 48.5 um apart, closer than their 50 um height (judged: width x height)"
     uneven12 "three lanes at pitches 49 and 52 um (the larger last)" uneven21 "three lanes at pitches 52 and 49 um (the larger first)"
-    unsorted "two lanes placed top first" overhang "metal1 0.5 um past the lane's right boundary edge (the box is the union)"
+    unsorted "two lanes placed top first" overhang "metal1 0.5 um past the lane's right boundary edge (the box is the union: the larger right edge)"
+    underhang "metal1 0.5 um left of and below the lane's boundary (the union: the smaller left and bottom edges)"
 }
 foreach {name top lw lh ys extra want} $plants {
     set f [plant $name $top $lw $lh $ys {*}$extra]

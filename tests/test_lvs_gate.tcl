@@ -72,6 +72,8 @@ proc verdict {name what v want {re ""}} {
         [expr {$want eq "PASS" ? "PASS" : "FAIL($want: ...[expr {$re ne "" ? " $re" : ""}])"}] $v]
 }
 
+# netgen's delta (netcmp.c PropertyCheckMismatch): 2|a-b|/(a+b); a mismatch when delta > tolerance
+proc delta {a b} { expr {2.0*abs($a-$b) / ($a+$b)} }
 # plants used by the -tiler cases (each file gets a first line saying it is a deliberate test bug)
 proc vswap {f a b} {
     set t [slurp $f]
@@ -184,8 +186,6 @@ if {[set tcells [dict get $opts -tiler]] ne ""} {
         }
         error "no kit MOS of $top stands alone (every one is parallel to another or repeated)"
     }
-    # netgen's delta (netcmp.c, PropertyCheckMismatch): 2|a-b|/(a+b)
-    proc delta {a b} { expr {2.0*abs($a-$b) / ($a+$b)} }
     # v0 x (1 + k x tol) on the grid; checked to be past (k > 1) or inside (k < 1) the tolerance
     proc scaled {v0 k tol} {
         global grid
@@ -326,8 +326,6 @@ foreach p {w l} {
 # the kit's manufacturing grid (um): what a layout can draw a w or l on
 if {[catch {::tst::chk::mfg_grid} grid]} { puts "FAIL  $grid"; exit 1 }
 set gnm [expr {round($grid*1000)}]
-# netgen's delta (netcmp.c PropertyCheckMismatch): 2|a-b|/(a+b); a mismatch when delta > tolerance
-proc delta {a b} { expr {2.0*abs($a-$b) / ($a+$b)} }
 # from v0 (nm) in grid steps of sign sgn: the last value netgen passes and the first it fails
 # (an edge within 1e-9 of the tolerance would be netgen's rounding to call: an error here)
 proc edge {v0 sgn tol} {

@@ -281,11 +281,12 @@ proc datasheet {railtxt gds} {
     append t "## Measured specification\n\n<!-- MEASURED-SPEC-TABLE: filled by the bench/checker from build/results/schematic/${cell}_short.tcl and build/results/rcx/${cell}_short.tcl; nothing here is invented -->\n\n"
     append t "_Not measured yet: run the benches (`make sim`, source schematic or rcx), then the checker fills this table._\n"
 }
-proc portlist {} {
-    global l
-    ::tst::ports::top $l
+# the instance's ports in their order (::tst::ports::top); empty for a name that is no instance
+proc portlist {{c ""}} {
+    global cell
+    if {$c eq ""} { set c $cell }
+    if {[regexp {_l(\d+)$} $c -> nl]} { ::tst::ports::top $nl }
 }
-proc portlist_of {cell} { if {[regexp {_l(\d+)$} $cell -> nl]} { ::tst::ports::top $nl } }
 
 # --- rail report ------------------------------------------------------------------------------
 # Current densities of everything that carries the DC supply or lane current, against the kit's
@@ -724,7 +725,7 @@ proc netgen_lvs {lay ref tag} {
 # cannot be read fails for that reason.
 proc pinorder {ref} {
     global views cell
-    set want [portlist_of $cell]
+    set want [portlist $cell]
     if {![llength $want]} { return [list "pin order: $cell is not an instance name"] }
     set bad {}
     foreach {what f rd} [list "schematic (LVS reference)" $ref subckt_ports "LVS view" $views/$cell.lvs.spice subckt_ports \
@@ -750,7 +751,7 @@ proc lvs {} {
     if {![file exists $views/$cell.lvs.spice]} { error "lvs: build first (make tile)" }
     set t0 [now]
     set po [pinorder $ref]
-    puts "pin order $cell: [expr {[llength $po] ? "FAIL ([llength $po] view(s))" : "PASS"}] (schematic, LVS, R-C netlists and Verilog module in the order [join [portlist_of $cell] { }]; LEF pin set)"
+    puts "pin order $cell: [expr {[llength $po] ? "FAIL ([llength $po] view(s))" : "PASS"}] (schematic, LVS, R-C netlists and Verilog module in the order [join [portlist $cell] { }]; LEF pin set)"
     foreach m $po { puts "FAIL lvs $cell: $m" }
     spit $work/$cell.lvs_view.spice [::tst::sp::readinc $views/$cell.lvs.spice]
     set r [netgen_lvs $work/$cell.lvs_view.spice $ref lvs]

@@ -16,6 +16,8 @@
 namespace eval ::tst::chk { namespace export slurp spit lyrdb_cats netgen_lvs lvs_judge magic_drc }
 # tcllib json: the netgen json must parse before it is read (lvs_judge)
 package require json
+# the kit folder, one home: ::tst::ng::kit ($PDK_ROOT/$PDK, a one-line error without it)
+if {[info commands ::tst::ng::kit] eq ""} { source [file join [file dirname [info script]] .. .. compiler lib ngspice.tcl] }
 proc ::tst::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc ::tst::chk::spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 
@@ -97,10 +99,9 @@ proc ::tst::chk::close_item {w t a icat decl catsvar} {
 # (<log> minus .log plus .json), netgen's stdout in <out>; -> lvs_judge's verdict. The one
 # invocation of the LVS gate (tiler, leafcheck, planted faults, tests/test_lvs_gate.tcl).
 proc ::tst::chk::netgen_lvs {lay ref cell log out} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set json [file rootname $log].json
     file delete $log $json
-    catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" $pdk/sky130A/libs.tech/netgen/sky130A_setup.tcl $log -json >$out 2>@1}
+    catch {exec netgen -batch lvs "$lay $cell" "$ref $cell" [netgen_setup] $log -json >$out 2>@1}
     lvs_judge $log $json
 }
 
@@ -206,13 +207,14 @@ proc ::tst::chk::magic_drc {txt} {
     return [dict create count $n why $why problem $problem]
 }
 
-# The kit's netgen setup (the file ::tst::chk::netgen_lvs passes to netgen): the tolerance of
-# property p of device model, from the section that lists the model (`lappend devices MODEL`
-# ... `property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}`); an error when there is none.
+# The kit's netgen setup, the file ::tst::chk::netgen_lvs passes to netgen
 proc ::tst::chk::netgen_setup {} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return $pdk/sky130A/libs.tech/netgen/sky130A_setup.tcl
+    set k [::tst::ng::kit]
+    file join $k libs.tech netgen [file tail $k]_setup.tcl
 }
+# The tolerance of property p of device model in the kit's netgen setup, from the section that
+# lists the model (`lappend devices MODEL` ... `property "-circuit1 $dev" tolerance {w 0.01}
+# {l 0.01}`); an error when there is none.
 proc ::tst::chk::netgen_tol {model p} {
     set f [netgen_setup]
     if {![file readable $f]} { error "no netgen setup file $f" }
@@ -292,8 +294,7 @@ proc ::tst::chk::lef_size {f macro} {
 # The kit's manufacturing grid (um): what a layout can draw a coordinate on (the standard cells'
 # tech LEF, MANUFACTURINGGRID)
 proc ::tst::chk::mfg_grid {} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set tlef $pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    set tlef [file join [::tst::ng::kit] libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
     if {![file exists $tlef] || ![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} [slurp $tlef] -> grid]} { error "no MANUFACTURINGGRID in $tlef" }
     return $grid
 }

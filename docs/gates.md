@@ -36,7 +36,7 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 | rshunt 1e12 vs 1e14 (bench/signoff_validate.tcl) | tests/test_rshunt.tcl -selftest 1 (gates); the real comparison on tran and stb (stages rshunt, rshunt stb) | each figure moved up and down just past / inside its tolerance, the moved figure the one named | | garbled reference, a figure missing in the reference, NaN, no lanes, an extra lane |
 | netgen LVS (layout/lib/checks.tcl lvs_judge) | tests/test_lvs_gate.tcl (gates; real netgen runs on tst_predrv), tests/test_parsers.tcl (committed fixtures) | w +-2 %; w a 5 nm grid step each side of the kit's 1 % tolerance (5.050 passes, 5.055 fails, 4.955 / 4.950); l 0.15 -> 0.155 fails (no passing l step exists: 1 % of 0.15 um is under the grid) | open, short, pin swap, pin missing, extra pin, pin case | a non-JSON, empty, missing json or one cut 10 / 100 characters short; empty or missing netlists; a log cut before its final result |
 | tiler LVS step (compiler/tiler/build.tcl lvs: netgen on both views, port order of every view) | tests/test_lvs_gate.tcl -tiler "tst_tx_s4_l1 tst_tx_s4_l4" (layout), on damaged copies of each whole instance | the W and the L of XxMB_1 in tst_bias (the one device netgen compares alone: it sums parallel devices' W) at 1 +- 1.5x the kit's 1 % tolerance fail (property), at 1 +- 0.5x pass; one device of the R-C view 10 % wider fails that view alone | TXPk/TXNk and Dk/CKCM exchanged in the top .subckt line of the LVS view, of the R-C view, TXPk/TXNk in the schematic's LVS netlist, Dk/CKCM in the Verilog header: netgen passes, the pin order fails naming the view and the two positions; a LEF pin dropped or added; every other verdict of each case must pass | the Verilog or LEF view missing, the module header garbled, a LEF PIN without its END, the R-C view without its top .subckt line |
-| area (bench/area.tcl: Magic's reading of the GDS view, the area row's figure; KLayout's second reading) | tests/test_area.tcl (layout), on every CI instance and on planted GDS files | the two readings agree within one manufacturing grid step: each term (lane width, height, pitch, macro width, height) a grid step apart passes, a grid step and 0.1 nm apart fails alone, either reading the larger; the macro box against the LEF SIZE the same | both readers on planted GDS: two lanes farther apart than their height (width x pitch) and closer (width x height); three lanes at unequal pitches in both orders (the largest taken); metal1 past the boundary (the union) | GDS missing, empty, cut in half or 30 bytes short (Magic prints errors and goes on: they are read); no lane cell, no top cell, a lane instance too few or too many; the reader's output without its end, a garbled box, a box twice, a garbled instance line |
+| area (bench/area.tcl: Magic's reading of the GDS view, the area row's figure; KLayout's second reading) | tests/test_area.tcl (layout), on every CI instance and on planted GDS files | the two readings agree within one manufacturing grid step: each term (lane width, height, pitch, macro width, height) a grid step apart passes, a grid step and 0.1 nm apart fails alone, either reading the larger; the macro box against the LEF SIZE the same | both readers on planted GDS: two lanes farther apart than their height (width x pitch) and closer (width x height); three lanes at unequal pitches in both orders (the largest taken); metal1 past the boundary on the right, and left of and below it (the union's larger and smaller edges) | GDS missing, empty, cut in half or 30 bytes short (Magic prints errors and goes on: they are read); no lane cell, no top cell, a lane instance too few or too many; the reader's output without its end, a garbled box, a box twice, a garbled instance line |
 | DRC, Magic and KLayout (compiler/tiler/build.tcl drc) | tests/test_layout_gates.tcl drc (layout) | a copy of the tiled tst_tx_s4_l1 with one metal1 spacing a grid step under m1.2 fails in both decks by rule name (met1.2 / m1.2); at the rule passes | one deck failing while the other is clean, each way (replayed outputs) | Magic with no count, count 0 beside rule lines, an empty (not loaded) cell; KLayout report missing, cut short, garbled, an undeclared category (tests/test_parsers.tcl) |
 | fill density (bench/signoff_fill.tcl) | tests/test_layout_gates.tcl fill (layout) | a layer a grid step under the kit minimum and one over the maximum fail, the control a step inside on every layer passes | the failing layer named alone; the density deck and the filled layout's DRC each failing alone | no GDS, a density report without a layer or garbled, the deck's or DRC's report cut, missing or garbage |
 | EM margin and the rail report | tests/test_layout_gates.tcl em, tests/test_view_gates.tcl (layout) | target x (1 -/+ 1e-3); a rail row one step under its target | one row BELOW among the others | rails.txt missing, empty, without the worst-margin line |

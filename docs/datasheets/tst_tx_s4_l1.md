@@ -52,7 +52,7 @@ Rows: 14 pass, 1 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/
 ## Area
 
 * lane cell tst_lane_s4: 361.10 um x 56.80 um, read from tst_tx_s4_l1.gds by Magic (bench/area.tcl)
-* lane area (the area row: lane width x the larger of its height and the lane pitch): 0.02051 mm2 per lane; limit <= 0.020 mm2 (spec/spec.tcl, brief (paper Fig. 7 layout)): OVER the limit
+* lane area (the area row: lane width x the larger of its height and the lane pitch): 0.02051 mm2 per lane; limit <= 0.020 mm2 (spec/spec.tcl; brief: (paper Fig. 7 layout); the verdict is the spec check's)
 * macro (top cell box, the LEF SIZE): 378.58 um x 118.16 um = 0.0447 mm2 (1 lane(s) + the shared bias, VDD/2 and clock row)
 
 ## Supply current and energy per bit
