@@ -146,6 +146,12 @@ namespace eval ::tst::spec {
     variable split_speedup_target 0.25
 }
 proc ::tst::spec::split_tol {} { variable split_tol; return $split_tol }
+# Capacitance of every net of an R-C view against Magic's C-only extraction of the same flattened
+# cell (tests/test_rcx_cap.tcl, issue 'The R-C views are passive'): within rel x the reference or
+# abs, whichever is larger: the view's reduction moves capacitance between nodes of a net and
+# removes none, so what remains is rounding (6 digits per element over up to ~10^4 elements)
+namespace eval ::tst::spec { variable rcx_cap_tol {rel 0.02 abs 0.5e-15} }
+proc ::tst::spec::rcx_cap_tol {} { variable rcx_cap_tol; return $rcx_cap_tol }
 
 # CM settling tolerance: a fifth of the CM band (one-fifth keeps settling meaningful).
 proc ::tst::spec::settle_tol {} {

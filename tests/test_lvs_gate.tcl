@@ -52,7 +52,7 @@
 #   LEF            PIN TXNk dropped, an extra PIN: pin order FAIL (the pin set), step FAIL
 #   unreadable     the Verilog or LEF view missing, the module header garbled, a PIN without its
 #                  END, the R-C view without its top .subckt line: pin order FAIL, step FAIL
-#   rcx only       one device of rcx/tst_predrv.spice 10 % wider: R-C view FAIL(property: w, step FAIL
+#   rcx only       the first transistor of the flat R-C view (rcx/<cell>.p1.spice) 10 % wider: R-C view FAIL(property: w, step FAIL
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests faults lib.tcl]
 namespace import ::tst::chk::slurp ::tst::chk::spit
@@ -110,7 +110,7 @@ proc nosubckt {f cell} {
 }
 proc rcxwide {f} {
     set t [slurp $f]
-    if {![regexp -line -indices {^X\S+ } $t xi] || ![regexp -start [lindex $xi 0] -indices {\mw=([0-9.]+)} $t - wi]} { error "no device w in $f" }
+    if {![regexp -line -indices {^X\S+ .*\msky130_fd_pr__[np]fet_01v8} $t xi] || ![regexp -start [lindex $xi 0] -indices {\mw=([0-9.]+)} $t - wi]} { error "no transistor w in $f" }
     set w [string range $t {*}$wi]
     spit $f "* deliberate test bug (tests/test_lvs_gate.tcl): one device 10 % wider in a copy of the R-C view\n[string replace $t {*}$wi [format %.3f [expr {$w*1.10}]]]"
 }
@@ -213,7 +213,7 @@ if {[set tcells [dict get $opts -tiler]] ne ""} {
         set d [file join $root build test_lvs_tiler $tcell]
         file delete -force $d; file mkdir $d
         set src [file join $root build views $tcell]
-        if {![file exists $src/$tcell.rcx.spice] || ![file exists $src/rcx/tst_predrv.spice]} { puts "FAIL  no views of $tcell in $src (make tile)"; incr nfail; continue }
+        if {![file exists $src/$tcell.rcx.spice] || ![file exists $src/rcx/$tcell.p1.spice]} { puts "FAIL  no views of $tcell in $src (make tile)"; incr nfail; continue }
         set ref [::tst::flt::xschem_lvs $d $tcell]
         if {![file exists $ref] || ![file size $ref]} { puts "FAIL  xschem wrote no LVS netlist of $tcell ($d/xschem.log)"; incr nfail; continue }
         if {[catch {lone_device $src/$tcell.lvs.spice $tcell} dev]} { puts "FAIL  $tcell: $dev"; incr nfail; continue }
@@ -251,7 +251,7 @@ if {[set tcells [dict get $opts -tiler]] ne ""} {
             lefgarbled "the LEF's PIN TXP$k without its END" [list lefnoend views/$tcell.lef TXP$k] [list po "^LEF view: .*PIN TXP$k has no END" step FAIL] \
             rcxnosub "the R-C view without its top .subckt line" [list nosubckt views/$tcell.rcx.spice $tcell] \
                 [list rcx "run|topology|pins" po "^R-C view: .*no .subckt $tcell line" step FAIL] \
-            rcxonly "one device of rcx/tst_predrv.spice 10 % wider (the R-C view only)" [list rcxwide views/rcx/tst_predrv.spice] \
+            rcxonly "the first transistor of rcx/$tcell.p1.spice 10 % wider (the R-C view only)" [list rcxwide views/rcx/$tcell.p1.spice] \
                 [list rcx property rcxre {\mw circuit1: } step FAIL]
         set cases [linsert $cases 0 control "unplanted" {} {step PASS}]
         foreach {c what plant want} $cases {

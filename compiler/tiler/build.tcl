@@ -135,22 +135,29 @@ lef write @T@/@C@.lef -hide
 quit -noprompt
 }]
     # R-C in its own Magic process (run after an LVS extraction in the same process,
-    # ext2spice skipped cells it had written before: tst_term went missing)
+    # ext2spice skipped cells it had written before: tst_term went missing).
+    # Flat: the tiled cell is flattened (its own top-level labels kept, the subcells' dropped) and
+    # extracted as one cell, then extresist splits its nets into R networks. A hierarchical R-C
+    # extraction had put each parent's corrections of its children's capacitance (negative
+    # values) on a child's port node while the capacitance they correct sat on the child's own R
+    # network: a non-passive view (docs/rcx_passive.md). A subcell label kept in the flat cell
+    # would be an alias rnode that ext2spice merges into the net's node, shorting the network.
+    # ext2spice lvs writes no capacitor: the view's capacitors come from the same .ext
+    # (::tst::ext::caps, write_netlists).
     spit $work/rcx.tcl [string map [list @C@ $cell @W@ $work @T@ $tmp @R@ $root] {
 addpath @R@/mag
 cd @W@
 load @C@ -silent
+flatten -nolabels -dotoplabels @C@_rcflat
+load @C@_rcflat
 select top cell
-# R-C, hierarchical: resistance extraction of every cell (leaf cells, lane, top), each cell's
-# subckt holds its own routing's R-C
 extract path @W@/ext2
 extract do resistance
 extract all
 extresist tolerance 10
 extresist all
 ext2spice lvs
-ext2spice hierarchy on
-ext2spice cthresh 0.5
+ext2spice subcircuit top on
 ext2spice rthresh 1
 ext2spice extresist on
 ext2spice -p @W@/ext2 -o @W@/@C@.rcx_raw.spice
@@ -174,12 +181,22 @@ quit -noprompt
     } e]} { file delete -force $tmp; error $e }
     file delete -force $views
     file rename $tmp $views
+    if {![rcx_gate $views $cell]} { set ::viewfail 1 }
     set big {}
     foreach f [lsort [exec find $views -type f -not -path */gds/*]] {
         if {[view_oversize $f]} { lappend big [string range $f [string length $root]+1 end] }
     }
     set nf [llength [exec find $views -type f -not -path */gds/*]]
     puts "views $cell: $nf files in build/views/$cell/ (gds/ excluded), largest [largest $views] [expr {[llength $big] ? "; >= 50 KB: $big" : ""}]"
+}
+# The R-C view must be passive: no capacitor below zero and every value readable, in the top
+# file and every file it includes (::tst::chk::rcx_caps); a `FAIL views <cell>:` line naming
+# the file and the element for each, 1 = pass (tests/test_rcx_cap.tcl plants the cases)
+proc rcx_gate {views cell} {
+    set neg [::tst::chk::rcx_caps $views/$cell.rcx.spice]
+    foreach m $neg { puts "FAIL views $cell: $m" }
+    puts "rcx capacitors $cell: [expr {[llength $neg] ? "FAIL ([llength $neg])" : "PASS (none below zero)"}]"
+    expr {![llength $neg]}
 }
 # the view size limit, one home (this summary and tests/test_views.tcl): a view file must be
 # below 50 KB; 1 if file f is not
@@ -193,12 +210,13 @@ proc largest {d} {
 
 # --- netlist views ------------------------------------------------------------------------------
 #   <cell>.lvs.spice  hierarchical LVS netlist: top subckt, .include lvs/<subckt>.spice
-#   <cell>.rcx.spice  hierarchical R-C netlist: top subckt (instances + the top cell's own
-#                     routing R-C), .include rcx/<subckt>.spice (one per cell: leaf cells, lane,
-#                     kit device wrappers); bodies above 45 KB continue in rcx/<subckt>.p<k>.spice
-#                     included inside the .subckt. Reduced (compiler/tiler/spice.tcl): parallel
-#                     fingers merged, R-only nodes eliminated exactly, nodes faster than 1 ps by
-#                     TICER; devices and ports unchanged otherwise (LVS of the stripped view).
+#   <cell>.rcx.spice  flat R-C netlist: the top subckt holds every device, the R networks and
+#                     the capacitors of the flattened cell (rcx.tcl above); a body above 45 KB
+#                     continues in rcx/<cell>.p<k>.spice files included inside the .subckt.
+#                     Reduced (compiler/tiler/spice.tcl): parallel fingers merged, R-only nodes
+#                     eliminated exactly, nodes faster than 1 ps by TICER; devices and ports
+#                     unchanged otherwise (LVS of the stripped view). No capacitor below zero
+#                     (rcx_caps, the view step's gate).
 proc write_netlists {tmp} {
     global work cell
     set raw [::tst::sp::parse [slurp $work/$cell.lvs_raw.spice]]
@@ -210,7 +228,15 @@ proc write_netlists {tmp} {
     lassign {1e9 1e-12 8} rspan tau maxdeg
     set subs {}; set tot [dict create]
     set rep "R-C view reduction of $cell: finger runs within $rspan ohm of gate R, TICER tau <= $tau s, max degree $maxdeg\n"
-    foreach s [::tst::sp::parse [slurp $work/$cell.rcx_raw.spice]] {
+    # the flat cell's devices and R networks (ext2spice), its capacitors from its .ext
+    set raw [::tst::sp::parse [slurp $work/$cell.rcx_raw.spice]]
+    if {[llength $raw] != 1 || [lindex $raw 0 0] ne "${cell}_rcflat"} { error "R-C view: $work/$cell.rcx_raw.spice is not the one flat subckt ${cell}_rcflat" }
+    set cx [::tst::ext::caps [slurp $work/ext2/${cell}_rcflat.ext] [slurp $work/ext2/${cell}_rcflat.res.ext]]
+    set k 0; set body [lindex $raw 0 2]
+    foreach c [dict get $cx lines] { lassign $c a b v; lappend body [format "C%d %s %s %.6g" [incr k] $a $b $v] }
+    set raw [list [list $cell [lindex $raw 0 1] $body]]
+    puts "rcx capacitors $cell: [llength [dict get $cx lines]] from the .ext ([dict get $cx nets] nets, [dict get $cx rnets] with an R network, substrate [dict get $cx sub])"
+    foreach s $raw {
         lassign [::tst::sp::mergefingers $s $rspan] s mst
         set s [::tst::sp::reduce $s 0]
         lassign [::tst::sp::eliminate $s $tau $maxdeg] s est
@@ -219,9 +245,9 @@ proc write_netlists {tmp} {
         foreach {k v} [list fingers [dict get $mst fingers] instances [dict get $mst instances] nodes [dict get $est nodes] nodes_out [dict get $est nodes_out] r [dict get $est r] r_out [dict get $est r_out]] { dict incr tot $k $v }
     }
     spit $work/rcx_reduction.txt $rep
-    puts "rcx reduction $cell (per subckt definition): [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out] (build/tile/$cell/rcx_reduction.txt)"
+    puts "rcx reduction $cell: [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out] (build/tile/$cell/rcx_reduction.txt)"
     set subs [::tst::sp::canonports $subs $cell]
-    spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, hierarchical, reduced; tiler"]
+    spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, flat, reduced; tiler"]
 }
 
 # --- behavioural Verilog -----------------------------------------------------------------------
@@ -771,12 +797,13 @@ if {$lib} return
 source compiler/lib/sizing.tcl
 source layout/contract.tcl
 source compiler/tiler/spice.tcl
+source compiler/tiler/extcap.tcl
 namespace eval ::tst::lay {}
 proc ::tst::lay::C {args} { dict get $::tst::contract {*}$args }
 set ok 1
 if {[catch {
     if {"rails" in $steps} { railsonly; if {![em_gate $cell]} { set ok 0 } }
-    if {"tile" in $steps} { tile; if {![em_gate $cell]} { set ok 0 } }
+    if {"tile" in $steps} { tile; if {![em_gate $cell] || [info exists ::viewfail]} { set ok 0 } }
     if {"drc" in $steps} { if {![drc]} { set ok 0 } }
     if {"lvs" in $steps} { if {![lvs]} { set ok 0 } }
 } e]} { die $e }

@@ -353,6 +353,7 @@ proc ::tst::sp::mergefingers {sub rspan} {
         set key [list $model [dict get $pars w] [dict get $pars l] $nd [fnd uf $g] $ns [fnd uf $b]]
         dict lappend groups $key [list $inst $d $g $s $b $pars]
     }
+    set portnet [dict create]; foreach p $ports { dict set portnet [fnd uf $p] 1 }
     # runs
     set runs {}; set inert 0; set maxrun 1; set maxspan 0.0
     dict for {key fl} $groups {
@@ -361,6 +362,8 @@ proc ::tst::sp::mergefingers {sub rspan} {
         if {$nd eq $ng && $ng eq $ns && $ns eq $nb} {
             incr inert [llength $fl]; lappend runs [list $model $fl inert 0.0]; set maxrun [expr {max($maxrun,[llength $fl])}]; continue
         }
+        # gates on a port's net (rail-tied dummies in a flat view): no gate network to keep, one run
+        if {[dict exists $portnet $ng]} { lappend runs [list $model $fl railgate 0.0 [llength $fl]]; continue }
         set gs [lmap f $fl {lindex $f 2}]
         set d0 [dijkstra adj [lindex $gs 0] $gs]
         set far [lindex $gs 0]; foreach x $gs { if {[dict get $d0 $x] > [dict get $d0 $far]} { set far $x } }
@@ -391,7 +394,7 @@ proc ::tst::sp::mergefingers {sub rspan} {
             foreach f $fl { foreach rr {1 2 3 4} { if {$rr != $role} { set x [lindex $f $rr]; if {[info exists own($x)]} { incr own($x) } } } }
             # centroid stub for gates only: drains, sources and bodies are combs with a path of
             # their own from every finger to the bus (one attachment would carry all the current)
-            set stub [expr {$role == 2}]; set att {}
+            set stub [expr {$role == 2 && $tag ne "railgate"}]; set att {}
             foreach x $ts {
                 if {!$stub || [dict exists $isport $x] || ![info exists rl($x)] || [llength $rl($x)] != 1 || $use($x) != $own($x)} { set stub 0; break }
                 set ri [lindex $rl($x) 0]
@@ -504,25 +507,53 @@ proc ::tst::sp::mergefingers {sub rspan} {
     return [list [list $name $ports $out] [dict create fingers $nf instances $nout inert $inert maxrun $maxrun maxspan [format %.1f $maxspan] stubruns $nstub lumps $nlump maxoffset [format %.1f $maxoff]]]
 }
 # R distances from node SRC over the R graph (array name ADJ: node -> {nbr r nbr r ...}) until
-# every node of TARGETS is reached -> dict node dist (simple O(n^2) search, small nets)
+# every node of TARGETS is reached -> dict node dist. Binary heap of {dist node} (a flat R-C view
+# has rail nets of thousands of nodes, where a linear scan of the front is quadratic).
 proc ::tst::sp::dijkstra {adjname src targets} {
     upvar 1 $adjname adj
-    set dist [dict create $src 0.0]; set done [dict create]; set front [dict create $src 0.0]
+    set dist [dict create $src 0.0]; set done [dict create]
     set need [dict create]; foreach t $targets { dict set need $t 1 }
-    while {[dict size $front]} {
-        set u ""; set du 0
-        dict for {k v} $front { if {$u eq "" || $v < $du} { set u $k; set du $v } }
-        dict unset front $u; dict set done $u 1; dict unset need $u
+    set heap [list [list 0.0 $src]]
+    while {[llength $heap]} {
+        lassign [hpop heap] du u
+        if {[dict exists $done $u]} continue
+        dict set done $u 1; dict unset need $u
         if {![dict size $need]} break
         if {![info exists adj($u)]} continue
         foreach {x r} $adj($u) {
             if {[dict exists $done $x]} continue
             set nd [expr {$du + $r}]
-            if {![dict exists $dist $x] || $nd < [dict get $dist $x]} { dict set dist $x $nd; dict set front $x $nd }
+            if {![dict exists $dist $x] || $nd < [dict get $dist $x]} { dict set dist $x $nd; hpush heap [list $nd $x] }
         }
     }
     foreach t $targets { if {![dict exists $dist $t]} { dict set dist $t 1e30 } }
     return $dist
+}
+proc ::tst::sp::hpush {hname e} {
+    upvar 1 $hname h
+    lappend h $e; set i [expr {[llength $h]-1}]
+    while {$i > 0} {
+        set p [expr {($i-1)/2}]
+        if {[lindex $h $p 0] <= [lindex $e 0]} break
+        lset h $i [lindex $h $p]; set i $p
+    }
+    lset h $i $e
+}
+proc ::tst::sp::hpop {hname} {
+    upvar 1 $hname h
+    set top [lindex $h 0]; set last [lindex $h end]; set h [lrange $h 0 end-1]
+    set n [llength $h]
+    if {!$n} { return $top }
+    set i 0
+    while {1} {
+        set c [expr {2*$i+1}]
+        if {$c >= $n} break
+        if {$c+1 < $n && [lindex $h $c+1 0] < [lindex $h $c 0]} { incr c }
+        if {[lindex $h $c 0] >= [lindex $last 0]} break
+        lset h $i [lindex $h $c]; set i $c
+    }
+    lset h $i $last
+    return $top
 }
 
 # Canonical port order of every subckt but TOP: Magic orders the ports of a cell by the context

@@ -208,6 +208,37 @@ proc ::tst::chk::magic_drc {txt} {
 }
 
 # The kit's netgen setup, the file ::tst::chk::netgen_lvs passes to netgen
+# The capacitors of an R-C view (the file F and every file it .includes, relative paths): one
+# failure line per capacitor element (C...) whose value is below zero or cannot be read as a
+# SPICE number, naming the file (relative to F's folder) and the element; an include that is
+# missing fails too. {} = every capacitor is zero or above.
+proc ::tst::chk::rcx_caps {f {base ""}} {
+    if {$base eq ""} { set base [file dirname $f] }
+    set rel [string range $f [string length $base]+1 end]
+    if {![file readable $f]} { return [list "R-C view file $rel: missing"] }
+    set bad {}
+    set lines {}
+    foreach l [split [slurp $f] \n] {
+        if {[string match +* $l] && [llength $lines]} { lset lines end "[lindex $lines end] [string range $l 1 end]" } else { lappend lines $l }
+    }
+    foreach l $lines {
+        set t [string trim $l]
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $t -> p]} {
+            if {[file pathtype $p] ne "absolute"} { set p [file join [file dirname $f] $p] }
+            lappend bad {*}[rcx_caps $p $base]
+            continue
+        }
+        if {![regexp -nocase {^c} $t]} continue
+        set w [regexp -all -inline {\S+} $t]
+        set v [lindex $w 3]
+        if {[llength $w] < 4 || ![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $v -> x]} {
+            lappend bad "$rel: capacitor value not readable: $t"
+        } elseif {$x < 0} {
+            lappend bad "$rel: negative capacitor: $t"
+        }
+    }
+    return $bad
+}
 proc ::tst::chk::netgen_setup {} {
     set k [::tst::ng::kit]
     file join $k libs.tech netgen [file tail $k]_setup.tcl

@@ -7,7 +7,7 @@
 #             or edited by Magic Tcl (3l);
 #   control/  unplanted, drawn by the same code with the sizing as it is.
 # Both are re-tiled by their copy of the tiler (compiler/tiler/build.tcl 4 1 -steps tile),
-# which writes <tree>/build/views/tst_tx_s4_l1/ (LVS view, hierarchical R-C view). In 1la and
+# which writes <tree>/build/views/tst_tx_s4_l1/ (LVS view, flat R-C view). In 1la and
 # 3l the slice leaf cell is shared by the lane's 4 slices, so the fault is in every slice tile
 # of the instance, as a mistake in the leaf cell would be; 1l (the brief's fault 1) puts a
 # variant leaf cell in ONE tile (plan_psrc_tile, below).
@@ -84,7 +84,7 @@ proc ::tst::flt::rcx::retile {t} {
         error "re-tile of $t failed: [lindex [split $e \n] 0] (see $t/tile.log)"
     }
     set v $t/build/views/$dut
-    foreach f [list $v/$dut.rcx.spice $v/lvs/tst_slice.spice $v/rcx/tst_slice.spice] {
+    foreach f [list $v/$dut.rcx.spice $v/lvs/tst_slice.spice $v/rcx/$dut.p1.spice] {
         if {![file exists $f]} { error "re-tile wrote no $f" }
     }
     return $v
