@@ -18,13 +18,16 @@ source [file join $root compiler lib sizing.tcl]
 source [file join $root bench lib benches.tcl]
 source [file join $root bench lib dut.tcl]
 source [file join $root compiler tiler spice.tcl]
+source [file join $root bench lib stb.tcl]
 set o [dict create -dut tst_tx_s4_l1 -source rcx -results "" -tol 0.02 -tolstatic 0.01 -rundir "" -selftest 0]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "test_swing_hand: unknown option $k"; exit 2 }
     dict set o $k $v
 }
-set fail 0
+set fail 0; set miss 0
 proc bad {msg} { global fail; incr fail; puts "FAIL: $msg" }
+# a measured figure outside its limit (the only failure the unmet list can hold)
+proc missed {msg} { global miss; incr miss; bad $msg }
 
 # PASS when |measured/predicted - 1| <= tol; returns {ok text}.
 proc judge {what meas pred tol} {
@@ -60,8 +63,11 @@ if {$src eq "schematic"} {
 }
 set vdd [::tst::size::get vdd]
 
-# Node of lane 0's VB in the flattened netlist: the lane instance of the top subckt, the net on
-# its CMFB instance's VB pin (same hierarchy in the schematic and the extracted views).
+# Node of lane 0's VB in the flattened netlist. Hierarchical netlist (schematic): the lane instance
+# of the top subckt, the net on its CMFB instance's VB pin. Flat R-C view (no tst_cmfb subckt): the
+# net joined to TXP0 and TXN0 by the CMFB's sense MIM capacitors, at the plate of the one to TXP0
+# (bench/lib/stb.tcl flat_find, the loop-gain bench's finder; a source on any node of the net
+# gives the same operating point: no DC current flows in VB).
 # every subckt of a netlist and the files it .includes (::tst::sp::parse, the tiler's reader)
 proc subckts {f} {
     set fh [open $f]; set txt [read $fh]; close $fh
@@ -77,6 +83,15 @@ proc subckts {f} {
 }
 proc vbnode {net dut} {
     set s [subckts $net]
+    if {![dict exists $s tst_cmfb]} {
+        foreach sub [::tst::sp::parse [::tst::sp::readinc $net]] {
+            lassign $sub nm ports body
+            if {$nm ne $dut} continue
+            set f [::tst::stb::flat_find $body [regexp -all -inline {\S+} $ports] 1]
+            return [string tolower "x1.[dict get $f lanes 0 y]"]
+        }
+        error "no subckt $dut in $net"
+    }
     foreach l [lindex [dict get $s $dut] 1] {
         if {![string match -nocase x* $l]} continue
         set sub [lindex [regexp -all -inline {\S+} [lindex [split $l =] 0]] end]
@@ -108,7 +123,7 @@ if {[catch {vbnode $net $dut} vb]} { bad $vb } else {
     set fh [open [file join $rd static.log]]; set lg [read $fh]; close $fh
     set vs [expr {[regexp {RESULT vod=(\S+)} $lg -> v] ? $v : "FAILED"}]
     lassign [judge "static swing ($src, tt 27 C $vdd V)" $vs $pred_s [dict get $o -tolstatic]] ok txt
-    if {$ok} { puts "PASS $txt" } else { bad $txt }
+    if {$ok} { puts "PASS $txt" } elseif {[string is double -strict $vs]} { missed $txt } else { bad $txt }
 }
 
 set rf [dict get $o -results]
@@ -127,9 +142,20 @@ if {$rf ne ""} {
         for {set i 0} {$i < $nl} {incr i} {
             set m [expr {[dict exists $r lane$i vod] ? [dict get $r lane$i vod] : "MISSING"}]
             lassign [judge "bit-centre swing lane $i ($src, tt 27 C $vdd V, transient)" $m $pred_t [dict get $o -tol]] ok txt
-            if {$ok} { puts "PASS $txt" } else { bad $txt }
+            if {$ok} { puts "PASS $txt" } elseif {[string is double -strict $m] && $m == $m} { missed $txt } else { bad $txt }
         }
     }
+}
+# a view whose misses stand on the unmet list (an entry swing-hand-<dut>-<source>, kind target):
+# its verdict is recorded there, XFAIL while measured figures miss (printed above; make test goes
+# on) and XPASS (the unmet report fails: take the entry off) once it holds; a figure that could not
+# be measured fails as before
+source [file join $root spec unmet.tcl]
+set uid swing-hand-[string map {tst_tx_ "" _ ""} $dut]-$src
+if {![catch {::tst::unmet::entry $uid}] && $fail == $miss} {
+    ::tst::unmet::record $uid [expr {$fail ? "XFAIL" : "XPASS"}] "$fail judgement(s) outside the limits ($dut $src, tt 27 C $vdd V)"
+    puts "test_swing_hand ($dut $src): [expr {$fail ? "XFAIL (unmet $uid)" : "XPASS (unmet $uid holds no longer)"}]"
+    exit 0
 }
 puts "test_swing_hand ($dut $src): [expr {$fail ? "FAIL" : "PASS"}]"
 exit [expr {$fail > 0}]

@@ -4,6 +4,8 @@
 #   Vstb VB VBX   (series voltage injection; VB = tail-gate bus = loop input side y,
 #                  VBX = the CMFB instance's VB port = driving side x)
 #   Istb 0 VBX    (current injection into x)
+# in the lane subckt of the hierarchical netlist; in the flat R-C view, per lane i at the top of
+# the DUT subckt: Vstb<i> vby<i> vbx<i>, Istb<i> 0 vbx<i> (y = the tail gates, x = the VB net).
 # run 1: Vstb ac 1, Istb ac 0; run 2: Vstb ac 0, Istb ac 1. With vx = v(x), iv = i(Vstb):
 #   T = -1/(1 - 1/(2*(iv1*vx2 - vx1*iv2) - vx1 - iv2))
 # (sign chosen so negative feedback gives positive DC T; checked on a known RC loop by
@@ -193,19 +195,31 @@ proc ::tst::stb::RenTok {ln old new} {
     join [lmap w [regexp -all -inline {\S+} $ln] { expr {$w eq $old ? $new : $w} }]
 }
 
-# Copy of the DUT netlist src (includes expanded) to dst with the Tian probe in the lane
-# subckt, for the schematic and the R-C view alike (found by structure, not by node names):
+# Copy of the DUT netlist src (includes expanded) to dst with the Tian probe on each lane's CMFB
+# output VB, found by structure, not by node names: the hierarchical netlist (schematic) by
+# PatchHier, the flat R-C view (one subckt of kit devices and plain R/C; no tst_cmfb subckt) by
+# PatchFlat. Returns a dict the decks take every name from, so one code path serves both views:
+#   view hier|flat, ph2 (node of the PH2 clock in the deck: xdut.ph2),
+#   lanes {<i> {v <Vstb vector> i <Istb vector> x <x node> rec <nodes recorded by the settling
+#   transient: x first>} ..}, and per view: lane cm named (hier), flat (PatchFlat's finding).
+proc ::tst::stb::patch_netlist {src dst dut nlanes} {
+    set lines [Lines [::tst::sp::readinc $src]]
+    set subs [Subckts $lines]
+    if {![dict exists $subs [string tolower $dut]]} { error "stb: subckt $dut not in the netlist $src" }
+    if {[dict exists $subs tst_cmfb]} { return [PatchHier $lines $subs $src $dst $dut $nlanes] }
+    return [PatchFlat $lines $subs $src $dst $dut $nlanes]
+}
+
+# The hierarchical netlist (schematic): the probe in the lane subckt.
 #  * each lane instance of the top subckt $dut is renamed XL<i> (lane i = the one whose D port
 #    is on the top port D<i>); the top net on the lanes' PH2 port is renamed PH2;
 #  * in the lane subckt the CMFB instance's VB port goes to a new node VBX (x, the CMFB output
 #    side) and Vstb <bus> VBX / Istb 0 VBX are added; the bus (y) must be the net on every
 #    tst_slice VB port (tail gates).
-# Returns a dict: lane (subckt), x (node name of x inside a lane: vbx), cm (CMFB instance name),
-# named (CMFB-internal cap nodes with schematic names T3 B3 T4 B4 found, for the record).
-proc ::tst::stb::patch_netlist {src dst dut nlanes} {
-    set lines [Lines [::tst::sp::readinc $src]]
-    set subs [Subckts $lines]
-    foreach need [list $dut tst_slice tst_cmfb] {
+# lane (subckt), x (node name of x inside a lane: vbx), cm (CMFB instance name), named
+# (CMFB-internal cap nodes with schematic names T3 B3 T4 B4 found, recorded only).
+proc ::tst::stb::PatchHier {lines subs src dst dut nlanes} {
+    foreach need [list tst_slice tst_cmfb] {
         if {![dict exists $subs [string tolower $need]]} { error "stb: subckt $need not in the netlist $src" }
     }
     lassign [dict get $subs [string tolower $dut]] tf tl tports
@@ -272,14 +286,195 @@ proc ::tst::stb::patch_netlist {src dst dut nlanes} {
     set body [join [lrange $lines [expr {$cf+1}] [expr {$cl-1}]] " "]
     foreach n {T3 B3 T4 B4} { if {$n in [regexp -all -inline {\S+} $body]} { lappend named [string tolower $n] } }
     set fh [open $dst w]; puts $fh [join $lines \n]; close $fh
-    return [dict create lane $lane x vbx cm $cm named $named]
+    # deck names: x (VB, CMFB output) and the CMFB's floating cap nodes where the netlist names
+    # them (schematic) are recorded at the end of the settling transient
+    set pl [dict create]
+    for {set i 0} {$i < $nlanes} {incr i} {
+        set p xdut.xl$i
+        dict set pl $i [dict create v v.$p.vstb i i.$p.istb x $p.vbx \
+            rec [concat [list $p.vbx] [lmap n $named {format %s.%s.%s $p $cm $n}]]]
+    }
+    return [dict create view hier ph2 xdut.ph2 lanes $pl lane $lane x vbx cm $cm named $named]
 }
 
-# Nodes recorded at the end of the settling transient for lane i: x (VB, CMFB output) and the
-# CMFB's floating cap nodes where the netlist names them (schematic); settled.txt keeps them.
-proc ::tst::stb::Floating {i pinfo} {
-    set p xdut.xl$i
-    concat [list $p.[dict get $pinfo x]] [lmap n [dict get $pinfo named] {format %s.%s.%s $p [dict get $pinfo cm] $n}]
+# The flat R-C view (one subckt: kit devices, plain R = wiring, plain C): the probe at the top of
+# the dut subckt, per lane i (::tst::stb::flat_find finds the nets):
+#  * every MOS gate terminal on the net VB_i (the tail gates) moves to a new node vby<i> (y);
+#  * the node of VB_i that carries the most of those gate terminals is renamed vbx<i> (x; the VB
+#    wiring and the CMFB stay on it) and Vstb<i> vby<i> vbx<i> / Istb<i> 0 vbx<i> are added;
+#  * one node of the PH2 net (gate of the CMFB's NMOS switches on VB) is renamed ph2.
+# Lumping the gates behind one probe node drops the wiring R between gate nodes of VB_i from the
+# loop; the probe comment gives that RC per lane (sum over the other gate nodes of the R path to
+# x times their gate capacitance). The views of 2026-12-18 (s4_l1, s4_l4) hold each lane's tail
+# gates as one merged instance (m=140, w 2 l 0.25 um: ~0.58 pF) on one node, so it is 0 s there;
+# the 143.8 ohm from the sense-cap node to that gate node (84 ps, 1.9 GHz) stays in the loop, on x.
+proc ::tst::stb::PatchFlat {lines subs src dst dut nlanes} {
+    lassign [dict get $subs [string tolower $dut]] tf tl tports
+    for {set k [expr {$tf+1}]} {$k < $tl} {incr k} {
+        set ln [lindex $lines $k]
+        if {![string match -nocase {[xX]*} $ln]} continue
+        set m [string tolower [Model $ln]]
+        if {[dict exists $subs $m]} {
+            error "stb: $dut in $src is neither the hierarchical netlist (no subckt tst_cmfb) nor flat ([lindex [Tok $ln] 0] calls subckt $m of the netlist)"
+        }
+    }
+    set body [lrange $lines [expr {$tf+1}] [expr {$tl-1}]]
+    set f [flat_find $body $tports $nlanes]
+    set toks [dict create]
+    foreach ln $body { foreach w [regexp -all -inline {\S+} $ln] { dict set toks [string tolower $w] 1 } }
+    set new {ph2}
+    for {set i 0} {$i < $nlanes} {incr i} { lappend new vbx$i vstb$i istb$i }
+    foreach n $new { if {[dict exists $toks $n]} { error "stb: $dut already has a node or element $n" } }
+    # the loop broken where the hierarchical view and the schematic break it, at the CMFB's output:
+    # x = vbx<i> carries the CMFB's own terminals on VB (the sense plates of C1/C2 and the switches'
+    # source/drain, within the CMFB cell), y = the VB wiring of the lane with the tail gates, at
+    # the node of C1's plate; one pass over the body moves the terminals and renames PH2
+    set tmove [dict create]
+    set probe {}
+    for {set i 0} {$i < $nlanes} {incr i} {
+        set L [dict get $f lanes $i]
+        foreach t [dict get $L cmfb] { lassign $t k j n; dict lappend tmove $k [list $j $n vbx$i] }
+        lappend probe [format "* Tian probe lane %d (bench/lib/stb.tcl): x = vbx%d (%d CMFB terminals moved off the VB net %s), y = %s (the VB wiring and %d tail-gate fingers)" \
+            $i $i [llength [dict get $L cmfb]] [dict get $L vb] [dict get $L y] [dict get $L fingers]] \
+            "Vstb$i [dict get $L y] vbx$i dc 0 ac 0" "Istb$i 0 vbx$i dc 0 ac 0"
+    }
+    set ph2 [dict get $f ph2]
+    set out {}
+    set k 0
+    foreach ln $body {
+        set w [regexp -all -inline {\S+} $ln]
+        if {[string match {\**} $ln] || ![llength $w]} { lappend out $ln; incr k; continue }
+        if {[dict exists $tmove $k]} {
+            foreach t [dict get $tmove $k] {
+                lassign $t j n x
+                if {[lindex $w $j] ne $n} { error "stb: terminal $j of [lindex $w 0] is not $n: $ln" }
+                lset w $j $x
+            }
+        }
+        set w [lmap x $w { expr {$x eq $ph2 ? "ph2" : $x} }]
+        lappend out [join $w]
+        incr k
+    }
+    set lines [concat [lrange $lines 0 $tf] $out $probe [lrange $lines $tl end]]
+    set fh [open $dst w]; puts $fh [join $lines \n]; close $fh
+    set pl [dict create]
+    for {set i 0} {$i < $nlanes} {incr i} {
+        dict set pl $i [dict create v v.xdut.vstb$i i i.xdut.istb$i x xdut.vbx$i rec [list xdut.vbx$i]]
+    }
+    return [dict create view flat ph2 xdut.ph2 lanes $pl flat $f]
+}
+
+# Kind of a kit device an X line calls: mos (d g s b), mim (c0 c1) or "" (anything else).
+proc ::tst::stb::Kit {model} {
+    set m [string tolower $model]
+    if {[regexp {^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$} $m]} { return mos }
+    if {$m eq "sky130_fd_pr__cap_mim_m3_1"} { return mim }
+    return ""
+}
+
+# Union-find root with path compression (array name arr: node -> parent; absent = own root).
+proc ::tst::stb::Root {arr x} {
+    upvar 1 $arr p
+    set r $x
+    while {[info exists p($r)] && $p($r) ne $r} { set r $p($r) }
+    while {$x ne $r} { set n $p($x); set p($x) $r; set x $n }
+    return $r
+}
+
+# The CMFB output VB_i of each lane of a flat subckt body (element lines, '+' joined) with ports
+# $ports, by structure. Nets: nodes joined by plain R elements. VB_i is the one net that is the
+# other terminal of a cap_mim_m3_1 with one terminal on the net of port TXP<i> and of one with a
+# terminal on the net of TXN<i> (the CMFB's sense capacitors C1 VB-TXP, C2 VB-TXN); any other
+# count is an error. Per lane -> dict lanes <i> {vb <a node of the net, for messages> fingers
+# <tail-gate fingers on VB_i, at least one> cmfb {{<body line index> <word index> <node>} ..}
+# (the source/drain terminals of MOS and the MIM plates on VB_i: the CMFB's) y <the VB node of
+# the plate of the MIM to TXP<i>>}; ph2 <a gate node of the PH2 net: the NMOS with drain or
+# source on a VB_i, the CMFB's PH2 switches, one net for every lane, else an error>.
+proc ::tst::stb::flat_find {body ports nlanes} {
+    array set uf {}
+    set rs {}; set mims {}; set mimk {}; set mos {}
+    set k 0
+    foreach ln $body {
+        set c [string toupper [string index $ln 0]]
+        if {$c eq "R" && [::tst::sp::plainr $ln]} {
+            lassign [::tst::sp::nodes $ln] a b
+            lappend rs [list $a $b [::tst::sp::val [lindex [regexp -all -inline {\S+} $ln] 3]]]
+            set ra [Root uf $a]; set rb [Root uf $b]
+            if {$ra ne $rb} { set uf($ra) $rb }
+        } elseif {$c eq "X"} {
+            switch -- [Kit [Model $ln]] {
+                mim { lappend mims [::tst::sp::nodes $ln]; lappend mimk [list $k [::tst::sp::nodes $ln]] }
+                mos {
+                    set nd [::tst::sp::nodes $ln]
+                    if {[llength $nd] != 4} { error "stb: MOS line without 4 nodes: $ln" }
+                    set pr [dict create]
+                    foreach {- p v} [regexp -all -inline {(\S+)=(\S+)} $ln] { dict set pr [string tolower $p] $v }
+                    lappend mos [list $k $nd $pr [string tolower [Model $ln]]]
+                }
+            }
+        }
+        incr k
+    }
+    set out [dict create]
+    set ph2 {}; set vbs {}
+    for {set i 0} {$i < $nlanes} {incr i} {
+        foreach p [list TXP$i TXN$i] {
+            if {[lsearch -exact -nocase $ports $p] < 0} { error "stb: the flat subckt has no port $p" }
+        }
+        set tp [Root uf TXP$i]; set tn [Root uf TXN$i]
+        set side [dict create]
+        foreach nd $mims {
+            if {[llength $nd] != 2} { error "stb: cap_mim_m3_1 line without 2 nodes ($nd)" }
+            lassign [lmap n $nd {Root uf $n}] r0 r1
+            foreach {a b} [list $r0 $r1 $r1 $r0] {
+                if {$a eq $tp && $b ne $tp} { dict set side $b p 1 }
+                if {$a eq $tn && $b ne $tn} { dict set side $b n 1 }
+            }
+        }
+        set cand {}
+        dict for {r s} $side { if {[dict exists $s p] && [dict exists $s n]} { lappend cand $r } }
+        if {[llength $cand] != 1} {
+            error "stb: lane $i: [llength $cand] nets joined by a cap_mim_m3_1 to both TXP$i and TXN$i (the CMFB's C1/C2), expected one[expr {[llength $cand] ? ": nets of [join [lsort $cand] {, }]" : ""}]"
+        }
+        set vb [lindex $cand 0]
+        foreach p $ports { if {[Root uf $p] eq $vb} { error "stb: lane $i: the VB net found is the net of port $p" } }
+        if {[dict exists $vbs $vb]} { error "stb: lanes [dict get $vbs $vb] and $i share the VB net $vb" }
+        dict set vbs $vb $i
+        # tail gates on VB_i (a check: the CMFB drives them); the CMFB's own terminals on VB_i
+        # (source/drain of its switches, plates of its sense MIMs); PH2 from the NMOS switches
+        set nf 0; set cm {}
+        foreach e $mos {
+            lassign $e k nd pr model
+            lassign $nd d g s b
+            if {[Root uf $g] eq $vb} {
+                set m 1
+                foreach key {m mult} { if {[dict exists $pr $key]} { set m [::tst::sp::val [dict get $pr $key]]; break } }
+                incr nf [expr {int(round($m))}]
+            }
+            foreach {j n} [list 1 $d 3 $s] { if {[Root uf $n] eq $vb} { lappend cm [list $k $j $n] } }
+            if {[string match *nfet* $model] && ([Root uf $d] eq $vb || [Root uf $s] eq $vb)} {
+                lappend ph2 $g
+            }
+        }
+        if {!$nf} { error "stb: lane $i: no MOS gate on the VB net $vb (no tail transistor found)" }
+        set y ""
+        foreach e $mimk {
+            lassign $e k nd
+            lassign [lmap n $nd {Root uf $n}] r0 r1
+            foreach j {1 2} r [list $r0 $r1] o [list $r1 $r0] {
+                if {$r ne $vb} continue
+                lappend cm [list $k $j [lindex $nd $j-1]]
+                if {$o eq $tp && $y eq ""} { set y [lindex $nd $j-1] }
+            }
+        }
+        dict set out lanes $i [dict create vb $vb fingers $nf cmfb $cm y $y]
+    }
+    if {![llength $ph2]} { error "stb: no NMOS switch with drain or source on a VB net (the CMFB's PH2 switches)" }
+    set r2 [lsort -unique [lmap g $ph2 {Root uf $g}]]
+    if {[llength $r2] != 1} { error "stb: the NMOS switches on the VB nets have their gates on [llength $r2] nets, expected one PH2 net" }
+    foreach p $ports { if {[Root uf $p] eq $r2} { error "stb: the PH2 net found is the net of port $p" } }
+    dict set out ph2 [lindex [lsort $ph2] 0]
+    return $out
 }
 
 # ---- decks ------------------------------------------------------------------
@@ -306,8 +501,8 @@ proc ::tst::stb::tran_deck {file common nlanes vdd pinfo} {
     set tp [expr {$t_end - $per}]
     set L $common
     lappend L [format "Vck ckcm 0 PULSE(0 %s 0 200p 200p %g %g)" $vdd [expr {$per/2 - 200e-12}] $per]
-    set nodes [list xdut.ph2]
-    for {set i 0} {$i < $nlanes} {incr i} { lappend nodes {*}[Floating $i $pinfo] txp$i txn$i }
+    set nodes [list [dict get $pinfo ph2]]
+    for {set i 0} {$i < $nlanes} {incr i} { lappend nodes {*}[dict get $pinfo lanes $i rec] txp$i txn$i }
     lappend L ".save [join [lmap n $nodes {format v(%s) $n}]]" ".control" [format "tran 100p %g" $t_end]
     set names {}; set k 0
     foreach n $nodes {
@@ -334,8 +529,9 @@ proc ::tst::stb::ac_deck {file common nlanes lane held pinfo} {
         lappend L "Lh$k $n h$k $ltie" "Vh$k h$k 0 $v"
         incr k
     }
-    set v "v.xdut.xl$lane.vstb"; set i "i.xdut.xl$lane.istb"; set x "xdut.xl$lane.[dict get $pinfo x]"
-    set ops [list v(xdut.ph2)]
+    # the probe's names: v (Vstb), i (Istb), x (the CMFB side)
+    foreach k {v i x} { set $k [dict get $pinfo lanes $lane $k] }
+    set ops [list v([dict get $pinfo ph2])]
     for {set j 0} {$j < $nlanes} {incr j} { lappend ops v(txp$j) v(txn$j) }
     lappend L ".control" "set wr_singlescale" "op" "print [join $ops] > op$sfx.txt" \
         "alter @$v\[acmag\]=1" "ac $ac_spec" \
@@ -393,7 +589,7 @@ proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0} {options
     set net [file join $rundir $dut.stb.spice]
     set pinfo [patch_netlist $dutnet $net $dut $nlanes]
     set common [Common $net $dut $nlanes $corner $temp $vdd $options]
-    set x [dict get $pinfo x]
+    set ph2 [dict get $pinfo ph2]
 
     # 1. settle with the clock running, record the floating nodes
     set nodes [tran_deck [file join $rundir tran.sp] $common $nlanes $vdd $pinfo]
@@ -406,9 +602,10 @@ proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0} {options
         dict set prv $n [Get $te p$k $tf]
         incr k
     }
-    if {[dict get $fin xdut.ph2] < 0.9*$vdd} { error "stb: transient did not end in PH2" }
+    if {[dict get $fin $ph2] < 0.9*$vdd} { error "stb: transient did not end in PH2" }
     for {set i 0} {$i < $nlanes} {incr i} {
-        set dvb [expr {abs([dict get $fin xdut.xl$i.$x] - [dict get $prv xdut.xl$i.$x])}]
+        set x [dict get $pinfo lanes $i x]
+        set dvb [expr {abs([dict get $fin $x] - [dict get $prv $x])}]
         set cm [expr {([dict get $fin txp$i] + [dict get $fin txn$i])/2}]
         set dcm [expr {abs($cm - ([dict get $prv txp$i] + [dict get $prv txn$i])/2)}]
         if {$dvb > $settle_tol || $dcm > $settle_tol} {
@@ -421,7 +618,7 @@ proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0} {options
     close $fh
     # in PH2 T3/T4 sit on the outputs and B3/B4 on VB (x), so x is the one net left floating
     set held [dict create]
-    for {set i 0} {$i < $nlanes} {incr i} { dict set held xdut.xl$i.$x [dict get $fin xdut.xl$i.$x] }
+    for {set i 0} {$i < $nlanes} {incr i} { set x [dict get $pinfo lanes $i x]; dict set held $x [dict get $fin $x] }
 
     # 2. AC deck at the frozen point, both probe runs, per probed lane (the transient
     # above settled every lane at once); 3. loop gain
@@ -432,7 +629,7 @@ proc ::tst::stb::run {rundir dutnet dut nlanes corner temp vdd {lane 0} {options
         ngspice $rundir ac$sfx.sp ac$sfx.log [list op$sfx.txt ac$sfx.data]
         set of [file join $rundir op$sfx.txt]
         set op [read_print $of]
-        if {[Get $op v(xdut.ph2) $of] < 0.9*$vdd} { error "stb: AC deck not held in PH2" }
+        if {[Get $op v($ph2) $of] < 0.9*$vdd} { error "stb: AC deck not held in PH2" }
         for {set i 0} {$i < $nlanes} {incr i} {
             set cm [expr {([Get $op v(txp$i) $of] + [Get $op v(txn$i) $of])/2}]
             if {abs($cm - $cmt($i)) > $op_tol} {

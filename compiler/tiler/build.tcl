@@ -236,8 +236,10 @@ proc write_netlists {tmp} {
     foreach c [dict get $cx lines] { lassign $c a b v; lappend body [format "C%d %s %s %.6g" [incr k] $a $b $v] }
     set raw [list [list $cell [lindex $raw 0 1] $body]]
     puts "rcx capacitors $cell: [llength [dict get $cx lines]] from the .ext ([dict get $cx nets] nets, [dict get $cx rnets] with an R network, substrate [dict get $cx sub])"
+    # the cell instance of each device (the LVS extraction's hierarchy): fingers merge within one
+    set own [::tst::ext::owners $work/ext $cell [slurp $work/ext2/${cell}_rcflat.res.ext] [lindex $raw 0]]
     foreach s $raw {
-        lassign [::tst::sp::mergefingers $s $rspan] s mst
+        lassign [::tst::sp::mergefingers $s $rspan $own] s mst
         set s [::tst::sp::reduce $s 0]
         lassign [::tst::sp::eliminate $s $tau $maxdeg] s est
         lappend subs $s

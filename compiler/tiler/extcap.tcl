@@ -107,3 +107,68 @@ proc ::tst::ext::caps {ext resext} {
     }
     return [dict create sub $sub lines $lines nets [dict size $S] rnets [dict size $of] killed [dict size $killed]]
 }
+
+# The cell instance each device of the flat view was drawn in, from the hierarchical extraction
+# of the same layout (the LVS view's .ext files in EXTDIR, top cell TOP) and the flat .res.ext:
+#   ::tst::ext::owners EXTDIR TOP RESEXTTEXT SUB -> dict <X line name of SUB> <instance path>
+# A device's path is the chain of use ids down to the cell whose .ext holds it (XL0/XS1 for a
+# finger of a slice, XB/xMB_1 for a kit device cell of the bias), found by its position: the
+# device's point (the first corner of its `device` line) carried through each use's transform.
+# A flat device is the X line of SUB with the same gate, source/drain and body nodes (extresist
+# names every terminal of a split net apart; devices left on identical unsplit nodes are
+# interchangeable). The finger merge (::tst::sp::mergefingers) joins fingers of one instance
+# only: a flat group of one W, L and nets spans instances far apart (the tails of four slices,
+# the rail-tied dummies at both ends of a lane), and joining their terminals shorted the rails.
+proc ::tst::ext::owners {extdir top resext sub} {
+    set at [dict create]
+    proc walk {extdir cell path a b c d e f atv} {
+        upvar 1 $atv at
+        set fn [file join $extdir $cell.ext]
+        if {![file readable $fn]} { error "extcap: no $fn (the hierarchical extraction of $cell)" }
+        set fh [open $fn]; set t [read $fh]; close $fh
+        foreach l [split $t \n] {
+            set w [words $l]
+            switch -- [lindex $w 0] {
+                device {
+                    lassign [lrange $w 3 4] x y
+                    if {![string is integer -strict $x] || ![string is integer -strict $y]} { error "extcap: $fn: device line without a position: $l" }
+                    set k "[lindex $w 2] [expr {$a*$x + $b*$y + $c}] [expr {$d*$x + $e*$y + $f}]"
+                    if {[dict exists $at $k]} { error "extcap: two devices of [lindex $w 2] at one point ($k): [dict get $at $k] and $path" }
+                    dict set at $k $path
+                }
+                use {
+                    lassign $w - def id ta tb tc td te tf
+                    if {[string first {[} $id] >= 0} { error "extcap: $fn: arrayed use $id is not read" }
+                    walk $extdir $def [expr {$path eq "" ? $id : "$path/$id"}] \
+                        [expr {$a*$ta + $b*$td}] [expr {$a*$tb + $b*$te}] [expr {$a*$tc + $b*$tf + $c}] \
+                        [expr {$d*$ta + $e*$td}] [expr {$d*$tb + $e*$te}] [expr {$d*$tc + $e*$tf + $f}] at
+                }
+            }
+        }
+    }
+    walk $extdir $top "" 1 0 0 0 1 0 at
+    # flat devices: terminal key -> paths
+    set bykey [dict create]
+    foreach l [split $resext \n] {
+        set w [words $l]
+        if {[lindex $w 0] ne "device" || [lindex $w 1] ne "msubckt"} continue
+        set k "[lindex $w 2] [lindex $w 3] [lindex $w 4]"
+        if {![dict exists $at $k]} { error "extcap: flat device [lindex $w 2] at [lrange $w 3 4] is in no cell of the hierarchical extraction" }
+        # msubckt: subs gate l - src w attrs drn w attrs (after the 4 coordinates and parameters)
+        set i 7; while {$i < [llength $w] && [string first = [lindex $w $i]] >= 0} { incr i }
+        set subs [lindex $w $i]; set gate [lindex $w $i+1]; set src [lindex $w $i+4]; set drn [lindex $w $i+7]
+        dict lappend bykey [list [lindex $w 2] $gate {*}[lsort [list $src $drn]] $subs] [dict get $at $k]
+    }
+    set own [dict create]
+    foreach l [lindex $sub 2] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![string match -nocase x* $l] || ![regexp {^sky130_fd_pr__[np]fet} [lindex $w 5]]} continue
+        lassign $w inst dn g s b model
+        set k [list $model $g {*}[lsort [list $dn $s]] $b]
+        if {![dict exists $bykey $k] || ![llength [dict get $bykey $k]]} { error "extcap: the flat view's $inst ($model on $g $dn $s $b) is no device of the .res.ext" }
+        set ps [dict get $bykey $k]
+        dict set own $inst [lindex $ps 0]
+        dict set bykey $k [lrange $ps 1 end]
+    }
+    return $own
+}

@@ -314,7 +314,9 @@ proc ::tst::sp::eliminate {sub taumax maxdeg} {
 #    the drain comb put the whole current through one 59 ohm path (swing 199 mV).
 # STATS: fingers in, instances out, inert merged, largest run, largest gate span (ohm), partial
 # runs with a centroid stub, whole-device gate lumps, largest centroid offset (ohm).
-proc ::tst::sp::mergefingers {sub rspan} {
+# OWNER (optional, a flat view): dict instance line name -> the cell instance it was drawn in
+# (::tst::ext::owners); fingers merge within one cell instance only.
+proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
     lassign $sub name ports body
     set isport [dict create]; foreach p $ports { dict set isport $p 1 }
     # nets, the R graph, R lines per node, device/instance uses per node
@@ -350,7 +352,7 @@ proc ::tst::sp::mergefingers {sub rspan} {
             lassign [list $s $d $ns $nd] d s nd ns
             set pars [dict merge $pars [dict create ad [dict get $pars as] as [dict get $pars ad] pd [dict get $pars ps] ps [dict get $pars pd]]]
         }
-        set key [list $model [dict get $pars w] [dict get $pars l] $nd [fnd uf $g] $ns [fnd uf $b]]
+        set key [list $model [dict get $pars w] [dict get $pars l] $nd [fnd uf $g] $ns [fnd uf $b] [expr {[dict exists $owner $inst] ? [dict get $owner $inst] : ""}]]
         dict lappend groups $key [list $inst $d $g $s $b $pars]
     }
     set portnet [dict create]; foreach p $ports { dict set portnet [fnd uf $p] 1 }

@@ -15,7 +15,7 @@ Views per instance, build/views/<cell>/ (every file < 50 KB, `make views-test`):
 | file | what |
 |---|---|
 | `<cell>.lvs.spice` | LVS netlist (ext2spice lvs, hierarchical); `.include`s `lvs/<subckt>.spice` |
-| `<cell>.rcx.spice` | R-C netlist (what bench/lib/dut.tcl reads for `-source rcx`): hierarchical extresist, each cell's subckt holds its own routing's R-C (leaf cells, lane, top); `.include`s `rcx/<subckt>.spice` by relative path; a body > 45 KB continues in `rcx/<subckt>.p<k>.spice` included inside the `.subckt`. R network reduced exactly (self loops, series, parallel; compiler/tiler/spice.tcl) |
+| `<cell>.rcx.spice` | R-C netlist (what bench/lib/dut.tcl reads for `-source rcx`): flat (docs/rcx_passive.md): one `.subckt <cell> <ports>` with every device, the extresist R networks of the flattened cell and its capacitors from the flat .ext (compiler/tiler/extcap.tcl); the body continues in `rcx/<cell>.p<k>.spice` parts (45 KB) included inside the `.subckt`. Reduced (compiler/tiler/spice.tcl): fingers of one cell instance merged, exact series/parallel and R-only node elimination, TICER below 1 ps. No capacitor below zero (`rcx_gate`, the tile step fails on one) |
 | `<cell>.lef` | `lef write -hide` (pins, obstruction); D<k>, CKCM on metal4 at the cell edge, TXP<k>/TXN<k> on metal2 + metal5 at the right edge |
 | `<cell>.v` | behavioural model, ports in the order of `::tst::ports::top` (compiler/lib/ports.tcl: VDD VSS CKCM D0.. TXP0 TXN0 ..); DELAY_PS parameter (hand value 250 ps until the bench writes a measured `tpd`); outputs X unless VDD=1, VSS=0 |
 | `<cell>.md` | datasheet skeleton: parameters, operating point (spec/sizing.tcl), lane and macro area read from the GDS view just written (bench/area.tcl), rail report; measured-spec include point `MEASURED-SPEC-TABLE` left for the bench/checker |
@@ -74,7 +74,7 @@ current N x 1.75 mA at a static D (a legal idle state, the design case), 28 mA a
 * each bus has a parallel metal5 line over the lane row (metal5 is unused by the leaf cells;
   metal3/metal4 over the slices stay the MIM caps'): TXN 4.20 um at y 6.30, CT 4.20 um at
   y 12.28, TXP 4.60 um at y 18.84. The width is the same for every N (sized for N = 16, the
-  tiler checks the N in hand): the hierarchical R-C extraction of a leaf cell depends on the
+  tiler checks the N in hand): the hierarchical R-C extraction of a leaf cell (the R-C view until issue 47; flat since) depended on the
   metal drawn over it, and `make views` needs one R-C subckt per leaf cell (N-dependent widths
   made tst_slice/tst_cmfb differ between instances). TXP/TXN lines run on over the CMFB to the
   cell's right edge; the output pins have a metal2 and a metal5 shape.
