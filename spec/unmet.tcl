@@ -29,8 +29,8 @@ namespace eval ::tst::unmet {
     variable entries {
         {id fault3-shrunk kind fault fault 3l
          what "fault 3 as the brief writes it (Cbottom shrunk) is not caught: the eye and the swing do not get worse"
-         figure "swing 349.8 mV, eye 688.6 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 348.6 / 676.3 mV): PASS"
-         measured "make test, faults.tcl 3l on the whole re-tiled R-C view, tt 27 C 1.8 V, 2026-12-17 (after the swing was centred)"
+         figure "swing 326.4 mV, eye 641.2 mV with both Cbottom MIMs of tst_slice cut to 25 % (unplanted: 320.8 / 622.1 mV): PASS"
+         measured "faults.tcl -only 3l on the whole re-tiled flat R-C view, tt 27 C 1.8 V, 2026-12-18 (before the flat view: 349.8 / 688.6 mV against 348.6 / 676.3 mV, 2026-12-17)"
          cpu "in make test: 99-106 s tran (1 thread) + 2 re-tiles 40 s, measured 2026-12-17"
          reason "a smaller Cbottom makes the gate step VDD*Ct/(Ct+Cb+Cg) larger, so the off source is turned off harder (tests/faults/sch.tcl, plant_cbot_slip); the schematic form of the shrink (x0.25) read 348 / 683 mV (2026-12-16, tests/faults/sch.tcl), also a PASS. 3s plants a grown Cbottom (digit transposition, caught) instead. Issue 'Fault 3, Cbottom shrunk' decides the bench or row that sees it"
          attempts {{"3l short form: schematic top with the C-extracted shrunk slice (capm 25 %), 2026-12-16" "swing 348.4 mV, eye 676 mV: PASS"} {"3l on the whole R-C view, 2026-12-16 (before the bias and divider changes)" "swing 314.5 mV, eye 601 mV: PASS"}}}
@@ -51,6 +51,24 @@ namespace eval ::tst::unmet {
          figure "0.02063 mm2: lane cell 361.10 x 56.80 um, lane pitch 57.12 um (the macro 379.50 x 289.52 um = 0.1099 mm2)"
          measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l4/gds/tst_tx_s4_l4.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
          reason "the lane box (area-s4l1-sch) and the 0.32 um between stacked lane boxes; issue 'The lane row under its area limit' brings it under 0.020 mm2"
+         attempts {}}
+        {id swing-s4l1-rcx kind row row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"}
+         what "the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
+         figure "301.0 mV (smaller data state; the larger 307.8 mV) at fs -40 C 1.71 V; 320.8 mV at tt 27 C 1.8 V, 338.9 mV at fs 125 C 1.89 V"
+         measured "make signoff's ci form through CACE on the flat R-C view, main 12f4e9d, 2026-12-18 (docs/rcx_passive.md, 'What moved')"
+         reason "the hierarchical view the swing was centred on (348.5 mV at tt) joined each cell's wiring at one port node and left the VDD/VSS straps' resistance out: the flat view draws 7.20 mA where the old one drew 7.86 mA at a static state, the die's VDD sags 19 mV at the far slices (DC, tt) and the static swing reads 334.1 mV where the hand analysis (which has no rail resistance) gives 353.7 mV; the PRBS7 bit centres lose another 13 mV. The old view's figures were high by its shorted rails and its doubled coupling (docs/rcx_passive.md). Bringing the swing back is design work on the rails and the replica's supply reference, not part of the extraction fix"
+         attempts {}}
+        {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71"}
+         what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at fs -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
+         figure "lanes 0-3: 312.4, 312.0, 311.1, 303.7 mV (smaller data state) at fs -40 C 1.71 V; 322.4-331.1 mV at tt 27 C 1.8 V (lane 3 the least), 340.6-348.8 mV at fs 125 C 1.89 V"
+         measured "make signoff's ci form through CACE on the flat R-C view, main 12f4e9d, 2026-12-18 (docs/rcx_passive.md, 'What moved')"
+         reason "as swing-s4l1-rcx: the rails' and straps' resistance the hierarchical view left out; lane 3, the farthest from the supply pins' straps, sags most"
+         attempts {}}
+        {id swing-hand-s4l1-rcx kind target
+         what "the hand analysis of the swing (compiler/lib/oppoint.tcl swing_trim, est.vod_static_tt / est.vod_tt) no longer predicts the R-C view of tst_tx_s4_l1 within 1 % (static) and 2 % (bit centres): it has no rail resistance, which the flat view holds"
+         figure "static 334.09 mV against 353.73 mV (-5.55 %); bit centres at tt 320.8 mV against 350.0 mV (-8.4 %)"
+         measured "tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx on the flat R-C view, 2026-12-18"
+         reason "as swing-s4l1-rcx: the old hierarchical view left the straps' and rails' resistance out, and the hand analysis was fitted to it (+0.19 % there). The analysis needs the rail drop as a term, or the rails the drop removed"
          attempts {}}
         {id next-deemph kind build
          what "de-emphasis slices (next phase of the brief)"

@@ -163,11 +163,17 @@ The checker judges each lane of a multi-lane instance as its own row (`swing/lan
 MC rows are judged on the first sign-off instance only.
 
 Notes:
-* R-C view size and cost: the tiler reduces Magic's extresist netlist (compiler/tiler/spice.tcl:
-  parallel fingers merged, R-only nodes eliminated exactly, TICER below 1 ps): tst_tx_s4_l1
-  flattened 1132 -> 202 MOS, 12241 -> 1841 R; s4_l4 4296 -> 652 MOS, 47556 -> 6542 R; the
-  stripped view passes LVS. One s4_l1 R-C tran costs about one schematic tran (~190 s CPU for
-  the 1.33 us run); s4_l4 about 6-8 times that. Before the reduction one s4_l1 run took 68 min CPU.
+* R-C view (issue 'The R-C views are passive', docs/rcx_passive.md): the tiled cell is flattened
+  (its own labels kept, the subcells' dropped) and extracted as one cell with `extresist`; the
+  capacitors are the flat .ext's (each net's substrate capacitance over its R nodes by extresist's
+  shares, couplings between nets), not Magic's extresist output, which carried each coupling twice.
+  No capacitor below zero (the view step fails on one); every net's total equals Magic's C-only
+  extraction within 2 % or 0.5 fF (tests/test_rcx_cap.tcl, 0.081 % at most on both sign-off
+  instances). The tiler reduces the netlist (compiler/tiler/spice.tcl: parallel fingers of one cell
+  instance merged, R-only nodes eliminated exactly, TICER below 1 ps): tst_tx_s4_l1 1164 fingers ->
+  232 MOS, R 6804 -> 3242; s4_l4 4392 -> 682, R 24901 -> 9496; the stripped view passes LVS. The
+  reduced s4_l1 view against the unreduced one at tt (2026-12-18): swing 320.8 / 320.3 mV, eye
+  622.1 / 618.4 mV, rise 193.8 / 200.7 ps, CPU 154 s / 724 s.
 * The transient bench is two decks (bench/lib/benches.tcl; docs/bench_split.md). The start-up
   bench: power-up and a 1.2 us start-up window in which D carries a DC-balanced square wave (25 UI
   high, 25 UI low) at a 1 ns largest step; CM settling is judged against the window's last clock
@@ -179,8 +185,12 @@ Notes:
   `::tst::spec::split_tol`. The benches simulate a copy of an R-C view whose Magic '#' node
   names are written '_h' (`wrnodev` leaves '#' nodes out; bench/lib/dut.tcl `simnet`). CACE
   runs the start-up parameters first, then the PRBS7 parameters (bench/cace_run.tcl).
-* Loop gain (`stb`) runs on the R-C view (the probe finds the CMFB's VB port structurally).
-  Measured short form (2026-12-16, s4_l1): 17.9-18.7 dB, UGF 0.34-0.52 GHz, PM 122-130 deg.
+* Loop gain (`stb`) runs on the R-C view. The probe breaks the loop at the CMFB's output, found by
+  structure: in the hierarchical schematic between the CMFB instance's VB port and the lane's bus;
+  in the flat R-C view VB is the net joined to TXP<i> and TXN<i> by the CMFB's sense MIM capacitors,
+  the CMFB's own terminals on it (the plates of those capacitors, its switches' source/drain) move
+  to the probe's x node and the lane's VB wiring with the tail gates stays on y
+  (bench/lib/stb.tcl `flat_find`, tests/test_stb_flat.tcl).
 * make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE, stb)
   with a 2-run fixed-seed MC; R-C s4_l4 at tt (tran through CACE, stb, every lane; its extremes
   on the unmet list as ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
