@@ -224,9 +224,8 @@ proc write_netlists {tmp} {
     # R-C view reduction (compiler/tiler/spice.tcl; measured effect and validation in README,
     # "Post-layout sign-off"): parallel fingers merged (runs within RSPAN ohm along the gate
     # network; 1e9 = every finger of a device), exact series/parallel, exact elimination of
-    # R-only nodes, TICER elimination of nodes faster than TAU (max R degree MAXDEG), couplings
-    # below CG grounded
-    lassign {1e9 1e-12 8 0.5e-15} rspan tau maxdeg cg
+    # R-only nodes, TICER elimination of nodes faster than TAU (max R degree MAXDEG)
+    lassign {1e9 1e-12 8} rspan tau maxdeg
     set subs {}; set tot [dict create]
     set rep "R-C view reduction of $cell: finger runs within $rspan ohm of gate R, TICER tau <= $tau s, max degree $maxdeg\n"
     # the flat cell's devices and R networks (ext2spice), its capacitors from its .ext
@@ -243,11 +242,8 @@ proc write_netlists {tmp} {
         lassign [::tst::sp::mergefingers $s $rspan $own] s mst
         set s [::tst::sp::reduce $s 0]
         lassign [::tst::sp::eliminate $s $tau $maxdeg] s est
-        # couplings below CG farad to ground (each net keeps its total): the fragments TICER
-        # leaves; measured on s4_l1 at tt, every figure within 0.5 mV / 1 ps, 4669 of 5120 gone
-        lassign [::tst::sp::groundsmall $s $cg [dict get $cx sub]] s gst
         lappend subs $s
-        append rep "  [lindex $s 0]: $mst; $est; couplings below $cg F grounded: [dict get $gst grounded] ([format %.1f [expr {[dict get $gst grounded_f]*1e15}]] fF)\n"
+        append rep "  [lindex $s 0]: $mst; $est\n"
         foreach {k v} [list fingers [dict get $mst fingers] instances [dict get $mst instances] nodes [dict get $est nodes] nodes_out [dict get $est nodes_out] r [dict get $est r] r_out [dict get $est r_out]] { dict incr tot $k $v }
     }
     spit $work/rcx_reduction.txt $rep

@@ -284,37 +284,6 @@ proc ::tst::sp::eliminate {sub taumax maxdeg} {
     return [list [list $name $ports $out] [dict create nodes $nodes0 nodes_out $nodes1 r $nr0 r_out $kr c $nc0 c_out $kc exact $exact ticer $ticer]]
 }
 
-# Small couplings to ground (after eliminate): a capacitor below CMIN farad between two nodes
-# neither of which is GND becomes one of the same value from each node to GND (every net keeps
-# its total; the pair no longer shares a matrix entry). TICER spreads each eliminated node's
-# coupling over its neighbours: in the flat view of tst_tx_s4_l1 3120 of 5120 couplings were
-# below 0.01 fF, and the fill they brought made factoring 5.5x the hierarchical view's.
-#   ::tst::sp::groundsmall SUB CMIN GND -> {SUB STATS}
-proc ::tst::sp::groundsmall {sub cmin gnd} {
-    lassign $sub name ports body
-    set out {}; set gc [dict create]; set n 0; set tot 0.0
-    foreach l $body {
-        if {[plainc $l]} {
-            lassign [regexp -all -inline {\S+} $l] - a b v
-            set c [val $v]
-            if {$a ne $gnd && $b ne $gnd && abs($c) < $cmin} {
-                foreach x [list $a $b] { dict set gc $x [expr {([dict exists $gc $x] ? [dict get $gc $x] : 0.0) + $c}] }
-                incr n; set tot [expr {$tot + $c}]
-                continue
-            }
-            if {$a eq $gnd || $b eq $gnd} {
-                set x [expr {$a eq $gnd ? $b : $a}]
-                dict set gc $x [expr {([dict exists $gc $x] ? [dict get $gc $x] : 0.0) + $c}]
-                continue
-            }
-        }
-        lappend out $l
-    }
-    set k 0
-    dict for {x c} $gc { if {$c != 0} { lappend out [format "CG%d %s %s %.6g" [incr k] $x $gnd $c] } }
-    return [list [list $name $ports $out] [dict create grounded $n grounded_f $tot]]
-}
-
 # Parallel-finger merge of one subckt (before reduce/eliminate):
 #   ::tst::sp::mergefingers SUB RSPAN -> {SUB STATS}
 # Magic extracts every finger of a multi-finger transistor as its own kit-model instance, each
