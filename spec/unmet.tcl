@@ -52,16 +52,16 @@ namespace eval ::tst::unmet {
          measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l4/gds/tst_tx_s4_l4.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
          reason "the lane box (area-s4l1-sch) and the 0.32 um between stacked lane boxes; issue 'The lane row under its area limit' brings it under 0.020 mm2"
          attempts {}}
-        {id swing-s4l1-rcx kind row row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"}
-         what "the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
-         figure "301.0 mV (smaller data state; the larger 307.8 mV) at fs -40 C 1.71 V; 320.8 mV at tt 27 C 1.8 V, 338.9 mV at fs 125 C 1.89 V"
-         measured "make signoff's ci form through CACE on the flat R-C view, main 12f4e9d, 2026-12-18 (docs/rcx_passive.md, 'What moved')"
+        {id swing-s4l1-rcx kind row row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71" "sf -40 1.71"}
+         what "the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V and sf -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
+         figure "298.5 mV at sf -40 C 1.71 V, 300.6 mV at fs -40 C 1.71 V (smaller data state; the larger 307.0 / 307.8 mV); 320.3 mV at tt 27 C 1.8 V, 332.5 mV at sf -40 C 1.89 V, 338.5 mV at fs 125 C 1.89 V"
+         measured "make signoff-short through CACE on the flat R-C view (main dee0790 and the work tree's tiler), 2026-12-19 (docs/rcx_passive.md, 'What moved')"
          reason "the hierarchical view the swing was centred on (348.5 mV at tt) joined each cell's wiring at one port node and left the VDD/VSS straps' resistance out: the flat view draws 7.20 mA where the old one drew 7.86 mA at a static state, the die's VDD sags 19 mV at the far slices (DC, tt) and the static swing reads 334.1 mV where the hand analysis (which has no rail resistance) gives 353.7 mV; the PRBS7 bit centres lose another 13 mV. The old view's figures were high by its shorted rails and its doubled coupling (docs/rcx_passive.md). Bringing the swing back is design work on the rails and the replica's supply reference, not part of the extraction fix"
          attempts {}}
-        {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71"}
-         what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at fs -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
-         figure "lanes 0-3: 312.4, 312.0, 311.1, 303.7 mV (smaller data state) at fs -40 C 1.71 V; 322.4-331.1 mV at tt 27 C 1.8 V (lane 3 the least), 340.6-348.8 mV at fs 125 C 1.89 V"
-         measured "make signoff's ci form through CACE on the flat R-C view, main 12f4e9d, 2026-12-18 (docs/rcx_passive.md, 'What moved')"
+        {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71" "sf -40 1.71"}
+         what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at fs -40 C 1.71 V and sf -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
+         figure "lanes 0-3 (smaller data state): 311.0, 310.5, 309.7, 302.4 mV at sf -40 C 1.71 V; 312.2, 311.8, 311.0, 303.9 mV at fs -40 C 1.71 V; 322.7-330.9 mV at tt 27 C 1.8 V (lane 3 the least), 335.1-344.8 mV at sf -40 C 1.89 V, 340.9-348.6 mV at fs 125 C 1.89 V"
+         measured "make signoff-short through CACE on the flat R-C view (main dee0790 and the work tree's tiler), 2026-12-19 (docs/rcx_passive.md, 'What moved')"
          reason "as swing-s4l1-rcx: the rails' and straps' resistance the hierarchical view left out; lane 3, the farthest from the supply pins' straps, sags most"
          attempts {}}
         {id swing-hand-s4l1-rcx kind target
@@ -113,10 +113,10 @@ namespace eval ::tst::unmet {
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb"}}}
         {id ci-rcx-s4l4-rest kind ci
-         what "R-C tst_tx_s4_l4: fs -40 C 1.71 V and fs 125 C 1.89 V (the ci form's extremes) and the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb, every lane) are not in make test (L4_FORM typ: tt 27 C 1.8 V, tran and stb)"
-         cpu "measured per run (one idle core, 2026-12-18): R-C s4_l4 tran (start-up 50 s + PRBS7 259 s) 309 s, stb 145 s; the ci form's two extremes ~910 s, the four ~1820 s. In a clean-clone CI run on 2 cores with them (2026-12-18, main b76d368) the background CACE tran of s4_l4 at the ci form took 1995 s wall and its stb 398 s, and make test ran past 60 min"
-         reason "CI budget (45 min on 2 cores); make signoff-ci-l4 runs the ci form, make signoff-short the short form"
-         attempts {} probe {expr {[regexp {signoff.tcl -form \$\(L4_FORM\) -duts tst_tx_s4_l4} [recipe test]] && [makevar L4_FORM] eq "typ" && [makevar RCX_CI_L4] eq "tran,stb"}}}
+         what "R-C tst_tx_s4_l4: the loop-gain bench at tt 27 C 1.8 V, fs -40 C 1.71 V and fs 125 C 1.89 V (the ci form's extremes, tran and stb) and the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb, every lane) are not in make test (L4_FORM typ: tt 27 C 1.8 V, the transient bench)"
+         cpu "measured per run on the flat R-C view (2026-12-18, 8-core machine shared): tran (start-up 198-212 s + PRBS7 1170-1255 s) about 1460 s CPU, stb 550-620 s; the hierarchical view of before took 309 s and 145 s. make test keeps the transient at tt (in the background from the layout stage)"
+         reason "CI budget (60 min on 2 cores); make signoff-ci-l4 runs the ci form, make signoff-short the short form"
+         attempts {} probe {expr {[regexp {signoff.tcl -form \$\(L4_FORM\) -duts tst_tx_s4_l4} [recipe test]] && [makevar L4_FORM] eq "typ" && [makevar RCX_CI_L4] eq "tran"}}}
         {id ci-split-corners kind ci
          what "the split-against-single agreement test on the R-C view of tst_tx_s4_l4 (tt, fs -40 C 1.71 V, fs 125 C 1.89 V) and of tst_tx_s4_l1 at fs -40 C 1.71 V and fs 125 C 1.89 V is not in make test (it runs s4_l1 at tt: SPLIT_CI)"
          cpu "measured (one idle core, 2026-12-18): per condition single bench 96-107 s + split 70-74 s on s4_l1, 477-532 s + 268-415 s on s4_l4; the six runs ~2300 s (make bench-split). In the clean-clone CI runs of 2026-12-18 (2 cores) the single bench of s4_l4 at tt took 946 s CPU (main b76d368) and 1348 s wall beside make test's other stages (main 3a601a8). Run 2026-12-18 outside make test: every figure of every lane within tolerance at all three conditions on both views (docs/bench_split.md)"
@@ -143,6 +143,42 @@ namespace eval ::tst::unmet {
          cpu "measured 2026-12-16: make sweep 443 s wall on 6 jobs for all 15 instances (72-194 s per instance under load); the 11 outside layout-ci were not timed alone"
          reason "CI budget"
          attempts {} probe {expr {![regexp {compiler/tiler/sweep.tcl|-s sweep\M} [recipe test]]}}}
+        {id pkg-swing-s4l1-rcx kind target bench pkg row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"}
+         what "under the package model (spec/spec.tcl ::tst::spec::package; bench/run.tcl pkg; docs/pkg.md) the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V (the package bench's entries are of kind target with a row entry's fields: tests/test_pkg.tcl judges them as row entries of that bench alone, which the checks without the package do not read)"
+         figure "313.3 mV (smaller data state; the larger 319.5 mV) at fs -40 C 1.71 V, die supply 105.3 mV p-p; 334.0 mV at tt 27 C 1.8 V, 349.4 mV at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view of main 12f4e9d (built 2026-12-18 23:27), 2026-12-19 (docs/pkg.md)"
+         reason "the view's swing is under the limit there without the package as well (301.0 mV, swing-s4l1-rcx: the rails' resistance); with the package it reads 12 mV higher, the die supply's overshoot after each edge lifting the bit centres"
+         attempts {}}
+        {id pkg-dyncm-s4l1-rcx kind target bench pkg row dyncm dut tst_tx_s4_l1 source rcx form short lanes all at {"fs 125 1.89"}
+         what "under the package model the dynamic common mode of the R-C view of tst_tx_s4_l1 is over 150 mV at fs 125 C 1.89 V"
+         figure "166.9 mV at fs 125 C 1.89 V (89.5 mV without the package), die supply 158.9 mV p-p; 135.5 mV at tt 27 C 1.8 V (71.6 mV without), 121.5 mV at fs -40 C 1.71 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view of main 12f4e9d (built 2026-12-18 23:27), 2026-12-19 (docs/pkg.md)"
+         reason "the outputs ride on the die's rails: with no decoupling on the die beyond its devices and wiring, the 1 nH of each bond wire turns every data edge's supply current step into a die supply bounce of 105-159 mV p-p, and the common mode follows it. Decoupling on the die or more supply pins is design work on the macro; the bench adds none (the macro is judged as drawn)"
+         attempts {}}
+        {id pkg-swing-s4l4-rcx kind target bench pkg row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs 125 1.89"}
+         what "under the package model the swing of every lane of the R-C view of tst_tx_s4_l4 is over 385 mV at fs 125 C 1.89 V (the larger data state)"
+         figure "lanes 0-3: 411.6, 410.9, 410.8, 402.8 mV (larger data state) at fs 125 C 1.89 V, die supply 309.5 mV p-p (341.5-348.8 mV without the package); 367.1-376.2 mV at tt 27 C 1.8 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
+         reason "four lanes switch through one VDD and one VSS wire: the die supply bounces 182-310 mV p-p and overshoots after each edge, and the bit centres sit on that overshoot (+62 mV at fs 125 C 1.89 V). As pkg-dyncm-s4l1-rcx: no decoupling on the die"
+         attempts {}}
+        {id pkg-trise-s4l4-rcx kind target bench pkg row trise dut tst_tx_s4_l4 source rcx form short lanes all at {"tt 27 1.8" "fs -40 1.71" "fs 125 1.89"}
+         what "under the package model the worst rise time of every lane of the R-C view of tst_tx_s4_l4 is over 300 ps at every ci condition"
+         figure "lanes 0-3: 338.6, 324.7, 326.7, 335.6 ps at tt 27 C 1.8 V (188-191 ps without the package); 304.5-311.6 ps at fs -40 C 1.71 V; 373.5-383.4 ps at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
+         reason "the die supply collapses during the edges it powers (die supply 182-310 mV p-p, four lanes through one wire pair), so the worst 20-80 % edge of the pattern stretches; as pkg-dyncm-s4l1-rcx: no decoupling on the die"
+         attempts {}}
+        {id pkg-tfall-s4l4-rcx kind target bench pkg row tfall dut tst_tx_s4_l4 source rcx form short lanes all at {"tt 27 1.8" "fs -40 1.71" "fs 125 1.89"}
+         what "under the package model the worst fall time of every lane of the R-C view of tst_tx_s4_l4 is over 300 ps at every ci condition"
+         figure "lanes 0-3: 360.3, 362.5, 355.0, 376.3 ps at tt 27 C 1.8 V (189-194 ps without the package); 339.3-366.1 ps at fs -40 C 1.71 V; 397.4-405.5 ps at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
+         reason "as pkg-trise-s4l4-rcx"
+         attempts {}}
+        {id pkg-dyncm-s4l4-rcx kind target bench pkg row dyncm dut tst_tx_s4_l4 source rcx form short lanes all at {"tt 27 1.8" "fs -40 1.71" "fs 125 1.89"}
+         what "under the package model the dynamic common mode of every lane of the R-C view of tst_tx_s4_l4 is over 150 mV at every ci condition"
+         figure "lanes 0-3: 227.0, 219.4, 216.4, 213.6 mV at tt 27 C 1.8 V (76-83 mV without the package); 179.8-189.6 mV at fs -40 C 1.71 V; 278.1-298.0 mV at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
+         reason "as pkg-dyncm-s4l1-rcx, with four lanes through one VDD and one VSS wire: die supply 182-310 mV p-p"
+         attempts {}}
     }
 }
 

@@ -96,7 +96,7 @@ proc ::tst::ext::caps {ext resext} {
         foreach r $rs {
             set wt [expr {$tot > 0 ? [dict get $rn $r]/$tot : 1.0/[llength $rs]}]
             if {$best eq "" || $wt > $bw} { set best $r; set bw $wt }
-            if {$s != 0} { lappend lines [list $r $sub [expr {$s*$wt*1e-18}]] }
+            if {$s != 0 && $wt > 0} { lappend lines [list $r $sub [expr {$s*$wt*1e-18}]] }
         }
         dict set anchor $net [expr {[dict exists $killed $net] ? $best : $net}]
     }

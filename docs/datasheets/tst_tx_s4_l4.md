@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-18 14:08 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-19 00:56 UTC
 
 ## Coverage
 
@@ -16,59 +16,59 @@ Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
 
 ## Specification table
 
-Rows: 41 pass, 1 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
+Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 345.9 | 363.5 | 11.62 | sf -40 1.71 lane0 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.7 | 346.1 | 363.6 | 11.7 | sf -40 1.71 lane1 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 346 | 363.6 | 11.57 | sf -40 1.71 lane2 | PASS  |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.6 | 345.9 | 363.7 | 11.6 | sf -40 1.71 lane3 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.02942 | 0.8171 | 2.073 | 47.93 | fs 125 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1251 | 0.6214 | 1.939 | 48.06 | fs 125 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1284 | 0.6312 | 1.974 | 48.03 | fs 125 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.01025 | 0.7559 | 2.117 | 47.88 | fs 125 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -15.17 | 0.6684 | 12.1 | 34.83 | fs 125 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.99 | -1.964 | 10.14 | 32.01 | fs 125 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.48 | -1.261 | 10.92 | 32.52 | fs 125 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.21 | -0.5249 | 11.84 | 32.79 | fs 125 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 634.7 | 672.7 | 705.6 | 130.7 | sf -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 636 | 673.4 | 705.7 | 132 | sf -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 633 | 670.8 | 704.7 | 129 | sf -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 632.8 | 671.1 | 704.2 | 128.8 | sf -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.5 | 989 | 993.8 | 280.5 | sf -40 1.71 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 981.5 | 989.9 | 994.2 | 281.5 | sf -40 1.71 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 981 | 989.6 | 992.9 | 281 | sf -40 1.71 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980.2 | 989.7 | 992.4 | 280.2 | sf -40 1.71 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 176.6 | 184.8 | 115.2 | sf -40 1.71 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 172.6 | 176 | 184.4 | 115.6 | sf -40 1.71 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 173.2 | 177 | 185.3 | 114.7 | sf -40 1.71 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.8 | 176.8 | 184.8 | 115.2 | sf -40 1.71 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 171 | 174.9 | 183.1 | 116.9 | sf -40 1.71 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 171.5 | 176 | 182.8 | 117.2 | sf -40 1.71 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.2 | 176.4 | 183.1 | 116.9 | sf -40 1.71 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 173.3 | 176.8 | 184.6 | 115.4 | sf -40 1.71 lane3 | PASS  |
-| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane0 | PASS  |
-| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane1 | PASS  |
-| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane2 | PASS  |
-| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 125.2 | 131.2 | 134.3 | 80.15 | sf -40 1.89 lane3 | PASS  |
-| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.66 | 17.96 | 18.44 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 335.7 | 395.2 | 515.3 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 335.8 | 395.2 | 515.4 | - |  | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3392 | 0.3939 | 0.4194 | 0.5806 | fs -40 1.71 lane0 | PASS  |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3392 | 0.3939 | 0.4194 | 0.5806 | fs -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3392 | 0.3939 | 0.4194 | 0.5806 | fs -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3392 | 0.3939 | 0.4194 | 0.5806 | fs -40 1.71 lane3 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.897 | 9.319 | 9.829 | 2.171 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.96 | 57.96 | 81.43 | 68.57 | sf -40 1.89 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 60.46 | 62.73 | 82.61 | 67.39 | fs 125 1.89 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 57.97 | 57.97 | 80.52 | 69.48 | fs 125 1.89 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 60.45 | 60.45 | 85.82 | 64.18 | sf -40 1.89 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 311 | 330.9 | 349 | -4.009 | sf -40 1.71 lane0 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 310.5 | 330.5 | 348.4 | -4.49 | sf -40 1.71 lane1 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 309.7 | 329.7 | 348.2 | -5.345 | sf -40 1.71 lane2 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 302.4 | 322.7 | 341.4 | -12.65 | sf -40 1.71 lane3 | XFAIL unmet list: swing-s4l4-rcx |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3997 | 1.447 | 1.979 | 48.02 | sf -40 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.07366 | 1.217 | 1.772 | 48.23 | sf -40 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.5846 | 1.809 | 2.442 | 47.56 | sf -40 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4689 | 1.59 | 2.144 | 47.86 | sf -40 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.5 | -4.186 | 7.489 | 31.5 | fs 125 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -20.46 | -5.949 | 6.477 | 29.54 | fs 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -20.01 | -5.202 | 7.683 | 29.99 | fs 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -24.47 | -8.894 | 4.281 | 25.53 | fs 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.9 | 638.3 | 673.1 | 95.92 | sf -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.6 | 639 | 673.2 | 95.6 | sf -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595.2 | 635.9 | 671.2 | 91.2 | sf -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 580.4 | 620.7 | 657.6 | 76.39 | sf -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.2 | 986.7 | 993.7 | 277.2 | sf -40 1.71 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.3 | 987 | 993.9 | 277.3 | sf -40 1.71 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 976.9 | 987 | 993.1 | 276.9 | sf -40 1.71 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.6 | 986 | 992.9 | 274.6 | sf -40 1.71 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 188.4 | 195.4 | 104.6 | sf -40 1.71 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 181.3 | 188.7 | 194.6 | 105.4 | sf -40 1.71 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 188.9 | 194.3 | 105.7 | sf -40 1.71 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 183.2 | 190.6 | 196.7 | 103.3 | sf -40 1.71 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.2 | 189.8 | 196.7 | 103.3 | fs 125 1.89 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 182.3 | 189 | 196.6 | 103.4 | fs 125 1.89 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 183.7 | 190 | 196.4 | 103.6 | fs 125 1.89 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 186.9 | 194.1 | 199.4 | 100.6 | fs 125 1.89 lane3 | PASS  |
+| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 119.1 | 123 | 124 | 74.06 | sf -40 1.89 lane0 | PASS  |
+| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.3 | 126.4 | 129 | 77.27 | sf -40 1.89 lane1 | PASS  |
+| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.3 | 126.4 | 129 | 77.28 | sf -40 1.89 lane2 | PASS  |
+| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 121.9 | 126 | 128.7 | 76.93 | sf -40 1.89 lane3 | PASS  |
+| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.03 | 17.3 | 17.73 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.04 | 17.32 | 17.74 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.05 | 17.32 | 17.75 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.14 | 17.41 | 17.84 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 380.8 | 430.4 | 519.4 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 324.2 | 370.5 | 462.6 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 324.1 | 370.3 | 462.4 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 324.7 | 370.7 | 462.4 | - |  | INFO  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3355 | 0.3919 | 0.4227 | 0.5773 | fs -40 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3351 | 0.3918 | 0.4227 | 0.5773 | fs -40 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3349 | 0.3918 | 0.4228 | 0.5772 | fs -40 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3343 | 0.3913 | 0.4225 | 0.5775 | fs -40 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.295 | 8.719 | 9.152 | 2.848 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 77.38 | 82.63 | 98.38 | 51.62 | sf -40 1.71 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 72.52 | 79.56 | 94.92 | 55.08 | sf -40 1.71 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.6 | 76.59 | 91.53 | 58.47 | fs 125 1.89 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 78.02 | 78.02 | 94.6 | 55.4 | sf -40 1.89 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02063 | 0.02063 | 0.02063 | -0.000626 | GDS view, Magic | XFAIL unmet list: area-s4l4-rcx |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -92,10 +92,10 @@ Rows: 41 pass, 1 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
-| CMFB loop gain (low frequency) | 34.11 dB | 17.96 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 395.2 MHz |
-| CMFB loop phase margin | 52.7 deg | 131.2 deg |
-| CM settling after start-up | 0.8 us | 0.3939 us |
+| CMFB loop gain (low frequency) | 34.11 dB | 17.3 dB |
+| CMFB loop unity-gain frequency | 110 MHz | 430.4 MHz |
+| CMFB loop phase margin | 52.7 deg | 123 deg |
+| CM settling after start-up | 0.8 us | 0.3919 us |
 
 ## Area
 
@@ -109,13 +109,13 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 37.275 | 9.319 | 16.77 |
-| fs -40 C 1.71 V | 35.586 | 8.897 | 15.21 |
-| sf -40 C 1.71 V | 35.629 | 8.907 | 15.23 |
-| sf -40 C 1.89 V | 39.318 | 9.829 | 18.58 |
-| fs 125 C 1.89 V | 38.370 | 9.592 | 18.13 |
+| tt 27 C 1.8 V | 34.877 | 8.719 | 15.69 |
+| fs -40 C 1.71 V | 33.182 | 8.295 | 14.19 |
+| sf -40 C 1.71 V | 33.359 | 8.340 | 14.26 |
+| sf -40 C 1.89 V | 36.607 | 9.152 | 17.30 |
+| fs 125 C 1.89 V | 36.076 | 9.019 | 17.05 |
 
-Over all measured conditions: 35.586 .. 39.318 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 33.182 .. 36.607 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -125,10 +125,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -1.582 | 6.722 | -6.336 | 3.171 | 7.20 | 7.67 |
-| mc_dcd | <= 50.0 | ps | 2 | 1.479 | 1.004 | 0.7693 | 2.19 | - | 48.31 |
-| mc_swing | >= 315.0 | mV | 2 | 339 | 3.945 | 336.3 | 341.8 | 6.10 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 340.9 | 2.035 | 339.4 | 342.3 | - | 21.69 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -11.92 | 1.741 | -13.15 | -10.69 | 21.88 | 35.57 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.858 | 0.4529 | 3.538 | 4.178 | - | 101.89 |
+| mc_swing | >= 315.0 | mV | 2 | 328.5 | 1.868 | 327.2 | 329.9 | 7.25 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 331.4 | 5.201 | 327.7 | 335.1 | - | 10.30 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
