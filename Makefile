@@ -20,11 +20,12 @@ MC_CI    ?= 2
 # R-C s4_l4 tran 309 s (start-up 50 s + PRBS7 259 s), single deck 477 s, stb 145 s.
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
 # R-C view of s4_l1 at the ci form's conditions (tt and the scan's two extremes), transient and
-# loop-gain benches; R-C view of s4_l4 at L4_FORM (typ: tt 27 C 1.8 V), both benches, every lane
-# (its extremes: unmet ci-rcx-s4l4-rest, make signoff-ci-l4)
+# loop-gain benches; R-C view of s4_l4 at L4_FORM (typ: tt 27 C 1.8 V), the transient bench, every
+# lane (its loop gain and its extremes: unmet ci-rcx-s4l4-rest, make signoff-ci-l4; the flat view
+# of issue 47 costs 1460 s CPU for that transient and 600 s for the loop gain)
 SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb
-RCX_CI_L4 ?= tran,stb
+RCX_CI_L4 ?= tran
 L4_FORM   ?= typ
 # the split-against-single agreement test in make test: the R-C view of s4_l1 at tt (s4_l4 and the
 # two extremes: make bench-split, unmet ci-split-corners)
@@ -103,6 +104,7 @@ unit:
 	step $(TCLSH) tests/unit/test_wave.tcl; \
 	step $(TCLSH) tests/unit/test_wave_map.tcl; \
 	step $(TCLSH) tests/unit/test_tian.tcl; \
+	step $(TCLSH) tests/unit/test_extcap.tcl; \
 	step $(TCLSH) tests/unit/test_compiler.tcl; \
 	exit $$rc
 
@@ -147,6 +149,7 @@ test: deps
 	stage "bench split s4_l1" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form $(SPLIT_CI) -dutnet build/cace/tst_tx_s4_l1/netlist/rcx/tst_tx_s4_l1.spice; \
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
+	stage "pkg s4_l1" $(TCLSH) tests/test_pkg.tcl -selftest 1 -dut tst_tx_s4_l1 -source rcx -form typ -run 1; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
 	wait $$l4; cat build/reports/rcx_l4_test.log; read c t <build/reports/rcx_l4_test.rc || c=none; test "$$c" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
 	echo "stage rcx s4_l4 (background, from the end of the layout stage): $$t s"; \
@@ -178,6 +181,7 @@ gates:
 	step $(TCLSH) tests/test_ci_run.tcl; \
 	step $(TCLSH) tests/test_rshunt.tcl -selftest 1; \
 	step $(TCLSH) tests/test_bench_split.tcl -selftest 1; \
+	step $(TCLSH) tests/test_stb_flat.tcl; \
 	exit $$rc
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C
@@ -193,10 +197,11 @@ rshunt-rcx: views
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -source rcx -alt 1e14
 
 # The four-lane array's R-C run at the ci form (tt and the scan's two extremes): the transient bench
-# through CACE and the loop-gain bench (make test runs tt alone: L4_FORM; unmet ci-rcx-s4l4-rest);
+# through CACE and the loop-gain bench (make test runs the transient at tt alone: L4_FORM,
+# RCX_CI_L4; unmet ci-rcx-s4l4-rest);
 # the short form's other corners run in make signoff-short / signoff.
 signoff-ci-l4: deps
-	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild $(REBUILD)
+	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches tran,stb -mc 0 -rebuild $(REBUILD)
 
 # The split transient bench (start-up bench + PRBS7 bench from its state) against the single bench
 # on the R-C views of both sign-off instances at the ci form's conditions, every figure, every lane,
@@ -206,6 +211,15 @@ signoff-ci-l4: deps
 bench-split: deps
 	$(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form ci
 	$(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l4 -form ci
+
+# The supply-network bench (issue 47; docs/pkg.md): the transient bench with the package model of
+# spec/spec.tcl (::tst::spec::package, R + L in each rail) around the R-C views of both sign-off
+# instances at the ci form's conditions, JOBS runs at a time, run folders build/pkg/rcx/<dut>/:
+# every transient row judged per lane (tests/check_spec.tcl, the package bench's unmet entries),
+# the die supply's bounce printed (tests/test_pkg.tcl). make test runs s4_l1 at tt (stage pkg s4_l1).
+.PHONY: pkg
+pkg: deps
+	@rc=0; for d in $(SIGNOFF_DUTS); do $(TCLSH) tests/test_pkg.tcl -dut $$d -source rcx -form ci -run 1 || rc=1; done; exit $$rc
 
 # Leaf-cell layouts: mag/<cell>.mag (committed) from layout/cells/<cell>.tcl, Magic batch.
 layout:
@@ -267,7 +281,9 @@ layout-gates-test:
 # (test_lvs_gate -tiler: the lone device's W and L at 1.5x and 0.5x the kit's tolerance, ports
 # exchanged in the top .subckt line of each view, LEF pins, unreadable views; ~15 s), the lane and
 # macro area read by Magic and by KLayout from each CI instance's GDS view and from planted GDS
-# files (test_area, ~50 s), the view library, view sizes with every CI instance present, the view and rail-report gates on
+# files (test_area, ~50 s), every net's capacitance of both sign-off instances' R-C views against
+# Magic's C-only extraction of the same flattened cell and the view step's negative-capacitor gate
+# on planted copies (test_rcx_cap, ~11 s), the view library, view sizes with every CI instance present, the view and rail-report gates on
 # planted copies (test_view_gates) and the Verilog models.
 CI_INSTANCES := 4_1 4_4 2_1 16_1
 # Every step runs even when an earlier one fails (a failure does not hide the later ones); the
@@ -283,6 +299,7 @@ layout-ci:
 	step $(TCLSH) tests/test_structure.tcl 4 4 -cases lane; \
 	step $(TCLSH) tests/test_layout_gates.tcl; \
 	step $(TCLSH) tests/test_lvs_gate.tcl -tiler "tst_tx_s4_l1 tst_tx_s4_l4"; \
+	step $(TCLSH) tests/test_rcx_cap.tcl tst_tx_s4_l1 tst_tx_s4_l4; \
 	step $(TCLSH) tests/test_area.tcl $(foreach i,$(CI_INSTANCES),tst_tx_s$(subst _,_l,$(i))); \
 	step $(TCLSH) compiler/tiler/viewlib.tcl; \
 	step $(TCLSH) tests/test_views.tcl -expect "$(CI_INSTANCES)"; \

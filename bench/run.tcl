@@ -6,6 +6,8 @@
 #   -rshunt: the decks' .option rshunt instead of bench/lib/benches.tcl's (tests/test_rshunt.tcl);
 #   -dutnet: simulate this DUT netlist instead of the one of -source (e.g. a faulted copy);
 #   -rundir: run folder instead of build/sim/<source>/<dut>/<bench>/<tag> (parallel runs).
+#   BENCH pkg: the transient bench with the package model of spec/spec.tcl in each supply rail
+#   (bench/lib/benches.tcl startup_pkg + pkg; docs/pkg.md): tran's figures and the die supply's bounce.
 # Prints RESULT lines and writes results.tcl (a dict) in the run folder. A missing kit ($PDK_ROOT/$PDK,
 # ::tst::ng::kit): one `bench error:` line, exit 1, before the run folder is touched.
 set here [file dirname [file normalize [info script]]]
@@ -104,7 +106,7 @@ proc ::tst::run::main {argv} {
         set dutnet [::tst::dut::netlist $dut $src]
     }
     if {$bench eq "stb"} { return [run_stb $rundir $dutnet $dut $l $corner $temp $vdd $src] }
-    if {$bench ni {tran farend single}} { error "unknown bench '$bench' (tran | farend | single | stb)" }
+    if {$bench ni {tran farend single pkg}} { error "unknown bench '$bench' (tran | farend | single | pkg | stb)" }
     # node names the start-up bench's state can hold (a copy in the run folder where the netlist
     # has Magic's '#' names; bench/lib/dut.tcl simnet)
     set dutnet [::tst::dut::simnet $dutnet $rundir]
@@ -123,13 +125,15 @@ proc ::tst::run::main {argv} {
         file mkdir $dir
         set a [deck $kind $dir $fname $dut $l $nbits [dict merge $vals [dict create simpath $dir filename $fname state $state {*}[::tst::bench::statename $state]]] $seed]
         set wall [expr {$wall + [dict get $a wall]}]
-        set part [expr {$kind in {startup startup_farend} ? "startup" : ($kind eq "single" ? "single" : "prbs")}]
+        set part [expr {$kind in {startup startup_farend startup_pkg} ? "startup" : ($kind eq "single" ? "single" : "prbs")}]
         dict set res cpu $part [dict get $a cpu]
         dict set res iterations $part [dict get $a iterations]
         set analysed [dict get $a analysed]
-        if {$kind in {startup startup_farend}} {
-            # CM settling: a figure of the transient bench (the far-end bench judges none)
-            if {$bench eq "tran"} { for {set i 0} {$i < $l} {incr i} { dict set res lane$i settle [dict get $analysed lane$i settle] } }
+        # the package bench's PRBS7 deck solves the package's nodes (::tst::bench::pkg_state)
+        if {$kind eq "startup_pkg"} { ::tst::bench::pkg_state $state }
+        if {$kind in {startup startup_farend startup_pkg}} {
+            # CM settling: a figure of the transient bench and of the package bench (the far-end bench judges none)
+            if {$bench in {tran pkg}} { for {set i 0} {$i < $l} {incr i} { dict set res lane$i settle [dict get $analysed lane$i settle] } }
             continue
         }
         dict for {k v} $analysed {
@@ -140,6 +144,10 @@ proc ::tst::run::main {argv} {
     for {set i 0} {$i < $l} {incr i} {
         set a [dict get $res lane$i]
         puts "RESULT bench=$bench dut=$dut corner=$corner temp=$temp vdd=$vdd lane=$i [join [lmap {k v} $a {format %s=%.6g $k $v}]]"
+    }
+    if {$bench eq "pkg"} {
+        # the die supply's bounce over the measured window (bench/lib/analyse.tcl run_pkg)
+        puts "SUPPLY bench=$bench dut=$dut corner=$corner temp=$temp vdd=$vdd [join [lmap k [::tst::an::pkg_figures] {format %s=%.6g $k [dict get $res $k]}]]"
     }
     puts "CPU bench=$bench dut=$dut corner=$corner temp=$temp vdd=$vdd [join [lmap {k v} [dict get $res cpu] {format %s=%.1fs $k $v}]] iterations [join [lmap {k v} [dict get $res iterations] {format %s=%s $k $v}]]"
     set fh [open [file join $rundir results.tcl] w]; puts $fh [list set result $res]; close $fh

@@ -180,3 +180,26 @@ proc ::tst::spec::conditions {form} {
         default { error "unknown form '$form' (short | ci | typ | long)" }
     }
 }
+
+# The package model of the supply-network bench (issue 47; bench/lib/benches.tcl startup_pkg and
+# pkg, docs/pkg.md): a series R and L in each rail between the ideal board supply and the die's
+# VDD and VSS pins; the reason of the figures is `why`.
+namespace eval ::tst::spec {
+    variable package {
+        VDD {r 0.1 l 1.0e-9}
+        VSS {r 0.1 l 1.0e-9}
+        why "one bond wire per rail of a QFN-style package: ~1 nH (1 nH/mm, 1 mm of 25 um wire) and ~0.1 ohm (wire, bonds, lead); no decoupling added on die (the macro as drawn), an ideal board supply behind the pins"
+    }
+}
+# The package model: {VDD {r OHM l HENRY} VSS {r OHM l HENRY} why TEXT}; each rail's r >= 0, l > 0.
+proc ::tst::spec::package {} {
+    variable package
+    foreach rail {VDD VSS} {
+        if {![dict exists $package $rail r] || ![dict exists $package $rail l]} { error "package model: no r or l for $rail" }
+        lassign [list [dict get $package $rail r] [dict get $package $rail l]] r l
+        if {![string is double -strict $r] || $r < 0 || ![string is double -strict $l] || $l <= 0} {
+            error "package model: $rail r '$r' l '$l' (r >= 0 ohm, l > 0 H)"
+        }
+    }
+    return $package
+}

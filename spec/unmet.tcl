@@ -146,38 +146,38 @@ namespace eval ::tst::unmet {
         {id pkg-swing-s4l1-rcx kind target bench pkg row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71"}
          what "under the package model (spec/spec.tcl ::tst::spec::package; bench/run.tcl pkg; docs/pkg.md) the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V (the package bench's entries are of kind target with a row entry's fields: tests/test_pkg.tcl judges them as row entries of that bench alone, which the checks without the package do not read)"
          figure "313.3 mV (smaller data state; the larger 319.5 mV) at fs -40 C 1.71 V, die supply 105.3 mV p-p; 334.0 mV at tt 27 C 1.8 V, 349.4 mV at fs 125 C 1.89 V"
-         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view of main 12f4e9d (built 2026-12-18 23:27), 2026-12-19 (docs/pkg.md)"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:54 from the work tree on main dee0790, 2026-12-19; the same figures on the view of main 12f4e9d (docs/pkg.md)"
          reason "the view's swing is under the limit there without the package as well (301.0 mV, swing-s4l1-rcx: the rails' resistance); with the package it reads 12 mV higher, the die supply's overshoot after each edge lifting the bit centres"
          attempts {}}
         {id pkg-dyncm-s4l1-rcx kind target bench pkg row dyncm dut tst_tx_s4_l1 source rcx form short lanes all at {"fs 125 1.89"}
          what "under the package model the dynamic common mode of the R-C view of tst_tx_s4_l1 is over 150 mV at fs 125 C 1.89 V"
          figure "166.9 mV at fs 125 C 1.89 V (89.5 mV without the package), die supply 158.9 mV p-p; 135.5 mV at tt 27 C 1.8 V (71.6 mV without), 121.5 mV at fs -40 C 1.71 V"
-         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view of main 12f4e9d (built 2026-12-18 23:27), 2026-12-19 (docs/pkg.md)"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:54 from the work tree on main dee0790, 2026-12-19; the same figures on the view of main 12f4e9d (docs/pkg.md)"
          reason "the outputs ride on the die's rails: with no decoupling on the die beyond its devices and wiring, the 1 nH of each bond wire turns every data edge's supply current step into a die supply bounce of 105-159 mV p-p, and the common mode follows it. Decoupling on the die or more supply pins is design work on the macro; the bench adds none (the macro is judged as drawn)"
          attempts {}}
         {id pkg-swing-s4l4-rcx kind target bench pkg row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs 125 1.89"}
          what "under the package model the swing of every lane of the R-C view of tst_tx_s4_l4 is over 385 mV at fs 125 C 1.89 V (the larger data state)"
-         figure "lanes 0-3: 411.6, 410.9, 410.8, 402.8 mV (larger data state) at fs 125 C 1.89 V, die supply 309.5 mV p-p (341.5-348.8 mV without the package); 367.1-376.2 mV at tt 27 C 1.8 V"
-         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
-         reason "four lanes switch through one VDD and one VSS wire: the die supply bounces 182-310 mV p-p and overshoots after each edge, and the bit centres sit on that overshoot (+62 mV at fs 125 C 1.89 V). As pkg-dyncm-s4l1-rcx: no decoupling on the die"
+         figure "lanes 0-3: 411.2, 411.1, 410.5, 402.5 mV (larger data state) at fs 125 C 1.89 V, die supply 308.4 mV p-p (341.5-348.8 mV without the package); 367.1-376.1 mV at tt 27 C 1.8 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:56 from the work tree on main dee0790, 2026-12-19 (docs/pkg.md)"
+         reason "four lanes switch through one VDD and one VSS wire: the die supply bounces 182-308 mV p-p and overshoots after each edge, and the bit centres sit on that overshoot (+62 mV at fs 125 C 1.89 V). As pkg-dyncm-s4l1-rcx: no decoupling on the die"
          attempts {}}
         {id pkg-trise-s4l4-rcx kind target bench pkg row trise dut tst_tx_s4_l4 source rcx form short lanes all at {"tt 27 1.8" "fs -40 1.71" "fs 125 1.89"}
          what "under the package model the worst rise time of every lane of the R-C view of tst_tx_s4_l4 is over 300 ps at every ci condition"
-         figure "lanes 0-3: 338.6, 324.7, 326.7, 335.6 ps at tt 27 C 1.8 V (188-191 ps without the package); 304.5-311.6 ps at fs -40 C 1.71 V; 373.5-383.4 ps at fs 125 C 1.89 V"
-         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
-         reason "the die supply collapses during the edges it powers (die supply 182-310 mV p-p, four lanes through one wire pair), so the worst 20-80 % edge of the pattern stretches; as pkg-dyncm-s4l1-rcx: no decoupling on the die"
+         figure "lanes 0-3: 338.1, 324.5, 327.0, 335.6 ps at tt 27 C 1.8 V (188-191 ps without the package); 306.1-312.1 ps at fs -40 C 1.71 V; 375.0-385.3 ps at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:56 from the work tree on main dee0790, 2026-12-19 (docs/pkg.md)"
+         reason "the die supply collapses during the edges it powers (die supply 182-308 mV p-p, four lanes through one wire pair), so the worst 20-80 % edge of the pattern stretches; as pkg-dyncm-s4l1-rcx: no decoupling on the die"
          attempts {}}
         {id pkg-tfall-s4l4-rcx kind target bench pkg row tfall dut tst_tx_s4_l4 source rcx form short lanes all at {"tt 27 1.8" "fs -40 1.71" "fs 125 1.89"}
          what "under the package model the worst fall time of every lane of the R-C view of tst_tx_s4_l4 is over 300 ps at every ci condition"
-         figure "lanes 0-3: 360.3, 362.5, 355.0, 376.3 ps at tt 27 C 1.8 V (189-194 ps without the package); 339.3-366.1 ps at fs -40 C 1.71 V; 397.4-405.5 ps at fs 125 C 1.89 V"
-         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
+         figure "lanes 0-3: 360.3, 363.1, 354.0, 375.1 ps at tt 27 C 1.8 V (189-194 ps without the package); 338.0-367.6 ps at fs -40 C 1.71 V; 397.9-405.8 ps at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:56 from the work tree on main dee0790, 2026-12-19 (docs/pkg.md)"
          reason "as pkg-trise-s4l4-rcx"
          attempts {}}
         {id pkg-dyncm-s4l4-rcx kind target bench pkg row dyncm dut tst_tx_s4_l4 source rcx form short lanes all at {"tt 27 1.8" "fs -40 1.71" "fs 125 1.89"}
          what "under the package model the dynamic common mode of every lane of the R-C view of tst_tx_s4_l4 is over 150 mV at every ci condition"
-         figure "lanes 0-3: 227.0, 219.4, 216.4, 213.6 mV at tt 27 C 1.8 V (76-83 mV without the package); 179.8-189.6 mV at fs -40 C 1.71 V; 278.1-298.0 mV at fs 125 C 1.89 V"
-         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:23 from the work tree on main 12f4e9d, 2026-12-19 (docs/pkg.md)"
-         reason "as pkg-dyncm-s4l1-rcx, with four lanes through one VDD and one VSS wire: die supply 182-310 mV p-p"
+         figure "lanes 0-3: 222.1, 215.0, 212.2, 212.5 mV at tt 27 C 1.8 V (76-83 mV without the package); 177.9-187.3 mV at fs -40 C 1.71 V; 276.7-293.7 mV at fs 125 C 1.89 V"
+         measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:56 from the work tree on main dee0790, 2026-12-19 (docs/pkg.md)"
+         reason "as pkg-dyncm-s4l1-rcx, with four lanes through one VDD and one VSS wire: die supply 182-308 mV p-p"
          attempts {}}
     }
 }

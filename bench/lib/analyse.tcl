@@ -203,3 +203,36 @@ proc ::tst::an::run {bench base l nbits vdd} {
     set fh [open $base.res.tcl w]; puts $fh [list set analysed $res]; close $fh
     return $res
 }
+
+# --- the supply-network bench (bench/lib/benches.tcl startup_pkg, pkg; docs/pkg.md) -------------
+# Instance figures of the package bench's PRBS7 deck beside the transient bench's: over the measured
+# window, the peak-to-peak of the die supply v(vdd_die) - v(vss_die) (vdie_pp) and of each die
+# rail against the board ground (vdd_pp, vss_pp).
+proc ::tst::an::pkg_figures {} { return {vdie_pp vdd_pp vss_pp} }
+# The PRBS7 deck of the package bench: the bounce from the two columns after the lanes' (the deck
+# writes v(vdd_die) v(vss_die) there), then the transient bench's own analysis of the lanes (run
+# tran: the same figures, .data and .res.tcl), the bounce added to both files.
+proc ::tst::an::run_pkg {base l nbits vdd} {
+    set w [wave $base.wave tran]
+    set cols [dict get $w cols]
+    if {[llength $cols] != 2*$l + 2} {
+        error "package bench: $base.wave holds [llength $cols] value columns, not [expr {2*$l}] for $l lane(s) and 2 for the die's rails"
+    }
+    set t [dict get $w t]
+    set t0 [::tst::bench::twindow]
+    set t1 [expr {$t0 + $nbits * $::tst::bench::ui}]
+    set vd [lindex $cols end-1]; set vs [lindex $cols end]
+    set pp {{t v t0 t1} {
+        lassign [::tst::wave::window $t $v $t0 $t1] - vw
+        expr {[tcl::mathfunc::max {*}$vw] - [tcl::mathfunc::min {*}$vw]}
+    }}
+    set b [dict create vdie_pp [apply $pp $t [::tst::wave::Diff $vd $vs] $t0 $t1] \
+        vdd_pp [apply $pp $t $vd $t0 $t1] vss_pp [apply $pp $t $vs $t0 $t1]]
+    set res [dict merge [run tran $base $l $nbits $vdd] $b]
+    # .data: the transient bench's columns (::tst::an::columns tran), then pkg_figures
+    set fh [open $base.data]; set row [string trim [read $fh]]; close $fh
+    foreach f [pkg_figures] { lappend row [format %.6g [dict get $res $f]] }
+    set fh [open $base.data w]; puts $fh [join $row " "]; close $fh
+    set fh [open $base.res.tcl w]; puts $fh [list set analysed $res]; close $fh
+    return $res
+}

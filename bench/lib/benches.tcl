@@ -61,8 +61,10 @@ proc ::tst::bench::nbits {form} {
 # the DUT line's port order: the top cell's (compiler/lib/ports.tcl)
 proc ::tst::bench::dut_ports {l} { ::tst::ports::top $l }
 
-# Net each DUT port connects to in the bench (VSS is ground).
-proc ::tst::bench::port_net {p} {
+# Net each DUT port connects to in the bench of kind (VSS is ground; in the package benches,
+# ::tst::bench::pkg_kinds, VDD and VSS are the die's rails behind the package model).
+proc ::tst::bench::port_net {p {kind ""}} {
+    if {$kind in [pkg_kinds] && $p in {VDD VSS}} { return [pkg_die $p] }
     if {$p eq "VSS"} { return 0 }
     return [string tolower $p]
 }
@@ -197,7 +199,7 @@ proc ::tst::bench::run_base {} { return "CACE\\{simpath\\}/CACE\\{filename\\}_CA
 # (bench/analyse.tcl writes <base>.data, the columns CACE reads, and <base>.res.tcl).
 # The PRBS7 decks name the state file they started from (the analysis checks its instant).
 proc ::tst::bench::analyse_line {bench l nbits} {
-    set st [expr {$bench in {tran farend} ? " CACE\\{state\\}" : ""}]
+    set st [expr {$bench in {tran farend pkg} ? " CACE\\{state\\}" : ""}]
     return "shell tclsh CACE\\{root\\}/bench/analyse.tcl $bench [run_base] $l $nbits CACE\\{vdd\\}$st"
 }
 
@@ -303,7 +305,9 @@ proc ::tst::bench::prbs_control {kind l nbits} {
     set vecs [list]
     for {set i 0} {$i < $l} {incr i} { lappend vecs v(txp$i) v(txn$i) }
     set L [list ".include CACE\\{state\\}"]
-    if {$kind eq "tran"} {
+    # the package bench records the die's rails after the lanes' outputs (bench/lib/analyse.tcl run_pkg)
+    if {$kind eq "pkg"} { lappend vecs {*}[lmap p {VDD VSS} {format v(%s) [pkg_die $p]}] }
+    if {$kind in {tran pkg}} {
         lappend L [format ".save %s i(vdd)" [join $vecs]] ".control" "set wr_singlescale" "set wr_vecnames" \
             [tran_line [expr {$tstop - $t0}]] \
             [format "meas tran idd avg i(vdd) from=%.12g to=%.12g" [expr {$tw - $t0}] [expr {$tstop - $t0}]] \
@@ -338,13 +342,15 @@ proc ::tst::bench::code {kind dut l nbits} {
         tran   { lappend L {*}[stimulus_restored $l $nbits] {*}[pads $l] {*}[prbs_control tran $l $nbits] }
         farend { lappend L {*}[stimulus_restored $l $nbits] {*}[farend_loads $l] {*}[prbs_control farend $l $nbits] }
         single { lappend L {*}[stimulus $l $nbits] {*}[pads $l] {*}[tran_control $l $nbits] }
+        startup_pkg { lappend L {*}[stimulus $l $nbits] {*}[pads $l] {*}[package_lines] {*}[startup_control startup $l] }
+        pkg    { lappend L {*}[stimulus_restored $l $nbits] {*}[pads $l] {*}[package_lines] {*}[prbs_control pkg $l $nbits] }
         default { error "unknown bench kind $kind" }
     }
     return [join $L \n]
 }
 # The start-up bench a bench kind reads its state from ("" = none)
 proc ::tst::bench::startup_of {kind} {
-    switch -- $kind { tran { return startup } farend { return startup_farend } default { return "" } }
+    switch -- $kind { tran { return startup } farend { return startup_farend } pkg { return startup_pkg } default { return "" } }
 }
 
 # xschem testbench: DUT symbol with a lab_pin on each pin, plus the code block.
@@ -355,9 +361,55 @@ proc ::tst::bench::template {kind dut l nbits symfile} {
     set k 0
     foreach p [dut_ports $l] {
         lassign [dict get $pins $p] px py
-        lappend T "C {devices/lab_pin.sym} $px $py 0 0 {name=l[incr k] lab=[port_net $p]}"
+        lappend T "C {devices/lab_pin.sym} $px $py 0 0 {name=l[incr k] lab=[port_net $p $kind]}"
     }
     set code [string map {\" \\\"} [code $kind $dut $l $nbits]]
     lappend T "C {devices/code_shown.sym} 300 -200 0 0 {name=BENCH only_toplevel=false value=\"\n$code\n\"}"
     return [join $T \n]
+}
+
+# --- the supply-network bench (issue 47 'The R-C views are passive'; docs/pkg.md) ---------------
+# startup_pkg and pkg: the transient bench's start-up and PRBS7 decks (the same sources, load,
+# steps, state and analysis) with the package model of spec/spec.tcl (::tst::spec::package, the
+# one home of its values) in series with each rail: the DUT's VDD and VSS pins are the die nodes
+# vdd_die and vss_die, each reaching the ideal supply (vdd) or the board ground (0) through the
+# rail's L and R. The pads' capacitance and the sources of D and CKCM stay on the board ground 0,
+# as in a package, where only the die's own return current flows through the VSS wire. Nothing is
+# added on the die: no decoupling beyond what the view holds.
+proc ::tst::bench::pkg_kinds {} { return {startup_pkg pkg} }
+# the die node of a supply pin (VDD, VSS) in the package benches
+proc ::tst::bench::pkg_die {p} {
+    if {$p ni {VDD VSS}} { error "pkg_die: $p is not a supply pin (VDD | VSS)" }
+    return [string tolower $p]_die
+}
+# the node between a supply pin's package R and L
+proc ::tst::bench::pkg_mid {p} { return [string tolower $p]_pkg }
+# The package: per rail the R from the board node, then the L to the die node.
+proc ::tst::bench::package_lines {} {
+    set pk [::tst::spec::package]
+    set L [list]
+    foreach p {VDD VSS} board {vdd 0} {
+        set r [dict get $pk $p r]; set l [dict get $pk $p l]
+        lappend L [format "Rpkg_%s %s %s %.12g" [string tolower $p] $board [pkg_mid $p] $r] \
+            [format "Lpkg_%s %s %s %.12g" [string tolower $p] [pkg_mid $p] [pkg_die $p] $l]
+    }
+    return $L
+}
+# The start-up state as the package bench's PRBS7 deck reads it: without the package's nodes (the
+# die rails and the nodes between R and L), which its operating point solves with the inductors
+# as shorts. Held at the state's values (6 digits) the two ends of an inductor differed by a few
+# microvolts, the operating point drove a large current through it and the transient crept on at
+# 1e-15 s steps (schematic s4_l1 at tt: 1e-14 s after 2 min). Rewrites state file f (bench/run.tcl,
+# after the start-up deck); returns the number of lines left out (an error if not all four).
+proc ::tst::bench::pkg_state {f} {
+    set fh [open $f]; set t [read $fh]; close $fh
+    set nodes [concat {*}[lmap p {VDD VSS} {list [pkg_mid $p] [pkg_die $p]}]]
+    set out {}; set gone {}
+    foreach ln [split $t \n] {
+        if {[regexp {^\.ic v\(([^)]+)\)} $ln -> n] && $n in $nodes} { lappend gone $n; continue }
+        lappend out $ln
+    }
+    if {[lsort $gone] ne [lsort $nodes]} { error "pkg_state: $f holds the package nodes {$gone}, not {$nodes}" }
+    set fh [open $f w]; puts -nonewline $fh [join $out \n]; close $fh
+    return [llength $gone]
 }

@@ -36,6 +36,9 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 | rshunt 1e12 vs 1e14 (bench/signoff_validate.tcl) | tests/test_rshunt.tcl -selftest 1 (gates); the real comparison on tran and stb (stages rshunt, rshunt stb) | each figure moved up and down just past / inside its tolerance, the moved figure the one named | | garbled reference, a figure missing in the reference, NaN, no lanes, an extra lane |
 | netgen LVS (layout/lib/checks.tcl lvs_judge) | tests/test_lvs_gate.tcl (gates; real netgen runs on tst_predrv), tests/test_parsers.tcl (committed fixtures) | w +-2 %; w a 5 nm grid step each side of the kit's 1 % tolerance (5.050 passes, 5.055 fails, 4.955 / 4.950); l 0.15 -> 0.155 fails (no passing l step exists: 1 % of 0.15 um is under the grid) | open, short, pin swap, pin missing, extra pin, pin case | a non-JSON, empty, missing json or one cut 10 / 100 characters short; empty or missing netlists; a log cut before its final result |
 | tiler LVS step (compiler/tiler/build.tcl lvs: netgen on both views, port order of every view) | tests/test_lvs_gate.tcl -tiler "tst_tx_s4_l1 tst_tx_s4_l4" (layout), on damaged copies of each whole instance | the W and the L of XxMB_1 in tst_bias (the one device netgen compares alone: it sums parallel devices' W) at 1 +- 1.5x the kit's 1 % tolerance fail (property), at 1 +- 0.5x pass; one device of the R-C view 10 % wider fails that view alone | TXPk/TXNk and Dk/CKCM exchanged in the top .subckt line of the LVS view, of the R-C view, TXPk/TXNk in the schematic's LVS netlist, Dk/CKCM in the Verilog header: netgen passes, the pin order fails naming the view and the two positions; a LEF pin dropped or added; every other verdict of each case must pass | the Verilog or LEF view missing, the module header garbled, a LEF PIN without its END, the R-C view without its top .subckt line |
+| R-C view capacitors (compiler/tiler/build.tcl rcx_gate, run by every `tile`: no capacitor below zero, every value readable, in the top file and every part it includes) | tests/test_rcx_cap.tcl (layout), on copies of the s4_l1 views | a capacitor of -1e-18 F planted in the part rcx/<cell>.p2.spice fails naming that file and the element; one of 1e-24 F passes | the one planted capacitor among ~4600 | a value written `-1e-18x` fails (not readable); the part rcx/<cell>.p3.spice deleted fails (missing) |
+| R-C view per-net capacitance (tests/test_rcx_cap.tcl: every net's total against Magic's C-only extraction of the same flattened cell, ::tst::spec::rcx_cap_tol 2 % or 0.5 fF) | tests/test_rcx_cap.tcl (layout): the real comparison on s4_l1 and s4_l4, then planted views of s4_l1 | TXP0 +-2.1 % of its total fails, +-1.9 % passes; CKCM (10.11 fF, where 0.5 fF is the larger limit) +-0.51 fF fails, +-0.49 fF passes | each plant fails its own net alone (VSS takes the same capacitor inside its limit) | a net missing from the reference or from the view fails; a garbled capacitor value, a missing view, an empty reference and Magic that cannot run (-magic /nonexistent/magic) fail |
+| loop-gain probe on a flat view (bench/lib/stb.tcl flat_find, patch_netlist) | tests/test_stb_flat.tcl (gates), planted two-lane flat netlist | | lane 0's VB found beside a decoy plate joined to TXP alone; the CMFB's terminals moved, the tail gates and wiring left | two candidate VB nets, none, no tail gate on VB, PH2 switches on two nets, no PH2 switch, a top calling a subckt of its own netlist, a name clash with vbx<i> |
 | area (bench/area.tcl: Magic's reading of the GDS view, the area row's figure; KLayout's second reading) | tests/test_area.tcl (layout), on every CI instance and on planted GDS files | the two readings agree within one manufacturing grid step: each term (lane width, height, pitch, macro width, height) a grid step apart passes, a grid step and 0.1 nm apart fails alone, either reading the larger; the macro box against the LEF SIZE the same | both readers on planted GDS: two lanes farther apart than their height (width x pitch) and closer (width x height); three lanes at unequal pitches in both orders (the largest taken); metal1 past the boundary on the right, and left of and below it (the union's larger and smaller edges) | GDS missing, empty, cut in half or 30 bytes short (Magic prints errors and goes on: they are read); no lane cell, no top cell, a lane instance too few or too many; the reader's output without its end, a garbled box, a box twice, a garbled instance line |
 | DRC, Magic and KLayout (compiler/tiler/build.tcl drc) | tests/test_layout_gates.tcl drc (layout) | a copy of the tiled tst_tx_s4_l1 with one metal1 spacing a grid step under m1.2 fails in both decks by rule name (met1.2 / m1.2); at the rule passes | one deck failing while the other is clean, each way (replayed outputs) | Magic with no count, count 0 beside rule lines, an empty (not loaded) cell; KLayout report missing, cut short, garbled, an undeclared category (tests/test_parsers.tcl) |
 | fill density (bench/signoff_fill.tcl) | tests/test_layout_gates.tcl fill (layout) | a layer a grid step under the kit minimum and one over the maximum fail, the control a step inside on every layer passes | the failing layer named alone; the density deck and the filled layout's DRC each failing alone | no GDS, a density report without a layer or garbled, the deck's or DRC's report cut, missing or garbage |
@@ -43,6 +46,35 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 | view size (50 KB) | tests/test_layout_gates.tcl views, tests/test_view_gates.tcl, tests/test_views.tcl -expect (layout) | 51,200 bytes fail, 51,199 pass, also in rcx/, lib/, a dot-file, a dot-folder and on a real view file | every CI instance present and in the library | no instance folder, a missing or empty folder |
 | structure (compiler/tiler/structure.tcl) | tests/test_structure.tcl 4 1 and 4 4 -cases lane (layout) | left or right dummy missing, a slice too many or too few, a ring side cut, no contacts on one side, a ring gap of difftap.3 (.mag and .gds) | on tst_tx_s4_l4 one lane pointed at a variant lane cell: that lane named alone; a lane row too many or too few | missing .mag/.gds, a GDS cut or without its end record, random bytes, a cell the GDS lacks, a lane .mag missing, cut, empty or garbled |
 | environment | tests/test_env.tcl (gates), tests/test_ci_run.tcl (gates), tests/unit/test_compiler.tcl (unit) | one ngspice thread per run (read from the process; a planted 2-thread run fails), one folder per parallel deck | make deps: each of the ten tools missing, a klayout without Ruby or Python, python3 without venv/ensurepip; the exact tool set | missing kit (PDK=nokit, PDK_ROOT unset, empty, wrong) for tst.tcl, build.tcl, leafcheck, make layout, run.tcl, sweep, signoff, cace_run, cace/gen: one error line, nothing written; requirements.txt not pinned; .ci/run on stubs (install order, only what is absent, no root, HOME) |
+
+## The supply-network bench (tests/test_pkg.tcl)
+
+The package-model bench (bench/run.tcl pkg, docs/pkg.md) and its judge: the die supply's bounce
+printed per condition, every transient row by tests/check_spec.tcl against the package bench's
+entries of the unmet list. `tests/test_pkg.tcl -selftest 1` runs first in make test's stage
+`pkg s4_l1` (no simulation, ~5 s; then the bench on the R-C view of s4_l1 at tt); planted cases:
+
+* package values: the startup_pkg and pkg decks (one and four lanes) carry the R and L of
+  `::tst::spec::package`, and two planted sets of values in the table reach the decks (nothing
+  retyped in the bench); a model without a rail's r or l, without the VSS rail, with r < 0, l = 0
+  or l in text is refused; `::tst::bench::package_lines` holds no number of its own;
+* wiring: the DUT's VDD and VSS on vdd_die and vss_die (the transient bench's on vdd and 0), the
+  two inductors the only elements on the die nodes, the pads and every source on the board
+  ground, the decks without the package free of it, the rails written after the lanes for the
+  pkg analysis, the pkg bench starting from the package start-up bench, and its state read
+  without the package's four nodes (a state without one of them is an error);
+* analysis (bench/analyse.tcl pkg on a planted record): dips of 30 mV (vdd_die) and 12 mV
+  (vss_die) inside the window read 30 / 12 / 42 mV, dips of 200 / 100 mV before the window are
+  left out, the transient figures and the .data columns (tran's, then the bounce) as planted; a
+  record without the rails' columns or with one: no figures, the reason in .err;
+* judge: each bounce figure of one condition of three missing, NaN, Inf, negative, empty or text
+  fails naming it; a condition without a run, a failed run, no results, a garbled or missing
+  results file fail; the swing a thousandth of its band past the limit at tt fails unlisted,
+  is XFAIL with a package entry, fails with a plain row entry (which does not excuse it), and a
+  thousandth inside with the entry is XPASS (fails); lane 2 of four past its eye height fails
+  alone; a failing result of another bench in the file is not judged as the package bench's; a
+  package entry is not read by the check of the bench without the package; the real list's
+  package entries have the row fields and the list validates.
 
 ## Not covered, with the reason
 
