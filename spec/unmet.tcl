@@ -84,17 +84,17 @@ namespace eval ::tst::unmet {
          attempts {} probe {unbuilt {ctle}}}
         {id run-long-rcx-s4l1 kind run
          what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V) on the R-C view of tst_tx_s4_l1"
-         cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l1 tran 70-74 s, stb 42 s; 45 conditions x (tran + stb) estimated ~5100 s (make signoff)"
+         cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared, split bench, 381 bits): R-C s4_l1 tran 154-258 s (start-up 34-43 s + PRBS7 187-216 s), stb 110-140 s; 45 conditions x (tran + stb) estimated ~13000 s (make signoff); the hierarchical view of before took 70-74 s and 42 s"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id run-long-rcx-s4l4 kind run
          what "the 45-point long form on the R-C view of tst_tx_s4_l4 (every lane)"
-         cpu "measured per run (2026-12-18, one idle core, split bench, 381 bits): R-C s4_l4 tran 309 s, stb 145 s (0.99 us settling transient); 45 conditions x (tran + stb) estimated ~20400 s (make signoff)"
+         cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared, split bench, 381 bits): R-C s4_l4 tran about 1460 s (start-up 198-212 s + PRBS7 1170-1255 s), stb 550-620 s; 45 conditions x (tran + stb) estimated ~93000 s (make signoff); the hierarchical view of before took 309 s and 145 s"
          reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
          attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
         {id run-mc30-rcx-s4l1 kind run
          what "the fixed-seed 30-run mismatch Monte Carlo on the R-C view of tst_tx_s4_l1"
-         cpu "measured per run (2026-12-18, one idle core, split bench): R-C s4_l1 tran 70-74 s; 30 runs estimated ~2200 s (make signoff, or make mc RUNS=30 SOURCE=rcx)"
+         cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared, split bench): R-C s4_l1 tran 154-258 s; 30 runs estimated ~6000 s (make signoff, or make mc RUNS=30 SOURCE=rcx); the hierarchical view of before took 70-74 s"
          reason "never completed; make test runs 2 (MC_CI) of the 30 runs"
          attempts {} probe {expr {[makevar MC_CI] < 30 && ![regexp {mc: 30 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id bench-swing-vs-n kind run
@@ -109,7 +109,7 @@ namespace eval ::tst::unmet {
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci
          what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb) are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89, tran and stb)"
-         cpu "measured per run (one idle core, 2026-12-18): R-C s4_l1 tran (start-up + PRBS7 bench) 70-74 s, stb 42 s; 2 tran + 2 stb ~230 s"
+         cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared): R-C s4_l1 tran (start-up + PRBS7 bench) 154-258 s, stb 110-140 s; 2 tran + 2 stb ~600 s (the hierarchical view of before: 70-74 s and 42 s)"
          reason "CI budget; make signoff-short runs them"
          attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb"}}}
         {id ci-rcx-s4l4-rest kind ci

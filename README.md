@@ -21,10 +21,12 @@ netlists, LEF, Verilog, datasheet skeleton).
                   # view by Magic and by KLayout), fill/density, schematic short form (tran + stb at
                   # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
                   # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4 at tt,
-                  # every lane), the split bench against the single bench (R-C s4_l1 at
+                  # tran, every lane), the split bench against the single bench (R-C s4_l1 at
                   # tt; CPU and iterations of each), CACE vs plain ngspice on every
-                  # transient row (R-C s4_l1 tt), planted faults (FAULTS_CI); wall time printed per
-                  # stage; at the end the unmet list (spec/unmet.tcl) and "unmet: N"
+                  # transient row (R-C s4_l1 tt), the package-model bench (R-C s4_l1 tt: die
+                  # supply bounce, every transient row), every net's capacitance of both R-C
+                  # views against Magic's C-only extraction, planted faults (FAULTS_CI); wall time
+                  # printed per stage; at the end the unmet list (spec/unmet.tcl) and "unmet: N"
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
@@ -41,7 +43,9 @@ LVS and the R-C netlist or the Verilog module lists the ports in another order t
 `::tst::ports::top`, or the LEF's pin set differs: netgen matches top-level pins by name, every
 user of the views by position), `make views` (view library in
 build/views/lib/), `make sweep` (N 2,3,4,8,16 x L 1,2,4), `make faults` (planted faults),
-`make signoff` / `make signoff-short` (benches on the extracted views), `make bench-split` (the
+`make signoff` / `make signoff-short` (benches on the extracted views), `make pkg` (the transient
+bench with a package model, 1 nH + 0.1 ohm per rail, around the R-C views of both sign-off
+instances at the ci conditions: docs/pkg.md), `make bench-split` (the
 split transient bench against the single bench on both sign-off instances at the ci conditions).
 
 ## Layout of the repository
@@ -192,15 +196,16 @@ Notes:
   to the probe's x node and the lane's VB wiring with the tail gates stays on y
   (bench/lib/stb.tcl `flat_find`, tests/test_stb_flat.tcl).
 * make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE, stb)
-  with a 2-run fixed-seed MC; R-C s4_l4 at tt (tran through CACE, stb, every lane; its extremes
+  with a 2-run fixed-seed MC; R-C s4_l4 at tt (tran through CACE, every lane; its loop gain and its extremes
   on the unmet list as ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
   agreement on s4_l1 at tt (s4_l4 and the extremes in `make bench-split`) with the CPU and
   iterations of each bench (the SPEEDUP lines; the CPU lines of s4_l4's CACE run), and the
   CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form
   conditions (tran + stb) and `make signoff` the 45-point long form. CPU per run at 1 ngspice
-  thread, one idle core, 2026-12-18: R-C s4_l1 tran 70-74 s, stb 28-29 s; R-C s4_l4 tran 309 s,
-  stb 145 s. The host's speed varies (the same decks took 1.3-2x that CPU in the clean-clone
-  runs of the same day): docs/bench_split.md, 'Run record', gives each run's stage times.
+  thread on the flat R-C views, 8-core machine shared, 2026-12-19: s4_l1 tran 154-258 s, stb
+  110-140 s; s4_l4 tran about 1460 s, stb 550-620 s (the hierarchical views of before: 70-74 s,
+  28-42 s, 309 s, 145 s; docs/rcx_passive.md, 'What moved'). The host's speed varies (the same
+  decks took 1.3-2x that CPU in the clean-clone runs): docs/bench_split.md, 'Run record'.
 * CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
   (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every
   run's analysis and CACE's summary.md, and exits 1 on a missing run, a verdict or value that
