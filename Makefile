@@ -20,13 +20,11 @@ MC_CI    ?= 2
 # R-C s4_l4 tran 309 s (start-up 50 s + PRBS7 259 s), single deck 477 s, stb 145 s.
 # Schematic short form (the far-end information row runs in `make sim` and the long forms);
 # R-C view of s4_l1 at the ci form's conditions (tt and the scan's two extremes), transient and
-# loop-gain benches; R-C view of s4_l4 at L4_FORM (typ: tt 27 C 1.8 V), the transient bench, every
-# lane (its loop gain and its extremes: unmet ci-rcx-s4l4-rest, make signoff-ci-l4; the flat view
-# of issue 47 costs 1460 s CPU for that transient and 600 s for the loop gain)
+# loop-gain benches. The R-C view of s4_l4 is simulated outside make test (make signoff-ci-l4,
+# unmet ci-rcx-s4l4-rest): on the flat view of issue 47 its transient at tt costs 1460 s CPU and
+# its loop gain 600 s, and with them make test ran past 60 min on 2 cores
 SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb
-RCX_CI_L4 ?= tran
-L4_FORM   ?= typ
 # the split-against-single agreement test in make test: the R-C view of s4_l1 at tt (s4_l4 and the
 # two extremes: make bench-split, unmet ci-split-corners)
 SPLIT_CI  ?= typ
@@ -116,10 +114,8 @@ check-sizing: deps
 # the later ones); the time of each is printed. The checks judge failures against the one
 # unmet list (spec/unmet.tcl; their verdicts on its entries go to $(UNMET)), and the list is
 # printed at the end with "unmet: N". Exit 1 on any failure not on the list and on any listed
-# entry that passes (or is built, run or caught) now. The four-lane array's R-C sign-off at
-# L4_FORM (CACE transient bench, then the loop-gain bench) starts in the background, one ngspice
-# thread, as soon as layout-ci has built its view, and overlaps the other stages (which run JOBS
-# decks at a time). The unit tests and the gates run beside layout-ci (their output follows it).
+# entry that passes (or is built, run or caught) now. The unit tests and the gates run beside
+# layout-ci (their output follows it).
 # The host's speed varies from day to day and within a day (the PRBS7 deck of R-C s4_l1 at tt:
 # 50-81 s CPU within ten minutes, 2026-12-18; 316 s against 100-113 s on 2026-12-17): the stage
 # times printed are that run's. Clean-clone runs on 2 cores: docs/bench_split.md, 'Run record'.
@@ -129,8 +125,6 @@ test: deps
 	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
 	( for s in unit gates; do t=$$(date +%s); $(MAKE) -s $$s >build/reports/$${s}_test.log 2>&1; echo $$? $$(( $$(date +%s)-t )) >build/reports/$${s}_test.rc; done ) & ug=$$!; \
 	stage layout $(MAKE) -s layout-ci; \
-	t4=$$(date +%s); ( JOBS=1 $(TCLSH) bench/signoff.tcl -form $(L4_FORM) -duts tst_tx_s4_l4 -benches $(RCX_CI_L4) -mc 0 -rebuild never \
-	  -reports build/reports/signoff_l4 >build/reports/rcx_l4_test.log 2>&1; echo $$? $$(( $$(date +%s)-t4 )) >build/reports/rcx_l4_test.rc ) & l4=$$!; \
 	wait $$ug; for s in unit gates; do cat build/reports/$${s}_test.log; read c t <build/reports/$${s}_test.rc || c=none; \
 	  test "$$c" = 0 || { echo "stage $$s: FAILED"; rc=1; }; echo "stage $$s (beside the layout stage): $$t s"; done; \
 	stage check-sizing $(MAKE) -s check-sizing; \
@@ -151,8 +145,6 @@ test: deps
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	stage "pkg s4_l1" $(TCLSH) tests/test_pkg.tcl -selftest 1 -dut tst_tx_s4_l1 -source rcx -form typ -run 1; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
-	wait $$l4; cat build/reports/rcx_l4_test.log; read c t <build/reports/rcx_l4_test.rc || c=none; test "$$c" = 0 || { echo "stage rcx s4_l4: FAILED"; rc=1; }; \
-	echo "stage rcx s4_l4 (background, from the end of the layout stage): $$t s"; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
@@ -197,8 +189,7 @@ rshunt-rcx: views
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -source rcx -alt 1e14
 
 # The four-lane array's R-C run at the ci form (tt and the scan's two extremes): the transient bench
-# through CACE and the loop-gain bench (make test runs the transient at tt alone: L4_FORM,
-# RCX_CI_L4; unmet ci-rcx-s4l4-rest);
+# through CACE and the loop-gain bench (not in make test: unmet ci-rcx-s4l4-rest);
 # the short form's other corners run in make signoff-short / signoff.
 signoff-ci-l4: deps
 	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches tran,stb -mc 0 -rebuild $(REBUILD)

@@ -20,8 +20,8 @@ netlists, LEF, Verilog, datasheet skeleton).
                   # on damaged copies of s4_l1 and s4_l4; lane and macro area read from each GDS
                   # view by Magic and by KLayout), fill/density, schematic short form (tran + stb at
                   # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
-                  # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4 at tt,
-                  # tran, every lane), the split bench against the single bench (R-C s4_l1 at
+                  # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4's R-C
+                  # view built and checked, simulated by make signoff-ci-l4), the split bench against the single bench (R-C s4_l1 at
                   # tt; CPU and iterations of each), CACE vs plain ngspice on every
                   # transient row (R-C s4_l1 tt), the package-model bench (R-C s4_l1 tt: die
                   # supply bounce, every transient row), every net's capacitance of both R-C
@@ -196,8 +196,8 @@ Notes:
   to the probe's x node and the lane's VB wiring with the tail gates stays on y
   (bench/lib/stb.tcl `flat_find`, tests/test_stb_flat.tcl).
 * make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE, stb)
-  with a 2-run fixed-seed MC; R-C s4_l4 at tt (tran through CACE, every lane; its loop gain and its extremes
-  on the unmet list as ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
+  with a 2-run fixed-seed MC; the R-C view of s4_l4 is built and checked (LVS, capacitance per net)
+  but simulated outside make test (unmet ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
   agreement on s4_l1 at tt (s4_l4 and the extremes in `make bench-split`) with the CPU and
   iterations of each bench (the SPEEDUP lines; the CPU lines of s4_l4's CACE run), and the
   CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form

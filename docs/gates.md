@@ -83,7 +83,7 @@ entries of the unmet list. `tests/test_pkg.tcl -selftest 1` runs first in make t
 * The R-C rshunt comparison is not in make test (CPU: unmet ci-rshunt-rcx; `make rshunt-rcx`).
 * The split-against-single agreement on s4_l4 and at the two extreme corners is not in make test
   (CPU: unmet ci-split-corners; `make bench-split`); make test runs it on s4_l1 at tt.
-* R-C s4_l4 at the ci form's two extremes and the short form's sf corners are not in make test
-  (CPU: unmet ci-rcx-s4l4-rest; `make signoff-ci-l4`, `make signoff-short`).
+* The R-C view of s4_l4 is not simulated in make test (its view is built, LVS-checked and its
+  capacitance per net tested): CPU, unmet ci-rcx-s4l4-rest; `make signoff-ci-l4`, `make signoff-short`.
 * The brief's fault 3 as written (Cbottom shrunk) is not caught (unmet fault3-shrunk; issue
   "Fault 3, Cbottom shrunk").

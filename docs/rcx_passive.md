@@ -189,8 +189,8 @@ s4_l1 187-216 s (the old view 47-53 s), s4_l4 1170-1255 s (383-392 s); the start
 and 198-212 s. The iterations are the same (s4_l1 57,328 against 61,894 at tt); per iteration the
 load time is 2.3x (232 MOS against 202, and 3234 R and ~6000 C against 1841 R and 477 C) and the
 factor time 5.5x (the rails' R meshes, ~330 nodes each on s4_l1, ~1000 on s4_l4). make test
-keeps s4_l4's transient at tt and leaves its loop gain to make signoff-ci-l4 (unmet
-ci-rcx-s4l4-rest). Tried: coupling capacitors below 0.5 fF moved to ground (TICER's fragments,
+no longer simulates s4_l4 (unmet ci-rcx-s4l4-rest): with its transient at tt in the background
+(1476 s in the clean-clone run of bab48fb on 2 cores) the stages summed past 60 min. Tried: coupling capacitors below 0.5 fF moved to ground (TICER's fragments,
 4669 of 5120 on s4_l1) cut s4_l1's CPU by about a quarter but add twice their capacitance to VSS
 (the per-net test failed VSS by 10.8 %): not taken. Bodies joined to their source node (168 on
 s4_l1): CPU 86 s, but the dynamic CM moved 8.5 mV: not taken.
