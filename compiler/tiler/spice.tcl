@@ -419,8 +419,13 @@ proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
                 set ns [lsort -unique [lmap e $att {lindex $e 1}]]
                 set net [fnd uf [lindex $ns 0]]
                 set feeds {}
-                foreach n [array names use] {
-                    if {[fnd uf $n] ne $net} continue
+                if {![info exists netnodes]} {
+                    # each net's device nodes, once (in the order of array names use, which the
+                    # feed search below walks; a scan of every node per lump cost 2 min on s4_l4)
+                    set netnodes [dict create]
+                    foreach n [array names use] { dict lappend netnodes [fnd uf $n] $n }
+                }
+                foreach n [expr {[dict exists $netnodes $net] ? [dict get $netnodes $net] : {}}] {
                     set o 0; foreach f $fl { foreach rr {1 2 3 4} { if {[lindex $f $rr] eq $n} { incr o } } }
                     if {[dict exists $isport $n] || $use($n) > $o} { lappend feeds $n }
                 }
