@@ -12,17 +12,15 @@ DUT      := tst_tx_s$(SLICES)_l$(LANES)
 RUNS     ?= 30
 SEED     ?= 1
 MC_CI    ?= 2
-# make test's bench sets (CI budget: 45 min on 2 cores, issue 'Post-layout benches at a quarter
-# of today's cost'). The transient bench is two decks (bench/lib/benches.tcl): the start-up bench
-# (power-up, square wave, CM settling, state written) and the PRBS7 bench from that state (warm-up
-# and a 381-bit window). Measured CPU per run, one idle core of the 8-core machine, 2026-12-18
-# (tests/test_bench_split.tcl): R-C s4_l1 tran 70-74 s (single deck 96-107 s), stb 42 s;
-# R-C s4_l4 tran 309 s (start-up 50 s + PRBS7 259 s), single deck 477 s, stb 145 s.
-# Schematic short form (the far-end information row runs in `make sim` and the long forms);
-# R-C view of s4_l1 at the ci form's conditions (tt and the scan's two extremes), transient and
-# loop-gain benches. The R-C view of s4_l4 is simulated outside make test (make signoff-ci-l4,
-# unmet ci-rcx-s4l4-rest): on the flat view of issue 47 its transient at tt costs 1460 s CPU and
-# its loop gain 600 s, and with them make test ran past 60 min on 2 cores
+# make test's bench sets (CI budget: 60 min on 2 cores). The transient bench is two decks
+# (bench/lib/benches.tcl): the start-up bench (power-up, square wave, CM settling, state written)
+# and the PRBS7 bench from that state (warm-up and a 381-bit window). Schematic short form (the
+# far-end information row runs in `make sim` and the long forms); R-C view of s4_l1 at the ci
+# form's conditions (tt and the scan's two extremes), transient and loop-gain benches. CPU per
+# run of the flat R-C view of s4_l1 (issue 47; couplings gathered; docs/rcx_passive.md): PRBS7
+# deck 240-310 s, start-up deck ~65 s, loop gain ~150 s wall, on a busy 8-core machine 2026-12-20. The R-C
+# view of s4_l4 is simulated outside make test (make signoff-ci-l4, unmet ci-rcx-s4l4-rest): its
+# transient at tt cost 1460 s CPU and its loop gain 600 s before the gathering
 SIM_CI    ?= tran,stb,farend@typ
 RCX_CI_L1 ?= tran,stb
 # the split-against-single agreement test in make test: the R-C view of s4_l1 at tt (s4_l4 and the
@@ -114,36 +112,46 @@ check-sizing: deps
 # the later ones); the time of each is printed. The checks judge failures against the one
 # unmet list (spec/unmet.tcl; their verdicts on its entries go to $(UNMET)), and the list is
 # printed at the end with "unmet: N". Exit 1 on any failure not on the list and on any listed
-# entry that passes (or is built, run or caught) now. The unit tests and the gates run beside
-# layout-ci (their output follows it).
+# entry that passes (or is built, run or caught) now.
+# Two stage groups run side by side (the layout stages are one Magic or KLayout process at a
+# time, so one core idled through them): the layout group (layout-ci, leafcheck, fill) and the
+# schematic group (unit, gates, check-sizing, the schematic benches and their checks; its output
+# follows the layout group's). The netlist stage runs before both: layout-ci netlists s4_l1 again
+# as its first step, while the schematic group's first simulation starts after unit, gates and
+# check-sizing (~170 s). In the R-C part the package bench (one ngspice run) runs beside the
+# split-bench test and the CACE comparison.
 # The host's speed varies from day to day and within a day (the PRBS7 deck of R-C s4_l1 at tt:
 # 50-81 s CPU within ten minutes, 2026-12-18; 316 s against 100-113 s on 2026-12-17): the stage
-# times printed are that run's. Clean-clone runs on 2 cores: docs/bench_split.md, 'Run record'.
+# times printed are that run's. Clean-clone runs on 2 cores: docs/gates.md, 'Run record'.
 UNMET := build/reports/unmet
 test: deps
-	@rm -rf $(UNMET); mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
+	@rm -rf $(UNMET) build/reports/schematic.rc build/reports/pkg.rc; mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
 	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
-	( for s in unit gates; do t=$$(date +%s); $(MAKE) -s $$s >build/reports/$${s}_test.log 2>&1; echo $$? $$(( $$(date +%s)-t )) >build/reports/$${s}_test.rc; done ) & ug=$$!; \
+	beside() { local g=$$1; wait $$2; cat build/reports/$$g.log; read c <build/reports/$$g.rc || c=none; \
+	  test "$$c" = 0 || { echo "group $$g: FAILED"; rc=1; }; }; \
+	stage netlist $(MAKE) -s netlist; \
+	( rc=0; stage unit $(MAKE) -s unit; stage gates $(MAKE) -s gates; stage check-sizing $(MAKE) -s check-sizing; \
+	  stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
+	  stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
+	  stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
+	  stage rshunt $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -alt 1e14 -reference build/sim/schematic/$(DUT)/tran/tt_27_1.8; \
+	  stage "rshunt stb" $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -alt 1e14 -reference build/sim/schematic/$(DUT)/stb/tt_27_1.8; \
+	  stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -runs $(MC_CI) -reference $(RES)/$(DUT)_mc.tcl; \
+	  stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
+	  echo $$rc >build/reports/schematic.rc ) >build/reports/schematic.log 2>&1 & gs=$$!; \
 	stage layout $(MAKE) -s layout-ci; \
-	wait $$ug; for s in unit gates; do cat build/reports/$${s}_test.log; read c t <build/reports/$${s}_test.rc || c=none; \
-	  test "$$c" = 0 || { echo "stage $$s: FAILED"; rc=1; }; echo "stage $$s (beside the layout stage): $$t s"; done; \
-	stage check-sizing $(MAKE) -s check-sizing; \
 	stage leafcheck $(MAKE) -s leafcheck; \
 	stage fill $(MAKE) -s fill-check; \
-	stage netlist $(MAKE) -s netlist; \
-	stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
-	stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
-	stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
-	stage rshunt $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -alt 1e14 -reference build/sim/schematic/$(DUT)/tran/tt_27_1.8; \
-	stage "rshunt stb" $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -alt 1e14 -reference build/sim/schematic/$(DUT)/stb/tt_27_1.8; \
-	stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -runs $(MC_CI) -reference $(RES)/$(DUT)_mc.tcl; \
+	echo "layout group: $$(( $$(date +%s)-t00 )) s; the schematic group's output:"; beside schematic $$gs; \
+	echo "layout and schematic groups: $$(( $$(date +%s)-t00 )) s"; \
 	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
-	stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
 	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
+	( rc=0; stage "pkg s4_l1" $(TCLSH) tests/test_pkg.tcl -selftest 1 -dut tst_tx_s4_l1 -source rcx -form typ -run 1; \
+	  echo $$rc >build/reports/pkg.rc ) >build/reports/pkg.log 2>&1 & gp=$$!; \
 	stage "bench split s4_l1" $(TCLSH) tests/test_bench_split.tcl -dut tst_tx_s4_l1 -form $(SPLIT_CI) -dutnet build/cace/tst_tx_s4_l1/netlist/rcx/tst_tx_s4_l1.spice; \
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
-	stage "pkg s4_l1" $(TCLSH) tests/test_pkg.tcl -selftest 1 -dut tst_tx_s4_l1 -source rcx -form typ -run 1; \
+	echo "the package bench's output (beside the split test):"; beside pkg $$gp; \
 	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc

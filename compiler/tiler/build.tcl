@@ -224,10 +224,12 @@ proc write_netlists {tmp} {
     # R-C view reduction (compiler/tiler/spice.tcl; measured effect and validation in README,
     # "Post-layout sign-off"): parallel fingers merged (runs within RSPAN ohm along the gate
     # network; 1e9 = every finger of a device), exact series/parallel, exact elimination of
-    # R-only nodes, TICER elimination of nodes faster than TAU (max R degree MAXDEG)
-    lassign {1e9 1e-12 8} rspan tau maxdeg
+    # R-only nodes, TICER elimination of nodes faster than TAU (max R degree MAXDEG), couplings
+    # below CMIN gathered onto their pair of nets' largest (docs/rcx_passive.md: a third less CPU
+    # of the transient of s4_l1 at tt, every figure within 0.6 ps and 0.3 mV)
+    lassign {1e9 1e-12 8 1e-15} rspan tau maxdeg cmin
     set subs {}; set tot [dict create]
-    set rep "R-C view reduction of $cell: finger runs within $rspan ohm of gate R, TICER tau <= $tau s, max degree $maxdeg\n"
+    set rep "R-C view reduction of $cell: finger runs within $rspan ohm of gate R, TICER tau <= $tau s, max degree $maxdeg, couplings below $cmin F gathered\n"
     # the flat cell's devices and R networks (ext2spice), its capacitors from its .ext
     set raw [::tst::sp::parse [slurp $work/$cell.rcx_raw.spice]]
     if {[llength $raw] != 1 || [lindex $raw 0 0] ne "${cell}_rcflat"} { error "R-C view: $work/$cell.rcx_raw.spice is not the one flat subckt ${cell}_rcflat" }
@@ -242,12 +244,14 @@ proc write_netlists {tmp} {
         lassign [::tst::sp::mergefingers $s $rspan $own] s mst
         set s [::tst::sp::reduce $s 0]
         lassign [::tst::sp::eliminate $s $tau $maxdeg] s est
+        lassign [::tst::sp::gather $s $cmin [dict get $cx sub]] s gst
         lappend subs $s
-        append rep "  [lindex $s 0]: $mst; $est\n"
-        foreach {k v} [list fingers [dict get $mst fingers] instances [dict get $mst instances] nodes [dict get $est nodes] nodes_out [dict get $est nodes_out] r [dict get $est r] r_out [dict get $est r_out]] { dict incr tot $k $v }
+        append rep "  [lindex $s 0]: $mst; $est; $gst\n"
+        foreach {k v} [list fingers [dict get $mst fingers] instances [dict get $mst instances] nodes [dict get $est nodes] nodes_out [dict get $est nodes_out] r [dict get $est r] r_out [dict get $est r_out] \
+                cc [dict get $gst couplings] cc_out [dict get $gst couplings_out]] { dict incr tot $k $v }
     }
     spit $work/rcx_reduction.txt $rep
-    puts "rcx reduction $cell: [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out] (build/tile/$cell/rcx_reduction.txt)"
+    puts "rcx reduction $cell: [dict get $tot fingers] fingers -> [dict get $tot instances] instances, nodes [dict get $tot nodes] -> [dict get $tot nodes_out], R [dict get $tot r] -> [dict get $tot r_out], couplings [dict get $tot cc] -> [dict get $tot cc_out] (build/tile/$cell/rcx_reduction.txt)"
     set subs [::tst::sp::canonports $subs $cell]
     spit $tmp/$cell.rcx.spice [::tst::sp::write $subs $cell $tmp rcx "R-C netlist, Magic extresist, flat, reduced; tiler"]
 }

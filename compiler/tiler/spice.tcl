@@ -284,6 +284,64 @@ proc ::tst::sp::eliminate {sub taumax maxdeg} {
     return [list [list $name $ports $out] [dict create nodes $nodes0 nodes_out $nodes1 r $nr0 r_out $kr c $nc0 c_out $kc exact $exact ticer $ticer]]
 }
 
+# Couplings gathered (after eliminate):
+#   ::tst::sp::gather SUB CMIN SUBNET -> {SUB STATS}
+# The view places each coupling of the extraction between the two nets' anchor nodes
+# (::tst::ext::caps); TICER then spreads it, node by node, over the R neighbours of each node
+# it removes. On tst_tx_s4_l1 4180 of 4951 couplings ended below 0.1 fF (sum 1260 fF over all
+# 4951), and they cost about a third of the transient's CPU (matrix fill-in). Each coupling below
+# CMIN between two nets (net = nodes joined by plain R) is added to the largest coupling of the
+# same two nets, on that one's nodes: every net's total and every pair of nets' total are kept;
+# a fragment moves along its own net's R network only. Capacitors with an end on the substrate
+# net SUBNET (the distributed capacitance to ground) and within one net are left where they are.
+# STATS: couplings in, gathered, pairs gathered, couplings out.
+proc ::tst::sp::gather {sub cmin subnet} {
+    lassign $sub name ports body
+    array set uf {}
+    foreach l $body {
+        if {[plainr $l]} {
+            lassign [regexp -all -inline {\S+} $l] - a b
+            set ra [fnd uf $a]; set rb [fnd uf $b]
+            if {$ra ne $rb} { set uf($rb) $ra }
+        }
+    }
+    set sn [fnd uf $subnet]
+    # per pair of nets: the index of its largest coupling (first of equals) and the sum below CMIN
+    set big [dict create]; set small [dict create]; set gone [dict create]; set nin 0
+    set k -1
+    foreach l $body {
+        incr k
+        if {![plainc $l]} continue
+        lassign [regexp -all -inline {\S+} $l] - a b v
+        set na [fnd uf $a]; set nb [fnd uf $b]
+        if {$na eq $nb || $na eq $sn || $nb eq $sn} continue
+        incr nin
+        set v [val $v]
+        set key [lsort [list $na $nb]]
+        if {![dict exists $big $key] || $v > [lindex [dict get $big $key] 1]} { dict set big $key [list $k $v] }
+        if {$v < $cmin} { dict set gone $k 1; dict set small $key [expr {([dict exists $small $key] ? [dict get $small $key] : 0.0) + $v}] }
+    }
+    # the largest of a pair keeps its line: its value plus the gathered ones (itself excluded)
+    set into [dict create]
+    dict for {key s} $small {
+        lassign [dict get $big $key] kb vb
+        if {[dict exists $gone $kb]} { dict unset gone $kb; set s [expr {$s - $vb}] }
+        dict set into $kb [expr {$vb + $s}]
+    }
+    set out {}; set k -1; set nout 0
+    foreach l $body {
+        incr k
+        if {[dict exists $gone $k]} continue
+        if {[dict exists $into $k]} {
+            lassign [regexp -all -inline {\S+} $l] nm a b
+            set l [format "%s %s %s %.6g" $nm $a $b [dict get $into $k]]
+        }
+        lappend out $l
+    }
+    set nout [expr {$nin - [dict size $gone]}]
+    return [list [list $name $ports $out] [dict create couplings $nin gathered [dict size $gone] pairs [dict size $small] couplings_out $nout]]
+}
+
 # Parallel-finger merge of one subckt (before reduce/eliminate):
 #   ::tst::sp::mergefingers SUB RSPAN -> {SUB STATS}
 # Magic extracts every finger of a multi-finger transistor as its own kit-model instance, each

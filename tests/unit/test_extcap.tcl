@@ -9,9 +9,16 @@
 #   ::tst::ext::owners each flat device to the cell instance it was drawn in, by position through
 #                      the uses' transforms; a device at no position of the hierarchy, or a flat
 #                      X line that is no device of the .res.ext, is an error
+#   ::tst::sp::gather  (compiler/tiler/spice.tcl) each coupling below CMIN between two nets (nodes
+#                      joined by plain R) added to the largest coupling of the same two nets;
+#                      every net's total and every pair's total kept; capacitors on the substrate
+#                      net and within one net untouched; a coupling at CMIN stays; the largest is
+#                      the largest in either order of the input (the first of equals); device
+#                      lines untouched; a garbled value is an error
 # Exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root compiler tiler extcap.tcl]
+source [file join $root compiler tiler spice.tcl]
 set fail 0; set pass 0
 proc check {what ok {detail ""}} {
     global fail pass
@@ -112,5 +119,77 @@ set m [err {::tst::ext::owners $d top $fres [list top {VSS} [list "X5 q g.t1 s.t
 check "an X line that is no device of the .res.ext -> error" [string match "*is no device of the .res.ext*" $m] $m
 set m [err {::tst::ext::owners $d nocell $fres $sub]}]
 check "a missing .ext of the hierarchy -> error" [string match "*no *nocell.ext*" $m] $m
+# the C lines of a body: name -> {a b farad}
+proc clines {body} {
+    set m [dict create]
+    foreach l $body { if {[::tst::sp::plainc $l]} { lassign [regexp -all -inline {\S+} $l] n a b v; dict set m $n [list $a $b [::tst::sp::val $v]] } }
+    return $m
+}
+# each net's total (net: its name before the first '.', as planted) and each pair's total
+proc totals {body} {
+    set t [dict create]
+    dict for {n e} [clines $body] {
+        lassign $e a b v
+        set na [lindex [split $a .] 0]; set nb [lindex [split $b .] 0]
+        foreach x [lsort -unique [list $na $nb]] { dict set t $x [expr {([dict exists $t $x] ? [dict get $t $x] : 0.0) + $v}] }
+        if {$na ne $nb} { set k pair:[join [lsort [list $na $nb]] -]; dict set t $k [expr {([dict exists $t $k] ? [dict get $t $k] : 0.0) + $v}] }
+    }
+    return $t
+}
+
+# ::tst::sp::gather. A deliberate test input: nets A (A, A.n1, A.n2), B (B, B.n1), C, substrate VSS (VSS, VSS.n1)
+set body {
+    {R1 A A.n1 10}
+    {R2 A.n1 A.n2 20}
+    {R3 B B.n1 5}
+    {R4 VSS VSS.n1 0.1}
+    {X1 A.n2 B.n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15}
+    {C1 A.n1 B 2f}
+    {C2 A.n2 B.n1 0.3f}
+    {C3 A B 2e-16}
+    {C4 A.n1 VSS 0.1f}
+    {C5 A.n2 VSS.n1 0.05f}
+    {C6 A A.n1 0.1f}
+    {C7 A C 0.4f}
+    {C8 A.n2 C 0.6f}
+    {C9 B.n1 C 1e-15}
+    {C10 B C 0.999e-15}
+}
+set sub [list t {A B C VSS} $body]
+lassign [::tst::sp::gather $sub 1e-15 VSS] out st
+set ob [lindex $out 2]; set cl [clines $ob]
+set t0 [totals $body]; set t1 [totals $ob]
+set same 1; dict for {k v} $t0 { if {![dict exists $t1 $k] || ![near $v [dict get $t1 $k]]} { set same 0; puts "  $k $v -> [expr {[dict exists $t1 $k] ? [dict get $t1 $k] : "none"}]" } }
+check "every net's total and every pair's total kept" [expr {$same && [dict size $t0] == [dict size $t1]}]
+check "A-B: 0.3 fF and 0.2 fF added to the largest (C1 A.n1 B 2.5 fF), their lines gone" \
+    [expr {[dict exists $cl C1] && [lrange [dict get $cl C1] 0 1] eq {A.n1 B} && [near [lindex [dict get $cl C1] 2] 2.5e-15] && ![dict exists $cl C2] && ![dict exists $cl C3]}] $cl
+check "A-C all below CMIN: the sum on the larger one's nodes (C8 A.n2 C 1.0 fF), C7 gone" \
+    [expr {[dict exists $cl C8] && [lrange [dict get $cl C8] 0 1] eq {A.n2 C} && [near [lindex [dict get $cl C8] 2] 1e-15] && ![dict exists $cl C7]}] $cl
+check "B-C: a coupling at CMIN stays and takes the one just below it (C9 1.999 fF, C10 gone)" \
+    [expr {[dict exists $cl C9] && [near [lindex [dict get $cl C9] 2] 1.999e-15] && ![dict exists $cl C10]}] $cl
+check "substrate (C4 on VSS, C5 on VSS.n1 through R4) and within one net (C6) untouched" \
+    [expr {[llength [lsearch -all -exact $ob {C4 A.n1 VSS 0.1f}]] == 1 && [llength [lsearch -all -exact $ob {C5 A.n2 VSS.n1 0.05f}]] == 1 && [llength [lsearch -all -exact $ob {C6 A A.n1 0.1f}]] == 1}] $ob
+check "R and device lines unchanged, in order" [expr {[lrange $ob 0 4] eq [lrange $body 0 4]}]
+check "stats: 7 couplings, 4 gathered, 3 pairs, 3 out" [expr {[dict get $st couplings] == 7 && [dict get $st gathered] == 4 && [dict get $st pairs] == 3 && [dict get $st couplings_out] == 3}] $st
+
+# the largest of a pair, both orders of two unequal values, and the first of equals
+foreach {what b want} {
+    "larger second" {{C1 P Q 0.2f} {C2 P.n1 Q.n1 0.7f}} {C2 P.n1 Q.n1}
+    "larger first" {{C1 P.n1 Q.n1 0.7f} {C2 P Q 0.2f}} {C1 P.n1 Q.n1}
+    "equal: the first" {{C1 P Q 0.3f} {C2 P.n1 Q.n1 0.3f}} {C1 P Q}
+} {
+    set b [concat {{R1 P P.n1 1} {R2 Q Q.n1 1}} $b]
+    set ob [lindex [::tst::sp::gather [list t {P Q VSS} $b] 1e-15 VSS] 0 2]
+    set cl [clines $ob]
+    lassign $want n a bb
+    check "largest of a pair, $what: $n keeps its nodes with the pair's sum" \
+        [expr {[dict size $cl] == 1 && [dict exists $cl $n] && [lrange [dict get $cl $n] 0 1] eq [list $a $bb] && [near [lindex [dict get $cl $n] 2] [expr {[string match equal* $what] ? 0.6e-15 : 0.9e-15}]]}] $cl
+}
+# none below CMIN: the body as it was
+set b {{R1 P P.n1 1} {C1 P Q 2f} {C2 P.n1 Q 3f}}
+check "no coupling below CMIN: body unchanged" [expr {[lindex [::tst::sp::gather [list t {P Q VSS} $b] 1e-15 VSS] 0 2] eq $b}]
+# a garbled value is an error, not a zero
+check "garbled capacitor value: error" [catch {::tst::sp::gather [list t {P Q VSS} {{C1 P Q 0.2x}}] 1e-15 VSS}]
+
 puts "test_extcap: $pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -78,15 +78,48 @@ compiler/tiler/build.tcl `tile`, the R-C Magic run (`rcx.tcl` in build/tile/<cel
 * The reduction (compiler/tiler/spice.tcl) runs on the one flat subckt: finger merge (now also
   fingers whose gates sit on a port's net, the rail-tied dummies, in one run without a gate
   network: in a flat view the rail is one net of thousands of nodes), exact elimination of
-  R-only nodes, TICER below 1 ps.
+  R-only nodes, TICER below 1 ps, then the couplings gathered (`::tst::sp::gather`, below).
 
 The view is one `.subckt <cell> <ports>` whose body continues in `rcx/<cell>.p<k>.spice` parts
 (45 KB each). LVS of the stripped view against the schematic passes on both sign-off instances.
 
-| instance | fingers -> instances | nodes | R | C | files |
-|---|---|---|---|---|---|
-| tst_tx_s4_l1 | 1164 -> 178 | 5336 -> 1081 | 6715 -> 2660 | 7382 -> 4605 | top + 8 parts |
-| tst_tx_s4_l4 | 4392 -> 553 | 19510 -> 3262 | 24737 -> 8168 | 27142 -> 13115 | top + 23 parts |
+| instance | fingers -> instances | nodes | R | C | couplings gathered | files |
+|---|---|---|---|---|---|---|
+| tst_tx_s4_l1 | 1164 -> 232 | 5530 -> 1313 | 6804 -> 3245 | 7380 -> 1831 | 5120 -> 861 | top + 6 parts |
+| tst_tx_s4_l4 | 4392 -> 682 | 19875 -> 3807 | 24901 -> 9497 | 27141 -> 5557 | 10730 -> 2737 | top + 16 parts |
+
+(build/tile/<cell>/rcx_reduction.txt of the builds of main a8cd1b7 plus the gathering, 2026-12-20;
+the R count moves by a few between builds, last paragraph.)
+
+**Couplings gathered.** The view places each coupling of the .ext between the two nets' anchor
+nodes; TICER then spreads it over the R neighbours of each node it removes, so that on s4_l1
+4180 of the 4951 couplings between signal nets ended below 0.1 fF. They cost about a third of the
+transient's CPU (matrix fill-in). `::tst::sp::gather` adds each coupling below 1 fF between two
+nets (nodes joined by R) to the largest coupling of the same two nets, on that one's nodes: every
+net's total and every pair's total stay as they were, a fragment moves along its own net's R
+network only; capacitance to the substrate net (VSS) and within one net stays where it is
+(tests/unit/test_extcap.tcl). Measured 2026-12-20 on s4_l1 at tt 27 C 1.8 V: one build of the
+view (main a8cd1b7's extraction, this build's R network) reduced without and with the gathering,
+`bench/run.tcl tran` and `bench/run.tcl stb` on each (`-dutnet`), one ngspice thread per run,
+side by side on an otherwise busy 8-core machine:
+
+| figure | without | with |
+|---|---|---|
+| CPU: start-up deck + PRBS7 deck | 99.8 + 480.9 s | 65.3 + 309.2 s |
+| swing, smaller / larger state | 320.59 / 324.82 mV | 320.66 / 324.68 mV |
+| eye height / width | 621.38 mV / 987.9 ps | 621.22 mV / 987.6 ps |
+| dynamic CM | 71.69 mV | 71.99 mV |
+| VOCM - VDD/2 | -7.66 mV | -7.66 mV |
+| rise / fall | 193.79 / 195.28 ps | 194.36 / 195.24 ps |
+| jitter | 12.10 ps | 12.45 ps |
+| CM settling | 364.4 ns | 364.9 ns |
+| loop gain, UGF, phase margin | 17.43 dB, 436.5 MHz, 122.28 deg (227.6 s wall) | 17.43 dB, 436.7 MHz, 122.27 deg (154.4 s wall) |
+
+The CACE PRBS7 deck of the clean-clone run of main d9b9aa8 (another build's view) with its couplings
+gathered by a prototype of the same rule: 333.7 s against 238.1 s CPU, swing 320.75 / 320.82 mV,
+eye 622.10 / 621.94 mV, rise 193.8 / 194.4 ps. On a 1/5 window of the same deck: 51.2 s without, 37.1 s with the 1 fF threshold, 40.7 s with
+0.1 fF, 28.0 s with no capacitor at all. The per-net test passes unchanged (largest deviation
+0.081 % on both instances).
 
 ## The gates
 
