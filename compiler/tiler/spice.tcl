@@ -492,9 +492,12 @@ proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
                     # the feed nearest to the run's attachments; distances from it
                     set first ""; set df 1e30
                     foreach s $feeds {
-                        set ds [dijkstra adj $s $ns]
-                        foreach n $ns { if {[dict get $ds $n] < $df} { set df [dict get $ds $n]; set first $s; set dd $ds } }
+                        # a search from a feed stops beyond the nearest distance found so far (it
+                        # cannot win from there): s16_l1 has gate nets of hundreds of feeds
+                        set ds [dijkstra adj $s $ns $df]
+                        foreach n $ns { if {[dict get $ds $n] < $df} { set df [dict get $ds $n]; set first $s } }
                     }
+                    if {$first ne ""} { set dd [dijkstra adj $first $ns] }
                     if {$df < 1e29} {
                         set wt [dict create]; foreach f $fl { dict incr wt [lindex $f 2] }
                         set pd [dict create]; foreach n $ns { dict set pd $n [dijkstra adj $n $ns] }
@@ -573,8 +576,9 @@ proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
 }
 # R distances from node SRC over the R graph (array name ADJ: node -> {nbr r nbr r ...}) until
 # every node of TARGETS is reached -> dict node dist. Binary heap of {dist node} (a flat R-C view
-# has rail nets of thousands of nodes, where a linear scan of the front is quadratic).
-proc ::tst::sp::dijkstra {adjname src targets} {
+# has rail nets of thousands of nodes, where a linear scan of the front is quadratic). BOUND: the
+# search stops past that distance (targets not settled by then read 1e30).
+proc ::tst::sp::dijkstra {adjname src targets {bound 1e30}} {
     upvar 1 $adjname adj
     set dist [dict create $src 0.0]; set done [dict create]
     set need [dict create]; foreach t $targets { dict set need $t 1 }
@@ -582,6 +586,7 @@ proc ::tst::sp::dijkstra {adjname src targets} {
     while {[llength $heap]} {
         lassign [hpop heap] du u
         if {[dict exists $done $u]} continue
+        if {$du > $bound} break
         dict set done $u 1; dict unset need $u
         if {![dict size $need]} break
         if {![info exists adj($u)]} continue
@@ -591,7 +596,8 @@ proc ::tst::sp::dijkstra {adjname src targets} {
             if {![dict exists $dist $x] || $nd < [dict get $dist $x]} { dict set dist $x $nd; hpush heap [list $nd $x] }
         }
     }
-    foreach t $targets { if {![dict exists $dist $t]} { dict set dist $t 1e30 } }
+    # a target not settled (unreached, or beyond BOUND) reads 1e30
+    foreach t $targets { if {![dict exists $done $t]} { dict set dist $t 1e30 } }
     return $dist
 }
 proc ::tst::sp::hpush {hname e} {

@@ -174,10 +174,13 @@ Notes:
   No capacitor below zero (the view step fails on one); every net's total equals Magic's C-only
   extraction within 2 % or 0.5 fF (tests/test_rcx_cap.tcl, 0.081 % at most on both sign-off
   instances). The tiler reduces the netlist (compiler/tiler/spice.tcl: parallel fingers of one cell
-  instance merged, R-only nodes eliminated exactly, TICER below 1 ps): tst_tx_s4_l1 1164 fingers ->
-  232 MOS, R 6804 -> 3242; s4_l4 4392 -> 682, R 24901 -> 9496; the stripped view passes LVS. The
-  reduced s4_l1 view against the unreduced one at tt (2026-12-18): swing 320.8 / 320.3 mV, eye
-  622.1 / 618.4 mV, rise 193.8 / 200.7 ps, CPU 154 s / 724 s.
+  instance merged, R-only nodes eliminated exactly, TICER below 1 ps, couplings below 1 fF gathered
+  onto the largest coupling of their pair of nets): tst_tx_s4_l1 1164 fingers -> 232 MOS, R 6804 ->
+  3245, couplings 5120 -> 861; s4_l4 4392 -> 682, R 24901 -> 9497, couplings 10730 -> 2737; the
+  stripped view passes LVS. The reduced s4_l1 view against the unreduced one at tt (2026-12-18,
+  before the gathering): swing 320.8 / 320.3 mV, eye 622.1 / 618.4 mV, rise 193.8 / 200.7 ps, CPU
+  154 s / 724 s; with the gathering against without (2026-12-20): CPU 374.5 s / 580.7 s on a busy
+  machine, every figure within 0.6 ps and 0.3 mV (docs/rcx_passive.md).
 * The transient bench is two decks (bench/lib/benches.tcl; docs/bench_split.md). The start-up
   bench: power-up and a 1.2 us start-up window in which D carries a DC-balanced square wave (25 UI
   high, 25 UI low) at a 1 ns largest step; CM settling is judged against the window's last clock
@@ -202,10 +205,12 @@ Notes:
   iterations of each bench (the SPEEDUP lines; the CPU lines of s4_l4's CACE run), and the
   CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form
   conditions (tran + stb) and `make signoff` the 45-point long form. CPU per run at 1 ngspice
-  thread on the flat R-C views, 8-core machine shared, 2026-12-19: s4_l1 tran 154-258 s, stb
-  110-140 s; s4_l4 tran about 1460 s, stb 550-620 s (the hierarchical views of before: 70-74 s,
-  28-42 s, 309 s, 145 s; docs/rcx_passive.md, 'What moved'). The host's speed varies (the same
-  decks took 1.3-2x that CPU in the clean-clone runs): docs/bench_split.md, 'Run record'.
+  thread on the flat R-C views, 8-core machine shared, 2026-12-19 (before the couplings were
+  gathered, which took a third off s4_l1's transient): s4_l1 tran 154-258 s, stb 110-140 s; s4_l4
+  tran about 1460 s, stb 550-620 s (the hierarchical views of before: 70-74 s, 28-42 s, 309 s, 145
+  s; docs/rcx_passive.md, 'What moved'). The host's speed varies (the same decks took 1.3-2x that
+  CPU in the clean-clone runs): docs/bench_split.md, 'Run record'. make test runs its layout
+  stages beside its schematic stages, and the package bench beside the split test.
 * CACE 2.13 (`build/venv`): its log prints xschem's "undriven node"/"open net" lines as ERROR
   (the bench nets are driven from the code block): harmless. bench/cace_run.tcl reads every
   run's analysis and CACE's summary.md, and exits 1 on a missing run, a verdict or value that
