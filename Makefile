@@ -22,7 +22,10 @@ MC_CI    ?= 2
 # view of s4_l4 is simulated outside make test (make signoff-ci-l4, unmet ci-rcx-s4l4-rest): its
 # transient at tt cost 1460 s CPU and its loop gain 600 s before the gathering
 SIM_CI    ?= tran,stb,farend@typ
-RCX_CI_L1 ?= tran,stb
+# R-C s4_l1 in make test: the transient at the three conditions, the loop gain at tt (its phase
+# margin is 122-123 deg at all three, limit 45), no Monte Carlo (unmet ci-rcx-s4l1-rest: the flat
+# view's runs cost three times the hierarchical view's, and make test ran 77 min on 2 cores)
+RCX_CI_L1 ?= tran,stb@typ
 # the split-against-single agreement test in make test: the R-C view of s4_l1 at tt (s4_l4 and the
 # two extremes: make bench-split, unmet ci-split-corners)
 SPLIT_CI  ?= typ
@@ -32,7 +35,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 rshunt-rcx
+.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 signoff-ci-l1 rshunt-rcx
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -118,14 +121,14 @@ check-sizing: deps
 # schematic group (unit, gates, check-sizing, the schematic benches and their checks; its output
 # follows the layout group's). The netlist stage runs before both: layout-ci netlists s4_l1 again
 # as its first step, while the schematic group's first simulation starts after unit, gates and
-# check-sizing (~170 s). In the R-C part the package bench (one ngspice run) runs beside the
-# split-bench test and the CACE comparison.
+# check-sizing (~170 s). In the R-C part the faults run beside the R-C stages, and the package
+# bench (one ngspice run) beside the split-bench test and the CACE comparison.
 # The host's speed varies from day to day and within a day (the PRBS7 deck of R-C s4_l1 at tt:
 # 50-81 s CPU within ten minutes, 2026-12-18; 316 s against 100-113 s on 2026-12-17): the stage
 # times printed are that run's. Clean-clone runs on 2 cores: docs/gates.md, 'Run record'.
 UNMET := build/reports/unmet
 test: deps
-	@rm -rf $(UNMET) build/reports/schematic.rc build/reports/pkg.rc; mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
+	@rm -rf $(UNMET) build/reports/schematic.rc build/reports/pkg.rc build/reports/faults.rc; mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
 	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
 	beside() { local g=$$1; wait $$2; cat build/reports/$$g.log; read c <build/reports/$$g.rc || c=none; \
 	  test "$$c" = 0 || { echo "group $$g: FAILED"; rc=1; }; }; \
@@ -144,7 +147,8 @@ test: deps
 	stage fill $(MAKE) -s fill-check; \
 	echo "layout group: $$(( $$(date +%s)-t00 )) s; the schematic group's output:"; beside schematic $$gs; \
 	echo "layout and schematic groups: $$(( $$(date +%s)-t00 )) s"; \
-	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
+	( rc=0; stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); echo $$rc >build/reports/faults.rc ) >build/reports/faults.log 2>&1 & gf=$$!; \
+	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc 0 -seed $(SEED) -rebuild never; \
 	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
 	( rc=0; stage "pkg s4_l1" $(TCLSH) tests/test_pkg.tcl -selftest 1 -dut tst_tx_s4_l1 -source rcx -form typ -run 1; \
 	  echo $$rc >build/reports/pkg.rc ) >build/reports/pkg.log 2>&1 & gp=$$!; \
@@ -152,7 +156,7 @@ test: deps
 	stage "cace vs ngspice" $(TCLSH) tests/test_cace_vs_ngspice.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl \
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	echo "the package bench's output (beside the split test):"; beside pkg $$gp; \
-	stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); \
+	echo "the faults' output (beside the R-C stages):"; beside faults $$gf; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
@@ -201,6 +205,10 @@ rshunt-rcx: views
 # the short form's other corners run in make signoff-short / signoff.
 signoff-ci-l4: deps
 	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches tran,stb -mc 0 -rebuild $(REBUILD)
+# s4_l1's R-C run at the ci form with the loop gain at every condition and the MC_CI-run MC (make
+# test runs the transient at the three conditions and the loop gain at tt: unmet ci-rcx-s4l1-rest)
+signoff-ci-l1: deps
+	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches tran,stb -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD)
 
 # The split transient bench (start-up bench + PRBS7 bench from its state) against the single bench
 # on the R-C views of both sign-off instances at the ci form's conditions, every figure, every lane,

@@ -108,10 +108,10 @@ namespace eval ::tst::unmet {
          reason "CI budget (60 min on 2 cores); make test runs the 5-condition short form"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci
-         what "R-C tst_tx_s4_l1: the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb) are not in make test (ci form: tt, fs -40/1.71, fs 125/1.89, tran and stb)"
-         cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared): R-C s4_l1 tran (start-up + PRBS7 bench) 154-258 s, stb 110-140 s; 2 tran + 2 stb ~600 s (the hierarchical view of before: 70-74 s and 42 s)"
-         reason "CI budget; make signoff-short runs them"
-         attempts {} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1} [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb"}}}
+         what "R-C tst_tx_s4_l1: the loop gain at fs -40 C 1.71 V and fs 125 C 1.89 V, the 2-run mismatch MC, and the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (tran and stb) are not in make test (it runs the transient at the ci form's three conditions and the loop gain at tt)"
+         cpu "measured per run on the flat R-C view with its couplings gathered (2026-12-20, 8-core machine busy): start-up + PRBS7 decks 65 + 309 s, stb 154 s wall; in the clean-clone run of main 9226c32 on 2 cores (make signoff-short beside it on four more cores) the stage with the MC and the loop gain at three conditions took 1418 s (CACE tran 724, stb 331, MC 358) and make test about 77 min"
+         reason "CI budget (60 min on 2 cores); make signoff-short runs all of them (the MC with MC_CI runs), make signoff-ci-l1 the ci form with the loop gain at every condition"
+         attempts {{"loop gain and 2-run MC in make test (clean clone of 9226c32, 2 cores, 2026-12-20)" "make test about 77 min"}} probe {expr {[regexp {signoff.tcl -form ci -duts tst_tx_s4_l1 [^\n]*-mc 0 } [recipe test]] && [makevar RCX_CI_L1] eq "tran,stb@typ"}}}
         {id ci-rcx-s4l4-rest kind ci
          what "the R-C view of tst_tx_s4_l4 is not simulated in make test: the ci form (tt 27 C 1.8 V, fs -40 C 1.71 V, fs 125 C 1.89 V; tran and stb, every lane) and the short form's sf -40 C 1.71 V and sf -40 C 1.89 V (make test builds the view, checks its LVS, its capacitance per net and its negative-capacitor gate)"
          cpu "measured per run on the flat R-C view (2026-12-18/19, 8-core machine shared): tran (start-up 198-212 s + PRBS7 1170-1255 s) about 1460 s CPU, stb 550-620 s. In the clean-clone run of main bab48fb on 2 cores the transient at tt took 1476 s in the background of make test, whose CPU then summed to about 7200 s: over 60 min on 2 cores. The hierarchical view of before took 309 s and 145 s, and make test ran its transient and loop gain at tt"
