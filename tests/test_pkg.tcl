@@ -129,6 +129,10 @@ proc package_text {} {
 # ---- selftest -------------------------------------------------------------------------------
 if {[dict get $o -selftest]} {
     set nok 0
+    # the judge's planted lists must not reach make test's status folder (their verdicts on the
+    # planted entries read as stale entries there); the run after the selftest records again
+    set status [expr {[info exists ::env(TST_UNMET_STATUS)] ? $::env(TST_UNMET_STATUS) : ""}]
+    unset -nocomplain ::env(TST_UNMET_STATUS)
     set d [file join $root build pkg selftest]
     file delete -force $d; file mkdir $d
     # 1. the package values come from spec/spec.tcl: the decks' R and L lines carry the table's
@@ -367,6 +371,7 @@ if {[dict get $o -selftest]} {
     }
     if {![llength [::tst::unmet::validate]]} { incr nok } else { bad "selftest: the unmet list is invalid: [::tst::unmet::validate]" }
     puts "test_pkg selftest: $nok ok, $fail failed"
+    if {$status ne ""} { set ::env(TST_UNMET_STATUS) $status }
     # with -run 1 the bench follows (make test's stage: the gate, then the run)
     if {![dict get $o -run]} { exit [expr {$fail > 0}] }
 }
