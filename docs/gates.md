@@ -85,5 +85,9 @@ entries of the unmet list. `tests/test_pkg.tcl -selftest 1` runs first in make t
   (CPU: unmet ci-split-corners; `make bench-split`); make test runs it on s4_l1 at tt.
 * The R-C view of s4_l4 is not simulated in make test (its view is built, LVS-checked and its
   capacitance per net tested): CPU, unmet ci-rcx-s4l4-rest; `make signoff-ci-l4`, `make signoff-short`.
+* On the R-C view of s4_l1 make test runs the transient at the ci form's three conditions and the
+  loop gain at tt only; the loop gain at the two extremes and the 2-run mismatch MC are not in make
+  test (CPU: unmet ci-rcx-s4l1-rest; `make signoff-ci-l1`, `make signoff-short`). The MC path is
+  run in make test on the schematic (stages mc and mc seed).
 * The brief's fault 3 as written (Cbottom shrunk) is not caught (unmet fault3-shrunk; issue
   "Fault 3, Cbottom shrunk").
