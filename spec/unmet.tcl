@@ -54,14 +54,14 @@ namespace eval ::tst::unmet {
          attempts {}}
         {id swing-s4l1-rcx kind row row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"fs -40 1.71" "sf -40 1.71"}
          what "the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V and sf -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
-         figure "298.5 mV at sf -40 C 1.71 V, 300.6 mV at fs -40 C 1.71 V (smaller data state; the larger 307.0 / 307.8 mV); 320.3 mV at tt 27 C 1.8 V, 332.5 mV at sf -40 C 1.89 V, 338.5 mV at fs 125 C 1.89 V"
-         measured "make signoff-short through CACE on the flat R-C view (main dee0790 and the work tree's tiler), 2026-12-19 (docs/rcx_passive.md, 'What moved')"
+         figure "298.9 mV at sf -40 C 1.71 V, 300.9 mV at fs -40 C 1.71 V (smaller data state; the larger 306.3 / 307.0 mV); 320.7 mV at tt 27 C 1.8 V, 332.8 mV at sf -40 C 1.89 V, 338.3 mV at fs 125 C 1.89 V"
+         measured "make signoff-short JOBS=4 through CACE on the flat R-C view with its couplings gathered (built from main 9226c32's tiler), 2026-12-20; the view before the gathering: 298.5 mV at sf -40 C 1.71 V, 2026-12-19 (docs/rcx_passive.md, 'What moved')"
          reason "the hierarchical view the swing was centred on (348.5 mV at tt) joined each cell's wiring at one port node and left the VDD/VSS straps' resistance out: the flat view draws 7.20 mA where the old one drew 7.86 mA at a static state, the die's VDD sags 19 mV at the far slices (DC, tt) and the static swing reads 334.1 mV where the hand analysis (which has no rail resistance) gives 353.7 mV; the PRBS7 bit centres lose another 13 mV. The old view's figures were high by its shorted rails and its doubled coupling (docs/rcx_passive.md). Bringing the swing back is design work on the rails and the replica's supply reference, not part of the extraction fix"
          attempts {}}
         {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71" "sf -40 1.71"}
          what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at fs -40 C 1.71 V and sf -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
-         figure "lanes 0-3 (smaller data state): 311.0, 310.5, 309.7, 302.4 mV at sf -40 C 1.71 V; 312.2, 311.8, 311.0, 303.9 mV at fs -40 C 1.71 V; 322.7-330.9 mV at tt 27 C 1.8 V (lane 3 the least), 335.1-344.8 mV at sf -40 C 1.89 V, 340.9-348.6 mV at fs 125 C 1.89 V"
-         measured "make signoff-short through CACE on the flat R-C view (main dee0790 and the work tree's tiler), 2026-12-19 (docs/rcx_passive.md, 'What moved')"
+         figure "lanes 0-3 (smaller data state): 311.2, 310.7, 309.8, 302.5 mV at sf -40 C 1.71 V; 312.4, 311.9, 311.1, 304.1 mV at fs -40 C 1.71 V; 322.8-331.1 mV at tt 27 C 1.8 V (lane 3 the least), 335.3-345.0 mV at sf -40 C 1.89 V, 341.1-348.7 mV at fs 125 C 1.89 V"
+         measured "make signoff-short JOBS=4 through CACE on the flat R-C view with its couplings gathered (built from main 9226c32's tiler), 2026-12-20; the view before the gathering: 302.4 mV for lane 3 at sf -40 C 1.71 V, 2026-12-19 (docs/rcx_passive.md, 'What moved')"
          reason "as swing-s4l1-rcx: the rails' and straps' resistance the hierarchical view left out; lane 3, the farthest from the supply pins' straps, sags most"
          attempts {}}
         {id swing-hand-s4l1-rcx kind target

@@ -215,7 +215,14 @@ Where it comes from, each part measured by one change (s4_l1, tt 27 C 1.8 V unle
 Rows that fail on the flat view stand on the unmet list: the swing of s4_l1 and of every lane of
 s4_l4 at fs -40 C 1.71 V and sf -40 C 1.71 V (swing-s4l1-rcx, swing-s4l4-rcx; 298.5 and 302.4 mV
 at the worst). Every other row passes on both instances; the 2-run MC on s4_l1 passes (swing
-327.2 mV at the worst seed). The committed datasheets (docs/datasheets/) come from this run.
+327.2 mV at the worst seed).
+
+The committed datasheets (docs/datasheets/) come from a later run: `make signoff-short JOBS=4` on
+the flat views with their couplings gathered (built 2026-12-20 01:13 and 01:17 UTC from main
+9226c32's tiler; 6239 s wall beside a clean-clone make test and other simulations). Against the run
+above: s4_l1 swing worst 298.9 mV (sf -40 C 1.71 V), 320.7 mV at tt; eye 581.4-653.0 mV; rise
+184.2-199.5 ps; dynamic CM 70.4-89.4 mV; phase margin 118.4-123.3 deg; MC swing 326.5 mV at the
+worst seed; s4_l4 lane 3 302.5 mV at sf -40 C 1.71 V. The same rows pass and fail.
 
 Cost: the flat views are dearer to simulate. PRBS7 deck CPU per condition, one ngspice thread:
 s4_l1 187-216 s (the old view 47-53 s), s4_l4 1170-1255 s (383-392 s); the start-up deck 34-43 s

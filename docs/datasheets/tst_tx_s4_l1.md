@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-19 00:54 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-20 01:13 UTC
 
 ## Coverage
 
@@ -20,23 +20,23 @@ Rows: 13 pass, 2 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 298.5 | 320.3 | 341 | -16.49 | sf -40 1.71 | XFAIL unmet list: swing-s4l1-rcx |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4358 | 5.062 | 8.478 | 41.52 | sf -40 1.71 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -20.62 | -10.39 | -1.179 | 29.38 | fs 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 581.7 | 621.7 | 653.4 | 77.68 | sf -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 983.2 | 988.2 | 993 | 283.2 | sf -40 1.71 | PASS  |
-| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 184 | 193.8 | 200.6 | 99.41 | sf -40 1.71 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 185.7 | 195.3 | 201.2 | 98.76 | fs 125 1.89 | PASS  |
-| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 118.4 | 122.3 | 123.4 | 73.37 | sf -40 1.89 | PASS  |
+| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 298.9 | 320.7 | 340.2 | -16.14 | sf -40 1.71 | XFAIL unmet list: swing-s4l1-rcx |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.5769 | 4.019 | 7.416 | 42.58 | sf -40 1.71 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -17.88 | -7.661 | 1.509 | 32.12 | fs 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 581.4 | 621.2 | 653 | 77.44 | sf -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 979.9 | 987.6 | 992.7 | 279.9 | sf -40 1.71 | PASS  |
+| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 184.2 | 194.4 | 199.5 | 100.5 | sf -40 1.71 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 186.2 | 195.2 | 201.1 | 98.86 | fs 125 1.89 | PASS  |
+| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 118.4 | 122.3 | 123.3 | 73.38 | sf -40 1.89 | PASS  |
 | CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.16 | 17.43 | 17.85 | - |  | INFO  |
-| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 384.5 | 436.6 | 526.6 | - |  | INFO  |
-| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3549 | 0.3656 | 0.3827 | 0.6173 | fs -40 1.71 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.666 | 9.124 | 9.604 | 2.396 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 69.69 | 71.51 | 89.37 | 60.63 | fs 125 1.89 | PASS  |
+| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 384.6 | 436.7 | 526.5 | - |  | INFO  |
+| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3547 | 0.3649 | 0.3824 | 0.6176 | fs -40 1.71 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.665 | 9.121 | 9.601 | 2.399 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.42 | 71.99 | 89.42 | 60.58 | fs 125 1.89 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02051 | 0.02051 | 0.02051 | -0.0005105 | GDS view, Magic | XFAIL unmet list: area-s4l1-rcx |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -13.15 | -11.92 | -10.69 | 36.85 | tt_mm 27 1.8 seed2 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 3.538 | 3.858 | 4.178 | 45.82 | tt_mm 27 1.8 seed2 | PASS  |
-| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 327.2 | 328.5 | 335.1 | 12.22 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -10.41 | -9.179 | -7.951 | 39.59 | tt_mm 27 1.8 seed2 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 3.7 | 3.956 | 4.211 | 45.79 | tt_mm 27 1.8 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.5 | 328.1 | 334.4 | 11.5 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
 
@@ -45,9 +45,9 @@ Rows: 13 pass, 2 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
 | CMFB loop gain (low frequency) | 34.11 dB | 17.43 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 436.6 MHz |
+| CMFB loop unity-gain frequency | 110 MHz | 436.7 MHz |
 | CMFB loop phase margin | 52.7 deg | 122.3 deg |
-| CM settling after start-up | 0.8 us | 0.3656 us |
+| CM settling after start-up | 0.8 us | 0.3649 us |
 
 ## Area
 
@@ -61,13 +61,13 @@ Average VDD current over the PRBS7 pattern (tran bench, all 1 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 9.124 | 9.124 | 16.42 |
-| fs -40 C 1.71 V | 8.666 | 8.666 | 14.82 |
-| sf -40 C 1.71 V | 8.720 | 8.720 | 14.91 |
-| sf -40 C 1.89 V | 9.604 | 9.604 | 18.15 |
-| fs 125 C 1.89 V | 9.406 | 9.406 | 17.78 |
+| tt 27 C 1.8 V | 9.121 | 9.121 | 16.42 |
+| fs -40 C 1.71 V | 8.665 | 8.665 | 14.82 |
+| sf -40 C 1.71 V | 8.715 | 8.715 | 14.90 |
+| sf -40 C 1.89 V | 9.601 | 9.601 | 18.15 |
+| fs 125 C 1.89 V | 9.404 | 9.404 | 17.77 |
 
-Over all measured conditions: 8.666 .. 9.604 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 8.665 .. 9.601 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -75,10 +75,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -11.92 | 1.741 | -13.15 | -10.69 | 21.88 | 35.57 |
-| mc_dcd | <= 50.0 | ps | 2 | 3.858 | 0.4529 | 3.538 | 4.178 | - | 101.89 |
-| mc_swing | >= 315.0 | mV | 2 | 328.5 | 1.868 | 327.2 | 329.9 | 7.25 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 331.4 | 5.201 | 327.7 | 335.1 | - | 10.30 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.951 | 23.52 | 34.09 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.956 | 0.3612 | 3.7 | 4.211 | - | 127.49 |
+| mc_swing | >= 315.0 | mV | 2 | 328.1 | 2.306 | 326.5 | 329.8 | 5.69 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 4.754 | 327.6 | 334.4 | - | 11.36 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 

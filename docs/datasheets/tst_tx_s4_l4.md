@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-19 00:56 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-20 01:17 UTC
 
 ## Coverage
 
@@ -20,34 +20,34 @@ Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 311 | 330.9 | 349 | -4.009 | sf -40 1.71 lane0 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 310.5 | 330.5 | 348.4 | -4.49 | sf -40 1.71 lane1 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 309.7 | 329.7 | 348.2 | -5.345 | sf -40 1.71 lane2 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 302.4 | 322.7 | 341.4 | -12.65 | sf -40 1.71 lane3 | XFAIL unmet list: swing-s4l4-rcx |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.3997 | 1.447 | 1.979 | 48.02 | sf -40 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.07366 | 1.217 | 1.772 | 48.23 | sf -40 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.5846 | 1.809 | 2.442 | 47.56 | sf -40 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4689 | 1.59 | 2.144 | 47.86 | sf -40 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -18.5 | -4.186 | 7.489 | 31.5 | fs 125 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -20.46 | -5.949 | 6.477 | 29.54 | fs 125 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -20.01 | -5.202 | 7.683 | 29.99 | fs 125 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -24.47 | -8.894 | 4.281 | 25.53 | fs 125 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.9 | 638.3 | 673.1 | 95.92 | sf -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.6 | 639 | 673.2 | 95.6 | sf -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595.2 | 635.9 | 671.2 | 91.2 | sf -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 580.4 | 620.7 | 657.6 | 76.39 | sf -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.2 | 986.7 | 993.7 | 277.2 | sf -40 1.71 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.3 | 987 | 993.9 | 277.3 | sf -40 1.71 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 976.9 | 987 | 993.1 | 276.9 | sf -40 1.71 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.6 | 986 | 992.9 | 274.6 | sf -40 1.71 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 188.4 | 195.4 | 104.6 | sf -40 1.71 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 181.3 | 188.7 | 194.6 | 105.4 | sf -40 1.71 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 188.9 | 194.3 | 105.7 | sf -40 1.71 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 183.2 | 190.6 | 196.7 | 103.3 | sf -40 1.71 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.2 | 189.8 | 196.7 | 103.3 | fs 125 1.89 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 182.3 | 189 | 196.6 | 103.4 | fs 125 1.89 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 183.7 | 190 | 196.4 | 103.6 | fs 125 1.89 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 186.9 | 194.1 | 199.4 | 100.6 | fs 125 1.89 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 311.2 | 331.1 | 348.8 | -3.837 | sf -40 1.71 lane0 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 310.7 | 330.7 | 348.5 | -4.315 | sf -40 1.71 lane1 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 309.8 | 329.9 | 347.9 | -5.17 | sf -40 1.71 lane2 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 302.5 | 322.8 | 341.5 | -12.48 | sf -40 1.71 lane3 | XFAIL unmet list: swing-s4l4-rcx |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.06491 | 1.002 | 1.506 | 48.49 | sf -40 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.04235 | 1.195 | 1.751 | 48.25 | sf -40 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1177 | 1.356 | 1.966 | 48.03 | sf -40 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4346 | 1.567 | 2.127 | 47.87 | sf -40 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -21.16 | -6.85 | 4.835 | 28.84 | fs 125 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -23.11 | -8.609 | 3.813 | 26.89 | fs 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -22.65 | -7.858 | 5.049 | 27.35 | fs 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -27.12 | -11.56 | 1.608 | 22.88 | fs 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.7 | 638.2 | 673 | 95.71 | sf -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.9 | 639.3 | 673.5 | 95.89 | sf -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595.1 | 635.8 | 671 | 91.1 | sf -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 580.7 | 621 | 657.8 | 76.7 | sf -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 976.6 | 986.5 | 993.8 | 276.6 | sf -40 1.71 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.5 | 987.4 | 993.7 | 277.5 | sf -40 1.71 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.1 | 986.5 | 993.4 | 277.1 | sf -40 1.71 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.7 | 985.9 | 992.5 | 274.7 | sf -40 1.71 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 181.4 | 188.6 | 195.5 | 104.5 | sf -40 1.71 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 181.3 | 188.4 | 194.1 | 105.9 | sf -40 1.71 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 188.9 | 194.1 | 105.9 | sf -40 1.71 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 183.1 | 190.4 | 197.1 | 102.9 | sf -40 1.71 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 189.1 | 196.6 | 103.4 | fs 125 1.89 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 182 | 189.2 | 196.6 | 103.4 | fs 125 1.89 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 183.3 | 189.6 | 196.3 | 103.7 | fs 125 1.89 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 186.4 | 193.8 | 199.5 | 100.5 | fs 125 1.89 lane3 | PASS  |
 | CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 119.1 | 123 | 124 | 74.06 | sf -40 1.89 lane0 | PASS  |
 | CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.3 | 126.4 | 129 | 77.27 | sf -40 1.89 lane1 | PASS  |
 | CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.3 | 126.4 | 129 | 77.28 | sf -40 1.89 lane2 | PASS  |
@@ -56,19 +56,19 @@ Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 | CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.04 | 17.32 | 17.74 | - |  | INFO  |
 | CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.05 | 17.32 | 17.75 | - |  | INFO  |
 | CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.14 | 17.41 | 17.84 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 380.8 | 430.4 | 519.4 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 324.2 | 370.5 | 462.6 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 324.1 | 370.3 | 462.4 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 380.8 | 430.5 | 519.5 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 324.3 | 370.6 | 462.7 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 324.1 | 370.4 | 462.5 | - |  | INFO  |
 | CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 324.7 | 370.7 | 462.4 | - |  | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3355 | 0.3919 | 0.4227 | 0.5773 | fs -40 1.71 lane0 | PASS  |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3351 | 0.3918 | 0.4227 | 0.5773 | fs -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3349 | 0.3918 | 0.4228 | 0.5772 | fs -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3343 | 0.3913 | 0.4225 | 0.5775 | fs -40 1.71 lane3 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.295 | 8.719 | 9.152 | 2.848 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 77.38 | 82.63 | 98.38 | 51.62 | sf -40 1.71 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 72.52 | 79.56 | 94.92 | 55.08 | sf -40 1.71 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.6 | 76.59 | 91.53 | 58.47 | fs 125 1.89 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 78.02 | 78.02 | 94.6 | 55.4 | sf -40 1.89 lane3 | PASS  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3362 | 0.3926 | 0.4231 | 0.5769 | fs -40 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3358 | 0.3925 | 0.4231 | 0.5769 | fs -40 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3356 | 0.3925 | 0.4231 | 0.5769 | fs -40 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3351 | 0.392 | 0.4228 | 0.5772 | fs -40 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.3 | 8.723 | 9.156 | 2.844 | sf -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.93 | 82.68 | 100.2 | 49.79 | sf -40 1.71 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.47 | 79.6 | 95.65 | 54.35 | sf -40 1.71 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.39 | 76.47 | 91.57 | 58.43 | sf -40 1.71 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 77.03 | 77.96 | 93.92 | 56.08 | sf -40 1.89 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02063 | 0.02063 | 0.02063 | -0.000626 | GDS view, Magic | XFAIL unmet list: area-s4l4-rcx |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -93,9 +93,9 @@ Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
 | CMFB loop gain (low frequency) | 34.11 dB | 17.3 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 430.4 MHz |
+| CMFB loop unity-gain frequency | 110 MHz | 430.5 MHz |
 | CMFB loop phase margin | 52.7 deg | 123 deg |
-| CM settling after start-up | 0.8 us | 0.3919 us |
+| CM settling after start-up | 0.8 us | 0.3926 us |
 
 ## Area
 
@@ -109,13 +109,13 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 34.877 | 8.719 | 15.69 |
-| fs -40 C 1.71 V | 33.182 | 8.295 | 14.19 |
-| sf -40 C 1.71 V | 33.359 | 8.340 | 14.26 |
-| sf -40 C 1.89 V | 36.607 | 9.152 | 17.30 |
-| fs 125 C 1.89 V | 36.076 | 9.019 | 17.05 |
+| tt 27 C 1.8 V | 34.892 | 8.723 | 15.70 |
+| fs -40 C 1.71 V | 33.201 | 8.300 | 14.19 |
+| sf -40 C 1.71 V | 33.378 | 8.345 | 14.27 |
+| sf -40 C 1.89 V | 36.623 | 9.156 | 17.30 |
+| fs 125 C 1.89 V | 36.089 | 9.022 | 17.05 |
 
-Over all measured conditions: 33.182 .. 36.607 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 33.201 .. 36.623 mA (all lanes), highest at sf -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -125,10 +125,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -11.92 | 1.741 | -13.15 | -10.69 | 21.88 | 35.57 |
-| mc_dcd | <= 50.0 | ps | 2 | 3.858 | 0.4529 | 3.538 | 4.178 | - | 101.89 |
-| mc_swing | >= 315.0 | mV | 2 | 328.5 | 1.868 | 327.2 | 329.9 | 7.25 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 331.4 | 5.201 | 327.7 | 335.1 | - | 10.30 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.951 | 23.52 | 34.09 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.956 | 0.3612 | 3.7 | 4.211 | - | 127.49 |
+| mc_swing | >= 315.0 | mV | 2 | 328.1 | 2.306 | 326.5 | 329.8 | 5.69 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 4.754 | 327.6 | 334.4 | - | 11.36 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
