@@ -13,7 +13,18 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
-Run record: `.ci/run` on a clean clone of main 17e5050 in a folder whose path holds capital letters, empty HOME,
+Run record: `.ci/run` on a clean clone of main 833bdcb (issue 47: flat R-C views with gathered
+couplings, the layout and schematic stage groups side by side, the faults and the package bench
+beside the R-C stages), empty HOME, 2 cores (taskset -c 0,1), 2026-12-20 02:47-03:46 UTC, with
+make signoff-short on four other cores until 03:20: make test 3483 s, exit 0, `unmet: 28`. Stage
+times (s): layout group 1408 (layout-ci 1159 of it: builds 453, test_area 235, test_layout_gates
+213, test_structure 134; leafcheck 124, fill 125), schematic group beside it (unit 48, gates 140,
+sim, mc 152, rshunt 101 + 45, mc seed 138), both 1451; R-C s4_l1 1284 (CACE tran at three
+conditions 1115, stb at tt 167) with the faults beside it (1218: 11 caught, 3l XMISS); bench split
+721 with the package bench beside it (735); test_rcx_cap 22 cases, test_pkg selftest 98. The run
+before it (main 9226c32, with the R-C loop gain at three conditions and the R-C 2-run MC, the faults
+after the R-C stages) took 4329 s and failed on one stale unmet status line from test_pkg's
+selftest (fixed in 833bdcb). Earlier: `.ci/run` on a clean clone of main 17e5050 in a folder whose path holds capital letters, empty HOME,
 2 cores (taskset -c 2,3), 2026-12-18: make test 1598 s, exit 0, `unmet: 19` (the three area rows XFAIL); test_lvs_gate -tiler 46
 cases on s4_l1 and s4_l4, test_area 95, test_checker 163, test_bench_split's selftest 183. Earlier:
 `.ci/run` on a clean clone of main f073111, empty HOME, 2 cores (taskset -c 0,1),

@@ -120,7 +120,13 @@ hand 2026-12-19 00:46:33 on the view of 00:26:42, beside four other simulations:
 die supply 125.24 mV p-p (vdd_die 95.06, vss_die 92.20); swing 333.5 / 337.3 mV, eye 636.2 mV,
 trise / tfall 184.3 / 185.4 ps, dyn. CM 135.4 mV, VOCM error -6.2 mV, settle 366.0 ns, idd 9.29
 mA: every row PASS, exit 0; 388 s wall (382 s CPU on the loaded machine; the same run took 233 s CPU in the first make pkg).
-The full make test was not run.
+
+In make test: `.ci/run` on a clean clone of main 833bdcb (2 cores, 2026-12-20 02:47-03:46 UTC), on
+the flat view with its couplings gathered (docs/rcx_passive.md), beside the split-bench test:
+selftest 98 ok; die supply 125.41 mV p-p (vdd_die 94.55, vss_die 93.87); swing 333.9 / 337.0 mV,
+eye height 636.3 mV, eye width 992.2 ps, trise / tfall 184.6 / 186.7 ps, dyn. CM 135.4 mV, VOCM
+error -3.5 mV, settle 365.4 ns, idd 9.28 mA: every row PASS; 735 s wall (CPU start-up 82.8 s +
+PRBS7 332.2 s). The ci-condition figures above (make pkg) were not rerun on the gathered view.
 
 ### Schematic and LVS view (development runs, tst_tx_s4_l1 and s4_l4, 2026-12-18)
 
@@ -161,6 +167,6 @@ capacitors (docs/rcx_passive.md).
 * The loop-gain and far-end benches with the package: not built.
 * The views of make pkg were built from a work tree with the extraction's author's uncommitted
   change (compiler/tiler/extcap.tcl); make pkg was not repeated on a committed view of s4_l4.
-* The full make test with the new stage: not run (the stage's command was run alone, above).
+* make pkg on the views with their couplings gathered: not run (make test's stage at tt was).
 * A decoupling study (how much on-die capacitance between VDD and VSS brings the failing rows
   back): not done; the bench adds none by design.
