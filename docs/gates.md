@@ -19,7 +19,7 @@ beside the R-C stages), empty HOME, 2 cores (taskset -c 0,1), 2026-12-20 02:47-0
 make signoff-short on four other cores until 03:20: make test 3483 s, exit 0, `unmet: 28`. Stage
 times (s): layout group 1408 (layout-ci 1159 of it: builds 453, test_area 235, test_layout_gates
 213, test_structure 134; leafcheck 124, fill 125), schematic group beside it (unit 48, gates 140,
-sim, mc 152, rshunt 101 + 45, mc seed 138), both 1451; R-C s4_l1 1284 (CACE tran at three
+check-sizing 61, sim 753, mc 152, rshunt 101 + 45, mc seed 138), both 1451; R-C s4_l1 1284 (CACE tran at three
 conditions 1115, stb at tt 167) with the faults beside it (1218: 11 caught, 3l XMISS); bench split
 721 with the package bench beside it (735); test_rcx_cap 22 cases, test_pkg selftest 98. The run
 before it (main 9226c32, with the R-C loop gain at three conditions and the R-C 2-run MC, the faults
