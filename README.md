@@ -198,8 +198,9 @@ Notes:
   the CMFB's own terminals on it (the plates of those capacitors, its switches' source/drain) move
   to the probe's x node and the lane's VB wiring with the tail gates stays on y
   (bench/lib/stb.tcl `flat_find`, tests/test_stb_flat.tcl).
-* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE, stb)
-  with a 2-run fixed-seed MC; the R-C view of s4_l4 is built and checked (LVS, capacitance per net)
+* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE), its loop
+  gain at tt (the other two conditions and the 2-run MC: unmet ci-rcx-s4l1-rest, `make
+  signoff-ci-l1`); the R-C view of s4_l4 is built and checked (LVS, capacitance per net)
   but simulated outside make test (unmet ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
   agreement on s4_l1 at tt (s4_l4 and the extremes in `make bench-split`) with the CPU and
   iterations of each bench (the SPEEDUP lines; the CPU lines of s4_l4's CACE run), and the
