@@ -13,7 +13,13 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
-Run record: `.ci/run` on a clean clone of main 833bdcb (issue 47: flat R-C views with gathered
+Run record: `.ci/run` on a clean clone of main 80af6cf (docs and datasheets beside 833bdcb), empty
+HOME, 2 cores (taskset -c 0,1), nothing else running, 2026-12-20 03:47-04:53 UTC: make test 3959
+s (66 min), exit 0, `unmet: 28`; every stage 10-25 % slower than in the run below (layout group
+1540, both groups 1665, R-C s4_l1 1495, faults 1420 beside it): the host's speed, not the flow,
+moved. make test is over the 60 min budget on such a host; the next cuts would be the R-C
+transients at the two extremes (about 700 s) or the R-C split agreement (about 150 s).
+Before it: `.ci/run` on a clean clone of main 833bdcb (issue 47: flat R-C views with gathered
 couplings, the layout and schematic stage groups side by side, the faults and the package bench
 beside the R-C stages), empty HOME, 2 cores (taskset -c 0,1), 2026-12-20 02:47-03:46 UTC, with
 make signoff-short on four other cores until 03:20: make test 3483 s, exit 0, `unmet: 28`. Stage
