@@ -1,23 +1,16 @@
 #!/usr/bin/env tclsh
 # Tiler driver: tclsh compiler/tiler/build.tcl N L ?-steps {tile drc lvs | rails}? ?-noslice 1? ?-work DIR?
-#   rails  the tiler alone (scratch dir) and the rail report, no views
-#   (rails and tile fail, exit 1, when a segment of the rail report is below its EM margin;
-#   each such segment printed as `FAIL rails <cell>: ...`)
-#   tile  Magic batch on compiler/tiler/tiler.tcl -> lane + top cells (build/tile/<cell>/),
-#         then the views into build/views/<cell>/ (written into a temp dir, renamed at the end):
-#           <cell>.gds  <cell>.lvs.spice (ext2spice lvs)  <cell>.rc.spice (flatten + extresist)
-#           <cell>.lef (lef write)  rails.txt (rail report)
-#   drc   Magic drc(full) on the tiled top cell (count 0, no rule listed) + KLayout sky130A_mr.drc
-#         with feol, beol, offgrid on the view GDS (a whole, well-formed report with 0 items); a
-#         `FAIL drc <cell>: <deck>: <why>` line per deck that fails or whose output cannot be read
-#         (no count, no report, a garbled or cut report), exit 1; -work DIR: on a copy in DIR (see below)
-#   lvs   netgen (kit setup) of <cell>.lvs.spice and of the R-C view (parasitics stripped) vs
-#         build/net/<cell>_lvs.spice (make netlist), and the port order of every view (pinorder:
-#         the top .subckt line of the schematic, LVS and R-C netlists and the Verilog module in
-#         the order of ::tst::ports::top, the LEF's pin set); a `FAIL lvs <cell>: ...` line each
+#   rails  the tiler alone and the rail report, no views (rails and tile exit 1 on a segment below
+#          its EM margin, each as `FAIL rails <cell>: ...`)
+#   tile   tiler.tcl in Magic -> build/tile/<cell>/, then the views into build/views/<cell>/ (temp
+#          dir renamed at the end): GDS, LVS netlist, flat R-C netlist, LEF, rails.txt
+#   drc    Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) on the view GDS; a
+#          `FAIL drc <cell>: <deck>: <why>` line per deck that fails or cannot be read, exit 1;
+#          -work DIR: on a copy in DIR (see below)
+#   lvs    netgen of the LVS view and the stripped R-C view vs build/net/<cell>_lvs.spice, and the
+#          port order of every view (pinorder); a `FAIL lvs <cell>: ...` line each
 # Bad input (N not 2..16, L not 1..4, non-integer, no $PDK_ROOT kit, missing tool): one
-# `tst: error:` line, exit 2, nothing written under build/views/.
-# Times: compile (tiler), views, and each check are printed.
+# `tst: error:` line, exit 2, nothing written under build/views/. Each step prints its time.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source layout/lib/checks.tcl
@@ -135,15 +128,11 @@ lef write @T@/@C@.lef -hide
 quit -noprompt
 }]
     # R-C in its own Magic process (run after an LVS extraction in the same process,
-    # ext2spice skipped cells it had written before: tst_term went missing).
-    # Flat: the tiled cell is flattened (its own top-level labels kept, the subcells' dropped) and
-    # extracted as one cell, then extresist splits its nets into R networks. A hierarchical R-C
-    # extraction had put each parent's corrections of its children's capacitance (negative
-    # values) on a child's port node while the capacitance they correct sat on the child's own R
-    # network: a non-passive view (docs/rcx_passive.md). A subcell label kept in the flat cell
-    # would be an alias rnode that ext2spice merges into the net's node, shorting the network.
-    # ext2spice lvs writes no capacitor: the view's capacitors come from the same .ext
-    # (::tst::ext::caps, write_netlists).
+    # ext2spice skipped cells it had written before).
+    # Flat (own labels kept: a subcell label is an alias rnode that shorts the network), then
+    # extresist. A hierarchical extraction put negative corrections elsewhere than
+    # what they correct: non-passive (docs/rcx_passive.md). Capacitors come
+    # from the same .ext (::tst::ext::caps, write_netlists); ext2spice lvs writes none.
     spit $work/rcx.tcl [string map [list @C@ $cell @W@ $work @T@ $tmp @R@ $root] {
 addpath @R@/mag
 cd @W@
@@ -221,12 +210,9 @@ proc write_netlists {tmp} {
     global work cell
     set raw [::tst::sp::parse [slurp $work/$cell.lvs_raw.spice]]
     spit $tmp/$cell.lvs.spice [::tst::sp::write $raw $cell $tmp lvs "LVS netlist, Magic ext2spice lvs; tiler"]
-    # R-C view reduction (compiler/tiler/spice.tcl; measured effect and validation in README,
-    # "Post-layout sign-off"): parallel fingers merged (runs within RSPAN ohm along the gate
-    # network; 1e9 = every finger of a device), exact series/parallel, exact elimination of
-    # R-only nodes, TICER elimination of nodes faster than TAU (max R degree MAXDEG), couplings
-    # below CMIN gathered onto their pair of nets' largest (docs/rcx_passive.md: a third less CPU
-    # of the transient of s4_l1 at tt, every figure within 0.6 ps and 0.3 mV)
+    # R-C view reduction (compiler/tiler/spice.tcl; docs/rcx_passive.md): fingers merged in runs
+    # within RSPAN ohm of gate R, exact series/parallel and R-only node elimination, TICER below
+    # TAU (max R degree MAXDEG), couplings below CMIN gathered onto their pair of nets' largest
     lassign {1e9 1e-12 8 1e-15} rspan tau maxdeg cmin
     set subs {}; set tot [dict create]
     set rep "R-C view reduction of $cell: finger runs within $rspan ohm of gate R, TICER tau <= $tau s, max degree $maxdeg, couplings below $cmin F gathered\n"
