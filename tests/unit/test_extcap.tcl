@@ -191,5 +191,14 @@ check "no coupling below CMIN: body unchanged" [expr {[lindex [::tst::sp::gather
 # a garbled value is an error, not a zero
 check "garbled capacitor value: error" [catch {::tst::sp::gather [list t {P Q VSS} {{C1 P Q 0.2x}}] 1e-15 VSS}]
 
+# ::tst::sp::dijkstra with a bound (the feed search of the finger merge): a path a-b-c-d of 1, 2, 4
+# ohm; unbounded every distance exact; bound 3 settles a, b, c (3 exactly) and reads d as 1e30
+array set adj {a {b 1} b {a 1 c 2} c {b 2 d 4} d {c 4}}
+set d0 [::tst::sp::dijkstra adj a {b c d}]
+check "dijkstra unbounded: b 1, c 3, d 7" [expr {[dict get $d0 b] == 1 && [dict get $d0 c] == 3 && [dict get $d0 d] == 7}] $d0
+set d1 [::tst::sp::dijkstra adj a {b c d} 3]
+check "dijkstra bound 3: c at the bound settled (3), d past it 1e30" [expr {[dict get $d1 b] == 1 && [dict get $d1 c] == 3 && [dict get $d1 d] == 1e30}] $d1
+set d2 [::tst::sp::dijkstra adj a {b c d} 2.9]
+check "dijkstra bound 2.9: c past it 1e30" [expr {[dict get $d2 b] == 1 && [dict get $d2 c] == 1e30}] $d2
 puts "test_extcap: $pass passed, $fail failed"
 exit [expr {$fail > 0}]
