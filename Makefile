@@ -96,7 +96,7 @@ cace: deps netlist
 
 # unit and gates: every test runs even when an earlier one fails; the failed ones are named and
 # the target exits 1
-STEP := rc=0; step() { "$$@" || { echo "FAILED: $$*"; rc=1; }; }
+STEP := rc=0; step() { "$$@" || { echo "FAILED: $$*"; rc=1; test -z "$${TST_FAILED:-}" || echo "  $$*" >>"$$TST_FAILED"; }; }
 unit:
 	@$(STEP); \
 	step $(TCLSH) tests/unit/test_prbs7.tcl; \
@@ -128,8 +128,8 @@ check-sizing: deps
 # times printed are that run's. Clean-clone runs on 2 cores: docs/gates.md, 'Run record'.
 UNMET := build/reports/unmet
 test: deps
-	@rm -rf $(UNMET) build/reports/schematic.rc build/reports/pkg.rc build/reports/faults.rc; mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET); rc=0; t00=$$(date +%s); \
-	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
+	@rm -rf $(UNMET) build/reports/schematic.rc build/reports/pkg.rc build/reports/faults.rc build/reports/failed.txt; mkdir -p $(UNMET) build/reports; export TST_UNMET_STATUS=$(CURDIR)/$(UNMET) TST_FAILED=$(CURDIR)/build/reports/failed.txt; rc=0; t00=$$(date +%s); \
+	stage() { local n=$$1 t0=$$(date +%s); shift; "$$@" || { echo "stage $$n: FAILED"; echo "stage $$n" >>"$$TST_FAILED"; rc=1; }; echo "stage $$n: $$(( $$(date +%s)-t0 )) s"; }; \
 	beside() { local g=$$1; wait $$2; cat build/reports/$$g.log; read c <build/reports/$$g.rc || c=none; \
 	  test "$$c" = 0 || { echo "group $$g: FAILED"; rc=1; }; }; \
 	stage netlist $(MAKE) -s netlist; \
@@ -157,7 +157,8 @@ test: deps
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	echo "the package bench's output (beside the split test):"; beside pkg $$gp; \
 	echo "the faults' output (beside the R-C stages):"; beside faults $$gf; \
-	$(TCLSH) spec/unmet.tcl -report $(UNMET) || rc=1; \
+	$(TCLSH) spec/unmet.tcl -report $(UNMET) || { rc=1; echo "stage unmet list" >>"$$TST_FAILED"; }; \
+	test ! -s "$$TST_FAILED" || { echo "what failed (stages, and the steps inside them that failed):"; cat "$$TST_FAILED"; }; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
 
 # The gates cannot pass what did not happen: the checker on planted results (every limit

@@ -77,6 +77,10 @@ proc draw {cell} {
         file delete -force $keep
         error "$err (mag/ left as it was)"
     }
+    # a cell drawn the same keeps its time: views built from it are not taken for stale
+    foreach f $before {
+        if {[file exists $root/mag/$f] && [slurp $root/mag/$f] eq [slurp $keep/$f]} { file mtime $root/mag/$f [file mtime $keep/$f] }
+    }
     file delete -force $keep
 }
 
