@@ -68,11 +68,15 @@ oppoint:
 schematics: check-args
 	$(TCLSH) compiler/tst.tcl schematics $(SLICES) $(LANES)
 
+# Written into a folder of its own and moved into build/net/ whole: benches running beside it
+# (make test runs the layout stages, which netlist each instance, beside the schematic benches)
+# never read a half-written netlist.
 netlist: schematics
-	@mkdir -p build/net
-	cd xschem && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set lvs_netlist 1' -o ../build/net -N $(DUT)_lvs.spice $(DUT).sch >/dev/null 2>&1 || true
-	cd xschem && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set top_is_subckt 1' -o ../build/net -N $(DUT).spice $(DUT).sch >/dev/null 2>&1 || true
-	@test -s build/net/$(DUT).spice && test -s build/net/$(DUT)_lvs.spice
+	@mkdir -p build/net; t=$$(mktemp -d build/net/.tmp.XXXXXX); \
+	( cd xschem && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set lvs_netlist 1' -o ../$$t -N $(DUT)_lvs.spice $(DUT).sch >/dev/null 2>&1 ); \
+	( cd xschem && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set top_is_subckt 1' -o ../$$t -N $(DUT).spice $(DUT).sch >/dev/null 2>&1 ); \
+	ok=1; for f in $(DUT)_lvs.spice $(DUT).spice; do test -s $$t/$$f && mv -f $$t/$$f build/net/$$f || { echo "netlist: error: xschem wrote no $$f (xschem/$(DUT).sch)"; ok=0; }; done; \
+	rm -rf $$t; test $$ok = 1
 
 sim: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb

@@ -191,6 +191,51 @@ set cd [lmap d $::char_decks { file dirname $d }]
 check "characterisation: one run folder per corner deck ([llength $cd] decks)" \
     [expr {[llength $cd] == [llength $::tst::char::corners] && [llength [lsort -unique $cd]] == [llength $cd]}] $::char_decks
 
+# --- 3b. the schematic netlist is replaced whole --------------------------------------------------
+# make test netlists instances in its layout stages beside the schematic benches; each new
+# schematic makes the netlist of tst_tx_s4_l1 stale, and each bench that finds it stale netlists it
+# again (::tst::dut::netlist). A bench once read it half-written ("subckt tst_tx_s4_l1 not in the
+# netlist"). On a copy of xschem/ (build/test_env/nettree): the netlist made stale, another process
+# netlists it while this one reads it in a loop; every read must be the whole netlist. The same
+# with a copy of bench/lib/dut.tcl patched to write in place (tests/cases/dut_inplace.patch, a
+# deliberate test bug) must see a read that is not.
+proc net_race {dutlib} {
+    set tree [file join $::out nettree]
+    file delete -force $tree; file mkdir $tree
+    file copy [file join $::root xschem] [file join $tree xschem]
+    set sf [file join $::out nettree.tcl]
+    spit $sf "source [list [file join $::root compiler lib ngspice.tcl]]\nsource [list $dutlib]\nset ::tst::ng::root [list $tree]\nputs \[::tst::dut::netlist tst_tx_s4_l1 schematic\]\n"
+    if {[catch {exec tclsh $sf} net]} { return "first netlist: $net" }
+    set whole [slurp $net]
+    if {![regexp -line {^\.subckt tst_tx_s4_l1 } $whole]} { return "first netlist without its top subckt" }
+    set reads 0; set bad 0
+    # three rewrites, each read from outside until its process ends
+    for {set k 0} {$k < 3} {incr k} {
+        file mtime $net 0
+        set ch [open |[list tclsh $sf 2>@1] r]
+        fconfigure $ch -blocking 0
+        while {![eof $ch]} {
+            read $ch
+            incr reads
+            if {[catch {slurp $net} t] || $t ne $whole} { incr bad }
+        }
+        catch {close $ch}
+        if {[file mtime $net] == 0} { return "the netlist was not written again" }
+    }
+    return [list $reads $bad]
+}
+set nr [net_race [file join $root bench lib dut.tcl]]
+check "a netlist rewritten beside a reader: every read whole" [expr {[llength $nr] == 2 && [lindex $nr 0] >= 30 && [lindex $nr 1] == 0}] \
+    "reads / partial reads: $nr"
+set pd [file join $out netplant]; file mkdir $pd
+file copy -force [file join $root bench lib dut.tcl] [file join $pd dut.tcl]
+if {[catch {exec patch -s -p1 -d $pd -i [file join $root tests cases dut_inplace.patch]} e]} {
+    check "planted in-place netlist write (tests/cases/dut_inplace.patch) applies" 0 $e
+} else {
+    set nr [net_race [file join $pd dut.tcl]]
+    check "planted in-place netlist write: a partial read seen" [expr {[llength $nr] == 2 && [lindex $nr 1] > 0}] "reads / partial reads: $nr"
+}
+
 # --- 4. .gitignore -------------------------------------------------------------------------------
 proc ignores_missing {text} {
     set lines [lmap l [split $text \n] { string trim $l }]

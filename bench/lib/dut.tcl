@@ -17,8 +17,15 @@ proc ::tst::dut::netlist {dut src} {
             if {![file exists $sch]} { error "no schematic $sch (run: make schematics SLICES=.. LANES=..)" }
             file mkdir [file dirname $out]
             if {![file exists $out] || [file mtime $out] < [newest_sch]} {
-                catch {exec sh -c "cd [list [file join $root xschem]] && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set top_is_subckt 1' -o [list [file dirname $out]] -N $dut.spice $dut.sch >/dev/null 2>&1"}
-                if {![file exists $out]} { error "xschem failed to netlist $sch" }
+                # benches run side by side and each may find the netlist stale: each writes its
+                # own copy and moves it into place whole, so none reads another's half-written file
+                set tmp [file join [file dirname $out] .tmp.[pid].[clock microseconds]]
+                file mkdir $tmp
+                catch {exec sh -c "cd [list [file join $root xschem]] && xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set top_is_subckt 1' -o [list $tmp] -N $dut.spice $dut.sch >/dev/null 2>&1"}
+                set ok [expr {[file exists $tmp/$dut.spice] && [file size $tmp/$dut.spice] > 0}]
+                if {$ok} { file rename -force $tmp/$dut.spice $out }
+                file delete -force $tmp
+                if {!$ok} { error "xschem failed to netlist $sch" }
             }
             return $out
         }
