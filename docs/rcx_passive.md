@@ -238,3 +238,12 @@ s4_l1): CPU 86 s, but the dynamic CM moved 8.5 mV: not taken.
 Magic 8.3.629's extresist numbers the nodes of a net in an order that changes from run to run, so
 two builds of one layout give views that differ in names and by a few elements after reduction
 (s4_l1: R 3242 / 3234 / 3244 in three builds); their figures agree within the reduction's amounts.
+Measured 2026-12-20 on two clean clones of main 266d983 (the views of s4_l1 built by make test's
+layout stage and by `build.tcl 4 1 -steps tile`; the ci form's three conditions by bench/sweep.tcl
+-source rcx, plain ngspice): swing 320.66 / 320.41 mV at tt 27 C 1.8 V, 300.89 / 300.66 mV at fs
+-40 C 1.71 V, 338.68 / 338.58 mV at fs 125 C 1.89 V; VOCM error -7.66 / -10.38, -1.27 / -3.99,
+-17.88 / -20.60 mV; eye, edges and settling within 0.1 mV and 1 ps. The two flat .ext files hold
+the same lines in another order (the coupling lines, which Magic keeps in a table hashed on
+addresses); extresist run twice on one and the same .ext, with address randomisation off
+(setarch -R), still wrote two different .res.ext files, so no ordering of its input would make
+the build repeatable.
