@@ -13,7 +13,16 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
-Run record: `.ci/run` on a clean clone of main 80af6cf (docs and datasheets beside 833bdcb), empty
+Run record: `.ci/run` on clean clones, empty HOME, 2026-12-20 16:35-17:45 UTC: main 9d24dcc on 2
+cores (taskset -c 0,1): make test 4003 s, exit 0, `unmet: 28` (layout and schematic groups 1653, R-C
+s4_l1 1576, bench split 750, faults 1486 beside); main aa95a86 (9d24dcc plus docs) on 6 cores
+(taskset -c 2-7) beside it: make test 2311 s, exit 0, `unmet: 28`. Both ran test_env's new case
+(the schematic netlist replaced whole). Before the fix, main 266d983 failed CI (make test 2011 s on
+the CI host, exit 1) and failed here on 8 cores (7985f74, make test 2488 s: stages sim and check,
+'stb: subckt tst_tx_s4_l1 not in the netlist'): two loop-gain runs that found the netlist stale (the
+layout stages had written the schematics of s2_l1 and s16_l1) netlisted it at once and one read
+the other's half-written file; the same tree passed on 2 cores here (3980 s).
+Before: `.ci/run` on a clean clone of main 80af6cf (docs and datasheets beside 833bdcb), empty
 HOME, 2 cores (taskset -c 0,1), nothing else running, 2026-12-20 03:47-04:53 UTC: make test 3959
 s (66 min), exit 0, `unmet: 28`; every stage 10-25 % slower than in the run below (layout group
 1540, both groups 1665, R-C s4_l1 1495, faults 1420 beside it): the host's speed, not the flow,
