@@ -18,7 +18,8 @@ cores (taskset -c 0,1): make test 4003 s, exit 0, `unmet: 28` (layout and schema
 s4_l1 1576, bench split 750, faults 1486 beside); main aa95a86 (9d24dcc plus docs) on 6 cores
 (taskset -c 2-7) beside it: make test 2311 s, exit 0, `unmet: 28`. Both ran test_env's new case
 (the schematic netlist replaced whole). Before the fix, main 266d983 failed CI (make test 2011 s on
-the CI host, exit 1) and failed here on 8 cores (7985f74, make test 2488 s: stages sim and check,
+the CI host, exit 1; the part of its output on record names no failed stage: make test now ends by
+naming them), and 7985f74 (266d983 plus that listing) failed here on 8 cores (make test 2488 s: stages sim and check,
 'stb: subckt tst_tx_s4_l1 not in the netlist'): two loop-gain runs that found the netlist stale (the
 layout stages had written the schematics of s2_l1 and s16_l1) netlisted it at once and one read
 the other's half-written file; the same tree passed on 2 cores here (3980 s).
