@@ -2,7 +2,8 @@
 #   make            deps + operating point check + schematics + netlists of the default instance
 #   make test       what CI runs: unit tests, sizing/schematic consistency, short-form benches + checker
 #   make sim        short-form benches (tt + extreme corners) on the schematic
-#   make scan       long form: 5 corners x 3 temps x 3 VDD (45 points)
+#   make scan       long form: MOS, R/C and MOS x R/C pair corners x 3 temps x 3 VDD (spec/spec.tcl)
+#   make search     the MOS x R/C pair search that chose the pairs (docs/rc_corners.md)
 #   make mc RUNS=N [SEED=S] [SOURCE=rcx]   fixed-seed mismatch Monte Carlo (+ report, histogram)
 #   make cace [FORM=short]   CACE run of the instance's datasheet on the schematic (build/venv)
 SHELL    := /bin/bash
@@ -35,7 +36,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 signoff-ci-l1 rshunt-rcx
+.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan search mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 signoff-ci-l1 rshunt-rcx
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -81,9 +82,16 @@ netlist: schematics
 sim: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb
 
+# the long form (spec/spec.tcl: MOS corners, R/C corners and the pairs signed off, each over every
+# temperature and supply) on the schematic, transient and loop-gain benches; the table of every row
 scan: netlist
-	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form long -benches tran
-	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -form long -results $(RES)/$(DUT)_long.tcl -rows "swing dvod vocm eye_h eye_w trise tfall cm_settle idd dyncm" -md build/reports/scan_tran.md
+	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form long -benches tran,stb
+	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -form long -results $(RES)/$(DUT)_long.tcl -rows "swing dvod vocm eye_h eye_w trise tfall cm_settle idd dyncm cm_pm" -md build/reports/scan.md
+# the pair search (form search: every MOS corner but tt with every R/C corner at the four
+# temperature-supply extremes) that chose the pairs of spec/spec.tcl (docs/rc_corners.md)
+search: netlist
+	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form search -benches tran,stb
+	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -form search -results $(RES)/$(DUT)_search.tcl -rows "swing dvod vocm eye_h eye_w trise tfall cm_settle idd dyncm cm_pm" -md build/reports/search.md
 
 # mismatch MC on the schematic, or on the tiler's R-C view with SOURCE=rcx (make tile first);
 # report with mean/sigma/min/max/margin in sigma and histogram: build/reports/mc_<source>_<dut>.md
@@ -161,6 +169,7 @@ test: deps
 	  -plain build/bench_split/rcx/tst_tx_s4_l1/tt_27_1.8/tran; \
 	echo "the package bench's output (beside the split test):"; beside pkg $$gp; \
 	echo "the faults' output (beside the R-C stages):"; beside faults $$gf; \
+	stage conditions $(TCLSH) tests/test_conditions.tcl; \
 	$(TCLSH) spec/unmet.tcl -report $(UNMET) || { rc=1; echo "stage unmet list" >>"$$TST_FAILED"; }; \
 	test ! -s "$$TST_FAILED" || { echo "what failed (stages, and the steps inside them that failed):"; cat "$$TST_FAILED"; }; \
 	echo "make test: $$(( $$(date +%s)-t00 )) s, exit $$rc"; exit $$rc
@@ -176,7 +185,10 @@ test: deps
 # the environment (tests/test_env.tcl: one ngspice thread per run through ::tst::ng::command, one
 # folder per parallel deck, .gitignore, make deps naming a missing tool or a klayout without
 # Ruby/Python, the exact tool set, requirements.txt pinned), the CI entry .ci/run on stubs
-# (tests/test_ci_run.tcl) and the rshunt judge on planted results (tests/test_rshunt.tcl -selftest 1).
+# (tests/test_ci_run.tcl), the rshunt judge on planted results (tests/test_rshunt.tcl -selftest 1),
+# the model sections against the kit and on planted copies (tests/test_models.tcl: include lines,
+# res_high_po and cap_mim ratios, MOS currents exact; ~5 s + ~16 s) and the condition check on
+# planted trees (tests/test_conditions.tcl -selftest 1; the check itself runs at the end of make test).
 gates:
 	@$(STEP); \
 	step $(TCLSH) tests/test_checker.tcl; \
@@ -191,6 +203,9 @@ gates:
 	step $(TCLSH) tests/test_rshunt.tcl -selftest 1; \
 	step $(TCLSH) tests/test_bench_split.tcl -selftest 1; \
 	step $(TCLSH) tests/test_stb_flat.tcl; \
+	step $(TCLSH) tests/test_models.tcl; \
+	step $(TCLSH) tests/test_models.tcl -selftest 1; \
+	step $(TCLSH) tests/test_conditions.tcl -selftest 1; \
 	exit $$rc
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C

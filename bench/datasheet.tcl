@@ -248,6 +248,20 @@ proc ::tst::ds::main {argv} {
     }
     lappend L "" "## Coverage" "" "Short form: [llength [::tst::spec::conditions short]] conditions, long form: [llength [::tst::spec::conditions long]]\
         (spec/spec.tcl). Measured here:" {*}$cov
+    # the process corners of the results by kind: the kit's MOS and R/C sections, the MOS x R/C
+    # pairs (composed from the kit's files, compiler/lib/ngspice.tcl) with the row each binds
+    set ks [lsort -unique [lmap r $results { dict get $r corner }]]
+    set kind {}
+    foreach k $ks {
+        if {$k in [::tst::spec::mos_corners]} { dict lappend kind "MOS (R and C nominal)" $k
+        } elseif {$k in [::tst::spec::rc_corners]} { dict lappend kind "R/C (MOS tt; res_high_po then cap_mim, high or low)" $k
+        } elseif {![catch {::tst::spec::pair_parts $k} pp]} {
+            set why [lmap p [::tst::spec::pairs] { expr {[dict get $p name] eq $k ? "binds [join [dict get $p rows] {, }]" : [continue]} }]
+            dict lappend kind "MOS x R/C pairs" "$k (MOS [lindex $pp 0] with R/C [lindex $pp 1][expr {[llength $why] ? ", [lindex $why 0]" : ""}])"
+        } elseif {[regexp {^(\w+)_mm$} $k -> m] && $m in [::tst::spec::mos_corners]} { dict lappend kind "mismatch Monte Carlo" $k
+        } else { dict lappend kind "other" $k }
+    }
+    lappend L "" "Process corners measured: [join [lmap {k v} $kind {format "%s: %s" $k [join $v {, }]}] {; }]."
     # row counts by status, from the table (the checker counts a row without a value as failed)
     set cnt [dict create PASS 0 FAIL 0 XFAIL 0 INFO 0 {not measured} 0]
     foreach ln [split $tbl \n] {

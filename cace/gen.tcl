@@ -4,8 +4,8 @@
 #   tclsh cace/gen.tcl DUT ?-form long|short|ci|typ? ?-dir DIR? ?-templates 0|1?
 # The datasheet has two parameters per transient-bench run set, the start-up bench (startup: CM
 # settling, writes the state) and the PRBS7 bench (tran: every other transient row, from that
-# state). The long form is the product tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V (one
-# parameter of each, 45 runs); the short and ci forms are lists of conditions (spec/spec.tcl),
+# state). The long form is the product of its corners (MOS, R/C and the pairs signed off), the
+# temperatures and the supplies of spec/spec.tcl (one parameter of each); the short and ci forms are lists of conditions (spec/spec.tcl),
 # one parameter of each per condition. Every lane's transient
 # rows of the spec table are results of that parameter: the bench's control block runs
 # bench/analyse.tcl, whose .data columns CACE reads (bench/lib/analyse.tcl ::tst::an::columns),

@@ -157,6 +157,58 @@ proc ::tst::spec::rcx_cap_tol {} { variable rcx_cap_tol; return $rcx_cap_tol }
 proc ::tst::spec::settle_tol {} {
     return [expr {[dict get [row vocm] max] / 5.0}]
 }
+# Process corners. The kit's sections (its combined library) are the MOS corners, each with the
+# resistors and MIM capacitors at their nominal values, and the R/C corners hh ll hl lh (the first
+# letter the resistors, the second the capacitors, high or low; MOS at tt). A MOS x R/C pair is a
+# section the kit does not have: the MOS corner's fet parameters and corner includes with the R/C
+# corner's res/cap parameters and rescap includes, composed under build/models/ from the kit's own
+# files (::tst::ng::modellib; issue 'The resistor and capacitor process corners'). Its name is
+# <mos>_<rc>. The pairs signed off are those that bind a row in the pair search (form `search`:
+# every MOS corner but tt with every R/C corner at the four temperature-supply extremes;
+# docs/rc_corners.md); each names the row it binds and why.
+namespace eval ::tst::spec {
+    variable mos_corners {tt ss ff sf fs}
+    variable rc_corners {hh ll hl lh}
+    variable temps {-40 27 125}
+    variable vdds {1.71 1.8 1.89}
+    variable pairs {
+        {name sf_lh rows swing why "least swing: 330.8 mV at -40 C 1.71 V (search, schematic); low R draws more current through the rails and switches, high C loads the gate divider, sf's slow NMOS tail at the cold low supply"}
+        {name fs_hl rows eye_h why "least eye height: 645.5 mV at -40 C 1.71 V (search, schematic); fs's slow PMOS sources with high R at the cold low supply"}
+        {name ff_ll rows {swing trise tfall cm_pm} why "greatest swing: 370.7 mV at 125 C 1.89 V, fastest edges at -40 C 1.89 V (search, schematic); low R and fast MOS at the high supply; the CMFB loop at low C (its largest phase margin, 121.5 deg at 125 C 1.71 V)"}
+        {name ss_lh rows idd why "largest supply current: 12.16 mA per lane at -40 C 1.89 V (search, schematic; limit 12 mA); low R raises every current the replica sets (V/R) and high C the charge the MIM divider and the CMFB capacitors switch each cycle"}
+        {name ss_ll rows {dyncm vocm} why "largest dynamic common mode: 171.5 mV at 125 C 1.71 V (search, schematic; limit 150 mV), and the highest VOCM, +10.3 mV at -40 C 1.71 V; low R and low C"}
+        {name ss_hh rows {trise tfall cm_pm} why "slowest edges: 126.1 / 125.9 ps at 125 C 1.71 V (search, schematic): high R and high C with slow MOS at the low supply (headroom); the CMFB loop at high C (its least phase margin, 107.4 deg at -40 C 1.71 V)"}
+        {name ff_hl rows vocm why "lowest VOCM: -11.1 mV at 125 C 1.89 V (search, schematic); high R, low C"}
+    }
+}
+proc ::tst::spec::mos_corners {} { variable mos_corners; return $mos_corners }
+proc ::tst::spec::rc_corners {} { variable rc_corners; return $rc_corners }
+# A pair's resistor and capacitor against the kit (tests/test_models.tcl): the pair moves each from
+# its MOS section's value by the ratio the R/C section moves it from tt, within this (relative;
+# the issue's 0.1 %; the composition is exact, what remains is the simulator's rounding)
+namespace eval ::tst::spec { variable model_tol 1e-3 }
+proc ::tst::spec::model_tol {} { variable model_tol; return $model_tol }
+proc ::tst::spec::temps {} { variable temps; return $temps }
+proc ::tst::spec::vdds {} { variable vdds; return $vdds }
+# the pairs signed off: {name NAME rows ROWS why TEXT}, NAME <mos>_<rc>
+proc ::tst::spec::pairs {} { variable pairs; return $pairs }
+proc ::tst::spec::pair_names {} { lmap p [pairs] { dict get $p name } }
+# {mos rc} of a pair name <mos>_<rc> (any MOS corner with any R/C corner); an error for anything else
+proc ::tst::spec::pair_parts {name} {
+    if {![regexp {^([a-z]+)_([a-z]+)$} $name -> m r] || $m ni [mos_corners] || $r ni [rc_corners]} {
+        error "'$name' is not a MOS x R/C pair (<mos>_<rc>: [join [mos_corners] |] with [join [rc_corners] |])"
+    }
+    return [list $m $r]
+}
+# Every corner (model section) a bench of the project runs: the kit's MOS and R/C corners, the pairs
+# signed off, the pairs of the search form, and the kit's mismatch sections of the MOS corners (the
+# Monte Carlo benches).
+proc ::tst::spec::corners {} {
+    set c [concat [mos_corners] [rc_corners] [pair_names]]
+    foreach m [mos_corners] { if {$m eq "tt"} continue; foreach r [rc_corners] { lappend c ${m}_$r } }
+    foreach m [mos_corners] { lappend c ${m}_mm }
+    return [lsort -unique $c]
+}
 # Corners of the test (short) form and the long scan. The short form is tt plus the
 # worst corner of each binding row found by the 45-point scan (docs/milestone1.md):
 # fs -40 C 1.71 V (swing, eye height), sf -40 C 1.89 V (dynamic CM, VOCM high),
@@ -166,18 +218,32 @@ proc ::tst::spec::settle_tol {} {
 # 329.4 / 640.0 mV at fs -40 C 1.71 V; docs/dyncm.md). The ci form (R-C views in make test, where one
 # run costs as much as the schematic's) keeps tt and the two current extremes of the scan,
 # fs -40 C 1.71 V (least swing) and fs 125 C 1.89 V (VOCM low, slowest settling). The typ
-# form (tt 27 C 1.8 V alone) is the four-lane array's R-C run in make test.
+# form (tt 27 C 1.8 V alone) is the four-lane array's R-C run in make test. The long form: every
+# MOS corner (R/C nominal), every R/C corner (MOS at tt) and every pair signed off, over every
+# temperature and supply. The search form: every MOS corner but tt with every R/C corner, at the
+# four temperature-supply extremes.
+proc ::tst::spec::forms {} { return {short ci typ long search} }
 proc ::tst::spec::conditions {form} {
+    variable temps; variable vdds
     switch -- $form {
-        short { return {{tt 27 1.8} {fs -40 1.71} {sf -40 1.71} {sf -40 1.89} {fs 125 1.89}} }
-        ci    { return {{tt 27 1.8} {fs -40 1.71} {fs 125 1.89}} }
+        short { return {{tt 27 1.8} {sf_lh -40 1.71} {fs_hl -40 1.71} {ff_ll 125 1.89} {ss_lh -40 1.89} {ss_ll 125 1.71} {ss_hh 125 1.71} {ff_hl 125 1.89}} }
+        ci    { return {{tt 27 1.8} {sf_lh -40 1.71} {ss_lh -40 1.89}} }
         typ   { return {{tt 27 1.8}} }
         long {
             set c {}
-            foreach k {tt ss ff sf fs} { foreach t {-40 27 125} { foreach v {1.71 1.8 1.89} { lappend c [list $k $t $v] } } }
+            foreach k [concat [mos_corners] [rc_corners] [pair_names]] { foreach t $temps { foreach v $vdds { lappend c [list $k $t $v] } } }
             return $c
         }
-        default { error "unknown form '$form' (short | ci | typ | long)" }
+        search {
+            set c {}
+            foreach m [mos_corners] {
+                if {$m eq "tt"} continue
+                foreach r [rc_corners] { foreach t [list [lindex $temps 0] [lindex $temps end]] { foreach v [list [lindex $vdds 0] [lindex $vdds end]] {
+                    lappend c [list ${m}_$r $t $v] } } }
+            }
+            return $c
+        }
+        default { error "unknown form '$form' ([join [forms] { | }])" }
     }
 }
 

@@ -83,15 +83,15 @@ namespace eval ::tst::unmet {
          reason "next phase: no receiver cell exists (the far-end bench uses an ideal 100 ohm)"
          attempts {} probe {unbuilt {ctle}}}
         {id run-long-rcx-s4l1 kind run
-         what "the 45-point long form (tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V) on the R-C view of tst_tx_s4_l1"
+         what "the long form (spec/spec.tcl: MOS, R/C and pair corners x -40/27/125 C x 1.71/1.8/1.89 V) on the R-C view of tst_tx_s4_l1"
          cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared, split bench, 381 bits): R-C s4_l1 tran 154-258 s (start-up 34-43 s + PRBS7 187-216 s), stb 110-140 s; 45 conditions x (tran + stb) estimated ~13000 s (make signoff); the hierarchical view of before took 70-74 s and 42 s"
-         reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
-         attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
+         reason "never run (make signoff); the committed datasheet will say 'tran: N run(s)' when it has, N the long form's count"
+         attempts {} probe {expr {![regexp "tran: [llength [::tst::spec::conditions long]] run" [slurp docs/datasheets/tst_tx_s4_l1.md]]}}}
         {id run-long-rcx-s4l4 kind run
-         what "the 45-point long form on the R-C view of tst_tx_s4_l4 (every lane)"
+         what "the long form on the R-C view of tst_tx_s4_l4 (every lane)"
          cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared, split bench, 381 bits): R-C s4_l4 tran about 1460 s (start-up 198-212 s + PRBS7 1170-1255 s), stb 550-620 s; 45 conditions x (tran + stb) estimated ~93000 s (make signoff); the hierarchical view of before took 309 s and 145 s"
-         reason "never run (make signoff); the committed datasheet will say 'tran: 45 run(s)' when it has"
-         attempts {} probe {expr {![regexp {tran: 45 run} [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
+         reason "never run (make signoff); the committed datasheet will say 'tran: N run(s)' when it has, N the long form's count"
+         attempts {} probe {expr {![regexp "tran: [llength [::tst::spec::conditions long]] run" [slurp docs/datasheets/tst_tx_s4_l4.md]]}}}
         {id run-mc30-rcx-s4l1 kind run
          what "the fixed-seed 30-run mismatch Monte Carlo on the R-C view of tst_tx_s4_l1"
          cpu "measured per run on the flat R-C view (2026-12-19, 8-core machine shared, split bench): R-C s4_l1 tran 154-258 s; 30 runs estimated ~6000 s (make signoff, or make mc RUNS=30 SOURCE=rcx); the hierarchical view of before took 70-74 s"

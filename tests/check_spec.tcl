@@ -183,7 +183,7 @@ proc ::tst::check::main {argv} {
     # -unmet FILE: judge against another list (tests/test_checker.tcl feeds planted entries)
     if {[dict get $opts -unmet] ne ""} { source [dict get $opts -unmet] }
     set form [dict get $opts -form]
-    if {$form ni {short ci typ long mc}} { puts stderr "check_spec: unknown form '$form' (short ci typ long mc)"; exit 2 }
+    if {$form ni [concat [::tst::spec::forms] mc]} { puts stderr "check_spec: unknown form '$form' ([concat [::tst::spec::forms] mc])"; exit 2 }
     set all {}
     foreach f [dict get $opts -results] {
         if {![file exists $f]} { puts "MISSING results file $f"; puts "0 passed, 1 failed"; exit 1 }

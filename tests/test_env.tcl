@@ -123,7 +123,7 @@ while [ "$(cat /proc/$p/comm 2>/dev/null)" != ngspice ] && [ "$p" -gt 1 ]; do p=
 echo "RESULT tasks=$(ls /proc/$p/task | wc -l) comm=$(cat /proc/$p/comm)"
 }
     spit [file join $dir t.sp] "* one-thread check (tests/test_env.tcl)
-.lib [::tst::ng::modellib] tt
+[::tst::ng::libline tt]
 XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XM2 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 R1 d vdd 1k

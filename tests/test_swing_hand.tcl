@@ -111,7 +111,7 @@ file delete -force $rd; file mkdir $rd
 set ports [::tst::bench::dut_ports $nl]
 set inst "X1 [lmap p $ports {::tst::bench::port_net $p}] $dut"
 set L [list "* static swing, $dut $src: D0 high, CMFB VB by an ideal loop (bench only)" \
-    ".lib [::tst::ng::modellib] tt" ".include $net" ".temp 27" ".option klu rshunt=[::tst::bench::rshunt]" \
+    [::tst::ng::libline tt] ".include $net" ".temp 27" ".option klu rshunt=[::tst::bench::rshunt]" \
     "Vdd vdd 0 $vdd" "Vck ckcm 0 0"]
 for {set i 0} {$i < $nl} {incr i} { lappend L "Vd$i d$i 0 [expr {$i == 0 ? $vdd : 0}]" }
 lappend L $inst

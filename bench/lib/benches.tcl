@@ -54,7 +54,7 @@ namespace eval ::tst::bench {
 # PRBS7 bits of the measured window of a form (every form: nbits_window)
 proc ::tst::bench::nbits {form} {
     variable nbits_window
-    if {$form ni {short ci typ long}} { error "unknown form '$form' (short | ci | typ | long)" }
+    if {$form ni [::tst::spec::forms]} { error "unknown form '$form' ([join [::tst::spec::forms] { | }])" }
     return $nbits_window
 }
 
@@ -113,7 +113,7 @@ proc ::tst::bench::stimulus {l nbits {static ""}} {
 
 proc ::tst::bench::header {dut} {
     return [list \
-        ".lib CACE\\{PDK_ROOT\\}/CACE\\{PDK\\}/libs.tech/combined/sky130.lib.spice CACE\\{corner\\}" \
+        [::tst::ng::libline "CACE\\{corner\\}" "CACE\\{root\\}/[::tst::ng::modelrel]"] \
         ".include CACE\\{DUT_path\\}" \
         ".temp CACE\\{temperature\\}" \
         ".option [join $::tst::bench::options]" ]

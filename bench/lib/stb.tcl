@@ -486,7 +486,7 @@ proc ::tst::stb::Common {net dut nlanes corner temp vdd {options {}}} {
     variable cload
     set fh [open $net r]; set ports [Ports [Lines [read $fh]] $dut]; close $fh
     set L [list "* stb bench $dut $corner $temp $vdd" \
-        ".lib [::tst::ng::modellib] $corner" ".include [file normalize $net]" ".temp $temp" \
+        [::tst::ng::libline $corner] ".include [file normalize $net]" ".temp $temp" \
         ".option klu method=gear" {*}[lmap o $options {format ".option %s" $o}] "Vdd vdd 0 $vdd" \
         "xdut [join [lmap p $ports {Net $p}]] $dut"]
     for {set i 0} {$i < $nlanes} {incr i} {

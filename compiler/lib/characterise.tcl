@@ -5,9 +5,10 @@
 # of the bias OTA's reference branch (res_high_po_0p35 into an NMOS diode, as drawn) and
 # the slice's gate keeper (PMOS, gate low) against its drain voltage.
 source [file join [file dirname [info script]] ngspice.tcl]
+# the kit's MOS corners and the temperatures of the specification (spec/spec.tcl)
 namespace eval ::tst::char {
-    variable corners {tt ss ff sf fs}
-    variable temps {-40 27 125}
+    variable corners [::tst::spec::mos_corners]
+    variable temps [::tst::spec::temps]
 }
 
 # Deck text for one corner; W=10 per device so currents are well above leakage.
@@ -16,12 +17,12 @@ namespace eval ::tst::char {
 proc ::tst::char::deck {corner vdd lp ln vd_p vd_n ob} {
     dict with ob {}
     set vd_p2 [expr {$vd_p + 0.05}]
-    set lib [::tst::ng::modellib]
+    set lib [::tst::ng::libline $corner]
     set vgp [list]; for {set v 0.00} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgp [format %.2f $v] }
     set vgn [list]; for {set v 0.60} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgn [format %.2f $v] }
     set vdk [list]; for {set v 1.00} {$v <= 1.701} {set v [expr {$v + 0.05}]} { lappend vdk [format %.2f $v] }
     return [subst -nocommands {* characterisation $corner
-.lib $lib $corner
+$lib
 XMP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
 XMP2 dp2 gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=$lp nf=4 m=1
 XMN dn gn 0 0 sky130_fd_pr__nfet_01v8 W=10 L=$ln nf=4 m=1
@@ -47,7 +48,7 @@ Vr2 r2 0 1
 Vr3 r3 0 1
 Vr4 r4 0 1
 .control
-foreach t -40 27 125
+foreach t $::tst::char::temps
   option temp=\$t
   foreach vg $vgp
     alter vgp = \$vg

@@ -16,16 +16,99 @@ proc ::tst::ng::kit {} {
     return $k
 }
 
-# Kit model library; fail loudly if the kit is missing.
-proc ::tst::ng::modellib {} {
+# The kit's combined model library; fail loudly if the kit is missing.
+proc ::tst::ng::kitlib {} {
     set lib [file join [kit] libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} { error "kit model library not found: $lib" }
     return $lib
 }
+# The corner names (spec/spec.tcl, the one home of the corners) come with the model sections
+if {[info commands ::tst::spec::corners] eq ""} { source [file join $::tst::ng::root spec spec.tcl] }
 
-# Corners the kit knows; anything else is a user error.
+# The kit library's sections: dict name -> lines between `.lib name` and `.endl name`, each
+# `.include` made absolute (the kit names its files relative to the library's folder).
+proc ::tst::ng::kitsections {} {
+    variable kitsec
+    set lib [kitlib]
+    if {[info exists kitsec] && [dict get $kitsec file] eq $lib} { return [dict get $kitsec sections] }
+    set fh [open $lib]; set txt [read $fh]; close $fh
+    set secs [dict create]; set cur ""
+    foreach line [split $txt \n] {
+        if {$cur eq "" && [regexp {^\.lib\s+(\S+)\s*$} $line -> cur]} { set body {}; continue }
+        if {$cur eq ""} continue
+        if {[regexp {^\.endl\s+(\S+)\s*$} $line -> e]} {
+            if {$e ne $cur} { error "kit library $lib: section $cur ends with .endl $e" }
+            dict set secs $cur $body; set cur ""; continue
+        }
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> f] && [file pathtype $f] eq "relative"} {
+            set line ".include [file join [file dirname $lib] $f]"
+        }
+        lappend body $line
+    }
+    if {$cur ne ""} { error "kit library $lib: section $cur has no .endl" }
+    set kitsec [dict create file $lib sections $secs]
+    return $secs
+}
+# The lines of one model section: a kit section as the kit writes it, or a MOS x R/C pair
+# <mos>_<rc> (spec/spec.tcl): the kit's MOS section with each line in which the kit's R/C section
+# differs from tt (the res/cap parameters and the rescap includes) taken from the R/C section.
+# Nothing of a section is typed here. rc overrides the R/C half (tests/test_models.tcl plants a
+# pair with the wrong one).
+proc ::tst::ng::section {name {rc ""}} {
+    set secs [kitsections]
+    if {$rc eq "" && [dict exists $secs $name]} { return [dict get $secs $name] }
+    lassign [::tst::spec::pair_parts $name] m r
+    if {$rc ne ""} { set r $rc }
+    foreach s [list tt $m $r] { if {![dict exists $secs $s]} { error "kit library [kitlib]: no section $s" } }
+    set T [dict get $secs tt]; set M [dict get $secs $m]; set C [dict get $secs $r]
+    if {[llength $M] != [llength $T] || [llength $C] != [llength $T]} {
+        error "kit sections tt, $m and $r are not line for line alike: no pair $name"
+    }
+    set out {}
+    foreach t $T x $M y $C {
+        if {$y ne $t} {
+            if {$x ne $t} { error "kit section $m differs from tt where $r does (\"$x\"): no pair $name" }
+            set x $y
+        }
+        lappend out $x
+    }
+    return $out
+}
+# The folder of the model sections the benches read: build/models/<corner>.lib.spice, one section
+# per file (modelrel: the folder relative to the repository root, as CACE templates name it from
+# CACE\{root\}). One file per section because ngspice reads every section of a library file, includes
+# and all, whichever it uses: the kit's library costs ~10 s per deck, one section ~0.4 s.
+proc ::tst::ng::modelrel {} { return build/models }
+proc ::tst::ng::modeldir {} { file join $::tst::ng::root [modelrel] }
+# Write (or leave as it is, when the same) every corner's section file under dir (default
+# modeldir); returns dir. A missing kit is an error before anything is written. Files are
+# written whole (a temporary file renamed): benches running side by side call this at once.
+proc ::tst::ng::modellib {{dir ""} {names ""}} {
+    kitlib
+    if {$dir eq ""} { set dir [modeldir] }
+    if {$names eq ""} { set names [::tst::spec::corners] }
+    file mkdir $dir
+    foreach n $names {
+        set txt "* model section $n: [expr {[dict exists [kitsections] $n] ? "the kit's section" : "MOS [lindex [::tst::spec::pair_parts $n] 0] x R/C [lindex [::tst::spec::pair_parts $n] 1], composed"}] from [kitlib] by compiler/lib/ngspice.tcl\n.lib $n\n[join [section $n] \n]\n.endl $n\n"
+        set f [file join $dir $n.lib.spice]
+        if {[file exists $f]} { set fh [open $f]; set old [read $fh]; close $fh; if {$old eq $txt} continue }
+        set tmp $f.[pid].tmp
+        set fh [open $tmp w]; puts -nonewline $fh $txt; close $fh
+        file rename -force $tmp $f
+    }
+    return $dir
+}
+# The library line of a deck at a corner: `.lib <dir>/<corner>.lib.spice <corner>`; dir is the
+# model folder (the corner checked, the folder written first), or the folder as a CACE template
+# names it (CACE\{root\}/build/models, the corner CACE\{corner\}).
+proc ::tst::ng::libline {corner {dir ""}} {
+    if {$dir eq ""} { check_corner $corner; set dir [modellib] }
+    return ".lib $dir/$corner.lib.spice $corner"
+}
+
+# Corners the project runs (spec/spec.tcl ::tst::spec::corners); anything else is a user error.
 proc ::tst::ng::check_corner {c} {
-    set known {tt ss ff sf fs tt_mm ss_mm ff_mm sf_mm fs_mm}
+    set known [::tst::spec::corners]
     if {$c ni $known} { error "unknown corner '$c' (known: [join $known {, }])" }
     return $c
 }
