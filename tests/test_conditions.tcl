@@ -59,13 +59,10 @@ proc ::tst::cond::rel {root p} {
 }
 
 # ---- spec, read once --------------------------------------------------------------------------
-# The forms: the names ::tst::spec::conditions lists in its refusal of an unknown form (so that a
-# form added to spec is checked without being named here).
+# The forms of spec (::tst::spec::forms), each of which must give its conditions
 proc ::tst::cond::forms {} {
-    catch {::tst::spec::conditions ?} msg
-    if {![regexp {\(([^()]*)\)\s*$} $msg -> l]} { error "spec: ::tst::spec::conditions names no forms ($msg)" }
-    set f [lmap x [split $l |] { string trim $x }]
-    foreach x $f { if {![regexp {^[a-z]+$} $x] || [catch {::tst::spec::conditions $x}]} { error "spec: form list '$l' is not read" } }
+    set f [::tst::spec::forms]
+    foreach x $f { if {[catch {::tst::spec::conditions $x}]} { error "spec: form '$x' gives no conditions" } }
     return $f
 }
 proc ::tst::cond::load {} {
@@ -602,7 +599,7 @@ if {[dict get $o -selftest]} {
             [list "_mc\\.tcl: condition ${ok}_mm $ot $ov is not an MC condition"] \
         "failed run at a temperature above spec's (condition in its args alone)" \
             [list apply {{f t} { set R [::tst::cond::readvar $f results]; set r [lindex $R end]; dict set r args [lreplace [dict get $r args] 3 3 $t]; ::tst::cond::wres $f [lreplace $R end end $r] }} $short $hot] \
-            [list "_short\\.tcl: condition \\S+ $hot \\S+ not in spec \\(temps .*\\\[result 6 \\(stb\\)\\\]"] \
+            [list "_short\\.tcl: condition \\S+ $hot \\S+ not in spec \\(temps .*\\\[result \\d+ \\(stb\\)\\\]"] \
         "garbled results file" [list ::tst::cond::spit $short "set results \{\{bench tran corner $tk"] \
             [list "_short\\.tcl: does not read"] \
         "result without a condition" [list ::tst::cond::wres $short [list [dict create bench tran lane0 {vod 0.35}]]] \

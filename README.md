@@ -19,21 +19,24 @@ netlists, LEF, Verilog, datasheet skeleton).
                   # (DRC, LVS with the port order of every view, structure, views; the LVS step
                   # on damaged copies of s4_l1 and s4_l4; lane and macro area read from each GDS
                   # view by Magic and by KLayout), fill/density, schematic short form (tran + stb at
-                  # 5 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
-                  # (s4_l1 at tt and the two extreme corners, tran + stb, 2-run MC; s4_l4's R-C
+                  # 8 conditions, 2-run MC, same-seed repeat) + checker, R-C views through CACE
+                  # (s4_l1 at tt and two extreme corners, tran, stb at tt; s4_l4's R-C
                   # view built and checked, simulated by make signoff-ci-l4), the split bench against the single bench (R-C s4_l1 at
                   # tt; CPU and iterations of each), CACE vs plain ngspice on every
                   # transient row (R-C s4_l1 tt), the package-model bench (R-C s4_l1 tt: die
                   # supply bounce, every transient row), every net's capacitance of both R-C
-                  # views against Magic's C-only extraction, planted faults (FAULTS_CI); wall time
+                  # views against Magic's C-only extraction, planted faults (FAULTS_CI), the model
+                  # sections against the kit and every condition run against spec/spec.tcl; wall time
                   # printed per stage; at the end the unmet list (spec/unmet.tcl) and "unmet: N"
 
 `make SLICES=N LANES=L` picks another instance (N 2..16, L 1..4); bad values stop
 with one error line and a non-zero exit.
 
 Other targets: `make oppoint` (re-characterise the kit, rewrite `spec/sizing.tcl`),
-`make sim` (short benches), `make scan` (45-point long form: tt ss ff sf fs x
--40/27/125 C x 1.71/1.8/1.89 V), `make mc RUNS=N [SEED=S] [SOURCE=rcx]` (mismatch Monte Carlo on the schematic or the R-C view, report with histogram),
+`make sim` (short benches), `make scan` (the long form, 144 points: the MOS corners tt ss ff sf
+fs with R/C nominal, the kit's R/C corners hh ll hl lh with MOS tt and seven MOS x R/C pairs, each
+x -40/27/125 C x 1.71/1.8/1.89 V; tran + stb; docs/rc_corners.md), `make search` (the 64-point pair
+search that chose the pairs), `make mc RUNS=N [SEED=S] [SOURCE=rcx]` (mismatch Monte Carlo on the schematic or the R-C view, report with histogram),
 `make cace [FORM=short]` (CACE run of the instance's datasheet on the schematic).
 Layout: `make layout` (redraw mag/ leaf cells), `make leafcheck` (per leaf cell: Magic
 drc(full), KLayout sky130A_mr.drc feol/beol/offgrid, netgen LVS, PNG in build/leaf/),
@@ -115,6 +118,14 @@ compiler with one `tst: error:` line before anything is written (tests/unit/test
   transient runs go through CACE; the loop-gain bench (a probe edit of the DUT netlist that a
   CACE template cannot express), the far-end information bench and the mismatch MC run on the
   plain path. `make cace [FORM=short]` runs the schematic.
+* Model sections: every deck reads its corner from `build/models/<corner>.lib.spice`, one
+  section per file, written by `::tst::ng::modellib` (compiler/lib/ngspice.tcl) from the kit's
+  `libs.tech/combined/sky130.lib.spice`: the kit's own sections (MOS corners, R/C corners hh ll
+  hl lh, mismatch sections) as the kit writes them, and the MOS x R/C pairs of spec/spec.tcl
+  (`<mos>_<rc>`, e.g. `ss_lh`) composed from the MOS section with the R/C section's res/cap lines.
+  ngspice reads every section of a library file with all its includes whichever it uses, so one
+  section per file costs ~0.4 s per deck where the kit's library costs ~10 s.
+  `tests/test_models.tcl` holds the sections against the kit (docs/rc_corners.md).
 * ngspice-45 runs BSIM4 device loading on `num_threads` OpenMP threads, 2 unless set in
   `.spiceinit`; `OMP_NUM_THREADS` does not change it. Every ngspice run (benches, CACE,
   characterisation, tests, faults) runs in its own run folder whose `.spiceinit` sets
@@ -148,8 +159,8 @@ compiler with one `tst: error:` line before anything is written (tests/unit/test
 
 ## Post-layout sign-off (issue 5)
 
-    make signoff-short     # rcx, s4_l1 + s4_l4 at the 5 short-form conditions (tran via CACE, stb), MC_CI-run MC on s4_l1
-    make signoff           # long form: 45 PVT points on both (tran via CACE, stb; farend at tt 27/1.8),
+    make signoff-short     # rcx, s4_l1 + s4_l4 at the 8 short-form conditions (tran via CACE, stb), MC_CI-run MC on s4_l1
+    make signoff           # long form: 144 PVT points on both (tran via CACE, stb; farend at tt 27/1.8),
                            # RUNS-run (30) fixed-seed MC on s4_l1; REUSE=1 resumes an interrupted run
     make datasheet         # docs/datasheets/<dut>.md from whatever sign-off results exist
     make fill-check        # KLayout fill of s4_l1 and s4_l4 under build/fill/, kit density checks, DRC of the fill
@@ -198,14 +209,15 @@ Notes:
   the CMFB's own terminals on it (the plates of those capacitors, its switches' source/drain) move
   to the probe's x node and the lane's VB wiring with the tail gates stays on y
   (bench/lib/stb.tcl `flat_find`, tests/test_stb_flat.tcl).
-* make test (CI, 2 cores): R-C s4_l1 at tt, fs -40/1.71, fs 125/1.89 (tran through CACE), its loop
+* make test (CI, 2 cores): R-C s4_l1 at the ci form's tt, sf_lh -40/1.71 (least swing) and ss_lh
+  -40/1.89 (largest supply current) (tran through CACE), its loop
   gain at tt (the other two conditions and the 2-run MC: unmet ci-rcx-s4l1-rest, `make
   signoff-ci-l1`); the R-C view of s4_l4 is built and checked (LVS, capacitance per net)
   but simulated outside make test (unmet ci-rcx-s4l4-rest, `make signoff-ci-l4`); the split-against-single
   agreement on s4_l1 at tt (s4_l4 and the extremes in `make bench-split`) with the CPU and
   iterations of each bench (the SPEEDUP lines; the CPU lines of s4_l4's CACE run), and the
-  CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 5 short-form
-  conditions (tran + stb) and `make signoff` the 45-point long form. CPU per run at 1 ngspice
+  CACE-vs-plain comparison at tt; `make signoff-short` runs both instances at the 8 short-form
+  conditions (tran + stb) and `make signoff` the 144-point long form. CPU per run at 1 ngspice
   thread on the flat R-C views, 8-core machine shared, 2026-12-19 (before the couplings were
   gathered, which took a third off s4_l1's transient): s4_l1 tran 154-258 s, stb 110-140 s; s4_l4
   tran about 1460 s, stb 550-620 s (the hierarchical views of before: 70-74 s, 28-42 s, 309 s, 145
