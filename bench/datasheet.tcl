@@ -244,14 +244,15 @@ proc ::tst::ds::main {argv} {
         set nf [llength [lmap r $results {expr {[dict get $r bench] eq $b && [dict exists $r failed] ? 1 : [continue]}}]]
         set runs [llength [lmap r $results {expr {[dict get $r bench] eq $b && ![dict exists $r failed] ? 1 : [continue]}}]]
         set nc [llength [lmap r $results {expr {[dict get $r bench] eq $b && [dict exists $r via] ? 1 : [continue]}}]]
-        lappend cov "* $b: $runs run(s) at [llength $cs] condition(s)[expr {$nf ? ", $nf failed run(s)" : ""}][expr {[llength $cs] && [llength $cs] <= 5 ? " ([join $cs {; }])" : ""}][expr {$nc ? ", $nc of them through CACE (cace/$dut/$dut.yaml, bench/cace_run.tcl)" : ""}]"
+        lappend cov "* $b: $runs run(s) at [llength $cs] condition(s)[expr {$nf ? ", $nf failed run(s)" : ""}][expr {[llength $cs] && [llength $cs] <= 12 ? " ([join $cs {; }])" : ""}][expr {$nc ? ", $nc of them through CACE (cace/$dut/$dut.yaml, bench/cace_run.tcl)" : ""}]"
     }
     lappend L "" "## Coverage" "" "Short form: [llength [::tst::spec::conditions short]] conditions, long form: [llength [::tst::spec::conditions long]]\
         (spec/spec.tcl). Measured here:" {*}$cov
-    # the process corners of the results by kind: the kit's MOS and R/C sections, the MOS x R/C
-    # pairs (composed from the kit's files, compiler/lib/ngspice.tcl) with the row each binds
+    # the process corners by kind: the kit's MOS and R/C sections, the MOS x R/C pairs (composed
+    # from the kit's files, compiler/lib/ngspice.tcl) with the rows each binds; those of the long
+    # form, and those measured here
     set ks [lsort -unique [lmap r $results { dict get $r corner }]]
-    set kind {}
+    set kind [dict create "MOS (R and C nominal)" {} "R/C (MOS tt; res_high_po then cap_mim, high or low)" {} "MOS x R/C pairs" {} "mismatch Monte Carlo" {} other {}]
     foreach k $ks {
         if {$k in [::tst::spec::mos_corners]} { dict lappend kind "MOS (R and C nominal)" $k
         } elseif {$k in [::tst::spec::rc_corners]} { dict lappend kind "R/C (MOS tt; res_high_po then cap_mim, high or low)" $k
@@ -261,7 +262,8 @@ proc ::tst::ds::main {argv} {
         } elseif {[regexp {^(\w+)_mm$} $k -> m] && $m in [::tst::spec::mos_corners]} { dict lappend kind "mismatch Monte Carlo" $k
         } else { dict lappend kind "other" $k }
     }
-    lappend L "" "Process corners measured: [join [lmap {k v} $kind {format "%s: %s" $k [join $v {, }]}] {; }]."
+    lappend L "" "Process corners of the long form (spec/spec.tcl): MOS [join [::tst::spec::mos_corners] {, }] (R and C nominal); R/C [join [::tst::spec::rc_corners] {, }] (MOS tt); MOS x R/C pairs [join [::tst::spec::pair_names] {, }]; each at [join [::tst::spec::temps] /] C x [join [::tst::spec::vdds] /] V."
+    lappend L "" "Process corners measured here: [join [lmap {k v} $kind {expr {[llength $v] ? [format "%s: %s" $k [join $v {, }]] : [continue]}}] {; }]."
     # row counts by status, from the table (the checker counts a row without a value as failed)
     set cnt [dict create PASS 0 FAIL 0 XFAIL 0 INFO 0 {not measured} 0]
     foreach ln [split $tbl \n] {

@@ -58,11 +58,17 @@ namespace eval ::tst::unmet {
          measured "bench/signoff.tcl -form short -duts tst_tx_s4_l1 (make signoff-short's s4_l1 half) through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md); the MOS-only figures: make signoff-short on the view built from main 9226c32, 2026-12-20"
          reason "the hierarchical view the swing was centred on (348.5 mV at tt) joined each cell's wiring at one port node and left the VDD/VSS straps' resistance out: the flat view draws 7.20 mA where the old one drew 7.86 mA at a static state, the die's VDD sags 19 mV at the far slices (DC, tt) and the static swing reads 334.1 mV where the hand analysis (which has no rail resistance) gives 353.7 mV; the PRBS7 bit centres lose another 13 mV. The old view's figures were high by its shorted rails and its doubled coupling (docs/rcx_passive.md). Low R (sf_lh) draws more current through the same rails. Bringing the swing back is design work on the rails and the replica's supply reference, not part of the extraction fix"
          attempts {}}
-        {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"fs -40 1.71" "sf -40 1.71"}
-         what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at fs -40 C 1.71 V and sf -40 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive')"
-         figure "lanes 0-3 (smaller data state): 311.2, 310.7, 309.8, 302.5 mV at sf -40 C 1.71 V; 312.4, 311.9, 311.1, 304.1 mV at fs -40 C 1.71 V; 322.8-331.1 mV at tt 27 C 1.8 V (lane 3 the least), 335.3-345.0 mV at sf -40 C 1.89 V, 341.1-348.7 mV at fs 125 C 1.89 V"
-         measured "make signoff-short JOBS=4 through CACE on the flat R-C view with its couplings gathered (built from main 9226c32's tiler), 2026-12-20; the view before the gathering: 302.4 mV for lane 3 at sf -40 C 1.71 V, 2026-12-19 (docs/rcx_passive.md, 'What moved')"
+        {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"sf_lh -40 1.71" "fs_hl -40 1.71" "ss_hh 125 1.71"}
+         what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at sf_lh -40 C 1.71 V, fs_hl -40 C 1.71 V and ss_hh 125 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive'; the R/C pairs since issue 'The resistor and capacitor process corners')"
+         figure "lanes 0-3 (smaller data state): 308.2, 307.2, 306.8, 299.2 mV at sf_lh -40 C 1.71 V; 312.3, 311.5, 311.1, 304.4 mV at fs_hl -40 C 1.71 V; 314.4, 313.6, 313.3, 307.5 mV at ss_hh 125 C 1.71 V; 322.7-330.9 mV at tt 27 C 1.8 V (lane 3 the least). Before the R/C corners: 302.5 mV for lane 3 at sf -40 C 1.71 V, 304.1 at fs -40 C 1.71 V"
+         measured "bench/signoff.tcl -form short -duts tst_tx_s4_l4 (make signoff-short's s4_l4 half) through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md)"
          reason "as swing-s4l1-rcx: the rails' and straps' resistance the hierarchical view left out; lane 3, the farthest from the supply pins' straps, sags most"
+         attempts {}}
+        {id swing-s4l4-rcx-ssll kind row row swing dut tst_tx_s4_l4 source rcx form short lanes {lane2 lane3} at {"ss_ll 125 1.71"}
+         what "the swing of lanes 2 and 3 of the R-C view of tst_tx_s4_l4 is under 315 mV at ss_ll 125 C 1.71 V (lanes 0 and 1 pass there)"
+         figure "lanes 0-3 (smaller data state): 315.9, 315.1, 314.9, 308.8 mV at ss_ll 125 C 1.71 V"
+         measured "bench/signoff.tcl -form short -duts tst_tx_s4_l4 through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md)"
+         reason "as swing-s4l4-rcx; lane 1 passes by 0.1 mV, within the run-to-run spread of the view's extraction (docs/rcx_passive.md: two builds of s4_l1 read the swing 0.25 mV apart)"
          attempts {}}
         {id idd-pairs-sch kind row row idd dut tst_tx_s4_l1 source schematic form short lanes all at {"ss_lh -40 1.89" "sf_lh -40 1.89" "fs_lh -40 1.89"}
          what "the supply current per lane of the schematic of tst_tx_s4_l1 is over 12 mA with low resistors and high MIM capacitance (R/C corner lh) at -40 C 1.89 V, with the MOS corners ss, sf and fs (issue 'The resistor and capacitor process corners')"

@@ -72,6 +72,8 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 | EM margin and the rail report | tests/test_layout_gates.tcl em, tests/test_view_gates.tcl (layout) | target x (1 -/+ 1e-3); a rail row one step under its target | one row BELOW among the others | rails.txt missing, empty, without the worst-margin line |
 | view size (50 KB) | tests/test_layout_gates.tcl views, tests/test_view_gates.tcl, tests/test_views.tcl -expect (layout) | 51,200 bytes fail, 51,199 pass, also in rcx/, lib/, a dot-file, a dot-folder and on a real view file | every CI instance present and in the library | no instance folder, a missing or empty folder |
 | structure (compiler/tiler/structure.tcl) | tests/test_structure.tcl 4 1 and 4 4 -cases lane (layout) | left or right dummy missing, a slice too many or too few, a ring side cut, no contacts on one side, a ring gap of difftap.3 (.mag and .gds) | on tst_tx_s4_l4 one lane pointed at a variant lane cell: that lane named alone; a lane row too many or too few | missing .mag/.gds, a GDS cut or without its end record, random bytes, a cell the GDS lacks, a lane .mag missing, cut, empty or garbled |
+| model sections (compiler/lib/ngspice.tcl modellib; issue 'The resistor and capacitor process corners') | tests/test_models.tcl and -selftest 1 (gates) | a pair's res_high_po or cap_mim ratio 0.1 % + 1e-5 off its R/C section's ratio fails, on each side, 0.1 % - 1e-5 passes; an nfet or pfet current off in its last digit fails | sf_ll planted with its R/C half from hh, its MOS half from fs: the text and the simulation check each fail sf_ll alone while every other pair passes | sf_ll's file missing, cut before `.endl`, an include of a file that is not there (each fails sf_ll alone); an R/C section that moves neither device; a missing kit (PDK=nokit): one error line, nothing written |
+| conditions (spec/spec.tcl the one home; tests/test_conditions.tcl, end of make test) | tests/test_conditions.tcl -selftest 1 (gates) | a result at 126 C and at -41 C, at 1.9 V and 1.70 V; a condition of spec's sets that is not of the file's form (ss 27 C 1.8 V in a short-form file); an MC run outside the MC conditions | one result of a file, one run folder, one datasheet condition missing or extra, one source line (a stale pair name in a comment, 126 C in a source), each failing alone | an unknown corner (`xx`) and a pair spec does not have (`tt_ll`), a garbled results file, a result without a condition or not a dict, an empty or missing results folder, a garbled run-folder name, an unparseable datasheet, a check_corner or characterisation of its own |
 | environment | tests/test_env.tcl (gates), tests/test_ci_run.tcl (gates), tests/unit/test_compiler.tcl (unit) | one ngspice thread per run (read from the process; a planted 2-thread run fails), one folder per parallel deck; the schematic netlist replaced whole when a bench netlists it again (a reader beside three rewrites reads it whole every time; the in-place write of before, planted on a copy by tests/cases/dut_inplace.patch, is read half-written) | make deps: each of the ten tools missing, a klayout without Ruby or Python, python3 without venv/ensurepip; the exact tool set | missing kit (PDK=nokit, PDK_ROOT unset, empty, wrong) for tst.tcl, build.tcl, leafcheck, make layout, run.tcl, sweep, signoff, cace_run, cace/gen: one error line, nothing written; requirements.txt not pinned; .ci/run on stubs (install order, only what is absent, no root, HOME) |
 
 ## The supply-network bench (tests/test_pkg.tcl)

@@ -4,15 +4,19 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-20 01:13 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-20 19:20 UTC
 
 ## Coverage
 
-Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
-* tran: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8), 5 of them through CACE (cace/tst_tx_s4_l1/tst_tx_s4_l1.yaml, bench/cace_run.tcl)
+Short form: 8 conditions, long form: 144 (spec/spec.tcl). Measured here:
+* tran: 8 run(s) at 8 condition(s) (ff_hl 125 1.89; ff_ll 125 1.89; fs_hl -40 1.71; sf_lh -40 1.71; ss_hh 125 1.71; ss_lh -40 1.89; ss_ll 125 1.71; tt 27 1.8), 8 of them through CACE (cace/tst_tx_s4_l1/tst_tx_s4_l1.yaml, bench/cace_run.tcl)
 * farend: 0 run(s) at 0 condition(s)
-* stb: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8)
+* stb: 8 run(s) at 8 condition(s) (ff_hl 125 1.89; ff_ll 125 1.89; fs_hl -40 1.71; sf_lh -40 1.71; ss_hh 125 1.71; ss_lh -40 1.89; ss_ll 125 1.71; tt 27 1.8)
 * mc: 2 run(s) at 1 condition(s) (tt_mm 27 1.8)
+
+Process corners of the long form (spec/spec.tcl): MOS tt, ss, ff, sf, fs (R and C nominal); R/C hh, ll, hl, lh (MOS tt); MOS x R/C pairs sf_lh, fs_hl, ff_ll, ss_lh, ss_ll, ss_hh, ff_hl; each at -40/27/125 C x 1.71/1.8/1.89 V.
+
+Process corners measured here: MOS (R and C nominal): tt; MOS x R/C pairs: ff_hl (MOS ff with R/C hl, binds vocm), ff_ll (MOS ff with R/C ll, binds swing, trise, tfall, cm_pm), fs_hl (MOS fs with R/C hl, binds eye_h), sf_lh (MOS sf with R/C lh, binds swing), ss_hh (MOS ss with R/C hh, binds trise, tfall, cm_pm), ss_lh (MOS ss with R/C lh, binds idd), ss_ll (MOS ss with R/C ll, binds dyncm, vocm); mismatch Monte Carlo: tt_mm.
 
 ## Specification table
 
@@ -20,23 +24,23 @@ Rows: 13 pass, 2 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 298.9 | 320.7 | 340.2 | -16.14 | sf -40 1.71 | XFAIL unmet list: swing-s4l1-rcx |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.5769 | 4.019 | 7.416 | 42.58 | sf -40 1.71 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -17.88 | -7.661 | 1.509 | 32.12 | fs 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 581.4 | 621.2 | 653 | 77.44 | sf -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 979.9 | 987.6 | 992.7 | 279.9 | sf -40 1.71 | PASS  |
-| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 184.2 | 194.4 | 199.5 | 100.5 | sf -40 1.71 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 186.2 | 195.2 | 201.1 | 98.86 | fs 125 1.89 | PASS  |
-| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 118.4 | 122.3 | 123.3 | 73.38 | sf -40 1.89 | PASS  |
-| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 17.16 | 17.43 | 17.85 | - |  | INFO  |
-| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 384.6 | 436.7 | 526.5 | - |  | INFO  |
-| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3547 | 0.3649 | 0.3824 | 0.6176 | fs -40 1.71 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.665 | 9.121 | 9.601 | 2.399 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 70.42 | 71.99 | 89.42 | 60.58 | fs 125 1.89 | PASS  |
+| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 294.9 | 320.2 | 343.2 | -20.12 | sf_lh -40 1.71 | XFAIL unmet list: swing-s4l1-rcx |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.8125 | 4.853 | 9.067 | 40.93 | ss_lh -40 1.89 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -20.8 | -7.66 | 2.351 | 29.2 | ff_hl 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 575.4 | 621.2 | 665.1 | 71.42 | sf_lh -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 978.3 | 987.9 | 990.4 | 278.3 | sf_lh -40 1.71 | PASS  |
+| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 181.3 | 194.4 | 225.4 | 74.59 | ss_hh 125 1.71 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 185.4 | 195.2 | 228.7 | 71.35 | ss_hh 125 1.71 | PASS  |
+| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 115.7 | 122.3 | 132.7 | 70.73 | sf_lh -40 1.71 | PASS  |
+| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 15.99 | 17.43 | 18.4 | - |  | INFO  |
+| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 281.3 | 436.7 | 635.9 | - |  | INFO  |
+| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3595 | 0.3655 | 0.3922 | 0.6078 | fs_hl -40 1.71 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 7.829 | 9.121 | 10.92 | 1.078 | ss_lh -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 69.41 | 71.89 | 112.5 | 37.48 | ss_ll 125 1.71 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02051 | 0.02051 | 0.02051 | -0.0005105 | GDS view, Magic | XFAIL unmet list: area-s4l1-rcx |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -10.41 | -9.179 | -7.951 | 39.59 | tt_mm 27 1.8 seed2 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 3.7 | 3.956 | 4.211 | 45.79 | tt_mm 27 1.8 seed2 | PASS  |
-| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.5 | 328.1 | 334.4 | 11.5 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -10.41 | -9.179 | -7.952 | 39.59 | tt_mm 27 1.8 seed2 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 3.398 | 3.648 | 3.899 | 46.1 | tt_mm 27 1.8 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.9 | 328.1 | 334.8 | 11.92 | tt_mm 27 1.8 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
 
@@ -47,7 +51,7 @@ Rows: 13 pass, 2 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/
 | CMFB loop gain (low frequency) | 34.11 dB | 17.43 dB |
 | CMFB loop unity-gain frequency | 110 MHz | 436.7 MHz |
 | CMFB loop phase margin | 52.7 deg | 122.3 deg |
-| CM settling after start-up | 0.8 us | 0.3649 us |
+| CM settling after start-up | 0.8 us | 0.3655 us |
 
 ## Area
 
@@ -62,12 +66,15 @@ Average VDD current over the PRBS7 pattern (tran bench, all 1 lane(s), incl. pre
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
 | tt 27 C 1.8 V | 9.121 | 9.121 | 16.42 |
-| fs -40 C 1.71 V | 8.665 | 8.665 | 14.82 |
-| sf -40 C 1.71 V | 8.715 | 8.715 | 14.90 |
-| sf -40 C 1.89 V | 9.601 | 9.601 | 18.15 |
-| fs 125 C 1.89 V | 9.404 | 9.404 | 17.77 |
+| sf_lh -40 C 1.71 V | 9.789 | 9.789 | 16.74 |
+| fs_hl -40 C 1.71 V | 7.829 | 7.829 | 13.39 |
+| ff_ll 125 C 1.89 V | 10.423 | 10.423 | 19.70 |
+| ss_lh -40 C 1.89 V | 10.922 | 10.922 | 20.64 |
+| ss_ll 125 C 1.71 V | 9.631 | 9.631 | 16.47 |
+| ss_hh 125 C 1.71 V | 7.948 | 7.948 | 13.59 |
+| ff_hl 125 C 1.89 V | 8.517 | 8.517 | 16.10 |
 
-Over all measured conditions: 8.665 .. 9.601 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 7.829 .. 10.922 mA (all lanes), highest at ss_lh -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -75,10 +82,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.951 | 23.52 | 34.09 |
-| mc_dcd | <= 50.0 | ps | 2 | 3.956 | 0.3612 | 3.7 | 4.211 | - | 127.49 |
-| mc_swing | >= 315.0 | mV | 2 | 328.1 | 2.306 | 326.5 | 329.8 | 5.69 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 4.754 | 327.6 | 334.4 | - | 11.36 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.952 | 23.52 | 34.09 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.648 | 0.3541 | 3.398 | 3.899 | - | 130.92 |
+| mc_swing | >= 315.0 | mV | 2 | 328.1 | 1.73 | 326.9 | 329.4 | 7.59 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 5.353 | 327.2 | 334.8 | - | 10.09 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
