@@ -144,8 +144,8 @@ sign-off and the schematic scan on the 8-core machine:
 | ss_ll 125 C 1.71 V | 306.4 / 309.1 | 594.2 | -0.2 | 112.5 | 210.6 / 212.5 | 0.392 | 9.63 |
 | tt 27 C 1.8 V | 320.2 / 325.1 | 621.2 | -7.7 | 71.9 | 194.4 / 195.2 | 0.365 | 9.12 |
 
-Against the datasheet of before (the same view, the five MOS-only short-form conditions,
-2026-12-20): the least swing 298.9 mV at sf -40 C 1.71 V is now 294.9 mV at sf_lh -40 C 1.71 V;
+Against the datasheet of before (the view built from main 9226c32, the five MOS-only short-form conditions,
+make signoff-short 2026-12-20): the least swing 298.9 mV at sf -40 C 1.71 V is now 294.9 mV at sf_lh -40 C 1.71 V;
 the greatest (larger state) 340.2 mV is now 343.2 mV at ff_ll 125 C 1.89 V; the supply current
 8.67..9.60 mA (largest at sf -40 C 1.89 V) is now 7.83..10.92 mA (largest at ss_lh -40 C 1.89 V,
 1.08 mA under the limit); the slowest edges 199.5 / 201.1 ps (sf -40 C 1.71 V / fs 125 C 1.89 V)
@@ -154,3 +154,38 @@ are now 225.4 / 228.7 ps at ss_hh 125 C 1.71 V; the dynamic CM 89.4 mV (fs 125 C
 `swing-s4l1-rcx`); every other row passes. The R-C view draws less current than the schematic
 (10.92 against 12.16 mA at ss_lh -40 C 1.89 V) and shows less dynamic CM (112.5 against 171.5 mV at
 ss_ll 125 C 1.71 V), so the two schematic failures do not appear on it.
+
+## R-C view of tst_tx_s4_l4 at the short form
+
+`make signoff-short`'s s4_l4 half (bench/signoff.tcl -form short -duts tst_tx_s4_l4 -mc 0,
+transient through CACE), flat R-C view built 2026-12-20 from main 29e1c27's tiler, run
+2026-12-20 beside the s4_l1 sign-off and the schematic scan on the 8-core machine (CACE transient
+stage 2486 s wall). Every lane is judged on its own; the table gives each lane's smaller-state
+swing and the worst lane of the other rows:
+
+| condition | swing, smaller state, lanes 0-3 (mV) | larger state, greatest lane (mV) | eye height, least lane (mV) | dynamic CM, greatest lane (mV) | rise / fall, slowest lane (ps) | VOCM, lanes (mV) | supply per lane (mA) |
+|---|---|---|---|---|---|---|---|
+| ff_hl 125 C 1.89 V | 351.0, 350.2, 350.0, 343.6 | 351.5 | 663.5 | 93.6 | 195.6 / 200.9 | -22.5..-17.5 | 8.16 |
+| ff_ll 125 C 1.89 V | 351.0, 350.1, 349.9, 343.0 | 352.3 | 666.7 | 90.9 | 179.6 / 183.7 | -20.4..-14.5 | 9.96 |
+| fs_hl -40 C 1.71 V | 312.3, 311.5, 311.1, 304.4 | 314.0 | 581.8 | 82.5 | 191.4 / 194.4 | -6.3..-0.2 | 7.49 |
+| sf_lh -40 C 1.71 V | 308.2, 307.2, 306.8, 299.2 | 310.0 | 575.8 | 106.3 | 201.1 / 199.3 | +4.9..+8.7 | 9.37 |
+| ss_hh 125 C 1.71 V | 314.4, 313.6, 313.3, 307.5 | 314.6 | 586.1 | 92.1 | 222.9 / 226.5 | -7.1..-2.7 | 7.64 |
+| ss_lh -40 C 1.89 V | 344.4, 343.3, 342.9, 334.3 | 346.4 | 641.3 | 83.9 | 184.0 / 186.7 | -2.3..+2.6 | 10.43 |
+| ss_ll 125 C 1.71 V | 315.9, 315.1, 314.9, 308.8 | 317.1 | 595.2 | 129.1 | 209.2 / 210.8 | -1.9..+3.6 | 9.22 |
+| tt 27 C 1.8 V | 330.9, 330.1, 329.7, 322.7 | 332.3 | 620.7 | 82.6 | 190.4 / 193.9 | -8.9..-4.1 | 8.72 |
+
+The swing fails on every lane at sf_lh -40 C 1.71 V, fs_hl -40 C 1.71 V and ss_hh 125 C 1.71 V,
+and on lanes 2 and 3 at ss_ll 125 C 1.71 V (lane 1 passes there by 0.1 mV; unmet `swing-s4l4-rcx`,
+`swing-s4l4-rcx-ssll`); lane 3, the farthest from the supply straps, is 6-9 mV under the others at
+every condition. Every other row passes on every lane.
+
+Before and after (the datasheet of before: the view built from main 9226c32 at the five MOS-only short-form conditions,
+make signoff-short 2026-12-20):
+
+| figure | before (MOS corners, R/C nominal) | after (with the R/C pairs) |
+|---|---|---|
+| least swing (smaller state) | 302.5 mV, lane 3, sf -40 C 1.71 V | 299.2 mV, lane 3, sf_lh -40 C 1.71 V |
+| greatest swing (larger state) | 348.8 mV, lane 0 | 352.3 mV, ff_ll 125 C 1.89 V |
+| supply current per lane | 8.30..9.16 mA, largest at sf -40 C 1.89 V | 7.49..10.43 mA, largest at ss_lh -40 C 1.89 V |
+| slowest rise / fall | 197.1 ps (lane 3, sf -40 C 1.71 V) / 199.5 ps (lane 3, fs 125 C 1.89 V) | 222.9 / 226.5 ps, ss_hh 125 C 1.71 V |
+| largest dynamic CM | 100.2 mV, lane 0, sf -40 C 1.71 V | 129.1 mV, ss_ll 125 C 1.71 V |

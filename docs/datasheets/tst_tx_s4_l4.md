@@ -4,15 +4,19 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-20 01:17 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-20 19:21 UTC
 
 ## Coverage
 
-Short form: 5 conditions, long form: 45 (spec/spec.tcl). Measured here:
-* tran: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8), 5 of them through CACE (cace/tst_tx_s4_l4/tst_tx_s4_l4.yaml, bench/cace_run.tcl)
+Short form: 8 conditions, long form: 144 (spec/spec.tcl). Measured here:
+* tran: 8 run(s) at 8 condition(s) (ff_hl 125 1.89; ff_ll 125 1.89; fs_hl -40 1.71; sf_lh -40 1.71; ss_hh 125 1.71; ss_lh -40 1.89; ss_ll 125 1.71; tt 27 1.8), 8 of them through CACE (cace/tst_tx_s4_l4/tst_tx_s4_l4.yaml, bench/cace_run.tcl)
 * farend: 0 run(s) at 0 condition(s)
-* stb: 5 run(s) at 5 condition(s) (fs -40 1.71; fs 125 1.89; sf -40 1.71; sf -40 1.89; tt 27 1.8)
+* stb: 8 run(s) at 8 condition(s) (ff_hl 125 1.89; ff_ll 125 1.89; fs_hl -40 1.71; sf_lh -40 1.71; ss_hh 125 1.71; ss_lh -40 1.89; ss_ll 125 1.71; tt 27 1.8)
 * mc: 0 run(s) at 0 condition(s)
+
+Process corners of the long form (spec/spec.tcl): MOS tt, ss, ff, sf, fs (R and C nominal); R/C hh, ll, hl, lh (MOS tt); MOS x R/C pairs sf_lh, fs_hl, ff_ll, ss_lh, ss_ll, ss_hh, ff_hl; each at -40/27/125 C x 1.71/1.8/1.89 V.
+
+Process corners measured here: MOS (R and C nominal): tt; MOS x R/C pairs: ff_hl (MOS ff with R/C hl, binds vocm), ff_ll (MOS ff with R/C ll, binds swing, trise, tfall, cm_pm), fs_hl (MOS fs with R/C hl, binds eye_h), sf_lh (MOS sf with R/C lh, binds swing), ss_hh (MOS ss with R/C hh, binds trise, tfall, cm_pm), ss_lh (MOS ss with R/C lh, binds idd), ss_ll (MOS ss with R/C ll, binds dyncm, vocm).
 
 ## Specification table
 
@@ -20,55 +24,55 @@ Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 311.2 | 331.1 | 348.8 | -3.837 | sf -40 1.71 lane0 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 310.7 | 330.7 | 348.5 | -4.315 | sf -40 1.71 lane1 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 309.8 | 329.9 | 347.9 | -5.17 | sf -40 1.71 lane2 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 302.5 | 322.8 | 341.5 | -12.48 | sf -40 1.71 lane3 | XFAIL unmet list: swing-s4l4-rcx |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.06491 | 1.002 | 1.506 | 48.49 | sf -40 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.04235 | 1.195 | 1.751 | 48.25 | sf -40 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1177 | 1.356 | 1.966 | 48.03 | sf -40 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.4346 | 1.567 | 2.127 | 47.87 | sf -40 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -21.16 | -6.85 | 4.835 | 28.84 | fs 125 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -23.11 | -8.609 | 3.813 | 26.89 | fs 125 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -22.65 | -7.858 | 5.049 | 27.35 | fs 125 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -27.12 | -11.56 | 1.608 | 22.88 | fs 125 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.7 | 638.2 | 673 | 95.71 | sf -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 599.9 | 639.3 | 673.5 | 95.89 | sf -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595.1 | 635.8 | 671 | 91.1 | sf -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 580.7 | 621 | 657.8 | 76.7 | sf -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 976.6 | 986.5 | 993.8 | 276.6 | sf -40 1.71 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.5 | 987.4 | 993.7 | 277.5 | sf -40 1.71 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 977.1 | 986.5 | 993.4 | 277.1 | sf -40 1.71 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.7 | 985.9 | 992.5 | 274.7 | sf -40 1.71 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 181.4 | 188.6 | 195.5 | 104.5 | sf -40 1.71 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 181.3 | 188.4 | 194.1 | 105.9 | sf -40 1.71 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 188.9 | 194.1 | 105.9 | sf -40 1.71 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 183.1 | 190.4 | 197.1 | 102.9 | sf -40 1.71 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.4 | 189.1 | 196.6 | 103.4 | fs 125 1.89 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 182 | 189.2 | 196.6 | 103.4 | fs 125 1.89 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 183.3 | 189.6 | 196.3 | 103.7 | fs 125 1.89 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 186.4 | 193.8 | 199.5 | 100.5 | fs 125 1.89 lane3 | PASS  |
-| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 119.1 | 123 | 124 | 74.06 | sf -40 1.89 lane0 | PASS  |
-| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.3 | 126.4 | 129 | 77.27 | sf -40 1.89 lane1 | PASS  |
-| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 122.3 | 126.4 | 129 | 77.28 | sf -40 1.89 lane2 | PASS  |
-| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 121.9 | 126 | 128.7 | 76.93 | sf -40 1.89 lane3 | PASS  |
-| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 17.03 | 17.3 | 17.73 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 17.04 | 17.32 | 17.74 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 17.05 | 17.32 | 17.75 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 17.14 | 17.41 | 17.84 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 380.8 | 430.5 | 519.5 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 324.3 | 370.6 | 462.7 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 324.1 | 370.4 | 462.5 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 324.7 | 370.7 | 462.4 | - |  | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3362 | 0.3926 | 0.4231 | 0.5769 | fs -40 1.71 lane0 | PASS  |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3358 | 0.3925 | 0.4231 | 0.5769 | fs -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3356 | 0.3925 | 0.4231 | 0.5769 | fs -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3351 | 0.392 | 0.4228 | 0.5772 | fs -40 1.71 lane3 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.3 | 8.723 | 9.156 | 2.844 | sf -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.93 | 82.68 | 100.2 | 49.79 | sf -40 1.71 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.47 | 79.6 | 95.65 | 54.35 | sf -40 1.71 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.39 | 76.47 | 91.57 | 58.43 | sf -40 1.71 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 77.03 | 77.96 | 93.92 | 56.08 | sf -40 1.89 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 308.2 | 330.9 | 352.3 | -6.809 | sf_lh -40 1.71 lane0 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 307.2 | 330.1 | 352.1 | -7.774 | sf_lh -40 1.71 lane1 | XFAIL unmet list: swing-s4l4-rcx |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 306.8 | 329.7 | 351.4 | -8.152 | sf_lh -40 1.71 lane2 | XFAIL unmet list: swing-s4l4-rcx, swing-s4l4-rcx-ssll |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 299.2 | 322.7 | 344.3 | -15.77 | sf_lh -40 1.71 lane3 | XFAIL unmet list: swing-s4l4-rcx, swing-s4l4-rcx-ssll |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.2237 | 1.431 | 2.037 | 47.96 | ss_lh -40 1.89 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.7102 | 2.054 | 2.757 | 47.24 | ss_lh -40 1.89 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.464 | 1.785 | 2.439 | 47.56 | ss_lh -40 1.89 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.2406 | 1.568 | 2.141 | 47.86 | ss_lh -40 1.89 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.53 | -4.147 | 8.466 | 32.47 | ff_hl 125 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -19.83 | -5.911 | 7.657 | 30.17 | ff_hl 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -19.27 | -5.159 | 8.742 | 30.73 | ff_hl 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -22.47 | -8.859 | 4.885 | 27.53 | ff_hl 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595.3 | 638.3 | 683.2 | 91.25 | sf_lh -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595 | 638.9 | 683.6 | 91.04 | sf_lh -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 591.4 | 635.9 | 681.3 | 87.4 | sf_lh -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 575.8 | 620.7 | 666.7 | 71.77 | sf_lh -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 973.6 | 986.6 | 991.4 | 273.6 | sf_lh -40 1.71 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.6 | 987.6 | 992.2 | 274.6 | sf_lh -40 1.71 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 972.9 | 986.7 | 991.5 | 272.9 | sf_lh -40 1.71 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 971.6 | 985.9 | 990.6 | 271.6 | sf_lh -40 1.71 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 177.8 | 188.6 | 220.9 | 79.13 | ss_hh 125 1.71 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 178.4 | 188.4 | 218.6 | 81.38 | ss_hh 125 1.71 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 178.3 | 188.9 | 221.8 | 78.22 | ss_hh 125 1.71 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 179.6 | 190.4 | 222.9 | 77.07 | ss_hh 125 1.71 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.3 | 189.2 | 224 | 75.96 | ss_hh 125 1.71 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 181.4 | 189.2 | 223.2 | 76.8 | ss_hh 125 1.71 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 181.5 | 189.5 | 222.9 | 77.11 | ss_hh 125 1.71 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 183.7 | 193.9 | 226.5 | 73.45 | ss_hh 125 1.71 lane3 | PASS  |
+| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 116.5 | 123 | 133.5 | 71.51 | sf_lh -40 1.71 lane0 | PASS  |
+| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 120.7 | 126.4 | 134.7 | 75.66 | sf_lh -40 1.71 lane1 | PASS  |
+| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 120.7 | 126.4 | 134.7 | 75.67 | sf_lh -40 1.71 lane2 | PASS  |
+| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 120.4 | 126 | 134.2 | 75.37 | sf_lh -40 1.71 lane3 | PASS  |
+| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 15.85 | 17.31 | 18.26 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 15.86 | 17.32 | 18.27 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 15.87 | 17.32 | 18.28 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 15.96 | 17.41 | 18.39 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 271.3 | 430.6 | 631.4 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 223.5 | 370.8 | 568.2 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 223.4 | 370.5 | 567.9 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 226 | 370.8 | 566.2 | - |  | INFO  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3349 | 0.392 | 0.4278 | 0.5722 | fs_hl -40 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3344 | 0.3919 | 0.4277 | 0.5723 | fs_hl -40 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3341 | 0.3919 | 0.4278 | 0.5722 | fs_hl -40 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3336 | 0.3914 | 0.4275 | 0.5725 | fs_hl -40 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 7.492 | 8.72 | 10.43 | 1.572 | ss_lh -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 82.5 | 82.61 | 129.1 | 20.92 | ss_ll 125 1.71 lane0 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.14 | 79.95 | 124.8 | 25.24 | ss_ll 125 1.71 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 74.32 | 76.54 | 120.4 | 29.58 | ss_ll 125 1.71 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.36 | 77.97 | 112.7 | 37.28 | ss_ll 125 1.71 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02063 | 0.02063 | 0.02063 | -0.000626 | GDS view, Magic | XFAIL unmet list: area-s4l4-rcx |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
 | CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
@@ -92,10 +96,10 @@ Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
-| CMFB loop gain (low frequency) | 34.11 dB | 17.3 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 430.5 MHz |
+| CMFB loop gain (low frequency) | 34.11 dB | 17.31 dB |
+| CMFB loop unity-gain frequency | 110 MHz | 430.6 MHz |
 | CMFB loop phase margin | 52.7 deg | 123 deg |
-| CM settling after start-up | 0.8 us | 0.3926 us |
+| CM settling after start-up | 0.8 us | 0.392 us |
 
 ## Area
 
@@ -109,13 +113,16 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 34.892 | 8.723 | 15.70 |
-| fs -40 C 1.71 V | 33.201 | 8.300 | 14.19 |
-| sf -40 C 1.71 V | 33.378 | 8.345 | 14.27 |
-| sf -40 C 1.89 V | 36.623 | 9.156 | 17.30 |
-| fs 125 C 1.89 V | 36.089 | 9.022 | 17.05 |
+| tt 27 C 1.8 V | 34.879 | 8.720 | 15.70 |
+| sf_lh -40 C 1.71 V | 37.486 | 9.371 | 16.03 |
+| fs_hl -40 C 1.71 V | 29.969 | 7.492 | 12.81 |
+| ff_ll 125 C 1.89 V | 39.829 | 9.957 | 18.82 |
+| ss_lh -40 C 1.89 V | 41.712 | 10.428 | 19.71 |
+| ss_ll 125 C 1.71 V | 36.895 | 9.224 | 15.77 |
+| ss_hh 125 C 1.71 V | 30.575 | 7.644 | 13.07 |
+| ff_hl 125 C 1.89 V | 32.626 | 8.157 | 15.42 |
 
-Over all measured conditions: 33.201 .. 36.623 mA (all lanes), highest at sf -40C 1.89V.
+Over all measured conditions: 29.969 .. 41.712 mA (all lanes), highest at ss_lh -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
@@ -125,10 +132,10 @@ Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (resu
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.951 | 23.52 | 34.09 |
-| mc_dcd | <= 50.0 | ps | 2 | 3.956 | 0.3612 | 3.7 | 4.211 | - | 127.49 |
-| mc_swing | >= 315.0 | mV | 2 | 328.1 | 2.306 | 326.5 | 329.8 | 5.69 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 4.754 | 327.6 | 334.4 | - | 11.36 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.952 | 23.52 | 34.09 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.648 | 0.3541 | 3.398 | 3.899 | - | 130.92 |
+| mc_swing | >= 315.0 | mV | 2 | 328.1 | 1.73 | 326.9 | 329.4 | 7.59 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 5.353 | 327.2 | 334.8 | - | 10.09 |
 
 sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
 
