@@ -314,23 +314,25 @@ if {[dict get $o -selftest]} {
     set empty [file join $d unmet_empty.tcl]
     spit $empty "# deliberate test list (tests/test_pkg.tcl)\nnamespace eval ::tst::unmet \{ variable entries {} \}\n"
     set lo [dict get [::tst::spec::row swing] min]
-    runjudge good_ci [results_of 1 ci] tst_tx_s4_l1 ci PASS $empty {{BOUNCE tst_tx_s4_l1 tt 27 1.8: vdie_pp 21.00 mV vdd_pp 11.00 mV vss_pp 10.00 mV} {BOUNCE tst_tx_s4_l1 fs 125 1.89}}
+    # the ci form's second and third conditions, as the judge prints them
+    lassign [lmap c [::tst::spec::conditions ci] { join $c " " }] ci0 ci1 ci2
+    runjudge good_ci [results_of 1 ci] tst_tx_s4_l1 ci PASS $empty [list "BOUNCE tst_tx_s4_l1 $ci0: vdie_pp 21.00 mV vdd_pp 11.00 mV vss_pp 10.00 mV" "BOUNCE tst_tx_s4_l1 $ci2"]
     runjudge good_l4 [results_of 4 typ] tst_tx_s4_l4 typ PASS $empty {{eye_h/lane3 .* PASS}}
     foreach k [::tst::an::pkg_figures] {
         foreach {how v} {garbled 12mV NaN NaN Inf Inf negative -1e-3 empty ""} {
             set R [results_of 1 ci]
             lset R 1 [dict replace [lindex $R 1] $k $v]
-            runjudge ${k}_$how $R tst_tx_s4_l1 ci FAIL $empty [list "fs -40 1.71: bounce figure $k"]
+            runjudge ${k}_$how $R tst_tx_s4_l1 ci FAIL $empty [list "$ci1: bounce figure $k"]
         }
         set R [results_of 1 ci]
         lset R 2 [dict remove [lindex $R 2] $k]
-        runjudge ${k}_missing $R tst_tx_s4_l1 ci FAIL $empty [list "fs 125 1.89: bounce figure $k is 'MISSING'"]
+        runjudge ${k}_missing $R tst_tx_s4_l1 ci FAIL $empty [list "$ci2: bounce figure $k is 'MISSING'"]
     }
     set R [results_of 1 ci]
     set other [dict replace [lindex $R 0] bench tran lane0 [dict replace [lane_fig] vod 0.1]]
     runjudge other_bench [linsert $R end $other] tst_tx_s4_l1 ci PASS $empty {{swing .* PASS}}
-    runjudge condition_missing [lrange $R 0 1] tst_tx_s4_l1 ci FAIL $empty {{no package bench run at fs 125 1.89}}
-    runjudge failed_run [lreplace $R 1 1 [dict create bench pkg args "pkg tst_tx_s4_l1 fs -40 1.71" failed 1]] tst_tx_s4_l1 ci FAIL $empty {{the package bench failed}}
+    runjudge condition_missing [lrange $R 0 1] tst_tx_s4_l1 ci FAIL $empty [list "no package bench run at $ci2"]
+    runjudge failed_run [lreplace $R 1 1 [dict create bench pkg args "pkg tst_tx_s4_l1 $ci1" failed 1]] tst_tx_s4_l1 ci FAIL $empty {{the package bench failed}}
     runjudge no_results {} tst_tx_s4_l1 ci FAIL $empty {{no package bench run at tt 27 1.8}}
     set gf [file join $d judge garbled.tcl]; spit $gf "set results \{\{bench pkg"
     set c [open "|tclsh [file join $::here test_pkg.tcl] -dut tst_tx_s4_l1 -form ci -results $gf -out [file join $d judge garbled] -unmet $empty 2>@1"]

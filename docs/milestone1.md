@@ -102,8 +102,17 @@ CM settling is judged by the start-up bench alone, against the CM averaged over 
 
 ## Corner scan
 
-`make scan` runs the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
-(45 points) on the schematic and checks every transient row (build/reports/scan_tran.md).
+Since issue 'The resistor and capacitor process corners' the long form is 144 points: the MOS
+corners tt ss ff sf fs (R and C nominal), the kit's R/C corners hh ll hl lh (MOS tt) and seven
+MOS x R/C pairs (spec/spec.tcl `pairs`, each with the row it binds), each at -40/27/125 C x
+1.71/1.8/1.89 V. `make scan` runs the transient and the loop-gain bench there on the schematic
+and checks every row (build/reports/scan.md); the pairs were chosen by `make search` (every MOS
+corner but tt with every R/C corner at the four temperature-supply extremes, 64 points). Both,
+the short and ci forms derived from them and the R-C views at the short form: docs/rc_corners.md.
+The tables below are the 45-point MOS-only scans of before.
+
+Until then `make scan` ran the transient bench at tt ss ff sf fs x -40/27/125 C x 1.71/1.8/1.89 V
+(45 points) on the schematic and checked every transient row (build/reports/scan_tran.md).
 Measured on the design of issue 14 (2026-12-17, the square-wave start-up bench, window from
 1.4 us, 254 bits). That design puts the CMFB switches onto VB at 1 um, and the schematic writes
 the mirror devices as the layout draws them (nf=1 fingers with mult; docs/dyncm.md). The scan is
@@ -173,3 +182,10 @@ short form: sf -40 C 1.71 V gives 326.4 mV (eye 639.6 mV), ss -40 C 1.71 V 327.9
 largest dynamic CM is at sf -40 C 1.71 V too. The short form therefore gains sf -40 C 1.71 V
 (spec/spec.tcl `conditions short`, five conditions); the others stay. The R-C views' long form
 is on the unmet list (not run).
+
+Since issue 'The resistor and capacitor process corners' the short form is tt 27 C 1.8 V and the
+extreme of each row in the pair search, every one at a MOS x R/C pair: sf_lh -40 C 1.71 V (least
+swing), fs_hl -40 C 1.71 V (least eye height), ff_ll 125 C 1.89 V (greatest swing), ss_lh -40 C
+1.89 V (largest supply current), ss_ll 125 C 1.71 V (largest dynamic CM), ss_hh 125 C 1.71 V
+(slowest edges) and ff_hl 125 C 1.89 V (lowest VOCM); eight conditions (the MOS-only ones of
+before: docs/rc_corners.md, 'The forms'). The ci form is tt, sf_lh -40 C 1.71 V and ss_lh -40 C 1.89 V (docs/rc_corners.md).

@@ -121,9 +121,7 @@ the search.
 * short: tt 27 C 1.8 V and the extreme of each row in the search: sf_lh -40 C 1.71 V (least
   swing), fs_hl -40 C 1.71 V (least eye height), ff_ll 125 C 1.89 V (greatest swing), ss_lh -40 C
   1.89 V (largest supply current), ss_ll 125 C 1.71 V (largest dynamic CM), ss_hh 125 C 1.71 V
-  (slowest edges), ff_hl 125 C 1.89 V (lowest VOCM): 8 conditions. The MOS-only conditions of
-  before (fs and sf -40 C 1.71 V, sf -40 C 1.89 V, fs 125 C 1.89 V) each have a pair at the same MOS
-  corner, temperature and supply that is worse on the row they stood for.
+  (slowest edges), ff_hl 125 C 1.89 V (lowest VOCM): 8 conditions. MOSONLY
 * ci (R-C s4_l1 in make test): tt 27 C 1.8 V, sf_lh -40 C 1.71 V (least swing) and ss_lh -40 C
   1.89 V (largest supply current, the row with the least margin on the schematic).
 
