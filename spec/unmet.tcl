@@ -82,6 +82,18 @@ namespace eval ::tst::unmet {
          measured "make search (bench/sweep.tcl -form search, schematic, split transient bench, 381 bits), main 3276c1b's work tree, 2026-12-20 (docs/rc_corners.md)"
          reason "the kit's R/C corners had never been run. Each of the two lowers the margin by itself (ss at 125 C 1.71 V: low R +33 mV from hh to lh, low C +28 mV from hh to hl) and together +68 mV: smaller MIM capacitors make the gate dividers' steps and the CMFB's charge smaller against the fixed gate and parasitic capacitance, lower R larger currents to switch. The R-C view reads a lower dynamic CM than the schematic (71.6 against 110.8 mV at tt); its figures at the pairs are in docs/rc_corners.md. Bringing the schematic under the limit is design work, not part of this issue"
          attempts {}}
+        {id idd-long-sch kind row row idd dut tst_tx_s4_l1 source schematic form long lanes all at {"ss_lh -40 1.89" "sf_lh -40 1.89" "lh -40 1.89" "ss_lh 27 1.89"}
+         what "in the long form the supply current per lane of the schematic of tst_tx_s4_l1 is over 12 mA with low resistors and high MIM capacitance at -40 C 1.89 V (the pairs ss_lh and sf_lh and the kit's own R/C corner lh) and at ss_lh 27 C 1.89 V"
+         figure "12.160 mA at ss_lh -40 C 1.89 V, 12.070 at sf_lh -40 C 1.89 V, 12.048 at lh -40 C 1.89 V, 12.032 at ss_lh 27 C 1.89 V; the MOS-only corners' largest 10.63 mA (ss -40 C 1.89 V)"
+         measured "make scan (144 points, schematic, split transient bench, 381 bits), work tree of main 6a7c15f, 2026-12-20 (docs/rc_corners.md)"
+         reason "as idd-pairs-sch: low R raises every current the replica and the bias set, high C the charge switched each cycle"
+         attempts {}}
+        {id dyncm-long-sch kind row row dyncm dut tst_tx_s4_l1 source schematic form long lanes all at {"ss_ll -40 1.71" "ss_ll -40 1.8" "ss_ll -40 1.89" "ss_ll 27 1.71" "ss_ll 27 1.8" "ss_ll 27 1.89" "ss_ll 125 1.71" "ss_ll 125 1.8" "ss_ll 125 1.89" "ff_ll -40 1.89"}
+         what "in the long form the dynamic common mode of the schematic of tst_tx_s4_l1 is over 150 mV at every temperature and supply of the pair ss_ll, and at ff_ll -40 C 1.89 V"
+         figure "171.5 mV at ss_ll 125 C 1.71 V, 168.0 at 125 C 1.8 V, 167.6 at 27 C 1.71 V, 167.2 at 125 C 1.89 V, 163.4 at 27 C 1.8 V, 162.2 at -40 C 1.71 V, 161.6 at 27 C 1.89 V, 158.9 at -40 C 1.8 V, 154.7 at -40 C 1.89 V; 150.2 at ff_ll -40 C 1.89 V; the kit's ll (MOS tt) 149.9 mV at -40 C 1.71 V; the MOS-only corners' largest 134.3 mV (sf -40 C 1.71 V)"
+         measured "make scan (144 points, schematic, split transient bench, 381 bits), work tree of main 6a7c15f, 2026-12-20 (docs/rc_corners.md)"
+         reason "as dyncm-pairs-sch: low R and low C each raise it, together by 68 mV at ss 125 C 1.71 V"
+         attempts {}}
         {id swing-hand-s4l1-rcx kind target
          what "the hand analysis of the swing (compiler/lib/oppoint.tcl swing_trim, est.vod_static_tt / est.vod_tt) no longer predicts the R-C view of tst_tx_s4_l1 within 1 % (static) and 2 % (bit centres): it has no rail resistance, which the flat view holds"
          figure "static 334.09 mV against 353.73 mV (-5.55 %); bit centres at tt 320.8 mV against 350.0 mV (-8.4 %)"
@@ -121,8 +133,8 @@ namespace eval ::tst::unmet {
          reason "no bench sweeps N; docs/swing_vs_slices.md will hold the measured table"
          attempts {} probe {expr {![file exists [file join $root docs swing_vs_slices.md]]}}}
         {id ci-scan-schematic kind ci
-         what "the 45-point long form on the schematic (make scan) is not in make test"
-         cpu "measured: 45 runs, 3720 s summed per-run wall at 1 thread (make scan, 2026-12-17: 983 s wall on 4 jobs, 8-core machine)"
+         what "the long form on the schematic (make scan, 144 points since issue 'The resistor and capacitor process corners') is not in make test"
+         cpu "measured 2026-12-20: 144 transient runs, 15,560 s CPU (108 s each: start-up + PRBS7 decks, 1 thread) and 144 loop-gain runs (make scan on the 8-core machine at the lowest priority beside two sign-off runs and a clean-clone make test: 7280 s wall); the 45-point scan of before: 3720 s summed per-run wall (2026-12-17)"
          reason "CI budget (60 min on 2 cores); make test runs the 5-condition short form"
          attempts {} probe {expr {![regexp {sweep.tcl -dut \S+ -form long} [recipe test]]}}}
         {id ci-rcx-s4l1-rest kind ci

@@ -121,9 +121,66 @@ the search.
 * short: tt 27 C 1.8 V and the extreme of each row in the search: sf_lh -40 C 1.71 V (least
   swing), fs_hl -40 C 1.71 V (least eye height), ff_ll 125 C 1.89 V (greatest swing), ss_lh -40 C
   1.89 V (largest supply current), ss_ll 125 C 1.71 V (largest dynamic CM), ss_hh 125 C 1.71 V
-  (slowest edges), ff_hl 125 C 1.89 V (lowest VOCM): 8 conditions. MOSONLY
+  (slowest edges), ff_hl 125 C 1.89 V (lowest VOCM): 8 conditions. The long-form scan below
+  finds the same extremes at the same conditions. The MOS-only conditions of before (fs and sf
+  -40 C 1.71 V, sf -40 C 1.89 V, fs 125 C 1.89 V) are left out: over the long form each row's
+  MOS-only extreme is less extreme than its pair's (least swing 332.1 mV at fs 125 C 1.71 V against
+  330.8 at sf_lh; dynamic CM 134.3 mV at sf -40 C 1.71 V against 171.5 at ss_ll; VOCM -9.7 mV at ff
+  125 C 1.89 V against -11.1 at ff_hl). On the R-C view of s4_l1 the least swing moved from 298.9 mV
+  (sf -40 C 1.71 V) to 294.9 mV (sf_lh -40 C 1.71 V); fs_hl -40 C 1.71 V read 301.8 mV there, about
+  what fs -40 C 1.71 V read before (300.9 mV).
 * ci (R-C s4_l1 in make test): tt 27 C 1.8 V, sf_lh -40 C 1.71 V (least swing) and ss_lh -40 C
   1.89 V (largest supply current, the row with the least margin on the schematic).
+
+## The long form on the schematic (`make scan`)
+
+144 points (16 corners x 3 temperatures x 3 supplies), transient and loop-gain benches, schematic
+of tst_tx_s4_l1, run 2026-12-20 on the work tree of main 6a7c15f: 288 runs, 144 transient runs
+15,560 s CPU (108 s each, start-up + PRBS7 decks at 1 thread); 7280 s wall at the lowest priority
+beside the two R-C sign-off runs and a clean-clone make test on the 8-core machine. The table of
+every row: build/reports/scan.md (tests/check_spec.tcl -form long). Per corner, the extreme of each
+row and its temperature / supply:
+
+| corner | least swing (mV) | greatest swing, larger state (mV) | largest supply per lane (mA) | largest dynamic CM (mV) | slowest rise / fall (ps) | VOCM low / high (mV) | least PM (deg) |
+|---|---|---|---|---|---|---|---|
+| ff | 334.2 (125/1.71) | 370.3 (125/1.89) | 10.45 (-40/1.89) | 118.3 (-40/1.89) | 101.4 (125/1.71) / 99.5 (125/1.71) | -9.7 (125/1.89) / +2.2 (-40/1.71) | 113.9 (-40/1.71) |
+| ff_hl | 334.1 (125/1.71) | 370.3 (125/1.89) | 9.34 (-40/1.89) | 120.4 (-40/1.89) | 103.3 (125/1.71) / 101.3 (125/1.71) | -11.1 (125/1.89) / +1.6 (-40/1.71) | 117.7 (-40/1.89) |
+| ff_ll | 334.7 (125/1.71) | 370.7 (125/1.89) | 11.74 (-40/1.89) | 150.2 (-40/1.89) | 96.7 (125/1.71) / 94.5 (125/1.71) | -8.6 (125/1.89) / +3.6 (-40/1.71) | 118.9 (-40/1.89) |
+| fs | 332.1 (125/1.71) | 368.7 (-40/1.89) | 10.51 (-40/1.89) | 113.5 (125/1.89) | 105.1 (125/1.71) / 105.4 (125/1.71) | -5.4 (125/1.89) / +4.4 (-40/1.71) | 112.2 (-40/1.71) |
+| fs_hl | 331.5 (125/1.71) | 368.4 (-40/1.89) | 9.39 (-40/1.89) | 117.6 (125/1.89) | 107.1 (125/1.71) / 106.5 (125/1.71) | -6.9 (125/1.89) / +4.0 (-40/1.71) | 116.2 (-40/1.71) |
+| hh | 332.8 (125/1.71) | 368.9 (125/1.89) | 9.62 (-40/1.89) | 92.9 (125/1.89) | 112.6 (125/1.71) / 114.5 (125/1.71) | -5.6 (125/1.89) / +4.6 (-40/1.71) | 108.6 (-40/1.71) |
+| hl | 333.4 (125/1.71) | 369.3 (125/1.89) | 9.40 (-40/1.89) | 117.1 (125/1.71) | 111.7 (125/1.71) / 111.3 (125/1.71) | -5.6 (125/1.89) / +5.5 (-40/1.71) | 116.5 (-40/1.71) |
+| lh | 333.6 (125/1.71) | 369.6 (125/1.89) | 12.05 (-40/1.89) | 120.0 (125/1.71) | 111.1 (125/1.71) / 110.7 (125/1.71) | -3.0 (125/1.89) / +6.6 (-40/1.71) | 109.4 (-40/1.71) |
+| ll | 334.0 (125/1.71) | 370.0 (125/1.89) | 11.83 (-40/1.89) | 149.9 (-40/1.71) | 106.9 (125/1.71) / 106.7 (125/1.71) | -2.9 (125/1.89) / +7.4 (-40/1.71) | 117.5 (-40/1.71) |
+| sf | 333.0 (-40/1.71) | 369.9 (125/1.89) | 10.54 (-40/1.89) | 134.3 (-40/1.71) | 116.2 (125/1.71) / 115.2 (125/1.71) | -3.2 (125/1.89) / +6.9 (-40/1.71) | 112.6 (-40/1.71) |
+| sf_lh | 330.8 (-40/1.71) | 369.9 (125/1.89) | 12.07 (-40/1.89) | 137.8 (-40/1.71) | 118.2 (125/1.71) / 117.0 (125/1.71) | -2.0 (125/1.89) / +7.5 (-40/1.71) | 109.6 (-40/1.71) |
+| ss | 332.8 (125/1.71) | 368.8 (27/1.89) | 10.63 (-40/1.89) | 129.6 (125/1.71) | 122.5 (125/1.71) / 123.0 (125/1.71) | -0.1 (125/1.89) / +8.5 (-40/1.71) | 111.2 (-40/1.71) |
+| ss_hh | 332.0 (125/1.71) | 368.2 (27/1.89) | 9.70 (-40/1.89) | 103.0 (125/1.71) | 126.1 (125/1.71) / 125.9 (125/1.71) | -1.6 (125/1.89) / +7.2 (-40/1.71) | 107.4 (-40/1.71) |
+| ss_lh | 332.8 (125/1.71) | 369.0 (27/1.89) | 12.16 (-40/1.89) | 136.5 (125/1.71) | 124.9 (125/1.71) / 124.6 (125/1.71) | +1.3 (125/1.89) / +9.4 (-40/1.71) | 108.3 (-40/1.71) |
+| ss_ll | 333.4 (125/1.71) | 369.4 (27/1.89) | 11.95 (-40/1.89) | 171.5 (125/1.71) | 121.3 (125/1.71) / 121.2 (125/1.71) | +1.9 (125/1.89) / +10.3 (-40/1.71) | 116.0 (-40/1.71) |
+| tt | 333.5 (125/1.71) | 369.5 (125/1.89) | 10.53 (-40/1.89) | 116.0 (125/1.71) | 109.9 (125/1.71) / 109.3 (125/1.71) | -4.5 (125/1.89) / +5.8 (-40/1.71) | 112.5 (-40/1.71) |
+
+Every extreme lies where the search put it; the 27 C and 1.8 V points extend two failures
+(unmet `idd-long-sch`, `dyncm-long-sch`): the supply current is over 12 mA at ss_lh 27 C 1.89 V
+(12.032 mA) and at the kit's own R/C corner lh -40 C 1.89 V (12.048 mA), and the dynamic CM over
+150 mV at all nine points of ss_ll (154.7..171.5 mV). The kit's ll with MOS tt
+reads 149.9 mV at -40 C 1.71 V. The slowest CM settling is 0.383 us (ss_ll -40 C 1.71 V; limit 1.0
+us).
+
+Before and after on the schematic (the 45-point MOS-only scan of issue 14, docs/milestone1.md,
+against this scan):
+
+| figure | 45-point scan (MOS corners, R/C nominal) | 144-point scan |
+|---|---|---|
+| least swing (smaller state) | 332.1 mV, fs 125 C 1.71 V | 330.8 mV, sf_lh -40 C 1.71 V |
+| greatest swing (larger state) | 370.3 mV, ff 125 C 1.89 V | 370.7 mV, ff_ll 125 C 1.89 V |
+| supply current per lane | 9.12..10.62 mA, largest at ss -40 C 1.89 V | 8.16..12.16 mA, largest at ss_lh -40 C 1.89 V (over the 12 mA limit) |
+| slowest rise / fall | 121.7 / 123.0 ps, ss 125 C 1.71 V | 126.1 / 125.9 ps, ss_hh 125 C 1.71 V |
+| largest dynamic CM | 131.9 mV, sf -40 C 1.71 V | 171.5 mV, ss_ll 125 C 1.71 V (over the 150 mV limit) |
+
+The MOS-only points of this scan read about what the 45-point scan read: swing 332.1..370.3 mV
+(the same), supply current up to 10.63 mA (+0.01), edges 122.5 / 123.0 ps (+0.8 / 0), dynamic CM up
+to 134.3 mV at sf -40 C 1.71 V (+2.4 mV; the window holds 381 bits now against 254 then).
 
 ## R-C view of tst_tx_s4_l1 at the short form
 
