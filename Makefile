@@ -17,7 +17,7 @@ MC_CI    ?= 2
 # (bench/lib/benches.tcl): the start-up bench (power-up, square wave, CM settling, state written)
 # and the PRBS7 bench from that state (warm-up and a 381-bit window). Schematic short form (the
 # far-end information row runs in `make sim` and the long forms); R-C view of s4_l1 at the ci
-# form's conditions (tt and the scan's two extremes), transient and loop-gain benches. CPU per
+# form's conditions (tt, the least swing and the largest supply current of the long form; spec/spec.tcl), transient and loop-gain benches. CPU per
 # run of the flat R-C view of s4_l1 (issue 47; couplings gathered; docs/rcx_passive.md): PRBS7
 # deck 240-310 s, start-up deck ~65 s, loop gain ~150 s wall, on a busy 8-core machine 2026-12-20. The R-C
 # view of s4_l4 is simulated outside make test (make signoff-ci-l4, unmet ci-rcx-s4l4-rest): its
@@ -220,7 +220,7 @@ rshunt-rcx: views
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench tran -source rcx -alt 1e14
 	$(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -source rcx -alt 1e14
 
-# The four-lane array's R-C run at the ci form (tt and the scan's two extremes): the transient bench
+# The four-lane array's R-C run at the ci form (tt, sf_lh -40 C 1.71 V, ss_lh -40 C 1.89 V): the transient bench
 # through CACE and the loop-gain bench (not in make test: unmet ci-rcx-s4l4-rest);
 # the short form's other corners run in make signoff-short / signoff.
 signoff-ci-l4: deps

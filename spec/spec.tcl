@@ -209,19 +209,20 @@ proc ::tst::spec::corners {} {
     foreach m [mos_corners] { lappend c ${m}_mm }
     return [lsort -unique $c]
 }
-# Corners of the test (short) form and the long scan. The short form is tt plus the
-# worst corner of each binding row found by the 45-point scan (docs/milestone1.md):
-# fs -40 C 1.71 V (swing, eye height), sf -40 C 1.89 V (dynamic CM, VOCM high),
-# fs 125 C 1.89 V (VOCM low, CM settling), and since issue 14 sf -40 C 1.71 V: the largest
-# dynamic CM of the schematic once its mirrors are written as the layout draws them, and the
-# least swing and eye height of the R-C view of s4_l1 found so far (326.4 / 639.6 mV against
-# 329.4 / 640.0 mV at fs -40 C 1.71 V; docs/dyncm.md). The ci form (R-C views in make test, where one
-# run costs as much as the schematic's) keeps tt and the two current extremes of the scan,
-# fs -40 C 1.71 V (least swing) and fs 125 C 1.89 V (VOCM low, slowest settling). The typ
-# form (tt 27 C 1.8 V alone) is the four-lane array's R-C run in make test. The long form: every
-# MOS corner (R/C nominal), every R/C corner (MOS at tt) and every pair signed off, over every
-# temperature and supply. The search form: every MOS corner but tt with every R/C corner, at the
-# four temperature-supply extremes.
+# Conditions of each form. The short form is tt 27 C 1.8 V and the extreme of each row found by
+# the pair search and confirmed by the 144-point long form on the schematic (docs/rc_corners.md),
+# every one at a pair: sf_lh -40 C 1.71 V (least swing), fs_hl -40 C 1.71 V (least eye height),
+# ff_ll 125 C 1.89 V (greatest swing), ss_lh -40 C 1.89 V (largest supply current), ss_ll 125 C
+# 1.71 V (largest dynamic CM), ss_hh 125 C 1.71 V (slowest edges), ff_hl 125 C 1.89 V (lowest
+# VOCM). Until issue 'The resistor and capacitor process corners' it was tt and four MOS-only
+# corners (fs and sf -40 C 1.71 V, sf -40 C 1.89 V, fs 125 C 1.89 V), each less extreme on its row
+# than its pair. The ci form (R-C views in make test, where one run costs as much as the
+# schematic's) keeps tt, the least swing (sf_lh -40 C 1.71 V, where the R-C views fail the swing)
+# and the largest supply current (ss_lh -40 C 1.89 V, the row with the least margin on the
+# schematic). The typ form (tt 27 C 1.8 V alone) is the four-lane array's R-C run in make test.
+# The long form: every MOS corner (R/C nominal), every R/C corner (MOS tt) and every pair signed
+# off, over every temperature and supply. The search form: every MOS corner but tt with every R/C
+# corner, at the four temperature-supply extremes.
 proc ::tst::spec::forms {} { return {short ci typ long search} }
 proc ::tst::spec::conditions {form} {
     variable temps; variable vdds

@@ -10,7 +10,7 @@
 #   tclsh tests/test_bench_split.tcl -dut DUT ?-source schematic|rcx? ?-form ci|typ|short|long?
 #       ?-dutnet FILE? ?-jobs N? ?-out DIR? ?-collect 1?
 # -collect 1: judge the run folders already in DIR (<corner>_<temp>_<vdd>/{single,tran}), no run.
-# -form: the conditions (spec/spec.tcl ::tst::spec::conditions; default ci: tt and the scan's two
+# -form: the conditions (spec/spec.tcl ::tst::spec::conditions; default ci: tt and the long form's two
 # extremes).
 #   tclsh tests/test_bench_split.tcl -selftest 1
 # -jobs: runs at once (default 2: the two benches of a condition side by side, so that their CPU

@@ -13,6 +13,14 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
+Run record (issue 'The resistor and capacitor process corners'): `.ci/run` on clean clones, empty
+HOME, all cores of the 8-core machine, 2026-12-20, beside make scan (lowest priority) and the R-C
+sign-off: main fe97d3f make test 1952 s, exit 1 (stage pkg s4_l1: tests/test_pkg.tcl's selftest
+expected the ci form of before, fs -40 C 1.71 V, in a bounce line; it now reads the ci form from
+spec/spec.tcl); main 9f13679 make test 2124 s, exit 0, `unmet: 32` (layout and schematic groups
+1003 s, schematic sim stage 220 s for 17 runs; in fe97d3f's run 838 s and 169 s: every deck reads
+one model section's file instead of the kit's whole library, ~10 s less per deck).
+
 Run record: `.ci/run` on clean clones, empty HOME, 2026-12-20 16:35-17:45 UTC: main 9d24dcc on 2
 cores (taskset -c 0,1): make test 4003 s, exit 0, `unmet: 28` (layout and schematic groups 1653, R-C
 s4_l1 1576, bench split 750, faults 1486 beside); main aa95a86 (9d24dcc plus docs) on 6 cores
