@@ -187,7 +187,7 @@ test: deps
 # Ruby/Python, the exact tool set, requirements.txt pinned), the CI entry .ci/run on stubs
 # (tests/test_ci_run.tcl), the rshunt judge on planted results (tests/test_rshunt.tcl -selftest 1),
 # the model sections against the kit and on planted copies (tests/test_models.tcl: include lines,
-# res_high_po and cap_mim ratios, MOS currents exact; ~5 s + ~16 s) and the condition check on
+# res_high_po and cap_mim ratios, MOS currents exact; 3-4 s + 9-16 s) and the condition check on
 # planted trees (tests/test_conditions.tcl -selftest 1; the check itself runs at the end of make test).
 gates:
 	@$(STEP); \

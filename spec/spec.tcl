@@ -172,12 +172,12 @@ namespace eval ::tst::spec {
     variable temps {-40 27 125}
     variable vdds {1.71 1.8 1.89}
     variable pairs {
-        {name sf_lh rows swing why "least swing: 330.8 mV at -40 C 1.71 V (search, schematic); low R draws more current through the rails and switches, high C loads the gate divider, sf's slow NMOS tail at the cold low supply"}
-        {name fs_hl rows eye_h why "least eye height: 645.5 mV at -40 C 1.71 V (search, schematic); fs's slow PMOS sources with high R at the cold low supply"}
+        {name sf_lh rows swing why "least swing: 330.8 mV at -40 C 1.71 V (search and long form, schematic); the R-C views' least too (294.9 mV on s4_l1, make signoff-short 2026-12-20)"}
+        {name fs_hl rows eye_h why "least eye height: 645.5 mV at -40 C 1.71 V (search and long form, schematic)"}
         {name ff_ll rows {swing trise tfall cm_pm} why "greatest swing: 370.7 mV at 125 C 1.89 V, fastest edges at -40 C 1.89 V (search, schematic); low R and fast MOS at the high supply; the CMFB loop at low C (its largest phase margin, 121.5 deg at 125 C 1.71 V)"}
         {name ss_lh rows idd why "largest supply current: 12.16 mA per lane at -40 C 1.89 V (search, schematic; limit 12 mA); low R raises every current the replica sets (V/R) and high C the charge the MIM divider and the CMFB capacitors switch each cycle"}
         {name ss_ll rows {dyncm vocm} why "largest dynamic common mode: 171.5 mV at 125 C 1.71 V (search, schematic; limit 150 mV), and the highest VOCM, +10.3 mV at -40 C 1.71 V; low R and low C"}
-        {name ss_hh rows {trise tfall cm_pm} why "slowest edges: 126.1 / 125.9 ps at 125 C 1.71 V (search, schematic): high R and high C with slow MOS at the low supply (headroom); the CMFB loop at high C (its least phase margin, 107.4 deg at -40 C 1.71 V)"}
+        {name ss_hh rows {trise tfall cm_pm} why "slowest edges: 126.1 / 125.9 ps at 125 C 1.71 V (search, schematic): high R and high C with slow MOS at the low supply; the CMFB loop at high C (its least phase margin, 107.4 deg at -40 C 1.71 V)"}
         {name ff_hl rows vocm why "lowest VOCM: -11.1 mV at 125 C 1.89 V (search, schematic); high R, low C"}
     }
 }

@@ -493,25 +493,28 @@ if {[dict get $o -selftest]} {
         dict merge [dict create bench $bench dut tst_tx_s4_l1 corner $k temp $t vdd $v source schematic \
             args [list $bench tst_tx_s4_l1 $k $t $v -source schematic -form $form] lane0 {vod 0.35}] [dict create {*}$args]
     }
-    proc ::tst::cond::wres {f R} { spit $f "# planted by tests/test_conditions.tcl -selftest (a deliberate test input)\n[list set results $R]\n" }
-    proc ::tst::cond::wrun {d r} { file mkdir $d; spit [file join $d results.tcl] "[list set result $r]\n" }
+    # the first line of every planted file (Tcl and YAML alike take it as a comment)
+    proc ::tst::cond::mark {} { return "# deliberate test input, planted by tests/test_conditions.tcl -selftest\n" }
+    proc ::tst::cond::wres {f R} { spit $f "[mark][list set results $R]\n" }
+    proc ::tst::cond::wrun {d r} { file mkdir $d; spit [file join $d results.tcl] "[mark][list set result $r]\n" }
     proc ::tst::cond::cname {c {seed ""}} { lassign $c k t v; return ${k}_${t}_$v[expr {$seed ne "" ? "_seed$seed" : ""}] }
     # a datasheet as cace/gen.tcl writes it: long (one product parameter of each bench) or one
     # parameter of each bench per condition
     proc ::tst::cond::wyaml {f conds product} {
         lassign [typ] k0 t0 v0
-        set Y "name: tst_tx_s4_l1\ndescription: planted by tests/test_conditions.tcl -selftest (a deliberate test input)\ncace_format: 5.2\n"
+        set Y "[mark]name: tst_tx_s4_l1\ndescription: planted by tests/test_conditions.tcl -selftest (a deliberate test input)\ncace_format: 5.2\n"
+        set lo [dict get [::tst::spec::row swing] min]
         append Y "default_conditions:\n  vdd: {display: Vdd, typical: $v0}\n  temperature: {display: Temperature, typical: $t0}\n  corner: {display: Corner, typical: $k0}\nparameters:\n"
         foreach b {startup tran} {
             if {$product} {
                 set ks {}; set ts {}; set vs {}
                 foreach c $conds { lassign $c k t v; foreach x {k t v} l {ks ts vs} { if {[set $x] ni [set $l]} { lappend $l [set $x] } } }
-                append Y "  $b:\n    display: '$b rows, [expr {[llength $ks] * [llength $ts] * [llength $vs]}] conditions'\n    spec:\n      vod_0:\n        minimum: {value: 0.315}\n    conditions:\n"
+                append Y "  $b:\n    display: '$b rows, [expr {[llength $ks] * [llength $ts] * [llength $vs]}] conditions'\n    spec:\n      vod_0:\n        minimum: {value: $lo}\n    conditions:\n"
                 append Y "      corner: {enumerate: \[[join $ks {, }]\]}\n      temperature: {enumerate: \[[join $ts {, }]\]}\n      vdd: {enumerate: \[[join $vs {, }]\]}\n"
             } else {
                 foreach c $conds {
                     lassign $c k t v
-                    append Y "  [string map {- m . v} ${b}_${k}_${t}_$v]:\n    display: '$b rows at $k $t C $v V'\n    spec:\n      vod_0:\n        minimum: {value: 0.315}\n    conditions:\n"
+                    append Y "  [string map {- m . v} ${b}_${k}_${t}_$v]:\n    display: '$b rows at $k $t C $v V'\n    spec:\n      vod_0:\n        minimum: {value: $lo}\n    conditions:\n"
                     append Y "      corner: {enumerate: \[$k\]}\n      temperature: {enumerate: \[$t\]}\n      vdd: {enumerate: \[$v\]}\n"
                 }
             }
@@ -547,14 +550,14 @@ if {[dict get $o -selftest]} {
         # another test's planted folder: left out
         file mkdir [file join $r build pkg selftest judge x_y]
         lassign [c short 2] k t v
-        spit [file join $r build cace $dut runs_short r1 parameters tran_x run_0 conditions.yaml] "corner: $k\ntemperature: $t\nvdd: $v\n"
+        spit [file join $r build cace $dut runs_short r1 parameters tran_x run_0 conditions.yaml] "[mark]corner: $k\ntemperature: $t\nvdd: $v\n"
         wyaml [file join $r cace $dut $dut.yaml] [S conds long] 1
         wyaml [file join $r build cace $dut short $dut.yaml] [S conds short] 0
         lassign [typ] k t v
-        spit [file join $r bench plant.tcl] "# planted by tests/test_conditions.tcl -selftest (a deliberate test input)\n# measured at $k $t C $v V\nset c {$k $t $v}\n"
+        spit [file join $r bench plant.tcl] "[mark]# measured at $k $t C $v V\nset c {$k $t $v}\n"
         spit [file join $r tests fixtures plant.tcl] "# fixtures are not judged: ${k}_[lindex [S rc] 0] $t $v\n"
-        spit [file join $r compiler lib ngspice.tcl] "# planted (a deliberate test input)\nnamespace eval ::tst::ng {}\nproc ::tst::ng::check_corner {c} {\n    set known \[::tst::spec::corners\]\n    if {\$c ni \$known} { error \"unknown corner '\$c'\" }\n    return \$c\n}\n"
-        spit [file join $r compiler lib characterise.tcl] "# planted (a deliberate test input)\nsource \[file join \[file dirname \[info script\]\] ngspice.tcl\]\nnamespace eval ::tst::char {\n    variable corners \[::tst::spec::mos_corners\]\n    variable temps \[::tst::spec::temps\]\n}\n"
+        spit [file join $r compiler lib ngspice.tcl] "[mark]namespace eval ::tst::ng {}\nproc ::tst::ng::check_corner {c} {\n    set known \[::tst::spec::corners\]\n    if {\$c ni \$known} { error \"unknown corner '\$c'\" }\n    return \$c\n}\n"
+        spit [file join $r compiler lib characterise.tcl] "[mark]source \[file join \[file dirname \[info script\]\] ngspice.tcl\]\nnamespace eval ::tst::char {\n    variable corners \[::tst::spec::mos_corners\]\n    variable temps \[::tst::spec::temps\]\n}\n"
     }
     # results file f's result i (1-based) moved to condition c
     proc ::tst::cond::move {f i c} {
@@ -600,7 +603,7 @@ if {[dict get $o -selftest]} {
         "failed run at a temperature above spec's (condition in its args alone)" \
             [list apply {{f t} { set R [::tst::cond::readvar $f results]; set r [lindex $R end]; dict set r args [lreplace [dict get $r args] 3 3 $t]; ::tst::cond::wres $f [lreplace $R end end $r] }} $short $hot] \
             [list "_short\\.tcl: condition \\S+ $hot \\S+ not in spec \\(temps .*\\\[result \\d+ \\(stb\\)\\\]"] \
-        "garbled results file" [list ::tst::cond::spit $short "set results \{\{bench tran corner $tk"] \
+        "garbled results file" [list ::tst::cond::spit $short "[::tst::cond::mark]set results \{\{bench tran corner $tk"] \
             [list "_short\\.tcl: does not read"] \
         "result without a condition" [list ::tst::cond::wres $short [list [dict create bench tran lane0 {vod 0.35}]]] \
             [list "_short\\.tcl: result 1 has no condition"] \
@@ -618,7 +621,7 @@ if {[dict get $o -selftest]} {
             [list "[::tst::cond::cname [::tst::cond::typ]]/results\\.tcl: result of condition $offshort in the run folder of $tk $tt $tv"] \
         "MC run folder at a condition outside the MC set" [list file mkdir [file join $simd [::tst::cond::cname [list ${ok}_mm $ot $ov] 3]]] \
             [list "_seed3: condition ${ok}_mm $ot $ov is not an MC condition"] \
-        "CACE run at a condition outside its form" [list ::tst::cond::spit [file join build cace tst_tx_s4_l1 runs_short r1 parameters tran_x run_0 conditions.yaml] "corner: $ok\ntemperature: $ot\nvdd: $ov\n"] \
+        "CACE run at a condition outside its form" [list ::tst::cond::spit [file join build cace tst_tx_s4_l1 runs_short r1 parameters tran_x run_0 conditions.yaml] "[::tst::cond::mark]corner: $ok\ntemperature: $ot\nvdd: $ov\n"] \
             [list "runs_short/.*/conditions\\.yaml: condition $offshort is not a condition of the short form"] \
         "short datasheet with a condition missing" [list ::tst::cond::wyaml [file join build cace tst_tx_s4_l1 short tst_tx_s4_l1.yaml] [lrange [::tst::cond::S conds short] 0 end-1] 0] \
             [list "^build/cace/tst_tx_s4_l1/short/tst_tx_s4_l1\\.yaml: conditions are not the short form .*missing \\{[lindex [::tst::cond::S conds short] end]\\}$"] \
@@ -630,17 +633,17 @@ if {[dict get $o -selftest]} {
         "long datasheet with an extra temperature" \
             [list ::tst::cond::wyaml [file join cace tst_tx_s4_l1 tst_tx_s4_l1.yaml] [concat [::tst::cond::S conds long] [list [list $tk $hot $tv]]] 1] \
             [list "^cace/tst_tx_s4_l1/tst_tx_s4_l1\\.yaml: conditions are not the long form .*extra .*not in spec \\(temps"] \
-        "unparseable datasheet" [list ::tst::cond::spit [file join build cace tst_tx_s4_l1 short tst_tx_s4_l1.yaml] "parameters:\n  tran:\n    conditions:\n      corner: \{enumerate: \[$tk\]\n      temperature: {enumerate: \[$tt\]}\n      vdd: {enumerate: \[$tv\]}\n"] \
+        "unparseable datasheet" [list ::tst::cond::spit [file join build cace tst_tx_s4_l1 short tst_tx_s4_l1.yaml] "[::tst::cond::mark]parameters:\n  tran:\n    conditions:\n      corner: \{enumerate: \[$tk\]\n      temperature: {enumerate: \[$tt\]}\n      vdd: {enumerate: \[$tv\]}\n"] \
             [list "short/tst_tx_s4_l1\\.yaml: datasheet not read"] \
-        "source with a stale pair in a comment" [list ::tst::cond::spit [file join tests plant2.tcl] "# planted\n# once measured at ${tk}_$rc0 $tt C $tv V\n"] \
+        "source with a stale pair in a comment" [list ::tst::cond::spit [file join tests plant2.tcl] "[::tst::cond::mark]# once measured at ${tk}_$rc0 $tt C $tv V\n"] \
             [list "^tests/plant2\\.tcl:2: literal condition ${tk}_$rc0 $tt $tv not in spec"] \
-        "source with a temperature outside spec" [list ::tst::cond::spit [file join bench plant.tcl] "set x \[list $tk $hot $tv\]\n"] \
-            [list "^bench/plant\\.tcl:1: literal condition $tk $hot $tv not in spec \\(temps"] \
+        "source with a temperature outside spec" [list ::tst::cond::spit [file join bench plant.tcl] "[::tst::cond::mark]set x \[list $tk $hot $tv\]\n"] \
+            [list "^bench/plant\\.tcl:2: literal condition $tk $hot $tv not in spec \\(temps"] \
         "check_corner with its own list (MOS and mismatch corners only)" \
-            [list ::tst::cond::spit [file join compiler lib ngspice.tcl] "namespace eval ::tst::ng {}\nproc ::tst::ng::check_corner {c} { if {\$c ni {[concat [::tst::cond::S mos] [lmap m [::tst::cond::S mos] {set m ${m}_mm}]]}} { error unknown }; return \$c }\n"] \
+            [list ::tst::cond::spit [file join compiler lib ngspice.tcl] "[::tst::cond::mark]namespace eval ::tst::ng {}\nproc ::tst::ng::check_corner {c} { if {\$c ni {[concat [::tst::cond::S mos] [lmap m [::tst::cond::S mos] {set m ${m}_mm}]]}} { error unknown }; return \$c }\n"] \
             [list "^compiler/lib/ngspice\\.tcl: ::tst::ng::check_corner refuses "] \
         "characterisation temperatures of its own" \
-            [list ::tst::cond::spit [file join compiler lib characterise.tcl] "namespace eval ::tst::char { variable corners {[::tst::cond::S mos]}; variable temps {[lrange $T 0 end-1]} }\n"] \
+            [list ::tst::cond::spit [file join compiler lib characterise.tcl] "[::tst::cond::mark]namespace eval ::tst::char { variable corners {[::tst::cond::S mos]}; variable temps {[lrange $T 0 end-1]} }\n"] \
             [list "^compiler/lib/characterise\\.tcl: ::tst::char::temps is "] \
     ]
     set nwrong 0; set t0 [clock milliseconds]

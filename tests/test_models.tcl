@@ -186,7 +186,8 @@ proc plant {name text} {
     if {$text eq ""} { file delete $f } else { set fh [open $f w]; puts -nonewline $fh $text; close $fh }
     return $d
 }
-proc sectext {name lines} { return ".lib $name\n[join $lines \n]\n.endl $name\n" }
+# a planted section file; its first line says what was planted
+proc sectext {name lines what} { return "* deliberate test bug (tests/test_models.tcl -selftest): $name with $what\n.lib $name\n[join $lines \n]\n.endl $name\n" }
 # only the named pair fails (every failure line names it) and at least one line does
 proc only {F name} { expr {[llength $F] > 0 && [llength [lsearch -all -inline -not -glob $F "$name:*"]] == 0} }
 set F [::tst::tm::text $good $kitlib]
@@ -195,11 +196,11 @@ set F [::tst::tm::sim $good [file join $run sgood] $pairs]
 verdict [expr {![llength $F]}] "the folder as written passes the simulation check ([join $F {; }])"
 
 set cases [list \
-    swapped [sectext sf_ll [::tst::ng::section sf_ll hh]] "R/C half from hh" \
-    mos [sectext sf_ll [::tst::ng::section fs_ll]] "MOS half from fs" \
+    swapped [sectext sf_ll [::tst::ng::section sf_ll hh] "its R/C half from hh"] "R/C half from hh" \
+    mos [sectext sf_ll [::tst::ng::section fs_ll] "its MOS half from fs"] "MOS half from fs" \
     missing "" "file missing" \
-    cut [string map {".endl sf_ll" ""} [sectext sf_ll [::tst::ng::section sf_ll]]] ".endl cut" \
-    badinc [sectext sf_ll [lmap l [::tst::ng::section sf_ll] { string map {parameters_res_low.spice parameters_res_none.spice} $l }]] "an include of a file that is not there" \
+    cut [string map {".endl sf_ll" ""} [sectext sf_ll [::tst::ng::section sf_ll] "its .endl cut"]] ".endl cut" \
+    badinc [sectext sf_ll [lmap l [::tst::ng::section sf_ll] { string map {parameters_res_low.spice parameters_res_none.spice} $l }] "an include of a file that is not there"] "an include of a file that is not there" \
 ]
 foreach {name text what} $cases {
     set d [plant $name $text]

@@ -314,7 +314,7 @@ if {[dict get $o -selftest]} {
     set empty [file join $d unmet_empty.tcl]
     spit $empty "# deliberate test list (tests/test_pkg.tcl)\nnamespace eval ::tst::unmet \{ variable entries {} \}\n"
     set lo [dict get [::tst::spec::row swing] min]
-    # the ci form's second and third conditions, as the judge prints them
+    # the ci form's conditions as the judge prints them ("corner temp vdd")
     lassign [lmap c [::tst::spec::conditions ci] { join $c " " }] ci0 ci1 ci2
     runjudge good_ci [results_of 1 ci] tst_tx_s4_l1 ci PASS $empty [list "BOUNCE tst_tx_s4_l1 $ci0: vdie_pp 21.00 mV vdd_pp 11.00 mV vss_pp 10.00 mV" "BOUNCE tst_tx_s4_l1 $ci2"]
     runjudge good_l4 [results_of 4 typ] tst_tx_s4_l4 typ PASS $empty {{eye_h/lane3 .* PASS}}

@@ -83,13 +83,13 @@ proc ::tst::ng::modeldir {} { file join $::tst::ng::root [modelrel] }
 # Write (or leave as it is, when the same) every corner's section file under dir (default
 # modeldir); returns dir. A missing kit is an error before anything is written. Files are
 # written whole (a temporary file renamed): benches running side by side call this at once.
-proc ::tst::ng::modellib {{dir ""} {names ""}} {
+proc ::tst::ng::modellib {{dir ""}} {
     kitlib
     if {$dir eq ""} { set dir [modeldir] }
-    if {$names eq ""} { set names [::tst::spec::corners] }
     file mkdir $dir
-    foreach n $names {
-        set txt "* model section $n: [expr {[dict exists [kitsections] $n] ? "the kit's section" : "MOS [lindex [::tst::spec::pair_parts $n] 0] x R/C [lindex [::tst::spec::pair_parts $n] 1], composed"}] from [kitlib] by compiler/lib/ngspice.tcl\n.lib $n\n[join [section $n] \n]\n.endl $n\n"
+    foreach n [::tst::spec::corners] {
+        if {[dict exists [kitsections] $n]} { set what "the kit's section" } else { set what "MOS [join [::tst::spec::pair_parts $n] { x R/C }], composed" }
+        set txt "* model section $n: $what from [kitlib] by compiler/lib/ngspice.tcl\n.lib $n\n[join [section $n] \n]\n.endl $n\n"
         set f [file join $dir $n.lib.spice]
         if {[file exists $f]} { set fh [open $f]; set old [read $fh]; close $fh; if {$old eq $txt} continue }
         set tmp $f.[pid].tmp

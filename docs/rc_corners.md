@@ -60,7 +60,8 @@ Every MOS corner but tt with every R/C corner (16 pairs) at the four temperature
 (-40 / 125 C x 1.71 / 1.89 V): 64 points, transient and loop-gain benches, schematic of
 tst_tx_s4_l1 (split transient bench, 381 bits). Run 2026-12-20 on main 3276c1b's work tree, 8 jobs
 on the 8-core machine: 128 runs, 1283 s wall. Per pair, the extreme of each row and its
-temperature / supply:
+temperature / supply (read off build/results/schematic/tst_tx_s4_l1_search.tcl by a one-off script;
+each column's extreme over all pairs is the min or max tests/check_spec.tcl prints for the row):
 
 | corner | least swing (mV) | greatest swing, larger state (mV) | largest supply per lane (mA) | largest dynamic CM (mV) | slowest rise / fall (ps) | VOCM low / high (mV) | least PM (deg) |
 |---|---|---|---|---|---|---|---|
@@ -139,7 +140,8 @@ of tst_tx_s4_l1, run 2026-12-20 on the work tree of main 6a7c15f: 288 runs, 144 
 15,560 s CPU (108 s each, start-up + PRBS7 decks at 1 thread); 7280 s wall at the lowest priority
 beside the two R-C sign-off runs and a clean-clone make test on the 8-core machine. The table of
 every row: build/reports/scan.md (tests/check_spec.tcl -form long). Per corner, the extreme of each
-row and its temperature / supply:
+row and its temperature / supply (read off the results file by the same one-off script, its
+extremes over all corners those of the checker's table):
 
 | corner | least swing (mV) | greatest swing, larger state (mV) | largest supply per lane (mA) | largest dynamic CM (mV) | slowest rise / fall (ps) | VOCM low / high (mV) | least PM (deg) |
 |---|---|---|---|---|---|---|---|
