@@ -19,6 +19,7 @@ source [file join $root bench lib benches.tcl]
 source [file join $root bench lib dut.tcl]
 source [file join $root compiler tiler spice.tcl]
 source [file join $root bench lib stb.tcl]
+source [file join $root bench lib static.tcl]
 set o [dict create -dut tst_tx_s4_l1 -source rcx -results "" -tol 0.02 -tolstatic 0.01 -rundir "" -selftest 0]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "test_swing_hand: unknown option $k"; exit 2 }
@@ -63,61 +64,10 @@ if {$src eq "schematic"} {
 }
 set vdd [::tst::size::get vdd]
 
-# Node of lane 0's VB in the flattened netlist. Hierarchical netlist (schematic): the lane instance
-# of the top subckt, the net on its CMFB instance's VB pin. Flat R-C view (no tst_cmfb subckt): the
-# net joined to TXP0 and TXN0 by the CMFB's sense MIM capacitors, at the plate of the one to TXP0
-# (bench/lib/stb.tcl flat_find, the loop-gain bench's finder; a source on any node of the net
-# gives the same operating point: no DC current flows in VB).
-# every subckt of a netlist and the files it .includes (::tst::sp::parse, the tiler's reader)
-proc subckts {f} {
-    set fh [open $f]; set txt [read $fh]; close $fh
-    set s [dict create]
-    foreach sub [::tst::sp::parse $txt] { lassign $sub nm ports body; dict set s $nm [list [regexp -all -inline {\S+} $ports] $body] }
-    foreach l [split $txt \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)} [string trim $l] -> inc]} {
-            if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
-            set s [dict merge $s [subckts $inc]]
-        }
-    }
-    return $s
-}
-proc vbnode {net dut} {
-    set s [subckts $net]
-    if {![dict exists $s tst_cmfb]} {
-        foreach sub [::tst::sp::parse [::tst::sp::readinc $net]] {
-            lassign $sub nm ports body
-            if {$nm ne $dut} continue
-            set f [::tst::stb::flat_find $body [regexp -all -inline {\S+} $ports] 1]
-            return [string tolower "x1.[dict get $f lanes 0 y]"]
-        }
-        error "no subckt $dut in $net"
-    }
-    foreach l [lindex [dict get $s $dut] 1] {
-        if {![string match -nocase x* $l]} continue
-        set sub [lindex [regexp -all -inline {\S+} [lindex [split $l =] 0]] end]
-        if {![string match tst_lane_s* $sub]} continue
-        foreach j [lindex [dict get $s $sub] 1] {
-            if {![string match -nocase x* $j] || [lindex [regexp -all -inline {\S+} [lindex [split $j =] 0]] end] ne "tst_cmfb"} continue
-            set k [lsearch -exact [lindex [dict get $s tst_cmfb] 0] VB]
-            return [string tolower "x1.[lindex $l 0].[lindex [::tst::sp::nodes $j] $k]"]
-        }
-    }
-    error "no lane/CMFB VB net found in $net"
-}
-
 set rd [dict get $o -rundir]
 if {$rd eq ""} { set rd [file join $root build swing_hand $dut $src] }
 file delete -force $rd; file mkdir $rd
-set ports [::tst::bench::dut_ports $nl]
-set inst "X1 [lmap p $ports {::tst::bench::port_net $p}] $dut"
-set L [list "* static swing, $dut $src: D0 high, CMFB VB by an ideal loop (bench only)" \
-    [::tst::ng::libline tt] ".include $net" ".temp 27" ".option klu rshunt=[::tst::bench::rshunt]" \
-    "Vdd vdd 0 $vdd" "Vck ckcm 0 0"]
-for {set i 0} {$i < $nl} {incr i} { lappend L "Vd$i d$i 0 [expr {$i == 0 ? $vdd : 0}]" }
-lappend L $inst
-if {[catch {vbnode $net $dut} vb]} { bad $vb } else {
-    lappend L "Bvb $vb 0 V = 0.8 + 20*((v(txp0)+v(txn0))/2 - [expr {$vdd/2.0}])" \
-        ".control" "op" "let vod = v(txp0)-v(txn0)" "echo RESULT vod=\$&vod" ".endc" ".end"
+if {[catch {::tst::static::deck $dut $net tt 27 $vdd} L]} { bad $L } else {
     set fh [open [file join $rd static.sp] w]; puts $fh [join $L \n]; close $fh
     ::tst::ng::batch $rd static.sp static.log
     set fh [open [file join $rd static.log]]; set lg [read $fh]; close $fh
