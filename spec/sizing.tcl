@@ -33,7 +33,7 @@ set ::tst::sizing [dict create \
     est.gmid_src 5.51032 \
     est.i_div_slice 0.000278449 \
     est.ikeep_max 1.11337e-06 \
-    est.irep_x 0.000101476 \
+    est.irep_x 0.000405903 \
     est.n_headroom_max 10 \
     est.ota_iref 1.85296e-05 \
     est.ota_itail 0.000222355 \
@@ -51,8 +51,9 @@ set ::tst::sizing [dict create \
     est.vx 1.09653 \
     i_lane 0.007 \
     i_slice 0.00175 \
-    irep 0.0001 \
-    k 17.5 \
+    irep 0.0004 \
+    irep2 0.0001 \
+    k 4.375 \
     keep.l 10 \
     keep.w 0.42 \
     no.nor_wn 1 \
@@ -79,8 +80,10 @@ set ::tst::sizing [dict create \
     pd.wp1 6 \
     pd.wp2 10 \
     pd.wp3 32 \
-    prep.nf 2 \
-    prep.w 7.38 \
+    prep.nf 8 \
+    prep.w 29.52 \
+    prep2.nf 2 \
+    prep2.w 7.38 \
     psrc.l 0.25 \
     psrc.nf 35 \
     psrc.w 129.15 \
@@ -88,6 +91,7 @@ set ::tst::sizing [dict create \
     res.l 1.4 \
     res.model res_high_po_1p41 \
     res.r_unit 600.322 \
+    res.ref_par 4 \
     res.ref_ser 18 \
     res.term_par 12 \
     res.vx_bot 3 \

@@ -46,6 +46,18 @@ proc ::tst::cells::rchain {p a b sub n model l} {
     }
 }
 
+# Series-parallel array of unit res_high_po between a and b: par strings of ser units each.
+# Instances numbered p0..p<ser*par-1> string by string (one name pattern for every unit).
+proc ::tst::cells::rarray {p a b sub ser par model l} {
+    for {set j 0} {$j < $par} {incr j} {
+        for {set i 0} {$i < $ser} {incr i} {
+            set from [expr {$i == 0 ? $a : "${p}_${j}_$i"}]
+            set to [expr {$i == $ser-1 ? $b : "${p}_${j}_[expr {$i+1}]"}]
+            ::tst::sch::rhp ${p}[expr {$j*$ser + $i}] $from $to $sub $model $l
+        }
+    }
+}
+
 # --- unit slice ---------------------------------------------------------------
 # Two alternating PMOS sources, each gate on a Ctop/Cbottom divider whose Cbottom
 # node is tied to VPON by an NMOS switch while that source is on; tail share; VPON decap.
@@ -111,11 +123,12 @@ proc ::tst::cells::bias {} {
     ::tst::sch::nfet M2 VPON VX TL VSS [S ota.win] [S ota.lin] [S ota.nfin]
     ::tst::sch::pfet M3 M1D M1D VDD VDD [S ota.wld] [S ota.lld]
     ::tst::sch::pfet M4 VPON M1D VDD VDD [S ota.wld] [S ota.lld]
-    # replica of the slice PMOS (nf_rep fingers of the same finger) into Rref
+    # replica of the slice PMOS (prep.nf fingers of the same finger) into Rref (res.ref_par
+    # strings of res.ref_ser units)
     ::tst::sch::pfet MR X VPON VDD VDD {*}[fingers [S prep.w] [S psrc.l] [S prep.nf]]
-    rchain RR X VSS VSS [S res.ref_ser] [S res.model] [S res.l]
-    # second replica into the tail replica diode -> VBREF
-    ::tst::sch::pfet MR2 VBREF VPON VDD VDD {*}[fingers [S prep.w] [S psrc.l] [S prep.nf]]
+    rarray RR X VSS VSS [S res.ref_ser] [S res.ref_par] [S res.model] [S res.l]
+    # second replica (prep2.nf fingers) into the tail replica diode -> VBREF
+    ::tst::sch::pfet MR2 VBREF VPON VDD VDD {*}[fingers [S prep2.w] [S psrc.l] [S prep2.nf]]
     ::tst::sch::nfet MTR VBREF VBREF VSS VSS {*}[fingers [S trep.w] [S tail.l] [S trep.nf]]
     ::tst::sch::mim CBR VBREF VSS [S bias.cbref]
     ::tst::sch::pfet MDEC VDD VPON VDD VDD [S dec.w] [S dec.l] 1 [S dec.m]

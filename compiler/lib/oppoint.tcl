@@ -17,7 +17,7 @@ namespace eval ::tst::op {
         slices_ref 4
         vds_tail_min 0.25
         lp 0.25  ln 0.25
-        nf_src 35  nf_rep 2
+        nf_src 35  nf_rep 8  nf_rep2 2
         vsg_on_tt 1.20
         vsg_off_max 0.60
         ctop_over_cg 2.5
@@ -38,6 +38,9 @@ namespace eval ::tst::op {
         r_src 0.60
         vod_dyn_allow 0.0105
     }
+    # nf_rep: the replica MR (into Rref) has 8 of the slice's fingers: its mismatch was 75 % of the
+    #   swing's variance with 2 (issue #26, bench/mc_groups.tcl); 4x the area halves it.
+    # nf_rep2: MR2 (into the tail replica MTR) keeps 2, so VBREF and the tail are unchanged.
     # r_src: the slice's metal from the VDD rail to the current-source PMOS source strips (the
     #   replica's source sits on the bias cell's rail), measured on the R-C view of tst_tx_s4_l1
     #   (tt 27 C, static, 1.75 mA): the metal side of the 35 source contacts 1.04 mV below VDD
@@ -94,14 +97,24 @@ proc ::tst::op::size {tab} {
     set r_unit [expr {$m_term * [p rload]}]
     set lu [format %.2f [expr {($r_unit - $a) / $b}]]
     set r_unit_act [expr {$a + $b*$lu}]
-    # reference: Irep through S series units must equal Vx ~ Vhigh (replica drain = on-side drain)
-    set irep [p iref]
-    set s_ref [expr {int(round($vhigh / ($irep * $r_unit_act)))}]
-    # current ratio slice/replica as finger ratio
-    set k [expr {$islice / $irep}]
+    # replica currents: MR2 carries the paper's reference current into the tail replica, MR
+    # nf_rep/nf_rep2 times it (same finger, same gate); each current ratio slice/replica as finger ratio
     set nf_src [c nf_src]
     set nf_rep [c nf_rep]
-    if {abs($k - double($nf_src)/$nf_rep) > 1e-6} { error "finger ratio $nf_src/$nf_rep does not give k=$k" }
+    set nf_rep2 [c nf_rep2]
+    set irep2 [p iref]
+    set irep [expr {$irep2 * double($nf_rep) / $nf_rep2}]
+    set k [expr {$islice / $irep}]
+    foreach {nf i} [list $nf_rep $irep $nf_rep2 $irep2] {
+        set kk [expr {$islice / $i}]
+        if {abs($kk - double($nf_src)/$nf) > 1e-6} { error "finger ratio $nf_src/$nf does not give k=$kk" }
+    }
+    # reference Rref: p_ref parallel strings of s_ref units, each string carrying irep2 (the current
+    # of the one string of before, so the same series count puts VX ~ Vhigh across it: replica drain
+    # = on-side drain); the array's area grows with MR's, its mismatch falls as MR's does
+    if {$nf_rep % $nf_rep2} { error "nf_rep $nf_rep is not a multiple of nf_rep2 $nf_rep2: no whole number of Rref strings" }
+    set p_ref [expr {$nf_rep / $nf_rep2}]
+    set s_ref [expr {int(round($vhigh / ($irep / $p_ref * $r_unit_act)))}]
     # PMOS source width from Id/um at the chosen on Vsg, tt 27 C
     set idp [::tst::char::id_at $tab tt 27 p [expr {$vdd - [c vsg_on_tt]}]]
     set w_src [expr {$islice / $idp}]
@@ -135,12 +148,13 @@ proc ::tst::op::size {tab} {
     set f_tog [expr {[c data_rate] * [c transition_density]}]
     set i_div_slice [expr {2 * $ceff * $vdd * $f_tog / 2.0}]
     set sz [dict create \
-        vdd $vdd vod_target $vod vcm_target $vcm i_lane $i_lane i_slice $islice irep $irep k $k \
+        vdd $vdd vod_target $vod vcm_target $vcm i_lane $i_lane i_slice $islice irep $irep irep2 $irep2 k $k \
         slices_ref [c slices_ref] \
         res.model res_high_po_1p41 res.w [c res_fixed_w] res.l $lu res.r_unit $r_unit_act \
-        res.term_par $m_term res.ref_ser $s_ref res.vx_top [c vx_units_top] res.vx_bot [c vx_units_bot] \
+        res.term_par $m_term res.ref_ser $s_ref res.ref_par $p_ref res.vx_top [c vx_units_top] res.vx_bot [c vx_units_bot] \
         psrc.l [c lp] psrc.wf $wf_src psrc.nf $nf_src psrc.w $w_src prep.nf $nf_rep prep.w [expr {$wf_src*$nf_rep}] \
-        tail.l [c ln] tail.wf $wn_f tail.nf $nf_src tail.w $w_tail trep.nf $nf_rep trep.w [expr {$wn_f*$nf_rep}] \
+        prep2.nf $nf_rep2 prep2.w [expr {$wf_src*$nf_rep2}] \
+        tail.l [c ln] tail.wf $wn_f tail.nf $nf_src tail.w $w_tail trep.nf $nf_rep2 trep.w [expr {$wn_f*$nf_rep2}] \
         ctop.side $side cbot.side $side \
         est.cg $cg est.ct $ct est.dv $dv est.von_tt $von_tt est.voff_tt $voff est.vgs_tail_tt $vgs_tail \
         est.i_div_slice $i_div_slice \
@@ -162,6 +176,9 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  gate step with Cg=%5.3f pF         %10.3f V" [expr {[dict get $sz est.cg]*1e12}] [dict get $sz est.dv]]
     lappend L [format "  on level (tt 27C) / off level      %6.3f / %5.3f V  %10.3f V off" [dict get $sz est.von_tt] [dict get $sz est.voff_tt] [p voff]]
     lappend L [format "  reference mirror ratio per lane    %10.1f     %10.1f" [expr {[dict get $sz i_lane]/[dict get $sz irep]}] [dict get $rel mirror_ratio]]
+    lappend L [format "  replica MR %d fingers, %.0f uA into Rref (%d x %d units of %.0f ohm, %.0f ohm); MR2 %d fingers, %.0f uA into the tail replica" \
+        [dict get $sz prep.nf] [expr {[dict get $sz irep]*1e6}] [dict get $sz res.ref_ser] [dict get $sz res.ref_par] [dict get $sz res.r_unit] \
+        [expr {[dict get $sz res.r_unit]*[dict get $sz res.ref_ser]/[dict get $sz res.ref_par]}] [dict get $sz prep2.nf] [expr {[dict get $sz irep2]*1e6}]]
     lappend L [format "  core power (I*VDD)                 %10.2f mW %10.2f mW" [expr {[dict get $sz i_lane]*[dict get $sz vdd]*1e3}] [expr {[dict get $rel p_core]*1e3}]]
     lappend L [format "  divider supply current per slice   %10.3f mA (both sides, PRBS density 0.5)" [expr {[dict get $sz est.i_div_slice]*1e3}]]
     lappend L [format "  SC-CMFB C1/C3 sides %.2f/%.2f um (paper 75 fF/1.5 pF): tail gate Cp %.3f pF, error left per 100 ns %.3f, %.1f periods to the settling band" \
@@ -295,9 +312,9 @@ proc ::tst::op::bias_ota {tab sz} {
 }
 
 # Swing at tt 27 C, VDD nominal, by hand, and the VX trim that centres it on the target.
-# The replica loop sets Irep = VX/Rref (Rref = ref_ser units) and each slice carries k Irep,
-# so into the term_par-unit termination (R_unit cancels):
-#   VOD = N k VDD x / (ref_ser term_par) * f_cms * f_src * f_vds
+# The replica loop sets Irep = VX/Rref (Rref = ref_ser/ref_par units: ref_par strings of ref_ser)
+# and each slice carries k Irep, so into the term_par-unit termination (R_unit cancels):
+#   VOD = N k VDD x ref_par / (ref_ser term_par) * f_cms * f_src * f_vds
 #   x      = VX/VDD = nb Rb / (nt Rt + nb Rb), nb = vx_bot units of rdiv_l, nt = vx_top of rdiv_lt
 #   f_cms  = 1 / (1 + Rload / Rs): the CM sense resistors RSP + RSN (Rs each) across the outputs
 #   f_src  = exp(-gm/Id * I_slice * r_src): the slice's source path (metal from the VDD rail to
@@ -314,7 +331,8 @@ proc ::tst::op::swing_trim {tab sz} {
     set vdd [dict get $sz vdd]
     set nt [dict get $sz res.vx_top]; set nb [dict get $sz res.vx_bot]
     set n [dict get $sz slices_ref]; set k [dict get $sz k]
-    set sref [dict get $sz res.ref_ser]; set mterm [dict get $sz res.term_par]
+    # sref: Rref in units (ref_ser in series, ref_par strings in parallel)
+    set sref [expr {double([dict get $sz res.ref_ser]) / [dict get $sz res.ref_par]}]; set mterm [dict get $sz res.term_par]
     set islice [dict get $sz i_slice]
     set von [dict get $sz est.von_tt]
     set ida [::tst::char::id_at $tab tt 27 p [expr {$von - 0.025}]]

@@ -57,6 +57,12 @@ proc ::tst::size::load {} {
     return $::tst::sizing
 }
 
+# DC supply current (A) of the shared bias row: the two replica branches (Rref, tail replica), the
+# bias OTA (tail + reference) and the VDD/2 divider; the tiler's straps and the rail report carry it.
+proc ::tst::size::ibias {} {
+    expr {[get irep] + [get irep2] + [get est.ota_itail] + [get est.ota_iref] + [get est.vcm_idd]}
+}
+
 proc ::tst::size::get {k} {
     if {![info exists ::tst::sizing]} { load }
     if {![dict exists $::tst::sizing $k]} { error "sizing has no key '$k'" }

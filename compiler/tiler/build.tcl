@@ -287,7 +287,7 @@ proc datasheet {railtxt gds} {
     append t "| slice current | [format %.3f [expr {$is*1e3}]] mA |\n"
     append t "| lane current N x I_slice | [format %.2f [expr {$n*$is*1e3}]] mA |\n"
     append t "| ideal swing into 2 x 50 ohm (N x I_slice x 50 ohm) | [format %.0f [expr {$n*$is*50*1e3}]] mV |\n"
-    foreach k {est.von_tt est.voff_tt est.vx est.vtp_tt est.n_headroom_max res.r_unit irep} {
+    foreach k {est.von_tt est.voff_tt est.vx est.vtp_tt est.n_headroom_max res.r_unit irep irep2} {
         append t "| $k | [::tst::size::get $k] |\n"
     }
     if {$n > [::tst::size::get est.n_headroom_max]} { append t "\nNote: N = $n is above the headroom limit est.n_headroom_max; the swing saturates.\n" }
@@ -314,7 +314,7 @@ proc portlist {{c ""}} {
 # is flagged in its row ("<- BELOW").
 #   rails/straps: each row's VDD and VSS rails (leaf metal1 + metal2 || tiler metal4) fed from
 #     both strap columns; loads I_slice at each slice centre (DC: VDD -> source -> TXP/TXN ->
-#     termination -> CT -> tail -> VSS, so both rails carry it), the shared row's bias 3*irep.
+#     termination -> CT -> tail -> VSS, so both rails carry it), the shared row's ::tst::size::ibias.
 #     With equal end potentials the left end supplies sum I_j (1 - x_j/len). Straps (metal3)
 #     carry the rows above them; rail-strap (via2) and metal4-strap (via3) junctions; per-slice
 #     drops onto the metal4 rails.
@@ -453,8 +453,7 @@ proc rails {geom lim} {
     set C $::tst::contract
     set is [expr {[::tst::size::get i_slice]*1e3}]
     # shared row: the two replica branches, the bias OTA (tail + reference) and the VDD/2 divider
-    set ib [expr {(2*[::tst::size::get irep] + [::tst::size::get est.ota_itail] + [::tst::size::get est.ota_iref] \
-        + [::tst::size::get est.vcm_idd])*1e3}]
+    set ib [expr {[::tst::size::ibias]*1e3}]
     foreach k {met1 met2 met3 met4 met5 mcon via via2 via3 via4} { set J($k) [dict get $lim $k] }
     foreach k {met1 met2 met3 met4 met5} { set RS($k) [dict get $lim rsq.$k] }
     foreach k {via via2 via3 via4} { set RC($k) [dict get $lim rcut.$k] }

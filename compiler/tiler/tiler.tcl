@@ -335,7 +335,7 @@ select top cell; erase *
 
 # currents (A) -> strap widths (um); the rail report is computed by build.tcl from the same
 # rule (straps carry half of the total from each side); metal3 limit passed in by build.tcl
-set itot [expr {$L * $N * [::tst::size::get i_slice] + 3 * [::tst::size::get irep]}]
+set itot [expr {$L * $N * [::tst::size::get i_slice] + [::tst::size::ibias]}]
 set j3 $::tile(j_met3)   ;# mA/um
 set wstrap [expr {max(2.0, ceil(($itot*1e3/2.0) * $::tile(margin) / $j3 / 0.46) * 0.46)}]
 # each rail-strap junction (via2 array, rail height x strap width) takes at most ~0.6 of a
