@@ -1,17 +1,18 @@
 # tst_bias: shared bias cell (VDD VSS VPON VBREF).
 # Floorplan, bottom to top (everything generated from the sizing, nothing retyped):
 #   * resistor zone in one p-tap ring (bodies on VSS; the ring's bottom bar lies in the VSS rail):
-#     the res.ref_ser-unit Rref chain (res.model) in one row, serpentine-joined; above it the
+#     the Rref array (res.model): two rows of res.ref_par/2 strings of res.ref_ser units,
+#     serpentine-joined, X at the rows' centre and VSS at their ends; above it the
 #     VX divider (two res_high_po_0p35 gencells: vx_top units of bias.rdiv_lt from VDD to VX,
 #     vx_bot units of bias.rdiv_l from VX to VSS) and the OTA bias resistor RB (bias.rb_l),
 #     all turned horizontal so any length fits the row height.
 #   * NMOS row (MB MT | M1 M2 M2 M1 common centroid | MTR), sources onto the ring's top bar.
 #   * PMOS row in one n-well with an n-tap bar strapped to VDD (M3 M4 | replica block | MDEC).
-#   * the replicas MR and MR2 are one flat block (sfet) of the slice's current-source finger
-#     (finger snap(psrc.w/psrc.nf), L psrc.l), 2 x prep.nf fingers, every VDD strip shared by
-#     one MR and one MR2 finger as the slice's source strips are shared, MR on the end fingers
-#     (X VDD VBREF VDD X for prep.nf = 2): the same source-strip contact R as a slice finger,
-#     and the R-C extraction sees it (a gencell's contacts it does not).
+#   * the replicas MR (prep.nf) and MR2 (prep2.nf) are flat blocks (sfet) of the slice's
+#     current-source finger (finger snap(psrc.w/psrc.nf), L psrc.l) in one row, MR's halves
+#     around MR2, every block from drain strip to drain strip so every VDD strip is shared by two
+#     fingers as the slice's source strips are: the same source-strip contact R as a slice
+#     finger, and the R-C extraction sees it (a gencell's contacts it does not).
 #   * every other FET is drawn as nf=1 units of the same orientation (netgen adds parallel
 #     units; nf is not an LVS property): S left column, D right column, gate contact on the
 #     side facing the middle channel. Metal1 stubs drop to metal2 tracks in three channels
@@ -103,7 +104,13 @@ namespace eval ::tst::lay {
     # the width follows from the drawing: FIXED_BBOX is set again at the end
     begin tst_bias [expr {100 * $gx}]
     set rmod [S res.model]
-    set nref [S res.ref_ser]
+    set nref [S res.ref_ser]; set npar [S res.ref_par]
+    # Rref: two rows (A below, B above), each spr strings of nref units; a row's string ends lie
+    # on the heads facing the other row, so X and VSS join across the gap between the rows
+    set spr [expr {$npar / 2}]
+    if {$npar % 2 || $spr < 1 || $spr > 2 || $nref % 2} {
+        error "tst_bias: res.ref_ser $nref x res.ref_par $npar: the Rref array is drawn as two rows of one or two strings of an even number of units (string ends on the rows' facing heads)"
+    }
     set ntop [S res.vx_top]; set nbot [S res.vx_bot]; set ndiv [expr {$ntop + $nbot}]
 
     # ---------------- resistor zone (drawn first at x0; the cell width follows) ----------------
@@ -111,8 +118,11 @@ namespace eval ::tst::lay {
     set rw [C rail w]
     set ry1 [expr {[C rail VSS] + $rw/2.0}]
     set y 3.0
-    set dr [place $rmod xrr $x0 $y [list l [S res.l] nx $nref guard 0]]
-    set rr [dict get $dr r]
+    set dr [place $rmod xrra $x0 $y [list l [S res.l] nx [expr {$spr * $nref}] guard 0]]
+    set rra [dict get $dr r]
+    lassign [dict get $dr bbox] - - rrx2 rry2
+    set dr [place $rmod xrrb $x0 [expr {$rry2 + 1.2}] [list l [S res.l] nx [expr {$spr * $nref}] guard 0]]
+    set rrb [dict get $dr r]
     lassign [dict get $dr bbox] - - rrx2 rry2
     set y [expr {$rry2 + 1.2}]
     # two gencells: the vx_top units of bias.rdiv_lt (bottom, VDD end) and above them the
@@ -133,22 +143,43 @@ namespace eval ::tst::lay {
     set rx2 [expr {max($rrx2, $dvx2, $rbx2) + 1.0}]
     set ry2 [expr {$rby2 + 1.0}]
 
-    # Rref chain: RR0 is the rightmost unit (top head = X); units k, k+1 joined at the bottom
-    # when k is even, at the top when odd; the last unit's free head goes to the ring (VSS)
-    set rrs [lreverse $rr]
-    for {set k 0} {$k < $nref - 1} {incr k} {
-        set side [expr {$k % 2 ? 1 : 0}]
-        set a [lindex $rrs $k $side]; set b [lindex $rrs [expr {$k+1}] $side]
-        lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
-        set yy [expr {$side ? $ay2 - 0.5 : $ay1}]
-        rect metal1 [expr {min($ax1,$bx1)}] $yy [expr {max($ax2,$bx2)}] [expr {$yy + 0.5}]
+    # Rref array: string s of a row holds units s*nref .. (s+1)*nref-1 (left to right); string 0
+    # runs from X at its right end, string 1 (mirrored) from X at its left end, so X sits at the
+    # row's centre (or right end) and VSS at the row's ends. Along a string, units m and m+1 join
+    # on the heads away from the other row when m is even, on the facing heads when odd: both
+    # free heads (X, VSS) face the other row (side 1 = top in row A, 0 = bottom in row B)
+    set xu {}; set vu {}
+    for {set s 0} {$s < $spr} {incr s} {
+        set us {}; for {set i 0} {$i < $nref} {incr i} { lappend us [expr {$s * $nref + $i}] }
+        if {$s % 2 == 0} { set us [lreverse $us] }
+        lappend xu [lindex $us 0]; lappend vu [lindex $us end]
+        foreach row [list $rra $rrb] face {1 0} {
+            for {set m 0} {$m < $nref - 1} {incr m} {
+                set side [expr {$m % 2 ? $face : 1 - $face}]
+                set a [lindex $row [lindex $us $m] $side]; set b [lindex $row [lindex $us [expr {$m+1}]] $side]
+                lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+                set yy [expr {$side ? $ay2 - 0.5 : $ay1}]
+                rect metal1 [expr {min($ax1,$bx1)}] $yy [expr {max($ax2,$bx2)}] [expr {$yy + 0.5}]
+            }
+        }
     }
-    set lastside [expr {($nref - 2) % 2 ? 0 : 1}]
-    if {$nref == 1} { set lastside 0 }
-    set vh [lindex $rrs end $lastside]
-    lassign $vh hx1 hy1 hx2 hy2
-    rect metal1 $rx1 [expr {($hy1+$hy2)/2.0 - 0.25}] $hx2 [expr {($hy1+$hy2)/2.0 + 0.25}]
-    set xhead [lindex $rrs 0 1]
+    # a free head of row A, the facing one of row B and the gap between them: one metal1 strap
+    proc jstrap {rra rrb units} {
+        set x1 1e9; set x2 -1e9
+        foreach u $units { foreach h [list [lindex $rra $u 1] [lindex $rrb $u 0]] {
+            set x1 [expr {min($x1, [lindex $h 0])}]; set x2 [expr {max($x2, [lindex $h 2])}] } }
+        set r [list $x1 [lindex $rra [lindex $units 0] 1 1] $x2 [lindex $rrb [lindex $units 0] 0 3]]
+        rect metal1 {*}$r
+        return $r
+    }
+    set xhead [jstrap $rra $rrb [lsort -integer $xu]]
+    set ygap [lindex [mid $xhead] 1]
+    foreach u $vu {
+        lassign [jstrap $rra $rrb [list $u]] hx1 - hx2
+        # VSS: on to the ring's left or right bar (drawn below) at the gap's centre
+        if {$u == 0} { set vssl [list $rx1 $hx2] } else { set vssr $hx1 }
+    }
+    rect metal1 [lindex $vssl 0] [expr {$ygap - 0.25}] [lindex $vssl 1] [expr {$ygap + 0.25}]
 
     # divider: unit 0 (bottom) left head = VDD; units k, k+1 joined at the right when k even.
     # Across the two gencells (k = vx_top-1: the VX node) the heads may end at different x
@@ -208,6 +239,7 @@ namespace eval ::tst::lay {
     if {$vsside} { rect metal1 $hx1 [expr {$hc-0.125}] $rx2 [expr {$hc+0.125}]
     } else { rect metal1 $rx1 [expr {$hc-0.125}] $hx2 [expr {$hc+0.125}] }
     ptap_ring $rx1 $ry1 $rx2 $ry2
+    if {[info exists vssr]} { rect metal1 $vssr [expr {$ygap - 0.25}] $rx2 [expr {$ygap + 0.25}] }
     foreach x [list $rx1 $rx2] { vwire metal1 [C rail VSS] $ry1 $x 0.40 }
     # middle channel: NMOS gate nets low, PMOS gate nets high
     set cmid {X VX NB VBREF M1D VPON}
@@ -215,33 +247,39 @@ namespace eval ::tst::lay {
     set i 0; foreach n $cmid { dict set trk mid,$n [expr {$t0 + $i*$pitch}]; incr i }
     set yp [expr {$t0 + ($i-1)*$pitch + 0.6}]
     lassign [fetrow $x0 $yp $porder $devs bot 0.6] pterms px2 pytop
-    # replicas MR, MR2: one flat block of the slice's current-source finger (sfet, as in
-    # slice_common.tcl: finger snap(psrc.w/psrc.nf), L psrc.l), 2 x prep.nf fingers, gate bar
-    # below (middle channel side) with one contact on its left end. Strips alternate drain /
-    # VDD; every VDD strip is shared by one MR and one MR2 finger (as the slice's source
-    # strips are shared by two fingers) and MR has the two end fingers (common centroid):
-    # X VDD VBREF VDD X for prep.nf = 2, X VDD VBREF VDD X VDD VBREF VDD X for 4, ...
-    set nrep [S prep.nf]
-    if {$nrep < 2 || $nrep % 2} {
-        error "tst_bias: prep.nf = $nrep: the flat replica needs prep.nf even (MR on both end fingers and every VDD strip shared by one MR and one MR2 finger is only possible then)"
+    # replicas MR, MR2: the slice's current-source finger (sfet, as in slice_common.tcl: finger
+    # snap(psrc.w/psrc.nf), L psrc.l) in one row of three blocks, MR's halves around MR2
+    # (common centroid): X VDD X .. X | VBREF VDD .. VBREF | X VDD X .. X, each block starting and
+    # ending on a drain strip, so every VDD strip is shared by two fingers of one device, as the
+    # slice's source strips are, and carries the slice's strip current through the same contacts.
+    # Gate bar below (middle channel side), one contact on each block's left end.
+    set nrep [S prep.nf]; set nrep2 [S prep2.nf]
+    if {$nrep % 4 || $nrep2 < 2 || $nrep2 % 2} {
+        error "tst_bias: prep.nf = $nrep, prep2.nf = $nrep2: the replica row needs prep.nf a multiple of 4 and prep2.nf even (blocks of an even finger count start and end on a drain strip)"
     }
     set rfw [snap [expr {[S psrc.w] / [S psrc.nf]}]]
-    if {abs([S prep.w] / $nrep - $rfw) > 1e-6} {
-        error "tst_bias: replica finger prep.w/prep.nf = [expr {[S prep.w] / $nrep}] is not the slice's finger $rfw"
+    foreach {kw kn} {prep.w prep.nf prep2.w prep2.nf} {
+        if {abs([S $kw] / [S $kn] - $rfw) > 1e-6} {
+            error "tst_bias: replica finger $kw/$kn = [expr {[S $kw] / [S $kn]}] is not the slice's finger $rfw"
+        }
     }
     set rl [S psrc.l]
-    set rxa [expr {$px2 + 1.0 + 0.52}]
+    set xb0 [expr {$px2 + 1.0 + 0.52}]
     set ryd [expr {$yp + 0.5}]
-    set RP [sfet p $rxa $ryd $rfw $rl [expr {2 * $nrep}] b l]
-    set k 0
-    foreach xs [dict get $RP sx] {
-        if {$k % 2} { set net VDD
-        } else { set net [expr {($k / 2) % 2 == 0 ? "X" : "VBREF"}] }
-        lappend pterms [list $net [list [expr {$xs-0.115}] $ryd [expr {$xs+0.115}] [expr {$ryd+$rfw}]] sd 0]
-        incr k
+    foreach {dn nfb} [list X [expr {$nrep / 2}] VBREF $nrep2 X [expr {$nrep / 2}]] {
+        # 1.52 um between blocks (as before the first): the next block's gate contact, 0.35 left
+        # of its diffusion, keeps its metal1 and poly clear of the previous block's last strip
+        set RP [sfet p $xb0 $ryd $rfw $rl $nfb b l]
+        set k 0
+        foreach xs [dict get $RP sx] {
+            set net [expr {$k % 2 ? "VDD" : $dn}]
+            lappend pterms [list $net [list [expr {$xs-0.115}] $ryd [expr {$xs+0.115}] [expr {$ryd+$rfw}]] sd 0]
+            incr k
+        }
+        set xc [dict get $RP xc]; set yc [dict get $RP yc]
+        lappend pterms [list VPON [list [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]] g 0]
+        set xb0 [expr {[dict get $RP x2] + 1.0 + 0.52}]
     }
-    set xc [dict get $RP xc]; set yc [dict get $RP yc]
-    lappend pterms [list VPON [list [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]] g 0]
     set pytop [expr {max($pytop, $ryd + $rfw + 0.31)}]
     lassign [fetrow [expr {[dict get $RP x2] + 1.6}] $yp [lrepeat [cnt $devs MDEC] MDEC] $devs bot 0.6] dterms px2 dytop
     set pterms [concat $pterms $dterms]
