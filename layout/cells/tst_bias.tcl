@@ -316,16 +316,23 @@ namespace eval ::tst::lay {
 
     # ---------------- riser bank ----------------
     set bx [up [expr {max($rx2, $nx2, $px2) + 1.2}] $gx]
-    set risers {X VX NB M1D VPON VBREF}
+    # X carries the replica's current (top,X) into Rref; XS is X's sense riser: the OTA's input
+    # (mid,X) reaches Rref's head on its own line, so the current path's drop is not in VX
+    # (Kelvin; at 400 uA the shared path put 10 mV between the OTA's gate and Rref)
+    set risers {X XS VX NB M1D VPON VBREF}
     set rxs [dict create]
     set i 0; foreach n $risers { dict set rxs $n [expr {$bx + $i * 3 * $gx}]; incr i }
-    # resistor terminals -> metal2 lines to the bank
-    foreach {net h} [list X $xhead VX $vxhead NB $nbhead] {
+    proc riser_of {chn net} { expr {$chn eq "mid" && $net eq "X" ? "XS" : $net} }
+    # resistor terminals -> metal2 lines to the bank: X's current on a 1.0 um line (several via1
+    # cuts: one carries 0.29 mA), its sense line on row B's facing heads above it
+    set ysen [gsnap [expr {[lindex $xhead 3] - 0.6}] 0.01]
+    foreach {net h y w vw vh} [list X $xhead $ygap 1.0 1.0 0.8 XS $xhead $ysen 0.3 0.26 0.26 \
+            VX $vxhead "" 0.3 0.26 0.26 NB $nbhead "" 0.3 0.26 0.26] {
         lassign [mid $h] cx cy
-        set cx [gsnap $cx 0.01]; set cy [gsnap $cy 0.01]
-        via metal1 metal2 [expr {$cx-0.13}] [expr {$cy-0.13}] [expr {$cx+0.13}] [expr {$cy+0.13}]
+        set cx [gsnap $cx 0.01]; set cy [gsnap [expr {$y eq "" ? $cy : $y}] 0.01]
+        via metal1 metal2 [expr {$cx-$vw/2}] [expr {$cy-$vh/2}] [expr {$cx+$vw/2}] [expr {$cy+$vh/2}]
         set rxn [dict get $rxs $net]
-        hwire metal2 [expr {$cx-0.2}] [expr {$rxn+0.3}] $cy 0.3
+        hwire metal2 [expr {$cx-$vw/2-0.07}] [expr {$rxn+0.5}] $cy $w
         dict set ext res,$net [list $cy]
     }
     # X, the one internal net that flat devices (the replica block) share with subcells, is
@@ -342,7 +349,8 @@ namespace eval ::tst::lay {
         if {$chn eq "res"} continue
         set y [dict get $trk $chn,$net]
         lassign $xs a b
-        if {[dict exists $rxs $net]} { set b [expr {max($b, [dict get $rxs $net])}] }
+        set rn [riser_of $chn $net]
+        if {[dict exists $rxs $rn]} { set b [expr {max($b, [dict get $rxs $rn])}] }
         hwire metal2 [expr {$a-0.2}] [expr {$b+0.3}] $y 0.3
     }
     # risers: metal3 from the lowest to the highest point of the net
@@ -351,11 +359,14 @@ namespace eval ::tst::lay {
         set x [dict get $rxs $net]
         set ys {}
         dict for {k xs} $ext { lassign [split $k ,] chn n
-            if {$n ne $net} continue
+            if {[riser_of $chn $n] ne $net} continue
             lappend ys [expr {$chn eq "res" ? [lindex $xs 0] : [dict get $trk $chn,$n]}] }
-        foreach yv $ys { via metal2 metal3 [expr {$x-0.14}] [expr {$yv-0.14}] [expr {$x+0.14}] [expr {$yv+0.14}] }
+        # X: a 1.0 um riser, via2 rows 0.8 um wide (0.28 tall on the track: the channel's pitch)
+        set rw3 [expr {$net eq "X" ? 1.0 : 0.6}]
+        set vw2 [expr {$net eq "X" ? 0.4 : 0.14}]
+        foreach yv $ys { via metal2 metal3 [expr {$x-$vw2}] [expr {$yv-0.14}] [expr {$x+$vw2}] [expr {$yv+0.14}] }
         set ys [lsort -real $ys]
-        vwire metal3 [expr {[lindex $ys 0]-0.3}] [expr {[lindex $ys end]+0.3}] $x 0.6
+        vwire metal3 [expr {[lindex $ys 0]-0.3}] [expr {[lindex $ys end]+0.3}] $x $rw3
         dict set rspan $net [list [lindex $ys 0] [lindex $ys end]]
     }
     # resistor VDD heads: stacked vias and a metal3 riser up to the VDD rail (metal2)
