@@ -7,18 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 0 -10 160 90 {}
+B 4 0 -10 160 110 {}
 B 5 -22.5 7.5 -17.5 12.5 {name=VDD dir=inout pinnumber=1}
 L 4 -20 10 0 10 {}
 T {VDD} 5 4 0 0 0.2 0.2 {}
 B 5 -22.5 27.5 -17.5 32.5 {name=VSS dir=inout pinnumber=2}
 L 4 -20 30 0 30 {}
 T {VSS} 5 24 0 0 0.2 0.2 {}
-B 5 -22.5 47.5 -17.5 52.5 {name=VPON dir=out pinnumber=3}
+B 5 -22.5 47.5 -17.5 52.5 {name=VX dir=in pinnumber=3}
 L 4 -20 50 0 50 {}
-T {VPON} 5 44 0 0 0.2 0.2 {}
-B 5 -22.5 67.5 -17.5 72.5 {name=VBREF dir=out pinnumber=4}
+T {VX} 5 44 0 0 0.2 0.2 {}
+B 5 -22.5 67.5 -17.5 72.5 {name=VPON dir=out pinnumber=4}
 L 4 -20 70 0 70 {}
-T {VBREF} 5 64 0 0 0.2 0.2 {}
-T {@symname} 20 95 0 0 0.25 0.25 {}
+T {VPON} 5 64 0 0 0.2 0.2 {}
+B 5 -22.5 87.5 -17.5 92.5 {name=VBREF dir=out pinnumber=5}
+L 4 -20 90 0 90 {}
+T {VBREF} 5 84 0 0 0.2 0.2 {}
+T {@symname} 20 115 0 0 0.25 0.25 {}
 T {@name} 20 -25 0 0 0.25 0.25 {}

@@ -108,12 +108,9 @@ proc ::tst::cells::slice {{dummy 0}} {
     ::tst::sch::finish $::tst::cells::xdir
 }
 
-# --- bias: replica loop forcing VX (vx_bot units of rdiv_l under vx_top units of rdiv_lt) across Rref,
-# tail replica for VBREF
+# --- bias: replica loop forcing VX (from tst_bgr) across Rref, tail replica for VBREF
 proc ::tst::cells::bias {} {
-    ::tst::sch::begin tst_bias {{VDD inout} {VSS inout} {VPON out} {VBREF out}}
-    rchain RXT VDD VX VSS [S res.vx_top] res_high_po_0p35 [S bias.rdiv_lt]
-    rchain RXB VX VSS VSS [S res.vx_bot] res_high_po_0p35 [S bias.rdiv_l]
+    ::tst::sch::begin tst_bias {{VDD inout} {VSS inout} {VX in} {VPON out} {VBREF out}}
     # OTA bias current
     ::tst::sch::rhp RB VDD NB VSS res_high_po_0p35 [S bias.rb_l]
     ::tst::sch::nfet MB NB NB VSS VSS [S ota.wb] [S ota.lb]
@@ -132,6 +129,37 @@ proc ::tst::cells::bias {} {
     ::tst::sch::nfet MTR VBREF VBREF VSS VSS {*}[fingers [S trep.w] [S tail.l] [S trep.nf]]
     ::tst::sch::mim CBR VBREF VSS [S bias.cbref]
     ::tst::sch::pfet MDEC VDD VPON VDD VDD [S dec.w] [S dec.l] 1 [S dec.m]
+    ::tst::sch::finish $::tst::cells::xdir
+}
+
+# --- bandgap reference (voltage mode): the OTA holds A (Q1's emitter) and B (R1 over Q2, n x Q1)
+# equal, so I = dVbe/R1 in both R2 branches and VBG = Vbe1 + (R2/R1) dVbe, near zero TC; VX is
+# VBG divided by Rd1/Rd2 (the swing trim sets Rd1). The replica loop takes VX: the swing no longer
+# follows VDD (issue 26). Start-up: SU (a long PMOS against S3, whose gate is VBG) pulls the output
+# device's gate down while VBG is low.
+proc ::tst::cells::bgr {} {
+    ::tst::sch::begin tst_bgr {{VDD inout} {VSS inout} {VX out}}
+    set q [S bgr.q]; set lu [S bgr.ru_l]
+    ::tst::sch::pfet MP VBG G VDD VDD [S bgr.mp_w] [S bgr.mp_l] 1 [S bgr.mp_m]
+    rchain RA VBG A VSS [S bgr.r2_n] res_high_po_1p41 $lu
+    rchain RB VBG B VSS [S bgr.r2_n] res_high_po_1p41 $lu
+    ::tst::sch::pnp Q1 VSS VSS A $q 1
+    ::tst::sch::rhp R1 B E2 VSS res_high_po_1p41 [S bgr.r1_l]
+    ::tst::sch::pnp Q2 VSS VSS E2 $q [S bgr.n]
+    rchain RD1 VBG VX VSS [S bgr.rd1_n] res_high_po_1p41 [S bgr.rd1_l]
+    rchain RD2 VX VSS VSS [S bgr.rd2_n] res_high_po_1p41 $lu
+    # 5T OTA: B on the diode side (B moves more with VBG than A: the loop's sign), output G
+    ::tst::sch::nfet N1 O1 B T VSS [S bgr.in_w] [S bgr.in_l] 1 [S bgr.in_m]
+    ::tst::sch::nfet N2 G A T VSS [S bgr.in_w] [S bgr.in_l] 1 [S bgr.in_m]
+    ::tst::sch::pfet P1 O1 O1 VDD VDD [S bgr.ld_w] [S bgr.ld_l] 1 [S bgr.ld_m]
+    ::tst::sch::pfet P2 G O1 VDD VDD [S bgr.ld_w] [S bgr.ld_l] 1 [S bgr.ld_m]
+    ::tst::sch::rhp RBI VDD NB VSS res_high_po_0p35 [S bgr.rbi_l]
+    ::tst::sch::nfet NB NB NB VSS VSS [S bgr.tl_w] [S bgr.tl_l]
+    ::tst::sch::nfet NT T NB VSS VSS [S bgr.tl_w] [S bgr.tl_l]
+    ::tst::sch::mim CC G VBG [S bgr.cc]
+    ::tst::sch::pfet S2 SU VSS VDD VDD [S bgr.su_pw] [S bgr.su_pl]
+    ::tst::sch::nfet S3 SU VBG VSS VSS [S bgr.su_dw] [S bgr.su_dl]
+    ::tst::sch::nfet S1 G SU VSS VSS [S bgr.su_gw] [S bgr.su_gl]
     ::tst::sch::finish $::tst::cells::xdir
 }
 
@@ -233,7 +261,8 @@ proc ::tst::cells::lane {n} {
 proc ::tst::cells::top {n l} {
     set name tst_tx_s${n}_l$l
     ::tst::sch::begin $name [::tst::ports::dirs $l]
-    ::tst::sch::sub XB tst_bias {VDD VDD VSS VSS VPON VPON VBREF VBREF}
+    ::tst::sch::sub XG tst_bgr {VDD VDD VSS VSS VX VX}
+    ::tst::sch::sub XB tst_bias {VDD VDD VSS VSS VX VX VPON VPON VBREF VBREF}
     ::tst::sch::sub XR tst_vcmref {VDD VDD VSS VSS VCMREF VCMREF}
     ::tst::sch::sub XNO tst_nonov {VDD VDD VSS VSS CK CKCM PH1 PH1 PH1B PH1B PH2 PH2 PH2B PH2B}
     for {set i 0} {$i < $l} {incr i} {
@@ -244,14 +273,14 @@ proc ::tst::cells::top {n l} {
 }
 
 proc ::tst::cells::leaf_names {} {
-    return {tst_slice tst_slice_dummy tst_bias tst_vcmref tst_term tst_nonov tst_cmfb tst_predrv}
+    return {tst_slice tst_slice_dummy tst_bgr tst_bias tst_vcmref tst_term tst_nonov tst_cmfb tst_predrv}
 }
 
 # Generate leaf cells plus the lane/top for each "N L" pair given (default 4 1).
 proc ::tst::cells::generate_all {args} {
     if {[llength $args] == 0} { set args {4 1} }
     file mkdir $::tst::cells::xdir
-    slice 0; slice 1; bias; vcmref; term; nonov; cmfb; predrv
+    slice 0; slice 1; bgr; bias; vcmref; term; nonov; cmfb; predrv
     foreach {n l} $args {
         lane $n
         top $n $l

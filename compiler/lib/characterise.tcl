@@ -3,7 +3,9 @@
 # voltages (the PMOS also at a drain 50 mV higher: its output conductance),
 # res_high_po_1p41 and res_high_po_0p35 R(L), the PMOS gate capacitance per um^2, and the current
 # of the bias OTA's reference branch (res_high_po_0p35 into an NMOS diode, as drawn) and
-# the slice's gate keeper (PMOS, gate low) against its drain voltage.
+# the slice's gate keeper (PMOS, gate low) against its drain voltage, and the bandgap's PNP: the
+# base-emitter voltage of one device at the reference's branch current and at 1/n of it (n the
+# emitter ratio: n devices at the current have the second's density).
 source [file join [file dirname [info script]] ngspice.tcl]
 # the kit's MOS corners and the temperatures of the specification (spec/spec.tcl)
 namespace eval ::tst::char {
@@ -13,10 +15,11 @@ namespace eval ::tst::char {
 
 # Deck text for one corner; W=10 per device so currents are well above leakage.
 # ob: the OTA reference branch {rb_l L of the 0p35 resistor, wb lb of the diode} and the
-# keeper {kw kl}.
+# keeper {kw kl}; the bandgap's PNP {qmodel iq qn}.
 proc ::tst::char::deck {corner vdd lp ln vd_p vd_n ob} {
     dict with ob {}
     set vd_p2 [expr {$vd_p + 0.05}]
+    set iqn [expr {$iq / $qn}]
     set lib [::tst::ng::libline $corner]
     set vgp [list]; for {set v 0.00} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgp [format %.2f $v] }
     set vgn [list]; for {set v 0.60} {$v <= 1.201} {set v [expr {$v + 0.05}]} { lappend vgn [format %.2f $v] }
@@ -35,6 +38,10 @@ Vob vdd vob 0
 XRB vob nb 0 sky130_fd_pr__res_high_po_0p35 L=$rb_l mult=1 m=1
 XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=$wb L=$lb nf=1 m=1
 XMK dk 0 vdd vdd sky130_fd_pr__pfet_01v8 W=$kw L=$kl nf=1 m=1
+Iqa 0 qa $iq
+XQA 0 0 qa sky130_fd_pr__$qmodel m=1 mult=1
+Iqb 0 qb $iqn
+XQB 0 0 qb sky130_fd_pr__$qmodel m=1 mult=1
 Vdk dk 0 1.35
 Vdd vdd 0 $vdd
 Vdp dp 0 $vd_p
@@ -69,6 +76,9 @@ foreach t $::tst::char::temps
   let rc = -1/i(vr3)
   let rd = -1/i(vr4)
   echo "RESULT dev=r t=\$t r1=\$&ra r3=\$&rb rx20=\$&rc rx10=\$&rd"
+  let vqa = v(qa)
+  let vqb = v(qb)
+  echo "RESULT dev=q t=\$t vbe=\$&vqa vbe_n=\$&vqb"
   let iob = i(vob)
   echo "RESULT dev=ob t=\$t iref=\$&iob"
   foreach vk $vdk

@@ -24,7 +24,6 @@ namespace eval ::tst::op {
         wn_tail_finger 2.0
         res_unit_target 600
         res_fixed_w 1.41
-        vx_units_top 2  vx_units_bot 3
         data_rate 1e9
         transition_density 0.5
         cm_c1_side 8
@@ -34,10 +33,19 @@ namespace eval ::tst::op {
         vcm_tau_per_phase 0.2
         ota_unit {win 8 nfin 2 lin 0.5 wld 4 lld 0.5 wt 4 lt 1 wb 2 lb 1 rb_l 50}
         vpon_recover_budget 0.25
-        rdiv_l 20
+        bgr {q pnp_05v5_W3p40L3p40 n 8 iq 10e-6 ru_l 20 r2_n 10 rd2_n 20 rd1_n 2
+             mp_w 4 mp_l 1 mp_m 4 in_w 20 in_l 5 in_m 4 ld_w 8 ld_l 2 ld_m 2 tl_w 4 tl_l 2 rbi_l 50 cc 10
+             su_pw 0.42 su_pl 20 su_dw 2 su_dl 1 su_gw 1 su_gl 1}
         r_src 0.60
         vod_dyn_allow 0.0105
     }
+    # bgr (tst_bgr, the reference of VX): Q1 one pnp_05v5_W3p40L3p40 (the kit's larger fixed PNP),
+    #   Q2 n = 8 of them (a 3x3 array around Q1); R2 r2_n units of res_high_po_1p41 (ru_l), R1 set
+    #   for zero TC (bgr_size), ~iq per branch; the divider rd2_n units under rd1_n trimmed ones
+    #   (~12 uA). OTA: input pair 4 x 20/5 (400 um2 each: its offset, x(1+R2/R1) at VBG, was the
+    #   largest mismatch term with 4 x 10/4), loads 2 x 8/2 and a ~20 uA tail (load poles above the
+    #   loop's UGF: with 4 x 4/8 loads the start-up rang), CC 10 x 10 um Miller (6 x 6 oscillated).
+    #   Scratch runs of 2026-12-21, docs/bgr.md.
     # nf_rep: the replica MR (into Rref) has 8 of the slice's fingers: its mismatch was 75 % of the
     #   swing's variance with 2 (issue #26, bench/mc_groups.tcl); 4x the area halves it.
     # nf_rep2: MR2 (into the tail replica MTR) keeps 2, so VBREF and the tail are unchanged.
@@ -151,7 +159,7 @@ proc ::tst::op::size {tab} {
         vdd $vdd vod_target $vod vcm_target $vcm i_lane $i_lane i_slice $islice irep $irep irep2 $irep2 k $k \
         slices_ref [c slices_ref] \
         res.model res_high_po_1p41 res.w [c res_fixed_w] res.l $lu res.r_unit $r_unit_act \
-        res.term_par $m_term res.ref_ser $s_ref res.ref_par $p_ref res.vx_top [c vx_units_top] res.vx_bot [c vx_units_bot] \
+        res.term_par $m_term res.ref_ser $s_ref res.ref_par $p_ref \
         psrc.l [c lp] psrc.wf $wf_src psrc.nf $nf_src psrc.w $w_src prep.nf $nf_rep prep.w [expr {$wf_src*$nf_rep}] \
         prep2.nf $nf_rep2 prep2.w [expr {$wf_src*$nf_rep2}] \
         tail.l [c ln] tail.wf $wn_f tail.nf $nf_src tail.w $w_tail trep.nf $nf_rep2 trep.w [expr {$wn_f*$nf_rep2}] \
@@ -159,7 +167,7 @@ proc ::tst::op::size {tab} {
         est.cg $cg est.ct $ct est.dv $dv est.von_tt $von_tt est.voff_tt $voff est.vgs_tail_tt $vgs_tail \
         est.i_div_slice $i_div_slice \
     ]
-    set sz [dict merge $sz [cmfb $tab $sz] [bias_ota $tab $sz]]
+    set sz [dict merge $sz [cmfb $tab $sz] [bias_ota $tab $sz] [bgr_size $tab]]
     set sz [dict merge $sz [swing_trim $tab $sz]]
     set rep [report $rel $sz $von $dv_nocg]
     return [list $sz $rep $von]
@@ -190,8 +198,10 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  bias OTA: %d unit OTAs (tail %.0f uA, ref %.1f uA); %d slices: start-up kick %.1f pC, keepers %.0f uA, kick absorbed in %.0f ns" \
         [dict get $sz ota.k] [expr {[dict get $sz est.ota_itail]*1e6}] [expr {[dict get $sz est.ota_iref]*1e6}] [max_slices_total] \
         [expr {[dict get $sz est.vpon_q]*1e12}] [expr {[max_slices_total]*[dict get $sz est.ikeep_max]*1e6}] [expr {[dict get $sz est.vpon_trec]*1e9}]]
+    lappend L [format "  bandgap (tst_bgr): R2/R1 %.3f for zero TC (R1 %.2f um), %.1f uA per branch, VBG %.4f V, %.0f uA in all" \
+        [dict get $sz est.bgr_ratio] [dict get $sz bgr.r1_l] [expr {[dict get $sz est.bgr_iq]*1e6}] [dict get $sz est.bgr_vbg] [expr {[dict get $sz est.bgr_idd]*1e6}]]
     lappend L [format "  swing by hand (tt 27C): VX = %.4f V (divider %d x %.2f um over %d x %.2f um), gm/Id %.2f /V, gds/Id %.3f /V" \
-        [dict get $sz est.vx] [dict get $sz res.vx_top] [dict get $sz bias.rdiv_lt] [dict get $sz res.vx_bot] [dict get $sz bias.rdiv_l] \
+        [dict get $sz est.vx] [dict get $sz bgr.rd1_n] [dict get $sz bgr.rd1_l] [dict get $sz bgr.rd2_n] [dict get $sz bgr.ru_l] \
         [dict get $sz est.gmid_src] [dict get $sz est.gdsid_src]]
     lappend L [format "    CM sense load x%.4f, slice source path (%.2f ohm) x%.4f: static %.1f mV, bit centres %.1f mV (allowance %.1f %%); %.0f mV/V of VDD" \
         [dict get $sz est.f_cms] [c r_src] [dict get $sz est.f_src] [expr {[dict get $sz est.vod_static_tt]*1e3}] \
@@ -311,25 +321,73 @@ proc ::tst::op::bias_ota {tab sz} {
         est.vpon_trec [expr {$q / ($k * $iunit - $nmax * $ik)}]]
 }
 
+# res_high_po_1p41 R(L) = a + b L at tt 27 C (the kit's model is linear in L: head + body), from
+# the characterised L = 1 and 3 um units; returns {a b}.
+proc ::tst::op::r141 {tab} {
+    set rr [::tst::char::row $tab tt 27 r]
+    set b [expr {([dict get $rr r3] - [dict get $rr r1]) / 2.0}]
+    list [expr {[dict get $rr r1] - $b}] $b
+}
+# The bandgap (tst_bgr, compiler/cells/cells.tcl) by hand, from the characterised PNP: VBG = Vbe1 +
+# (R2/R1) dVbe, dVbe = Vbe(iq) - Vbe(iq/n) of one device (n devices at iq have its density), Vbe1 at
+# the branch current I(T) = dVbe(T)/R1(T): Vbe(iq, T) + (kT/q) ln(I/iq), R1(T) following the unit
+# body's characterised TC. Zero TC over the spec's temperatures: R2/R1 = -(Vbe1(Thi) - Vbe1(Tlo)) /
+# (dVbe(Thi) - dVbe(Tlo)), iterated with I(T). R2 is r2_n units of ru_l; R1 (one unit) is set to that
+# ratio (0.01 um grid).
+proc ::tst::op::bgr_size {tab} {
+    set B [c bgr]
+    lassign [r141 $tab] a b
+    set ru [expr {$a + $b * [dict get $B ru_l]}]
+    set r2 [expr {[dict get $B r2_n] * $ru}]
+    set T [::tst::spec::temps]
+    set iqc [dict get $B iq]
+    foreach t $T {
+        set q [::tst::char::row $tab tt $t q]
+        set vbe($t) [dict get $q vbe]
+        set dvbe($t) [expr {[dict get $q vbe] - [dict get $q vbe_n]}]
+        set rr [::tst::char::row $tab tt $t r]
+        set body($t) [expr {([dict get $rr r3] - [dict get $rr r1]) / 2.0}]
+        set vt($t) [expr {1.380649e-23 * ($t + 273.15) / 1.602176634e-19}]
+    }
+    set tl [lindex $T 0]; set th [lindex $T end]
+    set ratio [expr {-($vbe($th) - $vbe($tl)) / ($dvbe($th) - $dvbe($tl))}]
+    for {set i 0} {$i < 20} {incr i} {
+        set r1 [expr {$r2 / $ratio}]
+        foreach t [list $tl $th] {
+            set it [expr {$dvbe($t) / ($r1 * $body($t) / $body(27))}]
+            set v1($t) [expr {$vbe($t) + $vt($t) * log($it / $iqc)}]
+        }
+        set ratio [expr {-($v1($th) - $v1($tl)) / ($dvbe($th) - $dvbe($tl))}]
+    }
+    set l1 [format %.2f [expr {($r2 / $ratio - $a) / $b}]]
+    set r1 [expr {$a + $b * $l1}]
+    set iq [expr {$dvbe(27) / $r1}]
+    set vbg [expr {$vbe(27) + $vt(27) * log($iq / $iqc) + $iq * $r2}]
+    set sz [dict create bgr.r1_l $l1 est.bgr_ratio [expr {$r2 / $r1}] est.bgr_iq $iq est.bgr_vbg $vbg est.bgr_ru $ru]
+    foreach k [dict keys $B] { if {$k ne "iq"} { dict set sz bgr.$k [dict get $B $k] } }
+    return $sz
+}
+
 # Swing at tt 27 C, VDD nominal, by hand, and the VX trim that centres it on the target.
 # The replica loop sets Irep = VX/Rref (Rref = ref_ser/ref_par units: ref_par strings of ref_ser)
 # and each slice carries k Irep, so into the term_par-unit termination (R_unit cancels):
-#   VOD = N k VDD x ref_par / (ref_ser term_par) * f_cms * f_src * f_vds
-#   x      = VX/VDD = nb Rb / (nt Rt + nb Rb), nb = vx_bot units of rdiv_l, nt = vx_top of rdiv_lt
+#   VOD = N k VX ref_par / (ref_ser term_par) * f_cms * f_src * f_vds
+#   VX     = VBG Rd2 / (Rd1 + Rd2): the bandgap's divider (bgr_size), rd1_n units of bgr.rd1_l
+#            over rd2_n units of bgr.ru_l; VX does not follow VDD
 #   f_cms  = 1 / (1 + Rload / Rs): the CM sense resistors RSP + RSN (Rs each) across the outputs
 #   f_src  = exp(-gm/Id * I_slice * r_src): the slice's source path (metal from the VDD rail to
 #            the source strips; choice r_src, held against the R-C view) that the replica's source
 #            does not have; gm/Id of the source PMOS at its on level (tt 27 C, characterised)
 #   f_vds  = exp(g_ds/Id * (VX - Vhigh)): replica drain at VX, slice drain at Vhigh = VCM + VOD/2
-#            (g_ds/Id from the PMOS characterised at two drain voltages)
+#            (g_ds/Id from the PMOS characterised at two drain voltages); the one VDD term left:
+#            Vhigh follows VDD/2
 # The p+ source contacts (585 ohm per licon cut) are not in the sum: the replica is drawn as the
 # slice's finger with the same shared source strip, so its source sees the same contact drop.
 # The transient bench reads the swing at the bit centres, vod_dyn_allow below the static level
-# (choice, measured); the trim sets rdiv_lt (0.01 um grid) so that the static swing is
-# vod_target / (1 - vod_dyn_allow). R(L) = a + b L of res_high_po_0p35 from L = 10 / 20 um.
+# (choice, measured); the trim sets bgr.rd1_l (0.01 um grid) so that the static swing is
+# vod_target / (1 - vod_dyn_allow).
 proc ::tst::op::swing_trim {tab sz} {
     set vdd [dict get $sz vdd]
-    set nt [dict get $sz res.vx_top]; set nb [dict get $sz res.vx_bot]
     set n [dict get $sz slices_ref]; set k [dict get $sz k]
     # sref: Rref in units (ref_ser in series, ref_par strings in parallel)
     set sref [expr {double([dict get $sz res.ref_ser]) / [dict get $sz res.ref_par]}]; set mterm [dict get $sz res.term_par]
@@ -344,35 +402,38 @@ proc ::tst::op::swing_trim {tab sz} {
     set rs [dict get $sz est.cm_rs]
     set f_cms [expr {1.0 / (1.0 + [p rload] / $rs)}]
     set f_src [expr {exp(-$gmid * $islice * [c r_src])}]
-    set rr [::tst::char::row $tab tt 27 r]
-    set b [expr {([dict get $rr rx20] - [dict get $rr rx10]) / 10.0}]
-    set a [expr {[dict get $rr rx10] - 10.0 * $b}]
-    set lb [c rdiv_l]
-    set rb [expr {$a + $b * $lb}]
     set target [expr {[dict get $sz vod_target] / (1.0 - [c vod_dyn_allow])}]
     set pars [dict create n $n k $k vdd $vdd sref $sref mterm $mterm f [expr {$f_cms * $f_src}] gdsid $gdsid]
-    set x [expr {double($nb) / ($nb + $nt)}]
-    for {set i 0} {$i < 20} {incr i} { set x [expr {$x * $target / [vod_hand $pars $x]}] }
-    set rt [expr {$rb * $nb * (1.0 - $x) / ($nt * $x)}]
-    set lt [format %.2f [expr {($rt - $a) / $b}]]
-    set rt [expr {$a + $b * $lt}]
-    set x [expr {$nb * $rb / ($nt * $rt + $nb * $rb)}]
-    set vod [vod_hand $pars $x]
-    set vx [expr {$vdd * $x}]
-    # VDD sensitivity (V/V) over the spec's supply range: the ratio x is fixed, VX = x VDD
+    set vx 1.0
+    for {set i 0} {$i < 20} {incr i} { set vx [expr {$vx * $target / [vod_hand $pars $vx]}] }
+    lassign [r141 $tab] a b
+    set vbg [dict get $sz est.bgr_vbg]
+    set rd2 [expr {[dict get $sz bgr.rd2_n] * [dict get $sz est.bgr_ru]}]
+    set nd1 [dict get $sz bgr.rd1_n]
+    set ld1 [format %.2f [expr {($rd2 * ($vbg / $vx - 1.0) / $nd1 - $a) / $b}]]
+    set rd1 [expr {$nd1 * ($a + $b * $ld1)}]
+    set vx [expr {$vbg * $rd2 / ($rd1 + $rd2)}]
+    set vod [vod_hand $pars $vx]
+    # VDD sensitivity (V/V) over the spec's supply range, VX fixed
     set p1 $pars; dict set p1 vdd [expr {0.95 * $vdd}]
     set p2 $pars; dict set p2 vdd [expr {1.05 * $vdd}]
-    set sens [expr {([vod_hand $p2 $x] - [vod_hand $p1 $x]) / (0.1 * $vdd)}]
-    return [dict create bias.rdiv_l $lb bias.rdiv_lt $lt est.vx $vx est.irep_x [expr {$vx / ($sref * [dict get $sz res.r_unit])}] \
+    set sens [expr {([vod_hand $p2 $vx] - [vod_hand $p1 $vx]) / (0.1 * $vdd)}]
+    # the bandgap's supply current: both R2 branches, the divider, the OTA's reference and tail
+    # (equal devices) through RBI (res_high_po_0p35, R(L) from L = 10 / 20 um) at a ~0.75 V diode
+    set rr [::tst::char::row $tab tt 27 r]
+    set b35 [expr {([dict get $rr rx20] - [dict get $rr rx10]) / 10.0}]
+    set rbi [expr {[dict get $rr rx10] + $b35 * ([dict get $sz bgr.rbi_l] - 10.0)}]
+    set idd [expr {2.0 * [dict get $sz est.bgr_iq] + $vbg / ($rd1 + $rd2) + 2.0 * ($vdd - 0.75) / $rbi}]
+    return [dict create bgr.rd1_l $ld1 est.vx $vx est.irep_x [expr {$vx / ($sref * [dict get $sz res.r_unit])}] \
         est.vod_static_tt $vod est.vod_tt [expr {$vod * (1.0 - [c vod_dyn_allow])}] \
         est.gmid_src $gmid est.gdsid_src $gdsid est.f_cms $f_cms est.f_src $f_src \
-        est.vod_vdd_sens $sens]
+        est.vod_vdd_sens $sens est.bgr_idd $idd]
 }
 
-# Static swing of the hand model above for VX = x VDD (pars from swing_trim).
-proc ::tst::op::vod_hand {pars x} {
+# Static swing of the hand model above for a given VX (pars from swing_trim).
+proc ::tst::op::vod_hand {pars vx} {
     dict with pars {}
-    set vod [expr {$n * $k * $vdd * $x / ($sref * $mterm) * $f}]
+    set vod [expr {$n * $k * $vx / ($sref * $mterm) * $f}]
     set vhigh [expr {$vdd / 2.0 + $vod / 2.0}]
-    return [expr {$vod * exp($gdsid * ($vdd * $x - $vhigh))}]
+    return [expr {$vod * exp($gdsid * ($vx - $vhigh))}]
 }

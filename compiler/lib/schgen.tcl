@@ -54,6 +54,11 @@ proc ::tst::sch::mim {inst top bot side {mf 1}} {
     dev cap_mim_m3_1 $inst [dict create c0 $top c1 $bot] \
         [dict create model cap_mim_m3_1 W $side L $side MF $mf spiceprefix X]
 }
+# Vertical PNP of the kit's fixed sizes (model pnp_05v5_W3p40L3p40 or _W0p68L0p68; the collector
+# is the substrate): m devices in parallel, each drawing its own mismatch (mult = m, the symbol's).
+proc ::tst::sch::pnp {inst c b e model m} {
+    dev pnp_05v5 $inst [dict create collector $c base $b emitter $e] [dict create model $model m $m spiceprefix X]
+}
 # res_high_po of fixed width (model name carries the width), one unit per instance.
 proc ::tst::sch::rhp {inst p m b model l} {
     dev $model $inst [dict create P $p M $m B $b] \

@@ -22,7 +22,8 @@ proc ::tst::size::compute {builddir} {
     set u [::tst::op::c ota_unit]
     variable aux
     set ob [dict create rb_l [dict get $u rb_l] wb [dict get $u wb] lb [dict get $u lb] \
-        kw [dict get $aux keep.w] kl [dict get $aux keep.l]]
+        kw [dict get $aux keep.w] kl [dict get $aux keep.l] \
+        qmodel [dict get [::tst::op::c bgr] q] iq [dict get [::tst::op::c bgr] iq] qn [dict get [::tst::op::c bgr] n]]
     set tab [::tst::char::run $builddir $vdd [::tst::op::c lp] [::tst::op::c ln] 1.075 0.725 $ob]
     lassign [::tst::op::size $tab] sz rep von
     set sz [dict merge $sz $aux]
@@ -58,9 +59,10 @@ proc ::tst::size::load {} {
 }
 
 # DC supply current (A) of the shared bias row: the two replica branches (Rref, tail replica), the
-# bias OTA (tail + reference) and the VDD/2 divider; the tiler's straps and the rail report carry it.
+# bias OTA (tail + reference), the bandgap and the VDD/2 divider; the tiler's straps and the rail
+# report carry it.
 proc ::tst::size::ibias {} {
-    expr {[get irep] + [get irep2] + [get est.ota_itail] + [get est.ota_iref] + [get est.vcm_idd]}
+    expr {[get irep] + [get irep2] + [get est.ota_itail] + [get est.ota_iref] + [get est.bgr_idd] + [get est.vcm_idd]}
 }
 
 proc ::tst::size::get {k} {
