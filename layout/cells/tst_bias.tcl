@@ -1,11 +1,10 @@
-# tst_bias: shared bias cell (VDD VSS VPON VBREF).
+# tst_bias: shared bias cell (VDD VSS VX VPON VBREF). VX is an input (tst_bgr's divider): a
+# metal2 pin square on the VX track of the middle channel, in the riser bank at the right.
 # Floorplan, bottom to top (everything generated from the sizing, nothing retyped):
 #   * resistor zone in one p-tap ring (bodies on VSS; the ring's bottom bar lies in the VSS rail):
 #     the Rref array (res.model): two rows of res.ref_par/2 strings of res.ref_ser units,
-#     serpentine-joined, X at the rows' centre and VSS at their ends; above it the
-#     VX divider (two res_high_po_0p35 gencells: vx_top units of bias.rdiv_lt from VDD to VX,
-#     vx_bot units of bias.rdiv_l from VX to VSS) and the OTA bias resistor RB (bias.rb_l),
-#     all turned horizontal so any length fits the row height.
+#     serpentine-joined, X at the rows' centre and VSS at their ends; above it the OTA bias
+#     resistor RB (bias.rb_l), turned horizontal so any length fits the row height.
 #   * NMOS row (MB MT | M1 M2 M2 M1 common centroid | MTR), sources onto the ring's top bar.
 #   * PMOS row in one n-well with an n-tap bar strapped to VDD (M3 M4 | replica block | MDEC).
 #   * the replicas MR (prep.nf) and MR2 (prep2.nf) are flat blocks (sfet) of the slice's
@@ -111,7 +110,6 @@ namespace eval ::tst::lay {
     if {$npar % 2 || $spr < 1 || $spr > 2 || $nref % 2} {
         error "tst_bias: res.ref_ser $nref x res.ref_par $npar: the Rref array is drawn as two rows of one or two strings of an even number of units (string ends on the rows' facing heads)"
     }
-    set ntop [S res.vx_top]; set nbot [S res.vx_bot]; set ndiv [expr {$ntop + $nbot}]
 
     # ---------------- resistor zone (drawn first at x0; the cell width follows) ----------------
     set x0 1.90
@@ -125,22 +123,11 @@ namespace eval ::tst::lay {
     set rrb [dict get $dr r]
     lassign [dict get $dr bbox] - - rrx2 rry2
     set y [expr {$rry2 + 1.2}]
-    # two gencells: the vx_top units of bias.rdiv_lt (bottom, VDD end) and above them the
-    # vx_bot units of bias.rdiv_l (VSS end); units listed bottom up across both
-    set dd [rplace res_high_po_0p35 xrdivt $x0 $y [list l [S bias.rdiv_lt] nx $ntop guard 0]]
-    set dv [dict get $dd r]
-    lassign [dict get $dd bbox] - - dvx2 dvy2
-    set y [expr {$dvy2 + 1.2}]
-    set dd [rplace res_high_po_0p35 xrdivb $x0 $y [list l [S bias.rdiv_l] nx $nbot guard 0]]
-    set dv [concat $dv [dict get $dd r]]
-    lassign [dict get $dd bbox] - - dvx2b dvy2
-    set dvx2 [expr {max($dvx2, $dvx2b)}]
-    set y [expr {$dvy2 + 1.2}]
     set db [rplace res_high_po_0p35 xrb $x0 $y [list l [S bias.rb_l] nx 1 guard 0]]
     set rb [lindex [dict get $db r] 0]
     lassign [dict get $db bbox] - - rbx2 rby2
     set rx1 0.90
-    set rx2 [expr {max($rrx2, $dvx2, $rbx2) + 1.0}]
+    set rx2 [expr {max($rrx2, $rbx2) + 1.0}]
     set ry2 [expr {$rby2 + 1.0}]
 
     # Rref array: string s of a row holds units s*nref .. (s+1)*nref-1 (left to right); string 0
@@ -181,32 +168,7 @@ namespace eval ::tst::lay {
     }
     rect metal1 [lindex $vssl 0] [expr {$ygap - 0.25}] [lindex $vssl 1] [expr {$ygap + 0.25}]
 
-    # divider: unit 0 (bottom) left head = VDD; units k, k+1 joined at the right when k even.
-    # Across the two gencells (k = vx_top-1: the VX node) the heads may end at different x
-    # (two unit lengths): each head is carried on metal1 out to the outer one, the joining
-    # strip lies there (beyond the shorter unit's end, over no resistor body)
-    for {set k 0} {$k < $ndiv - 1} {incr k} {
-        set side [expr {$k % 2 ? 0 : 1}]
-        set a [lindex $dv $k $side]; set b [lindex $dv [expr {$k+1}] $side]
-        lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
-        if {$side} {
-            set xe [expr {max($ax2, $bx2)}]
-            rect metal1 [expr {$xe - 0.6}] $ay1 $xe $by2
-            rect metal1 $ax1 $ay1 $xe $ay2
-            rect metal1 $bx1 $by1 $xe $by2
-        } else {
-            set xe [expr {min($ax1, $bx1)}]
-            rect metal1 $xe $ay1 [expr {$xe + 0.6}] $by2
-            rect metal1 $xe $ay1 $ax2 $ay2
-            rect metal1 $xe $by1 $bx2 $by2
-        }
-    }
-    set vxside [expr {($ntop - 1) % 2 ? 0 : 1}]
-    set vxhead [lindex $dv [expr {$ntop - 1}] $vxside]
-    set vsside [expr {$ndiv == 1 ? 1 : (($ndiv - 2) % 2 ? 1 : 0)}]
-    lassign [lindex $dv end $vsside] hx1 hy1 hx2 hy2
-    set hc [expr {($hy1+$hy2)/2.0}]
-    set vddheads [list [lindex $dv 0 0] [lindex $rb 0]]
+    set vddheads [list [lindex $rb 0]]
     set nbhead [lindex $rb 1]
 
     # ---------------- FET rows ----------------
@@ -236,8 +198,6 @@ namespace eval ::tst::lay {
     # the ring's top bar takes every NMOS VSS source stub: it spans the NMOS row as well
     # (a wide OTA makes the row longer than the resistor zone)
     set rx2 [expr {max($rx2, $nx2 + 0.4)}]
-    if {$vsside} { rect metal1 $hx1 [expr {$hc-0.125}] $rx2 [expr {$hc+0.125}]
-    } else { rect metal1 $rx1 [expr {$hc-0.125}] $hx2 [expr {$hc+0.125}] }
     ptap_ring $rx1 $ry1 $rx2 $ry2
     if {[info exists vssr]} { rect metal1 $vssr [expr {$ygap - 0.25}] $rx2 [expr {$ygap + 0.25}] }
     foreach x [list $rx1 $rx2] { vwire metal1 [C rail VSS] $ry1 $x 0.40 }
@@ -319,6 +279,8 @@ namespace eval ::tst::lay {
     # X carries the replica's current (top,X) into Rref; XS is X's sense riser: the OTA's input
     # (mid,X) reaches Rref's head on its own line, so the current path's drop is not in VX
     # (Kelvin; at 400 uA the shared path put 10 mV between the OTA's gate and Rref)
+    # VX (from tst_bgr) has one point in the cell, the middle-channel track to M2's gates: its
+    # slot holds the pin and no riser
     set risers {X XS VX NB M1D VPON VBREF}
     set rxs [dict create]
     set i 0; foreach n $risers { dict set rxs $n [expr {$bx + $i * 3 * $gx}]; incr i }
@@ -327,7 +289,7 @@ namespace eval ::tst::lay {
     # cuts: one carries 0.29 mA), its sense line on row B's facing heads above it
     set ysen [gsnap [expr {[lindex $xhead 3] - 0.6}] 0.01]
     foreach {net h y w vw vh} [list X $xhead $ygap 1.0 1.0 0.8 XS $xhead $ysen 0.3 0.26 0.26 \
-            VX $vxhead "" 0.3 0.26 0.26 NB $nbhead "" 0.3 0.26 0.26] {
+            NB $nbhead "" 0.3 0.26 0.26] {
         lassign [mid $h] cx cy
         set cx [gsnap $cx 0.01]; set cy [gsnap [expr {$y eq "" ? $cy : $y}] 0.01]
         via metal1 metal2 [expr {$cx-$vw/2}] [expr {$cy-$vh/2}] [expr {$cx+$vw/2}] [expr {$cy+$vh/2}]
@@ -361,6 +323,7 @@ namespace eval ::tst::lay {
         dict for {k xs} $ext { lassign [split $k ,] chn n
             if {[riser_of $chn $n] ne $net} continue
             lappend ys [expr {$chn eq "res" ? [lindex $xs 0] : [dict get $trk $chn,$n]}] }
+        if {$net eq "VX"} continue
         # X: a 1.0 um riser, via2 rows 0.8 um wide (0.28 tall on the track: the channel's pitch)
         set rw3 [expr {$net eq "X" ? 1.0 : 0.6}]
         set vw2 [expr {$net eq "X" ? 0.4 : 0.14}]
@@ -383,7 +346,7 @@ namespace eval ::tst::lay {
 
     # pins: metal2 squares on the grid over the middle-channel tracks at the risers
     set ps [expr {[C pin size]/2.0}]
-    foreach net {VPON VBREF} {
+    foreach net {VX VPON VBREF} {
         set x [dict get $rxs $net]; set y [dict get $trk mid,$net]
         pin $net metal2 [expr {$x-$ps}] [expr {$y-$ps}] [expr {$x+$ps}] [expr {$y+$ps}]
     }
