@@ -25,24 +25,6 @@ namespace eval ::tst::lay {
     proc up {v g} { expr {$g * ceil($v / $g - 1e-9)} }
     proc gsnap {v g} { expr {$g * round($v / $g)} }
 
-    # place a resistor gencell and turn it horizontal (90 deg about its lower-left);
-    # returns bbox and r: per unit {left right} head rects, units by increasing y
-    proc rplace {dev name x y params} {
-        set d [place $dev $name $x $y $params]
-        lassign [dict get $d bbox] X1 Y1 X2 Y2
-        select cell $name
-        rotate 90
-        set rs {}
-        foreach pr [dict get $d r] {
-            set hs {}
-            foreach r $pr { lassign $r a b c e
-                lappend hs [list [expr {$X1+$b-$Y1}] [expr {$Y1+$X2-$c}] [expr {$X1+$e-$Y1}] [expr {$Y1+$X2-$a}]] }
-            lappend rs [lsort -real -index 0 $hs]
-        }
-        set bb [list $X1 $Y1 [expr {$X1+$Y2-$Y1}] [expr {$Y1+$X2-$X1}]]
-        dict create bbox $bb r [lsort -real -index {0 1} $rs]
-    }
-
     # FET units: W total split as nf*m*k units of nf=1, finger width <= wmax
     proc units {W nf m {wmax 5.0}} {
         set wf [expr {double($W) / $nf}]

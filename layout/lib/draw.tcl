@@ -22,6 +22,11 @@
 #                             fet: sd {rect ...} diffusion contact columns, left to right
 #                                  (generator order: even index source, odd drain)
 #                                  g {rect ...} poly contacts
+#   rplace dev name x y {params}
+#                           a resistor gencell turned horizontal; bbox, r: per unit {left right}
+#   fixed dev name x y      a fixed-layout kit device (magic::gencell, e.g. pnp_05v5_W3p40L3p40),
+#                           lower-left at (x,y); bbox, layers {layer {rect ..}} from the kit's .mag
+#                           (read only: finish never writes a kit cell, the cell refers to its path)
 #   rect layer x1 y1 x2 y2  paint a rectangle (layer: any Magic type, e.g. metal2)
 #   hwire layer x1 x2 y w   horizontal wire, centre y;   vwire layer y1 y2 x w  vertical
 #   via from to x1 y1 x2 y2 contact stack between conductors (locali metal1..metal4) over
@@ -90,11 +95,17 @@ proc ::tst::lay::begin {name w} {
     property FIXED_BBOX "0 0 [expr {[i $w]/2}] [expr {[i $h]/2}]"
     return $h
 }
+# a subcell read from the kit's libraries (a fixed-layout device such as the PNP): its file is
+# the kit's, never written (the cell refers to it by the kit path)
+proc ::tst::lay::kitcell {c} {
+    set p [cellname filepath $c]
+    expr {$p ne "" && [file normalize $p] ne [file normalize [pwd]]}
+}
 proc ::tst::lay::finish {} {
     variable cell
     select top cell
     # subcells first (writeall), then the cell itself under its own name
-    set kids [cellname list children $cell]
+    set kids [lmap c [cellname list children $cell] { if {[kitcell $c]} continue; set c }]
     foreach c $kids { writeall force $c }
     save $cell
     # timestamps -> 0 (Magic: unchecked) so a re-run rewrites identical files
@@ -108,7 +119,11 @@ proc ::tst::lay::finish {} {
 # Rects per layer of a device subcell, read from its .mag (written to cwd): {layer {r..}}
 proc ::tst::lay::magrects {def} {
     writeall force $def
-    set fh [open $def.mag]; set txt [read $fh]; close $fh
+    magfile $def.mag
+}
+# Rects per layer of a .mag file (internal units): {layer {r..}}
+proc ::tst::lay::magfile {fn} {
+    set fh [open $fn]; set txt [read $fh]; close $fh
     set out [dict create]; set layer ""
     # a .mag without "magscale 1 2" is in lambda (2 internal units): scale it
     set k [expr {[regexp -line {^magscale 1 2$} $txt] ? 1 : 2}]
@@ -191,6 +206,43 @@ proc ::tst::lay::place {dev name x y params} {
         }
     }
     return $d
+}
+
+# place a resistor gencell and turn it horizontal (90 deg about its lower-left);
+# returns bbox and r: per unit {left right} head rects, units by increasing y
+proc ::tst::lay::rplace {dev name x y params} {
+    set d [place $dev $name $x $y $params]
+    lassign [dict get $d bbox] X1 Y1 X2 Y2
+    select cell $name
+    rotate 90
+    set rs {}
+    foreach pr [dict get $d r] {
+        set hs {}
+        foreach r $pr { lassign $r a b c e
+            lappend hs [list [expr {$X1+$b-$Y1}] [expr {$Y1+$X2-$c}] [expr {$X1+$e-$Y1}] [expr {$Y1+$X2-$a}]] }
+        lappend rs [lsort -real -index 0 $hs]
+    }
+    set bb [list $X1 $Y1 [expr {$X1+$Y2-$Y1}] [expr {$Y1+$X2-$X1}]]
+    dict create bbox $bb r [lsort -real -index {0 1} $rs]
+}
+
+# A fixed-layout kit device (magic::gencell of a cell the kit ships, e.g. pnp_05v5_W3p40L3p40):
+# placed with its lower-left at (x,y), orientation N. Its rects are read from the kit's own .mag
+# (never written: finish skips kit cells). Returns bbox and layers: {layer {rect ..}} in the cell, um.
+proc ::tst::lay::fixed {dev name x y} {
+    setbox $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__$dev $name nx 1
+    select cell $name
+    set bb [::magic::box values]
+    set def [instance list celldef $name]
+    set g [magfile [file join [cellname filepath $def] $def.mag]]
+    set all {}
+    dict for {l rs} $g { if {$l ni {checkpaint FIXED_BBOX}} { lappend all {*}$rs } }
+    lassign [union $all] c1 c2
+    set ox [expr {[lindex $bb 0] - $c1}]; set oy [expr {[lindex $bb 1] - $c2}]
+    set ls [dict create]
+    dict for {l rs} $g { if {$l ni {checkpaint FIXED_BBOX}} { dict set ls $l [lmap r $rs { tr $r $ox $oy }] } }
+    dict create bbox [list [u [lindex $bb 0]] [u [lindex $bb 1]] [u [lindex $bb 2]] [u [lindex $bb 3]]] layers $ls def $def
 }
 
 # --- wiring --------------------------------------------------------------------
