@@ -97,9 +97,11 @@ proc ::tst::lay::begin {name w} {
 }
 # a subcell read from the kit's libraries (a fixed-layout device such as the PNP): its file is
 # the kit's, never written (the cell refers to it by the kit path)
+# (`cellname list filepath`: "default" for a new cell, the name for one in mag/, the kit's path
+# without .mag for a kit cell)
 proc ::tst::lay::kitcell {c} {
-    set p [cellname filepath $c]
-    expr {$p ne "" && [file normalize $p] ne [file normalize [pwd]]}
+    set p [cellname list filepath $c]
+    expr {[file pathtype $p] eq "absolute" && [file normalize [file dirname $p]] ne [file normalize [pwd]]}
 }
 proc ::tst::lay::finish {} {
     variable cell
@@ -235,7 +237,8 @@ proc ::tst::lay::fixed {dev name x y} {
     select cell $name
     set bb [::magic::box values]
     set def [instance list celldef $name]
-    set g [magfile [file join [cellname filepath $def] $def.mag]]
+    if {![kitcell $def]} { error "fixed: $dev is not a cell of the kit's libraries" }
+    set g [magfile [cellname list filepath $def].mag]
     set all {}
     dict for {l rs} $g { if {$l ni {checkpaint FIXED_BBOX}} { lappend all {*}$rs } }
     lassign [union $all] c1 c2
