@@ -6,9 +6,10 @@ driver of the reference paper (Lee & Li, "Low-Voltage Low-Power SCS LVDS driver
 for 1 Gb/s"), re-sized for 130 nm. Milestone 1 (this state): the operating point
 recomputed in code, the sizing generated from kit characterisation, transistor-level
 xschem schematics of every block, ngspice benches, the specification table and its
-checker. Layout: eight Magic leaf cells (drawn by Magic Tcl scripts, layout/cells/, to one
-abutment contract, each DRC-clean in Magic and the KLayout deck and LVS-clean), and
-the Magic Tcl tiler that builds any N x L instance with its views (R-C and LVS
+checker. Layout: nine Magic leaf cells (drawn by Magic Tcl scripts, layout/cells/, to one
+abutment contract, each DRC-clean in Magic and the KLayout deck and LVS-clean; tst_bgr's PNPs
+are the kit's fixed cell, referred to in the kit, not copied; the tiler does not place tst_bgr
+yet), and the Magic Tcl tiler that builds any N x L instance with its views (R-C and LVS
 netlists, LEF, Verilog, datasheet skeleton).
 
 ## Set-up on a fresh machine
