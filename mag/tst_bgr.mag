@@ -569,6 +569,9 @@ rect 8226 5700 8239 5752
 rect 8291 5700 8304 5752
 rect 8226 5687 8304 5700
 rect 8754 5689 8924 5768
+rect 8844 5480 8924 5689
+rect 8844 5428 8858 5480
+rect 8910 5428 8924 5480
 rect 1330 4885 1970 5306
 rect 2086 4885 2726 5306
 rect 2842 4885 3482 5306
@@ -579,11 +582,7 @@ rect 5866 4885 6506 5306
 rect 6622 4885 7262 5306
 rect 7378 4885 8018 5306
 rect 8134 4885 8774 5306
-rect 8844 5268 8924 5689
-rect 9086 5425 9164 5438
-rect 9086 5373 9099 5425
-rect 9151 5373 9164 5425
-rect 9086 5360 9164 5373
+rect 8844 5268 8924 5428
 rect 8844 5189 9014 5268
 rect 470 486 1110 907
 rect 1422 723 1500 736
@@ -944,7 +943,7 @@ rect 6349 5836 6401 5888
 rect 6727 5836 6779 5888
 rect 7861 5836 7913 5888
 rect 8239 5700 8291 5752
-rect 9099 5373 9151 5425
+rect 8858 5428 8910 5480
 rect 1435 671 1487 723
 rect 10845 7987 10897 8039
 rect 13809 10372 13818 10424
@@ -1191,20 +1190,18 @@ rect 1422 5560 15440 5562
 rect 1422 5551 1500 5560
 rect 14679 5549 14761 5560
 rect 15067 5549 15413 5560
+rect 8845 5484 8923 5493
 rect 14881 5484 14959 5493
 rect 17339 5484 17417 5493
-rect 9095 5480 17417 5484
-rect 9095 5438 14894 5480
-rect 9086 5428 14894 5438
+rect 8845 5480 17417 5484
+rect 8845 5428 8858 5480
+rect 8910 5428 14894 5480
 rect 14946 5428 17352 5480
 rect 17404 5428 17417 5480
-rect 9086 5425 17417 5428
-rect 9086 5373 9099 5425
-rect 9151 5424 17417 5425
-rect 9151 5373 9164 5424
+rect 8845 5424 17417 5428
+rect 8845 5415 8923 5424
 rect 14881 5415 14959 5424
 rect 17339 5415 17417 5424
-rect 9086 5360 9164 5373
 rect 230 3354 322 3446
 rect 246 727 306 3354
 rect 11115 2498 11193 2507

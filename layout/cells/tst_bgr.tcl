@@ -148,8 +148,13 @@ namespace eval ::tst::lay {
     }
     lassign [lindex $rd2 end 0] a - b c
     rect metal1 $a [expr {$yrs + $rw - 0.3}] $b [expr {$c - 0.5}]
-    # B: RB's free head onto R1's lower head
-    gapjoin $hB [lindex $r1 0] [expr {max($rabx2, $rd2x2)}] $xr1
+    # B: RB's free head onto R1's lower head; the B line leaves from the joint in the gap (its
+    # vertical reaches the track whatever R1's length puts its head)
+    set xa [expr {max($rabx2, $rd2x2)}]
+    gapjoin $hB [lindex $r1 0] $xa $xr1
+    set xB0 [expr {($xa + $xr1) / 2.0}]
+    vwire metal1 [expr {$yB - 0.2}] [cy $hB] $xB0 0.4
+    v12 $xB0 $yB
     # VX: RD1's outer head, down the left edge, onto RD2's first lower head
     set hvx [lindex $rd1 0 1]; set hvx2 [lindex $rd2 0 0]
     set yvx1 [cy $hvx]; set yvx2 [cy $hvx2]
@@ -164,7 +169,6 @@ namespace eval ::tst::lay {
     # vias of the lines leaving the zone (the lines are drawn with the rest)
     set xVBG0 [headvia $hVBG $yVBG]
     set xA0 [headvia $hA $yA]
-    set xB0 [headvia [lindex $r1 0] $yB]
     set hE2 [lindex $r1 1]
     set xE20 [headvia $hE2 [cy $hE2]]
 
