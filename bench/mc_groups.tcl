@@ -28,6 +28,7 @@ namespace eval ::tst::mcg {
         replica_vbref {tst_bias {^XMR2$}}
         rref {tst_bias {^XRR\d+$}}
         vxdiv {tst_bias {^XRX[TB]\d+$}}
+        bgr {tst_bgr {.}}
         ota {tst_bias {^XM[1-4]$|^XMT$|^XMB$|^XRB$}}
         tailref {tst_bias {^XMTR$|^XCBR$}}
         src {tst_slice {^XMP[PN]$}}
@@ -91,6 +92,12 @@ proc ::tst::mcg::main {argv} {
     set G [dict get $o -groups]
     if {$G eq ""} { set G [expr {$src eq "rcx" ? {all none} : [concat all none [dict keys $groups] other]}] }
     foreach g $G { if {$g ni [concat all none other [dict keys $groups]]} { puts stderr "mc_groups: error: unknown group $g"; exit 2 } }
+    # a group the design does not have (the VX divider before tst_bgr, tst_bgr before it) is left out
+    # of the default list; named on the command line it fails below
+    if {[dict get $o -groups] eq ""} {
+        set txt0 [::tst::sp::readinc $net]
+        set G [lmap g $G {expr {$g in {all none other} || [lindex [isolate $txt0 $g] 1] > 0 ? $g : [continue]}}]
+    }
     if {$src eq "rcx" && [llength [lsearch -all -inline -not -regexp $G {^(all|none)$}]]} {
         puts stderr "mc_groups: error: the flat R-C view has only the groups all and none"; exit 2
     }

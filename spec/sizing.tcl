@@ -5,7 +5,7 @@ set ::tst::sizing [dict create \
     bgr.in_l 5 \
     bgr.in_m 4 \
     bgr.in_w 20 \
-    bgr.ld_l 2 \
+    bgr.ld_l 3 \
     bgr.ld_m 2 \
     bgr.ld_w 8 \
     bgr.mp_l 1 \
@@ -20,6 +20,7 @@ set ::tst::sizing [dict create \
     bgr.rd1_n 2 \
     bgr.rd2_n 20 \
     bgr.ru_l 20 \
+    bgr.rz_l 20 \
     bgr.su_dl 1 \
     bgr.su_dw 2 \
     bgr.su_gl 1 \

@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 1580.0 750.0 0 0 {name=l145 lab=A}
 C {devices/lab_pin.sym} 1620.0 780.0 0 0 {name=l146 lab=T}
 C {devices/lab_pin.sym} 1620.0 750.0 0 0 {name=l147 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=P1
-L=2
+L=3
 W=8
 nf=1
 mult=2
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 180.0 900.0 0 0 {name=l149 lab=O1}
 C {devices/lab_pin.sym} 220.0 870.0 0 0 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 220.0 900.0 0 0 {name=l151 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=P2
-L=2
+L=3
 W=8
 nf=1
 mult=2
@@ -457,37 +457,45 @@ L=10
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200.0 870.0 0 0 {name=l167 lab=G}
-C {devices/lab_pin.sym} 1200.0 930.0 0 0 {name=l168 lab=VBG}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=S2
+C {devices/lab_pin.sym} 1200.0 930.0 0 0 {name=l168 lab=CZ}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 900 0 0 {name=RZ
+model=res_high_po_1p41
+L=20
+mult=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1400.0 870.0 0 0 {name=l169 lab=CZ}
+C {devices/lab_pin.sym} 1400.0 930.0 0 0 {name=l170 lab=VBG}
+C {devices/lab_pin.sym} 1380.0 900.0 0 0 {name=l171 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=S2
 L=20
 W=0.42
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1420.0 930.0 0 0 {name=l169 lab=SU}
-C {devices/lab_pin.sym} 1380.0 900.0 0 0 {name=l170 lab=VSS}
-C {devices/lab_pin.sym} 1420.0 870.0 0 0 {name=l171 lab=VDD}
-C {devices/lab_pin.sym} 1420.0 900.0 0 0 {name=l172 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=S3
+C {devices/lab_pin.sym} 1620.0 930.0 0 0 {name=l172 lab=SU}
+C {devices/lab_pin.sym} 1580.0 900.0 0 0 {name=l173 lab=VSS}
+C {devices/lab_pin.sym} 1620.0 870.0 0 0 {name=l174 lab=VDD}
+C {devices/lab_pin.sym} 1620.0 900.0 0 0 {name=l175 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=S3
 L=1
 W=2
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620.0 870.0 0 0 {name=l173 lab=SU}
-C {devices/lab_pin.sym} 1580.0 900.0 0 0 {name=l174 lab=VBG}
-C {devices/lab_pin.sym} 1620.0 930.0 0 0 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 1620.0 900.0 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=S1
+C {devices/lab_pin.sym} 220.0 1020.0 0 0 {name=l176 lab=SU}
+C {devices/lab_pin.sym} 180.0 1050.0 0 0 {name=l177 lab=VBG}
+C {devices/lab_pin.sym} 220.0 1080.0 0 0 {name=l178 lab=VSS}
+C {devices/lab_pin.sym} 220.0 1050.0 0 0 {name=l179 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=S1
 L=1
 W=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220.0 1020.0 0 0 {name=l177 lab=G}
-C {devices/lab_pin.sym} 180.0 1050.0 0 0 {name=l178 lab=SU}
-C {devices/lab_pin.sym} 220.0 1080.0 0 0 {name=l179 lab=VSS}
-C {devices/lab_pin.sym} 220.0 1050.0 0 0 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 420.0 1020.0 0 0 {name=l180 lab=G}
+C {devices/lab_pin.sym} 380.0 1050.0 0 0 {name=l181 lab=SU}
+C {devices/lab_pin.sym} 420.0 1080.0 0 0 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} 420.0 1050.0 0 0 {name=l183 lab=VSS}

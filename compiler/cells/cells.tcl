@@ -156,7 +156,10 @@ proc ::tst::cells::bgr {} {
     ::tst::sch::rhp RBI VDD NB VSS res_high_po_0p35 [S bgr.rbi_l]
     ::tst::sch::nfet NB NB NB VSS VSS [S bgr.tl_w] [S bgr.tl_l]
     ::tst::sch::nfet NT T NB VSS VSS [S bgr.tl_w] [S bgr.tl_l]
-    ::tst::sch::mim CC G VBG [S bgr.cc]
+    # Miller capacitor with a series resistor (its zero cancels the OTA mirror's pole: without it the
+    # loop rang at the longer loads that hold the load offset down)
+    ::tst::sch::mim CC G CZ [S bgr.cc]
+    ::tst::sch::rhp RZ CZ VBG VSS res_high_po_1p41 [S bgr.rz_l]
     ::tst::sch::pfet S2 SU VSS VDD VDD [S bgr.su_pw] [S bgr.su_pl]
     ::tst::sch::nfet S3 SU VBG VSS VSS [S bgr.su_dw] [S bgr.su_dl]
     ::tst::sch::nfet S1 G SU VSS VSS [S bgr.su_gw] [S bgr.su_gl]
