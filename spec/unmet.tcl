@@ -54,7 +54,7 @@ namespace eval ::tst::unmet {
          attempts {}}
         {id swing-s4l1-rcx kind row row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"sf_lh -40 1.71" "fs_hl -40 1.71" "ss_hh 125 1.71" "ss_ll 125 1.71"}
          what "the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at every 1.71 V condition of the short form since the view is extracted flat (issue 'The R-C views are passive'), the least with low R and high C (issue 'The resistor and capacitor process corners')"
-         figure "294.9 mV at sf_lh -40 C 1.71 V, 301.8 at fs_hl -40 C 1.71 V, 304.7 at ss_hh 125 C 1.71 V, 306.4 at ss_ll 125 C 1.71 V (smaller data state; the larger 303.3 / 307.9 / 305.5 / 309.1 mV); 320.2 mV at tt 27 C 1.8 V, 330.0 at ss_lh -40 C 1.89 V, 341.6 at ff_ll 125 C 1.89 V. Before the R/C corners (MOS-only short form): 298.9 mV at sf -40 C 1.71 V, 300.9 at fs -40 C 1.71 V"
+         figure "294.9 mV at sf_lh -40 C 1.71 V, 301.8 at fs_hl -40 C 1.71 V, 304.7 at ss_hh 125 C 1.71 V, 306.4 at ss_ll 125 C 1.71 V (smaller data state; the larger 303.3 / 307.9 / 305.5 / 309.1 mV); 320.2 mV at tt 27 C 1.8 V, 330.0 at ss_lh -40 C 1.89 V, 341.6 at ff_ll 125 C 1.89 V; with the 8-finger replica (issue #26, ci form, 2026-12-21) 297.1 mV at sf_lh -40 C 1.71 V, 321.7 at tt, 332.7 at ss_lh -40 C 1.89 V. Before the R/C corners (MOS-only short form): 298.9 mV at sf -40 C 1.71 V, 300.9 at fs -40 C 1.71 V"
          measured "bench/signoff.tcl -form short -duts tst_tx_s4_l1 (make signoff-short's s4_l1 half) through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md); the MOS-only figures: make signoff-short on the view built from main 9226c32, 2026-12-20"
          reason "the hierarchical view the swing was centred on (348.5 mV at tt) joined each cell's wiring at one port node and left the VDD/VSS straps' resistance out: the flat view draws 7.20 mA where the old one drew 7.86 mA at a static state, the die's VDD sags 19 mV at the far slices (DC, tt) and the static swing reads 334.1 mV where the hand analysis (which has no rail resistance) gives 353.7 mV; the PRBS7 bit centres lose another 13 mV. The old view's figures were high by its shorted rails and its doubled coupling (docs/rcx_passive.md). Low R (sf_lh) draws more current through the same rails. Bringing the swing back is design work on the rails and the replica's supply reference, not part of the extraction fix"
          attempts {}}
@@ -96,8 +96,8 @@ namespace eval ::tst::unmet {
          attempts {}}
         {id swing-hand-s4l1-rcx kind target
          what "the hand analysis of the swing (compiler/lib/oppoint.tcl swing_trim, est.vod_static_tt / est.vod_tt) no longer predicts the R-C view of tst_tx_s4_l1 within 1 % (static) and 2 % (bit centres): it has no rail resistance, which the flat view holds"
-         figure "static 334.09 mV against 353.73 mV (-5.55 %); bit centres at tt 320.8 mV against 350.0 mV (-8.4 %)"
-         measured "tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx on the flat R-C view, 2026-12-18"
+         figure "static 335.74 mV against 353.73 mV (-5.09 %); bit centres at tt 321.7 mV against 350.0 mV (-8.1 %); before the 8-finger replica (issue #26) 334.09 / 320.8 mV"
+         measured "tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx on the flat R-C view, bit centres from bench/signoff.tcl -form ci -benches tran, work tree of branch replica, 2026-12-21 (docs/swing_loss.md)"
          reason "as swing-s4l1-rcx: the old hierarchical view left the straps' and rails' resistance out, and the hand analysis was fitted to it (+0.19 % there). The analysis needs the rail drop as a term, or the rails the drop removed"
          attempts {}}
         {id next-deemph kind build

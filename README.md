@@ -78,10 +78,10 @@ split transient bench against the single bench on both sign-off instances at the
   row adds a 100 ohm receiver.
 * The PMOS on-level comes from a replica loop: an OTA forces VX (about 0.61 VDD, a
   divider of res_high_po_0p35 units, the top unit's length the compiler's trim) across
-  Rref (18 units of the same res_high_po unit as the termination) through a replica
-  PMOS (2 of the slice's 35 fingers, drawn flat as the slice's own finger with the
-  same shared source strip, so its p+ source contacts drop what the slices' do), so
-  I_slice * R_term = (35/2) * VX * R_unit/12 / (18 R_unit) -- resistor and transistor
+  Rref (4 parallel strings of 18 units of the same res_high_po unit as the termination)
+  through a replica PMOS (8 of the slice's 35 fingers, drawn flat as the slice's own finger
+  with the same shared source strip, so its p+ source contacts drop what the slices' do), so
+  I_slice * R_term = (35/8) * VX * R_unit/12 / (18 R_unit / 4) -- resistor and transistor
   spreads cancel and the swing tracks VDD, about 197 mV/V (compiler/lib/oppoint.tcl
   `swing_trim`, the hand analysis that sets the trim; docs/swing_loss.md, where the
   extracted view's swing went and what was changed). Each divider gate node is tied to

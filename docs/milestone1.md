@@ -16,10 +16,12 @@ worked here. Measured figures come only from `build/reports/spec_check.md`.
   off level of 1.15 V, i.e. 0.65 V Vsg: the off source would still leak at ff 125 C.
 * Divider supply current: 2 * Ceff * VDD * f_toggle / 2 = 0.28 mA per slice
   (1.1 mA per lane), the "order of 1 mA per lane" of the brief.
-* Reference: Irep = 0.1 mA (paper). Vx = 3/5 VDD = 1.08 V ~ the on-side drain
-  voltage (VDD/2 + VOD/2 = 1.075 V) so the replica sees the slice's Vsd.
-  Rref = 18 * 600 ohm = 10.8 kohm; Rterm = 600/12 = 50 ohm; finger ratio 35:2 = 17.5.
-  Swing = 4 * 17.5 * Vx / (18*12) * (R_unit/R_unit) = 0.350 V at VDD 1.8, and
+* Reference: Irep = 0.4 mA, 4 x the paper's 0.1 mA (issue #26: the replica's mismatch was 75 %
+  of the swing's variance with 2 fingers; the tail replica MR2 keeps 2 fingers and 0.1 mA).
+  Vx = 3/5 VDD = 1.08 V ~ the on-side drain voltage (VDD/2 + VOD/2 = 1.075 V) so the replica
+  sees the slice's Vsd. Rref = 18 * 600 ohm / 4 strings = 2.7 kohm; Rterm = 600/12 = 50 ohm;
+  finger ratio 35:8 = 4.375.
+  Swing = 4 * 4.375 * Vx / (18/4*12) * (R_unit/R_unit) = 0.350 V at VDD 1.8, and
   scales with VDD only: 332 mV at 1.71 V, 368 mV at 1.89 V (hand).
 * Headroom: table in oppoint.txt; swing grows with N up to N = 8 (VOD 700 mV),
   beyond which the on-side PMOS leaves saturation.

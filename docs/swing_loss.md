@@ -150,3 +150,28 @@ mV (only its TXP-side source), R-C view with the variant leaf cell in tile XS1 3
 limit is 315 mV. The fault takes 11 % (not 12.5 %: the half-width
 device carries a little more than half), so its margin below the band is 1.6..4.6 mV: the band
 is the widest that still sees it, and the centring leaves no room above 352 mV on the schematic.
+
+## Replica of 8 fingers (issue #26, 2026-12-21)
+
+The swing's mismatch sigma was 2.42 % (bench/mc_groups.tcl, schematic, 60 seeds, tt 27 C 1.8 V),
+75 % of its variance from the replica MR (2 fingers against 35 per slice source). MR now has 8 of
+the slice's fingers (400 uA, k = 35/8; `nf_rep`), MR2 keeps 2 (`prep2.*`, VBREF unchanged), and
+Rref is 4 strings of 18 units (`res.ref_par`, 2.7 kohm): Rref and k scale together, so VX, the trim
+(bias.rdiv_lt 19.21 um) and every hand figure but est.irep_x stay. Layout (tst_bias, 71.30 ->
+81.42 um wide): the replica row is three blocks X..X | VBREF..VBREF | X..X (MR's halves around
+MR2), each from drain strip to drain strip so every VDD strip carries two fingers as the slice's
+do; Rref is two rows of two strings, X at the centre, VSS at the ends. At 400 uA the X path from
+the replica to Rref (metal2 line, riser, single vias) put 10 mV between the OTA's gate and Rref
+(R-C static swing 332.4 mV): X now has a 1.0 um current path with via rows and the OTA senses
+Rref's head on its own line (riser XS, Kelvin).
+
+| tt 27 C 1.8 V | before (ebd77b8) | after |
+|---|---|---|
+| static swing, schematic / R-C s4_l1 | 355.47 / 334.09 mV | 355.47 / 335.74 mV |
+| bit centres, R-C s4_l1 (ci form, CACE) | 320.8 mV | 321.7 mV |
+| supply current, static deck, schematic / R-C | 7.898 / 7.201 mA | 8.202 / 7.529 mA |
+| swing sigma, schematic (60 seeds): all | 2.420 % | 1.311 % |
+| replica / term / Rref / VX divider / sources / OTA | 2.099 / 0.702 / 0.559 / 0.329 / 0.239 / 0.182 % | 1.049 / 0.636 / 0.261 / 0.329 / 0.255 / 0.182 % |
+| swing sigma, R-C s4_l1, all: 30 / 100 seeds | 1.963 / 2.023 % | 1.543 / 1.304 % |
+
+The termination (0.64 %) is now the largest share after the replica (1.05 %).
