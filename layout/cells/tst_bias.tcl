@@ -143,11 +143,8 @@ namespace eval ::tst::lay {
     set rx2 [expr {max($rrx2, $dvx2, $rbx2) + 1.0}]
     set ry2 [expr {$rby2 + 1.0}]
 
-    # Rref array: string s of a row holds units s*nref .. (s+1)*nref-1 (left to right); string 0
-    # runs from X at its right end, string 1 (mirrored) from X at its left end, so X sits at the
-    # row's centre (or right end) and VSS at the row's ends. Along a string, units m and m+1 join
-    # on the heads away from the other row when m is even, on the facing heads when odd: both
-    # free heads (X, VSS) face the other row (side 1 = top in row A, 0 = bottom in row B)
+    # string s: units s*nref.. of a row, string 1 mirrored so X sits at the row's centre, VSS at its
+    # ends; units m, m+1 join on the outer heads for m even, so both ends face the other row
     set xu {}; set vu {}
     for {set s 0} {$s < $spr} {incr s} {
         set us {}; for {set i 0} {$i < $nref} {incr i} { lappend us [expr {$s * $nref + $i}] }
@@ -247,12 +244,8 @@ namespace eval ::tst::lay {
     set i 0; foreach n $cmid { dict set trk mid,$n [expr {$t0 + $i*$pitch}]; incr i }
     set yp [expr {$t0 + ($i-1)*$pitch + 0.6}]
     lassign [fetrow $x0 $yp $porder $devs bot 0.6] pterms px2 pytop
-    # replicas MR, MR2: the slice's current-source finger (sfet, as in slice_common.tcl: finger
-    # snap(psrc.w/psrc.nf), L psrc.l) in one row of three blocks, MR's halves around MR2
-    # (common centroid): X VDD X .. X | VBREF VDD .. VBREF | X VDD X .. X, each block starting and
-    # ending on a drain strip, so every VDD strip is shared by two fingers of one device, as the
-    # slice's source strips are, and carries the slice's strip current through the same contacts.
-    # Gate bar below (middle channel side), one contact on each block's left end.
+    # replicas: blocks X..X | VBREF..VBREF | X..X of the slice's finger (common centroid), drain
+    # strip to drain strip so each VDD strip feeds two fingers through the slice's contacts
     set nrep [S prep.nf]; set nrep2 [S prep2.nf]
     if {$nrep % 4 || $nrep2 < 2 || $nrep2 % 2} {
         error "tst_bias: prep.nf = $nrep, prep2.nf = $nrep2: the replica row needs prep.nf a multiple of 4 and prep2.nf even (blocks of an even finger count start and end on a drain strip)"
@@ -267,8 +260,7 @@ namespace eval ::tst::lay {
     set xb0 [expr {$px2 + 1.0 + 0.52}]
     set ryd [expr {$yp + 0.5}]
     foreach {dn nfb} [list X [expr {$nrep / 2}] VBREF $nrep2 X [expr {$nrep / 2}]] {
-        # 1.52 um between blocks (as before the first): the next block's gate contact, 0.35 left
-        # of its diffusion, keeps its metal1 and poly clear of the previous block's last strip
+        # 1.52 um to the next block: its gate contact (0.35 left of its diffusion) clears this one
         set RP [sfet p $xb0 $ryd $rfw $rl $nfb b l]
         set k 0
         foreach xs [dict get $RP sx] {
@@ -316,15 +308,14 @@ namespace eval ::tst::lay {
 
     # ---------------- riser bank ----------------
     set bx [up [expr {max($rx2, $nx2, $px2) + 1.2}] $gx]
-    # X carries the replica's current (top,X) into Rref; XS is X's sense riser: the OTA's input
-    # (mid,X) reaches Rref's head on its own line, so the current path's drop is not in VX
-    # (Kelvin; at 400 uA the shared path put 10 mV between the OTA's gate and Rref)
+    # XS: X's sense riser (Kelvin): the OTA's input (mid,X) reaches Rref on its own line; on the
+    # replica's current path (X) 400 uA put 10 mV between the OTA's gate and Rref
     set risers {X XS VX NB M1D VPON VBREF}
     set rxs [dict create]
     set i 0; foreach n $risers { dict set rxs $n [expr {$bx + $i * 3 * $gx}]; incr i }
     proc riser_of {chn net} { expr {$chn eq "mid" && $net eq "X" ? "XS" : $net} }
-    # resistor terminals -> metal2 lines to the bank: X's current on a 1.0 um line (several via1
-    # cuts: one carries 0.29 mA), its sense line on row B's facing heads above it
+    # resistor terminals -> metal2 lines to the bank; X's on 1.0 um with a via row (a via1 cut
+    # carries 0.29 mA), XS's above it on row B's facing heads
     set ysen [gsnap [expr {[lindex $xhead 3] - 0.6}] 0.01]
     foreach {net h y w vw vh} [list X $xhead $ygap 1.0 1.0 0.8 XS $xhead $ysen 0.3 0.26 0.26 \
             VX $vxhead "" 0.3 0.26 0.26 NB $nbhead "" 0.3 0.26 0.26] {
