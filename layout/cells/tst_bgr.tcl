@@ -18,7 +18,9 @@
 #   * a metal3 riser bank (SU O1 G VBG), then the OTA input pair N1/N2 as a cross-coupled quad
 #     (row 1: N1 N2, row 2: N2 N1; bgr.in_m/2 fingers per block) with the gate tracks A and B
 #     between the rows (the same metal2 tracks that leave the resistor zone) and the drain
-#     tracks outside; the Miller cap CC (bgr.cc, top plate G, bottom plate VBG) over the pair.
+#     tracks outside; the Miller cap CC (bgr.cc, top plate G, bottom plate CZ) over the pair.
+#   * RZ (one res_high_po_1p41 unit, bgr.rz_l) standing at the right edge: VBG at its lower head
+#     (the VBG track through the pair's middle channel), CZ at its upper head (metal3 from CC).
 #   * RBI (res_high_po_0p35, bgr.rbi_l, too long to stand) lies along the bottom from under R1 to
 #     the pair's right edge: its VDD head rises on metal1 between R1 and the array, its NB head
 #     returns on metal2 to NB/NT. A p-tap bar right of the pair (its bodies) drops to the VSS rail.
@@ -274,7 +276,8 @@ namespace eval ::tst::lay {
     set ysu [expr {$ys2 + $spw / 2.0}]
     v12 $sxb $ysu
     vwire metal1 [expr {$yq2 - 0.8}] [dict get $S2 yc] [dict get $S2 xc] 0.3
-    set xnw2 [expr {[dict get $S2 x2] + 0.6}]
+    # the well's right end past S2 and MP, whichever reaches further (MP follows P1/P2's length)
+    set xnw2 [expr {max([dict get $S2 x2], [dict get $MP x2]) + 0.6}]
     rect nwell [expr {$xp0 + 0.05}] $ynw $xnw2 [expr {$yrv + 0.9}]
     ntap [expr {$xp0 + 0.6}] [expr {$yrv + 0.45}] [expr {$xnw2 - 0.6}] [expr {$yrv + 0.62}]
 
@@ -395,23 +398,32 @@ namespace eval ::tst::lay {
         vwire metal3 [expr {[lindex $ys 0]-0.205}] [expr {[lindex $ys end]+0.205}] $x 0.41
     }
 
-    # ---------------- Miller cap over the pair: top plate G, bottom plate VBG ----------------
-    # 1.34 um from the bank's metal3 (capm.11); the bottom plate drops on metal3 (flush with its
-    # left edge) onto the VBG track, which runs on into the pair's middle channel for it
+    # ---------------- Miller cap over the pair: top plate G, bottom plate CZ; RZ ----------------
+    # 1.34 um from the bank's metal3 (capm.11); the bottom plate (CZ) shields G from the pair
     set side [S bgr.cc]
     set xv [dict get $rx VBG]
     set dc [place cap_mim_m3_1 xcc [expr {$xv + 1.6}] [expr {$yA + 1.0}] [list w $side l $side]]
     lassign [dict get $dc bot] px1 py1 px2 py2
     lassign [dict get $dc top] qx1 qy1 qx2 qy2
-    rect metal3 $px1 [expr {$yVBG - 0.3}] [expr {$px1 + 2.0}] $py1
-    via metal2 metal3 [expr {$px1 + 0.2}] [expr {$yVBG - 0.14}] [expr {$px1 + 1.8}] [expr {$yVBG + 0.14}]
-    hwire metal2 $xv [expr {$px1 + 2.0}] $yVBG 0.3
     set xg [dict get $rx G]
     set ycg [expr {($qy1 + $qy2) / 2.0}]
     v34 $xg $ycg
     hwire metal4 [expr {$xg-0.25}] [expr {$qx1+1.0}] $ycg 0.8
+    # RZ stands right of the p-tap bar, its lower head on the VBG track (which runs on through the
+    # pair's middle channel), its upper head reached by a metal3 arm of the bottom plate (CZ);
+    # 0.9 from the tap bar's centre keeps its poly 0.48 from the tap's diffusion (poly.9)
+    set d [place res_high_po_1p41 xrz [expr {$xtap + 0.9}] [expr {$yVBG - 1.0}] [list l [S bgr.rz_l] nx 1 guard 0]]
+    lassign [lindex [dict get $d r] 0] hz1 hz2
+    lassign [dict get $d bbox] - - xrz2 yrz2
+    if {$yrz2 > $yrv - 0.3} { error "tst_bgr: RZ (bgr.rz_l) standing on the VBG track reaches the VDD rail" }
+    set xz [headvia $hz1 $yVBG]
+    hwire metal2 $xv [expr {$xz+0.15}] $yVBG 0.3
+    set yz [cy $hz2]
+    v12 $xz $yz; v23 $xz $yz
+    rect metal3 $px2 [expr {$py2 - 1.0}] [expr {$xz + 0.3}] $py2
+    vwire metal3 [expr {$py2 - 1.0}] [expr {$yz + 0.3}] $xz 0.6
 
-    set w [up [expr {max($xtap + 0.2, $xrb2, [lindex [dict get $dc bbox] 2]) + 0.8}] $gx]
+    set w [up [expr {max($xtap + 0.2, $xrb2, $xrz2, [lindex [dict get $dc bbox] 2]) + 0.8}] $gx]
     property FIXED_BBOX "0 0 [expr {[i $w]/2}] [expr {[i [C row h]]/2}]"
     # p-tap bar in the VSS rail along the cell (the resistor bodies' and the array's substrate)
     ptap 0.9 [expr {$yrs + $rw/2.0 - 0.085}] [expr {$w - 0.9}] [expr {$yrs + $rw/2.0 + 0.085}]
