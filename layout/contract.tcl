@@ -10,8 +10,8 @@
 #   Rows stack mirrored in y (VDD on VDD, VSS on VSS), so wells at the VDD edge merge.
 # * Lane cells (lane.cells) carry the lane through-buses on metal2 at the y-centres below,
 #   across their full width, labelled as ports; they join by abutment like the rails.
-#   Shared cells (bias, vcmref, nonov) have no through-buses: their pins are metal2 squares
-#   of pin.size centred on the grid (x = k*grid.x, y = k*grid.y).
+#   Shared cells (shared.cells, the cells of the tiler's shared row) have no through-buses:
+#   their pins are metal2 squares of pin.size centred on the grid (x = k*grid.x, y = k*grid.y).
 # * Apart from rails and buses, drawn geometry keeps halo (nwell: halo.nwell) from the
 #   cell boundary, so any two cells abut DRC-clean.
 # * metal3/metal4 inside a cell belong to the cell (MIM caps); tiler straps use metal4/5
@@ -39,6 +39,7 @@ set ::tst::contract [dict create \
     rail {layers {metal1 metal2} via via1 w 2.04 VSS 0.0 VDD 52.36} \
     halo {all 0.50 nwell 0.70} \
     lane {cells {tst_slice tst_slice_dummy tst_term tst_cmfb tst_predrv}} \
+    shared {cells {tst_vcmref tst_bias tst_bgr tst_nonov}} \
     bus {
         CT   {layer metal2 y 3.20  w 1.60}
         TXP  {layer metal2 y 5.10  w 1.20}

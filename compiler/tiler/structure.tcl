@@ -28,6 +28,7 @@ namespace eval ::tst::struct {
     variable cache [dict create]
     variable lanes {}
 }
+source [file join $::tst::struct::root layout contract.tcl]
 
 # parse a .mag: {scale paint {layer {rects}} uses {{cell inst dir transform box} ..}}. Strict: a
 # file that is not a whole Magic layout (first line `magic`, last `<< end >>`), an unparsed or
@@ -252,7 +253,8 @@ proc ::tst::struct::check {file cell n l} {
         }
         foreach u [dict get $m uses] {
             set c [dict get $u cell]
-            if {$c in {tst_slice_dummy tst_predrv tst_term tst_cmfb tst_bias tst_vcmref tst_nonov}} continue
+            # the tiler's leaf cells but the slice are not descended (tst_bgr refers to the kit's PNP by path)
+            if {$c ne "tst_slice" && $c in [concat [dict get $::tst::contract lane cells] [dict get $::tst::contract shared cells]]} continue
             set cf [find $c [dict get $u path] [dict get $m dir]]
             if {$cf eq ""} { error "cannot find $c.mag (instance [dict get $u inst] in [file tail $f])" }
             lappend stack [list $cf [string trimleft "$path/[dict get $u inst]" /]]

@@ -103,7 +103,9 @@ proc ncuts {w h {cut 0.28} {sp 0.28}} {
 }
 
 # ---------------------------------------------------------------- geometry of leaf cells
-foreach c {tst_predrv tst_term tst_cmfb tst_bias tst_vcmref tst_nonov tst_slice tst_slice_dummy} {
+# the tiler's cells: the contract's lane and shared-row lists
+set cells [concat [::tst::lay::C lane cells] [::tst::lay::C shared cells]]
+foreach c $cells {
     if {[file exists [file join $root mag $c.mag]]} { set W($c) [lindex [cellsize $c] 0] }
 }
 set withslice [expr {!$::tile(noslice)}]
@@ -121,7 +123,7 @@ proc pinrects {c} {
     }
     return $out
 }
-foreach c {tst_cmfb tst_predrv tst_bias tst_vcmref tst_nonov} { set P($c) [pinrects $c] }
+foreach c $cells { if {[info exists W($c)]} { set P($c) [pinrects $c] } }
 
 # ---------------------------------------------------------------- lane cell
 set lane tst_lane_s$N
