@@ -441,6 +441,8 @@ proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
     }
     # merged terminals of each run, per role
     array set sh {}; set drop [dict create]; set add {}; set nstub 0; set nlump 0; set maxoff 0.0; set kn 0
+    # gate nodes of the lumped runs -> the feed their lump hangs on
+    set lumped [dict create]
     foreach rn $runs {
         lassign $rn model fl tag far gsize
         set whole [expr {$gsize ne "" && [llength $fl] == $gsize}]
@@ -485,6 +487,11 @@ proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
                 }
                 foreach n [expr {[dict exists $netnodes $net] ? [dict get $netnodes $net] : {}}] {
                     set o 0; foreach f $fl { foreach rr {1 2 3 4} { if {[lindex $f $rr] eq $n} { incr o } } }
+                    # no feed: a gate node of a run lumped before whose lump hangs on this run (its
+                    # stub is gone; two common-gate devices would hang on each other, an island)
+                    set x $n; set seen {}
+                    while {[dict exists $lumped $x] && $x ni $seen} { lappend seen $x; set x [dict get $lumped $x] }
+                    if {$x ne $n && [lsearch -exact [concat {*}[lmap f $fl {lrange $f 1 4}]] $x] >= 0} continue
                     if {[dict exists $isport $n] || $use($n) > $o} { lappend feeds $n }
                 }
                 foreach p $ports { if {[fnd uf $p] eq $net && $p ni $feeds} { lappend feeds $p } }
@@ -518,6 +525,7 @@ proc ::tst::sp::mergefingers {sub rspan {owner {}}} {
                         foreach e $att { dict set drop [lindex $e 3] 1 }
                         lappend add [format "RM%d %s %s %.6g" [incr kn] $rep $first $req]
                         foreach x [lrange $ts 1 end] { set sh($x) $rep }
+                        foreach x $ts { dict set lumped $x $first }
                         incr nlump
                         continue
                     }
