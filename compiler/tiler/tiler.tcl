@@ -16,9 +16,10 @@
 #   top tst_tx_s<N>_l<L>:
 #     left/right strap columns: VSS and VDD metal3 verticals joining every row's rails
 #       (rails extended on metal1+metal2, via1 strip, via2 arrays onto the strap).
-#     shared row at y=0: [VCMREF riser gap] vcmref | bias [VPON, VBREF riser gap] nonov;
+#     shared row at y=0: [VCMREF riser gap] vcmref | bias [VPON, VBREF riser gap] bgr | nonov;
 #       bias/vcmref pins leave on metal2 stubs to metal3 risers in the gaps; nonov pins go
-#       up on via2+via3 to metal4 risers (nonov has no metal4) at spots clear of its metal3.
+#       up on via2+via3 to metal4 risers (nonov has no metal4) at spots clear of its metal3;
+#       VX from bgr's left-edge vertical to the bias pin on one metal2 line (under the risers).
 #     band above the shared row: one metal2 track per shared net.
 #     lanes at y0 + k*pitch, same orientation; in each lane's channel one metal3 vertical per
 #       shared net (and VPON) from its band track up to the last lane, via2 onto the stub/bus.
@@ -357,9 +358,11 @@ set gv 2.76
 set xv [expr {$Ls + $gv}]
 set xb [expr {$xv + $W(tst_vcmref)}]
 set gb 3.68
-set xn [expr {$xb + $W(tst_bias) + $gb}]
+set xg [expr {$xb + $W(tst_bias) + $gb}]
+set xn [expr {$xg + $W(tst_bgr)}]
 put tst_vcmref XR $xv 0
 put tst_bias XB $xb 0
+put tst_bgr XG $xg 0
 put tst_nonov XNO $xn 0
 set sharedW [expr {$xn + $W(tst_nonov)}]
 
@@ -388,7 +391,7 @@ proc rowrails {y0 spans} {
         }
     }
 }
-rowrails 0 [list [list 0 $xv] [list [expr {$xb+$W(tst_bias)}] $xn] [list $sharedW $totW]]
+rowrails 0 [list [list 0 $xv] [list [expr {$xb+$W(tst_bias)}] $xg] [list $sharedW $totW]]
 for {set k 0} {$k < $L} {incr k} {
     rowrails [expr {$ybase + $k*$lp}] [list [list 0 $xl] [list [expr {$xl+$laneW}] $totW]]
 }
@@ -481,6 +484,11 @@ foreach net {VPON VBREF} {
     m3riser $net $rx $yc
     incr k
 }
+# VX: one metal2 line at the bias pin's height from that pin to the centre of bgr's VX vertical
+# (its pin's x); that height is free metal2 in both cells and under the risers
+lassign [dict get $P(tst_bias) VX] - a b cc d
+lassign [dict get $P(tst_bgr) VX] - ga - gc -
+rect metal2 [expr {$xb+$a}] $b [expr {$xg+($ga+$gc)/2.0}] $d
 # nonov: via2+via3 stack on a spot of the pin's metal2 net clear of the cell's metal3,
 # metal4 riser up to the band, via3+via2 down onto the track
 # risers: highest pin first goes straight up; a riser that would come within 0.75 of one
