@@ -8,9 +8,8 @@ recomputed in code, the sizing generated from kit characterisation, transistor-l
 xschem schematics of every block, ngspice benches, the specification table and its
 checker. Layout: nine Magic leaf cells (drawn by Magic Tcl scripts, layout/cells/, to one
 abutment contract, each DRC-clean in Magic and the KLayout deck and LVS-clean; tst_bgr's PNPs
-are the kit's fixed cell, referred to in the kit, not copied; the tiler does not place tst_bgr
-yet), and the Magic Tcl tiler that builds any N x L instance with its views (R-C and LVS
-netlists, LEF, Verilog, datasheet skeleton).
+are the kit's fixed cell, referred to in the kit, not copied), and the Magic Tcl tiler that
+builds any N x L instance with its views (R-C and LVS netlists, LEF, Verilog, datasheet skeleton).
 
 ## Set-up on a fresh machine
 

@@ -131,7 +131,8 @@ KLayout's reading agrees, tests/test_area.tcl), 2026-12-18: the lane cell tst_la
 area-s4l1-sch, area-s4l1-rcx, area-s4l4-rcx; issue 'The lane row under its area limit'). Until
 2026-12-18 the row judged the tiler's lane width x the row height (0.01964 mm2), a figure the
 layout does not have. Macros (top cell box = LEF SIZE): s4_l1 378.58 x 118.16 um = 0.0447 mm2,
-s4_l4 379.50 x 289.52 um = 0.1099 mm2.
+s4_l4 379.50 x 289.52 um = 0.1099 mm2. With tst_bgr in the shared row (vcmref | bias | riser gap |
+bgr | nonov, Ls + 265.42 um against the lane's Ls + 362.02 um) both stay as they were (2026-12-21).
 
 Build times, 2026-12-16, 8-core machine shared with other helpers' ngspice runs (6 busy), one
 build at a time (`make tile drc lvs structure`); views = extraction/GDS/LEF + netlists, Verilog,
