@@ -1351,23 +1351,23 @@ rect 14679 8041 14761 10104
 rect 20341 10034 20461 10066
 rect 20341 9978 20373 10034
 rect 20429 9978 20461 10034
+rect 20341 9206 20461 9978
+rect 18796 9006 20461 9206
 rect 14679 7985 14692 8041
 rect 14748 7985 14761 8041
-rect 14679 7011 14761 7985
+rect 14679 7611 14761 7985
 rect 14863 8177 14945 8190
 rect 14863 8121 14876 8177
 rect 14932 8121 14945 8177
-rect 14675 6998 14765 7011
-rect 14675 6934 14688 6998
-rect 14752 6934 14765 6998
-rect 14675 6921 14765 6934
+rect 14675 7598 14765 7611
+rect 14675 7534 14688 7598
+rect 14752 7534 14765 7598
+rect 14675 7521 14765 7534
 rect 14495 1026 14508 1082
 rect 14564 1026 14577 1082
 rect 14495 1013 14577 1026
-rect 14679 946 14761 6921
+rect 14679 946 14761 7521
 rect 14863 5618 14945 8121
-rect 20341 8006 20461 9978
-rect 17596 7806 20461 8006
 rect 14863 5562 14876 5618
 rect 14932 5562 14945 5618
 rect 14863 2496 14945 5562
@@ -1378,16 +1378,16 @@ rect 14679 890 14692 946
 rect 14748 890 14761 946
 rect 14679 877 14761 890
 << via3 >>
-rect 14688 6934 14752 6998
+rect 14688 7534 14752 7598
 << metal4 >>
-rect 14670 6998 15504 7046
-rect 14670 6934 14688 6998
-rect 14752 6934 15504 6998
-rect 14670 6886 15504 6934
-use sky130_fd_pr__cap_mim_m3_1_FGZHLY  xcc
+rect 14670 7598 15504 7646
+rect 14670 7534 14688 7598
+rect 14752 7534 15504 7598
+rect 14670 7486 15504 7534
+use sky130_fd_pr__cap_mim_m3_1_SB8AZU  xcc
 timestamp 0
-transform 1 0 16410 0 1 6966
-box -1186 -1040 1186 1040
+transform 1 0 17010 0 1 7566
+box -1786 -1640 1786 1640
 use sky130_fd_pr__rf_pnp_05v5_W3p40L3p40  XQ1 $PDKPATH/libs.ref/sky130_fd_pr/mag
 timestamp 0
 transform 1 0 10874 0 1 5056

@@ -452,8 +452,8 @@ C {devices/lab_pin.sym} 1020.0 930.0 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 1020.0 900.0 0 0 {name=l166 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC
 model=cap_mim_m3_1
-W=10
-L=10
+W=16
+L=16
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200.0 870.0 0 0 {name=l167 lab=G}

@@ -34,7 +34,7 @@ namespace eval ::tst::op {
         ota_unit {win 8 nfin 2 lin 0.5 wld 4 lld 0.5 wt 4 lt 1 wb 2 lb 1 rb_l 50}
         vpon_recover_budget 0.25
         bgr {q pnp_05v5_W3p40L3p40 n 8 iq 10e-6 ru_l 20 r2_n 10 rd2_n 20 rd1_n 2
-             mp_w 4 mp_l 1 mp_m 4 in_w 20 in_l 5 in_m 4 ld_w 8 ld_l 3 ld_m 2 tl_w 4 tl_l 2 rbi_l 50 cc 10 rz_l 20
+             mp_w 4 mp_l 1 mp_m 4 in_w 20 in_l 5 in_m 4 ld_w 8 ld_l 3 ld_m 2 tl_w 4 tl_l 2 rbi_l 50 cc 16 rz_l 20
              su_pw 0.42 su_pl 20 su_dw 2 su_dl 1 su_gw 1 su_gl 1}
         r_src 0.60
         vod_dyn_allow 0.0105
@@ -44,8 +44,8 @@ namespace eval ::tst::op {
     #   for zero TC (bgr_size), ~iq per branch; the divider rd2_n units under rd1_n trimmed ones
     #   (~12 uA). OTA: input pair 4 x 20/5 (400 um2 each: its offset, x(1+R2/R1) at VBG), loads
     #   2 x 8/3 (the loads' offset was 0.78 % of VX at 8/2; 8/4 halves it but starts in 0.66 us),
-    #   a ~20 uA tail, CC 10 x 10 um Miller with RZ (one 1p41 unit) in series: without RZ the loop
-    #   rang at 8/3 loads. Start-up to 1 % of VX in ~0.5 us (the TX's CM settling limit is 1 us).
+    #   a ~20 uA tail, CC 16 x 16 um Miller with RZ (one 1p41 unit) in series: without RZ the loop
+    #   rang at 8/3 loads; CC 10 x 10 started in 0.51 us, 16 x 16 in 0.39 us, 24 x 24 rang again.
     #   Scratch runs of 2026-12-21, docs/bgr.md.
     # nf_rep: the replica MR (into Rref) has 8 of the slice's fingers: its mismatch was 75 % of the
     #   swing's variance with 2 (issue #26, bench/mc_groups.tcl); 4x the area halves it.
