@@ -4,8 +4,8 @@
 #       dot-files included;
 #   (2) every instance's LEF (<cell>/<cell>.lef) has its input pins D<k> and CKCM at the cell
 #       edge (a pin RECT on the SIZE box boundary);
-#       and its supply pins VDD/VSS are metal3 rects at least 1 um wide (a router can drop vias
-#       on them; Magic once wrote them as 0.1 um slivers);
+#       and its supply pins VDD/VSS are rects at least 1 um wide (metal3 straps, metal5 stripe
+#       ends: a router can drop vias on them; Magic once wrote them as 0.1 um slivers);
 #   (3) every instance's rail report (<cell>/rails.txt, first line `rail report <cell> (`)
 #       reaches its target: the "worst margin" line is >= the target it prints, no row is
 #       flagged "<- BELOW" and no row's margin column is below the target;

@@ -312,12 +312,13 @@ proc portlist {{c ""}} {
 # is written as CIF by Magic with the kit's cifoutput style (the rules that write the GDS), and
 # the cuts in each junction's region are counted (cifcuts). A junction or width that is short
 # is flagged in its row ("<- BELOW").
-#   rails/straps: each row's VDD and VSS rails (leaf metal1 + metal2 || tiler metal4) fed from
-#     both strap columns; loads I_slice at each slice centre (DC: VDD -> source -> TXP/TXN ->
-#     termination -> CT -> tail -> VSS, so both rails carry it), the shared row's bias 3*irep.
-#     With equal end potentials the left end supplies sum I_j (1 - x_j/len). Straps (metal3)
-#     carry the rows above them; rail-strap (via2) and metal4-strap (via3) junctions; per-slice
-#     drops onto the metal4 rails.
+#   rails/straps: each row's VDD and VSS rails (leaf metal1 + metal2 || tiler metal4 || tiler
+#     metal5 stripe) fed from both ends (strap columns, stripe pins); loads I_slice at each slice
+#     centre (DC: VDD -> source -> TXP/TXN -> termination -> CT -> tail -> VSS, so both rails
+#     carry it), the shared row's bias 3*irep. With equal end potentials the left end supplies
+#     sum I_j (1 - x_j/len). Straps (metal3) carry the rows above them; rail-strap (via2) and
+#     metal4-strap (via3) junctions; a stripe at its pin alone; per-slice drops onto the metal4
+#     rails (via2/via3 from the leaf rails, via4 from the stripes).
 #   lane buses: static D (a legal idle state, the design case): the whole lane current
 #     N x I_slice flows in TXP (or TXN) and in CT. Each bus is a metal2 bus || metal5 line joined
 #     by a stack in every slice; the pair is solved as a resistor network (sheet and cut
@@ -482,15 +483,22 @@ proc rails {geom lim} {
         set cur [expr {$cur - [lindex $loads $k 1]}]
         lappend segs [list [expr {$k == [llength $loads]-1 ? "slice$k..strapR" : "slice$k..slice[expr {$k+1}]"}] $cur]
     }
+    array set sm5 [dict get $geom m5]
     foreach net {VDD VSS} {
         lassign $m4($net) b t; set w4($net) [expr {$t-$b}]
-        set cap($net) [shared [list [list $rw $J(met1) $RS(met1)] [list $rw $J(met2) $RS(met2)] [list $w4($net) $J(met4) $RS(met4)]]]
+        lassign $sm5($net) b t; set ws5($net) [expr {$t-$b}]
+        set cap($net) [shared [list [list $rw $J(met1) $RS(met1)] [list $rw $J(met2) $RS(met2)] [list $w4($net) $J(met4) $RS(met4)] [list $ws5($net) $J(met5) $RS(met5)]]]
     }
-    append out "  row rails: metal1 + metal2 2x$rw um (leaf cells) || metal4 VDD [format %.2f $w4(VDD)] um, VSS [format %.2f $w4(VSS)] um (tiler), current divided by sheet conductance\n"
+    append out "  row rails: metal1 + metal2 2x$rw um (leaf cells) || metal4 VDD [format %.2f $w4(VDD)] um, VSS [format %.2f $w4(VSS)] um || metal5 stripe VDD [format %.2f $ws5(VDD)] um, VSS [format %.2f $ws5(VSS)] um (tiler), current divided by sheet conductance\n"
+    append out "  supply pins: the left metal3 straps and both ends of every metal5 stripe; each strap or pin row below assumes it alone feeds its side\n"
     set mx 0.0; set where ""
     foreach s $segs { lassign $s nm c; if {abs($c) > $mx} { set mx [expr {abs($c)}]; set where $nm } }
     foreach net {VDD VSS} {
-        set worst [expr {min($worst, [rrow out "$net rail, worst segment ($where)" m1+m2+m4 $mx "[format %.2f $w4($net)]+2x$rw" $cap($net)])}]
+        set worst [expr {min($worst, [rrow out "$net rail, worst segment ($where)" m1+m2+m4+m5 $mx "[format %.2f $w4($net)]+[format %.2f $ws5($net)]+2x$rw" $cap($net)])}]
+    }
+    # a stripe's pin end alone takes its side's share of the row (the chip feeding metal5 only)
+    foreach net {VDD VSS} {
+        set worst [expr {min($worst, [rrow out "$net metal5 stripe at its pin, alone" metal5 $mx [format %.2f $ws5($net)] [expr {$ws5($net)*$J(met5)}]])}]
     }
     # straps: each side carries half of everything above the shared row's top, plus bias
     set ws [dict get $geom wstrap]
@@ -532,6 +540,18 @@ proc rails {geom lim} {
         set worst [expr {min($worst, [rrow out "VSS drop per slice (metal4 -> MIM bottom plates)" via3 $is "$dv cuts" [expr {$dv*$J(via3)}]])}]
         set worst [expr {min($worst, [rrow out "VDD drop per slice (metal4 -> metal2 rail)" via2 $is "$d2 cuts" [expr {$d2*$J(via2)}]])}]
         set worst [expr {min($worst, [rrow out "VDD drop per slice (metal4 -> metal2 rail)" via3 $is "$d3 cuts" [expr {$d3*$J(via3)}]])}]
+        # via4 patches joining each stripe to its metal4 rail over a slice (the stripe alone feeding it)
+        foreach net {VSS VDD} {
+            set d4 1e9
+            lassign $m4($net) mb mt
+            foreach y0 [lrange $rows 1 end] {
+                for {set k 0} {$k < $n} {incr k} {
+                    set x0 [expr {$xl + $lx(s$k)}]
+                    set d4 [expr {min($d4, [cutsin $cuts $cell VIA4 $x0 [expr {$y0+$mb}] [expr {$x0+$SP}] [expr {$y0+$mt}]])}]
+                }
+            }
+            set worst [expr {min($worst, [rrow out "$net drop per slice (metal5 stripe -> metal4 rail)" via4 $is "$d4 cuts" [expr {$d4*$J(via4)}]])}]
+        }
     }
 
     # ---- lane buses: metal2 bus || metal5 line, solved ----------------------------------------

@@ -412,13 +412,32 @@ puts "TILER strap_w $wstrap vias_per_junction $nvia Ls $Ls"
 #   VSS: y -1.40 .. 0.88 (row coordinates): below the row and over the VSS band up to 0.4 below
 #        the slices' (wide) cap top plates (metal4 from y 1.3; met4.5b); drops: via3 onto the slice/dummy MIM
 #        bottom plates (metal3 on VSS, joined to the VSS rail by the cells' own via2 strips).
-#   VDD: y 52.36 .. H+0.90: over the VDD band (no metal3/metal4 in the slice/dummy there);
+#   VDD: y 37.40 .. H+0.90: down over the VDD band to 0.4 (met4.5b) above the highest leaf metal4
+#        under it (the cmfb's risers, 36.95; the slices' cap plates end at 34.9), 6x the metal4 of a
+#        band-only rail (issue 26: the rails dropped 12-15 mV at the slices);
 #        drops: metal3 pads with via2 (onto the metal2 rail) and via3 in each slice and dummy,
 #        clear of the dummy's metal3 spot at x 23.3.
 # Rows are 2.72 apart: VDD top (H+0.90) to the next row's VSS bottom (-1.40) is 0.42 (met4.2 0.3);
 # below lane 0 the band's metal4 risers end at H+6.43, 0.33 below lane 0's VSS rail.
 set m4(VSS) {-1.40 0.88}
-set m4(VDD) [list [dict get $RY VDD] [expr {$H+0.90}]]
+set m4(VDD) [list 37.40 [expr {$H+0.90}]]
+# ---- metal5 supply stripes (issue 26), edge to edge over every lane row, in parallel with its
+# rails: metal5 is free between a row's TXP line and the next row's TXN line (contract line).
+#   VSS: from m5sp below the row's TXN line down w5vss (over the row below, or the shared row),
+#        via4 patches onto the row's VSS metal4 rail.
+#   VDD: from 35.30 (0.4 over the slices' cap plates, whose switched nodes get no new
+#        capacitance) up to m5sp below the next row's VSS stripe; via4 patches onto metal4 VDD.
+# Both ends of every stripe are VDD/VSS pins: the chip's metal5 grid feeds each row from both
+# ends, and a lane's current need not run along the metal3 straps (their 2.46 um dropped ~7 mV).
+set m5sp 1.60 ;# met5.2
+set w5vss 12.00 ;# VDD's stripe takes the rest: VDD also has the wide metal4, and sets the swing
+set t5 [expr {[::tst::lay::C line TXN y] - [::tst::lay::C line TXN w]/2.0 - $m5sp}]
+set m5(VSS) [list [expr {$t5 - $w5vss}] $t5]
+set m5(VDD) [list 35.30 [expr {$lp + $t5 - $w5vss - $m5sp}]]
+dict for {net d} [::tst::lay::C line] {
+    if {![string is upper $net] || [llength $d] != 6} continue
+    if {[dict get $d y] + [dict get $d w]/2.0 + $m5sp > [lindex $m5(VDD) 0] + 1e-9} { error "VDD stripe within $m5sp of the $net line" }
+}
 set drops [list $lx(dummyL) $lx(dummyR)]
 if {$withslice} { for {set k 0} {$k < $N} {incr k} { lappend drops $lx(s$k) } } else { set drops {} }
 for {set k 0} {$k < $L} {incr k} {
@@ -448,6 +467,26 @@ for {set k 0} {$k < $L} {incr k} {
     }
 }
 
+# stripes; via4 patches (2 cuts, 4.6 um apart: one contact per patch in the R extraction, where
+# a single long via strip would join the layers at one point) between the strap columns
+set v4w 2.78; set v4h 1.18; set v4p 4.60; set pinw 1.60
+for {set k 0} {$k < $L} {incr k} {
+    set y0 [expr {$ybase + $k*$lp}]
+    foreach net {VSS VDD} use {ground power} {
+        lassign $m5($net) b t
+        rect metal5 0 [expr {$y0+$b}] $totW [expr {$y0+$t}]
+        # patch row centred on the VSS rail, on the metal4 VDD rail's lower part
+        lassign $m4($net) mb mt
+        set yc [expr {$net eq "VSS" ? $y0+($mb+$mt)/2.0 : $y0+$mb+0.3+$v4h/2.0}]
+        for {set x [expr {$Ls+0.5}]} {$x + $v4w <= $totW-$Ls-0.5} {set x [expr {$x+$v4p}]} {
+            rect via4 $x [expr {$yc-$v4h/2.0}] [expr {$x+$v4w}] [expr {$yc+$v4h/2.0}]
+        }
+        set pn [::tst::ports::index $net $L]
+        # left pin left of the metal3 straps and their labels (one label under the box)
+        lport $net metal5 [list 0 [expr {$y0+$b}] 0.40 [expr {$y0+$t}]] $pn $use
+        lport $net metal5 [list [expr {$totW-$pinw}] [expr {$y0+$b}] $totW [expr {$y0+$t}]] $pn $use
+    }
+}
 # ---- shared nets: risers from the shared cells to the band
 set band0 [expr {$H + 1.0}]
 set ti 0
@@ -592,5 +631,5 @@ puts "TILER size $totW x [expr {$ytop+1.2}] laneW $laneW"
 set fh [open [file join $work geom.tcl] w]
 puts $fh [list set geom [dict create laneW $laneW xl $xl Ls $Ls wstrap $wstrap nvia $nvia \
     lx [array get lx] SP $SP W [array get W] ybase $ybase lp $lp totW $totW ytop $ytop \
-    m4 [array get m4] ndrops [llength $drops] lines $lines sx [array get sx] top $top lane $lane]]
+    m4 [array get m4] m5 [array get m5] ndrops [llength $drops] lines $lines sx [array get sx] top $top lane $lane]]
 close $fh

@@ -63,10 +63,19 @@ Rails: limits and sheet/cut resistances from sky130_fd_sc_hd__nom.tlef (DCCURREN
 90 C, RESISTANCE), proc `lef_limits`. The tiler sizes the metal3 strap columns, the rail-to-strap
 via2 arrays and draws metal4 rails along every lane row (VSS 2.28 um below the row, dropping by
 via3 onto the slices' MIM bottom plates, which are VSS and tied to the VSS rail by the slice's own
-via2 strip; VDD 2.94 um over the VDD band with via2+via3 pads in every slice and dummy), joined to
-the straps by via3 arrays. The row current divides between metal1, metal2 (leaf cells, 2.04 um)
-and metal4 by sheet conductance. Temperature: no derating beyond the LEF's 90 C figures (stated
-in the report: at Tj = 125 C margins below 2 are not enough).
+via2 strip; VDD 17.90 um, y 37.40..55.30 of the row, down over the VDD band to 0.4 um above the
+highest leaf metal4 under it, with via2+via3 pads in every slice and dummy), joined to the straps
+by via3 arrays, and metal5 supply stripes edge to edge over every row (issue 26; docs/swing_loss.md,
+'The supply rails'): VSS 12.00 um (y -9.40..2.60, 1.6 um below the row's TXN line, over the row
+below or the shared row), VDD 10.82 um (y 35.30..46.12, clear of the slices' MIM plates and 1.6 um
+below the next row's VSS stripe), each joined to its metal4 rail by via4 patches (2 cuts every
+4.6 um: Magic's R extraction joins a long via strip at one point). Both ends of every stripe are
+VDD/VSS pins (LEF metal5 rects besides the metal3 straps): the chip's metal5 grid feeds each row
+from both ends; the views treat every pin rect of a net as one node. The row current divides
+between metal1, metal2 (leaf cells, 2.04 um), metal4 and metal5 by sheet conductance; the strap
+rows assume the straps alone feed the lanes and the stripe rows that the stripe's pin alone does.
+Temperature: no derating beyond the LEF's 90 C figures (stated in the report: at Tj = 125 C
+margins below 2 are not enough).
 
 Lane buses (issue 4, fixed): at the termination end CT and TXP (or TXN) carry the whole lane
 current N x 1.75 mA at a static D (a legal idle state, the design case), 28 mA at N = 16, which
