@@ -423,20 +423,25 @@ set m4(VSS) {-1.40 0.88}
 set m4(VDD) [list 37.40 [expr {$H+0.90}]]
 # ---- metal5 supply stripes (issue 26), edge to edge over every lane row, in parallel with its
 # rails: metal5 is free between a row's TXP line and the next row's TXN line (contract line).
-#   VSS: from m5sp below the row's TXN line down w5vss (over the row below, or the shared row),
-#        via4 patches onto the row's VSS metal4 rail.
+#   VSS: w5vss down from just over the via4 patches on the row's VSS metal4 rail (met5.3 0.31
+#        over a cut), over the row below or the shared row. Its top stays 3.75 um from the TXN
+#        line: at 1.6 um (met5.2) the stripe's fringe gave TXN 7.5 fF more than TXP.
 #   VDD: from 35.30 (0.4 over the slices' cap plates, whose switched nodes get no new
 #        capacitance) up to m5sp below the next row's VSS stripe; via4 patches onto metal4 VDD.
 # Both ends of every stripe are VDD/VSS pins: the chip's metal5 grid feeds each row from both
 # ends, and a lane's current need not run along the metal3 straps (their 2.46 um dropped ~7 mV).
+# via4 patches: 2 cuts (Magic contact 2.78 x 1.18: cut + 0.19 metal4), one every 4.6 um: one
+# contact per patch in the R extraction, where a single long via strip joins at one point.
+set v4w 2.78; set v4h 1.18; set v4p 4.60
 set m5sp 1.60 ;# met5.2
-set w5vss 12.00 ;# VDD's stripe takes the rest: VDD also has the wide metal4, and sets the swing
-set t5 [expr {[::tst::lay::C line TXN y] - [::tst::lay::C line TXN w]/2.0 - $m5sp}]
+set w5vss 10.00 ;# VDD's stripe takes the rest: VDD also has the wide metal4, and sets the swing
+set t5 [expr {([lindex $m4(VSS) 0] + [lindex $m4(VSS) 1])/2.0 + $v4h/2.0 - 0.19 + 0.31}]
 set m5(VSS) [list [expr {$t5 - $w5vss}] $t5]
 set m5(VDD) [list 35.30 [expr {$lp + $t5 - $w5vss - $m5sp}]]
 dict for {net d} [::tst::lay::C line] {
     if {![string is upper $net] || [llength $d] != 6} continue
-    if {[dict get $d y] + [dict get $d w]/2.0 + $m5sp > [lindex $m5(VDD) 0] + 1e-9} { error "VDD stripe within $m5sp of the $net line" }
+    set lo [expr {[dict get $d y] - [dict get $d w]/2.0}]; set hi [expr {[dict get $d y] + [dict get $d w]/2.0}]
+    if {$hi + $m5sp > [lindex $m5(VDD) 0] + 1e-9 || $lo - $m5sp < $t5 - 1e-9} { error "a supply stripe within $m5sp of the $net line" }
 }
 set drops [list $lx(dummyL) $lx(dummyR)]
 if {$withslice} { for {set k 0} {$k < $N} {incr k} { lappend drops $lx(s$k) } } else { set drops {} }
@@ -467,9 +472,8 @@ for {set k 0} {$k < $L} {incr k} {
     }
 }
 
-# stripes; via4 patches (2 cuts, 4.6 um apart: one contact per patch in the R extraction, where
-# a single long via strip would join the layers at one point) between the strap columns
-set v4w 2.78; set v4h 1.18; set v4p 4.60; set pinw 1.60
+# stripes, via4 patches between the strap columns, pins
+set pinw 1.60
 for {set k 0} {$k < $L} {incr k} {
     set y0 [expr {$ybase + $k*$lp}]
     foreach net {VSS VDD} use {ground power} {

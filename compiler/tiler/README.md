@@ -66,10 +66,11 @@ via3 onto the slices' MIM bottom plates, which are VSS and tied to the VSS rail 
 via2 strip; VDD 17.90 um, y 37.40..55.30 of the row, down over the VDD band to 0.4 um above the
 highest leaf metal4 under it, with via2+via3 pads in every slice and dummy), joined to the straps
 by via3 arrays, and metal5 supply stripes edge to edge over every row (issue 26; docs/swing_loss.md,
-'The supply rails'): VSS 12.00 um (y -9.40..2.60, 1.6 um below the row's TXN line, over the row
-below or the shared row), VDD 10.82 um (y 35.30..46.12, clear of the slices' MIM plates and 1.6 um
-below the next row's VSS stripe), each joined to its metal4 rail by via4 patches (2 cuts every
-4.6 um: Magic's R extraction joins a long via strip at one point). Both ends of every stripe are
+'The supply rails'): VSS 10.00 um (y -9.55..0.45, just over its via4 cuts, 3.75 um from the
+row's TXN line so that TXN and TXP see the same metal5 around them; over the row below or the
+shared row), VDD 10.67 um (y 35.30..45.97, clear of the slices' MIM plates and 1.6 um below the
+next row's VSS stripe), each joined to its metal4 rail by via4 patches (2 cuts every 4.6 um:
+Magic's R extraction joins a long via strip at one point). Both ends of every stripe are
 VDD/VSS pins (LEF metal5 rects besides the metal3 straps): the chip's metal5 grid feeds each row
 from both ends; the views treat every pin rect of a net as one node. The row current divides
 between metal1, metal2 (leaf cells, 2.04 um), metal4 and metal5 by sheet conductance; the strap
