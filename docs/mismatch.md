@@ -1,0 +1,70 @@
+# What sets the swing's mismatch sigma (issue 'The swing holds under mismatch at every PVT corner')
+
+## How it was measured
+
+`bench/mc_groups.tcl` runs the static swing deck (`bench/lib/static.tcl`: a DC operating point
+with lane 0's data high and its CMFB's VB held by an ideal loop, bench only) with the kit's
+mismatch sections (`MC_MM_SWITCH=1` after the condition's section) over fixed seeds. The kit draws
+each device's mismatch as `AGAUSS(0,1,1)/sqrt(w*l*mult)` (MOS threshold, resistor sheet and head,
+MIM area), and `mult` scales nothing else (`m` is the multiplier). A group carries mismatch alone
+when every device outside it gets `mult=1e12` in a copy of the netlist: the devices and the
+operating point stay those of the view. `all` is the view as it is, `none` no device (its sigma
+is zero, the check that nothing else moves). The groups are the schematic's subckt and instance
+names (compiler/cells/cells.tcl); the flat R-C view has only `all` and `none`.
+
+The static deck reads the level the slices settle to; the transient bench's bit-centre swing sits
+1-2 % under it at every seed, so a static sigma in % is the swing's sigma in %. 60 seeds give a
+sigma within about +-9 % of itself (one standard error), 30 seeds +-13 %.
+
+## Before: the replica of 2 fingers, VX a divider of VDD (main ebd77b8, 2026-12-21)
+
+`bench/mc_groups.tcl -runs 60`, schematic of tst_tx_s4_l1, swing sigma in % of the mean:
+
+| group | tt 27 C 1.8 V | sf_lh -40 C 1.71 V (least swing) |
+|---|---|---|
+| all (every device) | **2.420 %** | **2.285 %** |
+| replica MR (2 fingers of 3.69 x 0.25 um against 35 per slice source) | 2.099 % (75 % of the variance) | 2.000 % (77 %) |
+| termination (24 res_high_po_1p41 units) | 0.702 % | 0.718 % |
+| Rref (18 units in series) | 0.559 % | 0.515 % |
+| VX divider (5 res_high_po_0p35 units) | 0.329 % | 0.245 % |
+| slice sources MPP/MPN | 0.239 % | 0.254 % |
+| bias OTA (pair, loads, tail, its resistor) | 0.182 % | 0.187 % |
+| tail, CMFB, VDD/2 reference, slice gate network, the rest | < 0.01 % each | < 0.01 % each |
+
+The R-C view (`-source rcx -groups "all none" -runs 30`): 1.964 % at tt, 1.880 % at sf_lh -40 C
+1.71 V; the same design measured with 100 seeds on the R-C view: 2.023 % (branch replica's check).
+The replica's share matches the kit's PMOS threshold mismatch (5.856 mV um): 2 fingers of
+0.92 um^2 give 4.3 mV, times gm/Id 5.5 /V of the source PMOS: 2.4 %.
+
+## The changes at the causes
+
+1. **Replica MR of 8 fingers** (compiler/lib/oppoint.tcl `nf_rep`; tst_bias drawn as three blocks
+   MR/2 | MR2 | MR/2, each VDD strip shared by two fingers as in the slice): 4x the area, half the
+   sigma; MR carries 400 uA. Rref became 4 strings of 18 units (`res.ref_par`): the same VX over
+   the same series count, 4x the units, half its sigma. MR2 (into the tail replica) keeps 2
+   fingers: VBREF and the tail are unchanged.
+2. **VX from a bandgap** (tst_bgr, docs/bgr.md) in place of the divider of VDD: this removes the
+   swing's VDD term (the reason of the issue's spread), and it adds the bandgap's own mismatch,
+   held to ~0.6 % of VX by the OTA's device areas.
+
+| group | tt, replica 8 (branch replica) | tt, replica 8 + tst_bgr | sf_lh -40 C 1.71 V, replica 8 + tst_bgr |
+|---|---|---|---|
+| all | 1.311 % | **1.381 %** | **1.056 %** |
+| replica MR | 1.049 % | 0.923 % | 0.761 % |
+| tst_bgr | (VX divider 0.329 %) | 0.689 % | 0.293 % |
+| termination | 0.636 % | 0.546 % | 0.559 % |
+| slice sources | 0.255 % | 0.279 % | 0.289 % |
+| Rref | 0.261 % | 0.259 % | 0.210 % |
+| bias OTA | 0.182 % | 0.171 % | 0.251 % |
+
+Runs: `bench/mc_groups.tcl -runs 60` on branch bgr's schematic (the bandgap with OTA loads 8/3
+and RZ, before its Miller capacitor went from 10 x 10 to 16 x 16 um, which does not enter a DC
+operating point), 2026-12-21; the replica-only column from branch replica (e871d42), 2026-12-21.
+The termination is now the second term: its 24 units of 1.41 x 1.4 um are mostly head
+resistance (221 of ~600 ohm per unit, head mismatch 6.3 %/sqrt(w)); making it smaller needs wider
+units and a larger lane, which the lane's area row (already over its limit) does not allow.
+
+Supply current (static deck, schematic, tt 27 C 1.8 V): 7.898 mA before, 8.202 mA with the
+8-finger replica, 8.246 mA with the bandgap (+0.348 mA; the issue allows +0.5 mA per lane); the
+transient bench's average per lane at tt 27 C 1.8 V: 10.27 mA (branch bgr, schematic short form,
+2026-12-21) against 9.92 mA before.
