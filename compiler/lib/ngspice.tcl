@@ -51,12 +51,28 @@ proc ::tst::ng::kitsections {} {
 }
 # The lines of one model section: a kit section as the kit writes it, or a MOS x R/C pair
 # <mos>_<rc> (spec/spec.tcl): the kit's MOS section with each line in which the kit's R/C section
-# differs from tt (the res/cap parameters and the rescap includes) taken from the R/C section.
-# Nothing of a section is typed here. rc overrides the R/C half (tests/test_models.tcl plants a
-# pair with the wrong one).
+# differs from tt (the res/cap parameters and the rescap includes) taken from the R/C section, or a
+# pair's mismatch section <mos>_<rc>_mm (::tst::spec::mm_section): the pair with each line in which
+# the kit's <mos>_mm differs from <mos> (MC_MM_SWITCH) taken from <mos>_mm. Nothing of a section is
+# typed here. rc overrides the R/C half (tests/test_models.tcl plants a pair with the wrong one).
 proc ::tst::ng::section {name {rc ""}} {
     set secs [kitsections]
     if {$rc eq "" && [dict exists $secs $name]} { return [dict get $secs $name] }
+    if {[regexp {^(.+)_mm$} $name -> p] && ![catch {::tst::spec::pair_parts $p} pp]} {
+        set m [lindex $pp 0]; set mm [::tst::spec::mm_section $m]
+        foreach s [list $m $mm] { if {![dict exists $secs $s]} { error "kit library [kitlib]: no section $s" } }
+        set P [section $p $rc]; set M [dict get $secs $m]; set X [dict get $secs $mm]
+        if {[llength $X] != [llength $M] || [llength $P] != [llength $M]} { error "kit sections $m and $mm are not line for line alike: no section $name" }
+        set out {}
+        foreach a $P x $M y $X {
+            if {$y ne $x} {
+                if {$a ne $x} { error "the pair $p differs from $m where $mm does (\"$a\"): no section $name" }
+                set a $y
+            }
+            lappend out $a
+        }
+        return $out
+    }
     lassign [::tst::spec::pair_parts $name] m r
     if {$rc ne ""} { set r $rc }
     foreach s [list tt $m $r] { if {![dict exists $secs $s]} { error "kit library [kitlib]: no section $s" } }
@@ -88,7 +104,9 @@ proc ::tst::ng::modellib {{dir ""}} {
     if {$dir eq ""} { set dir [modeldir] }
     file mkdir $dir
     foreach n [::tst::spec::corners] {
-        if {[dict exists [kitsections] $n]} { set what "the kit's section" } else { set what "MOS [join [::tst::spec::pair_parts $n] { x R/C }], composed" }
+        if {[dict exists [kitsections] $n]} { set what "the kit's section"
+        } elseif {[regexp {^(.+)_mm$} $n -> p]} { set what "MOS [join [::tst::spec::pair_parts $p] { x R/C }] with the mismatch lines of [::tst::spec::mm_section [lindex [::tst::spec::pair_parts $p] 0]], composed"
+        } else { set what "MOS [join [::tst::spec::pair_parts $n] { x R/C }], composed" }
         set txt "* model section $n: $what from [kitlib] by compiler/lib/ngspice.tcl\n.lib $n\n[join [section $n] \n]\n.endl $n\n"
         set f [file join $dir $n.lib.spice]
         if {[file exists $f]} { set fh [open $f]; set old [read $fh]; close $fh; if {$old eq $txt} continue }

@@ -18,7 +18,13 @@ kit's `libs.tech/combined/sky130.lib.spice`:
   section differs from tt taken from the R/C section. Those lines are the res/cap parameter
   includes (`parameters_res_*`, `parameters_cap_*`) and the rescap includes
   (`rescap/res_*__cap_*`, `__lin`); the composition stops with an error when the MOS section
-  differs from tt on one of them, or when the sections are not line for line alike.
+  differs from tt on one of them, or when the sections are not line for line alike;
+* a pair's mismatch section `<mos>_<rc>_mm` (the Monte Carlo at an MC condition on a pair,
+  `::tst::spec::mc_conditions`, issue 26): the pair with each line in which the kit's `<mos>_mm`
+  differs from `<mos>` taken from `<mos>_mm` (today the one line `.param MC_MM_SWITCH=1`). With one
+  seed, `tests/test_models.tcl` reads its resistor and capacitor moved from the kit's `<mos>_mm`'s by
+  the R/C section's ratio (sf_lh_mm against sf_mm, seed 7: res_high_po 0.854170 against lh/tt
+  0.854251, cap_mim 1.135960 against 1.135970) and its MOS currents equal to `<mos>_mm`'s.
 
 One file per section: ngspice reads every section of a library file, with all its includes,
 whichever section the `.lib` line names. A deck on the kit's whole library spent ~10 s reading it
