@@ -83,10 +83,13 @@ sim: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches tran,farend,stb
 
 # the long form (spec/spec.tcl: MOS corners, R/C corners and the pairs signed off, each over every
-# temperature and supply) on the schematic, transient and loop-gain benches; the table of every row
+# temperature and supply) on the schematic, transient and loop-gain benches; the table of every row;
+# on the first sign-off instance (the MC's) the extremes of every row, spec/extremes.tcl (GENERATED,
+# committed): the MC conditions are built from them (::tst::spec::mc_conditions)
 scan: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form long -benches tran,stb
 	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -form long -results $(RES)/$(DUT)_long.tcl -rows "swing dvod vocm eye_h eye_w trise tfall cm_settle idd dyncm cm_pm" -md build/reports/scan.md
+	test "$(DUT)" != "$(firstword $(SIGNOFF_DUTS))" || $(TCLSH) bench/extremes.tcl -results $(RES)/$(DUT)_long.tcl
 # the pair search (form search: every MOS corner but tt with every R/C corner at the four
 # temperature-supply extremes) that chose the pairs of spec/spec.tcl (docs/rc_corners.md)
 search: netlist
@@ -188,7 +191,9 @@ test: deps
 # (tests/test_ci_run.tcl), the rshunt judge on planted results (tests/test_rshunt.tcl -selftest 1),
 # the model sections against the kit and on planted copies (tests/test_models.tcl: include lines,
 # res_high_po and cap_mim ratios, MOS currents exact; 3-4 s + 9-16 s) and the condition check on
-# planted trees (tests/test_conditions.tcl -selftest 1; the check itself runs at the end of make test).
+# planted trees (tests/test_conditions.tcl -selftest 1; the check itself runs at the end of make test),
+# the long form's extremes (tests/test_extremes.tcl: spec/extremes.tcl read as generated, every MC
+# condition one of the short form; -selftest 1: bench/extremes.tcl on planted results).
 gates:
 	@$(STEP); \
 	step $(TCLSH) tests/test_checker.tcl; \
@@ -206,6 +211,8 @@ gates:
 	step $(TCLSH) tests/test_models.tcl; \
 	step $(TCLSH) tests/test_models.tcl -selftest 1; \
 	step $(TCLSH) tests/test_conditions.tcl -selftest 1; \
+	step $(TCLSH) tests/test_extremes.tcl; \
+	step $(TCLSH) tests/test_extremes.tcl -selftest 1; \
 	exit $$rc
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C

@@ -8,8 +8,9 @@
 #    (`set results {dict ..}`; a failed run's condition is read from its args): corner, temp and vdd
 #    in spec's sets, and the condition one of the file's form, read from its name (<dut>_<form>,
 #    <dut>_signoff_<form>, <dut>_signoff_<form>_cace, <dut>_cace_<form>, results_<form>); MC files
-#    (<dut>_mc, <dut>_signoff_mc_<form>, or runs with -seed) at <mos>_mm of a typ or short
-#    condition; a file of another name at a condition of some form. Run folders
+#    (<dut>_mc, <dut>_signoff_mc_<form>, or runs with -seed) at <corner>_mm of an MC condition
+#    (::tst::spec::mc_conditions of a form, ::tst::spec::mm_section); a file of another name at a
+#    condition of some form. Run folders
 #    build/sim/<source>/<dut>/<bench>/<corner>_<temp>_<vdd>[_seedN], build/pkg/<source>/<dut>/<c>,
 #    build/bench_split/<source>/<dut>/<c>: the name read from the right (sf_ll_-40_1.89) and judged
 #    at some form (MC with _seedN), and each results.tcl in it of that condition; the run files of
@@ -22,9 +23,11 @@
 # 3. literals: every `<corner> <temp> <vdd>` (C, V, commas or underscores between) in bench/
 #    compiler/ cace/ spec/ (but spec.tcl) tests/ (but fixtures/ cases/) and the Makefile, comments
 #    too, is a condition of some form; the corners looked for are spec's, every MOS x R/C pair and
-#    every <corner>_mm, so that a stale pair name is seen.
+#    every <corner>_mm (of a pair too), so that a stale pair name is seen.
 # 4. sets: ::tst::ng::check_corner (compiler/lib/ngspice.tcl) accepts exactly ::tst::spec::corners;
-#    ::tst::char::corners / temps (compiler/lib/characterise.tcl) are spec's MOS corners / temps.
+#    ::tst::char::corners / temps (compiler/lib/characterise.tcl) are spec's MOS corners / temps;
+#    every MC condition of every form (::tst::spec::mc_conditions) is a condition of the short form
+#    and of its own form.
 # A check that cannot run fails: no results, a garbled file, folder name or datasheet.
 # Output: one FAIL line per item, then "test_conditions: N conditions checked in M files, K
 # failed"; exit 1 on any failure.
@@ -78,21 +81,20 @@ proc ::tst::cond::load {} {
         dict set S conds $f [::tst::spec::conditions $f]
         lappend any {*}[dict get $S conds $f]
     }
-    # MC: the mismatch section of the MOS corner of a typ or short condition, at that condition
+    # MC: the mismatch section of the corner of an MC condition of some form, at that condition
     set mc {}
-    foreach f {typ short} {
-        if {![dict exists $S conds $f]} continue
-        foreach c [dict get $S conds $f] {
+    foreach f [::tst::spec::mc_forms] {
+        foreach c [::tst::spec::mc_conditions $f] {
             lassign $c k t v
-            if {$k in [dict get $S mos] && "${k}_mm" in [dict get $S corners]} { lappend mc [list ${k}_mm $t $v] }
+            lappend mc [list [::tst::spec::mm_section $k] $t $v]
         }
     }
     dict set S conds mc [lsort -unique $mc]
     dict set S any [lsort -unique [concat $any $mc]]
-    # corner names looked for in sources: spec's, every MOS x R/C pair, every <corner>_mm
+    # corner names looked for in sources: spec's, every MOS x R/C pair, every <corner>_mm (a pair's too)
     set names [dict get $S corners]
-    foreach m [dict get $S mos] { foreach r [dict get $S rc] { lappend names ${m}_$r } }
-    foreach x [concat [dict get $S mos] [dict get $S rc]] { lappend names ${x}_mm }
+    foreach m [dict get $S mos] { foreach r [dict get $S rc] { lappend names ${m}_$r [::tst::spec::mm_section ${m}_$r] } }
+    foreach x [concat [dict get $S mos] [dict get $S rc]] { lappend names [::tst::spec::mm_section $x] }
     dict set S names [lsort -unique $names]
 }
 proc ::tst::cond::S {args} { variable S; dict get $S {*}$args }
@@ -112,7 +114,7 @@ proc ::tst::cond::judge {c form} {
     } elseif {$c ni [S conds $form]} {
         set l [S conds $form]
         set what [expr {[llength $l] <= 8 ? ": [join [lmap x $l {join $x " "}] {, }]" : " ([llength $l] conditions)"}]
-        if {$form eq "mc"} { return "condition $c is not an MC condition (<mos>_mm at a typ or short condition$what)" }
+        if {$form eq "mc"} { return "condition $c is not an MC condition (<corner>_mm at an MC condition of a form$what)" }
         return "condition $c is not a condition of the $form form$what"
     }
     return ""
@@ -461,6 +463,22 @@ proc ::tst::cond::check_sets {root specfile} {
             }
         }
     }
+    # every MC condition is a condition of the short form and of its own form
+    set sp [rel $root $specfile]
+    if {[catch {$i eval {lmap f [::tst::spec::mc_forms] { list $f [::tst::spec::mc_conditions $f] [::tst::spec::conditions $f] }}} mcs]} {
+        bad $sp "the MC conditions cannot be read: [lindex [split $mcs \n] 0]"
+    } elseif {[catch {$i eval {::tst::spec::conditions short}} short]} {
+        bad $sp "the short form's conditions cannot be read: [lindex [split $short \n] 0]"
+    } else {
+        foreach x $mcs {
+            lassign $x f cs own
+            seen $sp [llength $cs]
+            foreach c $cs {
+                if {$c ni $short} { bad $sp "MC condition $c of the $f form is not a condition of the short form" }
+                if {$c ni $own} { bad $sp "MC condition $c of the $f form is not a condition of the $f form" }
+            }
+        }
+    }
     interp delete $i
 }
 
@@ -580,6 +598,10 @@ if {[dict get $o -selftest]} {
         || [lsearch -index 0 [::tst::cond::S conds short] [lindex $c 0]] >= 0 || [lrange $c 1 2] ne [list $tt $tv] ? [continue] : $c }}] 0]
     if {$offshort eq ""} { puts "FAIL: selftest: spec has no condition off the short form to plant"; exit 1 }
     lassign $offshort ok ot ov
+    # a short condition at a pair that is not an MC condition, at its pair's mismatch section
+    set offmc [lindex [lmap c [::tst::cond::S conds short] { lassign $c k t v; set m [list [::tst::spec::mm_section $k] $t $v]
+        expr {[catch {::tst::spec::pair_parts $k}] || $m in [::tst::cond::S conds mc] ? [continue] : $m} }] 0]
+    if {$offmc eq ""} { puts "FAIL: selftest: spec has no short condition at a pair off the MC conditions to plant"; exit 1 }
     # {name, edit script (run in the plant root r), FAIL lines expected: each a regexp; the count
     # must match}
     set cases [list \
@@ -598,8 +620,10 @@ if {[dict get $o -selftest]} {
             [list "_short\\.tcl: condition ${tk}_$rc0 $tt $tv not in spec \\(corners"] \
         "short-form result at $offshort (in spec's sets, not of the short form)" [list ::tst::cond::move $short 1 $offshort] \
             [list "_short\\.tcl: condition $offshort is not a condition of the short form"] \
-        "MC result at ${ok}_mm (not of a typ or short condition)" [list ::tst::cond::move $mcf 2 [list ${ok}_mm $ot $ov]] \
+        "MC result at ${ok}_mm (not of an MC condition)" [list ::tst::cond::move $mcf 2 [list ${ok}_mm $ot $ov]] \
             [list "_mc\\.tcl: condition ${ok}_mm $ot $ov is not an MC condition"] \
+        "MC result at [join $offmc { }] (a pair's mismatch section at a short condition that is not an MC condition: not a corner of spec)" [list ::tst::cond::move $mcf 2 $offmc] \
+            [list "_mc\\.tcl: condition $offmc not in spec \\(corners"] \
         "failed run at a temperature above spec's (condition in its args alone)" \
             [list apply {{f t} { set R [::tst::cond::readvar $f results]; set r [lindex $R end]; dict set r args [lreplace [dict get $r args] 3 3 $t]; ::tst::cond::wres $f [lreplace $R end end $r] }} $short $hot] \
             [list "_short\\.tcl: condition \\S+ $hot \\S+ not in spec \\(temps .*\\\[result \\d+ \\(stb\\)\\\]"] \

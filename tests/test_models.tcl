@@ -14,11 +14,18 @@
 #    the ratio the R/C section moves them from tt, within ::tst::spec::model_tol; the R/C section
 #    moves each by more than ten times that (else the check could not see a swapped half); the
 #    nfet and pfet currents are the MOS section's, every written digit.
+# 2b. The pairs' mismatch sections <mos>_<rc>_mm (the MC conditions' corners, ::tst::spec::mm_section):
+#    text: the pair's include lines, the .param lines of the kit's <mos>_mm (MC_MM_SWITCH=1, and
+#    =1 read in the file itself); simulation with a fixed seed: the resistor and capacitor move
+#    from the kit's <mos>_mm's by the R/C section's ratio (as 2.), the nfet and pfet currents are
+#    the kit's <mos>_mm's, every written digit, and differ from the pair's (a mismatch is drawn).
 # 3. -selftest 1: planted copies of the folder (build/test_models/): sf_ll's R/C half from hh,
 #    its MOS half from fs, its file missing, its .endl cut, an include of a file that is not
 #    there: each fails naming sf_ll while every other pair passes; the judges on planted numbers
 #    (a ratio 0.1 % + 1e-5 off fails on each side, - 1e-5 passes; an R/C section that does not
-#    move fails; a MOS current off in the last digit fails); a missing kit library fails.
+#    move fails; a MOS current off in the last digit fails); a missing kit library fails; the
+#    first composed mismatch pair of spec planted without its mismatch lines (the pair's own
+#    section: MC_MM_SWITCH=0) and with its R/C half from hh: each fails naming it alone.
 # Exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root compiler lib ngspice.tcl]
@@ -41,6 +48,13 @@ proc ::tst::tm::kit {lib} {
     }
     return $S
 }
+# {pair mos} of a composed mismatch section <mos>_<rc>_mm, or "" for any other section
+proc ::tst::tm::mmpair {n} {
+    if {![regexp {^(.+)_mm$} $n -> p] || [catch {::tst::spec::pair_parts $p} pp]} { return "" }
+    return [list $p [lindex $pp 0]]
+}
+# The composed mismatch sections of spec's corners
+proc ::tst::tm::mmpairs {} { lmap n [::tst::spec::corners] { expr {[mmpair $n] eq "" ? [continue] : $n} } }
 # Kind of an include line: res/cap (parameters_res_*, parameters_cap_*, rescap/*) or other
 proc ::tst::tm::rescap {line} {
     expr {[regexp {/continuous/parameters_(res|cap)_[a-z]+\.spice$} $line] || [regexp {/rescap/res_[a-z]+__cap_[a-z]+(__lin)?\.spice$} $line]}
@@ -64,8 +78,11 @@ proc ::tst::tm::text {dir kitlib} {
             if {[string trim [join $L \n]] ne [string trim [join [dict get $K $n] \n]]} { lappend F "$n: differs from the kit's section $n" }
             continue
         }
-        lassign [::tst::spec::pair_parts $n] m r
+        # a pair's mismatch section: the pair's includes, the kit's <mos>_mm's .param lines
+        set mp [mmpair $n]
+        lassign [::tst::spec::pair_parts [expr {$mp ne "" ? [lindex $mp 0] : $n}]] m r
         set M [dict get $K $m]; set C [dict get $K $r]
+        set PM [expr {$mp ne "" ? [dict get $K [::tst::spec::mm_section $m]] : $M}]
         set want {}; set rc [lmap l [incs $C] { if {[rescap $l]} { set l } else continue }]
         foreach l [incs $M] {
             if {[rescap $l]} { if {[llength $rc]} { lappend want [lindex $rc 0]; set rc [lrange $rc 1 end] } } else { lappend want $l }
@@ -74,7 +91,10 @@ proc ::tst::tm::text {dir kitlib} {
             set d [lmap a [incs $L] b $want { if {$a ne $b} { format "has '%s', the kit's %s with %s's res/cap: '%s'" $a $m $r $b } else continue }]
             lappend F "$n: include lines: [lindex $d 0]"
         }
-        if {[params $L] ne [params $M]} { lappend F "$n: .param lines are not the kit's $m's" }
+        if {[params $L] ne [params $PM]} { lappend F "$n: .param lines are not the kit's [expr {$mp ne "" ? [::tst::spec::mm_section $m] : $m}]'s" }
+        # the switch that draws the mismatch, read in the file itself: on in a mismatch section only
+        set sw [expr {$mp ne "" ? 1 : 0}]
+        if {[lsearch -exact $L ".param MC_MM_SWITCH=$sw"] < 0} { lappend F "$n: no `.param MC_MM_SWITCH=$sw`" }
     }
     return $F
 }
@@ -85,6 +105,7 @@ proc ::tst::tm::deck {dir sec} {
         "vc c 0 dc 0 ac 1" "xc c 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1" \
         "vn n 0 dc 1.8" "xn n n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1" \
         "vp p 0 dc 0" "vpp pp 0 dc 1.8" "xp p p pp pp sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1" \
+        "* one seed for every deck: the mismatch sections draw the same devices in each" ".option seed=1" \
         ".control" "op" "let rres = -1/i(vr)" "let idn = -i(vn)" "let idp = i(vp)" "ac lin 1 1e6 1e6" \
         "let cmim = imag(-i(vc))/(2*pi*1e6)" "wrdata probe.txt op1.rres op1.idn op1.idp cmim" ".endc" ".end"] \n]
 }
@@ -117,13 +138,41 @@ proc ::tst::tm::probe {dir secs run} {
 }
 # The ratio judge: |a/b - 1| <= tol
 proc ::tst::tm::ratio_ok {a b tol} { expr {abs($a / $b - 1.0) <= $tol} }
-# 2. simulation check of the pairs: list of failure lines (each names its pair)
-proc ::tst::tm::sim {dir run {pairs ""}} {
+# 2. simulation check of the pairs and of their mismatch sections: list of failure lines (each
+# names its section)
+proc ::tst::tm::sim {dir run {pairs ""} {mms ""}} {
     if {$pairs eq ""} { set pairs [lmap n [::tst::spec::corners] { if {[catch {::tst::spec::pair_parts $n}]} continue; set n }] }
+    if {$mms eq ""} { set mms [mmpairs] }
     set secs {tt}
     foreach p $pairs { lappend secs $p {*}[::tst::spec::pair_parts $p] }
+    foreach n $mms { lassign [mmpair $n] p m; lappend secs $n $p $m [::tst::spec::mm_section $m] {*}[::tst::spec::pair_parts $p] }
     set P [probe $dir [lsort -unique $secs] $run]
-    return [judge $P $pairs]
+    return [concat [judge $P $pairs] [judge_mm $P $mms]]
+}
+# A pair's mismatch section against the kit's <mos>_mm (same seed): R and C by the R/C section's
+# ratio from tt, the MOS currents the <mos>_mm's exactly and not the pair's (a mismatch drawn)
+proc ::tst::tm::judge_mm {P mms} {
+    set tol [::tst::spec::model_tol]; set F {}
+    foreach n $mms {
+        lassign [mmpair $n] p m
+        set mm [::tst::spec::mm_section $m]; set r [lindex [::tst::spec::pair_parts $p] 1]
+        set bad 0
+        foreach s [list $n $p $mm $r tt] { if {[lindex [dict get $P $s] 0] eq "error"} { lappend F "$n: $s: [lindex [dict get $P $s] 1]"; set bad 1 } }
+        if {$bad} continue
+        lassign [dict get $P $n] rn nn pn cn; lassign [dict get $P $mm] rm nm pm cm; lassign [dict get $P $p] - np pp -
+        lassign [dict get $P $r] rr - - cr; lassign [dict get $P tt] rt - - ct
+        foreach {what xn xm xr xt} [list "res_high_po_1p41" $rn $rm $rr $rt "cap_mim_m3_1" $cn $cm $cr $ct] {
+            if {![ratio_ok [expr {$xn / $xm}] [expr {$xr / $xt}] $tol]} {
+                lappend F [format "%s: %s %s / %s's %s = %.6f, the kit's %s / tt = %.6f (%.3f %%, limit %.3f %%)" $n $what $xn $mm $xm \
+                    [expr {$xn / $xm}] $r [expr {$xr / $xt}] [expr {100 * ($xn / $xm / ($xr / $xt) - 1)}] [expr {100 * $tol}]]
+            }
+        }
+        foreach {what a b c} [list nfet $nn $nm $np pfet $pn $pm $pp] {
+            if {$a ne $b} { lappend F "$n: $what current $a, the kit's $mm reads $b" }
+            if {$a eq $c} { lappend F "$n: $what current $a, the pair $p's without mismatch: no mismatch drawn" }
+        }
+    }
+    return $F
 }
 proc ::tst::tm::judge {P pairs} {
     set tol [::tst::spec::model_tol]; set F {}
@@ -163,7 +212,7 @@ if {![dict get $o -selftest]} {
     verdict [expr {![llength $F]}] "text: [llength [::tst::spec::corners]] sections of $dir against the kit's library ([llength $F] failed)"
     foreach f $F { puts "      $f" }
     set F [::tst::tm::sim $dir [file join $run real]]
-    verdict [expr {![llength $F]}] "simulation: $npairs pairs, res_high_po and cap_mim ratio within [expr {100 * [::tst::spec::model_tol]}] %, nfet and pfet exact ([llength $F] failed)"
+    verdict [expr {![llength $F]}] "simulation: $npairs pairs and [llength [::tst::tm::mmpairs]] mismatch sections of pairs ([join [::tst::tm::mmpairs] {, }]), res_high_po and cap_mim ratio within [expr {100 * [::tst::spec::model_tol]}] %, nfet and pfet exact ([llength $F] failed)"
     foreach f $F { puts "      $f" }
     # the figures, for the record (docs/rc_corners.md)
     set P [::tst::tm::probe $dir {tt ll hh hl lh ss ff sf fs ss_hh sf_ll ff_ll} [file join $run real]]
@@ -178,11 +227,11 @@ file delete -force $good
 ::tst::ng::modellib $good
 set pairs [::tst::spec::pair_names]
 if {"sf_ll" ni $pairs} { lappend pairs sf_ll }
-# a planted copy: the good folder with sf_ll's file replaced by text (or removed: text "")
-proc plant {name text} {
+# a planted copy: the good folder with sec's file (sf_ll) replaced by text (or removed: text "")
+proc plant {name text {sec sf_ll}} {
     global good run
     set d [file join $run plant_$name]; file delete -force $d; file copy $good $d
-    set f [file join $d sf_ll.lib.spice]
+    set f [file join $d $sec.lib.spice]
     if {$text eq ""} { file delete $f } else { set fh [open $f w]; puts -nonewline $fh $text; close $fh }
     return $d
 }
@@ -190,9 +239,13 @@ proc plant {name text} {
 proc sectext {name lines what} { return "* deliberate test bug (tests/test_models.tcl -selftest): $name with $what\n.lib $name\n[join $lines \n]\n.endl $name\n" }
 # only the named pair fails (every failure line names it) and at least one line does
 proc only {F name} { expr {[llength $F] > 0 && [llength [lsearch -all -inline -not -glob $F "$name:*"]] == 0} }
+# the first composed mismatch section of a pair in spec's corners (an MC condition's)
+set mmp [lindex [::tst::tm::mmpairs] 0]
+if {$mmp eq ""} { verdict 0 "spec has a composed mismatch section of a pair to plant"; exit 1 }
+lassign [::tst::tm::mmpair $mmp] mmbase mmmos
 set F [::tst::tm::text $good $kitlib]
 verdict [expr {![llength $F]}] "the folder as written passes the text check ([join $F {; }])"
-set F [::tst::tm::sim $good [file join $run sgood] $pairs]
+set F [::tst::tm::sim $good [file join $run sgood] $pairs [list $mmp]]
 verdict [expr {![llength $F]}] "the folder as written passes the simulation check ([join $F {; }])"
 
 set cases [list \
@@ -205,10 +258,21 @@ set cases [list \
 foreach {name text what} $cases {
     set d [plant $name $text]
     set Ft [::tst::tm::text $d $kitlib]
-    set Fs [::tst::tm::sim $d [file join $run s$name] $pairs]
+    set Fs [::tst::tm::sim $d [file join $run s$name] $pairs [list $mmp]]
     verdict [only $Ft sf_ll] "planted sf_ll, $what: the text check fails sf_ll alone ([join $Ft {; }])"
     # the simulation check: the swapped halves read other values; a missing, cut or broken section does not run
     verdict [only $Fs sf_ll] "planted sf_ll, $what: the simulation check fails sf_ll alone ([join $Fs {; }])"
+}
+# the pair's mismatch section planted: without its mismatch lines (the pair's own lines), and with
+# the R/C half from hh (the pair's MOS half, mismatch lines kept)
+foreach {name lines what} [list \
+    nomm [::tst::ng::section $mmbase] "the pair's lines (MC_MM_SWITCH=0)" \
+    mmhh [::tst::ng::section [::tst::spec::mm_section ${mmmos}_hh]] "its R/C half from hh"] {
+    set d [plant $name [sectext $mmp $lines $what] $mmp]
+    set Ft [::tst::tm::text $d $kitlib]
+    set Fs [::tst::tm::sim $d [file join $run s$name] $pairs [list $mmp]]
+    verdict [only $Ft $mmp] "planted $mmp, $what: the text check fails $mmp alone ([join $Ft {; }])"
+    verdict [only $Fs $mmp] "planted $mmp, $what: the simulation check fails $mmp alone ([join $Fs {; }])"
 }
 
 # the judges on planted probe values
