@@ -4,7 +4,7 @@
 #   make sim        short-form benches (tt + extreme corners) on the schematic
 #   make scan       long form: MOS, R/C and MOS x R/C pair corners x 3 temps x 3 VDD (spec/spec.tcl)
 #   make search     the MOS x R/C pair search that chose the pairs (docs/rc_corners.md)
-#   make mc RUNS=N [SEED=S] [SOURCE=rcx]   fixed-seed mismatch Monte Carlo (+ report, histogram)
+#   make mc RUNS=N [SEED=S] [SOURCE=rcx] [AT="corner temp vdd"|AT=form]   fixed-seed mismatch Monte Carlo (+ report, histogram)
 #   make cace [FORM=short]   CACE run of the instance's datasheet on the schematic (build/venv)
 SHELL    := /bin/bash
 SLICES   ?= 4
@@ -24,8 +24,9 @@ MC_CI    ?= 2
 # transient at tt cost 1460 s CPU and its loop gain 600 s before the gathering
 SIM_CI    ?= tran,stb,farend@typ
 # R-C s4_l1 in make test: the transient at the three conditions, the loop gain at tt (its phase
-# margin is 122-123 deg at all three, limit 45), no Monte Carlo (unmet ci-rcx-s4l1-rest: the flat
-# view's runs cost three times the hierarchical view's, and make test ran 77 min on 2 cores)
+# margin is 122-123 deg at all three, limit 45; unmet ci-rcx-s4l1-rest: the flat view's runs cost
+# three times the hierarchical view's, and make test ran 77 min on 2 cores), and the MC_CI-run
+# mismatch MC at the ci form's MC condition, the least swing (::tst::spec::mc_conditions ci)
 RCX_CI_L1 ?= tran,stb@typ
 # the split-against-single agreement test in make test: the R-C view of s4_l1 at tt (s4_l4 and the
 # two extremes: make bench-split, unmet ci-split-corners)
@@ -96,11 +97,14 @@ search: netlist
 	$(TCLSH) bench/sweep.tcl -dut $(DUT) -form search -benches tran,stb
 	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -form search -results $(RES)/$(DUT)_search.tcl -rows "swing dvod vocm eye_h eye_w trise tfall cm_settle idd dyncm cm_pm" -md build/reports/search.md
 
-# mismatch MC on the schematic, or on the tiler's R-C view with SOURCE=rcx (make tile first);
-# report with mean/sigma/min/max/margin in sigma and histogram: build/reports/mc_<source>_<dut>.md
+# mismatch MC on the schematic, or on the tiler's R-C view with SOURCE=rcx (make tile first), at
+# AT: one MC condition ("corner temp vdd" of ::tst::spec::mc_conditions), or a form (every MC
+# condition of it); empty: the typ form's. One report per condition with mean/sigma/min/max/margin
+# in sigma and histogram: build/reports/mc_<source>_<dut>_<corner>_<temp>_<vdd>.md
 SOURCE ?= schematic
+AT     ?=
 mc: netlist
-	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED) -source $(SOURCE)
+	$(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(RUNS) -seed $(SEED) -source $(SOURCE) $(if $(AT),$(if $(word 2,$(AT)),-at "$(AT)",-form $(AT)))
 	$(TCLSH) bench/signoff_mc.tcl -results build/results/$(SOURCE)/$(DUT)_mc.tcl -dut $(DUT) -out build/reports/mc_$(SOURCE)_$(DUT)
 	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -source $(SOURCE) -form mc -results build/results/$(SOURCE)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
 
@@ -151,7 +155,7 @@ test: deps
 	( rc=0; stage unit $(MAKE) -s unit; stage gates $(MAKE) -s gates; stage check-sizing $(MAKE) -s check-sizing; \
 	  stage sim $(TCLSH) bench/sweep.tcl -dut $(DUT) -form short -benches $(SIM_CI); \
 	  stage mc $(TCLSH) bench/sweep.tcl -dut $(DUT) -mc $(MC_CI) -seed $(SEED); \
-	  stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
+	  stage check $(TCLSH) tests/check_spec.tcl -dut $(DUT) -form short -mcform typ -results "$(RES)/$(DUT)_short.tcl $(RES)/$(DUT)_mc.tcl" -md build/reports/spec_check.md; \
 	  stage rshunt $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -alt 1e14 -reference build/sim/schematic/$(DUT)/tran/tt_27_1.8; \
 	  stage "rshunt stb" $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -alt 1e14 -reference build/sim/schematic/$(DUT)/stb/tt_27_1.8; \
 	  stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -runs $(MC_CI) -reference $(RES)/$(DUT)_mc.tcl; \
@@ -163,7 +167,7 @@ test: deps
 	echo "layout group: $$(( $$(date +%s)-t00 )) s; the schematic group's output:"; beside schematic $$gs; \
 	echo "layout and schematic groups: $$(( $$(date +%s)-t00 )) s"; \
 	( rc=0; stage faults $(TCLSH) tests/faults/faults.tcl $(FAULTS_CI); echo $$rc >build/reports/faults.rc ) >build/reports/faults.log 2>&1 & gf=$$!; \
-	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc 0 -seed $(SEED) -rebuild never; \
+	stage "rcx s4_l1" $(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches $(RCX_CI_L1) -mc $(MC_CI) -seed $(SEED) -rebuild never; \
 	stage "swing by hand, rcx" $(TCLSH) tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx -results build/results/rcx/tst_tx_s4_l1_signoff_ci_cace.tcl; \
 	( rc=0; stage "pkg s4_l1" $(TCLSH) tests/test_pkg.tcl -selftest 1 -dut tst_tx_s4_l1 -source rcx -form typ -run 1; \
 	  echo $$rc >build/reports/pkg.rc ) >build/reports/pkg.log 2>&1 & gp=$$!; \
@@ -232,8 +236,9 @@ rshunt-rcx: views
 # the short form's other corners run in make signoff-short / signoff.
 signoff-ci-l4: deps
 	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l4 -benches tran,stb -mc 0 -rebuild $(REBUILD)
-# s4_l1's R-C run at the ci form with the loop gain at every condition and the MC_CI-run MC (make
-# test runs the transient at the three conditions and the loop gain at tt: unmet ci-rcx-s4l1-rest)
+# s4_l1's R-C run at the ci form with the loop gain at every condition and the MC_CI-run MC at the
+# ci form's MC condition (make test runs the transient at the three conditions, the loop gain at tt
+# and the MC: unmet ci-rcx-s4l1-rest)
 signoff-ci-l1: deps
 	$(TCLSH) bench/signoff.tcl -form ci -duts tst_tx_s4_l1 -benches tran,stb -mc $(MC_CI) -seed $(SEED) -rebuild $(REBUILD)
 
@@ -362,7 +367,9 @@ faults: netlist
 	$(TCLSH) tests/faults/faults.tcl -rcxform $(FAULTS_RCX) -jobs $(FAULT_JOBS)
 
 # Post-layout sign-off (issue 5; bench/signoff.tcl): benches on the R-C extracted views of the
-# sign-off instances, fixed-seed mismatch MC on the first, per-lane spec check, MC report
+# sign-off instances, fixed-seed mismatch MC on the first at every MC condition of the form
+# (::tst::spec::mc_conditions: tt, the long form's least and greatest swing and worst VOCM),
+# per-lane spec check (the MC rows at each MC condition), one MC report per condition
 # (mean/sigma/min/max/margin in sigma, histogram), datasheets; wall time of every stage.
 # Parallel ngspice runs: $$JOBS (default nproc). REBUILD=auto rebuilds a missing/stale view.
 # REUSE=1 keeps the results of an earlier run of the form that are newer than the views.

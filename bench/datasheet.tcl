@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # Per-instance datasheet: docs/datasheets/<dut>.md (< 50 KB) from whatever results exist.
-#   tclsh bench/datasheet.tcl -dut tst_tx_s4_l1 ?-source rcx? ?-results {FILE ...}? ?-mcreport FILE.md?
+#   tclsh bench/datasheet.tcl -dut tst_tx_s4_l1 ?-source rcx? ?-results {FILE ...}? ?-mcreport {FILE.md|DIR ..}?
 #       ?-out docs/datasheets/<dut>.md? ?-plots 1?
+# -mcreport: the MC reports (bench/signoff_mc.tcl, one per MC condition), or folders holding them
+# (<dut>_mc_<form>_*.md); default build/reports/signoff. Each MC condition of the form
+# (::tst::spec::mc_conditions) without a report reads "not measured".
 # Default results: build/results/<source>/<dut>_signoff_long{,_cace}.tcl if present, else the _short ones.
 # The spec table is tests/check_spec.tcl's -md output (entries of spec/unmet.tcl as XFAIL); rows without a
 # measurement read "not measured". Plots (eye, CM start-up, loop gain) are made under
@@ -185,6 +188,14 @@ proc ::tst::ds::plots {dut src l outdir mddir results} {
     return $L
 }
 
+# The MC report of condition c among the reports mrs (<dut>_mc_<form>_<corner>_<temp>_<vdd>.md,
+# bench/signoff_mc.tcl), or ""
+proc ::tst::ds::mc_report {mrs c} {
+    set re "_mc_\[a-z\]+_[string map {. \\.} [join $c _]]\\.md\$"
+    foreach m $mrs { if {[regexp -- $re [file tail $m]]} { return $m } }
+    return ""
+}
+
 proc ::tst::ds::main {argv} {
     global root here
     set o [dict create -dut tst_tx_s4_l1 -source rcx -results {} -mcreport "" -out "" -plots 1 -form ""]
@@ -259,7 +270,7 @@ proc ::tst::ds::main {argv} {
         } elseif {![catch {::tst::spec::pair_parts $k} pp]} {
             set why [lmap p [::tst::spec::pairs] { expr {[dict get $p name] eq $k ? "binds [join [dict get $p rows] {, }]" : [continue]} }]
             dict lappend kind "MOS x R/C pairs" "$k (MOS [lindex $pp 0] with R/C [lindex $pp 1][expr {[llength $why] ? ", [lindex $why 0]" : ""}])"
-        } elseif {[regexp {^(\w+)_mm$} $k -> m] && $m in [::tst::spec::mos_corners]} { dict lappend kind "mismatch Monte Carlo" $k
+        } elseif {[::tst::spec::mm_condition $k 0 0] ne ""} { dict lappend kind "mismatch Monte Carlo" $k
         } else { dict lappend kind "other" $k }
     }
     lappend L "" "Process corners of the long form (spec/spec.tcl): MOS [join [::tst::spec::mos_corners] {, }] (R and C nominal); R/C [join [::tst::spec::rc_corners] {, }] (MOS tt); MOS x R/C pairs [join [::tst::spec::pair_names] {, }]; each at [join [::tst::spec::temps] /] C x [join [::tst::spec::vdds] /] V."
@@ -309,16 +320,28 @@ proc ::tst::ds::main {argv} {
         lappend L "" [format "Over all measured conditions: %.3f .. %.3f mA (all lanes), highest at %s." [expr {$mn*1e3}] [expr {$mx*1e3}] $wc]
     }
 
-    # Monte Carlo
+    # Monte Carlo: one report per MC condition of the form (bench/signoff_mc.tcl), each condition
+    # without one "not measured"
     lappend L "" "## Mismatch Monte Carlo" ""
-    set mr [dict get $o -mcreport]
-    if {$mr eq ""} {
-        foreach form {long short} {
-            set f [file join $root build reports signoff ${dut}_mc_$form.md]
-            if {[file exists $f]} { set mr $f; break }
+    set mform [expr {$form in [::tst::spec::mc_forms] ? $form : "short"}]
+    set mrs {}
+    set given [dict get $o -mcreport]
+    if {![llength $given]} {
+        foreach f {long short} {
+            set g [lsort [glob -nocomplain -directory [file join $root build reports signoff] *_mc_${f}_*.md]]
+            if {[llength $g]} { set mform $f; set given $g; break }
         }
     }
-    if {$mr ne "" && [file exists $mr]} {
+    foreach x $given {
+        if {[file isdirectory $x]} { lappend mrs {*}[lsort [glob -nocomplain -directory $x *_mc_${mform}_*.md]] } else { lappend mrs $x }
+    }
+    set mconds [::tst::spec::mc_conditions $mform]
+    lappend L "The fixed-seed mismatch Monte Carlo runs on the first sign-off instance at each MC condition of the $mform form\
+        (spec/spec.tcl ::tst::spec::mc_conditions: [join [lmap p [::tst::spec::mc_points $mform] { format "%s %s C %s V, %s" {*}[lindex $p 0] [lindex $p 1] }] {; }])."
+    foreach c $mconds {
+        set mr [mc_report $mrs $c]
+        lappend L ""
+        if {$mr eq "" || ![file exists $mr]} { lappend L "MC at [format "%s %s C %s V" {*}$c]: not measured"; continue }
         set fh [open $mr]; set t [read $fh]; close $fh
         # the sign-off MC runs on the first sign-off instance: another instance's datasheet shows
         # that run under its own name and says so
@@ -328,10 +351,12 @@ proc ::tst::ds::main {argv} {
         set png [file rootname $mr]_hist.png
         if {[file exists $png]} {
             lappend L "" "Histogram: [buildref $png]"
-            set k [keep_png $png $mddir $mcd mc_hist]
+            set k [keep_png $png $mddir $mcd mc_hist_[join $c _]]
             if {$k ne ""} { lappend L "" [string trim $k] }
         }
-    } else { lappend L "not measured on this instance (the sign-off MC runs on the first sign-off instance)" }
+    }
+    set other [lmap m $mrs { expr {[lsearch -exact [lmap c $mconds { mc_report [list $m] $c }] $m] >= 0 ? [continue] : $m} }]
+    foreach m $other { lappend L "" "(MC report [file tail $m] is of no MC condition of the $mform form: not shown)" }
 
     lappend L "" "## Plots" "" "Generated under build/datasheets/$dut/ (tt 27 C 1.8 V); the first and last lane's eye and\
         CM start-up and the loop gain are kept beside this datasheet (img/)." ""

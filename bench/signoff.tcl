@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Post-layout sign-off (issue 5): benches on the R-C extracted views of the sign-off
-# instances, fixed-seed mismatch MC on the first one, spec check per instance (every lane
-# judged on its own), MC report, datasheets. Prints the wall time of every stage.
+# instances, fixed-seed mismatch MC on the first one at every MC condition of the form
+# (::tst::spec::mc_conditions: where the swing and the VOCM bind), spec check per instance (every
+# lane judged on its own, the MC rows at each MC condition), one MC report per condition,
+# datasheets. Prints the wall time of every stage.
 #   tclsh bench/signoff.tcl -form short|ci|typ|long ?-duts {tst_tx_s4_l1 tst_tx_s4_l4}? ?-mc RUNS?
 #       ?-seed S? ?-benches tran,farend,stb? ?-source rcx? ?-rebuild auto|never|always? ?-reuse 0|1?
 #       ?-reports DIR? (default build/reports/signoff)
@@ -10,7 +12,8 @@
 # form's conditions); stb and farend run on plain ngspice (bench/sweep.tcl, BENCH@CORNER = only
 # that corner's conditions, BENCH@typ = tt 27 C 1.8 V only). Conditions come from spec/spec.tcl
 # (::tst::spec::conditions); parallel ngspice runs are capped by $JOBS. Results: build/results/<source>/<dut>_signoff_<form>{,_cace}.tcl,
-# build/results/<source>/<mcdut>_signoff_mc_<form>.tcl; reports: build/reports/signoff/.
+# build/results/<source>/<mcdut>_signoff_mc_<form>.tcl; reports: build/reports/signoff/ (MC:
+# <mcdut>_mc_<form>_<corner>_<temp>_<vdd>.md, bench/signoff_mc.tcl).
 # -reuse 1 keeps a results file newer than the view (resume an interrupted long form).
 # Exit 1 if any stage fails: a child (tiler, cace_run, sweep, MC report, checker, datasheet)
 # that exits non-zero, an instance's spec check with a failure that is not on the unmet list
@@ -143,19 +146,25 @@ proc ::tst::signoff::main {argv} {
             dict lappend results $dut $f
         }
     }
+    # the mismatch MC on the first instance at every MC condition of the form
+    # (::tst::spec::mc_conditions), one report per condition (<mcdut>_mc_<form>_<corner>_<temp>_<vdd>.md)
     set mcdut [lindex [dict get $o -duts] 0]
     set mcf [file join $root build results $src ${mcdut}_signoff_mc_$form.tcl]
+    set mcconds [expr {$form in [::tst::spec::mc_forms] ? [::tst::spec::mc_conditions $form] : {}}]
+    set mcreps [lmap c $mcconds { file join $rep ${mcdut}_mc_${form}_[join $c _].md }]
     if {[dict get $o -mc] > 0} {
         if {$reuse && [fresh $mcf $mcdut $src]} { puts "reusing $mcf" } else {
-        incr fails [stage "mc $mcdut [dict get $o -mc] runs seed [dict get $o -seed]" {
-            set rc [child [file join $here sweep.tcl] -dut $mcdut -mc [dict get $o -mc] -seed [dict get $o -seed] -source $src -tag signoff_mc_$form]
+        incr fails [stage "mc $mcdut [dict get $o -mc] runs seed [dict get $o -seed] at [llength $mcconds] condition(s)" {
+            set rc [child [file join $here sweep.tcl] -dut $mcdut -mc [dict get $o -mc] -seed [dict get $o -seed] -form $form -source $src -tag signoff_mc_$form]
             if {$rc} { error "sweep.tcl exited $rc (an MC run failed)" }
         }]
         }
         dict lappend results $mcdut $mcf
-        incr fails [stage "mc report" {
-            if {[child [file join $here signoff_mc.tcl] -results $mcf -dut $mcdut -out [file join $rep ${mcdut}_mc_$form]]} { error "mc report failed" }
-        }]
+        foreach c $mcconds {
+            incr fails [stage "mc report [join $c { }]" {
+                if {[child [file join $here signoff_mc.tcl] -results $mcf -dut $mcdut -out [file join $rep ${mcdut}_mc_$form] -at $c]} { error "mc report failed" }
+            }]
+        }
     }
     foreach dut [dict get $o -duts] {
         set md [file join $rep ${dut}_$form.md]
@@ -177,7 +186,7 @@ proc ::tst::signoff::main {argv} {
     if {$form in {short long}} { incr fails [stage "datasheets" {
         foreach dut [dict get $o -duts] {
             if {[child [file join $here datasheet.tcl] -dut $dut -source $src -form $form -results [dict get $results $dut] \
-                -mcreport [file join $rep ${mcdut}_mc_$form.md]]} { error "datasheet.tcl failed for $dut" }
+                -mcreport $mcreps]} { error "datasheet.tcl failed for $dut" }
         }
     }] }
     set dt [expr {([::tcl::clock::milliseconds]-$tall)/1000.0}]

@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # Run benches over the conditions of a form in parallel and collect the results.
 #   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -form short|long -benches tran,farend,stb ?-source schematic|rcx?
-#   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -mc RUNS -seed S
+#   tclsh bench/sweep.tcl -dut tst_tx_s4_l1 -mc RUNS -seed S ?-at CONDITION(S) | -form F?
+#   -mc: RUNS fixed-seed mismatch runs (seeds S .. S+RUNS-1) at each MC condition, each at its
+#   corner's mismatch section (::tst::spec::mm_section): -at {corner temp vdd} (or a list of such),
+#   or -form F: every condition of ::tst::spec::mc_conditions F; neither: the typ form's
 #   -benches items BENCH@CORNER run only at that corner's conditions of the form (tran,stb,farend@tt),
 #   BENCH@typ only at tt 27 C 1.8 V
 #   -tag T: write build/results/<source>/<dut>_T.tcl instead of <dut>_<form|mc>.tcl
@@ -18,9 +21,12 @@ proc ::tst::sweep::jobs {opts} {
     set dut [dict get $opts -dut]; set src [dict get $opts -source]; set form [dict get $opts -form]
     set J {}
     if {[dict get $opts -mc] > 0} {
-        for {set i 0} {$i < [dict get $opts -mc]} {incr i} {
-            set seed [expr {[dict get $opts -seed] + $i}]
-            lappend J [list mc [list tran $dut tt_mm 27 1.8 -source $src -form short -seed $seed]]
+        foreach c [mc_at $opts] {
+            lassign $c k t v
+            for {set i 0} {$i < [dict get $opts -mc]} {incr i} {
+                set seed [expr {[dict get $opts -seed] + $i}]
+                lappend J [list mc [list tran $dut [::tst::spec::mm_section $k] $t $v -source $src -form short -seed $seed]]
+            }
         }
         return $J
     }
@@ -36,6 +42,25 @@ proc ::tst::sweep::jobs {opts} {
         }
     }
     return $J
+}
+
+# The MC conditions of a sweep: -at (one condition {corner temp vdd} or a list of them, each an
+# MC condition of some form, ::tst::spec::mc_conditions), else -form's MC conditions when -form was
+# given, else the typ form's; an error for anything else
+proc ::tst::sweep::mc_at {opts} {
+    if {[dict exists $opts -at]} {
+        set at [dict get $opts -at]
+        if {[llength $at] == 3 && [llength [lindex $at 0]] == 1} { set at [list $at] }
+        if {![llength $at]} { error "-at: no condition" }
+        set all {}
+        foreach f [::tst::spec::mc_forms] { lappend all {*}[::tst::spec::mc_conditions $f] }
+        foreach c $at {
+            if {$c ni $all} { error "-at: '$c' is not an MC condition ([join [lmap x [lsort -unique $all] { join $x { } }] {, }])" }
+        }
+        return $at
+    }
+    if {[dict exists $opts -mcform]} { return [::tst::spec::mc_conditions [dict get $opts -mcform]] }
+    return [::tst::spec::mc_conditions typ]
 }
 
 # Run jobs with at most JOBS processes; returns list of {label status resultfile log}.
@@ -88,10 +113,14 @@ proc ::tst::sweep::prune {running} {
 proc ::tst::sweep::main {argv} {
     if {[catch {::tst::ng::modellib} err]} { puts stderr "sweep: error: $err"; exit 1 }
     set opts [dict create -dut tst_tx_s4_l1 -form short -benches tran,farend,stb -source schematic -mc 0 -seed 1]
-    foreach {k v} $argv { dict set opts $k $v }
+    foreach {k v} $argv {
+        dict set opts $k $v
+        # a form given with -mc names the MC conditions (::tst::spec::mc_conditions)
+        if {$k eq "-form"} { dict set opts -mcform $v }
+    }
     set ::tst::sweep::report {}
     set t0 [::tcl::clock::milliseconds]
-    set J [jobs $opts]
+    if {[catch {jobs $opts} J]} { puts stderr "sweep: error: $J"; exit 1 }
     run_all $J
     set results {}
     set nfail 0

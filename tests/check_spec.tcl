@@ -2,7 +2,12 @@
 # Holds every measured figure against the specification table (spec/spec.tcl) and the one
 # unmet list (spec/unmet.tcl).
 #   tclsh tests/check_spec.tcl -dut tst_tx_s4_l1 -source schematic -form short|ci|typ|long|mc
-#       -results {file ...} ?-md out.md? ?-rows ids? ?-exclude ids? ?-unmet FILE?
+#       -results {file ...} ?-md out.md? ?-rows ids? ?-exclude ids? ?-unmet FILE? ?-mcform F?
+# The Monte Carlo rows (bench mc) are judged at each MC condition on its own, worst over its runs
+# and lanes: one row <id>@<corner>_<temp>_<vdd> per condition (its runs at the condition's mismatch
+# section, ::tst::spec::mm_section). The conditions: those of ::tst::spec::mc_conditions of -mcform
+# (default the check's form; form mc: every condition the MC results hold). A condition without
+# runs has no measurement (FAIL); MC runs at a condition outside them fail (row mc@<condition>).
 # One row per spec line (per lane for rows of lane scope on a multi-lane instance): name,
 # brief figure, limit, measured min/typ/max, margin, worst condition, status. A row with a
 # key_max (the swing) is judged on two figures (::tst::spec::judged): min and typ are of its
@@ -174,8 +179,20 @@ proc ::tst::check::evaluate {results row dut src form {lane ""}} {
     return $res
 }
 
+# The MC condition {corner temp vdd} of a result of the MC bench (::tst::spec::mm_condition of its
+# section), from the result or, for a failed run, its args (BENCH DUT CORNER TEMP VDD ..); "" when none
+proc ::tst::check::mc_cond {r} {
+    if {[dict exists $r corner] && [dict exists $r temp] && [dict exists $r vdd]} {
+        return [::tst::spec::mm_condition [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
+    }
+    if {[dict exists $r args] && ![catch {llength [dict get $r args]} n] && $n >= 5} {
+        return [::tst::spec::mm_condition {*}[lrange [dict get $r args] 2 4]]
+    }
+    return ""
+}
+
 proc ::tst::check::main {argv} {
-    set opts [dict create -dut tst_tx_s4_l1 -source schematic -form short -results {} -md "" -rows {} -exclude {} -perlane auto -unmet ""]
+    set opts [dict create -dut tst_tx_s4_l1 -source schematic -form short -results {} -md "" -rows {} -exclude {} -perlane auto -unmet "" -mcform ""]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { puts stderr "check_spec: unknown option $k"; exit 2 }
         dict set opts $k $v
@@ -215,18 +232,51 @@ proc ::tst::check::main {argv} {
     set nl [lindex [::tst::dut::parse $dut] 1]
     set perlane [dict get $opts -perlane]
     if {$perlane eq "auto"} { set perlane [expr {$nl > 1}] }
+    # the MC conditions judged (-mcform, else the form's; form mc: those of the results) and the
+    # MC results of each; MC results at no judged condition are a failure of their own
+    set mcrows [lmap r $rows {expr {[dict get $r bench] eq "mc" ? $r : [continue]}}]
+    set mcby [dict create]; set mcstray [dict create]
+    if {[llength $mcrows]} {
+        set mf [expr {[dict get $opts -mcform] ne "" ? [dict get $opts -mcform] : $form}]
+        foreach r $results {
+            if {[dict get $r bench] ne "mc"} continue
+            dict lappend mcby [mc_cond $r] $r
+        }
+        if {$mf eq "mc"} {
+            set mcconds [lsort [lmap c [dict keys $mcby] { expr {$c eq "" ? [continue] : $c} }]]
+            if {![llength $mcconds]} { set mcconds [list {}] }
+        } elseif {[catch {::tst::spec::mc_conditions $mf} mcconds]} { puts stderr "check_spec: $mcconds"; exit 2 }
+        dict for {c rs} $mcby { if {$c ni $mcconds} { dict set mcstray $c $rs } }
+    }
     set jobs {}
     foreach row $rows {
-        if {$perlane && [dict get $row scope] eq "lane"} {
-            for {set i 0} {$i < $nl} {incr i} { lappend jobs [list $row lane$i] }
-        } else { lappend jobs [list $row ""] }
+        set lanes [list ""]
+        if {$perlane && [dict get $row scope] eq "lane"} { set lanes {}; for {set i 0} {$i < $nl} {incr i} { lappend lanes lane$i } }
+        foreach lane $lanes {
+            if {[dict get $row bench] eq "mc"} {
+                foreach c $mcconds { lappend jobs [list $row $lane $c] }
+            } else { lappend jobs [list $row $lane ""] }
+        }
     }
     set out {}; set nfail 0; set npass 0; set nx 0
     foreach j $jobs {
-        lassign $j row lane
-        set e [evaluate $results $row $dut $src $form $lane]
+        lassign $j row lane c
+        if {[dict get $row bench] eq "mc"} {
+            set e [evaluate [expr {[dict exists $mcby $c] ? [dict get $mcby $c] : {}}] $row $dut $src $form $lane]
+            # the row of one MC condition: its id and name carry the condition
+            dict set e id "[dict get $e id]@[expr {$c eq "" ? "none" : [join $c _]}]"
+            dict set e name "[dict get $e name] at [expr {$c eq "" ? "no MC condition" : [format "%s %s C %s V" {*}$c]}]"
+            if {[dict get $e n] == 0 && [dict get $e status] eq "FAIL"} { dict set e note "no MC run at [expr {$c eq "" ? "any condition" : [join $c { }]}] ([dict get $e note])" }
+        } else { set e [evaluate $results $row $dut $src $form $lane] }
         lappend out [list $row $e]
         switch [dict get $e status] { PASS { incr npass } INFO {} XFAIL { incr nx } default { incr nfail } }
+    }
+    dict for {c rs} $mcstray {
+        set where [expr {$c eq "" ? "no mismatch section" : [join $c { }]}]
+        lappend out [list [lindex $mcrows 0] [dict create id "mc@[expr {$c eq "" ? "none" : [join $c _]}]" name "Monte Carlo runs at $where" brief "" unit "" \
+            limit "" n [llength $rs] min "" typ "" max "" margin "" worst "" status FAIL \
+            note "[llength $rs] MC run(s) at $where, not an MC condition judged here ([join [lmap x $mcconds { join $x { } }] {, }])"]]
+        incr nfail
     }
     set hdr [format "%-14s %-44s %-28s %-16s %9s %9s %9s %9s %-28s %s" id name brief limit min typ max margin "worst case" status]
     puts "Specification check: $dut ($src, $form form)"

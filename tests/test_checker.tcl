@@ -15,6 +15,10 @@
 #     a missing results file: FAIL
 #   * a four-lane instance: one bad lane fails only its own row; the supply-current row
 #     (array total / lanes) is judged once per instance, not once per lane
+#   * the MC rows at each MC condition of the form (::tst::spec::mc_conditions; -mcform): one
+#     condition just past fails its own row alone; a condition without runs, a failed run there
+#     and runs at a condition the form does not judge fail; a planted MC entry of the unmet list
+#     (its runs by seed) is XFAIL while they fail and XPASS when one passes
 #   * the unmet list (a planted list, -unmet): a listed failing condition is XFAIL (exit 0),
 #     a listed condition that passes is XPASS (exit 1), a failure at an unlisted condition of
 #     a listed row is FAIL (exit 1)
@@ -75,15 +79,24 @@ proc run {results dut args} {
     set rc [catch {exec tclsh [file join $root tests check_spec.tcl] -dut $dut -source schematic -unmet $empty -results $f {*}$args 2>@1} out]
     return [list $rc $out]
 }
-# status of row id in the checker's output
+# status of row id in the checker's output; an MC row is judged at each MC condition on its own
+# (rows <id>@<condition>): the worst of them (FAIL, XPASS, XFAIL, PASS, INFO) unless id names one
 proc status {out id} {
+    set got {}
     foreach ln [split $out \n] {
-        if {[regexp {^(\S+)\s} $ln -> first] && $first eq $id && [regexp {\s(PASS|FAIL|XFAIL|XPASS|INFO)(\s|$)} $ln -> s]} { return $s }
+        if {[regexp {^(\S+)\s} $ln -> first] && ($first eq $id || [string match $id@* $first]) && [regexp {\s(PASS|FAIL|XFAIL|XPASS|INFO)(\s|$)} $ln -> s]} { lappend got $s }
     }
+    foreach s {FAIL XPASS XFAIL PASS INFO} { if {$s in $got} { return $s } }
     return ""
 }
 set rowsrun [lmap r [::tst::spec::rows] {expr {[dict get $r bench] in {tran stb mc} ? [dict get $r id] : [continue]}}]
-proc base {l} { list [result tran $l] [result stb $l] [result mc $l {tt_mm 27 1.8} 1] }
+# the MC runs of a condition {corner temp vdd} run at its mismatch section (::tst::spec::mm_section)
+proc mmc {c} { lreplace $c 0 0 [::tst::spec::mm_section [lindex $c 0]] }
+# id of the row of an MC condition in the checker's output
+proc mcid {id c} { return $id@[join $c _] }
+# the MC runs (seed 1) at every MC condition of the short form (the check's default form) follow
+# the tran, stb and first MC results
+proc base {l} { concat [list [result tran $l] [result stb $l]] [lmap c [::tst::spec::mc_conditions short] { result mc $l [mmc $c] 1 }] }
 
 # 0. the unplanted results pass every row
 lassign [run [base 1] tst_tx_s4_l1 -rows $rowsrun] rc out
@@ -154,8 +167,9 @@ foreach row [::tst::spec::rows] {
         foreach {what d} [list "just past" [expr {$sgn * 1e-3 * $band}] "just inside" [expr {-$sgn * 1e-3 * $band}]] {
             set res {}; set at ""
             if {$b eq "mc"} {
-                foreach sd {1 2 3} { lappend res [result mc 1 {tt_mm 27 1.8} $sd] }
-                set pi 1; set at "tt_mm 27 1.8 seed2"
+                set tc [mmc [lindex [::tst::spec::mc_conditions typ] 0]]
+                foreach sd {1 2 3} { lappend res [result mc 1 $tc $sd] }
+                set pi 1; set at "[join $tc { }] seed2"
             } else {
                 foreach c $sconds { lappend res [result $b 1 $c] }
                 set pi 2; set at [lindex $sconds 2]
@@ -167,7 +181,7 @@ foreach row [::tst::spec::rows] {
             lset res $pi $r
             lassign [run $res tst_tx_s4_l1 -form [expr {$b eq "mc" ? "mc" : "short"}] -rows $id] rc out
             set want [expr {$what eq "just past" ? "FAIL" : "PASS"}]
-            set line [lsearch -inline -regexp [split $out \n] "^$id\\s"]
+            set line [lsearch -inline -regexp [split $out \n] "^${id}(@\\S*)?\\s"]
             set named [expr {$want eq "PASS" || [string match "*fails at $at (not*" $line]}]
             check "[llength $res] conditions: $id $what its $side at $at only: $want[expr {$want eq "FAIL" ? " naming $at alone" : ""}]" \
                 [expr {[status $out $id] eq $want && $rc == ($want eq "FAIL") && $named}] "got [status $out $id] rc $rc: $line"
@@ -215,6 +229,63 @@ foreach {name vv vm} [list "larger state 385.4 mV, smaller 350 mV" 0.350 0.3854 
     lassign [run $res tst_tx_s4_l1 -rows swing] rc out
     check "swing: $name: FAIL" [expr {$rc == 1 && [status $out swing] eq "FAIL"}] "got [status $out swing] rc $rc"
 }
+
+# 1f. the MC rows are judged at each MC condition of the form (::tst::spec::mc_conditions), each
+#     condition its own row: a figure just past at one condition fails that condition's row alone;
+#     a condition without runs, a failed run at one, and runs at a condition the form does not
+#     judge each fail; -mcform names the conditions judged
+set mcs [::tst::spec::mc_conditions short]
+set sw [::tst::spec::row mc_swing]
+proc mcres {conds {seeds 1}} { set R {}; foreach c $conds { foreach sd $seeds { lappend R [result mc 1 [mmc $c] $sd] } }; return $R }
+set past [expr {[dict get $sw min] - 1e-3 * ([dict get $sw max] - [dict get $sw min])}]
+foreach i [list 1 [expr {[llength $mcs] - 1}]] {
+    set res [mcres $mcs]; set r [lindex $res $i]; dict set r lane0 vod $past; lset res $i $r
+    lassign [run $res tst_tx_s4_l1 -rows mc_swing] rc out
+    set others [lsort -unique [lmap c $mcs { expr {$c eq [lindex $mcs $i] ? [continue] : [status $out [mcid mc_swing $c]]} }]]
+    check "MC at the short form's [llength $mcs] conditions: mc_swing just past at [lindex $mcs $i] alone: its row FAIL, the others PASS" \
+        [expr {$rc == 1 && [status $out [mcid mc_swing [lindex $mcs $i]]] eq "FAIL" && $others eq "PASS"}] "got [status $out [mcid mc_swing [lindex $mcs $i]]], others $others, rc $rc"
+}
+lassign [run [mcres $mcs] tst_tx_s4_l1 -rows mc_swing] rc out
+check "MC at every condition of the short form, inside: PASS at each ([llength $mcs] rows)" \
+    [expr {$rc == 0 && [llength [lsearch -all -regexp [split $out \n] {^mc_swing@\S+\s.*PASS}]] == [llength $mcs]}] "rc $rc"
+set miss [lindex $mcs end]
+lassign [run [mcres [lrange $mcs 0 end-1]] tst_tx_s4_l1 -rows mc_swing] rc out
+check "MC without runs at $miss: its row FAIL (no MC run), the others PASS" \
+    [expr {$rc == 1 && [status $out [mcid mc_swing $miss]] eq "FAIL" && [string match "*no MC run at [join $miss { }]*" $out]
+        && [lsort -unique [lmap c [lrange $mcs 0 end-1] {status $out [mcid mc_swing $c]}]] eq "PASS"}] "rc $rc"
+lassign $miss k t v
+set res [concat [mcres $mcs] [list [dict create bench mc args [list tran x [::tst::spec::mm_section $k] $t $v -seed 2] failed 1]]]
+lassign [run $res tst_tx_s4_l1 -rows mc_cm] rc out
+check "MC: a failed run at $miss beside a good one: that condition's row FAIL, the others PASS" \
+    [expr {$rc == 1 && [status $out [mcid mc_cm $miss]] eq "FAIL" && [lsort -unique [lmap c [lrange $mcs 0 end-1] {status $out [mcid mc_cm $c]}]] eq "PASS"}] "rc $rc"
+set typc [::tst::spec::mc_conditions typ]
+lassign [run [mcres $mcs] tst_tx_s4_l1 -rows mc_cm -mcform typ] rc out
+set stray [lmap c $mcs { expr {$c in $typc ? [continue] : $c} }]
+check "MC runs at the short form's conditions judged at the typ form's: [llength $stray] stray condition(s) FAIL, [join [lindex $typc 0] { }] PASS" \
+    [expr {$rc == 1 && [status $out [mcid mc_cm [lindex $typc 0]]] eq "PASS" && [llength $stray]
+        && [llength [lsearch -all -regexp [split $out \n] {^mc@\S+\s.*FAIL}]] == [llength $stray]}] "rc $rc"
+set cic [::tst::spec::mc_conditions ci]
+lassign [run [mcres $cic {1 2}] tst_tx_s4_l1 -form ci -rows mc_cm,mc_dcd,mc_swing] rc out
+check "MC of the ci form at [join [lmap c $cic {join $c { }}] {, }], two seeds: PASS" \
+    [expr {$rc == 0 && [status $out [mcid mc_swing [lindex $cic 0]]] eq "PASS" && [status $out [mcid mc_dcd [lindex $cic 0]]] eq "PASS"}] "rc $rc: $out"
+lassign [run [mcres $cic {1 2}] tst_tx_s4_l1 -form typ -rows mc_cm] rc out
+check "MC runs of the ci form judged at the typ form's condition: FAIL (no run there, runs elsewhere)" \
+    [expr {$rc == 1 && [status $out [mcid mc_cm [lindex $typc 0]]] eq "FAIL" && [status $out mc] eq "FAIL"}] "rc $rc"
+# an MC unmet entry names its runs ("<section> temp vdd seedN"): XFAIL while both fail, XPASS when one passes
+set cc [lindex $cic 0]; set cm [mmc $cc]
+set ul [file join $tmp unmet_mc.tcl]
+set fh [open $ul w]
+puts $fh "# deliberate test input (tests/test_checker.tcl): a planted MC entry of the unmet list"
+puts $fh [list set ::tst::unmet::entries [list [list id case-mc kind row what planted row mc_swing dut tst_tx_s4_l1 source schematic form mc lanes all \
+    at [list "[join $cm { }] seed1" "[join $cm { }] seed2"] figure x measured test reason test attempts {}]]]
+close $fh
+set two [mcres $cic {1 2}]
+foreach i {0 1} { set r [lindex $two $i]; dict set r lane0 vod $past; lset two $i $r }
+lassign [run $two tst_tx_s4_l1 -form ci -rows mc_swing -unmet $ul] rc out
+check "MC: both listed runs fail: XFAIL, exit 0" [expr {$rc == 0 && [status $out [mcid mc_swing $cc]] eq "XFAIL"}] "got [status $out [mcid mc_swing $cc]] rc $rc"
+set r [lindex $two 1]; dict set r lane0 vod [dict get [result mc 1 $cm 2] lane0 vod]; lset two 1 $r
+lassign [run $two tst_tx_s4_l1 -form ci -rows mc_swing -unmet $ul] rc out
+check "MC: a listed run passes: XPASS, exit 1" [expr {$rc == 1 && [status $out [mcid mc_swing $cc]] eq "XPASS"}] "got [status $out [mcid mc_swing $cc]] rc $rc"
 
 # 1e. the area row (a figure of the layout, read from the instance's GDS view by bench/area.tcl):
 #     on a copy of the checker's files, a planted GDS view (tests/cases/area_plant.py) of

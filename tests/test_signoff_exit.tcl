@@ -8,7 +8,9 @@
 # B. bench/signoff.tcl's main with its child processes replaced by stubs: a cace_run exit 1,
 #    a sweep (plain benches) exit 1, a checker exit 1 and a datasheet failure each fail the
 #    sign-off; a CACE Fail verdict (cace_run exit 2) fails it unless the spec check of the
-#    same results shows a failing (or listed) row.
+#    same results shows a failing (or listed) row; with -mc, one MC sweep of the form and one
+#    MC report per MC condition (::tst::spec::mc_conditions), each given to the datasheet, and
+#    a failing MC report fails the sign-off.
 #   tclsh tests/test_signoff_exit.tcl
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -184,7 +186,7 @@ foreach {name rs why} [list \
 
 # ---- B. signoff.tcl main with stub children ----------------------------------------------
 # stub codes per child script; check_spec writes its -md with the given table status
-proc signoff {codes {mdstatus PASS}} {
+proc signoff {codes {mdstatus PASS} {mc 0}} {
     global root tmp
     set i [interp create]
     $i eval [list set ::argv0 signoff_test]
@@ -195,6 +197,7 @@ proc signoff {codes {mdstatus PASS}} {
     $i eval {
         proc ::tst::signoff::child {script args} {
             set name [file rootname [file tail $script]]
+            lappend ::calls [list $name {*}$args]
             if {$name eq "check_spec"} {
                 set md [lindex $args [expr {[lsearch -exact $args -md] + 1}]]
                 file mkdir [file dirname $md]
@@ -208,8 +211,9 @@ proc signoff {codes {mdstatus PASS}} {
             proc puts {args} { if {[llength [lsearch -all -inline -not $args -nonewline]] > 1} { _puts {*}$args } }
         }
     }
-    set rc [$i eval [list ::tst::signoff::main [list -form short -duts tst_tx_s4_l1 -source schematic -mc 0 -benches tran,stb \
+    set rc [$i eval [list ::tst::signoff::main [list -form short -duts tst_tx_s4_l1 -source schematic -mc $mc -benches tran,stb \
         -reports [file join $tmp signoff]]]]
+    set ::calls [$i eval {set ::calls}]
     interp delete $i
     return $rc
 }
@@ -230,6 +234,19 @@ check "signoff: the spec check exits 1: fails" [expr {[signoff {check_spec 1}] =
 check "signoff: a datasheet fails: fails" [expr {[signoff {datasheet 1}] == 1}]
 check "signoff: CACE Fail verdict, the check shows no failing row: fails" [expr {[signoff {cace_run 2} PASS] == 1}]
 check "signoff: CACE Fail verdict, the check lists it (XFAIL): exit 0" [expr {[signoff {cace_run 2} XFAIL] == 0}]
+# the MC at every MC condition of the form: one sweep of the form's MC, one report per condition
+# (-at), the check judging the form's MC conditions, the datasheet given every report
+set rc [signoff {} PASS 2]
+set mcs [::tst::spec::mc_conditions short]
+set sw [lsearch -all -inline -index 0 $::calls sweep]
+set reps [lsearch -all -inline -index 0 $::calls signoff_mc]
+set ds [lsearch -inline -index 0 $::calls datasheet]
+set ats [lmap r $reps { lindex $r [expr {[lsearch -exact $r -at] + 1}] }]
+set dsr [lindex $ds [expr {[lsearch -exact $ds -mcreport] + 1}]]
+check "signoff -mc 2: one MC sweep of the short form, one report per MC condition ([join [lmap c $mcs {join $c { }}] {, }]), the datasheet given each" \
+    [expr {$rc == 0 && [llength [lsearch -all $sw "*-mc 2*-form short*"]] == 1 && $ats eq $mcs && [llength $dsr] == [llength $mcs]
+        && [llength [lmap c $mcs r $dsr { expr {[string match *_[join $c _].md $r] ? 1 : [continue]} }]] == [llength $mcs]}] "rc $rc calls $::calls"
+check "signoff -mc 2: an MC report fails: fails" [expr {[signoff {signoff_mc 1} PASS 2] == 1}]
 
 puts "test_signoff_exit: $nok passed, $nfail failed"
 exit [expr {$nfail > 0}]
