@@ -58,13 +58,13 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 
 | gate (what judges) | test (make test stage) | just past / just inside | one item of many | missing or garbled input |
 |---|---|---|---|---|
-| spec table (tests/check_spec.tcl) | tests/test_checker.tcl (gates) | every row's min and max at 1e-3 of the band, each side, on the figure that side is judged on (the swing's max on the larger data state `vod_max`, its min on the smaller `vod`); the MC rows; the area row on a copy of the checker with a planted GDS view (tests/cases/area_plant.py): one lane 400.4 / 399.6 x 50 um; two lanes whose pitch is past while their box is inside, and the reverse (taking the smaller of the two passes one) | lane 3 of four (every lane row, MC rows too); one of the short form's five conditions (three seeds for MC), the failure naming that condition alone; the supply row judged once per instance | settle -1, NaN, Inf, text, a missing figure, a FAILED run, no results, no results file; for the area row no GDS view and one that is not GDS |
+| spec table (tests/check_spec.tcl) | tests/test_checker.tcl (gates) | every row's min and max at 1e-3 of the band, each side, on the figure that side is judged on (the swing's max on the larger data state `vod_max`, its min on the smaller `vod`); the MC rows, each judged at every MC condition of the form on its own (one condition just past fails its row alone; a condition without runs, a failed run there, runs at a condition the form does not judge fail; a planted MC unmet entry XFAIL / XPASS); the area row on a copy of the checker with a planted GDS view (tests/cases/area_plant.py): one lane 400.4 / 399.6 x 50 um; two lanes whose pitch is past while their box is inside, and the reverse (taking the smaller of the two passes one) | lane 3 of four (every lane row, MC rows too); one of the short form's five conditions (three seeds for MC), the failure naming that condition alone; the supply row judged once per instance | settle -1, NaN, Inf, text, a missing figure, a FAILED run, no results, no results file; for the area row no GDS view and one that is not GDS |
 | min / typ / max columns | tests/test_checker.tcl (gates) | swing over two conditions in both orders: min = least `vod`, max = greatest `vod_max`, typ at tt 27 C 1.8 V (also with tt 27 C 1.89 V beside it) | | |
 | unmet list (spec/unmet.tcl) | tests/test_checker.tcl (gates) | a listed failing condition XFAIL, a listed passing one XPASS (fails), an unlisted failure beside a listed one, another source or form not excused | | an entry without its reason, naming no spec row, a stale probe, a verdict on an id not listed |
 | waveform analysis (bench/lib/wave.tcl, analyse.tcl) | tests/unit/test_wave.tcl, test_wave_map.tcl (unit) | rise != fall, VOD of each data state (the larger state D=0 on even lanes, D=1 on odd ones), VOCM sign, DCD, jitter, CM settling the last entry into the band, supply current sign and per-lane scaling through the bench's own control block in ngspice (the single deck and the PRBS7 deck); the same wave through the split decks (the PRBS7 deck's record from the state instant, the start-up deck's to tsettle) gives the same figures | four lanes with every figure different: each lane's keys, .data columns (single, start-up and PRBS7 decks) and check_spec rows carry that lane's figure | TXP/TXN swapped (carries NOT D), a lane carrying another lane's data: the analysis fails, no .data; the PRBS7 deck's state file of another instant (1 ns later), without its instant line, without nodes, or missing: no .data |
 | split bench against the single bench (spec/spec.tcl split_tol) | tests/test_bench_split.tcl -selftest 1 (gates); the real comparison on the R-C view of s4_l1 at tt (stage bench split s4_l1; s4_l4 and both extremes in make bench-split) | every figure moved up and down by 0.999 and 1.001 of its tolerance, on the split side and on the single side; a figure without a tolerance is an error; the settling tolerance one CMFB period; the forms' decks the long form's text for text; the window whole PRBS7 periods, two clock periods or more, every pattern bit in both clock halves (254 bits fail it); the simulation copy of a netlist with '#' names (includes inlined, no '#' left), a netlist without '#' used as it is, a rename onto an existing name an error; a deck's CPU record and iterations read, a garbled or absent one empty, no CPU found above a process no ngspice runs; the CPU a deck records (::tst::ng::deck_cpu) against the CPU of its run measured from outside (children's cutime), within 15 % + 0.15 s, and planted figures at half and twice it fail; the start-up bench's own state-writing lines on a small deck write a state file that a deck reads back into a folder whose path holds capital letters (ngspice lower-cases a `wrnodev` path; a clone under such a folder lost its state before 2026-12-18) | four lanes, lane 2's eye height or lane 3's settling past, named alone | a figure missing on either side, NaN, text, settle -1, a results file garbled, missing or empty |
 | CACE runner (bench/cace_run.tcl) | tests/test_signoff_exit.tcl (gates) | CACE Fail agreeing / disagreeing with the table; CACE reading another value | | a run without its analysis, no summary.md, a summary row cut short, an unknown status, a row deleted, a row twice, a run folder without .spiceinit or with 2 threads, a PRBS7 run without its start-up run, a result CACE skipped in every summary |
-| MC report (bench/signoff_mc.tcl) | tests/test_signoff_exit.tcl (gates) | two seeds in both orders: min/max per column, the swing's upper limit on `vod_max` | | a NaN figure, a missing figure, a run without lanes, an entry that is not a run |
+| MC report (bench/signoff_mc.tcl, one report per MC condition) | tests/test_signoff_exit.tcl (gates) | two seeds in both orders: min/max per column, the swing's upper limit on `vod_max` | | a NaN figure, a missing figure, a run without lanes, an entry that is not a run |
 | sign-off driver (bench/signoff.tcl) | tests/test_signoff_exit.tcl (gates) | stub children's exit codes and CACE Fail against the check | | |
 | CACE vs plain ngspice | tests/test_cace_vs_ngspice.tcl -selftest 1 (gates) | tolerance x 1.001 fails, x 0.999 passes, each side | | missing results, no tt result, missing netlist, garbled file, NaN or text figure |
 | MC seed repeat | tests/test_mc_seed.tcl -selftest 1 (gates) | a 6th-digit difference fails; two seeds drawing alike fail | extra or missing seeds or figures in either run | missing or garbled reference, NaN, failed run, empty MC report |
@@ -80,8 +80,9 @@ test_checker 159 cases, test_signoff_exit 31, test_compiler 117, test_wave_map 2
 | EM margin and the rail report | tests/test_layout_gates.tcl em, tests/test_view_gates.tcl (layout) | target x (1 -/+ 1e-3); a rail row one step under its target | one row BELOW among the others | rails.txt missing, empty, without the worst-margin line |
 | view size (50 KB) | tests/test_layout_gates.tcl views, tests/test_view_gates.tcl, tests/test_views.tcl -expect (layout) | 51,200 bytes fail, 51,199 pass, also in rcx/, lib/, a dot-file, a dot-folder and on a real view file | every CI instance present and in the library | no instance folder, a missing or empty folder |
 | structure (compiler/tiler/structure.tcl) | tests/test_structure.tcl 4 1 and 4 4 -cases lane (layout) | left or right dummy missing, a slice too many or too few, a ring side cut, no contacts on one side, a ring gap of difftap.3 (.mag and .gds) | on tst_tx_s4_l4 one lane pointed at a variant lane cell: that lane named alone; a lane row too many or too few | missing .mag/.gds, a GDS cut or without its end record, random bytes, a cell the GDS lacks, a lane .mag missing, cut, empty or garbled |
-| model sections (compiler/lib/ngspice.tcl modellib; issue 'The resistor and capacitor process corners') | tests/test_models.tcl and -selftest 1 (gates) | a pair's res_high_po or cap_mim ratio 0.1 % + 1e-5 off its R/C section's ratio fails, on each side, 0.1 % - 1e-5 passes; an nfet or pfet current off in its last digit fails | sf_ll planted with its R/C half from hh, its MOS half from fs: the text and the simulation check each fail sf_ll alone while every other pair passes | sf_ll's file missing, cut before `.endl`, an include of a file that is not there (each fails sf_ll alone); an R/C section that moves neither device; a missing kit (PDK=nokit): one error line, nothing written |
-| conditions (spec/spec.tcl the one home; tests/test_conditions.tcl, end of make test) | tests/test_conditions.tcl -selftest 1 (gates) | a result at 126 C and at -41 C, at 1.9 V and 1.70 V; a condition of spec's sets that is not of the file's form (ss 27 C 1.8 V in a short-form file); an MC run outside the MC conditions | one result of a file, one run folder, one datasheet condition missing or extra, one source line (a stale pair name in a comment, 126 C in a source), each failing alone | an unknown corner (`xx`) and a pair spec does not have (`tt_ll`), a garbled results file, a result without a condition or not a dict, an empty or missing results folder, a garbled run-folder name, an unparseable datasheet, a check_corner or characterisation of its own |
+| model sections (compiler/lib/ngspice.tcl modellib; issue 'The resistor and capacitor process corners'; the pairs' mismatch sections <mos>_<rc>_mm, issue 26) | tests/test_models.tcl and -selftest 1 (gates) | a pair's res_high_po or cap_mim ratio 0.1 % + 1e-5 off its R/C section's ratio fails, on each side, 0.1 % - 1e-5 passes; an nfet or pfet current off in its last digit fails; a pair's mismatch section (fixed seed) against the kit's <mos>_mm: R and C by the R/C ratio, MOS currents exact and not the pair's | sf_ll planted with its R/C half from hh, its MOS half from fs: the text and the simulation check each fail sf_ll alone while every other pair passes; the first mismatch section of a pair (ff_hl_mm today) planted without its mismatch lines (MC_MM_SWITCH=0) and with its R/C half from hh: each fails it alone | sf_ll's file missing, cut before `.endl`, an include of a file that is not there (each fails sf_ll alone); an R/C section that moves neither device; a missing kit (PDK=nokit): one error line, nothing written |
+| conditions (spec/spec.tcl the one home; tests/test_conditions.tcl, end of make test) | tests/test_conditions.tcl -selftest 1 (gates) | a result at 126 C and at -41 C, at 1.9 V and 1.70 V; a condition of spec's sets that is not of the file's form (ss 27 C 1.8 V in a short-form file); an MC run outside the MC conditions (<corner>_mm of ::tst::spec::mc_conditions), a pair's mismatch section at a short condition that is no MC condition; every MC condition a condition of the short form (the real spec) | one result of a file, one run folder, one datasheet condition missing or extra, one source line (a stale pair name in a comment, 126 C in a source), each failing alone | an unknown corner (`xx`) and a pair spec does not have (`tt_ll`), a garbled results file, a result without a condition or not a dict, an empty or missing results folder, a garbled run-folder name, an unparseable datasheet, a check_corner or characterisation of its own |
+| long-form extremes (bench/extremes.tcl -> spec/extremes.tcl, GENERATED in make scan; the MC conditions built from them, ::tst::spec::mc_conditions) | tests/test_extremes.tcl (gates: the committed file as the script writes it from its entries, every MC condition one of the short form) and -selftest 1 (gates) | planted long-form results with unequal figures at two short conditions in both orders: least swing, greatest swing, VOCM min / max / worst magnitude with its sign, supply current each at its own condition; a copy of the script with min and max swapped fails them; extremes with the least swing off the short form fail the MC check | the generated file with one value, one condition or one comment's figure edited by hand fails | results missing, empty, an empty list, garbled, a result not a dict, a failed run, a condition of the form without its result, a result off the form, a figure NaN, empty or missing, no lane figures: one `extremes: error:` line, exit 1, nothing written |
 | environment | tests/test_env.tcl (gates), tests/test_ci_run.tcl (gates), tests/unit/test_compiler.tcl (unit) | one ngspice thread per run (read from the process; a planted 2-thread run fails), one folder per parallel deck; the schematic netlist replaced whole when a bench netlists it again (a reader beside three rewrites reads it whole every time; the in-place write of before, planted on a copy by tests/cases/dut_inplace.patch, is read half-written) | make deps: each of the ten tools missing, a klayout without Ruby or Python, python3 without venv/ensurepip; the exact tool set | missing kit (PDK=nokit, PDK_ROOT unset, empty, wrong) for tst.tcl, build.tcl, leafcheck, make layout, run.tcl, sweep, signoff, cace_run, cace/gen: one error line, nothing written; requirements.txt not pinned; .ci/run on stubs (install order, only what is absent, no root, HOME) |
 
 ## The supply-network bench (tests/test_pkg.tcl)
@@ -122,9 +123,10 @@ entries of the unmet list. `tests/test_pkg.tcl -selftest 1` runs first in make t
   (CPU: unmet ci-split-corners; `make bench-split`); make test runs it on s4_l1 at tt.
 * The R-C view of s4_l4 is not simulated in make test (its view is built, LVS-checked and its
   capacitance per net tested): CPU, unmet ci-rcx-s4l4-rest; `make signoff-ci-l4`, `make signoff-short`.
-* On the R-C view of s4_l1 make test runs the transient at the ci form's three conditions and the
-  loop gain at tt only; the loop gain at the two extremes and the 2-run mismatch MC are not in make
-  test (CPU: unmet ci-rcx-s4l1-rest; `make signoff-ci-l1`, `make signoff-short`). The MC path is
-  run in make test on the schematic (stages mc and mc seed).
+* On the R-C view of s4_l1 make test runs the transient at the ci form's three conditions, the
+  loop gain at tt only and the 2-run mismatch MC at the ci form's MC condition (the least swing);
+  the loop gain at the two extremes and the MC at the sign-off forms' other MC conditions are not
+  in make test (CPU: unmet ci-rcx-s4l1-rest; `make signoff-ci-l1`, `make signoff-short`). The MC
+  seed repeat runs in make test on the schematic at tt (stages mc and mc seed).
 * The brief's fault 3 as written (Cbottom shrunk) is not caught (unmet fault3-shrunk; issue
   "Fault 3, Cbottom shrunk").
