@@ -236,6 +236,8 @@ proc ::tst::ds::main {argv} {
     if {[file exists $tmp]} {
         set fh [open $tmp]; set tbl [read $fh]; close $fh
         set tbl [string map {"| FAIL no measurement |" "| not measured |"} $tbl]
+        # an MC condition without runs (tests/check_spec.tcl: "no MC run at <condition> (no measurement)")
+        regsub -all {\| FAIL no MC run at [^|]*\(no measurement\) \|} $tbl {| not measured |} tbl
     }
 
     set L {}
