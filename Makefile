@@ -37,7 +37,7 @@ VENV     := build/venv
 RES      := build/results/schematic
 TCLSH    := tclsh
 
-.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan search mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 signoff-ci-l1 rshunt-rcx
+.PHONY: gates all deps deps-tools check-args rshunt-test oppoint schematics netlist sim scan search mc cace test unit check-sizing clean layout leafcheck tile views drc lvs structure structure-test layout-gates-test views-test verilog-test sweep layout-ci signoff-ci-l4 signoff-ci-l1 rshunt-rcx bgr mc-groups
 
 all: deps check-args schematics netlist views
 	@echo "built $(DUT): schematics in xschem/, netlists in build/net/, layout and views in build/views/$(DUT)/"
@@ -108,6 +108,17 @@ mc: netlist
 	$(TCLSH) bench/signoff_mc.tcl -results build/results/$(SOURCE)/$(DUT)_mc.tcl -dut $(DUT) -out build/reports/mc_$(SOURCE)_$(DUT)
 	$(TCLSH) tests/check_spec.tcl -dut $(DUT) -source $(SOURCE) -form mc -results build/results/$(SOURCE)/$(DUT)_mc.tcl -rows mc_cm,mc_dcd,mc_swing
 
+# The bandgap tst_bgr on its own (docs/bgr.md): VX over the long form against the hand figure, TC,
+# line regulation, start-up at the TX benches' ramp and at 1 us, a RUNS-run mismatch MC, judged by
+# tests/test_bgr.tcl; build/reports/bgr/tst_bgr_long.md (~80 s at 8 jobs, 30 runs)
+bgr: netlist
+	$(TCLSH) bench/bgr.tcl -dut $(DUT) -form long -runs $(RUNS) -seed $(SEED)
+	$(TCLSH) tests/test_bgr.tcl -results build/reports/bgr/tst_bgr_long.tcl
+
+# the swing's mismatch sigma with one matched group carrying mismatch at a time (docs/mismatch.md)
+mc-groups: netlist
+	$(TCLSH) bench/mc_groups.tcl -dut $(DUT) -runs 60 -seed $(SEED) $(if $(AT),-at "$(AT)")
+
 # CACE run of the instance's datasheet (cace/gen.tcl) on the schematic, FORM short|ci|typ|long
 FORM ?= short
 cace: deps netlist
@@ -160,6 +171,8 @@ test: deps
 	  stage "rshunt stb" $(TCLSH) tests/test_rshunt.tcl -dut $(DUT) -bench stb -alt 1e14 -reference build/sim/schematic/$(DUT)/stb/tt_27_1.8; \
 	  stage "mc seed" $(TCLSH) tests/test_mc_seed.tcl -dut $(DUT) -seed $(SEED) -runs $(MC_CI) -reference $(RES)/$(DUT)_mc.tcl; \
 	  stage "swing by hand, schematic" $(TCLSH) tests/test_swing_hand.tcl -dut $(DUT) -source schematic -results $(RES)/$(DUT)_short.tcl; \
+	  stage bgr $(TCLSH) bench/bgr.tcl -dut $(DUT) -form ci -runs $(MC_CI) -seed $(SEED); \
+	  stage "bgr check" $(TCLSH) tests/test_bgr.tcl -results build/reports/bgr/tst_bgr_ci.tcl; \
 	  echo $$rc >build/reports/schematic.rc ) >build/reports/schematic.log 2>&1 & gs=$$!; \
 	stage layout $(MAKE) -s layout-ci; \
 	stage leafcheck $(MAKE) -s leafcheck; \
@@ -217,6 +230,7 @@ gates:
 	step $(TCLSH) tests/test_conditions.tcl -selftest 1; \
 	step $(TCLSH) tests/test_extremes.tcl; \
 	step $(TCLSH) tests/test_extremes.tcl -selftest 1; \
+	step $(TCLSH) tests/test_bgr.tcl -selftest 1; \
 	exit $$rc
 
 # rshunt 1e12 (the benches') against 1e14: the schematic tran bench of tst_tx_s4_l1 at tt 27 C

@@ -111,9 +111,9 @@ namespace eval ::tst::unmet {
          reason "next phase: no schematic, leaf cell or bench exists"
          attempts {} probe {unbuilt {deemph|de-emph}}}
         {id next-pnp-bias kind build
-         what "pnp_05v5 bias reference (next phase of the brief)"
-         reason "next phase: the bias is the res_high_po replica loop; no pnp_05v5 device is drawn or simulated"
-         attempts {} probe {unbuilt {pnp_05v5}}}
+         what "the pnp_05v5 bias reference's own specification rows (next phase of the brief): tst_bgr (compiler/cells/cells.tcl, layout/cells/tst_bgr.tcl) is built and gives the replica loop its VX, with its own bench (bench/bgr.tcl) judged against its hand analysis (tests/test_bgr.tcl), but the block has no rows in spec/spec.tcl (output spread over PVT, TC, line regulation, PSRR at 1 and 100 MHz, start-up time, MC sigma, supply current) and no PSRR bench"
+         reason "issue 'The swing holds under mismatch at every PVT corner' built the reference for the swing; issue 'Next phase, block 1: a bias reference on pnp_05v5' writes its rows, limits and the PSRR bench"
+         attempts {} probe {expr {![llength [lmap r [::tst::spec::rows] {expr {[dict get $r bench] eq "bgr" ? 1 : [continue]}}]]}}}
         {id next-rx-ctle kind build
          what "receiver termination + CTLE tile (next phase of the brief)"
          reason "next phase: no receiver cell exists (the far-end bench uses an ideal 100 ohm)"
