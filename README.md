@@ -77,15 +77,18 @@ split transient bench against the single bench on both sign-off instances at the
   units; the NMOS tail sinks the lane current from CT; the SC-CMFB drives the tail
   gate. The bench adds only 0.5 pF pad/ESD capacitance per output; the far-end
   row adds a 100 ohm receiver.
-* The PMOS on-level comes from a replica loop: an OTA forces VX (about 0.61 VDD, a
-  divider of res_high_po_0p35 units, the top unit's length the compiler's trim) across
+* The PMOS on-level comes from a replica loop: an OTA forces VX (1.0965 V by hand) across
   Rref (4 parallel strings of 18 units of the same res_high_po unit as the termination)
   through a replica PMOS (8 of the slice's 35 fingers, drawn flat as the slice's own finger
   with the same shared source strip, so its p+ source contacts drop what the slices' do), so
   I_slice * R_term = (35/8) * VX * R_unit/12 / (18 R_unit / 4) -- resistor and transistor
-  spreads cancel and the swing tracks VDD, about 197 mV/V (compiler/lib/oppoint.tcl
-  `swing_trim`, the hand analysis that sets the trim; docs/swing_loss.md, where the
-  extracted view's swing went and what was changed). Each divider gate node is tied to
+  spreads cancel. VX comes from tst_bgr, a bandgap on pnp_05v5_W3p40L3p40 devices, through a
+  divider whose top is the compiler's trim (docs/bgr.md): the swing no longer follows VDD (it did
+  at 197 mV/V with VX a divider of VDD; now -36 mV/V by hand, the replica's drain against the
+  slices'). compiler/lib/oppoint.tcl `bgr_size` and `swing_trim` are the hand analysis that sets
+  the trim; docs/swing_loss.md says where the extracted view's swing went and what was changed,
+  docs/mismatch.md what sets its mismatch sigma.
+* Each slice's divider gate node is tied to
   that level (VPON) by an NMOS
   switch while its source is on; a weak keeper PMOS defines the off level when
   data is idle. The paper's 2 pF/4 pF (0.6 V step) is printed beside our
