@@ -184,7 +184,7 @@ proc ::tst::ng::run_parallel {decks {jobs 0}} {
     set ::char_decks $decks
     lmap d $decks { string cat "RESULT dev=x t=27" }
 }
-::tst::char::run [file join $out char] 1.8 0.5 0.5 1.0 0.7 {rb_l 10 wb 1 lb 1 kw 1 kl 1}
+::tst::char::run [file join $out char] 1.8 0.5 0.5 1.0 0.7 {rb_l 10 wb 1 lb 1 kw 1 kl 1 qmodel pnp_05v5_W3p40L3p40 iq 1e-5 qn 8}
 rename ::tst::ng::run_parallel {}
 rename ::tst::ng::run_parallel_real ::tst::ng::run_parallel
 set cd [lmap d $::char_decks { file dirname $d }]
