@@ -52,24 +52,6 @@ namespace eval ::tst::unmet {
          measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l4/gds/tst_tx_s4_l4.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
          reason "the lane box (area-s4l1-sch) and the 0.32 um between stacked lane boxes; issue 'The lane row under its area limit' brings it under 0.020 mm2"
          attempts {}}
-        {id swing-s4l1-rcx kind row row swing dut tst_tx_s4_l1 source rcx form short lanes all at {"sf_lh -40 1.71" "fs_hl -40 1.71" "ss_hh 125 1.71" "ss_ll 125 1.71"}
-         what "the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at every 1.71 V condition of the short form since the view is extracted flat (issue 'The R-C views are passive'), the least with low R and high C (issue 'The resistor and capacitor process corners')"
-         figure "294.9 mV at sf_lh -40 C 1.71 V, 301.8 at fs_hl -40 C 1.71 V, 304.7 at ss_hh 125 C 1.71 V, 306.4 at ss_ll 125 C 1.71 V (smaller data state; the larger 303.3 / 307.9 / 305.5 / 309.1 mV); 320.2 mV at tt 27 C 1.8 V, 330.0 at ss_lh -40 C 1.89 V, 341.6 at ff_ll 125 C 1.89 V. Before the R/C corners (MOS-only short form): 298.9 mV at sf -40 C 1.71 V, 300.9 at fs -40 C 1.71 V"
-         measured "bench/signoff.tcl -form short -duts tst_tx_s4_l1 (make signoff-short's s4_l1 half) through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md); the MOS-only figures: make signoff-short on the view built from main 9226c32, 2026-12-20"
-         reason "the hierarchical view the swing was centred on (348.5 mV at tt) joined each cell's wiring at one port node and left the VDD/VSS straps' resistance out: the flat view draws 7.20 mA where the old one drew 7.86 mA at a static state, the die's VDD sags 19 mV at the far slices (DC, tt) and the static swing reads 334.1 mV where the hand analysis (which has no rail resistance) gives 353.7 mV; the PRBS7 bit centres lose another 13 mV. The old view's figures were high by its shorted rails and its doubled coupling (docs/rcx_passive.md). Low R (sf_lh) draws more current through the same rails. Bringing the swing back is design work on the rails and the replica's supply reference, not part of the extraction fix"
-         attempts {}}
-        {id swing-s4l4-rcx kind row row swing dut tst_tx_s4_l4 source rcx form short lanes all at {"sf_lh -40 1.71" "fs_hl -40 1.71" "ss_hh 125 1.71"}
-         what "the swing of every lane of the R-C view of tst_tx_s4_l4 is under 315 mV at sf_lh -40 C 1.71 V, fs_hl -40 C 1.71 V and ss_hh 125 C 1.71 V since the view is extracted flat (issue 'The R-C views are passive'; the R/C pairs since issue 'The resistor and capacitor process corners')"
-         figure "lanes 0-3 (smaller data state): 308.2, 307.2, 306.8, 299.2 mV at sf_lh -40 C 1.71 V; 312.3, 311.5, 311.1, 304.4 mV at fs_hl -40 C 1.71 V; 314.4, 313.6, 313.3, 307.5 mV at ss_hh 125 C 1.71 V; 322.7-330.9 mV at tt 27 C 1.8 V (lane 3 the least). Before the R/C corners: 302.5 mV for lane 3 at sf -40 C 1.71 V, 304.1 at fs -40 C 1.71 V"
-         measured "bench/signoff.tcl -form short -duts tst_tx_s4_l4 (make signoff-short's s4_l4 half) through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md)"
-         reason "as swing-s4l1-rcx: the rails' and straps' resistance the hierarchical view left out; lane 3, the farthest from the supply pins' straps, sags most"
-         attempts {}}
-        {id swing-s4l4-rcx-ssll kind row row swing dut tst_tx_s4_l4 source rcx form short lanes {lane2 lane3} at {"ss_ll 125 1.71"}
-         what "the swing of lanes 2 and 3 of the R-C view of tst_tx_s4_l4 is under 315 mV at ss_ll 125 C 1.71 V (lanes 0 and 1 pass there)"
-         figure "lanes 0-3 (smaller data state): 315.9, 315.1, 314.9, 308.8 mV at ss_ll 125 C 1.71 V"
-         measured "bench/signoff.tcl -form short -duts tst_tx_s4_l4 through CACE on the flat R-C view built 2026-12-20 from main 29e1c27's tiler, 2026-12-20 (docs/rc_corners.md)"
-         reason "as swing-s4l4-rcx; lane 1 passes by 0.1 mV, within the run-to-run spread of the view's extraction (docs/rcx_passive.md: two builds of s4_l1 read the swing 0.25 mV apart)"
-         attempts {}}
         {id idd-pairs-sch kind row row idd dut tst_tx_s4_l1 source schematic form short lanes all at {"ss_lh -40 1.89" "sf_lh -40 1.89" "fs_lh -40 1.89"}
          what "the supply current per lane of the schematic of tst_tx_s4_l1 is over 12 mA with low resistors and high MIM capacitance (R/C corner lh) at -40 C 1.89 V, with the MOS corners ss, sf and fs (issue 'The resistor and capacitor process corners')"
          figure "12.160 mA at ss_lh -40 C 1.89 V, 12.070 at sf_lh, 12.022 at fs_lh (ff_lh 11.960, ss_ll 11.952); tt 27 C 1.8 V 9.92 mA"
@@ -93,12 +75,6 @@ namespace eval ::tst::unmet {
          figure "171.5 mV at ss_ll 125 C 1.71 V, 168.0 at 125 C 1.8 V, 167.6 at 27 C 1.71 V, 167.2 at 125 C 1.89 V, 163.4 at 27 C 1.8 V, 162.2 at -40 C 1.71 V, 161.6 at 27 C 1.89 V, 158.9 at -40 C 1.8 V, 154.7 at -40 C 1.89 V; 150.2 at ff_ll -40 C 1.89 V; the kit's ll (MOS tt) 149.9 mV at -40 C 1.71 V; the MOS-only corners' largest 134.3 mV (sf -40 C 1.71 V)"
          measured "make scan (144 points, schematic, split transient bench, 381 bits), work tree of main 6a7c15f, 2026-12-20 (docs/rc_corners.md)"
          reason "as dyncm-pairs-sch: low R and low C each raise it, together by 68 mV at ss 125 C 1.71 V"
-         attempts {}}
-        {id swing-hand-s4l1-rcx kind target
-         what "the hand analysis of the swing (compiler/lib/oppoint.tcl swing_trim, est.vod_static_tt / est.vod_tt) no longer predicts the R-C view of tst_tx_s4_l1 within 1 % (static) and 2 % (bit centres): it has no rail resistance, which the flat view holds"
-         figure "static 334.09 mV against 353.73 mV (-5.55 %); bit centres at tt 320.8 mV against 350.0 mV (-8.4 %)"
-         measured "tests/test_swing_hand.tcl -dut tst_tx_s4_l1 -source rcx on the flat R-C view, 2026-12-18"
-         reason "as swing-s4l1-rcx: the old hierarchical view left the straps' and rails' resistance out, and the hand analysis was fitted to it (+0.19 % there). The analysis needs the rail drop as a term, or the rails the drop removed"
          attempts {}}
         {id next-deemph kind build
          what "de-emphasis slices (next phase of the brief)"
@@ -181,7 +157,7 @@ namespace eval ::tst::unmet {
          what "under the package model (spec/spec.tcl ::tst::spec::package; bench/run.tcl pkg; docs/pkg.md) the swing of the R-C view of tst_tx_s4_l1 is under 315 mV at fs -40 C 1.71 V (the package bench's entries are of kind target with a row entry's fields: tests/test_pkg.tcl judges them as row entries of that bench alone, which the checks without the package do not read)"
          figure "313.3 mV (smaller data state; the larger 319.5 mV) at fs -40 C 1.71 V, die supply 105.3 mV p-p; 334.0 mV at tt 27 C 1.8 V, 349.4 mV at fs 125 C 1.89 V"
          measured "make pkg (tests/test_pkg.tcl -form ci), flat R-C view rebuilt 2026-12-19 00:54 from the work tree on main dee0790, 2026-12-19; the same figures on the view of main 12f4e9d (docs/pkg.md)"
-         reason "the view's swing is under the limit there without the package as well (301.0 mV, swing-s4l1-rcx: the rails' resistance); with the package it reads 12 mV higher, the die supply's overshoot after each edge lifting the bit centres"
+         reason "the view's swing was under the limit there without the package as well (301.0 mV, the rails' resistance; issue 26's rails lifted it, not re-measured under the package: pkg-ci-form); with the package it read 12 mV higher, the die supply's overshoot after each edge lifting the bit centres"
          attempts {}}
         {id pkg-dyncm-s4l1-rcx kind target bench pkg row dyncm dut tst_tx_s4_l1 source rcx form short lanes all at {"fs 125 1.89"}
          what "under the package model the dynamic common mode of the R-C view of tst_tx_s4_l1 is over 150 mV at fs 125 C 1.89 V"
