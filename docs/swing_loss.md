@@ -150,3 +150,101 @@ mV (only its TXP-side source), R-C view with the variant leaf cell in tile XS1 3
 limit is 315 mV. The fault takes 11 % (not 12.5 %: the half-width
 device carries a little more than half), so its margin below the band is 1.6..4.6 mV: the band
 is the widest that still sees it, and the centring leaves no room above 352 mV on the schematic.
+
+## The supply rails (issue 26, 2026-12-21)
+
+The flat R-C view (docs/rcx_passive.md) holds the rails' resistance, which the hierarchical view
+had left out: the static swing of tst_tx_s4_l1 read 334.1 mV against 355.5 mV on the schematic.
+The replica in tst_bias sits by the supply pins, the slices 100-180 um along their row: their
+PMOS sources saw 10-15 mV less source-gate voltage than the replica's and lost ~6 % of their
+current.
+
+**How it was measured.** `tclsh bench/rail_sag.tcl -dut <dut>`: the static deck (D0 high, the
+CMFB's VB by an ideal loop; for s4_l4 every lane's CM held by its own loop, since a lane whose VB
+floats draws nothing), one operating point at tt 27 C 1.8 V, every node's voltage placed by its
+rnode in the tiler's flat extraction. Per slice: the most a node of the slice's own metal1+metal2
+rail lies from the pin (where the slice's wiring starts), and the median of all its VDD/VSS
+nodes; the die's extremes include the p+ source contacts (~5.5 mV) and the slice's own metal
+(~1 mV, above), which no rail changes. Before: the tiler of main ebd77b8, views built the same day.
+
+Where it went (s4_l1, before): VDD 7-8 mV in the 2.46 um metal3 strap, from the pin's label at
+the shared row up 60 um to lane 0's rail, then ~7 mV along the row (metal1+metal2 2x2.04 um ||
+metal4 2.94 um, fed from the left end: the right strap has no pin); VSS (its pin label at lane
+0's junction) ~10 mV along the row. In s4_l4 every lane has a strap label at its junction but the
+top one's VDD: lane 3 sat 3-4 mV lower and swung 6.5 mV less.
+
+Levers, s4_l1 static (swing / most a slice's rail lies from the pin, VDD, VSS):
+
+| layout | static swing | VDD | VSS |
+|---|---|---|---|
+| before | 334.1 mV | 14.8 mV | 10.6 mV |
+| VDD metal4 rail 17.90 um (down over the VDD band) + metal5 stripes, pins as before | 342.5 mV | 8.9 mV | 4.2 mV |
+| + the stripes' left ends VDD/VSS pins | 352.9 mV | 2.7 mV | 2.9 mV |
+| + both ends pins (taken) | 353.6 mV | 2.1 mV | 2.0 mV |
+
+(The last two rows and the stripes-only row with the first stripe geometry, VSS 12 um 1.6 um under
+the TXN line; the one taken, VSS 10 um 3.75 um under it, reads the same within 0.1 mV.) The rails
+alone leave the VDD strap's 7 mV: the lanes' current has to enter where the row is, so the
+stripes run edge to edge and their ends are pins for the chip's metal5 grid (the views treat
+every pin rect of a net as one node, as the LEF's one PIN declares). A centre strap has no room:
+metal3 and metal4 over the slices are the MIM caps' (layout/contract.tcl), metal5 carries the
+three lane lines from slice 0 to the lane's end. A VSS plane joined to its rail by one long via4
+strip changed nothing: Magic's R extraction joins a contact region at one point, so the stripes
+join their rails by 2-cut patches every 4.6 um.
+
+What was built (compiler/tiler/tiler.tcl, README 'Rails'): the VDD metal4 rail from y 37.40 of
+the row (0.4 um over the cmfb's risers, the highest leaf metal4 under it) to H + 0.90, 6x its
+metal4; per lane row a VSS metal5 stripe 10.00 um under the row and a VDD stripe 10.67 um over its
+VDD band (from 35.30, clear of the slices' MIM plates, so the switched cap nodes get no new
+capacitance), both edge to edge, via4 patches onto their metal4 rails, both ends pins. The lane
+cell, its devices and every leaf cell are untouched; lane 361.10 x 56.80 um, macros 378.58 x
+118.16 um (s4_l1) and 379.50 x 289.52 um (s4_l4), as before. Per-net capacitance (s4_l1): TXP0
+483.1 -> 483.2 fF, TXN0 479.4 -> 482.6 fF (the first stripe geometry, 1.6 um from the TXN line,
+gave 490.8 fF), VDD 2192 -> 2378 fF, VSS 2717 -> 2801 fF; the four lane buses under the metal4
+rail DL 110.5 -> 127.4, DLB 105.8 -> 119.5, VPON 246.7 -> 259.8, VB 154.7 -> 168.9 fF.
+
+Static, tt 27 C 1.8 V (`bench/rail_sag.tcl`):
+
+| | s4_l1 before | s4_l1 after | s4_l4 before | s4_l4 after |
+|---|---|---|---|---|
+| static swing | 334.09 mV | 353.64 mV | lanes 0-3 343.37, 343.17, 343.19, 336.69 mV | 353.67, 354.27, 354.27, 354.20 mV |
+| supply current | 7.201 mA | 7.579 mA | 27.131 mA | 28.089 mA |
+| slices' rail from the pin, VDD | 11.1-14.8 mV | 1.3-2.1 mV | 5.1-10.2 mV (lane 3 10.1-13.2) | 0.6-2.1 mV |
+| slices' rail from the pin, VSS | 8.1-10.6 mV | 1.7-2.0 mV | 7.6-11.8 mV | 1.2-2.0 mV |
+| slices' nodes, median, VDD / VSS | 12.7-15.0 / 7.0-10.3 mV | 2.0-2.3 / 1.4-1.9 mV | 6.8-13.3 / 7.3-11.7 mV | 1.8-2.3 / 1.4-2.0 mV |
+| die: lowest VDD / highest VSS node | 21.16 / 14.26 mV | 8.93 / 5.80 mV | 19.56 / 15.50 mV | 8.92 / 5.81 mV |
+
+The hand analysis (est.vod_static_tt 353.73 mV, no rail term) holds again: -0.03 %
+(tests/test_swing_hand.tcl; unmet swing-hand-s4l1-rcx taken off).
+
+Transient, smaller data state, before (docs/rc_corners.md: views of main 29e1c27's tiler, make
+signoff-short) and after (2026-12-21: the ci form through CACE, `bench/signoff.tcl -form ci`,
+as make test runs it; the other short-form conditions by `bench/sweep.tcl -source rcx`):
+
+| condition | s4_l1 before | s4_l1 after | s4_l4 lanes 0-3 before | s4_l4 lanes 0-3 after |
+|---|---|---|---|---|
+| tt 27 C 1.8 V | 320.2 mV | 344.1 mV | 330.9, 330.1, 329.7, 322.7 | not run (static: above) |
+| sf_lh -40 C 1.71 V | 294.9 | 320.9 | 308.2, 307.2, 306.8, 299.2 | 321.1, 320.9, 320.5, 320.6 |
+| fs_hl -40 C 1.71 V | 301.8 | 324.8 | 312.3, 311.5, 311.1, 304.4 | 323.0, 322.8, 322.5, 322.7 |
+| ss_hh 125 C 1.71 V | 304.7 | 325.4 | 314.4, 313.6, 313.3, 307.5 | 323.8, 323.6, 323.4, 323.5 |
+| ss_ll 125 C 1.71 V | 306.4 | 327.5 | 315.9, 315.1, 314.9, 308.8 | 325.8, 325.6, 325.3, 325.5 |
+| ss_lh -40 C 1.89 V | 330.0 | 359.1 | 344.4, 343.3, 342.9, 334.3 | not run |
+| ff_ll 125 C 1.89 V | 341.6 | 365.3 | 351.0, 350.1, 349.9, 343.0 | not run |
+| ff_hl 125 C 1.89 V | 342.1 | 363.7 | 351.0, 350.2, 350.0, 343.6 | not run |
+
+Every swing passes on both instances where it was measured (unmet swing-s4l1-rcx, swing-s4l4-rcx,
+swing-s4l4-rcx-ssll taken off); lane 3 is no longer under the others. The bit centres at tt sit
+-1.68 % from the hand figure (344.1 against 350.0 mV; tests/test_swing_hand.tcl). The other rows
+moved with the current the slices now get (s4_l1, tt): eye 621.2 -> 671.5 mV, dynamic CM 71.9 ->
+77.3 mV, VOCM -7.7 -> -7.4 mV, rise/fall 194.4/195.2 -> 180.7/183.4 ps, supply per lane 9.12 ->
+9.74 mA, loop gain 17.43 -> 17.26 dB, UGF 437 -> 427 MHz, phase margin 122.3 -> 123.5 deg.
+Margins that shrank: the supply current at ss_lh -40 C 1.89 V 10.92 -> 11.76 mA (limit 12; the
+schematic's 12.16 mA is unmet idd-pairs-sch), the dynamic CM at ss_ll 125 C 1.71 V 112.5 -> 132.5
+mV (s4_l4 lane 0 129.1 -> 140.4 mV; limit 150): the R-C view now carries the current the
+schematic does, and moves toward the schematic's 171.5 mV there (the stripe 1.6 um from the TXN
+line read 133.1 mV, the one taken 132.5 mV: not the outputs' capacitance). With the package
+model (tests/test_pkg.tcl, s4_l1, tt, make test's pkg stage) the dynamic CM reads 148.5 mV, die
+supply 136.4 mV p-p (135.5 mV and 125.2 mV before; limit 150; the schematic 222.1 mV): it passes
+by 1.5 mV, about the spread between two extractions of one layout (docs/rcx_passive.md), so that
+stage of make test may fail on a rebuild. The rails take no current step off the bond wires;
+decoupling on the die is the cure (pkg-dyncm-s4l1-rcx).
