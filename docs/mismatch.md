@@ -68,3 +68,34 @@ Supply current (static deck, schematic, tt 27 C 1.8 V): 7.898 mA before, 8.202 m
 8-finger replica, 8.246 mA with the bandgap (+0.348 mA; the issue allows +0.5 mA per lane); the
 transient bench's average per lane at tt 27 C 1.8 V: 10.27 mA (branch bgr, schematic short form,
 2026-12-21) against 9.92 mA before.
+
+## The R-C view of tst_tx_s4_l1 with the three changes (short form)
+
+`bench/signoff.tcl -form short -duts tst_tx_s4_l1 -mc 2` (transient through CACE) on the flat R-C
+view built 2026-12-21 from branch bgr (the 8-finger replica, tst_bgr, and the metal5 supply
+stripes of branch rails), on the 8-core machine beside other work:
+
+| condition | swing, smaller / larger state (mV) | eye height (mV) | VOCM (mV) | dynamic CM (mV) | rise / fall (ps) | CM settling (us) | supply per lane (mA) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 345.9 / 352.6 | 677.2 | -2.4 | 74.8 | 181.2 / 183.0 | 0.441 | 10.14 |
+| sf_lh -40 C 1.71 V | 332.4 / 340.6 | 655.5 | +5.3 | 106.4 | 197.1 / 191.5 | 0.444 | 11.19 |
+| fs_hl -40 C 1.71 V | 346.4 / 355.1 | 676.2 | +2.8 | 71.6 | 183.3 / 182.1 | 0.410 | 9.10 |
+| ff_ll 125 C 1.89 V | 345.3 / 348.5 | 676.0 | -11.9 | 81.5 | 169.3 / 173.0 | 0.373 | 11.08 |
+| ss_lh -40 C 1.89 V | 341.0 / 350.3 | 669.7 | +0.4 | 72.6 | 175.8 / 173.6 | 0.374 | 11.72 |
+| ss_ll 125 C 1.71 V | 348.9 / 353.0 | 681.1 | +6.5 | 140.1 | 205.6 / 202.9 | 0.521 | 11.18 |
+| ss_hh 125 C 1.71 V | 345.2 / 349.3 | 670.2 | +0.8 | 95.1 | 216.3 / 217.4 | 0.544 | 9.11 |
+| ff_hl 125 C 1.89 V | 343.0 / 345.2 | 667.0 | -14.5 | 84.4 | 184.8 / 188.4 | 0.377 | 8.99 |
+
+Against the same view before (docs/rc_corners.md, 2026-12-20): the swing 294.9..343.2 mV (under
+315 mV at every 1.71 V condition) is now 332.4..355.1 mV; the eye height's least 575.4 mV is now
+655.5 mV; VOCM -20.8..+2.4 mV is now -14.5..+6.5 mV; the slowest edges 225.4 / 228.7 ps are now
+216.3 / 217.4 ps. Two rows lost more than a fifth of their margin, which the issue does not allow:
+the dynamic CM at ss_ll 125 C 1.71 V (112.5 -> 140.1 mV, limit 150 mV: at 1.71 V the lane now
+carries its full current, where VX and the current followed VDD down by 5 % before) and the CM
+settling at ss_hh and ss_ll 125 C 1.71 V (0.392 -> 0.544 us, limit 1 us: the bandgap and the
+replica loop behind it settle after the supply's ramp). The supply current per lane rose by 1.02 mA
+at tt (9.12 -> 10.14 mA) and by 0.80 mA at ss_lh -40 C 1.89 V (10.92 -> 11.72 mA): +0.35 mA is the
+replica and the bandgap (the schematic's static current, above), the rest the slices' current that
+the flat view's rail drop took before (the R-C view drew 7.20 mA static at tt where the schematic
+drew 7.90 mA, docs/swing_loss.md). The issue allows +0.5 mA per lane; on the schematic the rise is
++0.35 mA at tt and -0.14 mA at ss_lh -40 C 1.89 V (12.16 -> 12.02 mA).
