@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 1 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l1_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_short.tcl`, `build/results/rcx/tst_tx_s4_l1_signoff_mc_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-20 19:20 UTC
+Extracted view: `build/views/tst_tx_s4_l1/tst_tx_s4_l1.rcx.spice`, built 2026-12-21 02:10 UTC
 
 ## Coverage
 
@@ -12,35 +12,44 @@ Short form: 8 conditions, long form: 144 (spec/spec.tcl). Measured here:
 * tran: 8 run(s) at 8 condition(s) (ff_hl 125 1.89; ff_ll 125 1.89; fs_hl -40 1.71; sf_lh -40 1.71; ss_hh 125 1.71; ss_lh -40 1.89; ss_ll 125 1.71; tt 27 1.8), 8 of them through CACE (cace/tst_tx_s4_l1/tst_tx_s4_l1.yaml, bench/cace_run.tcl)
 * farend: 0 run(s) at 0 condition(s)
 * stb: 8 run(s) at 8 condition(s) (ff_hl 125 1.89; ff_ll 125 1.89; fs_hl -40 1.71; sf_lh -40 1.71; ss_hh 125 1.71; ss_lh -40 1.89; ss_ll 125 1.71; tt 27 1.8)
-* mc: 2 run(s) at 1 condition(s) (tt_mm 27 1.8)
+* mc: 8 run(s) at 4 condition(s) (ff_hl_mm 125 1.89; ff_ll_mm 125 1.89; sf_lh_mm -40 1.71; tt_mm 27 1.8)
 
 Process corners of the long form (spec/spec.tcl): MOS tt, ss, ff, sf, fs (R and C nominal); R/C hh, ll, hl, lh (MOS tt); MOS x R/C pairs sf_lh, fs_hl, ff_ll, ss_lh, ss_ll, ss_hh, ff_hl; each at -40/27/125 C x 1.71/1.8/1.89 V.
 
-Process corners measured here: MOS (R and C nominal): tt; MOS x R/C pairs: ff_hl (MOS ff with R/C hl, binds vocm), ff_ll (MOS ff with R/C ll, binds swing, trise, tfall, cm_pm), fs_hl (MOS fs with R/C hl, binds eye_h), sf_lh (MOS sf with R/C lh, binds swing), ss_hh (MOS ss with R/C hh, binds trise, tfall, cm_pm), ss_lh (MOS ss with R/C lh, binds idd), ss_ll (MOS ss with R/C ll, binds dyncm, vocm); mismatch Monte Carlo: tt_mm.
+Process corners measured here: MOS (R and C nominal): tt; MOS x R/C pairs: ff_hl (MOS ff with R/C hl, binds vocm), ff_ll (MOS ff with R/C ll, binds swing, trise, tfall, cm_pm), fs_hl (MOS fs with R/C hl, binds eye_h), sf_lh (MOS sf with R/C lh, binds swing), ss_hh (MOS ss with R/C hh, binds trise, tfall, cm_pm), ss_lh (MOS ss with R/C lh, binds idd), ss_ll (MOS ss with R/C ll, binds dyncm, vocm); mismatch Monte Carlo: ff_hl_mm, ff_ll_mm, sf_lh_mm, tt_mm.
 
 ## Specification table
 
-Rows: 13 pass, 2 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
+Rows: 23 pass, 1 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 294.9 | 320.2 | 343.2 | -20.12 | sf_lh -40 1.71 | XFAIL unmet list: swing-s4l1-rcx |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.8125 | 4.853 | 9.067 | 40.93 | ss_lh -40 1.89 | PASS  |
-| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -20.8 | -7.66 | 2.351 | 29.2 | ff_hl 125 1.89 | PASS  |
-| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 575.4 | 621.2 | 665.1 | 71.42 | sf_lh -40 1.71 | PASS  |
-| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 978.3 | 987.9 | 990.4 | 278.3 | sf_lh -40 1.71 | PASS  |
-| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 181.3 | 194.4 | 225.4 | 74.59 | ss_hh 125 1.71 | PASS  |
-| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 185.4 | 195.2 | 228.7 | 71.35 | ss_hh 125 1.71 | PASS  |
-| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 115.7 | 122.3 | 132.7 | 70.73 | sf_lh -40 1.71 | PASS  |
-| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 15.99 | 17.43 | 18.4 | - |  | INFO  |
-| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 281.3 | 436.7 | 635.9 | - |  | INFO  |
-| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3595 | 0.3655 | 0.3922 | 0.6078 | fs_hl -40 1.71 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 7.829 | 9.121 | 10.92 | 1.078 | ss_lh -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 69.41 | 71.89 | 112.5 | 37.48 | ss_ll 125 1.71 | PASS  |
+| Differential swing \|VOD\| (worse data state) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 332.4 | 345.9 | 355.1 | 17.41 | sf_lh -40 1.71 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| | TIA/EIA-644-A: 50 mV | <= 50 | mV | 2.205 | 6.688 | 9.32 | 40.68 | ss_lh -40 1.89 | PASS  |
+| Output common mode \|VOCM - VDD/2\| | VDD/2 = 900 mV | -50 .. 50 | mV | -14.47 | -2.402 | 6.482 | 35.53 | ff_hl 125 1.89 | PASS  |
+| Eye height (differential) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 655.5 | 677.2 | 681.1 | 151.5 | sf_lh -40 1.71 | PASS  |
+| Eye width | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 980 | 989.6 | 992.7 | 280 | sf_lh -40 1.71 | PASS  |
+| Rise time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 169.3 | 181.2 | 216.3 | 83.72 | ss_hh 125 1.71 | PASS  |
+| Fall time 20-80 % (worst edge) | slew 600 ps (paper) | <= 300 | ps | 173 | 183 | 217.4 | 82.55 | ss_hh 125 1.71 | PASS  |
+| CMFB loop phase margin | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 118.3 | 124.4 | 136 | 73.25 | ss_lh -40 1.89 | PASS  |
+| CMFB loop gain (low frequency) | 34.11 dB (paper, comparison only) | (info) | dB | 15.48 | 17.23 | 18.36 | - |  | INFO  |
+| CMFB loop unity-gain frequency | 110 MHz (paper, comparison only) | (info) | MHz | 242.4 | 408 | 610.6 | - |  | INFO  |
+| CM settling after start-up | 0.8 us (paper, comparison only) | <= 1 | us | 0.3731 | 0.4408 | 0.5439 | 0.4561 | ss_hh 125 1.71 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.987 | 10.14 | 11.72 | 0.2781 | ss_lh -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 71.65 | 74.84 | 140.1 | 9.917 | ss_ll 125 1.71 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02051 | 0.02051 | 0.02051 | -0.0005105 | GDS view, Magic | XFAIL unmet list: area-s4l1-rcx |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -10.41 | -9.179 | -7.952 | 39.59 | tt_mm 27 1.8 seed2 | PASS  |
-| Duty-cycle distortion under mismatch (MC, worst run) | (not in paper) | <= 50 | ps | 3.398 | 3.648 | 3.899 | 46.1 | tt_mm 27 1.8 seed2 | PASS  |
-| Swing under mismatch (MC, worst run, worse data state) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.9 | 328.1 | 334.8 | 11.92 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) at tt 27 C 1.8 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -9.024 | -8.316 | -7.608 | 40.98 | tt_mm 27 1.8 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) at sf_lh -40 C 1.71 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -0.9649 | -0.3248 | 0.3153 | 49.04 | sf_lh_mm -40 1.71 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) at ff_ll 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -18.53 | -17.94 | -17.34 | 31.47 | ff_ll_mm 125 1.89 seed2 | PASS  |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) at ff_hl 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | -21.05 | -20.49 | -19.94 | 28.95 | ff_hl_mm 125 1.89 seed2 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) at tt 27 C 1.8 V | (not in paper) | <= 50 | ps | 0.8942 | 3.223 | 5.552 | 44.45 | tt_mm 27 1.8 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) at sf_lh -40 C 1.71 V | (not in paper) | <= 50 | ps | 1.433 | 5.122 | 8.812 | 41.19 | sf_lh_mm -40 1.71 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) at ff_ll 125 C 1.89 V | (not in paper) | <= 50 | ps | 0.06783 | 2.534 | 5 | 45 | ff_ll_mm 125 1.89 seed1 | PASS  |
+| Duty-cycle distortion under mismatch (MC, worst run) at ff_hl 125 C 1.89 V | (not in paper) | <= 50 | ps | 0.6942 | 3.332 | 5.97 | 44.03 | ff_hl_mm 125 1.89 seed1 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) at tt 27 C 1.8 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 330.2 | 338.7 | 350.7 | 15.25 | tt_mm 27 1.8 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) at sf_lh -40 C 1.71 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 322.3 | 327.7 | 338 | 7.327 | sf_lh_mm -40 1.71 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) at ff_ll 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 329.5 | 339 | 348.9 | 14.5 | ff_ll_mm 125 1.89 seed2 | PASS  |
+| Swing under mismatch (MC, worst run, worse data state) at ff_hl 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 326.3 | 335.7 | 345.9 | 11.32 | ff_hl_mm 125 1.89 seed2 | PASS  |
 | Swing with far-end 100 ohm receiver (information) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 
 
@@ -48,10 +57,10 @@ Rows: 13 pass, 2 xfail, 2 info, 1 not measured (XFAIL = on the unmet list, spec/
 
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
-| CMFB loop gain (low frequency) | 34.11 dB | 17.43 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 436.7 MHz |
-| CMFB loop phase margin | 52.7 deg | 122.3 deg |
-| CM settling after start-up | 0.8 us | 0.3655 us |
+| CMFB loop gain (low frequency) | 34.11 dB | 17.23 dB |
+| CMFB loop unity-gain frequency | 110 MHz | 408 MHz |
+| CMFB loop phase margin | 52.7 deg | 124.4 deg |
+| CM settling after start-up | 0.8 us | 0.4408 us |
 
 ## Area
 
@@ -65,35 +74,88 @@ Average VDD current over the PRBS7 pattern (tran bench, all 1 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 9.121 | 9.121 | 16.42 |
-| sf_lh -40 C 1.71 V | 9.789 | 9.789 | 16.74 |
-| fs_hl -40 C 1.71 V | 7.829 | 7.829 | 13.39 |
-| ff_ll 125 C 1.89 V | 10.423 | 10.423 | 19.70 |
-| ss_lh -40 C 1.89 V | 10.922 | 10.922 | 20.64 |
-| ss_ll 125 C 1.71 V | 9.631 | 9.631 | 16.47 |
-| ss_hh 125 C 1.71 V | 7.948 | 7.948 | 13.59 |
-| ff_hl 125 C 1.89 V | 8.517 | 8.517 | 16.10 |
+| tt 27 C 1.8 V | 10.140 | 10.140 | 18.25 |
+| sf_lh -40 C 1.71 V | 11.194 | 11.194 | 19.14 |
+| fs_hl -40 C 1.71 V | 9.096 | 9.096 | 15.55 |
+| ff_ll 125 C 1.89 V | 11.076 | 11.076 | 20.93 |
+| ss_lh -40 C 1.89 V | 11.722 | 11.722 | 22.15 |
+| ss_ll 125 C 1.71 V | 11.184 | 11.184 | 19.12 |
+| ss_hh 125 C 1.71 V | 9.111 | 9.111 | 15.58 |
+| ff_hl 125 C 1.89 V | 8.987 | 8.987 | 16.98 |
 
-Over all measured conditions: 7.829 .. 10.922 mA (all lanes), highest at ss_lh -40C 1.89V.
+Over all measured conditions: 8.987 .. 11.722 mA (all lanes), highest at ss_lh -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
-Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+The fixed-seed mismatch Monte Carlo runs on the first sign-off instance at each MC condition of the short form (spec/spec.tcl ::tst::spec::mc_conditions: tt 27 C 1.8 V, typical; sf_lh -40 C 1.71 V, least swing, 330.8 mV in the long form; ff_ll 125 C 1.89 V, greatest swing, 370.7 mV in the long form; ff_hl 125 C 1.89 V, worst VOCM, -11.11 mV in the long form).
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at tt 27 C 1.8 V (section tt_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.952 | 23.52 | 34.09 |
-| mc_dcd | <= 50.0 | ps | 2 | 3.648 | 0.3541 | 3.398 | 3.899 | - | 130.92 |
-| mc_swing | >= 315.0 | mV | 2 | 328.1 | 1.73 | 326.9 | 329.4 | 7.59 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 5.353 | 327.2 | 334.8 | - | 10.09 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -8.316 | 1.001 | -9.024 | -7.608 | 41.64 | 58.26 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.223 | 3.293 | 0.8942 | 5.552 | - | 14.20 |
+| mc_swing | >= 315.0 | mV | 2 | 338.7 | 12 | 330.2 | 347.2 | 1.98 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 346.1 | 6.449 | 341.5 | 350.7 | - | 6.03 |
 
-sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_tt_27_1.8.dat.
 
-histogram: tst_tx_s4_l1_mc_short_hist.png
+histogram: tst_tx_s4_l1_mc_short_tt_27_1.8_hist.png
 
-Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_hist.png` (build output, not committed)
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_tt_27_1.8_hist.png` (build output, not committed)
 
-![mc_hist](img/tst_tx_s4_l1_mc_hist.png)
+![mc_hist_tt_27_1.8](img/tst_tx_s4_l1_mc_hist_tt_27_1.8.png)
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at sf_lh -40 C 1.71 V (section sf_lh_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+
+| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
+|---|---|---|---|---|---|---|---|---|---|
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -0.3248 | 0.9052 | -0.9649 | 0.3153 | 54.88 | 55.59 |
+| mc_dcd | <= 50.0 | ps | 2 | 5.122 | 5.218 | 1.433 | 8.812 | - | 8.60 |
+| mc_swing | >= 315.0 | mV | 2 | 327.7 | 7.607 | 322.3 | 333.1 | 1.67 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 336.6 | 1.981 | 335.2 | 338 | - | 24.44 |
+
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_sf_lh_-40_1.71.dat.
+
+histogram: tst_tx_s4_l1_mc_short_sf_lh_-40_1.71_hist.png
+
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_sf_lh_-40_1.71_hist.png` (build output, not committed)
+
+![mc_hist_sf_lh_-40_1.71](img/tst_tx_s4_l1_mc_hist_sf_lh_-40_1.71.png)
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at ff_ll 125 C 1.89 V (section ff_ll_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+
+| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
+|---|---|---|---|---|---|---|---|---|---|
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -17.94 | 0.8419 | -18.53 | -17.34 | 38.09 | 80.70 |
+| mc_dcd | <= 50.0 | ps | 2 | 2.534 | 3.488 | 0.06783 | 5 | - | 13.61 |
+| mc_swing | >= 315.0 | mV | 2 | 339 | 13.45 | 329.5 | 348.5 | 1.79 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 343.1 | 8.193 | 337.3 | 348.9 | - | 5.12 |
+
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_ff_ll_125_1.89.dat.
+
+histogram: tst_tx_s4_l1_mc_short_ff_ll_125_1.89_hist.png
+
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_ff_ll_125_1.89_hist.png` (build output, not committed)
+
+![mc_hist_ff_ll_125_1.89](img/tst_tx_s4_l1_mc_hist_ff_ll_125_1.89.png)
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at ff_hl 125 C 1.89 V (section ff_hl_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+
+| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
+|---|---|---|---|---|---|---|---|---|---|
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -20.49 | 0.78 | -21.05 | -19.94 | 37.83 | 90.38 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.332 | 3.731 | 0.6942 | 5.97 | - | 12.51 |
+| mc_swing | >= 315.0 | mV | 2 | 335.7 | 13.22 | 326.3 | 345 | 1.56 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 339.4 | 9.275 | 332.8 | 345.9 | - | 4.92 |
+
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_ff_hl_125_1.89.dat.
+
+histogram: tst_tx_s4_l1_mc_short_ff_hl_125_1.89_hist.png
+
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_ff_hl_125_1.89_hist.png` (build output, not committed)
+
+![mc_hist_ff_hl_125_1.89](img/tst_tx_s4_l1_mc_hist_ff_hl_125_1.89.png)
 
 ## Plots
 
