@@ -14,14 +14,16 @@ top = $top ? ly.cell($top) : ly.top_cell
 raise "no top cell #{$top}" unless top
 dbu = ly.dbu
 bbox = top.bbox
-# layer -> [drawing wildcard datatypes counted by the deck, fill layer/datatype, size, space, clearance, target]
+# layer -> [drawing wildcard datatypes counted by the deck, fill layer/datatype, size, space, clearance, target,
+#           cap: the density a full grid of fill may not push the layer past (5 % under the kit window's
+#           maximum); over it, every k-th square is kept so the layer lands half way from target to cap]
 LAYERS = [
-  ["li1", 67, [56, 28], 2.0, 0.5, 0.5, 0.45],
-  ["met1", 68, [36, 28], 3.0, 0.8, 1.0, 0.45],
-  ["met2", 69, [41, 28], 3.0, 0.8, 1.0, 0.45],
-  ["met3", 70, [34, 28], 4.0, 1.0, 1.5, 0.45],
-  ["met4", 71, [51, 28], 4.0, 1.0, 1.5, 0.45],
-  ["met5", 72, [59, 28], 5.0, 1.6, 2.0, 0.45],
+  ["li1", 67, [56, 28], 2.0, 0.5, 0.5, 0.45, 0.55],
+  ["met1", 68, [36, 28], 3.0, 0.8, 1.0, 0.45, 0.55],
+  ["met2", 69, [41, 28], 3.0, 0.8, 1.0, 0.45, 0.55],
+  ["met3", 70, [34, 28], 4.0, 1.0, 1.5, 0.45, 0.55],
+  ["met4", 71, [51, 28], 4.0, 1.0, 1.5, 0.45, 0.55],
+  ["met5", 72, [59, 28], 5.0, 1.6, 2.0, 0.45, 0.71],
 ]
 def drawn(ly, top, num)
   r = RBA::Region.new
@@ -36,7 +38,7 @@ end
 area = bbox.width.to_f * bbox.height.to_f
 out = File.open($report, "w")
 out.puts "# layer drawn filled (density over the cell bbox #{bbox.width * dbu} x #{bbox.height * dbu} um)"
-LAYERS.each do |name, num, fl, size, space, clear, target|
+LAYERS.each do |name, num, fl, size, space, clear, target, cap|
   d = drawn(ly, top, num)
   dd = d.area.to_f / area
   fidx = ly.layer(fl[0], fl[1])
@@ -59,6 +61,15 @@ LAYERS.each do |name, num, fl, size, space, clear, target|
     end
     # whole squares inside the allowed area only
     fill = squares.inside(keep)
+    # a layer whose drawn metal is already near the target (the metal4 supply rails of issue 26,
+    # 36.8 % drawn in tst_tx_s4_l1) would overshoot the kit window with a full grid
+    if dd + fill.area.to_f / area > cap
+      k = (fill.area.to_f / ((0.5 * (target + cap) - dd) * area)).ceil
+      thin = RBA::Region.new
+      i = 0
+      fill.each { |b| thin.insert(b) if i % k == 0; i += 1 }
+      fill = thin
+    end
     top.shapes(fidx).insert(fill)
   end
   fd = (d + fill).area.to_f / area
