@@ -52,6 +52,12 @@ namespace eval ::tst::unmet {
          measured "bench/area.tcl (Magic) on build/views/tst_tx_s4_l4/gds/tst_tx_s4_l4.gds, KLayout's reading the same to 0.1 nm, 2026-12-18 (tests/test_area.tcl)"
          reason "the lane box (area-s4l1-sch) and the 0.32 um between stacked lane boxes; issue 'The lane row under its area limit' brings it under 0.020 mm2"
          attempts {}}
+        {id dyncm-s4l4-rcx-ssll kind row row dyncm dut tst_tx_s4_l4 source rcx form short lanes {lane0} at {"ss_ll 125 1.71"}
+         what "the dynamic common mode of lane 0 of the R-C view of tst_tx_s4_l4 is over 150 mV at ss_ll 125 C 1.71 V (lanes 1-3 read 137.1-141.6 mV)"
+         figure "150.1 mV (lane 0; 141.6, 138.7, 137.1 mV on lanes 1-3); 129.1 mV before issue 'The swing holds under mismatch at every PVT corner' (the same view of 2026-12-20); s4_l1 at the same condition 140.1 mV (112.5 before)"
+         measured "bench/signoff.tcl -form short -duts tst_tx_s4_l4 through CACE on the flat R-C view built 2026-12-21 from branch bgr (the 8-finger replica, tst_bgr, the metal5 supply stripes), 2026-12-21 (docs/mismatch.md)"
+         reason "the issue's changes raised it: VX no longer falls with VDD, so at 1.71 V the lanes carry the full current (5 % more than before), and the supply stripes gave the slices back the current the rail drop took; the same worst condition of the schematic (dyncm-pairs-sch). Issue 'The swing holds under mismatch at every PVT corner' must bring the dynamic CM back within four fifths of its old margin, which this is far from"
+         attempts {}}
         {id idd-pairs-sch kind row row idd dut tst_tx_s4_l1 source schematic form short lanes all at {"ss_lh -40 1.89" "sf_lh -40 1.89" "fs_lh -40 1.89"}
          what "the supply current per lane of the schematic of tst_tx_s4_l1 is over 12 mA with low resistors and high MIM capacitance (R/C corner lh) at -40 C 1.89 V, with the MOS corners ss, sf and fs (issue 'The resistor and capacitor process corners')"
          figure "12.016 mA at ss_lh -40 C 1.89 V with the 8-finger replica and tst_bgr (issue 'The swing holds under mismatch at every PVT corner'; tt 27 C 1.8 V 10.27 mA); before them 12.160 mA at ss_lh -40 C 1.89 V, 12.070 at sf_lh, 12.022 at fs_lh (ff_lh 11.960, ss_ll 11.952), tt 9.92 mA"
