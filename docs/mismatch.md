@@ -99,3 +99,15 @@ replica and the bandgap (the schematic's static current, above), the rest the sl
 the flat view's rail drop took before (the R-C view drew 7.20 mA static at tt where the schematic
 drew 7.90 mA, docs/swing_loss.md). The issue allows +0.5 mA per lane; on the schematic the rise is
 +0.35 mA at tt and -0.14 mA at ss_lh -40 C 1.89 V (12.16 -> 12.02 mA).
+
+## The R-C view of tst_tx_s4_l4 (short form, every lane)
+
+`bench/signoff.tcl -form short -duts tst_tx_s4_l4` through CACE on the view built 2026-12-21 from
+branch bgr: the swing of every lane 332.7 (lane 2 and 3, sf_lh -40 C 1.71 V) .. 351.0 mV (larger
+state), lanes within 0.6 mV of each other at every condition (lane 3 sat 6-9 mV under the others
+before the supply stripes); before, 299.2 mV (lane 3, sf_lh -40 C 1.71 V) .. 352.3 mV with every
+lane under 315 mV at three 1.71 V conditions. The least eye height 647.0 mV (575.8 before); VOCM
+-24.7..+2.7 mV (-22.5..+8.7 before); slowest edges 216.6 / 218.1 ps (222.9 / 226.5 before). The
+dynamic CM of lane 0 at ss_ll 125 C 1.71 V is 150.1 mV, over its 150 mV limit (129.1 mV before;
+unmet dyncm-s4l4-rcx-ssll), and the CM settling at ss_hh 125 C 1.71 V 0.598 us (limit 1 us).
+Supply current per lane 8.25..10.66 mA (7.49..10.43 before).
