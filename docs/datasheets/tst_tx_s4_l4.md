@@ -4,7 +4,7 @@ SCS LVDS transmitter, 4 unit slices per lane, 4 lane(s), sky130A 1.8 V. Generate
 
 Results used: `build/results/rcx/tst_tx_s4_l4_signoff_short_cace.tcl`, `build/results/rcx/tst_tx_s4_l4_signoff_short.tcl`
 
-Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-20 19:21 UTC
+Extracted view: `build/views/tst_tx_s4_l4/tst_tx_s4_l4.rcx.spice`, built 2026-12-21 02:11 UTC
 
 ## Coverage
 
@@ -20,72 +20,108 @@ Process corners measured here: MOS (R and C nominal): tt; MOS x R/C pairs: ff_hl
 
 ## Specification table
 
-Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
+Rows: 40 pass, 2 xfail, 8 info, 52 not measured (XFAIL = on the unmet list, spec/unmet.tcl; rows of lane scope are judged on every lane of a multi-lane instance, the supply current once per instance; information rows are not pass marks).
 
 | row | brief figure | limit | unit | min | typ | max | margin | worst case | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 308.2 | 330.9 | 352.3 | -6.809 | sf_lh -40 1.71 lane0 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 307.2 | 330.1 | 352.1 | -7.774 | sf_lh -40 1.71 lane1 | XFAIL unmet list: swing-s4l4-rcx |
-| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 306.8 | 329.7 | 351.4 | -8.152 | sf_lh -40 1.71 lane2 | XFAIL unmet list: swing-s4l4-rcx, swing-s4l4-rcx-ssll |
-| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 299.2 | 322.7 | 344.3 | -15.77 | sf_lh -40 1.71 lane3 | XFAIL unmet list: swing-s4l4-rcx, swing-s4l4-rcx-ssll |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.2237 | 1.431 | 2.037 | 47.96 | ss_lh -40 1.89 lane0 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.7102 | 2.054 | 2.757 | 47.24 | ss_lh -40 1.89 lane1 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.464 | 1.785 | 2.439 | 47.56 | ss_lh -40 1.89 lane2 | PASS  |
-| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.2406 | 1.568 | 2.141 | 47.86 | ss_lh -40 1.89 lane3 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -17.53 | -4.147 | 8.466 | 32.47 | ff_hl 125 1.89 lane0 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -19.83 | -5.911 | 7.657 | 30.17 | ff_hl 125 1.89 lane1 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -19.27 | -5.159 | 8.742 | 30.73 | ff_hl 125 1.89 lane2 | PASS  |
-| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -22.47 | -8.859 | 4.885 | 27.53 | ff_hl 125 1.89 lane3 | PASS  |
-| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595.3 | 638.3 | 683.2 | 91.25 | sf_lh -40 1.71 lane0 | PASS  |
-| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 595 | 638.9 | 683.6 | 91.04 | sf_lh -40 1.71 lane1 | PASS  |
-| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 591.4 | 635.9 | 681.3 | 87.4 | sf_lh -40 1.71 lane2 | PASS  |
-| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 575.8 | 620.7 | 666.7 | 71.77 | sf_lh -40 1.71 lane3 | PASS  |
-| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 973.6 | 986.6 | 991.4 | 273.6 | sf_lh -40 1.71 lane0 | PASS  |
-| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.6 | 987.6 | 992.2 | 274.6 | sf_lh -40 1.71 lane1 | PASS  |
-| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 972.9 | 986.7 | 991.5 | 272.9 | sf_lh -40 1.71 lane2 | PASS  |
-| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 971.6 | 985.9 | 990.6 | 271.6 | sf_lh -40 1.71 lane3 | PASS  |
-| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 177.8 | 188.6 | 220.9 | 79.13 | ss_hh 125 1.71 lane0 | PASS  |
-| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 178.4 | 188.4 | 218.6 | 81.38 | ss_hh 125 1.71 lane1 | PASS  |
-| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 178.3 | 188.9 | 221.8 | 78.22 | ss_hh 125 1.71 lane2 | PASS  |
-| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 179.6 | 190.4 | 222.9 | 77.07 | ss_hh 125 1.71 lane3 | PASS  |
-| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 182.3 | 189.2 | 224 | 75.96 | ss_hh 125 1.71 lane0 | PASS  |
-| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 181.4 | 189.2 | 223.2 | 76.8 | ss_hh 125 1.71 lane1 | PASS  |
-| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 181.5 | 189.5 | 222.9 | 77.11 | ss_hh 125 1.71 lane2 | PASS  |
-| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 183.7 | 193.9 | 226.5 | 73.45 | ss_hh 125 1.71 lane3 | PASS  |
-| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 116.5 | 123 | 133.5 | 71.51 | sf_lh -40 1.71 lane0 | PASS  |
-| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 120.7 | 126.4 | 134.7 | 75.66 | sf_lh -40 1.71 lane1 | PASS  |
-| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 120.7 | 126.4 | 134.7 | 75.67 | sf_lh -40 1.71 lane2 | PASS  |
-| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 120.4 | 126 | 134.2 | 75.37 | sf_lh -40 1.71 lane3 | PASS  |
-| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 15.85 | 17.31 | 18.26 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 15.86 | 17.32 | 18.27 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 15.87 | 17.32 | 18.28 | - |  | INFO  |
-| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 15.96 | 17.41 | 18.39 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 271.3 | 430.6 | 631.4 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 223.5 | 370.8 | 568.2 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 223.4 | 370.5 | 567.9 | - |  | INFO  |
-| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 226 | 370.8 | 566.2 | - |  | INFO  |
-| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3349 | 0.392 | 0.4278 | 0.5722 | fs_hl -40 1.71 lane0 | PASS  |
-| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3344 | 0.3919 | 0.4277 | 0.5723 | fs_hl -40 1.71 lane1 | PASS  |
-| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3341 | 0.3919 | 0.4278 | 0.5722 | fs_hl -40 1.71 lane2 | PASS  |
-| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3336 | 0.3914 | 0.4275 | 0.5725 | fs_hl -40 1.71 lane3 | PASS  |
-| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 7.492 | 8.72 | 10.43 | 1.572 | ss_lh -40 1.89 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 82.5 | 82.61 | 129.1 | 20.92 | ss_ll 125 1.71 lane0 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.14 | 79.95 | 124.8 | 25.24 | ss_ll 125 1.71 lane1 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 74.32 | 76.54 | 120.4 | 29.58 | ss_ll 125 1.71 lane2 | PASS  |
-| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.36 | 77.97 | 112.7 | 37.28 | ss_ll 125 1.71 lane3 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane0) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 333.2 | 346.3 | 350.6 | 18.21 | sf_lh -40 1.71 lane0 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane1) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 333 | 346.1 | 351 | 18.02 | sf_lh -40 1.71 lane1 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane2) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 332.7 | 345.8 | 350.9 | 17.67 | sf_lh -40 1.71 lane2 | PASS  |
+| Differential swing \|VOD\| (worse data state) (lane3) | 350 mV +-10 % (7 mA into 50 ohm); TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | 332.7 | 345.9 | 350.9 | 17.71 | sf_lh -40 1.71 lane3 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane0) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.1571 | 1.196 | 1.737 | 48.26 | fs_hl -40 1.71 lane0 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane1) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.6992 | 1.852 | 2.323 | 47.68 | fs_hl -40 1.71 lane1 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane2) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.8405 | 2.029 | 2.569 | 47.43 | fs_hl -40 1.71 lane2 | PASS  |
+| Swing imbalance \|\|VOD(1)\| - \|VOD(0)\|\| (lane3) | TIA/EIA-644-A: 50 mV | <= 50 | mV | 0.6846 | 1.824 | 2.356 | 47.64 | fs_hl -40 1.71 lane3 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane0) | VDD/2 = 900 mV | -50 .. 50 | mV | -23.38 | -10.34 | 0.9871 | 26.62 | ff_hl 125 1.89 lane0 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane1) | VDD/2 = 900 mV | -50 .. 50 | mV | -24.71 | -11.15 | 1.184 | 25.29 | ff_hl 125 1.89 lane1 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane2) | VDD/2 = 900 mV | -50 .. 50 | mV | -23.78 | -9.925 | 2.677 | 26.22 | ff_hl 125 1.89 lane2 | PASS  |
+| Output common mode \|VOCM - VDD/2\| (lane3) | VDD/2 = 900 mV | -50 .. 50 | mV | -23.83 | -10.39 | 2.182 | 26.17 | ff_hl 125 1.89 lane3 | PASS  |
+| Eye height (differential) (lane0) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 649.6 | 672.6 | 678.5 | 145.6 | sf_lh -40 1.71 lane0 | PASS  |
+| Eye height (differential) (lane1) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 651.5 | 674.3 | 680 | 147.5 | sf_lh -40 1.71 lane1 | PASS  |
+| Eye height (differential) (lane2) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 647.6 | 671.4 | 677.9 | 143.6 | sf_lh -40 1.71 lane2 | PASS  |
+| Eye height (differential) (lane3) | 1 Gb/s PRBS7 (paper Fig. 3) | >= 504 | mV | 647 | 670.6 | 676.9 | 143 | sf_lh -40 1.71 lane3 | PASS  |
+| Eye width (lane0) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 974.1 | 987.1 | 991.3 | 274.1 | sf_lh -40 1.71 lane0 | PASS  |
+| Eye width (lane1) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 975.4 | 987.6 | 992 | 275.4 | sf_lh -40 1.71 lane1 | PASS  |
+| Eye width (lane2) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 973.6 | 987.4 | 991.5 | 273.6 | sf_lh -40 1.71 lane2 | PASS  |
+| Eye width (lane3) | 1 Gb/s (UI 1000 ps) | >= 700 | ps | 973.8 | 987.5 | 991.8 | 273.8 | sf_lh -40 1.71 lane3 | PASS  |
+| Rise time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 169.3 | 181 | 215.7 | 84.34 | ss_hh 125 1.71 lane0 | PASS  |
+| Rise time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 168.7 | 181.1 | 216.4 | 83.59 | ss_hh 125 1.71 lane1 | PASS  |
+| Rise time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 169.1 | 181.2 | 216.3 | 83.66 | ss_hh 125 1.71 lane2 | PASS  |
+| Rise time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 169.4 | 180.9 | 216.6 | 83.44 | ss_hh 125 1.71 lane3 | PASS  |
+| Fall time 20-80 % (worst edge) (lane0) | slew 600 ps (paper) | <= 300 | ps | 172.2 | 183 | 217.5 | 82.47 | ss_hh 125 1.71 lane0 | PASS  |
+| Fall time 20-80 % (worst edge) (lane1) | slew 600 ps (paper) | <= 300 | ps | 172.2 | 182.7 | 218 | 82.01 | ss_hh 125 1.71 lane1 | PASS  |
+| Fall time 20-80 % (worst edge) (lane2) | slew 600 ps (paper) | <= 300 | ps | 172.5 | 183.3 | 218.1 | 81.94 | ss_hh 125 1.71 lane2 | PASS  |
+| Fall time 20-80 % (worst edge) (lane3) | slew 600 ps (paper) | <= 300 | ps | 172.8 | 183.6 | 218 | 81.97 | ss_hh 125 1.71 lane3 | PASS  |
+| CMFB loop phase margin (lane0) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 118.3 | 124.4 | 135.8 | 73.32 | ss_lh -40 1.89 lane0 | PASS  |
+| CMFB loop phase margin (lane1) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 121.6 | 127 | 136.3 | 76.59 | sf_lh -40 1.71 lane1 | PASS  |
+| CMFB loop phase margin (lane2) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 121.6 | 127.1 | 136.3 | 76.6 | sf_lh -40 1.71 lane2 | PASS  |
+| CMFB loop phase margin (lane3) | 52.7 deg (paper, 0.5 um, comparison only) | >= 45 | deg | 121.7 | 127 | 136.3 | 76.65 | sf_lh -40 1.71 lane3 | PASS  |
+| CMFB loop gain (low frequency) (lane0) | 34.11 dB (paper, comparison only) | (info) | dB | 15.45 | 17.22 | 18.35 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane1) | 34.11 dB (paper, comparison only) | (info) | dB | 15.45 | 17.22 | 18.35 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane2) | 34.11 dB (paper, comparison only) | (info) | dB | 15.45 | 17.22 | 18.35 | - |  | INFO  |
+| CMFB loop gain (low frequency) (lane3) | 34.11 dB (paper, comparison only) | (info) | dB | 15.45 | 17.22 | 18.35 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane0) | 110 MHz (paper, comparison only) | (info) | MHz | 238.5 | 404 | 605.3 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane1) | 110 MHz (paper, comparison only) | (info) | MHz | 205.7 | 361.7 | 561.7 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane2) | 110 MHz (paper, comparison only) | (info) | MHz | 205.7 | 361.7 | 561.8 | - |  | INFO  |
+| CMFB loop unity-gain frequency (lane3) | 110 MHz (paper, comparison only) | (info) | MHz | 205.8 | 360.9 | 560.4 | - |  | INFO  |
+| CM settling after start-up (lane0) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3778 | 0.4629 | 0.5979 | 0.4021 | ss_hh 125 1.71 lane0 | PASS  |
+| CM settling after start-up (lane1) | 0.8 us (paper, comparison only) | <= 1 | us | 0.378 | 0.4631 | 0.5982 | 0.4018 | ss_hh 125 1.71 lane1 | PASS  |
+| CM settling after start-up (lane2) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3782 | 0.4633 | 0.5983 | 0.4017 | ss_hh 125 1.71 lane2 | PASS  |
+| CM settling after start-up (lane3) | 0.8 us (paper, comparison only) | <= 1 | us | 0.3783 | 0.4633 | 0.5984 | 0.4016 | ss_hh 125 1.71 lane3 | PASS  |
+| Supply current per lane = array total / lanes (incl. pre-driver, divider, bias share) | 7 mA core (paper) | <= 12 | mA | 8.251 | 9.283 | 10.66 | 1.34 | ss_lh -40 1.89 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane0) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 81.02 | 82.11 | 150.1 | -0.09233 | ss_ll 125 1.71 lane0 | XFAIL unmet list: dyncm-s4l4-rcx-ssll |
+| Dynamic common mode (peak-to-peak) (lane1) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 76.02 | 81.35 | 141.6 | 8.358 | ss_ll 125 1.71 lane1 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane2) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 78.43 | 81.19 | 138.7 | 11.26 | ss_ll 125 1.71 lane2 | PASS  |
+| Dynamic common mode (peak-to-peak) (lane3) | TIA/EIA-644-A: 150 mV | <= 150 | mV | 75.34 | 80.87 | 137.1 | 12.87 | ss_ll 125 1.71 lane3 | PASS  |
 | Lane area | (paper Fig. 7 layout) | <= 0.02 | mm2 | 0.02063 | 0.02063 | 0.02063 | -0.000626 | GDS view, Magic | XFAIL unmet list: area-s4l4-rcx |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane2) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
-| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane3) | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
-| Duty-cycle distortion under mismatch (MC, worst run) (lane0) | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
-| Duty-cycle distortion under mismatch (MC, worst run) (lane1) | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
-| Duty-cycle distortion under mismatch (MC, worst run) (lane2) | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
-| Duty-cycle distortion under mismatch (MC, worst run) (lane3) | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
-| Swing under mismatch (MC, worst run, worse data state) (lane0) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
-| Swing under mismatch (MC, worst run, worse data state) (lane1) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
-| Swing under mismatch (MC, worst run, worse data state) (lane2) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
-| Swing under mismatch (MC, worst run, worse data state) (lane3) | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) at tt 27 C 1.8 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) at sf_lh -40 C 1.71 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) at ff_ll 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane0) at ff_hl 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) at tt 27 C 1.8 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) at sf_lh -40 C 1.71 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) at ff_ll 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane1) at ff_hl 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane2) at tt 27 C 1.8 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane2) at sf_lh -40 C 1.71 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane2) at ff_ll 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane2) at ff_hl 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane3) at tt 27 C 1.8 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane3) at sf_lh -40 C 1.71 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane3) at ff_ll 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| CM offset under mismatch \|VOCM - VDD/2\| (MC, worst run) (lane3) at ff_hl 125 C 1.89 V | TIA/EIA-644-A delta-VOS 50 mV | -50 .. 50 | mV | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane0) at tt 27 C 1.8 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane0) at sf_lh -40 C 1.71 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane0) at ff_ll 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane0) at ff_hl 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane1) at tt 27 C 1.8 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane1) at sf_lh -40 C 1.71 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane1) at ff_ll 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane1) at ff_hl 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane2) at tt 27 C 1.8 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane2) at sf_lh -40 C 1.71 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane2) at ff_ll 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane2) at ff_hl 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane3) at tt 27 C 1.8 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane3) at sf_lh -40 C 1.71 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane3) at ff_ll 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Duty-cycle distortion under mismatch (MC, worst run) (lane3) at ff_hl 125 C 1.89 V | (not in paper) | <= 50 | ps | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane0) at tt 27 C 1.8 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane0) at sf_lh -40 C 1.71 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane0) at ff_ll 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane0) at ff_hl 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane1) at tt 27 C 1.8 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane1) at sf_lh -40 C 1.71 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane1) at ff_ll 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane1) at ff_hl 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane2) at tt 27 C 1.8 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane2) at sf_lh -40 C 1.71 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane2) at ff_ll 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane2) at ff_hl 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane3) at tt 27 C 1.8 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane3) at sf_lh -40 C 1.71 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane3) at ff_ll 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
+| Swing under mismatch (MC, worst run, worse data state) (lane3) at ff_hl 125 C 1.89 V | 350 mV +-10 %; TIA/EIA-644-A 247..454 mV | 315 .. 385 | mV | - | - | - | - |  | not measured |
 | Swing with far-end 100 ohm receiver (information) (lane0) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 | Swing with far-end 100 ohm receiver (information) (lane1) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
 | Swing with far-end 100 ohm receiver (information) (lane2) | LVDS practice | (info) | mV | - | - | - | - |  | not measured |
@@ -96,10 +132,10 @@ Rows: 37 pass, 5 xfail, 8 info, 16 not measured (XFAIL = on the unmet list, spec
 
 | figure | paper (0.5 um CMOS) | this instance, lane 0, tt 27 C 1.8 V (rcx) |
 |---|---|---|
-| CMFB loop gain (low frequency) | 34.11 dB | 17.31 dB |
-| CMFB loop unity-gain frequency | 110 MHz | 430.6 MHz |
-| CMFB loop phase margin | 52.7 deg | 123 deg |
-| CM settling after start-up | 0.8 us | 0.392 us |
+| CMFB loop gain (low frequency) | 34.11 dB | 17.22 dB |
+| CMFB loop unity-gain frequency | 110 MHz | 404 MHz |
+| CMFB loop phase margin | 52.7 deg | 124.4 deg |
+| CM settling after start-up | 0.8 us | 0.4629 us |
 
 ## Area
 
@@ -113,37 +149,96 @@ Average VDD current over the PRBS7 pattern (tran bench, all 4 lane(s), incl. pre
 
 | condition | I(VDD) all lanes (mA) | per lane (mA) | energy per bit per lane (pJ) |
 |---|---|---|---|
-| tt 27 C 1.8 V | 34.879 | 8.720 | 15.70 |
-| sf_lh -40 C 1.71 V | 37.486 | 9.371 | 16.03 |
-| fs_hl -40 C 1.71 V | 29.969 | 7.492 | 12.81 |
-| ff_ll 125 C 1.89 V | 39.829 | 9.957 | 18.82 |
-| ss_lh -40 C 1.89 V | 41.712 | 10.428 | 19.71 |
-| ss_ll 125 C 1.71 V | 36.895 | 9.224 | 15.77 |
-| ss_hh 125 C 1.71 V | 30.575 | 7.644 | 13.07 |
-| ff_hl 125 C 1.89 V | 32.626 | 8.157 | 15.42 |
+| tt 27 C 1.8 V | 37.131 | 9.283 | 16.71 |
+| sf_lh -40 C 1.71 V | 40.917 | 10.229 | 17.49 |
+| fs_hl -40 C 1.71 V | 33.342 | 8.336 | 14.25 |
+| ff_ll 125 C 1.89 V | 40.494 | 10.124 | 19.13 |
+| ss_lh -40 C 1.89 V | 42.639 | 10.660 | 20.15 |
+| ss_ll 125 C 1.71 V | 41.130 | 10.282 | 17.58 |
+| ss_hh 125 C 1.71 V | 33.664 | 8.416 | 14.39 |
+| ff_hl 125 C 1.89 V | 33.005 | 8.251 | 15.59 |
 
-Over all measured conditions: 29.969 .. 41.712 mA (all lanes), highest at ss_lh -40C 1.89V.
+Over all measured conditions: 33.005 .. 42.639 mA (all lanes), highest at ss_lh -40C 1.89V.
 
 ## Mismatch Monte Carlo
 
+The fixed-seed mismatch Monte Carlo runs on the first sign-off instance at each MC condition of the short form (spec/spec.tcl ::tst::spec::mc_conditions: tt 27 C 1.8 V, typical; sf_lh -40 C 1.71 V, least swing, 330.8 mV in the long form; ff_ll 125 C 1.89 V, greatest swing, 370.7 mV in the long form; ff_hl 125 C 1.89 V, worst VOCM, -11.11 mV in the long form).
+
 Not measured on tst_tx_s4_l4: the sign-off Monte Carlo runs on tst_tx_s4_l1, shown here.
 
-Mismatch Monte Carlo, tst_tx_s4_l1: 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+Mismatch Monte Carlo, tst_tx_s4_l1 at tt 27 C 1.8 V (section tt_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
 
 | row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
-| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -9.179 | 1.736 | -10.41 | -7.952 | 23.52 | 34.09 |
-| mc_dcd | <= 50.0 | ps | 2 | 3.648 | 0.3541 | 3.398 | 3.899 | - | 130.92 |
-| mc_swing | >= 315.0 | mV | 2 | 328.1 | 1.73 | 326.9 | 329.4 | 7.59 | - |
-| mc_swing.vod_max | <= 385.0 | mV | 2 | 331 | 5.353 | 327.2 | 334.8 | - | 10.09 |
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -8.316 | 1.001 | -9.024 | -7.608 | 41.64 | 58.26 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.223 | 3.293 | 0.8942 | 5.552 | - | 14.20 |
+| mc_swing | >= 315.0 | mV | 2 | 338.7 | 12 | 330.2 | 347.2 | 1.98 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 346.1 | 6.449 | 341.5 | 350.7 | - | 6.03 |
 
-sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short.dat.
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_tt_27_1.8.dat.
 
-histogram: tst_tx_s4_l1_mc_short_hist.png
+histogram: tst_tx_s4_l1_mc_short_tt_27_1.8_hist.png
 
-Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_hist.png` (build output, not committed)
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_tt_27_1.8_hist.png` (build output, not committed)
 
-![mc_hist](img/tst_tx_s4_l1_mc_hist.png)
+![mc_hist_tt_27_1.8](img/tst_tx_s4_l1_mc_hist_tt_27_1.8.png)
+
+Not measured on tst_tx_s4_l4: the sign-off Monte Carlo runs on tst_tx_s4_l1, shown here.
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at sf_lh -40 C 1.71 V (section sf_lh_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+
+| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
+|---|---|---|---|---|---|---|---|---|---|
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -0.3248 | 0.9052 | -0.9649 | 0.3153 | 54.88 | 55.59 |
+| mc_dcd | <= 50.0 | ps | 2 | 5.122 | 5.218 | 1.433 | 8.812 | - | 8.60 |
+| mc_swing | >= 315.0 | mV | 2 | 327.7 | 7.607 | 322.3 | 333.1 | 1.67 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 336.6 | 1.981 | 335.2 | 338 | - | 24.44 |
+
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_sf_lh_-40_1.71.dat.
+
+histogram: tst_tx_s4_l1_mc_short_sf_lh_-40_1.71_hist.png
+
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_sf_lh_-40_1.71_hist.png` (build output, not committed)
+
+![mc_hist_sf_lh_-40_1.71](img/tst_tx_s4_l1_mc_hist_sf_lh_-40_1.71.png)
+
+Not measured on tst_tx_s4_l4: the sign-off Monte Carlo runs on tst_tx_s4_l1, shown here.
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at ff_ll 125 C 1.89 V (section ff_ll_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+
+| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
+|---|---|---|---|---|---|---|---|---|---|
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -17.94 | 0.8419 | -18.53 | -17.34 | 38.09 | 80.70 |
+| mc_dcd | <= 50.0 | ps | 2 | 2.534 | 3.488 | 0.06783 | 5 | - | 13.61 |
+| mc_swing | >= 315.0 | mV | 2 | 339 | 13.45 | 329.5 | 348.5 | 1.79 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 343.1 | 8.193 | 337.3 | 348.9 | - | 5.12 |
+
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_ff_ll_125_1.89.dat.
+
+histogram: tst_tx_s4_l1_mc_short_ff_ll_125_1.89_hist.png
+
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_ff_ll_125_1.89_hist.png` (build output, not committed)
+
+![mc_hist_ff_ll_125_1.89](img/tst_tx_s4_l1_mc_hist_ff_ll_125_1.89.png)
+
+Not measured on tst_tx_s4_l4: the sign-off Monte Carlo runs on tst_tx_s4_l1, shown here.
+
+Mismatch Monte Carlo, tst_tx_s4_l1 at ff_hl 125 C 1.89 V (section ff_hl_mm): 2 run(s), 0 failed run(s) or figure(s) (results: tst_tx_s4_l1_signoff_mc_short.tcl)
+
+| row | limit | unit | n | mean | sigma | min | max | margin to min (sigma) | margin to max (sigma) |
+|---|---|---|---|---|---|---|---|---|---|
+| mc_cm | >= -50.0 <= 50.0 | mV | 2 | -20.49 | 0.78 | -21.05 | -19.94 | 37.83 | 90.38 |
+| mc_dcd | <= 50.0 | ps | 2 | 3.332 | 3.731 | 0.6942 | 5.97 | - | 12.51 |
+| mc_swing | >= 315.0 | mV | 2 | 335.7 | 13.22 | 326.3 | 345 | 1.56 | - |
+| mc_swing.vod_max | <= 385.0 | mV | 2 | 339.4 | 9.275 | 332.8 | 345.9 | - | 4.92 |
+
+sigma: sample standard deviation (n-1). Margin in sigma = (mean - min limit)/sigma or (max limit - mean)/sigma; with few runs these are rough. Per-run values: tst_tx_s4_l1_mc_short_ff_hl_125_1.89.dat.
+
+histogram: tst_tx_s4_l1_mc_short_ff_hl_125_1.89_hist.png
+
+Histogram: `build/reports/signoff/tst_tx_s4_l1_mc_short_ff_hl_125_1.89_hist.png` (build output, not committed)
+
+![mc_hist_ff_hl_125_1.89](img/tst_tx_s4_l1_mc_hist_ff_hl_125_1.89.png)
 
 ## Plots
 
