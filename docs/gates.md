@@ -13,6 +13,16 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
+Run record (issue 'The swing holds under mismatch at every PVT corner'): `.ci/run` on a clean clone
+of main b7e8443, empty HOME, the 8-core machine beside the s4_l4 R-C sign-off, started 2026-12-21
+04:00 UTC: layout and schematic groups 1159 s with every stage ok (fill PASS, bgr and its check
+PASS, leafcheck nine cells), R-C stage rcx s4_l1 1148 s ok (tran at the ci form, stb, the 2-run MC at
+sf_lh -40 C 1.71 V, check ok), swing by hand on the R-C view PASS; the run was still in its bench
+split stage at 04:50 when this record was written, so its exit and `unmet` count are not recorded
+here. A clone of the commit before the fill fix failed its fill stage (tst_tx_s4_l1's metal4 at
+62.0 % filled, 17 m4.pd.1d windows: the supply rails' wider metal4; bench/signoff_fill.rb now thins a
+grid that would overshoot) and was stopped in its R-C stage.
+
 Run record (issue 'The resistor and capacitor process corners'): `.ci/run` on clean clones, empty
 HOME, all cores of the 8-core machine, 2026-12-20, beside make scan (lowest priority) and the R-C
 sign-off: main fe97d3f make test 1952 s, exit 1 (stage pkg s4_l1: tests/test_pkg.tcl's selftest
