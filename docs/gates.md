@@ -17,9 +17,7 @@ Run record (issue 'The swing holds under mismatch at every PVT corner'): `.ci/ru
 of main b7e8443, empty HOME, the 8-core machine beside the s4_l4 R-C sign-off, started 2026-12-21
 04:00 UTC: layout and schematic groups 1159 s with every stage ok (fill PASS, bgr and its check
 PASS, leafcheck nine cells), R-C stage rcx s4_l1 1148 s ok (tran at the ci form, stb, the 2-run MC at
-sf_lh -40 C 1.71 V, check ok), swing by hand on the R-C view PASS; the run was still in its bench
-split stage at 04:50 when this record was written, so its exit and `unmet` count are not recorded
-here. A clone of the commit before the fill fix failed its fill stage (tst_tx_s4_l1's metal4 at
+sf_lh -40 C 1.71 V, check ok), swing by hand on the R-C view PASS; make test 3073 s, exit 0, `unmet: 30`. A clone of the commit before the fill fix failed its fill stage (tst_tx_s4_l1's metal4 at
 62.0 % filled, 17 m4.pd.1d windows: the supply rails' wider metal4; bench/signoff_fill.rb now thins a
 grid that would overshoot) and was stopped in its R-C stage.
 
