@@ -5,12 +5,12 @@ timestamp 0
 << checkpaint >>
 rect 7804 12140 10394 12602
 rect -1260 9212 22052 12140
-rect 60 7546 21802 9212
-rect -800 7360 21802 7546
-rect -1014 4706 21802 7360
-rect -1030 4130 21802 4706
-rect -1030 2094 21381 4130
-rect -1014 1668 21381 2094
+rect 60 7428 21802 9212
+rect -800 7242 21802 7428
+rect -1014 4638 21802 7242
+rect -1030 4130 21802 4638
+rect -1030 2026 21381 4130
+rect -1014 1668 21381 2026
 rect -1260 -1260 22052 1668
 << nwell >>
 rect 9646 10652 14146 10656
@@ -517,12 +517,12 @@ rect 9086 10154 9164 10167
 rect 9086 10102 9099 10154
 rect 9151 10102 9164 10154
 rect 9086 10089 9164 10102
-rect 562 6096 640 6109
-rect 562 6044 575 6096
-rect 627 6044 640 6096
-rect 562 6031 640 6044
-rect 1090 6030 1260 6110
-rect 1180 5768 1260 6030
+rect 562 5978 640 5991
+rect 562 5926 575 5978
+rect 627 5926 640 5978
+rect 562 5913 640 5926
+rect 1090 5912 1260 5992
+rect 1180 5768 1260 5912
 rect 1330 5768 1970 5939
 rect 2178 5888 2256 5901
 rect 2178 5836 2191 5888
@@ -941,7 +941,7 @@ rect 7105 10102 7157 10154
 rect 7483 10102 7535 10154
 rect 8617 10102 8669 10154
 rect 9099 10102 9151 10154
-rect 575 6044 627 6096
+rect 575 5926 627 5978
 rect 2191 5836 2243 5888
 rect 1435 5564 1487 5616
 rect 3325 5836 3377 5888
@@ -1133,13 +1133,13 @@ rect 9396 6988 10230 7040
 rect 10282 6988 10295 7040
 rect 9396 6984 10295 6988
 rect 10217 6975 10295 6984
-rect 562 6100 640 6109
-rect 246 6096 640 6100
-rect 246 6044 575 6096
-rect 627 6044 640 6096
-rect 246 6040 640 6044
-rect 246 3446 306 6040
-rect 562 6031 640 6040
+rect 562 5982 640 5991
+rect 246 5978 640 5982
+rect 246 5926 575 5978
+rect 627 5926 640 5978
+rect 246 5922 640 5926
+rect 246 3378 306 5922
+rect 562 5913 640 5922
 rect 2178 5892 2256 5901
 rect 3312 5892 3390 5901
 rect 2178 5888 3390 5892
@@ -1219,8 +1219,8 @@ rect 8845 5424 17601 5428
 rect 8845 5415 8923 5424
 rect 15065 5415 15143 5424
 rect 17523 5415 17601 5424
-rect 230 3354 322 3446
-rect 246 727 306 3354
+rect 230 3286 322 3378
+rect 246 727 306 3286
 rect 11115 2498 11193 2507
 rect 14863 2498 14945 2509
 rect 11114 2496 14945 2498
@@ -1436,10 +1436,10 @@ use sky130_fd_pr__res_high_po_0p35_JBAR6L  xrbi
 timestamp 0
 transform 0 1 14480 -1 0 545
 box -35 -5416 35 5416
-use sky130_fd_pr__res_high_po_1p41_VX9F7Q  xrd1
+use sky130_fd_pr__res_high_po_1p41_7VC6CU  xrd1
 timestamp 0
-transform 1 0 790 0 1 3383
-box -330 -2903 330 2903
+transform 1 0 790 0 1 3324
+box -330 -2844 330 2844
 use sky130_fd_pr__res_high_po_1p41_QKGY8A  xrd2
 timestamp 0
 transform 1 0 5052 0 1 2896
@@ -1449,7 +1449,7 @@ timestamp 0
 transform 1 0 20401 0 1 7806
 box -141 -2416 141 2416
 << labels >>
-flabel metal2 230 3354 322 3446 0 FreeSans 3 0 0 0 VX
+flabel metal2 230 3286 322 3378 0 FreeSans 3 0 0 0 VX
 port 1 nsew signal bidirectional
 flabel metal1 0 0 60 408 0 FreeSans 3 0 0 0 VSS
 port 2 nsew ground bidirectional

@@ -16,7 +16,7 @@ set ::tst::sizing [dict create \
     bgr.r1_l 22.5 \
     bgr.r2_n 10 \
     bgr.rbi_l 50 \
-    bgr.rd1_l 24.87 \
+    bgr.rd1_l 24.28 \
     bgr.rd1_n 2 \
     bgr.rd2_n 20 \
     bgr.ru_l 20 \
@@ -46,7 +46,7 @@ set ::tst::sizing [dict create \
     drv.dwp 4 \
     drv.wn 12 \
     drv.wp 24 \
-    est.bgr_idd 7.27384e-05 \
+    est.bgr_idd 7.27663e-05 \
     est.bgr_iq 1.00509e-05 \
     est.bgr_ratio 8.94544 \
     est.bgr_ru 4884.03 \
@@ -59,27 +59,28 @@ set ::tst::sizing [dict create \
     est.ct 5.30656e-13 \
     est.dv 0.75055 \
     est.f_cms 0.997013 \
+    est.f_res 1.01006 \
     est.f_src 0.994231 \
     est.gdsid_src 0.205775 \
     est.gmid_src 5.51032 \
     est.i_div_slice 0.000278449 \
     est.ikeep_max 1.11337e-06 \
-    est.irep_x 0.000405888 \
+    est.irep_x 0.000406896 \
     est.n_headroom_max 10 \
     est.ota_iref 1.85296e-05 \
     est.ota_itail 0.000222355 \
     est.vcm_idd 0.000298157 \
     est.vcm_tau 9.96924e-09 \
     est.vgs_tail_tt 0.896604 \
-    est.vod_static_tt 0.353717 \
-    est.vod_tt 0.350003 \
-    est.vod_vdd_sens -0.0363936 \
+    est.vod_static_tt 0.358199 \
+    est.vod_tt 0.349996 \
+    est.vod_vdd_sens -0.0368547 \
     est.voff_tt 1.35055 \
     est.von_tt 0.600001 \
     est.vpon_q 3.66072e-11 \
     est.vpon_trec 2.42272e-07 \
     est.vtp_tt 0.765952 \
-    est.vx 1.09649 \
+    est.vx 1.09921 \
     i_lane 0.007 \
     i_slice 0.00175 \
     irep 0.0004 \

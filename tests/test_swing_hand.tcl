@@ -6,7 +6,8 @@
 # 1. static: a DC operating point of the view with lane 0's data high and the SC CMFB's VB
 #    driven by an ideal loop (bench only) that holds the output CM at VDD/2; the differential
 #    output must be est.vod_static_tt within tolstatic (this holds the slice source-path choice
-#    r_src and the CM-sense and drain-voltage terms to the extraction);
+#    r_src, the resistor units' wiring r_unit_ref / r_unit_term and the CM-sense and drain-voltage
+#    terms to the extraction);
 # 2. bit centres: the transient bench's swing (lane 0 vod of the tt 27 C 1.8 V entry of FILE, a
 #    results file of bench/sweep.tcl, bench/signoff.tcl or bench/cace_run.tcl) must be est.vod_tt
 #    within tol (issue 13: the hand analysis predicts the R-C swing at tt within 2 %).
@@ -56,11 +57,13 @@ set dut [dict get $o -dut]; set src [dict get $o -source]
 lassign [::tst::dut::parse $dut] - nl
 set net [::tst::dut::netlist $dut $src]
 # the hand figures are for the extracted view; the schematic has no slice source path (f_src)
+# and no wiring of the resistor units (f_res)
 set pred_s [::tst::size::get est.vod_static_tt]
 set pred_t [::tst::size::get est.vod_tt]
 if {$src eq "schematic"} {
-    set pred_s [expr {$pred_s / [::tst::size::get est.f_src]}]
-    set pred_t [expr {$pred_t / [::tst::size::get est.f_src]}]
+    set f [expr {[::tst::size::get est.f_src] * [::tst::size::get est.f_res]}]
+    set pred_s [expr {$pred_s / $f}]
+    set pred_t [expr {$pred_t / $f}]
 }
 set vdd [::tst::size::get vdd]
 

@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1580.0 300.0 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1620.0 270.0 0 0 {name=l73 lab=E2}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 450 0 0 {name=RD10
 model=res_high_po_1p41
-L=24.87
+L=24.28
 mult=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200.0 420.0 0 0 {name=l74 lab=VBG}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 200.0 480.0 0 0 {name=l75 lab=RD1_1}
 C {devices/lab_pin.sym} 180.0 450.0 0 0 {name=l76 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 450 0 0 {name=RD11
 model=res_high_po_1p41
-L=24.87
+L=24.28
 mult=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 400.0 420.0 0 0 {name=l77 lab=RD1_1}

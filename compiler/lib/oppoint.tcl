@@ -37,7 +37,8 @@ namespace eval ::tst::op {
              mp_w 4 mp_l 1 mp_m 4 in_w 20 in_l 5 in_m 4 ld_w 8 ld_l 3 ld_m 2 tl_w 4 tl_l 2 rbi_l 50 cc 16 rz_l 20
              su_pw 0.42 su_pl 20 su_dw 2 su_dl 1 su_gw 1 su_gl 1}
         r_src 0.60
-        vod_dyn_allow 0.0105
+        r_unit_ref 16.2  r_unit_term 22.4
+        vod_dyn_allow 0.0229
     }
     # bgr (tst_bgr, the reference of VX): Q1 one pnp_05v5_W3p40L3p40 (the kit's larger fixed PNP),
     #   Q2 n = 8 of them (a 3x3 array around Q1); R2 r2_n units of res_high_po_1p41 (ru_l), R1 set
@@ -55,12 +56,18 @@ namespace eval ::tst::op {
     #   (tt 27 C, static, 1.75 mA): the metal side of the 35 source contacts 1.04 mV below VDD
     #   (docs/swing_loss.md); tests/test_swing_hand.tcl holds the static swing it predicts to the
     #   extraction.
-    # vod_dyn_allow: the bit-centre swing of the transient bench below the static level: the
-    #   on-gate lands above VPON after a turn-on and relaxes over about two bits. Measured at tt
-    #   27 C 1.8 V (docs/swing_loss.md): schematic 346.4 / 349.9 mV (-1.0 %), R-C view 343.0 /
-    #   348.8 mV (-1.66 %). The R-C view also carries r_src (x0.9943), the schematic does not; the
-    #   allowance puts the two views' bit-centre swings symmetric about the target:
-    #   1 - ((1 - 0.0166) + (1 - 0.010) / 0.9943) / 2 = 0.0105.
+    # r_unit_ref, r_unit_term: the wiring each unit of Rref (4 strings of 18 joined head to head,
+    #   11.6 ohm per link) and of the termination (12 units per half between the port and CT bars)
+    #   adds on the R-C view of tst_tx_s4_l1 (tt 27 C, static): Rref 2701.5 -> 2774.3 ohm (+72.8),
+    #   the half 49.88 -> 51.75 ohm (+1.87); they do not cancel: x1.0101 (docs/swing_loss.md).
+    # vod_dyn_allow: the bit-centre swing of the transient bench below the static level (the
+    #   on-gate lands above VPON after a turn-on and relaxes over about two bits), on the smaller
+    #   data state. Measured at tt 27 C 1.8 V (docs/swing_loss.md, 2026-12-21): schematic 351.4 mV
+    #   against 355.3 static (-1.10 %), R-C view 345.9 against 356.8 (-3.05 %: its high bits sit
+    #   6.7 mV under its low bits, the schematic's 0.1 mV). The R-C view also carries r_src and
+    #   the resistors' wiring (x0.9942 x1.0101), the schematic does not; the allowance puts the
+    #   two views' bit-centre swings symmetric about the target:
+    #   1 - ((1 - 0.0305) + (1 - 0.0110) / 1.0043) / 2 = 0.0229.
 }
 
 proc ::tst::op::p {k} { variable paper; dict get $paper $k }
@@ -204,8 +211,8 @@ proc ::tst::op::report {rel sz von dv_nocg} {
     lappend L [format "  swing by hand (tt 27C): VX = %.4f V (divider %d x %.2f um over %d x %.2f um), gm/Id %.2f /V, gds/Id %.3f /V" \
         [dict get $sz est.vx] [dict get $sz bgr.rd1_n] [dict get $sz bgr.rd1_l] [dict get $sz bgr.rd2_n] [dict get $sz bgr.ru_l] \
         [dict get $sz est.gmid_src] [dict get $sz est.gdsid_src]]
-    lappend L [format "    CM sense load x%.4f, slice source path (%.2f ohm) x%.4f: static %.1f mV, bit centres %.1f mV (allowance %.1f %%); %.0f mV/V of VDD" \
-        [dict get $sz est.f_cms] [c r_src] [dict get $sz est.f_src] [expr {[dict get $sz est.vod_static_tt]*1e3}] \
+    lappend L [format "    CM sense load x%.4f, slice source path (%.2f ohm) x%.4f, resistor wiring (%.1f / %.1f ohm per unit) x%.4f: static %.1f mV, bit centres %.1f mV (allowance %.2f %%); %.0f mV/V of VDD" \
+        [dict get $sz est.f_cms] [c r_src] [dict get $sz est.f_src] [c r_unit_term] [c r_unit_ref] [dict get $sz est.f_res] [expr {[dict get $sz est.vod_static_tt]*1e3}] \
         [expr {[dict get $sz est.vod_tt]*1e3}] [expr {[c vod_dyn_allow]*100}] [expr {[dict get $sz est.vod_vdd_sens]*1e3}]]
     lappend L "  CMFB (paper, comparison only): loop gain [p cm_loop_gain_db] dB, UGF [expr {[p cm_ugf_hz]/1e6}] MHz, PM [p cm_pm_deg] deg, settling [format %.2f [expr {[p cm_settle_s]*1e6}]] us"
     lappend L "On-gate level the replica must produce (V, VDD=1.8):"
@@ -372,13 +379,15 @@ proc ::tst::op::bgr_size {tab} {
 # Swing at tt 27 C, VDD nominal, by hand, and the VX trim that centres it on the target.
 # The replica loop sets Irep = VX/Rref (Rref = ref_ser/ref_par units: ref_par strings of ref_ser)
 # and each slice carries k Irep, so into the term_par-unit termination (R_unit cancels):
-#   VOD = N k VX ref_par / (ref_ser term_par) * f_cms * f_src * f_vds
+#   VOD = N k VX ref_par / (ref_ser term_par) * f_cms * f_src * f_res * f_vds
 #   VX     = VBG Rd2 / (Rd1 + Rd2): the bandgap's divider (bgr_size), rd1_n units of bgr.rd1_l
 #            over rd2_n units of bgr.ru_l; VX does not follow VDD
 #   f_cms  = 1 / (1 + Rload / Rs): the CM sense resistors RSP + RSN (Rs each) across the outputs
 #   f_src  = exp(-gm/Id * I_slice * r_src): the slice's source path (metal from the VDD rail to
 #            the source strips; choice r_src, held against the R-C view) that the replica's source
 #            does not have; gm/Id of the source PMOS at its on level (tt 27 C, characterised)
+#   f_res  = (R_unit + r_unit_term) / (R_unit + r_unit_ref): the wiring of the termination's and
+#            Rref's units (choices, held against the R-C view)
 #   f_vds  = exp(g_ds/Id * (VX - Vhigh)): replica drain at VX, slice drain at Vhigh = VCM + VOD/2
 #            (g_ds/Id from the PMOS characterised at two drain voltages); the one VDD term left:
 #            Vhigh follows VDD/2
@@ -403,8 +412,10 @@ proc ::tst::op::swing_trim {tab sz} {
     set rs [dict get $sz est.cm_rs]
     set f_cms [expr {1.0 / (1.0 + [p rload] / $rs)}]
     set f_src [expr {exp(-$gmid * $islice * [c r_src])}]
+    set ru [dict get $sz res.r_unit]
+    set f_res [expr {($ru + [c r_unit_term]) / ($ru + [c r_unit_ref])}]
     set target [expr {[dict get $sz vod_target] / (1.0 - [c vod_dyn_allow])}]
-    set pars [dict create n $n k $k vdd $vdd sref $sref mterm $mterm f [expr {$f_cms * $f_src}] gdsid $gdsid]
+    set pars [dict create n $n k $k vdd $vdd sref $sref mterm $mterm f [expr {$f_cms * $f_src * $f_res}] gdsid $gdsid]
     set vx 1.0
     for {set i 0} {$i < 20} {incr i} { set vx [expr {$vx * $target / [vod_hand $pars $vx]}] }
     lassign [r141 $tab] a b
@@ -427,7 +438,7 @@ proc ::tst::op::swing_trim {tab sz} {
     set idd [expr {2.0 * [dict get $sz est.bgr_iq] + $vbg / ($rd1 + $rd2) + 2.0 * ($vdd - 0.75) / $rbi}]
     return [dict create bgr.rd1_l $ld1 est.vx $vx est.irep_x [expr {$vx / ($sref * [dict get $sz res.r_unit])}] \
         est.vod_static_tt $vod est.vod_tt [expr {$vod * (1.0 - [c vod_dyn_allow])}] \
-        est.gmid_src $gmid est.gdsid_src $gdsid est.f_cms $f_cms est.f_src $f_src \
+        est.gmid_src $gmid est.gdsid_src $gdsid est.f_cms $f_cms est.f_src $f_src est.f_res $f_res \
         est.vod_vdd_sens $sens est.bgr_idd $idd]
 }
 

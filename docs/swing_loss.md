@@ -273,3 +273,45 @@ supply 136.4 mV p-p (135.5 mV and 125.2 mV before; limit 150; the schematic 222.
 by 1.5 mV, about the spread between two extractions of one layout (docs/rcx_passive.md), so that
 stage of make test may fail on a rebuild. The rails take no current step off the bond wires;
 decoupling on the die is the cure (pkg-dyncm-s4l1-rcx).
+
+## The resistors' wiring and the two data states (issue 26, 2026-12-21)
+
+With the 8-finger replica, Rref of 4 strings and tst_bgr, the R-C view's static swing at tt 27 C
+1.8 V read 356.8 mV against 353.7 mV by hand (+0.88 %, inside the 1 % of tests/test_swing_hand.tcl
+by 0.1 %; a clean clone of main 0c4113c read +0.90 %, and the project's CI run on it failed the
+stage). Split by the static deck's device currents (`.save @m...[id]` of the replica and the four
+on-sources) and node voltages, R-C against schematic (the view built from branch bgr 2026-12-21
+02:10, tt 27 C 1.8 V, D0 high):
+
+| term | schematic | R-C view | R-C / schematic |
+|---|---|---|---|
+| replica current (MR, 8 fingers) | 405.9 uA | 395.3 uA | 0.9738 |
+| Rref's voltage (the OTA's sense point to its VSS end) | 1.0965 V | 1.0966 V | 1.0001 |
+| Rref (voltage / current) | 2701.5 ohm | 2774.3 ohm | 1.0270 |
+| slice / replica current | 4.387 | 4.361 | 0.9940 (r_src: 0.9942) |
+| swing / lane current (one termination half, with the CM sense) | 49.88 ohm | 51.75 ohm | 1.0375 |
+| static swing | 355.31 mV | 356.81 mV | 1.0042 |
+
+Rref's 18 units per string are joined head to head (11.6 ohm per link in the extraction) and fed
+at both ends: +16.2 ohm per unit. The termination's 12 units per half sit between the port and
+CT bars: +22.4 ohm per unit. The ratio Rterm / Rref that sets the swing is therefore 1.0101 of the
+units' alone; the hand analysis now carries it (`r_unit_ref`, `r_unit_term` in
+compiler/lib/oppoint.tcl, `est.f_res`), and tests/test_swing_hand.tcl holds it with the rest.
+tst_bgr's VX itself read 1.1008 V on the R-C view against 1.0961 V on the schematic, but its VSS
+sits 2.5 mV and Rref's VSS end 4.0 mV above the pin (the lane's current in the VSS rail), so
+Rref sees the schematic's voltage to 0.01 %.
+
+The transient's bit centres: the R-C view's two data states differ, the schematic's do not
+(`vod0` / `vod1`, the low and high bits, make signoff-short's results of the same view):
+
+| condition | schematic | R-C view |
+|---|---|---|
+| tt 27 C 1.8 V | 351.4 / 351.5 mV | 352.6 / 345.9 mV |
+| sf_lh -40 C 1.71 V | 342.3 / 342.4 mV | 340.6 / 332.4 mV |
+| fs_hl -40 C 1.71 V | 354.0 / 354.1 mV | 355.1 / 346.4 mV |
+| ss_lh -40 C 1.89 V | 347.2 / 347.3 mV | 350.3 / 341.0 mV |
+
+The static states are equal (356.81 / 356.97 mV), so the difference is dynamic; the bit-centre
+allowance `vod_dyn_allow` (the smaller state under the static level) is now 2.29 %, from the
+schematic's -1.10 % and the R-C view's -3.05 % (compiler/lib/oppoint.tcl). The trim moved VX
+1.0965 -> 1.0992 V (bgr.rd1_l 24.87 -> 24.28 um): static by hand 358.2 mV, bit centres 350.0 mV.
