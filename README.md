@@ -77,7 +77,7 @@ split transient bench against the single bench on both sign-off instances at the
   units; the NMOS tail sinks the lane current from CT; the SC-CMFB drives the tail
   gate. The bench adds only 0.5 pF pad/ESD capacitance per output; the far-end
   row adds a 100 ohm receiver.
-* The PMOS on-level comes from a replica loop: an OTA forces VX (1.0965 V by hand) across
+* The PMOS on-level comes from a replica loop: an OTA forces VX (1.0992 V by hand) across
   Rref (4 parallel strings of 18 units of the same res_high_po unit as the termination)
   through a replica PMOS (8 of the slice's 35 fingers, drawn flat as the slice's own finger
   with the same shared source strip, so its p+ source contacts drop what the slices' do), so

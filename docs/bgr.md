@@ -34,14 +34,14 @@ temperature. Zero TC: R2/R1 = -(Vbe1(125) - Vbe1(-40)) / (dVbe(125) - dVbe(-40))
 branch current I(T) = dVbe(T)/R1(T) (R1 following the body's TC), iterated: R2/R1 = 8.95, R1 =
 22.50 um (10 units of 20 um for R2), 10.1 uA per branch, VBG 1.2313 V by hand. The swing trim then
 sets the divider's top (bgr.rd1_l) for the VX that centres the hand swing on 350 mV at the bit
-centres: VX 1.0965 V. The hand VDD sensitivity of the swing is now -36 mV/V (the replica drain at
+centres: VX 1.0965 V (1.0992 V since the hand analysis carries the resistor units' wiring, docs/swing_loss.md, bgr.rd1_l 24.87 -> 24.28 um). The hand VDD sensitivity of the swing is now -36 mV/V (the replica drain at
 VX, the slice drain at VDD/2 + VOD/2), against +197 mV/V before.
 
 ## Measured (bench/bgr.tcl, schematic; branch bgr 23e4fb6, 2026-12-21)
 
 | figure | value | run |
 |---|---|---|
-| VX over the 144-point long form | 1.0885 (sf 125 C 1.71 V) .. 1.0971 V (fs_hl 27 C 1.89 V); hand 1.0965 V: -0.72 .. +0.06 % | `bench/bgr.tcl -form long` |
+| VX over the 144-point long form | 1.0885 (sf 125 C 1.71 V) .. 1.0971 V (fs_hl 27 C 1.89 V); hand 1.0965 V: -0.72 .. +0.06 %. With bgr.rd1_l 24.28 um (main 456c2a1, `make bgr RUNS=30`, 2026-12-21): 1.0913 .. 1.0998 V against 1.0992 V by hand, -0.72 .. +0.06 %; TC, line regulation and supply current as below to the digits printed; start-up to 1 % in 0.386 us or less (10 ns ramp), 1.179 us or less (1 us ramp); MC sigma 6.81 mV (0.62 %) at tt, 6.17 mV (0.56 %) at sf_lh -40 C 1.71 V | `bench/bgr.tcl -form long` |
 | temperature coefficient, worst corner and supply | 32.6 ppm/C (fs_hl, 1.71 V) | same |
 | line regulation, worst | +4.50 mV/V (sf_lh, 27 C) | same |
 | supply current | up to 79.4 uA (hand 73 uA) | same |
