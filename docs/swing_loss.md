@@ -315,3 +315,18 @@ The static states are equal (356.81 / 356.97 mV), so the difference is dynamic; 
 allowance `vod_dyn_allow` (the smaller state under the static level) is now 2.29 %, from the
 schematic's -1.10 % and the R-C view's -3.05 % (compiler/lib/oppoint.tcl). The trim moved VX
 1.0965 -> 1.0992 V (bgr.rd1_l 24.87 -> 24.28 um): static by hand 358.2 mV, bit centres 350.0 mV.
+
+What makes the high bits smaller (netlist experiments on a copy of the R-C view of branch bgr,
+scratch runs of 2026-12-21 in build/exp/asym of that work tree, node values at the bit centres):
+the lane's metal2 through-buses are stacked DL, DLB, VPON, VB (layout/contract.tcl `bus`), so
+VPON's one data neighbour is DLB: 22 fF DLB -> VPON against 0.5 fF DL -> VPON. Each data edge
+kicks VPON one way (-20 mV at 0 -> 1, +12 mV at 1 -> 0, tt); the off source's gate samples the
+kick through its still-closed switch and carries it to its next turn-on, which the switch relaxes
+only over about two bits. The P-side on-gate lands 2.9 mV (tt) / 4.2 mV (sf_lh -40 C 1.71 V)
+above the N side's; the schematic's two agree to 0.03 mV. Total gate capacitance (GP 110.99 /
+GN 110.89 fF), the gates' R networks, the sources' VDD paths (4.44 / 4.43 ohm) and VPON's path to
+each switch (0.26 ohm apart) are equal. Taking the DLB -> VPON capacitance to VDD, as a shield
+would: 348.6 / 348.3 mV at tt (was 345.9 / 352.6), 335.7 / 335.0 mV at sf_lh (was 332.4 / 340.6).
+A second, smaller path: the slice's centre metal3 columns put VB beside DRP (9.0 fF) and farther
+from DRN (2.4 fF): 0.3 mV at tt. Swapping VPON and VB on the bus made it worse (dynamic CM 75 ->
+183 mV at tt): VB is the more sensitive net.
