@@ -13,6 +13,14 @@ those scripts write (.mag, GDS) and the deliberately garbled inputs (cut reports
 reports) have no comment syntax or would no longer be the input under test; the test that writes
 each names it. The make test stage that runs each test is named.
 
+Run record (issue 'The swing holds under mismatch at every PVT corner', 2): the project's CI failed
+on main 0c4113c at stage 'swing by hand, rcx' (make test 3198 s, exit 1): the R-C view's static swing
+was +0.88..+0.90 % off the hand figure here (limit 1 %), the resistor units' wiring not in the hand
+analysis (docs/swing_loss.md, last section). With it (main 456c2a1): `.ci/run` on a clean clone,
+empty HOME, 2 cores (taskset -c 6,7) beside a 4-job R-C MC and two diagnosis runs, started
+2026-12-21 06:03 UTC: swing by hand on the R-C view +0.01 % static (358.23 against 358.20 mV),
+-0.76 % at the bit centres, the schematic -0.09 % / +1.13 %; make test 4950 s, exit 0, `unmet: 31`.
+
 Run record (issue 'The swing holds under mismatch at every PVT corner'): `.ci/run` on a clean clone
 of main b7e8443, empty HOME, the 8-core machine beside the s4_l4 R-C sign-off, started 2026-12-21
 04:00 UTC: layout and schematic groups 1159 s with every stage ok (fill PASS, bgr and its check
