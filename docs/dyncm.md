@@ -265,3 +265,25 @@ The peak that is left differs by view:
 Balancing the two needs the views to agree first (attempts 1 and 2 above); this issue does not need that margin.
 
 One finding while reading the R-C results, not changed in issue 14 (since issue 15 the row judges its 385 mV limit on the larger state, `vod_max`, and its 315 mV limit on the smaller, `vod`; spec/spec.tcl `key_max`): the swing row took `vod` = the smaller of the two data states (bench/lib/wave.tcl) for both of its limits. For the 385 mV limit the worse state is the larger one. At sf -40 C 1.89 V on R-C s4_l1 the states are 364.2 / 368.3 mV: the row prints 364.2 mV against 385 mV, where 368.3 mV is the figure it should judge. Both pass. The static states agree within 0.08 mV (static deck, four corners), so the 4 mV difference arises in the transient. Issue 15 (the waveform-analysis mapping tests, "VOD of each data state") is where the row's upper side gets its own key; until then it stands on the unmet list (swing-upper-state).
+
+## The dynamic CM at ss_ll 125 C 1.71 V after tst_bgr (issue 26, scratch runs of 2026-12-21)
+
+tst_bgr holds VX where the divider of VDD had lowered it 5 % at 1.71 V, so the lane carries its
+full current there, and the dynamic CM rose with it (R-C s4_l1 112.5 -> 140.1 mV, s4_l4 lane 0
+129.1 -> 150.1 mV, docs/mismatch.md). Measured by one change each on the schematic of
+tst_tx_s4_l1 of main 456c2a1 at ss_ll 125 C 1.71 V (`bench/run.tcl tran ... -dutnet` a copy of the
+netlist, build/exp/dyncm; bench-only ideal elements):
+
+| change | swing (mV) | dynamic CM (mV) | CM settling (us) |
+|---|---|---|---|
+| none (tst_bgr; make signoff-short's sweep of branch bgr, 2026-12-21) | 352.4 | 182.7 | 0.496 |
+| tst_bgr replaced by an ideal VX 1.0992 V | 355.6 | 184.4 | 0.383 |
+| ideal VX 1.0442 V (1.0992 x 1.71 / 1.8: the old divider's level) | 334.5 | 171.8 | 0.380 |
+| 1 pF from CT to VSS (with tst_bgr) | 353.4 | 162.7 | 0.482 |
+| 4 pF from CT to VSS (with tst_bgr) | 353.0 | 134.2 | 0.482 |
+
+The peak follows the lane current (+12.6 mV for +6 %), and a capacitor on the termination's centre
+tap CT, where the lane's tails sit, takes it down without moving the swing or the settling: 4 pF
+(a cap_mim_m3_1 of about 2000 um2) -48.5 mV. Not built: the lane has no free metal3/metal4 for it
+(layout/contract.tcl), the CM loop's phase margin with it is not measured, and the lane area row is
+already over its limit; it is the lever for the lost margin (unmet dyncm-s4l4-rcx-ssll).
