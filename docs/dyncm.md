@@ -276,7 +276,7 @@ netlist, build/exp/dyncm; bench-only ideal elements):
 
 | change | swing (mV) | dynamic CM (mV) | CM settling (us) |
 |---|---|---|---|
-| none (tst_bgr; make signoff-short's sweep of branch bgr, 2026-12-21) | 352.4 | 182.7 | 0.496 |
+| none (tst_bgr) | 353.5 | 183.3 | 0.482 |
 | tst_bgr replaced by an ideal VX 1.0992 V | 355.6 | 184.4 | 0.383 |
 | ideal VX 1.0442 V (1.0992 x 1.71 / 1.8: the old divider's level) | 334.5 | 171.8 | 0.380 |
 | 1 pF from CT to VSS (with tst_bgr) | 353.4 | 162.7 | 0.482 |
