@@ -284,6 +284,6 @@ netlist, build/exp/dyncm; bench-only ideal elements):
 
 The peak follows the lane current (+12.6 mV for +6 %), and a capacitor on the termination's centre
 tap CT, where the lane's tails sit, takes it down without moving the swing or the settling: 4 pF
-(a cap_mim_m3_1 of about 2000 um2) -48.5 mV. Not built: the lane has no free metal3/metal4 for it
+(a cap_mim_m3_1 of about 2000 um2) -49.1 mV. Not built: the lane has no free metal3/metal4 for it
 (layout/contract.tcl), the CM loop's phase margin with it is not measured, and the lane area row is
 already over its limit; it is the lever for the lost margin (unmet dyncm-s4l4-rcx-ssll).
