@@ -284,6 +284,8 @@ netlist, build/exp/dyncm; bench-only ideal elements):
 
 The peak follows the lane current (+12.6 mV for +6 %), and a capacitor on the termination's centre
 tap CT, where the lane's tails sit, takes it down without moving the swing or the settling: 4 pF
-(a cap_mim_m3_1 of about 2000 um2) -49.1 mV. Not built: the lane has no free metal3/metal4 for it
-(layout/contract.tcl), the CM loop's phase margin with it is not measured, and the lane area row is
-already over its limit; it is the lever for the lost margin (unmet dyncm-s4l4-rcx-ssll).
+(a cap_mim_m3_1 of about 2000 um2) -49.1 mV. The CMFB loop (`bench/run.tcl stb`, same copies) at
+ss_ll 125 C 1.71 V: unity-gain 1025 -> 294 MHz, phase margin 120.5 -> 115.8 deg, gain 17.0 dB
+unchanged (the limit is 45 deg; the paper's UGF 110 MHz). Not built: the lane has no free
+metal3/metal4 for it (layout/contract.tcl) and the lane area row is already over its limit; it is
+the lever for the lost margin (unmet dyncm-s4l4-rcx-ssll).
