@@ -111,3 +111,45 @@ lane under 315 mV at three 1.71 V conditions. The least eye height 647.0 mV (575
 dynamic CM of lane 0 at ss_ll 125 C 1.71 V is 150.1 mV, over its 150 mV limit (129.1 mV before;
 unmet dyncm-s4l4-rcx-ssll), and the CM settling at ss_hh 125 C 1.71 V 0.598 us (limit 1 us).
 Supply current per lane 8.25..10.66 mA (7.49..10.43 before).
+
+## The 30-run MC on the R-C view of tst_tx_s4_l1 at the three conditions of the issue
+
+Main 456c2a1 (the hand analysis with the resistors' wiring, VX 1.0992 V; view built 2026-12-21
+06:00 UTC), `bench/sweep.tcl -dut tst_tx_s4_l1 -mc 30 -seed 1 -source rcx -at ...` (seeds 1-30 at
+each condition's mismatch section, the short form's transient through plain ngspice, 4 + 3 jobs on
+the 8-core machine, 06:15-08:42 UTC), reports by `bench/signoff_mc.tcl -at` (mean, sample sigma):
+
+| condition (section) | smaller state: mean / sigma / min (mV) | sigma % | larger state max (mV) | VOCM mean / worst (mV) | DCD max (ps) |
+|---|---|---|---|---|---|
+| sf_lh -40 C 1.71 V (least swing) | 332.3 / 4.70 / 322.8 | 1.41 | 348.8 | +5.4 / +19.3 | 8.8 |
+| ff_ll 125 C 1.89 V (greatest swing) | 345.8 / 5.31 / 330.5 | 1.54 | 359.6 | -11.9 / -23.7 | 5.0 |
+| ff_hl 125 C 1.89 V (worst VOCM) | 343.3 / 5.64 / 327.3 | 1.64 | 357.1 | -14.4 / -26.3 | 6.0 |
+
+Every MC row of the specification passes at the three (mc_swing 315..385 mV, mc_cm +-50 mV,
+mc_dcd 50 ps). The issue's margins do not hold yet: at sf_lh the least of 30 runs is 322.8 mV,
+6.3 mV under 315 + 3 sigma = 329.1 mV; the sigma is 1.41 % there but 1.54 % and 1.64 % at the hot
+fast conditions (at most 1.5 %). The greatest swing's largest run, 359.6 mV, is 25.4 mV under
+385 mV. At sf_lh the mean of the two states has sigma 4.06 mV (1.20 %); the smaller state's is
+larger because the two states differ by 8.6 mV on average (sigma 2.85 mV, seed by seed): each
+state drives its own termination half and its own sources (the termination's 0.55 % and the
+sources' 0.28 % above, x sqrt 2 for the difference), and the R-C view's systematic difference of
+the two states (docs/swing_loss.md, last section) adds to it.
+
+Before the issue (the issue's text, main b83d5b0): sigma 9.5 mV (2.7 %) at tt_mm, and at
+sf_mm -40 C 1.71 V 10.3 mV with 3 of 20 runs under 315 mV (303.3 mV least).
+
+Supply current per lane on the R-C view at tt 27 C 1.8 V: 9.913 mA at the issue's start (the
+datasheet of main b83d5b0), 10.161 mA now (`bench/run.tcl tran tst_tx_s4_l1 tt 27 1.8 -source
+rcx` on an export of main 649d3d7, the same design, 2026-12-21): +0.25 mA; the 9.12 mA above
+(main ebd77b8) was the R-C view whose rail drop had taken 8 % of the swing.
+
+What the next attempt needs (measured one change at a time, scratch runs of 2026-12-21):
+- The VDD shield between the DLB and VPON buses (branch shield, 335afff; docs/swing_loss.md
+  there): the smaller state +2.4 mV at tt, +2.8 mV at sf_lh (the two states within 1.6 mV); it
+  shows an edge skew the kick had hidden (DCD 1.0 -> 6.6 ps at tt, 3.6 -> 13.0 ps at sf_lh, dynamic
+  CM +4..6 mV): the pre-driver's first inverter sees the D pin through 1.0-1.6 kohm of gate poly
+  (DLB 12.4 ps after DL on the R-C view, 4.3 ps on the schematic), and the TXP line couples
+  36 fF to the slices' DRP/DRN plates, 0.2 fF to TXN; both under repair on that branch.
+- With the shield the least swing at sf_lh is about 335 mV; 315 + 3 sigma + the 30-run spread
+  (about 2 sigma) needs about 339 mV: a centre 1.5 % higher at tt (+0.15 mA per lane), or a
+  smaller sigma (the termination's units, whose heads carry 221 of their 600 ohm).
