@@ -143,13 +143,33 @@ datasheet of main b83d5b0), 10.161 mA now (`bench/run.tcl tran tst_tx_s4_l1 tt 2
 rcx` on an export of main 649d3d7, the same design, 2026-12-21): +0.25 mA; the 9.12 mA above
 (main ebd77b8) was the R-C view whose rail drop had taken 8 % of the swing.
 
+The groups at the two ends (`bench/mc_groups.tcl -source schematic -at ... -runs 60`, main
+4c01d21's design, static deck, 2026-12-21), sigma in % of the swing:
+
+| condition | all | replica | bandgap | termination | sources | Rref | OTA |
+|---|---|---|---|---|---|---|---|
+| sf_lh -40 C 1.71 V | 1.050 | 0.756 | 0.285 | 0.559 | 0.289 | 0.209 | 0.254 |
+| ff_ll 125 C 1.89 V | 1.370 | 0.776 | 0.835 | 0.538 | 0.234 | 0.255 | 0.170 |
+
+Hot, the bandgap's VX spread (0.62 % at tt, 30 seeds of bench/bgr.tcl) is the largest share
+(37 % of the variance), with the replica (32 %); cold, the replica (52 %) and the termination
+(28 %). The transient's smaller state adds the two states' difference to these static figures.
+
 What the next attempt needs (measured one change at a time, scratch runs of 2026-12-21):
 - The VDD shield between the DLB and VPON buses (branch shield, 335afff; docs/swing_loss.md
   there): the smaller state +2.4 mV at tt, +2.8 mV at sf_lh (the two states within 1.6 mV); it
   shows an edge skew the kick had hidden (DCD 1.0 -> 6.6 ps at tt, 3.6 -> 13.0 ps at sf_lh, dynamic
   CM +4..6 mV): the pre-driver's first inverter sees the D pin through 1.0-1.6 kohm of gate poly
   (DLB 12.4 ps after DL on the R-C view, 4.3 ps on the schematic), and the TXP line couples
-  36 fF to the slices' DRP/DRN plates, 0.2 fF to TXN; both under repair on that branch.
+  36 fF to the slices' DRP/DRN plates, 0.2 fF to TXN. On that branch (01b576a) the first inverter
+  is drawn as 2 fingers with its gate contacted at both ends (pin to gate 1295 -> 413 ohm PMOS,
+  812 -> 290 ohm NMOS): DCD 4.9 ps at tt, 11.1 ps at sf_lh, dynamic CM 78.3 / 108.8 mV, the two
+  states 348.9 / 351.3 and 335.1 / 337.0 mV (R-C transients of 2026-12-21). Moving the lane lines
+  off the plates cut DRP/DRN -> TXP0 35.4 -> 10.0 fF but raised GP/GN -> TXP0 43.2 -> 65.9 fF and
+  gained nothing (no line position in the slice is free of switched plates); not kept. The branch
+  is not merged: its DCD and dynamic CM are still above main's, and one case of
+  tests/test_lvs_gate.tcl (a transistor of the s4_l4 R-C view 10 % wide) is reported there as a pin
+  mismatch of lanes D0 / D3 (netgen's symmetry resolution) instead of the property error.
 - With the shield the least swing at sf_lh is about 335 mV; 315 + 3 sigma + the 30-run spread
   (about 2 sigma) needs about 339 mV: a centre 1.5 % higher at tt (+0.15 mA per lane), or a
   smaller sigma (the termination's units, whose heads carry 221 of their 600 ohm).
