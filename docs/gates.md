@@ -20,6 +20,11 @@ analysis (docs/swing_loss.md, last section). With it (main 456c2a1): `.ci/run` o
 empty HOME, 2 cores (taskset -c 6,7) beside a 4-job R-C MC and two diagnosis runs, started
 2026-12-21 06:03 UTC: swing by hand on the R-C view +0.01 % static (358.23 against 358.20 mV),
 -0.76 % at the bit centres, the schematic -0.09 % / +1.13 %; make test 4950 s, exit 0, `unmet: 31`.
+Then main 4c01d21 (the unmet list with the 30-run MC) on 4 cores (taskset -c 0-3), started 08:45 UTC:
+make test 3036 s, exit 0, `unmet: 31` (swing by hand R-C -0.01 % static, -0.79 % bit centres); and
+main 345dbc4 (docs only after it) on 4 other cores beside it, started 09:26 UTC: make test 2773 s,
+exit 0, `unmet: 31` (R-C +0.04 % / -0.73 %; faults 11 caught, 3l XMISS). Three clean builds of the
+R-C view read 358.15..358.34 mV static against 358.20 mV by hand.
 
 Run record (issue 'The swing holds under mismatch at every PVT corner'): `.ci/run` on a clean clone
 of main b7e8443, empty HOME, the 8-core machine beside the s4_l4 R-C sign-off, started 2026-12-21
