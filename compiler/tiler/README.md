@@ -7,7 +7,7 @@
 
 `tiler.tcl` (Magic Tcl) draws; `build.tcl` (tclsh) validates the request, runs Magic,
 writes the views through a temp dir (nothing left in build/views/<cell>/ on error), the
-rail report, and runs the checks (helpers shared with layout/leafcheck.tcl in
+rail report (its procs in `rails.tcl`), and runs the checks (helpers shared with layout/leafcheck.tcl in
 layout/lib/checks.tcl). The floorplan is described at the top of tiler.tcl.
 
 Views per instance, build/views/<cell>/ (every file < 50 KB, `make views-test`):
